@@ -1,0 +1,204 @@
+# ==============================================================================
+# mdll.tcl -- MDLL decks and the DCO code search
+# ==============================================================================
+
+namespace eval mdll {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable ratio 16
+    variable reference_period 20e-9
+    variable blocks {bias dco div sel dtc bbpd buf}
+    variable libraries {}
+}
+
+# ------------------------------------------------------------------ block choice
+# CRISP_MODEL_BLOCKS names blocks that run as behavioural stand-ins, for
+# closing the loop one block at a time.  Sign-off runs leave it unset.
+proc mdll::behavioural {} {
+    variable blocks
+    if {![info exists ::env(CRISP_MODEL_BLOCKS)]} { return {} }
+    set chosen {}
+    foreach block $::env(CRISP_MODEL_BLOCKS) {
+        if {$block ni $blocks} { error "unknown block $block in CRISP_MODEL_BLOCKS" }
+        lappend chosen $block
+    }
+    return $chosen
+}
+
+proc mdll::cell {block} {
+    if {$block in [mdll::behavioural]} { return crisp_${block}_model }
+    return crisp_$block
+}
+
+# ------------------------------------------------------------------ logic libraries
+# vlnggen names the library after its first .v file, so the sources are
+# copied under that extension.
+proc mdll::build {folder top sources} {
+    variable root
+    file mkdir $folder
+    set names {}
+    foreach source $sources {
+        set name [file rootname [file tail $source]].v
+        file copy -force [file join $root $source] [file join $folder $name]
+        lappend names $name
+    }
+    set library [file join $folder $top.so]
+    file delete -force $library
+    if {[catch {exec sh -c "cd '$folder' && ngspice vlnggen [join $names] > vlnggen.log 2>&1"} message]} {
+        error "vlnggen failed for $top: $message"
+    }
+    if {![file exists $library]} { error "vlnggen made no $library" }
+    return $library
+}
+
+proc mdll::libraries {folder} {
+    variable libraries
+    set libraries [dict create logic [mdll::build [file join $folder logic] crisp_cosim \
+        {rtl/crisp_cosim.sv rtl/crisp_dlf.sv}]]
+    return $libraries
+}
+
+# ------------------------------------------------------------------ deck parts
+proc mdll::bits {prefix value width} {
+    set nodes {}
+    for {set bit 0} {$bit < $width} {incr bit} {
+        lappend nodes [expr {($value >> $bit) & 1 ? "vdd" : "0"}]
+    }
+    return $nodes
+}
+
+proc mdll::names {prefix width} {
+    set nodes {}
+    for {set bit 0} {$bit < $width} {incr bit} { lappend nodes $prefix$bit }
+    return $nodes
+}
+
+# The loop's analog part.  Each block has its own supply source, so the
+# power splits by block.  Static codes are tied to the rails.
+proc mdll::core {options} {
+    variable ratio
+    set vdd [spice::vdd]
+    set band [dict get $options band]
+    set dtc_code [dict get $options dtc]
+    set fine_nodes [expr {[dict exists $options fine] ? [mdll::bits F [dict get $options fine] 10] : [mdll::names F 10]}]
+    set inj_en [expr {[dict exists $options inj_en] ? [dict get $options inj_en] : "INJ_EN"}]
+
+    set text ""
+    append text [spice::includes]
+    if {[llength [mdll::behavioural]] > 0} {
+        variable root
+        append text ".include \"[file join $root model crisp_models.spice]\"\n"
+    }
+    append text [mdll::models]
+    # The runs start from the operating point, so the bias is settled and
+    # the ring starts from its balance point.
+    append text "\n* supplies, one a block\n"
+    foreach block {bias dco div sel dtc bbpd buf} {
+        append text [format "Vsupply_%-5s vdd_%-5s 0 %s\n" $block $block $vdd]
+    }
+    append text "Vrail vdd 0 $vdd\n"
+
+    append text "\n* reference from a 50 ohm source\n"
+    append text "[dict get $options reference]\n"
+    append text "Rsource refsource REF 50\n"
+
+    append text "\n* blocks\n"
+    append text "Xbias vdd IB vdd_bias 0 [mdll::cell bias]\n"
+    append text "Xdco REF SEL SELB [join [mdll::bits B $band 5]] [join $fine_nodes] IB CKDIV CK F EDGE ADMIT vdd_dco 0 [mdll::cell dco]\n"
+    append text "Xdiv CK [join [mdll::bits N $ratio 5]] $inj_en 0 MARK CKDIV vdd_div 0 [mdll::cell div]\n"
+    append text "Xsel MARK CK F ADMIT SEL SELB vdd_sel 0 [mdll::cell sel]\n"
+    append text "Xdtc REF [join [mdll::bits D $dtc_code 7]] REFD vdd_dtc 0 [mdll::cell dtc]\n"
+    append text "Xbbpd REFD EDGE BB vdd_bbpd 0 [mdll::cell bbpd]\n"
+    append text "Cbb BB 0 4f\n"
+    append text "Xbuf CK CLKOUT vdd_buf 0 [mdll::cell buf]\n"
+    append text "Cserializer CLKOUT 0 50f\n"
+    append text "\n* ring held low through the operating point, so it starts at once\n"
+    append text ".ic v(CK)=0\n"
+    return $text
+}
+
+proc mdll::pulse {delay} {
+    variable reference_period
+    set vdd [spice::vdd]
+    set half [expr {$reference_period / 2 - 100e-12}]
+    return [format "Vreference refsource 0 PULSE(0 %s %.6e 100p 100p %.6e %.6e)" $vdd $delay $half $reference_period]
+}
+
+proc mdll::models {} {
+    variable libraries
+    if {[dict size $libraries] == 0} { error "the logic libraries are not built" }
+    set text ""
+    append text ".model crisp_logic d_cosim simulation=\"[dict get $libraries logic]\"\n"
+    return $text
+}
+
+# ------------------------------------------------------------------ frequency runs
+proc mdll::frequency_deck {band fine cycles slowest} {
+    set vdd [spice::vdd]
+    set options [dict create band $band fine $fine dtc 64 inj_en 0 reference "Vreference refsource 0 0"]
+    set text "* DCO code search, band $band fine $fine\n"
+    append text [mdll::core $options]
+    set settle 10
+    set last [expr {$settle + $cycles}]
+    set stop [expr {($last + 1) / $slowest}]
+    append text "\n.options method=trap\n"
+    append text ".tran 5p [format %.4e $stop] 0 10p\n"
+    append text ".meas tran first when v(CK)=[expr {$vdd / 2}] rise=$settle\n"
+    append text ".meas tran final when v(CK)=[expr {$vdd / 2}] rise=$last\n"
+    append text ".end\n"
+    return $text
+}
+
+# Below 250 MHz no band is of use, which bounds the runs.
+proc mdll::frequencies {folder codes {cycles 20} {slowest 250e6}} {
+    set decks {}
+    foreach code $codes {
+        lassign $code band fine
+        lappend decks [list $folder band${band}_fine$fine [mdll::frequency_deck $band $fine $cycles $slowest]]
+    }
+    set result {}
+    foreach log [spice::batch $decks] code $codes {
+        set values [spice::values $log]
+        set span [expr {[spice::value $values final] - [spice::value $values first]}]
+        if {$span <= 0} { error "no oscillation at band/fine $code" }
+        lappend result [expr {$cycles / $span}]
+    }
+    return $result
+}
+
+# Band first, by bisection at mid fine code, then the fine code by secant
+# steps.  Returns band, fine and the frequency found.
+proc mdll::search {folder target} {
+    set low 0
+    set high 31
+    set memo [dict create]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        set frequency [lindex [mdll::frequencies $folder [list [list $middle 512]]] 0]
+        dict set memo $middle $frequency
+        if {$frequency < $target} { set low $middle } else { set high $middle }
+    }
+    foreach band [list $low $high] {
+        if {![dict exists $memo $band]} {
+            dict set memo $band [lindex [mdll::frequencies $folder [list [list $band 512]]] 0]
+        }
+    }
+    set band [expr {abs([dict get $memo $low] - $target) < abs([dict get $memo $high] - $target) ? $low : $high}]
+
+    lassign [mdll::frequencies $folder [list [list $band 0] [list $band 1023]]] bottom top
+    if {$target < $bottom || $target > $top} {
+        error [format "band %d spans %.1f to %.1f MHz and misses %.1f MHz" $band [expr {$bottom / 1e6}] [expr {$top / 1e6}] [expr {$target / 1e6}]]
+    }
+    set points [list [list 0 $bottom] [list 1023 $top]]
+    for {set step 0} {$step < 3} {incr step} {
+        lassign [lindex $points end-1] code_a frequency_a
+        lassign [lindex $points end] code_b frequency_b
+        set fine [expr {round($code_a + ($target - $frequency_a) * ($code_b - $code_a) / ($frequency_b - $frequency_a))}]
+        set fine [expr {min(1023, max(0, $fine))}]
+        set frequency [lindex [mdll::frequencies $folder [list [list $band $fine]] 40 [expr {0.9 * $target}]] 0]
+        lappend points [list $fine $frequency]
+        if {abs($frequency - $target) / $target < 5e-5} { break }
+    }
+    set best [lindex [lsort -real -index 1 [lmap point $points {
+        list [lindex $point 0] [expr {abs([lindex $point 1] - $target)}] [lindex $point 1]}]] 0]
+    return [list $band [lindex $best 0] [lindex $best 2] [expr {($top - $bottom) / 1023.0}]]
+}

@@ -1,0 +1,168 @@
+# ==============================================================================
+# spice.tcl -- ngspice runs for the bench scripts
+# ==============================================================================
+
+namespace eval spice {
+    variable jobs 0
+}
+
+# ------------------------------------------------------------------ environment
+
+proc spice::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set: run the bench through signoff"
+    }
+    return $::env($name)
+}
+
+proc spice::corner {} { return [spice::env SIGNOFF_CORNER] }
+proc spice::vdd {}    { return [spice::env SIGNOFF_VDD] }
+proc spice::dir {}    { return [spice::env SIGNOFF_DIR] }
+
+# The header holds the corner's models, temperature and supply; the netlist
+# holds the cells under test.  Every deck includes both.
+proc spice::includes {} {
+    set header  [spice::env SIGNOFF_HEADER]
+    set netlist [spice::env SIGNOFF_NETLIST]
+    foreach path [list $header $netlist] {
+        if {![file readable $path]} { error "cannot read $path" }
+    }
+    return ".include \"$header\"\n.include \"$netlist\"\n"
+}
+
+# Parallel runs share the machine with the other corners.
+proc spice::jobs {} {
+    variable jobs
+    if {$jobs > 0} { return $jobs }
+    if {[info exists ::env(CRISP_JOBS)] && [string is integer -strict $::env(CRISP_JOBS)]} {
+        set jobs $::env(CRISP_JOBS)
+    } else {
+        set cores 2
+        catch {set cores [exec nproc]}
+        set jobs [expr {max(1, $cores / 3)}]
+    }
+    return $jobs
+}
+
+# ------------------------------------------------------------------ decks
+
+proc spice::spiceinit {folder} {
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    puts $channel "set ng_nomodcheck"
+    puts $channel "set ngbehavior=hsa"
+    puts $channel "set numdgt=10"
+    close $channel
+}
+
+proc spice::write {folder name text} {
+    file mkdir $folder
+    spice::spiceinit $folder
+    set path [file join $folder $name.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# ------------------------------------------------------------------ runs
+
+# Runs every deck of the list {folder name text} side by side, at most
+# [spice::jobs] at once, and returns the logs in the same order.  Any ngspice
+# error fails the whole batch.
+proc spice::batch {decks} {
+    set pending {}
+    foreach deck $decks {
+        lassign $deck folder name text
+        lappend pending [list [spice::write $folder $name $text] $folder $name]
+    }
+
+    set running {}
+    set logs [dict create]
+    set index 0
+    while {$index < [llength $pending] || [llength $running] > 0} {
+        while {$index < [llength $pending] && [llength $running] < [spice::jobs]} {
+            lassign [lindex $pending $index] path folder name
+            set log [file join $folder $name.log]
+            set pid [exec sh -c "cd '$folder' && ngspice -b '$name.sp' > '$name.log' 2>&1; echo \$? > '$name.rc'" &]
+            lappend running [list $pid $index $folder $name]
+            incr index
+        }
+        after 100
+        set still {}
+        foreach entry $running {
+            lassign $entry pid slot folder name
+            set rc [file join $folder $name.rc]
+            if {[file exists $rc] && [file size $rc] > 0} {
+                dict set logs $slot [spice::finish $folder $name]
+            } else {
+                lappend still $entry
+            }
+        }
+        set running $still
+    }
+    set result {}
+    for {set slot 0} {$slot < [llength $pending]} {incr slot} {
+        lappend result [dict get $logs $slot]
+    }
+    return $result
+}
+
+proc spice::run {folder name text} {
+    return [lindex [spice::batch [list [list $folder $name $text]]] 0]
+}
+
+proc spice::finish {folder name} {
+    set channel [open [file join $folder $name.rc]]
+    set rc [string trim [read $channel]]
+    close $channel
+    set channel [open [file join $folder $name.log]]
+    set log [read $channel]
+    close $channel
+    if {$rc ne "0"} {
+        error "ngspice failed on $folder/$name.sp (exit $rc)"
+    }
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b} $line] || [regexp {doAnalyses: } $line]
+            || [regexp -nocase {timestep too small} $line]} {
+            error "ngspice error in $folder/$name.sp: $line"
+        }
+    }
+    return $log
+}
+
+# ------------------------------------------------------------------ results
+
+# "name = value" lines of a log; a measurement that failed is missing, never
+# carried over from an earlier run.
+proc spice::values {log} {
+    set values [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]
+            && [string is double -strict $value]} {
+            dict set values [string tolower $name] $value
+        }
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s+(at|from|with|targ)} $line -> name value]
+            && [string is double -strict $value]} {
+            dict set values [string tolower $name] $value
+        }
+    }
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=?\s*failed} $line -> name]
+            || [regexp -nocase {meas.*\s([A-Za-z_][A-Za-z0-9_]*)\s+failed} $line -> name]} {
+            dict unset values [string tolower $name]
+        }
+    }
+    return $values
+}
+
+proc spice::value {values name} {
+    set key [string tolower $name]
+    if {![dict exists $values $key]} { error "measurement $name is missing" }
+    return [dict get $values $key]
+}
+
+# Figures go to standard output as "name = number", which signoff judges.
+proc spice::figure {name value {format %.4g}} {
+    puts [format "%s = $format" $name $value]
+}
