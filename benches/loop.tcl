@@ -163,7 +163,7 @@ set log [spice::run [file join $folder closed] loop \
         [concat $vectors i(Vsupply_bias) i(Vsupply_dco) i(Vsupply_div) i(Vsupply_sel) \
                 i(Vsupply_dtc) i(Vsupply_bbpd) i(Vsupply_buf)]]]
 set values [spice::values $log]
-spice::figure tran_steps [spice::value $values tran_steps] %d
+spice::figure tran_steps [spice::value $values tran_steps] %.0f
 spice::figure run_minutes [expr {([clock milliseconds] - $started) / 60000.0}] %.1f
 
 # ------------------------------------------------------------------ figures

@@ -11,7 +11,7 @@
 * ------------------------------------------------------------------ ring DCO
 * f = fband(B) * (1 + span*(F - 512)/1024), fband from 1/(period_top + (31 - B)*period_step)
 .subckt crisp_dco_model REF SEL SELB B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 IB CKDIV CK F EDGE ADMIT VDD VSS
-+ period_top=0.667n period_step=0.1075n span=0.16 fit=0.62 admit_lead=0.8
++ period_top=0.667n period_step=0.1075n span=0.16 fit=0.62 admit_lead=0.8 edge_delay=330p
 Rib     IB     VSS    40k
 Bband   band   VSS    V = level(v(B0,VSS),v(VDD,VSS)) + 2*level(v(B1,VSS),v(VDD,VSS)) + 4*level(v(B2,VSS),v(VDD,VSS))
 +                       + 8*level(v(B3,VSS),v(VDD,VSS)) + 16*level(v(B4,VSS),v(VDD,VSS))
@@ -37,9 +37,14 @@ Cf      F      VSS    1f
 Badmit  VSS    ADMIT  I = 1f*(v(VDD,VSS)*(1 - level(v(CKN,VSS),v(VDD,VSS))) - v(ADMIT,VSS))/(admit_lead*v(tau,VSS)*1n)
 Cadmit  ADMIT  VSS    1f
 
-* EDGE tap: set by F's fall while CKDIV is high
-Bedge   VSS    EDGE   I = 1f*(v(VDD,VSS)*level(v(CKDIV,VSS),v(VDD,VSS))*either(level(v(EDGE,VSS),v(VDD,VSS)),
-+                         1 - level(v(F,VSS),v(VDD,VSS))) - v(EDGE,VSS))/30p
+* EDGE tap: set by F's fall while CKDIV is high, then a delay that matches
+* the DTC at its reset code
+Bset    VSS    held   I = 1f*(v(VDD,VSS)*level(v(CKDIV,VSS),v(VDD,VSS))*either(level(v(held,VSS),v(VDD,VSS)),
++                         1 - level(v(F,VSS),v(VDD,VSS))) - v(held,VSS))/30p
+Cheld   held   VSS    1f
+Bslow   VSS    slow   I = 1f*(v(VDD,VSS)*level(v(held,VSS),v(VDD,VSS)) - v(slow,VSS))/(edge_delay/0.693)
+Cslow   slow   VSS    1f
+Bedge   VSS    EDGE   I = 1f*(v(VDD,VSS)*level(v(slow,VSS),v(VDD,VSS)) - v(EDGE,VSS))/10p
 Cedge   EDGE   VSS    1f
 .ends crisp_dco_model
 
