@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/crisp-inject.toml
 CORNERS := tt ss_hot ff_cold
-BENCHES := dco div glitch loop
+BENCHES := dco div glitch detector loop
 BUILD   := build
 
 .PHONY: all lock test test-rtl test-measure signoff plots cosim clean \

@@ -20,11 +20,13 @@ set started [clock milliseconds]
 set kp          16
 set ki          8
 set phase_step  200e-12
-set pll_gears   {0 0 16 1 32 2}
-set mdll_gears  {48 0 72 3}
-set inject_at   48
+# Injection moves the lock point by the untrimmed offset, so the integral
+# path starts at a full LSB a cycle before it gears down.
+set pll_gears   {0 0 12 1 24 2}
+set mdll_gears  {36 0 68 2 76 3}
+set inject_at   36
 set hold        32
-set last_cycle  [expr {72 + 40}]
+set last_cycle  116
 set start_edge  80e-9
 
 # ------------------------------------------------------------------ preset codes
@@ -119,15 +121,15 @@ proc nearest {times at} {
 # steps take that in.
 set reference_delay 5e-9
 set slope -0.94
-set vectors {v(REF) v(REFD) v(EDGE) v(CK) v(CLKOUT) v(code) v(BB)}
+set vectors {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(CLKOUT) v(code) v(BB)}
 set placed 0
 set previous {}
 for {set pass 0} {$pass < 6 && !$placed} {incr pass} {
     set log [spice::run [file join $folder place] place$pass \
         [loop_deck place$pass $reference_delay [expr {$start_edge + 2 * $period}] $fine {} {} {} $vectors]]
     set wave [measure::wave [file join $folder place place$pass.txt]]
-    set edges  [rises $wave v(edge)]
-    set clocks [rises $wave v(refd)]
+    set edges  [rises $wave v(xtop.edged)]
+    set clocks [rises $wave v(xtop.refd)]
     set marked {}
     foreach edge $edges { if {$edge >= $start_edge} { set marked $edge; break } }
     if {$marked eq {}} { error "no marked edge after [expr {$start_edge * 1e9}] ns at the preset codes" }
@@ -156,7 +158,7 @@ proc cycle {k} { global first period; return [expr {$first + $k * $period}] }
 set gears {}
 foreach {k gear} [concat $pll_gears $mdll_gears] { lappend gears [expr {[cycle $k] - $period / 2}] $gear }
 set gears [lrange $gears 2 end]
-set stop [cycle $last_cycle]
+set stop [expr {[cycle $last_cycle] + 2e-9}]
 set log [spice::run [file join $folder closed] loop \
     [loop_deck loop $reference_delay $stop $fine $gears \
         [expr {[cycle $inject_at] - $period / 2}] [expr {[cycle 0] - $period / 2}] \
@@ -174,8 +176,8 @@ set window_stop  [cycle $last_cycle]
 measure::covers $times $window_start $window_stop
 
 # lock: detector phase error and fine code over the held cycles
-set edges  [rises $wave v(edge)]
-set clocks [rises $wave v(refd)]
+set edges  [rises $wave v(xtop.edged)]
+set clocks [rises $wave v(xtop.refd)]
 set worst 0.0
 set errors {}
 foreach clock $clocks {
@@ -201,7 +203,7 @@ spice::figure fine_code_high $code_high %d
 
 # untrimmed offset of the injected edges
 set references [rises $wave v(ref)]
-set ck_edges [rises $wave v(ck)]
+set ck_edges [rises $wave v(xtop.ck)]
 set injected {}
 foreach reference $references {
     if {$reference < $window_start || $reference >= $window_stop} continue

@@ -117,3 +117,84 @@ run that covers it and whether that test exists in the project yet.
      - The budget says so.
      - measurement tests (spur of a known static offset)
      - yes
+
+2. Second review of the plan
+============================
+
+A second reading of the plan and the specification, with no simulation,
+found the cases below. Each was checked with the shortest run that shows it
+where the part exists, and the rule is carried into the part's description
+where it does not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 26 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - S1
+     - With EDGE taken from F in every ring cycle, the detector knows phase
+       only within half a ring period, so a 0.5% frequency error after FREQ
+       can settle the loop on a neighbouring ring edge and TRIM then runs
+       to a rail.
+     - high
+     - The EDGE tap is set by F's fall only while CKDIV is high and holds
+       until CKDIV falls, about half a reference period, so the detector
+       tells early from late over half a reference period.
+     - detector bench: the marked edge up to seven ring periods either side
+       of REFD, sign of every decision (detector_sign row)
+     - yes
+   * - S2
+     - The range check's limits sit exactly at 400 and 800 MHz, so a count
+       error of one pclk cycle or a reference 50 ppm fast sends a legal
+       ratio of 8 or 16 to ERROR.
+     - high
+     - The monitor's limits lie outside 400 and 800 MHz by more than the
+       count error and both clock tolerances.
+     - logic bench at N = 8 and 16 with an asynchronous pclk at its
+       tolerance limits
+     - no
+   * - S3
+     - A code chosen at -40 °C can sit 0.05 of a fine span from a rail, and
+       warming to 125 °C then rails the fine code in INJECT, where nothing
+       steps the band, so the replaced edge drifts about 100 ps from the
+       ring's.
+     - high
+     - A fine rail in INJECT steps the band and reacquires, and the fine
+       span with the band overlap leaves room for the drift from the lock
+       temperature.
+     - dco bench at a fixed band over temperature; logic bench with a rail
+       in INJECT
+     - no
+   * - S4
+     - A ratio written while the reference is lost restarts at FREQ in the
+       old band and ends in ERROR.
+     - medium
+     - Every accepted ratio change clears band_valid, stops injection and
+       restarts at BAND.
+     - logic bench: ratio written in HOLD and in INJECT
+     - no
+   * - S5
+     - The fallback loop run holds no transistor phase step, so the model
+       would be compared with itself.
+     - medium
+     - Any fallback keeps a short all-transistor run with a known phase
+       step, compared with the model over the same cycles, with the sign of
+       the correction checked.
+     - loop bench: the transistor run starts from a 200 ps phase step and
+       no fallback is used
+     - yes
+   * - S6
+     - The jitter budget leaves out the bias generator and the fine DAC,
+       whose white noise alone could give several picoseconds over one
+       reference period.
+     - high
+     - .noise of the bias generator and fine DAC with their real load,
+       converted through the ring's measured sensitivity to IB, joins the
+       budget and rj_ps.
+     - model bench jitter budget
+     - no

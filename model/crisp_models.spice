@@ -1,9 +1,10 @@
 * ==============================================================================
 * crisp_models.spice -- behavioural stand-ins for the MDLL blocks
 * ==============================================================================
-* Every node is a first-order stage dv/dt = (target - v)/tau on a 1 fF
-* capacitor, with logic levels from a steep tanh of the input.  Ports are
-* those of the transistor cells, so a deck can swap one block at a time.
+* Every node is a first-order stage dv/dt = (target - v)/tau on a 200 fF
+* capacitor, so wire and pin loads barely move it.  Logic levels come from a
+* steep tanh of the input.  Ports are those of the transistor cells, so a deck
+* can swap one block at a time.
 
 .func level(x, supply) {0.5*(1 + tanh(12*(x/supply - 0.5)))}
 .func either(a, b) {a + b - a*b}
@@ -11,7 +12,7 @@
 * ------------------------------------------------------------------ ring DCO
 * f = fband(B) * (1 + span*(F - 512)/1024), fband from 1/(period_top + (31 - B)*period_step)
 .subckt crisp_dco_model REF SEL SELB B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 IB CKDIV CK F EDGE ADMIT VDD VSS
-+ period_top=0.667n period_step=0.1075n span=0.16 fit=0.62 admit_lead=0.8 edge_delay=330p
++ period_top=0.667n period_step=0.1075n span=0.16 fit=0.62 admit_lead=0.8 edge_delay=20p
 Rib     IB     VSS    40k
 Bband   band   VSS    V = level(v(B0,VSS),v(VDD,VSS)) + 2*level(v(B1,VSS),v(VDD,VSS)) + 4*level(v(B2,VSS),v(VDD,VSS))
 +                       + 8*level(v(B3,VSS),v(VDD,VSS)) + 16*level(v(B4,VSS),v(VDD,VSS))
@@ -22,44 +23,43 @@ Bfine   fine   VSS    V = level(v(F0,VSS),v(VDD,VSS)) + 2*level(v(F1,VSS),v(VDD,
 Btau    tau    VSS    V = fit*(period_top + (31 - v(band,VSS))*period_step) / (6*0.693*(1 + span*(v(fine,VSS) - 512)/1024)) * 1e9
 
 * mux stage: CK = NOT(F.SELB + SEL.(REFB + ADMIT))
-Brefb   VSS    REFB   I = 1f*(v(VDD,VSS)*(1 - level(v(REF,VSS),v(VDD,VSS))) - v(REFB,VSS))/20p
-Crefb   REFB   VSS    1f
-Bmux    VSS    CK     I = 1f*(v(VDD,VSS)*(1 - either(level(v(F,VSS),v(VDD,VSS))*level(v(SELB,VSS),v(VDD,VSS)),
+Brefb   VSS    REFB   I = 200f*(v(VDD,VSS)*(1 - level(v(REF,VSS),v(VDD,VSS))) - v(REFB,VSS))/20p
+Crefb   REFB   VSS    200f
+Bmux    VSS    CK     I = 200f*(v(VDD,VSS)*(1 - either(level(v(F,VSS),v(VDD,VSS))*level(v(SELB,VSS),v(VDD,VSS)),
 +                         level(v(SEL,VSS),v(VDD,VSS))*either(level(v(REFB,VSS),v(VDD,VSS)),level(v(ADMIT,VSS),v(VDD,VSS)))))
 +                         - v(CK,VSS))/(v(tau,VSS)*1n)
-Cck     CK     VSS    1f
+Cck     CK     VSS    200f
 
 * starved stages and the ADMIT replica
-Bstage2 VSS    CKN    I = 1f*(v(VDD,VSS)*(1 - level(v(CK,VSS),v(VDD,VSS))) - v(CKN,VSS))/(v(tau,VSS)*1n)
-Cckn    CKN    VSS    1f
-Bstage3 VSS    F      I = 1f*(v(VDD,VSS)*(1 - level(v(CKN,VSS),v(VDD,VSS))) - v(F,VSS))/(v(tau,VSS)*1n)
-Cf      F      VSS    1f
-Badmit  VSS    ADMIT  I = 1f*(v(VDD,VSS)*(1 - level(v(CKN,VSS),v(VDD,VSS))) - v(ADMIT,VSS))/(admit_lead*v(tau,VSS)*1n)
-Cadmit  ADMIT  VSS    1f
+Bstage2 VSS    CKN    I = 200f*(v(VDD,VSS)*(1 - level(v(CK,VSS),v(VDD,VSS))) - v(CKN,VSS))/(v(tau,VSS)*1n)
+Cckn    CKN    VSS    200f
+Bstage3 VSS    F      I = 200f*(v(VDD,VSS)*(1 - level(v(CKN,VSS),v(VDD,VSS))) - v(F,VSS))/(v(tau,VSS)*1n)
+Cf      F      VSS    200f
+Badmit  VSS    ADMIT  I = 200f*(v(VDD,VSS)*(1 - level(v(CKN,VSS),v(VDD,VSS))) - v(ADMIT,VSS))/(admit_lead*v(tau,VSS)*1n)
+Cadmit  ADMIT  VSS    200f
 
-* EDGE tap: set by F's fall while CKDIV is high, then a delay that matches
-* the DTC at its reset code
-Bset    VSS    held   I = 1f*(v(VDD,VSS)*level(v(CKDIV,VSS),v(VDD,VSS))*either(level(v(held,VSS),v(VDD,VSS)),
+* EDGE tap: set by F's fall while CKDIV is high, then a short delay
+Bset    VSS    held   I = 200f*(v(VDD,VSS)*level(v(CKDIV,VSS),v(VDD,VSS))*either(level(v(held,VSS),v(VDD,VSS)),
 +                         1 - level(v(F,VSS),v(VDD,VSS))) - v(held,VSS))/30p
-Cheld   held   VSS    1f
-Bslow   VSS    slow   I = 1f*(v(VDD,VSS)*level(v(held,VSS),v(VDD,VSS)) - v(slow,VSS))/(edge_delay/0.693)
-Cslow   slow   VSS    1f
-Bedge   VSS    EDGE   I = 1f*(v(VDD,VSS)*level(v(slow,VSS),v(VDD,VSS)) - v(EDGE,VSS))/10p
-Cedge   EDGE   VSS    1f
+Cheld   held   VSS    200f
+Bslow   VSS    slow   I = 200f*(v(VDD,VSS)*level(v(held,VSS),v(VDD,VSS)) - v(slow,VSS))/(edge_delay/0.693)
+Cslow   slow   VSS    200f
+Bedge   VSS    EDGE   I = 200f*(v(VDD,VSS)*level(v(slow,VSS),v(VDD,VSS)) - v(EDGE,VSS))/10p
+Cedge   EDGE   VSS    200f
 .ends crisp_dco_model
 
 * ------------------------------------------------------------------ select latch
 .subckt crisp_sel_model MARK CK F ADMIT SEL SELB VDD VSS delay_set=60p delay_timeout=150p
-Bmarkd  VSS    markd  I = 1f*(v(MARK,VSS) - v(markd,VSS))/delay_set
-Cmarkd  markd  VSS    1f
-Bfd     VSS    fd     I = 1f*(v(F,VSS) - v(fd,VSS))/delay_timeout
-Cfd     fd     VSS    1f
+Bmarkd  VSS    markd  I = 200f*(v(MARK,VSS) - v(markd,VSS))/delay_set
+Cmarkd  markd  VSS    200f
+Bfd     VSS    fd     I = 200f*(v(F,VSS) - v(fd,VSS))/delay_timeout
+Cfd     fd     VSS    200f
 Bset    set    VSS    V = level(v(MARK,VSS),v(VDD,VSS))*(1 - level(v(markd,VSS),v(VDD,VSS)))
 Breset  reset  VSS    V = (1 - level(v(F,VSS),v(VDD,VSS)))*either(level(v(CK,VSS),v(VDD,VSS)), 1 - level(v(fd,VSS),v(VDD,VSS)))
-Bq      VSS    SEL    I = 1f*(v(VDD,VSS)*(1 - v(reset,VSS))*either(v(set,VSS), level(v(SEL,VSS),v(VDD,VSS))) - v(SEL,VSS))/20p
-Cq      SEL    VSS    1f
-Bqb     VSS    SELB   I = 1f*(v(VDD,VSS)*(1 - level(v(SEL,VSS),v(VDD,VSS))) - v(SELB,VSS))/20p
-Cqb     SELB   VSS    1f
+Bq      VSS    SEL    I = 200f*(v(VDD,VSS)*(1 - v(reset,VSS))*either(v(set,VSS), level(v(SEL,VSS),v(VDD,VSS))) - v(SEL,VSS))/20p
+Cq      SEL    VSS    200f
+Bqb     VSS    SELB   I = 200f*(v(VDD,VSS)*(1 - level(v(SEL,VSS),v(VDD,VSS))) - v(SELB,VSS))/20p
+Cqb     SELB   VSS    200f
 .ends crisp_sel_model
 
 * ------------------------------------------------------------------ DTC
@@ -67,21 +67,21 @@ Cqb     SELB   VSS    1f
 Bcode   code   VSS    V = level(v(D0,VSS),v(VDD,VSS)) + 2*level(v(D1,VSS),v(VDD,VSS)) + 4*level(v(D2,VSS),v(VDD,VSS))
 +                       + 8*level(v(D3,VSS),v(VDD,VSS)) + 16*level(v(D4,VSS),v(VDD,VSS)) + 32*level(v(D5,VSS),v(VDD,VSS))
 +                       + 64*level(v(D6,VSS),v(VDD,VSS))
-Bslow   VSS    slow   I = 1f*(v(VDD,VSS)*level(v(REF,VSS),v(VDD,VSS)) - v(slow,VSS))/((delay_zero + lsb*v(code,VSS))/0.693)
-Cslow   slow   VSS    1f
-Bout    VSS    REFD   I = 1f*(v(VDD,VSS)*level(v(slow,VSS),v(VDD,VSS)) - v(REFD,VSS))/10p
-Cout    REFD   VSS    1f
+Bslow   VSS    slow   I = 200f*(v(VDD,VSS)*level(v(REF,VSS),v(VDD,VSS)) - v(slow,VSS))/((delay_zero + lsb*v(code,VSS))/0.693)
+Cslow   slow   VSS    200f
+Bout    VSS    REFD   I = 200f*(v(VDD,VSS)*level(v(slow,VSS),v(VDD,VSS)) - v(REFD,VSS))/10p
+Cout    REFD   VSS    200f
 .ends crisp_dtc_model
 
 * ------------------------------------------------------------------ detector
 * master follows EDGE while REFD is low, slave takes the master while REFD is high
 .subckt crisp_bbpd_model REFD EDGE BB VDD VSS
-Bmaster VSS    master I = 1f*(v(VDD,VSS)*((1 - level(v(REFD,VSS),v(VDD,VSS)))*level(v(EDGE,VSS),v(VDD,VSS))
+Bmaster VSS    master I = 200f*(v(VDD,VSS)*((1 - level(v(REFD,VSS),v(VDD,VSS)))*level(v(EDGE,VSS),v(VDD,VSS))
 +                         + level(v(REFD,VSS),v(VDD,VSS))*level(v(master,VSS),v(VDD,VSS))) - v(master,VSS))/5p
-Cmaster master VSS    1f
-Bslave  VSS    BB     I = 1f*(v(VDD,VSS)*(level(v(REFD,VSS),v(VDD,VSS))*level(v(master,VSS),v(VDD,VSS))
+Cmaster master VSS    200f
+Bslave  VSS    BB     I = 200f*(v(VDD,VSS)*(level(v(REFD,VSS),v(VDD,VSS))*level(v(master,VSS),v(VDD,VSS))
 +                         + (1 - level(v(REFD,VSS),v(VDD,VSS)))*level(v(BB,VSS),v(VDD,VSS))) - v(BB,VSS))/20p
-Cslave  BB     VSS    1f
+Cslave  BB     VSS    200f
 .ends crisp_bbpd_model
 
 * ------------------------------------------------------------------ bias
@@ -91,8 +91,8 @@ Rbias   VDD    IB     60k
 
 * ------------------------------------------------------------------ output buffer
 .subckt crisp_buf_model CK CLKOUT VDD VSS
-Bmid    VSS    mid    I = 1f*(v(VDD,VSS)*(1 - level(v(CK,VSS),v(VDD,VSS))) - v(mid,VSS))/15p
-Cmid    mid    VSS    1f
+Bmid    VSS    mid    I = 200f*(v(VDD,VSS)*(1 - level(v(CK,VSS),v(VDD,VSS))) - v(mid,VSS))/15p
+Cmid    mid    VSS    200f
 Bout    VSS    CLKOUT I = 200f*(v(VDD,VSS)*(1 - level(v(mid,VSS),v(VDD,VSS))) - v(CLKOUT,VSS))/20p
 .ends crisp_buf_model
 

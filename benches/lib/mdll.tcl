@@ -72,10 +72,12 @@ proc mdll::names {prefix width} {
     return $nodes
 }
 
-# The loop's analog part.  Each block has its own supply source, so the
-# power splits by block.  Static codes are tied to the rails.
+# The loop's analog part: the analog top with a supply source for each
+# block, so the power splits by block.  Static codes are tied to the rails.
+# Behavioural blocks replace cells by name in a copy of the top.
 proc mdll::core {options} {
     variable ratio
+    variable root
     set vdd [spice::vdd]
     set band [dict get $options band]
     set dtc_code [dict get $options dtc]
@@ -84,16 +86,31 @@ proc mdll::core {options} {
 
     set text ""
     append text [spice::includes]
-    if {[llength [mdll::behavioural]] > 0} {
-        variable root
+    set top [file join $root cells top crisp_mdll.spice]
+    set swapped [mdll::behavioural]
+    if {[llength $swapped] > 0} {
         append text ".include \"[file join $root model crisp_models.spice]\"\n"
+        set channel [open $top]
+        set netlist [read $channel]
+        close $channel
+        foreach block $swapped {
+            regsub -all -line "(\\s)crisp_$block\\s*$" $netlist "\\1crisp_${block}_model" netlist
+        }
+        set top [file join [spice::dir] crisp_mdll_behavioural.spice]
+        set channel [open $top w]
+        puts -nonewline $channel $netlist
+        close $channel
     }
+    append text ".include \"$top\"\n"
     append text [mdll::models]
+
     # The runs start from the operating point, so the bias is settled and
     # the ring starts from its balance point.
     append text "\n* supplies, one a block\n"
+    set supplies {}
     foreach block {bias dco div sel dtc bbpd buf} {
         append text [format "Vsupply_%-5s vdd_%-5s 0 %s\n" $block $block $vdd]
+        lappend supplies vdd_$block
     }
     append text "Vrail vdd 0 $vdd\n"
 
@@ -101,18 +118,14 @@ proc mdll::core {options} {
     append text "[dict get $options reference]\n"
     append text "Rsource refsource REF 50\n"
 
-    append text "\n* blocks\n"
-    append text "Xbias vdd IB vdd_bias 0 [mdll::cell bias]\n"
-    append text "Xdco REF SEL SELB [join [mdll::bits B $band 5]] [join $fine_nodes] IB CKDIV CK F EDGE ADMIT vdd_dco 0 [mdll::cell dco]\n"
-    append text "Xdiv CK [join [mdll::bits N $ratio 5]] $inj_en 0 MARK CKDIV vdd_div 0 [mdll::cell div]\n"
-    append text "Xsel MARK CK F ADMIT SEL SELB vdd_sel 0 [mdll::cell sel]\n"
-    append text "Xdtc REF [join [mdll::bits D $dtc_code 7]] REFD vdd_dtc 0 [mdll::cell dtc]\n"
-    append text "Xbbpd REFD EDGE BB vdd_bbpd 0 [mdll::cell bbpd]\n"
+    append text "\n* analog top, its logic load and the serializer\n"
+    append text "Xtop REF vdd [join [mdll::bits B $band 5]] [join $fine_nodes] [join [mdll::bits D $dtc_code 7]]"
+    append text " [join [mdll::bits N $ratio 5]] $inj_en 0 BB CKDIV CLKOUT [join $supplies] 0 crisp_mdll\n"
     append text "Cbb BB 0 4f\n"
-    append text "Xbuf CK CLKOUT vdd_buf 0 [mdll::cell buf]\n"
+    append text "Cckdiv CKDIV 0 4f\n"
     append text "Cserializer CLKOUT 0 50f\n"
     append text "\n* ring held low through the operating point, so it starts at once\n"
-    append text ".ic v(CK)=0\n"
+    append text ".ic v(xtop.ck)=0\n"
     return $text
 }
 
@@ -125,7 +138,7 @@ proc mdll::pulse {delay} {
 
 proc mdll::models {} {
     variable libraries
-    if {[dict size $libraries] == 0} { error "the logic libraries are not built" }
+    if {[dict size $libraries] == 0} { return "" }
     set text ""
     append text ".model crisp_logic d_cosim simulation=\"[dict get $libraries logic]\"\n"
     return $text
@@ -142,8 +155,8 @@ proc mdll::frequency_deck {band fine cycles slowest} {
     set stop [expr {($last + 1) / $slowest}]
     append text "\n.options method=trap\n"
     append text ".tran 5p [format %.4e $stop] 0 10p\n"
-    append text ".meas tran first when v(CK)=[expr {$vdd / 2}] rise=$settle\n"
-    append text ".meas tran final when v(CK)=[expr {$vdd / 2}] rise=$last\n"
+    append text ".meas tran first when v(xtop.ck)=[expr {$vdd / 2}] rise=$settle\n"
+    append text ".meas tran final when v(xtop.ck)=[expr {$vdd / 2}] rise=$last\n"
     append text ".end\n"
     return $text
 }
@@ -194,6 +207,7 @@ proc mdll::search {folder target} {
         lassign [lindex $points end] code_b frequency_b
         set fine [expr {round($code_a + ($target - $frequency_a) * ($code_b - $code_a) / ($frequency_b - $frequency_a))}]
         set fine [expr {min(1023, max(0, $fine))}]
+        if {$fine in [lmap point $points {lindex $point 0}]} { break }
         set frequency [lindex [mdll::frequencies $folder [list [list $band $fine]] 40 [expr {0.9 * $target}]] 0]
         lappend points [list $fine $frequency]
         if {abs($frequency - $target) / $target < 5e-5} { break }

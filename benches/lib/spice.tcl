@@ -83,7 +83,7 @@ proc spice::batch {decks} {
     while {$index < [llength $pending] || [llength $running] > 0} {
         while {$index < [llength $pending] && [llength $running] < [spice::jobs]} {
             lassign [lindex $pending $index] path folder name
-            set log [file join $folder $name.log]
+            file delete -force [file join $folder $name.rc] [file join $folder $name.log]
             set pid [exec sh -c "cd '$folder' && ngspice -b '$name.sp' > '$name.log' 2>&1; echo \$? > '$name.rc'" &]
             lappend running [list $pid $index $folder $name]
             incr index

@@ -1,0 +1,47 @@
+* ==============================================================================
+* crisp_mdll.spice -- analog top of the MDLL, leaves connected
+* ==============================================================================
+
+.subckt crisp_mdll REF EN B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9
++ D0 D1 D2 D3 D4 D5 D6 N0 N1 N2 N3 N4 INJ_EN RESTART BB CKDIV CLKOUT
++ VDD_BIAS VDD_DCO VDD_DIV VDD_SEL VDD_DTC VDD_BBPD VDD_BUF VSS
+
+* ---------------------------------------------------------------- ring and window
+Xbias   EN IB VDD_BIAS VSS crisp_bias
+Xdco    REF SEL SELB B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 IB CKDIV CK F EDGE ADMIT VDD_DCO VSS crisp_dco
+Xdiv    CK N0 N1 N2 N3 N4 INJ_EN RESTART MARK CKDIV VDD_DIV VSS crisp_div
+Xsel    MARK CK F ADMIT SEL SELB VDD_SEL VSS crisp_sel
+
+* ---------------------------------------------------------------- detector paths
+* The ring's EDGE goes through a second DTC held at the reset code, so both
+* detector inputs carry the same delay over every corner and the trim works
+* about the middle of its range.
+Xdtc    REF D0 D1 D2 D3 D4 D5 D6 REFD VDD_DTC VSS crisp_dtc
+Xmatch  EDGE VSS VSS VSS VSS VSS VSS VDD_DTC EDGED VDD_DTC VSS crisp_dtc
+Xbbpd   REFD EDGED BB VDD_BBPD VSS crisp_bbpd
+
+* ---------------------------------------------------------------- output
+Xbuf    CK CLKOUT VDD_BUF VSS crisp_buf
+
+* ---------------------------------------------------------------- wiring
+* wire: CK runs to the divider, the latch and the buffer, about 60 um
+Cw_ck     CK     VSS 6f
+* wire: F to the latch, 30 um
+Cw_f      F      VSS 3f
+* wire: window lines to the mux, 20 um each
+Cw_sel    SEL    VSS 2f
+Cw_selb   SELB   VSS 2f
+Cw_mark   MARK   VSS 2f
+Cw_admit  ADMIT  VSS 2f
+* wire: REF to the mux tap and the DTC, 80 um
+Cw_ref    REF    VSS 8f
+* wire: detector inputs, 30 um each
+Cw_refd   REFD   VSS 3f
+Cw_edge   EDGE   VSS 3f
+Cw_edged  EDGED  VSS 3f
+* wire: CKDIV to the EDGE tap and the logic, 100 um
+Cw_ckdiv  CKDIV  VSS 10f
+* wire: bias line, 40 um
+Cw_ib     IB     VSS 4f
+
+.ends crisp_mdll

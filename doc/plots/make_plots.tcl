@@ -1,0 +1,101 @@
+# ==============================================================================
+# make_plots.tcl -- DCO tuning and lock plots for the datasheet
+# ==============================================================================
+# Reads the tt runs of the dco and loop benches under build/signoff, running
+# a bench first where its folder is missing, and writes PNGs into doc/plots.
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+cd $root
+source benches/lib/measure.tcl
+
+set config signoff/crisp-inject.toml
+set out    [file join build plots]
+file mkdir $out
+
+proc run_folder {bench} {
+    global config
+    set folder [file join build signoff crisp-inject.sim.$bench spec $bench tt]
+    if {![file exists [file join $folder command.log]]} {
+        exec signoff sim $config $bench --corner tt >@ stdout 2>@ stderr
+    }
+    if {![file exists [file join $folder command.log]]} { error "no $bench run at tt in $folder" }
+    return $folder
+}
+
+proc figures {folder} {
+    set channel [open [file join $folder command.log]]
+    set values [dict create]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^([a-z0-9_]+) = ([-+0-9.eE]+)$} $line -> name value]} { dict set values $name $value }
+    }
+    close $channel
+    return $values
+}
+
+proc gnuplot {script} {
+    set channel [open |[list gnuplot] w]
+    puts $channel $script
+    close $channel
+}
+
+# ------------------------------------------------------------------ tuning curves
+set values [figures [run_folder dco]]
+set channel [open [file join $out tuning.dat] w]
+for {set band 0} {$band < 32} {incr band} {
+    set key [format band%02d $band]
+    foreach name [list ${key}_lo_mhz ${key}_hi_mhz] {
+        if {![dict exists $values $name]} { error "the dco run printed no $name" }
+    }
+    puts $channel "0 [dict get $values ${key}_lo_mhz]"
+    puts $channel "1023 [dict get $values ${key}_hi_mhz]"
+    puts $channel "\n"
+}
+close $channel
+gnuplot [string map [list @DATA [file join $out tuning.dat] @PNG doc/plots/dco_tuning_tt.png] {
+    set terminal png size 640,420
+    set output "@PNG"
+    set title "DCO tuning, 32 bands, fine code ends (dco bench, tt, schematic)"
+    set xlabel "fine code"
+    set ylabel "frequency (MHz)"
+    set xrange [0:1023]
+    set grid
+    set key off
+    set arrow from 0,400 to 1023,400 nohead dt 2
+    set arrow from 0,800 to 1023,800 nohead dt 2
+    plot "@DATA" using 1:2 with linespoints lw 1 pt 7 ps 0.4
+}]
+
+# ------------------------------------------------------------------ lock transient
+set folder [run_folder loop]
+set wave [measure::wave [file join $folder closed loop.txt]]
+set times [dict get $wave time]
+set channel [open [file join $folder header.spice]]
+if {![regexp {\.param vdd=([0-9.]+)} [read $channel] -> vdd]} { error "no supply in the loop run's header" }
+close $channel
+set clocks [measure::crossings $times [dict get $wave v(xtop.refd)] [expr {$vdd / 2}] rise]
+set edges  [measure::crossings $times [dict get $wave v(xtop.edged)] [expr {$vdd / 2}] rise]
+set channel [open [file join $out lock.dat] w]
+foreach clock $clocks {
+    set nearest {}
+    foreach edge $edges {
+        if {$nearest eq {} || abs($edge - $clock) < abs($nearest - $clock)} { set nearest $edge }
+    }
+    set index [lsearch -sorted -real -bisect $times [expr {$clock + 5e-9}]]
+    puts $channel [format "%.4f %.2f %.1f" [expr {$clock * 1e6}] [expr {($nearest - $clock) * 1e12}] \
+        [lindex [dict get $wave v(code)] $index]]
+}
+close $channel
+gnuplot [string map [list @DATA [file join $out lock.dat] @PNG doc/plots/lock_tt.png] {
+    set terminal png size 640,480
+    set output "@PNG"
+    set multiplot layout 2,1 title "Lock from a 200 ps phase step, N = 16 (loop bench, tt, transistors)"
+    set grid
+    set key off
+    set ylabel "phase error (ps)"
+    plot "@DATA" using 1:2 with linespoints pt 7 ps 0.4
+    set xlabel "time (us)"
+    set ylabel "fine code"
+    plot "@DATA" using 1:3 with steps
+    unset multiplot
+}]
+puts "plots written to doc/plots"

@@ -1,0 +1,67 @@
+# crisp-inject
+
+crisp-inject is the transmit-clock multiplier of a 1.6 Gb/s half-rate serial-link transmitter on
+SKY130 at 1.8 V. It is a bang-bang digital multiplying DLL: a three-stage ring DCO runs at N times a
+50 MHz reference (N = 8 to 16, 400 to 800 MHz), and every Nth rising edge of the ring is replaced by
+the reference edge, so ring jitter never accumulates beyond one reference period. A TSPC flip-flop
+compares the ring's own Nth edge with a trimmed copy of the reference, and a digital loop filter
+steers the ring's fine DAC until the replaced edge and the reference coincide.
+
+## 1. Block diagram
+
+```
+ REF 50 MHz ──┬───────────────────────────┬──────────────────────────────────┐ clk_ref
+              v                           v                                  v
+        ┌───────────┐ REFD  ┌────────────┐  BB   ┌──────────────────────────────────┐
+        │ crisp_dtc │──────>│ crisp_bbpd │──────>│ logic: loop filter crisp_dlf     │
+        │  D[6:0]   │       │ TSPC DFF   │       │ (sequencer, trim, lock: later)   │
+        └───────────┘       └────────────┘       └──────────────────────────────────┘
+                                  ^ EDGED                 │ F[9:0]  │ INJ_EN
+                            ┌───────────┐                 v         v
+                            │ crisp_dtc │ (held at code 64)
+                            └───────────┘
+                                  ^ EDGE
+ REF ──> ┌──────────────────────────────────────────┐  CK   ┌───────────┐
+         │ crisp_dco: mux stage, starved stages 2-3, │──────>│ crisp_buf │──> CLKOUT (50 fF)
+         │ MIM band bank B[4:0], fine DAC F[9:0],    │       └───────────┘
+         │ ADMIT replica, EDGE tap                   │
+         └──────────────────────────────────────────┘
+              ^ SEL/SELB        ^ IB       │ CK
+         ┌───────────┐   ┌────────────┐    v
+         │ crisp_sel │   │ crisp_bias │  ┌───────────┐ MARK, CKDIV
+         │ NAND latch│<──│            │  │ crisp_div │──────────────> crisp_sel, EDGE tap, logic
+         └───────────┘   └────────────┘  └───────────┘
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Setting up
+
+The project needs the `signoff` command, which is the project's sign-off: only its last line
+`SIGNOFF PASS` means signed off, while `SIGNOFF OPEN` lists rows still open in `signoff/pending`.
+It also needs ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, Tcl 8.6 with tcllib,
+and gnuplot for the plots. Two commands cover the main work:
+
+```
+make lock    # the whole loop on transistors at the typical corner, printing its figures
+make test    # the loop filter testbench and the measurement tests
+```
+
+`make signoff` runs the whole sign-off, `make dco-tt` (any of `dco div glitch loop` and
+`tt ss_hot ff_cold`) runs one bench at one corner, and `make plots` redraws the plots in `doc/`.
+CI runs `.ci/run`, which installs what is missing, runs the tests and `signoff run`, and prints the
+open items.
+
+## 4. Layout of the repository
+
+| folder     | contents                                                                 |
+|------------|--------------------------------------------------------------------------|
+| `cells/`   | one block a file, hand-written SPICE; `top/` holds the analog top        |
+| `rtl/`     | the logic, synthesisable SystemVerilog                                   |
+| `model/`   | behavioural stand-ins for each block                                     |
+| `benches/` | Tcl bench scripts and their measurement library                          |
+| `tests/`   | tests of the measurements and the loop filter, with their cases          |
+| `signoff/` | the sign-off configuration, the locked limits and the open items         |
+| `doc/`     | datasheet, review findings, design failures and plots                    |
