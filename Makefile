@@ -3,19 +3,21 @@
 # ==============================================================================
 
 CONFIG  := signoff/crisp-inject.toml
+LONG    := benches/long.toml
 CORNERS := tt ss_hot ff_cold
-BENCHES := dco div glitch detector loop
+BENCHES := dco
+LONG_BENCHES := div glitch detector loop
 BUILD   := build
 
 .PHONY: all lock test test-rtl test-measure signoff plots cosim clean \
-        $(foreach b,$(BENCHES),$(foreach c,$(CORNERS),$(b)-$(c)))
+        $(foreach b,$(BENCHES) $(LONG_BENCHES),$(foreach c,$(CORNERS),$(b)-$(c)))
 
 all: test
 
 # ------------------------------------------------------------------ main job
 # The whole loop on transistors at the typical corner.
 lock:
-	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(LONG) loop --corner tt
 
 # ------------------------------------------------------------------ tests
 test: test-rtl test-measure
@@ -49,9 +51,10 @@ signoff:
 # One bench at one corner, e.g. make glitch-ss_hot
 define BENCH_RULE
 $(1)-$(2):
-	signoff sim $(CONFIG) $(1) --corner $(2)
+	signoff sim $(3) $(1) --corner $(2)
 endef
-$(foreach b,$(BENCHES),$(foreach c,$(CORNERS),$(eval $(call BENCH_RULE,$(b),$(c)))))
+$(foreach b,$(BENCHES),$(foreach c,$(CORNERS),$(eval $(call BENCH_RULE,$(b),$(c),$(CONFIG)))))
+$(foreach b,$(LONG_BENCHES),$(foreach c,$(CORNERS),$(eval $(call BENCH_RULE,$(b),$(c),$(LONG)))))
 
 # ------------------------------------------------------------------ plots
 plots:

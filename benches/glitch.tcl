@@ -17,13 +17,12 @@ set edge_time         100e-12
 set ratios            {8 16}
 set detune            0.005
 set step_size         25e-12
-set steps_early       4
-set steps_late        10
-set steps_unsettled   4
-set steady_windows    2
+set steps_early       3
+set steps_late        12
 set held_windows      2
 set copy_edges        8
 set steps_per_cycle   40
+set restart_time      1.5e-9
 
 # Loads of the blocks outside this bench, from their input devices.
 set load_dtc          11f
@@ -80,9 +79,10 @@ proc regular_rises {first stop} {
 }
 
 # The ring starts from the operating point with CK held low, so the bias is
-# settled and the ring starts at once.
+# settled and the ring starts at once.  RESTART is released after the first
+# cycles, so the divider's first count is a whole one.
 proc netlist {title ratio code reference inject} {
-    global vdd load_dtc load_buffer load_detector
+    global vdd load_dtc load_buffer load_detector restart_time
     lassign $code band fine
     set text "* glitch bench: $title\n"
     append text [spice::includes]
@@ -91,10 +91,11 @@ proc netlist {title ratio code reference inject} {
     append text "Vreference  refsource   0      $reference\n"
     append text "Rsource     refsource   REF    50\n"
     append text "Vinject     INJ_EN      0      $inject\n"
+    append text "Vrestart    RESTART     0      [pwl 1 [list [list $restart_time 0]]]\n"
     append text "\n* blocks\n"
     append text "Xbias vdd IB vdd 0 crisp_bias\n"
     append text "Xdco REF SEL SELB [join [bits $band 5]] [join [bits $fine 10]] IB CKDIV CK F EDGE ADMIT vdd 0 crisp_dco\n"
-    append text "Xdiv CK [join [bits $ratio 5]] INJ_EN 0 MARK CKDIV vdd 0 crisp_div\n"
+    append text "Xdiv CK [join [bits $ratio 5]] INJ_EN RESTART MARK CKDIV vdd 0 crisp_div\n"
     append text "Xsel MARK CK F ADMIT SEL SELB vdd 0 crisp_sel\n"
     append text "\n* inputs of the DTC, output buffer and detector\n"
     append text "Cdtc        REF         0      $load_dtc\n"
@@ -115,6 +116,7 @@ proc tran {ratio stop} {
 proc wave_deck {title ratio code reference inject stop name {vectors {v(CK) v(F) v(REF) v(CKDIV) v(SEL) v(SELB)}}} {
     set text [netlist $title $ratio $code $reference $inject]
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
+    append text "save [join $vectors]\n"
     append text "tran [tran $ratio $stop]\n"
     append text "wrdata $name.txt [join $vectors]\n"
     append text ".endc\n.end\n"
@@ -122,131 +124,172 @@ proc wave_deck {title ratio code reference inject stop name {vectors {v(CK) v(F)
 }
 
 # ------------------------------------------------------------------ code search
-# Frequency of the free ring over a count of cycles after four, with the
-# reference low or running.  Each run is sized from the frequency expected
-# and made three times longer when it held too few cycles.
+# The free ring with injection off and the reference low or running.  A
+# running reference changes the ring's period within the reference period,
+# so a measurement with it running averages over whole reference periods.
+proc search_deck {ratio code running stop name} {
+    set reference 0
+    if {$running} { set reference [reference_source [regular_rises 2e-9 $stop]] }
+    set title "code search, band [lindex $code 0] fine [lindex $code 1]"
+    return [wave_deck $title $ratio $code $reference 0 $stop $name {v(CK)}]
+}
+
+# A request is {ratio code running}.  With the reference low the frequency
+# comes from 6 cycles after 3; with it running, from N / 4 spans of N cycles
+# after 4, so each span is one reference period near the target.
 set frequency_memo [dict create]
 
-proc frequencies {requests} {
+proc rises_needed {ratio running} {
+    return [expr {$running ? 6 + $ratio + $ratio / 4 : 10}]
+}
+
+proc frequencies {requests expected} {
     global folder frequency_memo
     set todo [dict create]
     foreach request $requests {
-        set key [lrange $request 0 3]
-        if {![dict exists $frequency_memo $key]} { dict set todo $key [lindex $request 4] }
+        if {![dict exists $frequency_memo $request]} { dict set todo $request $expected }
     }
     for {set attempt 0} {$attempt < 2 && [dict size $todo] > 0} {incr attempt} {
         set decks {}
-        dict for {key expected} $todo {
-            lassign $key ratio code running cycles
-            set stop [expr {(1.25 * ($cycles + 6) / $expected + 2e-9) * (1 + 2 * $attempt)}]
-            set reference 0
-            if {$running} { set reference [reference_source [regular_rises 2e-9 $stop]] }
-            set name [format "n%d_b%d_f%d_%s_%d" $ratio {*}$code [expr {$running ? "ref" : "low"}] $cycles]
-            set title "free ring, band [lindex $code 0] fine [lindex $code 1]"
-            lappend decks [list [file join $folder search] $name \
-                [wave_deck $title $ratio $code $reference 0 $stop $name {v(CK)}]]
+        set names [dict create]
+        dict for {request guess} $todo {
+            lassign $request ratio code running
+            set stop [expr {(1.2 * ([rises_needed $ratio $running] + 1) / $guess + 1e-9) * (1 + 2 * $attempt)}]
+            set name [format "n%d_b%d_f%d_%s" $ratio {*}$code [expr {$running ? "running" : "low"}]]
+            dict set names $request $name
+            lappend decks [list [file join $folder search] $name [search_deck $ratio $code $running $stop $name]]
         }
         spice::batch $decks
         set retry [dict create]
-        dict for {key expected} $todo {
-            lassign $key ratio code running cycles
-            set name [format "n%d_b%d_f%d_%s_%d" $ratio {*}$code [expr {$running ? "ref" : "low"}] $cycles]
-            set rises [edges [measure::wave [file join $folder search] $name.txt] v(ck) rise]
-            if {[llength $rises] < $cycles + 5} {
-                dict set retry $key $expected
+        dict for {request guess} $todo {
+            lassign $request ratio code running
+            set wave [measure::wave [file join $folder search [dict get $names $request].txt]]
+            set rises [edges $wave v(ck) rise]
+            if {[llength $rises] < [rises_needed $ratio $running]} {
+                dict set retry $request $guess
                 continue
             }
-            dict set frequency_memo $key [expr {$cycles / ([lindex $rises [expr {4 + $cycles}]] - [lindex $rises 4])}]
+            if {$running} {
+                set spans {}
+                for {set k 4} {$k <= 4 + $ratio / 4} {incr k} {
+                    lappend spans [expr {[lindex $rises [expr {$k + $ratio}]] - [lindex $rises $k]}]
+                }
+                set period [expr {[tcl::mathop::+ {*}$spans] / [llength $spans] / $ratio}]
+            } else {
+                set period [expr {([lindex $rises 9] - [lindex $rises 3]) / 6.0}]
+            }
+            dict set frequency_memo $request [expr {1.0 / $period}]
         }
         set todo $retry
     }
     if {[dict size $todo] > 0} { error "the free ring gave too few cycles at [dict keys $todo]" }
-    return [lmap request $requests {dict get $frequency_memo [lrange $request 0 3]}]
+    return [lmap request $requests {dict get $frequency_memo $request}]
 }
 
-proc frequency {ratio code running cycles expected} {
-    return [lindex [frequencies [list [list $ratio $code $running $cycles $expected]]] 0]
-}
-
-# Bands step the period about evenly, so each target's band comes from the
-# period line through the two measured bands nearest it, at mid fine code.
-# The reference is low here, which is close enough to choose a band.
-proc choose_bands {targets} {
-    set measured {10 22}
-    frequencies [lmap band $measured {list 16 [list $band 512] 0 12 300e6}]
-    for {set round 0} {$round < 4} {incr round} {
-        set wanted {}
-        foreach target $targets {
-            set points [lmap band $measured {
-                set period [expr {1.0 / [frequency 16 [list $band 512] 0 12 300e6]}]
-                list $band $period [expr {abs($period - 1.0 / $target)}]
-            }]
-            lassign [lsort -real -index 2 $points] first second
-            lassign $first band_a period_a
-            lassign $second band_b period_b
-            set band [expr {round($band_a + (1.0 / $target - $period_a) * ($band_b - $band_a) / ($period_b - $period_a))}]
-            set band [expr {min(31, max(0, $band))}]
-            if {$band ni $measured && $band ni [lmap request $wanted {lindex $request 1 0}]} {
-                lappend wanted [list 16 [list $band 512] 0 12 $target]
-            }
-        }
-        if {[llength $wanted] == 0} break
-        frequencies $wanted
-        foreach request $wanted { lappend measured [lindex $request 1 0] }
+# Bands step the period about evenly, so each target's band first comes
+# from the period line through two bands measured with the reference low.
+# From then on every run has the reference running: a band whose mid code
+# misses the target by more than 6% is replaced by its neighbour, and the
+# fine code follows by steps from the measured codes that bracket the
+# target, or from the nearest two.  Returns {band fine step} for each ratio,
+# the step being the local frequency change for one code.
+proc search {ratios targets} {
+    set low {}
+    set requests [lmap band {10 22} {list 16 [list $band 512] 0}]
+    foreach band {10 22} frequency [frequencies $requests 300e6] {
+        lappend low [list $band [expr {1.0 / $frequency}]]
     }
-    return [lmap target $targets {
-        set best {}
-        foreach band $measured {
-            set error [expr {abs([frequency 16 [list $band 512] 0 12 300e6] / $target - 1)}]
-            if {$best eq {} || $error < [lindex $best 1]} { set best [list $band $error] }
+    lassign $low first second
+    lassign $first band_a period_a
+    lassign $second band_b period_b
+    set bands [lmap target $targets {
+        set band [expr {round($band_a + (1.0 / $target - $period_a) * ($band_b - $band_a) / ($period_b - $period_a))}]
+        expr {min(31, max(0, $band))}
+    }]
+    set guesses [lmap target $targets {list 512}]
+    set points [lmap target $targets {dict create}]
+    set visited [lmap band $bands {list $band}]
+    for {set step 0} {$step < 8} {incr step} {
+        set batch {}
+        foreach ratio $ratios band $bands guess $guesses {
+            if {$guess ne {}} { lappend batch [list $ratio [list $band $guess] 1] }
         }
-        lindex $best 0
+        if {[llength $batch] == 0} break
+        frequencies $batch [tcl::mathfunc::min {*}$targets]
+        set next_bands {}
+        set next_guesses {}
+        set next_points {}
+        set next_visited {}
+        foreach ratio $ratios target $targets band $bands guess $guesses known $points seen $visited {
+            if {$guess ne {}} {
+                set frequency [frequencies [list [list $ratio [list $band $guess] 1]] $target]
+                set neighbour [expr {$band + ($frequency < $target ? 1 : -1)}]
+                if {[dict size $known] == 0 && abs($frequency / $target - 1) > 0.06
+                        && $neighbour >= 0 && $neighbour <= 31 && $neighbour ni $seen} {
+                    set band $neighbour
+                    lappend seen $band
+                } else {
+                    dict set known $guess $frequency
+                    set guess [expr {abs($frequency / $target - 1) <= 1e-4 ? {} : [next_code $known $target]}]
+                    if {$guess ne {} && [dict exists $known $guess]} { set guess {} }
+                }
+            }
+            lappend next_bands $band
+            lappend next_guesses $guess
+            lappend next_points $known
+            lappend next_visited $seen
+        }
+        set bands $next_bands
+        set guesses $next_guesses
+        set points $next_points
+        set visited $next_visited
+    }
+    return [lmap band $bands known $points target $targets {
+        set code [nearest $known $target]
+        list $band $code [local_slope $known $code $target]
     }]
 }
 
-# Fine codes by secant steps from mid code, with the reference running and
-# the count spanning whole reference periods, for {ratio band target}
-# requests side by side.
-proc fine_codes {requests} {
-    global reference_period
-    set cycles {}
-    set points {}
-    foreach request $requests {
-        lassign $request ratio band target
-        lappend cycles [expr {2 * $ratio}]
-        lappend points [dict create]
+proc next_code {known target} {
+    set nominal [expr {0.16 * $target / 1024}]
+    set points [lsort -real -index 2 [lmap {code frequency} $known {
+        list $code $frequency [expr {abs($frequency - $target)}]
+    }]]
+    set below [lsearch -inline -real -index 1 -bisect [lsort -real -index 1 $points] $target]
+    set above {}
+    foreach point [lsort -real -index 1 $points] {
+        if {[lindex $point 1] >= $target} { set above $point; break }
     }
-    set guesses [lmap request $requests {list 512}]
-    for {set step 0} {$step < 6} {incr step} {
-        set batch {}
-        foreach request $requests count $cycles guess $guesses {
-            lassign $request ratio band target
-            if {$guess ne {}} { lappend batch [list $ratio [list $band $guess] 1 $count $target] }
-        }
-        if {[llength $batch] == 0} break
-        frequencies $batch
-        set next {}
-        foreach request $requests count $cycles guess $guesses known $points {
-            lassign $request ratio band target
-            if {$guess ne {}} {
-                set repeated [dict exists $known $guess]
-                dict set known $guess [frequency $ratio [list $band $guess] 1 $count $target]
-                if {$repeated || abs([dict get $known $guess] / $target - 1) <= 1e-4} {
-                    set guess {}
-                } elseif {[dict size $known] == 1} {
-                    set guess [expr {$target > [dict get $known $guess] ? 768 : 256}]
-                } else {
-                    set guess [secant $known $target]
-                }
-            }
-            lappend next $guess
-            lappend updated $known
-        }
-        set guesses $next
-        set points $updated
-        set updated {}
+    if {$below ne {} && $above ne {}} {
+        set pair [list $below $above]
+    } else {
+        set pair [lrange $points 0 1]
     }
-    return [lmap request $requests known $points {nearest $known [lindex $request 2]}]
+    lassign [lindex $pair 0] code_a frequency_a
+    set slope $nominal
+    if {[llength $pair] == 2} {
+        lassign [lindex $pair 1] code_b frequency_b
+        if {$code_b != $code_a} { set slope [expr {($frequency_b - $frequency_a) / double($code_b - $code_a)}] }
+    }
+    if {$slope <= 0} { set slope $nominal }
+    set code [expr {round($code_a + ($target - $frequency_a) / $slope)}]
+    if {$code < 0 || $code > 1023} {
+        error [format "%.2f MHz is outside the fine range of its band (code %d)" [expr {$target / 1e6}] $code]
+    }
+    return $code
+}
+
+proc local_slope {known code target} {
+    set slope {}
+    dict for {other frequency} $known {
+        if {$other == $code} continue
+        set value [expr {($frequency - [dict get $known $code]) / double($other - $code)}]
+        if {$value > 0 && ($slope eq {} || abs($other - $code) < abs([lindex $slope 1] - $code))} {
+            set slope [list $value $other]
+        }
+    }
+    if {$slope eq {}} { return [expr {0.16 * $target / 1024}] }
+    return [lindex $slope 0]
 }
 
 proc nearest {points target} {
@@ -256,22 +299,6 @@ proc nearest {points target} {
         if {$best eq {} || $error < [lindex $best 1]} { set best [list $code $error] }
     }
     return [lindex $best 0]
-}
-
-proc secant {points target} {
-    set codes [dict keys $points]
-    set order [lsort -real -indices [lmap code $codes {expr {abs([dict get $points $code] - $target)}}]]
-    set code_a [lindex $codes [lindex $order 0]]
-    set code_b [lindex $codes [lindex $order 1]]
-    set frequency_a [dict get $points $code_a]
-    set frequency_b [dict get $points $code_b]
-    set slope [expr {($frequency_b - $frequency_a) / double($code_b - $code_a)}]
-    if {$slope <= 0} { error "fine code $code_a to $code_b does not raise the frequency" }
-    set code [expr {round($code_a + ($target - $frequency_a) / $slope)}]
-    if {$code < 0 || $code > 1023} {
-        error [format "%.2f MHz is outside the fine range of its band (code %d)" [expr {$target / 1e6}] $code]
-    }
-    return $code
 }
 
 # ------------------------------------------------------------------ waveforms
@@ -300,6 +327,16 @@ proc last_before {times time} {
     return $found
 }
 
+proc steady_offset {windows} {
+    set offsets {}
+    foreach window $windows {
+        if {[dict get $window kind] eq "steady"} {
+            lappend offsets [expr {[dict get $window reference] - [dict get $window f_fall]}]
+        }
+    }
+    return [lindex [lsort -real $offsets] [expr {[llength $offsets] / 2}]]
+}
+
 proc largest {values} {
     set found 0.0
     foreach value $values { if {abs($value) > abs($found)} { set found $value } }
@@ -315,31 +352,54 @@ proc percent {width ratio} {
 # Every case deck repeats its alignment run up to the first window: the
 # reference is low and injection enabled from the start, and neither acts
 # before the divider's first mark.  The first reference rise is put on F's
-# fall in the first count that is clear of the start.
-proc align_deck {ratio code name} {
-    global reference_period
-    set stop [expr {$reference_period + 6.0 * $reference_period / $ratio}]
+# fall before the first marked edge.
+proc align_deck {ratio code stop name} {
     return [wave_deck "alignment at N = $ratio" $ratio $code 0 $::vdd $stop $name]
 }
 
 proc alignment {ratio wave} {
-    global reference_period
-    set period [expr {$reference_period / $ratio}]
     set rises [edges $wave v(ck) rise]
     set f_falls [edges $wave v(f) fall]
     foreach mark [edges $wave v(ckdiv) rise] {
-        if {$mark < 4 * $period} continue
-        set marked [first_after $rises $mark]
+        if {[catch {first_after $rises $mark} marked]} break
         return [last_before $f_falls $marked]
     }
-    error "the divider gave no count in the alignment run at N = $ratio"
+    return {}
+}
+
+# The divider's first count after RESTART can take longer than N cycles, so
+# a run that ends before it is made one reference period longer.
+proc alignments {requests} {
+    global folder reference_period restart_time
+    set found [dict create]
+    for {set extra 0} {$extra < 3 && [dict size $found] < [llength $requests]} {incr extra} {
+        set decks {}
+        set names {}
+        foreach request $requests {
+            if {[dict exists $found $request]} continue
+            lassign $request ratio code
+            set stop [expr {$restart_time + (1.6 + $extra) * $reference_period}]
+            set name [format "align_n%d_b%d_f%d" $ratio {*}$code]
+            lappend decks [list [file join $folder cases] $name [align_deck $ratio $code $stop $name]]
+            lappend names $request $name
+        }
+        spice::batch $decks
+        foreach {request name} $names {
+            set time [alignment [lindex $request 0] [measure::wave [file join $folder cases $name.txt]]]
+            if {$time ne {}} { dict set found $request $time }
+        }
+    }
+    if {[dict size $found] < [llength $requests]} { error "the divider gave no count in the alignment runs" }
+    return [lmap request $requests {dict get $found $request}]
 }
 
 # ------------------------------------------------------------------ cases
 # A case is a list of windows {kind offset}, each window opened by one
 # reference rise placed offset after one reference period from the last.
-# INJ_EN starts at a level and changes at edges {window delay level}; a hold stops the reference at a
-# share of the last window's period and adds window ends after it.
+# INJ_EN starts at a level and changes at edges {window delay level}.  A
+# hold {share count} stops the reference at that share of the last period,
+# and the run goes on for count windows of the ring, with 15% to spare for
+# a ring that the held level slows.
 proc case_deck {name group ratio code align windows inject hold} {
     global reference_period
     set rises {}
@@ -352,22 +412,20 @@ proc case_deck {name group ratio code align windows inject hold} {
         lappend kinds [list $kind $offset $time]
     }
     set hold_time {}
-    set extra 1
+    set held 0
     if {$hold ne {}} {
-        lassign $hold share extra
+        lassign $hold share held
         set hold_time [expr {$time + $share * $reference_period}]
     }
-    set ends {}
-    for {set index 1} {$index <= $extra} {incr index} { lappend ends [expr {$time + $index * $reference_period}] }
-    set stop [expr {[lindex $ends end] + 0.2e-9}]
+    set stop [expr {$time + (1 + 1.15 * $held) * $reference_period + 0.2e-9}]
     set edges {}
     foreach edge [lassign $inject start] {
         lassign $edge window delay level
         lappend edges [list [expr {[lindex $kinds $window 2] + $delay}] $level]
     }
     set text [wave_deck "$group, N = $ratio" $ratio $code [reference_source $rises $hold_time] [pwl $start $edges] $stop $name]
-    return [list $text [dict create name $name group $group ratio $ratio align $align kinds $kinds ends $ends \
-        stop $stop held [expr {$hold ne {}}]]]
+    return [list $text [dict create name $name group $group ratio $ratio align $align kinds $kinds \
+        held $held stop $stop]]
 }
 
 proc case_result {wave meta} {
@@ -376,6 +434,7 @@ proc case_result {wave meta} {
     set period [expr {$reference_period / $ratio}]
     set align  [dict get $meta align]
     set kinds  [dict get $meta kinds]
+    set times  [dict get $wave time]
 
     set ck_rises   [edges $wave v(ck) rise]
     set ck_falls   [edges $wave v(ck) fall]
@@ -389,16 +448,50 @@ proc case_result {wave meta} {
         error "[dict get $meta name]: [llength $references] reference rises where the case has [llength $kinds]"
     }
 
-    # Windows of N ring periods end half a ring period before each reference
-    # rise, so no edge of a running ring sits on a boundary.
-    set marks [lmap time [concat $references [dict get $meta ends]] {expr {$time - $period / 2}}]
-    measure::covers [dict get $wave time] [lindex $marks 0] [lindex $marks end]
+    # While the reference runs, the windows are its periods, moved half a
+    # ring period early so that no edge of a running ring sits on a
+    # boundary.  With the reference stopped they are N periods of the ring
+    # as it runs with the held level, from half a period before its first
+    # edge, the period being the mean over the held run.
+    set marks [lmap time $references {expr {$time - $period / 2}}]
+    set held_start [expr {[lindex $references end] + $reference_period - $period / 2}]
+    lappend marks $held_start
+    set held [dict get $meta held]
+    set held_period {}
+    if {$held > 0} {
+        set held_rises [lmap time $ck_rises { if {$time <= $held_start} continue; set time }]
+        if {[llength $held_rises] < 2} { error "[dict get $meta name]: the ring stopped with the reference" }
+        set held_period [expr {([lindex $held_rises end] - [lindex $held_rises 0]) / ([llength $held_rises] - 1)}]
+        set first [expr {[lindex $held_rises 0] - $held_period / 2}]
+        for {set index 0} {$index <= $held} {incr index} {
+            lappend marks [expr {$first + $index * $ratio * $held_period}]
+        }
+    }
+    measure::covers $times [lindex $marks 0] [lindex $marks end]
     set counts [measure::count_between $marks $ck_rises]
+    if {$held > 0} {
+        set gap [llength $references]
+        set counts [lreplace $counts $gap $gap]
+    }
 
     set pulses [lmap pulse [measure::pulse_widths $ck_rises $ck_falls] {
         if {[lindex $pulse 2] < $align - 1.5 * $period} continue
         set pulse
     }]
+
+    # F's fall to CK's rise at the marked edges after the stop, and at the
+    # ring's own edges
+    set held_edges {}
+    set natural {}
+    set marked {}
+    foreach mark [edges $wave v(ckdiv) rise] {
+        if {$mark > $held_start} { lappend marked [first_after $ck_rises $mark] }
+    }
+    foreach rise $ck_rises {
+        if {$rise <= $held_start + $period} continue
+        set delay [expr {$rise - [last_before $f_falls $rise]}]
+        if {$rise in $marked} { lappend held_edges $delay } else { lappend natural $delay }
+    }
 
     set windows {}
     foreach reference $references kind $kinds count [lrange $counts 0 [llength $references]-1] {
@@ -416,44 +509,39 @@ proc case_result {wave meta} {
         foreach time $sel_rises { if {$time < $f_fall} { set opened $time } }
         if {$opened ne {} && $opened > $f_fall - $period} {
             dict set window set_margin   [expr {$f_fall - $opened}]
-            dict set window reset_delay  [expr {[first_after $sel_falls $rise] - $rise}]
-            dict set window reset_margin [expr {[first_after $f_rises $rise] - [first_after $selb_rises $rise]}]
+            dict set window reset_delay  [expr {[first_after $sel_falls $opened] - $rise}]
+            dict set window reset_margin [expr {[first_after $f_rises $rise] - [first_after $selb_rises $opened]}]
         }
         lappend windows $window
     }
-    return [dict create ratio $ratio counts $counts pulses $pulses windows $windows rises $ck_rises]
+    return [dict create ratio $ratio counts $counts pulses $pulses windows $windows rises $ck_rises \
+        held_start $held_start held_period $held_period held_edges $held_edges natural $natural]
 }
 
 # ------------------------------------------------------------------ codes
 set targets [lmap ratio $ratios {expr {$ratio / $reference_period}}]
-set bands [choose_bands $targets]
-set requests {}
-foreach ratio $ratios target $targets band $bands {
-    lappend requests [list $ratio $band $target] [list $ratio $band [expr {$target * (1 + $detune)}]]
-}
 set codes [dict create]
-foreach ratio $ratios band $bands {tuned fast} [fine_codes $requests] {
-    dict set codes $ratio tuned [list $band $tuned]
+foreach ratio $ratios target $targets result [search $ratios $targets] {
+    lassign $result band fine slope
+    set fast [expr {$fine + round($detune * $target / $slope)}]
+    if {$fast > 1023} { error "no fine code 0.5% above the tuned one at N = $ratio" }
+    dict set codes $ratio tuned [list $band $fine]
     dict set codes $ratio fast  [list $band $fast]
     spice::figure band_$ratio $band %d
-    spice::figure fine_$ratio $tuned %d
+    spice::figure fine_$ratio $fine %d
     spice::figure fine_fast_$ratio $fast %d
 }
 
 # ------------------------------------------------------------------ alignment runs
-set decks {}
+set requests {}
 foreach ratio $ratios {
-    foreach tune {tuned fast} {
-        lappend decks [list [file join $folder cases] align_${tune}_$ratio \
-            [align_deck $ratio [dict get $codes $ratio $tune] align_${tune}_$ratio]]
-    }
+    foreach tune {tuned fast} { lappend requests [list $ratio [dict get $codes $ratio $tune]] }
 }
-spice::batch $decks
 set aligns [dict create]
-foreach ratio $ratios {
+foreach request $requests time [alignments $requests] {
+    lassign $request ratio code
     foreach tune {tuned fast} {
-        set wave [measure::wave [file join $folder cases align_${tune}_$ratio.txt]]
-        dict set aligns $ratio $tune [alignment $ratio $wave]
+        if {[dict get $codes $ratio $tune] eq $code} { dict set aligns $ratio $tune $time }
     }
 }
 
@@ -463,41 +551,31 @@ for {set k 0} {$k < 8} {incr k} { lappend phases [expr {($k + 0.5) / 8}] }
 
 set decks {}
 set metas {}
+set r1 [dict create]
 foreach ratio $ratios {
-    set tuned [dict get $codes $ratio tuned]
-    set fast  [dict get $codes $ratio fast]
-
-    # Steady injection, then the reference stepped across the window from
-    # its steady place.  An early step is undone in the next period, because
-    # a reference ahead of ADMIT leaves the ring where it was; a late step
-    # moves the ring, so the reference keeps the shift.  Steps past the first
-    # few get one more period to settle after a time-out.
-    set steps {}
-    for {set index $steps_early} {$index >= 1} {incr index -1} {
+    # Steady injection, one period with injection off as the free copy, and
+    # the reference stepped across the window from its steady place.  An
+    # early step is undone in the next period, because a reference ahead of
+    # ADMIT leaves the ring where it was.  A late step moves the ring, so the
+    # reference keeps the shift; two periods at the end let it settle after
+    # the steps past the time-out.  The deck ends with the reference held
+    # high from a phase in its high half, which gives the same waveform for
+    # the phases 0.5/8 to 3.5/8.
+    set windows {{capture 0} {steady 0} {steady 0} {copy 0} {relock 0}}
+    set half [expr {$reference_period / 2}]
+    set inject [list 1 [list 2 $half 0] [list 3 $half 1]]
+    for {set index 1} {$index <= $steps_early} {incr index} {
         set offset [expr {-$index * $step_size}]
-        lappend steps [list [list test $offset] [list settle [expr {-$offset}]]]
+        lappend windows [list test $offset] [list settle [expr {-$offset}]]
     }
     for {set index 1} {$index <= $steps_late} {incr index} {
-        set step [list [list test [expr {$index * $step_size}]]]
-        if {$index > $steps_unsettled} { lappend step {settle 0} }
-        lappend steps $step
+        lappend windows [list test [expr {$index * $step_size}]]
     }
-    set half [expr {([llength $steps] + 1) / 2}]
-    set first [list {capture 0}]
-    for {set index 0} {$index < $steady_windows} {incr index} { lappend first {steady 0} }
-    set second [list {capture 0} {steady 0}]
-    foreach step [lrange $steps 0 $half-1] { lappend first {*}$step }
-    foreach step [lrange $steps $half end] { lappend second {*}$step }
-    lappend second {steady 0}
-    set align [dict get $aligns $ratio tuned]
-    lassign [case_deck sweep_a_$ratio sweep $ratio $tuned $align $first 1 {}] text meta
-    lappend decks [list [file join $folder cases] sweep_a_$ratio $text [dict get $meta stop]]
-    lappend metas $meta
-
-    # The second half ends with the reference held high from a phase in its
-    # high half; phases 0.5/8 to 3.5/8 give the same waveform.
-    lassign [case_deck sweep_b_$ratio sweep $ratio $tuned $align $second 1 [list [lindex $phases 0] $held_windows]] text meta
-    lappend decks [list [file join $folder cases] sweep_b_$ratio $text [dict get $meta stop]]
+    lappend windows {settle 0} {settle 0}
+    set hold [list [lindex $phases 0] $held_windows]
+    lassign [case_deck sweep_$ratio sweep $ratio [dict get $codes $ratio tuned] [dict get $aligns $ratio tuned] \
+        $windows $inject $hold] text meta
+    lappend decks [list [file join $folder cases] sweep_$ratio $text [dict get $meta stop]]
     lappend metas $meta
 
     # Injection disabled at each phase and enabled at the same phase one
@@ -505,7 +583,7 @@ foreach ratio $ratios {
     # reference late, inside the capture range; a slow one would meet it
     # early, where the range is one gate wide.  The deck ends with the
     # reference held low from a phase in its low half.
-    set windows [list {capture 0} {steady 0}]
+    set windows {{capture 0} {steady 0}}
     set inject 1
     foreach phase $phases {
         set on [llength $windows]
@@ -514,15 +592,10 @@ foreach ratio $ratios {
         lappend inject [list [expr {$on + 1}] [expr {$phase * $reference_period}] 1]
     }
     lappend windows {relock 0} {steady 0}
-    set align [dict get $aligns $ratio fast]
-    lassign [case_deck enable_$ratio enable $ratio $fast $align $windows $inject [list [lindex $phases end] $held_windows]] text meta
+    set hold [list [lindex $phases end] $held_windows]
+    lassign [case_deck enable_$ratio enable $ratio [dict get $codes $ratio fast] [dict get $aligns $ratio fast] \
+        $windows $inject $hold] text meta
     lappend decks [list [file join $folder cases] enable_$ratio $text [dict get $meta stop]]
-    lappend metas $meta
-
-    # the free copy: the steady case with injection off
-    set windows [list {capture 0} {steady 0} {steady 0}]
-    lassign [case_deck copy_$ratio copy $ratio $tuned [dict get $aligns $ratio tuned] $windows 0 {}] text meta
-    lappend decks [list [file join $folder cases] copy_$ratio $text [dict get $meta stop]]
     lappend metas $meta
 }
 spice::batch [lsort -decreasing -real -index 3 $decks]
@@ -534,102 +607,116 @@ foreach meta $metas {
     lappend results [dict merge $meta [case_result $wave $meta]]
 }
 
-# Edge counts and shortest pulses by case.  The steady part is the first
-# sweep deck up to its first step.
+# Edge counts, and shortest pulses by case: steady up to the first step of
+# the sweep, the sweep, enable and disable, and the held reference after
+# its last rise.
 set shortest [dict create steady 100.0 sweep 100.0 enable 100.0 held 100.0]
 set count_errors 0
 foreach result $results {
-    set group [dict get $result group]
-    if {$group eq "copy"} continue
     set ratio [dict get $result ratio]
+    set period [expr {$reference_period / $ratio}]
     set kinds [dict get $result kinds]
-    set last_reference [lindex $kinds end 2]
     set first_step [lsearch -index 0 $kinds test]
-    set steady_end [expr {$first_step < 0 ? 0 : [lindex $kinds $first_step 2] - $reference_period / $ratio}]
+    set steady_end [expr {$first_step < 0 ? 0 : [lindex $kinds $first_step 2] - $period}]
+    set held_start [expr {[lindex $kinds end 2] + $reference_period - $period / 2}]
     foreach pulse [dict get $result pulses] {
         lassign $pulse level width start
-        set value [percent $width $ratio]
-        set case $group
-        if {[dict get $result held] && $start > $last_reference + $reference_period - $reference_period / $ratio / 2} {
+        set case [dict get $result group]
+        if {[dict get $result held] > 0 && $start > $held_start} {
             set case held
+        } elseif {$case eq "sweep" && $start < $steady_end} {
+            set case steady
         }
-        dict set shortest $case [expr {min([dict get $shortest $case], $value)}]
-        if {$group eq "sweep" && $start < $steady_end} {
-            dict set shortest steady [expr {min([dict get $shortest steady], $value)}]
-        }
+        dict set shortest $case [expr {min([dict get $shortest $case], [percent $width $ratio])}]
     }
-    foreach count [dict get $result counts] index [lsearch -all [dict get $result counts] *] {
+    set index 0
+    foreach count [dict get $result counts] {
         if {$count != $ratio} {
             incr count_errors
             puts [format "%s: %d rising edges of CK in window %d" [dict get $result name] $count $index]
         }
+        incr index
     }
 }
 
-# Injected high time against its neighbours, and the next edges against the
-# free copy from the same point of its count.
-set r1_high {}
-set r1_step {}
-foreach ratio $ratios {
-    foreach result $results { if {[dict get $result name] eq "copy_$ratio"} { set copy $result } }
-    set copy_rises [dict get $copy rises]
-    set copy_edge [dict get [lindex [dict get $copy windows] 1] edge]
+foreach result $results {
+    if {[dict get $result group] ne "sweep"} continue
+    set ratio [dict get $result ratio]
+    set rises [dict get $result rises]
+    set windows [dict get $result windows]
+
+    # The injected high time against its neighbours, and the next edges
+    # against the free copy, the period with injection off, from the same
+    # point of the count.
+    set copy [lsearch -inline -index 1 [lmap window $windows {list [dict get $window edge] [dict get $window kind]}] copy]
+    set copy_edge [lindex $copy 0]
     set worst_high 0.0
     set worst_step 0.0
-    foreach result $results {
-        if {[dict get $result name] ne "sweep_a_$ratio"} continue
-        set rises [dict get $result rises]
-        foreach window [dict get $result windows] {
-            if {[dict get $window kind] ne "steady"} continue
-            lassign [dict get $window high] before injected after
-            set worst_high [largest [list $worst_high [expr {$injected - ($before + $after) / 2}]]]
-            set edge [dict get $window edge]
-            for {set k 1} {$k <= $copy_edges} {incr k} {
-                set ring [expr {[lindex $rises $edge+$k] - [lindex $rises $edge]}]
-                set free [expr {[lindex $copy_rises $copy_edge+$k] - [lindex $copy_rises $copy_edge]}]
-                set worst_step [largest [list $worst_step [expr {$ring - $free}]]]
-            }
+    foreach window $windows {
+        if {[dict get $window kind] ne "steady"} continue
+        lassign [dict get $window high] before injected after
+        set worst_high [largest [list $worst_high [expr {$injected - ($before + $after) / 2}]]]
+        set edge [dict get $window edge]
+        for {set k 1} {$k <= $copy_edges} {incr k} {
+            set ring [expr {[lindex $rises $edge+$k] - [lindex $rises $edge]}]
+            set free [expr {[lindex $rises $copy_edge+$k] - [lindex $rises $copy_edge]}]
+            set worst_step [largest [list $worst_step [expr {$ring - $free}]]]
         }
     }
+    dict set r1 $ratio [list $worst_high $worst_step]
     spice::figure r1_high_ps_$ratio [expr {$worst_high * 1e12}] %.1f
     spice::figure r1_step_ps_$ratio [expr {$worst_step * 1e12}] %.1f
-    lappend r1_high $worst_high
-    lappend r1_step $worst_step
+    set free_count [expr {[lindex $rises $copy_edge] - [lindex $rises $copy_edge-$ratio]}]
+    spice::figure tune_error_ps_$ratio [expr {($free_count - $reference_period) * 1e12}] %.1f
 
-    set copy_windows [dict get $copy windows]
-    set copy_period [expr {([dict get [lindex $copy_windows 2] rise] - [dict get [lindex $copy_windows 1] rise]) / $ratio}]
-    spice::figure tune_error_ps_$ratio [expr {($reference_period - $ratio * $copy_period) * 1e12}] %.1f
+    # Capture range: the longest run of neighbouring steps whose delay from
+    # the reference to CK's rise stays within 20 ps, given as reference rise
+    # minus F's natural fall.  Earlier, ADMIT holds CK and the delay grows;
+    # later, the time-out raises CK and the delay shrinks.
+    set steps {}
+    foreach window $windows {
+        if {[dict get $window kind] ne "test"} continue
+        lappend steps [list [expr {[dict get $window reference] - [dict get $window f_fall]}] \
+            [expr {[dict get $window rise] - [dict get $window reference]}]]
+    }
+    set steps [lsort -real -index 0 $steps]
+    set best {0 0}
+    for {set first 0} {$first < [llength $steps]} {incr first} {
+        set low [lindex $steps $first 1]
+        set high $low
+        for {set last $first} {$last + 1 < [llength $steps]} {incr last} {
+            set delay [lindex $steps $last+1 1]
+            if {max($high, $delay) - min($low, $delay) > 20e-12} break
+            set low [expr {min($low, $delay)}]
+            set high [expr {max($high, $delay)}]
+        }
+        if {$last - $first > [lindex $best 1] - [lindex $best 0]} { set best [list $first $last] }
+    }
+    foreach step $steps {
+        lassign $step offset delay
+        puts [format "N = %d: reference %+5.0f ps from F's fall, CK rise %5.0f ps after it" \
+            $ratio [expr {$offset * 1e12}] [expr {$delay * 1e12}]]
+    }
+    lassign $best first last
+    set run [lrange $steps $first $last]
+    set delays [lsort -real [lmap step $run {lindex $step 1}]]
+    spice::figure capture_early_ps_$ratio [expr {[lindex $run 0 0] * 1e12}] %.0f
+    spice::figure capture_late_ps_$ratio [expr {[lindex $run end 0] * 1e12}] %.0f
+    spice::figure injection_delay_ps_$ratio [expr {[lindex $delays [expr {[llength $delays] / 2}]] * 1e12}] %.1f
+    spice::figure reference_steady_ps_$ratio [expr {[steady_offset $windows] * 1e12}] %.0f
 }
 
-# Capture range: the steps whose CK rise keeps the steady delay from the
-# reference within 10 ps, given as reference rise minus F's natural fall.
-foreach ratio $ratios {
-    set delays {}
-    set steps {}
-    foreach result $results {
-        if {[dict get $result group] ne "sweep" || [dict get $result ratio] != $ratio} continue
-        foreach window [dict get $result windows] {
-            set delay [expr {[dict get $window rise] - [dict get $window reference]}]
-            set offset [expr {[dict get $window reference] - [dict get $window f_fall]}]
-            switch -- [dict get $window kind] {
-                steady { lappend delays $delay }
-                test   { lappend steps [list $offset $delay] }
-            }
-        }
+# Marked edges with the reference held high (ADMIT sets them) and low (the
+# time-out does), against the ring's own edges, as F's fall to CK's rise
+foreach result $results {
+    if {[dict get $result held] == 0 || [llength [dict get $result held_edges]] == 0} continue
+    set level [expr {[dict get $result group] eq "sweep" ? "high" : "low"}]
+    set ratio [dict get $result ratio]
+    set natural [lsort -real [dict get $result natural]]
+    spice::figure held_${level}_edge_ps_$ratio [expr {[largest [dict get $result held_edges]] * 1e12}] %.0f
+    if {$level eq "high"} {
+        spice::figure natural_edge_ps_$ratio [expr {[lindex $natural [expr {[llength $natural] / 2}]] * 1e12}] %.0f
     }
-    set delays [lsort -real $delays]
-    set steady [lindex $delays [expr {[llength $delays] / 2}]]
-    set captured {}
-    foreach step [lsort -real -index 0 $steps] {
-        lassign $step offset delay
-        puts [format "N = %d: reference %+5.0f ps from F's fall, CK rise %4.0f ps after it" \
-            $ratio [expr {$offset * 1e12}] [expr {$delay * 1e12}]]
-        if {abs($delay - $steady) <= 10e-12} { lappend captured $offset }
-    }
-    if {[llength $captured] == 0} { error "no step of the sweep at N = $ratio kept the steady delay" }
-    spice::figure injection_delay_ps_$ratio [expr {$steady * 1e12}] %.1f
-    spice::figure capture_early_ps_$ratio [expr {[tcl::mathfunc::min {*}$captured] * 1e12}] %.0f
-    spice::figure capture_late_ps_$ratio [expr {[tcl::mathfunc::max {*}$captured] * 1e12}] %.0f
 }
 
 # Window timing over every window that opened: SEL up before F's fall,
@@ -653,8 +740,8 @@ spice::figure reset_delay_ps [expr {[tcl::mathfunc::max {*}$reset_delay] * 1e12}
 foreach case {steady sweep enable held} {
     spice::figure ${case}_min_pulse_pct [dict get $shortest $case] %.2f
 }
-spice::figure r1_high_ps [expr {[largest $r1_high] * 1e12}] %.1f
-spice::figure r1_step_ps [expr {[largest $r1_step] * 1e12}] %.1f
+spice::figure r1_high_ps [expr {[largest [lmap {ratio pair} $r1 {lindex $pair 0}]] * 1e12}] %.1f
+spice::figure r1_step_ps [expr {[largest [lmap {ratio pair} $r1 {lindex $pair 1}]] * 1e12}] %.1f
 spice::figure min_pulse_pct [tcl::mathfunc::min {*}[dict values $shortest]] %.2f
 spice::figure count_errors $count_errors %d
 puts [format "glitch bench at %s: %.1f minutes" $corner [expr {([clock milliseconds] - $started) / 60000.0}]]

@@ -22,11 +22,11 @@ set ki          8
 set phase_step  200e-12
 # Injection moves the lock point by the untrimmed offset, so the integral
 # path starts at a full LSB a cycle before it gears down.
-set pll_gears   {0 0 12 1 24 2}
-set mdll_gears  {36 0 68 2 76 3}
-set inject_at   36
+set pll_gears   {0 0 12 1}
+set mdll_gears  {24 0 52 2 58 3}
+set inject_at   24
 set hold        32
-set last_cycle  116
+set last_cycle  92
 set start_edge  80e-9
 
 # ------------------------------------------------------------------ preset codes
@@ -36,6 +36,8 @@ spice::figure preset_band $band %d
 spice::figure preset_fine $fine %d
 spice::figure preset_mhz [expr {$preset_hz / 1e6}] %.3f
 spice::figure kdco_khz_per_lsb [expr {$lsb_hz / 1e3}] %.2f
+spice::figure search_minutes [expr {([clock milliseconds] - $started) / 60000.0}] %.1f
+set placing [clock milliseconds]
 
 # ------------------------------------------------------------------ logic
 # Bit lists go to d_cosim most significant bit first.
@@ -149,6 +151,9 @@ for {set pass 0} {$pass < 6 && !$placed} {incr pass} {
 }
 if {!$placed} { error [format "the phase step could not be placed, %.1f ps after %d runs" [expr {$error * 1e12}] $pass] }
 spice::figure initial_phase_error_ps [expr {$error * 1e12}] %.1f
+spice::figure place_runs [expr {$pass + 1}] %d
+spice::figure place_minutes [expr {([clock milliseconds] - $placing) / 60000.0}] %.1f
+set closing [clock milliseconds]
 
 # ------------------------------------------------------------------ closed loop
 # The first acting reference edge is the one just after the marked edge.
@@ -165,7 +170,8 @@ set log [spice::run [file join $folder closed] loop \
         [concat $vectors i(Vsupply_bias) i(Vsupply_dco) i(Vsupply_div) i(Vsupply_sel) \
                 i(Vsupply_dtc) i(Vsupply_bbpd) i(Vsupply_buf)]]]
 set values [spice::values $log]
-spice::figure tran_steps [spice::value $values tran_steps] %.0f
+spice::figure loop_steps [spice::value $values tran_steps] %.0f
+spice::figure loop_minutes [expr {([clock milliseconds] - $closing) / 60000.0}] %.1f
 spice::figure run_minutes [expr {([clock milliseconds] - $started) / 60000.0}] %.1f
 
 # ------------------------------------------------------------------ figures

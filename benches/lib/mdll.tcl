@@ -150,7 +150,7 @@ proc mdll::frequency_deck {band fine cycles slowest} {
     set options [dict create band $band fine $fine dtc 64 inj_en 0 reference "Vreference refsource 0 0"]
     set text "* DCO code search, band $band fine $fine\n"
     append text [mdll::core $options]
-    set settle 10
+    set settle 6
     set last [expr {$settle + $cycles}]
     set stop [expr {($last + 1) / $slowest}]
     append text "\n.options method=trap\n"
@@ -162,7 +162,7 @@ proc mdll::frequency_deck {band fine cycles slowest} {
 }
 
 # Below 250 MHz no band is of use, which bounds the runs.
-proc mdll::frequencies {folder codes {cycles 20} {slowest 250e6}} {
+proc mdll::frequencies {folder codes {cycles 16} {slowest 250e6}} {
     set decks {}
     foreach code $codes {
         lassign $code band fine
@@ -178,29 +178,44 @@ proc mdll::frequencies {folder codes {cycles 20} {slowest 250e6}} {
     return $result
 }
 
-# Band first, by bisection at mid fine code, then the fine code by secant
-# steps.  Returns band, fine and the frequency found.
+# Five bands at mid code first, with the band found from the ring period,
+# which a capacitor bank makes nearly linear in the band code.  Then the ends
+# of the nearest bands, and secant steps on the fine code.  Returns band,
+# fine, the frequency found and the band's mean LSB in Hz.
 proc mdll::search {folder target} {
-    set low 0
-    set high 31
-    set memo [dict create]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        set frequency [lindex [mdll::frequencies $folder [list [list $middle 512]]] 0]
-        dict set memo $middle $frequency
-        if {$frequency < $target} { set low $middle } else { set high $middle }
-    }
-    foreach band [list $low $high] {
-        if {![dict exists $memo $band]} {
-            dict set memo $band [lindex [mdll::frequencies $folder [list [list $band 512]]] 0]
+    set probes {0 8 16 24 31}
+    set frequencies [mdll::frequencies $folder [lmap band $probes {list $band 512}]]
+    set periods [lmap frequency $frequencies {expr {1.0 / $frequency}}]
+    set guess 31
+    for {set i 0} {$i < 4} {incr i} {
+        set period_a [lindex $periods $i]
+        set period_b [lindex $periods [expr {$i + 1}]]
+        if {1.0 / $target <= $period_a && 1.0 / $target >= $period_b} {
+            set band_a [lindex $probes $i]
+            set band_b [lindex $probes [expr {$i + 1}]]
+            set guess [expr {round($band_a + (1.0 / $target - $period_a) * ($band_b - $band_a) / ($period_b - $period_a))}]
+            break
         }
     }
-    set band [expr {abs([dict get $memo $low] - $target) < abs([dict get $memo $high] - $target) ? $low : $high}]
+    if {1.0 / $target > [lindex $periods 0]} { set guess 0 }
 
-    lassign [mdll::frequencies $folder [list [list $band 0] [list $band 1023]]] bottom top
-    if {$target < $bottom || $target > $top} {
-        error [format "band %d spans %.1f to %.1f MHz and misses %.1f MHz" $band [expr {$bottom / 1e6}] [expr {$top / 1e6}] [expr {$target / 1e6}]]
+    # ends of the nearest bands; the one with the target nearest its middle wins
+    set bands [lsort -integer -unique [lmap band [list [expr {$guess - 1}] $guess [expr {$guess + 1}]] {
+        expr {min(31, max(0, $band))}}]]
+    set codes {}
+    foreach band $bands { lappend codes [list $band 0] [list $band 1023] }
+    set ends [mdll::frequencies $folder $codes 16 [expr {0.5 * $target}]]
+    set best {}
+    foreach band $bands {bottom top} $ends {
+        if {$target < $bottom || $target > $top} continue
+        set margin [expr {min($target - $bottom, $top - $target) / ($top - $bottom)}]
+        if {$best eq {} || $margin > [lindex $best 0]} { set best [list $margin $band $bottom $top] }
     }
+    if {$best eq {}} {
+        error [format "no band of %s holds %.1f MHz" $bands [expr {$target / 1e6}]]
+    }
+    lassign $best margin band bottom top
+
     set points [list [list 0 $bottom] [list 1023 $top]]
     for {set step 0} {$step < 3} {incr step} {
         lassign [lindex $points end-1] code_a frequency_a
@@ -208,11 +223,11 @@ proc mdll::search {folder target} {
         set fine [expr {round($code_a + ($target - $frequency_a) * ($code_b - $code_a) / ($frequency_b - $frequency_a))}]
         set fine [expr {min(1023, max(0, $fine))}]
         if {$fine in [lmap point $points {lindex $point 0}]} { break }
-        set frequency [lindex [mdll::frequencies $folder [list [list $band $fine]] 40 [expr {0.9 * $target}]] 0]
+        set frequency [lindex [mdll::frequencies $folder [list [list $band $fine]] 32 [expr {0.9 * $target}]] 0]
         lappend points [list $fine $frequency]
         if {abs($frequency - $target) / $target < 5e-5} { break }
     }
-    set best [lindex [lsort -real -index 1 [lmap point $points {
+    set nearest [lindex [lsort -real -index 1 [lmap point $points {
         list [lindex $point 0] [expr {abs([lindex $point 1] - $target)}] [lindex $point 1]}]] 0]
-    return [list $band [lindex $best 0] [lindex $best 2] [expr {($top - $bottom) / 1023.0}]]
+    return [list $band [lindex $nearest 0] [lindex $nearest 2] [expr {($top - $bottom) / 1023.0}]]
 }

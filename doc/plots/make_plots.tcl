@@ -8,12 +8,13 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
 source benches/lib/measure.tcl
 
-set config signoff/crisp-inject.toml
+set configs {dco signoff/crisp-inject.toml loop benches/long.toml}
 set out    [file join build plots]
 file mkdir $out
 
 proc run_folder {bench} {
-    global config
+    global configs
+    set config [dict get $configs $bench]
     set folder [file join build signoff crisp-inject.sim.$bench spec $bench tt]
     if {![file exists [file join $folder command.log]]} {
         exec signoff sim $config $bench --corner tt >@ stdout 2>@ stderr

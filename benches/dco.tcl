@@ -1,0 +1,240 @@
+# ==============================================================================
+# dco.tcl -- ring DCO bands, fine range and gain at one corner
+# ==============================================================================
+
+set here [file dirname [info script]]
+source [file join $here lib spice.tcl]
+source [file join $here lib measure.tcl]
+
+set vdd    [spice::vdd]
+set folder [spice::dir]
+
+# ------------------------------------------------------------------ settings
+set settle    4
+set cycles    10
+set steps     50
+set segment   64
+set lsb_bands {0 8 16 24 31}
+set low_edge  400.0
+set high_edge 800.0
+set targets   {400 450 500 550 600 650 700 750 800}
+
+# ------------------------------------------------------------------ deck
+# The capacitors stand in for the next stages until their cells load the
+# ring: divider, latch and buffer inputs on CK, the latch on F and ADMIT,
+# the detector on EDGE.
+proc deck {band fine period stop} {
+    global vdd steps
+    set text "* ring DCO, band $band fine $fine\n"
+    append text [spice::includes]
+    append text "Vdco     vdco      0 $vdd\n"
+    append text "Vbias    vbias     0 $vdd\n"
+    append text "Rref     REF       refsource 50\n"
+    append text "Vref     refsource 0 0\n"
+    append text "Vsel     SEL       0 0\n"
+    append text "Vselb    SELB      0 $vdd\n"
+    append text "Vckdiv   CKDIV     0 0\n"
+    for {set bit 0} {$bit < 5} {incr bit} {
+        append text [format "%-8s %-9s 0 %s\n" Vb$bit B$bit [expr {($band >> $bit) & 1 ? $vdd : 0}]]
+    }
+    for {set bit 0} {$bit < 10} {incr bit} {
+        append text [format "%-8s %-9s 0 %s\n" Vf$bit F$bit [expr {($fine >> $bit) & 1 ? $vdd : 0}]]
+    }
+    append text "Cck      CK        0 9f\n"
+    append text "Cf       F         0 2f\n"
+    append text "Cedge    EDGE      0 2f\n"
+    append text "Cadmit   ADMIT     0 2f\n"
+    append text "Xbias    vbias IB vbias 0 crisp_bias\n"
+    append text "Xdco     REF SEL SELB B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 IB CKDIV"
+    append text " CK F EDGE ADMIT vdco 0 crisp_dco\n"
+    append text ".ic v(CK)=0\n"
+    append text ".options method=trap klu\n"
+    append text ".control\n"
+    append text "set wr_singlescale\nset wr_vecnames\n"
+    append text "save v(CK) v(F) v(ADMIT) i(Vdco)\n"
+    append text [format "tran %.4e %.4e 0 %.4e\n" [expr {$period / $steps}] $stop [expr {$period / $steps}]]
+    append text "wrdata band${band}_fine$fine.txt v(CK) v(F) v(ADMIT) i(Vdco)\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# ------------------------------------------------------------------ one run
+# Returns frequency, supply power and ADMIT's lead over F, or an empty list
+# when the run stopped before the last counted edge.
+proc result {band fine} {
+    global folder vdd settle cycles
+    set wave  [measure::wave [file join $folder runs band${band}_fine$fine.txt]]
+    set times [dict get $wave time]
+    set rises [measure::crossings $times [dict get $wave v(ck)] [expr {$vdd / 2}] rise]
+    if {[llength $rises] <= $settle + $cycles} { return {} }
+    set first [lindex $rises $settle]
+    set last  [lindex $rises [expr {$settle + $cycles}]]
+
+    set low  $vdd
+    set high 0.0
+    foreach time $times value [dict get $wave v(ck)] {
+        if {$time < $first || $time > $last} continue
+        set low  [expr {min($low, $value)}]
+        set high [expr {max($high, $value)}]
+    }
+    if {$low > 0.1 * $vdd || $high < 0.9 * $vdd} {
+        error [format "band %d fine %d: CK swings %.2f to %.2f V only" $band $fine $low $high]
+    }
+
+    set falls  [measure::crossings $times [dict get $wave v(f)] [expr {$vdd / 2}] fall]
+    set admits [measure::crossings $times [dict get $wave v(admit)] [expr {$vdd / 2}] fall]
+    set leads {}
+    foreach fall $falls {
+        if {$fall < $first || $fall > $last} continue
+        set before {}
+        foreach admit $admits {
+            if {$admit <= $fall} { set before $admit }
+        }
+        if {$before eq {}} { error "band $band fine $fine: no ADMIT fall before F falls" }
+        lappend leads [expr {$fall - $before}]
+    }
+    if {[llength $leads] == 0} { error "band $band fine $fine: F never falls" }
+
+    set frequency [expr {$cycles / ($last - $first)}]
+    set power [measure::mean_power $times [dict get $wave i(vdco)] $vdd $first $last]
+    set lead  [expr {[tcl::mathop::+ {*}$leads] / [llength $leads]}]
+    return [list $frequency $power $lead]
+}
+
+# Runs every code side by side. A run cut short is repeated once with twice
+# the time before the bench gives up.
+proc measure_codes {codes} {
+    global folder settle cycles
+    set results [dict create]
+    set pending $codes
+    foreach attempt {1 2} {
+        set decks {}
+        foreach code $pending {
+            lassign $code band fine period
+            set stop [expr {$attempt * ($settle + $cycles + 3) * 1.2 * $period}]
+            lappend decks [list [file join $folder runs] band${band}_fine$fine [deck $band $fine $period $stop]]
+        }
+        spice::batch $decks
+        set again {}
+        foreach code $pending {
+            lassign $code band fine period
+            set values [result $band $fine]
+            if {$values eq {}} { lappend again $code } else { dict set results [list $band $fine] $values }
+        }
+        set pending $again
+        if {[llength $pending] == 0} break
+    }
+    if {[llength $pending] > 0} {
+        error "too few ring cycles at band/fine [lmap code $pending {lrange $code 0 1}]"
+    }
+    return $results
+}
+
+# ------------------------------------------------------------------ extremes
+# The slowest and fastest codes set the time step and run length of the
+# others, with periods spread evenly over the band code.
+set extremes [measure_codes {{0 0 4e-9} {31 1023 0.6e-9}}]
+set slowest [expr {1.0 / [lindex [dict get $extremes {0 0}] 0]}]
+set fastest [expr {1.0 / [lindex [dict get $extremes {31 1023}] 0]}]
+
+set codes {}
+for {set band 0} {$band < 32} {incr band} {
+    set period [expr {$slowest + ($fastest - $slowest) * $band / 31.0}]
+    set fines {0 1023}
+    if {$band in $lsb_bands} { lappend fines $segment }
+    foreach fine $fines {
+        if {[dict exists $extremes [list $band $fine]]} continue
+        lappend codes [list $band $fine [expr {$fine == 0 ? $period : $period / 1.2}]]
+    }
+}
+set results [dict merge $extremes [measure_codes $codes]]
+
+# ------------------------------------------------------------------ bands
+# The LSB at the bottom of the fine range, where it is largest in relative
+# terms, comes from one segment's step in a few bands.
+set lows {}
+set highs {}
+set lsb_max 0.0
+for {set band 0} {$band < 32} {incr band} {
+    set low  [lindex [dict get $results [list $band 0]] 0]
+    set high [lindex [dict get $results [list $band 1023]] 0]
+    if {$high <= $low} {
+        error [format "band %d: fine code 1023 gives %.2f MHz, code 0 %.2f MHz" \
+            $band [expr {$high / 1e6}] [expr {$low / 1e6}]]
+    }
+    if {$band in $lsb_bands} {
+        set stepped [lindex [dict get $results [list $band $segment]] 0]
+        if {$stepped <= $low || $stepped >= $high} {
+            error [format "band %d: fine code %d gives %.2f MHz, outside %.2f..%.2f MHz" \
+                $band $segment [expr {$stepped / 1e6}] [expr {$low / 1e6}] [expr {$high / 1e6}]]
+        }
+        set lsb_max [expr {max($lsb_max, ($stepped - $low) / $segment / $low * 100)}]
+    }
+    lappend lows  [expr {$low / 1e6}]
+    lappend highs [expr {$high / 1e6}]
+    spice::figure [format band%02d_lo_mhz $band] [expr {$low / 1e6}] %.2f
+    spice::figure [format band%02d_hi_mhz $band] [expr {$high / 1e6}] %.2f
+    spice::figure [format band%02d_lsb_khz $band] [expr {($high - $low) / 1023 / 1e3}] %.2f
+}
+spice::figure fmin_mhz [lindex $lows 0] %.2f
+spice::figure fmax_mhz [lindex $highs 31] %.2f
+spice::figure lsb_max_pct $lsb_max %.4f
+
+# ------------------------------------------------------------------ adjacent bands
+# A pair counts when either span reaches into 400..800 MHz. The step ratio
+# belongs to the pair with the largest step.
+set overlap_min {}
+set step_max 0.0
+set step_of_span 0.0
+for {set band 0} {$band < 31} {incr band} {
+    set low_a  [lindex $lows $band]
+    set high_a [lindex $highs $band]
+    set low_b  [lindex $lows [expr {$band + 1}]]
+    set high_b [lindex $highs [expr {$band + 1}]]
+    if {max($high_a, $high_b) < $low_edge || min($low_a, $low_b) > $high_edge} continue
+    set narrow [expr {min($high_a - $low_a, $high_b - $low_b)}]
+    set overlap [expr {($high_a - $low_b) / $narrow * 100}]
+    if {$overlap_min eq {} || $overlap < $overlap_min} { set overlap_min $overlap }
+    set centre_a [expr {($low_a + $high_a) / 2}]
+    set centre_b [expr {($low_b + $high_b) / 2}]
+    set step [expr {($centre_b - $centre_a) / (($centre_a + $centre_b) / 2) * 100}]
+    if {$step > $step_max} {
+        set step_max $step
+        set step_of_span [expr {($centre_b - $centre_a) / $narrow}]
+    }
+}
+if {$overlap_min eq {}} { error "no band reaches 400..800 MHz" }
+spice::figure overlap_min_pct $overlap_min %.2f
+spice::figure step_max_pct $step_max %.2f
+spice::figure step_max_of_span $step_of_span %.3f
+
+# ------------------------------------------------------------------ band per frequency
+# The band chosen holds the frequency furthest from its span's ends, in
+# shares of the span, so the most fine codes on either side.
+set held {}
+foreach target $targets {
+    set best -1
+    set margin 0.0
+    for {set band 0} {$band < 32} {incr band} {
+        set low  [lindex $lows $band]
+        set high [lindex $highs $band]
+        if {$target < $low || $target > $high} continue
+        set share [expr {min($target - $low, $high - $target) / ($high - $low)}]
+        if {$best < 0 || $share > $margin} {
+            set best $band
+            set margin $share
+        }
+    }
+    dict set held $target $best
+    spice::figure band_for_$target $best %d
+}
+
+# ------------------------------------------------------------------ gain at 800 MHz
+set band [dict get $held 800]
+if {$band < 0} { error "no band holds 800 MHz" }
+lassign [dict get $results [list $band 0]] low power_low lead_low
+lassign [dict get $results [list $band 1023]] high power_high lead_high
+set share [expr {($high_edge * 1e6 - $low) / ($high - $low)}]
+spice::figure kdco_khz_per_lsb [expr {($high - $low) / 1023 / 1e3}] %.2f
+spice::figure power_mw [expr {($power_low + $share * ($power_high - $power_low)) * 1e3}] %.3f
+spice::figure admit_lead_ps [expr {($lead_low + $share * ($lead_high - $lead_low)) * 1e12}] %.1f

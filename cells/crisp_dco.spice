@@ -1,0 +1,365 @@
+* ==============================================================================
+* crisp_dco.spice -- three-stage ring DCO with injection mux
+* ==============================================================================
+
+.subckt crisp_dco REF SEL SELB B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 IB CKDIV
++ CK F EDGE ADMIT VDD VSS
+
+* ------------------------------------------------------------------ bias mirror
+* IB sets 0.5 uA a unit. VP carries the base current plus the fine DAC, and
+* VN copies it, so every starve finger conducts the VP diode's current.
+XNIB     IB     IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=40  $ long L, mirror match
+XNBASE   VP     IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=56  $ base current, 1.4x IB
+* The diodes sit behind copies of the switch drop (one finger's share of a
+* stage switch), so the starve fingers match them while their switch is on.
+XPD      VP     VP     pd     VDD  sky130_fd_pr__pfet_01v8 w=0.7    l=0.15  ad=0.203   as=0.203   pd=1.98   ps=1.98         $ one starve finger
+XPDS     pd     VSS    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.071  l=0.15  ad=0.311   as=0.311   pd=2.72   ps=2.72         $ one finger of the switch
+XPN      VN     VP     pn     VDD  sky130_fd_pr__pfet_01v8 w=0.7    l=0.15  ad=0.203   as=0.203   pd=1.98   ps=1.98         $ one starve finger
+XPNS     pn     VSS    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.071  l=0.15  ad=0.311   as=0.311   pd=2.72   ps=2.72         $ one finger of the switch
+XND      VN     VN     nd     VSS  sky130_fd_pr__nfet_01v8 w=0.45   l=0.15  ad=0.131   as=0.131   pd=1.48   ps=1.48         $ one starve finger
+XNDS     nd     VDD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.429  l=0.15  ad=0.124   as=0.124   pd=1.44   ps=1.44         $ one finger of the switch
+XDP      VDD    VP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=10     l=5     ad=2.9     as=2.9     pd=20.58  ps=20.58  m=4   $ 1.7 pF, holds VP against kickback
+XDN      VSS    VN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=10     l=5     ad=2.9     as=2.9     pd=20.58  ps=20.58  m=4   $ 1.7 pF, holds VN against kickback
+
+* ------------------------------------------------------------- fine DAC decoder
+* F9..F6 become the thermometer lines T1..T15 (T8 is F9 itself):
+* T(k) = F9 + U(k) and T(k+8) = F9.U(k), U(k) meaning F8..F6 >= k.
+XPDA     A_N    F9     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XNDA     A_N    F9     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XPU1A    u1p1   F8     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2.52   l=0.15  ad=0.731   as=0.731   pd=5.62   ps=5.62         $ 3-stack
+XPU1B    u1p2   F7     u1p1   VDD  sky130_fd_pr__pfet_01v8 w=2.52   l=0.15  ad=0.731   as=0.731   pd=5.62   ps=5.62         $ 3-stack
+XPU1C    U1_N   F6     u1p2   VDD  sky130_fd_pr__pfet_01v8 w=2.52   l=0.15  ad=0.731   as=0.731   pd=5.62   ps=5.62         $ 3-stack
+XNU1A    U1_N   F8     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XNU1B    U1_N   F7     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XNU1C    U1_N   F6     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XPU2A    u2p    F8     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
+XPU2B    U2_N   F7     u2p    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
+XNU2A    U2_N   F8     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XNU2B    U2_N   F7     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XPU3A    u3p    F7     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
+XPU3B    u3p    F6     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
+XPU3C    U3_N   F8     u3p    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
+XNU3A    U3_N   F7     u3n    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XNU3B    u3n    F6     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XNU3C    U3_N   F8     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XPU4     U4_N   F8     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XNU4     U4_N   F8     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XPU5A    u5p    F7     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
+XPU5B    U5_N   F6     u5p    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
+XPU5C    U5_N   F8     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XNU5A    u5n    F7     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XNU5B    u5n    F6     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XNU5C    U5_N   F8     u5n    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XPU6A    U6_N   F8     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XPU6B    U6_N   F7     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XNU6A    U6_N   F8     u6n    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XNU6B    u6n    F7     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XPU7A    U7_N   F8     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XPU7B    U7_N   F7     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XPU7C    U7_N   F6     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XNU7A    U7_N   F8     u7n1   VSS  sky130_fd_pr__nfet_01v8 w=1.26   l=0.15  ad=0.365   as=0.365   pd=3.1    ps=3.1          $ 3-stack
+XNU7B    u7n1   F7     u7n2   VSS  sky130_fd_pr__nfet_01v8 w=1.26   l=0.15  ad=0.365   as=0.365   pd=3.1    ps=3.1          $ 3-stack
+XNU7C    u7n2   F6     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.26   l=0.15  ad=0.365   as=0.365   pd=3.1    ps=3.1          $ 3-stack
+XPT1A    T1     A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XPT1B    T1     U1_N   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XNT1A    T1     A_N    t1n    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XNT1B    t1n    U1_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XPT9A    t9p    A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
+XPT9B    T9     U1_N   t9p    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
+XNT9A    T9     A_N    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XNT9B    T9     U1_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XPT2A    T2     A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XPT2B    T2     U2_N   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XNT2A    T2     A_N    t2n    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XNT2B    t2n    U2_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XPT10A   t10p   A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
+XPT10B   T10    U2_N   t10p   VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
+XNT10A   T10    A_N    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XNT10B   T10    U2_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XPT3A    T3     A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XPT3B    T3     U3_N   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XNT3A    T3     A_N    t3n    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XNT3B    t3n    U3_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XPT11A   t11p   A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
+XPT11B   T11    U3_N   t11p   VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
+XNT11A   T11    A_N    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XNT11B   T11    U3_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XPT4A    T4     A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XPT4B    T4     U4_N   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XNT4A    T4     A_N    t4n    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XNT4B    t4n    U4_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XPT12A   t12p   A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
+XPT12B   T12    U4_N   t12p   VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
+XNT12A   T12    A_N    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XNT12B   T12    U4_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XPT5A    T5     A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XPT5B    T5     U5_N   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XNT5A    T5     A_N    t5n    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XNT5B    t5n    U5_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XPT13A   t13p   A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
+XPT13B   T13    U5_N   t13p   VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
+XNT13A   T13    A_N    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XNT13B   T13    U5_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XPT6A    T6     A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XPT6B    T6     U6_N   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XNT6A    T6     A_N    t6n    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XNT6B    t6n    U6_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XPT14A   t14p   A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
+XPT14B   T14    U6_N   t14p   VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
+XNT14A   T14    A_N    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XNT14B   T14    U6_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XPT7A    T7     A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XPT7B    T7     U7_N   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XNT7A    T7     A_N    t7n    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XNT7B    t7n    U7_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XPT15A   t15p   A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
+XPT15B   T15    U7_N   t15p   VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
+XNT15A   T15    A_N    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XNT15B   T15    U7_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+
+* ------------------------------------------------------------- fine DAC current
+XSS1     VP     T1     sg1    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XSI1     sg1    IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
+XSS2     VP     T2     sg2    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XSI2     sg2    IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
+XSS3     VP     T3     sg3    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XSI3     sg3    IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
+XSS4     VP     T4     sg4    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XSI4     sg4    IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
+XSS5     VP     T5     sg5    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XSI5     sg5    IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
+XSS6     VP     T6     sg6    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XSI6     sg6    IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
+XSS7     VP     T7     sg7    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XSI7     sg7    IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
+XSS8     VP     F9     sg8    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XSI8     sg8    IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
+XSS9     VP     T9     sg9    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XSI9     sg9    IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
+XSS10    VP     T10    sg10   VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XSI10    sg10   IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
+XSS11    VP     T11    sg11   VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XSI11    sg11   IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
+XSS12    VP     T12    sg12   VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XSI12    sg12   IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
+XSS13    VP     T13    sg13   VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XSI13    sg13   IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
+XSS14    VP     T14    sg14   VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XSI14    sg14   IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
+XSS15    VP     T15    sg15   VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XSI15    sg15   IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
+* One unit divided by 64 feeds the binary LSBs. XLP and XLM are weak so that
+* VL sits near VP, which keeps 63 LSBs below one segment at the carries.
+XLI      VL     IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit
+XLP      VL     VL     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=6     ad=0.122   as=0.122   pd=1.42   ps=1.42         $ long L, sets VL
+XLM      VLN    VL     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=6     ad=0.122   as=0.122   pd=1.42   ps=1.42         $ long L, matches XLP
+XLD      VLN    VLN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=64  $ 64 LSB units
+XLS0     VP     F0     lb0    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XLU0     lb0    VLN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ 1 LSB
+XLS1     VP     F1     lb1    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XLU1     lb1    VLN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=2   $ 2 LSB
+XLS2     VP     F2     lb2    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XLU2     lb2    VLN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   $ 4 LSB
+XLS3     VP     F3     lb3    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XLU3     lb3    VLN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=8   $ 8 LSB
+XLS4     VP     F4     lb4    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XLU4     lb4    VLN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=16  $ 16 LSB
+XLS5     VP     F5     lb5    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XLU5     lb5    VLN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=32  $ 32 LSB
+
+* ---------------------------------------------------------------- injection mux
+* CK = NOT(F.SELB + SEL.(REFB + ADMIT)). The injection pull-up is a 3-stack
+* as wide as the 2-stack ring path, so it drives two thirds as hard.
+XPRB     REFB   REF    VDD    VDD  sky130_fd_pr__pfet_01v8 w=8      l=0.15  ad=2.32    as=2.32    pd=16.58  ps=16.58        $ REF tap
+XNRB     REFB   REF    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3.5    l=0.15  ad=1.015   as=1.015   pd=7.58   ps=7.58         $ REF tap
+XP1S     mp     SEL    VDD    VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.15  ad=5.8     as=5.8     pd=40.58  ps=40.58        $ ring path, min L speed
+XP1R     mpr    REFB   VDD    VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.15  ad=5.8     as=5.8     pd=40.58  ps=40.58        $ injection path
+XP1A     mp     ADMIT  mpr    VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.15  ad=5.8     as=5.8     pd=40.58  ps=40.58        $ injection path
+XP1F     CK     F      mp     VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.15  ad=5.8     as=5.8     pd=40.58  ps=40.58        $ ring path, min L speed
+XP1B     CK     SELB   mp     VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.15  ad=5.8     as=5.8     pd=40.58  ps=40.58        $ injection path
+XN1F     CK     F      mnf    VSS  sky130_fd_pr__nfet_01v8 w=7      l=0.15  ad=2.03    as=2.03    pd=14.58  ps=14.58        $ ring path, min L speed
+XN1B     mnf    SELB   VSS    VSS  sky130_fd_pr__nfet_01v8 w=7      l=0.15  ad=2.03    as=2.03    pd=14.58  ps=14.58        $ ring path, min L speed
+XN1R     CK     REFB   mni    VSS  sky130_fd_pr__nfet_01v8 w=5      l=0.15  ad=1.45    as=1.45    pd=10.58  ps=10.58        $ injection path
+XN1A     CK     ADMIT  mni    VSS  sky130_fd_pr__nfet_01v8 w=5      l=0.15  ad=1.45    as=1.45    pd=10.58  ps=10.58        $ injection path
+XN1S     mni    SEL    VSS    VSS  sky130_fd_pr__nfet_01v8 w=5      l=0.15  ad=1.45    as=1.45    pd=10.58  ps=10.58        $ injection path
+
+* --------------------------------------------------------------- starved stages
+* The starve devices sit between the switch and the output, so no internal
+* node dumps charge into the output and the fine code sets the whole slope.
+* Their L is minimum because their channel loads the output.
+XP2      s2p    CK     VDD    VDD  sky130_fd_pr__pfet_01v8 w=30     l=0.15  ad=8.7     as=8.7     pd=60.58  ps=60.58        $ switch, 6x the starve current
+XP2S     CKN    VP     s2p    VDD  sky130_fd_pr__pfet_01v8 w=19.6   l=0.15  ad=2.842   as=3.045   pd=27.72  ps=29.7   nf=28 $ 28 starve fingers
+XN2S     CKN    VN     s2n    VSS  sky130_fd_pr__nfet_01v8 w=12.6   l=0.15  ad=1.827   as=1.957   pd=20.72  ps=22.2   nf=28 $ 28 starve fingers
+XN2      s2n    CK     VSS    VSS  sky130_fd_pr__nfet_01v8 w=12     l=0.15  ad=3.48    as=3.48    pd=24.58  ps=24.58        $ switch, 6x the starve current
+XP3      s3p    CKN    VDD    VDD  sky130_fd_pr__pfet_01v8 w=30     l=0.15  ad=8.7     as=8.7     pd=60.58  ps=60.58        $ switch, 6x the starve current
+XP3S     F      VP     s3p    VDD  sky130_fd_pr__pfet_01v8 w=19.6   l=0.15  ad=2.842   as=3.045   pd=27.72  ps=29.7   nf=28 $ 28 starve fingers
+XN3S     F      VN     s3n    VSS  sky130_fd_pr__nfet_01v8 w=12.6   l=0.15  ad=1.827   as=1.957   pd=20.72  ps=22.2   nf=28 $ 28 starve fingers
+XN3      s3n    CKN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=12     l=0.15  ad=3.48    as=3.48    pd=24.58  ps=24.58        $ switch, 6x the starve current
+
+* ---------------------------------------------------------------- ADMIT replica
+* Stage 3 at half scale with half a bank. Its NMOS side is 1.6x stronger, so
+* ADMIT falls about 50 ps ahead of F at 800 MHz and tracks F over the bands.
+XPA      sap    CKN    VDD    VDD  sky130_fd_pr__pfet_01v8 w=15     l=0.15  ad=4.35    as=4.35    pd=30.58  ps=30.58        $ half of XP3
+XPAS     ADMIT  VP     sap    VDD  sky130_fd_pr__pfet_01v8 w=9.8    l=0.15  ad=1.421   as=1.624   pd=13.86  ps=15.84  nf=14 $ 14 starve fingers
+XNAS     ADMIT  VN     san    VSS  sky130_fd_pr__nfet_01v8 w=9.9    l=0.15  ad=1.435   as=1.566   pd=16.28  ps=17.76  nf=22 $ 22 starve fingers
+XNA      san    CKN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=9.6    l=0.15  ad=2.784   as=2.784   pd=19.78  ps=19.78        $ 0.8 of XN3
+
+* -------------------------------------------------------------------- band bank
+* Bit b switches 2^b unit MIM capacitors onto CKN and F, and 2^b half-size
+* units onto CK and ADMIT. A high bit removes them. CK needs its share
+* because with two loaded nodes the slow bands lose their full swing and the
+* capacitors stop tuning the ring. While a bit is off, XH ties its bottom
+* plates to the ring node, so they never float below ground.
+XPBI0    BN0    B0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XNBI0    BN0    B0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XPBI1    BN1    B1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XNBI1    BN1    B1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XPBI2    BN2    B2     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XNBI2    BN2    B2     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XPBI3    BN3    B3     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XNBI3    BN3    B3     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XPBI4    BN4    B4     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XNBI4    BN4    B4     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XCC0     CK     bc0                sky130_fd_pr__cap_mim_m3_1 w=2      l=2                                                     $ bottom plate on the switch
+XSC0     bc0    BN0    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min per unit, RC under 40 ps
+XHC0     bc0    B0     CK     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCC1     CK     bc1                sky130_fd_pr__cap_mim_m3_1 w=2      l=2                                               m=2   $ bottom plate on the switch
+XSC1     bc1    BN1    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=2   $ min per unit, RC under 40 ps
+XHC1     bc1    B1     CK     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCC2     CK     bc2                sky130_fd_pr__cap_mim_m3_1 w=2      l=2                                               m=4   $ bottom plate on the switch
+XSC2     bc2    BN2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=4   $ min per unit, RC under 40 ps
+XHC2     bc2    B2     CK     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCC3     CK     bc3                sky130_fd_pr__cap_mim_m3_1 w=2      l=2                                               m=8   $ bottom plate on the switch
+XSC3     bc3    BN3    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=8   $ min per unit, RC under 40 ps
+XHC3     bc3    B3     CK     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCC4     CK     bc4                sky130_fd_pr__cap_mim_m3_1 w=2      l=2                                               m=16  $ bottom plate on the switch
+XSC4     bc4    BN4    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=16  $ min per unit, RC under 40 ps
+XHC4     bc4    B4     CK     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCK0     CKN    bk0                sky130_fd_pr__cap_mim_m3_1 w=2.9    l=2.9                                                   $ bottom plate on the switch
+XSK0     bk0    BN0    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min per unit, RC under 40 ps
+XHK0     bk0    B0     CKN    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCK1     CKN    bk1                sky130_fd_pr__cap_mim_m3_1 w=2.9    l=2.9                                             m=2   $ bottom plate on the switch
+XSK1     bk1    BN1    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=2   $ min per unit, RC under 40 ps
+XHK1     bk1    B1     CKN    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCK2     CKN    bk2                sky130_fd_pr__cap_mim_m3_1 w=2.9    l=2.9                                             m=4   $ bottom plate on the switch
+XSK2     bk2    BN2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=4   $ min per unit, RC under 40 ps
+XHK2     bk2    B2     CKN    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCK3     CKN    bk3                sky130_fd_pr__cap_mim_m3_1 w=2.9    l=2.9                                             m=8   $ bottom plate on the switch
+XSK3     bk3    BN3    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=8   $ min per unit, RC under 40 ps
+XHK3     bk3    B3     CKN    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCK4     CKN    bk4                sky130_fd_pr__cap_mim_m3_1 w=2.9    l=2.9                                             m=16  $ bottom plate on the switch
+XSK4     bk4    BN4    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=16  $ min per unit, RC under 40 ps
+XHK4     bk4    B4     CKN    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCF0     F      bf0                sky130_fd_pr__cap_mim_m3_1 w=2.9    l=2.9                                                   $ bottom plate on the switch
+XSF0     bf0    BN0    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min per unit, RC under 40 ps
+XHF0     bf0    B0     F      VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCF1     F      bf1                sky130_fd_pr__cap_mim_m3_1 w=2.9    l=2.9                                             m=2   $ bottom plate on the switch
+XSF1     bf1    BN1    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=2   $ min per unit, RC under 40 ps
+XHF1     bf1    B1     F      VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCF2     F      bf2                sky130_fd_pr__cap_mim_m3_1 w=2.9    l=2.9                                             m=4   $ bottom plate on the switch
+XSF2     bf2    BN2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=4   $ min per unit, RC under 40 ps
+XHF2     bf2    B2     F      VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCF3     F      bf3                sky130_fd_pr__cap_mim_m3_1 w=2.9    l=2.9                                             m=8   $ bottom plate on the switch
+XSF3     bf3    BN3    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=8   $ min per unit, RC under 40 ps
+XHF3     bf3    B3     F      VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCF4     F      bf4                sky130_fd_pr__cap_mim_m3_1 w=2.9    l=2.9                                             m=16  $ bottom plate on the switch
+XSF4     bf4    BN4    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=16  $ min per unit, RC under 40 ps
+XHF4     bf4    B4     F      VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCA0     ADMIT  ba0                sky130_fd_pr__cap_mim_m3_1 w=2      l=2                                                     $ bottom plate on the switch
+XSA0     ba0    BN0    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min per unit, RC under 40 ps
+XHA0     ba0    B0     ADMIT  VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCA1     ADMIT  ba1                sky130_fd_pr__cap_mim_m3_1 w=2      l=2                                               m=2   $ bottom plate on the switch
+XSA1     ba1    BN1    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=2   $ min per unit, RC under 40 ps
+XHA1     ba1    B1     ADMIT  VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCA2     ADMIT  ba2                sky130_fd_pr__cap_mim_m3_1 w=2      l=2                                               m=4   $ bottom plate on the switch
+XSA2     ba2    BN2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=4   $ min per unit, RC under 40 ps
+XHA2     ba2    B2     ADMIT  VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCA3     ADMIT  ba3                sky130_fd_pr__cap_mim_m3_1 w=2      l=2                                               m=8   $ bottom plate on the switch
+XSA3     ba3    BN3    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=8   $ min per unit, RC under 40 ps
+XHA3     ba3    B3     ADMIT  VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCA4     ADMIT  ba4                sky130_fd_pr__cap_mim_m3_1 w=2      l=2                                               m=16  $ bottom plate on the switch
+XSA4     ba4    BN4    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=16  $ min per unit, RC under 40 ps
+XHA4     ba4    B4     ADMIT  VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+
+* --------------------------------------------------------------------- EDGE tap
+* NAND latch: F falling sets EY while CKDIV is high, CKDIV low clears it.
+XPEYA    EY     F      VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, light F load
+XPEYB    EY     EX     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
+XNEYA    EY     F      eyn    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XNEYB    eyn    EX     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XPEXA    EX     CKDIV  VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XPEXB    EX     EY     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
+XNEXA    EX     CKDIV  exn    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XNEXB    exn    EY     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
+XPEO     EDGE   EX     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.26   l=0.15  ad=0.365   as=0.365   pd=3.1    ps=3.1          $ drives the detector
+XNEO     EDGE   EX     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.63   l=0.15  ad=0.183   as=0.183   pd=1.84   ps=1.84         $ drives the detector
+
+* ------------------------------------------------------------------------- wire
+CWCK     CK     VSS    4f    $ wire, 40 um
+CWCKN    CKN    VSS    4f    $ wire, 40 um
+CWF      F      VSS    5f    $ wire, 50 um
+CWADMIT  ADMIT  VSS    3f    $ wire, 30 um
+CWREFB   REFB   VSS    2f    $ wire, 20 um
+CWmp     mp     VSS    2f    $ wire, 10 um
+CWmni    mni    VSS    2f    $ wire, 10 um
+CWVP     VP     VSS    6f    $ wire, 60 um
+CWVN     VN     VSS    6f    $ wire, 60 um
+CWVL     VL     VSS    2f    $ wire, 10 um
+CWVLN    VLN    VSS    2f    $ wire, 20 um
+CWs2p    s2p    VSS    2f    $ wire, 10 um
+CWs2n    s2n    VSS    2f    $ wire, 10 um
+CWs3p    s3p    VSS    2f    $ wire, 10 um
+CWs3n    s3n    VSS    2f    $ wire, 10 um
+CWsap    sap    VSS    2f    $ wire, 10 um
+CWsan    san    VSS    2f    $ wire, 10 um
+CWEY     EY     VSS    2f    $ wire, 10 um
+CWEX     EX     VSS    2f    $ wire, 10 um
+CWA_N    A_N    VSS    2f    $ wire, 20 um
+CWU1_N   U1_N   VSS    2f    $ wire, 20 um
+CWU2_N   U2_N   VSS    2f    $ wire, 20 um
+CWU3_N   U3_N   VSS    2f    $ wire, 20 um
+CWU4_N   U4_N   VSS    2f    $ wire, 20 um
+CWU5_N   U5_N   VSS    2f    $ wire, 20 um
+CWU6_N   U6_N   VSS    2f    $ wire, 20 um
+CWU7_N   U7_N   VSS    2f    $ wire, 20 um
+CWT1     T1     VSS    2f    $ wire, 20 um
+CWT2     T2     VSS    2f    $ wire, 20 um
+CWT3     T3     VSS    2f    $ wire, 20 um
+CWT4     T4     VSS    2f    $ wire, 20 um
+CWT5     T5     VSS    2f    $ wire, 20 um
+CWT6     T6     VSS    2f    $ wire, 20 um
+CWT7     T7     VSS    2f    $ wire, 20 um
+CWT9     T9     VSS    2f    $ wire, 20 um
+CWT10    T10    VSS    2f    $ wire, 20 um
+CWT11    T11    VSS    2f    $ wire, 20 um
+CWT12    T12    VSS    2f    $ wire, 20 um
+CWT13    T13    VSS    2f    $ wire, 20 um
+CWT14    T14    VSS    2f    $ wire, 20 um
+CWT15    T15    VSS    2f    $ wire, 20 um
+CWBN0    BN0    VSS    6f    $ wire, 60 um
+CWBN1    BN1    VSS    6f    $ wire, 60 um
+CWBN2    BN2    VSS    6f    $ wire, 60 um
+CWBN3    BN3    VSS    6f    $ wire, 60 um
+CWBN4    BN4    VSS    6f    $ wire, 60 um
+CWbc0    bc0    VSS    2f    $ wire, plate to switch
+CWbc1    bc1    VSS    2f    $ wire, plate to switch
+CWbc2    bc2    VSS    2f    $ wire, plate to switch
+CWbc3    bc3    VSS    2f    $ wire, plate to switch
+CWbc4    bc4    VSS    2f    $ wire, plate to switch
+CWbk0    bk0    VSS    2f    $ wire, plate to switch
+CWbk1    bk1    VSS    2f    $ wire, plate to switch
+CWbk2    bk2    VSS    2f    $ wire, plate to switch
+CWbk3    bk3    VSS    2f    $ wire, plate to switch
+CWbk4    bk4    VSS    2f    $ wire, plate to switch
+CWbf0    bf0    VSS    2f    $ wire, plate to switch
+CWbf1    bf1    VSS    2f    $ wire, plate to switch
+CWbf2    bf2    VSS    2f    $ wire, plate to switch
+CWbf3    bf3    VSS    2f    $ wire, plate to switch
+CWbf4    bf4    VSS    2f    $ wire, plate to switch
+CWba0    ba0    VSS    2f    $ wire, plate to switch
+CWba1    ba1    VSS    2f    $ wire, plate to switch
+CWba2    ba2    VSS    2f    $ wire, plate to switch
+CWba3    ba3    VSS    2f    $ wire, plate to switch
+CWba4    ba4    VSS    2f    $ wire, plate to switch
+
+.ends crisp_dco
