@@ -170,8 +170,13 @@ XLU5     lb5    VLN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0
 * ---------------------------------------------------------------- injection mux
 * CK = NOT(F.SELB + SEL.(REFB + ADMIT)). The injection pull-up is a 3-stack
 * as wide as the 2-stack ring path, so it drives two thirds as hard.
+* REFB is gated by SEL, so the injection pull-up stays off outside the
+* window. Left free, it sat in parallel with the ring's own pull-up while
+* REF was high and ran the ring about 1.4% fast.
 XPRB     REFB   REF    VDD    VDD  sky130_fd_pr__pfet_01v8 w=8      l=0.15  ad=2.32    as=2.32    pd=16.58  ps=16.58        $ REF tap
-XNRB     REFB   REF    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3.5    l=0.15  ad=1.015   as=1.015   pd=7.58   ps=7.58         $ REF tap
+XPRS     REFB   SEL    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58         $ holds REFB high, untimed
+XNRB     REFB   REF    nrb    VSS  sky130_fd_pr__nfet_01v8 w=7      l=0.15  ad=2.03    as=2.03    pd=14.58  ps=14.58        $ 2-stack, REF tap speed
+XNRS     nrb    SEL    VSS    VSS  sky130_fd_pr__nfet_01v8 w=7      l=0.15  ad=2.03    as=2.03    pd=14.58  ps=14.58        $ 2-stack, REF tap speed
 XP1S     mp     SEL    VDD    VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.15  ad=5.8     as=5.8     pd=40.58  ps=40.58        $ ring path, min L speed
 XP1R     mpr    REFB   VDD    VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.15  ad=5.8     as=5.8     pd=40.58  ps=40.58        $ injection path
 XP1A     mp     ADMIT  mpr    VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.15  ad=5.8     as=5.8     pd=40.58  ps=40.58        $ injection path

@@ -30,7 +30,7 @@ run that covers it and whether that test exists in the project yet.
        run, and the window closes when CK is high and F low.
      - glitch bench, steady injection at N = 8 and 16 (injected high time
        against its neighbours); loop bench spur
-     - yes
+     - yes, as make targets
    * - R2
      - A window opened on CKN's rise raced F's natural fall at ss_hot, and a
        reference already high left a 33% pulse at N = 8.
@@ -39,7 +39,7 @@ run that covers it and whether that test exists in the project yet.
        admitted only from ADMIT, a stage-3 replica one gate early.
      - glitch bench, reference stepped across the window in 25 ps steps at
        N = 8 and 16, every corner
-     - yes
+     - yes, as a make target
    * - R3
      - The bands missed 400 MHz at ff_cold once the MIM corner and layout
        were counted.
@@ -48,7 +48,7 @@ run that covers it and whether that test exists in the project yet.
        880 MHz or more at ss_hot), and a divider that counts the top band.
      - dco bench and div bench at every corner (schematic now, extracted
        later)
-     - yes
+     - dco bench in CI, div bench as a make target
    * - R4
      - A binary MIM bank gives steps equal in period, so 800 MHz had no band
        at ss_hot and switched-off residue opened gaps at tt.
@@ -103,8 +103,8 @@ run that covers it and whether that test exists in the project yet.
      - medium
      - A short transistor loop run with block runs side by side, and a
        fallback with a fine-code motion check.
-     - loop bench prints its steps and run time
-     - yes
+     - loop bench prints its steps and run time (make lock)
+     - yes; the all-transistor run still exceeds 30 minutes
    * - R11
      - Six DTC bits could not give 4 ps and 250 ps at every corner.
      - medium
@@ -147,7 +147,7 @@ where it does not.
        tells early from late over half a reference period.
      - detector bench: the marked edge up to seven ring periods either side
        of REFD, sign of every decision (detector_sign row)
-     - yes
+     - yes, as a make target
    * - S2
      - The range check's limits sit exactly at 400 and 800 MHz, so a count
        error of one pclk cycle or a reference 50 ppm fast sends a legal

@@ -39,7 +39,11 @@ proc gnuplot {script} {
     close $channel
 }
 
+# Plots to draw, both by default: dco, loop.
+set wanted [expr {$argc > 0 ? $argv : {dco loop}}]
+
 # ------------------------------------------------------------------ tuning curves
+if {"dco" in $wanted} {
 set values [figures [run_folder dco]]
 set channel [open [file join $out tuning.dat] w]
 for {set band 0} {$band < 32} {incr band} {
@@ -65,8 +69,10 @@ gnuplot [string map [list @DATA [file join $out tuning.dat] @PNG doc/plots/dco_t
     set arrow from 0,800 to 1023,800 nohead dt 2
     plot "@DATA" using 1:2 with linespoints lw 1 pt 7 ps 0.4
 }]
+}
 
 # ------------------------------------------------------------------ lock transient
+if {"loop" in $wanted} {
 set folder [run_folder loop]
 set wave [measure::wave [file join $folder closed loop.txt]]
 set times [dict get $wave time]
@@ -99,4 +105,5 @@ gnuplot [string map [list @DATA [file join $out lock.dat] @PNG doc/plots/lock_tt
     plot "@DATA" using 1:3 with steps
     unset multiplot
 }]
+}
 puts "plots written to doc/plots"

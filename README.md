@@ -35,7 +35,27 @@ steers the ring's fine DAC until the replaced edge and the reference coincide.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below are the state of the first transistor-level build. Each names its bench, its
+corner and what was simulated: the blocks' hand-written schematics (no layout yet), or behavioural
+stand-ins from `model/` where a block is marked so. The transistor loop has not locked yet; the
+open rows and their reasons are in `signoff/pending`.
+
+| figure                              | tt        | ss_hot    | ff_cold   | run                                                   |
+|-------------------------------------|-----------|-----------|-----------|-------------------------------------------------------|
+| lowest band, fine 0 (MHz)           | 230.5     | 224.9     | 273.1     | dco bench, transistors (DCO, bias)                    |
+| highest band, fine 1023 (MHz)       | 1203      | 1141      | 1301      | dco bench, transistors (DCO, bias)                    |
+| least band overlap over 400-800 (%) | 38.5      | 27.9      | 50.2      | dco bench, transistors (DCO, bias)                    |
+| largest band step / fine span       | 0.65      | 0.78      | 0.54      | dco bench, transistors (DCO, bias)                    |
+| fine LSB at 800 MHz (kHz)           | 124.3     | 102.1     | 129.7     | dco bench, transistors (DCO, bias)                    |
+| ring power at 800 MHz (mW)          | 1.84      | 1.89      | 1.88      | dco bench, transistors (DCO, bias)                    |
+| shortest CK pulse (% of period)     | 47.45     | not run   | not run   | glitch bench, transistors (DCO before its last sizing, latch, divider, bias) |
+| periods without exactly N CK rises  | 1         | not run   | not run   | glitch bench, same run                                |
+| lock with injection, N = 16         | yes       | not run   | not run   | loop bench; DCO and divider behavioural, the rest transistors |
+| detector phase error, last 32 cycles (ps) | -8.9 worst | not run | not run | same loop run                                         |
+| untrimmed offset (ps)               | 55.4      | not run   | not run   | same loop run (behavioural ring)                      |
+| lock with injection, N = 16         | no        | not run   | not run   | loop bench; divider behavioural, the rest transistors |
+| detector sign errors, ±9.9 ns       | 0 of 63   | not run   | not run   | detector bench; DCO and divider behavioural           |
+
 
 ## 3. Setting up
 

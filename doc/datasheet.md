@@ -65,4 +65,35 @@ The code clamps at 0 and 1023, and rail_low and rail_high flag an integral path 
 
 ## 5. Results
 
-RESULTS_SECTION
+The DCO's tuning range was measured at every corner by the dco bench, which runs crisp_dco with
+crisp_bias on transistors (schematic, no layout). The results are listed below.
+
+| figure                                   | tt    | ss_hot | ff_cold |
+|------------------------------------------|-------|--------|---------|
+| lowest band at fine code 0 (MHz)         | 230.5 | 224.9  | 273.1   |
+| highest band at fine code 1023 (MHz)     | 1203  | 1141   | 1301    |
+| least overlap of adjacent bands (%)      | 38.5  | 27.9   | 50.2    |
+| largest band step over the fine span     | 0.65  | 0.78   | 0.54    |
+| band holding 800 MHz                     | 27    | 26     | 26      |
+| fine LSB at 800 MHz (kHz)                | 124.3 | 102.1  | 129.7   |
+| ring power at 800 MHz (mW)               | 1.84  | 1.89   | 1.88    |
+| ADMIT lead over F at 800 MHz (ps)        | 48    | 37     | 75      |
+
+The loop was closed at tt in the loop bench, first with every block behavioural and then with
+blocks on transistors one at a time. With bias, buffer, DTCs, detector and latch on transistors
+and the DCO and divider behavioural, the loop locked with injection: over the last 32 reference
+cycles the worst detector phase error was -8.9 ps and the fine code stayed at 588 to 589. With
+the DCO also on transistors the loop did not lock (section 1 of `doc/failures.md`), so the
+specification's offset, spur and power rows have no locked figure yet.
+
+The glitch bench at tt, run with an earlier sizing of the DCO, gave a shortest CK pulse of 47.45%
+of the period and one reference period without exactly 16 CK rises. The detector bench, with the
+DCO and divider behavioural, found no decision of the wrong sign over 63 decisions with the marked
+edge up to 9.9 ns from REFD.
+
+## 6. Open items
+
+Every row that is not met yet, and every part not built, is listed with its reason in
+`signoff/pending`. The benches that take longer than CI allows are run by make from
+`benches/long.toml` (`make lock`, `make glitch-tt` and the like).
+

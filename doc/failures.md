@@ -25,7 +25,69 @@ reference edge within two periods of the start.
 the 6 fF wire capacitor on CK in the analog top made the ring run at half its fitted frequency.
 The stages now drive 200 fF internal nodes, so the loads of the top move them by a few percent.
 
-## 2. Output buffer
+**The transistor DCO ran away in PLL mode.** With the DCO on transistors and the divider
+behavioural (loop bench, tt), the phase error grew by about 550 ps a reference cycle and wrapped
+through ±10 ns, while the code sat near 455. The ring ran at 810 to 813 MHz whatever the code,
+against 800 MHz at code 475 with REF held low (dco code search, band 26). In the mux, the REFB and
+ADMIT pull-up stack sits in parallel with the ring's SEL device, so whenever REF is high the ring's
+own CK rise is stronger. The fine DAC also settles slowly: a step from code 0 to 475 gave 778, 792,
+799.5 and 800.2 MHz at 25, 50, 100 and 200 ns. Both stand open (`mux-reference-leak`,
+`fine-dac-settling` in `signoff/pending`). The fix planned is REFB gated by SEL (a NAND in place of
+the REF tap inverter) and a faster LSB mirror.
+
+**The closed run with every block on transistors is too slow for CI.** With the 407-device
+divider, a step cost about four times as much as with the behavioural divider (370 s against 85 s
+for the same 108 ns search run). The closed loop of 92 reference cycles would take over an hour a
+corner. The loop, glitch, divider and detector benches therefore run as make targets from
+`benches/long.toml`.
+
+## 2. Ring DCO
+
+**Band caps on one node did not tune.** With every band capacitor on CKN, that node swung only 0.7
+to 1.0 V and the bank barely moved the ring. The bank sits on CKN and F, with half-size units on CK
+and ADMIT.
+
+**Floating bottom plates.** Switched-off MIM bottom plates fell to -0.7 V and the frequency drifted
+for about 20 cycles. A keeper per bit ties the plates to their ring node while the bit is off.
+
+**Starve devices at the rails.** With the starve devices next to the rails, charge sharing from the
+internal node and triode operation gave about 4% of frequency for 20% more current. The starve
+fingers sit next to the output, their diodes behind a copy of the switch drop, and the switches
+carry about six times the starve current.
+
+**Slow bands without full swing.** With load on CKN and F only, F swung from 0.4 to 1.3 V in the
+slow bands and a larger bank made the ring faster. A half-size bank on CK restores the swing.
+
+**A narrow injection path.** The 3-stack injection pull-up at 8 µm rose 450 ps after ADMIT. It is
+20 µm wide.
+
+**LSB steps backwards at the carries.** The LSB reference ran about 2% high, giving -1 LSB steps at
+codes 63 to 64 and 511 to 512. A W 0.42 / L 6 µm PMOS mirror puts VL near VP, for about +0.7 LSB
+of margin.
+
+**A gap between bands at ss_hot.** The fine span at ss_hot was only 10%, leaving a -4% gap between
+bands 23 and 24 because the switches were weak. The switches are 12 and 30 µm and the DAC ratio
+1.29, which gives 28% overlap at ss_hot (dco bench).
+
+## 3. Detector
+
+**Threshold followed the previous decision.** A plain TSPC flip-flop with a hold latch on its
+output moved its threshold by 10 to 23 ps with the previous BB. The decision is taken on the
+evaluation node and its sense inverter, which are reset at every precharge; 0.7 to 1.0 ps remains.
+
+**Charge dumping in the keeper.** With the sense-gated device at the supply, the keeper's middle
+node dumped charge onto a discharged evaluation node when EDGE rose late, lifting it to 0.35 to
+0.47 V. The data_bar-gated device sits at the supply.
+
+**A late threshold.** The threshold sat at +39 ps (tt) to +54 ps (ss_hot), because the evaluation
+node needs about 50 ps after REFD's slow edge to reach its trip point. A skewed EDGE buffer centres
+it.
+
+**A slow falling output.** Clock to BB falling took 252 to 284 ps at tt while the weak third-stage
+PMOS fought the hold NMOS. The hold pull-down returns through the third stage's middle node, and
+the third stage and output inverter are larger.
+
+## 4. Output buffer
 
 **Twice-minimum length in the input stage.** At n 0.42 µm and p 0.84 µm with L = 0.30 µm, the
 3 fF input limit left too little width: the internal node was slow and the falling delay reached
@@ -35,7 +97,7 @@ The stages now drive 200 fF internal nodes, so the loads of the top move them by
 50 fF at tt because the fanout per stage was too high. The input stage now uses most of the 3 fF
 budget (n 0.65 / p 1.5 µm) and the output stage is larger.
 
-## 3. Bias generator
+## 5. Bias generator
 
 **Start-up latched on.** In a first core built on a gate-source voltage across a resistor, the
 start-up device on the mirror gate was stronger than the loop and held it with the start-up on.
@@ -56,7 +118,7 @@ pulled the filter node up, a -6% step in IB. The switch now opens first. A timer
 VDD then ran out at once on a 100 ns supply ramp, and tied to VSS it ran out at 1.2 V on a 10 µs
 ramp. The timer is VSS-referred and blocked until VDD is about 1.5 V.
 
-## 4. Delay trim
+## 6. Delay trim
 
 **Switched loads kept a quarter of their capacitance.** The first DTC had four inverters and PMOS
 loads switched through their source and drain. At ss_hot code 0 came to 387 ps and code 64 to
