@@ -39,8 +39,10 @@ proc gnuplot {script} {
     close $channel
 }
 
-# Plots to draw, both by default: dco, loop.
-set wanted [expr {$argc > 0 ? $argv : {dco loop}}]
+# Plots to draw, both by default: dco, loop.  A loop run folder may follow
+# "loop", for a run made outside signoff sim with behavioural blocks.
+set wanted [expr {$argc > 0 ? [lindex $argv 0] : {dco loop}}]
+set loop_folder [lindex $argv 1]
 
 # ------------------------------------------------------------------ tuning curves
 if {"dco" in $wanted} {
@@ -73,11 +75,19 @@ gnuplot [string map [list @DATA [file join $out tuning.dat] @PNG doc/plots/dco_t
 
 # ------------------------------------------------------------------ lock transient
 if {"loop" in $wanted} {
-set folder [run_folder loop]
+set folder [expr {$loop_folder ne "" ? $loop_folder : [run_folder loop]}]
+set blocks "transistors"
+set swapped [file join $folder crisp_mdll_behavioural.spice]
+if {[file exists $swapped]} {
+    set channel [open $swapped]
+    set names [lsort -unique [regexp -all -inline {crisp_[a-z]+_model} [read $channel]]]
+    close $channel
+    set blocks "transistors, behavioural [join [lmap name $names {string range $name 6 end-6}] {, }]"
+}
 set wave [measure::wave [file join $folder closed loop.txt]]
 set times [dict get $wave time]
-set channel [open [file join $folder header.spice]]
-if {![regexp {\.param vdd=([0-9.]+)} [read $channel] -> vdd]} { error "no supply in the loop run's header" }
+set channel [open [file join $folder closed loop.sp]]
+if {![regexp {Vrail vdd 0 ([0-9.]+)} [read $channel] -> vdd]} { error "no supply in the loop run's deck" }
 close $channel
 set clocks [measure::crossings $times [dict get $wave v(xtop.refd)] [expr {$vdd / 2}] rise]
 set edges  [measure::crossings $times [dict get $wave v(xtop.edged)] [expr {$vdd / 2}] rise]
@@ -92,10 +102,10 @@ foreach clock $clocks {
         [lindex [dict get $wave v(code)] $index]]
 }
 close $channel
-gnuplot [string map [list @DATA [file join $out lock.dat] @PNG doc/plots/lock_tt.png] {
+gnuplot [string map [list @DATA [file join $out lock.dat] @PNG doc/plots/lock_tt.png @BLOCKS $blocks] {
     set terminal png size 640,480
     set output "@PNG"
-    set multiplot layout 2,1 title "Lock from a 200 ps phase step, N = 16 (loop bench, tt, transistors)"
+    set multiplot layout 2,1 title "Lock from a 200 ps phase step, N = 16 (loop bench, tt, @BLOCKS)"
     set grid
     set key off
     set ylabel "phase error (ps)"
