@@ -13,9 +13,9 @@ set folder [spice::dir]
 set bands            32
 set fine             1023
 set ratios           {8 16}
-set probe_time       25e-9
+set probe_time       30e-9
 set probe_step       10e-12
-set periods_counted  3
+set periods_counted  2
 set steps_per_cycle  25
 
 # Loads of the blocks outside this bench, from their input devices.  Both
@@ -93,16 +93,25 @@ for {set band 0} {$band < $bands} {incr band} {
 }
 spice::batch $decks
 
+# The ring frequency of each band is taken from its probe run, over the
+# second half of the run.
 set periods {}
 for {set band 0} {$band < $bands} {incr band} {
     set wave [measure::wave [file join $folder probe probe$band.txt]]
     measure::covers [dict get $wave time] 0 $probe_time
     set edges [rises $wave v(ck)]
-    if {[llength $edges] < 5} { error "band $band gave [llength $edges] CK edges in the probe run" }
-    lappend periods [expr {([lindex $edges end] - [lindex $edges end-3]) / 3.0}]
+    set late {}
+    foreach edge $edges {
+        if {$edge >= $probe_time / 2} { lappend late $edge }
+    }
+    if {[llength $late] < 3} { error "band $band gave [llength $late] CK edges in the second half of its probe run" }
+    lappend periods [expr {([lindex $late end] - [lindex $late 0]) / ([llength $late] - 1)}]
 }
 
 # ------------------------------------------------------------------ counting runs
+# A run counts periods_counted CKDIV periods at the slowest ratio after up to
+# one and a half for start-up.  It only counts edges, so it takes half the
+# time steps a ring cycle of a frequency run.
 set slowest [lindex $ratios end]
 set decks {}
 set vectors {v(CK)}
@@ -110,7 +119,7 @@ foreach ratio $ratios { lappend vectors v(CKDIV$ratio) }
 set stops {}
 for {set band 0} {$band < $bands} {incr band} {
     set period [lindex $periods $band]
-    set stop [expr {(($periods_counted + 2) * $slowest + 4) * $period}]
+    set stop [expr {($periods_counted + 1.5) * $slowest * $period}]
     lappend stops $stop
     lappend decks [list [file join $folder count] count$band \
         [deck $band 1 count$band [expr {$period / $steps_per_cycle}] $stop $vectors]]
@@ -151,8 +160,7 @@ for {set band 0} {$band < $bands} {incr band} {
             }
         }
     }
-    set window [lrange $ck end-[expr {$periods_counted * $slowest}] end]
-    set frequency [expr {([llength $window] - 1) / ([lindex $window end] - [lindex $window 0])}]
+    set frequency [expr {1.0 / [lindex $periods $band]}]
     if {$band == $bands - 1} { set top $frequency }
     if {$exact} {
         set fastest [expr {max($fastest, $frequency)}]

@@ -455,7 +455,6 @@ proc case_result {wave meta} {
     # edge, the period being the mean over the held run.
     set marks [lmap time $references {expr {$time - $period / 2}}]
     set held_start [expr {[lindex $references end] + $reference_period - $period / 2}]
-    lappend marks $held_start
     set held [dict get $meta held]
     set held_period {}
     if {$held > 0} {
@@ -466,13 +465,11 @@ proc case_result {wave meta} {
         for {set index 0} {$index <= $held} {incr index} {
             lappend marks [expr {$first + $index * $ratio * $held_period}]
         }
+    } else {
+        lappend marks $held_start
     }
     measure::covers $times [lindex $marks 0] [lindex $marks end]
     set counts [measure::count_between $marks $ck_rises]
-    if {$held > 0} {
-        set gap [llength $references]
-        set counts [lreplace $counts $gap $gap]
-    }
 
     set pulses [lmap pulse [measure::pulse_widths $ck_rises $ck_falls] {
         if {[lindex $pulse 2] < $align - 1.5 * $period} continue
@@ -694,7 +691,7 @@ foreach result $results {
     }
     foreach step $steps {
         lassign $step offset delay
-        puts [format "N = %d: reference %+5.0f ps from F's fall, CK rise %5.0f ps after it" \
+        puts [format "sweep at N %d: reference %+5.0f ps from F's fall, CK rise %5.0f ps after it" \
             $ratio [expr {$offset * 1e12}] [expr {$delay * 1e12}]]
     }
     lassign $best first last

@@ -54,6 +54,7 @@ open rows and their reasons are in `signoff/pending`.
 | detector phase error, last 32 cycles (ps) | -8.9 worst | not run | not run | same loop run                                         |
 | untrimmed offset (ps)               | 55.4      | not run   | not run   | same loop run (behavioural ring)                      |
 | lock with injection, N = 16         | no        | not run   | not run   | loop bench; divider behavioural, the rest transistors |
+| ring at the searched code (MHz)     | 801.9     | not run   | not run   | same loop run, code 428, against 800.06 in the search  |
 | detector sign errors, ±9.9 ns       | 0 of 63   | not run   | not run   | detector bench; DCO and divider behavioural           |
 
 
@@ -69,8 +70,9 @@ make lock    # the whole loop on transistors at the typical corner, printing its
 make test    # the loop filter testbench and the measurement tests
 ```
 
-`make signoff` runs the whole sign-off, `make dco-tt` (any of `dco div glitch loop` and
-`tt ss_hot ff_cold`) runs one bench at one corner, and `make plots` redraws the plots in `doc/`.
+`make plots` redraws `doc/plots/dco_tuning_tt.png` from the dco bench at tt, and the lock transient
+once a locked loop run exists. `make signoff` runs the whole sign-off, `make dco-tt` (any of `dco div glitch detector loop` and
+`tt ss_hot ff_cold`) runs one bench at one corner.
 CI runs `.ci/run`, which installs what is missing, runs the tests and `signoff run`, and prints the
 open items.
 

@@ -83,8 +83,11 @@ The loop was closed at tt in the loop bench, first with every block behavioural 
 blocks on transistors one at a time. With bias, buffer, DTCs, detector and latch on transistors
 and the DCO and divider behavioural, the loop locked with injection: over the last 32 reference
 cycles the worst detector phase error was -8.9 ps and the fine code stayed at 588 to 589. With
-the DCO also on transistors the loop did not lock (section 1 of `doc/failures.md`), so the
-specification's offset, spur and power rows have no locked figure yet.
+the DCO also on transistors the loop did not lock, first because the mux ran the ring 1.4% fast
+while REF was high and, after REFB was gated by SEL, because the fine DAC settles slowly and the
+injection did not take hold (section 1 of `doc/failures.md`). The specification's offset, spur and
+power rows therefore have no locked figure yet; the supply power of that unlocked run was 2.39 mW,
+1.86 mW of it in the DCO.
 
 The glitch bench at tt, run with an earlier sizing of the DCO, gave a shortest CK pulse of 47.45%
 of the period and one reference period without exactly 16 CK rises. The detector bench, with the

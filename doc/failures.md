@@ -31,9 +31,12 @@ through ±10 ns, while the code sat near 455. The ring ran at 810 to 813 MHz wha
 against 800 MHz at code 475 with REF held low (dco code search, band 26). In the mux, the REFB and
 ADMIT pull-up stack sits in parallel with the ring's SEL device, so whenever REF is high the ring's
 own CK rise is stronger. The fine DAC also settles slowly: a step from code 0 to 475 gave 778, 792,
-799.5 and 800.2 MHz at 25, 50, 100 and 200 ns. Both stand open (`mux-reference-leak`,
-`fine-dac-settling` in `signoff/pending`). The fix planned is REFB gated by SEL (a NAND in place of
-the REF tap inverter) and a faster LSB mirror.
+799.5 and 800.2 MHz at 25, 50, 100 and 200 ns. REFB is now a NAND of REF and SEL, so
+the injection pull-up is off outside the window. In the rerun the ring settled at 801.9 MHz at code
+428 against 800.06 MHz found by the search (loop bench, tt, divider behavioural), but the loop still
+did not lock: PLL mode limit-cycled by about 700 ps, and after injection was enabled the phase
+error kept growing by about 70 ps a cycle. The slow fine DAC and the injection that does not take
+hold stand open (`fine-dac-settling`, `injection-hold` in `signoff/pending`).
 
 **The closed run with every block on transistors is too slow for CI.** With the 407-device
 divider, a step cost about four times as much as with the behavioural divider (370 s against 85 s
