@@ -193,19 +193,21 @@ proc frequencies {requests expected} {
 # fine code follows by steps from the measured codes that bracket the
 # target, or from the nearest two.  Returns {band fine step} for each ratio,
 # the step being the local frequency change for one code.
-proc search {ratios targets} {
-    set low {}
-    set requests [lmap band {10 22} {list 16 [list $band 512] 0}]
-    foreach band {10 22} frequency [frequencies $requests 300e6] {
-        lappend low [list $band [expr {1.0 / $frequency}]]
+proc search {ratios targets {bands {}}} {
+    if {$bands eq {}} {
+        set low {}
+        set requests [lmap band {10 22} {list 16 [list $band 512] 0}]
+        foreach band {10 22} frequency [frequencies $requests 300e6] {
+            lappend low [list $band [expr {1.0 / $frequency}]]
+        }
+        lassign $low first second
+        lassign $first band_a period_a
+        lassign $second band_b period_b
+        set bands [lmap target $targets {
+            set band [expr {round($band_a + (1.0 / $target - $period_a) * ($band_b - $band_a) / ($period_b - $period_a))}]
+            expr {min(31, max(0, $band))}
+        }]
     }
-    lassign $low first second
-    lassign $first band_a period_a
-    lassign $second band_b period_b
-    set bands [lmap target $targets {
-        set band [expr {round($band_a + (1.0 / $target - $period_a) * ($band_b - $band_a) / ($period_b - $period_a))}]
-        expr {min(31, max(0, $band))}
-    }]
     set guesses [lmap target $targets {list 512}]
     set points [lmap target $targets {dict create}]
     set visited [lmap band $bands {list $band}]
@@ -517,8 +519,23 @@ proc case_result {wave meta} {
 
 # ------------------------------------------------------------------ codes
 set targets [lmap ratio $ratios {expr {$ratio / $reference_period}}]
+# A tuned code too near the top of its band leaves no room for the fast
+# code, so that ratio is searched again in the next band up.
+set found [search $ratios $targets]
+set again {}
+foreach ratio $ratios target $targets result $found {
+    lassign $result band fine slope
+    if {$fine + round($detune * $target / $slope) > 1023 && $band < 31} { lappend again $ratio $target [expr {$band + 1}] }
+}
+if {[llength $again] > 0} {
+    set redone [search [lmap {ratio target band} $again {set ratio}] [lmap {ratio target band} $again {set target}] [lmap {ratio target band} $again {set band}]]
+    set found [lmap ratio $ratios result $found {
+        set index [lsearch -exact [lmap {r t b} $again {set r}] $ratio]
+        expr {$index < 0 ? $result : [lindex $redone $index]}
+    }]
+}
 set codes [dict create]
-foreach ratio $ratios target $targets result [search $ratios $targets] {
+foreach ratio $ratios target $targets result $found {
     lassign $result band fine slope
     set fast [expr {$fine + round($detune * $target / $slope)}]
     if {$fast > 1023} { error "no fine code 0.5% above the tuned one at N = $ratio" }
