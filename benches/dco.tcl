@@ -37,15 +37,15 @@ proc deck {band fine period stop} {
     for {set bit 0} {$bit < 5} {incr bit} {
         append text [format "%-8s %-9s 0 %s\n" Vb$bit B$bit [expr {($band >> $bit) & 1 ? $vdd : 0}]]
     }
-    for {set bit 0} {$bit < 10} {incr bit} {
-        append text [format "%-8s %-9s 0 %s\n" Vf$bit F$bit [expr {($fine >> $bit) & 1 ? $vdd : 0}]]
+    foreach port [spice::fine_ports] level [spice::fine_nodes $fine $vdd 0] {
+        append text [format "%-8s %-9s 0 %s\n" V$port $port $level]
     }
     append text "Cck      CK        0 9f\n"
     append text "Cf       F         0 2f\n"
     append text "Cedge    EDGE      0 2f\n"
     append text "Cadmit   ADMIT     0 2f\n"
     append text "Xbias    vbias IB vbias 0 crisp_bias\n"
-    append text "Xdco     REF SEL SELB B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 IB CKDIV"
+    append text "Xdco     REF SEL SELB B0 B1 B2 B3 B4 [spice::fine_ports] IB CKDIV"
     append text " CK F EDGE ADMIT vdco 0 crisp_dco\n"
     append text ".ic v(CK)=0\n"
     append text ".options method=trap klu\n"

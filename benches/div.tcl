@@ -48,7 +48,7 @@ proc netlist {band dividers} {
     append text [spice::includes]
     append text "\nVrail       vdd      0  $vdd\n"
     append text "Xbias       vdd IB vdd 0 crisp_bias\n"
-    append text "Xdco        0 0 vdd [join [bits $band 5]] [join [bits $fine 10]] IB CKDIV$last"
+    append text "Xdco        0 0 vdd [join [bits $band 5]] [join [spice::fine_nodes $fine]] IB CKDIV$last"
     append text " CK F EDGE ADMIT vdd 0 crisp_dco\n"
     foreach ratio $ratios {
         if {$dividers} {

@@ -94,7 +94,7 @@ proc netlist {title ratio code reference inject} {
     append text "Vrestart    RESTART     0      [pwl 1 [list [list $restart_time 0]]]\n"
     append text "\n* blocks\n"
     append text "Xbias vdd IB vdd 0 crisp_bias\n"
-    append text "Xdco REF SEL SELB [join [bits $band 5]] [join [bits $fine 10]] IB CKDIV CK F EDGE ADMIT vdd 0 crisp_dco\n"
+    append text "Xdco REF SEL SELB [join [bits $band 5]] [join [spice::fine_nodes $fine]] IB CKDIV CK F EDGE ADMIT vdd 0 crisp_dco\n"
     append text "Xdiv CK [join [bits $ratio 5]] INJ_EN RESTART MARK CKDIV vdd 0 crisp_div\n"
     append text "Xsel MARK CK F ADMIT SEL SELB vdd 0 crisp_sel\n"
     append text "\n* inputs of the DTC, output buffer and detector\n"

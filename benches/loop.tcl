@@ -79,9 +79,14 @@ proc logic_deck {preset gears inject_time load_time} {
     set index [llength $inputs]
     foreach node $inputs { lappend digital logic_in[incr index -1] }
     append text "Alogic_in \[[join $inputs]\] \[[join $digital]\] crisp_logic_adc\n"
-    append text "Alogic \[[join $digital]\] \[rail_high rail_low inj_en_d [join [lreverse [mdll::names fine_d 10]]]\] crisp_logic\n"
-    append text "Alogic_out \[[join [mdll::names fine_d 10]] inj_en_d\] \[[join [mdll::names F 10]] INJ_EN\] crisp_logic_dac\n"
-    append text "Bcode code 0 V = ([join [lmap bit [lsearch -all [mdll::names F 10] *] {format "%d*v(F%d)" [expr {1 << $bit}] $bit}] +])/$vdd\n"
+    set lines [spice::fine_ports]
+    set driven [lmap line $lines {string tolower ${line}_d}]
+    # most significant first: T15..T1, then L5..L0
+    set ordered [concat [lreverse [lrange $driven 0 14]] [lreverse [lrange $driven 15 end]]]
+    append text "Alogic \[[join $digital]\] \[rail_high rail_low inj_en_d [join $ordered]\] crisp_logic\n"
+    append text "Alogic_out \[[join $driven] inj_en_d\] \[[join $lines] INJ_EN\] crisp_logic_dac\n"
+    set weights [concat [lrepeat 15 64] {1 2 4 8 16 32}]
+    append text "Bcode code 0 V = ([join [lmap line $lines weight $weights {format "%d*v(%s)" $weight $line}] +])/$vdd\n"
     return $text
 }
 

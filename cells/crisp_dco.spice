@@ -2,8 +2,8 @@
 * crisp_dco.spice -- three-stage ring DCO with injection mux
 * ==============================================================================
 
-.subckt crisp_dco REF SEL SELB B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 IB CKDIV
-+ CK F EDGE ADMIT VDD VSS
+.subckt crisp_dco REF SEL SELB B0 B1 B2 B3 B4 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++ L0 L1 L2 L3 L4 L5 IB CKDIV CK F EDGE ADMIT VDD VSS
 
 * ------------------------------------------------------------------ bias mirror
 * IB sets 0.5 uA a unit. VP carries the base current plus the fine DAC, and
@@ -21,102 +21,6 @@ XNDS     nd     VDD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.429  l=0.15  ad=0
 XDP      VDD    VP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=10     l=5     ad=2.9     as=2.9     pd=20.58  ps=20.58  m=4   $ 1.7 pF, holds VP against kickback
 XDN      VSS    VN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=10     l=5     ad=2.9     as=2.9     pd=20.58  ps=20.58  m=4   $ 1.7 pF, holds VN against kickback
 
-* ------------------------------------------------------------- fine DAC decoder
-* F9..F6 become the thermometer lines T1..T15 (T8 is F9 itself):
-* T(k) = F9 + U(k) and T(k+8) = F9.U(k), U(k) meaning F8..F6 >= k.
-XPDA     A_N    F9     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
-XNDA     A_N    F9     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
-XPU1A    u1p1   F8     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2.52   l=0.15  ad=0.731   as=0.731   pd=5.62   ps=5.62         $ 3-stack
-XPU1B    u1p2   F7     u1p1   VDD  sky130_fd_pr__pfet_01v8 w=2.52   l=0.15  ad=0.731   as=0.731   pd=5.62   ps=5.62         $ 3-stack
-XPU1C    U1_N   F6     u1p2   VDD  sky130_fd_pr__pfet_01v8 w=2.52   l=0.15  ad=0.731   as=0.731   pd=5.62   ps=5.62         $ 3-stack
-XNU1A    U1_N   F8     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
-XNU1B    U1_N   F7     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
-XNU1C    U1_N   F6     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
-XPU2A    u2p    F8     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
-XPU2B    U2_N   F7     u2p    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
-XNU2A    U2_N   F8     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
-XNU2B    U2_N   F7     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
-XPU3A    u3p    F7     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
-XPU3B    u3p    F6     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
-XPU3C    U3_N   F8     u3p    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
-XNU3A    U3_N   F7     u3n    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
-XNU3B    u3n    F6     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
-XNU3C    U3_N   F8     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
-XPU4     U4_N   F8     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
-XNU4     U4_N   F8     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
-XPU5A    u5p    F7     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
-XPU5B    U5_N   F6     u5p    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
-XPU5C    U5_N   F8     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
-XNU5A    u5n    F7     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
-XNU5B    u5n    F6     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
-XNU5C    U5_N   F8     u5n    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
-XPU6A    U6_N   F8     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
-XPU6B    U6_N   F7     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
-XNU6A    U6_N   F8     u6n    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
-XNU6B    u6n    F7     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
-XPU7A    U7_N   F8     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
-XPU7B    U7_N   F7     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
-XPU7C    U7_N   F6     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
-XNU7A    U7_N   F8     u7n1   VSS  sky130_fd_pr__nfet_01v8 w=1.26   l=0.15  ad=0.365   as=0.365   pd=3.1    ps=3.1          $ 3-stack
-XNU7B    u7n1   F7     u7n2   VSS  sky130_fd_pr__nfet_01v8 w=1.26   l=0.15  ad=0.365   as=0.365   pd=3.1    ps=3.1          $ 3-stack
-XNU7C    u7n2   F6     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1.26   l=0.15  ad=0.365   as=0.365   pd=3.1    ps=3.1          $ 3-stack
-XPT1A    T1     A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
-XPT1B    T1     U1_N   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
-XNT1A    T1     A_N    t1n    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
-XNT1B    t1n    U1_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
-XPT9A    t9p    A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
-XPT9B    T9     U1_N   t9p    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
-XNT9A    T9     A_N    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
-XNT9B    T9     U1_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
-XPT2A    T2     A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
-XPT2B    T2     U2_N   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
-XNT2A    T2     A_N    t2n    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
-XNT2B    t2n    U2_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
-XPT10A   t10p   A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
-XPT10B   T10    U2_N   t10p   VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
-XNT10A   T10    A_N    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
-XNT10B   T10    U2_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
-XPT3A    T3     A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
-XPT3B    T3     U3_N   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
-XNT3A    T3     A_N    t3n    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
-XNT3B    t3n    U3_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
-XPT11A   t11p   A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
-XPT11B   T11    U3_N   t11p   VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
-XNT11A   T11    A_N    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
-XNT11B   T11    U3_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
-XPT4A    T4     A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
-XPT4B    T4     U4_N   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
-XNT4A    T4     A_N    t4n    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
-XNT4B    t4n    U4_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
-XPT12A   t12p   A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
-XPT12B   T12    U4_N   t12p   VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
-XNT12A   T12    A_N    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
-XNT12B   T12    U4_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
-XPT5A    T5     A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
-XPT5B    T5     U5_N   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
-XNT5A    T5     A_N    t5n    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
-XNT5B    t5n    U5_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
-XPT13A   t13p   A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
-XPT13B   T13    U5_N   t13p   VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
-XNT13A   T13    A_N    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
-XNT13B   T13    U5_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
-XPT6A    T6     A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
-XPT6B    T6     U6_N   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
-XNT6A    T6     A_N    t6n    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
-XNT6B    t6n    U6_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
-XPT14A   t14p   A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
-XPT14B   T14    U6_N   t14p   VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
-XNT14A   T14    A_N    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
-XNT14B   T14    U6_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
-XPT7A    T7     A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
-XPT7B    T7     U7_N   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
-XNT7A    T7     A_N    t7n    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
-XNT7B    t7n    U7_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ 2-stack
-XPT15A   t15p   A_N    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
-XPT15B   T15    U7_N   t15p   VDD  sky130_fd_pr__pfet_01v8 w=1.68   l=0.15  ad=0.487   as=0.487   pd=3.94   ps=3.94         $ 2-stack
-XNT15A   T15    A_N    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
-XNT15B   T15    U7_N   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
-
 * ------------------------------------------------------------- fine DAC current
 XSS1     VP     T1     sg1    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
 XSI1     sg1    IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
@@ -132,7 +36,7 @@ XSS6     VP     T6     sg6    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0
 XSI6     sg6    IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
 XSS7     VP     T7     sg7    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
 XSI7     sg7    IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
-XSS8     VP     F9     sg8    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XSS8     VP     T8     sg8    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
 XSI8     sg8    IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
 XSS9     VP     T9     sg9    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
 XSI9     sg9    IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
@@ -154,17 +58,17 @@ XLI      VL     IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0
 XLP      VL     VL     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=6     ad=0.122   as=0.122   pd=1.42   ps=1.42         $ long L, sets VL
 XLM      VLN    VL     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=6     ad=0.122   as=0.122   pd=1.42   ps=1.42         $ long L, matches XLP
 XLD      VLN    VLN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=64  $ 64 LSB units
-XLS0     VP     F0     lb0    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XLS0     VP     L0     lb0    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
 XLU0     lb0    VLN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ 1 LSB
-XLS1     VP     F1     lb1    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XLS1     VP     L1     lb1    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
 XLU1     lb1    VLN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=2   $ 2 LSB
-XLS2     VP     F2     lb2    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XLS2     VP     L2     lb2    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
 XLU2     lb2    VLN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   $ 4 LSB
-XLS3     VP     F3     lb3    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XLS3     VP     L3     lb3    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
 XLU3     lb3    VLN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=8   $ 8 LSB
-XLS4     VP     F4     lb4    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XLS4     VP     L4     lb4    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
 XLU4     lb4    VLN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=16  $ 16 LSB
-XLS5     VP     F5     lb5    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
+XLS5     VP     L5     lb5    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
 XLU5     lb5    VLN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=32  $ 32 LSB
 
 * ---------------------------------------------------------------- injection mux
@@ -319,28 +223,6 @@ CWsap    sap    VSS    2f    $ wire, 10 um
 CWsan    san    VSS    2f    $ wire, 10 um
 CWEY     EY     VSS    2f    $ wire, 10 um
 CWEX     EX     VSS    2f    $ wire, 10 um
-CWA_N    A_N    VSS    2f    $ wire, 20 um
-CWU1_N   U1_N   VSS    2f    $ wire, 20 um
-CWU2_N   U2_N   VSS    2f    $ wire, 20 um
-CWU3_N   U3_N   VSS    2f    $ wire, 20 um
-CWU4_N   U4_N   VSS    2f    $ wire, 20 um
-CWU5_N   U5_N   VSS    2f    $ wire, 20 um
-CWU6_N   U6_N   VSS    2f    $ wire, 20 um
-CWU7_N   U7_N   VSS    2f    $ wire, 20 um
-CWT1     T1     VSS    2f    $ wire, 20 um
-CWT2     T2     VSS    2f    $ wire, 20 um
-CWT3     T3     VSS    2f    $ wire, 20 um
-CWT4     T4     VSS    2f    $ wire, 20 um
-CWT5     T5     VSS    2f    $ wire, 20 um
-CWT6     T6     VSS    2f    $ wire, 20 um
-CWT7     T7     VSS    2f    $ wire, 20 um
-CWT9     T9     VSS    2f    $ wire, 20 um
-CWT10    T10    VSS    2f    $ wire, 20 um
-CWT11    T11    VSS    2f    $ wire, 20 um
-CWT12    T12    VSS    2f    $ wire, 20 um
-CWT13    T13    VSS    2f    $ wire, 20 um
-CWT14    T14    VSS    2f    $ wire, 20 um
-CWT15    T15    VSS    2f    $ wire, 20 um
 CWBN0    BN0    VSS    6f    $ wire, 60 um
 CWBN1    BN1    VSS    6f    $ wire, 60 um
 CWBN2    BN2    VSS    6f    $ wire, 60 um

@@ -11,15 +11,19 @@
 
 * ------------------------------------------------------------------ ring DCO
 * f = fband(B) * (1 + span*(F - 512)/1024), fband from 1/(period_top + (31 - B)*period_step)
-.subckt crisp_dco_model REF SEL SELB B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 IB CKDIV CK F EDGE ADMIT VDD VSS
+.subckt crisp_dco_model REF SEL SELB B0 B1 B2 B3 B4 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++ L0 L1 L2 L3 L4 L5 IB CKDIV CK F EDGE ADMIT VDD VSS
 + period_top=0.667n period_step=0.1075n span=0.16 fit=0.62 admit_lead=0.8 edge_delay=20p
 Rib     IB     VSS    40k
 Bband   band   VSS    V = level(v(B0,VSS),v(VDD,VSS)) + 2*level(v(B1,VSS),v(VDD,VSS)) + 4*level(v(B2,VSS),v(VDD,VSS))
 +                       + 8*level(v(B3,VSS),v(VDD,VSS)) + 16*level(v(B4,VSS),v(VDD,VSS))
-Bfine   fine   VSS    V = level(v(F0,VSS),v(VDD,VSS)) + 2*level(v(F1,VSS),v(VDD,VSS)) + 4*level(v(F2,VSS),v(VDD,VSS))
-+                       + 8*level(v(F3,VSS),v(VDD,VSS)) + 16*level(v(F4,VSS),v(VDD,VSS)) + 32*level(v(F5,VSS),v(VDD,VSS))
-+                       + 64*level(v(F6,VSS),v(VDD,VSS)) + 128*level(v(F7,VSS),v(VDD,VSS)) + 256*level(v(F8,VSS),v(VDD,VSS))
-+                       + 512*level(v(F9,VSS),v(VDD,VSS))
+Bsegs   segs   VSS    V = level(v(T1,VSS),v(VDD,VSS)) + level(v(T2,VSS),v(VDD,VSS)) + level(v(T3,VSS),v(VDD,VSS))
++                       + level(v(T4,VSS),v(VDD,VSS)) + level(v(T5,VSS),v(VDD,VSS)) + level(v(T6,VSS),v(VDD,VSS))
++                       + level(v(T7,VSS),v(VDD,VSS)) + level(v(T8,VSS),v(VDD,VSS)) + level(v(T9,VSS),v(VDD,VSS))
++                       + level(v(T10,VSS),v(VDD,VSS)) + level(v(T11,VSS),v(VDD,VSS)) + level(v(T12,VSS),v(VDD,VSS))
++                       + level(v(T13,VSS),v(VDD,VSS)) + level(v(T14,VSS),v(VDD,VSS)) + level(v(T15,VSS),v(VDD,VSS))
+Bfine   fine   VSS    V = 64*v(segs,VSS) + level(v(L0,VSS),v(VDD,VSS)) + 2*level(v(L1,VSS),v(VDD,VSS)) + 4*level(v(L2,VSS),v(VDD,VSS))
++                       + 8*level(v(L3,VSS),v(VDD,VSS)) + 16*level(v(L4,VSS),v(VDD,VSS)) + 32*level(v(L5,VSS),v(VDD,VSS))
 Btau    tau    VSS    V = fit*(period_top + (31 - v(band,VSS))*period_step) / (6*0.693*(1 + span*(v(fine,VSS) - 512)/1024)) * 1e9
 
 * mux stage: CK = NOT(F.SELB + SEL.(REFB + ADMIT))

@@ -8,7 +8,7 @@
 // every output in another.
 module crisp_cosim (
     input  logic [27:0] din,
-    output logic [12:0] dout
+    output logic [23:0] dout
 );
 
     // ------------------------------------------------------------ input map
@@ -34,6 +34,8 @@ module crisp_cosim (
 
     // ------------------------------------------------------------ loop filter
     logic [9:0] fine;
+    logic [15:1] therm;
+    logic [5:0] lsb;
     logic       rail_low;
     logic       rail_high;
 
@@ -48,6 +50,8 @@ module crisp_cosim (
         .load      (load),
         .preset    (preset),
         .fine      (fine),
+        .therm     (therm),
+        .lsb       (lsb),
         .rail_low  (rail_low),
         .rail_high (rail_high)
     );
@@ -62,6 +66,6 @@ module crisp_cosim (
         else        inj_en <= inject;
     end
 
-    assign dout = {rail_high, rail_low, inj_en, fine};
+    assign dout = {rail_high, rail_low, inj_en, therm, lsb};
 
 endmodule

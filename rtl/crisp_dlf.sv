@@ -15,6 +15,8 @@ module crisp_dlf (
     input  logic       load,
     input  logic [9:0] preset,
     output logic [9:0] fine,
+    output logic [15:1] therm,
+    output logic [5:0] lsb,
     output logic       rail_low,
     output logic       rail_high
 );
@@ -75,6 +77,26 @@ module crisp_dlf (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) fine <= 10'd512;
         else        fine <= code_next;
+    end
+
+    // ------------------------------------------------------------ DAC lines
+    // Registered from the next code, so every line of the DAC changes on the
+    // same clock edge and no decoder glitch reaches the current cells.
+    logic [15:1] therm_next;
+
+    always_comb begin
+        for (int line = 1; line <= 15; line++)
+            therm_next[line] = code_next[9:6] >= 4'(line);
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            therm <= 15'h00ff;
+            lsb   <= 6'd0;
+        end else begin
+            therm <= therm_next;
+            lsb   <= code_next[5:0];
+        end
     end
 
     // ------------------------------------------------------------ rails

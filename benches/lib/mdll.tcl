@@ -81,7 +81,7 @@ proc mdll::core {options} {
     set vdd [spice::vdd]
     set band [dict get $options band]
     set dtc_code [dict get $options dtc]
-    set fine_nodes [expr {[dict exists $options fine] ? [mdll::bits F [dict get $options fine] 10] : [mdll::names F 10]}]
+    set fine_nodes [expr {[dict exists $options fine] ? [spice::fine_nodes [dict get $options fine]] : [spice::fine_ports]}]
     set inj_en [expr {[dict exists $options inj_en] ? [dict get $options inj_en] : "INJ_EN"}]
 
     set text ""

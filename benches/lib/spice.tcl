@@ -131,6 +131,31 @@ proc spice::finish {folder name} {
     return $log
 }
 
+# ------------------------------------------------------------------ fine code
+# The DCO takes the fine code as thermometer lines T1..T15 for its four MSBs
+# and binary lines L0..L5, as the logic drives them.
+proc spice::fine_ports {} {
+    set ports {}
+    for {set line 1} {$line <= 15} {incr line} { lappend ports T$line }
+    for {set bit 0} {$bit < 6} {incr bit} { lappend ports L$bit }
+    return $ports
+}
+
+proc spice::fine_nodes {code {high vdd} {low 0}} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 1023} {
+        error "fine code must be 0..1023, got \"$code\""
+    }
+    set segments [expr {$code >> 6}]
+    set nodes {}
+    for {set line 1} {$line <= 15} {incr line} {
+        lappend nodes [expr {$segments >= $line ? $high : $low}]
+    }
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend nodes [expr {($code >> $bit) & 1 ? $high : $low}]
+    }
+    return $nodes
+}
+
 # ------------------------------------------------------------------ results
 
 # "name = value" lines of a log; a measurement that failed is missing, never

@@ -2,13 +2,15 @@
 * crisp_mdll.spice -- analog top of the MDLL, leaves connected
 * ==============================================================================
 
-.subckt crisp_mdll REF EN B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9
+.subckt crisp_mdll REF EN B0 B1 B2 B3 B4 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++ L0 L1 L2 L3 L4 L5
 + D0 D1 D2 D3 D4 D5 D6 N0 N1 N2 N3 N4 INJ_EN RESTART BB CKDIV CLKOUT
 + VDD_BIAS VDD_DCO VDD_DIV VDD_SEL VDD_DTC VDD_BBPD VDD_BUF VSS
 
 * ---------------------------------------------------------------- ring and window
 Xbias   EN IB VDD_BIAS VSS crisp_bias
-Xdco    REF SEL SELB B0 B1 B2 B3 B4 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 IB CKDIV CK F EDGE ADMIT VDD_DCO VSS crisp_dco
+Xdco    REF SEL SELB B0 B1 B2 B3 B4 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 L0 L1 L2 L3 L4 L5
++ IB CKDIV CK F EDGE ADMIT VDD_DCO VSS crisp_dco
 Xdiv    CK N0 N1 N2 N3 N4 INJ_EN RESTART MARK CKDIV VDD_DIV VSS crisp_div
 Xsel    MARK CK F ADMIT SEL SELB VDD_SEL VSS crisp_sel
 

@@ -16,6 +16,8 @@ module crisp_dlf_tb;
     logic       load = 1'b0;
     logic [9:0] preset = 10'd0;
     logic [9:0] fine;
+    logic [15:1] therm;
+    logic [5:0] lsb;
     logic       rail_low;
     logic       rail_high;
 
@@ -34,10 +36,17 @@ module crisp_dlf_tb;
     endtask
 
     task automatic expect_code(input int code, input string label);
+        logic [15:1] lines;
         checks++;
         if (fine !== 10'(code)) begin
             failures++;
             $display("FAIL %s: fine = %0d, expected %0d", label, fine, code);
+        end
+        for (int line = 1; line <= 15; line++) lines[line] = (code >> 6) >= line;
+        checks++;
+        if (therm !== lines || lsb !== 6'(code)) begin
+            failures++;
+            $display("FAIL %s: DAC lines %b %b, expected %b %b", label, therm, lsb, lines, 6'(code));
         end
     endtask
 
