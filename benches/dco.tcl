@@ -18,13 +18,20 @@ set lsb_bands {0 8 16 24 31}
 set low_edge  400.0
 set high_edge 800.0
 set targets   {400 450 500 550 600 650 700 750 800}
+set edge      100e-12
+set share     0.1
+set tail      4
+set middle    512
+set steps_lsb {64 512}
+set started   [clock milliseconds]
 
 # ------------------------------------------------------------------ deck
 # The capacitors stand in for the next stages until their cells load the
 # ring: divider, latch and buffer inputs on CK, the latch on F and ADMIT,
 # the detector on EDGE.
-proc deck {band fine period stop} {
-    global vdd steps
+proc deck {band fine period stop {name {}} {target {}} {at 0}} {
+    global vdd steps edge
+    if {$name eq {}} { set name band${band}_fine$fine }
     set text "* ring DCO, band $band fine $fine\n"
     append text [spice::includes]
     append text "Vdco     vdco      0 $vdd\n"
@@ -37,8 +44,15 @@ proc deck {band fine period stop} {
     for {set bit 0} {$bit < 5} {incr bit} {
         append text [format "%-8s %-9s 0 %s\n" Vb$bit B$bit [expr {($band >> $bit) & 1 ? $vdd : 0}]]
     }
-    foreach port [spice::fine_ports] level [spice::fine_nodes $fine $vdd 0] {
-        append text [format "%-8s %-9s 0 %s\n" V$port $port $level]
+    if {$target eq {}} { set target $fine }
+    foreach port [spice::fine_ports] level [spice::fine_nodes $fine $vdd 0] \
+            next [spice::fine_nodes $target $vdd 0] {
+        if {$next == $level} {
+            append text [format "%-8s %-9s 0 %s\n" V$port $port $level]
+        } else {
+            append text [format "%-8s %-9s 0 pwl(0 %s %.4e %s %.4e %s)\n" V$port $port \
+                $level $at $level [expr {$at + $edge}] $next]
+        }
     }
     append text "Cck      CK        0 9f\n"
     append text "Cf       F         0 2f\n"
@@ -53,14 +67,15 @@ proc deck {band fine period stop} {
     append text "set wr_singlescale\nset wr_vecnames\n"
     append text "save v(CK) v(F) v(ADMIT) i(Vdco)\n"
     append text [format "tran %.4e %.4e 0 %.4e\n" [expr {$period / $steps}] $stop [expr {$period / $steps}]]
-    append text "wrdata band${band}_fine$fine.txt v(CK) v(F) v(ADMIT) i(Vdco)\n"
+    append text "wrdata $name.txt v(CK) v(F) v(ADMIT) i(Vdco)\n"
     append text ".endc\n.end\n"
     return $text
 }
 
 # ------------------------------------------------------------------ one run
-# Returns frequency, supply power and ADMIT's lead over F, or an empty list
-# when the run stopped before the last counted edge.
+# Returns frequency, supply power, ADMIT's lead over F, CK's low phase in
+# parts of the period and the largest cycle-to-cycle period change, or an
+# empty list when the run stopped before the last counted edge.
 proc result {band fine} {
     global folder vdd settle cycles
     set wave  [measure::wave [file join $folder runs band${band}_fine$fine.txt]]
@@ -98,7 +113,27 @@ proc result {band fine} {
     set frequency [expr {$cycles / ($last - $first)}]
     set power [measure::mean_power $times [dict get $wave i(vdco)] $vdd $first $last]
     set lead  [expr {[tcl::mathop::+ {*}$leads] / [llength $leads]}]
-    return [list $frequency $power $lead]
+
+    # CK low phase and cycle-to-cycle period change
+    set counted [lrange $rises $settle [expr {$settle + $cycles}]]
+    set ck_falls [measure::crossings $times [dict get $wave v(ck)] [expr {$vdd / 2}] fall]
+    set lows {}
+    foreach rise [lrange $counted 1 end] {
+        set before {}
+        foreach fall $ck_falls {
+            if {$fall < $rise} { set before $fall }
+        }
+        lappend lows [expr {$rise - $before}]
+    }
+    set low [expr {[tcl::mathop::+ {*}$lows] / [llength $lows] * $frequency}]
+    set jump 0.0
+    set previous {}
+    foreach start [lrange $counted 0 end-1] stop [lrange $counted 1 end] {
+        set period [expr {$stop - $start}]
+        if {$previous ne {}} { set jump [expr {max($jump, abs($period - $previous))}] }
+        set previous $period
+    }
+    return [list $frequency $power $lead $low $jump]
 }
 
 # Runs every code side by side. A run cut short is repeated once with twice
@@ -238,3 +273,103 @@ set share [expr {($high_edge * 1e6 - $low) / ($high - $low)}]
 spice::figure kdco_khz_per_lsb [expr {($high - $low) / 1023 / 1e3}] %.2f
 spice::figure power_mw [expr {($power_low + $share * ($power_high - $power_low)) * 1e3}] %.3f
 spice::figure admit_lead_ps [expr {($lead_low + $share * ($lead_high - $lead_low)) * 1e12}] %.1f
+
+# ------------------------------------------------------------------ window phases
+# Middle of the fine range in the bands that hold 400 and 800 MHz (N = 8 and
+# N = 16).
+set phases {}
+foreach target {400 800} ratio {8 16} {
+    set band [dict get $held $target]
+    if {$band < 0} { error "no band holds $target MHz" }
+    lappend phases [list $band $middle [expr {1e-6 / $target}]]
+}
+set phases [measure_codes $phases]
+foreach target {400 800} ratio {8 16} {
+    lassign [dict get $phases [list [dict get $held $target] $middle]] frequency power lead low jump
+    spice::figure ck_low_pct_$ratio [expr {$low * 100}] %.2f
+    spice::figure admit_lead_pct_$ratio [expr {$lead * $frequency * 100}] %.2f
+    if {$ratio == 16} { spice::figure period_jump_ps [expr {$jump * 1e12}] %.3f }
+}
+
+# ------------------------------------------------------------------ code steps
+# Steps up and down about the middle code in the band that holds 800 MHz,
+# with the logic's 100 ps edges on T and L. Each step is taken at two phases
+# of the ring, half a period apart, and the slowest case counts.
+set band   [dict get $held 800]
+set period [expr {1e-6 / $high_edge}]
+set before 12
+set after  24
+set cases  {}
+foreach size $steps_lsb {
+    set low_code  [expr {$middle - $size / 2}]
+    set high_code [expr {$middle + $size / 2}]
+    foreach {from to} [list $low_code $high_code $high_code $low_code] {
+        foreach phase {0.0 0.5} {
+            set at [expr {($before + $phase) * $period}]
+            lappend cases [list $size $from $to $at step_${from}_${to}_[expr {round($phase * 10)}]]
+        }
+    }
+}
+set decks {}
+foreach case $cases {
+    lassign $case size from to at name
+    set stop [expr {$at + $after * $period}]
+    lappend decks [list [file join $folder runs] $name [deck $band $from $period $stop $name $to $at]]
+}
+spice::batch $decks
+
+set slowest [dict create]
+foreach case $cases {
+    lassign $case size from to at name
+    set wave  [measure::wave [file join $folder runs $name.txt]]
+    set times [dict get $wave time]
+    measure::covers $times 0 [expr {$at + 0.999 * $after * $period}]
+    set rises [measure::crossings $times [dict get $wave v(ck)] [expr {$vdd / 2}] rise]
+    if {[catch {measure::settle $rises [expr {$at + $edge / 2}] $share $tail} time]} {
+        error "step $from to $to in band $band: $time"
+    }
+    if {![dict exists $slowest $size] || $time > [dict get $slowest $size]} {
+        dict set slowest $size $time
+    }
+}
+set worst 0.0
+foreach size $steps_lsb {
+    spice::figure fine_settle_ns_$size [expr {[dict get $slowest $size] * 1e9}] %.3f
+    set worst [expr {max($worst, [dict get $slowest $size])}]
+}
+spice::figure fine_settle_ns [expr {$worst * 1e9}] %.3f
+
+# ------------------------------------------------------------------ carries
+# VN carries the whole DAC current, so its operating point at both sides of
+# every binary and segment carry shows whether the code is monotonic.
+set pairs {}
+foreach code {1 2 4 8 16 32} { lappend pairs [expr {$code - 1}] $code }
+for {set code 64} {$code < 1024} {incr code 64} { lappend pairs [expr {$code - 1}] $code }
+set codes [lsort -integer -unique [concat 0 1023 $pairs]]
+set text "* ring DCO, fine code carries\n"
+append text [spice::includes]
+append text "Vdco     vdco      0 $vdd\nVbias    vbias     0 $vdd\nVref     REF       0 0\n"
+append text "Vsel     SEL       0 0\nVselb    SELB      0 $vdd\nVckdiv   CKDIV     0 0\n"
+for {set bit 0} {$bit < 5} {incr bit} { append text [format "%-8s %-9s 0 0\n" Vb$bit B$bit] }
+foreach port [spice::fine_ports] { append text [format "%-8s %-9s 0 0\n" V$port $port] }
+append text "Xbias    vbias IB vbias 0 crisp_bias\n"
+append text "Xdco     REF SEL SELB B0 B1 B2 B3 B4 [spice::fine_ports] IB CKDIV"
+append text " CK F EDGE ADMIT vdco 0 crisp_dco\n"
+append text ".options klu\n.control\n"
+foreach code $codes {
+    foreach port [spice::fine_ports] level [spice::fine_nodes $code $vdd 0] {
+        append text "alter V$port dc = $level\n"
+    }
+    append text "op\nlet vn_$code = v(xdco.vn)\nprint vn_$code\n"
+}
+append text ".endc\n.end\n"
+set values [spice::values [spice::run [file join $folder runs] carries $text]]
+set span [expr {[spice::value $values vn_1023] - [spice::value $values vn_0]}]
+if {$span <= 0} { error "VN does not rise over the fine code" }
+set carry_min {}
+foreach {below above} $pairs {
+    set rise [expr {([spice::value $values vn_$above] - [spice::value $values vn_$below]) / $span * 1023}]
+    if {$carry_min eq {} || $rise < $carry_min} { set carry_min $rise }
+}
+spice::figure carry_step_min_lsb $carry_min %.3f
+spice::figure run_minutes [expr {([clock milliseconds] - $started) / 60000.0}] %.2f

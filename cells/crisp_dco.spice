@@ -6,70 +6,167 @@
 + L0 L1 L2 L3 L4 L5 IB CKDIV CK F EDGE ADMIT VDD VSS
 
 * ------------------------------------------------------------------ bias mirror
-* IB sets 0.5 uA a unit. VP carries the base current plus the fine DAC, and
-* VN copies it, so every starve finger conducts the VP diode's current.
+* IB sets 0.5 uA a device. PMOS sources feed the VN diode with the base
+* current and the fine DAC, and the VP diode copies VN, so every starve
+* finger conducts a diode finger's current. The diodes have eight (VN) and
+* six (VP) fingers and as many times the current, which keeps both lines fast
+* enough to follow a code step within a ring cycle.
 XNIB     IB     IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=40  $ long L, mirror match
-XNBASE   VP     IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=56  $ base current, 1.4x IB
+XNPB     PB     IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=16  $ 8 uA into PB
+XPB      rb     PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=16  $ source reference, as a unit device
+XPBR     PB     PC     rb     VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=16  $ cascode, as in a cell
+XNPC     PC     IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=2   $ 1 uA into PC
+XPC      PC     PC     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1      l=4     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=2   $ weak, sets 0.2 V on the sources at ss_hot
+XDC      VDD    PC     VDD    VDD  sky130_fd_pr__pfet_01v8 w=10     l=20    ad=2.9     as=2.9     pd=20.58  ps=20.58        $ 2 pF, holds PC against VN through XPBC
+* The LSB devices carry a 72nd of a unit rather than a 64th, because the
+* binary cells came out 5 to 9% strong against a segment and made the code
+* fall at every carry. 63 LSBs now stay 2 to 5 LSBs short of a segment.
+XNPL     PL     IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=8   $ one unit
+XPL      rl     PL     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=72  $ one unit over 72 devices, see above
+XPLR     PL     PC     rl     VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode, as in a cell
+XPBASE   base   PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=448 $ base current, 56 units
+XPBC     VN     PC     base   VDD  sky130_fd_pr__pfet_01v8 w=5      l=0.3   ad=1.45    as=1.45    pd=10.58  ps=10.58  m=40  $ cascode, 0.15 V at ss_hot
 * The diodes sit behind copies of the switch drop (one finger's share of a
 * stage switch), so the starve fingers match them while their switch is on.
-XPD      VP     VP     pd     VDD  sky130_fd_pr__pfet_01v8 w=0.7    l=0.15  ad=0.203   as=0.203   pd=1.98   ps=1.98         $ one starve finger
-XPDS     pd     VSS    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.071  l=0.15  ad=0.311   as=0.311   pd=2.72   ps=2.72         $ one finger of the switch
-XPN      VN     VP     pn     VDD  sky130_fd_pr__pfet_01v8 w=0.7    l=0.15  ad=0.203   as=0.203   pd=1.98   ps=1.98         $ one starve finger
-XPNS     pn     VSS    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.071  l=0.15  ad=0.311   as=0.311   pd=2.72   ps=2.72         $ one finger of the switch
-XND      VN     VN     nd     VSS  sky130_fd_pr__nfet_01v8 w=0.45   l=0.15  ad=0.131   as=0.131   pd=1.48   ps=1.48         $ one starve finger
-XNDS     nd     VDD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.429  l=0.15  ad=0.124   as=0.124   pd=1.44   ps=1.44         $ one finger of the switch
-XDP      VDD    VP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=10     l=5     ad=2.9     as=2.9     pd=20.58  ps=20.58  m=4   $ 1.7 pF, holds VP against kickback
-XDN      VSS    VN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=10     l=5     ad=2.9     as=2.9     pd=20.58  ps=20.58  m=4   $ 1.7 pF, holds VN against kickback
+XND      VN     VN     nd     VSS  sky130_fd_pr__nfet_01v8 w=0.45   l=0.15  ad=0.1305  as=0.1305  pd=1.48   ps=1.48   m=8   $ eight starve fingers
+XNDS     nd     VDD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.429  l=0.15  ad=0.1244  as=0.1244  pd=1.438  ps=1.438  m=8   $ finger share of the switch
+XNP      VP     VN     np     VSS  sky130_fd_pr__nfet_01v8 w=0.45   l=0.15  ad=0.1305  as=0.1305  pd=1.48   ps=1.48   m=6   $ six starve fingers
+XNPS     np     VDD    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.429  l=0.15  ad=0.1244  as=0.1244  pd=1.438  ps=1.438  m=6   $ finger share of the switch
+XPD      VP     VP     pd     VDD  sky130_fd_pr__pfet_01v8 w=0.7    l=0.15  ad=0.203   as=0.203   pd=1.98   ps=1.98   m=6   $ six starve fingers
+XPDS     pd     VSS    VDD    VDD  sky130_fd_pr__pfet_01v8 w=1.071  l=0.15  ad=0.3106  as=0.3106  pd=2.722  ps=2.722  m=6   $ finger share of the switch
+XDP      VDD    VP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=5      l=1.11  ad=1.45    as=1.45    pd=10.58  ps=10.58        $ 50 fF, cuts the kickback on VP by a third
 
 * ------------------------------------------------------------- fine DAC current
-XSS1     VP     T1     sg1    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
-XSI1     sg1    IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
-XSS2     VP     T2     sg2    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
-XSI2     sg2    IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
-XSS3     VP     T3     sg3    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
-XSI3     sg3    IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
-XSS4     VP     T4     sg4    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
-XSI4     sg4    IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
-XSS5     VP     T5     sg5    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
-XSI5     sg5    IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
-XSS6     VP     T6     sg6    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
-XSI6     sg6    IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
-XSS7     VP     T7     sg7    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
-XSI7     sg7    IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
-XSS8     VP     T8     sg8    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
-XSI8     sg8    IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
-XSS9     VP     T9     sg9    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
-XSI9     sg9    IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
-XSS10    VP     T10    sg10   VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
-XSI10    sg10   IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
-XSS11    VP     T11    sg11   VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
-XSI11    sg11   IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
-XSS12    VP     T12    sg12   VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
-XSI12    sg12   IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
-XSS13    VP     T13    sg13   VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
-XSI13    sg13   IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
-XSS14    VP     T14    sg14   VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
-XSI14    sg14   IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
-XSS15    VP     T15    sg15   VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
-XSI15    sg15   IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit, 64 LSB
-* One unit divided by 64 feeds the binary LSBs. XLP and XLM are weak so that
-* VL sits near VP, which keeps 63 LSBs below one segment at the carries.
-XLI      VL     IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ one unit
-XLP      VL     VL     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=6     ad=0.122   as=0.122   pd=1.42   ps=1.42         $ long L, sets VL
-XLM      VLN    VL     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=6     ad=0.122   as=0.122   pd=1.42   ps=1.42         $ long L, matches XLP
-XLD      VLN    VLN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=64  $ 64 LSB units
-XLS0     VP     L0     lb0    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
-XLU0     lb0    VLN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58         $ 1 LSB
-XLS1     VP     L1     lb1    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
-XLU1     lb1    VLN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=2   $ 2 LSB
-XLS2     VP     L2     lb2    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
-XLU2     lb2    VLN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   $ 4 LSB
-XLS3     VP     L3     lb3    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
-XLU3     lb3    VLN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=8   $ 8 LSB
-XLS4     VP     L4     lb4    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
-XLU4     lb4    VLN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=16  $ 16 LSB
-XLS5     VP     L5     lb5    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, switch
-XLU5     lb5    VLN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=32  $ 32 LSB
+* Every cell steers its current into VN or into a dump device, behind a
+* cascode, so neither PB, PL nor the cell's own source moves when a line
+* switches. The dump holds the cascode drain near VN to keep the charge it
+* brings into VN small.
+XUT1     ut1    PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
+XCT1     ct1    PC     ut1    VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XPT1     nt1    T1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XNT1     nt1    T1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XST1     VN     nt1    ct1    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
+XDT1     VSS    T1     ct1    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
+XUT2     ut2    PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
+XCT2     ct2    PC     ut2    VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XPT2     nt2    T2     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XNT2     nt2    T2     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XST2     VN     nt2    ct2    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
+XDT2     VSS    T2     ct2    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
+XUT3     ut3    PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
+XCT3     ct3    PC     ut3    VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XPT3     nt3    T3     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XNT3     nt3    T3     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XST3     VN     nt3    ct3    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
+XDT3     VSS    T3     ct3    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
+XUT4     ut4    PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
+XCT4     ct4    PC     ut4    VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XPT4     nt4    T4     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XNT4     nt4    T4     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XST4     VN     nt4    ct4    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
+XDT4     VSS    T4     ct4    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
+XUT5     ut5    PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
+XCT5     ct5    PC     ut5    VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XPT5     nt5    T5     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XNT5     nt5    T5     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XST5     VN     nt5    ct5    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
+XDT5     VSS    T5     ct5    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
+XUT6     ut6    PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
+XCT6     ct6    PC     ut6    VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XPT6     nt6    T6     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XNT6     nt6    T6     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XST6     VN     nt6    ct6    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
+XDT6     VSS    T6     ct6    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
+XUT7     ut7    PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
+XCT7     ct7    PC     ut7    VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XPT7     nt7    T7     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XNT7     nt7    T7     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XST7     VN     nt7    ct7    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
+XDT7     VSS    T7     ct7    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
+XUT8     ut8    PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
+XCT8     ct8    PC     ut8    VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XPT8     nt8    T8     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XNT8     nt8    T8     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XST8     VN     nt8    ct8    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
+XDT8     VSS    T8     ct8    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
+XUT9     ut9    PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
+XCT9     ct9    PC     ut9    VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XPT9     nt9    T9     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XNT9     nt9    T9     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XST9     VN     nt9    ct9    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
+XDT9     VSS    T9     ct9    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
+XUT10    ut10   PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
+XCT10    ct10   PC     ut10   VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XPT10    nt10   T10    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XNT10    nt10   T10    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XST10    VN     nt10   ct10   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
+XDT10    VSS    T10    ct10   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
+XUT11    ut11   PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
+XCT11    ct11   PC     ut11   VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XPT11    nt11   T11    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XNT11    nt11   T11    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XST11    VN     nt11   ct11   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
+XDT11    VSS    T11    ct11   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
+XUT12    ut12   PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
+XCT12    ct12   PC     ut12   VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XPT12    nt12   T12    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XNT12    nt12   T12    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XST12    VN     nt12   ct12   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
+XDT12    VSS    T12    ct12   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
+XUT13    ut13   PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
+XCT13    ct13   PC     ut13   VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XPT13    nt13   T13    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XNT13    nt13   T13    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XST13    VN     nt13   ct13   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
+XDT13    VSS    T13    ct13   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
+XUT14    ut14   PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
+XCT14    ct14   PC     ut14   VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XPT14    nt14   T14    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XNT14    nt14   T14    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XST14    VN     nt14   ct14   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
+XDT14    VSS    T14    ct14   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
+XUT15    ut15   PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
+XCT15    ct15   PC     ut15   VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XPT15    nt15   T15    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XNT15    nt15   T15    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XST15    VN     nt15   ct15   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
+XDT15    VSS    T15    ct15   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
+XUL0     ul0    PL     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58         $ 1 LSB
+XCL0     cl0    PC     ul0    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=8     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ cascode, density of a unit's
+XPL0     nl0    L0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XNL0     nl0    L0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XSL0     VN     nl0    cl0    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
+XDL0     VSS    L0     cl0    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
+XUL1     ul1    PL     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=2   $ 2 LSB
+XCL1     cl1    PC     ul1    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=4     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ cascode, density of a unit's
+XPL1     nl1    L1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XNL1     nl1    L1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XSL1     VN     nl1    cl1    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
+XDL1     VSS    L1     cl1    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
+XUL2     ul2    PL     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=4   $ 4 LSB
+XCL2     cl2    PC     ul2    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=2     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ cascode, density of a unit's
+XPL2     nl2    L2     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XNL2     nl2    L2     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XSL2     VN     nl2    cl2    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
+XDL2     VSS    L2     cl2    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
+XUL3     ul3    PL     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ 8 LSB
+XCL3     cl3    PC     ul3    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ cascode, density of a unit's
+XPL3     nl3    L3     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XNL3     nl3    L3     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XSL3     VN     nl3    cl3    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
+XDL3     VSS    L3     cl3    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
+XUL4     ul4    PL     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=16  $ 16 LSB
+XCL4     cl4    PC     ul4    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ cascode, density of a unit's
+XPL4     nl4    L4     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XNL4     nl4    L4     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XSL4     VN     nl4    cl4    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
+XDL4     VSS    L4     cl4    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
+XUL5     ul5    PL     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=32  $ 32 LSB
+XCL5     cl5    PC     ul5    VDD  sky130_fd_pr__pfet_01v8 w=0.5    l=0.3   ad=0.145   as=0.145   pd=1.58   ps=1.58         $ cascode, density of a unit's
+XPL5     nl5    L5     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XNL5     nl5    L5     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
+XSL5     VN     nl5    cl5    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
+XDL5     VSS    L5     cl5    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
 
 * ---------------------------------------------------------------- injection mux
 * CK = NOT(F.SELB + SEL.(REFB + ADMIT)). The injection pull-up is a 3-stack
@@ -213,8 +310,75 @@ CWmp     mp     VSS    2f    $ wire, 10 um
 CWmni    mni    VSS    2f    $ wire, 10 um
 CWVP     VP     VSS    6f    $ wire, 60 um
 CWVN     VN     VSS    6f    $ wire, 60 um
-CWVL     VL     VSS    2f    $ wire, 10 um
-CWVLN    VLN    VSS    2f    $ wire, 20 um
+CWPB     PB     VSS    8f    $ wire, 80 um
+CWPC     PC     VSS    8f    $ wire, 80 um
+CWPL     PL     VSS    3f    $ wire, 30 um
+CWbase   base   VSS    2f    $ wire, 10 um
+CWrb     rb     VSS    2f    $ wire, 10 um
+CWrl     rl     VSS    2f    $ wire, 10 um
+CWut1    ut1    VSS    2f    $ wire, cell
+CWct1    ct1    VSS    2f    $ wire, cell
+CWnt1    nt1    VSS    2f    $ wire, cell
+CWut2    ut2    VSS    2f    $ wire, cell
+CWct2    ct2    VSS    2f    $ wire, cell
+CWnt2    nt2    VSS    2f    $ wire, cell
+CWut3    ut3    VSS    2f    $ wire, cell
+CWct3    ct3    VSS    2f    $ wire, cell
+CWnt3    nt3    VSS    2f    $ wire, cell
+CWut4    ut4    VSS    2f    $ wire, cell
+CWct4    ct4    VSS    2f    $ wire, cell
+CWnt4    nt4    VSS    2f    $ wire, cell
+CWut5    ut5    VSS    2f    $ wire, cell
+CWct5    ct5    VSS    2f    $ wire, cell
+CWnt5    nt5    VSS    2f    $ wire, cell
+CWut6    ut6    VSS    2f    $ wire, cell
+CWct6    ct6    VSS    2f    $ wire, cell
+CWnt6    nt6    VSS    2f    $ wire, cell
+CWut7    ut7    VSS    2f    $ wire, cell
+CWct7    ct7    VSS    2f    $ wire, cell
+CWnt7    nt7    VSS    2f    $ wire, cell
+CWut8    ut8    VSS    2f    $ wire, cell
+CWct8    ct8    VSS    2f    $ wire, cell
+CWnt8    nt8    VSS    2f    $ wire, cell
+CWut9    ut9    VSS    2f    $ wire, cell
+CWct9    ct9    VSS    2f    $ wire, cell
+CWnt9    nt9    VSS    2f    $ wire, cell
+CWut10   ut10   VSS    2f    $ wire, cell
+CWct10   ct10   VSS    2f    $ wire, cell
+CWnt10   nt10   VSS    2f    $ wire, cell
+CWut11   ut11   VSS    2f    $ wire, cell
+CWct11   ct11   VSS    2f    $ wire, cell
+CWnt11   nt11   VSS    2f    $ wire, cell
+CWut12   ut12   VSS    2f    $ wire, cell
+CWct12   ct12   VSS    2f    $ wire, cell
+CWnt12   nt12   VSS    2f    $ wire, cell
+CWut13   ut13   VSS    2f    $ wire, cell
+CWct13   ct13   VSS    2f    $ wire, cell
+CWnt13   nt13   VSS    2f    $ wire, cell
+CWut14   ut14   VSS    2f    $ wire, cell
+CWct14   ct14   VSS    2f    $ wire, cell
+CWnt14   nt14   VSS    2f    $ wire, cell
+CWut15   ut15   VSS    2f    $ wire, cell
+CWct15   ct15   VSS    2f    $ wire, cell
+CWnt15   nt15   VSS    2f    $ wire, cell
+CWul0    ul0    VSS    2f    $ wire, cell
+CWcl0    cl0    VSS    2f    $ wire, cell
+CWnl0    nl0    VSS    2f    $ wire, cell
+CWul1    ul1    VSS    2f    $ wire, cell
+CWcl1    cl1    VSS    2f    $ wire, cell
+CWnl1    nl1    VSS    2f    $ wire, cell
+CWul2    ul2    VSS    2f    $ wire, cell
+CWcl2    cl2    VSS    2f    $ wire, cell
+CWnl2    nl2    VSS    2f    $ wire, cell
+CWul3    ul3    VSS    2f    $ wire, cell
+CWcl3    cl3    VSS    2f    $ wire, cell
+CWnl3    nl3    VSS    2f    $ wire, cell
+CWul4    ul4    VSS    2f    $ wire, cell
+CWcl4    cl4    VSS    2f    $ wire, cell
+CWnl4    nl4    VSS    2f    $ wire, cell
+CWul5    ul5    VSS    2f    $ wire, cell
+CWcl5    cl5    VSS    2f    $ wire, cell
+CWnl5    nl5    VSS    2f    $ wire, cell
 CWs2p    s2p    VSS    2f    $ wire, 10 um
 CWs2n    s2n    VSS    2f    $ wire, 10 um
 CWs3p    s3p    VSS    2f    $ wire, 10 um

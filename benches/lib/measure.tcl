@@ -353,3 +353,70 @@ proc measure::mean_power {times current vdd t0 t1} {
     }
     return [expr {$energy / ($t1 - $t0)}]
 }
+
+# ------------------------------------------------------------------ code steps
+
+# Time from a code step until the cycle-by-cycle frequency stays within share
+# of the step from its final value.  Each cycle's frequency stands at its
+# midpoint and the crossing is interpolated between the last cycle outside
+# and the next one.  The start and final values are means of tail cycles, and
+# the run fails unless the tail cycles before the final ones agree with them
+# to a quarter of share, so a response still creeping never gives a figure.
+proc measure::settle {rises step {share 0.1} {tail 4}} {
+    measure::numbers rises $rises 2
+    measure::increasing rises $rises
+    measure::scalar step $step
+    measure::positive share $share
+    measure::count tail $tail 1
+
+    set before {}
+    set cycles {}
+    foreach start [lrange $rises 0 end-1] stop [lrange $rises 1 end] {
+        set frequency [expr {1.0 / ($stop - $start)}]
+        if {$stop <= $step} {
+            lappend before $frequency
+        } else {
+            lappend cycles [list [expr {($start + $stop) / 2}] $frequency [expr {$start >= $step}]]
+        }
+    }
+    if {[llength $before] < $tail} {
+        error "[llength $before] cycles before the step, needs $tail"
+    }
+    set after [lsearch -all -index 2 $cycles 1]
+    if {[llength $after] < 2 * $tail} {
+        error "[llength $after] cycles after the step, needs [expr {2 * $tail}]"
+    }
+
+    set initial [expr {[tcl::mathop::+ {*}[lrange $before end-[expr {$tail - 1}] end]] / $tail}]
+    set last    [lmap cycle [lrange $cycles end-[expr {$tail - 1}] end] {lindex $cycle 1}]
+    set earlier [lmap cycle [lrange $cycles end-[expr {2 * $tail - 1}] end-$tail] {lindex $cycle 1}]
+    set final   [expr {[tcl::mathop::+ {*}$last] / $tail}]
+    set change  [expr {abs($final - $initial)}]
+    if {$change <= 1e-9 * $final} { error "the frequency does not move at the step" }
+    set drift [expr {abs([tcl::mathop::+ {*}$earlier] / $tail - $final)}]
+    if {$drift > 0.25 * $share * $change} {
+        error [format "still settling at the end: %.1f%% of the step over the last cycles" \
+            [expr {100.0 * $drift / $change}]]
+    }
+
+    set limit [expr {$share * $change}]
+    set outside -1
+    for {set index 0} {$index < [llength $cycles]} {incr index} {
+        if {abs([lindex $cycles $index 1] - $final) > $limit} { set outside $index }
+    }
+    if {$outside >= [llength $cycles] - 2 * $tail} {
+        error "the frequency leaves its final band inside the last cycles"
+    }
+    if {$outside < 0} {
+        set time0  [lindex $before end]
+        set time0  [expr {$step - 0.5 / $time0}]
+        set error0 [expr {abs($initial - $final)}]
+    } else {
+        lassign [lindex $cycles $outside] time0 frequency0
+        set error0 [expr {abs($frequency0 - $final)}]
+    }
+    lassign [lindex $cycles [expr {$outside + 1}]] time1 frequency1
+    set error1 [expr {abs($frequency1 - $final)}]
+    set crossing [expr {$time0 + ($time1 - $time0) * ($error0 - $limit) / ($error0 - $error1)}]
+    return [expr {max(0.0, $crossing - $step)}]
+}
