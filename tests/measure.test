@@ -62,6 +62,11 @@ proc chain {kind name} {
         power {
             return [measure::mean_power $times [dict get $wave i(vdd)] 1.8 2.4e-9 12.4e-9]
         }
+        settle {
+            measure::covers $times 0 28e-9
+            set rises [measure::crossings $times [dict get $wave v(ck)] 0.9 rise]
+            return [measure::settle $rises 13.5e-9]
+        }
     }
 }
 
@@ -360,6 +365,60 @@ test power-8.7 {corrupted current} -body {
     measure::mean_power [range 3] {1e-3 x 1e-3} 1.8 0 2e-9
 } -returnCodes error -match glob -result {*not a finite number*}
 
+# ------------------------------------------------------------------ settle
+
+# Step at 13.5 ns; the 880 MHz cycle (20 MHz off) stands at 1.7447 ns, the
+# 895 MHz one (5 MHz off) at 2.8715 ns, and the 10 MHz band is crossed two
+# thirds of the way between them.
+test settle-10.1 {first-order-like step from 800 to 900 MHz} -body {
+    ns [chain settle settle_step]
+} -result 2.496
+
+proc train {frequencies} {
+    set rises {0.0}
+    foreach frequency $frequencies {
+        lappend rises [expr {[lindex $rises end] + 1e-6 / $frequency}]
+    }
+    return $rises
+}
+
+# An ideal step at a rise: the crossing lies nine tenths of the way from the
+# last 900 MHz midpoint (0.556 ns before) to the first 800 MHz one (0.625 ns
+# after).
+test settle-10.2 {ideal step down at a rise} -body {
+    set rises [train {900 900 900 900 900 800 800 800 800 800 800 800 800 800}]
+    ns [measure::settle $rises [lindex $rises 5]]
+} -result 0.507
+
+test settle-10.3 {still moving at the end} -body {
+    set rises [train {800 800 800 800 850 870 880 885 890 893 896 898 899 900}]
+    measure::settle $rises [lindex $rises 4]
+} -returnCodes error -match glob -result {still settling at the end*}
+
+test settle-10.4 {too few cycles before the step} -body {
+    set rises [train {800 800 900 900 900 900 900 900 900 900 900}]
+    measure::settle $rises [lindex $rises 2]
+} -returnCodes error -match glob -result {2 cycles before the step, needs 4}
+
+test settle-10.5 {too few cycles after the step} -body {
+    set rises [train {800 800 800 800 900 900 900 900 900}]
+    measure::settle $rises [lindex $rises 4]
+} -returnCodes error -match glob -result {5 cycles after the step, needs 8}
+
+test settle-10.6 {no step} -body {
+    set rises [train {800 800 800 800 800 800 800 800 800 800 800 800 800}]
+    measure::settle $rises [lindex $rises 4]
+} -returnCodes error -match glob -result {*does not move at the step}
+
+test settle-10.7 {late excursion inside the final cycles} -body {
+    set rises [train {800 800 800 800 900 900 900 900 880 900 900 900 880 900 900 900}]
+    measure::settle $rises [lindex $rises 4]
+} -returnCodes error -match glob -result {*leaves its final band inside the last cycles}
+
+test settle-10.8 {corrupted edge time} -body {
+    measure::settle {0 1e-9 x 3e-9} 1e-9
+} -returnCodes error -match glob -result {*not a finite number*}
+
 # ------------------------------------------------------------------ broken files
 
 set number 0
@@ -369,6 +428,7 @@ foreach {kind name} {
     pulses  pulses_first
     counts  counts
     power   power
+    settle  settle_step
 } {
     foreach {damage message} {
         truncated  {*truncated in its last row}

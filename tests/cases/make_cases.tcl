@@ -185,6 +185,21 @@ for {set j 0} {0.15e-9 + $j * $period < 84e-9} {incr j} {
 }
 case counts [list v(ref) [clock 0 $reference 85e-9] v(ck) [clock 0 $ring 85e-9]] 1
 
+# ------------------------------------------------------------------ code step
+
+# Ten cycles at 800 MHz, a step at the tenth rise, then 850, 880 and 895 MHz
+# before the ring holds 900 MHz for twelve cycles
+set rises {1e-9}
+foreach frequency {800 800 800 800 800 800 800 800 800 800 850 880 895
+                   900 900 900 900 900 900 900 900 900 900 900 900} {
+    lappend rises [expr {[lindex $rises end] + 1e-6 / $frequency}]
+}
+set falls [list 0.4e-9]
+foreach start [lrange $rises 0 end-1] stop [lrange $rises 1 end] {
+    lappend falls [expr {($start + $stop) / 2}]
+}
+case settle_step [list v(ck) [clock 1 [merge $rises $falls] [expr {[lindex $rises end] + 0.3e-9}]]] 1
+
 # ------------------------------------------------------------------ power
 
 # Start-up draw of 20 mA, then a triangle between 2 and 6 mA every 1.25 ns
