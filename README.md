@@ -42,12 +42,13 @@ open rows and their reasons are in `signoff/pending`.
 
 | figure                              | tt        | ss_hot    | ff_cold   | run                                                   |
 |-------------------------------------|-----------|-----------|-----------|-------------------------------------------------------|
-| lowest band, fine 0 (MHz)           | 230.5     | 224.9     | 273.1     | dco bench, transistors (DCO, bias)                    |
-| highest band, fine 1023 (MHz)       | 1203      | 1141      | 1301      | dco bench, transistors (DCO, bias)                    |
-| least band overlap over 400-800 (%) | 38.5      | 27.9      | 50.2      | dco bench, transistors (DCO, bias)                    |
-| largest band step / fine span       | 0.65      | 0.78      | 0.54      | dco bench, transistors (DCO, bias)                    |
-| fine LSB at 800 MHz (kHz)           | 124.3     | 102.1     | 129.7     | dco bench, transistors (DCO, bias)                    |
-| ring power at 800 MHz (mW)          | 1.84      | 1.89      | 1.88      | dco bench, transistors (DCO, bias)                    |
+| lowest band, fine 0 (MHz)           | 232.5     | 229.4     | 270.7     | dco bench, transistors (DCO, bias)                    |
+| highest band, fine 1023 (MHz)       | 1154      | 1126      | 1220      | dco bench, transistors (DCO, bias)                    |
+| least band overlap over 400-800 (%) | 45.6      | 38.7      | 51.7      | dco bench, transistors (DCO, bias)                    |
+| largest band step / fine span       | 0.59      | 0.66      | 0.53      | dco bench, transistors (DCO, bias)                    |
+| fine LSB at 800 MHz (kHz)           | 126.6     | 113.8     | 131.2     | dco bench, transistors (DCO, bias)                    |
+| ring power at 800 MHz (mW)          | 2.60      | 2.66      | 2.67      | dco bench, transistors (DCO, bias)                    |
+| fine code step settling (ns)        | 0.35      | 0.64      | 0.15      | dco bench, transistors (DCO, bias)                    |
 | shortest CK pulse (% of period)     | 47.45     | not run   | not run   | glitch bench, transistors (DCO before its last sizing, latch, divider, bias) |
 | periods without exactly N CK rises  | 1         | not run   | not run   | glitch bench, same run                                |
 | lock with injection, N = 16         | yes       | not run   | not run   | loop bench; DCO and divider behavioural, the rest transistors |

@@ -66,18 +66,26 @@ The code clamps at 0 and 1023, and rail_low and rail_high flag an integral path 
 ## 5. Results
 
 The DCO's tuning range was measured at every corner by the dco bench, which runs crisp_dco with
-crisp_bias on transistors (schematic, no layout). The results are listed below.
+crisp_bias on transistors (schematic, no layout). A code step is 64 or 512 LSB about code 512 in
+the band holding 800 MHz, up and down at two ring phases, and its settling time is the slowest
+case, read where the cycle-by-cycle frequency (placed at each cycle's midpoint) enters 10% of the
+step for good. The window phases are taken at fine code 512 in the bands holding 400 and 800 MHz.
+The results are listed below.
 
 | figure                                   | tt    | ss_hot | ff_cold |
 |------------------------------------------|-------|--------|---------|
-| lowest band at fine code 0 (MHz)         | 230.5 | 224.9  | 273.1   |
-| highest band at fine code 1023 (MHz)     | 1203  | 1141   | 1301    |
-| least overlap of adjacent bands (%)      | 38.5  | 27.9   | 50.2    |
-| largest band step over the fine span     | 0.65  | 0.78   | 0.54    |
+| lowest band at fine code 0 (MHz)         | 232.5 | 229.4  | 270.7   |
+| highest band at fine code 1023 (MHz)     | 1154  | 1126   | 1220    |
+| least overlap of adjacent bands (%)      | 45.6  | 38.7   | 51.7    |
+| largest band step over the fine span     | 0.59  | 0.66   | 0.53    |
 | band holding 800 MHz                     | 27    | 26     | 26      |
-| fine LSB at 800 MHz (kHz)                | 124.3 | 102.1  | 129.7   |
-| ring power at 800 MHz (mW)               | 1.84  | 1.89   | 1.88    |
-| ADMIT lead over F at 800 MHz (ps)        | 48    | 37     | 75      |
+| fine LSB at 800 MHz (kHz)                | 126.6 | 113.8  | 131.2   |
+| ring power at 800 MHz (mW)               | 2.60  | 2.66   | 2.67    |
+| ADMIT lead over F at 800 MHz (ps)        | 41    | 30     | 64      |
+| fine code step settling to 10% (ns)      | 0.35  | 0.64   | 0.15    |
+| CK natural low phase, N = 8 and 16 (%)   | 51.2, 51.4 | 51.3, 52.4 | 51.3, 51.1 |
+| ADMIT lead, N = 8 and 16 (% of T)        | 4.6, 3.3 | 3.7, 2.4 | 5.9, 5.1 |
+| smallest step across a carry (LSB)       | 0.97  | 0.96   | 0.95    |
 
 The loop was closed at tt in the loop bench, first with every block behavioural and then with
 blocks on transistors one at a time. With bias, buffer, DTCs, detector and latch on transistors
@@ -85,9 +93,10 @@ and the DCO and divider behavioural, the loop locked with injection: over the la
 cycles the worst detector phase error was -8.9 ps and the fine code stayed at 588 to 589. With
 the DCO also on transistors the loop did not lock, first because the mux ran the ring 1.4% fast
 while REF was high and, after REFB was gated by SEL, because the fine DAC settles slowly and the
-injection did not take hold (section 1 of `doc/failures.md`). The specification's offset, spur and
-power rows therefore have no locked figure yet; the supply power of that unlocked run was 2.39 mW,
-1.86 mW of it in the DCO.
+injection did not take hold (section 1 of `doc/failures.md`). The fine DAC has since been
+rebuilt to settle within a ring cycle, and the loop has not been rerun with it. The
+specification's offset, spur and power rows therefore have no locked figure yet; the supply power
+of that unlocked run was 2.39 mW, 1.86 mW of it in the DCO.
 
 The glitch bench at tt, run with an earlier sizing of the DCO, gave a shortest CK pulse of 47.45%
 of the period and one reference period without exactly 16 CK rises. The detector bench, with the
