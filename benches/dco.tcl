@@ -19,7 +19,7 @@ set low_edge  400.0
 set high_edge 800.0
 set targets   {400 450 500 550 600 650 700 750 800}
 set edge      100e-12
-set share     0.1
+set within    0.1
 set tail      4
 set middle    512
 set steps_lsb {64 512}
@@ -325,7 +325,7 @@ foreach case $cases {
     set times [dict get $wave time]
     measure::covers $times 0 [expr {$at + 0.999 * $after * $period}]
     set rises [measure::crossings $times [dict get $wave v(ck)] [expr {$vdd / 2}] rise]
-    if {[catch {measure::settle $rises [expr {$at + $edge / 2}] $share $tail} time]} {
+    if {[catch {measure::settle $rises [expr {$at + $edge / 2}] $within $tail} time]} {
         error "step $from to $to in band $band: $time"
     }
     if {![dict exists $slowest $size] || $time > [dict get $slowest $size]} {

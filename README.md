@@ -48,7 +48,7 @@ open rows and their reasons are in `signoff/pending`.
 | largest band step / fine span       | 0.59      | 0.66      | 0.53      | dco bench, transistors (DCO, bias)                    |
 | fine LSB at 800 MHz (kHz)           | 126.6     | 113.8     | 131.2     | dco bench, transistors (DCO, bias)                    |
 | ring power at 800 MHz (mW)          | 2.60      | 2.66      | 2.67      | dco bench, transistors (DCO, bias)                    |
-| fine code step settling (ns)        | 0.35      | 0.64      | 0.15      | dco bench, transistors (DCO, bias)                    |
+| fine code step settling (ns)        | 1.49      | 1.87      | 1.46      | dco bench, transistors (DCO, bias)                    |
 | shortest CK pulse (% of period)     | 47.45     | not run   | not run   | glitch bench, transistors (DCO before its last sizing, latch, divider, bias) |
 | periods without exactly N CK rises  | 1         | not run   | not run   | glitch bench, same run                                |
 | lock with injection, N = 16         | yes       | not run   | not run   | loop bench; DCO and divider behavioural, the rest transistors |

@@ -82,7 +82,7 @@ The results are listed below.
 | fine LSB at 800 MHz (kHz)                | 126.6 | 113.8  | 131.2   |
 | ring power at 800 MHz (mW)               | 2.60  | 2.66   | 2.67    |
 | ADMIT lead over F at 800 MHz (ps)        | 41    | 30     | 64      |
-| fine code step settling to 10% (ns)      | 0.35  | 0.64   | 0.15    |
+| fine code step settling to 10% (ns)      | 1.49  | 1.87   | 1.46    |
 | CK natural low phase, N = 8 and 16 (%)   | 51.2, 51.4 | 51.3, 52.4 | 51.3, 51.1 |
 | ADMIT lead, N = 8 and 16 (% of T)        | 4.6, 3.3 | 3.7, 2.4 | 5.9, 5.1 |
 | smallest step across a carry (LSB)       | 0.97  | 0.96   | 0.95    |
