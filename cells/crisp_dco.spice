@@ -16,7 +16,7 @@ XNPB     PB     IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0
 XPB      rb     PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=16  $ source reference, as a unit device
 XPBR     PB     PC     rb     VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=16  $ cascode, as in a cell
 XNPC     PC     IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=2   $ 1 uA into PC
-XPC      PC     PC     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1      l=4     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=2   $ weak, sets 0.2 V on the sources at ss_hot
+XPC      PC     PC     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1      l=4     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=2   $ weak, leaves 0.1 to 0.2 V on the sources at ss_hot
 XDC      VDD    PC     VDD    VDD  sky130_fd_pr__pfet_01v8 w=10     l=20    ad=2.9     as=2.9     pd=20.58  ps=20.58        $ 2 pF, holds PC against VN through XPBC
 * The LSB devices carry a 72nd of a unit rather than a 64th, because the
 * binary cells came out 5 to 9% strong against a segment and made the code
