@@ -14,16 +14,16 @@
 XNIB     IB     IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=40  $ long L, mirror match
 XNPB     PB     IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=16  $ 8 uA into PB
 XPB      rb     PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=16  $ source reference, as a unit device
-XPBR     PB     PC     rb     VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=16  $ cascode, as in a cell
+XPBR     PB     PC     rb     VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58   m=4   $ cascodes at a cell's current density
 XNPC     PC     IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=2   $ 1 uA into PC
 XPC      PC     PC     VDD    VDD  sky130_fd_pr__pfet_01v8 w=1      l=4     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=2   $ weak, leaves 0.1 to 0.2 V on the sources at ss_hot
 XDC      VDD    PC     VDD    VDD  sky130_fd_pr__pfet_01v8 w=10     l=20    ad=2.9     as=2.9     pd=20.58  ps=20.58        $ 2 pF, holds PC against VN through XPBC
-* The LSB devices carry a 72nd of a unit rather than a 64th, because the
-* binary cells came out 5 to 9% strong against a segment and made the code
-* fall at every carry. 63 LSBs now stay 2 to 5 LSBs short of a segment.
+* The LSB devices carry a 66th of a unit rather than a 64th, so the code
+* rises by 1.3 to 1.6 LSB at every segment carry and stays monotonic against
+* a few percent of error between the two paths.
 XNPL     PL     IB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=8   $ one unit
-XPL      rl     PL     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=72  $ one unit over 72 devices, see above
-XPLR     PL     PC     rl     VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode, as in a cell
+XPL      rl     PL     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=66  $ one unit over 66 devices
+XPLR     PL     PC     rl     VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode, sets the LSB cells' density
 XPBASE   base   PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=448 $ base current, 56 units
 XPBC     VN     PC     base   VDD  sky130_fd_pr__pfet_01v8 w=5      l=0.3   ad=1.45    as=1.45    pd=10.58  ps=10.58  m=40  $ cascode, 0.15 V at ss_hot
 * The diodes sit behind copies of the switch drop (one finger's share of a
@@ -42,127 +42,127 @@ XDP      VDD    VP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=5      l=1.11  ad=1
 * switches. The dump holds the cascode drain near VN to keep the charge it
 * brings into VN small.
 XUT1     ut1    PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
-XCT1     ct1    PC     ut1    VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XCT1     ct1    PC     ut1    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58         $ cascode, 0.15 V on the unit at ss_hot
 XPT1     nt1    T1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XNT1     nt1    T1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XST1     VN     nt1    ct1    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
 XDT1     VSS    T1     ct1    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
 XUT2     ut2    PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
-XCT2     ct2    PC     ut2    VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XCT2     ct2    PC     ut2    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58         $ cascode, 0.15 V on the unit at ss_hot
 XPT2     nt2    T2     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XNT2     nt2    T2     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XST2     VN     nt2    ct2    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
 XDT2     VSS    T2     ct2    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
 XUT3     ut3    PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
-XCT3     ct3    PC     ut3    VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XCT3     ct3    PC     ut3    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58         $ cascode, 0.15 V on the unit at ss_hot
 XPT3     nt3    T3     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XNT3     nt3    T3     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XST3     VN     nt3    ct3    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
 XDT3     VSS    T3     ct3    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
 XUT4     ut4    PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
-XCT4     ct4    PC     ut4    VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XCT4     ct4    PC     ut4    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58         $ cascode, 0.15 V on the unit at ss_hot
 XPT4     nt4    T4     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XNT4     nt4    T4     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XST4     VN     nt4    ct4    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
 XDT4     VSS    T4     ct4    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
 XUT5     ut5    PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
-XCT5     ct5    PC     ut5    VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XCT5     ct5    PC     ut5    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58         $ cascode, 0.15 V on the unit at ss_hot
 XPT5     nt5    T5     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XNT5     nt5    T5     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XST5     VN     nt5    ct5    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
 XDT5     VSS    T5     ct5    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
 XUT6     ut6    PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
-XCT6     ct6    PC     ut6    VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XCT6     ct6    PC     ut6    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58         $ cascode, 0.15 V on the unit at ss_hot
 XPT6     nt6    T6     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XNT6     nt6    T6     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XST6     VN     nt6    ct6    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
 XDT6     VSS    T6     ct6    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
 XUT7     ut7    PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
-XCT7     ct7    PC     ut7    VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XCT7     ct7    PC     ut7    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58         $ cascode, 0.15 V on the unit at ss_hot
 XPT7     nt7    T7     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XNT7     nt7    T7     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XST7     VN     nt7    ct7    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
 XDT7     VSS    T7     ct7    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
 XUT8     ut8    PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
-XCT8     ct8    PC     ut8    VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XCT8     ct8    PC     ut8    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58         $ cascode, 0.15 V on the unit at ss_hot
 XPT8     nt8    T8     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XNT8     nt8    T8     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XST8     VN     nt8    ct8    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
 XDT8     VSS    T8     ct8    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
 XUT9     ut9    PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
-XCT9     ct9    PC     ut9    VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XCT9     ct9    PC     ut9    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58         $ cascode, 0.15 V on the unit at ss_hot
 XPT9     nt9    T9     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XNT9     nt9    T9     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XST9     VN     nt9    ct9    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
 XDT9     VSS    T9     ct9    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
 XUT10    ut10   PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
-XCT10    ct10   PC     ut10   VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XCT10    ct10   PC     ut10   VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58         $ cascode, 0.15 V on the unit at ss_hot
 XPT10    nt10   T10    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XNT10    nt10   T10    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XST10    VN     nt10   ct10   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
 XDT10    VSS    T10    ct10   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
 XUT11    ut11   PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
-XCT11    ct11   PC     ut11   VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XCT11    ct11   PC     ut11   VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58         $ cascode, 0.15 V on the unit at ss_hot
 XPT11    nt11   T11    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XNT11    nt11   T11    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XST11    VN     nt11   ct11   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
 XDT11    VSS    T11    ct11   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
 XUT12    ut12   PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
-XCT12    ct12   PC     ut12   VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XCT12    ct12   PC     ut12   VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58         $ cascode, 0.15 V on the unit at ss_hot
 XPT12    nt12   T12    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XNT12    nt12   T12    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XST12    VN     nt12   ct12   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
 XDT12    VSS    T12    ct12   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
 XUT13    ut13   PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
-XCT13    ct13   PC     ut13   VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XCT13    ct13   PC     ut13   VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58         $ cascode, 0.15 V on the unit at ss_hot
 XPT13    nt13   T13    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XNT13    nt13   T13    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XST13    VN     nt13   ct13   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
 XDT13    VSS    T13    ct13   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
 XUT14    ut14   PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
-XCT14    ct14   PC     ut14   VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XCT14    ct14   PC     ut14   VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58         $ cascode, 0.15 V on the unit at ss_hot
 XPT14    nt14   T14    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XNT14    nt14   T14    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XST14    VN     nt14   ct14   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
 XDT14    VSS    T14    ct14   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
 XUT15    ut15   PB     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ one unit, 64 LSB
-XCT15    ct15   PC     ut15   VDD  sky130_fd_pr__pfet_01v8 w=1      l=0.3   ad=0.29    as=0.29    pd=2.58   ps=2.58         $ cascode
+XCT15    ct15   PC     ut15   VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.3   ad=0.58    as=0.58    pd=4.58   ps=4.58         $ cascode, 0.15 V on the unit at ss_hot
 XPT15    nt15   T15    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XNT15    nt15   T15    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XST15    VN     nt15   ct15   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
 XDT15    VSS    T15    ct15   VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
 XUL0     ul0    PL     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58         $ 1 LSB
-XCL0     cl0    PC     ul0    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=8     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ cascode, density of a unit's
+XCL0     cl0    PC     ul0    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=8     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ cascode, density of XPLR's
 XPL0     nl0    L0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XNL0     nl0    L0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XSL0     VN     nl0    cl0    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
 XDL0     VSS    L0     cl0    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
 XUL1     ul1    PL     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=2   $ 2 LSB
-XCL1     cl1    PC     ul1    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=4     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ cascode, density of a unit's
+XCL1     cl1    PC     ul1    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=4     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ cascode, density of XPLR's
 XPL1     nl1    L1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XNL1     nl1    L1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XSL1     VN     nl1    cl1    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
 XDL1     VSS    L1     cl1    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
 XUL2     ul2    PL     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=4   $ 4 LSB
-XCL2     cl2    PC     ul2    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=2     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ cascode, density of a unit's
+XCL2     cl2    PC     ul2    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=2     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ cascode, density of XPLR's
 XPL2     nl2    L2     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XNL2     nl2    L2     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XSL2     VN     nl2    cl2    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
 XDL2     VSS    L2     cl2    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
 XUL3     ul3    PL     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=8   $ 8 LSB
-XCL3     cl3    PC     ul3    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ cascode, density of a unit's
+XCL3     cl3    PC     ul3    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ cascode, density of XPLR's
 XPL3     nl3    L3     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XNL3     nl3    L3     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XSL3     VN     nl3    cl3    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
 XDL3     VSS    L3     cl3    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
 XUL4     ul4    PL     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=16  $ 16 LSB
-XCL4     cl4    PC     ul4    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ cascode, density of a unit's
+XCL4     cl4    PC     ul4    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ cascode, density of XPLR's
 XPL4     nl4    L4     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XNL4     nl4    L4     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XSL4     VN     nl4    cl4    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
 XDL4     VSS    L4     cl4    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ long L, dump near VN
 XUL5     ul5    PL     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58   m=32  $ 32 LSB
-XCL5     cl5    PC     ul5    VDD  sky130_fd_pr__pfet_01v8 w=0.5    l=0.3   ad=0.145   as=0.145   pd=1.58   ps=1.58         $ cascode, density of a unit's
+XCL5     cl5    PC     ul5    VDD  sky130_fd_pr__pfet_01v8 w=0.5    l=0.3   ad=0.145   as=0.145   pd=1.58   ps=1.58         $ cascode, density of XPLR's
 XPL5     nl5    L5     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XNL5     nl5    L5     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, inverter
 XSL5     VN     nl5    cl5    VDD  sky130_fd_pr__pfet_01v8 w=0.42   l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42         $ min, switch
