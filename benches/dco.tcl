@@ -73,9 +73,9 @@ proc deck {band fine period stop {name {}} {target {}} {at 0}} {
 }
 
 # ------------------------------------------------------------------ one run
-# Returns frequency, supply power, ADMIT's lead over F, CK's low phase in
-# parts of the period and the largest cycle-to-cycle period change, or an
-# empty list when the run stopped before the last counted edge.
+# Returns frequency, supply power, ADMIT's lead over F and CK's low phase in
+# parts of the period, or an empty list when the run stopped before the last
+# counted edge.
 proc result {band fine} {
     global folder vdd settle cycles
     set wave  [measure::wave [file join $folder runs band${band}_fine$fine.txt]]
@@ -114,7 +114,7 @@ proc result {band fine} {
     set power [measure::mean_power $times [dict get $wave i(vdco)] $vdd $first $last]
     set lead  [expr {[tcl::mathop::+ {*}$leads] / [llength $leads]}]
 
-    # CK low phase and cycle-to-cycle period change
+    # CK low phase
     set counted [lrange $rises $settle [expr {$settle + $cycles}]]
     set ck_falls [measure::crossings $times [dict get $wave v(ck)] [expr {$vdd / 2}] fall]
     set lows {}
@@ -126,14 +126,7 @@ proc result {band fine} {
         lappend lows [expr {$rise - $before}]
     }
     set low [expr {[tcl::mathop::+ {*}$lows] / [llength $lows] * $frequency}]
-    set jump 0.0
-    set previous {}
-    foreach start [lrange $counted 0 end-1] stop [lrange $counted 1 end] {
-        set period [expr {$stop - $start}]
-        if {$previous ne {}} { set jump [expr {max($jump, abs($period - $previous))}] }
-        set previous $period
-    }
-    return [list $frequency $power $lead $low $jump]
+    return [list $frequency $power $lead $low]
 }
 
 # Runs every code side by side. A run cut short is repeated once with twice
@@ -285,10 +278,9 @@ foreach target {400 800} ratio {8 16} {
 }
 set phases [measure_codes $phases]
 foreach target {400 800} ratio {8 16} {
-    lassign [dict get $phases [list [dict get $held $target] $middle]] frequency power lead low jump
+    lassign [dict get $phases [list [dict get $held $target] $middle]] frequency power lead low
     spice::figure ck_low_pct_$ratio [expr {$low * 100}] %.2f
     spice::figure admit_lead_pct_$ratio [expr {$lead * $frequency * 100}] %.2f
-    if {$ratio == 16} { spice::figure period_jump_ps [expr {$jump * 1e12}] %.3f }
 }
 
 # ------------------------------------------------------------------ code steps

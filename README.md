@@ -42,13 +42,13 @@ open rows and their reasons are in `signoff/pending`.
 
 | figure                              | tt        | ss_hot    | ff_cold   | run                                                   |
 |-------------------------------------|-----------|-----------|-----------|-------------------------------------------------------|
-| lowest band, fine 0 (MHz)           | 232.5     | 229.4     | 270.7     | dco bench, transistors (DCO, bias)                    |
-| highest band, fine 1023 (MHz)       | 1154      | 1126      | 1220      | dco bench, transistors (DCO, bias)                    |
-| least band overlap over 400-800 (%) | 45.6      | 38.7      | 51.7      | dco bench, transistors (DCO, bias)                    |
-| largest band step / fine span       | 0.59      | 0.66      | 0.53      | dco bench, transistors (DCO, bias)                    |
-| fine LSB at 800 MHz (kHz)           | 126.6     | 113.8     | 131.2     | dco bench, transistors (DCO, bias)                    |
-| ring power at 800 MHz (mW)          | 2.60      | 2.66      | 2.67      | dco bench, transistors (DCO, bias)                    |
-| fine code step settling (ns)        | 1.49      | 1.87      | 1.46      | dco bench, transistors (DCO, bias)                    |
+| lowest band, fine 0 (MHz)           | 235.8     | 232.6     | 274.0     | dco bench, transistors (DCO, bias)                    |
+| highest band, fine 1023 (MHz)       | 1171      | 1140      | 1239      | dco bench, transistors (DCO, bias)                    |
+| least band overlap over 400-800 (%) | 46.6      | 40.1      | 52.5      | dco bench, transistors (DCO, bias)                    |
+| largest band step / fine span       | 0.58      | 0.65      | 0.52      | dco bench, transistors (DCO, bias)                    |
+| fine LSB at 800 MHz (kHz)           | 130.8     | 117.5     | 135.2     | dco bench, transistors (DCO, bias)                    |
+| ring power at 800 MHz (mW)          | 2.61      | 2.67      | 2.68      | dco bench, transistors (DCO, bias)                    |
+| fine code step settling (ns)        | 1.47      | 1.88      | 1.65      | dco bench, transistors (DCO, bias)                    |
 | shortest CK pulse (% of period)     | 47.45     | not run   | not run   | glitch bench, transistors (DCO before its last sizing, latch, divider, bias) |
 | periods without exactly N CK rises  | 1         | not run   | not run   | glitch bench, same run                                |
 | lock with injection, N = 16         | yes       | not run   | not run   | loop bench; DCO and divider behavioural, the rest transistors |

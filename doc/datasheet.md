@@ -74,18 +74,18 @@ The results are listed below.
 
 | figure                                   | tt    | ss_hot | ff_cold |
 |------------------------------------------|-------|--------|---------|
-| lowest band at fine code 0 (MHz)         | 232.5 | 229.4  | 270.7   |
-| highest band at fine code 1023 (MHz)     | 1154  | 1126   | 1220    |
-| least overlap of adjacent bands (%)      | 45.6  | 38.7   | 51.7    |
-| largest band step over the fine span     | 0.59  | 0.66   | 0.53    |
+| lowest band at fine code 0 (MHz)         | 235.8 | 232.6  | 274.0   |
+| highest band at fine code 1023 (MHz)     | 1171  | 1140   | 1239    |
+| least overlap of adjacent bands (%)      | 46.6  | 40.1   | 52.5    |
+| largest band step over the fine span     | 0.58  | 0.65   | 0.52    |
 | band holding 800 MHz                     | 27    | 26     | 26      |
-| fine LSB at 800 MHz (kHz)                | 126.6 | 113.8  | 131.2   |
-| ring power at 800 MHz (mW)               | 2.60  | 2.66   | 2.67    |
+| fine LSB at 800 MHz (kHz)                | 130.8 | 117.5  | 135.2   |
+| ring power at 800 MHz (mW)               | 2.61  | 2.67   | 2.68    |
 | ADMIT lead over F at 800 MHz (ps)        | 41    | 30     | 64      |
-| fine code step settling to 10% (ns)      | 1.49  | 1.87   | 1.46    |
-| CK natural low phase, N = 8 and 16 (%)   | 51.2, 51.4 | 51.3, 52.4 | 51.3, 51.1 |
-| ADMIT lead, N = 8 and 16 (% of T)        | 4.6, 3.3 | 3.7, 2.4 | 5.9, 5.1 |
-| smallest step across a carry (LSB)       | 0.97  | 0.96   | 0.95    |
+| fine code step settling to 10% (ns)      | 1.47  | 1.88   | 1.65    |
+| CK natural low phase, N = 8 and 16 (%)   | 51.2, 51.4 | 51.4, 52.5 | 51.3, 51.2 |
+| ADMIT lead, N = 8 and 16 (% of T)        | 4.6, 3.2 | 3.6, 2.4 | 5.8, 5.0 |
+| smallest step across a carry (LSB)       | 1.01  | 0.97   | 1.00    |
 
 The loop was closed at tt in the loop bench, first with every block behavioural and then with
 blocks on transistors one at a time. With bias, buffer, DTCs, detector and latch on transistors
