@@ -19,6 +19,7 @@ set probe_time       30e-9
 set probe_step       10e-12
 set periods_counted  1
 set steps_per_cycle  16
+set step_limit       80e-12
 set length_margin    1.15
 
 # The reference run for the cost figure: the DCO at band 27, fine code 512
@@ -191,8 +192,10 @@ set cost [expr {[analysis_seconds [lindex $logs end]] / ($cost_time * 1e9)}]
 # The first CKDIV edge comes within one count and ends the start-up count.  A
 # run then counts periods_counted periods at the slowest ratio, and as many
 # more at the others as fit in the same time.  It only counts edges, so it
-# takes fewer time steps a ring cycle than a frequency run.  A run that ends
-# short is repeated once at twice the length.
+# takes fewer time steps a ring cycle than a frequency run, but never a step
+# longer than step_limit: the divider's own edges take tens of ps, and longer
+# steps in the slow bands misplace them and drop counts that finer steps keep.
+# A run that ends short is repeated once at twice the length.
 set slowest [lindex $ratios end]
 set vectors {v(CK)}
 foreach ratio $ratios { lappend vectors v(CKDIV$ratio) v(MARK$ratio) }
@@ -205,7 +208,7 @@ proc estimate {band} {
 }
 
 proc count_decks {pending scale} {
-    global folder fine ratios slowest periods_counted steps_per_cycle length_margin vectors
+    global folder fine ratios slowest periods_counted steps_per_cycle step_limit length_margin vectors
     set decks {}
     set stops [dict create]
     foreach band $pending {
@@ -213,7 +216,7 @@ proc count_decks {pending scale} {
         set stop [format %.6e [expr {$scale * $length_margin * ($periods_counted + 2) * $slowest * $period}]]
         dict set stops $band $stop
         lappend decks [list [file join $folder count] count$band \
-            [deck $band $fine $ratios 1 count$band [expr {$period / $steps_per_cycle}] $stop $vectors]]
+            [deck $band $fine $ratios 1 count$band [expr {min($period / $steps_per_cycle, $step_limit)}] $stop $vectors]]
     }
     spice::batch $decks
     return $stops

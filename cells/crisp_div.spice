@@ -15,10 +15,12 @@
 * -------------------------------------------------------------- clock input
 XCKN     ck_n        CK          VSS         VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ lvt, small, CK load under 3 fF
 XCKP     ck_n        CK          VDD         VDD  sky130_fd_pr__pfet_01v8      w=1.85  l=0.15  ad=0.5365 as=0.5365 pd=4.28  ps=4.28  $ wide, fast rise after CK falls
-XCAN     ck_a        ck_n        VSS         VSS  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ full-rate clock, 25 fF
-XCAP     ck_a        ck_n        VDD         VDD  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94  ps=3.94  $ full-rate clock, 25 fF
-XCBN     ck_b        ck_a        VSS         VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ keeper clock only
-XCBP     ck_b        ck_a        VDD         VDD  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ keeper clock only
+XCAN     ck_a        ck_n        VSS         VSS  sky130_fd_pr__nfet_01v8      w=0.50  l=0.15  ad=0.1450 as=0.1450 pd=1.58  ps=1.58  $ clock taper
+XCAP     ck_a        ck_n        VDD         VDD  sky130_fd_pr__pfet_01v8      w=1.00  l=0.15  ad=0.2900 as=0.2900 pd=2.58  ps=2.58  $ clock taper
+XCBN     ck_b        ck_a        VSS         VSS  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ clock taper
+XCBP     ck_b        ck_a        VDD         VDD  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94  ps=3.94  $ clock taper
+XCPN     ck_p        ck_b        VSS         VSS  sky130_fd_pr__nfet_01v8      w=1.60  l=0.15  ad=0.4640 as=0.4640 pd=3.78  ps=3.78  $ full-rate clock, 20 fF
+XCPP     ck_p        ck_b        VDD         VDD  sky130_fd_pr__pfet_01v8      w=3.20  l=0.15  ad=0.9280 as=0.9280 pd=6.98  ps=6.98  $ full-rate clock, 20 fF
 
 * ---------------------------------------------------------------- prescaler
 * A thermometer shift register that divides by 2, 3 or 4.  It reloads when
@@ -26,38 +28,38 @@ XCBP     ck_b        ck_a        VDD         VDD  sky130_fd_pr__pfet_01v8      w
 * t3n is high for exactly the last CK cycle of each slow cycle.
 XT1P0    t1_p0       t3n         VDD         VDD  sky130_fd_pr__pfet_01v8      w=1.00  l=0.15  ad=0.2900 as=0.2900 pd=2.58  ps=2.58  $ wide, parallel pull-up
 XT1P1    t1_p0       m4          VDD         VDD  sky130_fd_pr__pfet_01v8      w=1.00  l=0.15  ad=0.2900 as=0.2900 pd=2.58  ps=2.58  $ wide, parallel pull-up
-XT1P2    t1_a        ck_a        t1_p0       VDD  sky130_fd_pr__pfet_01v8      w=1.00  l=0.15  ad=0.2900 as=0.2900 pd=2.58  ps=2.58  $ min L, full-rate clock
+XT1P2    t1_a        ck_p        t1_p0       VDD  sky130_fd_pr__pfet_01v8      w=1.00  l=0.15  ad=0.2900 as=0.2900 pd=2.58  ps=2.58  $ min L, full-rate clock
 XT1N0    t1_a        t3n         t1_s0       VSS  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ 2-stack, full rate
 XT1N1    t1_s0       m4          VSS         VSS  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ 2-stack, full rate
-XT1T0    t1_b        ck_a        VDD         VDD  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ min L, full-rate clock
+XT1T0    t1_b        ck_p        VDD         VDD  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ min L, full-rate clock
 XT1T1    t1_b        t1_a        t1_s3       VSS  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ min L, full rate
-XT1T2    t1_s3       ck_a        VSS         VSS  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ min L, full-rate clock
+XT1T2    t1_s3       ck_p        VSS         VSS  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ min L, full-rate clock
 XT1T3    t1n         t1_b        VDD         VDD  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ min L, full rate
-XT1T4    t1n         ck_a        t1_s4       VSS  sky130_fd_pr__nfet_01v8      w=0.64  l=0.15  ad=0.1856 as=0.1856 pd=1.86  ps=1.86  $ min L, full-rate clock
+XT1T4    t1n         ck_p        t1_s4       VSS  sky130_fd_pr__nfet_01v8      w=0.64  l=0.15  ad=0.1856 as=0.1856 pd=1.86  ps=1.86  $ min L, full-rate clock
 XT1T5    t1_s4       t1_b        VSS         VSS  sky130_fd_pr__nfet_01v8      w=0.64  l=0.15  ad=0.1856 as=0.1856 pd=1.86  ps=1.86  $ min L, full rate
 XT2P0    t2_p0       t1n         VDD         VDD  sky130_fd_pr__pfet_01v8      w=1.00  l=0.15  ad=0.2900 as=0.2900 pd=2.58  ps=2.58  $ wide, stacked pull-up
 XT2P1    t2_p1       t3          VDD         VDD  sky130_fd_pr__pfet_01v8      w=1.00  l=0.15  ad=0.2900 as=0.2900 pd=2.58  ps=2.58  $ wide, stacked pull-up
 XT2P2    t2_p0       m3n         t2_p1       VDD  sky130_fd_pr__pfet_01v8      w=1.00  l=0.15  ad=0.2900 as=0.2900 pd=2.58  ps=2.58  $ wide, stacked pull-up
-XT2P3    t2_a        ck_a        t2_p0       VDD  sky130_fd_pr__pfet_01v8      w=1.00  l=0.15  ad=0.2900 as=0.2900 pd=2.58  ps=2.58  $ min L, full-rate clock
+XT2P3    t2_a        ck_p        t2_p0       VDD  sky130_fd_pr__pfet_01v8      w=1.00  l=0.15  ad=0.2900 as=0.2900 pd=2.58  ps=2.58  $ min L, full-rate clock
 XT2N0    t2_a        t1n         t2_s0       VSS  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ 2-stack, full rate
 XT2N1    t2_s0       t3          VSS         VSS  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ 2-stack, full rate
 XT2N2    t2_s0       m3n         VSS         VSS  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ 2-stack, full rate
-XT2T0    t2_b        ck_a        VDD         VDD  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ min L, full-rate clock
+XT2T0    t2_b        ck_p        VDD         VDD  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ min L, full-rate clock
 XT2T1    t2_b        t2_a        t2_s3       VSS  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ min L, full rate
-XT2T2    t2_s3       ck_a        VSS         VSS  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ min L, full-rate clock
+XT2T2    t2_s3       ck_p        VSS         VSS  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ min L, full-rate clock
 XT2T3    t2          t2_b        VDD         VDD  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ min L, full rate
-XT2T4    t2          ck_a        t2_s4       VSS  sky130_fd_pr__nfet_01v8      w=0.64  l=0.15  ad=0.1856 as=0.1856 pd=1.86  ps=1.86  $ min L, full-rate clock
+XT2T4    t2          ck_p        t2_s4       VSS  sky130_fd_pr__nfet_01v8      w=0.64  l=0.15  ad=0.1856 as=0.1856 pd=1.86  ps=1.86  $ min L, full-rate clock
 XT2T5    t2_s4       t2_b        VSS         VSS  sky130_fd_pr__nfet_01v8      w=0.64  l=0.15  ad=0.1856 as=0.1856 pd=1.86  ps=1.86  $ min L, full rate
 XT3P0    t3_p0       t2          VDD         VDD  sky130_fd_pr__pfet_01v8      w=1.26  l=0.15  ad=0.3654 as=0.3654 pd=3.10  ps=3.10  $ 3-stack pull-up
 XT3P1    t3_p1       t3n         t3_p0       VDD  sky130_fd_pr__pfet_01v8      w=1.26  l=0.15  ad=0.3654 as=0.3654 pd=3.10  ps=3.10  $ 3-stack pull-up
-XT3P2    t3_a        ck_a        t3_p1       VDD  sky130_fd_pr__pfet_01v8      w=1.26  l=0.15  ad=0.3654 as=0.3654 pd=3.10  ps=3.10  $ min L, full-rate clock
+XT3P2    t3_a        ck_p        t3_p1       VDD  sky130_fd_pr__pfet_01v8      w=1.26  l=0.15  ad=0.3654 as=0.3654 pd=3.10  ps=3.10  $ min L, full-rate clock
 XT3N0    t3_a        t2          VSS         VSS  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ min L, full rate
 XT3N1    t3_a        t3n         VSS         VSS  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ min L, full rate
-XT3T0    t3_b        ck_a        VDD         VDD  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ min L, full-rate clock
+XT3T0    t3_b        ck_p        VDD         VDD  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ min L, full-rate clock
 XT3T1    t3_b        t3_a        t3_s3       VSS  sky130_fd_pr__nfet_01v8      w=1.00  l=0.15  ad=0.2900 as=0.2900 pd=2.58  ps=2.58  $ drives t3n's fan-out
-XT3T2    t3_s3       ck_a        VSS         VSS  sky130_fd_pr__nfet_01v8      w=1.00  l=0.15  ad=0.2900 as=0.2900 pd=2.58  ps=2.58  $ drives t3n's fan-out
+XT3T2    t3_s3       ck_p        VSS         VSS  sky130_fd_pr__nfet_01v8      w=1.00  l=0.15  ad=0.2900 as=0.2900 pd=2.58  ps=2.58  $ drives t3n's fan-out
 XT3T3    t3n         t3_b        VDD         VDD  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94  ps=3.94  $ drives t3n's fan-out
-XT3T4    t3n         ck_a        t3_s4       VSS  sky130_fd_pr__nfet_01v8      w=1.00  l=0.15  ad=0.2900 as=0.2900 pd=2.58  ps=2.58  $ drives t3n's fan-out
+XT3T4    t3n         ck_p        t3_s4       VSS  sky130_fd_pr__nfet_01v8      w=1.00  l=0.15  ad=0.2900 as=0.2900 pd=2.58  ps=2.58  $ drives t3n's fan-out
 XT3T5    t3_s4       t3_b        VSS         VSS  sky130_fd_pr__nfet_01v8      w=1.00  l=0.15  ad=0.2900 as=0.2900 pd=2.58  ps=2.58  $ drives t3n's fan-out
 
 * t3n is never high for two cycles running, so it and the clocks made from it
@@ -242,8 +244,9 @@ XMKOP    MARK        mark_s      VDD         VDD  sky130_fd_pr__pfet_01v8      w
 * -------------------------------------------------------------------- wires
 * Series-stack nodes are shared diffusion and carry no wire load.
 CW_ck_n           ck_n           VSS  2.0f $ wire
-CW_ck_a           ck_a           VSS  5.0f $ wire
+CW_ck_a           ck_a           VSS  2.0f $ wire
 CW_ck_b           ck_b           VSS  2.0f $ wire
+CW_ck_p           ck_p           VSS  5.0f $ wire
 CW_t1_a           t1_a           VSS  2.0f $ wire
 CW_t1_b           t1_b           VSS  2.0f $ wire
 CW_t1n            t1n            VSS  2.0f $ wire
