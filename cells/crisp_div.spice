@@ -4,8 +4,8 @@
 
 .subckt crisp_div CK N0 N1 N2 N3 N4 INJ_EN RESTART MARK CKDIV VDD VSS
 
-* Every flop is a nine-device TSPC stage whose first stage holds its logic, so
-* each one stores the complement of the function its pull-down computes.  A
+* Every flop is a TSPC flop whose first stage holds its logic, so each one
+* stores the complement of the function its first pull-down computes.  A
 * flop output held high dips at its own clock edge.  Such outputs feed only
 * first stages on the same clock, where a dip can only weaken a pull-down, or
 * flops on another clock.
@@ -155,7 +155,8 @@ XM3N7    m3_s3       N0          VSS         VSS  sky130_fd_pr__nfet_01v8      w
 
 * ------------------------------------------------------- restart and enable
 * Two-flop synchroniser on the slow clock.  RESTART comes from a register on
-* the reference, so it lasts at least one count.
+* the reference and lasts at least one count, so holding the pair in state 1
+* only ever stretches a CKDIV period.
 XR1P0    r1_a        RESTART     r1_p0       VDD  sky130_fd_pr__pfet_01v8      w=0.64  l=0.15  ad=0.1856 as=0.1856 pd=1.86  ps=1.86  $ min, slow rate
 XR1P1    r1_p0       slow_ck     VDD         VDD  sky130_fd_pr__pfet_01v8      w=0.64  l=0.15  ad=0.1856 as=0.1856 pd=1.86  ps=1.86  $ min, slow clock
 XR1N0    r1_a        RESTART     VSS         VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ min, slow rate
@@ -192,8 +193,8 @@ XENT4    en          slow_ck     en_s4       VSS  sky130_fd_pr__nfet_01v8      w
 XENT5    en_s4       en_b        VSS         VSS  sky130_fd_pr__nfet_01v8      w=0.64  l=0.15  ad=0.1856 as=0.1856 pd=1.86  ps=1.86  $ min, slow rate
 
 * ---------------------------------------------------------------- edge mark
-* Both are t3n in state 3, two gates after it, so they settle while CK is
-* high.  near_mark opens the CKDIV latch ahead of hi, which comes from the
+* Both are t3n in state 3, two gates after it, so in the operating range
+* they settle while CK is high.  near_mark opens the CKDIV latch ahead of hi, which comes from the
 * slower t3n clock and then holds the high phase.
 XMYP0    mark_y      s0n         VDD         VDD  sky130_fd_pr__pfet_01v8      w=0.64  l=0.15  ad=0.1856 as=0.1856 pd=1.86  ps=1.86  $ static
 XMYP1    mark_y      s1n         VDD         VDD  sky130_fd_pr__pfet_01v8      w=0.64  l=0.15  ad=0.1856 as=0.1856 pd=1.86  ps=1.86  $ static
