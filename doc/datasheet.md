@@ -79,6 +79,22 @@ crisp_bias on transistors (schematic, no layout). The results are listed below.
 | ring power at 800 MHz (mW)               | 1.84  | 1.89   | 1.88    |
 | ADMIT lead over F at 800 MHz (ps)        | 48    | 37     | 75      |
 
+The divider has 185 transistors: a thermometer prescaler that divides by 2, 3 or 4, a Johnson
+pair that counts four slow cycles, and the two output latches. The div bench runs it with
+crisp_dco and crisp_bias on transistors at the top fine code of every band, one divider at N = 8
+and one at N = 16 on the same ring, and counts the CK rises in each CKDIV and MARK period. Its
+cost figure is the CPU time per simulated ns of the DCO with one divider at band 27 (fine code
+512). In one session at tt that run took 0.596 s a simulated ns with the first cut of the
+divider (407 transistors), 0.361 s with this one and 0.135 s with the DCO alone. The bench's
+results are listed below.
+
+| figure                                     | tt     | ss_hot | ff_cold |
+|--------------------------------------------|--------|--------|---------|
+| bands miscounted at N = 8 and 16           | 0      | 0      | 0       |
+| fastest band counted exactly (MHz)         | 1186.7 | 1124.2 | 1288    |
+| CPU time per simulated ns (s)              | 0.345  | 0.395  | 0.309   |
+| bench run time, two runs at once (minutes) | 5.2    | 4.6    | 12.2    |
+
 The loop was closed at tt in the loop bench, first with every block behavioural and then with
 blocks on transistors one at a time. With bias, buffer, DTCs, detector and latch on transistors
 and the DCO and divider behavioural, the loop locked with injection: over the last 32 reference
