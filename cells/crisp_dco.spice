@@ -72,25 +72,25 @@ XLS5     VP     L5     lb5    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0
 XLU5     lb5    VLN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=2     ad=0.29    as=0.29    pd=2.58   ps=2.58   m=32  $ 32 LSB
 
 * ---------------------------------------------------------------- injection mux
-* CK = NOT(F.SELB + SEL.(REFB + ADMIT)). The injection pull-up is a 3-stack
-* as wide as the 2-stack ring path, so it drives two thirds as hard.
-* REFB is gated by SEL, so the injection pull-up stays off outside the
-* window. Left free, it sat in parallel with the ring's own pull-up while
-* REF was high and ran the ring about 1.4% fast.
-XPRB     REFB   REF    VDD    VDD  sky130_fd_pr__pfet_01v8 w=8      l=0.15  ad=2.32    as=2.32    pd=16.58  ps=16.58        $ REF tap
+* CK = NOT(F.SELB + REFB.SEL) with REFB = NAND(REF, SEL), so the injection
+* pull-up is off outside the window with no select device in it. Both pull-ups
+* are 2-stacks of one size, the timed gate next to CK, so F, ADMIT and REF
+* reach CK through the same stack. ADMIT holds CK low only while F is high, so
+* its rise at the time-out never pulls against a reference edge.
+XPRB     REFB   REF    VDD    VDD  sky130_fd_pr__pfet_01v8 w=8      l=0.15  ad=2.32    as=2.32    pd=16.58  ps=16.58        $ REF tap, drives the wide XP1R
 XPRS     REFB   SEL    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58         $ holds REFB high, untimed
 XNRB     REFB   REF    nrb    VSS  sky130_fd_pr__nfet_01v8 w=7      l=0.15  ad=2.03    as=2.03    pd=14.58  ps=14.58        $ 2-stack, REF tap speed
 XNRS     nrb    SEL    VSS    VSS  sky130_fd_pr__nfet_01v8 w=7      l=0.15  ad=2.03    as=2.03    pd=14.58  ps=14.58        $ 2-stack, REF tap speed
-XP1S     mp     SEL    VDD    VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.15  ad=5.8     as=5.8     pd=40.58  ps=40.58        $ ring path, min L speed
-XP1R     mpr    REFB   VDD    VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.15  ad=5.8     as=5.8     pd=40.58  ps=40.58        $ injection path
-XP1A     mp     ADMIT  mpr    VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.15  ad=5.8     as=5.8     pd=40.58  ps=40.58        $ injection path
-XP1F     CK     F      mp     VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.15  ad=5.8     as=5.8     pd=40.58  ps=40.58        $ ring path, min L speed
-XP1B     CK     SELB   mp     VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.15  ad=5.8     as=5.8     pd=40.58  ps=40.58        $ injection path
-XN1F     CK     F      mnf    VSS  sky130_fd_pr__nfet_01v8 w=7      l=0.15  ad=2.03    as=2.03    pd=14.58  ps=14.58        $ ring path, min L speed
-XN1B     mnf    SELB   VSS    VSS  sky130_fd_pr__nfet_01v8 w=7      l=0.15  ad=2.03    as=2.03    pd=14.58  ps=14.58        $ ring path, min L speed
-XN1R     CK     REFB   mni    VSS  sky130_fd_pr__nfet_01v8 w=5      l=0.15  ad=1.45    as=1.45    pd=10.58  ps=10.58        $ injection path
-XN1A     CK     ADMIT  mni    VSS  sky130_fd_pr__nfet_01v8 w=5      l=0.15  ad=1.45    as=1.45    pd=10.58  ps=10.58        $ injection path
-XN1S     mni    SEL    VSS    VSS  sky130_fd_pr__nfet_01v8 w=5      l=0.15  ad=1.45    as=1.45    pd=10.58  ps=10.58        $ injection path
+XP1S     mp     SEL    VDD    VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.15  ad=5.8     as=5.8     pd=40.58  ps=40.58        $ ring pull-up, min L speed
+XP1F     CK     F      mp     VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.15  ad=5.8     as=5.8     pd=40.58  ps=40.58        $ ring pull-up, min L speed
+XP1A     mpa    ADMIT  VDD    VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.15  ad=5.8     as=5.8     pd=40.58  ps=40.58        $ injection pull-up, as the ring
+XP1R     CK     REFB   mpa    VDD  sky130_fd_pr__pfet_01v8 w=20     l=0.15  ad=5.8     as=5.8     pd=40.58  ps=40.58        $ injection pull-up, as the ring
+XN1F     CK     F      mnf    VSS  sky130_fd_pr__nfet_01v8 w=7      l=0.15  ad=2.03    as=2.03    pd=14.58  ps=14.58        $ ring pull-down, min L speed
+XN1B     mnf    SELB   VSS    VSS  sky130_fd_pr__nfet_01v8 w=7      l=0.15  ad=2.03    as=2.03    pd=14.58  ps=14.58        $ ring pull-down, min L speed
+XN1R     CK     REFB   mni    VSS  sky130_fd_pr__nfet_01v8 w=5      l=0.15  ad=1.45    as=1.45    pd=10.58  ps=10.58        $ holds CK low in the window
+XN1A     CK     ADMIT  mna    VSS  sky130_fd_pr__nfet_01v8 w=5      l=0.15  ad=1.45    as=1.45    pd=10.58  ps=10.58        $ holds CK low until ADMIT
+XN1E     mna    F      mni    VSS  sky130_fd_pr__nfet_01v8 w=5      l=0.15  ad=1.45    as=1.45    pd=10.58  ps=10.58        $ holds CK low until ADMIT
+XN1S     mni    SEL    VSS    VSS  sky130_fd_pr__nfet_01v8 w=5      l=0.15  ad=1.45    as=1.45    pd=10.58  ps=10.58        $ holds CK low in the window
 
 * --------------------------------------------------------------- starved stages
 * The starve devices sit between the switch and the output, so no internal
@@ -105,13 +105,25 @@ XP3S     F      VP     s3p    VDD  sky130_fd_pr__pfet_01v8 w=19.6   l=0.15  ad=2
 XN3S     F      VN     s3n    VSS  sky130_fd_pr__nfet_01v8 w=12.6   l=0.15  ad=1.827   as=1.957   pd=20.72  ps=22.2   nf=28 $ 28 starve fingers
 XN3      s3n    CKN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=12     l=0.15  ad=3.48    as=3.48    pd=24.58  ps=24.58        $ switch, 6x the starve current
 
-* ---------------------------------------------------------------- ADMIT replica
-* Stage 3 at half scale with half a bank. Its NMOS side is 1.6x stronger, so
-* ADMIT falls about 50 ps ahead of F at 800 MHz and tracks F over the bands.
-XPA      sap    CKN    VDD    VDD  sky130_fd_pr__pfet_01v8 w=15     l=0.15  ad=4.35    as=4.35    pd=30.58  ps=30.58        $ half of XP3
-XPAS     ADMIT  VP     sap    VDD  sky130_fd_pr__pfet_01v8 w=9.8    l=0.15  ad=1.421   as=1.624   pd=13.86  ps=15.84  nf=14 $ 14 starve fingers
-XNAS     ADMIT  VN     san    VSS  sky130_fd_pr__nfet_01v8 w=9.9    l=0.15  ad=1.435   as=1.566   pd=16.28  ps=17.76  nf=22 $ 22 starve fingers
-XNA      san    CKN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=9.6    l=0.15  ad=2.784   as=2.784   pd=19.78  ps=19.78        $ 0.8 of XN3
+* ------------------------------------------------------------------- ADMIT
+* Two starved stages from CK on the ring's own starve lines. The first carries
+* a share of the band bank, so its delay scales with the period; the second
+* drives ADMIT with many fingers into a small load, which keeps its edge sharp.
+* TOB, a slow copy of the first stage, raises ADMIT again as the time-out.
+XA1P     a1p    CK     VDD    VDD  sky130_fd_pr__pfet_01v8 w=15     l=0.15  ad=4.35    as=4.35    pd=30.58  ps=30.58        $ switch
+XA1PS    ac     VP     a1p    VDD  sky130_fd_pr__pfet_01v8 w=18.9   l=0.15  ad=2.842   as=2.842   pd=27.72  ps=27.72  nf=27 $ 27 starve fingers
+XA1NS    ac     VN     a1n    VSS  sky130_fd_pr__nfet_01v8 w=14.4   l=0.15  ad=2.088   as=2.219   pd=23.68  ps=25.16  nf=32 $ 32 starve fingers
+XA1N     a1n    CK     VSS    VSS  sky130_fd_pr__nfet_01v8 w=10     l=0.15  ad=2.9     as=2.9     pd=20.58  ps=20.58        $ switch
+XTOP     top    ac     VDD    VDD  sky130_fd_pr__pfet_01v8 w=12     l=0.15  ad=3.48    as=3.48    pd=24.58  ps=24.58        $ switch, fast return
+XTOPS    TOB    VP     top    VDD  sky130_fd_pr__pfet_01v8 w=19.6   l=0.15  ad=2.842   as=3.045   pd=27.72  ps=29.7   nf=28 $ 28 starve fingers, fast return
+XTONS    TOB    VN     ton    VSS  sky130_fd_pr__nfet_01v8 w=10.8   l=0.15  ad=1.566   as=1.697   pd=17.76  ps=19.24  nf=24 $ 24 starve fingers, sets the time-out
+XTON     ton    ac     VSS    VSS  sky130_fd_pr__nfet_01v8 w=3      l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58         $ switch
+XA2PA    a2p    ac     VDD    VDD  sky130_fd_pr__pfet_01v8 w=10     l=0.15  ad=2.9     as=2.9     pd=20.58  ps=20.58        $ switch, untimed rise
+XA2PT    a2p    TOB    VDD    VDD  sky130_fd_pr__pfet_01v8 w=10     l=0.15  ad=2.9     as=2.9     pd=20.58  ps=20.58        $ switch, time-out rise
+XA2PS    ADMIT  VP     a2p    VDD  sky130_fd_pr__pfet_01v8 w=21     l=0.15  ad=3.045   as=3.248   pd=29.7   ps=31.68  nf=30 $ 30 starve fingers
+XA2NS    ADMIT  VN     a2n    VSS  sky130_fd_pr__nfet_01v8 w=27     l=0.15  ad=3.915   as=4.045   pd=44.4   ps=45.88  nf=60 $ 60 starve fingers, sharp fall
+XA2NA    a2n    ac     a2t    VSS  sky130_fd_pr__nfet_01v8 w=16     l=0.15  ad=4.64    as=4.64    pd=32.58  ps=32.58        $ switch, carries the fall
+XA2NT    a2t    TOB    VSS    VSS  sky130_fd_pr__nfet_01v8 w=16     l=0.15  ad=4.64    as=4.64    pd=32.58  ps=32.58        $ switch, carries the fall
 
 * -------------------------------------------------------------------- band bank
 * Bit b switches 2^b unit MIM capacitors onto CKN and F, and 2^b half-size
@@ -174,21 +186,36 @@ XHF3     bf3    B3     F      VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0
 XCF4     F      bf4                sky130_fd_pr__cap_mim_m3_1 w=2.9    l=2.9                                             m=16  $ bottom plate on the switch
 XSF4     bf4    BN4    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=16  $ min per unit, RC under 40 ps
 XHF4     bf4    B4     F      VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
-XCA0     ADMIT  ba0                sky130_fd_pr__cap_mim_m3_1 w=2      l=2                                                     $ bottom plate on the switch
+XCA0     ac     ba0                sky130_fd_pr__cap_mim_m3_1 w=3.6    l=3.6                                                   $ bottom plate on the switch
 XSA0     ba0    BN0    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min per unit, RC under 40 ps
-XHA0     ba0    B0     ADMIT  VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
-XCA1     ADMIT  ba1                sky130_fd_pr__cap_mim_m3_1 w=2      l=2                                               m=2   $ bottom plate on the switch
+XHA0     ba0    B0     ac     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCA1     ac     ba1                sky130_fd_pr__cap_mim_m3_1 w=3.6    l=3.6                                             m=2   $ bottom plate on the switch
 XSA1     ba1    BN1    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=2   $ min per unit, RC under 40 ps
-XHA1     ba1    B1     ADMIT  VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
-XCA2     ADMIT  ba2                sky130_fd_pr__cap_mim_m3_1 w=2      l=2                                               m=4   $ bottom plate on the switch
+XHA1     ba1    B1     ac     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCA2     ac     ba2                sky130_fd_pr__cap_mim_m3_1 w=3.6    l=3.6                                             m=4   $ bottom plate on the switch
 XSA2     ba2    BN2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=4   $ min per unit, RC under 40 ps
-XHA2     ba2    B2     ADMIT  VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
-XCA3     ADMIT  ba3                sky130_fd_pr__cap_mim_m3_1 w=2      l=2                                               m=8   $ bottom plate on the switch
+XHA2     ba2    B2     ac     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCA3     ac     ba3                sky130_fd_pr__cap_mim_m3_1 w=3.6    l=3.6                                             m=8   $ bottom plate on the switch
 XSA3     ba3    BN3    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=8   $ min per unit, RC under 40 ps
-XHA3     ba3    B3     ADMIT  VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
-XCA4     ADMIT  ba4                sky130_fd_pr__cap_mim_m3_1 w=2      l=2                                               m=16  $ bottom plate on the switch
+XHA3     ba3    B3     ac     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCA4     ac     ba4                sky130_fd_pr__cap_mim_m3_1 w=3.6    l=3.6                                             m=16  $ bottom plate on the switch
 XSA4     ba4    BN4    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=16  $ min per unit, RC under 40 ps
-XHA4     ba4    B4     ADMIT  VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XHA4     ba4    B4     ac     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCT0     TOB    bt0                sky130_fd_pr__cap_mim_m3_1 w=2.55   l=2.55                                                  $ bottom plate on the switch
+XST0     bt0    BN0    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min per unit, RC under 40 ps
+XHT0     bt0    B0     TOB    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCT1     TOB    bt1                sky130_fd_pr__cap_mim_m3_1 w=2.55   l=2.55                                            m=2   $ bottom plate on the switch
+XST1     bt1    BN1    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=2   $ min per unit, RC under 40 ps
+XHT1     bt1    B1     TOB    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCT2     TOB    bt2                sky130_fd_pr__cap_mim_m3_1 w=2.55   l=2.55                                            m=4   $ bottom plate on the switch
+XST2     bt2    BN2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=4   $ min per unit, RC under 40 ps
+XHT2     bt2    B2     TOB    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCT3     TOB    bt3                sky130_fd_pr__cap_mim_m3_1 w=2.55   l=2.55                                            m=8   $ bottom plate on the switch
+XST3     bt3    BN3    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=8   $ min per unit, RC under 40 ps
+XHT3     bt3    B3     TOB    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCT4     TOB    bt4                sky130_fd_pr__cap_mim_m3_1 w=2.55   l=2.55                                            m=16  $ bottom plate on the switch
+XST4     bt4    BN4    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=16  $ min per unit, RC under 40 ps
+XHT4     bt4    B4     TOB    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
 
 * --------------------------------------------------------------------- EDGE tap
 * NAND latch: F falling sets EY while CKDIV is high, CKDIV low clears it.
@@ -208,9 +235,20 @@ CWCK     CK     VSS    4f    $ wire, 40 um
 CWCKN    CKN    VSS    4f    $ wire, 40 um
 CWF      F      VSS    5f    $ wire, 50 um
 CWADMIT  ADMIT  VSS    3f    $ wire, 30 um
+CWac     ac     VSS    3f    $ wire, 30 um
+CWTOB    TOB    VSS    2f    $ wire, 20 um
+CWmpa    mpa    VSS    2f    $ wire, 10 um
+CWa1p    a1p    VSS    2f    $ wire, 10 um
+CWa1n    a1n    VSS    2f    $ wire, 10 um
+CWa2p    a2p    VSS    2f    $ wire, 10 um
+CWa2n    a2n    VSS    2f    $ wire, 10 um
+CWa2t    a2t    VSS    2f    $ wire, 10 um
+CWtop    top    VSS    2f    $ wire, 10 um
+CWton    ton    VSS    2f    $ wire, 10 um
 CWREFB   REFB   VSS    2f    $ wire, 20 um
 CWmp     mp     VSS    2f    $ wire, 10 um
 CWmni    mni    VSS    2f    $ wire, 10 um
+CWmna    mna    VSS    2f    $ wire, 10 um
 CWVP     VP     VSS    6f    $ wire, 60 um
 CWVN     VN     VSS    6f    $ wire, 60 um
 CWVL     VL     VSS    2f    $ wire, 10 um
@@ -219,8 +257,6 @@ CWs2p    s2p    VSS    2f    $ wire, 10 um
 CWs2n    s2n    VSS    2f    $ wire, 10 um
 CWs3p    s3p    VSS    2f    $ wire, 10 um
 CWs3n    s3n    VSS    2f    $ wire, 10 um
-CWsap    sap    VSS    2f    $ wire, 10 um
-CWsan    san    VSS    2f    $ wire, 10 um
 CWEY     EY     VSS    2f    $ wire, 10 um
 CWEX     EX     VSS    2f    $ wire, 10 um
 CWBN0    BN0    VSS    6f    $ wire, 60 um
@@ -248,5 +284,10 @@ CWba1    ba1    VSS    2f    $ wire, plate to switch
 CWba2    ba2    VSS    2f    $ wire, plate to switch
 CWba3    ba3    VSS    2f    $ wire, plate to switch
 CWba4    ba4    VSS    2f    $ wire, plate to switch
+CWbt0    bt0    VSS    2f    $ wire, plate to switch
+CWbt1    bt1    VSS    2f    $ wire, plate to switch
+CWbt2    bt2    VSS    2f    $ wire, plate to switch
+CWbt3    bt3    VSS    2f    $ wire, plate to switch
+CWbt4    bt4    VSS    2f    $ wire, plate to switch
 
 .ends crisp_dco

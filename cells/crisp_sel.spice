@@ -32,9 +32,9 @@ XMN6   sn2   rn    VSS   VSS  sky130_fd_pr__nfet_01v8  w=3     l=0.15  ad=0.870 
 * the ring path already pulls CK high. Neither state floats or glitches CK.
 XMP7   SEL   sn    VDD   VDD  sky130_fd_pr__pfet_01v8  w=8     l=0.15  ad=2.320  as=2.320  pd=16.58  ps=16.58  $ SEL rise, mux gates
 XMP8   SEL   qb    VDD   VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.290  as=0.290  pd=2.58   ps=2.58  $ holds SEL only
-XMN7   SEL   qb    sl1   VSS  sky130_fd_pr__nfet_01v8  w=5     l=0.15  ad=1.450  as=1.450  pd=10.58  ps=10.58  $ 2-stack, SEL fall
-XMN8   sl1   sn    VSS   VSS  sky130_fd_pr__nfet_01v8  w=5     l=0.15  ad=1.450  as=1.450  pd=10.58  ps=10.58  $ 2-stack, SEL fall
-XMP9   qb    rn    VDD   VDD  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58  $ reset path speed
+XMN7   SEL   qb    sl1   VSS  sky130_fd_pr__nfet_01v8  w=8     l=0.15  ad=2.320  as=2.320  pd=16.58  ps=16.58  $ 2-stack, SEL fall
+XMN8   sl1   sn    VSS   VSS  sky130_fd_pr__nfet_01v8  w=8     l=0.15  ad=2.320  as=2.320  pd=16.58  ps=16.58  $ 2-stack, SEL fall
+XMP9   qb    rn    VDD   VDD  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.160  as=1.160  pd=8.58   ps=8.58  $ reset path speed
 XMP10  qb    SEL   VDD   VDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26  $ min, keeps SEL load low
 XMN9   qb    SEL   ql1   VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.290  as=0.290  pd=2.58   ps=2.58  $ 2-stack, holds set
 XMN10  ql1   rn    VSS   VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.290  as=0.290  pd=2.58   ps=2.58  $ 2-stack, holds set
@@ -43,28 +43,23 @@ XMP11  SELB  SEL   VDD   VDD  sky130_fd_pr__pfet_01v8  w=5     l=0.15  ad=1.450 
 XMN11  SELB  SEL   VSS   VSS  sky130_fd_pr__nfet_01v8  w=2.5   l=0.15  ad=0.725  as=0.725  pd=5.58   ps=5.58  $ SELB fall is untimed
 
 * ------------------------------------------------------------------ reset
-* Reset while CK is high and F low (the ring agrees with the injected edge),
-* or once ADMIT has been low for two more gate delays (time-out). The
-* time-out sets how late a reference is still captured and how late the ring's
-* edge comes when the reference is lost, so the chain is kept to two inverters.
-XMP12  ckb   CK    VDD   VDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26  $ min, CK load
-XMN12  ckb   CK    VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42  $ min, CK load
-XMP13  ad1   ADMIT VDD   VDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26  $ min, time-out delay
-XMN13  ad1   ADMIT VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42  $ min, time-out delay
-XMP14  ad2   ad1   VDD   VDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26  $ min, time-out delay
-XMN14  ad2   ad1   VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42  $ min, time-out delay
+* Reset while F is low and either CK is high (the ring agrees with the
+* injected edge) or ADMIT is high again. The DCO raises ADMIT at the time-out,
+* and F has fallen by then, so a lost reference closes the window there.
+XMP12  ckb   CK    VDD   VDD  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.290  as=0.290  pd=2.58   ps=2.58  $ small, CK load
+XMN12  ckb   CK    VSS   VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.290  as=0.290  pd=2.58   ps=2.58  $ ckb falls early on CK's rise
+XMP13  adb   ADMIT VDD   VDD  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26  $ min, ADMIT load
+XMN13  adb   ADMIT VSS   VSS  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42  $ min, ADMIT load
 
-XMN15  r     ckb   r1    VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.290  as=0.290  pd=2.58   ps=2.58  $ release, 2-stack
-XMN16  r     F     r1    VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.290  as=0.290  pd=2.58   ps=2.58  $ release, 2-stack, F load
-XMN17  r1    ADMIT VSS   VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.290  as=0.290  pd=2.58   ps=2.58  $ release, 2-stack
-XMN18  r1    ad2   VSS   VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.290  as=0.290  pd=2.58   ps=2.58  $ release, 2-stack
-XMP15  r2    ckb   VDD   VDD  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58  $ 2-stack, reset path speed
-XMP16  r     F     r2    VDD  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58  $ 2-stack, F load
-XMP17  r3    ADMIT VDD   VDD  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58  $ 2-stack, time-out
-XMP18  r     ad2   r3    VDD  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58  $ 2-stack, time-out
+XMN15  r     F     VSS   VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.290  as=0.290  pd=2.58   ps=2.58  $ release, F load
+XMN16  r     ckb   r1    VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.290  as=0.290  pd=2.58   ps=2.58  $ release, 2-stack
+XMN17  r1    adb   VSS   VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.290  as=0.290  pd=2.58   ps=2.58  $ release, 2-stack
+XMP15  r2    ckb   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3     l=0.15  ad=0.870  as=0.870  pd=6.58   ps=6.58   $ 2-stack, reset path speed
+XMP16  r2    adb   VDD   VDD  sky130_fd_pr__pfet_01v8  w=3     l=0.15  ad=0.870  as=0.870  pd=6.58   ps=6.58   $ 2-stack, time-out
+XMP17  r     F     r2    VDD  sky130_fd_pr__pfet_01v8  w=3     l=0.15  ad=0.870  as=0.870  pd=6.58   ps=6.58   $ 2-stack, F load
 
-XMP19  rn    r     VDD   VDD  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.580  as=0.580  pd=4.58   ps=4.58  $ release before MARK
-XMN19  rn    r     VSS   VSS  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58  $ reset path speed
+XMP19  rn    r     VDD   VDD  sky130_fd_pr__pfet_01v8  w=3     l=0.15  ad=0.870  as=0.870  pd=6.58   ps=6.58  $ release before MARK
+XMN19  rn    r     VSS   VSS  sky130_fd_pr__nfet_01v8  w=2.5   l=0.15  ad=0.725  as=0.725  pd=5.58   ps=5.58  $ reset path speed
 
 * ------------------------------------------------------------------ wire
 Cw1    md1   VSS   2f  $ wire
@@ -73,8 +68,8 @@ Cw3    mdb   VSS   2f  $ wire
 Cw4    sn    VSS   3f  $ wire
 Cw5    qb    VSS   2f  $ wire
 Cw6    ckb   VSS   2f  $ wire
-Cw7    ad1   VSS   2f  $ wire
-Cw8    ad2   VSS   2f  $ wire
+Cw7    adb   VSS   2f  $ wire
+Cw8    r1    VSS   2f  $ wire
 Cw9    r     VSS   2f  $ wire
 Cw10   rn    VSS   3f  $ wire
 Cw11   SEL   VSS   3f  $ wire
