@@ -3,7 +3,7 @@
 # ==============================================================================
 
 set here [file dirname [info script]]
-source [file join $here lib spice.tcl]
+if {[info commands spice::batch] eq ""} { source [file join $here lib spice.tcl] }
 source [file join $here lib measure.tcl]
 
 set corner  [spice::corner]
@@ -17,8 +17,9 @@ set edge_time         100e-12
 set ratios            {8 16}
 set detune            0.005
 set step_size         25e-12
-set steps_early       3
-set steps_late        12
+set steps_early       {8 5}
+set steps_late        {22 14}
+set steps_per_deck    11
 set held_windows      2
 set copy_edges        8
 set steps_per_cycle   40
@@ -484,12 +485,21 @@ proc case_result {wave meta} {
     set natural {}
     set marked {}
     foreach mark [edges $wave v(ckdiv) rise] {
-        if {$mark > $held_start} { lappend marked [first_after $ck_rises $mark] }
+        if {$mark > $held_start && $mark < [lindex $ck_rises end]} { lappend marked [first_after $ck_rises $mark] }
     }
     foreach rise $ck_rises {
         if {$rise <= $held_start + $period} continue
         set delay [expr {$rise - [last_before $f_falls $rise]}]
         if {$rise in $marked} { lappend held_edges $delay } else { lappend natural $delay }
+    }
+
+    set window_rises {}
+    foreach reference $references {
+        lappend window_rises [lindex $ck_rises [index_after $ck_rises [expr {$reference - $period / 2}]]]
+    }
+    foreach rise $ck_rises {
+        if {$rise <= $align + $period || $rise >= $held_start || $rise in $window_rises} continue
+        lappend natural [expr {$rise - [last_before $f_falls $rise]}]
     }
 
     set windows {}
@@ -560,57 +570,70 @@ foreach request $requests time [alignments $requests] {
 }
 
 # ------------------------------------------------------------------ case decks
+# Every case is cut into decks of a few reference periods, each with its own
+# alignment run, so the decks run side by side on single threads.
 set phases {}
 for {set k 0} {$k < 8} {incr k} { lappend phases [expr {($k + 0.5) / 8}] }
+set half [expr {$reference_period / 2}]
 
 set decks {}
 set metas {}
-set r1 [dict create]
-foreach ratio $ratios {
-    # Steady injection, one period with injection off as the free copy, and
-    # the reference stepped across the window from its steady place.  An
-    # early step is undone in the next period, because a reference ahead of
-    # ADMIT leaves the ring where it was.  A late step moves the ring, so the
-    # reference keeps the shift; two periods at the end let it settle after
-    # the steps past the time-out.  The deck ends with the reference held
-    # high from a phase in its high half, which gives the same waveform for
-    # the phases 0.5/8 to 3.5/8.
-    set windows {{capture 0} {steady 0} {steady 0} {copy 0} {relock 0}}
-    set half [expr {$reference_period / 2}]
-    set inject [list 1 [list 2 $half 0] [list 3 $half 1]]
-    for {set index 1} {$index <= $steps_early} {incr index} {
-        set offset [expr {-$index * $step_size}]
-        lappend windows [list test $offset] [list settle [expr {-$offset}]]
-    }
-    for {set index 1} {$index <= $steps_late} {incr index} {
-        lappend windows [list test [expr {$index * $step_size}]]
-    }
-    lappend windows {settle 0} {settle 0}
-    set hold [list [lindex $phases 0] $held_windows]
-    lassign [case_deck sweep_$ratio sweep $ratio [dict get $codes $ratio tuned] [dict get $aligns $ratio tuned] \
+proc add_deck {name group ratio tune windows inject hold} {
+    global decks metas codes aligns folder
+    lassign [case_deck $name $group $ratio [dict get $codes $ratio $tune] [dict get $aligns $ratio $tune] \
         $windows $inject $hold] text meta
-    lappend decks [list [file join $folder cases] sweep_$ratio $text [dict get $meta stop]]
+    lappend decks [list [file join $folder cases] $name $text [dict get $meta stop]]
     lappend metas $meta
+}
+
+foreach ratio $ratios early $steps_early late $steps_late {
+    # Steady injection with one period of injection off as the free copy,
+    # then the reference held high from a phase in its high half, which gives
+    # the same waveform for the phases 0.5/8 to 3.5/8.
+    set windows {{capture 0} {steady 0} {steady 0} {copy 0} {relock 0} {steady 0}}
+    set inject [list 1 [list 2 $half 0] [list 3 $half 1]]
+    add_deck steady_$ratio steady $ratio tuned $windows $inject [list [lindex $phases 0] $held_windows]
+
+    # The reference stepped across the window in 25 ps steps.  Each step is
+    # taken from the previous reference, which the ring follows while it is
+    # captured, and every step is measured against the ring's own F fall, so
+    # a step outside the capture range only shifts the offsets that follow.
+    set offsets {}
+    for {set index 1} {$index <= $early} {incr index} { lappend offsets [expr {-$index * $step_size}] }
+    set chunks [list $offsets]
+    set offsets {}
+    for {set index 1} {$index <= $late} {incr index} {
+        lappend offsets [expr {$index * $step_size}]
+        if {[llength $offsets] == $steps_per_deck || $index == $late} {
+            lappend chunks $offsets
+            set offsets {}
+        }
+    }
+    set chunk 0
+    foreach offsets $chunks {
+        set windows {{capture 0} {steady 0}}
+        foreach offset $offsets { lappend windows [list test $offset] }
+        add_deck sweep_${ratio}_$chunk sweep $ratio tuned $windows 1 {}
+        incr chunk
+    }
 
     # Injection disabled at each phase and enabled at the same phase one
-    # period later, the ring running 0.5% fast.  A fast ring meets the
-    # reference late, inside the capture range; a slow one would meet it
-    # early, where the range is one gate wide.  The deck ends with the
-    # reference held low from a phase in its low half.
-    set windows {{capture 0} {steady 0}}
-    set inject 1
-    foreach phase $phases {
-        set on [llength $windows]
-        lappend windows {on 0} {off 0}
-        lappend inject [list $on [expr {$phase * $reference_period}] 0]
-        lappend inject [list [expr {$on + 1}] [expr {$phase * $reference_period}] 1]
+    # period later, the ring running 0.5% fast, four phases a deck.  The
+    # last deck ends with the reference held low from a phase in its low half.
+    foreach part {0 1} {
+        set windows {{capture 0} {steady 0}}
+        set inject 1
+        foreach phase [lrange $phases [expr {4 * $part}] [expr {4 * $part + 3}]] {
+            set on [llength $windows]
+            lappend windows {on 0} {off 0}
+            lappend inject [list $on [expr {$phase * $reference_period}] 0]
+            lappend inject [list [expr {$on + 1}] [expr {$phase * $reference_period}] 1]
+        }
+        lappend windows {relock 0} {steady 0}
+        set hold {}
+        if {$part == 1} { set hold [list [lindex $phases end] $held_windows] }
+        add_deck enable_${ratio}_$part enable $ratio fast $windows $inject $hold
     }
-    lappend windows {relock 0} {steady 0}
-    set hold [list [lindex $phases end] $held_windows]
-    lassign [case_deck enable_$ratio enable $ratio [dict get $codes $ratio fast] [dict get $aligns $ratio fast] \
-        $windows $inject $hold] text meta
-    lappend decks [list [file join $folder cases] enable_$ratio $text [dict get $meta stop]]
-    lappend metas $meta
 }
 spice::batch [lsort -decreasing -real -index 3 $decks]
 
@@ -621,9 +644,9 @@ foreach meta $metas {
     lappend results [dict merge $meta [case_result $wave $meta]]
 }
 
-# Edge counts, and shortest pulses by case: steady up to the first step of
-# the sweep, the sweep, enable and disable, and the held reference after
-# its last rise.
+# Edge counts, and shortest pulses by case: steady injection, the sweep from
+# its first step, enable and disable, and the held reference after its last
+# rise.
 set shortest [dict create steady 100.0 sweep 100.0 enable 100.0 held 100.0]
 set count_errors 0
 foreach result $results {
@@ -653,84 +676,128 @@ foreach result $results {
     }
 }
 
+# The free copy: CK's rises after the period with injection off, from the
+# same point of the count, in the steady deck of each ratio.
+set r1 [dict create]
+set free [dict create]
+set natural_edge [dict create]
 foreach result $results {
-    if {[dict get $result group] ne "sweep"} continue
+    if {[dict get $result group] ne "steady"} continue
     set ratio [dict get $result ratio]
     set rises [dict get $result rises]
     set windows [dict get $result windows]
+    set copy_edge [dict get [lindex $windows [lsearch -index 1 [lmap window $windows {list 0 [dict get $window kind]}] copy]] edge]
+    # The edge N after a window belongs to the next window, so at most N - 1.
+    dict set free $ratio [lmap k [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} 1 [expr {min($copy_edges, $ratio - 1)}]] {
+        expr {[lindex $rises $copy_edge+$k] - [lindex $rises $copy_edge]}
+    }]
+    set natural [lsort -real [dict get $result natural]]
+    dict set natural_edge $ratio [lindex $natural [expr {[llength $natural] / 2}]]
+    set free_count [expr {[lindex $rises $copy_edge] - [lindex $rises $copy_edge-$ratio]}]
+    spice::figure tune_error_ps_$ratio [expr {($free_count - $reference_period) * 1e12}] %.1f
+    spice::figure natural_edge_ps_$ratio [expr {[dict get $natural_edge $ratio] * 1e12}] %.0f
+}
 
-    # The injected high time against its neighbours, and the next edges
-    # against the free copy, the period with injection off, from the same
-    # point of the count.
-    set copy [lsearch -inline -index 1 [lmap window $windows {list [dict get $window edge] [dict get $window kind]}] copy]
-    set copy_edge [lindex $copy 0]
+# The edges after a window against the free copy, over the next copy_edges
+# rises of CK.
+proc phase_step {rises edge reference} {
+    set worst 0.0
+    set k 1
+    foreach free $reference {
+        if {$edge + $k >= [llength $rises]} break
+        set worst [largest [list $worst [expr {[lindex $rises $edge+$k] - [lindex $rises $edge] - $free}]]]
+        incr k
+    }
+    return $worst
+}
+
+# The injected high time against its neighbours, and the phase step after
+# every steady window.
+foreach ratio $ratios {
     set worst_high 0.0
     set worst_step 0.0
-    foreach window $windows {
-        if {[dict get $window kind] ne "steady"} continue
-        lassign [dict get $window high] before injected after
-        set worst_high [largest [list $worst_high [expr {$injected - ($before + $after) / 2}]]]
-        set edge [dict get $window edge]
-        for {set k 1} {$k <= $copy_edges} {incr k} {
-            set ring [expr {[lindex $rises $edge+$k] - [lindex $rises $edge]}]
-            set free [expr {[lindex $rises $copy_edge+$k] - [lindex $rises $copy_edge]}]
-            set worst_step [largest [list $worst_step [expr {$ring - $free}]]]
+    foreach result $results {
+        if {[dict get $result ratio] != $ratio || [dict get $result group] eq "enable"} continue
+        foreach window [dict get $result windows] {
+            if {[dict get $window kind] ne "steady"} continue
+            lassign [dict get $window high] before injected after
+            set worst_high [largest [list $worst_high [expr {$injected - ($before + $after) / 2}]]]
+            set worst_step [largest [list $worst_step [phase_step [dict get $result rises] [dict get $window edge] [dict get $free $ratio]]]]
         }
     }
     dict set r1 $ratio [list $worst_high $worst_step]
     spice::figure r1_high_ps_$ratio [expr {$worst_high * 1e12}] %.1f
     spice::figure r1_step_ps_$ratio [expr {$worst_step * 1e12}] %.1f
-    set free_count [expr {[lindex $rises $copy_edge] - [lindex $rises $copy_edge-$ratio]}]
-    spice::figure tune_error_ps_$ratio [expr {($free_count - $reference_period) * 1e12}] %.1f
+}
 
-    # Capture range: the longest run of neighbouring steps whose delay from
-    # the reference to CK's rise stays within 20 ps, given as reference rise
-    # minus F's natural fall.  Earlier, ADMIT holds CK and the delay grows;
-    # later, the time-out raises CK and the delay shrinks.
+# Capture range.  Each test window gives the reference and CK's rise, both
+# against F's fall in that window, which marks the ring's natural edge even
+# when CK's rise is replaced.  The offset is counted from the locked point,
+# the reference that raises CK at the natural time (F's fall plus the free
+# ring's F-to-CK delay), in % of T.  The range is the longest contiguous run
+# of neighbouring steps, around the locked point, over which CK's rise moves
+# with the reference at a slope of 1 +- 0.1.
+foreach ratio $ratios {
+    set period [expr {$reference_period / $ratio}]
     set steps {}
-    foreach window $windows {
-        if {[dict get $window kind] ne "test"} continue
-        lappend steps [list [expr {[dict get $window reference] - [dict get $window f_fall]}] \
-            [expr {[dict get $window rise] - [dict get $window reference]}]]
+    set memory 0.0
+    foreach result $results {
+        if {[dict get $result ratio] != $ratio || [dict get $result group] ne "sweep"} continue
+        foreach window [dict get $result windows] {
+            if {[dict get $window kind] ne "test"} continue
+            set f_fall [dict get $window f_fall]
+            lappend steps [list [expr {[dict get $window reference] - $f_fall}] [expr {[dict get $window rise] - $f_fall}]]
+            set step [phase_step [dict get $result rises] [dict get $window edge] [dict get $free $ratio]]
+            set memory [largest [list $memory $step]]
+        }
     }
     set steps [lsort -real -index 0 $steps]
-    set best {0 0}
-    for {set first 0} {$first < [llength $steps]} {incr first} {
-        set low [lindex $steps $first 1]
-        set high $low
-        for {set last $first} {$last + 1 < [llength $steps]} {incr last} {
-            set delay [lindex $steps $last+1 1]
-            if {max($high, $delay) - min($low, $delay) > 20e-12} break
-            set low [expr {min($low, $delay)}]
-            set high [expr {max($high, $delay)}]
-        }
-        if {$last - $first > [lindex $best 1] - [lindex $best 0]} { set best [list $first $last] }
-    }
+    set unique {}
     foreach step $steps {
-        lassign $step offset delay
-        puts [format "sweep at N %d: reference %+5.0f ps from F's fall, CK rise %5.0f ps after it" \
-            $ratio [expr {$offset * 1e12}] [expr {$delay * 1e12}]]
+        if {[llength $unique] > 0 && [lindex $step 0] - [lindex $unique end 0] < 5e-12} continue
+        lappend unique $step
     }
-    lassign $best first last
-    set run [lrange $steps $first $last]
-    set delays [lsort -real [lmap step $run {lindex $step 1}]]
-    spice::figure capture_early_ps_$ratio [expr {[lindex $run 0 0] * 1e12}] %.0f
-    spice::figure capture_late_ps_$ratio [expr {[lindex $run end 0] * 1e12}] %.0f
-    spice::figure injection_delay_ps_$ratio [expr {[lindex $delays [expr {[llength $delays] / 2}]] * 1e12}] %.1f
-    spice::figure reference_steady_ps_$ratio [expr {[steady_offset $windows] * 1e12}] %.0f
+    set steps $unique
+    set natural [dict get $natural_edge $ratio]
+    set delays [lsort -real [lmap step $steps {expr {[lindex $step 1] - [lindex $step 0]}}]]
+    set locked [expr {$natural - [lindex $delays [expr {[llength $delays] / 2}]]}]
+    set slopes {}
+    for {set index 1} {$index < [llength $steps]} {incr index} {
+        lassign [lindex $steps $index-1] offset_a rise_a
+        lassign [lindex $steps $index] offset_b rise_b
+        lappend slopes [expr {($rise_b - $rise_a) / ($offset_b - $offset_a)}]
+    }
+    set centre 0
+    for {set index 1} {$index < [llength $steps]} {incr index} {
+        if {abs([lindex $steps $index 0] - $locked) < abs([lindex $steps $centre 0] - $locked)} { set centre $index }
+    }
+    set first $centre
+    while {$first > 0 && abs([lindex $slopes $first-1] - 1) <= 0.1} { incr first -1 }
+    set last $centre
+    while {$last < [llength $slopes] && abs([lindex $slopes $last] - 1) <= 0.1} { incr last }
+    foreach step $steps {
+        lassign $step offset rise
+        puts [format "sweep at N %d: reference %+6.2f%% of T from the locked point, CK rise %+6.2f%% of T from the natural rise" \
+            $ratio [expr {100 * ($offset - $locked) / $period}] [expr {100 * ($rise - $natural) / $period}]]
+    }
+    set run [lrange $slopes $first [expr {$last - 1}]]
+    if {[llength $run] == 0} { set run {0.0} }
+    spice::figure capture_early_pct_$ratio [expr {100 * ([lindex $steps $first 0] - $locked) / $period}] %.2f
+    spice::figure capture_late_pct_$ratio [expr {100 * ([lindex $steps $last 0] - $locked) / $period}] %.2f
+    spice::figure capture_slope_min_$ratio [tcl::mathfunc::min {*}$run] %.3f
+    spice::figure capture_slope_max_$ratio [tcl::mathfunc::max {*}$run] %.3f
+    spice::figure injection_delay_ps_$ratio [expr {($natural - $locked) * 1e12}] %.1f
+    spice::figure ring_memory_ps_$ratio [expr {$memory * 1e12}] %.1f
 }
 
 # Marked edges with the reference held high (ADMIT sets them) and low (the
-# time-out does), against the ring's own edges, as F's fall to CK's rise
+# time-out does), as F's fall to CK's rise
 foreach result $results {
     if {[dict get $result held] == 0 || [llength [dict get $result held_edges]] == 0} continue
-    set level [expr {[dict get $result group] eq "sweep" ? "high" : "low"}]
+    set level [expr {[dict get $result group] eq "steady" ? "high" : "low"}]
     set ratio [dict get $result ratio]
-    set natural [lsort -real [dict get $result natural]]
     spice::figure held_${level}_edge_ps_$ratio [expr {[largest [dict get $result held_edges]] * 1e12}] %.0f
-    if {$level eq "high"} {
-        spice::figure natural_edge_ps_$ratio [expr {[lindex $natural [expr {[llength $natural] / 2}]] * 1e12}] %.0f
-    }
+    spice::figure held_${level}_pct_$ratio [expr {100 * ([largest [dict get $result held_edges]] - [dict get $natural_edge $ratio]) * $ratio / $reference_period}] %.2f
 }
 
 # Window timing over every window that opened: SEL up before F's fall,
@@ -758,4 +825,4 @@ spice::figure r1_high_ps [expr {[largest [lmap {ratio pair} $r1 {lindex $pair 0}
 spice::figure r1_step_ps [expr {[largest [lmap {ratio pair} $r1 {lindex $pair 1}]] * 1e12}] %.1f
 spice::figure min_pulse_pct [tcl::mathfunc::min {*}[dict values $shortest]] %.2f
 spice::figure count_errors $count_errors %d
-puts [format "glitch bench at %s: %.1f minutes" $corner [expr {([clock milliseconds] - $started) / 60000.0}]]
+spice::figure run_minutes [expr {([clock milliseconds] - $started) / 60000.0}] %.1f

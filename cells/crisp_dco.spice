@@ -118,12 +118,22 @@ XTOP     top    ac     VDD    VDD  sky130_fd_pr__pfet_01v8 w=12     l=0.15  ad=3
 XTOPS    TOB    VP     top    VDD  sky130_fd_pr__pfet_01v8 w=19.6   l=0.15  ad=2.842   as=3.045   pd=27.72  ps=29.7   nf=28 $ 28 starve fingers, fast return
 XTONS    TOB    VN     ton    VSS  sky130_fd_pr__nfet_01v8 w=10.8   l=0.15  ad=1.566   as=1.697   pd=17.76  ps=19.24  nf=24 $ 24 starve fingers, sets the time-out
 XTON     ton    ac     VSS    VSS  sky130_fd_pr__nfet_01v8 w=3      l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58         $ switch
+* Two small starved stages square up the time-out, so ADMIT rises at once
+* instead of weakening the injection pull-up over TOB's slow ramp.
+XTB1P    tb1p   TOB    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58         $ switch
+XTB1PS   tb1    VP     tb1p   VDD  sky130_fd_pr__pfet_01v8 w=2.8    l=0.15  ad=0.406   as=0.609   pd=3.96   ps=5.94   nf=4  $ 4 starve fingers
+XTB1NS   tb1    VN     tb1n   VSS  sky130_fd_pr__nfet_01v8 w=1.8    l=0.15  ad=0.261   as=0.392   pd=2.96   ps=4.44   nf=4  $ 4 starve fingers
+XTB1N    tb1n   TOB    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58         $ switch
+XTB2P    tb2p   tb1    VDD    VDD  sky130_fd_pr__pfet_01v8 w=6      l=0.15  ad=1.74    as=1.74    pd=12.58  ps=12.58        $ switch
+XTB2PS   tos    VP     tb2p   VDD  sky130_fd_pr__pfet_01v8 w=11.2   l=0.15  ad=1.624   as=1.827   pd=15.84  ps=17.82  nf=16 $ 16 starve fingers
+XTB2NS   tos    VN     tb2n   VSS  sky130_fd_pr__nfet_01v8 w=7.2    l=0.15  ad=1.044   as=1.174   pd=11.84  ps=13.32  nf=16 $ 16 starve fingers
+XTB2N    tb2n   tb1    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3      l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58         $ switch
 XA2PA    a2p    ac     VDD    VDD  sky130_fd_pr__pfet_01v8 w=10     l=0.15  ad=2.9     as=2.9     pd=20.58  ps=20.58        $ switch, untimed rise
-XA2PT    a2p    TOB    VDD    VDD  sky130_fd_pr__pfet_01v8 w=10     l=0.15  ad=2.9     as=2.9     pd=20.58  ps=20.58        $ switch, time-out rise
+XA2PT    a2p    tos    VDD    VDD  sky130_fd_pr__pfet_01v8 w=10     l=0.15  ad=2.9     as=2.9     pd=20.58  ps=20.58        $ switch, time-out rise
 XA2PS    ADMIT  VP     a2p    VDD  sky130_fd_pr__pfet_01v8 w=21     l=0.15  ad=3.045   as=3.248   pd=29.7   ps=31.68  nf=30 $ 30 starve fingers
 XA2NS    ADMIT  VN     a2n    VSS  sky130_fd_pr__nfet_01v8 w=27     l=0.15  ad=3.915   as=4.045   pd=44.4   ps=45.88  nf=60 $ 60 starve fingers, sharp fall
 XA2NA    a2n    ac     a2t    VSS  sky130_fd_pr__nfet_01v8 w=16     l=0.15  ad=4.64    as=4.64    pd=32.58  ps=32.58        $ switch, carries the fall
-XA2NT    a2t    TOB    VSS    VSS  sky130_fd_pr__nfet_01v8 w=16     l=0.15  ad=4.64    as=4.64    pd=32.58  ps=32.58        $ switch, carries the fall
+XA2NT    a2t    tos    VSS    VSS  sky130_fd_pr__nfet_01v8 w=16     l=0.15  ad=4.64    as=4.64    pd=32.58  ps=32.58        $ switch, carries the fall
 
 * -------------------------------------------------------------------- band bank
 * Bit b switches 2^b unit MIM capacitors onto CKN and F, and 2^b half-size
@@ -245,6 +255,12 @@ CWa2n    a2n    VSS    2f    $ wire, 10 um
 CWa2t    a2t    VSS    2f    $ wire, 10 um
 CWtop    top    VSS    2f    $ wire, 10 um
 CWton    ton    VSS    2f    $ wire, 10 um
+CWtb1    tb1    VSS    2f    $ wire, 10 um
+CWtb1p   tb1p   VSS    2f    $ wire, 10 um
+CWtb1n   tb1n   VSS    2f    $ wire, 10 um
+CWtos    tos    VSS    2f    $ wire, 20 um
+CWtb2p   tb2p   VSS    2f    $ wire, 10 um
+CWtb2n   tb2n   VSS    2f    $ wire, 10 um
 CWREFB   REFB   VSS    2f    $ wire, 20 um
 CWmp     mp     VSS    2f    $ wire, 10 um
 CWmni    mni    VSS    2f    $ wire, 10 um
