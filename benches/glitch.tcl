@@ -17,9 +17,9 @@ set edge_time         100e-12
 set ratios            {8 16}
 set detune            0.005
 set step_size         25e-12
-set steps_early       {8 5}
-set steps_late        {22 14}
-set steps_per_deck    11
+set steps_early       {20 14}
+set steps_late        {35 18}
+set steps_per_deck    12
 set held_windows      2
 set copy_edges        8
 set steps_per_cycle   40
@@ -734,9 +734,9 @@ foreach ratio $ratios {
 # against F's fall in that window, which marks the ring's natural edge even
 # when CK's rise is replaced.  The offset is counted from the locked point,
 # the reference that raises CK at the natural time (F's fall plus the free
-# ring's F-to-CK delay), in % of T.  The range is the longest contiguous run
-# of neighbouring steps, around the locked point, over which CK's rise moves
-# with the reference at a slope of 1 +- 0.1.
+# ring's F-to-CK delay), in % of T.  The range is the contiguous run of
+# steps, around the locked point, over which CK's rise moves with the
+# reference at a slope of 1 +- 0.1.
 foreach ratio $ratios {
     set period [expr {$reference_period / $ratio}]
     set steps {}
@@ -752,35 +752,50 @@ foreach ratio $ratios {
         }
     }
     set steps [lsort -real -index 0 $steps]
-    set unique {}
-    foreach step $steps {
-        if {[llength $unique] > 0 && [lindex $step 0] - [lindex $unique end 0] < 5e-12} continue
-        lappend unique $step
-    }
-    set steps $unique
     set natural [dict get $natural_edge $ratio]
     set delays [lsort -real [lmap step $steps {expr {[lindex $step 1] - [lindex $step 0]}}]]
     set locked [expr {$natural - [lindex $delays [expr {[llength $delays] / 2}]]}]
-    set slopes {}
-    for {set index 1} {$index < [llength $steps]} {incr index} {
-        lassign [lindex $steps $index-1] offset_a rise_a
-        lassign [lindex $steps $index] offset_b rise_b
-        lappend slopes [expr {($rise_b - $rise_a) / ($offset_b - $offset_a)}]
-    }
     set centre 0
     for {set index 1} {$index < [llength $steps]} {incr index} {
         if {abs([lindex $steps $index 0] - $locked) < abs([lindex $steps $centre 0] - $locked)} { set centre $index }
     }
+
+    # CK's delay from the reference moves by a few picoseconds with the
+    # ring's history, a tenth of a step, so the slope is taken between steps
+    # at least 0.04 T apart.  The range grows from the locked point one step
+    # at a time while every such pair inside it keeps the slope.
+    set span [expr {0.04 * $period}]
     set first $centre
-    while {$first > 0 && abs([lindex $slopes $first-1] - 1) <= 0.1} { incr first -1 }
     set last $centre
-    while {$last < [llength $slopes] && abs([lindex $slopes $last] - 1) <= 0.1} { incr last }
+    set pair_slopes {}
+    foreach side {-1 1 -1 1} {
+        while 1 {
+            set next [expr {$side < 0 ? $first - 1 : $last + 1}]
+            if {$next < 0 || $next >= [llength $steps]} break
+            lassign [lindex $steps $next] offset_a rise_a
+            set added {}
+            set good 1
+            for {set index $first} {$index <= $last} {incr index} {
+                lassign [lindex $steps $index] offset_b rise_b
+                if {abs($offset_b - $offset_a) < $span} continue
+                set slope [expr {($rise_b - $rise_a) / ($offset_b - $offset_a)}]
+                if {abs($slope - 1) > 0.1} { set good 0; break }
+                lappend added $slope
+            }
+            if {!$good} break
+            lappend pair_slopes {*}$added
+            if {$side < 0} { set first $next } else { set last $next }
+        }
+    }
     foreach step $steps {
         lassign $step offset rise
         puts [format "sweep at N %d: reference %+6.2f%% of T from the locked point, CK rise %+6.2f%% of T from the natural rise" \
             $ratio [expr {100 * ($offset - $locked) / $period}] [expr {100 * ($rise - $natural) / $period}]]
     }
-    set run [lrange $slopes $first [expr {$last - 1}]]
+    if {$first == 0 || $last == [llength $steps] - 1} {
+        puts "capture range at N $ratio reaches the end of the sweep, so that end is a lower bound"
+    }
+    set run $pair_slopes
     if {[llength $run] == 0} { set run {0.0} }
     spice::figure capture_early_pct_$ratio [expr {100 * ([lindex $steps $first 0] - $locked) / $period}] %.2f
     spice::figure capture_late_pct_$ratio [expr {100 * ([lindex $steps $last 0] - $locked) / $period}] %.2f

@@ -111,7 +111,7 @@ XN3      s3n    CKN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=12     l=0.15  ad=3
 * drives ADMIT with many fingers into a small load, which keeps its edge sharp.
 * TOB, a slow copy of the first stage, raises ADMIT again as the time-out.
 XA1P     a1p    CK     VDD    VDD  sky130_fd_pr__pfet_01v8 w=15     l=0.15  ad=4.35    as=4.35    pd=30.58  ps=30.58        $ switch
-XA1PS    ac     VP     a1p    VDD  sky130_fd_pr__pfet_01v8 w=18.9   l=0.15  ad=2.842   as=2.842   pd=27.72  ps=27.72  nf=27 $ 27 starve fingers
+XA1PS    ac     VP     a1p    VDD  sky130_fd_pr__pfet_01v8 w=18.2   l=0.15  ad=2.639   as=2.842   pd=25.74  ps=27.72  nf=26 $ 26 starve fingers
 XA1NS    ac     VN     a1n    VSS  sky130_fd_pr__nfet_01v8 w=14.4   l=0.15  ad=2.088   as=2.219   pd=23.68  ps=25.16  nf=32 $ 32 starve fingers
 XA1N     a1n    CK     VSS    VSS  sky130_fd_pr__nfet_01v8 w=10     l=0.15  ad=2.9     as=2.9     pd=20.58  ps=20.58        $ switch
 XTOP     top    ac     VDD    VDD  sky130_fd_pr__pfet_01v8 w=12     l=0.15  ad=3.48    as=3.48    pd=24.58  ps=24.58        $ switch, fast return
@@ -131,9 +131,9 @@ XTB2N    tb2n   tb1    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3      l=0.15  ad=0
 XA2PA    a2p    ac     VDD    VDD  sky130_fd_pr__pfet_01v8 w=10     l=0.15  ad=2.9     as=2.9     pd=20.58  ps=20.58        $ switch, untimed rise
 XA2PT    a2p    tos    VDD    VDD  sky130_fd_pr__pfet_01v8 w=10     l=0.15  ad=2.9     as=2.9     pd=20.58  ps=20.58        $ switch, time-out rise
 XA2PS    ADMIT  VP     a2p    VDD  sky130_fd_pr__pfet_01v8 w=21     l=0.15  ad=3.045   as=3.248   pd=29.7   ps=31.68  nf=30 $ 30 starve fingers
-XA2NS    ADMIT  VN     a2n    VSS  sky130_fd_pr__nfet_01v8 w=27     l=0.15  ad=3.915   as=4.045   pd=44.4   ps=45.88  nf=60 $ 60 starve fingers, sharp fall
-XA2NA    a2n    ac     a2t    VSS  sky130_fd_pr__nfet_01v8 w=16     l=0.15  ad=4.64    as=4.64    pd=32.58  ps=32.58        $ switch, carries the fall
-XA2NT    a2t    tos    VSS    VSS  sky130_fd_pr__nfet_01v8 w=16     l=0.15  ad=4.64    as=4.64    pd=32.58  ps=32.58        $ switch, carries the fall
+XA2NS    ADMIT  VN     a2n    VSS  sky130_fd_pr__nfet_01v8 w=37.8   l=0.15  ad=5.481   as=5.612   pd=62.16  ps=63.64  nf=84 $ 84 starve fingers, sharp fall
+XA2NA    a2n    ac     a2t    VSS  sky130_fd_pr__nfet_01v8 w=22     l=0.15  ad=6.38    as=6.38    pd=44.58  ps=44.58        $ switch, carries the fall
+XA2NT    a2t    tos    VSS    VSS  sky130_fd_pr__nfet_01v8 w=22     l=0.15  ad=6.38    as=6.38    pd=44.58  ps=44.58        $ switch, carries the fall
 
 * -------------------------------------------------------------------- band bank
 * Bit b switches 2^b unit MIM capacitors onto CKN and F, and 2^b half-size
