@@ -598,22 +598,24 @@ foreach ratio $ratios early $steps_early late $steps_late {
     # taken from the previous reference, which the ring follows while it is
     # captured, and every step is measured against the ring's own F fall, so
     # a step outside the capture range only shifts the offsets that follow.
-    set offsets {}
-    for {set index 1} {$index <= $early} {incr index} { lappend offsets [expr {-$index * $step_size}] }
-    set chunks [list $offsets]
-    set offsets {}
-    for {set index 1} {$index <= $late} {incr index} {
-        lappend offsets [expr {$index * $step_size}]
-        if {[llength $offsets] == $steps_per_deck || $index == $late} {
-            lappend chunks $offsets
-            set offsets {}
+    set chunks {}
+    foreach {count sign} [list $early -1 $late 1] {
+        set offsets {}
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend offsets [expr {$sign * $index * $step_size}]
+            if {[llength $offsets] == $steps_per_deck || $index == $count} {
+                lappend chunks $offsets
+                set offsets {}
+            }
         }
     }
+    # Every sweep deck holds its own free copy, because the bias still
+    # drifts by a few tenths of a percent over a long run.
     set chunk 0
     foreach offsets $chunks {
-        set windows {{capture 0} {steady 0}}
+        set windows {{capture 0} {steady 0} {copy 0} {steady 0}}
         foreach offset $offsets { lappend windows [list test $offset] }
-        add_deck sweep_${ratio}_$chunk sweep $ratio tuned $windows 1 {}
+        add_deck sweep_${ratio}_$chunk sweep $ratio tuned $windows [list 1 [list 1 $half 0] [list 2 $half 1]] {}
         incr chunk
     }
 
@@ -678,8 +680,18 @@ foreach result $results {
 
 # The free copy: CK's rises after the period with injection off, from the
 # same point of the count, in the steady deck of each ratio.
+proc free_copy {result} {
+    global copy_edges
+    set rises [dict get $result rises]
+    set windows [dict get $result windows]
+    set copy_edge [dict get [lindex $windows [lsearch -index 1 [lmap window $windows {list 0 [dict get $window kind]}] copy]] edge]
+    # The edge N after a window belongs to the next window, so at most N - 1.
+    return [lmap k [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} 1 [expr {min($copy_edges, [dict get $result ratio] - 1)}]] {
+        expr {[lindex $rises $copy_edge+$k] - [lindex $rises $copy_edge]}
+    }]
+}
+
 set r1 [dict create]
-set free [dict create]
 set natural_edge [dict create]
 foreach result $results {
     if {[dict get $result group] ne "steady"} continue
@@ -687,10 +699,6 @@ foreach result $results {
     set rises [dict get $result rises]
     set windows [dict get $result windows]
     set copy_edge [dict get [lindex $windows [lsearch -index 1 [lmap window $windows {list 0 [dict get $window kind]}] copy]] edge]
-    # The edge N after a window belongs to the next window, so at most N - 1.
-    dict set free $ratio [lmap k [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} 1 [expr {min($copy_edges, $ratio - 1)}]] {
-        expr {[lindex $rises $copy_edge+$k] - [lindex $rises $copy_edge]}
-    }]
     set natural [lsort -real [dict get $result natural]]
     dict set natural_edge $ratio [lindex $natural [expr {[llength $natural] / 2}]]
     set free_count [expr {[lindex $rises $copy_edge] - [lindex $rises $copy_edge-$ratio]}]
@@ -722,7 +730,7 @@ foreach ratio $ratios {
             if {[dict get $window kind] ne "steady"} continue
             lassign [dict get $window high] before injected after
             set worst_high [largest [list $worst_high [expr {$injected - ($before + $after) / 2}]]]
-            set worst_step [largest [list $worst_step [phase_step [dict get $result rises] [dict get $window edge] [dict get $free $ratio]]]]
+            set worst_step [largest [list $worst_step [phase_step [dict get $result rises] [dict get $window edge] [free_copy $result]]]]
         }
     }
     dict set r1 $ratio [list $worst_high $worst_step]
@@ -746,9 +754,8 @@ foreach ratio $ratios {
         foreach window [dict get $result windows] {
             if {[dict get $window kind] ne "test"} continue
             set f_fall [dict get $window f_fall]
-            lappend steps [list [expr {[dict get $window reference] - $f_fall}] [expr {[dict get $window rise] - $f_fall}]]
-            set step [phase_step [dict get $result rises] [dict get $window edge] [dict get $free $ratio]]
-            set memory [largest [list $memory $step]]
+            set step [phase_step [dict get $result rises] [dict get $window edge] [free_copy $result]]
+            lappend steps [list [expr {[dict get $window reference] - $f_fall}] [expr {[dict get $window rise] - $f_fall}] $step]
         }
     }
     set steps [lsort -real -index 0 $steps]
@@ -787,10 +794,13 @@ foreach ratio $ratios {
             if {$side < 0} { set first $next } else { set last $next }
         }
     }
+    set index 0
     foreach step $steps {
-        lassign $step offset rise
-        puts [format "sweep at N %d: reference %+6.2f%% of T from the locked point, CK rise %+6.2f%% of T from the natural rise" \
-            $ratio [expr {100 * ($offset - $locked) / $period}] [expr {100 * ($rise - $natural) / $period}]]
+        lassign $step offset rise shift
+        puts [format "sweep at N %d: reference %+6.2f%% of T from the locked point, CK rise %+6.2f%% of T from the natural rise, next edges %+5.1f ps from the free copy" \
+            $ratio [expr {100 * ($offset - $locked) / $period}] [expr {100 * ($rise - $natural) / $period}] [expr {$shift * 1e12}]]
+        if {$index >= $first && $index <= $last} { set memory [largest [list $memory $shift]] }
+        incr index
     }
     if {$first == 0 || $last == [llength $steps] - 1} {
         puts "capture range at N $ratio reaches the end of the sweep, so that end is a lower bound"

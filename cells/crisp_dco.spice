@@ -106,24 +106,24 @@ XN3S     F      VN     s3n    VSS  sky130_fd_pr__nfet_01v8 w=12.6   l=0.15  ad=1
 XN3      s3n    CKN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=12     l=0.15  ad=3.48    as=3.48    pd=24.58  ps=24.58        $ switch, 6x the starve current
 
 * ------------------------------------------------------------------- ADMIT
-* Two starved stages from CK on the ring's own starve lines. The first carries
-* a share of the band bank, so its delay scales with the period; the second
-* drives ADMIT with many fingers into a small load, which keeps its edge sharp.
-* TOB, a slow copy of the first stage, raises ADMIT again as the time-out.
+* Two starved stages from CK on the ring's own starve lines. The first (ac)
+* carries a share of the band bank, so ADMIT's fall keeps its place in the
+* period over the bands; the second drives ADMIT with many fingers. tob, a
+* slow copy of the first stage, raises ADMIT again as the time-out.
 XA1P     a1p    CK     VDD    VDD  sky130_fd_pr__pfet_01v8 w=15     l=0.15  ad=4.35    as=4.35    pd=30.58  ps=30.58        $ switch
-XA1PS    ac     VP     a1p    VDD  sky130_fd_pr__pfet_01v8 w=18.2   l=0.15  ad=2.639   as=2.842   pd=25.74  ps=27.72  nf=26 $ 26 starve fingers
+XA1PS    ac     VP     a1p    VDD  sky130_fd_pr__pfet_01v8 w=18.9   l=0.15  ad=2.842   as=2.842   pd=27.72  ps=27.72  nf=27 $ 27 starve fingers
 XA1NS    ac     VN     a1n    VSS  sky130_fd_pr__nfet_01v8 w=14.4   l=0.15  ad=2.088   as=2.219   pd=23.68  ps=25.16  nf=32 $ 32 starve fingers
 XA1N     a1n    CK     VSS    VSS  sky130_fd_pr__nfet_01v8 w=10     l=0.15  ad=2.9     as=2.9     pd=20.58  ps=20.58        $ switch
 XTOP     top    ac     VDD    VDD  sky130_fd_pr__pfet_01v8 w=12     l=0.15  ad=3.48    as=3.48    pd=24.58  ps=24.58        $ switch, fast return
-XTOPS    TOB    VP     top    VDD  sky130_fd_pr__pfet_01v8 w=19.6   l=0.15  ad=2.842   as=3.045   pd=27.72  ps=29.7   nf=28 $ 28 starve fingers, fast return
-XTONS    TOB    VN     ton    VSS  sky130_fd_pr__nfet_01v8 w=10.8   l=0.15  ad=1.566   as=1.697   pd=17.76  ps=19.24  nf=24 $ 24 starve fingers, sets the time-out
+XTOPS    tob    VP     top    VDD  sky130_fd_pr__pfet_01v8 w=19.6   l=0.15  ad=2.842   as=3.045   pd=27.72  ps=29.7   nf=28 $ 28 starve fingers, fast return
+XTONS    tob    VN     ton    VSS  sky130_fd_pr__nfet_01v8 w=10.8   l=0.15  ad=1.566   as=1.697   pd=17.76  ps=19.24  nf=24 $ 24 starve fingers, sets the time-out
 XTON     ton    ac     VSS    VSS  sky130_fd_pr__nfet_01v8 w=3      l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58         $ switch
 * Two small starved stages square up the time-out, so ADMIT rises at once
-* instead of weakening the injection pull-up over TOB's slow ramp.
-XTB1P    tb1p   TOB    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58         $ switch
+* instead of weakening the injection pull-up over tob's slow ramp.
+XTB1P    tb1p   tob    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58         $ switch
 XTB1PS   tb1    VP     tb1p   VDD  sky130_fd_pr__pfet_01v8 w=2.8    l=0.15  ad=0.406   as=0.609   pd=3.96   ps=5.94   nf=4  $ 4 starve fingers
 XTB1NS   tb1    VN     tb1n   VSS  sky130_fd_pr__nfet_01v8 w=1.8    l=0.15  ad=0.261   as=0.392   pd=2.96   ps=4.44   nf=4  $ 4 starve fingers
-XTB1N    tb1n   TOB    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58         $ switch
+XTB1N    tb1n   tob    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58         $ switch
 XTB2P    tb2p   tb1    VDD    VDD  sky130_fd_pr__pfet_01v8 w=6      l=0.15  ad=1.74    as=1.74    pd=12.58  ps=12.58        $ switch
 XTB2PS   tos    VP     tb2p   VDD  sky130_fd_pr__pfet_01v8 w=11.2   l=0.15  ad=1.624   as=1.827   pd=15.84  ps=17.82  nf=16 $ 16 starve fingers
 XTB2NS   tos    VN     tb2n   VSS  sky130_fd_pr__nfet_01v8 w=7.2    l=0.15  ad=1.044   as=1.174   pd=11.84  ps=13.32  nf=16 $ 16 starve fingers
@@ -131,16 +131,19 @@ XTB2N    tb2n   tb1    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3      l=0.15  ad=0
 XA2PA    a2p    ac     VDD    VDD  sky130_fd_pr__pfet_01v8 w=10     l=0.15  ad=2.9     as=2.9     pd=20.58  ps=20.58        $ switch, untimed rise
 XA2PT    a2p    tos    VDD    VDD  sky130_fd_pr__pfet_01v8 w=10     l=0.15  ad=2.9     as=2.9     pd=20.58  ps=20.58        $ switch, time-out rise
 XA2PS    ADMIT  VP     a2p    VDD  sky130_fd_pr__pfet_01v8 w=21     l=0.15  ad=3.045   as=3.248   pd=29.7   ps=31.68  nf=30 $ 30 starve fingers
-XA2NS    ADMIT  VN     a2n    VSS  sky130_fd_pr__nfet_01v8 w=37.8   l=0.15  ad=5.481   as=5.612   pd=62.16  ps=63.64  nf=84 $ 84 starve fingers, sharp fall
-XA2NA    a2n    ac     a2t    VSS  sky130_fd_pr__nfet_01v8 w=22     l=0.15  ad=6.38    as=6.38    pd=44.58  ps=44.58        $ switch, carries the fall
-XA2NT    a2t    tos    VSS    VSS  sky130_fd_pr__nfet_01v8 w=22     l=0.15  ad=6.38    as=6.38    pd=44.58  ps=44.58        $ switch, carries the fall
+XA2NS    ADMIT  VN     a2n    VSS  sky130_fd_pr__nfet_01v8 w=50.4   l=0.15  ad=7.308   as=7.439   pd=82.88  ps=84.36  nf=112 $ 112 starve fingers, sharp fall
+XA2NA    a2n    ac     a2t    VSS  sky130_fd_pr__nfet_01v8 w=30     l=0.15  ad=8.7     as=8.7     pd=60.58  ps=60.58        $ switch, carries the fall
+XA2NT    a2t    tos    VSS    VSS  sky130_fd_pr__nfet_01v8 w=30     l=0.15  ad=8.7     as=8.7     pd=60.58  ps=60.58        $ switch, carries the fall
 
 * -------------------------------------------------------------------- band bank
-* Bit b switches 2^b unit MIM capacitors onto CKN and F, and 2^b half-size
-* units onto CK and ADMIT. A high bit removes them. CK needs its share
-* because with two loaded nodes the slow bands lose their full swing and the
-* capacitors stop tuning the ring. While a bit is off, XH ties its bottom
-* plates to the ring node, so they never float below ground.
+* Bit b switches 2^b unit MIM capacitors onto CKN and F, 2^b half-size units
+* onto CK, and the ADMIT chain's own shares onto ac and tob. A high bit
+* removes them. CK needs its share because with two loaded nodes the slow
+* bands lose their full swing and the capacitors stop tuning the ring. The
+* units on ac are larger than the ring's: the bank part of ac's delay must
+* outweigh the fixed gate loads by as much as the ring's does, or ADMIT's
+* lead does not scale with the period. While a bit is off, XH ties its
+* bottom plates to the ring node, so they never float below ground.
 XPBI0    BN0    B0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
 XNBI0    BN0    B0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, static
 XPBI1    BN1    B1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84   l=0.15  ad=0.244   as=0.244   pd=2.26   ps=2.26         $ min, static
@@ -196,36 +199,36 @@ XHF3     bf3    B3     F      VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0
 XCF4     F      bf4                sky130_fd_pr__cap_mim_m3_1 w=2.9    l=2.9                                             m=16  $ bottom plate on the switch
 XSF4     bf4    BN4    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=16  $ min per unit, RC under 40 ps
 XHF4     bf4    B4     F      VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
-XCA0     ac     ba0                sky130_fd_pr__cap_mim_m3_1 w=3.6    l=3.6                                                   $ bottom plate on the switch
+XCA0     ac     ba0                sky130_fd_pr__cap_mim_m3_1 w=3.9    l=3.9                                                   $ bottom plate on the switch
 XSA0     ba0    BN0    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min per unit, RC under 40 ps
 XHA0     ba0    B0     ac     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
-XCA1     ac     ba1                sky130_fd_pr__cap_mim_m3_1 w=3.6    l=3.6                                             m=2   $ bottom plate on the switch
+XCA1     ac     ba1                sky130_fd_pr__cap_mim_m3_1 w=3.9    l=3.9                                             m=2   $ bottom plate on the switch
 XSA1     ba1    BN1    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=2   $ min per unit, RC under 40 ps
 XHA1     ba1    B1     ac     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
-XCA2     ac     ba2                sky130_fd_pr__cap_mim_m3_1 w=3.6    l=3.6                                             m=4   $ bottom plate on the switch
+XCA2     ac     ba2                sky130_fd_pr__cap_mim_m3_1 w=3.9    l=3.9                                             m=4   $ bottom plate on the switch
 XSA2     ba2    BN2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=4   $ min per unit, RC under 40 ps
 XHA2     ba2    B2     ac     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
-XCA3     ac     ba3                sky130_fd_pr__cap_mim_m3_1 w=3.6    l=3.6                                             m=8   $ bottom plate on the switch
+XCA3     ac     ba3                sky130_fd_pr__cap_mim_m3_1 w=3.9    l=3.9                                             m=8   $ bottom plate on the switch
 XSA3     ba3    BN3    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=8   $ min per unit, RC under 40 ps
 XHA3     ba3    B3     ac     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
-XCA4     ac     ba4                sky130_fd_pr__cap_mim_m3_1 w=3.6    l=3.6                                             m=16  $ bottom plate on the switch
+XCA4     ac     ba4                sky130_fd_pr__cap_mim_m3_1 w=3.9    l=3.9                                             m=16  $ bottom plate on the switch
 XSA4     ba4    BN4    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=16  $ min per unit, RC under 40 ps
 XHA4     ba4    B4     ac     VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
-XCT0     TOB    bt0                sky130_fd_pr__cap_mim_m3_1 w=2.55   l=2.55                                                  $ bottom plate on the switch
+XCT0     tob    bt0                sky130_fd_pr__cap_mim_m3_1 w=2.55   l=2.55                                                  $ bottom plate on the switch
 XST0     bt0    BN0    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min per unit, RC under 40 ps
-XHT0     bt0    B0     TOB    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
-XCT1     TOB    bt1                sky130_fd_pr__cap_mim_m3_1 w=2.55   l=2.55                                            m=2   $ bottom plate on the switch
+XHT0     bt0    B0     tob    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCT1     tob    bt1                sky130_fd_pr__cap_mim_m3_1 w=2.55   l=2.55                                            m=2   $ bottom plate on the switch
 XST1     bt1    BN1    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=2   $ min per unit, RC under 40 ps
-XHT1     bt1    B1     TOB    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
-XCT2     TOB    bt2                sky130_fd_pr__cap_mim_m3_1 w=2.55   l=2.55                                            m=4   $ bottom plate on the switch
+XHT1     bt1    B1     tob    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCT2     tob    bt2                sky130_fd_pr__cap_mim_m3_1 w=2.55   l=2.55                                            m=4   $ bottom plate on the switch
 XST2     bt2    BN2    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=4   $ min per unit, RC under 40 ps
-XHT2     bt2    B2     TOB    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
-XCT3     TOB    bt3                sky130_fd_pr__cap_mim_m3_1 w=2.55   l=2.55                                            m=8   $ bottom plate on the switch
+XHT2     bt2    B2     tob    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCT3     tob    bt3                sky130_fd_pr__cap_mim_m3_1 w=2.55   l=2.55                                            m=8   $ bottom plate on the switch
 XST3     bt3    BN3    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=8   $ min per unit, RC under 40 ps
-XHT3     bt3    B3     TOB    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
-XCT4     TOB    bt4                sky130_fd_pr__cap_mim_m3_1 w=2.55   l=2.55                                            m=16  $ bottom plate on the switch
+XHT3     bt3    B3     tob    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XCT4     tob    bt4                sky130_fd_pr__cap_mim_m3_1 w=2.55   l=2.55                                            m=16  $ bottom plate on the switch
 XST4     bt4    BN4    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42   m=16  $ min per unit, RC under 40 ps
-XHT4     bt4    B4     TOB    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
+XHT4     bt4    B4     tob    VSS  sky130_fd_pr__nfet_01v8 w=0.42   l=0.15  ad=0.122   as=0.122   pd=1.42   ps=1.42         $ min, DC path only
 
 * --------------------------------------------------------------------- EDGE tap
 * NAND latch: F falling sets EY while CKDIV is high, CKDIV low clears it.
@@ -246,7 +249,7 @@ CWCKN    CKN    VSS    4f    $ wire, 40 um
 CWF      F      VSS    5f    $ wire, 50 um
 CWADMIT  ADMIT  VSS    3f    $ wire, 30 um
 CWac     ac     VSS    3f    $ wire, 30 um
-CWTOB    TOB    VSS    2f    $ wire, 20 um
+CWtob    tob    VSS    2f    $ wire, 20 um
 CWmpa    mpa    VSS    2f    $ wire, 10 um
 CWa1p    a1p    VSS    2f    $ wire, 10 um
 CWa1n    a1n    VSS    2f    $ wire, 10 um
