@@ -17,6 +17,9 @@ set edge_time         100e-12
 set ratios            {8 16}
 set detune            0.005
 set step_size         25e-12
+# Steps ahead of and behind the steady place, for each ratio in turn; the
+# early runs are longer because a ring tuned a little fast meets every
+# reference late.
 set steps_early       {20 14}
 set steps_late        {35 18}
 set steps_per_deck    12

@@ -110,27 +110,27 @@ XN3      s3n    CKN    VSS    VSS  sky130_fd_pr__nfet_01v8 w=12     l=0.15  ad=3
 * carries a share of the band bank, so ADMIT's fall keeps its place in the
 * period over the bands; the second drives ADMIT with many fingers. tob, a
 * slow copy of the first stage, raises ADMIT again as the time-out.
-XA1P     a1p    CK     VDD    VDD  sky130_fd_pr__pfet_01v8 w=15     l=0.15  ad=4.35    as=4.35    pd=30.58  ps=30.58        $ switch
-XA1PS    ac     VP     a1p    VDD  sky130_fd_pr__pfet_01v8 w=18.9   l=0.15  ad=2.842   as=2.842   pd=27.72  ps=27.72  nf=27 $ 27 starve fingers
-XA1NS    ac     VN     a1n    VSS  sky130_fd_pr__nfet_01v8 w=14.4   l=0.15  ad=2.088   as=2.219   pd=23.68  ps=25.16  nf=32 $ 32 starve fingers
-XA1N     a1n    CK     VSS    VSS  sky130_fd_pr__nfet_01v8 w=10     l=0.15  ad=2.9     as=2.9     pd=20.58  ps=20.58        $ switch
+XA1P     a1p    CK     VDD    VDD  sky130_fd_pr__pfet_01v8 w=15     l=0.15  ad=4.35    as=4.35    pd=30.58  ps=30.58        $ switch, small drop at the fingers
+XA1PS    ac     VP     a1p    VDD  sky130_fd_pr__pfet_01v8 w=18.9   l=0.15  ad=2.842   as=2.842   pd=27.72  ps=27.72  nf=27 $ 27 starve fingers, set ADMIT's lead
+XA1NS    ac     VN     a1n    VSS  sky130_fd_pr__nfet_01v8 w=14.4   l=0.15  ad=2.088   as=2.219   pd=23.68  ps=25.16  nf=32 $ 32 starve fingers, quick return
+XA1N     a1n    CK     VSS    VSS  sky130_fd_pr__nfet_01v8 w=10     l=0.15  ad=2.9     as=2.9     pd=20.58  ps=20.58        $ switch, ac falls early
 XTOP     top    ac     VDD    VDD  sky130_fd_pr__pfet_01v8 w=12     l=0.15  ad=3.48    as=3.48    pd=24.58  ps=24.58        $ switch, fast return
 XTOPS    tob    VP     top    VDD  sky130_fd_pr__pfet_01v8 w=19.6   l=0.15  ad=2.842   as=3.045   pd=27.72  ps=29.7   nf=28 $ 28 starve fingers, fast return
 XTONS    tob    VN     ton    VSS  sky130_fd_pr__nfet_01v8 w=10.8   l=0.15  ad=1.566   as=1.697   pd=17.76  ps=19.24  nf=24 $ 24 starve fingers, sets the time-out
-XTON     ton    ac     VSS    VSS  sky130_fd_pr__nfet_01v8 w=3      l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58         $ switch
-* Two small starved stages square up the time-out, so ADMIT rises at once
-* instead of weakening the injection pull-up over tob's slow ramp.
-XTB1P    tb1p   tob    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58         $ switch
-XTB1PS   tb1    VP     tb1p   VDD  sky130_fd_pr__pfet_01v8 w=2.8    l=0.15  ad=0.406   as=0.609   pd=3.96   ps=5.94   nf=4  $ 4 starve fingers
-XTB1NS   tb1    VN     tb1n   VSS  sky130_fd_pr__nfet_01v8 w=1.8    l=0.15  ad=0.261   as=0.392   pd=2.96   ps=4.44   nf=4  $ 4 starve fingers
-XTB1N    tb1n   tob    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58         $ switch
-XTB2P    tb2p   tb1    VDD    VDD  sky130_fd_pr__pfet_01v8 w=6      l=0.15  ad=1.74    as=1.74    pd=12.58  ps=12.58        $ switch
-XTB2PS   tos    VP     tb2p   VDD  sky130_fd_pr__pfet_01v8 w=11.2   l=0.15  ad=1.624   as=1.827   pd=15.84  ps=17.82  nf=16 $ 16 starve fingers
-XTB2NS   tos    VN     tb2n   VSS  sky130_fd_pr__nfet_01v8 w=7.2    l=0.15  ad=1.044   as=1.174   pd=11.84  ps=13.32  nf=16 $ 16 starve fingers
-XTB2N    tb2n   tb1    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3      l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58         $ switch
+XTON     ton    ac     VSS    VSS  sky130_fd_pr__nfet_01v8 w=3      l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58         $ switch, light ac load
+* Two small starved stages square up the time-out. Fed from tob's slow ramp,
+* ADMIT rose over some 200 ps and slowed CK for references near the time-out.
+XTB1P    tb1p   tob    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2      l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58         $ switch, light tob load
+XTB1PS   tb1    VP     tb1p   VDD  sky130_fd_pr__pfet_01v8 w=2.8    l=0.15  ad=0.406   as=0.609   pd=3.96   ps=5.94   nf=4  $ 4 starve fingers, small load
+XTB1NS   tb1    VN     tb1n   VSS  sky130_fd_pr__nfet_01v8 w=1.8    l=0.15  ad=0.261   as=0.392   pd=2.96   ps=4.44   nf=4  $ 4 starve fingers, small load
+XTB1N    tb1n   tob    VSS    VSS  sky130_fd_pr__nfet_01v8 w=1      l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58         $ switch, light tob load
+XTB2P    tb2p   tb1    VDD    VDD  sky130_fd_pr__pfet_01v8 w=6      l=0.15  ad=1.74    as=1.74    pd=12.58  ps=12.58        $ switch, carries 16 fingers
+XTB2PS   tos    VP     tb2p   VDD  sky130_fd_pr__pfet_01v8 w=11.2   l=0.15  ad=1.624   as=1.827   pd=15.84  ps=17.82  nf=16 $ 16 starve fingers, squares the time-out
+XTB2NS   tos    VN     tb2n   VSS  sky130_fd_pr__nfet_01v8 w=7.2    l=0.15  ad=1.044   as=1.174   pd=11.84  ps=13.32  nf=16 $ 16 starve fingers, squares the time-out
+XTB2N    tb2n   tb1    VSS    VSS  sky130_fd_pr__nfet_01v8 w=3      l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58         $ switch, carries 16 fingers
 XA2PA    a2p    ac     VDD    VDD  sky130_fd_pr__pfet_01v8 w=10     l=0.15  ad=2.9     as=2.9     pd=20.58  ps=20.58        $ switch, untimed rise
 XA2PT    a2p    tos    VDD    VDD  sky130_fd_pr__pfet_01v8 w=10     l=0.15  ad=2.9     as=2.9     pd=20.58  ps=20.58        $ switch, time-out rise
-XA2PS    ADMIT  VP     a2p    VDD  sky130_fd_pr__pfet_01v8 w=21     l=0.15  ad=3.045   as=3.248   pd=29.7   ps=31.68  nf=30 $ 30 starve fingers
+XA2PS    ADMIT  VP     a2p    VDD  sky130_fd_pr__pfet_01v8 w=21     l=0.15  ad=3.045   as=3.248   pd=29.7   ps=31.68  nf=30 $ 30 starve fingers, untimed rise
 XA2NS    ADMIT  VN     a2n    VSS  sky130_fd_pr__nfet_01v8 w=50.4   l=0.15  ad=7.308   as=7.439   pd=82.88  ps=84.36  nf=112 $ 112 starve fingers, sharp fall
 XA2NA    a2n    ac     a2t    VSS  sky130_fd_pr__nfet_01v8 w=30     l=0.15  ad=8.7     as=8.7     pd=60.58  ps=60.58        $ switch, carries the fall
 XA2NT    a2t    tos    VSS    VSS  sky130_fd_pr__nfet_01v8 w=30     l=0.15  ad=8.7     as=8.7     pd=60.58  ps=60.58        $ switch, carries the fall
