@@ -3,7 +3,7 @@
 # ==============================================================================
 
 set here [file dirname [info script]]
-if {[info commands spice::batch] eq ""} { source [file join $here lib spice.tcl] }
+source [file join $here lib spice.tcl]
 source [file join $here lib measure.tcl]
 
 set corner  [spice::corner]
