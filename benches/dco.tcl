@@ -73,8 +73,8 @@ proc deck {band fine period stop {name {}} {target {}} {at 0}} {
 }
 
 # ------------------------------------------------------------------ one run
-# Returns frequency, supply power, ADMIT's lead over F and CK's low phase in
-# parts of the period, or an empty list when the run stopped before the last
+# Returns frequency, supply power, ADMIT's lead over F (signed, positive when
+# ADMIT falls first) and CK's low phase in parts of the period, or an empty list when the run stopped before the last
 # counted edge.
 proc result {band fine} {
     global folder vdd settle cycles
@@ -99,14 +99,17 @@ proc result {band fine} {
     set falls  [measure::crossings $times [dict get $wave v(f)] [expr {$vdd / 2}] fall]
     set admits [measure::crossings $times [dict get $wave v(admit)] [expr {$vdd / 2}] fall]
     set leads {}
+    set half [expr {($last - $first) / $cycles / 2}]
     foreach fall $falls {
         if {$fall < $first || $fall > $last} continue
-        set before {}
+        set nearest {}
         foreach admit $admits {
-            if {$admit <= $fall} { set before $admit }
+            if {$nearest eq {} || abs($admit - $fall) < abs($nearest - $fall)} { set nearest $admit }
         }
-        if {$before eq {}} { error "band $band fine $fine: no ADMIT fall before F falls" }
-        lappend leads [expr {$fall - $before}]
+        if {$nearest eq {} || abs($nearest - $fall) > $half} {
+            error "band $band fine $fine: no ADMIT fall within half a period of F's fall"
+        }
+        lappend leads [expr {$fall - $nearest}]
     }
     if {[llength $leads] == 0} { error "band $band fine $fine: F never falls" }
 
