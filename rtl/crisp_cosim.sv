@@ -8,7 +8,7 @@
 // every output in another.
 module crisp_cosim (
     input  logic [27:0] din,
-    output logic [23:0] dout
+    output logic [24:0] dout
 );
 
     // ------------------------------------------------------------ input map
@@ -36,6 +36,7 @@ module crisp_cosim (
     logic [9:0] fine;
     logic [15:1] therm;
     logic [5:0] lsb;
+    logic       decision;
     logic       rail_low;
     logic       rail_high;
 
@@ -52,20 +53,21 @@ module crisp_cosim (
         .fine      (fine),
         .therm     (therm),
         .lsb       (lsb),
+        .decision  (decision),
         .rail_low  (rail_low),
         .rail_high (rail_high)
     );
 
     // ------------------------------------------------------------ injection enable
-    // The divider samples INJ_EN at its terminal count, so one clean level
-    // per reference cycle is enough.
+    // The divider samples INJ_EN at its terminal count, next to the
+    // reference's rise, so INJ_EN changes on the fall, half a period away.
     logic inj_en;
 
-    always_ff @(posedge clk_ref or negedge rst_n) begin
+    always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) inj_en <= 1'b0;
         else        inj_en <= inject;
     end
 
-    assign dout = {rail_high, rail_low, inj_en, therm, lsb};
+    assign dout = {decision, rail_high, rail_low, inj_en, therm, lsb};
 
 endmodule

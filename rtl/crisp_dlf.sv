@@ -17,6 +17,7 @@ module crisp_dlf (
     output logic [9:0] fine,
     output logic [15:1] therm,
     output logic [5:0] lsb,
+    output logic       decision,
     output logic       rail_low,
     output logic       rail_high
 );
@@ -32,6 +33,16 @@ module crisp_dlf (
 
     assign kp_geared = kp >> gear;
     assign ki_geared = ki >> gear;
+
+    // ------------------------------------------------------------ decision capture
+    // BB changes 0.15 to 0.9 ns after the reference rises, so every register
+    // here takes it on the reference's fall.  The code then moves half a
+    // period after the decision, and the held copy serves the blocks that
+    // read BB later in the period.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) decision <= 1'b0;
+        else        decision <= bb;
+    end
 
     // ------------------------------------------------------------ integral path
     // BB = 1 means the ring's edge came first, so the code goes down.
@@ -52,7 +63,7 @@ module crisp_dlf (
             integral_next = integral_down[WIDTH] ? '0 : integral_down[WIDTH-1:0];
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) integral <= {10'd512, {FRACTION{1'b0}}};
         else        integral <= integral_next;
     end
@@ -74,14 +85,14 @@ module crisp_dlf (
             code_next = code_sum[9:0];
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) fine <= 10'd512;
         else        fine <= code_next;
     end
 
     // ------------------------------------------------------------ DAC lines
     // Registered from the next code, so every line of the DAC changes on the
-    // same clock edge and no decoder glitch reaches the current cells.
+    // same falling edge and no decoder glitch reaches the current cells.
     logic [15:1] therm_next;
 
     always_comb begin
@@ -89,7 +100,7 @@ module crisp_dlf (
             therm_next[line] = code_next[9:6] >= 4'(line);
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             therm <= 15'h00ff;
             lsb   <= 6'd0;

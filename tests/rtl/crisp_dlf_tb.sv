@@ -18,6 +18,7 @@ module crisp_dlf_tb;
     logic [9:0] fine;
     logic [15:1] therm;
     logic [5:0] lsb;
+    logic       decision;
     logic       rail_low;
     logic       rail_high;
 
@@ -29,10 +30,13 @@ module crisp_dlf_tb;
     always #10 clk = ~clk;
 
     // ------------------------------------------------------------ helpers
+    // The detector's decision arrives shortly after the reference rises and
+    // is checked just after the following fall.
     task automatic step(input logic value);
-        bb = value;
         @(posedge clk);
-        #1;
+        #0.5 bb = value;
+        @(negedge clk);
+        #0.1;
     endtask
 
     task automatic expect_code(input int code, input string label);
@@ -50,6 +54,14 @@ module crisp_dlf_tb;
         end
     endtask
 
+    task automatic expect_decision(input logic value, input string label);
+        checks++;
+        if (decision !== value) begin
+            failures++;
+            $display("FAIL %s: decision = %b, expected %b", label, decision, value);
+        end
+    endtask
+
     task automatic expect_rails(input logic low, input logic high, input string label);
         checks++;
         if (rail_low !== low || rail_high !== high) begin
@@ -61,6 +73,7 @@ module crisp_dlf_tb;
     initial begin
         // reset value
         #25 expect_code(512, "reset");
+        expect_decision(1'b0, "reset decision");
         rst_n = 1'b1;
 
         // preset load
@@ -75,6 +88,24 @@ module crisp_dlf_tb;
         step(1'b0);  expect_code(106, "late 2");
         step(1'b1);  expect_code(97, "early 1");
         step(1'b1);  expect_code(96, "early 2");
+
+        // half-period latency: a decision presented after the rise moves
+        // the code at the next fall, and the code then holds through the
+        // following rise
+        @(posedge clk);
+        #0.5 bb = 1'b0;
+        #8.0 expect_code(96, "held before fall");
+        @(negedge clk);
+        #0.1 expect_code(105, "moved at fall");
+        expect_decision(1'b0, "captured late");
+        @(posedge clk);
+        #0.1 expect_code(105, "held through rise");
+
+        // only the level at the fall counts, not the one at the rise
+        #0.8 bb = 1'b1;
+        @(negedge clk);
+        #0.1 expect_code(96, "taken at fall");
+        expect_decision(1'b1, "captured early");
 
         // gear 1 halves both gains: ki 4/8, so two steps make one LSB
         gear = 2'd1;
@@ -125,6 +156,7 @@ module crisp_dlf_tb;
         // asynchronous reset
         #3 rst_n = 1'b0;
         #1 expect_code(512, "async reset");
+        expect_decision(1'b0, "async reset decision");
 
         $display("crisp_dlf_tb: %0d checks, %0d failures", checks, failures);
         if (failures != 0) $fatal(1, "crisp_dlf_tb failed");

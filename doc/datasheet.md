@@ -49,7 +49,11 @@ reference path's DTC, so both detector inputs carry the same delay at every corn
 
 ## 4. Loop filter
 
-`rtl/crisp_dlf.sv` runs on the reference clock. Its integral path holds ten integer and three
+`rtl/crisp_dlf.sv` runs on the reference's falling edge. BB changes 0.15 to 0.9 ns after the
+reference rises, so it is taken at the fall, and the fine code and the DAC lines change on that same
+fall: a decision moves the ring half a reference period after it is made. A capture flip-flop on the
+same edge (`decision`) holds BB for the other blocks of the logic, and INJ_EN also changes on the
+fall, away from the divider's terminal count. The integral path holds ten integer and three
 fractional bits, and its proportional path is dropped in injection mode. BB = 1 moves the code down.
 The gains and their units are listed below; each gear step halves both.
 
