@@ -6,7 +6,7 @@ CONFIG  := signoff/crisp-inject.toml
 LONG    := benches/long.toml
 CORNERS := tt ss_hot ff_cold
 BENCHES := dco
-LONG_BENCHES := div glitch detector loop
+LONG_BENCHES := div glitch detector loop lock
 BUILD   := build
 
 .PHONY: all lock test test-rtl test-measure signoff plots cosim clean \
@@ -17,7 +17,7 @@ all: test
 # ------------------------------------------------------------------ main job
 # The whole loop on transistors at the typical corner.
 lock:
-	signoff sim $(LONG) loop --corner tt
+	signoff sim $(LONG) lock --corner tt
 
 # ------------------------------------------------------------------ tests
 test: test-rtl test-measure

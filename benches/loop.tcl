@@ -1,11 +1,17 @@
 # ==============================================================================
-# loop.tcl -- closed MDLL loop on transistors at one corner
+# loop.tcl -- MDLL loop bench: settling and transistor runs
 # ==============================================================================
+# tclsh loop.tcl        settling and transistor runs side by side (CI)
+# tclsh loop.tcl full   every block on transistors, preset codes to lock
 
 set here [file dirname [info script]]
+set script [file normalize [info script]]
 source [file join $here lib spice.tcl]
 source [file join $here lib measure.tcl]
 source [file join $here lib mdll.tcl]
+
+set mode [expr {$argc > 0 ? [lindex $argv 0] : "both"}]
+if {$mode ni {both full settle transistor}} { error "unknown mode $mode" }
 
 set corner  [spice::corner]
 set vdd     [spice::vdd]
@@ -15,62 +21,70 @@ set period  $mdll::reference_period
 set target  [expr {$ratio / $period}]
 set started [clock milliseconds]
 
-# ------------------------------------------------------------------ schedule
-# Counted in reference cycles from the first cycle in which the loop acts.
+# ------------------------------------------------------------------ loop settings
 set kp          16
 set ki          8
 set phase_step  200e-12
-# Injection moves the lock point by the untrimmed offset, so the integral
-# path starts at a full LSB a cycle before it gears down.
-set pll_gears   {0 0 12 1}
-set mdll_gears  {24 0 52 2 58 3}
-set inject_at   24
-set hold        32
-set last_cycle  92
-set start_edge  80e-9
+set kick_end    1.2e-9
 
-# ------------------------------------------------------------------ preset codes
-mdll::libraries [file join $folder build]
-lassign [mdll::search [file join $folder search] $target] band fine preset_hz lsb_hz
-spice::figure preset_band $band %d
-spice::figure preset_fine $fine %d
-spice::figure preset_mhz [expr {$preset_hz / 1e6}] %.3f
-spice::figure kdco_khz_per_lsb [expr {$lsb_hz / 1e3}] %.2f
-spice::figure search_minutes [expr {([clock milliseconds] - $started) / 60000.0}] %.1f
-set placing [clock milliseconds]
+# settling and full runs, in reference cycles from the first acting one
+set lock_first   2
+set pll_gears    {0 0 12 1}
+set single_at    20
+set inject_at    26
+set mdll_gears   {25 0 53 2 59 3}
+set hold         32
+set lock_last    93
+
+# transistor run
+set transistor_first  1
+set measured          8
+set settle_start      2
+set reference_step    100e-12
+set injection_gear    3
+set band_cycles       6
+
+proc minutes {since} { return [expr {([clock milliseconds] - $since) / 60000.0}] }
+
+# Controls change a quarter period after a reference rise, clear of the fall
+# on which the logic samples them.
+proc quarter {start k} {
+    global period
+    return [expr {$start + $k * $period + $period / 4}]
+}
 
 # ------------------------------------------------------------------ logic
+# A control input as a PWL source from its initial level and {time level}
+# changes.
+proc levels {name node initial changes} {
+    global vdd
+    set text "0 [expr {$initial ? $vdd : 0}]"
+    set level $initial
+    foreach {time next} $changes {
+        append text [format " %.6e %s %.6e %s" $time [expr {$level ? $vdd : 0}] \
+            [expr {$time + 50e-12}] [expr {$next ? $vdd : 0}]]
+        set level $next
+    }
+    return "$name $node 0 PWL($text)\n"
+}
+
 # Bit lists go to d_cosim most significant bit first.
-proc logic_deck {preset gears inject_time load_time} {
+proc logic_deck {preset controls} {
     global vdd kp ki
     set text "\n* logic through d_cosim\n"
     append text ".model crisp_logic_adc adc_bridge in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1p fall_delay=1p\n"
     append text ".model crisp_logic_dac dac_bridge out_low=0 out_high=$vdd t_rise=100p t_fall=100p\n"
 
-    # gear changes as PWL steps, one source a bit
-    set gear0 "0 0"
-    set gear1 "0 0"
-    set previous 0
-    foreach {time value} $gears {
-        foreach bit {0 1} {
-            set old [expr {($previous >> $bit) & 1 ? $vdd : 0}]
-            set new [expr {($value >> $bit) & 1 ? $vdd : 0}]
-            append gear$bit [format " %.6e %s %.6e %s" $time $old [expr {$time + 50e-12}] $new]
-        }
-        set previous $value
+    set gear0 {}
+    set gear1 {}
+    foreach {time value} [dict get $controls gear] {
+        lappend gear0 $time [expr {$value & 1}]
+        lappend gear1 $time [expr {($value >> 1) & 1}]
     }
-    append text "Vgear0 gear0_a 0 PWL($gear0)\n"
-    append text "Vgear1 gear1_a 0 PWL($gear1)\n"
-    if {$inject_time ne ""} {
-        append text "Vinject inject_a 0 PWL(0 0 [format %.6e $inject_time] 0 [format %.6e [expr {$inject_time + 50e-12}]] $vdd)\n"
-    } else {
-        append text "Vinject inject_a 0 0\n"
-    }
-    if {$load_time ne ""} {
-        append text "Vload load_a 0 PWL(0 $vdd [format %.6e $load_time] $vdd [format %.6e [expr {$load_time + 50e-12}]] 0)\n"
-    } else {
-        append text "Vload load_a 0 $vdd\n"
-    }
+    append text [levels Vgear0 gear0_a 0 $gear0]
+    append text [levels Vgear1 gear1_a 0 $gear1]
+    append text [levels Vinject inject_a 0 [dict get $controls inject]]
+    append text [levels Vload load_a 1 [dict get $controls load]]
 
     set inputs  [concat [lreverse [mdll::bits P $preset 10]] load_a \
                         [lreverse [mdll::bits K $ki 6]] [lreverse [mdll::bits K $kp 5]] \
@@ -83,30 +97,39 @@ proc logic_deck {preset gears inject_time load_time} {
     set driven [lmap line $lines {string tolower ${line}_d}]
     # most significant first: T15..T1, then L5..L0
     set ordered [concat [lreverse [lrange $driven 0 14]] [lreverse [lrange $driven 15 end]]]
-    append text "Alogic \[[join $digital]\] \[rail_high rail_low inj_en_d [join $ordered]\] crisp_logic\n"
+    append text "Alogic \[[join $digital]\] \[decision_d rail_high rail_low inj_en_d [join $ordered]\] crisp_logic\n"
     append text "Alogic_out \[[join $driven] inj_en_d\] \[[join $lines] INJ_EN\] crisp_logic_dac\n"
     set weights [concat [lrepeat 15 64] {1 2 4 8 16 32}]
     append text "Bcode code 0 V = ([join [lmap line $lines weight $weights {format "%d*v(%s)" $weight $line}] +])/$vdd\n"
     return $text
 }
 
-proc loop_deck {name reference_delay stop preset gears inject_time load_time vectors} {
-    global band
+proc loop_deck {name band rises stop preset controls vectors models} {
     set text "* MDLL loop, $name\n"
-    append text [mdll::core [dict create band $band dtc 64 reference [mdll::pulse $reference_delay]]]
-    append text [logic_deck $preset $gears $inject_time $load_time]
+    append text [mdll::core [dict create band $band dtc 64 reference [mdll::reference $rises] models $models]]
+    append text [logic_deck $preset $controls]
     append text "\n.options method=trap\n"
     append text ".control\n"
     append text "set wr_singlescale\nset wr_vecnames\n"
     append text "save [join $vectors]\n"
     append text "tran 2p [format %.6e $stop] 0 25p\n"
-    append text "rusage time\n"
     append text "let tran_steps = length(time)\nprint tran_steps\n"
     append text "wrdata $name.txt [join $vectors]\n"
     append text ".endc\n.end\n"
     return $text
 }
 
+# Runs a loop deck and returns its waveform, transient steps and CPU seconds
+# per simulated nanosecond.
+proc loop_run {subfolder name band rises stop preset controls vectors models} {
+    set log [spice::run $subfolder $name [loop_deck $name $band $rises $stop $preset $controls $vectors $models]]
+    set steps [spice::value [spice::values $log] tran_steps]
+    set cpu [spice::cpu $subfolder $name]
+    set wave [measure::wave [file join $subfolder $name.txt]]
+    return [list $wave $steps [expr {$cpu / ($stop * 1e9)}] $cpu]
+}
+
+# ------------------------------------------------------------------ waveform helpers
 proc rises {wave node} {
     global vdd
     return [measure::crossings [dict get $wave time] [dict get $wave $node] [expr {$vdd / 2}] rise]
@@ -120,121 +143,536 @@ proc nearest {times at} {
     return $best
 }
 
-# ------------------------------------------------------------------ phase step
-# Short runs with the logic held at the preset place the reference so that
-# the ring's marked edge comes a set time after REFD when the loop starts.
-# The ring runs at code 0 until the first reference edge loads the preset, so
-# moving the reference also moves the ring (about 6% of the shift); secant
-# steps take that in.
-set reference_delay 5e-9
-set slope -0.94
-set vectors {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(CLKOUT) v(code) v(BB)}
-set placed 0
-set previous {}
-for {set pass 0} {$pass < 6 && !$placed} {incr pass} {
-    set log [spice::run [file join $folder place] place$pass \
-        [loop_deck place$pass $reference_delay [expr {$start_edge + 2 * $period}] $fine {} {} {} $vectors]]
-    set wave [measure::wave [file join $folder place place$pass.txt]]
-    set edges  [rises $wave v(xtop.edged)]
-    set clocks [rises $wave v(xtop.refd)]
-    set marked {}
-    foreach edge $edges { if {$edge >= $start_edge} { set marked $edge; break } }
-    if {$marked eq {}} { error "no marked edge after [expr {$start_edge * 1e9}] ns at the preset codes" }
-    set error [expr {$marked - [nearest $clocks $marked]}]
-    if {abs($error - $phase_step) < 3e-12} { set placed 1; break }
+proc first_after {times at {within 2e-9}} {
+    foreach time $times {
+        if {$time >= $at && $time < $at + $within} { return $time }
+    }
+    error [format "no edge within %.1f ns after %.3f ns" [expr {$within * 1e9}] [expr {$at * 1e9}]]
+}
 
-    if {$previous ne {}} {
-        lassign $previous last_delay last_error
-        if {abs($reference_delay - $last_delay) > 1e-12 && abs($reference_delay - $last_delay) < $period / 2} {
-            set slope [expr {($error - $last_error) / ($reference_delay - $last_delay)}]
+proc sample {times values at} {
+    set index [lsearch -sorted -real -bisect $times $at]
+    if {$index < 0 || $index >= [llength $times] - 1} {
+        error [format "no sample at %.3f ns" [expr {$at * 1e9}]]
+    }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times [expr {$index + 1}]]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values [expr {$index + 1}]]
+    return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+}
+
+# Detector phase error of reference cycle k (marked edge minus REFD, positive
+# for a late ring) and the fine code after the fall that used it.
+proc phase_error {wave rises k} {
+    global edge_cache
+    if {![info exists edge_cache] || [lindex $edge_cache 0] ne [lindex [dict get $wave time] end]} {
+        set edge_cache [list [lindex [dict get $wave time] end] [rises $wave v(xtop.refd)] [rises $wave v(xtop.edged)]]
+    }
+    lassign $edge_cache -> clocks edges
+    set clock [first_after $clocks [lindex $rises $k]]
+    return [expr {[nearest $edges $clock] - $clock}]
+}
+
+proc code_after {wave rises k} {
+    global period
+    return [expr {round([sample [dict get $wave time] [dict get $wave v(code)] [expr {[lindex $rises $k] + 0.75 * $period}]])}]
+}
+
+proc slope {values} {
+    set count [llength $values]
+    set mean_x [expr {($count - 1) / 2.0}]
+    set mean_y [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sxx 0.0
+    set sxy 0.0
+    set x 0
+    foreach value $values {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($value - $mean_y)}]
+        incr x
+    }
+    return [expr {$sxy / $sxx}]
+}
+
+# ------------------------------------------------------------------ placing
+# The ring runs from the kick at the preset code, whatever the reference
+# does, until the loop acts.  One run with the code held and injection off
+# gives the marked edges and the DTC delay, and the reference is then placed
+# so that cycle `first` sees the wanted phase error.
+proc place {subfolder band preset first wanted models} {
+    global period kick_end
+    set rises {}
+    for {set k 0} {$k <= $first + 3} {incr k} { lappend rises [expr {2e-9 + $k * $period}] }
+    set stop [expr {[lindex $rises end] + 2e-9}]
+    set controls [dict create gear {} inject {} load {}]
+    lassign [loop_run $subfolder place $band $rises $stop $preset $controls \
+        {v(REF) v(xtop.refd) v(xtop.edged)} $models] wave steps cost cpu
+
+    set delays {}
+    set clocks [rises $wave v(xtop.refd)]
+    foreach rise $rises {
+        set reference [first_after [rises $wave v(ref)] $rise 1e-9]
+        lappend delays [expr {[first_after $clocks $reference] - $reference}]
+    }
+    set delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+
+    foreach edge [rises $wave v(xtop.edged)] {
+        set start [expr {$edge - $wanted - $delay - 0.05e-9 - $first * $period}]
+        if {$start >= 2e-9} {
+            if {$start + $first * $period + $period > $stop} break
+            return [list $start $delay $cpu]
         }
     }
-    set previous [list $reference_delay $error]
-    set reference_delay [expr {$reference_delay + ($phase_step - $error) / $slope}]
-    while {$reference_delay < 2e-9} { set reference_delay [expr {$reference_delay + $period}] }
-    while {$reference_delay >= 2e-9 + 2 * $period} { set reference_delay [expr {$reference_delay - $period}] }
+    error "the placing run holds no marked edge to place the reference on"
 }
-if {!$placed} { error [format "the phase step could not be placed, %.1f ps after %d runs" [expr {$error * 1e12}] $pass] }
-spice::figure initial_phase_error_ps [expr {$error * 1e12}] %.1f
-spice::figure place_runs [expr {$pass + 1}] %d
-spice::figure place_minutes [expr {([clock milliseconds] - $placing) / 60000.0}] %.1f
-set closing [clock milliseconds]
 
-# ------------------------------------------------------------------ closed loop
-# The first acting reference edge is the one just after the marked edge.
-set first [expr {$reference_delay + $period * ceil(($marked - $reference_delay) / $period)}]
-proc cycle {k} { global first period; return [expr {$first + $k * $period}] }
+# ------------------------------------------------------------------ PLL to lock
+# From the preset code and a 200 ps phase error: PLL mode, one injection at
+# the DTC's reset code for the untrimmed offset, then injection on and 32
+# held cycles.  The trim is not built, so the DTC stays at code 64.
+proc lock_run {prefix subfolder band preset models} {
+    global period ratio lock_first pll_gears single_at inject_at mdll_gears hold lock_last
+    global phase_step vdd
+    set started [clock milliseconds]
+    file mkdir $subfolder
 
-set gears {}
-foreach {k gear} [concat $pll_gears $mdll_gears] { lappend gears [expr {[cycle $k] - $period / 2}] $gear }
-set gears [lrange $gears 2 end]
-set stop [expr {[cycle $last_cycle] + 2e-9}]
-set log [spice::run [file join $folder closed] loop \
-    [loop_deck loop $reference_delay $stop $fine $gears \
-        [expr {[cycle $inject_at] - $period / 2}] [expr {[cycle 0] - $period / 2}] \
-        [concat $vectors i(Vsupply_bias) i(Vsupply_dco) i(Vsupply_div) i(Vsupply_sel) \
-                i(Vsupply_dtc) i(Vsupply_bbpd) i(Vsupply_buf)]]]
-set values [spice::values $log]
-spice::figure loop_steps [spice::value $values tran_steps] %.0f
-spice::figure loop_minutes [expr {([clock milliseconds] - $closing) / 60000.0}] %.1f
-spice::figure run_minutes [expr {([clock milliseconds] - $started) / 60000.0}] %.1f
+    lassign [place $subfolder $band $preset $lock_first $phase_step $models] start delay place_cpu
+    spice::figure ${prefix}dtc_delay_ps [expr {$delay * 1e12}] %.1f
 
-# ------------------------------------------------------------------ figures
-set wave  [measure::wave [file join $folder closed loop.txt]]
-set times [dict get $wave time]
-set window_start [cycle [expr {$last_cycle - $hold}]]
-set window_stop  [cycle $last_cycle]
-measure::covers $times $window_start $window_stop
+    set rises {}
+    for {set k 0} {$k <= $lock_first + $lock_last + 1} {incr k} { lappend rises [expr {$start + $k * $period}] }
+    set gears {}
+    foreach {k gear} [concat $pll_gears $mdll_gears] { lappend gears [quarter $start [expr {$lock_first + $k}]] $gear }
+    set inject {}
+    foreach {k level} [list [expr {$single_at - 1}] 1 $single_at 0 [expr {$inject_at - 1}] 1] {
+        lappend inject [quarter $start [expr {$lock_first + $k}]] $level
+    }
+    set controls [dict create gear $gears inject $inject load [list [quarter $start $lock_first] 0]]
+    set stop [expr {[lindex $rises end] + 2e-9}]
+    set vectors {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(CLKOUT) v(code) v(BB)
+                 i(Vsupply_bias) i(Vsupply_dco) i(Vsupply_div) i(Vsupply_sel)
+                 i(Vsupply_dtc) i(Vsupply_bbpd) i(Vsupply_buf)}
+    lassign [loop_run $subfolder loop $band $rises $stop $preset $controls $vectors $models] wave steps cost cpu
+    spice::figure ${prefix}steps $steps %.0f
+    spice::figure ${prefix}cpu_s_per_ns $cost %.3f
+    spice::figure ${prefix}minutes [minutes $started] %.1f
 
-# lock: detector phase error and fine code over the held cycles
-set edges  [rises $wave v(xtop.edged)]
-set clocks [rises $wave v(xtop.refd)]
-set worst 0.0
-set errors {}
-foreach clock $clocks {
-    if {$clock < $window_start || $clock >= $window_stop} continue
-    set error [expr {[nearest $edges $clock] - $clock}]
-    lappend errors $error
-    if {abs($error) > abs($worst)} { set worst $error }
-}
-if {[llength $errors] < $hold - 1} { error "only [llength $errors] detector decisions in the held cycles" }
-set codes {}
-foreach time $times code [dict get $wave v(code)] {
-    if {$time >= $window_start && $time < $window_stop} { lappend codes [expr {round($code)}] }
-}
-set codes [lsort -integer $codes]
-set code_low  [lindex $codes 0]
-set code_high [lindex $codes end]
-set centre [expr {round(($code_low + $code_high) / 2.0)}]
-set locked [expr {abs($worst) <= 20e-12 && $code_high - $centre <= 2 && $centre - $code_low <= 2}]
-spice::figure locked $locked %d
-spice::figure phase_error_max_ps [expr {$worst * 1e12}] %.1f
-spice::figure fine_code_low $code_low %d
-spice::figure fine_code_high $code_high %d
+    set times [dict get $wave time]
+    set cycle0 $lock_first
+    spice::figure ${prefix}initial_phase_error_ps [expr {[phase_error $wave $rises $cycle0] * 1e12}] %.1f
 
-# untrimmed offset of the injected edges
-set references [rises $wave v(ref)]
-set ck_edges [rises $wave v(xtop.ck)]
-set injected {}
-foreach reference $references {
-    if {$reference < $window_start || $reference >= $window_stop} continue
+    # lock over the held cycles
+    set worst 0.0
+    set codes {}
+    for {set k [expr {$lock_last - $hold}]} {$k < $lock_last} {incr k} {
+        set error [phase_error $wave $rises [expr {$cycle0 + $k}]]
+        if {abs($error) > abs($worst)} { set worst $error }
+        lappend codes [code_after $wave $rises [expr {$cycle0 + $k}]]
+    }
+    set codes [lsort -integer $codes]
+    set code_low  [lindex $codes 0]
+    set code_high [lindex $codes end]
+    set centre [expr {round(($code_low + $code_high) / 2.0)}]
+    set locked [expr {abs($worst) <= 20e-12 && $code_high - $centre <= 2 && $centre - $code_low <= 2}]
+    spice::figure ${prefix}locked $locked %d
+    spice::figure ${prefix}phase_error_max_ps [expr {$worst * 1e12}] %.1f
+    spice::figure ${prefix}fine_code_low $code_low %d
+    spice::figure ${prefix}fine_code_high $code_high %d
+
+    # the single injection: its edge against the ring's preceding edges
+    set ck_edges [rises $wave v(xtop.ck)]
+    set references [rises $wave v(ref)]
+    set reference [first_after $references [lindex $rises [expr {$cycle0 + $single_at}]] 1e-9]
     set index [lsearch -sorted -real -bisect $ck_edges $reference]
-    lappend injected [expr {$index + 1}]
-}
-set offset [measure::offset $ck_edges $injected [expr {$ratio / 2}]]
-spice::figure offset_untrimmed_ps [expr {$offset * 1e12}] %.1f
+    incr index
+    if {$index >= [llength $ck_edges] || [lindex $ck_edges $index] - $reference > 1e-9} {
+        error "no CK rise within 1 ns of the single injection"
+    }
+    set offset [measure::offset $ck_edges [list $index] [expr {$ratio / 2}]]
+    spice::figure offset_untrimmed_ps [expr {$offset * 1e12}] %.1f
 
-# spur from the serializer's clock
-set out_edges [rises $wave v(clkout)]
-set start_index [lsearch -sorted -real -bisect $out_edges [lindex $references [lsearch -sorted -real -bisect $references $window_start]]]
-set out_window [lrange $out_edges [expr {$start_index + 1}] [expr {$start_index + 1 + $hold * $ratio}]]
-spice::figure spur_dbc [measure::spur $out_window $ratio] %.1f
-
-# supply power over whole reference cycles
-set total 0.0
-foreach block {bias dco div sel dtc bbpd buf} {
-    set power [measure::mean_power $times [dict get $wave i(vsupply_$block)] $vdd $window_start $window_stop]
-    spice::figure power_${block}_mw [expr {$power * 1e3}] %.3f
-    set total [expr {$total + $power}]
+    # injected edges over the held cycles
+    set window_start [lindex $rises [expr {$cycle0 + $lock_last - $hold}]]
+    set window_stop  [lindex $rises [expr {$cycle0 + $lock_last}]]
+    set injected {}
+    foreach reference $references {
+        if {$reference < $window_start || $reference >= $window_stop} continue
+        lappend injected [expr {[lsearch -sorted -real -bisect $ck_edges $reference] + 1}]
+    }
+    spice::figure ${prefix}offset_held_ps [expr {[measure::offset $ck_edges $injected [expr {$ratio / 2}]] * 1e12}] %.1f
+    return [list $wave $window_start $window_stop $locked]
 }
-spice::figure power_mw [expr {$total * 1e3}] %.3f
+
+# ------------------------------------------------------------------ injected figures
+# CK rises per reference period, spur at CLKOUT and supply power over
+# [start, stop), which spans whole reference cycles.
+proc injected_figures {prefix wave start stop cycles} {
+    global ratio vdd
+    set times [dict get $wave time]
+    measure::covers $times $start $stop
+    set references {}
+    foreach time [rises $wave v(ref)] {
+        if {$time >= $start - 1e-9 && $time <= $stop + 1e-9} { lappend references $time }
+    }
+    if {[llength $references] != $cycles + 1} {
+        error "[llength $references] reference edges in $cycles measured cycles"
+    }
+    set ck_edges [rises $wave v(xtop.ck)]
+    set errors 0
+    foreach count [measure::count_between $references $ck_edges] {
+        if {$count != $ratio} { incr errors }
+    }
+    spice::figure ${prefix}count_errors $errors %d
+
+    set out_edges [rises $wave v(clkout)]
+    set first [lsearch -sorted -real -bisect $out_edges [lindex $references 0]]
+    set out_window [lrange $out_edges [expr {$first + 1}] [expr {$first + 1 + $cycles * $ratio}]]
+    spice::figure spur_dbc [measure::spur $out_window $ratio] %.1f
+
+    set total 0.0
+    foreach block {bias dco div sel dtc bbpd buf} {
+        set power [measure::mean_power $times [dict get $wave i(vsupply_$block)] $vdd \
+            [lindex $references 0] [lindex $references end]]
+        spice::figure ${prefix}power_${block}_mw [expr {$power * 1e3}] %.3f
+        set total [expr {$total + $power}]
+    }
+    spice::figure power_mw [expr {$total * 1e3}] %.3f
+    return $errors
+}
+
+# ==================================================================== settling run
+# Ring and divider behavioural, fitted here from the transistor search and a
+# transistor divider run; bias, latch, DTCs, detector and buffer on
+# transistors.
+proc divider_delays {subfolder} {
+    global vdd target ratio
+    set half [expr {0.5 / $target - 60e-12}]
+    set text "* divider delays at N = $ratio\n"
+    append text [spice::includes]
+    append text "Vdd vdd 0 $vdd\n"
+    append text "Vck ck 0 PULSE(0 $vdd 1n 60p 60p [format %.6e $half] [format %.6e [expr {1.0 / $target}]])\n"
+    append text "Xdiv ck [join [mdll::bits N $ratio 5]] vdd 0 mark ckdiv vdd 0 crisp_div\n"
+    append text "* wire and latch input on MARK, EDGE tap, logic and wire on CKDIV\n"
+    append text "Cmark mark 0 9f\nCckdiv ckdiv 0 14f\n"
+    append text ".options method=trap\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    append text "tran 2p [format %.6e [expr {1e-9 + 2.5 * $ratio / $target}]] 0 10p\n"
+    append text "wrdata divider.txt v(ck) v(mark) v(ckdiv)\n.endc\n.end\n"
+    spice::run $subfolder divider $text
+    set wave [measure::wave [file join $subfolder divider.txt]]
+    set times [dict get $wave time]
+    set falls [measure::crossings $times [dict get $wave v(ck)] [expr {$vdd / 2}] fall]
+    set result {}
+    foreach {node direction} {v(mark) rise v(ckdiv) rise v(ckdiv) fall} {
+        set edges [measure::crossings $times [dict get $wave $node] [expr {$vdd / 2}] $direction]
+        set delays {}
+        foreach edge $edges {
+            set index [expr {[lsearch -sorted -real -bisect $falls $edge]}]
+            if {$index < 0} continue
+            lappend delays [expr {$edge - [lindex $falls $index]}]
+        }
+        if {[llength $delays] == 0} { error "the divider gave no $direction on $node" }
+        lappend result [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    }
+    lassign $result mark ckdiv_rise ckdiv_fall
+    return [list $mark [expr {($ckdiv_rise + $ckdiv_fall) / 2}]]
+}
+
+# Centre frequency (code 512) and span of a band from its end frequencies,
+# with f = centre (1 + span (code - 512) / 1024).
+proc band_fit {low high} {
+    set ratio [expr {$high / $low}]
+    set span [expr {($ratio - 1) / (511.0 / 1024 + $ratio / 2)}]
+    return [list [expr {$low / (1 - $span / 2)}] $span]
+}
+
+proc settle_run {band fine ends lead} {
+    global target
+    set folder [spice::dir]
+    set started [clock milliseconds]
+
+    # transistor divider
+    lassign [divider_delays [file join $folder divider]] mark_delay ckdiv_delay
+    spice::figure settle_model_mark_delay_ps [expr {$mark_delay * 1e12}] %.1f
+    spice::figure settle_model_ckdiv_delay_ps [expr {$ckdiv_delay * 1e12}] %.1f
+    set div_model [format "delay_mark=%.4gp delay_ckdiv=%.4gp" [expr {$mark_delay * 1e12}] [expr {$ckdiv_delay * 1e12}]]
+
+    # ring: band centres and span from the transistor band ends
+    set centres [dict create]
+    foreach candidate [dict keys $ends] {
+        lassign [band_fit {*}[dict get $ends $candidate]] centre span
+        dict set centres $candidate $centre
+        if {$candidate == $band} { set band_span $span }
+    }
+    set neighbours [lsort -integer [dict keys $centres]]
+    if {[llength $neighbours] < 2} { error "the search gave the ends of band $band alone" }
+    set low [lindex $neighbours 0]
+    set high [lindex $neighbours end]
+    set period_step [expr {(1.0 / [dict get $centres $low] - 1.0 / [dict get $centres $high]) / ($high - $low)}]
+    set period_top [expr {1.0 / [dict get $centres $band] - (31 - $band) * $period_step}]
+
+    # Model runs at the band's centre scale the stage delay (fit), which the
+    # loads of the top also slow, and set ADMIT's stage (admit_lead).  ADMIT
+    # does not load the free-running ring, so the second run changes only it.
+    set fit 0.62
+    set admit 0.8
+    set ring [format "period_top=%.6gn period_step=%.6gn span=%.5f" [expr {$period_top * 1e9}] [expr {$period_step * 1e9}] $band_span]
+    set code_scale [expr {1 + $band_span * ($fine - 512) / 1024.0}]
+    set wanted [expr {$lead * $code_scale}]
+    set tries {}
+    for {set run 0} {$run < 3} {incr run} {
+        set models [dict create dco [format "%s fit=%.5f admit_lead=%.4f" $ring $fit $admit] div $div_model]
+        lassign [lindex [mdll::ring [file join $folder fit$run] [list [list $band 512]] 16 [expr {0.5 * $target}] \
+            [dict create models $models]] 0] model_centre model_lead
+        if {$run == 0} {
+            set model_lead [expr {$model_lead * $model_centre / [dict get $centres $band]}]
+            set fit [expr {$fit * $model_centre / [dict get $centres $band]}]
+        }
+        lappend tries [list $admit $model_lead]
+        if {abs($model_lead - $wanted) < 2e-12} break
+        if {[llength $tries] == 1} {
+            set admit [expr {1 - (1 - $admit) * $wanted / $model_lead}]
+        } else {
+            lassign [lindex $tries end-1] admit_a lead_a
+            lassign [lindex $tries end] admit_b lead_b
+            set admit [expr {$admit_b + ($wanted - $lead_b) * ($admit_b - $admit_a) / ($lead_b - $lead_a)}]
+        }
+        if {$admit < 0.05 || $admit > 0.95} {
+            error [format "ADMIT's lead of %.1f ps is out of the model's reach" [expr {$lead * 1e12}]]
+        }
+    }
+    set models [dict create dco [format "%s fit=%.5f admit_lead=%.4f" $ring $fit $admit] div $div_model]
+    spice::figure settle_model_span_pct [expr {$band_span * 100}] %.2f
+    spice::figure settle_model_fit $fit %.4f
+    spice::figure settle_model_admit_lead $admit %.3f
+
+    # searched code of the model: one run at the transistor code, then secant steps
+    set points {}
+    set code $fine
+    for {set step 0} {$step < 4} {incr step} {
+        lassign [lindex [mdll::ring [file join $folder search] [list [list $band $code]] 32 [expr {0.9 * $target}] \
+            [dict create models $models]] 0] frequency model_lead
+        lappend points [list $code $frequency]
+        if {abs($frequency - $target) / $target < 5e-5} break
+        if {[llength $points] == 1} {
+            set next [expr {round($code + ($target - $frequency) / ($target * $band_span / 1024))}]
+        } else {
+            lassign [lindex $points end-1] code_a frequency_a
+            lassign [lindex $points end] code_b frequency_b
+            if {$frequency_b == $frequency_a} break
+            set next [expr {round($code_b + ($target - $frequency_b) * ($code_b - $code_a) / ($frequency_b - $frequency_a))}]
+        }
+        set next [expr {min(1023, max(0, $next))}]
+        if {$next in [lmap point $points {lindex $point 0}]} break
+        set code $next
+    }
+    lassign [lindex [lsort -real -index 1 [lmap point $points {
+        list [lindex $point 0] [expr {abs([lindex $point 1] - $target)}] [lindex $point 1]}]] 0] code miss frequency
+    spice::figure settle_preset_fine $code %d
+    spice::figure settle_preset_mhz [expr {$frequency / 1e6}] %.3f
+    spice::figure settle_model_admit_lead_ps [expr {$model_lead * 1e12}] %.1f
+    spice::figure settle_fit_minutes [minutes $started] %.1f
+
+    lassign [lock_run settle_ [file join $folder closed] $band $code $models] wave start stop locked
+    spice::figure settle_run_minutes [minutes $started] %.1f
+    return $locked
+}
+
+# ==================================================================== transistor run
+# Every block on transistors from the interpolated fine code, injection on
+# from the first cycle.  After the measured cycles injection goes off, the
+# reference steps and PLL mode must settle inside its limit-cycle band.
+proc transistor_run {band preset lsb_hz} {
+    global period ratio target transistor_first measured settle_start reference_step injection_gear
+    global kp band_cycles
+    set folder [spice::dir]
+    set started [clock milliseconds]
+    set subfolder [file join $folder closed]
+    file mkdir $subfolder
+
+    lassign [place $subfolder $band $preset $transistor_first 0.0 {}] start delay place_cpu
+    spice::figure transistor_dtc_delay_ps [expr {$delay * 1e12}] %.1f
+    spice::figure transistor_place_minutes [minutes $started] %.1f
+
+    # PLL cycles the proportional path needs for the step, then the band held
+    set phase_lsb [expr {$lsb_hz / $target * $period}]
+    set correction [expr {int(ceil($reference_step / ($kp * $phase_lsb)))}]
+    set band_half [expr {$kp * $phase_lsb + 5e-12}]
+    set step_cycles [expr {$correction + 2 + $band_cycles}]
+    set measure_start [expr {$transistor_first + $settle_start}]
+    set measure_stop  [expr {$measure_start + $measured}]
+    set last [expr {$measure_stop + $step_cycles}]
+    spice::figure transistor_band_half_ps [expr {$band_half * 1e12}] %.1f
+    spice::figure transistor_cycles $last %d
+
+    set rises {}
+    for {set k 0} {$k <= $last + 1} {incr k} {
+        lappend rises [expr {$start + $k * $period + ($k > $measure_stop ? $reference_step : 0)}]
+    }
+    set on  [quarter $start [expr {$transistor_first - 1}]]
+    set off [quarter $start $measure_stop]
+    set controls [dict create gear [list $on $injection_gear $off 0] inject [list $on 1 $off 0] \
+        load [list [quarter $start $transistor_first] 0]]
+    set stop [expr {[lindex $rises end] + 2e-9}]
+    set vectors {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(CLKOUT) v(code) v(BB)
+                 i(Vsupply_bias) i(Vsupply_dco) i(Vsupply_div) i(Vsupply_sel)
+                 i(Vsupply_dtc) i(Vsupply_bbpd) i(Vsupply_buf)}
+    lassign [loop_run $subfolder loop $band $rises $stop $preset $controls $vectors {}] wave steps cost cpu
+    spice::figure transistor_steps $steps %.0f
+    spice::figure transistor_cpu_s_per_ns $cost %.3f
+    spice::figure transistor_minutes [minutes $started] %.1f
+
+    # held before the step
+    set errors {}
+    set codes {}
+    for {set k $transistor_first} {$k <= $measure_stop} {incr k} {
+        lappend errors [phase_error $wave $rises $k]
+        lappend codes [code_after $wave $rises $k]
+    }
+    set measured_errors [lrange $errors $settle_start end]
+    set drift [slope $measured_errors]
+    set code_move [tcl::mathfunc::max {*}[lmap code $codes {expr {abs($code - $preset)}}]]
+    set centre [expr {[tcl::mathop::+ {*}$measured_errors] / [llength $measured_errors]}]
+    spice::figure transistor_phase_error_ps [expr {$centre * 1e12}] %.1f
+    spice::figure transistor_drift_ps_per_cycle [expr {$drift * 1e12}] %.2f
+    spice::figure transistor_code_move $code_move %d
+    set held [expr {abs($drift) <= 4e-12 && $code_move <= 1}]
+
+    # injected cycles
+    set count_errors [injected_figures transistor_ $wave [lindex $rises $measure_start] [lindex $rises $measure_stop] $measured]
+    set ck_edges [rises $wave v(xtop.ck)]
+    set injected {}
+    foreach reference [rises $wave v(ref)] {
+        if {$reference < [lindex $rises $measure_start] - 1e-9 || $reference >= [lindex $rises $measure_stop] - 1e-9} continue
+        lappend injected [expr {[lsearch -sorted -real -bisect $ck_edges $reference] + 1}]
+    }
+    spice::figure transistor_offset_untrimmed_ps [expr {[measure::offset $ck_edges $injected [expr {$ratio / 2}]] * 1e12}] %.1f
+
+    # step response in PLL mode, relative to the phase before the step
+    set response {}
+    for {set k [expr {$measure_stop + 1}]} {$k <= $last} {incr k} {
+        lappend response [expr {[phase_error $wave $rises $k] - $centre}]
+    }
+    set peak [tcl::mathfunc::max {*}[lmap error $response {expr {abs($error)}}]]
+    spice::figure transistor_step_peak_ps [expr {$peak * 1e12}] %.1f
+    set inside 0
+    foreach error [lreverse $response] {
+        if {abs($error) > $band_half} break
+        incr inside
+    }
+    set settled [expr {$inside >= $band_cycles}]
+    if {$settled} {
+        spice::figure transistor_step_settle_cycles [expr {[llength $response] - $inside + 1}] %d
+    }
+    spice::figure transistor_step_settled $settled %d
+    spice::figure transistor_run_minutes [minutes $started] %.1f
+    set locked [expr {$held && $count_errors == 0 && $settled}]
+    spice::figure transistor_locked $locked %d
+    return $locked
+}
+
+# ==================================================================== children
+if {$mode eq "settle"} {
+    lassign [lrange $argv 1 end] library band fine ends lead
+    set mdll::libraries [dict create logic $library]
+    settle_run $band $fine $ends $lead
+    exit 0
+}
+if {$mode eq "transistor"} {
+    lassign [lrange $argv 1 end] library band fine lsb_hz
+    set mdll::libraries [dict create logic $library]
+    transistor_run $band $fine $lsb_hz
+    exit 0
+}
+
+# ==================================================================== search
+# Band and fine code of the transistor DCO with the loop's loads.
+set library [dict get [mdll::libraries [file join $folder build]] logic]
+lassign [mdll::search [file join $folder search] $target] band fine preset_hz lsb_hz
+spice::figure preset_band $band %d
+spice::figure preset_fine $fine %d
+spice::figure preset_mhz [expr {$preset_hz / 1e6}] %.3f
+spice::figure kdco_khz_per_lsb [expr {$lsb_hz / 1e3}] %.2f
+spice::figure search_minutes [minutes $started] %.1f
+
+if {$mode eq "full"} {
+    lassign [lock_run "" [file join $folder closed] $band $fine {}] wave start stop locked
+    injected_figures "" $wave $start $stop $hold
+    spice::figure run_minutes [minutes $started] %.1f
+    exit 0
+}
+
+# ------------------------------------------------------------------ fine code of the transistor run
+# Two runs with the loop's loads bracket N f_ref, widening until they do,
+# and the code is interpolated between them.
+set width 4
+for {set attempt 0} {$attempt < 4} {incr attempt} {
+    set low  [expr {max(0, $fine - $width)}]
+    set high [expr {min(1023, $fine + $width)}]
+    lassign [mdll::ring [file join $folder bracket] [list [list $band $low] [list $band $high]] 32 [expr {0.9 * $target}]] \
+        low_result high_result
+    lassign $low_result low_hz low_lead
+    lassign $high_result high_hz high_lead
+    if {$low_hz <= $target && $high_hz >= $target} break
+    if {$low == 0 && $high == 1023} break
+    set width [expr {$width * 4}]
+}
+if {$low_hz > $target || $high_hz < $target} {
+    error [format "band %d does not bracket %.1f MHz between codes %d and %d" $band [expr {$target / 1e6}] $low $high]
+}
+set interpolated [expr {round($low + ($target - $low_hz) * ($high - $low) / ($high_hz - $low_hz))}]
+set lead [expr {$low_lead + ($high_lead - $low_lead) * ($interpolated - $low) / double($high - $low)}]
+spice::figure transistor_bracket_low_mhz [expr {$low_hz / 1e6}] %.3f
+spice::figure transistor_bracket_high_mhz [expr {$high_hz / 1e6}] %.3f
+spice::figure transistor_preset_fine $interpolated %d
+spice::figure admit_lead_ps [expr {$lead * 1e12}] %.1f
+
+# ------------------------------------------------------------------ both runs side by side
+set jobs [expr {max(1, [spice::jobs] / 2)}]
+set ends [dict get $mdll::found ends]
+set children [dict create \
+    settle     [list settle $library $band $fine $ends $lead] \
+    transistor [list transistor $library $band $interpolated $lsb_hz]]
+dict for {name arguments} $children {
+    set subfolder [file join $folder $name]
+    file mkdir $subfolder
+    file delete -force [file join $subfolder rc]
+    set ::env(SIGNOFF_DIR) $subfolder
+    set ::env(CRISP_JOBS) $jobs
+    set command [list tclsh $script {*}$arguments]
+    exec sh -c "[join [lmap word $command {format '%s' $word}]] > '$subfolder/figures' 2> '$subfolder/errors'; echo \$? > '$subfolder/rc'" &
+}
+set ::env(SIGNOFF_DIR) $folder
+set waiting [dict keys $children]
+while {[llength $waiting] > 0} {
+    after 1000
+    set still {}
+    foreach name $waiting {
+        set rc [file join $folder $name rc]
+        if {![file exists $rc] || [file size $rc] == 0} { lappend still $name }
+    }
+    set waiting $still
+}
+
+set failed 0
+set results [dict create]
+foreach name [dict keys $children] {
+    set channel [open [file join $folder $name figures]]
+    set figures [read $channel]
+    close $channel
+    puts -nonewline $figures
+    foreach line [split $figures \n] {
+        if {[regexp {^(\w+_locked) = (\d+)$} $line -> figure value]} { dict set results $figure $value }
+    }
+    set channel [open [file join $folder $name rc]]
+    set rc [string trim [read $channel]]
+    close $channel
+    if {$rc ne "0"} {
+        set channel [open [file join $folder $name errors]]
+        puts stderr "$name run failed: [string trim [read $channel]]"
+        close $channel
+        set failed 1
+    }
+}
+spice::figure run_minutes [minutes $started] %.1f
+if {$failed || ![dict exists $results settle_locked] || ![dict exists $results transistor_locked]} { exit 1 }
+spice::figure locked [expr {[dict get $results settle_locked] && [dict get $results transistor_locked]}] %d

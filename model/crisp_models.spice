@@ -103,8 +103,10 @@ Bout    VSS    CLKOUT I = 200f*(v(VDD,VSS)*(1 - level(v(mid,VSS),v(VDD,VSS))) - 
 * ------------------------------------------------------------------ divider
 * XSPICE counters clocked on CK's fall, at a fixed ratio given as a
 * parameter; the N pins are not read.  INJ_EN is taken at CKDIV's fall, so
-* it changes only between windows.
+* it changes only between windows.  The delays run from CK's fall to the
+* outputs' midpoints, and the bridges and counters take 22 to 23 ps of them.
 .subckt crisp_div_model CK N0 N1 N2 N3 N4 INJ_EN RESTART MARK CKDIV VDD VSS ratio=16
++ delay_mark=24p delay_ckdiv=23p
 Aadc    [CK INJ_EN]      [ck_d inj_d]  crisp_div_adc
 Ackb    ck_d             ckb_d         crisp_div_inv
 Adiv    ckb_d            ckdiv_d       crisp_div_half
@@ -115,9 +117,10 @@ Aand    [mark_raw armed] mark_d        crisp_div_and
 Adac    [mark_d ckdiv_d] [MARK CKDIV]  crisp_div_dac
 .model crisp_div_adc  adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p
 .model crisp_div_inv  d_inverter rise_delay=1p fall_delay=1p
-.model crisp_div_half d_fdiv div_factor={ratio} high_cycles={ratio/2} i_count=0 rise_delay=1p fall_delay=1p
+.model crisp_div_half d_fdiv div_factor={ratio} high_cycles={ratio/2} i_count=0
++ rise_delay={max(1p, delay_ckdiv - 22p)} fall_delay={max(1p, delay_ckdiv - 22p)}
 .model crisp_div_one  d_fdiv div_factor={ratio} high_cycles=1 i_count=0 rise_delay=1p fall_delay=1p
 .model crisp_div_dff  d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
-.model crisp_div_and  d_and rise_delay=1p fall_delay=1p
+.model crisp_div_and  d_and rise_delay={max(1p, delay_mark - 23p)} fall_delay={max(1p, delay_mark - 23p)}
 .model crisp_div_dac  dac_bridge out_low=0 out_high=1.8 t_rise=40p t_fall=40p
 .ends crisp_div_model

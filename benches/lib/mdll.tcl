@@ -8,6 +8,7 @@ namespace eval mdll {
     variable reference_period 20e-9
     variable blocks {bias dco div sel dtc bbpd buf}
     variable libraries {}
+    variable found {}
 }
 
 # ------------------------------------------------------------------ block choice
@@ -87,16 +88,20 @@ proc mdll::core {options} {
     set text ""
     append text [spice::includes]
     set top [file join $root cells top crisp_mdll.spice]
-    set swapped [mdll::behavioural]
-    if {[llength $swapped] > 0} {
+    set models [expr {[dict exists $options models] ? [dict get $options models] : {}}]
+    foreach block [mdll::behavioural] {
+        if {![dict exists $models $block]} { dict set models $block "" }
+    }
+    if {[dict size $models] > 0} {
         append text ".include \"[file join $root model crisp_models.spice]\"\n"
         set channel [open $top]
         set netlist [read $channel]
         close $channel
-        foreach block $swapped {
-            regsub -all -line "(\\s)crisp_$block\\s*$" $netlist "\\1crisp_${block}_model" netlist
+        dict for {block parameters} $models {
+            regsub -all -line "(\\s)crisp_$block\\s*$" $netlist "\\1crisp_${block}_model $parameters" netlist
         }
-        set top [file join [spice::dir] crisp_mdll_behavioural.spice]
+        # Decks of one folder may run side by side with different fits.
+        set top [file join [spice::dir] crisp_mdll_[format %08x [zlib crc32 $netlist]].spice]
         set channel [open $top w]
         puts -nonewline $channel $netlist
         close $channel
@@ -136,6 +141,31 @@ proc mdll::pulse {delay} {
     return [format "Vreference refsource 0 PULSE(0 %s %.6e 100p 100p %.6e %.6e)" $vdd $delay $half $reference_period]
 }
 
+# Reference from a list of rise times, each pulse half a period long.  A
+# short first pulse (kick) at 0.2 ns lets the logic load its preset before
+# the ring's phase matters, so the ring's start no longer depends on where the
+# reference is placed.
+proc mdll::reference {rises {kick 1}} {
+    variable reference_period
+    set vdd [spice::vdd]
+    set high [expr {$reference_period / 2 - 100e-12}]
+    set points {0 0}
+    if {$kick} {
+        lappend points 0.2e-9 0 0.3e-9 $vdd 1.0e-9 $vdd 1.1e-9 0
+    }
+    set previous 1.2e-9
+    foreach rise $rises {
+        if {$rise <= $previous} { error [format "reference rise at %.3f ns overlaps the pulse before it" [expr {$rise * 1e9}]] }
+        lappend points $rise 0 [expr {$rise + 100e-12}] $vdd \
+            [expr {$rise + 100e-12 + $high}] $vdd [expr {$rise + 200e-12 + $high}] 0
+        set previous [expr {$rise + 200e-12 + $high}]
+    }
+    set text "Vreference refsource 0 PWL("
+    foreach {time value} $points { append text [format "\n+ %.6e %s" $time $value] }
+    append text ")"
+    return $text
+}
+
 proc mdll::models {} {
     variable libraries
     if {[dict size $libraries] == 0} { return "" }
@@ -145,9 +175,9 @@ proc mdll::models {} {
 }
 
 # ------------------------------------------------------------------ frequency runs
-proc mdll::frequency_deck {band fine cycles slowest} {
+proc mdll::frequency_deck {band fine cycles slowest {extra {}}} {
     set vdd [spice::vdd]
-    set options [dict create band $band fine $fine dtc 64 inj_en 0 reference "Vreference refsource 0 0"]
+    set options [dict merge [dict create band $band fine $fine dtc 64 inj_en 0 reference "Vreference refsource 0 0"] $extra]
     set text "* DCO code search, band $band fine $fine\n"
     append text [mdll::core $options]
     set settle 6
@@ -157,8 +187,33 @@ proc mdll::frequency_deck {band fine cycles slowest} {
     append text ".tran 5p [format %.4e $stop] 0 10p\n"
     append text ".meas tran first when v(xtop.ck)=[expr {$vdd / 2}] rise=$settle\n"
     append text ".meas tran final when v(xtop.ck)=[expr {$vdd / 2}] rise=$last\n"
+    append text ".meas tran f_fall when v(xtop.f)=[expr {$vdd / 2}] fall=$last\n"
+    append text ".meas tran admit_fall when v(xtop.admit)=[expr {$vdd / 2}] fall=$last\n"
     append text ".end\n"
     return $text
+}
+
+# Frequency and ADMIT's lead over F's fall for each {band fine} code.  ADMIT
+# and F both follow CKN, so their falls of the same count pair up.
+proc mdll::ring {folder codes {cycles 16} {slowest 250e6} {extra {}}} {
+    set decks {}
+    foreach code $codes {
+        lassign $code band fine
+        lappend decks [list $folder band${band}_fine$fine [mdll::frequency_deck $band $fine $cycles $slowest $extra]]
+    }
+    set result {}
+    foreach log [spice::batch $decks] code $codes {
+        set values [spice::values $log]
+        set span [expr {[spice::value $values final] - [spice::value $values first]}]
+        if {$span <= 0} { error "no oscillation at band/fine $code" }
+        set frequency [expr {$cycles / $span}]
+        set lead [expr {[spice::value $values f_fall] - [spice::value $values admit_fall]}]
+        if {$lead <= 0 || $lead >= 0.5 / $frequency} {
+            error [format "ADMIT's lead over F of %.1f ps at band/fine %s is outside half a period" [expr {$lead * 1e12}] $code]
+        }
+        lappend result [list $frequency $lead]
+    }
+    return $result
 }
 
 # Below 250 MHz no band is of use, which bounds the runs.
@@ -229,5 +284,8 @@ proc mdll::search {folder target} {
     }
     set nearest [lindex [lsort -real -index 1 [lmap point $points {
         list [lindex $point 0] [expr {abs([lindex $point 1] - $target)}] [lindex $point 1]}]] 0]
+    variable found
+    set found [dict create band $band points $points ends [dict create]]
+    foreach candidate $bands {low high} $ends { dict set found ends $candidate [list $low $high] }
     return [list $band [lindex $nearest 0] [lindex $nearest 2] [expr {($top - $bottom) / 1023.0}]]
 }

@@ -84,7 +84,8 @@ proc spice::batch {decks} {
         while {$index < [llength $pending] && [llength $running] < [spice::jobs]} {
             lassign [lindex $pending $index] path folder name
             file delete -force [file join $folder $name.rc] [file join $folder $name.log]
-            set pid [exec sh -c "cd '$folder' && ngspice -b '$name.sp' > '$name.log' 2>&1; echo \$? > '$name.rc'" &]
+            file delete -force [file join $folder $name.cpu]
+            set pid [exec sh -c "cd '$folder' && ngspice -b '$name.sp' > '$name.log' 2>&1; echo \$? > '$name.rc'; times > '$name.cpu'" &]
             lappend running [list $pid $index $folder $name]
             incr index
         }
@@ -93,7 +94,8 @@ proc spice::batch {decks} {
         foreach entry $running {
             lassign $entry pid slot folder name
             set rc [file join $folder $name.rc]
-            if {[file exists $rc] && [file size $rc] > 0} {
+            set cpu [file join $folder $name.cpu]
+            if {[file exists $rc] && [file size $rc] > 0 && [file exists $cpu] && [file size $cpu] > 0} {
                 dict set logs $slot [spice::finish $folder $name]
             } else {
                 lappend still $entry
@@ -129,6 +131,22 @@ proc spice::finish {folder name} {
         }
     }
     return $log
+}
+
+# CPU seconds of a finished run, user and system time of ngspice as the
+# shell's times builtin reports them for its children.
+proc spice::cpu {folder name} {
+    set channel [open [file join $folder $name.cpu]]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set total 0.0
+    foreach field [lindex $lines end] {
+        if {![regexp {^(\d+)m([\d.]+)s$} $field -> minutes seconds]} {
+            error "cannot read the CPU time of $folder/$name: [lindex $lines end]"
+        }
+        set total [expr {$total + 60 * $minutes + $seconds}]
+    }
+    return $total
 }
 
 # ------------------------------------------------------------------ fine code
