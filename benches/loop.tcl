@@ -122,6 +122,8 @@ proc loop_deck {name band rises stop preset controls vectors models} {
 # Runs a loop deck and returns its waveform, transient steps and CPU seconds
 # per simulated nanosecond.
 proc loop_run {subfolder name band rises stop preset controls vectors models} {
+    global edge_cache
+    unset -nocomplain edge_cache
     set log [spice::run $subfolder $name [loop_deck $name $band $rises $stop $preset $controls $vectors $models]]
     set steps [spice::value [spice::values $log] tran_steps]
     set cpu [spice::cpu $subfolder $name]
@@ -166,10 +168,10 @@ proc sample {times values at} {
 # for a late ring) and the fine code after the fall that used it.
 proc phase_error {wave rises k} {
     global edge_cache
-    if {![info exists edge_cache] || [lindex $edge_cache 0] ne [lindex [dict get $wave time] end]} {
-        set edge_cache [list [lindex [dict get $wave time] end] [rises $wave v(xtop.refd)] [rises $wave v(xtop.edged)]]
+    if {![info exists edge_cache]} {
+        set edge_cache [list [rises $wave v(xtop.refd)] [rises $wave v(xtop.edged)]]
     }
-    lassign $edge_cache -> clocks edges
+    lassign $edge_cache clocks edges
     set clock [first_after $clocks [lindex $rises $k]]
     return [expr {[nearest $edges $clock] - $clock}]
 }
@@ -198,15 +200,22 @@ proc slope {values} {
 # The ring runs from the kick at the preset code, whatever the reference
 # does, until the loop acts.  One run with the code held and injection off
 # gives the marked edges and the DTC delay, and the reference is then placed
-# so that cycle `first` sees the wanted phase error.
-proc place {subfolder band preset first wanted models} {
-    global period kick_end
+# so that cycle `first` sees the wanted phase error.  A second run at that
+# place removes the few picoseconds that the time steps move the ring by.
+proc placing_run {subfolder name band start preset first models} {
+    global period
     set rises {}
-    for {set k 0} {$k <= $first + 3} {incr k} { lappend rises [expr {2e-9 + $k * $period}] }
+    for {set k 0} {$k <= $first + 3} {incr k} { lappend rises [expr {$start + $k * $period}] }
     set stop [expr {[lindex $rises end] + 2e-9}]
     set controls [dict create gear {} inject {} load {}]
-    lassign [loop_run $subfolder place $band $rises $stop $preset $controls \
+    lassign [loop_run $subfolder $name $band $rises $stop $preset $controls \
         {v(REF) v(xtop.refd) v(xtop.edged)} $models] wave steps cost cpu
+    return [list $wave $rises $stop]
+}
+
+proc place {subfolder band preset first wanted models} {
+    global period
+    lassign [placing_run $subfolder place $band 2e-9 $preset $first $models] wave rises stop
 
     set delays {}
     set clocks [rises $wave v(xtop.refd)]
@@ -216,14 +225,20 @@ proc place {subfolder band preset first wanted models} {
     }
     set delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
 
+    set start {}
     foreach edge [rises $wave v(xtop.edged)] {
-        set start [expr {$edge - $wanted - $delay - 0.05e-9 - $first * $period}]
-        if {$start >= 2e-9} {
-            if {$start + $first * $period + $period > $stop} break
-            return [list $start $delay $cpu]
+        set candidate [expr {$edge - $wanted - $delay - 0.05e-9 - $first * $period}]
+        if {$candidate >= 2e-9} {
+            set start $candidate
+            break
         }
     }
-    error "the placing run holds no marked edge to place the reference on"
+    if {$start eq {}} { error "the placing run holds no marked edge to place the reference on" }
+
+    lassign [placing_run $subfolder check $band $start $preset $first $models] wave rises stop
+    set error [phase_error $wave $rises $first]
+    set start [expr {$start + $error - $wanted}]
+    return [list $start $delay]
 }
 
 # ------------------------------------------------------------------ PLL to lock
@@ -236,7 +251,7 @@ proc lock_run {prefix subfolder band preset models} {
     set started [clock milliseconds]
     file mkdir $subfolder
 
-    lassign [place $subfolder $band $preset $lock_first $phase_step $models] start delay place_cpu
+    lassign [place $subfolder $band $preset $lock_first $phase_step $models] start delay
     spice::figure ${prefix}dtc_delay_ps [expr {$delay * 1e12}] %.1f
 
     set rises {}
@@ -489,7 +504,7 @@ proc transistor_run {band preset lsb_hz} {
     set subfolder [file join $folder closed]
     file mkdir $subfolder
 
-    lassign [place $subfolder $band $preset $transistor_first 0.0 {}] start delay place_cpu
+    lassign [place $subfolder $band $preset $transistor_first 0.0 {}] start delay
     spice::figure transistor_dtc_delay_ps [expr {$delay * 1e12}] %.1f
     spice::figure transistor_place_minutes [minutes $started] %.1f
 
@@ -521,12 +536,13 @@ proc transistor_run {band preset lsb_hz} {
     spice::figure transistor_cpu_s_per_ns $cost %.3f
     spice::figure transistor_minutes [minutes $started] %.1f
 
-    # held before the step
+    # held before the step; the fall of the last injected cycle already
+    # runs in PLL mode, so its code is left out
     set errors {}
     set codes {}
     for {set k $transistor_first} {$k <= $measure_stop} {incr k} {
         lappend errors [phase_error $wave $rises $k]
-        lappend codes [code_after $wave $rises $k]
+        if {$k < $measure_stop} { lappend codes [code_after $wave $rises $k] }
     }
     set measured_errors [lrange $errors $settle_start end]
     set drift [slope $measured_errors]
