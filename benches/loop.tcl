@@ -294,7 +294,9 @@ proc lock_run {prefix subfolder band preset models} {
     spice::figure ${prefix}fine_code_low $code_low %d
     spice::figure ${prefix}fine_code_high $code_high %d
 
-    # the single injection: its edge against the ring's preceding edges
+    # The single injection's edge against the ring's preceding edges.  The
+    # PLL's dither puts the natural edge off its locked place by the
+    # detector's phase error of that cycle, which is added back.
     set ck_edges [rises $wave v(xtop.ck)]
     set references [rises $wave v(ref)]
     set reference [first_after $references [lindex $rises [expr {$cycle0 + $single_at}]] 1e-9]
@@ -303,8 +305,10 @@ proc lock_run {prefix subfolder band preset models} {
     if {$index >= [llength $ck_edges] || [lindex $ck_edges $index] - $reference > 1e-9} {
         error "no CK rise within 1 ns of the single injection"
     }
+    set dither [phase_error $wave $rises [expr {$cycle0 + $single_at}]]
     set offset [measure::offset $ck_edges [list $index] [expr {$ratio / 2}]]
-    spice::figure offset_untrimmed_ps [expr {$offset * 1e12}] %.1f
+    spice::figure ${prefix}single_phase_error_ps [expr {$dither * 1e12}] %.1f
+    spice::figure offset_untrimmed_ps [expr {($offset + $dither) * 1e12}] %.1f
 
     # injected edges over the held cycles
     set window_start [lindex $rises [expr {$cycle0 + $lock_last - $hold}]]
@@ -400,7 +404,7 @@ proc band_fit {low high} {
     return [list [expr {$low / (1 - $span / 2)}] $span]
 }
 
-proc settle_run {band fine ends lead} {
+proc settle_run {band fine ends lead lsb_hz} {
     global target
     set folder [spice::dir]
     set started [clock milliseconds]
@@ -489,35 +493,43 @@ proc settle_run {band fine ends lead} {
 
     lassign [lock_run settle_ [file join $folder closed] $band $code $models] wave start stop locked
     spice::figure settle_run_minutes [minutes $started] %.1f
+
+    # The model's response to the transistor run's phase step only feeds the
+    # comparison, so its failure is reported without failing the settling run.
+    if {[catch {step_run model_ [file join $folder step] $band $code $lsb_hz $models} message]} {
+        puts stderr "model step run failed: $message"
+    }
     return $locked
 }
 
 # ==================================================================== transistor run
 # Every block on transistors from the interpolated fine code, injection on
 # from the first cycle.  After the measured cycles injection goes off, the
-# reference steps and PLL mode must settle inside its limit-cycle band.
-proc transistor_run {band preset lsb_hz} {
+# reference steps and PLL mode must settle inside its limit-cycle band.  The
+# settling run's model takes the same schedule at its own code, and its
+# response is compared with this one.
+proc step_run {prefix subfolder band preset lsb_hz models} {
     global period ratio target transistor_first measured settle_start reference_step injection_gear
     global kp band_cycles
-    set folder [spice::dir]
     set started [clock milliseconds]
-    set subfolder [file join $folder closed]
     file mkdir $subfolder
 
-    lassign [place $subfolder $band $preset $transistor_first 0.0 {}] start delay
-    spice::figure transistor_dtc_delay_ps [expr {$delay * 1e12}] %.1f
-    spice::figure transistor_place_minutes [minutes $started] %.1f
+    lassign [place $subfolder $band $preset $transistor_first 0.0 $models] start delay
+    spice::figure ${prefix}dtc_delay_ps [expr {$delay * 1e12}] %.1f
+    spice::figure ${prefix}place_minutes [minutes $started] %.1f
 
-    # PLL cycles the proportional path needs for the step, then the band held
+    # PLL cycles the proportional path needs for the step, with four more for
+    # the latency and the frequency left over from injection, then the band
+    # held
     set phase_lsb [expr {$lsb_hz / $target * $period}]
-    set correction [expr {int(ceil($reference_step / ($kp * $phase_lsb)))}]
+    set correction [expr {int(ceil($reference_step / ($kp * $phase_lsb))) + 4}]
     set band_half [expr {$kp * $phase_lsb + 5e-12}]
-    set step_cycles [expr {$correction + 2 + $band_cycles}]
+    set step_cycles [expr {$correction + $band_cycles + 1}]
     set measure_start [expr {$transistor_first + $settle_start}]
     set measure_stop  [expr {$measure_start + $measured}]
     set last [expr {$measure_stop + $step_cycles}]
-    spice::figure transistor_band_half_ps [expr {$band_half * 1e12}] %.1f
-    spice::figure transistor_cycles $last %d
+    spice::figure ${prefix}band_half_ps [expr {$band_half * 1e12}] %.1f
+    spice::figure ${prefix}cycles $last %d
 
     set rises {}
     for {set k 0} {$k <= $last + 1} {incr k} {
@@ -531,10 +543,10 @@ proc transistor_run {band preset lsb_hz} {
     set vectors {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(CLKOUT) v(code) v(BB)
                  i(Vsupply_bias) i(Vsupply_dco) i(Vsupply_div) i(Vsupply_sel)
                  i(Vsupply_dtc) i(Vsupply_bbpd) i(Vsupply_buf)}
-    lassign [loop_run $subfolder loop $band $rises $stop $preset $controls $vectors {}] wave steps cost cpu
-    spice::figure transistor_steps $steps %.0f
-    spice::figure transistor_cpu_s_per_ns $cost %.3f
-    spice::figure transistor_minutes [minutes $started] %.1f
+    lassign [loop_run $subfolder loop $band $rises $stop $preset $controls $vectors $models] wave steps cost cpu
+    spice::figure ${prefix}steps $steps %.0f
+    spice::figure ${prefix}cpu_s_per_ns $cost %.3f
+    spice::figure ${prefix}minutes [minutes $started] %.1f
 
     # held before the step; the fall of the last injected cycle already
     # runs in PLL mode, so its code is left out
@@ -548,55 +560,70 @@ proc transistor_run {band preset lsb_hz} {
     set drift [slope $measured_errors]
     set code_move [tcl::mathfunc::max {*}[lmap code $codes {expr {abs($code - $preset)}}]]
     set centre [expr {[tcl::mathop::+ {*}$measured_errors] / [llength $measured_errors]}]
-    spice::figure transistor_phase_error_ps [expr {$centre * 1e12}] %.1f
-    spice::figure transistor_drift_ps_per_cycle [expr {$drift * 1e12}] %.2f
-    spice::figure transistor_code_move $code_move %d
+    spice::figure ${prefix}phase_error_ps [expr {$centre * 1e12}] %.1f
+    spice::figure ${prefix}drift_ps_per_cycle [expr {$drift * 1e12}] %.2f
+    spice::figure ${prefix}code_move $code_move %d
     set held [expr {abs($drift) <= 4e-12 && $code_move <= 1}]
 
-    # injected cycles
-    set count_errors [injected_figures transistor_ $wave [lindex $rises $measure_start] [lindex $rises $measure_stop] $measured]
+    # injected cycles; spur and power only on transistors
+    set count_errors 0
+    if {[dict size $models] == 0} {
+        set count_errors [injected_figures $prefix $wave [lindex $rises $measure_start] [lindex $rises $measure_stop] $measured]
+    }
     set ck_edges [rises $wave v(xtop.ck)]
     set injected {}
     foreach reference [rises $wave v(ref)] {
         if {$reference < [lindex $rises $measure_start] - 1e-9 || $reference >= [lindex $rises $measure_stop] - 1e-9} continue
         lappend injected [expr {[lsearch -sorted -real -bisect $ck_edges $reference] + 1}]
     }
-    spice::figure transistor_offset_untrimmed_ps [expr {[measure::offset $ck_edges $injected [expr {$ratio / 2}]] * 1e12}] %.1f
+    spice::figure ${prefix}offset_untrimmed_ps [expr {[measure::offset $ck_edges $injected [expr {$ratio / 2}]] * 1e12}] %.1f
 
-    # step response in PLL mode, relative to the phase before the step
+    # step response in PLL mode, relative to the phase and code before the step
     set response {}
+    set code_response {}
+    set absolute {}
+    set code_before [lindex $codes end]
     for {set k [expr {$measure_stop + 1}]} {$k <= $last} {incr k} {
-        lappend response [expr {[phase_error $wave $rises $k] - $centre}]
+        set error [phase_error $wave $rises $k]
+        lappend absolute $error
+        lappend response [expr {$error - $centre}]
+        lappend code_response [expr {[code_after $wave $rises $k] - $code_before}]
     }
+    set channel [open [file join [spice::dir] response] w]
+    foreach error $response code $code_response { puts $channel "$error $code" }
+    close $channel
     set peak [tcl::mathfunc::max {*}[lmap error $response {expr {abs($error)}}]]
-    spice::figure transistor_step_peak_ps [expr {$peak * 1e12}] %.1f
+    spice::figure ${prefix}step_peak_ps [expr {$peak * 1e12}] %.1f
+    # The trim is not built, so the injected lock point sits off the
+    # detector's zero by the untrimmed offset, and PLL mode settles about zero.
     set inside 0
-    foreach error [lreverse $response] {
+    foreach error [lreverse $absolute] {
         if {abs($error) > $band_half} break
         incr inside
     }
     set settled [expr {$inside >= $band_cycles}]
     if {$settled} {
-        spice::figure transistor_step_settle_cycles [expr {[llength $response] - $inside + 1}] %d
+        spice::figure ${prefix}step_settle_cycles [expr {[llength $response] - $inside + 1}] %d
     }
-    spice::figure transistor_step_settled $settled %d
-    spice::figure transistor_run_minutes [minutes $started] %.1f
+    spice::figure ${prefix}step_settled $settled %d
+    spice::figure ${prefix}run_minutes [minutes $started] %.1f
     set locked [expr {$held && $count_errors == 0 && $settled}]
-    spice::figure transistor_locked $locked %d
+    if {!$settled} { file delete [file join [spice::dir] response] }
+    spice::figure ${prefix}locked $locked %d
     return $locked
 }
 
 # ==================================================================== children
 if {$mode eq "settle"} {
-    lassign [lrange $argv 1 end] library band fine ends lead
+    lassign [lrange $argv 1 end] library band fine ends lead lsb_hz
     set mdll::libraries [dict create logic $library]
-    settle_run $band $fine $ends $lead
+    settle_run $band $fine $ends $lead $lsb_hz
     exit 0
 }
 if {$mode eq "transistor"} {
     lassign [lrange $argv 1 end] library band fine lsb_hz
     set mdll::libraries [dict create logic $library]
-    transistor_run $band $fine $lsb_hz
+    step_run transistor_ [file join [spice::dir] closed] $band $fine $lsb_hz {}
     exit 0
 }
 
@@ -646,7 +673,7 @@ spice::figure admit_lead_ps [expr {$lead * 1e12}] %.1f
 set jobs [expr {max(1, [spice::jobs] / 2)}]
 set ends [dict get $mdll::found ends]
 set children [dict create \
-    settle     [list settle $library $band $fine $ends $lead] \
+    settle     [list settle $library $band $fine $ends $lead $lsb_hz] \
     transistor [list transistor $library $band $interpolated $lsb_hz]]
 dict for {name arguments} $children {
     set subfolder [file join $folder $name]
@@ -677,7 +704,7 @@ foreach name [dict keys $children] {
     close $channel
     puts -nonewline $figures
     foreach line [split $figures \n] {
-        if {[regexp {^(\w+_locked) = (\d+)$} $line -> figure value]} { dict set results $figure $value }
+        if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} { dict set results $figure $value }
     }
     set channel [open [file join $folder $name rc]]
     set rc [string trim [read $channel]]
@@ -689,6 +716,34 @@ foreach name [dict keys $children] {
         set failed 1
     }
 }
+# ------------------------------------------------------------------ model against transistors
+# Both step responses, relative to their values before the step, compared on
+# settling time and on the peak excursions of phase error and fine code.
+proc response {path} {
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    return [list [lmap line $lines {lindex $line 0}] [lmap line $lines {lindex $line 1}]]
+}
+proc peak {values} { return [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]] }
+
+set model_file [file join $folder settle response]
+set transistor_file [file join $folder transistor response]
+if {[file exists $model_file] && [file exists $transistor_file]
+    && [dict exists $results model_step_settle_cycles] && [dict exists $results transistor_step_settle_cycles]} {
+    lassign [response $model_file] model_phase model_code
+    lassign [response $transistor_file] transistor_phase transistor_code
+    set settle_model [dict get $results model_step_settle_cycles]
+    set settle_transistor [dict get $results transistor_step_settle_cycles]
+    set errors [list \
+        [expr {abs($settle_model - $settle_transistor) / double($settle_transistor)}] \
+        [expr {abs([peak $model_phase] - [peak $transistor_phase]) / [peak $transistor_phase]}] \
+        [expr {abs([peak $model_code] - [peak $transistor_code]) / max(1.0, [peak $transistor_code])}]]
+    spice::figure model_error_pct [expr {100 * [tcl::mathfunc::max {*}$errors]}] %.1f
+} else {
+    puts stderr "model_error_pct not measured: the model's and the transistor run's steps did not both settle"
+}
+
 spice::figure run_minutes [minutes $started] %.1f
 if {$failed || ![dict exists $results settle_locked] || ![dict exists $results transistor_locked]} { exit 1 }
 spice::figure locked [expr {[dict get $results settle_locked] && [dict get $results transistor_locked]}] %d
