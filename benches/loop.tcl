@@ -1,8 +1,6 @@
 # ==============================================================================
 # loop.tcl -- MDLL loop bench: settling and transistor runs
 # ==============================================================================
-# tclsh loop.tcl        settling and transistor runs side by side (CI)
-# tclsh loop.tcl full   every block on transistors, preset codes to lock
 
 set here [file dirname [info script]]
 set script [file normalize [info script]]
@@ -10,6 +8,9 @@ source [file join $here lib spice.tcl]
 source [file join $here lib measure.tcl]
 source [file join $here lib mdll.tcl]
 
+# No argument runs the settling and transistor runs side by side, as CI
+# does; "full" runs the whole transistor loop from preset codes to lock.
+# The other two modes are the side-by-side runs' own processes.
 set mode [expr {$argc > 0 ? [lindex $argv 0] : "both"}]
 if {$mode ni {both full settle transistor}} { error "unknown mode $mode" }
 
@@ -25,7 +26,6 @@ set started [clock milliseconds]
 set kp          16
 set ki          8
 set phase_step  200e-12
-set kick_end    1.2e-9
 
 # settling and full runs, in reference cycles from the first acting one
 set lock_first   2
@@ -42,6 +42,7 @@ set measured          8
 set settle_start      2
 set reference_step    100e-12
 set injection_gear    3
+set step_gear         1
 set band_cycles       6
 
 proc minutes {since} { return [expr {([clock milliseconds] - $since) / 60000.0}] }
@@ -176,6 +177,17 @@ proc phase_error {wave rises k} {
     return [expr {[nearest $edges $clock] - $clock}]
 }
 
+# An injection window of cycle k: SEL rises in the marked cycle, shortly
+# before the reference.
+proc window_at {wave rises k} {
+    global vdd
+    set rise [lindex $rises $k]
+    foreach time [measure::crossings [dict get $wave time] [dict get $wave v(xtop.sel)] [expr {$vdd / 2}] rise] {
+        if {$time > $rise - 2e-9 && $time < $rise + 1e-9} { return 1 }
+    }
+    return 0
+}
+
 proc code_after {wave rises k} {
     global period
     return [expr {round([sample [dict get $wave time] [dict get $wave v(code)] [expr {[lindex $rises $k] + 0.75 * $period}]])}]
@@ -264,7 +276,7 @@ proc lock_run {prefix subfolder band preset models} {
     }
     set controls [dict create gear $gears inject $inject load [list [quarter $start $lock_first] 0]]
     set stop [expr {[lindex $rises end] + 2e-9}]
-    set vectors {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(CLKOUT) v(code) v(BB)
+    set vectors {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(xtop.sel) v(CLKOUT) v(code) v(BB)
                  i(Vsupply_bias) i(Vsupply_dco) i(Vsupply_div) i(Vsupply_sel)
                  i(Vsupply_dtc) i(Vsupply_bbpd) i(Vsupply_buf)}
     lassign [loop_run $subfolder loop $band $rises $stop $preset $controls $vectors $models] wave steps cost cpu
@@ -304,6 +316,11 @@ proc lock_run {prefix subfolder band preset models} {
     incr index
     if {$index >= [llength $ck_edges] || [lindex $ck_edges $index] - $reference > 1e-9} {
         error "no CK rise within 1 ns of the single injection"
+    }
+    foreach k [list [expr {$single_at - 1}] $single_at [expr {$single_at + 1}]] {
+        if {[window_at $wave $rises [expr {$cycle0 + $k}]] != ($k == $single_at)} {
+            error "the single injection's window is not in its own cycle alone (cycle $k)"
+        }
     }
     set dither [phase_error $wave $rises [expr {$cycle0 + $single_at}]]
     set offset [measure::offset $ck_edges [list $index] [expr {$ratio / 2}]]
@@ -466,11 +483,13 @@ proc settle_run {band fine ends lead lsb_hz} {
 
     # searched code of the model: one run at the transistor code, then secant steps
     set points {}
+    set leads [dict create]
     set code $fine
     for {set step 0} {$step < 4} {incr step} {
         lassign [lindex [mdll::ring [file join $folder search] [list [list $band $code]] 32 [expr {0.9 * $target}] \
             [dict create models $models]] 0] frequency model_lead
         lappend points [list $code $frequency]
+        dict set leads $code $model_lead
         if {abs($frequency - $target) / $target < 5e-5} break
         if {[llength $points] == 1} {
             set next [expr {round($code + ($target - $frequency) / ($target * $band_span / 1024))}]
@@ -488,7 +507,7 @@ proc settle_run {band fine ends lead lsb_hz} {
         list [lindex $point 0] [expr {abs([lindex $point 1] - $target)}] [lindex $point 1]}]] 0] code miss frequency
     spice::figure settle_preset_fine $code %d
     spice::figure settle_preset_mhz [expr {$frequency / 1e6}] %.3f
-    spice::figure settle_model_admit_lead_ps [expr {$model_lead * 1e12}] %.1f
+    spice::figure settle_model_admit_lead_ps [expr {[dict get $leads $code] * 1e12}] %.1f
     spice::figure settle_fit_minutes [minutes $started] %.1f
 
     lassign [lock_run settle_ [file join $folder closed] $band $code $models] wave start stop locked
@@ -510,7 +529,7 @@ proc settle_run {band fine ends lead lsb_hz} {
 # response is compared with this one.
 proc step_run {prefix subfolder band preset lsb_hz models} {
     global period ratio target transistor_first measured settle_start reference_step injection_gear
-    global kp band_cycles
+    global kp band_cycles step_gear
     set started [clock milliseconds]
     file mkdir $subfolder
 
@@ -520,10 +539,12 @@ proc step_run {prefix subfolder band preset lsb_hz models} {
 
     # PLL cycles the proportional path needs for the step, with four more for
     # the latency and the frequency left over from injection, then the band
-    # held
+    # held.  The bang-bang limit cycle swings about twice the proportional
+    # step a cycle.
     set phase_lsb [expr {$lsb_hz / $target * $period}]
-    set correction [expr {int(ceil($reference_step / ($kp * $phase_lsb))) + 4}]
-    set band_half [expr {$kp * $phase_lsb + 5e-12}]
+    set proportional [expr {($kp >> $step_gear) * $phase_lsb}]
+    set correction [expr {int(ceil($reference_step / $proportional)) + 4}]
+    set band_half [expr {2 * $proportional + 5e-12}]
     set step_cycles [expr {$correction + $band_cycles + 1}]
     set measure_start [expr {$transistor_first + $settle_start}]
     set measure_stop  [expr {$measure_start + $measured}]
@@ -537,10 +558,10 @@ proc step_run {prefix subfolder band preset lsb_hz models} {
     }
     set on  [quarter $start [expr {$transistor_first - 1}]]
     set off [quarter $start $measure_stop]
-    set controls [dict create gear [list $on $injection_gear $off 0] inject [list $on 1 $off 0] \
+    set controls [dict create gear [list $on $injection_gear $off $step_gear] inject [list $on 1 $off 0] \
         load [list [quarter $start $transistor_first] 0]]
     set stop [expr {[lindex $rises end] + 2e-9}]
-    set vectors {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(CLKOUT) v(code) v(BB)
+    set vectors {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(xtop.sel) v(CLKOUT) v(code) v(BB)
                  i(Vsupply_bias) i(Vsupply_dco) i(Vsupply_div) i(Vsupply_sel)
                  i(Vsupply_dtc) i(Vsupply_bbpd) i(Vsupply_buf)}
     lassign [loop_run $subfolder loop $band $rises $stop $preset $controls $vectors $models] wave steps cost cpu
@@ -564,6 +585,14 @@ proc step_run {prefix subfolder band preset lsb_hz models} {
     spice::figure ${prefix}drift_ps_per_cycle [expr {$drift * 1e12}] %.2f
     spice::figure ${prefix}code_move $code_move %d
     set held [expr {abs($drift) <= 4e-12 && $code_move <= 1}]
+
+    # windows exactly in the injected cycles
+    set window_errors 0
+    for {set k [expr {$transistor_first - 1}]} {$k <= $measure_stop + 2} {incr k} {
+        set wanted [expr {$k >= $transistor_first && $k <= $measure_stop}]
+        if {[window_at $wave $rises $k] != $wanted} { incr window_errors }
+    }
+    spice::figure ${prefix}window_errors $window_errors %d
 
     # injected cycles; spur and power only on transistors
     set count_errors 0
@@ -607,7 +636,7 @@ proc step_run {prefix subfolder band preset lsb_hz models} {
     }
     spice::figure ${prefix}step_settled $settled %d
     spice::figure ${prefix}run_minutes [minutes $started] %.1f
-    set locked [expr {$held && $count_errors == 0 && $settled}]
+    set locked [expr {$held && $window_errors == 0 && $count_errors == 0 && $settled}]
     if {!$settled} { file delete [file join [spice::dir] response] }
     spice::figure ${prefix}locked $locked %d
     return $locked

@@ -102,17 +102,18 @@ Bout    VSS    CLKOUT I = 200f*(v(VDD,VSS)*(1 - level(v(mid,VSS),v(VDD,VSS))) - 
 
 * ------------------------------------------------------------------ divider
 * XSPICE counters clocked on CK's fall, at a fixed ratio given as a
-* parameter; the N pins are not read.  INJ_EN is taken at CKDIV's fall, so
-* it changes only between windows.  The delays run from CK's fall to the
-* outputs' midpoints, and the bridges and counters take 22 to 23 ps of them.
+* parameter; the N pins are not read.  INJ_EN is taken at every CK fall, as
+* the cell takes it on the step into its terminal count, and the logic
+* changes it half a reference period from the window, so MARK pulses stay
+* whole.  The delays run from CK's fall to the outputs' midpoints, and the
+* bridges and counters take 22 to 23 ps of them.
 .subckt crisp_div_model CK N0 N1 N2 N3 N4 INJ_EN RESTART MARK CKDIV VDD VSS ratio=16
 + delay_mark=24p delay_ckdiv=23p
 Aadc    [CK INJ_EN]      [ck_d inj_d]  crisp_div_adc
 Ackb    ck_d             ckb_d         crisp_div_inv
 Adiv    ckb_d            ckdiv_d       crisp_div_half
 Amark   ckb_d            mark_raw      crisp_div_one
-Ackdivb ckdiv_d          ckdivb_d      crisp_div_inv
-Aarm    inj_d ckdivb_d NULL NULL armed armedb crisp_div_dff
+Aarm    inj_d ckb_d NULL NULL armed armedb crisp_div_dff
 Aand    [mark_raw armed] mark_d        crisp_div_and
 Adac    [mark_d ckdiv_d] [MARK CKDIV]  crisp_div_dac
 .model crisp_div_adc  adc_bridge in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p

@@ -38,6 +38,34 @@ did not lock: PLL mode limit-cycled by about 700 ps, and after injection was ena
 error kept growing by about 70 ps a cycle. The slow fine DAC and the injection that does not take
 hold stand open (`fine-dac-settling`, `injection-hold` in `signoff/pending`).
 
+**The loop filter used each decision a reference period late.** Clocked on the reference's
+rise, crisp_dlf took BB one period after the detector made it (BB changes 0.15 to 0.9 ns after the
+rise), and with the 25 ns fine DAC the loop carried two to three cycles of latency. Every register
+of the filter, and a capture flip-flop that holds BB for the other blocks, now take BB on the
+reference's fall, and the DAC lines change on that fall, so a decision moves the code half a period
+after it is made (crisp_dlf_tb checks it). INJ_EN also changes on the fall, away from the divider's
+terminal count. In the loop bench's settling run at tt (ring and divider behavioural, fitted to
+the transistors) PLL mode then brought a 200 ps phase error inside ±35 ps within eight cycles and
+the loop held lock with injection (worst detector error -7.6 ps over 32 cycles).
+
+**The placed phase error came out 10 ps short.** The reference was placed from the marked edges of
+one run with the code held, but the time steps of the closed run moved the behavioural ring by
+about 10 ps over 60 ns (189.7 ps instead of 200 ps, settling run, tt). A second placing run at the
+computed place corrects it (200.5 ps).
+
+**The single injection read the PLL's dither instead of the offset.** One injected edge in PLL mode
+came -0.9 ps from the extrapolation of the ring's edges (settling run, tt), while with injection
+held the offset was 49.2 ps. At that cycle the detector read the ring 41.0 ps late, so the natural
+edge had moved along with the dither. The detector's phase error of that cycle is now added back,
+which gives 40.1 ps.
+
+**The injected transistor ring ran about 1.7% slow (open).** In the loop bench's transistor run at tt
+the fine code (452) came from two runs that gave 799.56 and 800.56 MHz at codes 448 and 456, but
+with injection on the ring's natural edge came about 340 ps after REFD in every reference cycle, so
+the phase held well off lock before the step, and in the first injected cycle the marked edge
+moved 396 ps early. After the step PLL mode ran away to about -1 ns, because the fine DAC still
+settles in 25 ns. The window and the DAC are being redesigned; the run is the check for both.
+
 **The closed run with every block on transistors is too slow for CI.** With the 407-device
 divider, a step cost about four times as much as with the behavioural divider (370 s against 85 s
 for the same 108 ns search run). The closed loop of 92 reference cycles would take over an hour a
