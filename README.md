@@ -38,7 +38,8 @@ steers the ring's fine DAC until the replaced edge and the reference coincide.
 The figures below are the state of the first transistor-level build. Each names its bench, its
 corner and what was simulated: the blocks' hand-written schematics (no layout yet), or behavioural
 stand-ins from `model/` where a block is marked so. The transistor loop has not locked yet; the
-open rows and their reasons are in `signoff/pending`.
+open rows and their reasons are in `signoff/pending`. The ss_hot loop figures come from an earlier
+state of the loop bench, in which the behavioural divider opened the single window a cycle late.
 
 | figure                              | tt        | ss_hot    | ff_cold   | run                                                   |
 |-------------------------------------|-----------|-----------|-----------|-------------------------------------------------------|
@@ -50,11 +51,13 @@ open rows and their reasons are in `signoff/pending`.
 | ring power at 800 MHz (mW)          | 1.84      | 1.89      | 1.88      | dco bench, transistors (DCO, bias)                    |
 | shortest CK pulse (% of period)     | 47.45     | not run   | not run   | glitch bench, transistors (DCO before its last sizing, latch, divider, bias) |
 | periods without exactly N CK rises  | 1         | not run   | not run   | glitch bench, same run                                |
-| lock with injection, N = 16         | yes       | not run   | not run   | loop bench; DCO and divider behavioural, the rest transistors |
-| detector phase error, last 32 cycles (ps) | -8.9 worst | not run | not run | same loop run                                         |
-| untrimmed offset (ps)               | 55.4      | not run   | not run   | same loop run (behavioural ring)                      |
-| lock with injection, N = 16         | no        | not run   | not run   | loop bench; divider behavioural, the rest transistors |
-| ring at the searched code (MHz)     | 801.9     | not run   | not run   | same loop run, code 428, against 800.06 in the search  |
+| lock with injection, N = 16         | yes       | yes       | not run   | loop bench, settling run; ring and divider behavioural, fitted to the transistors |
+| detector phase error, last 32 cycles (ps) | -8.3 worst | 5.9 worst | not run | same settling run                                 |
+| untrimmed offset, one injection (ps) | 39.7     | not valid | not run   | same settling run; at ss_hot the window came a cycle late |
+| lock with injection, N = 16         | no        | no        | not run   | loop bench, transistor run; every block on transistors |
+| phase drift with injection (ps a cycle) | -9.5  | 18.9      | not run   | same transistor run, limit 4                          |
+| spur, not locked (dBc)              | -32.5     | -34.2     | not run   | same transistor run                                   |
+| supply power, not locked (mW)       | 2.96      | 2.92      | not run   | same transistor run                                   |
 | detector sign errors, ±9.9 ns       | 0 of 63   | not run   | not run   | detector bench; DCO and divider behavioural           |
 
 
@@ -66,12 +69,12 @@ It also needs ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, Tc
 and gnuplot for the plots. Two commands cover the main work:
 
 ```
-make lock    # the whole loop on transistors at the typical corner, printing its figures
+make lock    # the whole loop on transistors from preset codes at tt, printing its figures
 make test    # the loop filter testbench and the measurement tests
 ```
 
 `make plots` redraws `doc/plots/dco_tuning_tt.png` from the dco bench at tt, and the lock transient
-once a locked loop run exists. `make signoff` runs the whole sign-off, `make dco-tt` (any of `dco div glitch detector loop` and
+once a locked loop run exists. `make signoff` runs the whole sign-off, `make dco-tt` (any of `dco div glitch detector loop lock` and
 `tt ss_hot ff_cold`) runs one bench at one corner.
 CI runs `.ci/run`, which installs what is missing, runs the tests and `signoff run`, and prints the
 open items.

@@ -83,15 +83,38 @@ crisp_bias on transistors (schematic, no layout). The results are listed below.
 | ring power at 800 MHz (mW)               | 1.84  | 1.89   | 1.88    |
 | ADMIT lead over F at 800 MHz (ps)        | 48    | 37     | 75      |
 
-The loop was closed at tt in the loop bench, first with every block behavioural and then with
-blocks on transistors one at a time. With bias, buffer, DTCs, detector and latch on transistors
-and the DCO and divider behavioural, the loop locked with injection: over the last 32 reference
-cycles the worst detector phase error was -8.9 ps and the fine code stayed at 588 to 589. With
-the DCO also on transistors the loop did not lock, first because the mux ran the ring 1.4% fast
-while REF was high and, after REFB was gated by SEL, because the fine DAC settles slowly and the
-injection did not take hold (section 1 of `doc/failures.md`). The specification's offset, spur and
-power rows therefore have no locked figure yet; the supply power of that unlocked run was 2.39 mW,
-1.86 mW of it in the DCO.
+The loop bench makes two runs at each corner, side by side, after a band and code search of the
+transistor DCO with the loop's loads. The settling run has the ring and divider behavioural, fitted
+from the search's band ends, a transistor divider run and ADMIT's lead, and every other block on
+transistors. It starts from the model's own searched code with a 200 ps phase error, settles in PLL
+mode, takes one injection for the untrimmed offset and then holds 32 cycles with injection. The
+transistor run has every block on transistors, starts in lock with injection from the fine code
+interpolated between two runs that bracket 800 MHz, measures eight injected cycles, then turns
+injection off and steps the reference by 100 ps. The results at tt are listed below; the trim is
+not built, so the DTC stays at code 64 in both runs.
+
+| figure                                             | value   | run                          |
+|----------------------------------------------------|---------|------------------------------|
+| searched band and fine code                        | 27, 452 | search, transistors          |
+| fine LSB at 800 MHz (kHz)                          | 122.4   | search, transistors          |
+| lock with injection, last 32 cycles                | yes     | settling run                 |
+| worst detector phase error, last 32 cycles (ps)    | -8.3    | settling run                 |
+| fine code, last 32 cycles                          | 504-505 | settling run                 |
+| untrimmed offset, one injection (ps)               | 39.7    | settling run                 |
+| offset with injection held (ps)                    | 52.9    | settling run                 |
+| detector phase error with injection (ps)           | 358     | transistor run               |
+| phase drift with injection (ps a cycle)            | -9.5    | transistor run, limit 4      |
+| periods without exactly 16 CK rises                | 0       | transistor run               |
+| spur at CLKOUT (dBc)                               | -32.5   | transistor run, not locked   |
+| supply power (mW)                                  | 2.96    | transistor run, not locked   |
+| settled after the 100 ps step                      | no      | transistor run               |
+
+The transistor run does not hold lock. With injection on, the ring's natural edge came about 340 ps
+after REFD in every cycle, and after the step PLL mode ran the phase error out to -1.2 ns, because
+the fine DAC settles in about 25 ns and the injection does not take hold (section 1 of
+`doc/failures.md`). Of the 2.96 mW, the DCO took 1.88 mW and the divider 0.51 mW. The settling run
+took 5.2 minutes at 0.10 s of CPU per simulated nanosecond, the transistor run 9.2 minutes at
+0.70 s per nanosecond, and the whole bench 18.4 minutes at tt with no other corner beside it.
 
 The glitch bench at tt, run with an earlier sizing of the DCO, gave a shortest CK pulse of 47.45%
 of the period and one reference period without exactly 16 CK rises. The detector bench, with the

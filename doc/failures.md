@@ -18,8 +18,9 @@ corner and the trim works about the middle of its range.
 fine code on the first reference edge, so before it the ring runs at code 0. Moving the reference
 by a few nanoseconds also moved the ring's marked edge by about 6% of the shift, and a reference
 delay wrapped by a whole period moved it by more than a nanosecond, so the placing runs alternated
-between two branches 1.4 ns off. The placing runs now take secant steps and keep the first
-reference edge within two periods of the start.
+between two branches 1.4 ns off. A short reference pulse at 0.2 ns now loads the preset at once,
+so the ring's start no longer depends on where the reference is placed, and the marked edges of one
+run with the code held place it.
 
 **Behavioural stages slowed under wire loads.** The first behavioural stages drove 1 fF nodes, so
 the 6 fF wire capacitor on CK in the analog top made the ring run at half its fitted frequency.
@@ -53,11 +54,14 @@ one run with the code held, but the time steps of the closed run moved the behav
 about 10 ps over 60 ns (189.7 ps instead of 200 ps, settling run, tt). A second placing run at the
 computed place corrects it (200.5 ps).
 
-**The single injection read the PLL's dither instead of the offset.** One injected edge in PLL mode
-came -0.9 ps from the extrapolation of the ring's edges (settling run, tt), while with injection
-held the offset was 49.2 ps. At that cycle the detector read the ring 41.0 ps late, so the natural
-edge had moved along with the dither. The detector's phase error of that cycle is now added back,
-which gives 40.1 ps.
+**The single injection measured a natural edge.** The behavioural divider took INJ_EN at CKDIV's
+fall, which comes about 1.2 ns before the reference's fall, where the logic now changes INJ_EN, so
+the window opened a cycle after the one measured and the "injected" edge was the ring's own
+(-0.9 ps, settling run, tt). The model takes INJ_EN at every CK fall, as the cell does on the step
+into its terminal count, and the bench checks on SEL that each window opens in its own cycle. The
+PLL's dither also moves the natural edge off its locked place by the detector's phase error of that
+cycle, which is now added back: -1.7 ps measured with the ring 41.4 ps late gives 39.7 ps, against
+52.9 ps with injection held (settling run, tt).
 
 **The injected transistor ring ran about 1.7% slow (open).** In the loop bench's transistor run at tt
 the fine code (452) came from two runs that gave 799.56 and 800.56 MHz at codes 448 and 456, but
@@ -69,8 +73,10 @@ settles in 25 ns. The window and the DAC are being redesigned; the run is the ch
 **The closed run with every block on transistors is too slow for CI.** With the 407-device
 divider, a step cost about four times as much as with the behavioural divider (370 s against 85 s
 for the same 108 ns search run). The closed loop of 92 reference cycles would take over an hour a
-corner. The loop, glitch, divider and detector benches therefore run as make targets from
-`benches/long.toml`.
+corner. The loop bench therefore makes two shorter runs: a settling run with the ring and divider
+behavioural (0.11 s of CPU per simulated ns at tt) and a 26-cycle transistor run started in lock
+(0.63 s per ns at tt, injection on for most of it). The whole loop from preset codes stays a make
+target (`make lock`).
 
 ## 2. Ring DCO
 
