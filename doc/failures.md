@@ -64,11 +64,14 @@ cycle, which is now added back: -1.7 ps measured with the ring 41.4 ps late give
 52.9 ps with injection held (settling run, tt).
 
 **The injected transistor ring ran about 1.7% slow (open).** In the loop bench's transistor run at tt
-the fine code (452) came from two runs that gave 799.56 and 800.56 MHz at codes 448 and 456, but
-with injection on the ring's natural edge came about 340 ps after REFD in every reference cycle, so
-the phase held well off lock before the step, and in the first injected cycle the marked edge
-moved 396 ps early. After the step PLL mode ran away to about -1 ns, because the fine DAC still
-settles in 25 ns. The window and the DAC are being redesigned; the run is the check for both.
+the fine code (452) came from two runs with the loop's loads that gave 799.56 and 800.56 MHz at
+codes 448 and 456, but with injection on the ring's natural edge came about 340 ps after REFD in
+every reference cycle (358 ps on average, drifting -9.5 ps a cycle against the limit of 4), so the
+ring ran about 1.7% slow between injections. After injection was turned off and the reference
+stepped by 100 ps, the phase error ran out to -1.21 ns within ten cycles, with the ring now fast,
+while the fine DAC still settles in about 25 ns. At ss_hot the injected phase error was 798 ps,
+drifting 18.9 ps a cycle. The window and the DAC are being redesigned, and this run is the check
+for both.
 
 **The closed run with every block on transistors is too slow for CI.** With the 407-device
 divider, a step cost about four times as much as with the behavioural divider (370 s against 85 s
