@@ -132,7 +132,7 @@ proc loop_run {subfolder name band rises stop preset controls vectors models} {
     return [list $wave $steps [expr {$cpu / ($stop * 1e9)}] $cpu]
 }
 
-# ------------------------------------------------------------------ waveform helpers
+# ------------------------------------------------------------------ waveform reading
 proc rises {wave node} {
     global vdd
     return [measure::crossings [dict get $wave time] [dict get $wave $node] [expr {$vdd / 2}] rise]

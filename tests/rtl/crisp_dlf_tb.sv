@@ -29,7 +29,7 @@ module crisp_dlf_tb;
 
     always #10 clk = ~clk;
 
-    // ------------------------------------------------------------ helpers
+    // ------------------------------------------------------------ tasks
     // The detector's decision arrives shortly after the reference rises and
     // is checked just after the following fall.
     task automatic step(input logic value);
