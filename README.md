@@ -51,13 +51,13 @@ state of the loop bench, in which the behavioural divider opened the single wind
 | ring power at 800 MHz (mW)          | 1.84      | 1.89      | 1.88      | dco bench, transistors (DCO, bias)                    |
 | shortest CK pulse (% of period)     | 47.45     | not run   | not run   | glitch bench, transistors (DCO before its last sizing, latch, divider, bias) |
 | periods without exactly N CK rises  | 1         | not run   | not run   | glitch bench, same run                                |
-| lock with injection, N = 16         | yes       | yes       | not run   | loop bench, settling run; ring and divider behavioural, fitted to the transistors |
-| detector phase error, last 32 cycles (ps) | -8.3 worst | 5.9 worst | not run | same settling run                                 |
-| untrimmed offset, one injection (ps) | 39.7     | not valid | not run   | same settling run; at ss_hot the window came a cycle late |
-| lock with injection, N = 16         | no        | no        | not run   | loop bench, transistor run; every block on transistors |
-| phase drift with injection (ps a cycle) | -9.5  | 18.9      | not run   | same transistor run, limit 4                          |
-| spur, not locked (dBc)              | -32.5     | -34.2     | not run   | same transistor run                                   |
-| supply power, not locked (mW)       | 2.96      | 2.92      | not run   | same transistor run                                   |
+| lock with injection, N = 16         | yes       | yes       | yes       | loop bench, settling run; ring and divider behavioural, fitted to the transistors |
+| detector phase error, last 32 cycles (ps) | -8.3 worst | 5.9 worst | -8.5 worst | same settling run                                 |
+| untrimmed offset, one injection (ps) | 39.7     | not valid | 50.0      | same settling run; at ss_hot the window came a cycle late |
+| lock with injection, N = 16         | no        | no        | no        | loop bench, transistor run; every block on transistors |
+| phase drift with injection (ps a cycle) | -9.5  | 18.9      | 7.3       | same transistor run, limit 4                          |
+| spur, not locked (dBc)              | -32.5     | -34.2     | -28.7     | same transistor run                                   |
+| supply power, not locked (mW)       | 2.96      | 2.92      | 3.10      | same transistor run                                   |
 | detector sign errors, ±9.9 ns       | 0 of 63   | not run   | not run   | detector bench; DCO and divider behavioural           |
 
 

@@ -114,7 +114,9 @@ after REFD in every cycle, and after the step PLL mode ran the phase error out t
 the fine DAC settles in about 25 ns and the injection does not take hold (section 1 of
 `doc/failures.md`). Of the 2.96 mW, the DCO took 1.88 mW and the divider 0.51 mW. The settling run
 took 5.2 minutes at 0.10 s of CPU per simulated nanosecond, the transistor run 9.2 minutes at
-0.70 s per nanosecond, and the whole bench 18.4 minutes at tt with no other corner beside it.
+0.70 s per nanosecond, and the whole bench 18.4 minutes at tt with no other corner beside it. At
+ff_cold the settling run also held lock (worst -8.5 ps, untrimmed offset 50.0 ps) and the
+transistor run did not (injected phase error 257 ps, drifting 7.3 ps a cycle), in 20.4 minutes.
 
 The glitch bench at tt, run with an earlier sizing of the DCO, gave a shortest CK pulse of 47.45%
 of the period and one reference period without exactly 16 CK rises. The detector bench, with the
