@@ -38,8 +38,7 @@ steers the ring's fine DAC until the replaced edge and the reference coincide.
 The figures below are the state of the first transistor-level build. Each names its bench, its
 corner and what was simulated: the blocks' hand-written schematics (no layout yet), or behavioural
 stand-ins from `model/` where a block is marked so. The transistor loop has not locked yet; the
-open rows and their reasons are in `signoff/pending`. The ss_hot loop figures come from an earlier
-state of the loop bench, in which the behavioural divider opened the single window a cycle late.
+open rows and their reasons are in `signoff/pending`.
 
 | figure                              | tt        | ss_hot    | ff_cold   | run                                                   |
 |-------------------------------------|-----------|-----------|-----------|-------------------------------------------------------|
@@ -52,8 +51,8 @@ state of the loop bench, in which the behavioural divider opened the single wind
 | shortest CK pulse (% of period)     | 47.45     | not run   | not run   | glitch bench, transistors (DCO before its last sizing, latch, divider, bias) |
 | periods without exactly N CK rises  | 1         | not run   | not run   | glitch bench, same run                                |
 | lock with injection, N = 16         | yes       | yes       | yes       | loop bench, settling run; ring and divider behavioural, fitted to the transistors |
-| detector phase error, last 32 cycles (ps) | -8.3 worst | 5.9 worst | -8.5 worst | same settling run                                 |
-| untrimmed offset, one injection (ps) | 39.7     | not valid | 50.0      | same settling run; at ss_hot the window came a cycle late |
+| detector phase error, last 32 cycles (ps) | -8.3 worst | 3.4 worst | -8.5 worst | same settling run                                 |
+| untrimmed offset, one injection (ps) | 39.7     | 40.7      | 50.0      | same settling run                                     |
 | lock with injection, N = 16         | no        | no        | no        | loop bench, transistor run; every block on transistors |
 | phase drift with injection (ps a cycle) | -9.5  | 18.9      | 7.3       | same transistor run, limit 4                          |
 | spur, not locked (dBc)              | -32.5     | -34.2     | -28.7     | same transistor run                                   |
