@@ -49,7 +49,11 @@ reference path's DTC, so both detector inputs carry the same delay at every corn
 
 ## 4. Loop filter
 
-`rtl/crisp_dlf.sv` runs on the reference clock. Its integral path holds ten integer and three
+`rtl/crisp_dlf.sv` runs on the reference's falling edge. BB changes 0.15 to 0.9 ns after the
+reference rises, so it is taken at the fall, and the fine code and the DAC lines change on that same
+fall: a decision moves the ring half a reference period after it is made. A capture flip-flop on the
+same edge (`decision`) holds BB for the other blocks of the logic, and INJ_EN also changes on the
+fall, away from the divider's terminal count. The integral path holds ten integer and three
 fractional bits, and its proportional path is dropped in injection mode. BB = 1 moves the code down.
 The gains and their units are listed below; each gear step halves both.
 
@@ -113,6 +117,40 @@ injection did not take hold (section 1 of `doc/failures.md`). The fine DAC has s
 rebuilt to settle within a ring cycle, and the loop has not been rerun with it. The
 specification's offset, spur and power rows therefore have no locked figure yet; the supply power
 of that unlocked run was 2.39 mW, 1.86 mW of it in the DCO.
+The loop bench makes two runs at each corner, side by side, after a band and code search of the
+transistor DCO with the loop's loads. The settling run has the ring and divider behavioural, fitted
+from the search's band ends, a transistor divider run and ADMIT's lead, and every other block on
+transistors. It starts from the model's own searched code with a 200 ps phase error, settles in PLL
+mode, takes one injection for the untrimmed offset and then holds 32 cycles with injection. The
+transistor run has every block on transistors, starts in lock with injection from the fine code
+interpolated between two runs that bracket 800 MHz, measures eight injected cycles, then turns
+injection off and steps the reference by 100 ps. The results at tt are listed below; the trim is
+not built, so the DTC stays at code 64 in both runs.
+
+| figure                                             | value   | run                          |
+|----------------------------------------------------|---------|------------------------------|
+| searched band and fine code                        | 27, 452 | search, transistors          |
+| fine LSB at 800 MHz (kHz)                          | 122.4   | search, transistors          |
+| lock with injection, last 32 cycles                | yes     | settling run                 |
+| worst detector phase error, last 32 cycles (ps)    | -8.3    | settling run                 |
+| fine code, last 32 cycles                          | 504-505 | settling run                 |
+| untrimmed offset, one injection (ps)               | 39.7    | settling run                 |
+| offset with injection held (ps)                    | 52.9    | settling run                 |
+| detector phase error with injection (ps)           | 358     | transistor run               |
+| phase drift with injection (ps a cycle)            | -9.5    | transistor run, limit 4      |
+| periods without exactly 16 CK rises                | 0       | transistor run               |
+| spur at CLKOUT (dBc)                               | -32.5   | transistor run, not locked   |
+| supply power (mW)                                  | 2.96    | transistor run, not locked   |
+| settled after the 100 ps step                      | no      | transistor run               |
+
+The transistor run does not hold lock. With injection on, the ring's natural edge came about 340 ps
+after REFD in every cycle, and after the step PLL mode ran the phase error out to -1.2 ns, because
+the fine DAC settles in about 25 ns and the injection does not take hold (section 1 of
+`doc/failures.md`). Of the 2.96 mW, the DCO took 1.88 mW and the divider 0.51 mW. The settling run
+took 5.2 minutes at 0.10 s of CPU per simulated nanosecond, the transistor run 9.2 minutes at
+0.70 s per nanosecond, and the whole bench 18.4 minutes at tt with no other corner beside it. At
+ff_cold the settling run also held lock (worst -8.5 ps, untrimmed offset 50.0 ps) and the
+transistor run did not (injected phase error 257 ps, drifting 7.3 ps a cycle), in 20.4 minutes.
 
 The glitch bench at tt, run with an earlier sizing of the DCO, gave a shortest CK pulse of 47.45%
 of the period and one reference period without exactly 16 CK rises. The detector bench, with the

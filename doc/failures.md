@@ -18,8 +18,9 @@ corner and the trim works about the middle of its range.
 fine code on the first reference edge, so before it the ring runs at code 0. Moving the reference
 by a few nanoseconds also moved the ring's marked edge by about 6% of the shift, and a reference
 delay wrapped by a whole period moved it by more than a nanosecond, so the placing runs alternated
-between two branches 1.4 ns off. The placing runs now take secant steps and keep the first
-reference edge within two periods of the start.
+between two branches 1.4 ns off. A short reference pulse at 0.2 ns now loads the preset at once,
+so the ring's start no longer depends on where the reference is placed, and the marked edges of one
+run with the code held place it.
 
 **Behavioural stages slowed under wire loads.** The first behavioural stages drove 1 fF nodes, so
 the 6 fF wire capacitor on CK in the analog top made the ring run at half its fitted frequency.
@@ -38,11 +39,47 @@ did not lock: PLL mode limit-cycled by about 700 ps, and after injection was ena
 error kept growing by about 70 ps a cycle. The slow fine DAC and the injection that does not take
 hold stand open (`fine-dac-settling`, `injection-hold` in `signoff/pending`).
 
+**The loop filter used each decision a reference period late.** Clocked on the reference's
+rise, crisp_dlf took BB one period after the detector made it (BB changes 0.15 to 0.9 ns after the
+rise), and with the 25 ns fine DAC the loop carried two to three cycles of latency. Every register
+of the filter, and a capture flip-flop that holds BB for the other blocks, now take BB on the
+reference's fall, and the DAC lines change on that fall, so a decision moves the code half a period
+after it is made (crisp_dlf_tb checks it). INJ_EN also changes on the fall, away from the divider's
+terminal count. In the loop bench's settling run at tt (ring and divider behavioural, fitted to
+the transistors) PLL mode then brought a 200 ps phase error inside ±35 ps within eight cycles and
+the loop held lock with injection (worst detector error -7.6 ps over 32 cycles).
+
+**The placed phase error came out 10 ps short.** The reference was placed from the marked edges of
+one run with the code held, but the time steps of the closed run moved the behavioural ring by
+about 10 ps over 60 ns (189.7 ps instead of 200 ps, settling run, tt). A second placing run at the
+computed place corrects it (200.5 ps).
+
+**The single injection measured a natural edge.** The behavioural divider took INJ_EN at CKDIV's
+fall, which comes about 1.2 ns before the reference's fall, where the logic now changes INJ_EN, so
+the window opened a cycle after the one measured and the "injected" edge was the ring's own
+(-0.9 ps, settling run, tt). The model takes INJ_EN at every CK fall, as the cell does on the step
+into its terminal count, and the bench checks on SEL that each window opens in its own cycle. The
+PLL's dither also moves the natural edge off its locked place by the detector's phase error of that
+cycle, which is now added back: -1.7 ps measured with the ring 41.4 ps late gives 39.7 ps, against
+52.9 ps with injection held (settling run, tt).
+
+**The injected transistor ring ran about 1.7% slow (open).** In the loop bench's transistor run at tt
+the fine code (452) came from two runs with the loop's loads that gave 799.56 and 800.56 MHz at
+codes 448 and 456, but with injection on the ring's natural edge came about 340 ps after REFD in
+every reference cycle (358 ps on average, drifting -9.5 ps a cycle against the limit of 4), so the
+ring ran about 1.7% slow between injections. After injection was turned off and the reference
+stepped by 100 ps, the phase error ran out to -1.21 ns within ten cycles, with the ring now fast,
+while the fine DAC still settles in about 25 ns. At ss_hot the injected phase error was 798 ps,
+drifting 18.9 ps a cycle. The window and the DAC are being redesigned, and this run is the check
+for both.
+
 **The closed run with every block on transistors is too slow for CI.** With the 407-device
 divider, a step cost about four times as much as with the behavioural divider (370 s against 85 s
 for the same 108 ns search run). The closed loop of 92 reference cycles would take over an hour a
-corner. The loop, glitch, divider and detector benches therefore run as make targets from
-`benches/long.toml`.
+corner. The loop bench therefore makes two shorter runs: a settling run with the ring and divider
+behavioural (0.11 s of CPU per simulated ns at tt) and a 26-cycle transistor run started in lock
+(0.63 s per ns at tt, injection on for most of it). The whole loop from preset codes stays a make
+target (`make lock`).
 
 ## 2. Ring DCO
 
