@@ -5,8 +5,8 @@
 CONFIG  := signoff/crisp-inject.toml
 LONG    := benches/long.toml
 CORNERS := tt ss_hot ff_cold
-BENCHES := dco
-LONG_BENCHES := div glitch detector loop lock
+BENCHES := dco div glitch loop
+LONG_BENCHES := detector lock
 BUILD   := build
 
 .PHONY: all lock test test-rtl test-measure signoff plots cosim clean \

@@ -449,20 +449,24 @@ proc settle_run {band fine ends lead lsb_hz} {
     # Model runs at the band's centre scale the stage delay (fit), which the
     # loads of the top also slow, and set ADMIT's stage (admit_lead).  ADMIT
     # does not load the free-running ring, so the second run changes only it.
+    # The stage delay is fitted first, on a free-running run alone, because
+    # the admission run needs the window's timing at the right period.
     set fit 0.62
     set admit 0.8
     set ring [format "period_top=%.6gn period_step=%.6gn span=%.5f" [expr {$period_top * 1e9}] [expr {$period_step * 1e9}] $band_span]
     set code_scale [expr {1 + $band_span * ($fine - 512) / 1024.0}]
     set wanted [expr {$lead * $code_scale}]
+    set models [dict create dco [format "%s fit=%.5f admit_lead=%.4f" $ring $fit $admit] div $div_model]
+    set log [spice::run [file join $folder scale] band${band}_fine512 \
+        [mdll::frequency_deck $band 512 16 [expr {0.5 * $target}] [dict create models $models]]]
+    set values [spice::values $log]
+    set model_centre [expr {16 / ([spice::value $values final] - [spice::value $values first])}]
+    set fit [expr {$fit * $model_centre / [dict get $centres $band]}]
     set tries {}
     for {set run 0} {$run < 3} {incr run} {
         set models [dict create dco [format "%s fit=%.5f admit_lead=%.4f" $ring $fit $admit] div $div_model]
         lassign [lindex [mdll::ring [file join $folder fit$run] [list [list $band 512]] 16 [expr {0.5 * $target}] \
             [dict create models $models]] 0] model_centre model_lead
-        if {$run == 0} {
-            set model_lead [expr {$model_lead * $model_centre / [dict get $centres $band]}]
-            set fit [expr {$fit * $model_centre / [dict get $centres $band]}]
-        }
         lappend tries [list $admit $model_lead]
         if {abs($model_lead - $wanted) < 2e-12} break
         if {[llength $tries] == 1} {

@@ -187,33 +187,77 @@ proc mdll::frequency_deck {band fine cycles slowest {extra {}}} {
     append text ".tran 5p [format %.4e $stop] 0 10p\n"
     append text ".meas tran first when v(xtop.ck)=[expr {$vdd / 2}] rise=$settle\n"
     append text ".meas tran final when v(xtop.ck)=[expr {$vdd / 2}] rise=$last\n"
-    append text ".meas tran f_fall when v(xtop.f)=[expr {$vdd / 2}] fall=$last\n"
-    append text ".meas tran admit_fall when v(xtop.admit)=[expr {$vdd / 2}] fall=$last\n"
     append text ".end\n"
     return $text
 }
 
-# Frequency and ADMIT's lead over F's fall for each {band fine} code.  ADMIT
-# and F both follow CKN, so their falls of the same count pair up.
+# Frequency and admission lead for each {band fine} code: two runs a code,
+# one free-running and one with the reference held high and injection on.
 proc mdll::ring {folder codes {cycles 16} {slowest 250e6} {extra {}}} {
     set decks {}
     foreach code $codes {
         lassign $code band fine
         lappend decks [list $folder band${band}_fine$fine [mdll::frequency_deck $band $fine $cycles $slowest $extra]]
+        lappend decks [list $folder admit${band}_fine$fine [mdll::admission_deck $band $fine $slowest $extra]]
     }
+    set logs [spice::batch $decks]
     set result {}
-    foreach log [spice::batch $decks] code $codes {
+    foreach code $codes {
+        lassign $code band fine
+        set logs [lassign $logs log]
         set values [spice::values $log]
         set span [expr {[spice::value $values final] - [spice::value $values first]}]
         if {$span <= 0} { error "no oscillation at band/fine $code" }
         set frequency [expr {$cycles / $span}]
-        set lead [expr {[spice::value $values f_fall] - [spice::value $values admit_fall]}]
-        if {$lead <= 0 || $lead >= 0.5 / $frequency} {
-            error [format "ADMIT's lead over F of %.1f ps at band/fine %s is outside half a period" [expr {$lead * 1e12}] $code]
-        }
+        set logs [lrange $logs 1 end]
+        set lead [mdll::admission [file join $folder admit${band}_fine$fine.txt] $frequency]
         lappend result [list $frequency $lead]
     }
     return $result
+}
+
+# With the reference held high, every window admits CK's rise as soon as
+# ADMIT opens, so that rise against the ring's preceding edges is the
+# earliest capture, which is what the model's ADMIT stage is fitted to.  The
+# mux of the cell reaches CK from ADMIT faster than from F, so ADMIT's own
+# fall against F's would not give it.
+proc mdll::admission_deck {band fine slowest {extra {}}} {
+    variable ratio
+    set vdd [spice::vdd]
+    set options [dict merge [dict create band $band fine $fine dtc 64 inj_en vdd \
+        reference "Vreference refsource 0 $vdd"] $extra]
+    set text "* admission lead, band $band fine $fine\n"
+    append text [mdll::core $options]
+    set stop [expr {(8 + 4 * $ratio) / $slowest}]
+    append text "\n.options method=trap\n"
+    append text ".control\nset wr_singlescale\nset wr_vecnames\n"
+    append text "save v(xtop.ck) v(xtop.sel)\n"
+    append text "tran 5p [format %.4e $stop] 0 10p\n"
+    append text "wrdata admit${band}_fine$fine.txt v(xtop.ck) v(xtop.sel)\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+proc mdll::admission {path frequency} {
+    variable ratio
+    set vdd  [spice::vdd]
+    set wave [measure::wave $path]
+    set times [dict get $wave time]
+    set rises [measure::crossings $times [dict get $wave v(xtop.ck)] [expr {$vdd / 2}] rise]
+    set opens [measure::crossings $times [dict get $wave v(xtop.sel)] [expr {$vdd / 2}] rise]
+    set fit [expr {$ratio / 2}]
+    set injected {}
+    foreach open $opens {
+        set index [lsearch -sorted -real -bisect $rises $open]
+        incr index
+        if {$index >= $fit && $index < [llength $rises]} { lappend injected $index }
+    }
+    if {[llength $injected] < 2} { error "only [llength $injected] admitted windows in $path" }
+    set lead [expr {-[measure::offset $rises $injected $fit]}]
+    if {$lead <= 0 || $lead >= 0.5 / $frequency} {
+        error [format "admission lead of %.1f ps in %s is outside half a period" [expr {$lead * 1e12}] $path]
+    }
+    return $lead
 }
 
 # Below 250 MHz no band is of use, which bounds the runs.

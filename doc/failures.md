@@ -73,6 +73,14 @@ while the fine DAC still settles in about 25 ns. At ss_hot the injected phase er
 drifting 18.9 ps a cycle. The window and the DAC are being redesigned, and this run is the check
 for both.
 
+**The detector's zero sat 258 ps from the injected edge.** In the loop bench's transistor run at
+tt, with the new window the ring held injection (drift 0.28 ps a cycle, injected edge 11.4 ps from
+the extrapolation of the ring's edges), but EDGED came 258 ps after REFD in every cycle. The EDGE
+tap, a NAND latch on F with a minimum PMOS, took 335 ps from F's slow fall to EDGE (scratch run,
+tt; 283 ps at ff_cold), against about 80 ps for F-to-CK minus REF-to-CK in the mux, which left the
+difference for the DTC trim to cancel. The tap's EY pull-up is 6 µm wide and its EX pull-down and
+output are larger, which gives 125 ps at tt and 99 ps at ff_cold (same scratch runs).
+
 **The closed run with every block on transistors is too slow for CI.** With the 407-device
 divider, a step cost about four times as much as with the behavioural divider (370 s against 85 s
 for the same 108 ns search run). The closed loop of 92 reference cycles would take over an hour a
@@ -108,6 +116,53 @@ of margin.
 **A gap between bands at ss_hot.** The fine span at ss_hot was only 10%, leaving a -4% gap between
 bands 23 and 24 because the switches were weak. The switches are 12 and 30 µm and the DAC ratio
 1.29, which gives 28% overlap at ss_hot (dco bench).
+
+**A fine DAC slower than a reference period.** A 1.7 pF hold capacitor on each mirror gate, fed by
+a few microamperes, made a code step settle in about 25 ns (778, 792, 799.5 and 800.2 MHz at 25,
+50, 100 and 200 ns after a step from 0 to 475, band 26, tt). The capacitors are gone. The base
+current and the DAC cells are cascoded PMOS sources into the VN diode, each cell steers its current
+into VN or into a long-L dump that holds its drain near VN, and the diodes carry eight and six
+fingers' worth of current for a low impedance. A 64 or 512 LSB step now settles in 1.62 ns (dco
+bench, tt).
+
+**Kickback without the hold capacitors.** With one-finger diodes and no capacitors, VP swung
+±85 mV and VN ±200 mV and the ring ran 20% slow (band 27, tt, scratch run). Multi-finger diodes
+with proportionally more current and 50 fF on VP bring it to 123 and 80 mVpp, a ripple that is the
+same every cycle and dies within it.
+
+**A slow tail through IB.** The DAC's switch drains falling to 0 V kicked the NMOS mirror line by
+6.4 mV, which recovered over 20 to 100 ns (697 to 680 MHz after a step, tt, scratch run). The
+cascoded PMOS sources with current steering removed the path.
+
+**The first cycle after a step went the wrong way.** A cell's source node charged from 0 V out of
+VN, so after an up step the ring first slowed (760, 734.6, then 823 MHz, tt, scratch run). The dump
+device holds that node near VN.
+
+**Cascode out of saturation at ss_hot.** VN reached 1.35 V at code 1023, leaving the base cascode
+0.06 V and a 3 ns settling tail. The sources and bias were resized for at least 0.15 V at ss_hot,
+and 2 pF on the cascode bias PC stops VN from kicking it (it had moved 6.4 mV and crept 0.3% over
+10 ns).
+
+**The code fell at every segment carry.** The segment reference's cascodes ran at one eighth of a
+cell's current density, so the segments came out weak (-2.7 LSB at the carries, dco bench, tt).
+Matched densities and LSB devices trimmed to 1/66 of a unit give +1.3 to +1.6 LSB at every carry at
+the three corners (DC check of VN).
+
+**ADMIT did not scale with the period.** The first two-stage ADMIT chain gave 0.4% of T of lead at
+N = 16 against 6.4% at N = 8, because the first stage's bank share was small next to its fixed gate
+load. Larger units (3.9 µm) on the first stage, with more fingers, brought both near 7% (scratch
+window runs, tt, old fine DAC).
+
+**A time-out on ADMIT pulled against a late reference.** The time-out stage started from a partly
+discharged level, and a reference arriving with it left a 6.2% pulse at N = 16. ADMIT's hold-low
+leg sits in series with F, the time-out stage returns faster, and two starved stages square it;
+the slope then stays at 1.00 out to +0.47 T (scratch window runs, tt).
+
+**ADMIT's opening moves with the process corner.** ADMIT switches when the slow first-stage ramp
+crosses an NMOS threshold, which follows Vt, while the ring's stages switch near mid-rail, so the
+earliest capture is about 0.07 T at ss_hot and 0.12 T at ff_cold. With the old fine DAC and divider
+this gave a capture of only -3.45% of T at ss_hot, N = 16, and a 39.20% pulse at ff_cold (glitch
+bench). It stands open: the second stage must switch near mid-rail.
 
 ## 3. Detector
 
@@ -170,3 +225,26 @@ the total width, so every bit uses the same single-finger unit repeated by `m`.
 
 **A long output inverter.** L = 0.3 µm in the output inverter added 52 to 77 ps at ss_hot, so it
 stays at minimum length.
+
+## 7. Divider
+
+**The first cut was too large for the closed loop.** The 407-transistor divider made three
+quarters of the all-transistor loop's run time. The new one has 185: a three-flop thermometer
+prescaler dividing by 2, 3 or 4, a Johnson pair counting four slow cycles, and the old output
+latches. In the same closed ring run (DCO, divider, latch, 200 ns, tt) the CPU time fell from
+62.5 s to 37.3 s, and the divider bench counts every band exactly at N = 8 and 16 at the three
+corners.
+
+**Flops too slow at the top band.** With the flops on a heavily loaded taper node, MARK rose 152 ps
+and CKDIV 213 ps after CK's fall at 1.6 GHz, ff_cold (standalone, pulse-source CK), against a
+313 ps half period. The slow clock moved off that node, the mark gate became a NOR after a NAND, and
+the CKDIV latch got a second fast input.
+
+**A two-stage clock taper overloaded the first clock node.** MARK came 128 ps (tt) and 158 ps
+(ss_hot) after CK's fall at 800 MHz, against 117 and 143 ps for the old cell. The four-stage taper
+is back (118 and 149 ps).
+
+**False miscounts from a coarse time step.** With steps of a sixteenth of a period, up to 230 ps in
+the slow bands, the divider bench counted 12 to 15 at N = 16 in bands 0 to 10, because the steps
+misplaced a prescaler shift. Band 0 counts 16 exactly at 100 ps and 20 ps steps, and the bench caps
+its step at 80 ps.
