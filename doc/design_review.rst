@@ -30,7 +30,7 @@ run that covers it and whether that test exists in the project yet.
        run, and the window closes when CK is high and F low.
      - glitch bench, steady injection at N = 8 and 16 (injected high time
        against its neighbours); loop bench spur
-     - yes, as make targets
+     - yes, in CI
    * - R2
      - A window opened on CKN's rise raced F's natural fall at ss_hot, and a
        reference already high left a 33% pulse at N = 8.
@@ -39,7 +39,7 @@ run that covers it and whether that test exists in the project yet.
        admitted only from ADMIT, a stage-3 replica one gate early.
      - glitch bench, reference stepped across the window in 25 ps steps at
        N = 8 and 16, every corner
-     - yes, as a make target
+     - yes, in CI
    * - R3
      - The bands missed 400 MHz at ff_cold once the MIM corner and layout
        were counted.
@@ -48,7 +48,8 @@ run that covers it and whether that test exists in the project yet.
        880 MHz or more at ss_hot), and a divider that counts the top band.
      - dco bench and div bench at every corner (schematic now, extracted
        later)
-     - dco bench in CI, div bench as a make target
+     - dco and div benches in CI on the schematic; the extracted DCO is
+       not drawn yet
    * - R4
      - A binary MIM bank gives steps equal in period, so 800 MHz had no band
        at ss_hot and switched-off residue opened gaps at tt.
@@ -103,8 +104,9 @@ run that covers it and whether that test exists in the project yet.
      - medium
      - A short transistor loop run with block runs side by side, and a
        fallback with a fine-code motion check.
-     - loop bench prints its steps and run time (make lock)
-     - yes; the all-transistor run still exceeds 30 minutes
+     - loop bench prints the steps, run time and CPU cost of each run
+     - yes, in CI (settling and transistor runs); the whole transistor loop
+       from preset codes is make lock
    * - R11
      - Six DTC bits could not give 4 ps and 250 ps at every corner.
      - medium
@@ -198,3 +200,108 @@ where it does not.
        budget and rj_ps.
      - model bench jitter budget
      - no
+
+3. Review of the first landing
+==============================
+
+The first landing was reviewed by reading every netlist and bench, running
+CI on a clean clone and rerunning the glitch bench's reference sweep at tt.
+The cases below are faults of the plan or of the first cut, each with the
+fix now in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 26 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - F1
+     - At tt and N = 16 the reference raised CK only 19 ps ahead of the
+       ring's natural rise (80 ps at N = 8), and CK followed the reference
+       only from 44 ps after it, because the reference path to CK was about
+       200 ps slower than F's. A late ring was never advanced, and the
+       phase error grew 70 ps a cycle with injection on.
+     - high
+     - Capture from 0.04 T early to 0.2 T late at least, slope 1 ± 0.1,
+       ADMIT sharp and ahead, the reference path to CK about as fast as F's.
+     - glitch bench: capture_early_pct, capture_late_pct and the slope at
+       N = 8 and 16, every corner, held by project rows
+     - yes, in CI
+   * - F2
+     - A 1.7 pF hold capacitor on each mirror gate made a fine-code step
+       settle in 25 ns, and the loop filter used each decision a reference
+       cycle late, so PLL mode limit-cycled by about 700 ps.
+     - high
+     - A code step settles to within 10% in 2 ns, and the decision is used
+       in the period that made it.
+     - dco bench fine_settle_ns for 64 and 512 LSB steps (project row);
+       loop filter testbench latency check
+     - yes, in CI
+   * - F3
+     - The all-transistor closed loop cost about 3.4 s per simulated ns,
+       three quarters of it in the 407-device divider, so no loop row could
+       be judged in CI.
+     - high
+     - A divider of 200 devices or fewer, the decoder in the logic, and the
+       specification's two loop runs in CI at every corner.
+     - div bench device count and cost; loop bench run time and cost per
+       simulated ns for each run
+     - yes, in CI
+   * - F4
+     - The glitch row and the rows edge_count, divider_range and
+       detector_sign were judged only by make targets that CI never ran.
+     - medium
+     - The glitch and divider benches run in CI at three corners.
+     - every row and project row in the CI's signoff run
+     - glitch and divider benches in CI; detector_sign still a make
+       target
+   * - F5
+     - The top band reaches 1141 MHz at ss_hot on the schematic, short of
+       the 880 MHz asked of the extracted DCO at the worst extraction ratio.
+     - medium
+     - The ring's drawn wiring is estimated before layout and the top band
+       keeps its margin; the layout work re-measures and resizes.
+     - dco bench on the extracted DCO at ss_hot
+     - no, layout not drawn
+   * - F6
+     - Opening the admission 0.1 T ahead of a 0.5 T low phase is exactly
+       40%, and a fixed gate delay in ADMIT's path that leaves 0.09 T at
+       N = 16 leaves 0.11 T at N = 8, a 38% pulse.
+     - high
+     - ADMIT 0.07 to 0.08 T ahead with an edge of 0.02 T or less, from
+       starved stages that scale with T; CK's natural low phase 0.49 T or
+       more; a time-out of 0.25 T or more.
+     - dco bench ck_low_pct and admit_lead_pct at N = 8 and 16; glitch bench
+       capture ends and min_pulse_pct
+     - yes, in CI
+   * - F7
+     - A transistor run started from the behavioural ring's codes carries
+       about a 0.2% fit error, 36 to 40 ps of offset at the start.
+     - high
+     - The transistor run takes its fine code from two transistor DCO runs
+       with the loop's loads, and fails if the phase drifts more than 4 ps a
+       cycle or the code moves more than 1 LSB before its step.
+     - loop bench transistor run, both checks printed
+     - yes, in CI
+   * - F8
+     - Twelve transistor cycles could not hold both a settled phase step and
+       a settled injected measurement.
+     - high
+     - The transistor run measures with injection on once the code holds,
+       then steps the reference with injection off and runs until the phase
+       settles, failing if the run ends first.
+     - loop bench transistor run, cycles used printed
+     - yes, in CI
+   * - F9
+     - Blocks clocked on the reference's rise could read BB while it
+       changes, a few LSB from balance.
+     - medium
+     - BB is sampled only on the reference's fall, and the DTC code changes
+       on that fall too.
+     - loop filter testbench; logic bench with BB at both ends of the DTC's
+       delay range
+     - partly: the filter testbench; the logic bench is not built
