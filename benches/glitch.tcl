@@ -17,12 +17,13 @@ set edge_time         100e-12
 set ratios            {8 16}
 set detune            0.005
 set step_size         25e-12
-# Steps ahead of and behind the steady place, for each ratio in turn; the
-# early runs are longer because a ring tuned a little fast meets every
-# reference late.
+# Steps ahead of and behind the steady place, for each ratio in turn.  An
+# early deck holds fewer steps because every early step is followed by a
+# return window.
 set steps_early       {20 14}
 set steps_late        {35 18}
 set steps_per_deck    12
+set early_per_deck    5
 set held_windows      2
 set copy_edges        8
 set steps_per_cycle   40
@@ -597,16 +598,27 @@ foreach ratio $ratios early $steps_early late $steps_late {
     set inject [list 1 [list 2 $half 0] [list 3 $half 1]]
     add_deck steady_$ratio steady $ratio tuned $windows $inject [list [lindex $phases 0] $held_windows]
 
-    # The reference stepped across the window in 25 ps steps.  Each step is
-    # taken from the previous reference, which the ring follows while it is
-    # captured, and every step is measured against the ring's own F fall, so
-    # a step outside the capture range only shifts the offsets that follow.
+    # The reference stepped across the window in 25 ps steps.  A late step
+    # is taken from the previous reference, which the ring follows while it
+    # is captured, so the late side sweeps window by window.  The early side
+    # ends inside the sweep, and a ring that no longer follows would see the
+    # reference walk through its whole period, wrap to the late side and
+    # leave reference periods short of N cycles.  So every early step is
+    # followed by a return window one period after the unshifted reference,
+    # which puts the reference back on the ring's grid whether or not the
+    # step moved the ring.  Every step is measured against the ring's own F
+    # fall.
     set chunks {}
-    foreach {count sign} [list $early -1 $late 1] {
+    foreach {count sign size} [list $early -1 $early_per_deck $late 1 $steps_per_deck] {
         set offsets {}
         for {set index 1} {$index <= $count} {incr index} {
-            lappend offsets [expr {$sign * $index * $step_size}]
-            if {[llength $offsets] == $steps_per_deck || $index == $count} {
+            set offset [expr {$index * $step_size}]
+            if {$sign < 0} {
+                lappend offsets [list test -$offset] [list return $offset]
+            } else {
+                lappend offsets [list test $offset]
+            }
+            if {$index % $size == 0 || $index == $count} {
                 lappend chunks $offsets
                 set offsets {}
             }
@@ -617,7 +629,7 @@ foreach ratio $ratios early $steps_early late $steps_late {
     set chunk 0
     foreach offsets $chunks {
         set windows {{capture 0} {steady 0} {copy 0} {steady 0}}
-        foreach offset $offsets { lappend windows [list test $offset] }
+        lappend windows {*}$offsets
         add_deck sweep_${ratio}_$chunk sweep $ratio tuned $windows [list 1 [list 1 $half 0] [list 2 $half 1]] {}
         incr chunk
     }
@@ -741,6 +753,22 @@ foreach ratio $ratios {
     spice::figure r1_step_ps_$ratio [expr {$worst_step * 1e12}] %.1f
 }
 
+# Slopes of CK's rise against the reference from one step to the steps
+# first to last that lie at least span away, or "bad" if one is off 1 by
+# more than 0.1.
+proc slopes_to {steps index first last span} {
+    lassign [lindex $steps $index] offset_a rise_a
+    set slopes {}
+    for {set other $first} {$other <= $last} {incr other} {
+        lassign [lindex $steps $other] offset_b rise_b
+        if {abs($offset_b - $offset_a) < $span} continue
+        set slope [expr {($rise_b - $rise_a) / ($offset_b - $offset_a)}]
+        if {abs($slope - 1) > 0.1} { return bad }
+        lappend slopes $slope
+    }
+    return $slopes
+}
+
 # Capture range.  Each test window gives the reference and CK's rise, both
 # against F's fall in that window, which marks the ring's natural edge even
 # when CK's rise is replaced.  The offset is counted from the locked point,
@@ -772,29 +800,32 @@ foreach ratio $ratios {
 
     # CK's delay from the reference moves by a few picoseconds with the
     # ring's history, a tenth of a step, so the slope is taken between steps
-    # at least 0.04 T apart.  The range grows from the locked point one step
-    # at a time while every such pair inside it keeps the slope.
+    # at least 0.04 T apart.  The range is the widest run of steps around the
+    # locked point in which every such pair keeps the slope.  Growing one side
+    # first would let a step closer than 0.04 T to every other pass unchecked
+    # and then stop the other side.
     set span [expr {0.04 * $period}]
     set first $centre
     set last $centre
     set pair_slopes {}
-    foreach side {-1 1 -1 1} {
-        while 1 {
-            set next [expr {$side < 0 ? $first - 1 : $last + 1}]
-            if {$next < 0 || $next >= [llength $steps]} break
-            lassign [lindex $steps $next] offset_a rise_a
-            set added {}
-            set good 1
-            for {set index $first} {$index <= $last} {incr index} {
-                lassign [lindex $steps $index] offset_b rise_b
-                if {abs($offset_b - $offset_a) < $span} continue
-                set slope [expr {($rise_b - $rise_a) / ($offset_b - $offset_a)}]
-                if {abs($slope - 1) > 0.1} { set good 0; break }
-                lappend added $slope
-            }
-            if {!$good} break
-            lappend pair_slopes {*}$added
-            if {$side < 0} { set first $next } else { set last $next }
+    set base {}
+    for {set start $centre} {$start >= 0} {incr start -1} {
+        set added [slopes_to $steps $start [expr {$start + 1}] $centre $span]
+        if {$added eq "bad"} break
+        lappend base {*}$added
+        set run $base
+        set end $centre
+        while {$end + 1 < [llength $steps]} {
+            set added [slopes_to $steps [expr {$end + 1}] $start $end $span]
+            if {$added eq "bad"} break
+            lappend run {*}$added
+            incr end
+        }
+        set width [expr {[lindex $steps $end 0] - [lindex $steps $start 0]}]
+        if {$width > [lindex $steps $last 0] - [lindex $steps $first 0]} {
+            set first $start
+            set last $end
+            set pair_slopes $run
         }
     }
     set index 0
