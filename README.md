@@ -35,31 +35,40 @@ steers the ring's fine DAC until the replaced edge and the reference coincide.
 
 ## 2. Results
 
-The figures below are the state of the first transistor-level build. Each names its bench, its
-corner and what was simulated: the blocks' hand-written schematics (no layout yet), or behavioural
-stand-ins from `model/` where a block is marked so. The transistor loop has not locked yet; the
-open rows and their reasons are in `signoff/pending`.
+The figures below come from the CI's sign-off run of this build, which simulates the blocks'
+hand-written schematics (no layout yet) at each corner. The loop bench makes two runs a corner: a
+settling run with the ring and divider behavioural (fitted at that corner to the transistor DCO and
+divider) and every other block on transistors, and a transistor run with every block on
+transistors. The DTC trim is not built, so both loop runs hold the DTC at its reset code. Open rows
+and their reasons are in `signoff/pending`.
 
-| figure                              | tt        | ss_hot    | ff_cold   | run                                                   |
-|-------------------------------------|-----------|-----------|-----------|-------------------------------------------------------|
-| lowest band, fine 0 (MHz)           | 235.8     | 232.6     | 274.0     | dco bench, transistors (DCO, bias)                    |
-| highest band, fine 1023 (MHz)       | 1171      | 1140      | 1239      | dco bench, transistors (DCO, bias)                    |
-| least band overlap over 400-800 (%) | 46.6      | 40.1      | 52.5      | dco bench, transistors (DCO, bias)                    |
-| largest band step / fine span       | 0.58      | 0.65      | 0.52      | dco bench, transistors (DCO, bias)                    |
-| fine LSB at 800 MHz (kHz)           | 130.8     | 117.5     | 135.2     | dco bench, transistors (DCO, bias)                    |
-| ring power at 800 MHz (mW)          | 2.61      | 2.67      | 2.68      | dco bench, transistors (DCO, bias)                    |
-| fine code step settling (ns)        | 1.47      | 1.88      | 1.65      | dco bench, transistors (DCO, bias)                    |
-| shortest CK pulse (% of period)     | 47.45     | not run   | not run   | glitch bench, transistors (DCO before its last sizing, latch, divider, bias) |
-| periods without exactly N CK rises  | 1         | not run   | not run   | glitch bench, same run                                |
-| lock with injection, N = 16         | yes       | yes       | yes       | loop bench, settling run; ring and divider behavioural, fitted to the transistors |
-| detector phase error, last 32 cycles (ps) | -8.3 worst | 3.4 worst | -8.5 worst | same settling run                                 |
-| untrimmed offset, one injection (ps) | 39.7     | 40.7      | 50.0      | same settling run                                     |
-| lock with injection, N = 16         | no        | no        | no        | loop bench, transistor run; every block on transistors |
-| phase drift with injection (ps a cycle) | -9.5  | 18.9      | 7.3       | same transistor run, limit 4                          |
-| spur, not locked (dBc)              | -32.5     | -34.2     | -28.7     | same transistor run                                   |
-| supply power, not locked (mW)       | 2.96      | 2.92      | 3.10      | same transistor run                                   |
-| detector sign errors, ±9.9 ns       | 0 of 63   | not run   | not run   | detector bench; DCO and divider behavioural           |
+| figure                                       | tt | ss_hot | ff_cold | run |
+|----------------------------------------------|----|--------|---------|-----|
+| lowest band, fine 0 (MHz)                    | 233.1 | 229.0 | 268.3 | dco bench, transistors (DCO, bias) |
+| highest band, fine 1023 (MHz)                | 1135 | 1119 | 1181 | dco bench, transistors (DCO, bias) |
+| least band overlap over 400-800 (%)          | 51.7 | 43.4 | 55.9 | dco bench, transistors (DCO, bias) |
+| fine-code step settling to 10% (ns)          | 1.50 | 2.34 | 1.44 | dco bench, transistors (DCO, bias) |
+| ring power at 800 MHz (mW)                   | 3.17 | 3.24 | 3.38 | dco bench, transistors (DCO, bias) |
+| bands miscounted at N = 8 and 16             | 0 | 0 | 0 | div bench, transistors (divider, DCO, bias) |
+| divider transistors                          | 185 | 185 | 185 | div bench, netlist |
+| shortest CK pulse (% of period)              | 44.8 | 47.4 | 42.9 | glitch bench, transistors (DCO, latch, divider, bias) |
+| periods without exactly N CK rises           | 0 | 0 | 0 | glitch bench, same run |
+| capture, N = 8, early end (% of T)           | -4.31 | -0.60 | -6.30 | glitch bench, same run |
+| capture, N = 8, late end (% of T)            | 33.9 | 32.2 | 31.9 | glitch bench, same run |
+| capture, N = 16, early end (% of T)          | -3.03 | 0.74 | -6.38 | glitch bench, same run |
+| capture, N = 16, late end (% of T)           | 39.3 | 32.2 | 40.9 | glitch bench, same run |
+| lock, both loop runs                         | yes | yes | no (see pending) | loop bench |
+| lock, whole loop on transistors, 32 cycles   | yes | not run | not run | make lock (loop bench, full run from preset codes and 200 ps) |
+| detector phase error, last 32 cycles (ps)    | -8.60 | -5.40 | no figure | loop bench, settling run |
+| untrimmed offset, one injection (ps)         | 40.3 | 49.1 | no figure | loop bench, settling run |
+| phase drift with injection (ps a cycle)      | -1.97 | -1.33 | 0.31 | loop bench, transistor run |
+| injected edge offset, untrimmed (ps)         | 6.10 | -22.8 | 22.5 | loop bench, transistor run |
+| reference spur at CLKOUT (dBc)               | -39.0 | -50.7 | -33.9 | loop bench, transistor run (-30.1 at tt in make lock) |
+| supply power with injection (mW)             | 4.07 | 4.09 | 4.36 | loop bench, transistor run (4.07 at tt in make lock) |
+| cycles to settle after a 100 ps step         | 4 | 1 | 4 | loop bench, transistor run, PLL mode |
 
+Every figure that misses a row is listed with its cause in `signoff/pending`, together with the
+rows whose parts are not built yet (trim, model, logic, flow).
 
 ## 3. Setting up
 
@@ -73,11 +82,11 @@ make lock    # the whole loop on transistors from preset codes at tt, printing i
 make test    # the loop filter testbench and the measurement tests
 ```
 
-`make plots` redraws `doc/plots/dco_tuning_tt.png` from the dco bench at tt, and the lock transient
-once a locked loop run exists. `make signoff` runs the whole sign-off, `make dco-tt` (any of `dco div glitch detector loop lock` and
-`tt ss_hot ff_cold`) runs one bench at one corner.
-CI runs `.ci/run`, which installs what is missing, runs the tests and `signoff run`, and prints the
-open items.
+`make plots` redraws `doc/plots/dco_tuning_tt.png` from the dco bench at tt. `make signoff` runs
+the whole sign-off, and `make dco-tt` (any of `dco div glitch loop detector lock` and `tt ss_hot
+ff_cold`) runs one bench at one corner. The dco, div, glitch and loop benches run in CI; `make lock`
+and the detector bench take longer and run from `benches/long.toml`. CI runs `.ci/run`, which
+installs what is missing, runs the tests and `signoff run`, and prints the open items.
 
 ## 4. Layout of the repository
 

@@ -10,8 +10,10 @@ with the reference, both through equal delay-trim cells, and a digital loop filt
 code until the two coincide. With injection off the same loop runs as a bang-bang PLL with a
 proportional path, which is how it acquires.
 
-This issue of the datasheet covers the first transistor-level build at the typical corner. Rows of
-the specification that are not met yet are listed in `signoff/pending` with their reasons.
+This issue of the datasheet covers the transistor-level build with the two-sided injection window,
+the fast fine DAC and the 185-transistor divider, simulated on the blocks' schematics at three
+corners. The logic beyond the loop filter, the model, the DTC trim and the layout are not built yet.
+Rows of the specification that are not met yet are listed in `signoff/pending` with their reasons.
 
 ## 2. Operating conditions
 
@@ -34,13 +36,27 @@ significant bit first.
 
 | block      | ports (in -> out)                                      | function                                              |
 |------------|--------------------------------------------------------|-------------------------------------------------------|
-| crisp_dco  | REF SEL SELB B[4:0] F[9:0] IB CKDIV -> CK F EDGE ADMIT | mux stage, two starved stages, MIM band bank, fine DAC |
+| crisp_dco  | REF SEL SELB B[4:0] T[15:1] L[5:0] IB CKDIV -> CK F EDGE ADMIT | mux stage, two starved stages, MIM band bank, fine DAC |
 | crisp_div  | CK N[4:0] INJ_EN RESTART -> MARK CKDIV                 | TSPC divide-by-N, marks the edge to be replaced        |
 | crisp_sel  | MARK CK F ADMIT -> SEL SELB                            | NAND SR latch that opens the mux for the marked edge   |
 | crisp_dtc  | REF D[6:0] -> REFD                                     | two inverters with 127 switched gate loads             |
 | crisp_bbpd | REFD EDGE -> BB                                        | TSPC flip-flop, BB = 1 when the ring is early          |
 | crisp_bias | EN -> IB                                               | beta-multiplier current with start-up and filter       |
 | crisp_buf  | CK -> CLKOUT                                           | two tapered inverters into 50 fF                       |
+
+The fine code reaches the DCO as fifteen thermometer lines for its four MSBs (T1..T15, each a
+64-LSB current cell) and six binary lines (L0..L5); the decoder is in the loop filter. Each cell is
+a cascoded PMOS source that steers its current into the VN diode or into a dump held near VN, and
+the diodes carry enough current that a code step settles within a ring cycle or two, with no hold
+capacitor on the starve lines.
+
+The mux is CK = NOT(F·SELB + REFB·SEL) with REFB = NAND(REF, SEL). The ring's pull-up (SEL, F) and
+the injection pull-up (ADMIT, REFB) are separate 2-stacks of one size, and SELB sits only in the
+pull-down. In the marked cycle the latch opens after CK's fall while F is still high. ADMIT, two
+starved stages from CK with a share of the band bank, holds CK low until shortly before the ring's
+natural rise, so a reference that comes early or late moves CK's rise with it. A slow copy of
+ADMIT's first stage raises ADMIT again as the time-out, and the latch closes when F falls with CK
+high or ADMIT high, so F's own rise ends the high phase.
 
 The EDGE tap of the DCO is set by the ring's F falling while CKDIV is high and holds until CKDIV
 falls, so the detector sees only the marked cycle and tells early from late over half a reference
@@ -69,97 +85,144 @@ The code clamps at 0 and 1023, and rail_low and rail_high flag an integral path 
 
 ## 5. Results
 
-The DCO's tuning range was measured at every corner by the dco bench, which runs crisp_dco with
-crisp_bias on transistors (schematic, no layout). A code step is 64 or 512 LSB about code 512 in
-the band holding 800 MHz, up and down at two ring phases, and its settling time is the slowest
-case, read where the cycle-by-cycle frequency (placed at each cycle's midpoint) enters 10% of the
-step for good. The window phases are taken at fine code 512 in the bands holding 400 and 800 MHz.
-The results are listed below.
+Every figure below comes from the CI's sign-off run of this build (`signoff run`), which simulates
+the blocks' hand-written schematics, with estimated wire loads and no layout, at each corner.
 
-| figure                                   | tt    | ss_hot | ff_cold |
-|------------------------------------------|-------|--------|---------|
-| lowest band at fine code 0 (MHz)         | 235.8 | 232.6  | 274.0   |
-| highest band at fine code 1023 (MHz)     | 1171  | 1140   | 1239    |
-| least overlap of adjacent bands (%)      | 46.6  | 40.1   | 52.5    |
-| largest band step over the fine span     | 0.58  | 0.65   | 0.52    |
-| band holding 800 MHz                     | 27    | 26     | 26      |
-| fine LSB at 800 MHz (kHz)                | 130.8 | 117.5  | 135.2   |
-| ring power at 800 MHz (mW)               | 2.61  | 2.67   | 2.68    |
-| ADMIT lead over F at 800 MHz (ps)        | 41    | 30     | 64      |
-| fine code step settling to 10% (ns)      | 1.47  | 1.88   | 1.65    |
-| CK natural low phase, N = 8 and 16 (%)   | 51.2, 51.4 | 51.4, 52.5 | 51.3, 51.2 |
-| ADMIT lead, N = 8 and 16 (% of T)        | 4.6, 3.2 | 3.6, 2.4 | 5.8, 5.0 |
-| smallest step across a carry (LSB)       | 1.01  | 0.97   | 1.00    |
+### 5.1 Ring DCO
 
-The divider has 185 transistors: a thermometer prescaler that divides by 2, 3 or 4, a Johnson
-pair that counts four slow cycles, and the two output latches. The div bench runs it with
-crisp_dco and crisp_bias on transistors at the top fine code of every band, one divider at N = 8
-and one at N = 16 on the same ring, and counts the CK rises in each CKDIV and MARK period. Its
-cost figure is the CPU time per simulated ns of the DCO with one divider at band 27 (fine code
-512). In one session at tt that run took 0.596 s a simulated ns with the first cut of the
-divider (407 transistors), 0.361 s with this one and 0.135 s with the DCO alone. The bench's
+The dco bench runs crisp_dco with crisp_bias on transistors. A code step is 64 or 512 LSB about code
+512 in the band holding 800 MHz, up and down at two ring phases, and its settling time is the slowest
+case, read where the cycle-by-cycle frequency enters 10% of the step for good. The window phases are
+taken at fine code 512 in the bands holding 400 and 800 MHz. The results are listed below.
+
+| figure                                   | tt | ss_hot | ff_cold |
+|------------------------------------------|----|--------|---------|
+| lowest band at fine code 0 (MHz)         | 233.1 | 229.0 | 268.3 |
+| highest band at fine code 1023 (MHz)     | 1135 | 1119 | 1181 |
+| least overlap of adjacent bands (%)      | 51.7 | 43.4 | 55.9 |
+| largest band step over the fine span     | 0.53 | 0.59 | 0.49 |
+| band holding 800 MHz                     | 28 | 27 | 27 |
+| fine LSB at 800 MHz (kHz)                | 145.5 | 123.2 | 141.2 |
+| ring power at 800 MHz (mW)               | 3.17 | 3.24 | 3.38 |
+| fine code step settling to 10% (ns)      | 1.50 | 2.34 | 1.44 |
+| smallest step across a carry (LSB)       | 1.01 | 0.97 | 0.99 |
+| CK natural low phase, N = 8 (%)          | 51.8 | 51.1 | 53.2 |
+| CK natural low phase, N = 16 (%)         | 50.2 | 51.5 | 51.2 |
+| ADMIT's fall ahead of F's, N = 8 (% of T)  | -3.14 | -4.90 | -2.16 |
+| ADMIT's fall ahead of F's, N = 16 (% of T) | -1.93 | -3.46 | 0.01 |
+
+ADMIT reaches CK faster than F does, so its own fall against F's understates the admission. The
+glitch bench's held-reference cases give the admission at CK itself (section 5.3).
+
+### 5.2 Divider
+
+The divider has 185 transistors: a thermometer prescaler that divides by 2, 3 or 4, a Johnson pair
+that counts four slow cycles, and the two output latches. The div bench runs it with crisp_dco and
+crisp_bias on transistors at the top fine code of every band, one divider at N = 8 and one at N = 16
+on the same ring, and counts the CK rises in each CKDIV and MARK period. Its cost figure is the CPU
+time per simulated ns of the DCO with one divider at band 27 (fine code 512); with the first cut of
+the divider (407 transistors) the same run took 0.596 s a simulated ns at tt. The results are listed
+below.
+
+| figure                                     | tt | ss_hot | ff_cold |
+|--------------------------------------------|----|--------|---------|
+| bands miscounted at N = 8 and 16           | 0 | 0 | 0 |
+| transistors                                | 185 | 185 | 185 |
+| CPU time per simulated ns (s)              | 0.55 | 0.53 | 0.76 |
+
+### 5.3 Injection window
+
+The glitch bench runs crisp_dco, crisp_sel, crisp_div and crisp_bias on transistors at N = 8 and 16:
+steady injection, the reference stepped across the window in 25 ps steps, injection enabled and
+disabled at eight phases with the ring detuned 0.5%, and the reference held high or low from
+(k + 0.5)/8 of its period. The capture range is the widest run of reference steps about the locked
+point over which every pair of steps at least 0.04 T apart moves CK's rise with a slope of 1 ± 0.1,
+in parts of the ring period T. A late end read at the last step of the sweep is a lower bound. The
 results are listed below.
 
-| figure                                     | tt     | ss_hot | ff_cold |
-|--------------------------------------------|--------|--------|---------|
-| bands miscounted at N = 8 and 16           | 0      | 0      | 0       |
-| fastest band counted exactly (MHz)         | 1186.7 | 1124.2 | 1288    |
-| CPU time per simulated ns (s)              | 0.345  | 0.395  | 0.309   |
-| bench run time, two runs at once (minutes) | 5.2    | 4.6    | 12.2    |
+| figure                                           | tt | ss_hot | ff_cold |
+|--------------------------------------------------|----|--------|---------|
+| shortest CK pulse (% of period)                  | 44.8 | 47.4 | 42.9 |
+| periods without exactly N CK rises               | 0 | 0 | 0 |
+| capture early end, N = 8 (% of T)                | -4.31 | -0.60 | -6.30 |
+| capture late end, N = 8 (% of T)                 | 33.9 | 32.2 | 31.9 |
+| capture early end, N = 16 (% of T)               | -3.03 | 0.74 | -6.38 |
+| capture late end, N = 16 (% of T)                | 39.3 | 32.2 | 40.9 |
+| least slope, N = 8                               | 0.94 | 0.93 | 0.95 |
+| largest slope, N = 8                             | 1.04 | 1.04 | 1.03 |
+| least slope, N = 16                              | 0.95 | 0.95 | 0.91 |
+| largest slope, N = 16                            | 1.04 | 1.02 | 1.07 |
+| admission with the reference held high, N = 8 (% of T)  | -4.43 | -1.59 | -6.91 |
+| admission with the reference held high, N = 16 (% of T) | -4.95 | -2.34 | -7.37 |
+| time-out with the reference held low, N = 8 (% of T)    | 82.5 | 95.7 | 80.1 |
+| time-out with the reference held low, N = 16 (% of T)   | 118.6 | 137.2 | 107.7 |
 
-The loop was closed at tt in the loop bench, first with every block behavioural and then with
-blocks on transistors one at a time. With bias, buffer, DTCs, detector and latch on transistors
-and the DCO and divider behavioural, the loop locked with injection: over the last 32 reference
-cycles the worst detector phase error was -8.9 ps and the fine code stayed at 588 to 589. With
-the DCO also on transistors the loop did not lock, first because the mux ran the ring 1.4% fast
-while REF was high and, after REFB was gated by SEL, because the fine DAC settles slowly and the
-injection did not take hold (section 1 of `doc/failures.md`). The fine DAC has since been
-rebuilt to settle within a ring cycle, and the loop has not been rerun with it. The
-specification's offset, spur and power rows therefore have no locked figure yet; the supply power
-of that unlocked run was 2.39 mW, 1.86 mW of it in the DCO.
-The loop bench makes two runs at each corner, side by side, after a band and code search of the
-transistor DCO with the loop's loads. The settling run has the ring and divider behavioural, fitted
-from the search's band ends, a transistor divider run and ADMIT's lead, and every other block on
-transistors. It starts from the model's own searched code with a 200 ps phase error, settles in PLL
-mode, takes one injection for the untrimmed offset and then holds 32 cycles with injection. The
-transistor run has every block on transistors, starts in lock with injection from the fine code
-interpolated between two runs that bracket 800 MHz, measures eight injected cycles, then turns
-injection off and steps the reference by 100 ps. The results at tt are listed below; the trim is
-not built, so the DTC stays at code 64 in both runs.
+### 5.4 Loop
 
-| figure                                             | value   | run                          |
-|----------------------------------------------------|---------|------------------------------|
-| searched band and fine code                        | 27, 452 | search, transistors          |
-| fine LSB at 800 MHz (kHz)                          | 122.4   | search, transistors          |
-| lock with injection, last 32 cycles                | yes     | settling run                 |
-| worst detector phase error, last 32 cycles (ps)    | -8.3    | settling run                 |
-| fine code, last 32 cycles                          | 504-505 | settling run                 |
-| untrimmed offset, one injection (ps)               | 39.7    | settling run                 |
-| offset with injection held (ps)                    | 52.9    | settling run                 |
-| detector phase error with injection (ps)           | 358     | transistor run               |
-| phase drift with injection (ps a cycle)            | -9.5    | transistor run, limit 4      |
-| periods without exactly 16 CK rises                | 0       | transistor run               |
-| spur at CLKOUT (dBc)                               | -32.5   | transistor run, not locked   |
-| supply power (mW)                                  | 2.96    | transistor run, not locked   |
-| settled after the 100 ps step                      | no      | transistor run               |
+The loop bench searches the band and fine code of the transistor DCO with the loop's loads, then
+makes two runs side by side at N = 16. The settling run has the ring and divider behavioural, fitted
+from the search's band ends, a transistor divider run and the admission lead measured at CK with
+the reference held high, and every other block on transistors. It starts from the model's own
+searched code with a 200 ps phase error, settles in PLL mode, takes one injection for the untrimmed
+offset and then holds 32 cycles with injection. The transistor run has every block on transistors
+and starts in lock with injection, from the fine code interpolated between two transistor runs that
+bracket 800 MHz. It measures eight injected cycles, then turns injection off, steps the reference by
+100 ps and runs PLL mode until the phase error stays inside its limit-cycle band. The trim is not
+built, so the DTC stays at code 64 in both runs. The results are listed below.
 
-The transistor run does not hold lock. With injection on, the ring's natural edge came about 340 ps
-after REFD in every cycle, and after the step PLL mode ran the phase error out to -1.2 ns, because
-the fine DAC settles in about 25 ns and the injection does not take hold (section 1 of
-`doc/failures.md`). Of the 2.96 mW, the DCO took 1.88 mW and the divider 0.51 mW. The settling run
-took 5.2 minutes at 0.10 s of CPU per simulated nanosecond, the transistor run 9.2 minutes at
-0.70 s per nanosecond, and the whole bench 18.4 minutes at tt with no other corner beside it. At
-ff_cold the settling run also held lock (worst -8.5 ps, untrimmed offset 50.0 ps) and the
-transistor run did not (injected phase error 257 ps, drifting 7.3 ps a cycle), in 20.4 minutes.
+| figure                                             | tt | ss_hot | ff_cold |
+|----------------------------------------------------|----|--------|---------|
+| lock, both runs                                    | yes | yes | no |
+| searched band                                      | 28 | 27 | 27 |
+| worst detector phase error, last 32 cycles (ps)    | -8.60 | -5.40 | no figure |
+| untrimmed offset, one injection (ps)               | 40.3 | 49.1 | no figure |
+| offset with injection held (ps)                    | 53.2 | 47.0 | no figure |
+| settling run, CPU s per simulated ns               | 0.13 | 0.12 | no figure |
+| detector phase error with injection (ps)           | 28.6 | 111.9 | -49.6 |
+| phase drift with injection (ps a cycle)            | -1.97 | -1.33 | 0.31 |
+| injected edge against the ring's edges (ps)        | 6.10 | -22.8 | 22.5 |
+| periods without exactly 16 CK rises                | 0 | 0 | 0 |
+| reference spur at CLKOUT (dBc)                     | -39.0 | -50.7 | -33.9 |
+| supply power (mW)                                  | 4.07 | 4.09 | 4.36 |
+| DCO power (mW)                                     | 3.22 | 3.29 | 3.43 |
+| cycles to settle after the 100 ps step             | 4 | 1 | 4 |
+| model against transistors on the step (%)          | 75.0 | no figure | no figure |
+| transistor run, CPU s per simulated ns             | 0.66 | 0.51 | 0.76 |
 
-The glitch bench at tt, run with an earlier sizing of the DCO, gave a shortest CK pulse of 47.45%
-of the period and one reference period without exactly 16 CK rises. The detector bench, with the
-DCO and divider behavioural, found no decision of the wrong sign over 63 decisions with the marked
-edge up to 9.9 ns from REFD.
+At ff_cold the settling run stopped at its first model run, because the transistor latch came out of
+the operating point set and the behavioural ring's ADMIT has no time-out to release it, and the
+transistor run's code moved 2 LSB in its eight measured cycles, against 1, under the untrimmed
+detector offset of -49.6 ps. The model's step response differs from the transistor run's by 75% at
+tt, and at ss_hot and ff_cold the two responses did not both settle. These rows are open in
+`signoff/pending`.
+
+### 5.5 Whole loop on transistors
+
+`make lock` runs the whole loop with every block on transistors at tt, from the searched codes (band
+28, fine code 458, 799.71 MHz) and a 200 ps phase error: PLL mode, one injection at the DTC's reset
+code, then 32 cycles held with injection. It is outside CI because it takes 41.6 minutes, 32.0 of
+them in the closed run (120,116 time steps, 0.676 s of CPU per simulated ns). The results at tt are
+listed below.
+
+| figure                                             | value |
+|----------------------------------------------------|-------|
+| initial phase error (ps)                           | 200.3 |
+| lock with injection, last 32 cycles                | yes   |
+| worst detector phase error, last 32 cycles (ps)    | -13.1 |
+| fine code, last 32 cycles                          | 466-467 |
+| untrimmed offset, one injection (ps)               | 36.0  |
+| offset with injection held (ps)                    | 39.6  |
+| periods without exactly 16 CK rises                | 0     |
+| reference spur at CLKOUT (dBc)                     | -30.1 |
+| supply power (mW)                                  | 4.07  |
+| DCO power (mW)                                     | 3.22  |
+
+With the untrimmed offset of about 40 ps the spur sits at the specification's -30 dBc. The DTC trim,
+not built yet, must bring the offset under 30 ps and the spur down.
 
 ## 6. Open items
 
 Every row that is not met yet, and every part not built, is listed with its reason in
-`signoff/pending`. The benches that take longer than CI allows are run by make from
-`benches/long.toml` (`make lock`, `make glitch-tt` and the like).
+`signoff/pending`. The benches that take longer than CI allows, `make lock` and the detector bench,
+are run by make from `benches/long.toml`.
 

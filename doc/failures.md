@@ -81,6 +81,19 @@ tt; 283 ps at ff_cold), against about 80 ps for F-to-CK minus REF-to-CK in the m
 difference for the DTC trim to cancel. The tap's EY pull-up is 6 µm wide and its EX pull-down and
 output are larger, which gives 125 ps at tt and 99 ps at ff_cold (same scratch runs).
 
+**The behavioural ring hung at ff_cold (open).** In the loop bench's settling run at ff_cold the
+model's first free-running run gave no CK edge at all (CI sign-off run, loop bench, ff_cold). The
+transistor latch came out of the operating point set, which holds CK low in the window, and the
+model's ADMIT has no time-out, so nothing reset the latch. The transistor DCO's ADMIT rises again at
+its time-out and would release it. The model's ADMIT needs the same time-out.
+
+**The transistor run's code crept at ff_cold (open).** At ff_cold the ring held injection (drift
+0.31 ps a cycle, injected edge 22.5 ps from the ring's edges) but the detector read -49.6 ps in every
+cycle, so the integral path moved the code 2 LSB over the eight measured cycles, against 1 LSB, and
+the run does not count as locked (CI sign-off run, loop bench, ff_cold). The EDGE tap's delay and the
+mux's F-to-CK less REF-to-CK no longer cancel at ff_cold. The DTC trim, not built yet, is what must
+take this up.
+
 **The closed run with every block on transistors is too slow for CI.** With the 407-device
 divider, a step cost about four times as much as with the behavioural divider (370 s against 85 s
 for the same 108 ns search run). The closed loop of 92 reference cycles would take over an hour a
@@ -163,6 +176,22 @@ crosses an NMOS threshold, which follows Vt, while the ring's stages switch near
 earliest capture is about 0.07 T at ss_hot and 0.12 T at ff_cold. With the old fine DAC and divider
 this gave a capture of only -3.45% of T at ss_hot, N = 16, and a 39.20% pulse at ff_cold (glitch
 bench). It stands open: the second stage must switch near mid-rail.
+
+**An early sweep that walked the reference through the ring.** The glitch bench took each early
+step from the previous reference, so once the ring stopped following, every reference period was
+25 ps shorter than the last. With the old fine DAC the ring ran 0.4 to 1% fast, which hid it. With
+the ring on its searched frequency the reference walked through a whole ring period, wrapped to the
+late side before the window opened and left periods of N - 1 rises (count_errors 3, glitch bench,
+tt). Every early step is now followed by a window that puts the reference back on the ring's grid,
+and the capture range is the widest run about the locked point whose pairs all keep the slope
+(count_errors 0, glitch bench, tt).
+
+**A short time-out at ss_hot with the new fine DAC (open).** At ss_hot and N = 8 the time-out now
+raises CK only 9.7% of T after the natural rise, against 25% or more, and the admission opens only
+0.95% of T early, against 7 to 8% (glitch bench, ss_hot). CK stops following a late reference at
+about +9.5%, and the late sweep leaves periods of N + 1 rises (count_errors 3). The ADMIT and
+time-out chains are starved on VP and VN, which now carry the fine DAC's kickback ripple, and the
+chains were sized with the old DAC. They must be resized with the new one.
 
 ## 3. Detector
 
