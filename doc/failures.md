@@ -63,15 +63,15 @@ PLL's dither also moves the natural edge off its locked place by the detector's 
 cycle, which is now added back: -1.7 ps measured with the ring 41.4 ps late gives 39.7 ps, against
 52.9 ps with injection held (settling run, tt).
 
-**The injected transistor ring ran about 1.7% slow (open).** In the loop bench's transistor run at tt
+**The injected transistor ring ran about 1.7% slow.** In the loop bench's transistor run at tt
 the fine code (452) came from two runs with the loop's loads that gave 799.56 and 800.56 MHz at
 codes 448 and 456, but with injection on the ring's natural edge came about 340 ps after REFD in
 every reference cycle (358 ps on average, drifting -9.5 ps a cycle against the limit of 4), so the
 ring ran about 1.7% slow between injections. After injection was turned off and the reference
 stepped by 100 ps, the phase error ran out to -1.21 ns within ten cycles, with the ring now fast,
 while the fine DAC still settles in about 25 ns. At ss_hot the injected phase error was 798 ps,
-drifting 18.9 ps a cycle. The window and the DAC are being redesigned, and this run is the check
-for both.
+drifting 18.9 ps a cycle. With the two-sided window and the fast fine DAC the same run holds injection at tt
+(drift -1.97 ps a cycle, injected edge 6.1 ps from the ring's edges, CI sign-off run, loop bench).
 
 **The detector's zero sat 258 ps from the injected edge.** In the loop bench's transistor run at
 tt, with the new window the ring held injection (drift 0.28 ps a cycle, injected edge 11.4 ps from
@@ -192,6 +192,12 @@ raises CK only 9.7% of T after the natural rise, against 25% or more, and the ad
 about +9.5%, and the late sweep leaves periods of N + 1 rises (count_errors 3). The ADMIT and
 time-out chains are starved on VP and VN, which now carry the fine DAC's kickback ripple, and the
 chains were sized with the old DAC. They must be resized with the new one.
+
+**Fine DAC settling at ss_hot after the window's rework (open).** On its own the fast fine DAC
+settled in 1.88 ns at ss_hot (dco bench, old window). With the ADMIT and time-out chains, which are
+starved on the same VP and VN lines, and the wider EDGE tap on F, a 64 or 512 LSB step settles in
+2.34 ns there, against 2 ns (1.50 ns at tt, 1.44 ns at ff_cold, CI sign-off run, dco bench). The
+starve lines' impedance must be set again with the chains' load counted.
 
 ## 3. Detector
 
