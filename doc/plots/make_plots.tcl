@@ -1,14 +1,15 @@
 # ==============================================================================
 # make_plots.tcl -- DCO tuning and lock plots for the datasheet
 # ==============================================================================
-# Reads the tt runs of the dco and loop benches under build/signoff, running
-# a bench first where its folder is missing, and writes PNGs into doc/plots.
+# Reads the tt runs of the dco bench and of make lock under build/signoff,
+# running a bench first where its folder is missing, and writes PNGs into
+# doc/plots.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
 source benches/lib/measure.tcl
 
-set configs {dco signoff/crisp-inject.toml loop benches/long.toml}
+set configs {dco signoff/crisp-inject.toml lock benches/long.toml}
 set out    [file join build plots]
 file mkdir $out
 
@@ -39,8 +40,8 @@ proc gnuplot {script} {
     close $channel
 }
 
-# Plots to draw, both by default: dco, loop.  A loop run folder may follow
-# "loop", for a run made outside signoff sim with behavioural blocks.
+# Plots to draw, both by default: dco, loop.  A run folder of make lock may
+# follow "loop", for a run made elsewhere.
 set wanted [expr {$argc > 0 ? [lindex $argv 0] : {dco loop}}]
 set loop_folder [lindex $argv 1]
 
@@ -75,7 +76,7 @@ gnuplot [string map [list @DATA [file join $out tuning.dat] @PNG doc/plots/dco_t
 
 # ------------------------------------------------------------------ lock transient
 if {"loop" in $wanted} {
-set folder [expr {$loop_folder ne "" ? $loop_folder : [run_folder loop]}]
+set folder [expr {$loop_folder ne "" ? $loop_folder : [run_folder lock]}]
 set blocks "transistors"
 set swapped [file join $folder crisp_mdll_behavioural.spice]
 if {[file exists $swapped]} {
@@ -105,11 +106,13 @@ close $channel
 gnuplot [string map [list @DATA [file join $out lock.dat] @PNG doc/plots/lock_tt.png @BLOCKS $blocks] {
     set terminal png size 640,480
     set output "@PNG"
-    set multiplot layout 2,1 title "Lock from a 200 ps phase step, N = 16 (loop bench, tt, @BLOCKS)"
+    set multiplot layout 2,1 title "Lock from a 200 ps phase error, N = 16 (make lock, tt, @BLOCKS)"
     set grid
     set key off
     set ylabel "phase error (ps)"
+    set yrange [-400:400]
     plot "@DATA" using 1:2 with linespoints pt 7 ps 0.4
+    set autoscale y
     set xlabel "time (us)"
     set ylabel "fine code"
     plot "@DATA" using 1:3 with steps

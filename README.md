@@ -82,7 +82,8 @@ make lock    # the whole loop on transistors from preset codes at tt, printing i
 make test    # the loop filter testbench and the measurement tests
 ```
 
-`make plots` redraws `doc/plots/dco_tuning_tt.png` from the dco bench at tt. `make signoff` runs
+`make plots` redraws `doc/plots/dco_tuning_tt.png` from the dco bench at tt and
+`doc/plots/lock_tt.png` from make lock. `make signoff` runs
 the whole sign-off, and `make dco-tt` (any of `dco div glitch loop detector lock` and `tt ss_hot
 ff_cold`) runs one bench at one corner. The dco, div, glitch and loop benches run in CI; `make lock`
 and the detector bench take longer and run from `benches/long.toml`. CI runs `.ci/run`, which

@@ -217,7 +217,8 @@ listed below.
 | supply power (mW)                                  | 4.07  |
 | DCO power (mW)                                     | 3.22  |
 
-With the untrimmed offset of about 40 ps the spur sits at the specification's -30 dBc. The DTC trim,
+The lock transient of this run (detector phase error and fine code) is drawn in
+`doc/plots/lock_tt.png`. With the untrimmed offset of about 40 ps the spur sits at the specification's -30 dBc. The DTC trim,
 not built yet, must bring the offset under 30 ps and the spur down.
 
 ## 6. Open items
