@@ -16,14 +16,14 @@ steers the ring's fine DAC until the replaced edge and the reference coincide.
         │ crisp_dtc │──────>│ crisp_bbpd │──────>│ logic: loop filter crisp_dlf     │
         │  D[6:0]   │       │ TSPC DFF   │       │ (sequencer, trim, lock: later)   │
         └───────────┘       └────────────┘       └──────────────────────────────────┘
-                                  ^ EDGED                 │ F[9:0]  │ INJ_EN
+                                  ^ EDGED                 │ T, L    │ INJ_EN
                             ┌───────────┐                 v         v
                             │ crisp_dtc │ (held at code 64)
                             └───────────┘
                                   ^ EDGE
  REF ──> ┌──────────────────────────────────────────┐  CK   ┌───────────┐
          │ crisp_dco: mux stage, starved stages 2-3, │──────>│ crisp_buf │──> CLKOUT (50 fF)
-         │ MIM band bank B[4:0], fine DAC F[9:0],    │       └───────────┘
+         │ MIM band bank B[4:0], fine DAC T[15:1] L[5:0],│       └───────────┘
          │ ADMIT replica, EDGE tap                   │
          └──────────────────────────────────────────┘
               ^ SEL/SELB        ^ IB       │ CK

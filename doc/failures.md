@@ -166,6 +166,11 @@ N = 16 against 6.4% at N = 8, because the first stage's bank share was small nex
 load. Larger units (3.9 µm) on the first stage, with more fingers, brought both near 7% (scratch
 window runs, tt, old fine DAC).
 
+**ADMIT never returned high at N = 16.** In the first two-stage ADMIT chain the first stage's fall
+and ADMIT's rise were weak, so ADMIT peaked at 1.35 V at N = 16 and held the admission open from
+0.137 T early (0.19 T at N = 8), which left a 31.8% pulse (scratch window runs, tt, old fine DAC).
+The first stage's pull-down and ADMIT's pull-up are stronger.
+
 **A time-out on ADMIT pulled against a late reference.** The time-out stage started from a partly
 discharged level, and a reference arriving with it left a 6.2% pulse at N = 16. ADMIT's hold-low
 leg sits in series with F, the time-out stage returns faster, and two starved stages square it;
