@@ -23,8 +23,8 @@ steers the ring's fine DAC until the replaced edge and the reference coincide.
                                   ^ EDGE
  REF ──> ┌──────────────────────────────────────────┐  CK   ┌───────────┐
          │ crisp_dco: mux stage, starved stages 2-3, │──────>│ crisp_buf │──> CLKOUT (50 fF)
-         │ MIM band bank B[4:0], fine DAC T[15:1] L[5:0],│       └───────────┘
-         │ ADMIT replica, EDGE tap                   │
+         │ MIM bank B[4:0], DAC T[15:1] L[5:0],      │       └───────────┘
+         │ ADMIT chain, EDGE tap                     │
          └──────────────────────────────────────────┘
               ^ SEL/SELB        ^ IB       │ CK
          ┌───────────┐   ┌────────────┐    v
