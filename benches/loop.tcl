@@ -7,6 +7,7 @@ set script [file normalize [info script]]
 source [file join $here lib spice.tcl]
 source [file join $here lib measure.tcl]
 source [file join $here lib mdll.tcl]
+source [file join $here lib paths.tcl]
 
 # No argument runs the settling and transistor runs side by side, as CI
 # does; "full" runs the whole transistor loop from preset codes to lock.
@@ -44,6 +45,10 @@ set reference_step    100e-12
 set injection_gear    3
 set step_gear         1
 set band_cycles       6
+
+# DTC code of the loop's decks: the reset code, or in the transistor run the
+# code that the paths measurement gives.
+set dtc_code          $paths::reset_code
 
 proc minutes {since} { return [expr {([clock milliseconds] - $since) / 60000.0}] }
 
@@ -106,8 +111,9 @@ proc logic_deck {preset controls} {
 }
 
 proc loop_deck {name band rises stop preset controls vectors models} {
+    global dtc_code
     set text "* MDLL loop, $name\n"
-    append text [mdll::core [dict create band $band dtc 64 reference [mdll::reference $rises] models $models]]
+    append text [mdll::core [dict create band $band dtc $dtc_code reference [mdll::reference $rises] models $models]]
     append text [logic_deck $preset $controls]
     append text "\n.options method=trap\n"
     append text ".control\n"
@@ -609,7 +615,7 @@ proc step_run {prefix subfolder band preset lsb_hz models} {
         if {$reference < [lindex $rises $measure_start] - 1e-9 || $reference >= [lindex $rises $measure_stop] - 1e-9} continue
         lappend injected [expr {[lsearch -sorted -real -bisect $ck_edges $reference] + 1}]
     }
-    spice::figure ${prefix}offset_untrimmed_ps [expr {[measure::offset $ck_edges $injected [expr {$ratio / 2}]] * 1e12}] %.1f
+    spice::figure ${prefix}offset_injected_ps [expr {[measure::offset $ck_edges $injected [expr {$ratio / 2}]] * 1e12}] %.1f
 
     # step response in PLL mode, relative to the phase and code before the step
     set response {}
@@ -654,7 +660,7 @@ if {$mode eq "settle"} {
     exit 0
 }
 if {$mode eq "transistor"} {
-    lassign [lrange $argv 1 end] library band fine lsb_hz
+    lassign [lrange $argv 1 end] library band fine lsb_hz dtc_code
     set mdll::libraries [dict create logic $library]
     step_run transistor_ [file join [spice::dir] closed] $band $fine $lsb_hz {}
     exit 0
@@ -676,6 +682,15 @@ if {$mode eq "full"} {
     spice::figure run_minutes [minutes $started] %.1f
     exit 0
 }
+
+# ------------------------------------------------------------------ DTC code
+# The paths measurement at N: the code at which the injected edge meets the
+# ring's own edge with the detector balanced.
+set paths_result [lindex [paths::measure [file join $folder paths] [list $ratio]] 0]
+set trim [dict get $paths_result trim]
+spice::figure paths_offset_untrimmed_ps [expr {[dict get [dict get $paths_result offsets] $paths::reset_code] * 1e12}] %.1f
+spice::figure trim_code $trim %d
+spice::figure paths_minutes [minutes $started] %.1f
 
 # ------------------------------------------------------------------ fine code of the transistor run
 # Two runs with the loop's loads bracket N f_ref, widening until they do,
@@ -707,7 +722,7 @@ set jobs [expr {max(1, [spice::jobs] / 2)}]
 set ends [dict get $mdll::found ends]
 set children [dict create \
     settle     [list settle $library $band $fine $ends $lead $lsb_hz] \
-    transistor [list transistor $library $band $interpolated $lsb_hz]]
+    transistor [list transistor $library $band $interpolated $lsb_hz $trim]]
 dict for {name arguments} $children {
     set subfolder [file join $folder $name]
     file mkdir $subfolder
@@ -775,6 +790,11 @@ if {[file exists $model_file] && [file exists $transistor_file]
     spice::figure model_error_pct [expr {100 * [tcl::mathfunc::max {*}$errors]}] %.1f
 } else {
     puts stderr "model_error_pct not measured: the model's and the transistor run's steps did not both settle"
+}
+
+# offset after trim, from the transistor run's injected cycles
+if {[dict exists $results transistor_offset_injected_ps]} {
+    spice::figure offset_ps [expr {abs([dict get $results transistor_offset_injected_ps])}] %.1f
 }
 
 spice::figure run_minutes [minutes $started] %.1f

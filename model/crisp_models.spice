@@ -13,7 +13,7 @@
 * f = fband(B) * (1 + span*(F - 512)/1024), fband from 1/(period_top + (31 - B)*period_step)
 .subckt crisp_dco_model REF SEL SELB B0 B1 B2 B3 B4 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + L0 L1 L2 L3 L4 L5 IB CKDIV CK F EDGE ADMIT VDD VSS
-+ period_top=0.667n period_step=0.1075n span=0.16 fit=0.62 admit_lead=0.8 edge_delay=20p
++ period_top=0.667n period_step=0.1075n span=0.16 fit=0.62 admit_lead=0.8 timeout=7 edge_delay=20p
 Rib     IB     VSS    40k
 Bband   band   VSS    V = level(v(B0,VSS),v(VDD,VSS)) + 2*level(v(B1,VSS),v(VDD,VSS)) + 4*level(v(B2,VSS),v(VDD,VSS))
 +                       + 8*level(v(B3,VSS),v(VDD,VSS)) + 16*level(v(B4,VSS),v(VDD,VSS))
@@ -26,12 +26,17 @@ Bfine   fine   VSS    V = 64*v(segs,VSS) + level(v(L0,VSS),v(VDD,VSS)) + 2*level
 +                       + 8*level(v(L3,VSS),v(VDD,VSS)) + 16*level(v(L4,VSS),v(VDD,VSS)) + 32*level(v(L5,VSS),v(VDD,VSS))
 Btau    tau    VSS    V = fit*(period_top + (31 - v(band,VSS))*period_step) / (6*0.693*(1 + span*(v(fine,VSS) - 512)/1024)) * 1e9
 
-* mux stage: CK = NOT(F.SELB + SEL.(REFB + ADMIT))
+* mux stage: pull-ups through F with SEL low or through REFB with ADMIT low,
+* pull-downs through F with SELB high, REFB with SEL high, or ADMIT and F with
+* SEL high.  CK holds where neither acts.
 Brefb   VSS    REFB   I = 200f*(v(VDD,VSS)*(1 - level(v(REF,VSS),v(VDD,VSS))) - v(REFB,VSS))/20p
 Crefb   REFB   VSS    200f
-Bmux    VSS    CK     I = 200f*(v(VDD,VSS)*(1 - either(level(v(F,VSS),v(VDD,VSS))*level(v(SELB,VSS),v(VDD,VSS)),
-+                         level(v(SEL,VSS),v(VDD,VSS))*either(level(v(REFB,VSS),v(VDD,VSS)),level(v(ADMIT,VSS),v(VDD,VSS)))))
-+                         - v(CK,VSS))/(v(tau,VSS)*1n)
+Bup     up     VSS    V = either((1 - level(v(SEL,VSS),v(VDD,VSS)))*(1 - level(v(F,VSS),v(VDD,VSS))),
++                         (1 - level(v(ADMIT,VSS),v(VDD,VSS)))*(1 - level(v(REFB,VSS),v(VDD,VSS))))
+Bdown   down   VSS    V = either(level(v(F,VSS),v(VDD,VSS))*level(v(SELB,VSS),v(VDD,VSS)),
++                         level(v(SEL,VSS),v(VDD,VSS))*either(level(v(REFB,VSS),v(VDD,VSS)),
++                         level(v(ADMIT,VSS),v(VDD,VSS))*level(v(F,VSS),v(VDD,VSS))))
+Bmux    VSS    CK     I = 200f*(v(up,VSS)*(v(VDD,VSS) - v(CK,VSS)) - v(down,VSS)*v(CK,VSS))/(v(tau,VSS)*1n)
 Cck     CK     VSS    200f
 
 * starved stages and the ADMIT replica
@@ -39,8 +44,15 @@ Bstage2 VSS    CKN    I = 200f*(v(VDD,VSS)*(1 - level(v(CK,VSS),v(VDD,VSS))) - v
 Cckn    CKN    VSS    200f
 Bstage3 VSS    F      I = 200f*(v(VDD,VSS)*(1 - level(v(CKN,VSS),v(VDD,VSS))) - v(F,VSS))/(v(tau,VSS)*1n)
 Cf      F      VSS    200f
-Badmit  VSS    ADMIT  I = 200f*(v(VDD,VSS)*(1 - level(v(CKN,VSS),v(VDD,VSS))) - v(ADMIT,VSS))/(admit_lead*v(tau,VSS)*1n)
+Badmit  VSS    ADMIT  I = 200f*(v(VDD,VSS)*either(1 - level(v(CKN,VSS),v(VDD,VSS)), level(v(late,VSS),v(VDD,VSS)))
++                         - v(ADMIT,VSS))/(admit_lead*v(tau,VSS)*1n)
 Cadmit  ADMIT  VSS    200f
+
+* time-out: late charges slowly while CK is low and resets at once on its
+* rise, and raises ADMIT about a period after CK's natural rise
+Blate   VSS    late   I = 200f*(level(v(CKN,VSS),v(VDD,VSS))*(v(VDD,VSS) - v(late,VSS))/(timeout*v(tau,VSS)*1n)
++                         - (1 - level(v(CKN,VSS),v(VDD,VSS)))*v(late,VSS)/20p)
+Clate   late   VSS    200f
 
 * EDGE tap: set by F's fall while CKDIV is high, then a short delay
 Bset    VSS    held   I = 200f*(v(VDD,VSS)*level(v(CKDIV,VSS),v(VDD,VSS))*either(level(v(held,VSS),v(VDD,VSS)),

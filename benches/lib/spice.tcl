@@ -133,6 +133,56 @@ proc spice::finish {folder name} {
     return $log
 }
 
+# ------------------------------------------------------------------ sessions
+# One ngspice process kept open on one deck, so that a search makes many
+# analyses of one circuit, and of one mismatch draw, without parsing it
+# again.  Commands go in through a pipe; each batch ends with an echo that
+# marks where its output stops.  The whole output goes to NAME.log.
+proc spice::open_session {folder name text} {
+    spice::write $folder $name $text
+    set channel [open "|sh -c {cd '$folder' && exec ngspice -p '$name.sp' 2>&1}" r+]
+    fconfigure $channel -buffering line
+    set log [open [file join $folder $name.log] w]
+    return [dict create channel $channel log $log folder $folder name $name batch 0]
+}
+
+proc spice::send {session commands} {
+    set channel [dict get $session channel]
+    foreach command $commands { puts $channel $command }
+    puts $channel "echo @@end"
+}
+
+# Reads to the end of the batch sent last.  Any ngspice error fails it.
+proc spice::collect {session} {
+    set channel [dict get $session channel]
+    set log [dict get $session log]
+    set lines {}
+    while {1} {
+        if {[gets $channel line] < 0} {
+            if {[eof $channel]} {
+                error "ngspice ended in session [dict get $session name] before its batch was done"
+            }
+            continue
+        }
+        puts $log $line
+        if {[string trim $line] eq "@@end"} break
+        lappend lines $line
+        if {[regexp -nocase {^\s*(error|fatal)\b} $line] || [regexp {doAnalyses: } $line]
+            || [regexp -nocase {timestep too small} $line]} {
+            error "ngspice error in session [dict get $session name]: $line"
+        }
+    }
+    flush $log
+    return $lines
+}
+
+proc spice::close_session {session} {
+    set channel [dict get $session channel]
+    catch {puts $channel quit}
+    catch {close $channel}
+    close [dict get $session log]
+}
+
 # CPU seconds of a finished run, user and system time of ngspice as the
 # shell's times builtin reports them for its children.
 proc spice::cpu {folder name} {

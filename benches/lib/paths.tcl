@@ -1,0 +1,423 @@
+# ==============================================================================
+# paths.tcl -- injection and detector path delays, DTC trim code
+# ==============================================================================
+
+namespace eval paths {
+    variable reference_period 20e-9
+    variable marked           6
+    variable steps_per_cycle  40
+    variable window_open      0.1
+    variable window_close     0.1
+    variable bisections       3
+    variable bracket          12e-12
+    variable codes            {0 64 127}
+    variable reset_code       64
+}
+
+# ------------------------------------------------------------------ deck
+# Ring, DTC, matched DTC and detector as the analog top connects them.  The
+# window lines and CKDIV come from sources through 200 ohm, and the latch,
+# divider and buffer are their input loads.  Codes are sources too, so one
+# session runs every pass of a sample on one parse and one mismatch draw.
+proc paths::line {name node} {
+    return [format "%-11s %-11s 0      PWL(0 0 1 0)\n" $name $node]
+}
+
+proc paths::netlist {title} {
+    set text "* paths bench: $title\n"
+    append text [spice::includes]
+    append text "\n* supply, reference from a 50 ohm source, window lines, CKDIV\n"
+    append text "Vrail       vdd         0      [spice::vdd]\n"
+    append text [paths::line Vreference refsource]
+    append text "Rsource     refsource   REF    50\n"
+    append text [paths::line Vsel selsource]
+    append text "Rsel        selsource   SEL    200\n"
+    append text [paths::line Vselb selbsource]
+    append text "Rselb       selbsource  SELB   200\n"
+    append text [paths::line Vckdiv divsource]
+    append text "Rckdiv      divsource   CKDIV  200\n"
+    append text "\n* codes\n"
+    foreach node [concat [mdll::names B 5] [spice::fine_ports] [mdll::names D 7]] {
+        append text [format "%-11s %-11s 0      0\n" V$node $node]
+    }
+    append text "\n* blocks\n"
+    append text "Xbias  vdd IB vdd 0 crisp_bias\n"
+    append text "Xdco   REF SEL SELB [join [mdll::names B 5]] [join [spice::fine_ports]] IB CKDIV CK F EDGE ADMIT vdd 0 crisp_dco\n"
+    append text "Xdtc   REF [join [mdll::names D 7]] REFD vdd 0 crisp_dtc\n"
+    append text "Xmatch EDGE [join [mdll::bits D 64 7]] EDGED vdd 0 crisp_dtc\n"
+    append text "Xbbpd  REFD EDGED BB vdd 0 crisp_bbpd\n"
+    append text "\n* divider, latch and buffer inputs and the top's wires\n"
+    append text "Cck         CK          0      16f\n"
+    append text "Cf          F           0      9f\n"
+    append text "Cadmit      ADMIT       0      4f\n"
+    append text "Cref        REF         0      8f\n"
+    append text "Crefd       REFD        0      3f\n"
+    append text "Cedge       EDGE        0      3f\n"
+    append text "Cedged      EDGED       0      3f\n"
+    append text "Cckdiv      CKDIV       0      10f\n"
+    append text "Cbb         BB          0      4f\n"
+    append text "\n.ic v(CK)=0\n"
+    append text ".options method=trap\n"
+    append text ".end\n"
+    return $text
+}
+
+# Signals as {time level} transitions with 100 ps edges centred on each
+# time, low before the first unless one is at time 0.
+proc paths::points {transitions} {
+    set vdd [spice::vdd]
+    set transitions [lsort -real -index 0 $transitions]
+    set level 0
+    if {[llength $transitions] > 0 && [lindex $transitions 0 0] == 0} {
+        set level [lindex $transitions 0 1]
+        set transitions [lrange $transitions 1 end]
+    }
+    set points [list 0 [expr {$level ? $vdd : 0}]]
+    foreach transition $transitions {
+        lassign $transition time next
+        if {$next == $level} continue
+        lappend points [format %.6e [expr {$time - 50e-12}]] [expr {$level ? $vdd : 0}]
+        lappend points [format %.6e [expr {$time + 50e-12}]] [expr {$next ? $vdd : 0}]
+        set level $next
+    }
+    lappend points 1 [expr {$level ? $vdd : 0}]
+    return $points
+}
+
+proc paths::complement {transitions} {
+    set result [list [list 0 1]]
+    foreach transition $transitions {
+        lassign $transition time level
+        lappend result [list $time [expr {!$level}]]
+    }
+    return $result
+}
+
+proc paths::quiet {} {
+    return [dict create ref {} sel {} selb {{0 1}} ckdiv {}]
+}
+
+# The commands of one pass: sources, codes, one transient and its table.
+# A pass is {name band fine dtc sources period stop}.
+proc paths::commands {pass} {
+    variable steps_per_cycle
+    set vdd [spice::vdd]
+    lassign $pass name band fine dtc sources period stop
+    set commands {"set wr_singlescale" "set wr_vecnames"}
+    foreach {source signal} {vreference ref vsel sel vselb selb vckdiv ckdiv} {
+        lappend commands "alter @$source\[pwl\] = \[ [paths::points [dict get $sources $signal]] \]"
+    }
+    foreach node [mdll::names B 5] level [mdll::bits B $band 5] {
+        lappend commands "alter v$node dc = [expr {$level eq "vdd" ? $vdd : 0}]"
+    }
+    foreach node [spice::fine_ports] level [spice::fine_nodes $fine] {
+        lappend commands "alter v$node dc = [expr {$level eq "vdd" ? $vdd : 0}]"
+    }
+    foreach node [mdll::names D 7] level [mdll::bits D $dtc 7] {
+        lappend commands "alter v$node dc = [expr {$level eq "vdd" ? $vdd : 0}]"
+    }
+    set step [expr {$period / $steps_per_cycle}]
+    lappend commands [format "tran %.3e %.6e 0 %.3e" [expr {$step / 5}] $stop $step]
+    lappend commands "wrdata $name.txt v(CK) v(F) v(REF) v(REFD) v(EDGED) v(BB) v(SEL)"
+    lappend commands "destroy all"
+    return $commands
+}
+
+# Runs a list of passes for each session side by side, and returns their
+# waveforms in the same shape.
+proc paths::round {sessions lists} {
+    foreach session $sessions passes $lists {
+        set commands {}
+        foreach pass $passes { lappend commands {*}[paths::commands $pass] }
+        spice::send $session $commands
+    }
+    set waves {}
+    foreach session $sessions passes $lists {
+        spice::collect $session
+        lappend waves [lmap pass $passes {
+            measure::wave [file join [dict get $session folder] [lindex $pass 0].txt]}]
+    }
+    return $waves
+}
+
+# ------------------------------------------------------------------ code search
+# Each session's ring free, with everything quiet, from the bottom and top
+# bands at mid code to the band whose ends hold its target, where the fine
+# code is interpolated.  Bands step the period about evenly.
+proc paths::frequency_pass {ratio name band fine expected} {
+    set period [expr {1.0 / $expected}]
+    return [list ${name}_$ratio $band $fine 64 [paths::quiet] $period [expr {9 * 1.3 * $period}]]
+}
+
+proc paths::frequency {wave} {
+    set rises [paths::rises $wave v(ck)]
+    if {[llength $rises] < 8} { error "the free ring gave only [llength $rises] rises" }
+    return [expr {5.0 / ([lindex $rises 7] - [lindex $rises 2])}]
+}
+
+proc paths::search {sessions ratios targets} {
+    set waves [paths::round $sessions [lmap ratio $ratios {
+        list [paths::frequency_pass $ratio probe_bottom 0 512 250e6] [paths::frequency_pass $ratio probe_top 31 512 1.1e9]}]]
+    set bands {}
+    foreach target $targets pair $waves {
+        lassign [lmap wave $pair {expr {1.0 / [paths::frequency $wave]}}] bottom top
+        set share [expr {(1.0 / $target - $bottom) / ($top - $bottom)}]
+        lappend bands [expr {min(31, max(0, round(31 * $share)))}]
+    }
+
+    # A target outside the band's ends moves the band by one.
+    set done [lmap target $targets {list}]
+    for {set attempt 0} {$attempt < 4} {incr attempt} {
+        set waves [paths::round $sessions [lmap ratio $ratios target $targets band $bands {
+            list [paths::frequency_pass $ratio band${band}_low $band 0 $target] [paths::frequency_pass $ratio band${band}_high $band 1023 $target]}]]
+        set moved 0
+        set next {}
+        set done {}
+        foreach target $targets band $bands pair $waves {
+            lassign [lmap wave $pair {paths::frequency $wave}] low high
+            if {$target < $low && $band > 0} {
+                incr band -1
+                incr moved
+            } elseif {$target > $high && $band < 31} {
+                incr band
+                incr moved
+            }
+            lappend next $band
+            lappend done [list $low $high]
+        }
+        if {!$moved} break
+        set bands $next
+    }
+    return [lmap target $targets band $bands ends $done {
+        lassign $ends low high
+        list $band [expr {min(1023, max(0, round(1023 * ($target - $low) / ($high - $low))))}]
+    }]
+}
+
+# ------------------------------------------------------------------ passes
+proc paths::rises {wave vector} {
+    set vdd [spice::vdd]
+    return [measure::crossings [dict get $wave time] [dict get $wave $vector] [expr {$vdd / 2}] rise]
+}
+
+proc paths::falls {wave vector} {
+    set vdd [spice::vdd]
+    return [measure::crossings [dict get $wave time] [dict get $wave $vector] [expr {$vdd / 2}] fall]
+}
+
+proc paths::last_before {times time} {
+    set found {}
+    foreach value $times {
+        if {$value >= $time} break
+        set found $value
+    }
+    if {$found eq {}} { error "no edge before [format %.4g $time]" }
+    return $found
+}
+
+proc paths::first_after {times time} {
+    foreach value $times {
+        if {$value > $time} { return $value }
+    }
+    error "no edge after [format %.4g $time]"
+}
+
+# The ring's marked cycle in a pass: its F fall, and the F rise and CK fall
+# before it.
+proc paths::ring_edges {wave} {
+    variable marked
+    set ck_rises [paths::rises $wave v(ck)]
+    if {[llength $ck_rises] <= $marked} { error "only [llength $ck_rises] CK rises, the marked one is $marked" }
+    set natural [lindex $ck_rises $marked]
+    set fall    [paths::last_before [paths::falls $wave v(f)] $natural]
+    set rise    [paths::last_before [paths::rises $wave v(f)] $fall]
+    set ck_fall [paths::last_before [paths::falls $wave v(ck)] $fall]
+    return [dict create ck_rise $natural f_fall $fall f_rise $rise ck_fall $ck_fall]
+}
+
+# Reference, DTC, detector and CK figures of a pass whose reference rises
+# once, near the marked cycle.
+proc paths::reading {wave} {
+    set vdd [spice::vdd]
+    set ring [paths::ring_edges $wave]
+    set references [paths::rises $wave v(ref)]
+    if {[llength $references] != 1} { error "the reference rose [llength $references] times, not once" }
+    set reference [lindex $references 0]
+    set refd [paths::first_after [paths::rises $wave v(refd)] $reference]
+    set edged [paths::first_after [paths::rises $wave v(edged)] [dict get $ring f_fall]]
+    set decision [expr {[lindex [dict get $wave v(bb)] end] > $vdd / 2}]
+    return [dict merge $ring [dict create ref $reference refd $refd edged $edged bb $decision]]
+}
+
+# Sources of a pass: the reference's one rise at F's fall plus x, CKDIV
+# high from the middle of F's high phase, and with a window, SEL from after
+# CK's fall to after the injected rise.
+proc paths::sources {ring x period {window 0}} {
+    variable window_open
+    variable window_close
+    set fall [dict get $ring f_fall]
+    set ckdiv_rise [expr {([dict get $ring f_rise] + $fall) / 2}]
+    set sources [dict merge [paths::quiet] [dict create ref [list [list [expr {$fall + $x}] 1]] \
+        ckdiv [list [list $ckdiv_rise 1]]]]
+    if {$window} {
+        set open  [expr {[dict get $ring ck_fall] + $window_open * $period}]
+        set close [expr {max($fall + $x, [dict get $ring ck_rise]) + $window_close * $period + 200e-12}]
+        set transitions [list [list $open 1] [list $close 0]]
+        dict set sources sel $transitions
+        dict set sources selb [paths::complement $transitions]
+    }
+    return $sources
+}
+
+# A pass of one ratio's setting {ratio band fine period stop}.
+proc paths::pass {setting name dtc sources} {
+    lassign $setting ratio band fine period stop
+    return [list ${name}_$ratio $band $fine $dtc $sources $period $stop]
+}
+
+# ------------------------------------------------------------------ measurement
+# For each ratio: the ring delay from F's fall to CK's natural rise, the
+# injected delay from the reference to CK with the injected edge placed at
+# the natural one, the DTC's delay at codes 0, 64 and 127, and the
+# reference place at which the detector balances with the DTC at 64.  The
+# offset at code c, injected edge minus natural edge with the loop balanced,
+# is that place plus the injected delay minus the ring delay, less the
+# DTC's delay change from 64.  Each ratio has its own session.
+proc paths::measure {folder ratios} {
+    variable reference_period
+    variable marked
+    variable bisections
+    variable codes
+    variable reset_code
+    variable bracket
+    file mkdir $folder
+
+    set sessions [lmap ratio $ratios {spice::open_session $folder paths_$ratio [paths::netlist "N = $ratio"]}]
+    set targets [lmap ratio $ratios {expr {$ratio / $reference_period}}]
+    set settings {}
+    foreach ratio $ratios code [paths::search $sessions $ratios $targets] {
+        lassign $code band fine
+        set period [expr {$reference_period / $ratio}]
+        lappend settings [list $ratio $band $fine $period [expr {($marked + 1) * $period + 1.5e-9}]]
+    }
+
+    # free ring
+    set rings [lmap waves [paths::round $sessions [lmap setting $settings {
+        list [paths::pass $setting free $reset_code [paths::quiet]]}]] {paths::ring_edges [lindex $waves 0]}]
+
+    # injected edge late, the DTC's ends, and the estimate of the
+    # detector's balance from the edges at its inputs
+    set lists {}
+    foreach setting $settings ring $rings {
+        set period [lindex $setting 3]
+        lappend lists [list [paths::pass $setting late $reset_code [paths::sources $ring [expr {0.05 * $period}] $period 1]] \
+            [paths::pass $setting code[lindex $codes 0] [lindex $codes 0] [paths::sources $ring 0 $period]] \
+            [paths::pass $setting code[lindex $codes end] [lindex $codes end] [paths::sources $ring 0 $period]]]
+    }
+    set results {}
+    foreach setting $settings ring $rings waves [paths::round $sessions $lists] {
+        lassign $setting ratio band fine period
+        set readings [lmap wave $waves {paths::reading $wave}]
+        lassign $readings late
+        set delays [dict create]
+        foreach reading $readings code [list $reset_code [lindex $codes 0] [lindex $codes end]] {
+            dict set delays $code [expr {[dict get $reading refd] - [dict get $reading ref]}]
+        }
+        set ring_delay [expr {[dict get $ring ck_rise] - [dict get $ring f_fall]}]
+        set edge_delay [expr {[dict get $late edged] - [dict get $late f_fall]}]
+        lappend results [dict create ratio $ratio band $band fine $fine period $period ring_delay $ring_delay \
+            late_delay [expr {[dict get $late ck_rise] - [dict get $late ref]}] delays $delays \
+            edge_delay $edge_delay estimate [expr {$edge_delay - [dict get $delays $reset_code]}] late_reading $late]
+    }
+
+    # injected edge at the natural one
+    set lists [lmap setting $settings ring $rings result $results {
+        set x [expr {[dict get $result ring_delay] - [dict get $result late_delay]}]
+        list [paths::pass $setting inject $reset_code [paths::sources $ring $x [lindex $setting 3] 1]]
+    }]
+    set results [lmap result $results waves [paths::round $sessions $lists] {
+        set reading [paths::reading [lindex $waves 0]]
+        dict set result injected_delay [expr {[dict get $reading ck_rise] - [dict get $reading ref]}]
+        dict set result inject_reading $reading
+    }]
+
+    # Detector balance by bisection on the reference's place, from a bracket
+    # either side of the estimate, widened once if both ends decide alike.
+    # Each pass's place is measured, not taken from its source.
+    set widths [lmap setting $settings {set bracket}]
+    for {set attempt 0} {$attempt < 2} {incr attempt} {
+        set lists [lmap setting $settings ring $rings result $results width $widths {
+            set estimate [dict get $result estimate]
+            lmap x [list [expr {$estimate - $width}] [expr {$estimate + $width}]] end {low high} {
+                paths::pass $setting balance_${attempt}_$end $reset_code [paths::sources $ring $x [lindex $setting 3]]}
+        }]
+        set brackets [lmap result $results width $widths waves [paths::round $sessions $lists] {
+            set estimate [dict get $result estimate]
+            list [expr {$estimate - $width}] [expr {$estimate + $width}] {*}[lmap wave $waves {paths::reading $wave}]
+        }]
+        set apart [lmap bracket $brackets {
+            expr {![dict get [lindex $bracket 2] bb] && [dict get [lindex $bracket 3] bb]}}]
+        if {0 ni $apart} break
+        set widths [lmap width $widths {expr {4 * $width}}]
+    }
+    foreach setting $settings bracket $brackets {
+        if {[dict get [lindex $bracket 2] bb] || ![dict get [lindex $bracket 3] bb]} {
+            error [format "the detector decides alike at both ends of its bracket at N = %d" [lindex $setting 0]]
+        }
+    }
+    for {set step 0} {$step < $bisections} {incr step} {
+        set lists [lmap setting $settings ring $rings bracket $brackets {
+            lassign $bracket low high
+            list [paths::pass $setting balance$step $reset_code [paths::sources $ring [expr {($low + $high) / 2}] [lindex $setting 3]]]
+        }]
+        set brackets [lmap bracket $brackets waves [paths::round $sessions $lists] {
+            lassign $bracket low high low_reading high_reading
+            set reading [paths::reading [lindex $waves 0]]
+            set middle [expr {($low + $high) / 2}]
+            if {[dict get $reading bb]} {
+                list $low $middle $low_reading $reading
+            } else {
+                list $middle $high $reading $high_reading
+            }
+        }]
+    }
+    foreach session $sessions { spice::close_session $session }
+
+    set final {}
+    foreach result $results bracket $brackets {
+        lassign $bracket low high low_reading high_reading
+        set places [lmap reading [list $low_reading $high_reading] {
+            expr {[dict get $reading ref] - [dict get $reading f_fall]}}]
+        set balance [expr {([lindex $places 0] + [lindex $places 1]) / 2}]
+        set delays [dict get $result delays]
+        set offsets [dict create]
+        foreach code $codes {
+            dict set offsets $code [expr {$balance - ([dict get $delays $code] - [dict get $delays $reset_code])
+                + [dict get $result injected_delay] - [dict get $result ring_delay]}]
+        }
+        # CK's rise against the reference between the two injected passes,
+        # which is 1 where the reference sets the injected edge
+        set late [dict get $result late_reading]
+        set inject [dict get $result inject_reading]
+        set follow [expr {([dict get $late ck_rise] - [dict get $inject ck_rise]) / ([dict get $late ref] - [dict get $inject ref])}]
+        lappend final [dict merge $result [dict create balance $balance offsets $offsets follow $follow \
+            trim [paths::trim_code $offsets]]]
+    }
+    return $final
+}
+
+# The code whose offset is zero, between the measured codes; the offset
+# falls as the code rises.
+proc paths::trim_code {offsets} {
+    set codes [lsort -integer [dict keys $offsets]]
+    set first [lindex $codes 0]
+    if {[dict get $offsets $first] <= 0} { return $first }
+    foreach low [lrange $codes 0 end-1] high [lrange $codes 1 end] {
+        set a [dict get $offsets $low]
+        set b [dict get $offsets $high]
+        if {$a > 0 && $b <= 0} {
+            return [expr {round($low + ($high - $low) * $a / ($a - $b))}]
+        }
+    }
+    return [lindex $codes end]
+}
