@@ -466,9 +466,19 @@ proc case_result {wave meta} {
     set held_period {}
     if {$held > 0} {
         set held_rises [lmap time $ck_rises { if {$time <= $held_start} continue; set time }]
-        if {[llength $held_rises] < 2} { error "[dict get $meta name]: the ring stopped with the reference" }
-        set held_period [expr {([lindex $held_rises end] - [lindex $held_rises 0]) / ([llength $held_rises] - 1)}]
-        set first [expr {[lindex $held_rises 0] - $held_period / 2}]
+        if {[llength $held_rises] >= 2} {
+            set held_period [expr {([lindex $held_rises end] - [lindex $held_rises 0]) / ([llength $held_rises] - 1)}]
+            set first [expr {[lindex $held_rises 0] - $held_period / 2}]
+        } else {
+            # A ring that stops with the reference has no held period, so its
+            # windows take the ring's period before the stop and count the
+            # edges it still makes.
+            set before [lmap time $ck_rises { if {$time > $held_start} continue; set time }]
+            if {[llength $before] <= $ratio} { error "[dict get $meta name]: too few CK rises before the reference stopped" }
+            set held_period [expr {([lindex $before end] - [lindex $before end-$ratio]) / $ratio}]
+            set first $held_start
+            puts "[dict get $meta name]: the ring stopped with the reference held"
+        }
         for {set index 0} {$index <= $held} {incr index} {
             lappend marks [expr {$first + $index * $ratio * $held_period}]
         }

@@ -98,7 +98,8 @@ run that covers it and whether that test exists in the project yet.
      - EDGE is F's own fall through a tap inside crisp_dco.
      - paths bench at N = 8 and 16 with mismatch (trim_range row); loop run
        at N = 8 in the characterisation
-     - no
+     - paths bench in CI at three corners, 10 mismatch samples; the
+       characterisation is not built
    * - R10
      - A 14 µs transistor loop run would take 46 minutes a corner.
      - medium
@@ -112,7 +113,7 @@ run that covers it and whether that test exists in the project yet.
      - medium
      - Seven bits, LSB of 4 ps or less at ss_hot.
      - paths bench, trim_range row
-     - no
+     - yes, in CI (dtc_lsb_ps and dtc_range_ps at every corner)
    * - R12
      - -30 dBc at 800 MHz allows 39.5 ps, not 31 ps.
      - none

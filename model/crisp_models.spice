@@ -26,10 +26,12 @@ Bfine   fine   VSS    V = 64*v(segs,VSS) + level(v(L0,VSS),v(VDD,VSS)) + 2*level
 +                       + 8*level(v(L3,VSS),v(VDD,VSS)) + 16*level(v(L4,VSS),v(VDD,VSS)) + 32*level(v(L5,VSS),v(VDD,VSS))
 Btau    tau    VSS    V = fit*(period_top + (31 - v(band,VSS))*period_step) / (6*0.693*(1 + span*(v(fine,VSS) - 512)/1024)) * 1e9
 
-* mux stage: pull-ups through F with SEL low or through REFB with ADMIT low,
+* mux stage, REFB = NAND(REF, SEL): pull-ups through F with SEL low or through
+* REFB with ADMIT low,
 * pull-downs through F with SELB high, REFB with SEL high, or ADMIT and F with
 * SEL high.  CK holds where neither acts.
-Brefb   VSS    REFB   I = 200f*(v(VDD,VSS)*(1 - level(v(REF,VSS),v(VDD,VSS))) - v(REFB,VSS))/20p
+Brefb   VSS    REFB   I = 200f*(v(VDD,VSS)*(1 - level(v(REF,VSS),v(VDD,VSS))*level(v(SEL,VSS),v(VDD,VSS)))
++                         - v(REFB,VSS))/20p
 Crefb   REFB   VSS    200f
 Bup     up     VSS    V = either((1 - level(v(SEL,VSS),v(VDD,VSS)))*(1 - level(v(F,VSS),v(VDD,VSS))),
 +                         (1 - level(v(ADMIT,VSS),v(VDD,VSS)))*(1 - level(v(REFB,VSS),v(VDD,VSS))))

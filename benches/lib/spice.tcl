@@ -125,7 +125,7 @@ proc spice::finish {folder name} {
         error "ngspice failed on $folder/$name.sp (exit $rc)"
     }
     foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b} $line] || [regexp {doAnalyses: } $line]
+        if {[regexp -nocase {^\s*(error|fatal)\y} $line] || [regexp {doAnalyses: } $line]
             || [regexp -nocase {timestep too small} $line]} {
             error "ngspice error in $folder/$name.sp: $line"
         }
@@ -167,7 +167,7 @@ proc spice::collect {session} {
         puts $log $line
         if {[string trim $line] eq "@@end"} break
         lappend lines $line
-        if {[regexp -nocase {^\s*(error|fatal)\b} $line] || [regexp {doAnalyses: } $line]
+        if {[regexp -nocase {^\s*(error|fatal)\y} $line] || [regexp {doAnalyses: } $line]
             || [regexp -nocase {timestep too small} $line]} {
             error "ngspice error in session [dict get $session name]: $line"
         }
