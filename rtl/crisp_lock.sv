@@ -1,0 +1,83 @@
+// =============================================================================
+// crisp_lock.sv -- lock detector from BB balance and a count check
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module crisp_lock #(
+    parameter int LENGTH  = 64,
+    parameter int BALANCE = 12
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        enable,
+    input  logic        decision,
+    input  logic        window,
+    input  logic        count_valid,
+    input  logic [11:0] count,
+    input  logic        fine_low,
+    input  logic        fine_high,
+    output logic        pass,
+    output logic        locked,
+    output logic        lost_lock,
+    output logic        rail_low,
+    output logic        rail_high
+);
+
+    logic [7:0] ones;
+    logic       missed;
+    logic       balanced;
+    logic       counted;
+
+    // ------------------------------------------------------------ verdict
+    // A window with exactly LENGTH CKDIV cycles (one either way for the
+    // synchroniser) has slipped no cycle, and a balanced BB within it has
+    // no frequency error left.
+    assign balanced = ({ones, 1'b0} >= 9'(LENGTH - BALANCE)) && ({ones, 1'b0} <= 9'(LENGTH + BALANCE));
+    assign counted  = (count >= 12'(LENGTH - 1)) && (count <= 12'(LENGTH + 1));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ones      <= '0;
+            missed    <= 1'b0;
+            pass      <= 1'b0;
+            locked    <= 1'b0;
+            lost_lock <= 1'b0;
+        end else begin
+            pass      <= 1'b0;
+            lost_lock <= 1'b0;
+            if (!enable) begin
+                ones   <= '0;
+                missed <= 1'b0;
+                locked <= 1'b0;
+            end else if (count_valid) begin
+                ones <= '0;
+                if (balanced && counted) begin
+                    pass   <= 1'b1;
+                    locked <= 1'b1;
+                    missed <= 1'b0;
+                end else begin
+                    missed <= 1'b1;
+                    if (missed && locked) begin
+                        locked    <= 1'b0;
+                        lost_lock <= 1'b1;
+                    end
+                end
+            end else if (window && decision) begin
+                ones <= ones + 8'd1;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------ rails
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rail_low  <= 1'b0;
+            rail_high <= 1'b0;
+        end else begin
+            rail_low  <= enable && fine_low;
+            rail_high <= enable && fine_high;
+        end
+    end
+
+endmodule
