@@ -23,6 +23,7 @@ module crisp_trim (
     logic [4:0] step;
     logic       last_down;
     logic       first;
+    logic [1:0] pushes;
     logic       down;
     logic       turned;
     logic [4:0] step_next;
@@ -47,14 +48,16 @@ module crisp_trim (
             step      <= FIRST_STEP;
             last_down <= 1'b0;
             first     <= 1'b1;
+            pushes    <= '0;
             done      <= 1'b0;
             rail      <= 1'b0;
         end else if (load) begin
             code <= preset;
         end else if (start) begin
-            step  <= FIRST_STEP;
-            first <= 1'b1;
-            done  <= 1'b0;
+            step   <= FIRST_STEP;
+            first  <= 1'b1;
+            pushes <= '0;
+            done   <= 1'b0;
             rail  <= 1'b0;
         end else if (take && !done && !rail) begin
             first     <= 1'b0;
@@ -63,11 +66,18 @@ module crisp_trim (
             if (step_next == 5'd0) begin
                 done <= 1'b1;
             end else if (down) begin
-                if (code == 7'd0) rail <= 1'b1;
-                else              code <= code_down[7] ? 7'd0 : code_down[6:0];
+                code <= code_down[7] ? 7'd0 : code_down[6:0];
             end else begin
-                if (code == 7'd127) rail <= 1'b1;
-                else                code <= code_up[7] ? 7'd127 : code_up[6:0];
+                code <= code_up[7] ? 7'd127 : code_up[6:0];
+            end
+
+            // One decision against a rail can be dither; four in a row
+            // mean the offset lies beyond the DTC's range.
+            if ((down && code == 7'd0) || (!down && code == 7'd127)) begin
+                pushes <= pushes + 2'd1;
+                if (pushes == 2'd3) rail <= 1'b1;
+            end else begin
+                pushes <= '0;
             end
         end
     end
