@@ -249,6 +249,7 @@ module crisp_digital (
         .count_valid    (count_valid),
         .count          (count),
         .fine           (fine),
+        .decision       (decision),
         .lock_pass      (lock_pass),
         .lost_lock      (lost_lock),
         .rail_low       (rail_low),

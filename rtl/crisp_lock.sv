@@ -5,8 +5,8 @@
 `timescale 1ns / 1ps
 
 module crisp_lock #(
-    parameter int LENGTH  = 64,
-    parameter int BALANCE = 12
+    parameter int LENGTH  = 32,
+    parameter int BALANCE = 8
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -30,11 +30,11 @@ module crisp_lock #(
     logic       counted;
 
     // ------------------------------------------------------------ verdict
-    // A window with exactly LENGTH CKDIV cycles (one either way for the
-    // synchroniser) has slipped no cycle, and a balanced BB within it has
-    // no frequency error left.
+    // A window with exactly LENGTH CKDIV cycles has slipped no cycle, and a
+    // balanced BB within it has no frequency error left.  A locked CKDIV
+    // keeps its phase to the window, so the synchroniser adds no count.
     assign balanced = ({ones, 1'b0} >= 9'(LENGTH - BALANCE)) && ({ones, 1'b0} <= 9'(LENGTH + BALANCE));
-    assign counted  = (count >= 12'(LENGTH - 1)) && (count <= 12'(LENGTH + 1));
+    assign counted  = count == 12'(LENGTH);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -28,6 +28,7 @@ module crisp_seq (
 
     // loop
     input  logic [9:0]  fine,
+    input  logic        decision,
     input  logic        lock_pass,
     input  logic        lost_lock,
     input  logic        rail_low,
@@ -68,16 +69,17 @@ module crisp_seq (
 
     // ------------------------------------------------------------ timing, in reference cycles
     localparam int BIAS_CYCLES    = 50;
-    localparam int SETTLE_CYCLES  = 4;
+    localparam int SETTLE_CYCLES  = 2;
     localparam int SHORT_WINDOW   = 32;
     localparam int LONG_WINDOW    = 128;
-    localparam int LOCK_WINDOW    = 64;
+    localparam int LOCK_WINDOW    = 32;
     localparam int MONITOR_WINDOW = 128;
     localparam int COUNT_TIMEOUT  = 64;
-    localparam int GEAR_CYCLES    = 64;
+    localparam int GEAR_CYCLES    = 24;
+    localparam int SLEW_RUN       = 8;
     localparam int ACQUIRE_LIMIT  = 640;
-    localparam int HOLD_CYCLES    = 16;
-    localparam int PROBE_CYCLES   = 16;
+    localparam int HOLD_CYCLES    = 8;
+    localparam int PROBE_CYCLES   = 12;
     localparam int BAND_STEPS     = 3;
 
     // ------------------------------------------------------------ measurement phases
@@ -100,10 +102,16 @@ module crisp_seq (
     logic        band_zero_check;
     logic        search_done;
     logic        freq_second;
+    logic        returning;
+    logic        code_good;
     logic        trim_valid;
     logic [1:0]  band_steps;
     logic [3:0]  probe_phase;
     logic        gears_done;
+    logic [1:0]  acquire_gear;
+    logic [5:0]  dwell;
+    logic [3:0]  run;
+    logic        last_decision;
     logic        hold_load;
     logic [9:0]  hold_code;
 
@@ -113,7 +121,9 @@ module crisp_seq (
 
     // ------------------------------------------------------------ FREQ code step
     // The count error over the window, times the LSBs per count, moves the
-    // fine code.  A 32-cycle window counts a quarter as many cycles.
+    // fine code.  A 32-cycle window counts a quarter as many cycles.  After
+    // a reference loss a code that had locked is kept, and FREQ ends, when
+    // its short count is within the synchroniser's one count.
     logic signed [13:0] count_error;
     logic        [9:0]  gain;
     logic signed [24:0] code_target;
@@ -122,7 +132,8 @@ module crisp_seq (
     assign count_error = $signed({6'd0, measure_length}) - $signed({2'd0, count});
     assign gain        = measure_length == 8'(SHORT_WINDOW) ? {freq_gain, 2'd0} : {2'd0, freq_gain};
     assign code_target = $signed({15'd0, hold_code}) + count_error * $signed({1'b0, gain});
-    assign code_step   = code_target < 0 ? 10'd0 : code_target > 1023 ? 10'd1023 : code_target[9:0];
+    assign code_step   = returning && count_error >= -1 && count_error <= 1 ? hold_code
+                       : code_target < 0 ? 10'd0 : code_target > 1023 ? 10'd1023 : code_target[9:0];
 
     // ------------------------------------------------------------ loop controls
     // A lost reference freezes the codes at once, before the sequencer has
@@ -134,9 +145,38 @@ module crisp_seq (
         probe       = state == TRIM && probe_phase == 4'd0;
         trim_take   = state == TRIM && probe_phase == 4'd3 && !lost;
         lock_enable = (state == ACQUIRE && gears_done) || state == INJECT;
-        gear        = state == ACQUIRE ? (gears_done ? final_gear : (timer < 11'(GEAR_CYCLES) ? 2'd0 : (final_gear == 2'd0 ? 2'd0 : 2'd1)))
-                                       : final_gear;
+        gear        = state == ACQUIRE ? acquire_gear : final_gear;
     end
+
+    // ------------------------------------------------------------ ACQUIRE gears
+    // Each gear halves the gains after GEAR_CYCLES without a long run of
+    // equal decisions.  A run means the phase is still slewing, so the
+    // dwell starts again rather than slowing a loop that has not settled.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            acquire_gear  <= '0;
+            dwell         <= '0;
+            run           <= '0;
+            last_decision <= 1'b0;
+        end else if (state != ACQUIRE || hold_load) begin
+            acquire_gear  <= '0;
+            dwell         <= '0;
+            run           <= '0;
+        end else begin
+            last_decision <= decision;
+            run           <= decision != last_decision ? 4'd0 : (run == 4'hf ? run : run + 4'd1);
+            if (run >= 4'(SLEW_RUN)) begin
+                dwell <= '0;
+            end else if (dwell == 6'(GEAR_CYCLES - 1)) begin
+                dwell <= '0;
+                if (acquire_gear != final_gear) acquire_gear <= acquire_gear + 2'd1;
+            end else begin
+                dwell <= dwell + 6'd1;
+            end
+        end
+    end
+
+    assign gears_done = state == ACQUIRE && acquire_gear == final_gear;
 
     // ------------------------------------------------------------ sequencer
     always_ff @(posedge clk or negedge rst_n) begin
@@ -155,10 +195,11 @@ module crisp_seq (
             band_zero_check <= 1'b0;
             search_done     <= 1'b0;
             freq_second     <= 1'b0;
+            returning       <= 1'b0;
+            code_good       <= 1'b0;
             trim_valid      <= 1'b0;
             band_steps      <= '0;
             probe_phase     <= '0;
-            gears_done      <= 1'b0;
             hold_load       <= 1'b1;
             hold_code       <= 10'd512;
             restart         <= 1'b0;
@@ -210,6 +251,7 @@ module crisp_seq (
                 timer       <= '0;
                 band_valid  <= 1'b0;
                 trim_valid  <= 1'b0;
+                code_good   <= 1'b0;
                 range_error <= 1'b0;
                 cal_error   <= 1'b0;
                 acknowledge <= 1'b0;
@@ -332,27 +374,28 @@ module crisp_seq (
                             measure   <= IDLE;
                         end else if (measured) begin
                             hold_code <= code_step;
-                            if (!freq_second) begin
+                            returning <= 1'b0;
+                            if (!freq_second && !(returning && count_error >= -1 && count_error <= 1)) begin
                                 freq_second    <= 1'b1;
                                 measure        <= SETTLE;
                                 measure_timer  <= '0;
                                 measure_length <= 8'(LONG_WINDOW);
                             end else begin
+                                freq_second <= 1'b1;
                                 // align the divider, then hand the code to the loop
                                 restart <= 1'b1;
                                 timer   <= '0;
                             end
                         end else if (freq_second && measure == IDLE && timer == 11'd2) begin
                             state      <= ACQUIRE;
+                            returning  <= 1'b0;
                             hold_load  <= 1'b0;
                             timer      <= '0;
-                            gears_done <= 1'b0;
                         end
                     end
 
                     // ------------------------------------------------ ACQUIRE
                     ACQUIRE: begin
-                        if (timer == 11'(2 * GEAR_CYCLES - 1)) gears_done <= 1'b1;
                         if (gears_done && measure == IDLE && !lock_pass) begin
                             measure        <= SETTLE;
                             measure_timer  <= 8'(SETTLE_CYCLES - 1);
@@ -361,13 +404,14 @@ module crisp_seq (
                         if (rail_low || rail_high || timer == 11'(ACQUIRE_LIMIT)) begin
                             step_band(rail_high, rail_low);
                         end else if (lock_pass) begin
-                            measure <= IDLE;
+                            measure   <= IDLE;
+                            code_good <= 1'b1;
                             if (trim_valid) begin
                                 state <= INJECT;
                             end else begin
                                 state       <= TRIM;
                                 trim_start  <= 1'b1;
-                                probe_phase <= 4'd12;
+                                probe_phase <= 4'd10;
                             end
                         end
                     end
@@ -382,7 +426,7 @@ module crisp_seq (
                             state     <= ERROR;
                             hold_load <= 1'b1;
                             hold_code <= fine;
-                        end else if (trim_done && probe_phase == 4'd8) begin
+                        end else if (trim_done && probe_phase == 4'd6) begin
                             trim_valid <= 1'b1;
                             state      <= INJECT;
                         end
@@ -401,7 +445,6 @@ module crisp_seq (
                             state      <= ACQUIRE;
                             measure    <= IDLE;
                             timer      <= '0;
-                            gears_done <= 1'b1;
                         end
                     end
 
@@ -415,8 +458,10 @@ module crisp_seq (
                             measure_timer <= '0;
                             measure_length <= 8'(SHORT_WINDOW);
                             if (band_valid) begin
-                                state       <= FREQ;
-                                freq_second <= 1'b0;
+                                // a code that has held lock needs only the short count
+                                state          <= FREQ;
+                                freq_second    <= 1'b0;
+                                returning      <= code_good;
                             end else begin
                                 state           <= BAND;
                                 band            <= 5'd16;
@@ -453,6 +498,7 @@ module crisp_seq (
             state     <= ERROR;
             hold_code <= fine;
         end else begin
+            code_good      <= 1'b0;
             band_steps     <= band_steps + 2'd1;
             state          <= FREQ;
             freq_second    <= 1'b0;

@@ -336,6 +336,8 @@ module crisp_digital_tb;
     // ------------------------------------------------------------ cases
     real lock_us [8:16];
     real relock_worst = 0.0;
+    real return_worst = 0.0;
+    real restart_worst = 0.0;
     bit  range_held = 1'b1;
 
     task automatic cold_start(input int ratio_value, input real edge_ns);
@@ -397,10 +399,15 @@ module crisp_digital_tb;
     task automatic stop_in(input int ratio_value, input int wanted, input int step, input bit level);
         bit reached;
         real found;
+        real restart;
+        int only;
         logic [31:0] value;
         string label;
         label = $sformatf("stop %s in state %0d%s at N = %0d", level ? "high" : "low", wanted,
                           wanted == BAND ? $sformatf(" step %0d", step) : "", ratio_value);
+        if ($value$plusargs("stop_state=%d", only) && only != wanted) return;
+        if ($value$plusargs("stop_level=%d", only) && only != level) return;
+        if ($value$plusargs("stop_ratio=%d", only) && only != ratio_value) return;
         power_up(ratio_value, 50.0, 0.0, 1.0, 0.143);
         reached = 1'b0;
         while ($realtime - start_time < 50000.0 && !reached) begin
@@ -420,12 +427,28 @@ module crisp_digital_tb;
         stop_length = 2000.0;
         stopping    = 1'b1;
         wait (!stopping);
-        wait_status(3, 30.0, found);
+
+        // the status must first show the loss, then the lock again
+        wait_state(HOLD, 2.0, reached);
+        check(reached, $sformatf("%s: HOLD entered", label));
+        do bus_read(STATUS, value); while (value[3] || value[2:0] == 3'(INJECT));
+        wait_status(3, 40.0, found);
+        if (found >= 0.0) found = ($realtime - ref_returned) / 1000.0;
         bus_read(STATUS, value);
-        check(found >= 0.0 && found <= 10.0, $sformatf("%s: relock within 10 us (%0.2f us)", label, found));
         check(!value[5] && !value[6], $sformatf("%s: no error flag", label));
-        if (found > relock_worst) relock_worst = found;
-        if (found < 0.0) relock_worst = 1.0e3;
+
+        // Before the band search has finished the loop starts over, and the
+        // cold start's budget holds without the stop itself.
+        if (wanted == BIAS || wanted == BAND) begin
+            restart = found < 0.0 ? 1.0e3 : ($realtime - start_time - stop_length) / 1000.0;
+            check(found >= 0.0 && restart <= 40.0, $sformatf("%s: lock within the cold start's 40 us (%0.2f us)", label, restart));
+            if (restart > restart_worst) restart_worst = restart;
+        end else begin
+            check(found >= 0.0 && found <= 10.0, $sformatf("%s: relock within 10 us (%0.2f us)", label, found));
+            if (found < 0.0) found = 1.0e3;
+            if (wanted == INJECT && found > relock_worst) relock_worst = found;
+            if (found > return_worst) return_worst = found;
+        end
     endtask
 
     task automatic ratio_change(input bit in_hold);
@@ -523,6 +546,8 @@ module crisp_digital_tb;
                 end
             end
             $display("relock_us = %0.2f", relock_worst);
+            $display("return_relock_us = %0.2f", return_worst);
+            $display("restart_lock_us = %0.2f", restart_worst);
         end
 
         if (group == "all" || group == "host") begin
