@@ -9,7 +9,7 @@ BENCHES := dco div glitch loop
 LONG_BENCHES := detector lock
 BUILD   := build
 
-.PHONY: all lock test test-rtl test-measure signoff plots cosim clean \
+.PHONY: all lock logic test test-rtl test-measure signoff plots cosim clean \
         $(foreach b,$(BENCHES) $(LONG_BENCHES),$(foreach c,$(CORNERS),$(b)-$(c)))
 
 all: test
@@ -18,6 +18,11 @@ all: test
 # The whole loop on transistors at the typical corner.
 lock:
 	signoff sim $(LONG) lock --corner tt
+
+# ------------------------------------------------------------------ logic
+# The logic testbench closed around the behavioural ring, and the reset test.
+logic:
+	signoff sim $(CONFIG) logic
 
 # ------------------------------------------------------------------ tests
 test: test-rtl test-measure

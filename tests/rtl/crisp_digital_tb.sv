@@ -456,6 +456,7 @@ module crisp_digital_tb;
         bit reached;
         bit band_seen;
         logic error;
+        logic [31:0] value;
         string label;
         label = in_hold ? "ratio written in HOLD" : "ratio written in INJECT";
         power_up(16, 50.0, 0.0, 1.0, 0.143);
@@ -476,6 +477,7 @@ module crisp_digital_tb;
         check(band_seen, $sformatf("%s: restart at BAND", label));
         check(!dut.sequencer.band_valid, $sformatf("%s: band_valid cleared", label));
         check(!inj_en, $sformatf("%s: injection stopped", label));
+        do bus_read(STATUS, value); while (value[3]);
         wait_status(3, 40.0, found);
         check(found >= 0.0, $sformatf("%s: lock at N = 12 (%0.2f us)", label, found));
         if (found >= 0.0) check_lock_quality(12, label);
@@ -505,6 +507,14 @@ module crisp_digital_tb;
     endtask
 
     // ------------------------------------------------------------ sequence
+    // A run that hangs must not look like a pass, so the watchdog ends it
+    // before the finish line is printed.
+    initial begin
+        #5.0e6;
+        $display("FAIL watchdog: the cases did not finish in 5 ms of simulated time");
+        $fatal(1, "crisp_digital_tb did not finish");
+    end
+
     string group = "all";
 
     initial begin
