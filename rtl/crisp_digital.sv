@@ -144,7 +144,7 @@ module crisp_digital (
     // ------------------------------------------------------------ reference loss
     logic lost;
     logic acknowledge;
-    logic lost_first;
+    logic lost_held;
     logic lost_ref;
 
     crisp_refloss loss (
@@ -156,20 +156,18 @@ module crisp_digital (
         .lost        (lost)
     );
 
-    // Set at once, while the reference may still be stopped, and cleared on
-    // the reference's own edges.
-    always_ff @(posedge clk_ref or negedge ref_rst_n or posedge lost) begin
-        if (!ref_rst_n) begin
-            lost_first <= 1'b0;
-            lost_ref   <= 1'b0;
-        end else if (lost) begin
-            lost_first <= 1'b1;
-            lost_ref   <= 1'b1;
-        end else begin
-            lost_first <= 1'b0;
-            lost_ref   <= lost_first;
-        end
-    end
+    // Lost acts at once, while the reference may still be stopped, and the
+    // synchronised copy keeps it for two reference edges after it clears.
+    // Lost only rises with no reference edge near, and falls while the copy
+    // is high, so the unsynchronised path never reaches a sampling edge.
+    crisp_sync lost_sync (
+        .clk   (clk_ref),
+        .rst_n (ref_rst_n),
+        .in    (lost),
+        .out   (lost_held)
+    );
+
+    assign lost_ref = lost || lost_held;
 
     // ------------------------------------------------------------ counts
     logic        window;
