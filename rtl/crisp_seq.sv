@@ -439,6 +439,9 @@ module crisp_seq (
                             measure_timer  <= 8'(SETTLE_CYCLES - 1);
                             measure_length <= 8'(LOCK_WINDOW);
                         end
+                        // band steps count within one acquisition only, so a
+                        // slow drift across several bands is never an error
+                        if (lock_pass) band_steps <= '0;
                         if (rail_low || rail_high) begin
                             step_band(rail_high, rail_low);
                         end else if (lost_lock) begin

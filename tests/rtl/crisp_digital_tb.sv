@@ -340,8 +340,11 @@ module crisp_digital_tb;
     real restart_worst = 0.0;
     bit  range_held = 1'b1;
 
+    real preset_worst = 0.0;
+
     task automatic cold_start(input int ratio_value, input real edge_ns);
         real found;
+        real preset_error;
         real mark [0:7];
         power_up(ratio_value, 50.0, 0.0, 1.0, edge_ns);
         for (int index = 0; index < 8; index++) mark[index] = -1.0;
@@ -349,7 +352,15 @@ module crisp_digital_tb;
             begin : watch
                 forever begin
                     @(dut.sequencer.state);
-                    if (mark[dut.sequencer.state] < 0.0) mark[dut.sequencer.state] = $realtime;
+                    if (mark[dut.sequencer.state] < 0.0) begin
+                        mark[dut.sequencer.state] = $realtime;
+                        if (dut.sequencer.state == ACQUIRE) begin
+                            // FREQ's preset against N * f_ref, with the codes now at the DCO
+                            @(negedge clk_ref);
+                            #1.0 preset_error = 100.0 * (ring_mhz() * ref_period / 1000.0 / ratio_value - 1.0);
+                            if (magnitude(preset_error) > preset_worst) preset_worst = magnitude(preset_error);
+                        end
+                    end
                 end
             end
             wait_status(3, 60.0, found);
@@ -360,6 +371,7 @@ module crisp_digital_tb;
         check(found > 0.0 && found <= 40.0, $sformatf("cold start at N = %0d locked within 40 us (%0.2f us)", ratio_value, found));
         if (found > 0.0) check_lock_quality(ratio_value, $sformatf("cold start N = %0d", ratio_value));
         $display("lock_us_%0d = %0.2f", ratio_value, found);
+        $display("note cold start N = %0d: FREQ preset %+0.2f%% from N * f_ref", ratio_value, preset_error);
         if (ratio_value == 16) begin
             $display("state_bias_us = %0.2f", (mark[BAND] - start_time) / 1000.0);
             $display("state_band_us = %0.2f", (mark[FREQ] - mark[BAND]) / 1000.0);
@@ -506,6 +518,54 @@ module crisp_digital_tb;
         check(!value[7], "ratio error bit cleared by writing one");
     endtask
 
+    // The ring slows by 4% while injecting: the fine code reaches its rail,
+    // the band steps up and the loop locks again without an error.
+    task automatic drift();
+        real found;
+        int  band_then;
+        int  rail_cycles;
+        logic [31:0] value;
+        power_up(16, 50.0, 0.0, 1.0, 0.143);
+        wait_status(3, 60.0, found);
+        check(found >= 0.0, "drift: first lock");
+        band_then = band;
+        rail_cycles = 0;
+        fork
+            begin : ramp
+                for (int step = 1; step <= 400; step++) begin
+                    #100.0 ring_scale = 1.0 - 0.04 * step / 400.0;
+                end
+            end
+            forever begin
+                @(posedge clk_ref);
+                if (dut.sequencer.state == INJECT && (fine_code() == 1023 || fine_code() == 0)) rail_cycles++;
+            end
+        join_any
+        disable fork;
+        wait_status(3, 20.0, found);
+        bus_read(STATUS, value);
+        check(found >= 0.0 && band > band_then, $sformatf("drift: locked again in a higher band (%0d to %0d)", band_then, band));
+        check(!value[5] && !value[6], "drift: no error flag");
+        check(rail_cycles <= 4, $sformatf("drift: %0d cycles on a rail while injecting", rail_cycles));
+        if (found >= 0.0) check_lock_quality(16, "drift");
+    endtask
+
+    // Manual codes reach the DCO, DTC and divider unchanged, and leaving
+    // the manual mode starts the loop again.
+    task automatic manual_codes();
+        real found;
+        logic error;
+        power_up(16, 50.0, 0.0, 1.0, 0.143);
+        #2000.0;
+        bus_write(5'h08, {1'b1, 8'd0, 1'b0, 7'd50, 10'd300, 5'd20}, error);
+        #1000.0;
+        check(band == 5'd20 && fine_code() == 300 && code == 7'd50 && !inj_en && dut.sequencer.state == BIAS,
+              $sformatf("manual codes: band %0d fine %0d trim %0d", band, fine_code(), code));
+        bus_write(5'h08, 32'd0, error);
+        wait_status(3, 60.0, found);
+        check(found >= 0.0, "manual mode left: lock");
+    endtask
+
     // ------------------------------------------------------------ sequence
     // A run that hangs must not look like a pass, so the watchdog ends it
     // before the finish line is printed.
@@ -526,6 +586,7 @@ module crisp_digital_tb;
             cold_start(8, -0.052);
             cold_start(12, 0.143);
             cold_start(16, 0.256);
+            $display("freq_preset_pct = %0.2f", preset_worst);
         end
 
         if (group == "all" || group == "range") begin
@@ -564,6 +625,8 @@ module crisp_digital_tb;
             ratio_change(1'b1);
             ratio_change(1'b0);
             refused_writes();
+            drift();
+            manual_codes();
         end
 
         $display("checks = %0d", checks);
