@@ -307,7 +307,7 @@ module crisp_digital (
         .rail     (trim_rail)
     );
 
-    crisp_lock lock (
+    crisp_lock #(.LENGTH(32), .BALANCE(8)) lock (
         .clk         (clk_ref),
         .rst_n       (ref_rst_n),
         .enable      (lock_enable),

@@ -70,13 +70,15 @@ module crisp_lock #(
     end
 
     // ------------------------------------------------------------ rails
+    // Watched in every state, because a loop pinned at a rail never settles
+    // far enough to enable the balance check.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             rail_low  <= 1'b0;
             rail_high <= 1'b0;
         end else begin
-            rail_low  <= enable && fine_low;
-            rail_high <= enable && fine_high;
+            rail_low  <= fine_low;
+            rail_high <= fine_high;
         end
     end
 

@@ -245,19 +245,19 @@ module crisp_seq (
                 monitor_good    <= !monitor_low && !monitor_high;
             end
 
-            if ((ratio_restart || manual) && state != BIAS) begin
+            if ((ratio_restart && state != BIAS) || (manual && state != BIAS && state != HOLD)) begin
                 // an accepted ratio starts over, as does the manual mode
-                state       <= manual ? BIAS : BAND;
-                timer       <= '0;
-                band_valid  <= 1'b0;
-                trim_valid  <= 1'b0;
-                code_good   <= 1'b0;
-                range_error <= 1'b0;
-                cal_error   <= 1'b0;
-                acknowledge <= 1'b0;
-                monitor_window <= 1'b0;
+                state           <= manual ? BIAS : BAND;
+                timer           <= '0;
+                band_valid      <= 1'b0;
+                trim_valid      <= 1'b0;
+                code_good       <= 1'b0;
+                range_error     <= 1'b0;
+                cal_error       <= 1'b0;
+                acknowledge     <= 1'b0;
+                monitor_window  <= 1'b0;
                 monitor_pending <= 1'b0;
-                measure     <= IDLE;
+                measure         <= IDLE;
                 if (!manual) begin
                     band            <= 5'd16;
                     bit_index       <= 3'd4;
@@ -278,13 +278,13 @@ module crisp_seq (
             end else if (lost && state != HOLD) begin
                 // reference lost: freeze and wait for the acknowledge to clear it
                 if (state != ERROR) state <= HOLD;
-                timer          <= '0;
-                measure        <= IDLE;
-                monitor_window <= 1'b0;
+                timer           <= '0;
+                measure         <= IDLE;
+                monitor_window  <= 1'b0;
                 monitor_pending <= 1'b0;
-                hold_load      <= 1'b1;
-                hold_code      <= fine;
-                acknowledge    <= 1'b1;
+                hold_load       <= 1'b1;
+                hold_code       <= fine;
+                acknowledge     <= 1'b1;
             end else begin
                 case (state)
                     // ------------------------------------------------ BIAS
@@ -325,11 +325,11 @@ module crisp_seq (
                             measure   <= IDLE;
                         end else if (search_done) begin
                             if (!monitor_pending) begin
-                                band_valid  <= 1'b1;
-                                state       <= FREQ;
-                                timer       <= '0;
-                                freq_second <= 1'b0;
-                                measure     <= SETTLE;
+                                band_valid     <= 1'b1;
+                                state          <= FREQ;
+                                timer          <= '0;
+                                freq_second    <= 1'b0;
+                                measure        <= SETTLE;
                                 measure_timer  <= '0;
                                 measure_length <= 8'(SHORT_WINDOW);
                             end
@@ -387,10 +387,10 @@ module crisp_seq (
                                 timer   <= '0;
                             end
                         end else if (freq_second && measure == IDLE && timer == 11'd2) begin
-                            state      <= ACQUIRE;
-                            returning  <= 1'b0;
-                            hold_load  <= 1'b0;
-                            timer      <= '0;
+                            state     <= ACQUIRE;
+                            returning <= 1'b0;
+                            hold_load <= 1'b0;
+                            timer     <= '0;
                         end
                     end
 
@@ -445,26 +445,26 @@ module crisp_seq (
                         if (rail_low || rail_high) begin
                             step_band(rail_high, rail_low);
                         end else if (lost_lock) begin
-                            state      <= ACQUIRE;
-                            measure    <= IDLE;
-                            timer      <= '0;
+                            state   <= ACQUIRE;
+                            measure <= IDLE;
+                            timer   <= '0;
                         end
                     end
 
                     // ------------------------------------------------ HOLD
                     HOLD: begin
                         if (!lost && timer >= 11'(HOLD_CYCLES)) begin
-                            acknowledge <= 1'b0;
-                            band_steps  <= '0;
-                            timer       <= '0;
-                            measure     <= SETTLE;
-                            measure_timer <= '0;
+                            acknowledge    <= 1'b0;
+                            band_steps     <= '0;
+                            timer          <= '0;
+                            measure        <= SETTLE;
+                            measure_timer  <= '0;
                             measure_length <= 8'(SHORT_WINDOW);
                             if (band_valid) begin
                                 // a code that has held lock needs only the short count
-                                state          <= FREQ;
-                                freq_second    <= 1'b0;
-                                returning      <= code_good;
+                                state       <= FREQ;
+                                freq_second <= 1'b0;
+                                returning   <= code_good;
                             end else begin
                                 state           <= BAND;
                                 band            <= 5'd16;

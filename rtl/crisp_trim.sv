@@ -58,7 +58,7 @@ module crisp_trim (
             first  <= 1'b1;
             pushes <= '0;
             done   <= 1'b0;
-            rail  <= 1'b0;
+            rail   <= 1'b0;
         end else if (take && !done && !rail) begin
             first     <= 1'b0;
             last_down <= down;

@@ -406,6 +406,31 @@ module crisp_digital_tb;
         check_held(6, label, held);
     endtask
 
+    // The ring slows once the band is chosen, as after a supply step: the
+    // fine code rails in ACQUIRE and the band steps up, three times at most.
+    task automatic band_steps(input real ring_factor, input bit error_expected, input string label);
+        bit  reached;
+        bit  held;
+        real found;
+        int  band_then;
+        logic [31:0] value;
+        power_up(16, 50.0, 0.0, 1.0, 0.143);
+        wait_state(FREQ, 20.0, reached);
+        check(reached, $sformatf("%s: FREQ reached", label));
+        band_then  = band;
+        ring_scale = ring_factor;
+        if (error_expected) begin
+            check_held(6, label, held);
+            check(band == band_then + 3, $sformatf("%s: three band steps (%0d to %0d)", label, band_then, band));
+        end else begin
+            wait_status(3, 40.0, found);
+            bus_read(STATUS, value);
+            check(found >= 0.0 && band > band_then, $sformatf("%s: locked in a higher band (%0d to %0d)", label, band_then, band));
+            check(!value[5] && !value[6], $sformatf("%s: no error flag", label));
+            if (found >= 0.0) check_lock_quality(16, label);
+        end
+    endtask
+
     // Stops the reference in a chosen state; BAND steps are picked by the
     // search bit under trial.
     task automatic stop_in(input int ratio_value, input int wanted, input int step, input bit level);
@@ -603,6 +628,8 @@ module crisp_digital_tb;
             calibration_failure(16, 0.6, 0.143, "top band short of 800 MHz");
             calibration_failure(8, 2.0, 0.143, "bottom band above 400 MHz");
             calibration_failure(8, 1.0, 0.450, "trim beyond the DTC's range");
+            band_steps(0.93, 1'b0, "ring 7% slow after BAND");
+            band_steps(0.70, 1'b1, "ring 30% slow after BAND");
         end
 
         if (group == "all" || group == "stop") begin
