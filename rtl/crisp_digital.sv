@@ -52,7 +52,7 @@ module crisp_digital (
     logic [9:0]  host_manual_fine;
     logic [6:0]  host_manual_code;
     logic [17:0] pclk_khz;
-    logic [8:0]  host_status;
+    logic [7:0]  host_status;
     logic [21:0] host_codes;
 
     crisp_regs registers (
@@ -364,7 +364,7 @@ module crisp_digital (
         .target_data  (status_host)
     );
 
-    assign host_status = {status_host[29], 1'b0, status_host[28:22]};
+    assign host_status = status_host[29:22];
     assign host_codes  = status_host[21:0];
 
 endmodule

@@ -30,7 +30,7 @@ module crisp_regs (
     output logic [6:0]  manual_code,
     output logic [17:0] pclk_khz,
 
-    input  logic [8:0]  status,
+    input  logic [7:0]  status,
     input  logic [21:0] codes
 );
 
@@ -111,7 +111,7 @@ module crisp_regs (
                 LOOP:     prdata = {5'd0, freq_gain, final_gear, ki_inject, ki_pll, kp};
                 MANUAL:   prdata = {manual, 8'd0, manual_inject, manual_code, manual_fine, manual_band};
                 PCLK_KHZ: prdata = {14'd0, pclk_khz};
-                STATUS:   prdata = {23'd0, status[8], ratio_error, status[6:0]};
+                STATUS:   prdata = {23'd0, status[7], ratio_error, status[6:0]};
                 CODES:    prdata = {10'd0, codes};
                 default:  prdata = '0;
             endcase

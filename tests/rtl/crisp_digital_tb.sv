@@ -8,6 +8,7 @@ module crisp_digital_tb;
 
     // ------------------------------------------------------------ registers
     localparam logic [4:0] RATIO    = 5'h00;
+    localparam logic [4:0] MANUAL   = 5'h08;
     localparam logic [4:0] STATUS   = 5'h10;
     localparam logic [4:0] CODES    = 5'h14;
 
@@ -35,15 +36,20 @@ module crisp_digital_tb;
     localparam real DTC_FIRST_NS = 0.128;
     localparam real DTC_LAST_NS  = 0.467;
 
-    // Reference to CK through the mux for an injected edge (glitch bench, tt)
+    // Reference to CK for an injected edge (injection_delay_ps_16 of the
+    // first landing's glitch bench at tt), and an assumed detector delay
     localparam real INJECT_NS    = 0.196;
     localparam real DETECTOR_NS  = 0.150;
-    // An earlier reference waits for ADMIT, which opens 0.075 T ahead of
-    // the ring's own rise; a later one than the time-out is not taken.
+
+    // A reference earlier than ADMIT waits for it, 0.075 T ahead of the
+    // ring's own rise as the plan sets it; one later than the time-out is
+    // not taken.
     localparam real ADMIT_LEAD   = 0.075;
     localparam real TIME_OUT     = 0.25;
 
     // ------------------------------------------------------------ model settings
+    // EDGE's delay of 0.143 ns puts the balance at trim code 79, an untrimmed
+    // offset of 40 ps as the loop bench's settling run gave at tt.
     real ref_period    = 20.0;
     real pclk_period   = 5.0;
     real ring_scale    = 1.0;
@@ -123,6 +129,11 @@ module crisp_digital_tb;
         return 64 * lines + lsb;
     endfunction
 
+    function automatic string state_name(input int value);
+        string names [0:7] = '{"BIAS", "BAND", "FREQ", "ACQUIRE", "TRIM", "INJECT", "HOLD", "ERROR"};
+        return names[value];
+    endfunction
+
     function automatic real magnitude(input real value);
         return value < 0.0 ? -value : value;
     endfunction
@@ -147,8 +158,8 @@ module crisp_digital_tb;
 
     always @(dut.sequencer.state or dut.sequencer.band_steps)
         if (trace)
-            $display("trace %0.3f us: state %0d band %0d fine %0d trim %0d steps %0d", $realtime / 1000.0,
-                     dut.sequencer.state, band, fine_code(), code, dut.sequencer.band_steps);
+            $display("trace %0.3f us: %s band %0d fine %0d trim %0d steps %0d", $realtime / 1000.0,
+                     state_name(dut.sequencer.state), band, fine_code(), code, dut.sequencer.band_steps);
 
     initial begin : ring
         static int count = 0;
@@ -334,7 +345,6 @@ module crisp_digital_tb;
     endtask
 
     // ------------------------------------------------------------ cases
-    real lock_us [8:16];
     real relock_worst = 0.0;
     real return_worst = 0.0;
     real restart_worst = 0.0;
@@ -367,7 +377,6 @@ module crisp_digital_tb;
         join_any
         disable watch;
         found = found < 0.0 ? -1.0 : ($realtime - start_time) / 1000.0;
-        lock_us[ratio_value] = found;
         check(found > 0.0 && found <= 40.0, $sformatf("cold start at N = %0d locked within 40 us (%0.2f us)", ratio_value, found));
         if (found > 0.0) check_lock_quality(ratio_value, $sformatf("cold start N = %0d", ratio_value));
         $display("lock_us_%0d = %0.2f", ratio_value, found);
@@ -440,7 +449,7 @@ module crisp_digital_tb;
         int only;
         logic [31:0] value;
         string label;
-        label = $sformatf("stop %s in state %0d%s at N = %0d", level ? "high" : "low", wanted,
+        label = $sformatf("stop %s in %s%s at N = %0d", level ? "high" : "low", state_name(wanted),
                           wanted == BAND ? $sformatf(" step %0d", step) : "", ratio_value);
         if ($value$plusargs("stop_state=%d", only) && only != wanted) return;
         if ($value$plusargs("stop_level=%d", only) && only != level) return;
@@ -580,13 +589,16 @@ module crisp_digital_tb;
     task automatic manual_codes();
         real found;
         logic error;
+        logic [31:0] value;
         power_up(16, 50.0, 0.0, 1.0, 0.143);
         #2000.0;
-        bus_write(5'h08, {1'b1, 8'd0, 1'b0, 7'd50, 10'd300, 5'd20}, error);
+        bus_write(MANUAL, {1'b1, 8'd0, 1'b0, 7'd50, 10'd300, 5'd20}, error);
         #1000.0;
         check(band == 5'd20 && fine_code() == 300 && code == 7'd50 && !inj_en && dut.sequencer.state == BIAS,
               $sformatf("manual codes: band %0d fine %0d trim %0d", band, fine_code(), code));
-        bus_write(5'h08, 32'd0, error);
+        bus_read(CODES, value);
+        check(value == {10'd0, 7'd50, 10'd300, 5'd20}, $sformatf("manual codes read back as %h", value));
+        bus_write(MANUAL, 32'd0, error);
         wait_status(3, 60.0, found);
         check(found >= 0.0, "manual mode left: lock");
     endtask
