@@ -441,8 +441,10 @@ module crisp_digital_tb;
     endtask
 
     // Stops the reference in a chosen state; BAND steps are picked by the
-    // search bit under trial.
-    task automatic stop_in(input int ratio_value, input int wanted, input int step, input bit level);
+    // search bit under trial.  A stop that ends off the reference's own grid
+    // returns it at another phase of the ring.
+    task automatic stop_in(input int ratio_value, input int wanted, input int step, input bit level,
+                           input real length_ns = 2000.0);
         bit reached;
         real found;
         real restart;
@@ -470,7 +472,7 @@ module crisp_digital_tb;
         if (!reached) return;
         repeat (10) @(posedge clk_ref);
         stop_level  = level;
-        stop_length = 2000.0;
+        stop_length = length_ns;
         stopping    = 1'b1;
         wait (!stopping);
 
@@ -655,6 +657,9 @@ module crisp_digital_tb;
                     stop_in(pass == 0 ? 8 : 16, INJECT, 0, level[0]);
                 end
             end
+            // the reference back at eight phases of the ring
+            for (int phase = 1; phase < 8; phase++)
+                stop_in(16, INJECT, 0, 1'b0, 2000.0 + phase * 2.5);
             $display("relock_us = %0.2f", relock_worst);
             $display("return_relock_us = %0.2f", return_worst);
             $display("restart_lock_us = %0.2f", restart_worst);
