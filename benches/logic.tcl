@@ -49,7 +49,7 @@ proc run {image arguments marker} {
         append name . [string map {+ "" = _} [join $arguments _]]
     }
     set log [file join $folder $name.log]
-    set status [catch {exec vvp -n $image {*}$arguments >& $log}]
+    set status [catch {exec timeout 300 vvp -n $image {*}$arguments >& $log}]
     set channel [open $log]
     set text [read $channel]
     close $channel

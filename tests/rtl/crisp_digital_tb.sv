@@ -155,6 +155,7 @@ module crisp_digital_tb;
     endfunction
 
     bit trace = 1'b0;
+    bit codes_unknown = 1'b0;
 
     always @(dut.sequencer.state or dut.sequencer.band_steps)
         if (trace)
@@ -174,6 +175,15 @@ module crisp_digital_tb;
         last_edge = $realtime;
         forever begin
             period = 1000.0 / ring_mhz() + jitter_ns();
+
+            // Unknown codes give no usable period, and a zero delay here
+            // would stop simulated time, so the ring runs on at 500 MHz and
+            // the case fails.
+            if (!(period > 0.5 && period < 10.0)) begin
+                if (!codes_unknown) check(1'b0, "ring codes unknown or out of the model's range");
+                codes_unknown = 1'b1;
+                period = 2.0;
+            end
             if (count >= ratio - 1) begin
                 // marked edge: EDGE is F's own fall, whether replaced or not
                 window        = inj_en;
