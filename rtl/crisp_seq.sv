@@ -104,6 +104,7 @@ module crisp_seq (
     logic        freq_second;
     logic        returning;
     logic        code_good;
+    logic        coarse_done;
     logic        trim_valid;
     logic [1:0]  band_steps;
     logic [3:0]  probe_phase;
@@ -197,6 +198,7 @@ module crisp_seq (
             freq_second     <= 1'b0;
             returning       <= 1'b0;
             code_good       <= 1'b0;
+            coarse_done     <= 1'b0;
             trim_valid      <= 1'b0;
             band_steps      <= '0;
             probe_phase     <= '0;
@@ -252,6 +254,7 @@ module crisp_seq (
                 band_valid      <= 1'b0;
                 trim_valid      <= 1'b0;
                 code_good       <= 1'b0;
+                coarse_done     <= 1'b0;
                 range_error     <= 1'b0;
                 cal_error       <= 1'b0;
                 acknowledge     <= 1'b0;
@@ -373,8 +376,9 @@ module crisp_seq (
                             state     <= ERROR;
                             measure   <= IDLE;
                         end else if (measured) begin
-                            hold_code <= code_step;
-                            returning <= 1'b0;
+                            hold_code   <= code_step;
+                            returning   <= 1'b0;
+                            coarse_done <= 1'b1;
                             if (!freq_second && !(returning && count_error >= -1 && count_error <= 1)) begin
                                 freq_second    <= 1'b1;
                                 measure        <= SETTLE;
@@ -461,10 +465,13 @@ module crisp_seq (
                             measure_timer  <= '0;
                             measure_length <= 8'(SHORT_WINDOW);
                             if (band_valid) begin
-                                // a code that has held lock needs only the short count
-                                state       <= FREQ;
-                                freq_second <= 1'b0;
-                                returning   <= code_good;
+                                // A code that has held lock needs only the short
+                                // count, and one that FREQ has moved once only the
+                                // long count.
+                                state          <= FREQ;
+                                freq_second    <= !code_good && coarse_done;
+                                returning      <= code_good;
+                                measure_length <= !code_good && coarse_done ? 8'(LONG_WINDOW) : 8'(SHORT_WINDOW);
                             end else begin
                                 state           <= BAND;
                                 band            <= 5'd16;
@@ -472,6 +479,7 @@ module crisp_seq (
                                 band_zero_check <= 1'b0;
                                 search_done     <= 1'b0;
                                 hold_code       <= 10'd512;
+                                coarse_done     <= 1'b0;
                                 monitor_window  <= 1'b1;
                                 monitor_timer   <= '0;
                                 monitor_pending <= 1'b1;
@@ -502,6 +510,7 @@ module crisp_seq (
             hold_code <= fine;
         end else begin
             code_good      <= 1'b0;
+            coarse_done    <= 1'b0;
             band_steps     <= band_steps + 2'd1;
             state          <= FREQ;
             freq_second    <= 1'b0;

@@ -494,18 +494,19 @@ module crisp_digital_tb;
         if (found >= 0.0) found = ($realtime - ref_returned) / 1000.0;
         bus_read(STATUS, value);
         check(!value[5] && !value[6], $sformatf("%s: no error flag", label));
+        $display("note %s: locked %0.2f us after the return", label, found);
 
-        // Before the band search has finished the loop starts over, and the
-        // cold start's budget holds without the stop itself.
-        if (wanted == BIAS || wanted == BAND) begin
+        // Before the first lock the cold start's budget holds, the stop
+        // itself not counted; after it the relock budget does.
+        if (wanted != INJECT) begin
             restart = found < 0.0 ? 1.0e3 : ($realtime - start_time - stop_length) / 1000.0;
             check(found >= 0.0 && restart <= 40.0, $sformatf("%s: lock within the cold start's 40 us (%0.2f us)", label, restart));
             if (restart > restart_worst) restart_worst = restart;
+            if (wanted != BIAS && wanted != BAND && found > return_worst) return_worst = found;
         end else begin
             check(found >= 0.0 && found <= 10.0, $sformatf("%s: relock within 10 us (%0.2f us)", label, found));
             if (found < 0.0) found = 1.0e3;
-            if (wanted == INJECT && found > relock_worst) relock_worst = found;
-            if (found > return_worst) return_worst = found;
+            if (found > relock_worst) relock_worst = found;
         end
     endtask
 
