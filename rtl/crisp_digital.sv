@@ -344,15 +344,20 @@ module crisp_digital (
     assign inj_en = inject_fall && !lost;
 
     // ------------------------------------------------------------ status to pclk
-    logic [29:0] status_ref;
-    logic [29:0] status_host;
+    // The status word stops with the reference, so the loss itself reaches
+    // the host straight from the CKDIV domain.
+    localparam logic [2:0] INJECT_STATE = 3'd5;
+
+    logic [28:0] status_ref;
+    logic [28:0] status_host;
     logic        status_busy;
     logic        status_valid;
+    logic        lost_host;
 
-    assign status_ref = {lost_ref, cal_error, range_error, band_valid, locked && state == 3'd5, state,
+    assign status_ref = {cal_error, range_error, band_valid, locked && state == INJECT_STATE, state,
                          code, fine, band};
 
-    crisp_handshake #(.WIDTH(30), .RESET_VALUE({8'd0, 7'd64, 10'd512, 5'd16})) status (
+    crisp_handshake #(.WIDTH(29), .RESET_VALUE({7'd0, 7'd64, 10'd512, 5'd16})) status (
         .source_clk   (clk_ref),
         .source_rst_n (ref_rst_n),
         .send         (1'b1),
@@ -364,7 +369,14 @@ module crisp_digital (
         .target_data  (status_host)
     );
 
-    assign host_status = status_host[29:22];
+    crisp_sync lost_report (
+        .clk   (pclk),
+        .rst_n (prst_n),
+        .in    (lost),
+        .out   (lost_host)
+    );
+
+    assign host_status = {lost_host, status_host[28:22]};
     assign host_codes  = status_host[21:0];
 
 endmodule

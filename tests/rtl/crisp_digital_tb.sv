@@ -458,7 +458,10 @@ module crisp_digital_tb;
         bit reached;
         real found;
         real restart;
-        int only;
+        int  only;
+        int  band_then;
+        int  fine_then;
+        int  code_then;
         logic [31:0] value;
         string label;
         label = $sformatf("stop %s in %s%s at N = %0d", level ? "high" : "low", state_name(wanted),
@@ -484,11 +487,19 @@ module crisp_digital_tb;
         stop_level  = level;
         stop_length = length_ns;
         stopping    = 1'b1;
+        #1500.0;
+        bus_read(STATUS, value);
+        check(value[8] && !inj_en, $sformatf("%s: loss reported and injection off while stopped", label));
+        band_then = band;
+        fine_then = fine_code();
+        code_then = code;
         wait (!stopping);
 
         // the status must first show the loss, then the lock again
         wait_state(HOLD, 2.0, reached);
         check(reached, $sformatf("%s: HOLD entered", label));
+        check(band == band_then && fine_code() == fine_then && code == code_then,
+              $sformatf("%s: codes held through the return", label));
         do bus_read(STATUS, value); while (value[3] || value[2:0] == 3'(INJECT));
         wait_status(3, 40.0, found);
         if (found >= 0.0) found = ($realtime - ref_returned) / 1000.0;
