@@ -55,7 +55,7 @@ module crisp_refmon #(
     // ------------------------------------------------------------ range check
     // N * f_ref = N * 128 * f_pclk / cycles, compared without a divider.  The
     // bounds sit 2 MHz outside 400 and 800 MHz, beyond the one-count error at
-    // a 200 MHz pclk and both clocks' tolerances.
+    // a 200 MHz pclk and both clocks' 100 ppm tolerances.
     always_ff @(posedge pclk or negedge prst_n) begin
         if (!prst_n) begin
             pending      <= '0;
