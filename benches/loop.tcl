@@ -49,8 +49,11 @@ set calibration_step  4
 set calibration_cycles 7
 
 # DTC code of the loop's decks: the reset code, or in the transistor run the
-# code that the paths measurement gives.
+# code that the paths measurement gives.  The settling and full runs start at
+# the reset code and move to the trim code after their single injection.
 set dtc_code          $paths::reset_code
+set trim_code         $paths::reset_code
+set dtc_switch        {}
 
 proc minutes {since} { return [expr {([clock milliseconds] - $since) / 60000.0}] }
 
@@ -113,9 +116,10 @@ proc logic_deck {preset controls} {
 }
 
 proc loop_deck {name band rises stop preset controls vectors models} {
-    global dtc_code
+    global dtc_code dtc_switch
     set text "* MDLL loop, $name\n"
-    append text [mdll::core [dict create band $band dtc $dtc_code reference [mdll::reference $rises] models $models]]
+    append text [mdll::core [dict create band $band dtc $dtc_code dtc_switch $dtc_switch \
+        reference [mdll::reference $rises] models $models]]
     append text [logic_deck $preset $controls]
     append text "\n.options method=trap\n"
     append text ".control\n"
@@ -263,11 +267,12 @@ proc place {subfolder band preset first wanted models} {
 
 # ------------------------------------------------------------------ PLL to lock
 # From the preset code and a 200 ps phase error: PLL mode, one injection at
-# the DTC's reset code for the untrimmed offset, then injection on and 32
-# held cycles.  The trim is not built, so the DTC stays at code 64.
+# the DTC's reset code for the untrimmed offset, the DTC moved to the code of
+# the paths measurement on the next fall, then injection on and 32 held
+# cycles.
 proc lock_run {prefix subfolder band preset models} {
     global period ratio lock_first pll_gears single_at inject_at mdll_gears hold lock_last
-    global phase_step vdd
+    global phase_step vdd trim_code dtc_switch
     set started [clock milliseconds]
     file mkdir $subfolder
 
@@ -287,7 +292,12 @@ proc lock_run {prefix subfolder band preset models} {
     set vectors {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(xtop.sel) v(CLKOUT) v(code) v(BB)
                  i(Vsupply_bias) i(Vsupply_dco) i(Vsupply_div) i(Vsupply_sel)
                  i(Vsupply_dtc) i(Vsupply_bbpd) i(Vsupply_buf)}
-    lassign [loop_run $subfolder loop $band $rises $stop $preset $controls $vectors $models] wave steps cost cpu
+    set dtc_switch [list [expr {[lindex $rises [expr {$lock_first + $single_at + 1}]] + $period / 2}] $trim_code]
+    set failed [catch {loop_run $subfolder loop $band $rises $stop $preset $controls $vectors $models} result]
+    set dtc_switch {}
+    if {$failed} { error $result }
+    lassign $result wave steps cost cpu
+    spice::figure ${prefix}switched_dtc_code $trim_code %d
     spice::figure ${prefix}steps $steps %.0f
     spice::figure ${prefix}cpu_s_per_ns $cost %.3f
     spice::figure ${prefix}minutes [minutes $started] %.1f
@@ -429,7 +439,7 @@ proc band_fit {low high} {
     return [list [expr {$low / (1 - $span / 2)}] $span]
 }
 
-proc settle_run {band fine ends lead lsb_hz} {
+proc settle_run {band fine ends lead lsb_hz edge} {
     global target
     set folder [spice::dir]
     set started [clock milliseconds]
@@ -461,7 +471,11 @@ proc settle_run {band fine ends lead lsb_hz} {
     # the admission run needs the window's timing at the right period.
     set fit 0.62
     set admit 0.8
-    set ring [format "period_top=%.6gn period_step=%.6gn span=%.5f" [expr {$period_top * 1e9}] [expr {$period_step * 1e9}] $band_span]
+    # The model's EDGE chain adds about 28 ps to its edge_delay, and its F-to-CK
+    # and REF-to-CK delays come within about 15 ps of the transistor mux's at
+    # 800 MHz, so F-to-EDGED is set to the paths measurement's.
+    set ring [format "period_top=%.6gn period_step=%.6gn span=%.5f edge_delay=%.4gp" [expr {$period_top * 1e9}] \
+        [expr {$period_step * 1e9}] $band_span [expr {max(1.0, ($edge - 28e-12) * 1e12)}]]
     set code_scale [expr {1 + $band_span * ($fine - 512) / 1024.0}]
     set wanted [expr {$lead * $code_scale}]
     set models [dict create dco [format "%s fit=%.5f admit_lead=%.4f" $ring $fit $admit] div $div_model]
@@ -708,9 +722,9 @@ proc step_run {prefix subfolder band preset lsb_hz models} {
 
 # ==================================================================== children
 if {$mode eq "settle"} {
-    lassign [lrange $argv 1 end] library band fine ends lead lsb_hz
+    lassign [lrange $argv 1 end] library band fine ends lead lsb_hz trim_code edge
     set mdll::libraries [dict create logic $library]
-    settle_run $band $fine $ends $lead $lsb_hz
+    settle_run $band $fine $ends $lead $lsb_hz $edge
     exit 0
 }
 if {$mode eq "transistor"} {
@@ -730,13 +744,6 @@ spice::figure preset_mhz [expr {$preset_hz / 1e6}] %.3f
 spice::figure kdco_khz_per_lsb [expr {$lsb_hz / 1e3}] %.2f
 spice::figure search_minutes [minutes $started] %.1f
 
-if {$mode eq "full"} {
-    lassign [lock_run "" [file join $folder closed] $band $fine {}] wave start stop locked
-    injected_figures "" $wave $start $stop $hold
-    spice::figure run_minutes [minutes $started] %.1f
-    exit 0
-}
-
 # ------------------------------------------------------------------ DTC code
 # The paths measurement at N: the code at which the injected edge meets the
 # ring's own edge with the detector balanced.
@@ -744,7 +751,15 @@ set paths_result [lindex [paths::measure [file join $folder paths] [list $ratio]
 set trim [dict get $paths_result trim]
 spice::figure paths_offset_untrimmed_ps [expr {[dict get [dict get $paths_result offsets] $paths::reset_code] * 1e12}] %.1f
 spice::figure trim_code $trim %d
+set trim_code $trim
 spice::figure paths_minutes [minutes $started] %.1f
+
+if {$mode eq "full"} {
+    lassign [lock_run "" [file join $folder closed] $band $fine {}] wave start stop locked
+    injected_figures "" $wave $start $stop $hold
+    spice::figure run_minutes [minutes $started] %.1f
+    exit 0
+}
 
 # ------------------------------------------------------------------ fine code of the transistor run
 # Two runs with the loop's loads bracket N f_ref, widening until they do,
@@ -775,7 +790,7 @@ spice::figure admit_lead_ps [expr {$lead * 1e12}] %.1f
 set jobs [expr {max(1, [spice::jobs] / 2)}]
 set ends [dict get $mdll::found ends]
 set children [dict create \
-    settle     [list settle $library $band $fine $ends $lead $lsb_hz] \
+    settle     [list settle $library $band $fine $ends $lead $lsb_hz $trim [dict get $paths_result edge_delay]] \
     transistor [list transistor $library $band $interpolated $lsb_hz $trim]]
 dict for {name arguments} $children {
     set subfolder [file join $folder $name]

@@ -124,7 +124,19 @@ proc mdll::core {options} {
     append text "Rsource refsource REF 50\n"
 
     append text "\n* analog top, its logic load and the serializer\n"
-    append text "Xtop REF vdd [join [mdll::bits B $band 5]] [join $fine_nodes] [join [mdll::bits D $dtc_code 7]]"
+    # A DTC switch {time code} moves the code once, on a reference fall.
+    set dtc_nodes [mdll::bits D $dtc_code 7]
+    if {[dict exists $options dtc_switch] && [dict get $options dtc_switch] ne {}} {
+        lassign [dict get $options dtc_switch] time code
+        append text "\n* DTC code $dtc_code, then $code\n"
+        foreach node [mdll::names D 7] from $dtc_nodes to [mdll::bits D $code 7] {
+            set low  [expr {$from eq "vdd" ? $vdd : 0}]
+            set high [expr {$to eq "vdd" ? $vdd : 0}]
+            append text [format "V%s %s 0 PWL(0 %s %.6e %s %.6e %s)\n" $node $node $low $time $low [expr {$time + 50e-12}] $high]
+        }
+        set dtc_nodes [mdll::names D 7]
+    }
+    append text "Xtop REF vdd [join [mdll::bits B $band 5]] [join $fine_nodes] [join $dtc_nodes]"
     append text " [join [mdll::bits N $ratio 5]] $inj_en 0 BB CKDIV CLKOUT [join $supplies] 0 crisp_mdll\n"
     append text "Cbb BB 0 4f\n"
     append text "Cckdiv CKDIV 0 4f\n"
