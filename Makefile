@@ -5,11 +5,11 @@
 CONFIG  := signoff/crisp-inject.toml
 LONG    := benches/long.toml
 CORNERS := tt ss_hot ff_cold
-BENCHES := dco div glitch loop
+BENCHES := dco div glitch loop model
 LONG_BENCHES := detector lock
 BUILD   := build
 
-.PHONY: all lock test test-rtl test-measure signoff plots cosim clean \
+.PHONY: all lock test test-rtl test-measure test-budget signoff plots cosim clean \
         $(foreach b,$(BENCHES) $(LONG_BENCHES),$(foreach c,$(CORNERS),$(b)-$(c)))
 
 all: test
@@ -20,7 +20,7 @@ lock:
 	signoff sim $(LONG) lock --corner tt
 
 # ------------------------------------------------------------------ tests
-test: test-rtl test-measure
+test: test-rtl test-measure test-budget
 
 test-rtl: $(BUILD)/rtl/crisp_dlf_tb
 	vvp -n $<
@@ -31,6 +31,9 @@ $(BUILD)/rtl/crisp_dlf_tb: rtl/crisp_dlf.sv tests/rtl/crisp_dlf_tb.sv
 
 test-measure:
 	tclsh tests/measure.test
+
+test-budget:
+	python3 tests/budget_test.py
 
 # ------------------------------------------------------------------ logic for d_cosim
 # vlnggen names its library after the first .v file, so the sources are

@@ -1,0 +1,514 @@
+# ==============================================================================
+# jitter.tcl -- ring ISF, noise sources and edge data for the budget
+# ==============================================================================
+
+namespace eval jitter {
+    variable ratio            16
+    variable reference_period 20e-9
+    variable steps_per_cycle  200
+    variable settle           8
+    variable kicks            30
+    variable kick_spacing     4
+    variable kick_charge      1e-15
+    variable kick_width       20e-12
+    variable noise_phases     16
+    variable step_cycles      24
+    variable step_skip        6
+    variable steps            {IB 0.2e-6 VN 2e-6 VP 2e-6}
+    variable noise_sweep      "dec 4 1e3 1e10"
+
+    # Inner nets of the cells that the decks hold or kick, brought out as
+    # extra ports of a copy of each cell.
+    variable probes {
+        crisp_dco  {CKN VN VP REFB EX}
+        crisp_dtc  {N1}
+        crisp_bbpd {edge_bar edge_int}
+        crisp_buf  {N1}
+    }
+
+    # Nodes held in the noise decks, and the timed edges among them as
+    # {node direction group}.
+    variable held {IB VN VP CK CKN F ADMIT REFB EX EDGE N1D REFD N1M EDGED EBAR EINT N1B CLKOUT}
+    variable ring_nodes {CK CKN F}
+    variable ports {IB bias VN dac VP dac}
+    variable edges {
+        REFB   fall injection
+        CK     rise injection
+        N1D    fall detector
+        REFD   rise detector
+        EDGE   rise detector
+        N1M    fall detector
+        EDGED  rise detector
+        EBAR   fall detector
+        EINT   rise detector
+        N1B    fall buffer
+        CLKOUT rise buffer
+    }
+}
+
+# ------------------------------------------------------------------ probe cells
+# A copy of each cell, renamed with _probe and with its inner nets added to
+# the ports.  The devices are the netlist's own, line for line.
+proc jitter::probe_cells {folder} {
+    variable probes
+    set path [spice::env SIGNOFF_NETLIST]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    # join continuation lines
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set result "* cells with inner nets brought out\n"
+    dict for {cell nets} $probes {
+        set body {}
+        set inside 0
+        foreach line $lines {
+            if {!$inside && [regexp -nocase "^\\s*\\.subckt\\s+$cell\\s+(.*)$" $line -> ports]} {
+                set inside 1
+                set ports [lindex [split $ports \$] 0]
+                lappend body ".subckt ${cell}_probe [string trim $ports] [join $nets]"
+                continue
+            }
+            if {$inside} {
+                if {[regexp -nocase "^\\s*\\.ends" $line]} {
+                    lappend body ".ends ${cell}_probe"
+                    set inside 0
+                    break
+                }
+                lappend body $line
+            }
+        }
+        if {[llength $body] == 0 || $inside} { error "cell $cell is missing or unterminated in $path" }
+        foreach net $nets {
+            set found 0
+            foreach line [lrange $body 1 end] {
+                if {[string index [string trim $line] 0] in {* ""}} continue
+                set fields [lindex [split $line \$] 0]
+                if {[lsearch -nocase [lrange $fields 1 end] $net] >= 0} { set found 1; break }
+            }
+            if {!$found} { error "net $net is not in cell $cell" }
+        }
+        append result [join $body \n] "\n\n"
+    }
+    set probe_path [file join $folder probes.spice]
+    set channel [open $probe_path w]
+    puts -nonewline $channel $result
+    close $channel
+    return $probe_path
+}
+
+# ------------------------------------------------------------------ deck
+# The ring, the DTC with its matched copy, the detector and the buffer as
+# the analog top connects them.  Window lines and CKDIV come from sources
+# through 200 ohm, the latch and divider inputs are capacitors.  With a
+# hold dictionary every node in it is held by a source and a current-sensing
+# CCVS gives the noise current into it as a voltage.
+proc jitter::netlist {title options} {
+    variable held
+    set vdd [spice::vdd]
+    set text "* model bench: $title\n"
+    append text [spice::includes]
+    append text ".include \"[dict get $options probes]\"\n"
+
+    append text "\n* supply, reference from a 50 ohm source, window lines, CKDIV\n"
+    append text "Vrail       vdd         0      $vdd\n"
+    foreach {source node port resistor value} {
+        Vreference refsource REF 50 ref  Vsel selsource SEL 200 sel
+        Vselb selbsource SELB 200 selb  Vckdiv divsource CKDIV 200 ckdiv
+    } {
+        append text [format "%-11s %-11s 0      %s\n" $source $node [dict get $options $value]]
+        append text [format "%-11s %-11s %-6s %s\n" R[string range $source 1 end] $node $port $resistor]
+    }
+
+    append text "\n* codes\n"
+    set levels [concat [mdll::bits B [dict get $options band] 5] [spice::fine_nodes [dict get $options fine]] \
+        [mdll::bits D [dict get $options dtc] 7]]
+    foreach node [concat [mdll::names B 5] [spice::fine_ports] [mdll::names D 7]] level $levels {
+        append text [format "%-11s %-11s 0      %s\n" V$node $node [expr {$level eq "vdd" ? $vdd : 0}]]
+    }
+
+    append text "\n* blocks\n"
+    append text "Xbias  vdd IB vdd 0 crisp_bias\n"
+    append text "Xdco   REF SEL SELB [join [mdll::names B 5]] [join [spice::fine_ports]] IB CKDIV CK F EDGE ADMIT vdd 0 CKN VN VP REFB EX crisp_dco_probe\n"
+    append text "Xdtc   REF [join [mdll::names D 7]] REFD vdd 0 N1D crisp_dtc_probe\n"
+    append text "Xmatch EDGE [join [mdll::bits D 64 7]] EDGED vdd 0 N1M crisp_dtc_probe\n"
+    append text "Xbbpd  REFD EDGED BB vdd 0 EBAR EINT crisp_bbpd_probe\n"
+    append text "Xbuf   CK CLKOUT vdd 0 N1B crisp_buf_probe\n"
+
+    append text "\n* divider and latch inputs, the serializer and the top's wires\n"
+    append text "Cck         CK          0      13f\n"
+    append text "Cf          F           0      9f\n"
+    append text "Cadmit      ADMIT       0      4f\n"
+    append text "Cref        REF         0      8f\n"
+    append text "Crefd       REFD        0      3f\n"
+    append text "Cedge       EDGE        0      3f\n"
+    append text "Cedged      EDGED       0      3f\n"
+    append text "Cckdiv      CKDIV       0      10f\n"
+    append text "Cbb         BB          0      4f\n"
+    append text "Cserializer CLKOUT      0      50f\n"
+
+    if {[dict exists $options extra]} {
+        append text "\n* stimulus\n[dict get $options extra]"
+    }
+    if {[dict exists $options hold]} {
+        append text "\n* holders and their current sense\n"
+        append text "Vprobe      nprobe      0      DC 0 AC 1\n"
+        append text "Rprobe      nprobe      0      1meg\n"
+        foreach node $held {
+            if {$node eq [dict get $options free]} continue
+            append text [format "%-11s %-11s 0      DC %s\n" Vhold_$node $node [dict get $options hold $node]]
+            append text [format "%-11s %-11s 0      Vhold_%s 1\n" Hsense_$node sense_$node $node]
+        }
+        append text ".options sparse itl1=1000 gminsteps=20\n"
+    } else {
+        append text "\n.ic v(CK)=0\n"
+    }
+    append text ".options method=trap\n"
+    return $text
+}
+
+proc jitter::pwl {points} {
+    set text "PWL("
+    foreach {time value} $points { append text [format "\n+ %.6e %s" $time $value] }
+    return "$text)"
+}
+
+# Sources of a run without a window or reference edge.
+proc jitter::quiet {} {
+    set vdd [spice::vdd]
+    return [dict create ref 0 sel 0 selb $vdd ckdiv 0]
+}
+
+# ------------------------------------------------------------------ waveforms
+# Value of a sampled signal at a time, by linear interpolation.
+proc jitter::sample {times values time} {
+    set index [lsearch -sorted -real -bisect $times $time]
+    if {$index < 0 || $index >= [llength $times] - 1} {
+        error [format "%.4e s lies outside the waveform" $time]
+    }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times [expr {$index + 1}]]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values [expr {$index + 1}]]
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+proc jitter::crossings {wave node direction} {
+    set vdd [spice::vdd]
+    set key v([string tolower $node])
+    if {![dict exists $wave $key]} { error "waveform lacks $key" }
+    return [measure::crossings [dict get $wave time] [dict get $wave $key] [expr {$vdd / 2}] $direction]
+}
+
+proc jitter::vectors {nodes} {
+    return [join [lmap node $nodes {string cat v( $node )}]]
+}
+
+# Every held node and source level at one time of a run.
+proc jitter::levels {wave time} {
+    variable held
+    set times [dict get $wave time]
+    set levels [dict create]
+    foreach node $held {
+        dict set levels $node [format %.6f [jitter::sample $times [dict get $wave v([string tolower $node])] $time]]
+    }
+    set sources [dict create]
+    foreach {name node} {ref refsource sel selsource selb selbsource ckdiv divsource} {
+        dict set sources $name [format %.6f [jitter::sample $times [dict get $wave v($node)] $time]]
+    }
+    return [list $levels $sources]
+}
+
+# ------------------------------------------------------------------ transients
+proc jitter::tran {period stop} {
+    variable steps_per_cycle
+    set step [expr {$period / $steps_per_cycle}]
+    return [format "tran %.4e %.6e 0 %.4e" [expr {$step / 5}] $stop $step]
+}
+
+# A batch deck of the free ring with a stimulus, writing the listed nodes.
+proc jitter::run_deck {folder name code period stop extra nodes} {
+    lassign $code band fine
+    set options [dict merge [jitter::quiet] [dict create band $band fine $fine dtc 64 \
+        probes [file join $folder probes.spice] extra $extra]]
+    set text [jitter::netlist "$name, band $band fine $fine" $options]
+    append text ".control\nset wr_singlescale\nset wr_vecnames\n"
+    append text "save [jitter::vectors $nodes]\n"
+    append text "[jitter::tran $period $stop]\n"
+    append text "wrdata $name.txt [jitter::vectors $nodes]\n"
+    append text ".endc\n.end\n"
+    return [list $folder $name $text]
+}
+
+# Kick times: one every few cycles, each a little later in the cycle than
+# the one before, so that the kicks walk once through the period.
+proc jitter::kick_times {period} {
+    variable settle
+    variable kicks
+    variable kick_spacing
+    set times {}
+    for {set kick 0} {$kick < $kicks} {incr kick} {
+        lappend times [expr {($settle + $kick * $kick_spacing + double($kick) / $kicks) * $period}]
+    }
+    return $times
+}
+
+proc jitter::kick_source {node times} {
+    variable kick_charge
+    variable kick_width
+    set peak [expr {2 * $kick_charge / $kick_width}]
+    set points {0 0}
+    foreach time $times {
+        lappend points [expr {$time - $kick_width / 2}] 0 $time $peak [expr {$time + $kick_width / 2}] 0
+    }
+    return "Ikick_$node 0 $node [jitter::pwl $points]\n"
+}
+
+proc jitter::kick_stop {period} {
+    variable settle
+    variable kicks
+    variable kick_spacing
+    return [expr {($settle + $kicks * $kick_spacing + 1) * $period}]
+}
+
+# Current steps into IB, VN and VP one after the other, each held to the
+# end, so every plateau differs from the one before by one step.
+proc jitter::step_source {period} {
+    variable settle
+    variable step_cycles
+    variable steps
+    set text ""
+    set index 1
+    foreach {node size} $steps {
+        set at [expr {($settle + $index * $step_cycles) * $period}]
+        append text "Istep_$node 0 $node [jitter::pwl [list 0 0 $at 0 [expr {$at + 50e-12}] $size]]\n"
+        incr index
+    }
+    return $text
+}
+
+proc jitter::step_stop {period} {
+    variable settle
+    variable step_cycles
+    variable steps
+    return [expr {($settle + ([llength $steps] / 2 + 1) * $step_cycles + 1) * $period}]
+}
+
+# ------------------------------------------------------------------ code and edges
+# Band and fine code for N times the reference, then one free pass and one
+# pass whose reference lands 5% of T after the natural edge inside an open
+# window, in one session.  Returns the code, the period and the window run.
+proc jitter::prepare {folder} {
+    variable ratio
+    variable reference_period
+    variable held
+    set target [expr {$ratio / $reference_period}]
+    set options [dict merge [dict create ref "PWL(0 0 1 0)" sel "PWL(0 0 1 0)" selb "PWL(0 0 1 0)" \
+        ckdiv "PWL(0 0 1 0)" band 0 fine 0 dtc 64 probes [file join $folder probes.spice]]]
+    set text [jitter::netlist "code search and window pass" $options]
+    append text ".end\n"
+    set session [spice::open_session $folder prepare $text]
+
+    set code [lindex [paths::search [list $session] [list $ratio] [list $target]] 0]
+    lassign $code band fine
+    set period [expr {1.0 / $target}]
+    set stop [expr {($paths::marked + 1) * $period + 1.5e-9}]
+    set setting [list $ratio $band $fine $period $stop]
+    set free [lindex [paths::round [list $session] [list [list [paths::pass $setting free 64 [paths::quiet]]]]] 0 0]
+    set rises [paths::rises $free v(ck)]
+    set measured [expr {([lindex $rises end] - [lindex $rises 2]) / ([llength $rises] - 3)}]
+    set ring [paths::ring_edges $free]
+
+    set pass [paths::pass $setting window 64 [paths::sources $ring [expr {0.05 * $period}] $period 1]]
+    set commands [lrange [paths::commands $pass] 0 end-2]
+    lappend commands "wrdata window_$ratio.txt [jitter::vectors $held] v(refsource) v(selsource) v(selbsource) v(divsource) v(ref) v(sel)"
+    lappend commands "destroy all"
+    spice::send $session $commands
+    spice::collect $session
+    spice::close_session $session
+    set window [measure::wave [file join $folder window_$ratio.txt]]
+    return [dict create band $band fine $fine period $measured window $window]
+}
+
+# ------------------------------------------------------------------ sensitivities
+# Lasting shift of CK's rises after each kick, against the unkicked run of
+# the same deck, and the kick's place in the cycle from the last CK rise
+# before it.  Returns {phase seconds-per-coulomb} pairs.
+proc jitter::isf {reference kicked times period} {
+    variable kick_charge
+    set base [jitter::crossings $reference CK rise]
+    set moved [jitter::crossings $kicked CK rise]
+    if {[llength $moved] != [llength $base]} {
+        error "the kicked run has [llength $moved] CK rises against [llength $base]"
+    }
+    set shifts [lmap a $base b $moved {expr {$b - $a}}]
+
+    # mean shift over the rises between two kicks, after a cycle to settle
+    set bounds [concat $times [expr {[lindex $times end] + ([lindex $times 1] - [lindex $times 0])}]]
+    set levels {}
+    set first [lindex $times 0]
+    set before {}
+    foreach edge $base shift $shifts {
+        if {$edge > $first - 2 * $period && $edge < $first} { lappend before $shift }
+    }
+    if {[llength $before] == 0} { error "no CK rise ahead of the first kick" }
+    lappend levels [expr {[tcl::mathop::+ {*}$before] / [llength $before]}]
+    foreach start [lrange $bounds 0 end-1] end [lrange $bounds 1 end] {
+        set window {}
+        foreach edge $base shift $shifts {
+            if {$edge > $start + 1.2 * $period && $edge < $end} { lappend window $shift }
+        }
+        if {[llength $window] == 0} { error [format "no CK rise settles after the kick at %.3f ns" [expr {$start * 1e9}]] }
+        lappend levels [expr {[tcl::mathop::+ {*}$window] / [llength $window]}]
+    }
+
+    set pairs {}
+    foreach time $times previous [lrange $levels 0 end-1] next [lrange $levels 1 end] {
+        set last [paths::last_before $base $time]
+        set phase [expr {($time - $last) / $period}]
+        if {$phase < 0 || $phase >= 1.05} { error "kick at phase $phase lies outside its cycle" }
+        lappend pairs [list [expr {min($phase, 0.999999)}] [expr {($next - $previous) / $kick_charge}]]
+    }
+    return [lsort -real -index 0 $pairs]
+}
+
+# Fractional frequency change per volt on each port, each step against the
+# plateau before it.  A port's own noise reaches the ring as a voltage, so
+# its node's bandwidth shapes it in .noise and not here.
+proc jitter::port_sensitivity {wave period} {
+    variable settle
+    variable step_cycles
+    variable step_skip
+    variable steps
+    set rises [jitter::crossings $wave CK rise]
+    set times [dict get $wave time]
+    set plateaus {}
+    for {set plateau 0} {$plateau <= [llength $steps] / 2} {incr plateau} {
+        set start [expr {($settle + $plateau * $step_cycles + $step_skip) * $period}]
+        set end [expr {($settle + ($plateau + 1) * $step_cycles) * $period}]
+        set inside {}
+        foreach rise $rises {
+            if {$rise >= $start && $rise <= $end} { lappend inside $rise }
+        }
+        if {[llength $inside] < 8} { error "only [llength $inside] CK rises on plateau $plateau" }
+        set first [lindex $inside 0]
+        set last [lindex $inside end]
+        set levels [dict create frequency [expr {([llength $inside] - 1) / ($last - $first)}]]
+        foreach {node size} $steps {
+            dict set levels $node [jitter::mean $times [dict get $wave v([string tolower $node])] $first $last]
+        }
+        lappend plateaus $levels
+    }
+    set result [dict create]
+    set index 0
+    foreach {node size} $steps {
+        set before [lindex $plateaus $index]
+        set after [lindex $plateaus [expr {$index + 1}]]
+        set change [expr {[dict get $after $node] - [dict get $before $node]}]
+        if {abs($change) < 1e-6} { error "the step into $node moved it by [format %.3g $change] V only" }
+        set ratio [expr {([dict get $after frequency] - [dict get $before frequency]) / [dict get $before frequency]}]
+        dict set result $node [expr {$ratio / $change}]
+        incr index
+    }
+    return $result
+}
+
+# Time average of a sampled signal between two times.
+proc jitter::mean {times values start end} {
+    set total 0.0
+    set previous {}
+    foreach time $times value $values {
+        if {$previous ne {}} {
+            lassign $previous t0 v0
+            set a [expr {max($t0, $start)}]
+            set b [expr {min($time, $end)}]
+            if {$b > $a} {
+                set va [expr {$v0 + ($value - $v0) * ($a - $t0) / ($time - $t0)}]
+                set vb [expr {$v0 + ($value - $v0) * ($b - $t0) / ($time - $t0)}]
+                set total [expr {$total + ($va + $vb) / 2 * ($b - $a)}]
+            }
+        }
+        set previous [list $time $value]
+    }
+    return [expr {$total / ($end - $start)}]
+}
+
+# ------------------------------------------------------------------ noise decks
+# An analysis is {name node levels sources current}.  Each holds every node
+# at its level, runs .noise on the current into one of them, and with
+# current set also prints that holder's DC current.  A free node is left
+# unheld, and .noise then reads its voltage.
+proc jitter::noise_deck {folder name code analyses {free {}}} {
+    variable noise_sweep
+    variable held
+    lassign $code band fine
+    lassign [lindex $analyses 0] first node levels sources
+    set options [dict merge $sources [dict create band $band fine $fine dtc 64 \
+        probes [file join $folder probes.spice] hold $levels free $free]]
+    foreach source {ref sel selb ckdiv} {
+        dict set options $source "DC [dict get $sources $source]"
+    }
+    set text [jitter::netlist "noise, band $band fine $fine" $options]
+    append text ".control\nset wr_singlescale\nset wr_vecnames\n"
+    foreach analysis $analyses {
+        lassign $analysis label node levels sources current
+        foreach held_node $held {
+            if {$held_node eq $free} continue
+            append text "alter vhold_$held_node dc = [dict get $levels $held_node]\n"
+        }
+        foreach {source vector} {ref vreference sel vsel selb vselb ckdiv vckdiv} {
+            append text "alter $vector dc = [dict get $sources $source]\n"
+        }
+        if {$current} {
+            append text "op\nlet hold_$label = i(vhold_$node)\nprint hold_$label\n"
+        }
+        set output [expr {$node eq $free ? "v($node)" : "v(sense_$node)"}]
+        append text "noise $output vprobe $noise_sweep\n"
+        append text "setplot previous\n"
+        append text "wrdata $label.txt onoise_spectrum\n"
+        append text "destroy all\n"
+    }
+    append text ".endc\n.end\n"
+    return [list $folder $name $text]
+}
+
+# Two columns, frequency and noise density, as wrdata writes them.
+proc jitter::spectrum {path} {
+    if {![file readable $path]} { error "cannot read noise spectrum $path" }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set frequencies {}
+    set densities {}
+    if {[string is double -strict [lindex [lindex $lines 0] 0]]} {
+        error "$path has no vector names in its first line"
+    }
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != 2} { error "$path: garbled line \"$line\"" }
+        lassign $line frequency density
+        measure::numbers $path [list $frequency $density]
+        lappend frequencies $frequency
+        lappend densities $density
+    }
+    if {[llength $frequencies] < 8} { error "$path holds [llength $frequencies] points" }
+    measure::increasing "frequency in $path" $frequencies
+    return [list $frequencies $densities]
+}
+
+# ------------------------------------------------------------------ budget input
+proc jitter::json_list {values} {
+    return "\[[join [lmap value $values {format %.6e $value}] ", "]\]"
+}
+
+proc jitter::json_spectrum {spectrum} {
+    lassign $spectrum frequencies densities
+    return "\"frequency\": [jitter::json_list $frequencies], \"density\": [jitter::json_list $densities]"
+}
