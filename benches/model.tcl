@@ -156,6 +156,6 @@ spice::figure band [dict get $prepared band] %d
 spice::figure fine [dict get $prepared fine] %d
 spice::figure ring_mhz [expr {1e-6 / $period}] %.2f
 foreach {node group} $jitter::ports {
-    spice::figure gain_[string tolower $node]_pct_per_ua [expr {[dict get $ports $node] * 1e-4}] %.4f
+    spice::figure sensitivity_[string tolower $node]_pct_per_mv [expr {[dict get $ports $node] * 0.1}] %.4f
 }
 spice::figure run_minutes [expr {([clock milliseconds] - $started) / 60000.0}] %.2f
