@@ -2,12 +2,9 @@
 # ==============================================================================
 # budget.py -- random-jitter budget of the MDLL by source
 # ==============================================================================
-"""Integrated random jitter at the clock output from simulated sensitivities
-and .noise spectra.  ngspice has no periodic noise analysis, so every figure
-is an estimate built on quasi-static noise at the cycle's bias points.
-
-Usage: budget.py INPUT.json
-"""
+# ngspice has no periodic noise analysis and its devices are silent in
+# transient, so every figure here is an estimate from simulated
+# sensitivities and .noise at frozen bias points.
 
 import json
 import math
@@ -51,7 +48,7 @@ def vector(table, key, where, least=2):
 
 
 def spectrum(table, where):
-    """One-sided PSD in A^2/Hz from a density in A/rtHz."""
+    """One-sided PSD from a noise density per root hertz."""
     frequency = vector(table, "frequency", where, 8)
     density = vector(table, "density", where, 8)
     if len(frequency) != len(density):
@@ -85,6 +82,12 @@ def split(frequency, psd, corner, where):
 
 
 # ------------------------------------------------------------------ edge sequences
+# Injection replaces every Nth ring edge by the reference's, so ring timing
+# errors add up only from the injected edge to edge N-1 of its period and
+# then start again from zero.  The detector sees the natural Nth edge, and
+# the loop (integral gain K a reference cycle, one cycle of latency) answers
+# with a frequency change that moves edge n by n/N of its correction.  The
+# jitter is the band's share of the spectrum of the edge sequence.
 class Setting:
     def __init__(self, data):
         self.ratio = int(number(data, "ratio", "input"))
