@@ -9,12 +9,14 @@ namespace eval jitter {
     variable settle           8
     variable kicks            30
     variable kick_spacing     4
+    # A 1 fC kick moves CK's edges by 2 ps at most, far above the solver's
+    # own scatter between two runs and small enough to stay linear.
     variable kick_charge      1e-15
     variable kick_width       20e-12
     variable noise_phases     16
     variable step_cycles      24
     variable step_skip        6
-    variable steps            {IB 0.2e-6 VN 2e-6 VP 2e-6}
+    variable port_steps       {IB 0.2e-6 VN 2e-6 VP 2e-6}
     variable noise_sweep      "dec 4 1e3 1e10"
 
     # Inner nets of the cells that the decks hold or kick, brought out as
@@ -284,10 +286,10 @@ proc jitter::kick_stop {period} {
 proc jitter::step_source {period} {
     variable settle
     variable step_cycles
-    variable steps
+    variable port_steps
     set text ""
     set index 1
-    foreach {node size} $steps {
+    foreach {node size} $port_steps {
         set at [expr {($settle + $index * $step_cycles) * $period}]
         append text "Istep_$node 0 $node [jitter::pwl [list 0 0 $at 0 [expr {$at + 50e-12}] $size]]\n"
         incr index
@@ -298,8 +300,8 @@ proc jitter::step_source {period} {
 proc jitter::step_stop {period} {
     variable settle
     variable step_cycles
-    variable steps
-    return [expr {($settle + ([llength $steps] / 2 + 1) * $step_cycles + 1) * $period}]
+    variable port_steps
+    return [expr {($settle + ([llength $port_steps] / 2 + 1) * $step_cycles + 1) * $period}]
 }
 
 # ------------------------------------------------------------------ code and edges
@@ -311,8 +313,8 @@ proc jitter::prepare {folder} {
     variable reference_period
     variable held
     set target [expr {$ratio / $reference_period}]
-    set options [dict merge [dict create ref "PWL(0 0 1 0)" sel "PWL(0 0 1 0)" selb "PWL(0 0 1 0)" \
-        ckdiv "PWL(0 0 1 0)" band 0 fine 0 dtc 64 probes [file join $folder probes.spice]]]
+    set options [dict create ref "PWL(0 0 1 0)" sel "PWL(0 0 1 0)" selb "PWL(0 0 1 0)" \
+        ckdiv "PWL(0 0 1 0)" band 0 fine 0 dtc 64 probes [file join $folder probes.spice]]
     set text [jitter::netlist "code search and window pass" $options]
     append text ".end\n"
     set session [spice::open_session $folder prepare $text]
@@ -387,11 +389,11 @@ proc jitter::port_sensitivity {wave period} {
     variable settle
     variable step_cycles
     variable step_skip
-    variable steps
+    variable port_steps
     set rises [jitter::crossings $wave CK rise]
     set times [dict get $wave time]
     set plateaus {}
-    for {set plateau 0} {$plateau <= [llength $steps] / 2} {incr plateau} {
+    for {set plateau 0} {$plateau <= [llength $port_steps] / 2} {incr plateau} {
         set start [expr {($settle + $plateau * $step_cycles + $step_skip) * $period}]
         set end [expr {($settle + ($plateau + 1) * $step_cycles) * $period}]
         set inside {}
@@ -402,14 +404,14 @@ proc jitter::port_sensitivity {wave period} {
         set first [lindex $inside 0]
         set last [lindex $inside end]
         set levels [dict create frequency [expr {([llength $inside] - 1) / ($last - $first)}]]
-        foreach {node size} $steps {
+        foreach {node size} $port_steps {
             dict set levels $node [jitter::mean $times [dict get $wave v([string tolower $node])] $first $last]
         }
         lappend plateaus $levels
     }
     set result [dict create]
     set index 0
-    foreach {node size} $steps {
+    foreach {node size} $port_steps {
         set before [lindex $plateaus $index]
         set after [lindex $plateaus [expr {$index + 1}]]
         set change [expr {[dict get $after $node] - [dict get $before $node]}]
