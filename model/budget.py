@@ -76,7 +76,11 @@ def split(frequency, psd, corner, where):
     white = float(interpolate(frequency, psd, [corner], where)[0])
 
     def colored(at):
-        return np.maximum(interpolate(frequency, psd, at, where) - white, 0.0)
+        at = np.atleast_1d(np.asarray(at, dtype=float))
+        excess = np.zeros(len(at))
+        below = at < corner
+        excess[below] = np.maximum(interpolate(frequency, psd, at[below], where) - white, 0.0)
+        return excess
 
     return white, colored
 
@@ -150,18 +154,33 @@ class Setting:
             total += np.abs(combined) ** 2
         return self.integrate(variance / self.ratio * total)
 
-    def frequency_noise(self, colored):
-        """Fractional frequency noise of one-sided PSD colored(f), taken as
-        constant over a reference period, high-passed by the loop."""
-        rate = 1 / self.reference
-        sampled = np.zeros(len(self.frequency))
-        for alias in range(-ALIASES, ALIASES + 1):
-            f = np.abs(self.frequency + alias * rate)
-            sampled += colored(f) / 2 * np.sinc(f * self.reference) ** 2
-        sampled *= rate
-        n = np.arange(self.ratio)
-        shape = n * self.period
-        return self.integrate(np.abs(self.weights(shape) * (1 - self.loop)) ** 2 / self.ratio * sampled)
+    def frequency_noise(self, psd, limit, tail=0.0):
+        """Fractional frequency noise of one-sided PSD psd(f), known up to
+        limit and taken as tail above it.  Each ring cycle's mean adds to the
+        timing from the injected edge on, and the loop corrects what reaches
+        the natural Nth edge.  The time-varying accumulation folds the input
+        at every multiple of the reference frequency onto the output."""
+        ratio = self.ratio
+        rate = 1 / self.period
+        k = np.arange(1, ratio + 1)
+        tails = np.cumsum(self.phasor[:, ::-1], axis=1)[:, ::-1]
+        steps = np.concatenate([tails[:, 1:], np.zeros((len(self.frequency), 1))], axis=1)
+        steps = steps - (self.ramp() * self.loop)[:, None]
+        mu = self.frequency * self.period
+        reach = max(int(np.floor(limit / rate)) - 1, 0)
+        total = np.zeros(len(self.frequency))
+        for shift in range(ratio):
+            source = mu - shift / ratio
+            gain = np.abs((np.exp(2j * np.pi * np.outer(source, k)) * steps).sum(axis=1)) ** 2
+            f = source * rate
+            cycle = np.zeros(len(f))
+            for alias in range(-reach, reach + 1):
+                at = np.abs(f + alias * rate)
+                cycle += psd(at) / 2 * np.sinc(at / rate) ** 2
+            beyond = 2 / (np.pi ** 2 * (reach + 0.5))
+            cycle = rate * (cycle + tail / 2 * beyond)
+            total += gain * cycle
+        return self.integrate(self.period ** 2 / ratio ** 2 * total)
 
     def sampled(self, white_variance, colored, rate):
         """Two-sided PSD of a timing error sampled once per event at rate,
@@ -215,21 +234,22 @@ def ring(data, setting):
         white = np.interp(grid, noise_phase, whites, period=1.0)
         step_variance += np.mean(h ** 2 * white / 2) * period
 
+        # phase weights of each stretch, through the same interpolation
+        spread = np.array([np.interp(grid, noise_phase, np.eye(len(noise_phase))[index], period=1.0)
+                           for index in range(len(noise_phase))]).T
         for mask in (h > 0, h < 0):
             if np.any(mask):
-                stretches.append((np.abs(h) * mask, noise_phase, excesses))
+                stretches.append(((np.abs(h) * mask) @ spread / len(grid), excesses))
 
     def fractional(f):
         f = np.atleast_1d(f)
         total = np.zeros(len(f))
-        for weight, noise_phase, excesses in stretches:
+        for weights, excesses in stretches:
             amplitude = np.sqrt(np.array([excess(f) for excess in excesses]))
-            for k in range(len(f)):
-                shaped = np.interp(grid, noise_phase, amplitude[:, k], period=1.0)
-                total[k] += np.mean(weight * shaped) ** 2
+            total += (weights @ amplitude) ** 2
         return total
 
-    return {"walk": setting.walk(step_variance), "frequency": setting.frequency_noise(fractional),
+    return {"walk": setting.walk(step_variance), "frequency": setting.frequency_noise(fractional, 0.5 / period),
             "step_variance": step_variance}
 
 
@@ -250,11 +270,8 @@ def ports(data, setting):
         if gain == 0:
             raise BudgetError(f"{where}: sensitivity is zero")
         frequency, psd = spectrum(port, where)
-        white, excess = split(frequency, psd, 0.5 / setting.period, where)
-
-        # White fractional frequency noise is a random step each cycle.
-        variance = gain ** 2 * white / 2 * setting.period
-        jitter = setting.walk(variance) + setting.frequency_noise(lambda f: gain ** 2 * excess(f))
+        jitter = setting.frequency_noise(lambda f: gain ** 2 * interpolate(frequency, psd, f, where),
+                                         frequency[-1], gain ** 2 * psd[-1])
         result[group] = result.get(group, 0.0) + jitter
     return result
 

@@ -88,6 +88,25 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(figures["rj_ring_ps"] / expected, 1, delta=0.005)
         self.assertEqual(figures["rj_buffer_ps"], 0)
 
+    # White noise on a bias line is white frequency noise, so each cycle
+    # takes a step of variance T (g d)^2 / 2 and the answer is the walk's.
+    def test_port_white(self):
+        data = silence(load())
+        period = data["ring_period"]
+        gain = 3e3
+        density = 1e-11
+        port = data["ports"]["VN"]
+        port.update(sensitivity=gain, density=[density] * len(port["density"]))
+        data["loop_gain"] = 1e-9
+        data["band"] = [1e5, 1e6]
+        step = period * (gain * density) ** 2 / 2
+        weight = sum(j * j for j in range(16)) / 16
+        expected = math.sqrt(2 * weight * step * (1e6 - 1e5) * period) * 1e12
+        code, figures, _ = run(data)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["rj_dac_ps"] / expected, 1, delta=0.01)
+        self.assertEqual(figures["rj_bias_ps"], 0)
+
     # The same white noise on the injection edge instead of the buffer moves
     # a whole period at once, which the band sees far more strongly.
     def test_injection_differs_from_buffer(self):
