@@ -73,11 +73,11 @@ foreach {node group} $jitter::ports {
 set reference [lindex [jitter::crossings $window REF rise] 0]
 set edge_analyses {}
 set slopes [dict create]
+set times [dict get $window time]
+set delta 2e-12
 foreach {node direction group} $jitter::edges {
     set crossing [paths::first_after [jitter::crossings $window $node $direction] [expr {$reference - 0.3 * $period}]]
-    set times [dict get $window time]
     set values [dict get $window v([string tolower $node])]
-    set delta 2e-12
     set slope [expr {abs([jitter::sample $times $values [expr {$crossing + $delta}]]
         - [jitter::sample $times $values [expr {$crossing - $delta}]]) / (2 * $delta)}]
     dict set slopes $node $slope
@@ -103,8 +103,8 @@ lappend parts "\"corner\": \"[spice::corner]\""
 lappend parts "\"ratio\": $jitter::ratio"
 lappend parts "\"ring_period\": [format %.6e $period]"
 lappend parts "\"reference_period\": [format %.6e $jitter::reference_period]"
-lappend parts "\"band\": \[1e5, 25e6\]"
-lappend parts "\"loop_gain\": 0.13"
+lappend parts "\"band\": [jitter::json_list $jitter::band]"
+lappend parts "\"loop_gain\": $jitter::loop_gain"
 
 set nodes {}
 foreach node $jitter::ring_nodes {

@@ -7,30 +7,40 @@ namespace eval jitter {
     variable reference_period 20e-9
     variable steps_per_cycle  200
     variable settle           8
-    variable kicks            30
-    variable kick_spacing     4
+    variable noise_phases     16
+
     # A 1 fC kick moves CK's edges by 2 ps at most, far above the solver's
     # own scatter between two runs and small enough to stay linear.
+    variable kicks            30
+    variable kick_spacing     4
     variable kick_charge      1e-15
     variable kick_width       20e-12
-    variable noise_phases     16
+
+    # port steps, about 1% of each line's current
     variable step_cycles      24
     variable step_skip        6
     variable port_steps       {IB 0.2e-6 VN 2e-6 VP 2e-6}
+
+    # noise sweep and the specification's band
     variable noise_sweep      "dec 4 1e3 1e10"
+    variable band             {1e5 25e6}
+
+    # Integral gain of the loop filter a reference cycle with injection on,
+    # which sets the 1 MHz tracking bandwidth.
+    variable loop_gain        0.13
 
     # Inner nets of the cells that the decks hold or kick, brought out as
     # extra ports of a copy of each cell.
     variable probes {
         crisp_dco  {CKN VN VP REFB EX}
         crisp_dtc  {N1}
-        crisp_bbpd {edge_bar edge_int}
+        crisp_bbpd {edge_bar edge_int data_bar}
         crisp_buf  {N1}
     }
 
     # Nodes held in the noise decks, and the timed edges among them as
     # {node direction group}.
-    variable held {IB VN VP CK CKN F ADMIT REFB EX EDGE N1D REFD N1M EDGED EBAR EINT N1B CLKOUT}
+    variable held {IB VN VP CK CKN F ADMIT REFB EX EDGE N1D REFD N1M EDGED EBAR EINT DBAR N1B CLKOUT}
     variable ring_nodes {CK CKN F}
     variable ports {IB bias VN dac VP dac}
     variable edges {
@@ -43,6 +53,7 @@ namespace eval jitter {
         EDGED  rise detector
         EBAR   fall detector
         EINT   rise detector
+        DBAR   fall detector
         N1B    fall buffer
         CLKOUT rise buffer
     }
@@ -142,7 +153,7 @@ proc jitter::netlist {title options} {
     append text "Xdco   REF SEL SELB [join [mdll::names B 5]] [join [spice::fine_ports]] IB CKDIV CK F EDGE ADMIT vdd 0 CKN VN VP REFB EX crisp_dco_probe\n"
     append text "Xdtc   REF [join [mdll::names D 7]] REFD vdd 0 N1D crisp_dtc_probe\n"
     append text "Xmatch EDGE [join [mdll::bits D 64 7]] EDGED vdd 0 N1M crisp_dtc_probe\n"
-    append text "Xbbpd  REFD EDGED BB vdd 0 EBAR EINT crisp_bbpd_probe\n"
+    append text "Xbbpd  REFD EDGED BB vdd 0 EBAR EINT DBAR crisp_bbpd_probe\n"
     append text "Xbuf   CK CLKOUT vdd 0 N1B crisp_buf_probe\n"
 
     append text "\n* divider and latch inputs, the serializer and the top's wires\n"
