@@ -13,19 +13,16 @@ steers the ring's fine DAC until the replaced edge and the reference coincide.
  REF 50 MHz ──┬───────────────────────────┬──────────────────────────────────┐ clk_ref
               v                           v                                  v
         ┌───────────┐ REFD  ┌────────────┐  BB   ┌──────────────────────────────────┐
-        │ crisp_dtc │──────>│ crisp_bbpd │──────>│ logic: loop filter crisp_dlf     │
-        │  D[6:0]   │       │ TSPC DFF   │       │ (sequencer, trim, lock: later)   │
+        │ crisp_dtc │──────>│ crisp_bbpd │──────>│ logic: sequencer, loop filter,   │
+        │  D[6:0]   │       │ TSPC DFF   │       │ trim, lock, reference loss, regs │
         └───────────┘       └────────────┘       └──────────────────────────────────┘
-                                  ^ EDGED                 │ T, L    │ INJ_EN
-                            ┌───────────┐                 v         v
-                            │ crisp_dtc │ (held at code 64)
-                            └───────────┘
-                                  ^ EDGE
- REF ──> ┌──────────────────────────────────────────┐  CK   ┌───────────┐
+              ^ D[6:0]            ^ EDGE           │ B, T, L, D, INJ_EN, RESTART, N
+              └───────────────────│────────────────┘
+ REF ──> ┌───────────────────────────────────────────┐  CK   ┌───────────┐
          │ crisp_dco: mux stage, starved stages 2-3, │──────>│ crisp_buf │──> CLKOUT (50 fF)
          │ MIM bank B[4:0], DAC T[15:1] L[5:0],      │       └───────────┘
-         │ ADMIT chain, EDGE tap                     │
-         └──────────────────────────────────────────┘
+         │ ADMIT chain, EDGE tap (copy of the mux)   │
+         └───────────────────────────────────────────┘
               ^ SEL/SELB        ^ IB       │ CK
          ┌───────────┐   ┌────────────┐    v
          │ crisp_sel │   │ crisp_bias │  ┌───────────┐ MARK, CKDIV

@@ -5,15 +5,16 @@
 crisp-inject multiplies a 50 MHz reference by an integer N from 8 to 16 to clock the half-rate
 serializer of a 1.6 Gb/s transmitter on SKY130 at 1.8 V. A three-stage ring DCO runs at N times the
 reference, and every Nth rising edge of the ring is replaced by the reference edge, so the ring's
-jitter is reset once a reference period. A TSPC bang-bang detector compares the ring's own Nth edge
-with the reference, both through equal delay-trim cells, and a digital loop filter moves the fine
-code until the two coincide. With injection off the same loop runs as a bang-bang PLL with a
+jitter is reset once a reference period. A TSPC bang-bang detector compares the ring's own Nth edge,
+taken through a copy of the mux's ring branch, with the reference through a 7-bit delay trim, and a
+digital loop filter moves the fine code until the two coincide. With injection off the same loop runs as a bang-bang PLL with a
 proportional path, which is how it acquires.
 
 This issue of the datasheet covers the transistor-level build with the two-sided injection window,
-the fast fine DAC and the 185-transistor divider, simulated on the blocks' schematics at three
-corners. The logic beyond the loop filter, the model, the DTC trim and the layout are not built yet.
-Rows of the specification that are not met yet are listed in `signoff/pending` with their reasons.
+the fast fine DAC, the 185-transistor divider and the tracking EDGE tap, simulated on the blocks'
+schematics at three corners, and the logic in RTL. The Verilog-A model, the logic's flow and the
+layout are not built yet. Rows of the specification that are not met yet are listed in
+`signoff/pending` with their reasons.
 
 ## 2. Operating conditions
 
@@ -58,10 +59,14 @@ natural rise, so a reference that comes early or late moves CK's rise with it. A
 ADMIT's first stage raises ADMIT again as the time-out, and the latch closes when F falls with CK
 high or ADMIT high, so F's own rise ends the high phase.
 
-The EDGE tap of the DCO is set by the ring's F falling while CKDIV is high and holds until CKDIV
-falls, so the detector sees only the marked cycle and tells early from late over half a reference
-period. EDGE reaches the detector through a second crisp_dtc held at code 64, the reset code of the
-reference path's DTC, so both detector inputs carry the same delay at every corner.
+The EDGE tap starts from ER, a quarter-scale copy of the mux's ring branch (the F-driven 2-stacks
+of the pull-up and the pull-down) into a fixed MIM load of about a quarter of CK's load at mid
+band. ER therefore rises from F's fall about as CK would, including the delay that F's slow fall
+adds to CK's rise in the slow bands, so the detector's zero stays at one place against the injected
+edge at every ratio. A NAND latch behind ER sets EDGE on the marked cycle while CKDIV is high and
+clears it when CKDIV falls, and ER is held low while CKDIV is low. EDGE drives the detector
+directly, and the reference reaches it through the 7-bit DTC, whose code is trimmed so that the
+detector balances where the injected edge meets the ring's own.
 
 ## 4. Loop filter
 
@@ -83,12 +88,70 @@ The gains and their units are listed below; each gear step halves both.
 
 The code clamps at 0 and 1023, and rail_low and rail_high flag an integral path at a rail.
 
-## 5. Results
+## 5. Logic
+
+The logic is synthesisable SystemVerilog in `rtl/`, with crisp_digital as its top. It runs in three
+clock domains: the reference (sequencer, loop filter, trim, lock detector), CKDIV (reference-loss
+detector, ring-cycle counts) and pclk (registers, reference monitor). Reset is asserted at once and
+released through a synchroniser in each domain, single bits cross through two flip-flops, and codes
+and counts through a request and acknowledge handshake. The ports are listed below.
+
+| port | direction | domain | function |
+|---|---|---|---|
+| clk_ref | in | reference | sequencer, loop filter, trim, lock detector |
+| ckdiv | in | CKDIV | reference-loss detector, ring-cycle counts |
+| pclk | in | host | registers, reference monitor (200 MHz or more) |
+| rst_n | in | async | asserted at once, released through a synchroniser per domain |
+| bb | in | reference | detector decision, captured on the reference's fall |
+| psel penable pwrite paddr[4:0] pwdata[31:0] | in | pclk | APB-style bus |
+| prdata[31:0] pready pslverr | out | pclk | read data, always ready, refused write |
+| band[4:0] | out | reference | B[4:0] |
+| therm[15:1] lsb[5:0] | out | reference fall | T[15:1], L[5:0] |
+| code[6:0] | out | reference fall | D[6:0], reset 64 |
+| inj_en | out | reference fall | INJ_EN, forced low while the reference is lost |
+| restart | out | reference fall | RESTART |
+| ratio[4:0] | out | reference | N[4:0] |
+
+The registers are listed below with their reset values.
+
+| address | name | fields (reset) | access |
+|---|---|---|---|
+| 0x00 | RATIO | [4:0] N (16) | RW. A value outside 8..16 is refused with PSLVERR, the old value is kept and the ratio error is set. An accepted write clears band_valid, stops injection and restarts at BAND. |
+| 0x04 | LOOP | [4:0] KP (16 LSB), [10:5] KI_PLL (16, in 1/8 LSB), [16:11] KI_INJECT (2, in 1/8 LSB), [18:17] final gear (2), [26:19] FREQ_GAIN (45 LSB per count at 128 cycles) | RW |
+| 0x08 | MANUAL | [4:0] band (16), [14:5] fine (512), [21:15] trim (64), [22] inject (0), [31] enable (0) | RW. Enable holds the sequencer in BIAS with these codes, and clearing it restarts. |
+| 0x0C | PCLK_KHZ | [17:0] pclk frequency in kHz (200000) | RW |
+| 0x10 | STATUS | [2:0] state, [3] locked, [4] band_valid, [5] range error, [6] calibration error, [7] ratio error (write 1 to clear), [8] reference lost | RO |
+| 0x14 | CODES | [4:0] band, [14:5] fine, [21:15] trim | RO |
+
+The sequencer runs the states below. The times are those of the logic bench's cold start at N = 16
+(RTL in Icarus, closed around a behavioural ring with the tt band ends of the DCO bench).
+
+| code | state | action | time |
+|---|---|---|---|
+| 0 | BIAS | waits 50 reference cycles | 1.02 µs |
+| 1 | BAND | reference monitor (N·f_ref from 128 reference cycles in pclk, limits 398 and 802 MHz) and a 5-step band search (32, 32, 32, 128 and 128 cycles) | 7.96 µs |
+| 2 | FREQ | fine code from 32- and 128-cycle counts, then RESTART | 3.60 µs |
+| 3 | ACQUIRE | PLL mode, gears after 24 cycles with no run of 8, lock on a balanced 32-cycle window with an exact count | 1.78 µs |
+| 4 | TRIM | one probe every 12 cycles, step 16 halved on each sign change | 2.82 µs |
+| 5 | INJECT | integral path alone, lock detector | 0.90 µs to lock |
+| 6 | HOLD | reference lost: codes frozen, injection off, acknowledge | 0.2 µs after the return |
+| 7 | ERROR | range or calibration error: flag set, codes held, injection off | - |
+
+In the logic bench the cold start took 18.31, 17.74 and 18.08 µs at N = 8, 12 and 16, and the loop
+relocked within 3.65 µs after a 2 µs stop in INJECT. A stop before the first lock relocks in 5.5 to
+10.6 µs from FREQ, ACQUIRE or TRIM, and a stop in BIAS or BAND repeats the band search (16 to
+18.5 µs). The range error was raised with the codes held at N·f_ref = 380, 396, 804, 840 and
+1600 MHz within 2.0 to 4.0 µs, and the loop locked at 400 and 800 MHz with pclk and the reference
+at opposite ±100 ppm. The FREQ preset lands within 0.36 to 0.87% of N·f_ref, against the plan's
+0.5%, because a CKDIV count over 128 cycles carries a one-count error of 0.78%. No output is unknown
+after reset in the Icarus reset test.
+
+## 6. Results
 
 Every figure below comes from the CI's sign-off run of this build (`signoff run`), which simulates
 the blocks' hand-written schematics, with estimated wire loads and no layout, at each corner.
 
-### 5.1 Ring DCO
+### 6.1 Ring DCO
 
 The dco bench runs crisp_dco with crisp_bias on transistors. A code step is 64 or 512 LSB about code
 512 in the band holding 800 MHz, up and down at two ring phases, and its settling time is the slowest
@@ -114,7 +177,7 @@ taken at fine code 512 in the bands holding 400 and 800 MHz. The results are lis
 ADMIT reaches CK faster than F does, so its own fall against F's understates the admission. The
 glitch bench's held-reference cases give the admission at CK itself (section 5.3).
 
-### 5.2 Divider
+### 6.2 Divider
 
 The divider has 185 transistors: a thermometer prescaler that divides by 2, 3 or 4, a Johnson pair
 that counts four slow cycles, and the two output latches. The div bench runs it with crisp_dco and
@@ -130,7 +193,7 @@ below.
 | transistors                                | 185 | 185 | 185 |
 | CPU time per simulated ns (s)              | 0.55 | 0.53 | 0.76 |
 
-### 5.3 Injection window
+### 6.3 Injection window
 
 The glitch bench runs crisp_dco, crisp_sel, crisp_div and crisp_bias on transistors at N = 8 and 16:
 steady injection, the reference stepped across the window in 25 ps steps, injection enabled and
@@ -157,7 +220,7 @@ results are listed below.
 | time-out with the reference held low, N = 8 (% of T)    | 82.5 | 95.7 | 80.1 |
 | time-out with the reference held low, N = 16 (% of T)   | 118.6 | 137.2 | 107.7 |
 
-### 5.4 Loop
+### 6.4 Loop
 
 The loop bench searches the band and fine code of the transistor DCO with the loop's loads, then
 makes two runs side by side at N = 16. The settling run has the ring and divider behavioural, fitted
@@ -196,7 +259,7 @@ detector offset of -49.6 ps. The model's step response differs from the transist
 tt, and at ss_hot and ff_cold the two responses did not both settle. These rows are open in
 `signoff/pending`.
 
-### 5.5 Whole loop on transistors
+### 6.5 Whole loop on transistors
 
 `make lock` runs the whole loop with every block on transistors at tt, from the searched codes (band
 28, fine code 458, 799.71 MHz) and a 200 ps phase error: PLL mode, one injection at the DTC's reset
@@ -221,7 +284,7 @@ The lock transient of this run (detector phase error and fine code) is drawn in
 `doc/plots/lock_tt.png`. With the untrimmed offset of about 40 ps the spur sits at the specification's -30 dBc. The DTC trim,
 not built yet, must bring the offset under 30 ps and the spur down.
 
-## 6. Open items
+## 7. Open items
 
 Every row that is not met yet, and every part not built, is listed with its reason in
 `signoff/pending`. The benches that take longer than CI allows, `make lock` and the detector bench,

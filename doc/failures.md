@@ -81,18 +81,50 @@ tt; 283 ps at ff_cold), against about 80 ps for F-to-CK minus REF-to-CK in the m
 difference for the DTC trim to cancel. The tap's EY pull-up is 6 µm wide and its EX pull-down and
 output are larger, which gives 125 ps at tt and 99 ps at ff_cold (same scratch runs).
 
-**The behavioural ring hung at ff_cold (open).** In the loop bench's settling run at ff_cold the
-model's first free-running run gave no CK edge at all (CI sign-off run, loop bench, ff_cold). The
-transistor latch came out of the operating point set, which holds CK low in the window, and the
-model's ADMIT has no time-out, so nothing reset the latch. The transistor DCO's ADMIT rises again at
-its time-out and would release it. The model's ADMIT needs the same time-out.
+**The behavioural ring hung at ff_cold.** In the loop bench's settling run at ff_cold the model's
+first free-running run gave no CK edge at all (CI sign-off run, loop bench, ff_cold). The transistor
+latch came out of the operating point set, which holds CK low in the window, and the model's ADMIT
+had no time-out, so nothing reset the latch. The model's ADMIT now rises again about a period after
+the natural rise, as the transistor DCO's does, and its REFB is the NAND of REF and SEL as in the
+cell. A first try without the NAND let a reference held high raise CK in every cycle, and the
+settling run stopped on an admission lead outside half a period (loop bench, ff_cold).
 
-**The transistor run's code crept at ff_cold (open).** At ff_cold the ring held injection (drift
-0.31 ps a cycle, injected edge 22.5 ps from the ring's edges) but the detector read -49.6 ps in every
-cycle, so the integral path moved the code 2 LSB over the eight measured cycles, against 1 LSB, and
-the run does not count as locked (CI sign-off run, loop bench, ff_cold). The EDGE tap's delay and the
-mux's F-to-CK less REF-to-CK no longer cancel at ff_cold. The DTC trim, not built yet, is what must
-take this up.
+**The transistor run's code crept at ff_cold.** At ff_cold the ring held injection (drift 0.31 ps a
+cycle) but the integral path moved the code 2 LSB over the eight measured cycles, against 1 LSB
+(CI sign-off run, loop bench, ff_cold). The paths bench put the detector's balance within 2 ps of
+the injected edge at that corner, so the offset was not the cause: with injection on the ring's
+edges after each injected one ran 22.5 ps a reference period ahead of the reference, that is the
+ring ran 0.11% (about 7 LSB) fast at the code that two free-running runs had put at 800 MHz. The
+transistor run now takes its code from two more runs with injection on and the integral path
+stopped, 4 LSB either side, and interpolates to the code whose injected edge meets the ring's own.
+
+**The untrimmed offset moved with the ratio.** The first paths bench runs at ff_cold gave -121 to
+-171 ps at N = 8 against -12 to +18 ps at N = 16 over ten mismatch samples, while the DTC reaches
+only 128 ps below its reset code there, so the trim margin was -43 ps (paths bench, ff_cold). The
+spread between the ratios was 117 ps at tt and about 120 ps at ss_hot too. The EDGE tap tripped
+early on F's fall, so its delay hardly changed with the band, while the mux's CK rise from F slows
+with F's slope in the slow bands (F to CK 400 ps at N = 8 and 217 ps at N = 16 at tt, against 199
+and 145 ps from REF to CK). The tap now starts from a quarter-scale copy of the mux's ring branch
+into a quarter of CK's load, which rises from F's fall as CK would, and the matched DTC that sat
+in the EDGE path is gone because the copy's delay takes its place. The offsets at the reset code
+became 81 and 102 ps (tt), 108 and 115 ps (ss_hot) and 42 and 66 ps (ff_cold) at N = 8 and 16,
+with trim margins of 80 to 130 ps (paths bench, nominal samples).
+
+**The copy's slow return fired the EDGE latch early.** The copy returns low as slowly as it rises,
+so at ss_hot and N = 16 ER was still high from the previous cycle when CKDIV rose, and EDGE rose at
+CKDIV instead of at F's fall (paths bench, ss_hot). A reset stack on F and CK did not clear it in
+time. ER is now held low while CKDIV is low.
+
+**Mismatch runs drew one device for a whole multiplied one.** The kit scales its mismatch by the
+instance's `mult`, which `m` does not set, so the 448-finger base source and every other `m` device
+of the DCO took the spread of a single finger. Six seeds at one code gave 294 to 628 MHz with a
+fixed 20 µA bias (scratch runs, tt). With `mult` beside every `m` the same seeds give 447 to 543
+MHz, and the nominal frequency is unchanged (489.9 MHz).
+
+**Error lines of ngspice went unseen.** The bench library looked for lines starting with "error"
+with `\b`, which is a backspace in Tcl's regular expressions, not a word boundary, so only the exit
+code and the analysis messages caught a failed deck. A session run of the paths bench then read a
+missing table instead of stopping at its netlist error. The pattern now uses `\y`.
 
 **The closed run with every block on transistors is too slow for CI.** With the 407-device
 divider, a step cost about four times as much as with the behavioural divider (370 s against 85 s
@@ -288,3 +320,32 @@ is back (118 and 149 ps).
 the slow bands, the divider bench counted 12 to 15 at N = 16 in bands 0 to 10, because the steps
 misplaced a prescaler shift. Band 0 counts 16 exactly at 100 ps and 20 ps steps, and the bench caps
 its step at 80 ps.
+
+## 8. Logic
+
+**A single trim decision at a rail.** At N = 8 the trim balanced at code 2.6 and one dither
+decision at code 0 raised a calibration error. A rail error now needs four pushes in a row, and the
+trim settles at code 5 to 6 (logic bench).
+
+**A dead zone in FREQ for every code.** It left a -1% frequency error, after which ACQUIRE took
+11 µs and a stop in FREQ relocked in 17.6 µs. The dead zone now applies only to a code that has
+already locked, and the same stop relocks in 9.5 µs (logic bench).
+
+**A lock count that allowed one count of error.** A 32-cycle window passed while the loop slipped,
+and the trim then walked to a rail after a stop in BAND at N = 8. The count must now be exact.
+
+**Gears on a timer.** The gears stepped down while the phase was still slewing after RESTART, and
+ACQUIRE took 5.3 µs. The dwell now restarts after 8 equal decisions, and ACQUIRE takes 1.78 µs at
+N = 16 (logic bench).
+
+**Fine-code rails watched only under lock.** A railed loop never enabled the watch, so the band
+could not step. The rails are watched in every state. A ring 7% slow takes one band step and
+locks, and one 30% slow takes three steps and then a calibration error with the codes held.
+
+**A flip-flop with two asynchronous controls.** Synthesis refused the reference-loss flag with both
+an asynchronous set and reset. It is now the OR of the flag and its two-flop copy.
+
+**Testbench faults.** An unknown code gave the model ring zero delay and hung the run, so an unknown
+code now fails the case and the simulation runs under a time-out. A reset that started low gave no
+edge and left the CKDIV handshake unknown, and the model divider stalled when the ratio fell
+mid-count.
