@@ -29,8 +29,9 @@ run that covers it and whether that test exists in the project yet.
      - Only stage 1 (the inverting 2:1 mux) is gated. Stages 2 and 3 always
        run, and the window closes when CK is high and F low.
      - glitch bench, steady injection at N = 8 and 16 (injected high time
-       against its neighbours); loop bench spur
-     - yes, in CI
+       against its neighbours); loop bench spur; a planted fault that removes
+       the mux's ADMIT hold fails the glitch row
+     - yes, in CI, with the fault
    * - R2
      - A window opened on CKN's rise raced F's natural fall at ss_hot, and a
        reference already high left a 33% pulse at N = 8.
@@ -66,7 +67,8 @@ run that covers it and whether that test exists in the project yet.
      - band_valid restarts at BAND when clear, else at FREQ, and the band-step
        count is cleared on every return.
      - logic bench, reference stopped in every state at N = 8 and 16
-     - no
+     - yes, in CI (logic bench); a stop before the first lock relocks in up
+       to 10.6 µs
    * - R6
      - A reference outside the ratio range locked or hunted without a flag.
      - high
@@ -74,7 +76,7 @@ run that covers it and whether that test exists in the project yet.
        at band 0 or 31 with the count on the wrong side.
      - logic bench at N·f_ref = 380, 396, 804, 840 and 1600 MHz; range_error
        row
-     - no
+     - yes, in CI
    * - R7
      - A sign-only ACQUIRE from a 2.75% band error took 20 to 61 µs, so the
        cold start came to about 74 µs.
@@ -82,7 +84,8 @@ run that covers it and whether that test exists in the project yet.
      - RESTART aligns the divider, and FREQ presets the fine code from
        ring-cycle counts to ±0.5%.
      - model lock_us and relock_us; the same cases in the logic bench
-     - no
+     - partly: the logic bench (cold start 18.3 µs); the model's lock_us is
+       not built
    * - R8
      - A 1 LSB integral step gave a 2.9 to 8.5 MHz loop, hunting at the
        largest LSB.
@@ -95,7 +98,10 @@ run that covers it and whether that test exists in the project yet.
      - An unstarved EDGE gate in the divider moved the untrimmed offset by
        208 ps between N = 8 and 16.
      - medium
-     - EDGE is F's own fall through a tap inside crisp_dco.
+     - EDGE is F's own fall through a tap inside crisp_dco. The first tap
+       tripped early on F, and the paths bench found the offset 120 to
+       155 ps apart between N = 8 and 16; the tap now starts from a
+       quarter-scale copy of the mux's ring branch, which leaves 2 to 25 ps.
      - paths bench at N = 8 and 16 with mismatch (trim_range row); loop run
        at N = 8 in the characterisation
      - paths bench in CI at three corners, 10 mismatch samples; the
@@ -160,7 +166,7 @@ where it does not.
        count error and both clock tolerances.
      - logic bench at N = 8 and 16 with an asynchronous pclk at its
        tolerance limits
-     - no
+     - yes, in CI
    * - S3
      - A code chosen at -40 °C can sit 0.05 of a fine span from a rail, and
        warming to 125 °C then rails the fine code in INJECT, where nothing
@@ -172,7 +178,8 @@ where it does not.
        temperature.
      - dco bench at a fixed band over temperature; logic bench with a rail
        in INJECT
-     - no
+     - partly: the logic bench (a rail steps the band); the drift bench
+       runs outside CI
    * - S4
      - A ratio written while the reference is lost restarts at FREQ in the
        old band and ends in ERROR.
@@ -180,7 +187,7 @@ where it does not.
      - Every accepted ratio change clears band_valid, stops injection and
        restarts at BAND.
      - logic bench: ratio written in HOLD and in INJECT
-     - no
+     - yes, in CI
    * - S5
      - The fallback loop run holds no transistor phase step, so the model
        would be compared with itself.
@@ -200,7 +207,7 @@ where it does not.
        converted through the ring's measured sensitivity to IB, joins the
        budget and rj_ps.
      - model bench jitter budget
-     - no
+     - yes, in CI (model bench, rj_bias_ps and rj_dac_ps)
 
 3. Review of the first landing
 ==============================
@@ -305,4 +312,5 @@ fix now in the plan.
        on that fall too.
      - loop filter testbench; logic bench with BB at both ends of the DTC's
        delay range
-     - partly: the filter testbench; the logic bench is not built
+     - yes, in CI; the loop filter's integral path still samples BB beside
+       the capture flip-flop on the same fall
