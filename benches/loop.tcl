@@ -50,9 +50,10 @@ set calibration_cycles 7
 
 # DTC code of the loop's decks: the reset code, or in the transistor run the
 # code that the paths measurement gives.  The settling and full runs start at
-# the reset code and move to the trim code after their single injection.
+# the reset code and move, after their single injection, by the offset that
+# it showed over the DTC's LSB from the paths measurement.
 set dtc_code          $paths::reset_code
-set trim_code         $paths::reset_code
+set dtc_lsb           {}
 set dtc_switch        {}
 
 proc minutes {since} { return [expr {([clock milliseconds] - $since) / 60000.0}] }
@@ -266,13 +267,37 @@ proc place {subfolder band preset first wanted models} {
 }
 
 # ------------------------------------------------------------------ PLL to lock
+# The single injection's edge against the ring's preceding edges.  The PLL's
+# dither puts the natural edge off its locked place by the detector's phase
+# error of that cycle, which is added back.
+proc single_offset {wave rises cycle0} {
+    global single_at ratio
+    set ck_edges [rises $wave v(xtop.ck)]
+    set references [rises $wave v(ref)]
+    set reference [first_after $references [lindex $rises [expr {$cycle0 + $single_at}]] 1e-9]
+    set index [lsearch -sorted -real -bisect $ck_edges $reference]
+    incr index
+    if {$index >= [llength $ck_edges] || [lindex $ck_edges $index] - $reference > 1e-9} {
+        error "no CK rise within 1 ns of the single injection"
+    }
+    foreach k [list [expr {$single_at - 1}] $single_at [expr {$single_at + 1}]] {
+        if {[window_at $wave $rises [expr {$cycle0 + $k}]] != ($k == $single_at)} {
+            error "the single injection's window is not in its own cycle alone (cycle $k)"
+        }
+    }
+    set dither [phase_error $wave $rises [expr {$cycle0 + $single_at}]]
+    set offset [measure::offset $ck_edges [list $index] [expr {$ratio / 2}]]
+    return [list [expr {$offset + $dither}] $dither]
+}
+
 # From the preset code and a 200 ps phase error: PLL mode, one injection at
-# the DTC's reset code for the untrimmed offset, the DTC moved to the code of
-# the paths measurement on the next fall, then injection on and 32 held
-# cycles.
+# the DTC's reset code for the untrimmed offset, the DTC moved on the next
+# fall by that offset over its LSB, then injection on and 32 held cycles.
+# A first run stops after the single injection to measure it, which is what
+# the logic's trim would do over a few probes.
 proc lock_run {prefix subfolder band preset models} {
     global period ratio lock_first pll_gears single_at inject_at mdll_gears hold lock_last
-    global phase_step vdd trim_code dtc_switch
+    global phase_step vdd dtc_lsb dtc_switch
     set started [clock milliseconds]
     file mkdir $subfolder
 
@@ -292,12 +317,22 @@ proc lock_run {prefix subfolder band preset models} {
     set vectors {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(xtop.sel) v(CLKOUT) v(code) v(BB)
                  i(Vsupply_bias) i(Vsupply_dco) i(Vsupply_div) i(Vsupply_sel)
                  i(Vsupply_dtc) i(Vsupply_bbpd) i(Vsupply_buf)}
-    set dtc_switch [list [expr {[lindex $rises [expr {$lock_first + $single_at + 1}]] + $period / 2}] $trim_code]
+    # the single injection alone
+    set single_rises [lrange $rises 0 [expr {$lock_first + $single_at + 3}]]
+    set single_stop [expr {[lindex $single_rises end] + 2e-9}]
+    lassign [loop_run $subfolder single $band $single_rises $single_stop $preset $controls \
+        {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(xtop.sel)} $models] single_wave
+    lassign [single_offset $single_wave $single_rises $lock_first] untrimmed dither
+    spice::figure ${prefix}single_phase_error_ps [expr {$dither * 1e12}] %.1f
+    spice::figure offset_untrimmed_ps [expr {$untrimmed * 1e12}] %.1f
+    set trim [expr {min(127, max(0, $paths::reset_code + round($untrimmed / $dtc_lsb)))}]
+    spice::figure ${prefix}switched_dtc_code $trim %d
+
+    set dtc_switch [list [expr {[lindex $rises [expr {$lock_first + $single_at + 1}]] + $period / 2}] $trim]
     set failed [catch {loop_run $subfolder loop $band $rises $stop $preset $controls $vectors $models} result]
     set dtc_switch {}
     if {$failed} { error $result }
     lassign $result wave steps cost cpu
-    spice::figure ${prefix}switched_dtc_code $trim_code %d
     spice::figure ${prefix}steps $steps %.0f
     spice::figure ${prefix}cpu_s_per_ns $cost %.3f
     spice::figure ${prefix}minutes [minutes $started] %.1f
@@ -324,26 +359,8 @@ proc lock_run {prefix subfolder band preset models} {
     spice::figure ${prefix}fine_code_low $code_low %d
     spice::figure ${prefix}fine_code_high $code_high %d
 
-    # The single injection's edge against the ring's preceding edges.  The
-    # PLL's dither puts the natural edge off its locked place by the
-    # detector's phase error of that cycle, which is added back.
     set ck_edges [rises $wave v(xtop.ck)]
     set references [rises $wave v(ref)]
-    set reference [first_after $references [lindex $rises [expr {$cycle0 + $single_at}]] 1e-9]
-    set index [lsearch -sorted -real -bisect $ck_edges $reference]
-    incr index
-    if {$index >= [llength $ck_edges] || [lindex $ck_edges $index] - $reference > 1e-9} {
-        error "no CK rise within 1 ns of the single injection"
-    }
-    foreach k [list [expr {$single_at - 1}] $single_at [expr {$single_at + 1}]] {
-        if {[window_at $wave $rises [expr {$cycle0 + $k}]] != ($k == $single_at)} {
-            error "the single injection's window is not in its own cycle alone (cycle $k)"
-        }
-    }
-    set dither [phase_error $wave $rises [expr {$cycle0 + $single_at}]]
-    set offset [measure::offset $ck_edges [list $index] [expr {$ratio / 2}]]
-    spice::figure ${prefix}single_phase_error_ps [expr {$dither * 1e12}] %.1f
-    spice::figure offset_untrimmed_ps [expr {($offset + $dither) * 1e12}] %.1f
 
     # injected edges over the held cycles
     set window_start [lindex $rises [expr {$cycle0 + $lock_last - $hold}]]
@@ -722,7 +739,7 @@ proc step_run {prefix subfolder band preset lsb_hz models} {
 
 # ==================================================================== children
 if {$mode eq "settle"} {
-    lassign [lrange $argv 1 end] library band fine ends lead lsb_hz trim_code edge
+    lassign [lrange $argv 1 end] library band fine ends lead lsb_hz dtc_lsb edge
     set mdll::libraries [dict create logic $library]
     settle_run $band $fine $ends $lead $lsb_hz $edge
     exit 0
@@ -751,7 +768,9 @@ set paths_result [lindex [paths::measure [file join $folder paths] [list $ratio]
 set trim [dict get $paths_result trim]
 spice::figure paths_offset_untrimmed_ps [expr {[dict get [dict get $paths_result offsets] $paths::reset_code] * 1e12}] %.1f
 spice::figure trim_code $trim %d
-set trim_code $trim
+set delays [dict get $paths_result delays]
+set dtc_lsb [expr {([dict get $delays 127] - [dict get $delays 0]) / 127.0}]
+spice::figure dtc_lsb_ps [expr {$dtc_lsb * 1e12}] %.2f
 spice::figure paths_minutes [minutes $started] %.1f
 
 if {$mode eq "full"} {
@@ -790,7 +809,7 @@ spice::figure admit_lead_ps [expr {$lead * 1e12}] %.1f
 set jobs [expr {max(1, [spice::jobs] / 2)}]
 set ends [dict get $mdll::found ends]
 set children [dict create \
-    settle     [list settle $library $band $fine $ends $lead $lsb_hz $trim [dict get $paths_result edge_delay]] \
+    settle     [list settle $library $band $fine $ends $lead $lsb_hz $dtc_lsb [dict get $paths_result edge_delay]] \
     transistor [list transistor $library $band $interpolated $lsb_hz $trim]]
 dict for {name arguments} $children {
     set subfolder [file join $folder $name]
