@@ -1,15 +1,15 @@
 # ==============================================================================
-# make_plots.tcl -- DCO tuning and lock plots for the datasheet
+# make_plots.tcl -- DCO tuning, capture and lock plots for the datasheet
 # ==============================================================================
-# Reads the tt runs of the dco bench and of make lock under build/signoff,
-# running a bench first where its folder is missing, and writes PNGs into
-# doc/plots.
+# Reads the tt runs of the dco and glitch benches and of make lock under
+# build/signoff, running a bench first where its folder is missing, and
+# writes PNGs into doc/plots.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
 source benches/lib/measure.tcl
 
-set configs {dco signoff/crisp-inject.toml lock benches/long.toml}
+set configs {dco signoff/crisp-inject.toml glitch signoff/crisp-inject.toml lock benches/long.toml}
 set out    [file join build plots]
 file mkdir $out
 
@@ -40,9 +40,9 @@ proc gnuplot {script} {
     close $channel
 }
 
-# Plots to draw, both by default: dco, loop.  A run folder of make lock may
-# follow "loop", for a run made elsewhere.
-set wanted [expr {$argc > 0 ? [lindex $argv 0] : {dco loop}}]
+# Plots to draw, all by default: dco, capture, loop.  A run folder of make
+# lock may follow "loop", for a run made elsewhere.
+set wanted [expr {$argc > 0 ? [lindex $argv 0] : {dco capture loop}}]
 set loop_folder [lindex $argv 1]
 
 # ------------------------------------------------------------------ tuning curves
@@ -71,6 +71,39 @@ gnuplot [string map [list @DATA [file join $out tuning.dat] @PNG doc/plots/dco_t
     set arrow from 0,400 to 1023,400 nohead dt 2
     set arrow from 0,800 to 1023,800 nohead dt 2
     plot "@DATA" using 1:2 with linespoints lw 1 pt 7 ps 0.4
+}]
+}
+
+# ------------------------------------------------------------------ capture sweep
+# The glitch bench prints one line a sweep step: the reference's place and
+# CK's rise, both against the ring's natural rise in % of T.
+if {"capture" in $wanted} {
+set channel [open [file join [run_folder glitch] command.log]]
+set text [read $channel]
+close $channel
+set points [dict create 8 {} 16 {}]
+foreach line [split $text \n] {
+    if {[regexp {^sweep at N (\d+): reference\s+([-+0-9.]+)% of T from the locked point, CK rise\s+([-+0-9.]+)% of T} $line -> ratio reference rise]} {
+        dict lappend points $ratio [list $reference $rise]
+    }
+}
+foreach ratio {8 16} {
+    if {[llength [dict get $points $ratio]] < 10} { error "the glitch run printed too few sweep steps at N = $ratio" }
+    set channel [open [file join $out capture_$ratio.dat] w]
+    foreach point [lsort -real -index 0 [dict get $points $ratio]] { puts $channel [join $point] }
+    close $channel
+}
+gnuplot [string map [list @DATA8 [file join $out capture_8.dat] @DATA16 [file join $out capture_16.dat] @PNG doc/plots/capture_tt.png] {
+    set terminal png size 640,420
+    set output "@PNG"
+    set title "CK's rise against the reference's place (glitch bench, tt, schematic)"
+    set xlabel "reference against the natural rise (% of T)"
+    set ylabel "CK rise against the natural rise (% of T)"
+    set grid
+    set key top left
+    plot "@DATA8" using 1:2 with linespoints pt 7 ps 0.5 title "N = 8", \
+         "@DATA16" using 1:2 with linespoints pt 5 ps 0.5 title "N = 16", \
+         x with lines dt 2 title "slope 1"
 }]
 }
 

@@ -72,19 +72,20 @@ rows whose parts are not built yet (trim, model, logic, flow).
 The project needs the `signoff` command, which is the project's sign-off: only its last line
 `SIGNOFF PASS` means signed off, while `SIGNOFF OPEN` lists rows still open in `signoff/pending`.
 It also needs ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, Tcl 8.6 with tcllib,
-and gnuplot for the plots. Two commands cover the main work:
+Python 3 with numpy for the jitter budget, and gnuplot for the plots. Two commands cover the main work:
 
 ```
 make lock    # the whole loop on transistors from preset codes at tt, printing its figures
-make test    # the loop filter testbench and the measurement tests
+make test    # the loop filter testbench, the measurement tests and the jitter budget's tests
 ```
 
-`make plots` redraws `doc/plots/dco_tuning_tt.png` from the dco bench at tt and
-`doc/plots/lock_tt.png` from make lock. `make signoff` runs
-the whole sign-off, and `make dco-tt` (any of `dco div glitch loop detector lock` and `tt ss_hot
-ff_cold`) runs one bench at one corner. The dco, div, glitch and loop benches run in CI; `make lock`
-and the detector bench take longer and run from `benches/long.toml`. CI runs `.ci/run`, which
-installs what is missing, runs the tests and `signoff run`, and prints the open items.
+`make plots` redraws `doc/plots/dco_tuning_tt.png` from the dco bench at tt,
+`doc/plots/capture_tt.png` from the glitch bench at tt and `doc/plots/lock_tt.png` from make lock.
+`make signoff` runs the whole sign-off, `make logic` the logic bench, and `make dco-tt` (any of
+`dco div glitch loop model paths detector lock` and `tt ss_hot ff_cold`) runs one bench at one
+corner. The dco, div, glitch, paths, model, loop and logic benches run in CI; `make lock` and the
+detector bench take longer and run from `benches/long.toml`. CI runs `.ci/run`, which installs what
+is missing, runs the tests and `signoff run`, and prints the open items.
 
 ## 4. Layout of the repository
 
@@ -92,7 +93,7 @@ installs what is missing, runs the tests and `signoff run`, and prints the open 
 |------------|--------------------------------------------------------------------------|
 | `cells/`   | one block a file, hand-written SPICE; `top/` holds the analog top        |
 | `rtl/`     | the logic, synthesisable SystemVerilog                                   |
-| `model/`   | behavioural stand-ins for each block                                     |
+| `model/`   | behavioural stand-ins for each block and the jitter budget               |
 | `benches/` | Tcl bench scripts and their measurement library                          |
 | `tests/`   | tests of the measurements and the loop filter, with their cases          |
 | `signoff/` | the sign-off configuration, the locked limits and the open items         |
