@@ -45,8 +45,6 @@ set reference_step    100e-12
 set injection_gear    3
 set step_gear         1
 set band_cycles       6
-set calibration_step  4
-set calibration_cycles 7
 
 # DTC code of the loop's decks: the reset code, or in the transistor run the
 # code that the paths measurement gives.  The settling and full runs start at
@@ -564,53 +562,6 @@ proc settle_run {band fine ends lead lsb_hz edge} {
     return $locked
 }
 
-# ------------------------------------------------------------------ injected code
-# The ring's periods after an injected edge are not its free-running ones,
-# so the code that holds injection can sit a few LSB from the one that the
-# frequency runs give.  Two runs with injection on and the integral path
-# stopped, a few LSB either side, measure the injected edge's offset from the
-# ring's preceding edges, and the code where it crosses zero is returned.
-proc injected_code {prefix subfolder band code start} {
-    global period ratio ki transistor_first injection_gear calibration_step calibration_cycles
-    set codes [list [expr {max(0, $code - $calibration_step)}] [expr {min(1023, $code + $calibration_step)}]]
-    set last [expr {$transistor_first + $calibration_cycles}]
-    set rises {}
-    for {set k 0} {$k <= $last + 1} {incr k} { lappend rises [expr {$start + $k * $period}] }
-    set on [quarter $start [expr {$transistor_first - 1}]]
-    set controls [dict create gear [list $on $injection_gear] inject [list $on 1] \
-        load [list [quarter $start $transistor_first] 0]]
-    set stop [expr {[lindex $rises end] + 2e-9}]
-    set vectors {v(REF) v(xtop.ck) v(xtop.sel) v(code)}
-
-    set gain $ki
-    set ki 0
-    set decks [lmap candidate $codes {
-        list $subfolder calibrate_$candidate [loop_deck calibrate_$candidate $band $rises $stop $candidate $controls $vectors {}]
-    }]
-    set failed [catch {spice::batch $decks} message]
-    set ki $gain
-    if {$failed} { error $message }
-
-    set offsets {}
-    foreach candidate $codes {
-        set wave [measure::wave [file join $subfolder calibrate_$candidate.txt]]
-        set ck_edges [rises $wave v(xtop.ck)]
-        set injected {}
-        foreach k [lrange $rises [expr {$transistor_first + 2}] [expr {$last - 1}]] {
-            set reference [first_after [rises $wave v(ref)] [expr {$k - 1e-9}]]
-            lappend injected [expr {[lsearch -sorted -real -bisect $ck_edges $reference] + 1}]
-        }
-        set offset [measure::offset $ck_edges $injected [expr {$ratio / 2}]]
-        spice::figure ${prefix}calibration_offset_ps_$candidate [expr {$offset * 1e12}] %.1f
-        lappend offsets $offset
-    }
-    lassign $codes code_a code_b
-    lassign $offsets offset_a offset_b
-    if {$offset_a == $offset_b} { error "the injected offset does not move with the fine code" }
-    set found [expr {round($code_a - $offset_a * ($code_b - $code_a) / ($offset_b - $offset_a))}]
-    return [expr {min(1023, max(0, $found))}]
-}
-
 # ==================================================================== transistor run
 # Every block on transistors from the interpolated fine code, injection on
 # from the first cycle.  After the measured cycles injection goes off, the
@@ -626,11 +577,6 @@ proc step_run {prefix subfolder band preset lsb_hz models} {
     lassign [place $subfolder $band $preset $transistor_first 0.0 $models] start delay
     spice::figure ${prefix}dtc_delay_ps [expr {$delay * 1e12}] %.1f
     spice::figure ${prefix}place_minutes [minutes $started] %.1f
-    if {[dict size $models] == 0} {
-        set preset [injected_code $prefix $subfolder $band $preset $start]
-        spice::figure ${prefix}injected_fine $preset %d
-        spice::figure ${prefix}calibration_minutes [minutes $started] %.1f
-    }
 
     # PLL cycles the proportional path needs for the step, with four more for
     # the latency and the frequency left over from injection, then the band
