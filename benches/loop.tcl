@@ -486,9 +486,8 @@ proc settle_run {band fine ends lead lsb_hz edge} {
     # the admission run needs the window's timing at the right period.
     set fit 0.62
     set admit 0.8
-    # The model's EDGE chain adds about 28 ps to its edge_delay, and its F-to-CK
-    # and REF-to-CK delays come within about 15 ps of the transistor mux's at
-    # 800 MHz, so F-to-EDGED is set to the paths measurement's.
+    # The model's EDGE chain adds about 28 ps to its edge_delay, and its tap is
+    # set to the transistor tap's delay from the paths measurement.
     set ring [format "period_top=%.6gn period_step=%.6gn span=%.5f edge_delay=%.4gp" [expr {$period_top * 1e9}] \
         [expr {$period_step * 1e9}] $band_span [expr {max(1.0, ($edge - 28e-12) * 1e12)}]]
     set code_scale [expr {1 + $band_span * ($fine - 512) / 1024.0}]
@@ -717,6 +716,8 @@ spice::figure trim_code $trim %d
 set delays [dict get $paths_result delays]
 set dtc_lsb [expr {([dict get $delays 127] - [dict get $delays 0]) / 127.0}]
 spice::figure dtc_lsb_ps [expr {$dtc_lsb * 1e12}] %.2f
+# The tap alone: F to EDGED less the matched DTC at the reset code.
+set tap_delay [expr {[dict get $paths_result edge_delay] - [dict get $delays $paths::reset_code]}]
 spice::figure paths_minutes [minutes $started] %.1f
 
 if {$mode eq "full"} {
@@ -755,7 +756,7 @@ spice::figure admit_lead_ps [expr {$lead * 1e12}] %.1f
 set jobs [expr {max(1, [spice::jobs] / 2)}]
 set ends [dict get $mdll::found ends]
 set children [dict create \
-    settle     [list settle $library $band $fine $ends $lead $lsb_hz $dtc_lsb [dict get $paths_result edge_delay]] \
+    settle     [list settle $library $band $fine $ends $lead $lsb_hz $dtc_lsb $tap_delay] \
     transistor [list transistor $library $band $interpolated $lsb_hz $trim]]
 dict for {name arguments} $children {
     set subfolder [file join $folder $name]

@@ -98,10 +98,11 @@ run that covers it and whether that test exists in the project yet.
      - An unstarved EDGE gate in the divider moved the untrimmed offset by
        208 ps between N = 8 and 16.
      - medium
-     - EDGE is F's own fall through a tap inside crisp_dco. The first tap
-       tripped early on F, and the paths bench found the offset 120 to
-       155 ps apart between N = 8 and 16; the tap now starts from a
-       quarter-scale copy of the mux's ring branch, which leaves 2 to 25 ps.
+     - EDGE is F's own fall through a tap inside crisp_dco. The tap trips
+       early on F, and the paths bench finds the offset 120 to 155 ps apart
+       between N = 8 and 16, beyond the DTC at ff_cold; a tap from a copy of
+       the mux's ring branch left 2 to 25 ps but was not kept (see the
+       design failures).
      - paths bench at N = 8 and 16 with mismatch (trim_range row); loop run
        at N = 8 in the characterisation
      - paths bench in CI at three corners, 10 mismatch samples; the

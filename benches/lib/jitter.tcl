@@ -32,7 +32,7 @@ namespace eval jitter {
     # Inner nets of the cells that the decks hold or kick, brought out as
     # extra ports of a copy of each cell.
     variable probes {
-        crisp_dco  {CKN VN VP REFB EX ER ERB}
+        crisp_dco  {CKN VN VP REFB EX}
         crisp_dtc  {N1}
         crisp_bbpd {edge_bar edge_int data_bar}
         crisp_buf  {N1}
@@ -40,7 +40,7 @@ namespace eval jitter {
 
     # Nodes held in the noise decks, and the timed edges among them as
     # {node direction group}.
-    variable held {IB VN VP CK CKN F ADMIT REFB EX ER ERB N1D REFD EDGED EBAR EINT DBAR N1B CLKOUT}
+    variable held {IB VN VP CK CKN F ADMIT REFB EX EDGE N1D REFD N1M EDGED EBAR EINT DBAR N1B CLKOUT}
     variable ring_nodes {CK CKN F}
     variable ports {IB bias VN dac VP dac}
     variable edges {
@@ -48,8 +48,8 @@ namespace eval jitter {
         CK     rise injection
         N1D    fall detector
         REFD   rise detector
-        ER     rise detector
-        ERB    fall detector
+        EDGE   rise detector
+        N1M    fall detector
         EDGED  rise detector
         EBAR   fall detector
         EINT   rise detector
@@ -119,7 +119,7 @@ proc jitter::probe_cells {folder} {
 }
 
 # ------------------------------------------------------------------ deck
-# The ring, the DTC, the detector and the buffer as
+# The ring, the DTC with its matched copy, the detector and the buffer as
 # the analog top connects them.  Window lines and CKDIV come from sources
 # through 200 ohm, the latch and divider inputs are capacitors.  With a
 # hold dictionary every node in it is held by a source and a current-sensing
@@ -150,8 +150,9 @@ proc jitter::netlist {title options} {
 
     append text "\n* blocks\n"
     append text "Xbias  vdd IB vdd 0 crisp_bias\n"
-    append text "Xdco   REF SEL SELB [join [mdll::names B 5]] [join [spice::fine_ports]] IB CKDIV CK F EDGED ADMIT vdd 0 CKN VN VP REFB EX ER ERB crisp_dco_probe\n"
+    append text "Xdco   REF SEL SELB [join [mdll::names B 5]] [join [spice::fine_ports]] IB CKDIV CK F EDGE ADMIT vdd 0 CKN VN VP REFB EX crisp_dco_probe\n"
     append text "Xdtc   REF [join [mdll::names D 7]] REFD vdd 0 N1D crisp_dtc_probe\n"
+    append text "Xmatch EDGE [join [mdll::bits D 64 7]] EDGED vdd 0 N1M crisp_dtc_probe\n"
     append text "Xbbpd  REFD EDGED BB vdd 0 EBAR EINT DBAR crisp_bbpd_probe\n"
     append text "Xbuf   CK CLKOUT vdd 0 N1B crisp_buf_probe\n"
 
@@ -161,6 +162,7 @@ proc jitter::netlist {title options} {
     append text "Cadmit      ADMIT       0      4f\n"
     append text "Cref        REF         0      8f\n"
     append text "Crefd       REFD        0      3f\n"
+    append text "Cedge       EDGE        0      3f\n"
     append text "Cedged      EDGED       0      3f\n"
     append text "Cckdiv      CKDIV       0      10f\n"
     append text "Cbb         BB          0      4f\n"

@@ -15,7 +15,7 @@ namespace eval paths {
 }
 
 # ------------------------------------------------------------------ deck
-# Ring, DTC and detector as the analog top connects them.  The
+# Ring, DTC, matched DTC and detector as the analog top connects them.  The
 # window lines and CKDIV come from sources through 200 ohm, and the latch,
 # divider and buffer are their input loads.  Codes are sources too, so one
 # session runs every pass of a sample on one parse and one mismatch draw.
@@ -42,8 +42,9 @@ proc paths::netlist {title} {
     }
     append text "\n* blocks\n"
     append text "Xbias  vdd IB vdd 0 crisp_bias\n"
-    append text "Xdco   REF SEL SELB [join [mdll::names B 5]] [join [spice::fine_ports]] IB CKDIV CK F EDGED ADMIT vdd 0 crisp_dco\n"
+    append text "Xdco   REF SEL SELB [join [mdll::names B 5]] [join [spice::fine_ports]] IB CKDIV CK F EDGE ADMIT vdd 0 crisp_dco\n"
     append text "Xdtc   REF [join [mdll::names D 7]] REFD vdd 0 crisp_dtc\n"
+    append text "Xmatch EDGE [join [mdll::bits D 64 7]] EDGED vdd 0 crisp_dtc\n"
     append text "Xbbpd  REFD EDGED BB vdd 0 crisp_bbpd\n"
     append text "\n* divider, latch and buffer inputs and the top's wires\n"
     append text "Cck         CK          0      16f\n"
@@ -51,6 +52,7 @@ proc paths::netlist {title} {
     append text "Cadmit      ADMIT       0      4f\n"
     append text "Cref        REF         0      8f\n"
     append text "Crefd       REFD        0      3f\n"
+    append text "Cedge       EDGE        0      3f\n"
     append text "Cedged      EDGED       0      3f\n"
     append text "Cckdiv      CKDIV       0      10f\n"
     append text "Cbb         BB          0      4f\n"

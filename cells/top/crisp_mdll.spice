@@ -10,12 +10,16 @@
 * ---------------------------------------------------------------- ring and window
 Xbias   EN IB VDD_BIAS VSS crisp_bias
 Xdco    REF SEL SELB B0 B1 B2 B3 B4 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 L0 L1 L2 L3 L4 L5
-+ IB CKDIV CK F EDGED ADMIT VDD_DCO VSS crisp_dco
++ IB CKDIV CK F EDGE ADMIT VDD_DCO VSS crisp_dco
 Xdiv    CK N0 N1 N2 N3 N4 INJ_EN RESTART MARK CKDIV VDD_DIV VSS crisp_div
 Xsel    MARK CK F ADMIT SEL SELB VDD_SEL VSS crisp_sel
 
 * ---------------------------------------------------------------- detector paths
+* The ring's EDGE goes through a second DTC held at the reset code, so both
+* detector inputs carry the same delay over every corner and the trim works
+* about the middle of its range.
 Xdtc    REF D0 D1 D2 D3 D4 D5 D6 REFD VDD_DTC VSS crisp_dtc
+Xmatch  EDGE VSS VSS VSS VSS VSS VSS VDD_DTC EDGED VDD_DTC VSS crisp_dtc
 Xbbpd   REFD EDGED BB VDD_BBPD VSS crisp_bbpd
 
 * ---------------------------------------------------------------- output
@@ -35,6 +39,7 @@ Cw_admit  ADMIT  VSS 2f
 Cw_ref    REF    VSS 8f
 * wire: detector inputs, 30 um each
 Cw_refd   REFD   VSS 3f
+Cw_edge   EDGE   VSS 3f
 Cw_edged  EDGED  VSS 3f
 * wire: CKDIV to the EDGE tap and the logic, 100 um
 Cw_ckdiv  CKDIV  VSS 10f

@@ -16,12 +16,16 @@ steers the ring's fine DAC until the replaced edge and the reference coincide.
         │ crisp_dtc │──────>│ crisp_bbpd │──────>│ logic: sequencer, loop filter,   │
         │  D[6:0]   │       │ TSPC DFF   │       │ trim, lock, reference loss, regs │
         └───────────┘       └────────────┘       └──────────────────────────────────┘
-              ^ D[6:0]            ^ EDGE           │ B, T, L, D, INJ_EN, RESTART, N
+              ^ D[6:0]            ^ EDGED          │ B, T, L, D, INJ_EN, RESTART, N
               └───────────────────│────────────────┘
+                            ┌───────────┐
+                            │ crisp_dtc │ (held at code 64)
+                            └───────────┘
+                                  ^ EDGE
  REF ──> ┌───────────────────────────────────────────┐  CK   ┌───────────┐
          │ crisp_dco: mux stage, starved stages 2-3, │──────>│ crisp_buf │──> CLKOUT (50 fF)
          │ MIM bank B[4:0], DAC T[15:1] L[5:0],      │       └───────────┘
-         │ ADMIT chain, EDGE tap (copy of the mux)   │
+         │ ADMIT chain, EDGE tap                     │
          └───────────────────────────────────────────┘
               ^ SEL/SELB        ^ IB       │ CK
          ┌───────────┐   ┌────────────┐    v

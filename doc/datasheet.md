@@ -5,14 +5,14 @@
 crisp-inject multiplies a 50 MHz reference by an integer N from 8 to 16 to clock the half-rate
 serializer of a 1.6 Gb/s transmitter on SKY130 at 1.8 V. A three-stage ring DCO runs at N times the
 reference, and every Nth rising edge of the ring is replaced by the reference edge, so the ring's
-jitter is reset once a reference period. A TSPC bang-bang detector compares the ring's own Nth edge,
-taken through a copy of the mux's ring branch, with the reference through a 7-bit delay trim, and a
-digital loop filter moves the fine code until the two coincide. With injection off the same loop runs as a bang-bang PLL with a
+jitter is reset once a reference period. A TSPC bang-bang detector compares the ring's own Nth edge
+with the reference, both through equal delay-trim cells, and a digital loop filter moves the fine
+code until the two coincide. With injection off the same loop runs as a bang-bang PLL with a
 proportional path, which is how it acquires.
 
 This issue of the datasheet covers the transistor-level build with the two-sided injection window,
-the fast fine DAC, the 185-transistor divider and the tracking EDGE tap, simulated on the blocks'
-schematics at three corners, and the logic in RTL. The Verilog-A model, the logic's flow and the
+the fast fine DAC and the 185-transistor divider, simulated on the blocks' schematics at three
+corners, and the logic in RTL. The Verilog-A model, the logic's flow and the
 layout are not built yet. Rows of the specification that are not met yet are listed in
 `signoff/pending` with their reasons.
 
@@ -59,14 +59,11 @@ natural rise, so a reference that comes early or late moves CK's rise with it. A
 ADMIT's first stage raises ADMIT again as the time-out, and the latch closes when F falls with CK
 high or ADMIT high, so F's own rise ends the high phase.
 
-The EDGE tap starts from ER, a quarter-scale copy of the mux's ring branch (the F-driven 2-stacks
-of the pull-up and the pull-down) into a fixed MIM load of about a quarter of CK's load at mid
-band. ER therefore rises from F's fall about as CK would, including the delay that F's slow fall
-adds to CK's rise in the slow bands, so the detector's zero stays at one place against the injected
-edge at every ratio. A NAND latch behind ER sets EDGE on the marked cycle while CKDIV is high and
-clears it when CKDIV falls, and ER is held low while CKDIV is low. EDGE drives the detector
-directly, and the reference reaches it through the 7-bit DTC, whose code is trimmed so that the
-detector balances where the injected edge meets the ring's own.
+The EDGE tap of the DCO is set by the ring's F falling while CKDIV is high and holds until CKDIV
+falls, so the detector sees only the marked cycle and tells early from late over half a reference
+period. EDGE reaches the detector through a second crisp_dtc held at code 64, the reset code of the
+reference path's DTC, so both detector inputs carry the same delay at every corner, and the DTC's
+code is trimmed so that the detector balances where the injected edge meets the ring's own.
 
 ## 4. Loop filter
 

@@ -89,31 +89,30 @@ the natural rise, as the transistor DCO's does, and its REFB is the NAND of REF 
 cell. A first try without the NAND let a reference held high raise CK in every cycle, and the
 settling run stopped on an admission lead outside half a period (loop bench, ff_cold).
 
-**The transistor run's code crept at ff_cold.** At ff_cold the ring held injection (drift 0.31 ps a
-cycle) but the integral path moved the code 2 LSB over the eight measured cycles, against 1 LSB
-(CI sign-off run, loop bench, ff_cold). The paths bench put the detector's balance within 2 ps of
-the injected edge at that corner, so the offset was not the cause: with injection on the ring's
-edges after each injected one ran 22.5 ps a reference period ahead of the reference, that is the
-ring ran 0.11% (about 7 LSB) fast at the code that two free-running runs had put at 800 MHz. The
-transistor run now takes its code from two more runs with injection on and the integral path
-stopped, 4 LSB either side, and interpolates to the code whose injected edge meets the ring's own.
+**The transistor run's code crept at ff_cold (open).** At ff_cold the ring held injection (drift
+0.31 ps a cycle) but the integral path moved the code 2 LSB over the eight measured cycles, against
+1 LSB (CI sign-off run, loop bench, ff_cold). With injection on, the ring's edges after each
+injected one ran 22.5 ps a reference period ahead of the reference, so the code that two
+free-running runs put at 800 MHz is about 7 LSB off the one that holds injection. Two more runs
+with injection on and the integral path stopped, a few LSB either side, were tried for the code,
+but their injected offset moved only 0.74 ps a code at tt, so the interpolation sent tt's code
+12 LSB low and PLL mode could not settle after the step (loop bench, tt). The transistor run takes
+its code from the frequency runs again.
 
-**The untrimmed offset moved with the ratio.** The first paths bench runs at ff_cold gave -121 to
--171 ps at N = 8 against -12 to +18 ps at N = 16 over ten mismatch samples, while the DTC reaches
-only 128 ps below its reset code there, so the trim margin was -43 ps (paths bench, ff_cold). The
-spread between the ratios was 117 ps at tt and about 120 ps at ss_hot too. The EDGE tap tripped
-early on F's fall, so its delay hardly changed with the band, while the mux's CK rise from F slows
-with F's slope in the slow bands (F to CK 400 ps at N = 8 and 217 ps at N = 16 at tt, against 199
-and 145 ps from REF to CK). The tap now starts from a quarter-scale copy of the mux's ring branch
-into a quarter of CK's load, which rises from F's fall as CK would, and the matched DTC that sat
-in the EDGE path is gone because the copy's delay takes its place. The offsets at the reset code
-became 81 and 102 ps (tt), 108 and 115 ps (ss_hot) and 42 and 66 ps (ff_cold) at N = 8 and 16,
-with trim margins of 80 to 130 ps (paths bench, nominal samples).
-
-**The copy's slow return fired the EDGE latch early.** The copy returns low as slowly as it rises,
-so at ss_hot and N = 16 ER was still high from the previous cycle when CKDIV rose, and EDGE rose at
-CKDIV instead of at F's fall (paths bench, ss_hot). A reset stack on F and CK did not clear it in
-time. ER is now held low while CKDIV is low.
+**The untrimmed offset moves with the ratio (open).** The paths bench gives -121 to -171 ps at
+N = 8 against -12 to +18 ps at N = 16 at ff_cold over ten mismatch samples, while the DTC reaches
+only 128 ps below its reset code there, so the trim margin is -43 ps (paths bench, ff_cold). The
+spread between the ratios is 117 ps at tt and about 120 ps at ss_hot too. The EDGE tap trips early
+on F's fall, so its delay hardly changes with the band, while the mux's CK rise from F slows with
+F's slope in the slow bands (F to CK 400 ps at N = 8 and 217 ps at N = 16 at tt, against 199 and
+145 ps from REF to CK). A second attempt started the tap from a quarter-scale copy of the mux's
+ring branch into a quarter of CK's load, with a latch behind it and no matched DTC. The offsets
+then moved only 2 to 25 ps between the ratios, and the trim margin over ten samples was 60 to 87 ps
+(tt), 97 to 135 ps (ss_hot) and 52 to 66 ps (ff_cold). It was not kept: in the glitch bench at
+ss_hot one late sweep step at N = 8 left CK's rise 0.5% of T off the reference, which cut the
+capture range's late end from 32% to 3.6% of T, and that was not explained in time. Its copy
+also returned low as slowly as it rose, which fired the latch as CKDIV rose at ss_hot until ER was
+held low while CKDIV was low.
 
 **Mismatch runs drew one device for a whole multiplied one.** The kit scales its mismatch by the
 instance's `mult`, which `m` does not set, so the 448-finger base source and every other `m` device
@@ -235,6 +234,20 @@ settled in 1.88 ns at ss_hot (dco bench, old window). With the ADMIT and time-ou
 starved on the same VP and VN lines, and the wider EDGE tap on F, a 64 or 512 LSB step settles in
 2.34 ns there, against 2 ns (1.50 ns at tt, 1.44 ns at ff_cold, CI sign-off run, dco bench). The
 starve lines' impedance must be set again with the chains' load counted.
+
+**Second and third attempts at the early capture and the DAC's settling (not kept).** ADMIT
+switches where its first stage's slow ramp crosses the NMOS threshold of its 112-finger pull-down,
+which follows the NMOS corner rather than the ring. Attempt 2 cut that pull-down to 32 fingers,
+widened ac's pull-up to 37 fingers and its bank units to 4.1 µm, and attempt 3 went on to 39
+fingers and 4.4 µm units. Attempt 3 met capture_early_8 at every corner (-4.89, -5.15 and -7.30% of
+T) but left capture_early_16 at -3.12% at ss_hot, and the glitch row fell to 40.9% at ff_cold
+(glitch bench, scratch copies). With the smaller ADMIT stage on VN and the base cascode drawn as
+one 40-finger device, the fine DAC settled in 1.93 ns at ss_hot (dco bench). Neither was kept,
+because the dco bench's step decks then stopped at ff_cold on a 4.5% drift that a four times finer
+time step removes (0.1%), which is a beat between the ring period and the bench's time step, and
+the divider, paths and loop benches were not rerun on it. An ADMIT stage copied from CKN with a
+mux-input replica never returned high at N = 16, and an unstarved copy of the mux input on ac gave
+an ADMIT edge of 10 to 13.5% of T.
 
 ## 3. Detector
 
