@@ -7,10 +7,14 @@ LONG    := benches/long.toml
 CORNERS := tt ss_hot ff_cold
 BENCHES := dco div glitch loop
 LONG_BENCHES := detector lock
+CROSSINGS_CONFIG := benches/crossings.toml
+CROSSINGS        := ss_cold ff_hot ss_hot_rclow ff_cold_rchigh
+CROSSING_BENCHES := dco div paths glitch
 BUILD   := build
 
-.PHONY: all lock test test-rtl test-measure signoff plots cosim clean \
-        $(foreach b,$(BENCHES) $(LONG_BENCHES),$(foreach c,$(CORNERS),$(b)-$(c)))
+.PHONY: all lock crossings drift test test-rtl test-measure signoff plots cosim clean \
+        $(foreach b,$(BENCHES) $(LONG_BENCHES),$(foreach c,$(CORNERS),$(b)-$(c))) \
+        $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),$(b)-$(c)))
 
 all: test
 
@@ -51,10 +55,21 @@ signoff:
 # One bench at one corner, e.g. make glitch-ss_hot
 define BENCH_RULE
 $(1)-$(2):
-	signoff sim $(3) $(1) --corner $(2)
+	signoff sim $(3) $(1) --corner $(2)$(4)
 endef
 $(foreach b,$(BENCHES),$(foreach c,$(CORNERS),$(eval $(call BENCH_RULE,$(b),$(c),$(CONFIG)))))
 $(foreach b,$(LONG_BENCHES),$(foreach c,$(CORNERS),$(eval $(call BENCH_RULE,$(b),$(c),$(LONG)))))
+
+# ------------------------------------------------------------------ crossings
+# Each block's shortest bench at every crossing, glitch last because it is
+# the longest.  The targets run one after another, so make -j must not be
+# used here.
+crossings:
+	$(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),$(MAKE) --no-print-directory $(b)-$(c) || status=1;)) exit $${status:-0}
+
+# The paths bench runs without its mismatch samples at the crossings.
+$(foreach b,dco div glitch,$(foreach c,$(CROSSINGS),$(eval $(call BENCH_RULE,$(b),$(c),$(CROSSINGS_CONFIG)))))
+$(foreach c,$(CROSSINGS),$(eval $(call BENCH_RULE,paths,$(c),$(CROSSINGS_CONFIG), --samples 0)))
 
 # ------------------------------------------------------------------ plots
 plots:
