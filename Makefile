@@ -6,7 +6,7 @@ CONFIG  := signoff/crisp-inject.toml
 LONG    := benches/long.toml
 CORNERS := tt ss_hot ff_cold
 BENCHES := dco div glitch loop
-LONG_BENCHES := detector lock
+LONG_BENCHES := detector lock drift
 CROSSINGS_CONFIG := benches/crossings.toml
 CROSSINGS        := ss_cold ff_hot ss_hot_rclow ff_cold_rchigh
 CROSSING_BENCHES := dco div paths glitch
@@ -22,6 +22,9 @@ all: test
 # The whole loop on transistors at the typical corner.
 lock:
 	signoff sim $(LONG) lock --corner tt
+
+# The DCO's drift over temperature at a held band, at the typical corner.
+drift: drift-tt
 
 # ------------------------------------------------------------------ tests
 test: test-rtl test-measure
