@@ -65,8 +65,8 @@ $(foreach b,$(LONG_BENCHES),$(foreach c,$(CORNERS),$(eval $(call BENCH_RULE,$(b)
 
 # ------------------------------------------------------------------ crossings
 # Each block's shortest bench at every crossing, glitch last because it is
-# the longest.  The targets run one after another, so make -j must not be
-# used here.
+# the longest.  The corners of one bench share a run folder under build/, so
+# the targets run one after another and never under make -j.
 crossings:
 	$(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),$(MAKE) --no-print-directory $(b)-$(c) || status=1;)) exit $${status:-0}
 
