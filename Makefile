@@ -5,14 +5,14 @@
 CONFIG  := signoff/crisp-inject.toml
 LONG    := benches/long.toml
 CORNERS := tt ss_hot ff_cold
-BENCHES := dco div glitch loop
+BENCHES := dco div glitch loop model paths
 LONG_BENCHES := detector lock drift
 CROSSINGS_CONFIG := benches/crossings.toml
 CROSSINGS        := ss_cold ff_hot ss_hot_rclow ff_cold_rchigh
 CROSSING_BENCHES := dco div paths glitch
 BUILD   := build
 
-.PHONY: all lock crossings drift test test-rtl test-measure signoff plots cosim clean \
+.PHONY: all lock logic crossings drift test test-rtl test-measure test-budget signoff plots cosim clean \
         $(foreach b,$(BENCHES) $(LONG_BENCHES),$(foreach c,$(CORNERS),$(b)-$(c))) \
         $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),$(b)-$(c)))
 
@@ -26,8 +26,13 @@ lock:
 # The DCO's drift over temperature at a held band, at the typical corner.
 drift: drift-tt
 
+# ------------------------------------------------------------------ logic
+# The logic testbench closed around the behavioural ring, and the reset test.
+logic:
+	signoff sim $(CONFIG) logic
+
 # ------------------------------------------------------------------ tests
-test: test-rtl test-measure
+test: test-rtl test-measure test-budget
 
 test-rtl: $(BUILD)/rtl/crisp_dlf_tb
 	vvp -n $<
@@ -38,6 +43,9 @@ $(BUILD)/rtl/crisp_dlf_tb: rtl/crisp_dlf.sv tests/rtl/crisp_dlf_tb.sv
 
 test-measure:
 	tclsh tests/measure.test
+
+test-budget:
+	python3 tests/budget_test.py
 
 # ------------------------------------------------------------------ logic for d_cosim
 # vlnggen names its library after the first .v file, so the sources are

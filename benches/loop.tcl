@@ -45,10 +45,16 @@ set reference_step    100e-12
 set injection_gear    3
 set step_gear         1
 set band_cycles       6
+set calibration_step  4
+set calibration_cycles 7
 
 # DTC code of the loop's decks: the reset code, or in the transistor run the
-# code that the paths measurement gives.
+# code that the paths measurement gives.  The settling and full runs start at
+# the reset code and move, after their single injection, by the offset that
+# it showed over the DTC's LSB from the paths measurement.
 set dtc_code          $paths::reset_code
+set dtc_lsb           {}
+set dtc_switch        {}
 
 proc minutes {since} { return [expr {([clock milliseconds] - $since) / 60000.0}] }
 
@@ -111,9 +117,10 @@ proc logic_deck {preset controls} {
 }
 
 proc loop_deck {name band rises stop preset controls vectors models} {
-    global dtc_code
+    global dtc_code dtc_switch
     set text "* MDLL loop, $name\n"
-    append text [mdll::core [dict create band $band dtc $dtc_code reference [mdll::reference $rises] models $models]]
+    append text [mdll::core [dict create band $band dtc $dtc_code dtc_switch $dtc_switch \
+        reference [mdll::reference $rises] models $models]]
     append text [logic_deck $preset $controls]
     append text "\n.options method=trap\n"
     append text ".control\n"
@@ -260,12 +267,37 @@ proc place {subfolder band preset first wanted models} {
 }
 
 # ------------------------------------------------------------------ PLL to lock
+# The single injection's edge against the ring's preceding edges.  The PLL's
+# dither puts the natural edge off its locked place by the detector's phase
+# error of that cycle, which is added back.
+proc single_offset {wave rises cycle0} {
+    global single_at ratio
+    set ck_edges [rises $wave v(xtop.ck)]
+    set references [rises $wave v(ref)]
+    set reference [first_after $references [lindex $rises [expr {$cycle0 + $single_at}]] 1e-9]
+    set index [lsearch -sorted -real -bisect $ck_edges $reference]
+    incr index
+    if {$index >= [llength $ck_edges] || [lindex $ck_edges $index] - $reference > 1e-9} {
+        error "no CK rise within 1 ns of the single injection"
+    }
+    foreach k [list [expr {$single_at - 1}] $single_at [expr {$single_at + 1}]] {
+        if {[window_at $wave $rises [expr {$cycle0 + $k}]] != ($k == $single_at)} {
+            error "the single injection's window is not in its own cycle alone (cycle $k)"
+        }
+    }
+    set dither [phase_error $wave $rises [expr {$cycle0 + $single_at}]]
+    set offset [measure::offset $ck_edges [list $index] [expr {$ratio / 2}]]
+    return [list [expr {$offset + $dither}] $dither]
+}
+
 # From the preset code and a 200 ps phase error: PLL mode, one injection at
-# the DTC's reset code for the untrimmed offset, then injection on and 32
-# held cycles.  The trim is not built, so the DTC stays at code 64.
+# the DTC's reset code for the untrimmed offset, the DTC moved on the next
+# fall by that offset over its LSB, then injection on and 32 held cycles.
+# A first run stops after the single injection to measure it, which is what
+# the logic's trim would do over a few probes.
 proc lock_run {prefix subfolder band preset models} {
     global period ratio lock_first pll_gears single_at inject_at mdll_gears hold lock_last
-    global phase_step vdd
+    global phase_step vdd dtc_lsb dtc_switch
     set started [clock milliseconds]
     file mkdir $subfolder
 
@@ -285,7 +317,22 @@ proc lock_run {prefix subfolder band preset models} {
     set vectors {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(xtop.sel) v(CLKOUT) v(code) v(BB)
                  i(Vsupply_bias) i(Vsupply_dco) i(Vsupply_div) i(Vsupply_sel)
                  i(Vsupply_dtc) i(Vsupply_bbpd) i(Vsupply_buf)}
-    lassign [loop_run $subfolder loop $band $rises $stop $preset $controls $vectors $models] wave steps cost cpu
+    # the single injection alone
+    set single_rises [lrange $rises 0 [expr {$lock_first + $single_at + 3}]]
+    set single_stop [expr {[lindex $single_rises end] + 2e-9}]
+    lassign [loop_run $subfolder single $band $single_rises $single_stop $preset $controls \
+        {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(xtop.sel)} $models] single_wave
+    lassign [single_offset $single_wave $single_rises $lock_first] untrimmed dither
+    spice::figure ${prefix}single_phase_error_ps [expr {$dither * 1e12}] %.1f
+    spice::figure offset_untrimmed_ps [expr {$untrimmed * 1e12}] %.1f
+    set trim [expr {min(127, max(0, $paths::reset_code + round($untrimmed / $dtc_lsb)))}]
+    spice::figure ${prefix}switched_dtc_code $trim %d
+
+    set dtc_switch [list [expr {[lindex $rises [expr {$lock_first + $single_at + 1}]] + $period / 2}] $trim]
+    set failed [catch {loop_run $subfolder loop $band $rises $stop $preset $controls $vectors $models} result]
+    set dtc_switch {}
+    if {$failed} { error $result }
+    lassign $result wave steps cost cpu
     spice::figure ${prefix}steps $steps %.0f
     spice::figure ${prefix}cpu_s_per_ns $cost %.3f
     spice::figure ${prefix}minutes [minutes $started] %.1f
@@ -312,26 +359,8 @@ proc lock_run {prefix subfolder band preset models} {
     spice::figure ${prefix}fine_code_low $code_low %d
     spice::figure ${prefix}fine_code_high $code_high %d
 
-    # The single injection's edge against the ring's preceding edges.  The
-    # PLL's dither puts the natural edge off its locked place by the
-    # detector's phase error of that cycle, which is added back.
     set ck_edges [rises $wave v(xtop.ck)]
     set references [rises $wave v(ref)]
-    set reference [first_after $references [lindex $rises [expr {$cycle0 + $single_at}]] 1e-9]
-    set index [lsearch -sorted -real -bisect $ck_edges $reference]
-    incr index
-    if {$index >= [llength $ck_edges] || [lindex $ck_edges $index] - $reference > 1e-9} {
-        error "no CK rise within 1 ns of the single injection"
-    }
-    foreach k [list [expr {$single_at - 1}] $single_at [expr {$single_at + 1}]] {
-        if {[window_at $wave $rises [expr {$cycle0 + $k}]] != ($k == $single_at)} {
-            error "the single injection's window is not in its own cycle alone (cycle $k)"
-        }
-    }
-    set dither [phase_error $wave $rises [expr {$cycle0 + $single_at}]]
-    set offset [measure::offset $ck_edges [list $index] [expr {$ratio / 2}]]
-    spice::figure ${prefix}single_phase_error_ps [expr {$dither * 1e12}] %.1f
-    spice::figure offset_untrimmed_ps [expr {($offset + $dither) * 1e12}] %.1f
 
     # injected edges over the held cycles
     set window_start [lindex $rises [expr {$cycle0 + $lock_last - $hold}]]
@@ -427,7 +456,7 @@ proc band_fit {low high} {
     return [list [expr {$low / (1 - $span / 2)}] $span]
 }
 
-proc settle_run {band fine ends lead lsb_hz} {
+proc settle_run {band fine ends lead lsb_hz edge} {
     global target
     set folder [spice::dir]
     set started [clock milliseconds]
@@ -459,7 +488,11 @@ proc settle_run {band fine ends lead lsb_hz} {
     # the admission run needs the window's timing at the right period.
     set fit 0.62
     set admit 0.8
-    set ring [format "period_top=%.6gn period_step=%.6gn span=%.5f" [expr {$period_top * 1e9}] [expr {$period_step * 1e9}] $band_span]
+    # The model's EDGE chain adds about 28 ps to its edge_delay, and its F-to-CK
+    # and REF-to-CK delays come within about 15 ps of the transistor mux's at
+    # 800 MHz, so F-to-EDGED is set to the paths measurement's.
+    set ring [format "period_top=%.6gn period_step=%.6gn span=%.5f edge_delay=%.4gp" [expr {$period_top * 1e9}] \
+        [expr {$period_step * 1e9}] $band_span [expr {max(1.0, ($edge - 28e-12) * 1e12)}]]
     set code_scale [expr {1 + $band_span * ($fine - 512) / 1024.0}]
     set wanted [expr {$lead * $code_scale}]
     set models [dict create dco [format "%s fit=%.5f admit_lead=%.4f" $ring $fit $admit] div $div_model]
@@ -531,6 +564,53 @@ proc settle_run {band fine ends lead lsb_hz} {
     return $locked
 }
 
+# ------------------------------------------------------------------ injected code
+# The ring's periods after an injected edge are not its free-running ones,
+# so the code that holds injection can sit a few LSB from the one that the
+# frequency runs give.  Two runs with injection on and the integral path
+# stopped, a few LSB either side, measure the injected edge's offset from the
+# ring's preceding edges, and the code where it crosses zero is returned.
+proc injected_code {prefix subfolder band code start} {
+    global period ratio ki transistor_first injection_gear calibration_step calibration_cycles
+    set codes [list [expr {max(0, $code - $calibration_step)}] [expr {min(1023, $code + $calibration_step)}]]
+    set last [expr {$transistor_first + $calibration_cycles}]
+    set rises {}
+    for {set k 0} {$k <= $last + 1} {incr k} { lappend rises [expr {$start + $k * $period}] }
+    set on [quarter $start [expr {$transistor_first - 1}]]
+    set controls [dict create gear [list $on $injection_gear] inject [list $on 1] \
+        load [list [quarter $start $transistor_first] 0]]
+    set stop [expr {[lindex $rises end] + 2e-9}]
+    set vectors {v(REF) v(xtop.ck) v(xtop.sel) v(code)}
+
+    set gain $ki
+    set ki 0
+    set decks [lmap candidate $codes {
+        list $subfolder calibrate_$candidate [loop_deck calibrate_$candidate $band $rises $stop $candidate $controls $vectors {}]
+    }]
+    set failed [catch {spice::batch $decks} message]
+    set ki $gain
+    if {$failed} { error $message }
+
+    set offsets {}
+    foreach candidate $codes {
+        set wave [measure::wave [file join $subfolder calibrate_$candidate.txt]]
+        set ck_edges [rises $wave v(xtop.ck)]
+        set injected {}
+        foreach k [lrange $rises [expr {$transistor_first + 2}] [expr {$last - 1}]] {
+            set reference [first_after [rises $wave v(ref)] [expr {$k - 1e-9}]]
+            lappend injected [expr {[lsearch -sorted -real -bisect $ck_edges $reference] + 1}]
+        }
+        set offset [measure::offset $ck_edges $injected [expr {$ratio / 2}]]
+        spice::figure ${prefix}calibration_offset_ps_$candidate [expr {$offset * 1e12}] %.1f
+        lappend offsets $offset
+    }
+    lassign $codes code_a code_b
+    lassign $offsets offset_a offset_b
+    if {$offset_a == $offset_b} { error "the injected offset does not move with the fine code" }
+    set found [expr {round($code_a - $offset_a * ($code_b - $code_a) / ($offset_b - $offset_a))}]
+    return [expr {min(1023, max(0, $found))}]
+}
+
 # ==================================================================== transistor run
 # Every block on transistors from the interpolated fine code, injection on
 # from the first cycle.  After the measured cycles injection goes off, the
@@ -546,6 +626,11 @@ proc step_run {prefix subfolder band preset lsb_hz models} {
     lassign [place $subfolder $band $preset $transistor_first 0.0 $models] start delay
     spice::figure ${prefix}dtc_delay_ps [expr {$delay * 1e12}] %.1f
     spice::figure ${prefix}place_minutes [minutes $started] %.1f
+    if {[dict size $models] == 0} {
+        set preset [injected_code $prefix $subfolder $band $preset $start]
+        spice::figure ${prefix}injected_fine $preset %d
+        spice::figure ${prefix}calibration_minutes [minutes $started] %.1f
+    }
 
     # PLL cycles the proportional path needs for the step, with four more for
     # the latency and the frequency left over from injection, then the band
@@ -654,9 +739,9 @@ proc step_run {prefix subfolder band preset lsb_hz models} {
 
 # ==================================================================== children
 if {$mode eq "settle"} {
-    lassign [lrange $argv 1 end] library band fine ends lead lsb_hz
+    lassign [lrange $argv 1 end] library band fine ends lead lsb_hz dtc_lsb edge
     set mdll::libraries [dict create logic $library]
-    settle_run $band $fine $ends $lead $lsb_hz
+    settle_run $band $fine $ends $lead $lsb_hz $edge
     exit 0
 }
 if {$mode eq "transistor"} {
@@ -676,13 +761,6 @@ spice::figure preset_mhz [expr {$preset_hz / 1e6}] %.3f
 spice::figure kdco_khz_per_lsb [expr {$lsb_hz / 1e3}] %.2f
 spice::figure search_minutes [minutes $started] %.1f
 
-if {$mode eq "full"} {
-    lassign [lock_run "" [file join $folder closed] $band $fine {}] wave start stop locked
-    injected_figures "" $wave $start $stop $hold
-    spice::figure run_minutes [minutes $started] %.1f
-    exit 0
-}
-
 # ------------------------------------------------------------------ DTC code
 # The paths measurement at N: the code at which the injected edge meets the
 # ring's own edge with the detector balanced.
@@ -690,7 +768,17 @@ set paths_result [lindex [paths::measure [file join $folder paths] [list $ratio]
 set trim [dict get $paths_result trim]
 spice::figure paths_offset_untrimmed_ps [expr {[dict get [dict get $paths_result offsets] $paths::reset_code] * 1e12}] %.1f
 spice::figure trim_code $trim %d
+set delays [dict get $paths_result delays]
+set dtc_lsb [expr {([dict get $delays 127] - [dict get $delays 0]) / 127.0}]
+spice::figure dtc_lsb_ps [expr {$dtc_lsb * 1e12}] %.2f
 spice::figure paths_minutes [minutes $started] %.1f
+
+if {$mode eq "full"} {
+    lassign [lock_run "" [file join $folder closed] $band $fine {}] wave start stop locked
+    injected_figures "" $wave $start $stop $hold
+    spice::figure run_minutes [minutes $started] %.1f
+    exit 0
+}
 
 # ------------------------------------------------------------------ fine code of the transistor run
 # Two runs with the loop's loads bracket N f_ref, widening until they do,
@@ -721,7 +809,7 @@ spice::figure admit_lead_ps [expr {$lead * 1e12}] %.1f
 set jobs [expr {max(1, [spice::jobs] / 2)}]
 set ends [dict get $mdll::found ends]
 set children [dict create \
-    settle     [list settle $library $band $fine $ends $lead $lsb_hz] \
+    settle     [list settle $library $band $fine $ends $lead $lsb_hz $dtc_lsb [dict get $paths_result edge_delay]] \
     transistor [list transistor $library $band $interpolated $lsb_hz $trim]]
 dict for {name arguments} $children {
     set subfolder [file join $folder $name]
