@@ -6,11 +6,15 @@ CONFIG  := signoff/crisp-inject.toml
 LONG    := benches/long.toml
 CORNERS := tt ss_hot ff_cold
 BENCHES := dco div glitch loop model paths
-LONG_BENCHES := detector lock
+LONG_BENCHES := detector lock drift
+CROSSINGS_CONFIG := benches/crossings.toml
+CROSSINGS        := ss_cold ff_hot ss_hot_rclow ff_cold_rchigh
+CROSSING_BENCHES := dco div paths glitch
 BUILD   := build
 
-.PHONY: all lock logic test test-rtl test-measure test-budget signoff plots cosim clean \
-        $(foreach b,$(BENCHES) $(LONG_BENCHES),$(foreach c,$(CORNERS),$(b)-$(c)))
+.PHONY: all lock logic crossings drift test test-rtl test-measure test-budget signoff plots cosim clean \
+        $(foreach b,$(BENCHES) $(LONG_BENCHES),$(foreach c,$(CORNERS),$(b)-$(c))) \
+        $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),$(b)-$(c)))
 
 all: test
 
@@ -18,6 +22,9 @@ all: test
 # The whole loop on transistors at the typical corner.
 lock:
 	signoff sim $(LONG) lock --corner tt
+
+# The DCO's drift over temperature at a held band, at the typical corner.
+drift: drift-tt
 
 # ------------------------------------------------------------------ logic
 # The logic testbench closed around the behavioural ring, and the reset test.
@@ -59,10 +66,21 @@ signoff:
 # One bench at one corner, e.g. make glitch-ss_hot
 define BENCH_RULE
 $(1)-$(2):
-	signoff sim $(3) $(1) --corner $(2)
+	signoff sim $(3) $(1) --corner $(2)$(4)
 endef
 $(foreach b,$(BENCHES),$(foreach c,$(CORNERS),$(eval $(call BENCH_RULE,$(b),$(c),$(CONFIG)))))
 $(foreach b,$(LONG_BENCHES),$(foreach c,$(CORNERS),$(eval $(call BENCH_RULE,$(b),$(c),$(LONG)))))
+
+# ------------------------------------------------------------------ crossings
+# Each block's shortest bench at every crossing, glitch last because it is
+# the longest.  The corners of one bench share a run folder under build/, so
+# the targets run one after another and never under make -j.
+crossings:
+	$(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),$(MAKE) --no-print-directory $(b)-$(c) || status=1;)) exit $${status:-0}
+
+# The paths bench runs without its mismatch samples at the crossings.
+$(foreach b,dco div glitch,$(foreach c,$(CROSSINGS),$(eval $(call BENCH_RULE,$(b),$(c),$(CROSSINGS_CONFIG)))))
+$(foreach c,$(CROSSINGS),$(eval $(call BENCH_RULE,paths,$(c),$(CROSSINGS_CONFIG), --samples 0)))
 
 # ------------------------------------------------------------------ plots
 plots:
