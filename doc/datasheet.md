@@ -334,6 +334,31 @@ The lock transient of this run (detector phase error and fine code) is drawn in
 `doc/plots/lock_tt.png`. With the untrimmed offset of about 40 ps the spur sits at the specification's -30 dBc. The DTC trim,
 not built yet, must bring the offset under 30 ps and the spur down.
 
+### 6.8 Crossings and drift over temperature
+
+Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI
+(`make crossings`, `benches/crossings.toml`): ss_cold (ss, 1.71 V, -40 °C), ff_hot (ff, 1.71 V,
+125 °C) and passives against transistors, ss_hot_rclow (ss, 1.71 V, 125 °C, low resistors and
+capacitors) and ff_cold_rchigh (ff, 1.89 V, -40 °C, high). The figures judged by rows are listed
+below (schematic transistors; the paths bench without mismatch samples).
+
+| crossing | dco bench | div bench | paths bench | glitch bench |
+|---|---|---|---|---|
+| ss_cold | 165.4 to 841.5 MHz, overlap 43.8%, settling 1.78 ns | stopped: its 40 ns probe gave no count (a copy with longer runs: 0 miscounted, 836.5 MHz counted) | trim margin 52.1 ps | pulse 43.3%, capture early +1.26% (N = 8) and -2.50% (N = 16), missed |
+| ff_hot | 234.0 to 1126.6 MHz, overlap 51.4%, settling 1.58 ns | 0 miscounted, 1109.9 MHz counted | trim margin 24.7 ps | every row met, pulse 40.8% |
+| ss_hot_rclow | no band holds 600 to 800 MHz: fine span 2 to 3% | 0 miscounted, 1228 MHz counted | trim margin 80.7 ps, the reference does not set CK's rise at N = 8 | stopped: 800 MHz outside every band |
+| ff_cold_rchigh | 148.9 to 812.5 MHz, overlap 32.8%, a code step still 5% off after 24 periods | stopped at band 0 (a copy: 0 miscounted, 810.6 MHz) | trim margin -44.0 ps | pulse 37.9%, missed |
+
+At ss_hot_rclow the low resistors raise the bias current to 38.5 µA, VN sits within 0.15 V of the
+1.71 V supply and the fine DAC's sources and cascodes leave the saturation region, so the fine span
+collapses. At ff_cold_rchigh ADMIT opens so early that a reference 15.9% of T ahead still sets CK's
+rise at N = 8, which cuts CK's low phase. These misses are open in `signoff/pending`.
+
+With the band and fine code held from 27 °C, the ring moves -25% at -40 °C and +31% at 125 °C at
+N = 16 (-25.5% and +32.9% at N = 8), about twice the fine span (drift bench, tt, `make drift`). The
+bias current follows the same course (15.8, 21.5 and 28.0 µA), so the fine code alone holds lock
+only from about 3 to 55 °C after a calibration at 27 °C.
+
 ## 7. Open items
 
 Every row that is not met yet, and every part not built, is listed with its reason in
