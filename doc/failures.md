@@ -362,3 +362,22 @@ an asynchronous set and reset. It is now the OR of the flag and its two-flop cop
 code now fails the case and the simulation runs under a time-out. A reset that started low gave no
 edge and left the CKDIV handshake unknown, and the model divider stalled when the ratio fell
 mid-count.
+
+## 9. Crossings
+
+**The fine DAC runs out of headroom with low resistors at ss_hot (open).** At ss_hot_rclow the
+beta multiplier's current rises to 38.5 µA, about 1.8 times its tt value, VN sits at 1.52 to 1.57 V
+on a 1.71 V supply, and the DAC's sources and the base cascode keep only 0.04 to 0.07 V. The fine
+span falls to 2 to 3% and 600 to 800 MHz sit in no band (dco bench, ss_hot_rclow).
+
+**ADMIT opens too early cold with high capacitors (open).** At ff_cold_rchigh a reference 15.9% of T
+ahead of the natural rise still sets CK's rise at N = 8, and the shortest pulse is 37.9% (glitch
+bench, ff_cold_rchigh). The bank-loaded ring period grows more than ADMIT's chain delay.
+
+**Bench probes sized for tt (open).** The div bench's fixed 40 ns cost run and 30 ns probes give
+too few edges at ss_cold and ff_cold_rchigh, where the bottom bands run near 150 MHz, and the dco
+bench's step decks still see a 3.5 to 5% swing after 24 periods in band 31 there. A copy of the div
+bench with longer runs counts every band at both crossings.
+
+**The bias follows temperature.** The bias current moves from 15.8 to 28.0 µA between -40 and
+125 °C, and the ring with it by -25% and +31%, about twice the fine span (drift bench, tt).
