@@ -40,8 +40,9 @@ The figures below come from the CI's sign-off run of this build, which simulates
 hand-written schematics (no layout yet) at each corner. The loop bench makes two runs a corner: a
 settling run with the ring and divider behavioural (fitted at that corner to the transistor DCO and
 divider) and every other block on transistors, and a transistor run with every block on
-transistors. The DTC trim is not built, so both loop runs hold the DTC at its reset code. Open rows
-and their reasons are in `signoff/pending`.
+transistors. The settling run trims the DTC from its own single injection, and the transistor run
+takes the DTC code of the bench's paths measurement. Open rows and their reasons are in
+`signoff/pending`.
 
 | figure                                       | tt | ss_hot | ff_cold | run |
 |----------------------------------------------|----|--------|---------|-----|
@@ -50,26 +51,31 @@ and their reasons are in `signoff/pending`.
 | least band overlap over 400-800 (%)          | 51.7 | 43.4 | 55.9 | dco bench, transistors (DCO, bias) |
 | fine-code step settling to 10% (ns)          | 1.50 | 2.34 | 1.44 | dco bench, transistors (DCO, bias) |
 | ring power at 800 MHz (mW)                   | 3.17 | 3.24 | 3.38 | dco bench, transistors (DCO, bias) |
-| bands miscounted at N = 8 and 16             | 0 | 0 | 0 | div bench, transistors (divider, DCO, bias) |
-| divider transistors                          | 185 | 185 | 185 | div bench, netlist |
+| bands miscounted at N = 8 and 16             | 0 | 0 | none | div bench, transistors (divider, DCO, bias) |
+| divider transistors                          | 185 | 185 | none | div bench, netlist |
 | shortest CK pulse (% of period)              | 44.8 | 47.4 | 42.9 | glitch bench, transistors (DCO, latch, divider, bias) |
 | periods without exactly N CK rises           | 0 | 0 | 0 | glitch bench, same run |
 | capture, N = 8, early end (% of T)           | -4.31 | -0.60 | -6.30 | glitch bench, same run |
 | capture, N = 8, late end (% of T)            | 33.9 | 32.2 | 31.9 | glitch bench, same run |
 | capture, N = 16, early end (% of T)          | -3.03 | 0.74 | -6.38 | glitch bench, same run |
 | capture, N = 16, late end (% of T)           | 39.3 | 32.2 | 40.9 | glitch bench, same run |
-| lock, both loop runs                         | yes | yes | no (see pending) | loop bench |
-| lock, whole loop on transistors, 32 cycles   | yes | not run | not run | make lock (loop bench, full run from preset codes and 200 ps) |
-| detector phase error, last 32 cycles (ps)    | -8.60 | -5.40 | no figure | loop bench, settling run |
-| untrimmed offset, one injection (ps)         | 40.3 | 49.1 | no figure | loop bench, settling run |
-| phase drift with injection (ps a cycle)      | -1.97 | -1.33 | 0.31 | loop bench, transistor run |
-| injected edge offset, untrimmed (ps)         | 6.10 | -22.8 | 22.5 | loop bench, transistor run |
-| reference spur at CLKOUT (dBc)               | -39.0 | -50.7 | -33.9 | loop bench, transistor run (-30.1 at tt in make lock) |
-| supply power with injection (mW)             | 4.07 | 4.09 | 4.36 | loop bench, transistor run (4.07 at tt in make lock) |
-| cycles to settle after a 100 ps step         | 4 | 1 | 4 | loop bench, transistor run, PLL mode |
+| DTC LSB (ps)                                 | @PATHS_LSB | paths bench, transistors (DCO, DTCs, detector, bias), 10 mismatch samples |
+| least trim margin, N = 8 and 16 (ps)         | @PATHS_MARGIN | paths bench, same runs |
+| random jitter, 100 kHz-25 MHz (ps rms)       | 6.72 | 5.97 | 7.42 | model bench, estimate from .noise and the ring's ISF |
+| lock, both loop runs                         | yes | yes | no | loop bench |
+| untrimmed offset, one injection (ps)         | 125.9 | 137.4 | 101.1 | loop bench, settling run (model ring) |
+| detector phase error, last 32 cycles (ps)    | -7.90 | -6.10 | -77.4 | loop bench, settling run (model ring) |
+| DTC code of the transistor run               | 78 | 86 | 63 | loop bench, paths measurement |
+| injected edge offset after trim (ps)         | 4.90 | 22.4 | 22.5 | loop bench, transistor run |
+| phase drift with injection (ps a cycle)      | -0.65 | -0.97 | 0.36 | loop bench, transistor run |
+| reference spur at CLKOUT (dBc)               | -39.0 | -51.3 | -33.9 | loop bench, transistor run |
+| supply power with injection (mW)             | 4.08 | 4.09 | 4.35 | loop bench, transistor run |
+| model against transistors on the step (%)    | 75.0 | 79.0 | 75.0 | loop bench, both runs |
 
-Every figure that misses a row is listed with its cause in `signoff/pending`, together with the
-rows whose parts are not built yet (trim, model, logic, flow).
+The logic bench (RTL in Icarus around a behavioural ring with the tt bands, no corner) reports
+failures = 0, range_error_held = 1 and reset_unknowns = 0, with a cold start of 18.3 µs at N = 8. Every figure that misses a row is listed with its cause in `signoff/pending`, together with
+the parts not built yet (the Verilog-A model, the logic's flow, the layout and the
+characterisation).
 
 ## 3. Setting up
 

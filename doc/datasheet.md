@@ -219,42 +219,45 @@ results are listed below.
 
 ### 6.4 Loop
 
-The loop bench searches the band and fine code of the transistor DCO with the loop's loads, then
-makes two runs side by side at N = 16. The settling run has the ring and divider behavioural, fitted
-from the search's band ends, a transistor divider run and the admission lead measured at CK with
-the reference held high, and every other block on transistors. It starts from the model's own
-searched code with a 200 ps phase error, settles in PLL mode, takes one injection for the untrimmed
-offset and then holds 32 cycles with injection. The transistor run has every block on transistors
-and starts in lock with injection, from the fine code interpolated between two transistor runs that
-bracket 800 MHz. It measures eight injected cycles, then turns injection off, steps the reference by
-100 ps and runs PLL mode until the phase error stays inside its limit-cycle band. The trim is not
-built, so the DTC stays at code 64 in both runs. The results are listed below.
+The loop bench searches the band and fine code of the transistor DCO with the loop's loads, makes
+the paths measurement at N = 16 for the DTC code, then makes two runs side by side. The settling
+run has the ring and divider behavioural, fitted from the search's band ends, a transistor divider
+run and the admission lead measured at CK with the reference held high, and every other block on
+transistors. It starts from the model's own searched code with a 200 ps phase error and settles in
+PLL mode. One injection at the DTC's reset code gives the untrimmed offset, a first run that stops
+there measures it, and on the next reference fall the DTC moves by that offset over its LSB, as the
+logic's trim would. Injection then turns on and 32 cycles are held. The transistor run has every
+block on transistors and starts in lock with injection, from the fine code interpolated between two
+transistor runs that bracket 800 MHz and the DTC code of the paths measurement. It measures eight
+injected cycles, then turns injection off, steps the reference by 100 ps and runs PLL mode until
+the phase error stays inside its limit-cycle band. The results are listed below (CI sign-off run).
 
 | figure                                             | tt | ss_hot | ff_cold |
 |----------------------------------------------------|----|--------|---------|
 | lock, both runs                                    | yes | yes | no |
 | searched band                                      | 28 | 27 | 27 |
-| worst detector phase error, last 32 cycles (ps)    | -8.60 | -5.40 | no figure |
-| untrimmed offset, one injection (ps)               | 40.3 | 49.1 | no figure |
-| offset with injection held (ps)                    | 53.2 | 47.0 | no figure |
-| settling run, CPU s per simulated ns               | 0.13 | 0.12 | no figure |
-| detector phase error with injection (ps)           | 28.6 | 111.9 | -49.6 |
-| phase drift with injection (ps a cycle)            | -1.97 | -1.33 | 0.31 |
-| injected edge against the ring's edges (ps)        | 6.10 | -22.8 | 22.5 |
-| periods without exactly 16 CK rises                | 0 | 0 | 0 |
-| reference spur at CLKOUT (dBc)                     | -39.0 | -50.7 | -33.9 |
-| supply power (mW)                                  | 4.07 | 4.09 | 4.36 |
-| DCO power (mW)                                     | 3.22 | 3.29 | 3.43 |
-| cycles to settle after the 100 ps step             | 4 | 1 | 4 |
-| model against transistors on the step (%)          | 75.0 | no figure | no figure |
-| transistor run, CPU s per simulated ns             | 0.66 | 0.51 | 0.76 |
+| DTC code from the paths measurement                | 78 | 86 | 63 |
+| untrimmed offset at N = 16, paths measurement (ps) | 38.1 | 83.1 | -1.20 |
+| settling run: untrimmed offset, model ring (ps)    | 125.9 | 137.4 | 101.1 |
+| settling run: DTC code after the trim              | 111 | 100 | 114 |
+| settling run: worst detector error, 32 cycles (ps) | -7.90 | -6.10 | -77.4 |
+| settling run: offset with injection held (ps)      | -11.8 | -3.00 | 0.70 |
+| transistor run: detector error with injection (ps) | -6.10 | 27.6 | -47.5 |
+| transistor run: phase drift (ps a cycle)           | -0.65 | -0.97 | 0.36 |
+| transistor run: code movement before the step (LSB) | 1 | 1 | 2 |
+| transistor run: injected edge offset (ps)          | 4.90 | -22.4 | 22.5 |
+| reference spur at CLKOUT (dBc)                     | -39.0 | -51.3 | -33.9 |
+| supply power (mW)                                  | 4.08 | 4.09 | 4.35 |
+| cycles to settle after the 100 ps step             | 4 | 4 | 4 |
+| model against transistors on the step (%)          | 75.0 | 79.0 | 75.0 |
+| transistor run, CPU s per simulated ns             | 0.55 | 0.44 | 0.62 |
 
-At ff_cold the settling run stopped at its first model run, because the transistor latch came out of
-the operating point set and the behavioural ring's ADMIT has no time-out to release it, and the
-transistor run's code moved 2 LSB in its eight measured cycles, against 1, under the untrimmed
-detector offset of -49.6 ps. The model's step response differs from the transistor run's by 75% at
-tt, and at ss_hot and ff_cold the two responses did not both settle. These rows are open in
-`signoff/pending`.
+At ff_cold the transistor run's code moved 2 LSB in its eight measured cycles, against 1, and the
+settling run's detector error reached -77.4 ps in the held cycles, so the lock row is open there.
+The settling run's untrimmed offset is the model ring's, whose mux lacks the delay that F's slow fall
+adds to CK's rise, so it reads some 85 ps above the transistor paths measurement. The trim takes it
+up either way, and the held offset after the trim is within 12 ps at every corner. The model's step
+response differs from the transistor run's by 75 to 79%, which leaves the model_match row open.
 
 ### 6.5 Detector paths and trim
 
