@@ -59,8 +59,8 @@ takes the DTC code of the bench's paths measurement. Open rows and their reasons
 | capture, N = 8, late end (% of T)            | 33.9 | 32.2 | 31.9 | glitch bench, same run |
 | capture, N = 16, early end (% of T)          | -3.03 | 0.74 | -6.38 | glitch bench, same run |
 | capture, N = 16, late end (% of T)           | 39.3 | 32.2 | 40.9 | glitch bench, same run |
-| DTC LSB (ps)                                 | @PATHS_LSB | paths bench, transistors (DCO, DTCs, detector, bias), 10 mismatch samples |
-| least trim margin, N = 8 and 16 (ps)         | @PATHS_MARGIN | paths bench, same runs |
+| DTC LSB (ps)                                 | 2.63-2.70 | 3.79 | 2.02 | paths bench, transistors (DCO, DTCs, detector, bias); 10 mismatch samples at tt, nominal elsewhere |
+| least trim margin, N = 8 and 16 (ps)         | 80.0 | 157.7 | -48.0 | paths bench, same runs |
 | random jitter, 100 kHz-25 MHz (ps rms)       | 6.72 | 5.97 | 7.42 | model bench, estimate from .noise and the ring's ISF |
 | lock, both loop runs                         | yes | yes | no | loop bench |
 | untrimmed offset, one injection (ps)         | 125.9 | 137.4 | 101.1 | loop bench, settling run (model ring) |

@@ -283,8 +283,10 @@ results (schematic transistors, no mismatch) are listed below.
 The EDGE tap trips early on F's fall, so its delay hardly changes with the band, while CK's rise
 from F slows with F's slope in the slow bands. The untrimmed offset therefore moves by 120 to
 180 ps between N = 8 and 16, and at ff_cold the offset at N = 8 lies beyond the DTC's reach below
-its reset code. The mismatch results of the trim_range row are in the sign-off run (`signoff/pending`
-gives the figures). A tap that started from a copy of the mux's ring branch held the two ratios
+its reset code. The trim_range row is judged on ten mismatch samples at tt, where the margin is
+80.0 to 109.3 ps and the untrimmed offset spreads over -92.2 to -50.2 ps at N = 8 and 36.4 to
+58.6 ps at N = 16 (sign-off run). With ten samples at ff_cold the margin is -43.2 to 12.5 ps
+(paths bench, ff_cold). A tap that started from a copy of the mux's ring branch held the two ratios
 within 25 ps and met the row at every corner, but it was not kept (see `doc/failures.md`).
 
 ### 6.6 Random jitter
