@@ -51,15 +51,15 @@ takes the DTC code of the bench's paths measurement. Open rows and their reasons
 | least band overlap over 400-800 (%)          | 51.7 | 43.4 | 55.9 | dco bench, transistors (DCO, bias) |
 | fine-code step settling to 10% (ns)          | 1.50 | 2.34 | 1.44 | dco bench, transistors (DCO, bias) |
 | ring power at 800 MHz (mW)                   | 3.17 | 3.24 | 3.38 | dco bench, transistors (DCO, bias) |
-| bands miscounted at N = 8 and 16             | 0 | 0 | none | div bench, transistors (divider, DCO, bias) |
-| divider transistors                          | 185 | 185 | none | div bench, netlist |
+| bands miscounted at N = 8 and 16             | 0 | 0 | 0 | div bench, transistors (divider, DCO, bias) |
+| divider transistors                          | 185 | 185 | 185 | div bench, netlist |
 | shortest CK pulse (% of period)              | 44.8 | 47.4 | 42.9 | glitch bench, transistors (DCO, latch, divider, bias) |
 | periods without exactly N CK rises           | 0 | 0 | 0 | glitch bench, same run |
 | capture, N = 8, early end (% of T)           | -4.31 | -0.60 | -6.30 | glitch bench, same run |
 | capture, N = 8, late end (% of T)            | 33.9 | 32.2 | 31.9 | glitch bench, same run |
 | capture, N = 16, early end (% of T)          | -3.03 | 0.74 | -6.38 | glitch bench, same run |
 | capture, N = 16, late end (% of T)           | 39.3 | 32.2 | 40.9 | glitch bench, same run |
-| DTC LSB (ps)                                 | 2.63-2.70 | 3.79 | 2.02 | paths bench, transistors (DCO, DTCs, detector, bias); 10 mismatch samples at tt, nominal elsewhere |
+| DTC LSB (ps)                                 | 2.63-2.70 | 3.79 | 2.02 | paths bench, transistors (DCO, DTCs, detector, bias); 10 mismatch samples at tt in the sign-off run, nominal runs at ss_hot and ff_cold |
 | least trim margin, N = 8 and 16 (ps)         | 80.0 | 157.7 | -48.0 | paths bench, same runs |
 | random jitter, 100 kHz-25 MHz (ps rms)       | 6.72 | 5.97 | 7.42 | model bench, estimate from .noise and the ring's ISF |
 | lock, both loop runs                         | yes | yes | no | loop bench |
@@ -71,6 +71,8 @@ takes the DTC code of the bench's paths measurement. Open rows and their reasons
 | reference spur at CLKOUT (dBc)               | -39.0 | -51.3 | -33.9 | loop bench, transistor run |
 | supply power with injection (mW)             | 4.08 | 4.09 | 4.35 | loop bench, transistor run |
 | model against transistors on the step (%)    | 75.0 | 79.0 | 75.0 | loop bench, both runs |
+| lock, whole loop on transistors, 32 cycles   | yes | not run | not run | make lock (full run from preset codes and 200 ps, trimmed after one injection) |
+| offset held and spur, whole loop             | 6.5 ps, -38.7 dBc | not run | not run | make lock, same run |
 
 The logic bench (RTL in Icarus around a behavioural ring with the tt bands, no corner) reports
 failures = 0, range_error_held = 1 and reset_unknowns = 0, with a cold start of 18.3 µs at N = 8. Every figure that misses a row is listed with its cause in `signoff/pending`, together with

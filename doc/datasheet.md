@@ -145,8 +145,9 @@ after reset in the Icarus reset test.
 
 ## 6. Results
 
-Every figure below comes from the CI's sign-off run of this build (`signoff run`), which simulates
-the blocks' hand-written schematics, with estimated wire loads and no layout, at each corner.
+Unless a section names another run, the figures below come from the sign-off run of this build
+(`signoff run` in CI), which simulates the blocks' hand-written schematics, with estimated wire
+loads and no layout, at each corner.
 
 ### 6.1 Ring DCO
 
@@ -318,26 +319,28 @@ the mirror poles beyond each line, so the bias and DAC shares lean high.
 
 `make lock` runs the whole loop with every block on transistors at tt, from the searched codes (band
 28, fine code 458, 799.71 MHz) and a 200 ps phase error: PLL mode, one injection at the DTC's reset
-code, then 32 cycles held with injection. It is outside CI because it takes 41.6 minutes, 32.0 of
-them in the closed run (120,116 time steps, 0.676 s of CPU per simulated ns). The results at tt are
-listed below.
+code, the DTC moved on the next reference fall by the offset that injection showed (from 64 to 77,
+against 78 from the paths measurement), then 32 cycles held with injection. It is outside CI
+because it takes 26.5 minutes, 20.4 of them in the closed runs (120,136 time steps in the main run,
+0.472 s of CPU per simulated ns). The results at tt are listed below.
 
 | figure                                             | value |
 |----------------------------------------------------|-------|
-| initial phase error (ps)                           | 200.3 |
+| initial phase error (ps)                           | 199.8 |
 | lock with injection, last 32 cycles                | yes   |
-| worst detector phase error, last 32 cycles (ps)    | -13.1 |
-| fine code, last 32 cycles                          | 466-467 |
+| worst detector phase error, last 32 cycles (ps)    | -11.1 |
+| fine code, last 32 cycles                          | 458-459 |
 | untrimmed offset, one injection (ps)               | 36.0  |
-| offset with injection held (ps)                    | 39.6  |
+| DTC code after the trim                            | 77    |
+| offset with injection held, after the trim (ps)    | 6.5   |
 | periods without exactly 16 CK rises                | 0     |
-| reference spur at CLKOUT (dBc)                     | -30.1 |
-| supply power (mW)                                  | 4.07  |
-| DCO power (mW)                                     | 3.22  |
+| reference spur at CLKOUT (dBc)                     | -38.7 |
+| supply power (mW)                                  | 4.08  |
 
 The lock transient of this run (detector phase error and fine code) is drawn in
-`doc/plots/lock_tt.png`. With the untrimmed offset of about 40 ps the spur sits at the specification's -30 dBc. The DTC trim,
-not built yet, must bring the offset under 30 ps and the spur down.
+`doc/plots/lock_tt.png`, and the capture sweep of the glitch bench at tt in
+`doc/plots/capture_tt.png`. Before the trim was added to the run, the same loop held an offset of
+39.6 ps and a spur of -30.1 dBc.
 
 ### 6.8 Crossings and drift over temperature
 
@@ -367,6 +370,8 @@ only from about 3 to 55 °C after a calibration at 27 °C.
 ## 7. Open items
 
 Every row that is not met yet, and every part not built, is listed with its reason in
-`signoff/pending`. The benches that take longer than CI allows, `make lock` and the detector bench,
-are run by make from `benches/long.toml`.
-
+`signoff/pending`. The benches that take longer than CI allows run by make from
+`benches/long.toml` (`make lock`, the detector bench and `make drift`) and `benches/crossings.toml`
+(`make crossings`). The sign-off run of this build took 79 minutes on eight cores, against the
+30 minutes that CI aims at, most of it in the loop, glitch and divider benches at ff_cold and in the
+circuit fault's three glitch runs.
