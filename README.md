@@ -36,8 +36,8 @@ steers the ring's fine DAC until the replaced edge and the reference coincide.
 
 ## 2. Results
 
-The figures below come from the CI's sign-off run of this build, which simulates the blocks'
-hand-written schematics (no layout yet) at each corner. The loop bench makes two runs a corner: a
+Unless the run column names another, the figures below come from the CI's sign-off run of this
+build, which simulates the blocks' hand-written schematics (no layout yet) at each corner. The loop bench makes two runs a corner: a
 settling run with the ring and divider behavioural (fitted at that corner to the transistor DCO and
 divider) and every other block on transistors, and a transistor run with every block on
 transistors. The settling run trims the DTC from its own single injection, and the transistor run
