@@ -8,6 +8,7 @@ source [file join $here lib measure.tcl]
 source [file join $here lib mdll.tcl]
 
 set vdd     [spice::vdd]
+set started [clock milliseconds]
 set folder  [spice::dir]
 set ratio   $mdll::ratio
 set period  $mdll::reference_period
@@ -70,3 +71,4 @@ if {$decisions < 30} { error "only $decisions detector decisions were read" }
 spice::figure decisions $decisions %d
 spice::figure widest_error_ns [expr {$widest * 1e9}] %.2f
 spice::figure sign_errors $errors %d
+spice::figure run_minutes [expr {([clock milliseconds] - $started) / 60000.0}] %.2f

@@ -249,6 +249,13 @@ the divider, paths and loop benches were not rerun on it. An ADMIT stage copied 
 mux-input replica never returned high at N = 16, and an unstarved copy of the mux input on ac gave
 an ADMIT edge of 10 to 13.5% of T.
 
+**The glitch bench stopped on a ring that the held reference had stopped.** With the mux's ADMIT hold
+removed (the planted circuit fault), the ring stopped under a reference held high, and the bench
+left on an error instead of counting the missing edges, which the fault check cannot take as a
+catch (glitch bench, tt). A stopped ring's held windows now take the ring's period before the stop,
+so the missing edges count as errors: the fault gives pulses of 10.5% and 26.5% and 5 and 10 count
+errors at tt and ss_hot.
+
 ## 3. Detector
 
 **Threshold followed the previous decision.** A plain TSPC flip-flop with a hold latch on its
@@ -381,3 +388,23 @@ bench with longer runs counts every band at both crossings.
 
 **The bias follows temperature.** The bias current moves from 15.8 to 28.0 µA between -40 and
 125 °C, and the ring with it by -25% and +31%, about twice the fine span (drift bench, tt).
+
+## 10. Jitter budget
+
+**The noise analysis did not converge.** `.noise` on the bias cell failed with too many iterations,
+because the cell needs source stepping. The noise decks set `itl1=1000 gminsteps=20` under
+`.options sparse`.
+
+**Noise spectra went missing without an error.** After `noise` the current plot is the integrated
+one, so writing the spectrum failed with "no such vector" while ngspice still exited 0. The decks
+go back to the spectrum's plot first, and the bench fails on any "Error:" in a noise log.
+
+**Bias-line noise overstated.** Multiplying the noise current into each held line by its
+current-step sensitivity ignored the IB line's own pole near 40 MHz, and gave 9.17 ps in total at
+tt. Each line's noise voltage is now read with the line free and a sensitivity per volt: 6.72 ps
+(model bench, tt).
+
+**Frequency noise near the reference understated.** Holding frequency noise constant over a
+reference period cancelled the components near 50 MHz. The budget now accumulates it exactly from
+each injected edge, with the reference's aliases: 6.40 to 6.72 ps at tt and 5.68 to 5.97 ps at
+ss_hot (model bench).
