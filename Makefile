@@ -5,11 +5,11 @@
 CONFIG  := signoff/crisp-inject.toml
 LONG    := benches/long.toml
 CORNERS := tt ss_hot ff_cold
-BENCHES := dco div glitch loop model paths
+BENCHES := dco div glitch capture loop model paths
 LONG_BENCHES := detector lock drift
 CROSSINGS_CONFIG := benches/crossings.toml
 CROSSINGS        := ss_cold ff_hot ss_hot_rclow ff_cold_rchigh
-CROSSING_BENCHES := dco div paths glitch
+CROSSING_BENCHES := dco div paths glitch capture
 BUILD   := build
 
 .PHONY: all lock logic crossings drift test test-rtl test-measure test-budget signoff plots cosim clean \
@@ -79,7 +79,7 @@ crossings:
 	$(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),$(MAKE) --no-print-directory $(b)-$(c) || status=1;)) exit $${status:-0}
 
 # The paths bench runs without its mismatch samples at the crossings.
-$(foreach b,dco div glitch,$(foreach c,$(CROSSINGS),$(eval $(call BENCH_RULE,$(b),$(c),$(CROSSINGS_CONFIG)))))
+$(foreach b,dco div glitch capture,$(foreach c,$(CROSSINGS),$(eval $(call BENCH_RULE,$(b),$(c),$(CROSSINGS_CONFIG)))))
 $(foreach c,$(CROSSINGS),$(eval $(call BENCH_RULE,paths,$(c),$(CROSSINGS_CONFIG), --samples 0)))
 
 # ------------------------------------------------------------------ plots
