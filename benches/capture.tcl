@@ -13,15 +13,12 @@ set folder  [spice::dir]
 set started [clock milliseconds]
 
 # ------------------------------------------------------------------ conditions
-# Early steps of 25 ps for each ratio in turn reach about -11% of T, and late
-# steps of 2% of T reach about 35%.  An early deck holds fewer steps because
-# every early step is followed by a return window.
+# Early steps of 25 ps reach about -11% of T, and late steps of 2% of T reach
+# about 35%, for each ratio in turn.
 set early_step        25e-12
 set late_share        0.02
 set steps_early       {12 6}
 set steps_late        {18 18}
-set early_per_deck    12
-set late_per_deck     18
 
 # ------------------------------------------------------------------ codes and alignment
 set codes  [tuned_codes]
@@ -35,38 +32,22 @@ set aligns [aligned_codes $codes {tuned}]
 # whole period, wrap to the late side and leave reference periods short of N
 # cycles.  So every early step is followed by a return window one period
 # after the unshifted reference, which puts the reference back on the ring's
-# grid whether or not the step moved the ring.  Every step is measured
-# against the ring's own F fall.
+# grid whether or not the step moved the ring.  The late side follows the
+# early one in the same deck, after the preamble and free copy that they
+# share, and every step is measured against the ring's own F fall.
 set half [expr {$reference_period / 2}]
 
 foreach ratio $ratios early $steps_early late $steps_late {
     set late_step [expr {$late_share * $reference_period / $ratio}]
-    set chunks {}
-    foreach {count sign size step} [list $early -1 $early_per_deck $early_step $late 1 $late_per_deck $late_step] {
-        set offsets {}
-        for {set index 1} {$index <= $count} {incr index} {
-            set offset [expr {$index * $step}]
-            if {$sign < 0} {
-                lappend offsets [list test -$offset] [list return $offset]
-            } else {
-                lappend offsets [list test $offset]
-            }
-            if {$index % $size == 0 || $index == $count} {
-                lappend chunks $offsets
-                set offsets {}
-            }
-        }
+    set windows {{capture 0} {steady 0} {copy 0} {steady 0}}
+    for {set index 1} {$index <= $early} {incr index} {
+        set offset [expr {$index * $early_step}]
+        lappend windows [list test -$offset] [list return $offset]
     }
-
-    # Every sweep deck holds its own free copy, because the bias still
-    # drifts by a few tenths of a percent over a long run.
-    set chunk 0
-    foreach offsets $chunks {
-        set windows {{capture 0} {steady 0} {copy 0} {steady 0}}
-        lappend windows {*}$offsets
-        add_deck sweep_${ratio}_$chunk sweep $ratio tuned $windows [list 1 [list 1 $half 0] [list 2 $half 1]] {}
-        incr chunk
+    for {set index 1} {$index <= $late} {incr index} {
+        lappend windows [list test [expr {$index * $late_step}]]
     }
+    add_deck sweep_$ratio sweep $ratio tuned $windows [list 1 [list 1 $half 0] [list 2 $half 1]] {}
 }
 set results [run_cases]
 
