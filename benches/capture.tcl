@@ -13,11 +13,13 @@ set folder  [spice::dir]
 set started [clock milliseconds]
 
 # ------------------------------------------------------------------ conditions
-# Early steps of 25 ps reach about -11% of T, and late steps of 2% of T reach
-# about 35%, for each ratio in turn.
+# Early steps of 25 ps for each ratio in turn reach 300 and 200 ps, past the
+# capture edge and past SEL's rise at every corner, so the sweep also holds
+# references that are already high when the window opens.  Late steps of 2%
+# of T reach about 35%.
 set early_step        25e-12
 set late_share        0.02
-set steps_early       {12 6}
+set steps_early       {12 8}
 set steps_late        {18 18}
 
 # ------------------------------------------------------------------ codes and alignment
