@@ -1,7 +1,7 @@
 # ==============================================================================
 # make_plots.tcl -- DCO tuning, capture and lock plots for the datasheet
 # ==============================================================================
-# Reads the tt runs of the dco and glitch benches and of make lock under
+# Reads the tt runs of the dco and capture benches and of make lock under
 # build/signoff, running a bench first where its folder is missing, and
 # writes PNGs into doc/plots.
 
@@ -9,7 +9,7 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 cd $root
 source benches/lib/measure.tcl
 
-set configs {dco signoff/crisp-inject.toml glitch signoff/crisp-inject.toml lock benches/long.toml}
+set configs {dco signoff/crisp-inject.toml capture signoff/crisp-inject.toml lock benches/long.toml}
 set out    [file join build plots]
 file mkdir $out
 
@@ -75,10 +75,10 @@ gnuplot [string map [list @DATA [file join $out tuning.dat] @PNG doc/plots/dco_t
 }
 
 # ------------------------------------------------------------------ capture sweep
-# The glitch bench prints one line a sweep step: the reference's place and
+# The capture bench prints one line a sweep step: the reference's place and
 # CK's rise, both against the ring's natural rise in % of T.
 if {"capture" in $wanted} {
-set channel [open [file join [run_folder glitch] command.log]]
+set channel [open [file join [run_folder capture] command.log]]
 set text [read $channel]
 close $channel
 set points [dict create 8 {} 16 {}]
@@ -88,7 +88,7 @@ foreach line [split $text \n] {
     }
 }
 foreach ratio {8 16} {
-    if {[llength [dict get $points $ratio]] < 10} { error "the glitch run printed too few sweep steps at N = $ratio" }
+    if {[llength [dict get $points $ratio]] < 10} { error "the capture run printed too few sweep steps at N = $ratio" }
     set channel [open [file join $out capture_$ratio.dat] w]
     foreach point [lsort -real -index 0 [dict get $points $ratio]] { puts $channel [join $point] }
     close $channel
@@ -96,7 +96,7 @@ foreach ratio {8 16} {
 gnuplot [string map [list @DATA8 [file join $out capture_8.dat] @DATA16 [file join $out capture_16.dat] @PNG doc/plots/capture_tt.png] {
     set terminal png size 640,420
     set output "@PNG"
-    set title "CK's rise against the reference's place (glitch bench, tt, schematic)"
+    set title "CK's rise against the reference's place (capture bench, tt, schematic)"
     set xlabel "reference against the natural rise (% of T)"
     set ylabel "CK rise against the natural rise (% of T)"
     set grid
