@@ -18,9 +18,12 @@ set probe_bands      {0 31}
 set probe_time       30e-9
 set probe_step       10e-12
 set periods_counted  1
-set steps_per_cycle  16
+set stride           2
+set settle_cycles    4
+set startup_cycles   2
 set step_limit       80e-12
-set length_margin    1.15
+set band_edge        100e-12
+set length_margin    1.03
 
 # The reference run for the cost figure: the DCO at band 27, fine code 512
 # (near 800 MHz), one divider at N = 16 with INJ_EN high, 40 ns at a 10 ps
@@ -98,15 +101,15 @@ proc bits {value width} {
 # REF and SEL low and SELB high keep the ring free-running.  The DCO's CKDIV
 # comes from the divider at the last ratio.  Runs without dividers load CK
 # with their input capacitance instead.
-proc netlist {band code ratios dividers} {
+proc netlist {title band code ratios dividers} {
     global vdd load_buffer load_select_mark load_select_f load_admit
     global load_detector load_ckdiv load_divider
     set last [lindex $ratios end]
-    set text "* divider bench: band $band, fine code $code\n"
+    set text "* divider bench: $title, fine code $code\n"
     append text [spice::includes]
     append text "\nVrail       vdd      0  $vdd\n"
     append text "Xbias       vdd IB vdd 0 crisp_bias\n"
-    append text "Xdco        0 0 vdd [join [bits $band 5]] [join [spice::fine_nodes $code]] IB CKDIV$last"
+    append text "Xdco        0 0 vdd [join $band] [join [spice::fine_nodes $code]] IB CKDIV$last"
     append text " CK F EDGE ADMIT vdd 0 crisp_dco\n"
     foreach ratio $ratios {
         if {$dividers} {
@@ -128,17 +131,6 @@ proc netlist {band code ratios dividers} {
     return $text
 }
 
-proc deck {band code ratios dividers name step stop vectors} {
-    set text [netlist $band $code $ratios $dividers]
-    append text ".control\nset wr_singlescale\nset wr_vecnames\n"
-    append text "save [join $vectors]\n"
-    append text [format "tran %.3e %.6e 0 %.3e\n" [expr {$step / 5}] $stop $step]
-    append text "rusage time\n"
-    append text "wrdata $name.txt [join $vectors]\n"
-    append text ".endc\n.end\n"
-    return $text
-}
-
 proc rises {wave vector} {
     global vdd
     return [measure::crossings [dict get $wave time] [dict get $wave $vector] [expr {$vdd / 2}] rise]
@@ -153,6 +145,18 @@ proc analysis_seconds {log} {
     return $seconds
 }
 
+# ------------------------------------------------------------------ probes and cost
+proc plain_deck {title band code ratios dividers name step stop vectors} {
+    set text [netlist $title [bits $band 5] $code $ratios $dividers]
+    append text ".control\nset wr_singlescale\nset wr_vecnames\n"
+    append text "save [join $vectors]\n"
+    append text [format "tran %.3e %.6e 0 %.3e\n" [expr {$step / 5}] $stop $step]
+    append text "rusage time\n"
+    append text "wrdata $name.txt [join $vectors]\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
 # Mean ring period over the second half of a run.
 proc late_period {wave stop what} {
     set late {}
@@ -163,17 +167,237 @@ proc late_period {wave stop what} {
     return [expr {([lindex $late end] - [lindex $late 0]) / ([llength $late] - 1)}]
 }
 
-# ------------------------------------------------------------------ probes and cost
-# The slowest and fastest bands set the time step and length of the counting
-# runs, with periods spread evenly over the band code in between.  The cost
-# run goes in the same batch.
+# Ring periods spread evenly over the band code between the probed bands.
+proc estimate {band} {
+    global probed probe_bands
+    lassign $probe_bands low high
+    set share [expr {double($band - $low) / ($high - $low)}]
+    return [expr {[dict get $probed $low] + $share * ([dict get $probed $high] - [dict get $probed $low])}]
+}
+
+# ------------------------------------------------------------------ band chains
+# A chain deck visits the bands first, first + stride, ... up to 31 in one
+# run.  A counter on the testbench side steps the band code at every second
+# rise of MARK16, so every band holds for exactly two N = 16 periods: the
+# first lets the ring settle and the second is counted.  The run starts at
+# the chain's last band, whose code the counter holds before its first step.
+# Its length comes from the probed periods, because a stop on a condition
+# ends the run with a convergence error in this ngspice.  A chain of one
+# band runs with its code held and no counter.
+proc chain_bits {stride} {
+    set low 0
+    while {(1 << $low) < $stride} { incr low }
+    set counter {}
+    for {set bit $low} {$bit < 5} {incr bit} { lappend counter $bit }
+    return $counter
+}
+
+proc chain_bands {first stride} {
+    set list {}
+    for {set band $first} {$band < 32} {incr band $stride} { lappend list $band }
+    return $list
+}
+
+proc chain_deck {name first stride scale} {
+    global vdd fine ratios step_limit band_edge length_margin startup_cycles
+    set counter [chain_bits $stride]
+    set sequence [chain_bands $first $stride]
+    set slowest [lindex $ratios end]
+
+    set nodes {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        if {$bit in $counter} {
+            lappend nodes B$bit
+        } else {
+            lappend nodes [expr {($first >> $bit) & 1 ? "vdd" : "0"}]
+        }
+    }
+    set text [netlist "bands [join $sequence ,]" $nodes $fine $ratios 1]
+    append text ".options klu\n"
+
+    # A chain takes the start-up count at its start band, then two periods
+    # a band.  A band alone takes the start-up count and two periods.
+    set start [lindex $sequence end]
+    set time [expr {($slowest + $startup_cycles) * [estimate $start]}]
+    if {[llength $sequence] == 1} {
+        set time [expr {$time + 2 * $slowest * [estimate $start]}]
+    } else {
+        foreach band $sequence { set time [expr {$time + 2 * $slowest * [estimate $band]}] }
+    }
+    set stop [format %.6e [expr {$scale * $length_margin * $time}]]
+
+    # Counter bits start high, so the first step wraps them to the first
+    # band.  Digital nodes never share a name with an analog node, which
+    # ngspice would leave unknown.
+    if {[llength $counter] > 0} {
+        append text "\n* band sequencer\n"
+        append text "Ahigh       one      high\n"
+        append text "Asense      \[MARK$slowest\] \[mark\] sense\n"
+        append text "Aphase      one mark NULL NULL phase phase_n flop_low\n"
+        set clock phase
+        set driven {}
+        set analog {}
+        foreach bit $counter {
+            append text "Abit$bit       one $clock NULL NULL q$bit q${bit}_n flop_high\n"
+            set clock q${bit}_n
+            lappend driven q$bit
+            lappend analog B$bit
+        }
+        append text "Adrive      \[[join $driven]\] \[[join $analog]\] drive\n"
+        append text ".model high      d_pullup(load=0)\n"
+        append text [format ".model sense     adc_bridge(in_low=%.3f in_high=%.3f rise_delay=1e-12 fall_delay=1e-12)\n" \
+            [expr {0.45 * $vdd}] [expr {0.55 * $vdd}]]
+        foreach {model level} {flop_low 0 flop_high 1} {
+            append text ".model $model d_tff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12"
+            append text " rise_delay=1e-12 fall_delay=1e-12 ic=$level)\n"
+        }
+        append text [format ".model drive     dac_bridge(out_low=0 out_high=%s out_undef=0 t_rise=%.3e t_fall=%.3e)\n" \
+            $vdd $band_edge $band_edge]
+    }
+
+    # ngspice lowers trtol from 7 to 1 when a circuit holds XSPICE devices.
+    # xtrtol keeps the default that every other run of the bench uses.
+    set vectors {v(CK)}
+    foreach ratio $ratios { lappend vectors v(CKDIV$ratio) v(MARK$ratio) }
+    foreach bit $counter { lappend vectors v(B$bit) }
+    append text ".control\nset wr_singlescale\nset wr_vecnames\n"
+    append text "set xtrtol=7\n"
+    append text "save [join $vectors]\n"
+    append text [format "tran %.3e %s 0 %.3e\n" [expr {$step_limit / 5}] $stop $step_limit]
+    append text "wrdata $name.txt [join $vectors]\n"
+    append text ".endc\n.end\n"
+    return [list $text $sequence $counter $stop]
+}
+
+# Band code at every sample, from the counter's bit lines.
+proc band_segments {wave first counter} {
+    global vdd
+    set times [dict get $wave time]
+    set fixed $first
+    foreach bit $counter { set fixed [expr {$fixed & ~(1 << $bit)}] }
+    set codes {}
+    set index 0
+    foreach time $times {
+        set code $fixed
+        foreach bit $counter {
+            if {[lindex [dict get $wave v(b$bit)] $index] > $vdd / 2} { incr code [expr {1 << $bit}] }
+        }
+        lappend codes $code
+        incr index
+    }
+
+    # Runs of one code, with the short codes of a ripple step dropped.
+    set segments {}
+    set start [lindex $times 0]
+    set code [lindex $codes 0]
+    foreach time [lrange $times 1 end] next [lrange $codes 1 end] {
+        if {$next == $code} continue
+        lappend segments [list $code $start $time]
+        set start $time
+        set code $next
+    }
+    lappend segments [list $code $start [lindex $times end]]
+    set kept {}
+    foreach segment $segments {
+        lassign $segment code start stop
+        if {$stop - $start < 0.5e-9} continue
+        if {[llength $kept] > 0 && [lindex $kept end 0] == $code} {
+            lset kept end 2 $stop
+        } else {
+            lappend kept $segment
+        }
+    }
+    return $kept
+}
+
+# Counts of CK rises between successive rises of one output inside a band's
+# settled stretch, or {} when it holds too few of them.  Every output's first
+# rise ends its start-up count and never opens a counted period.
+proc output_counts {ck marks wanted from to} {
+    set inside {}
+    foreach mark [lrange $marks 1 end] {
+        if {$mark >= $from && $mark <= $to} { lappend inside $mark }
+    }
+    if {[llength $inside] < $wanted + 1} { return {} }
+    return [measure::count_between [lrange $inside 0 $wanted] $ck]
+}
+
+# Mean ring period over the counted N = 16 period, or over the settled
+# stretch when that period is missing.
+proc mean_period {ck from to what} {
+    set edges {}
+    foreach edge $ck {
+        if {$edge >= $from && $edge <= $to} { lappend edges $edge }
+    }
+    if {[llength $edges] < 3} { error "$what gave [llength $edges] CK edges in its settled stretch" }
+    return [expr {([lindex $edges end] - [lindex $edges 0]) / ([llength $edges] - 1)}]
+}
+
+# Results of one chain: band -> {frequency counts short} for every band it
+# reached, where short marks a band with a counted period missing.
+proc chain_results {name first stride sequence counter stop} {
+    global folder ratios settle_cycles vdd periods_counted
+    set wave [measure::wave [file join $folder count $name.txt]]
+    set times [dict get $wave time]
+    measure::covers $times 0 $stop
+
+    set segments [band_segments $wave $first $counter]
+    if {[llength $sequence] > 1} {
+        if {[lindex $segments 0 0] != [lindex $sequence end]} {
+            error "$name starts at band [lindex $segments 0 0], not at [lindex $sequence end]"
+        }
+        set segments [lrange $segments 1 end]
+    }
+
+    set ck [rises $wave v(ck)]
+    set outputs [dict create]
+    foreach ratio $ratios {
+        foreach output {ckdiv mark} { dict set outputs $output$ratio [rises $wave v($output$ratio)] }
+    }
+    set slowest [lindex $ratios end]
+    set results [dict create]
+    foreach band $sequence segment $segments {
+        if {$band eq {} || $segment eq {}} break
+        lassign $segment code from to
+        if {$code != $band} { error "$name reached band $code where band $band was due" }
+
+        set later {}
+        foreach edge $ck { if {$edge > $from} { lappend later $edge } }
+        if {[llength $later] < $settle_cycles} continue
+        set settled [lindex $later [expr {$settle_cycles - 1}]]
+
+        set counts [dict create]
+        set short 0
+        foreach ratio $ratios {
+            set wanted [expr {$periods_counted * $slowest / $ratio}]
+            foreach output {ckdiv mark} {
+                set list [output_counts $ck [dict get $outputs $output$ratio] $wanted $settled $to]
+                if {$list eq {}} { set short 1 }
+                dict set counts $ratio $output $list
+            }
+        }
+
+        set marks {}
+        foreach mark [lrange [dict get $outputs ckdiv$slowest] 1 end] {
+            if {$mark >= $settled && $mark <= $to} { lappend marks $mark }
+        }
+        if {[llength $marks] > 0} { set settled [lindex $marks 0] }
+        set period [mean_period $ck $settled $to "band $band"]
+        dict set results $band [list [expr {1.0 / $period}] $counts $short]
+    }
+    return $results
+}
+
+# ------------------------------------------------------------------ runs
+# The slowest and fastest bands set the length of the chains.  The cost run
+# goes in the same batch.
 set decks {}
 foreach band $probe_bands {
     lappend decks [list [file join $folder probe] probe$band \
-        [deck $band $fine $ratios 0 probe$band $probe_step $probe_time {v(CK)}]]
+        [plain_deck "band $band" $band $fine $ratios 0 probe$band $probe_step $probe_time {v(CK)}]]
 }
 lappend decks [list [file join $folder cost] cost \
-    [deck $cost_band $cost_fine $cost_ratio 1 cost $cost_step $cost_time {v(CK) v(CKDIV16)}]]
+    [plain_deck "band $cost_band" $cost_band $cost_fine $cost_ratio 1 cost $cost_step $cost_time {v(CK) v(CKDIV16)}]]
 set logs [spice::batch $decks]
 
 set probed [dict create]
@@ -188,82 +412,50 @@ measure::covers [dict get $wave time] 0 $cost_time
 if {[llength [rises $wave v(ckdiv16)]] < 2} { error "the cost run's divider gave no count" }
 set cost [expr {[analysis_seconds [lindex $logs end]] / ($cost_time * 1e9)}]
 
-# ------------------------------------------------------------------ counting runs
-# The first CKDIV edge comes within one count and ends the start-up count.  A
-# run then counts periods_counted periods at the slowest ratio, and as many
-# more at the others as fit in the same time.  It only counts edges, so it
-# takes fewer time steps a ring cycle than a frequency run, but never a step
-# longer than step_limit: the divider's own edges take tens of ps, and longer
-# steps in the slow bands misplace them and drop counts that finer steps keep.
-# A run that ends short is repeated once at twice the length.
-set slowest [lindex $ratios end]
-set vectors {v(CK)}
-foreach ratio $ratios { lappend vectors v(CKDIV$ratio) v(MARK$ratio) }
-
-proc estimate {band} {
-    global probed probe_bands
-    lassign $probe_bands low high
-    set share [expr {double($band - $low) / ($high - $low)}]
-    return [expr {[dict get $probed $low] + $share * ([dict get $probed $high] - [dict get $probed $low])}]
+# A band that a chain left short or never reached runs again alone, at twice
+# the length.
+set decks {}
+set chains {}
+for {set first 0} {$first < $stride} {incr first} {
+    set name chain$first
+    lassign [chain_deck $name $first $stride 1] text sequence counter stop
+    lappend decks [list [file join $folder count] $name $text]
+    lappend chains [list $name $first $stride $sequence $counter $stop]
 }
-
-proc count_decks {pending scale} {
-    global folder fine ratios slowest periods_counted steps_per_cycle step_limit length_margin vectors
-    set decks {}
-    set stops [dict create]
-    foreach band $pending {
-        set period [estimate $band]
-        set stop [format %.6e [expr {$scale * $length_margin * ($periods_counted + 2) * $slowest * $period}]]
-        dict set stops $band $stop
-        lappend decks [list [file join $folder count] count$band \
-            [deck $band $fine $ratios 1 count$band [expr {min($period / $steps_per_cycle, $step_limit)}] $stop $vectors]]
-    }
-    spice::batch $decks
-    return $stops
-}
-
-# Counts of CK rises between successive rises of one output after its first,
-# which ends the start-up count, or {} when the run holds too few of them.
-proc output_counts {wave ck vector wanted} {
-    set marks [lrange [rises $wave $vector] 1 end]
-    if {[llength $marks] < $wanted + 1} { return {} }
-    return [measure::count_between [lrange $marks 0 $wanted] $ck]
-}
+spice::batch $decks
 
 set results [dict create]
-set pending {}
-for {set band 0} {$band < $bands} {incr band} { lappend pending $band }
-foreach scale {1 2} {
-    set stops [count_decks $pending $scale]
-    set again {}
-    foreach band $pending {
-        set wave [measure::wave [file join $folder count count$band.txt]]
-        measure::covers [dict get $wave time] 0 [dict get $stops $band]
-        set ck [rises $wave v(ck)]
-        set counts [dict create]
-        foreach ratio $ratios {
-            set wanted [expr {$periods_counted * $slowest / $ratio}]
-            foreach output {ckdiv mark} {
-                dict set counts $ratio $output [output_counts $wave $ck v($output$ratio) $wanted]
-            }
-        }
-        set short 0
-        dict for {ratio pair} $counts {
-            dict for {output list} $pair { if {$list eq {}} { set short 1 } }
-        }
-        if {$short && $scale == 1} {
-            lappend again $band
-            continue
-        }
-        dict set results $band [list [expr {1.0 / [late_period $wave [dict get $stops $band] "band $band"]}] $counts]
+foreach chain $chains {
+    dict for {band result} [chain_results {*}$chain] {
+        if {![lindex $result 2]} { dict set results $band $result }
     }
-    set pending $again
-    if {[llength $pending] == 0} break
+}
+
+set pending {}
+for {set band 0} {$band < $bands} {incr band} {
+    if {![dict exists $results $band]} { lappend pending $band }
+}
+if {[llength $pending] > 0} {
+    set decks {}
+    set chains {}
+    foreach band $pending {
+        set name alone$band
+        lassign [chain_deck $name $band $bands 2] text sequence counter stop
+        lappend decks [list [file join $folder count] $name $text]
+        lappend chains [list $name $band $bands $sequence $counter $stop]
+    }
+    spice::batch $decks
+    foreach chain $chains band $pending {
+        set alone [chain_results {*}$chain]
+        if {![dict exists $alone $band]} { error "band $band gave no settled stretch when run alone" }
+        dict set results $band [dict get $alone $band]
+    }
 }
 
 # ------------------------------------------------------------------ counts
 # Every counted period of CKDIV and of MARK must hold exactly N rising edges
-# of CK.  A run that still ends short counts each missing period as an error.
+# of CK.  A band that still ends short counts each missing period as an error.
+set slowest [lindex $ratios end]
 set miscounted 0
 set fastest 0.0
 set errors [dict create]
