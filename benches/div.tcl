@@ -16,7 +16,7 @@ set fine             1023
 set ratios           {8 16}
 set probe_bands      {0 31}
 set probe_time       30e-9
-set probe_step       10e-12
+set probe_step       40e-12
 set periods_counted  1
 set stride           2
 set settle_cycles    4
@@ -504,3 +504,7 @@ foreach ratio $ratios {
 spice::figure device_count $devices %d
 spice::figure cost_s_per_ns $cost %.3f
 spice::figure run_minutes [expr {([clock milliseconds] - $started) / 60000.0}] %.2f
+
+# Tcl reaps a background run only at its next exec.  The last batch is
+# reaped here, so that the CPU time of the caller counts its ngspice runs.
+exec true
