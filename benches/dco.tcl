@@ -11,8 +11,12 @@ set folder [spice::dir]
 
 # ------------------------------------------------------------------ settings
 set settle    4
-set cycles    10
+set cycles    2
+set exact     4
+set skip      1
 set steps     50
+set spread    1.08
+set spare     1.04
 set segment   64
 set lsb_bands {0 8 16 24 31}
 set low_edge  400.0
@@ -24,15 +28,59 @@ set tail      4
 set middle    512
 set steps_lsb {64 512}
 set started   [clock milliseconds]
+set spent     {}
+
+# Fast and slow guesses of the ring period at the ends of the range, before
+# any run has measured it.
+set guess_low  {4e-9 5e-9}
+set guess_high {0.6e-9 1.1e-9}
+
+# ------------------------------------------------------------------ runs
+# A run holds one or more segments {band fine at}, each taking over at its
+# own time, with the logic's 100 ps edges on the band and fine lines.  The
+# segments of a run share its largest time step.
+proc run {name segments step stop} {
+    return [dict create name $name segments $segments step $step stop $stop]
+}
+
+# PWL points of the band and fine lines over the segments of a run
+proc stimulus {segments} {
+    global vdd edge
+    set sources [dict create]
+    foreach item $segments {
+        lassign $item band fine at
+        set levels {}
+        for {set bit 0} {$bit < 5} {incr bit} {
+            lappend levels Vb$bit B$bit [expr {($band >> $bit) & 1 ? $vdd : 0}]
+        }
+        foreach port [spice::fine_ports] level [spice::fine_nodes $fine $vdd 0] {
+            lappend levels V$port $port $level
+        }
+        foreach {source node level} $levels {
+            if {![dict exists $sources $source]} {
+                dict set sources $source [list $node [list 0 $level]]
+                continue
+            }
+            lassign [dict get $sources $source] node points
+            set last [lindex $points end]
+            if {$level == $last} continue
+            lappend points [format %.4e $at] $last [format %.4e [expr {$at + $edge}]] $level
+            dict set sources $source [list $node $points]
+        }
+    }
+    return $sources
+}
 
 # ------------------------------------------------------------------ deck
-# The capacitors stand in for the next stages until their cells load the
-# ring: divider, latch and buffer inputs on CK, the latch on F and ADMIT,
-# the detector on EDGE.
-proc deck {band fine period stop {name {}} {target {}} {at 0}} {
-    global vdd steps edge
-    if {$name eq {}} { set name band${band}_fine$fine }
-    set text "* ring DCO, band $band fine $fine\n"
+# A deck runs its transients one after the other in one ngspice process, so
+# the models are read once.  A nodeset taken from an earlier operating point
+# brings each run's initial point in tens of Newton iterations instead of a
+# gmin ramp.  The capacitors stand in for the next stages until their cells
+# load the ring: divider, latch and buffer inputs on CK, the latch on F and
+# ADMIT, the detector on EDGE.
+proc deck {title runs {nodeset {}} {before {}} {after {}}} {
+    global vdd
+    set text "* ring DCO, $title\n"
     append text [spice::includes]
     append text "Vdco     vdco      0 $vdd\n"
     append text "Vbias    vbias     0 $vdd\n"
@@ -41,18 +89,9 @@ proc deck {band fine period stop {name {}} {target {}} {at 0}} {
     append text "Vsel     SEL       0 0\n"
     append text "Vselb    SELB      0 $vdd\n"
     append text "Vckdiv   CKDIV     0 0\n"
-    for {set bit 0} {$bit < 5} {incr bit} {
-        append text [format "%-8s %-9s 0 %s\n" Vb$bit B$bit [expr {($band >> $bit) & 1 ? $vdd : 0}]]
-    }
-    if {$target eq {}} { set target $fine }
-    foreach port [spice::fine_ports] level [spice::fine_nodes $fine $vdd 0] \
-            next [spice::fine_nodes $target $vdd 0] {
-        if {$next == $level} {
-            append text [format "%-8s %-9s 0 %s\n" V$port $port $level]
-        } else {
-            append text [format "%-8s %-9s 0 pwl(0 %s %.4e %s %.4e %s)\n" V$port $port \
-                $level $at $level [expr {$at + $edge}] $next]
-        }
+    dict for {source line} [stimulus [lrange [dict get [lindex $runs 0] segments] 0 0]] {
+        lassign $line node points
+        append text [format "%-8s %-9s 0 pwl(%s)\n" $source $node $points]
     }
     append text "Cck      CK        0 9f\n"
     append text "Cf       F         0 2f\n"
@@ -63,27 +102,86 @@ proc deck {band fine period stop {name {}} {target {}} {at 0}} {
     append text " CK F EDGE ADMIT vdco 0 crisp_dco\n"
     append text ".ic v(CK)=0\n"
     append text ".options method=trap klu\n"
+    foreach {node value} $nodeset {
+        append text ".nodeset v($node)=$value\n"
+    }
     append text ".control\n"
     append text "set wr_singlescale\nset wr_vecnames\n"
-    append text "save v(CK) v(F) v(ADMIT) i(Vdco)\n"
-    append text [format "tran %.4e %.4e 0 %.4e\n" [expr {$period / $steps}] $stop [expr {$period / $steps}]]
-    append text "wrdata $name.txt v(CK) v(F) v(ADMIT) i(Vdco)\n"
+    append text $before
+    append text "save v(CK) v(F) v(ADMIT) i(Vdco) v(xdco.vn)\n"
+    foreach run $runs {
+        dict for {source line} [stimulus [dict get $run segments]] {
+            append text "alter @$source\[pwl\] = \[ [lindex $line 1] \]\n"
+        }
+        append text [format "tran %.4e %.4e 0 %.4e\n" [dict get $run step] [dict get $run stop] [dict get $run step]]
+        append text "wrdata [dict get $run name].txt v(CK) v(F) v(ADMIT) i(Vdco)\n"
+        append text "destroy all\n"
+    }
+    append text $after
     append text ".endc\n.end\n"
     return $text
 }
 
-# ------------------------------------------------------------------ one run
-# Returns frequency, supply power, ADMIT's lead over F (signed, positive when
-# ADMIT falls first) and CK's low phase in parts of the period, or an empty list when the run stopped before the last
-# counted edge.
-proc result {band fine} {
-    global folder vdd settle cycles
-    set wave  [measure::wave [file join $folder runs band${band}_fine$fine.txt]]
+# Spreads the runs over as many decks as there are jobs, longest first, so
+# that the decks end together.  The commands after the runs go to the first
+# deck, counted as weight time steps.  Returns the logs.
+proc batch {title runs {nodeset {}} {after {}} {weight 0}} {
+    global folder
+    set jobs [spice::jobs]
+    set loads [concat $weight [lrepeat [expr {$jobs - 1}] 0.0]]
+    set shares [lrepeat $jobs {}]
+    set sized {}
+    foreach run $runs {
+        lappend sized [list [expr {[dict get $run stop] / [dict get $run step]}] $run]
+    }
+    foreach item [lsort -real -decreasing -index 0 $sized] {
+        set least 0
+        for {set job 1} {$job < $jobs} {incr job} {
+            if {[lindex $loads $job] < [lindex $loads $least]} { set least $job }
+        }
+        lset loads $least [expr {[lindex $loads $least] + [lindex $item 0]}]
+        set share [lindex $shares $least]
+        lappend share [lindex $item 1]
+        lset shares $least $share
+    }
+    if {$after ne {} && [llength [lindex $shares 0]] == 0} {
+        error "$title: the deck that closes with extra commands has no run"
+    }
+    set decks {}
+    for {set job 0} {$job < $jobs} {incr job} {
+        set share [lindex $shares $job]
+        if {[llength $share] == 0} continue
+        set closing [expr {$job == 0 ? $after : {}}]
+        lappend decks [list [file join $folder runs] ${title}_$job \
+            [deck "$title, part $job" $share $nodeset {} $closing]]
+    }
+    global spent
+    lappend spent {*}[lmap deck $decks {lindex $deck 1}]
+    return [spice::batch $decks]
+}
+
+# ------------------------------------------------------------------ one window
+# Frequency, supply power, ADMIT's lead over F (signed, positive when ADMIT
+# falls first) and CK's low phase in parts of the period, over count cycles
+# of one segment.  The first segment counts from rise settle after the start;
+# a later one from rise skip after its switch, so the rise that ends the
+# switched cycle is rise 0.  Empty when the segment ended too early.
+proc result {name {from 0} {until {}} {count {}}} {
+    global folder vdd settle skip cycles
+    if {$count eq {}} { set count $cycles }
+    set wave  [measure::wave [file join $folder runs $name.txt]]
     set times [dict get $wave time]
-    set rises [measure::crossings $times [dict get $wave v(ck)] [expr {$vdd / 2}] rise]
-    if {[llength $rises] <= $settle + $cycles} { return {} }
-    set first [lindex $rises $settle]
-    set last  [lindex $rises [expr {$settle + $cycles}]]
+    if {$until eq {}} { set until [lindex $times end] }
+    set rises {}
+    foreach rise [measure::crossings $times [dict get $wave v(ck)] [expr {$vdd / 2}] rise] {
+        if {$rise > $from && $rise < $until} { lappend rises $rise }
+    }
+    set begin [expr {$from == 0 ? $settle : $skip}]
+    if {[llength $rises] <= $begin + $count} { return {} }
+    set first [lindex $rises $begin]
+    set last  [lindex $rises [expr {$begin + $count}]]
+    set half  [expr {($last - $first) / $count / 2}]
+    if {$last + 0.6 * $half > $until} { return {} }
 
     set low  $vdd
     set high 0.0
@@ -93,13 +191,12 @@ proc result {band fine} {
         set high [expr {max($high, $value)}]
     }
     if {$low > 0.1 * $vdd || $high < 0.9 * $vdd} {
-        error [format "band %d fine %d: CK swings %.2f to %.2f V only" $band $fine $low $high]
+        error [format "%s after %.3g s: CK swings %.2f to %.2f V only" $name $from $low $high]
     }
 
     set falls  [measure::crossings $times [dict get $wave v(f)] [expr {$vdd / 2}] fall]
     set admits [measure::crossings $times [dict get $wave v(admit)] [expr {$vdd / 2}] fall]
     set leads {}
-    set half [expr {($last - $first) / $cycles / 2}]
     foreach fall $falls {
         if {$fall < $first || $fall > $last} continue
         set nearest {}
@@ -107,18 +204,18 @@ proc result {band fine} {
             if {$nearest eq {} || abs($admit - $fall) < abs($nearest - $fall)} { set nearest $admit }
         }
         if {$nearest eq {} || abs($nearest - $fall) > $half} {
-            error "band $band fine $fine: no ADMIT fall within half a period of F's fall"
+            error "$name: no ADMIT fall within half a period of F's fall"
         }
         lappend leads [expr {$fall - $nearest}]
     }
-    if {[llength $leads] == 0} { error "band $band fine $fine: F never falls" }
+    if {[llength $leads] == 0} { error "$name: F never falls" }
 
-    set frequency [expr {$cycles / ($last - $first)}]
+    set frequency [expr {$count / ($last - $first)}]
     set power [measure::mean_power $times [dict get $wave i(vdco)] $vdd $first $last]
     set lead  [expr {[tcl::mathop::+ {*}$leads] / [llength $leads]}]
 
     # CK low phase
-    set counted [lrange $rises $settle [expr {$settle + $cycles}]]
+    set counted [lrange $rises $begin [expr {$begin + $count}]]
     set ck_falls [measure::crossings $times [dict get $wave v(ck)] [expr {$vdd / 2}] fall]
     set lows {}
     foreach rise [lrange $counted 1 end] {
@@ -132,53 +229,177 @@ proc result {band fine} {
     return [list $frequency $power $lead $low]
 }
 
-# Runs every code side by side. A run cut short is repeated once with twice
-# the time before the bench gives up.
-proc measure_codes {codes} {
-    global folder settle cycles
+# Time a segment needs from an estimate of its period, with a little over a
+# quarter period to spare after the last counted rise
+proc duration {period first {count {}}} {
+    global settle skip cycles spare
+    if {$count eq {}} { set count $cycles }
+    set rises [expr {$first ? $settle + 0.5 : $skip + 1.1}]
+    return [expr {($rises + $count + 0.3) * $period * $spare}]
+}
+
+# Measures chains of codes {step {band fine count period} ...}, one run per
+# chain, and returns a dict of results by {band fine}.  A code whose segment
+# came out short is measured again on its own in a run of twice its time.
+proc measure_chains {title chains nodeset {after {}} {weight 0}} {
+    set runs {}
+    set windows {}
+    foreach chain $chains {
+        set step [lindex $chain 0]
+        set at 0.0
+        set segments {}
+        set name {}
+        foreach code [lrange $chain 1 end] {
+            lassign $code band fine count period
+            if {$name eq {}} { set name band${band}_fine$fine }
+            set length [duration $period [expr {$at == 0}] $count]
+            lappend segments [list $band $fine $at]
+            lappend windows [list $name $band $fine $count $period $step $at [expr {$at + $length}]]
+            set at [expr {$at + $length}]
+        }
+        lappend runs [run $name $segments $step $at]
+    }
+    set logs [batch $title $runs $nodeset $after $weight]
+
     set results [dict create]
-    set pending $codes
-    foreach attempt {1 2} {
-        set decks {}
-        foreach code $pending {
-            lassign $code band fine period
-            set stop [expr {$attempt * ($settle + $cycles + 3) * 1.2 * $period}]
-            lappend decks [list [file join $folder runs] band${band}_fine$fine [deck $band $fine $period $stop]]
+    set again {}
+    foreach window $windows {
+        lassign $window name band fine count period step from until
+        set values [result $name $from $until $count]
+        if {$values eq {}} {
+            lappend again [list $band $fine $count $period $step]
+        } else {
+            dict set results [list $band $fine] $values
         }
-        spice::batch $decks
-        set again {}
-        foreach code $pending {
-            lassign $code band fine period
-            set values [result $band $fine]
-            if {$values eq {}} { lappend again $code } else { dict set results [list $band $fine] $values }
+    }
+    if {[llength $again] > 0} {
+        set runs {}
+        foreach code $again {
+            lassign $code band fine count period step
+            lappend runs [run again_band${band}_fine$fine [list [list $band $fine 0]] $step \
+                [expr {2 * [duration $period 1 $count]}]]
         }
-        set pending $again
-        if {[llength $pending] == 0} break
+        batch ${title}_again $runs $nodeset
+        foreach code $again {
+            lassign $code band fine count
+            set values [result again_band${band}_fine$fine 0 {} $count]
+            if {$values eq {}} { error "too few ring cycles at band $band fine $fine" }
+            dict set results [list $band $fine] $values
+        }
     }
-    if {[llength $pending] > 0} {
-        error "too few ring cycles at band/fine [lmap code $pending {lrange $code 0 1}]"
-    }
-    return $results
+    return [list $results $logs]
 }
 
 # ------------------------------------------------------------------ extremes
-# The slowest and fastest codes set the time step and run length of the
-# others, with periods spread evenly over the band code.
-set extremes [measure_codes {{0 0 4e-9} {31 1023 0.6e-9}}]
-set slowest [expr {1.0 / [lindex [dict get $extremes {0 0}] 0]}]
-set fastest [expr {1.0 / [lindex [dict get $extremes {31 1023}] 0]}]
+# The slowest and fastest codes set the time step of the others, with
+# periods spread evenly over the band code.  Each run then steps to the other
+# end of its band for the estimates that size later runs.  The operating
+# point of the first, without the initial condition on CK, is the nodeset of
+# every later deck.
+foreach attempt {1 2} {
+    set runs {}
+    set extremes {}
+    foreach {band fine other guesses} [list 0 0 1023 $guess_low 31 1023 0 $guess_high] {
+        lassign $guesses fast slow
+        set slow [expr {$attempt * $slow}]
+        set at   [duration $slow 1 $exact]
+        set segments [list [list $band $fine 0] [list $band $other $at]]
+        lappend runs [run band${band}_fine$fine $segments [expr {$fast / $steps}] [expr {$at + 5 * $slow}]]
+        lappend extremes [list $band $fine $other $at]
+    }
+    set name extremes_$attempt
+    spice::run [file join $folder runs] $name \
+        [deck extremes $runs {} "op\nset width=400\nprint all > nodes.txt\n"]
+    lappend spent $name
+    set complete 1
+    foreach extreme $extremes {
+        lassign $extreme band fine other at
+        if {[result band${band}_fine$fine 0 $at $exact] eq {}} { set complete 0 }
+    }
+    if {$complete} break
+}
 
-set codes {}
-for {set band 0} {$band < 32} {incr band} {
-    set period [expr {$slowest + ($fastest - $slowest) * $band / 31.0}]
-    set fines {0 1023}
-    if {$band in $lsb_bands} { lappend fines $segment }
-    foreach fine $fines {
-        if {[dict exists $extremes [list $band $fine]]} continue
-        lappend codes [list $band $fine [expr {$fine == 0 ? $period : $period / 1.2}]]
+set nodeset {}
+set channel [open [file join $folder runs nodes.txt]]
+foreach line [split [read $channel] \n] {
+    if {[regexp {^\s*([a-z0-9_.]+)\s*=\s*(\S+)\s*$} $line -> node value] && [string is double -strict $value]} {
+        lappend nodeset $node $value
     }
 }
-set results [dict merge $extremes [measure_codes $codes]]
+close $channel
+if {[llength $nodeset] < 40} { error "the operating point gives too few nodes for a nodeset" }
+
+set results [dict create]
+set estimates [dict create]
+foreach extreme $extremes {
+    lassign $extreme band fine other at
+    set name band${band}_fine$fine
+    set values [result $name 0 $at $exact]
+    if {$values eq {}} { error "too few ring cycles at band $band fine $fine" }
+    dict set results [list $band $fine] $values
+    dict set estimates [list $band $fine] [expr {1.0 / [lindex $values 0]}]
+    set wave  [measure::wave [file join $folder runs $name.txt]]
+    set rises [measure::crossings [dict get $wave time] [dict get $wave v(ck)] [expr {$vdd / 2}] rise]
+    set later [lmap rise $rises {expr {$rise > $at ? $rise : [continue]}}]
+    if {[llength $later] < 4} { error "too few ring cycles after the step to fine $other in band $band" }
+    dict set estimates [list $band $other] [expr {([lindex $later end] - [lindex $later end-2]) / 2}]
+}
+set slowest [dict get $estimates {0 0}]
+set fastest [dict get $estimates {31 1023}]
+
+# Period estimate, linear over the band code at both ends of the fine range
+# and linear in frequency over the fine code
+proc estimate {band fine} {
+    global estimates
+    foreach end {0 1023} {
+        set bottom [dict get $estimates [list 0 $end]]
+        set top    [dict get $estimates [list 31 $end]]
+        set period($end) [expr {$bottom + ($top - $bottom) * $band / 31.0}]
+    }
+    return [expr {1.0 / (1.0 / $period(0) + (1.0 / $period(1023) - 1.0 / $period(0)) * $fine / 1023.0)}]
+}
+
+# ------------------------------------------------------------------ band runs
+# Adjacent bands at the same fine code run as one chain, switched on the
+# band lines only, because the ring settles within a cycle of a band switch
+# but slowly after a large fine-code step.  A chain's time step is that of
+# its fastest band, and a chain ends before that step falls below its first
+# band's by more than the spread.  A band that gives the LSB closes its
+# chain at fine code 0, so that it keeps its own time step, and counts more
+# cycles, as do the extremes.
+set chains {}
+foreach fine {0 1023} {
+    set chain {}
+    set head 0.0
+    for {set band 0} {$band < 32} {incr band} {
+        if {[dict exists $results [list $band $fine]]} continue
+        set period [expr {$slowest + ($fastest - $slowest) * $band / 31.0}]
+        set step [expr {($fine == 0 ? $period : $period / 1.2) / $steps}]
+        set closing [expr {$fine == 0 && $band in $lsb_bands}]
+        set code [list $band $fine [expr {$closing ? $exact : $cycles}] [estimate $band $fine]]
+        if {[llength $chain] > 0 && $head > $spread * $step} {
+            lappend chains $chain
+            set chain {}
+        }
+        if {[llength $chain] == 0} {
+            set chain [list $step]
+            set head $step
+        }
+        lset chain 0 $step
+        lappend chain $code
+        if {$closing} {
+            lappend chains $chain
+            set chain {}
+        }
+    }
+    if {[llength $chain] > 0} { lappend chains $chain }
+}
+foreach band $lsb_bands {
+    set period [expr {$slowest + ($fastest - $slowest) * $band / 31.0}]
+    lappend chains [list [expr {$period / 1.2 / $steps}] [list $band $segment $exact [estimate $band $segment]]]
+}
+lassign [measure_chains bands $chains $nodeset] measured
+set results [dict merge $results $measured]
 
 # ------------------------------------------------------------------ bands
 # The LSB at the bottom of the fine range, where it is largest in relative
@@ -269,24 +490,18 @@ set share [expr {($high_edge * 1e6 - $low) / ($high - $low)}]
 spice::figure kdco_khz_per_lsb [expr {($high - $low) / 1023 / 1e3}] %.2f
 spice::figure power_mw [expr {($power_low + $share * ($power_high - $power_low)) * 1e3}] %.3f
 spice::figure admit_lead_ps [expr {($lead_low + $share * ($lead_high - $lead_low)) * 1e12}] %.1f
-
-# ------------------------------------------------------------------ window phases
-# Middle of the fine range in the bands that hold 400 and 800 MHz (N = 8 and
-# N = 16).
-set phases {}
-foreach target {400 800} ratio {8 16} {
+# ------------------------------------------------------------------ last runs
+# The window phases, the code steps and the carries share one set of decks.
+# Window phases are taken in the middle of the fine range in the bands that
+# hold 400 and 800 MHz (N = 8 and N = 16).
+set runs {}
+foreach target {400 800} {
     set band [dict get $held $target]
     if {$band < 0} { error "no band holds $target MHz" }
-    lappend phases [list $band $middle [expr {1e-6 / $target}]]
-}
-set phases [measure_codes $phases]
-foreach target {400 800} ratio {8 16} {
-    lassign [dict get $phases [list [dict get $held $target] $middle]] frequency power lead low
-    spice::figure ck_low_pct_$ratio [expr {$low * 100}] %.2f
-    spice::figure admit_lead_pct_$ratio [expr {$lead * $frequency * 100}] %.2f
+    lappend runs [run phase_$target [list [list $band $middle 0]] [expr {1e-6 / $target / $steps}] \
+        [duration [estimate $band $middle] 1 $exact]]
 }
 
-# ------------------------------------------------------------------ code steps
 # Steps up and down about the middle code in the band that holds 800 MHz,
 # with the logic's 100 ps edges on T and L. Each step is taken at two phases
 # of the ring, half a period apart, and the slowest case counts.
@@ -305,14 +520,46 @@ foreach size $steps_lsb {
         }
     }
 }
-set decks {}
 foreach case $cases {
     lassign $case size from to at name
-    set stop [expr {$at + $after * $period}]
-    lappend decks [list [file join $folder runs] $name [deck $band $from $period $stop $name $to $at]]
+    lappend runs [run $name [list [list $band $from 0] [list $band $to $at]] \
+        [expr {$period / $steps}] [expr {$at + $after * $period}]]
 }
-spice::batch $decks
 
+# VN carries the whole DAC current, so its operating point at both sides of
+# every binary and segment carry shows whether the code is monotonic.  Each
+# point starts from the nodeset, and the tight tolerances bring it to the
+# answer of a gmin ramp from zero.
+set pairs {}
+foreach code {1 2 4 8 16 32} { lappend pairs [expr {$code - 1}] $code }
+for {set code 64} {$code < 1024} {incr code 64} { lappend pairs [expr {$code - 1}] $code }
+set codes [lsort -integer -unique [concat 0 1023 $pairs]]
+set carries "option reltol=1e-6 vntol=1e-9\n"
+foreach code $codes {
+    dict for {source line} [stimulus [list [list 0 $code 0]]] {
+        append carries "alter @$source\[pwl\] = \[ [lindex $line 1] \]\n"
+    }
+    append carries "op\nlet vn_$code = v(xdco.vn)\nprint vn_$code\n"
+}
+set logs [batch last $runs $nodeset $carries 1000]
+
+# ------------------------------------------------------------------ window phases
+foreach target {400 800} ratio {8 16} {
+    set values [result phase_$target 0 {} $exact]
+    if {$values eq {}} {
+        set band [dict get $held $target]
+        batch phase_again [list [run again_phase_$target [list [list $band $middle 0]] \
+            [expr {1e-6 / $target / $steps}] [expr {2 * [duration [estimate $band $middle] 1 $exact]}]]] $nodeset
+        set values [result again_phase_$target 0 {} $exact]
+        if {$values eq {}} { error "too few ring cycles in the band that holds $target MHz" }
+    }
+    lassign $values frequency power lead low
+    spice::figure ck_low_pct_$ratio [expr {$low * 100}] %.2f
+    spice::figure admit_lead_pct_$ratio [expr {$lead * $frequency * 100}] %.2f
+}
+
+# ------------------------------------------------------------------ code steps
+set band [dict get $held 800]
 set slowest [dict create]
 foreach case $cases {
     lassign $case size from to at name
@@ -335,30 +582,7 @@ foreach size $steps_lsb {
 spice::figure fine_settle_ns [expr {$worst * 1e9}] %.3f
 
 # ------------------------------------------------------------------ carries
-# VN carries the whole DAC current, so its operating point at both sides of
-# every binary and segment carry shows whether the code is monotonic.
-set pairs {}
-foreach code {1 2 4 8 16 32} { lappend pairs [expr {$code - 1}] $code }
-for {set code 64} {$code < 1024} {incr code 64} { lappend pairs [expr {$code - 1}] $code }
-set codes [lsort -integer -unique [concat 0 1023 $pairs]]
-set text "* ring DCO, fine code carries\n"
-append text [spice::includes]
-append text "Vdco     vdco      0 $vdd\nVbias    vbias     0 $vdd\nVref     REF       0 0\n"
-append text "Vsel     SEL       0 0\nVselb    SELB      0 $vdd\nVckdiv   CKDIV     0 0\n"
-for {set bit 0} {$bit < 5} {incr bit} { append text [format "%-8s %-9s 0 0\n" Vb$bit B$bit] }
-foreach port [spice::fine_ports] { append text [format "%-8s %-9s 0 0\n" V$port $port] }
-append text "Xbias    vbias IB vbias 0 crisp_bias\n"
-append text "Xdco     REF SEL SELB B0 B1 B2 B3 B4 [spice::fine_ports] IB CKDIV"
-append text " CK F EDGE ADMIT vdco 0 crisp_dco\n"
-append text ".options klu\n.control\n"
-foreach code $codes {
-    foreach port [spice::fine_ports] level [spice::fine_nodes $code $vdd 0] {
-        append text "alter V$port dc = $level\n"
-    }
-    append text "op\nlet vn_$code = v(xdco.vn)\nprint vn_$code\n"
-}
-append text ".endc\n.end\n"
-set values [spice::values [spice::run [file join $folder runs] carries $text]]
+set values [spice::values [join $logs \n]]
 set span [expr {[spice::value $values vn_1023] - [spice::value $values vn_0]}]
 if {$span <= 0} { error "VN does not rise over the fine code" }
 set carry_min {}
@@ -367,4 +591,7 @@ foreach {below above} $pairs {
     if {$carry_min eq {} || $rise < $carry_min} { set carry_min $rise }
 }
 spice::figure carry_step_min_lsb $carry_min %.3f
+set seconds 0.0
+foreach name $spent { set seconds [expr {$seconds + [spice::cpu [file join $folder runs] $name]}] }
+spice::figure spice_cpu_s $seconds %.1f
 spice::figure run_minutes [expr {([clock milliseconds] - $started) / 60000.0}] %.2f
