@@ -11,8 +11,10 @@ set folder [spice::dir]
 
 # ------------------------------------------------------------------ settings
 set settle    4
-set cycles    2
-set exact     4
+set early     2
+set slow_ring 1.5e-9
+set cycles    1
+set exact     3
 set skip      1
 set steps     50
 set spread    1.08
@@ -163,12 +165,11 @@ proc batch {title runs {nodeset {}} {after {}} {weight 0}} {
 # ------------------------------------------------------------------ one window
 # Frequency, supply power, ADMIT's lead over F (signed, positive when ADMIT
 # falls first) and CK's low phase in parts of the period, over count cycles
-# of one segment.  The first segment counts from rise settle after the start;
-# a later one from rise skip after its switch, so the rise that ends the
-# switched cycle is rise 0.  Empty when the segment ended too early.
-proc result {name {from 0} {until {}} {count {}}} {
-    global folder vdd settle skip cycles
-    if {$count eq {}} { set count $cycles }
+# of one segment, counted from rise begin after the segment's start.  After
+# a switch, the rise that ends the switched cycle is rise 0.  Empty when the
+# segment ended too early.
+proc result {name from until count begin} {
+    global folder vdd
     set wave  [measure::wave [file join $folder runs $name.txt]]
     set times [dict get $wave time]
     if {$until eq {}} { set until [lindex $times end] }
@@ -176,7 +177,6 @@ proc result {name {from 0} {until {}} {count {}}} {
     foreach rise [measure::crossings $times [dict get $wave v(ck)] [expr {$vdd / 2}] rise] {
         if {$rise > $from && $rise < $until} { lappend rises $rise }
     }
-    set begin [expr {$from == 0 ? $settle : $skip}]
     if {[llength $rises] <= $begin + $count} { return {} }
     set first [lindex $rises $begin]
     set last  [lindex $rises [expr {$begin + $count}]]
@@ -229,12 +229,28 @@ proc result {name {from 0} {until {}} {count {}}} {
     return [list $frequency $power $lead $low]
 }
 
+# Cycles from the start to the first counted rise.  The ring starts with a
+# kick from CK held low, and the kick dies within two cycles in the slower
+# bands but takes four in the fastest.
+proc warmup {period} {
+    global settle early slow_ring
+    return [expr {$period >= $slow_ring ? $early : $settle}]
+}
+
+# Rises to pass over after a band switch.  A switch of three or more band
+# lines, at a carry of the band code, disturbs a second cycle.
+proc passed {from to} {
+    global skip
+    set lines 0
+    for {set bit 0} {$bit < 5} {incr bit} { incr lines [expr {(($from ^ $to) >> $bit) & 1}] }
+    return [expr {$lines >= 3 ? $skip + 1 : $skip}]
+}
+
 # Time a segment needs from an estimate of its period, with a little over a
 # quarter period to spare after the last counted rise
-proc duration {period first {count {}}} {
-    global settle skip cycles spare
-    if {$count eq {}} { set count $cycles }
-    set rises [expr {$first ? $settle + 0.5 : $skip + 1.1}]
+proc duration {period begin count first} {
+    global spare
+    set rises [expr {$first ? $begin + 0.3 : $begin + 1.1}]
     return [expr {($rises + $count + 0.3) * $period * $spare}]
 }
 
@@ -251,10 +267,17 @@ proc measure_chains {title chains nodeset {after {}} {weight 0}} {
         set name {}
         foreach code [lrange $chain 1 end] {
             lassign $code band fine count period
-            if {$name eq {}} { set name band${band}_fine$fine }
-            set length [duration $period [expr {$at == 0}] $count]
+            set first [expr {$name eq {}}]
+            if {$first} {
+                set name  band${band}_fine$fine
+                set begin [warmup $period]
+            } else {
+                set begin [passed $previous $band]
+            }
+            set previous $band
+            set length [duration $period $begin $count $first]
             lappend segments [list $band $fine $at]
-            lappend windows [list $name $band $fine $count $period $step $at [expr {$at + $length}]]
+            lappend windows [list $name $band $fine $count $period $step $at [expr {$at + $length}] $begin]
             set at [expr {$at + $length}]
         }
         lappend runs [run $name $segments $step $at]
@@ -264,8 +287,8 @@ proc measure_chains {title chains nodeset {after {}} {weight 0}} {
     set results [dict create]
     set again {}
     foreach window $windows {
-        lassign $window name band fine count period step from until
-        set values [result $name $from $until $count]
+        lassign $window name band fine count period step from until begin
+        set values [result $name $from $until $count $begin]
         if {$values eq {}} {
             lappend again [list $band $fine $count $period $step]
         } else {
@@ -277,12 +300,12 @@ proc measure_chains {title chains nodeset {after {}} {weight 0}} {
         foreach code $again {
             lassign $code band fine count period step
             lappend runs [run again_band${band}_fine$fine [list [list $band $fine 0]] $step \
-                [expr {2 * [duration $period 1 $count]}]]
+                [expr {2 * [duration $period [warmup $period] $count 1]}]]
         }
         batch ${title}_again $runs $nodeset
         foreach code $again {
-            lassign $code band fine count
-            set values [result again_band${band}_fine$fine 0 {} $count]
+            lassign $code band fine count period
+            set values [result again_band${band}_fine$fine 0 {} $count [warmup $period]]
             if {$values eq {}} { error "too few ring cycles at band $band fine $fine" }
             dict set results [list $band $fine] $values
         }
@@ -302,10 +325,10 @@ foreach attempt {1 2} {
     foreach {band fine other guesses} [list 0 0 1023 $guess_low 31 1023 0 $guess_high] {
         lassign $guesses fast slow
         set slow [expr {$attempt * $slow}]
-        set at   [duration $slow 1 $exact]
+        set at   [duration $slow [warmup $fast] $exact 1]
         set segments [list [list $band $fine 0] [list $band $other $at]]
-        lappend runs [run band${band}_fine$fine $segments [expr {$fast / $steps}] [expr {$at + 5 * $slow}]]
-        lappend extremes [list $band $fine $other $at]
+        lappend runs [run band${band}_fine$fine $segments [expr {$fast / $steps}] [expr {$at + 4 * $slow}]]
+        lappend extremes [list $band $fine $other $at $fast]
     }
     set name extremes_$attempt
     spice::run [file join $folder runs] $name \
@@ -313,8 +336,8 @@ foreach attempt {1 2} {
     lappend spent $name
     set complete 1
     foreach extreme $extremes {
-        lassign $extreme band fine other at
-        if {[result band${band}_fine$fine 0 $at $exact] eq {}} { set complete 0 }
+        lassign $extreme band fine other at fast
+        if {[result band${band}_fine$fine 0 $at $exact [warmup $fast]] eq {}} { set complete 0 }
     }
     if {$complete} break
 }
@@ -332,9 +355,9 @@ if {[llength $nodeset] < 40} { error "the operating point gives too few nodes fo
 set results [dict create]
 set estimates [dict create]
 foreach extreme $extremes {
-    lassign $extreme band fine other at
+    lassign $extreme band fine other at fast
     set name band${band}_fine$fine
-    set values [result $name 0 $at $exact]
+    set values [result $name 0 $at $exact [warmup $fast]]
     if {$values eq {}} { error "too few ring cycles at band $band fine $fine" }
     dict set results [list $band $fine] $values
     dict set estimates [list $band $fine] [expr {1.0 / [lindex $values 0]}]
@@ -490,16 +513,23 @@ set share [expr {($high_edge * 1e6 - $low) / ($high - $low)}]
 spice::figure kdco_khz_per_lsb [expr {($high - $low) / 1023 / 1e3}] %.2f
 spice::figure power_mw [expr {($power_low + $share * ($power_high - $power_low)) * 1e3}] %.3f
 spice::figure admit_lead_ps [expr {($lead_low + $share * ($lead_high - $lead_low)) * 1e12}] %.1f
+
 # ------------------------------------------------------------------ last runs
 # The window phases, the code steps and the carries share one set of decks.
 # Window phases are taken in the middle of the fine range in the bands that
 # hold 400 and 800 MHz (N = 8 and N = 16).
+proc phase_run {name target} {
+    global held middle steps exact
+    set band   [dict get $held $target]
+    set period [estimate $band $middle]
+    return [run $name [list [list $band $middle 0]] [expr {1e-6 / $target / $steps}] \
+        [duration $period [warmup $period] $exact 1]]
+}
+
 set runs {}
 foreach target {400 800} {
-    set band [dict get $held $target]
-    if {$band < 0} { error "no band holds $target MHz" }
-    lappend runs [run phase_$target [list [list $band $middle 0]] [expr {1e-6 / $target / $steps}] \
-        [duration [estimate $band $middle] 1 $exact]]
+    if {[dict get $held $target] < 0} { error "no band holds $target MHz" }
+    lappend runs [phase_run phase_$target $target]
 }
 
 # Steps up and down about the middle code in the band that holds 800 MHz,
@@ -545,12 +575,13 @@ set logs [batch last $runs $nodeset $carries 1000]
 
 # ------------------------------------------------------------------ window phases
 foreach target {400 800} ratio {8 16} {
-    set values [result phase_$target 0 {} $exact]
+    set begin  [warmup [estimate [dict get $held $target] $middle]]
+    set values [result phase_$target 0 {} $exact $begin]
     if {$values eq {}} {
-        set band [dict get $held $target]
-        batch phase_again [list [run again_phase_$target [list [list $band $middle 0]] \
-            [expr {1e-6 / $target / $steps}] [expr {2 * [duration [estimate $band $middle] 1 $exact]}]]] $nodeset
-        set values [result again_phase_$target 0 {} $exact]
+        set again [phase_run again_phase_$target $target]
+        dict set again stop [expr {2 * [dict get $again stop]}]
+        batch phase_again [list $again] $nodeset
+        set values [result again_phase_$target 0 {} $exact $begin]
         if {$values eq {}} { error "too few ring cycles in the band that holds $target MHz" }
     }
     lassign $values frequency power lead low
