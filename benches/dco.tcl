@@ -11,8 +11,7 @@ set folder [spice::dir]
 
 # ------------------------------------------------------------------ settings
 set settle    4
-set early     2
-set slow_ring 1.5e-9
+set warm_time 5.5e-9
 set cycles    1
 set exact     3
 set skip      1
@@ -166,16 +165,21 @@ proc batch {title runs {nodeset {}} {after {}} {weight 0}} {
 # Frequency, supply power, ADMIT's lead over F (signed, positive when ADMIT
 # falls first) and CK's low phase in parts of the period, over count cycles
 # of one segment, counted from rise begin after the segment's start.  After
-# a switch, the rise that ends the switched cycle is rise 0.  Empty when the
+# a switch, the rise that ends the switched cycle is rise 0.  Without begin,
+# the count starts at the first rise after the warm-up.  Empty when the
 # segment ended too early.
-proc result {name from until count begin} {
-    global folder vdd
+proc result {name from until count {begin {}}} {
+    global folder vdd settle warm_time
     set wave  [measure::wave [file join $folder runs $name.txt]]
     set times [dict get $wave time]
     if {$until eq {}} { set until [lindex $times end] }
     set rises {}
     foreach rise [measure::crossings $times [dict get $wave v(ck)] [expr {$vdd / 2}] rise] {
         if {$rise > $from && $rise < $until} { lappend rises $rise }
+    }
+    if {$begin eq {}} {
+        set begin $settle
+        while {$begin < [llength $rises] && [lindex $rises $begin] < $warm_time} { incr begin }
     }
     if {[llength $rises] <= $begin + $count} { return {} }
     set first [lindex $rises $begin]
@@ -229,29 +233,28 @@ proc result {name from until count begin} {
     return [list $frequency $power $lead $low]
 }
 
-# Cycles from the start to the first counted rise.  The ring starts with a
-# kick from CK held low, and the kick dies within two cycles in the slower
-# bands but takes four in the fastest.
-proc warmup {period} {
-    global settle early slow_ring
-    return [expr {$period >= $slow_ring ? $early : $settle}]
-}
-
-# Rises to pass over after a band switch.  A switch of three or more band
-# lines, at a carry of the band code, disturbs a second cycle.
+# Rises to pass over after a band switch.  A switch of more than one band
+# line, at a carry of the band code, disturbs a second cycle.
 proc passed {from to} {
     global skip
     set lines 0
     for {set bit 0} {$bit < 5} {incr bit} { incr lines [expr {(($from ^ $to) >> $bit) & 1}] }
-    return [expr {$lines >= 3 ? $skip + 1 : $skip}]
+    return [expr {$lines > 1 ? $skip + 1 : $skip}]
 }
 
 # Time a segment needs from an estimate of its period, with a little over a
-# quarter period to spare after the last counted rise
-proc duration {period begin count first} {
-    global spare
-    set rises [expr {$first ? $begin + 0.3 : $begin + 1.1}]
-    return [expr {($rises + $count + 0.3) * $period * $spare}]
+# quarter period to spare after the last counted rise.  The warm-up of a run
+# lasts settle cycles, and at least warm_time: the kick of CK held low takes
+# four cycles to die in the slow bands at ff_cold, and the bias some
+# nanoseconds to follow the fast bands at ss_hot.
+proc duration {period begin count} {
+    global spare settle warm_time
+    if {$begin eq {}} {
+        set lead [expr {max($settle + 0.3, $warm_time / $period + 1.0)}]
+    } else {
+        set lead [expr {$begin + 1.1}]
+    }
+    return [expr {($lead + $count + 0.3) * $period * $spare}]
 }
 
 # Measures chains of codes {step {band fine count period} ...}, one run per
@@ -267,15 +270,14 @@ proc measure_chains {title chains nodeset {after {}} {weight 0}} {
         set name {}
         foreach code [lrange $chain 1 end] {
             lassign $code band fine count period
-            set first [expr {$name eq {}}]
-            if {$first} {
+            if {$name eq {}} {
                 set name  band${band}_fine$fine
-                set begin [warmup $period]
+                set begin {}
             } else {
                 set begin [passed $previous $band]
             }
             set previous $band
-            set length [duration $period $begin $count $first]
+            set length [duration $period $begin $count]
             lappend segments [list $band $fine $at]
             lappend windows [list $name $band $fine $count $period $step $at [expr {$at + $length}] $begin]
             set at [expr {$at + $length}]
@@ -300,12 +302,12 @@ proc measure_chains {title chains nodeset {after {}} {weight 0}} {
         foreach code $again {
             lassign $code band fine count period step
             lappend runs [run again_band${band}_fine$fine [list [list $band $fine 0]] $step \
-                [expr {2 * [duration $period [warmup $period] $count 1]}]]
+                [expr {2 * [duration $period {} $count]}]]
         }
         batch ${title}_again $runs $nodeset
         foreach code $again {
             lassign $code band fine count period
-            set values [result again_band${band}_fine$fine 0 {} $count [warmup $period]]
+            set values [result again_band${band}_fine$fine 0 {} $count]
             if {$values eq {}} { error "too few ring cycles at band $band fine $fine" }
             dict set results [list $band $fine] $values
         }
@@ -325,10 +327,10 @@ foreach attempt {1 2} {
     foreach {band fine other guesses} [list 0 0 1023 $guess_low 31 1023 0 $guess_high] {
         lassign $guesses fast slow
         set slow [expr {$attempt * $slow}]
-        set at   [duration $slow [warmup $fast] $exact 1]
+        set at   [duration $slow {} $exact]
         set segments [list [list $band $fine 0] [list $band $other $at]]
         lappend runs [run band${band}_fine$fine $segments [expr {$fast / $steps}] [expr {$at + 4 * $slow}]]
-        lappend extremes [list $band $fine $other $at $fast]
+        lappend extremes [list $band $fine $other $at]
     }
     set name extremes_$attempt
     spice::run [file join $folder runs] $name \
@@ -336,8 +338,8 @@ foreach attempt {1 2} {
     lappend spent $name
     set complete 1
     foreach extreme $extremes {
-        lassign $extreme band fine other at fast
-        if {[result band${band}_fine$fine 0 $at $exact [warmup $fast]] eq {}} { set complete 0 }
+        lassign $extreme band fine other at
+        if {[result band${band}_fine$fine 0 $at $exact] eq {}} { set complete 0 }
     }
     if {$complete} break
 }
@@ -355,9 +357,9 @@ if {[llength $nodeset] < 40} { error "the operating point gives too few nodes fo
 set results [dict create]
 set estimates [dict create]
 foreach extreme $extremes {
-    lassign $extreme band fine other at fast
+    lassign $extreme band fine other at
     set name band${band}_fine$fine
-    set values [result $name 0 $at $exact [warmup $fast]]
+    set values [result $name 0 $at $exact]
     if {$values eq {}} { error "too few ring cycles at band $band fine $fine" }
     dict set results [list $band $fine] $values
     dict set estimates [list $band $fine] [expr {1.0 / [lindex $values 0]}]
@@ -523,7 +525,7 @@ proc phase_run {name target} {
     set band   [dict get $held $target]
     set period [estimate $band $middle]
     return [run $name [list [list $band $middle 0]] [expr {1e-6 / $target / $steps}] \
-        [duration $period [warmup $period] $exact 1]]
+        [duration $period {} $exact]]
 }
 
 set runs {}
@@ -575,13 +577,12 @@ set logs [batch last $runs $nodeset $carries 1000]
 
 # ------------------------------------------------------------------ window phases
 foreach target {400 800} ratio {8 16} {
-    set begin  [warmup [estimate [dict get $held $target] $middle]]
-    set values [result phase_$target 0 {} $exact $begin]
+    set values [result phase_$target 0 {} $exact]
     if {$values eq {}} {
         set again [phase_run again_phase_$target $target]
         dict set again stop [expr {2 * [dict get $again stop]}]
         batch phase_again [list $again] $nodeset
-        set values [result again_phase_$target 0 {} $exact $begin]
+        set values [result again_phase_$target 0 {} $exact]
         if {$values eq {}} { error "too few ring cycles in the band that holds $target MHz" }
     }
     lassign $values frequency power lead low
