@@ -16,7 +16,7 @@ set cycles    1
 set exact     3
 set skip      1
 set steps     50
-set spread    1.08
+set spread    1.12
 set spare     1.04
 set segment   64
 set lsb_bands {0 8 16 24 31}
@@ -185,7 +185,7 @@ proc result {name from until count {begin {}}} {
     set first [lindex $rises $begin]
     set last  [lindex $rises [expr {$begin + $count}]]
     set half  [expr {($last - $first) / $count / 2}]
-    if {$last + 0.6 * $half > $until} { return {} }
+    if {$last + 0.4 * $half > $until} { return {} }
 
     set low  $vdd
     set high 0.0
@@ -242,8 +242,8 @@ proc passed {from to} {
     return [expr {$lines > 1 ? $skip + 1 : $skip}]
 }
 
-# Time a segment needs from an estimate of its period, with a little over a
-# quarter period to spare after the last counted rise.  The warm-up of a run
+# Time a segment needs from an estimate of its period, with a fifth of a
+# period to spare after the last counted rise.  The warm-up of a run
 # lasts settle cycles, and at least warm_time: the kick of CK held low takes
 # four cycles to die in the slow bands at ff_cold, and the bias some
 # nanoseconds to follow the fast bands at ss_hot.
@@ -254,7 +254,7 @@ proc duration {period begin count} {
     } else {
         set lead [expr {$begin + 1.1}]
     }
-    return [expr {($lead + $count + 0.3) * $period * $spare}]
+    return [expr {($lead + $count + 0.2) * $period * $spare}]
 }
 
 # Measures chains of codes {step {band fine count period} ...}, one run per
@@ -521,11 +521,11 @@ spice::figure admit_lead_ps [expr {($lead_low + $share * ($lead_high - $lead_low
 # Window phases are taken in the middle of the fine range in the bands that
 # hold 400 and 800 MHz (N = 8 and N = 16).
 proc phase_run {name target} {
-    global held middle steps exact
+    global held middle steps cycles
     set band   [dict get $held $target]
     set period [estimate $band $middle]
     return [run $name [list [list $band $middle 0]] [expr {1e-6 / $target / $steps}] \
-        [duration $period {} $exact]]
+        [duration $period {} $cycles]]
 }
 
 set runs {}
@@ -577,12 +577,12 @@ set logs [batch last $runs $nodeset $carries 1000]
 
 # ------------------------------------------------------------------ window phases
 foreach target {400 800} ratio {8 16} {
-    set values [result phase_$target 0 {} $exact]
+    set values [result phase_$target 0 {} $cycles]
     if {$values eq {}} {
         set again [phase_run again_phase_$target $target]
         dict set again stop [expr {2 * [dict get $again stop]}]
         batch phase_again [list $again] $nodeset
-        set values [result again_phase_$target 0 {} $exact]
+        set values [result again_phase_$target 0 {} $cycles]
         if {$values eq {}} { error "too few ring cycles in the band that holds $target MHz" }
     }
     lassign $values frequency power lead low
