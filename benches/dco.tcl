@@ -10,6 +10,9 @@ set vdd    [spice::vdd]
 set folder [spice::dir]
 
 # ------------------------------------------------------------------ settings
+# One cycle is counted for most codes.  The time-step beat moves a single
+# period by up to about 0.05%, which is the resolution of the frequencies.
+# The extremes and the codes that give the LSB count three.
 set settle    4
 set warm_time 5.5e-9
 set cycles    1
@@ -127,7 +130,7 @@ proc deck {title runs {nodeset {}} {before {}} {after {}}} {
 # that the decks end together.  The commands after the runs go to the first
 # deck, counted as weight time steps.  Returns the logs.
 proc batch {title runs {nodeset {}} {after {}} {weight 0}} {
-    global folder
+    global folder spent
     set jobs [spice::jobs]
     set loads [concat $weight [lrepeat [expr {$jobs - 1}] 0.0]]
     set shares [lrepeat $jobs {}]
@@ -156,7 +159,6 @@ proc batch {title runs {nodeset {}} {after {}} {weight 0}} {
         lappend decks [list [file join $folder runs] ${title}_$job \
             [deck "$title, part $job" $share $nodeset {} $closing]]
     }
-    global spent
     lappend spent {*}[lmap deck $decks {lindex $deck 1}]
     return [spice::batch $decks]
 }
@@ -235,7 +237,7 @@ proc result {name from until count {begin {}}} {
 
 # Rises to pass over after a band switch.  A switch of more than one band
 # line, at a carry of the band code, disturbs a second cycle.
-proc passed {from to} {
+proc skipped {from to} {
     global skip
     set lines 0
     for {set bit 0} {$bit < 5} {incr bit} { incr lines [expr {(($from ^ $to) >> $bit) & 1}] }
@@ -274,7 +276,7 @@ proc measure_chains {title chains nodeset {after {}} {weight 0}} {
                 set name  band${band}_fine$fine
                 set begin {}
             } else {
-                set begin [passed $previous $band]
+                set begin [skipped $previous $band]
             }
             set previous $band
             set length [duration $period $begin $count]
