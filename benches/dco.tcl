@@ -93,7 +93,9 @@ proc deck {title runs {nodeset {}} {before {}} {after {}}} {
     append text "Vsel     SEL       0 0\n"
     append text "Vselb    SELB      0 $vdd\n"
     append text "Vckdiv   CKDIV     0 0\n"
-    dict for {source line} [stimulus [lrange [dict get [lindex $runs 0] segments] 0 0]] {
+    set start {{0 0 0}}
+    if {[llength $runs] > 0} { set start [lrange [dict get [lindex $runs 0] segments] 0 0] }
+    dict for {source line} [stimulus $start] {
         lassign $line node points
         append text [format "%-8s %-9s 0 pwl(%s)\n" $source $node $points]
     }
@@ -126,39 +128,53 @@ proc deck {title runs {nodeset {}} {before {}} {after {}}} {
     return $text
 }
 
+# Runs at fine codes near 0, 512 and 1023 start from the operating point,
+# with CK held low, at that code, because the nodeset of a far code often
+# fails at ff_cold and falls back to a gmin ramp.
+proc nearest {fine} {
+    if {$fine < 200} { return 0 }
+    if {$fine > 800} { return 1023 }
+    return 512
+}
+
 # Spreads the runs over as many decks as there are jobs, longest first, so
-# that the decks end together.  The commands after the runs go to the first
-# deck, counted as weight time steps.  Returns the logs.
-proc batch {title runs {nodeset {}} {after {}} {weight 0}} {
-    global folder spent
-    set jobs [spice::jobs]
-    set loads [concat $weight [lrepeat [expr {$jobs - 1}] 0.0]]
-    set shares [lrepeat $jobs {}]
-    set sized {}
+# that the decks end together, and runs them with any extra decks
+# {folder name text}.  Runs that start from different operating points go to
+# separate decks.  Returns the logs.
+proc batch {title runs {extra {}}} {
+    global folder spent points
+    set groups [dict create]
     foreach run $runs {
-        lappend sized [list [expr {[dict get $run stop] / [dict get $run step]}] $run]
+        dict lappend groups [nearest [lindex [dict get $run segments] 0 1]] $run
     }
-    foreach item [lsort -real -decreasing -index 0 $sized] {
-        set least 0
-        for {set job 1} {$job < $jobs} {incr job} {
-            if {[lindex $loads $job] < [lindex $loads $least]} { set least $job }
-        }
-        lset loads $least [expr {[lindex $loads $least] + [lindex $item 0]}]
-        set share [lindex $shares $least]
-        lappend share [lindex $item 1]
-        lset shares $least $share
-    }
-    if {$after ne {} && [llength [lindex $shares 0]] == 0} {
-        error "$title: the deck that closes with extra commands has no run"
-    }
+    set jobs [expr {[dict size $groups] > 1 ? 1 : [spice::jobs]}]
     set decks {}
-    for {set job 0} {$job < $jobs} {incr job} {
-        set share [lindex $shares $job]
-        if {[llength $share] == 0} continue
-        set closing [expr {$job == 0 ? $after : {}}]
-        lappend decks [list [file join $folder runs] ${title}_$job \
-            [deck "$title, part $job" $share $nodeset {} $closing]]
+    dict for {code members} $groups {
+        set loads [lrepeat $jobs 0.0]
+        set shares [lrepeat $jobs {}]
+        set sized {}
+        foreach run $members {
+            lappend sized [list [expr {[dict get $run stop] / [dict get $run step]}] $run]
+        }
+        foreach item [lsort -real -decreasing -index 0 $sized] {
+            set least 0
+            for {set job 1} {$job < $jobs} {incr job} {
+                if {[lindex $loads $job] < [lindex $loads $least]} { set least $job }
+            }
+            lset loads $least [expr {[lindex $loads $least] + [lindex $item 0]}]
+            set share [lindex $shares $least]
+            lappend share [lindex $item 1]
+            lset shares $least $share
+        }
+        for {set job 0} {$job < $jobs} {incr job} {
+            set share [lindex $shares $job]
+            if {[llength $share] == 0} continue
+            set name ${title}_[llength $decks]
+            lappend decks [list [file join $folder runs] $name \
+                [deck "$title, part [llength $decks]" $share [dict get $points $code]]]
+        }
     }
+    lappend decks {*}$extra
     lappend spent {*}[lmap deck $decks {lindex $deck 1}]
     return [spice::batch $decks]
 }
@@ -262,7 +278,7 @@ proc duration {period begin count} {
 # Measures chains of codes {step {band fine count period} ...}, one run per
 # chain, and returns a dict of results by {band fine}.  A code whose segment
 # came out short is measured again on its own in a run of twice its time.
-proc measure_chains {title chains nodeset {after {}} {weight 0}} {
+proc measure_chains {title chains} {
     set runs {}
     set windows {}
     foreach chain $chains {
@@ -286,7 +302,7 @@ proc measure_chains {title chains nodeset {after {}} {weight 0}} {
         }
         lappend runs [run $name $segments $step $at]
     }
-    set logs [batch $title $runs $nodeset $after $weight]
+    batch $title $runs
 
     set results [dict create]
     set again {}
@@ -306,7 +322,7 @@ proc measure_chains {title chains nodeset {after {}} {weight 0}} {
             lappend runs [run again_band${band}_fine$fine [list [list $band $fine 0]] $step \
                 [expr {2 * [duration $period {} $count]}]]
         }
-        batch ${title}_again $runs $nodeset
+        batch ${title}_again $runs
         foreach code $again {
             lassign $code band fine count period
             set values [result again_band${band}_fine$fine 0 {} $count]
@@ -314,15 +330,22 @@ proc measure_chains {title chains nodeset {after {}} {weight 0}} {
             dict set results [list $band $fine] $values
         }
     }
-    return [list $results $logs]
+    return $results
 }
 
 # ------------------------------------------------------------------ extremes
 # The slowest and fastest codes set the time step of the others, with
 # periods spread evenly over the band code.  Each run then steps to the other
-# end of its band for the estimates that size later runs.  The operating
-# point of the first, without the initial condition on CK, is the nodeset of
-# every later deck.
+# end of its band for the estimates that size later runs.  Operating points
+# in band 0 give the nodesets of later decks: with CK held low at fine codes
+# 0, 512 and 1023 for the transients, and free at code 0 for the carries.
+set probes "op\nset width=400\nprint all > free.txt\nset filetype=ascii\n"
+foreach code {0 512 1023} {
+    dict for {source line} [stimulus [list [list 0 $code 0]]] {
+        append probes "alter @$source\[pwl\] = \[ [lindex $line 1] \]\n"
+    }
+    append probes "tran 1e-12 2e-12 0 1e-12\nwrite held_$code.raw\ndestroy all\n"
+}
 foreach attempt {1 2} {
     set runs {}
     set extremes {}
@@ -335,8 +358,7 @@ foreach attempt {1 2} {
         lappend extremes [list $band $fine $other $at]
     }
     set name extremes_$attempt
-    spice::run [file join $folder runs] $name \
-        [deck extremes $runs {} "op\nset width=400\nprint all > nodes.txt\n"]
+    spice::run [file join $folder runs] $name [deck extremes $runs {} $probes]
     lappend spent $name
     set complete 1
     foreach extreme $extremes {
@@ -346,15 +368,51 @@ foreach attempt {1 2} {
     if {$complete} break
 }
 
-set nodeset {}
-set channel [open [file join $folder runs nodes.txt]]
+set free_point {}
+set channel [open [file join $folder runs free.txt]]
 foreach line [split [read $channel] \n] {
     if {[regexp {^\s*([a-z0-9_.]+)\s*=\s*(\S+)\s*$} $line -> node value] && [string is double -strict $value]} {
-        lappend nodeset $node $value
+        lappend free_point $node $value
     }
 }
 close $channel
-if {[llength $nodeset] < 40} { error "the operating point gives too few nodes for a nodeset" }
+
+# first point of an ASCII raw file
+proc operating {path} {
+    set point {}
+    set names {}
+    set section {}
+    set index 0
+    set channel [open $path]
+    foreach line [split [read $channel] \n] {
+        if {$line eq "Variables:" || $line eq "Values:"} {
+            set section $line
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        if {$section eq "Variables:" && [llength $fields] == 3} {
+            lappend names [lindex $fields 1]
+        } elseif {$section eq "Values:"} {
+            if {[llength $fields] == 2 && [lindex $fields 0] ne "0"} break
+            set index [expr {[llength $fields] == 2 ? 0 : $index + 1}]
+            set value [lindex $fields end]
+            if {[regexp {^v\(([a-z0-9_.]+)\)$} [lindex $names $index] -> node] && [string is double -strict $value]} {
+                lappend point $node $value
+            }
+        }
+    }
+    close $channel
+    if {[llength $point] < 40} { error "$path gives too few nodes for a nodeset" }
+    return $point
+}
+
+set points [dict create]
+foreach code {0 512 1023} {
+    dict set points $code [operating [file join $folder runs held_$code.raw]]
+}
+
+if {[llength $free_point] < 40} { error "the free operating point gives too few nodes for a nodeset" }
 
 set results [dict create]
 set estimates [dict create]
@@ -425,8 +483,7 @@ foreach band $lsb_bands {
     set period [expr {$slowest + ($fastest - $slowest) * $band / 31.0}]
     lappend chains [list [expr {$period / 1.2 / $steps}] [list $band $segment $exact [estimate $band $segment]]]
 }
-lassign [measure_chains bands $chains $nodeset] measured
-set results [dict merge $results $measured]
+set results [dict merge $results [measure_chains bands $chains]]
 
 # ------------------------------------------------------------------ bands
 # The LSB at the bottom of the fine range, where it is largest in relative
@@ -519,7 +576,7 @@ spice::figure power_mw [expr {($power_low + $share * ($power_high - $power_low))
 spice::figure admit_lead_ps [expr {($lead_low + $share * ($lead_high - $lead_low)) * 1e12}] %.1f
 
 # ------------------------------------------------------------------ last runs
-# The window phases, the code steps and the carries share one set of decks.
+# The window phases, the code steps and the carries run in one batch.
 # Window phases are taken in the middle of the fine range in the bands that
 # hold 400 and 800 MHz (N = 8 and N = 16).
 proc phase_run {name target} {
@@ -562,8 +619,8 @@ foreach case $cases {
 
 # VN carries the whole DAC current, so its operating point at both sides of
 # every binary and segment carry shows whether the code is monotonic.  Each
-# point starts from the nodeset, and the tight tolerances bring it to the
-# answer of a gmin ramp from zero.
+# point starts from the free operating point, and the tight tolerances bring
+# it to the answer of a gmin ramp from zero.
 set pairs {}
 foreach code {1 2 4 8 16 32} { lappend pairs [expr {$code - 1}] $code }
 for {set code 64} {$code < 1024} {incr code 64} { lappend pairs [expr {$code - 1}] $code }
@@ -575,7 +632,8 @@ foreach code $codes {
     }
     append carries "op\nlet vn_$code = v(xdco.vn)\nprint vn_$code\n"
 }
-set logs [batch last $runs $nodeset $carries 1000]
+set carries [list [file join $folder runs] carries [deck carries {} $free_point {} $carries]]
+set logs [batch last $runs [list $carries]]
 
 # ------------------------------------------------------------------ window phases
 foreach target {400 800} ratio {8 16} {
@@ -583,7 +641,7 @@ foreach target {400 800} ratio {8 16} {
     if {$values eq {}} {
         set again [phase_run again_phase_$target $target]
         dict set again stop [expr {2 * [dict get $again stop]}]
-        batch phase_again [list $again] $nodeset
+        batch phase_again [list $again]
         set values [result again_phase_$target 0 {} $cycles]
         if {$values eq {}} { error "too few ring cycles in the band that holds $target MHz" }
     }
