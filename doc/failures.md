@@ -408,3 +408,46 @@ tt. Each line's noise voltage is now read with the line free and a sensitivity p
 reference period cancelled the components near 50 MHz. The budget now accumulates it exactly from
 each injected edge, with the reference's aliases: 6.40 to 6.72 ps at tt and 5.68 to 5.97 ps at
 ss_hot (model bench).
+
+## 11. Bench run time
+
+**The sign-off run took 95 minutes.** The CI's whole run of the previous build took 5720 s, 3055 s
+of it in the spec check and 1412 s in the faults check, which reran the whole glitch bench at three
+corners (CI sign-off run). Every bench was cut, as the notes below say, and the glitch bench was
+split so that the fault reruns only its steady, enable and held cases.
+
+**Band switches disturbed the DCO bench's chained runs.** Switching more than one band line upsets
+two ring cycles, about -9% in the first and +0.4% in the next, so band 8's top read 351.59 MHz
+against 342.36 MHz with no cycle skipped (dco bench, tt). One skipped cycle after every band switch
+and two when more than one line flips put band 24's top within 0.03% of the single-band run.
+
+**Warm-up sized in cycles alone.** The bias follows the fastest bands with a time constant of about
+1 ns, so a two-cycle warm-up read band 30's top 0.19% low at ss_hot, and the kick of holding CK low
+dies slowly in the slow bands, so fmin read 0.26% low at ff_cold (dco bench). The chains warm up
+for at least four cycles and 5.5 ns.
+
+**Nodesets from the free operating point failed at ff_cold.** Every transient at ff_cold fell back
+to a gmin ramp (dco bench, ff_cold). Operating points with CK held low at fine codes 0, 512 and
+1023 now seed the runs.
+
+**A breakpoint stop failed the divider run.** With `stop when`, ngspice ended a transistor deck
+with "Too many iterations without convergence" (div bench, band 31, tt). The chain decks take their
+length from the probed periods instead.
+
+**XSPICE parts tightened the step control.** Any XSPICE device sets trtol from 7 to 1, so the
+divider chains with their band counter took far more steps than the single-band runs. The decks
+set `xtrtol=7`.
+
+**A digital node shadowed an analog one.** A counter node `done` beside the analog node `DONE` stayed
+unknown after its first clock edge (band counter test deck). Digital and analog nodes never share a
+name.
+
+**Unreaped runs hid their CPU time.** The bench library starts ngspice in the background and polls
+for its exit code, so the caller's CPU count missed the last batch (div bench, ff_cold: 41 s counted
+against 765 s). The divider bench reaps its children before it exits, and the DCO bench prints the
+summed CPU of its own decks (`spice_cpu_s`).
+
+**The shortest sweep pulse was lost with a shorter sweep.** The first capture bench stopped the
+early sweep at N = 16 after 6 steps of 25 ps and lost the 42.90% pulse at ff_cold, which comes
+from a reference high before SEL's rise 200 ps early (capture bench, ff_cold). The sweep goes 8
+steps early.
