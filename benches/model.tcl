@@ -26,7 +26,8 @@ set period   [dict get $prepared period]
 set window   [dict get $prepared window]
 puts stderr "code $code, period [format %.2f [expr {$period * 1e12}]] ps ([elapsed] s)"
 
-# ------------------------------------------------------------------ ISF and port steps
+# ------------------------------------------------------------------ ISF
+# Four runs of equal length, two rounds of the two jobs.
 set kick_times [jitter::kick_times $period]
 set stop       [jitter::kick_stop $period]
 set sources    {refsource selsource selbsource divsource}
@@ -35,17 +36,14 @@ foreach node $jitter::ring_nodes {
     lappend decks [jitter::run_deck $folder kick_$node $code $period $stop \
         [jitter::kick_source $node $kick_times] {CK}]
 }
-lappend decks [jitter::run_deck $folder steps $code $period [jitter::step_stop $period] \
-    [jitter::step_source $period] {CK IB VN VP}]
 spice::batch $decks
-puts stderr "transients done ([elapsed] s)"
+puts stderr "kicks done ([elapsed] s)"
 
 set free [measure::wave [file join $folder free.txt]]
 set isf [dict create]
 foreach node $jitter::ring_nodes {
     dict set isf $node [jitter::isf $free [measure::wave [file join $folder kick_$node.txt]] $kick_times $period]
 }
-set ports [jitter::port_sensitivity [measure::wave [file join $folder steps.txt]] $period]
 
 # ------------------------------------------------------------------ noise analyses
 # Ring phases are taken over one cycle after the settling cycles, from the
@@ -86,16 +84,21 @@ foreach {node direction group} $jitter::edges {
     lappend edge_analyses [list edge_$node $node $levels $levels_sources 1]
 }
 
+# Port steps are a frequency measurement and take the coarser step.  They
+# start first and take one job while the noise decks share the other.
+set steps_deck [jitter::run_deck $folder steps $code $period [jitter::step_stop $period] \
+    [jitter::step_source $period] {CK IB VN VP} $jitter::frequency_steps]
 set half [expr {[llength $ring_analyses] / 2}]
-set logs [spice::batch [concat [list \
-    [jitter::noise_deck $folder noise_ring $code [lrange $ring_analyses 0 [expr {$half - 1}]]] \
-    [jitter::noise_deck $folder noise_rest $code [concat [lrange $ring_analyses $half end] $edge_analyses]]] $port_decks]]
+set logs [spice::batch [concat [list $steps_deck \
+    [jitter::noise_deck $folder noise_rest $code [concat [lrange $ring_analyses $half end] $edge_analyses]] \
+    [jitter::noise_deck $folder noise_ring $code [lrange $ring_analyses 0 [expr {$half - 1}]]]] $port_decks]]
 # A failed analysis inside a control block leaves the run's exit status alone.
 foreach log $logs {
     if {[regexp {Error:[^\n]*} $log message]} { error "noise deck: $message" }
 }
 set values [spice::values [lindex $logs 1]]
-puts stderr "noise done ([elapsed] s)"
+set ports [jitter::port_sensitivity [measure::wave [file join $folder steps.txt]] $period]
+puts stderr "noise and port steps done ([elapsed] s)"
 
 # ------------------------------------------------------------------ budget input
 set parts {}

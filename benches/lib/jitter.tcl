@@ -6,13 +6,18 @@ namespace eval jitter {
     variable ratio            16
     variable reference_period 20e-9
     variable steps_per_cycle  200
+    variable frequency_steps  100
     variable settle           8
     variable noise_phases     16
 
     # A 1 fC kick moves CK's edges by 2 ps at most, far above the solver's
-    # own scatter between two runs and small enough to stay linear.
-    variable kicks            30
-    variable kick_spacing     4
+    # own scatter between two runs and small enough to stay linear.  Twenty
+    # kicks is the least the budget takes.  A kick's shift is read from the
+    # CK rises a cycle after it, when its disturbance of the swing has died
+    # out, and before the next kick.
+    variable kicks            20
+    variable kick_spacing     2
+    variable kick_settle      1.0
     variable kick_charge      1e-15
     variable kick_width       20e-12
 
@@ -21,8 +26,11 @@ namespace eval jitter {
     variable step_skip        6
     variable port_steps       {IB 0.2e-6 VN 2e-6 VP 2e-6}
 
-    # noise sweep and the specification's band
-    variable noise_sweep      "dec 4 1e3 1e10"
+    # Noise sweeps and the specification's band.  The budget reads the ring
+    # and edge spectra from 100 kHz to half the ring frequency alone, and
+    # the port spectra to their end, with the rest taken as white.
+    variable noise_sweep      "dec 4 1e5 1e9"
+    variable port_sweep       "dec 4 1e3 1e10"
     variable band             {1e5 25e6}
 
     # Integral gain of the loop filter a reference cycle with injection on,
@@ -180,7 +188,9 @@ proc jitter::netlist {title options} {
             append text [format "%-11s %-11s 0      DC %s\n" Vhold_$node $node [dict get $options hold $node]]
             append text [format "%-11s %-11s 0      Vhold_%s 1\n" Hsense_$node sense_$node $node]
         }
-        append text ".options sparse itl1=1000 gminsteps=20\n"
+        # A held circuit fails the direct Newton solve, and every iteration
+        # allowed there is spent before gmin stepping finds the point.
+        append text ".options sparse itl1=100 gminsteps=20\n"
     } else {
         append text "\n.ic v(CK)=0\n"
     }
@@ -241,21 +251,22 @@ proc jitter::levels {wave time} {
 }
 
 # ------------------------------------------------------------------ transients
-proc jitter::tran {period stop} {
+proc jitter::tran {period stop {steps {}}} {
     variable steps_per_cycle
-    set step [expr {$period / $steps_per_cycle}]
+    if {$steps eq {}} { set steps $steps_per_cycle }
+    set step [expr {$period / $steps}]
     return [format "tran %.4e %.6e 0 %.4e" [expr {$step / 5}] $stop $step]
 }
 
 # A batch deck of the free ring with a stimulus, writing the listed nodes.
-proc jitter::run_deck {folder name code period stop extra nodes} {
+proc jitter::run_deck {folder name code period stop extra nodes {steps {}}} {
     lassign $code band fine
     set options [dict merge [jitter::quiet] [dict create band $band fine $fine dtc 64 \
         probes [file join $folder probes.spice] extra $extra]]
     set text [jitter::netlist "$name, band $band fine $fine" $options]
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
     append text "save [jitter::vectors $nodes]\n"
-    append text "[jitter::tran $period $stop]\n"
+    append text "[jitter::tran $period $stop $steps]\n"
     append text "wrdata $name.txt [jitter::vectors $nodes]\n"
     append text ".endc\n.end\n"
     return [list $folder $name $text]
@@ -357,11 +368,17 @@ proc jitter::prepare {folder} {
 # before it.  Returns {phase seconds-per-coulomb} pairs.
 proc jitter::isf {reference kicked times period} {
     variable kick_charge
+    variable kick_settle
     set base [jitter::crossings $reference CK rise]
     set moved [jitter::crossings $kicked CK rise]
-    if {[llength $moved] != [llength $base]} {
+
+    # The kicks' sum may carry a rise across the end of the run.
+    set count [expr {min([llength $base], [llength $moved])}]
+    if {abs([llength $moved] - [llength $base]) > 1} {
         error "the kicked run has [llength $moved] CK rises against [llength $base]"
     }
+    set base [lrange $base 0 $count-1]
+    set moved [lrange $moved 0 $count-1]
     set shifts [lmap a $base b $moved {expr {$b - $a}}]
 
     # mean shift over the rises between two kicks, after a cycle to settle
@@ -377,7 +394,7 @@ proc jitter::isf {reference kicked times period} {
     foreach start [lrange $bounds 0 end-1] end [lrange $bounds 1 end] {
         set window {}
         foreach edge $base shift $shifts {
-            if {$edge > $start + 1.2 * $period && $edge < $end} { lappend window $shift }
+            if {$edge > $start + $kick_settle * $period && $edge < $end} { lappend window $shift }
         }
         if {[llength $window] == 0} { error [format "no CK rise settles after the kick at %.3f ns" [expr {$start * 1e9}]] }
         lappend levels [expr {[tcl::mathop::+ {*}$window] / [llength $window]}]
@@ -461,6 +478,7 @@ proc jitter::mean {times values start end} {
 # unheld, and .noise then reads its voltage.
 proc jitter::noise_deck {folder name code analyses {free {}}} {
     variable noise_sweep
+    variable port_sweep
     variable held
     lassign $code band fine
     lassign [lindex $analyses 0] first node levels sources
@@ -484,7 +502,8 @@ proc jitter::noise_deck {folder name code analyses {free {}}} {
             append text "op\nlet hold_$label = i(vhold_$node)\nprint hold_$label\n"
         }
         set output [expr {$node eq $free ? "v($node)" : "v(sense_$node)"}]
-        append text "noise $output vprobe $noise_sweep\n"
+        set sweep [expr {$free eq {} ? $noise_sweep : $port_sweep}]
+        append text "noise $output vprobe $sweep\n"
         append text "setplot previous\n"
         append text "wrdata $label.txt onoise_spectrum\n"
         append text "destroy all\n"
