@@ -1,0 +1,461 @@
+# ==============================================================================
+# coldstart.tcl -- cold start and relock on the MDLL model
+# ==============================================================================
+
+namespace eval coldstart {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable ratios           {8 16}
+    variable reference_period 20e-9
+    variable pclk_period      5e-9
+    variable step             25e-12
+
+    # reset, the ratio's bus write, then the status read held on the bus
+    variable release          200e-9
+    variable write_at         300e-9
+
+    # The reference stops a microsecond after the first lock, at one of its
+    # levels, for two microseconds.
+    variable stop_after       1e-6
+    variable stop_length      2e-6
+    variable lock_limit       40e-6
+    variable relock_limit     12e-6
+
+    # bands run at fine code 512 for the band law, besides 0, 31 and the
+    # bands of the two ratios
+    variable probe_bands      {8 16 24 4 12 20 28}
+    variable table_size       7
+
+    variable sources {
+        rtl/crisp_digital_cosim.sv rtl/crisp_digital.sv rtl/crisp_count.sv rtl/crisp_dlf.sv
+        rtl/crisp_handshake.sv rtl/crisp_lock.sv rtl/crisp_refloss.sv rtl/crisp_refmon.sv
+        rtl/crisp_regs.sv rtl/crisp_reset_sync.sv rtl/crisp_seq.sv rtl/crisp_sync.sv rtl/crisp_trim.sv
+    }
+}
+
+# ------------------------------------------------------------------ builds
+proc coldstart::logic {folder} {
+    variable sources
+    return [mdll::build [file join $folder logic] crisp_digital_cosim $sources]
+}
+
+# The compiled model stays in the run folder.
+proc coldstart::ring_model {folder} {
+    variable root
+    file mkdir $folder
+    set osdi [file join $folder crisp_ring.osdi]
+    file delete -force $osdi
+    set log [file join $folder openvaf.log]
+    if {[catch {exec openvaf [file join $root model crisp_ring.va] -o $osdi >& $log}] || ![file exists $osdi]} {
+        error "openvaf failed, see $log"
+    }
+    return $osdi
+}
+
+# ------------------------------------------------------------------ transistor frequencies
+proc coldstart::rate {wave} {
+    return [paths::frequency $wave]
+}
+
+proc coldstart::wave {folder name ratio} {
+    return [measure::wave [file join $folder ${name}_$ratio.txt]]
+}
+
+# Band and fine code of N f_ref for each ratio, the ends of those bands, and
+# the ring at fine code 512 in enough bands for the band law, all on the
+# DCO with the loads of the analog top.  One session a ratio.
+proc coldstart::transistor_ring {folder} {
+    variable ratios
+    variable reference_period
+    variable probe_bands
+    variable table_size
+    file mkdir $folder
+    set options [dict create ref "PWL(0 0 1 0)" sel "PWL(0 0 1 0)" selb "PWL(0 0 1 0)" \
+        ckdiv "PWL(0 0 1 0)" band 0 fine 0 dtc 64 probes [file join $folder probes.spice]]
+    jitter::probe_cells $folder
+    set sessions [lmap ratio $ratios {
+        spice::open_session $folder ring_$ratio [jitter::netlist "ring at N = $ratio" $options]\n.end\n]
+    }]
+    set targets [lmap ratio $ratios {expr {$ratio / $reference_period}}]
+    set codes [paths::search $sessions $ratios $targets]
+
+    # band ends from the search's last round, mid-code ends of the range
+    set first [lindex $ratios 0]
+    set bottom [coldstart::rate [coldstart::wave $folder probe_bottom $first]]
+    set top [coldstart::rate [coldstart::wave $folder probe_top $first]]
+    set result [dict create codes [dict create] ends [dict create] centres [dict create 0 $bottom 31 $top]]
+    foreach ratio $ratios code $codes {
+        lassign $code band fine
+        dict set result codes $ratio $code
+        dict set result ends $band [list [coldstart::rate [coldstart::wave $folder band${band}_low $ratio]] \
+            [coldstart::rate [coldstart::wave $folder band${band}_high $ratio]]]
+    }
+
+    # Fine code 512 in the ratios' bands and in probe bands up to the table's
+    # size, and each ratio's own code, split over the sessions.
+    set wanted [lsort -integer -unique [lmap code $codes {lindex $code 0}]]
+    foreach band $probe_bands {
+        if {[llength [lsort -unique [concat 0 31 $wanted]]] >= $table_size} break
+        if {$band ni $wanted} { lappend wanted $band }
+    }
+    set passes {}
+    foreach band $wanted {
+        set guess [expr {1.0 / (1.0 / $bottom + $band / 31.0 * (1.0 / $top - 1.0 / $bottom))}]
+        lappend passes [list centre$band $band 512 $guess]
+    }
+    foreach ratio $ratios code $codes target $targets {
+        lassign $code band fine
+        lappend passes [list code$ratio $band $fine $target]
+    }
+    set lists [lmap ratio $ratios {list}]
+    set index 0
+    foreach pass $passes {
+        lassign $pass name band fine guess
+        set slot [expr {$index % [llength $ratios]}]
+        set ratio [lindex $ratios $slot]
+        lset lists $slot [concat [lindex $lists $slot] [list [paths::frequency_pass $ratio $name $band $fine $guess]]]
+        incr index
+    }
+    set waves [paths::round $sessions $lists]
+    foreach session $sessions { spice::close_session $session }
+    set index 0
+    foreach pass $passes {
+        set slot [expr {$index % [llength $ratios]}]
+        set wave [lindex $waves $slot [expr {$index / [llength $ratios]}]]
+        lassign $pass name band fine
+        if {[string match centre* $name]} {
+            dict set result centres $band [coldstart::rate $wave]
+        } else {
+            dict set result measured [string range $name 4 end] [coldstart::rate $wave]
+        }
+        incr index
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------ model parameters
+# The band law as seven {band period} points, padded by repeating the top
+# one, and the fine span linear between the two ratios' bands.
+proc coldstart::parameters {ring fit} {
+    variable table_size
+    set bands [lsort -integer [dict keys [dict get $ring centres]]]
+    while {[llength $bands] < $table_size} { lappend bands [lindex $bands end] }
+    set text ""
+    foreach band [lrange $bands 0 [expr {$table_size - 1}]] letter {a b c d e f g} {
+        append text [format " band_%s=%d period_%s=%.6e" $letter $band $letter [expr {1.0 / [dict get $ring centres $band]}]]
+    }
+    set spans {}
+    dict for {band ends} [dict get $ring ends] {
+        lassign $ends low high
+        set ratio [expr {$high / $low}]
+        lappend spans [list $band [expr {($ratio - 1) / (511.0 / 1024 + $ratio / 2)}]]
+    }
+    set spans [lsort -integer -index 0 $spans]
+    lassign [lindex $spans 0] low_band low_span
+    lassign [lindex $spans end] high_band high_span
+    append text [format " span_band_low=%d span_band_high=%d span_low=%.6f span_high=%.6f fit=%.6f" \
+        $low_band $high_band $low_span $high_span $fit]
+    return [string trim $text]
+}
+
+# A free-running model ring at one code, its frequency from 40 cycles.
+proc coldstart::model_deck {osdi parameters band fine} {
+    variable step
+    set vdd [spice::vdd]
+    set text "* ring model, band $band fine $fine\n"
+    append text ".control\npre_osdi $osdi\n.endc\n"
+    append text ".model crisp_ring_fit crisp_ring $parameters\n"
+    append text "Vrail vdd 0 $vdd\n"
+    foreach node [concat [mdll::names B 5] [mdll::names FINE 10]] \
+            level [concat [mdll::bits B $band 5] [mdll::bits FINE $fine 10]] {
+        append text [format "V%-6s %-6s 0 %s\n" $node $node [expr {$level eq "vdd" ? $vdd : 0}]]
+    }
+    append text "Vref REF 0 0\nVsel SEL 0 0\nVselb SELB 0 $vdd\nVckdiv CKDIV 0 0\n"
+    append text "Nring REF SEL SELB [join [mdll::names B 5]] [join [mdll::names FINE 10]] CKDIV CK CKN F EDGE ADMIT vdd 0 crisp_ring_fit\n"
+    append text ".ic v(CK)=0\n.options method=trap\n"
+    set slowest 2.0e8
+    append text [format ".tran %.3e %.6e 0 %.3e\n" $step [expr {50 / $slowest}] $step]
+    append text ".meas tran first when v(CK)=[expr {$vdd / 2}] rise=6\n"
+    append text ".meas tran final when v(CK)=[expr {$vdd / 2}] rise=46\n"
+    append text ".end\n"
+    return $text
+}
+
+# Frequencies of the model at a list of {band fine} codes.
+proc coldstart::model_rates {folder osdi parameters codes} {
+    set decks [lmap code $codes {
+        lassign $code band fine
+        list $folder model_${band}_$fine [coldstart::model_deck $osdi $parameters $band $fine]
+    }]
+    return [lmap log [spice::batch $decks] {
+        set values [spice::values $log]
+        expr {40.0 / ([spice::value $values final] - [spice::value $values first])}
+    }]
+}
+
+# The stage scale from one run at the top ratio's band, fine code 512, where
+# the band law holds a transistor point.  Every time constant of the free
+# ring scales with it, so one step lands it.
+proc coldstart::fit {folder osdi ring} {
+    variable ratios
+    set band [lindex [dict get $ring codes [lindex $ratios end]] 0]
+    set fit 0.62
+    set rate [lindex [coldstart::model_rates $folder $osdi [coldstart::parameters $ring $fit] [list [list $band 512]]] 0]
+    return [expr {$fit * $rate / [dict get $ring centres $band]}]
+}
+
+# ------------------------------------------------------------------ cold start deck
+proc coldstart::pwl {name node changes} {
+    set vdd [spice::vdd]
+    set text "$name $node 0 PWL(0 0"
+    set level 0
+    foreach {time next} $changes {
+        append text [format " %.6e %s %.6e %s" $time [expr {$level ? $vdd : 0}] [expr {$time + 10e-12}] [expr {$next ? $vdd : 0}]]
+        set level $next
+    }
+    return "$text 1 [expr {$level ? $vdd : 0}])\n"
+}
+
+# Bus lines: the ratio written once after reset, then the status register
+# held on the read data.
+proc coldstart::bus {ratio} {
+    variable write_at
+    variable pclk_period
+    set begin [expr {$write_at + 0.1e-9}]
+    set enable [expr {$begin + $pclk_period}]
+    set end [expr {$begin + 2 * $pclk_period}]
+    set read [expr {$begin + 4 * $pclk_period}]
+    set lines [dict create psel [list $begin 1 $end 0 $read 1] penable [list $enable 1 $end 0] \
+        pwrite [list $begin 1 $end 0]]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        dict set lines paddr$bit [expr {(0x10 >> $bit) & 1 ? [list $read 1] : {}}]
+        dict set lines pwdata$bit [expr {($ratio >> $bit) & 1 ? [list $begin 1 $end 0] : {}}]
+    }
+    return $lines
+}
+
+# Digital DTC: a binary chain whose stage b adds 2^b LSB when its code bit
+# is set.  Each stage's gates take 3 ps, which the base delay gives back.
+proc coldstart::dtc {input output code_nodes delays} {
+    lassign $delays zero lsb
+    set text ""
+    set node $input
+    for {set bit 0} {$bit < 7} {incr bit} {
+        set delayed dtc_delayed$bit
+        append text [format "Adtc_delay%d %s %s dtc_step%d\n" $bit $node $delayed $bit]
+        append text [format ".model dtc_step%d d_buffer rise_delay=%.4e fall_delay=%.4e\n" $bit \
+            [expr {$lsb * (1 << $bit)}] [expr {$lsb * (1 << $bit)}]]
+        set select [lindex $code_nodes $bit]
+        append text "Adtc_not$bit $select dtc_skip$bit cs_gate_inv\n"
+        append text "Adtc_take$bit \[$select $delayed\] dtc_taken$bit cs_gate_and\n"
+        append text "Adtc_pass$bit \[dtc_skip$bit $node\] dtc_passed$bit cs_gate_and\n"
+        append text "Adtc_join$bit \[dtc_taken$bit dtc_passed$bit\] dtc_stage$bit cs_gate_or\n"
+        set node dtc_stage$bit
+    }
+    set base [expr {max(1e-12, $zero - 7 * 3e-12)}]
+    append text "Adtc_base $node $output dtc_base\n"
+    append text [format ".model dtc_base d_buffer rise_delay=%.4e fall_delay=%.4e\n" $base $base]
+    return $text
+}
+
+# The model loop at one ratio: the Verilog-A ring, the divider, latch, DTCs
+# and detector as XSPICE parts, the logic through d_cosim.  The reference is
+# stopped once, after the first lock, and the run ends at the relock or at
+# its limit.
+proc coldstart::deck {name ratio osdi library parameters delays} {
+    variable reference_period
+    variable pclk_period
+    variable release
+    variable stop_after
+    variable stop_length
+    variable lock_limit
+    variable relock_limit
+    variable step
+    set vdd [spice::vdd]
+    set half [expr {$vdd / 2}]
+    set edge 10e-12
+
+    set text "* model bench: cold start and relock at N = $ratio\n"
+    append text ".control\npre_osdi $osdi\n.endc\n"
+    append text ".model crisp_ring_fit crisp_ring $parameters\n"
+
+    append text "\n* bridges and gates\n"
+    append text ".model cs_adc adc_bridge in_low=$half in_high=$half rise_delay=1p fall_delay=1p\n"
+    append text ".model cs_dac dac_bridge out_low=0 out_high=$vdd t_rise=40p t_fall=40p\n"
+    append text ".model cs_reference dac_bridge out_low=0 out_high=$vdd t_rise=100p t_fall=100p\n"
+    append text ".model cs_gate_inv d_inverter rise_delay=1p fall_delay=1p\n"
+    append text ".model cs_gate_and d_and rise_delay=1p fall_delay=1p\n"
+    append text ".model cs_gate_or d_or rise_delay=1p fall_delay=1p\n"
+    append text ".model cs_flop d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p\n"
+    append text ".model crisp_logic d_cosim simulation=\"$library\"\n"
+    append text "Vrail vdd 0 $vdd\n"
+    append text "Aconstant \[vdd 0\] \[one zero\] cs_adc\n"
+
+    append text "\n* reference, host clock, reset and bus\n"
+    append text [format "Vclock refclock 0 PULSE(0 %s 10n %.1e %.1e %.6e %.6e)\n" $vdd $edge $edge \
+        [expr {$reference_period / 2 - $edge}] $reference_period]
+    append text [format "Vpclk pclk 0 PULSE(0 %s 0 %.1e %.1e %.6e %.6e)\n" $vdd $edge $edge \
+        [expr {$pclk_period / 2 - $edge}] $pclk_period]
+    append text [coldstart::pwl Vreset reset [list $release 1]]
+    set bus [coldstart::bus $ratio]
+    dict for {line changes} $bus { append text [coldstart::pwl V$line ${line}_a $changes] }
+    set analog [concat refclock pclk reset [lmap line [dict keys $bus] {string cat $line _a}]]
+    set digital [concat ref_free pclk_d reset_d [dict keys $bus]]
+    append text "Ainputs \[[join $analog]\] \[[join $digital]\] cs_adc\n"
+
+    # A microsecond after the first lock the stop is taken on the
+    # reference's fall, and released on a fall two microseconds later.
+    append text "Alocked_after_reset \[locked reset_d\] lock_seen cs_gate_and\n"
+    append text "Aseen lock_seen zero one NULL NULL seen seen_bar cs_latch\n"
+    append text ".model cs_latch d_srlatch sr_delay=1p enable_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p\n"
+    append text "Aseen_start seen seen_start cs_wait\n"
+    append text "Aseen_end seen seen_end cs_wait_long\n"
+    append text [format ".model cs_wait d_buffer rise_delay=%.4e fall_delay=%.4e\n" $stop_after $stop_after]
+    append text [format ".model cs_wait_long d_buffer rise_delay=%.4e fall_delay=%.4e\n" \
+        [expr {$stop_after + $stop_length}] [expr {$stop_after + $stop_length}]]
+    append text "Aseen_end_bar seen_end seen_end_bar cs_gate_inv\n"
+    append text "Astop_window \[seen_start seen_end_bar\] stop_window cs_gate_and\n"
+    append text "Aref_fall ref_free ref_fall cs_gate_inv\n"
+    append text "Astop stop_window ref_fall NULL NULL stopped stopped_bar cs_flop\n"
+    append text "Aref \[ref_free stopped_bar\] REF_d cs_gate_and\n"
+    # The status word stands still with the reference, so the relock is
+    # the lock flag's rise after it has fallen with the reference back.
+    append text "Aunlocked locked unlocked cs_gate_inv\n"
+    append text "Adropping \[seen_end unlocked\] dropping cs_gate_and\n"
+    append text "Adropped dropping zero one NULL NULL dropped dropped_bar cs_latch\n"
+    append text "Arelocked \[dropped locked\] relocked cs_gate_and\n"
+    append text "Aref_out \[REF_d\] \[REF\] cs_reference\n"
+
+    append text "\n* logic\n"
+    set inputs [concat [lreverse [lmap bit {0 1 2 3 4} {string cat pwdata $bit}]] \
+        [lreverse [lmap bit {0 1 2 3 4} {string cat paddr $bit}]] pwrite penable psel bb reset_d pclk_d ckdiv_d REF_d]
+    set outputs [concat locked status2 status1 status0 inj_en [lmap bit {6 5 4 3 2 1 0} {string cat code $bit}] \
+        [lmap bit {9 8 7 6 5 4 3 2 1 0} {string cat fine_d $bit}] [lmap bit {4 3 2 1 0} {string cat band_d $bit}]]
+    append text "Alogic \[[join $inputs]\] \[[join $outputs]\] crisp_logic\n"
+    set codes [concat [lmap bit {0 1 2 3 4} {string cat band_d $bit}] [lmap bit {0 1 2 3 4 5 6 7 8 9} {string cat fine_d $bit}]]
+    append text "Acodes \[[join $codes]\] \[[join [concat [mdll::names B 5] [mdll::names FINE 10]]]\] cs_dac\n"
+    append text "Aflags \[locked relocked stopped status0 status1 status2\] \[locked_a relocked_a stopped_a state0 state1 state2\] cs_dac\n"
+    append text "Bstate state 0 V = (v(state0) + 2*v(state1) + 4*v(state2))/$vdd\n"
+    append text "Bfine fine 0 V = ([join [lmap line [mdll::names FINE 10] weight {1 2 4 8 16 32 64 128 256 512} {format "%d*v(%s)" $weight $line}] +])/$vdd\n"
+    append text "Bband band 0 V = ([join [lmap line [mdll::names B 5] weight {1 2 4 8 16} {format "%d*v(%s)" $weight $line}] +])/$vdd\n"
+
+    append text "\n* ring and mux\n"
+    append text "Nring REF SEL SELB [join [mdll::names B 5]] [join [mdll::names FINE 10]] CKDIV CK CKN F EDGE ADMIT vdd 0 crisp_ring_fit\n"
+    append text "Aring \[CK F EDGE\] \[ck_d f_d edge_d\] cs_adc\n"
+
+    # Counter: clocked on CK's fall, INJ_EN taken at every fall and MARK
+    # let through while it is set.  RESTART is not modelled.
+    append text "\n* divider\n"
+    append text "Ack_bar ck_d ck_bar cs_gate_inv\n"
+    append text "Adivide ck_bar ckdiv_d cs_divide\n"
+    append text "Amark_raw ck_bar mark_raw cs_mark\n"
+    append text "Aarm inj_en ck_bar NULL NULL armed armed_bar cs_flop\n"
+    append text "Amark \[mark_raw armed\] mark cs_mark_gate\n"
+    set ckdiv_delay [expr {max(1e-12, [dict get $delays ckdiv] - 2e-12)}]
+    set mark_delay [expr {max(1e-12, [dict get $delays mark] - 3e-12)}]
+    append text [format ".model cs_divide d_fdiv div_factor=%d high_cycles=%d i_count=0 rise_delay=%.4e fall_delay=%.4e\n" \
+        $ratio [expr {$ratio / 2}] $ckdiv_delay $ckdiv_delay]
+    append text ".model cs_mark d_fdiv div_factor=$ratio high_cycles=1 i_count=0 rise_delay=1p fall_delay=1p\n"
+    append text [format ".model cs_mark_gate d_and rise_delay=%.4e fall_delay=%.4e\n" $mark_delay $mark_delay]
+    append text "Ackdiv \[ckdiv_d\] \[CKDIV\] cs_dac\n"
+
+    # Latch: set on MARK's rise, reset once F is low and CK has risen or F
+    # has stayed low past the time-out.
+    append text "\n* select latch\n"
+    append text "Amark_late mark mark_late cs_set_pulse\n"
+    append text "Amark_late_bar mark_late mark_late_bar cs_gate_inv\n"
+    append text "Aset \[mark mark_late_bar\] sel_set cs_gate_and\n"
+    append text "Af_late f_d f_late cs_timeout\n"
+    append text "Af_late_bar f_late f_late_bar cs_gate_inv\n"
+    append text "Af_bar f_d f_bar cs_gate_inv\n"
+    append text "Ack_or \[ck_d f_late_bar\] closing cs_gate_or\n"
+    append text "Areset \[f_bar closing\] sel_reset cs_gate_and\n"
+    append text "Aselect sel_set sel_reset one NULL NULL sel_d selb_d cs_select\n"
+    append text [format ".model cs_set_pulse d_buffer rise_delay=60p fall_delay=60p\n"]
+    append text [format ".model cs_timeout d_buffer rise_delay=%.4e fall_delay=%.4e\n" [dict get $delays timeout] [dict get $delays timeout]]
+    append text [format ".model cs_select d_srlatch sr_delay=%.4e enable_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p\n" \
+        [dict get $delays select]]
+    append text "Aselect_out \[sel_d selb_d\] \[SEL SELB\] cs_select_dac\n"
+    append text ".model cs_select_dac dac_bridge out_low=0 out_high=$vdd t_rise=30p t_fall=30p\n"
+
+    append text "\n* DTC, its matched copy at the reset code, and the detector\n"
+    append text [coldstart::dtc REF_d refd [lmap bit {0 1 2 3 4 5 6} {string cat code $bit}] [dict get $delays dtc]]
+    lassign [dict get $delays dtc] zero lsb
+    set matched [expr {$zero + 64 * $lsb}]
+    append text "Amatch edge_d edged cs_matched\n"
+    append text [format ".model cs_matched d_buffer rise_delay=%.4e fall_delay=%.4e\n" $matched $matched]
+    append text "Adetector edged refd NULL NULL bb bb_bar cs_detector\n"
+    append text [format ".model cs_detector d_dff clk_delay=%.4e set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p\n" \
+        [dict get $delays detector]]
+
+    append text "\n.ic v(CK)=0\n.options method=trap\n"
+    set stop [expr {$release + $lock_limit + $stop_after + $stop_length + $relock_limit}]
+    append text ".control\nsave v(locked_a) v(relocked_a) v(stopped_a) v(state) v(fine) v(band)\n"
+    append text "stop when v(relocked_a) > $half\n"
+    append text [format "tran %.3e %.6e 0 %.3e\n" $step $stop $step]
+    append text "let tran_steps = length(time)\nprint tran_steps\n"
+    set after [format %.4e [expr {$release + 10e-9}]]
+    append text "meas tran lock_at when v(locked_a)=$half rise=1 td=$after\n"
+    append text "meas tran stop_at when v(stopped_a)=$half rise=1 td=$after\n"
+    append text "meas tran back_at when v(stopped_a)=$half fall=1 td=$after\n"
+    append text "meas tran relock_at when v(relocked_a)=$half rise=1 td=$after\n"
+    foreach state {1 2 3 4 5} {
+        append text "meas tran state${state}_at when v(state)=[expr {$state - 0.5}] rise=1 td=$after\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# ------------------------------------------------------------------ runs
+# Decks side by side as spice::batch runs them.  A run stopped at its
+# relock reports the pause, and a measurement that found no crossing
+# reports an error line; both are read from the log, not taken as failures.
+proc coldstart::batch {decks} {
+    set pending {}
+    foreach deck $decks {
+        lassign $deck folder name text
+        lappend pending [list [spice::write $folder $name $text] $folder $name]
+    }
+    set running {}
+    set logs [dict create]
+    set index 0
+    while {$index < [llength $pending] || [llength $running] > 0} {
+        while {$index < [llength $pending] && [llength $running] < [spice::jobs]} {
+            lassign [lindex $pending $index] path folder name
+            foreach suffix {rc log cpu} { file delete -force [file join $folder $name.$suffix] }
+            exec sh -c "cd '$folder' && ngspice -b '$name.sp' > '$name.log' 2>&1; echo \$? > '$name.rc'; times > '$name.cpu'" &
+            lappend running [list $index $folder $name]
+            incr index
+        }
+        after 200
+        set still {}
+        foreach entry $running {
+            lassign $entry slot folder name
+            set cpu [file join $folder $name.cpu]
+            if {[file exists $cpu] && [file size $cpu] > 0} {
+                dict set logs $slot [coldstart::finish $folder $name]
+            } else {
+                lappend still $entry
+            }
+        }
+        set running $still
+    }
+    return [lmap slot [lsort -integer [dict keys $logs]] {dict get $logs $slot}]
+}
+
+proc coldstart::finish {folder name} {
+    set channel [open [file join $folder $name.rc]]
+    set rc [string trim [read $channel]]
+    close $channel
+    set channel [open [file join $folder $name.log]]
+    set log [read $channel]
+    close $channel
+    if {$rc ne "0"} { error "ngspice failed on $folder/$name.sp (exit $rc)" }
+    foreach line [split $log \n] {
+        if {[regexp {^Error: measure} $line] || [regexp {doAnalyses: pause requested} $line]} continue
+        if {[regexp -nocase {^\s*(error|fatal)\y} $line] || [regexp {doAnalyses: } $line]
+            || [regexp -nocase {timestep too small} $line]} {
+            error "ngspice error in $folder/$name.sp: $line"
+        }
+    }
+    return $log
+}
