@@ -8,6 +8,7 @@ source [file join $here lib measure.tcl]
 source [file join $here lib mdll.tcl]
 source [file join $here lib paths.tcl]
 source [file join $here lib jitter.tcl]
+source [file join $here lib coldstart.tcl]
 
 set started [clock milliseconds]
 set folder  [spice::dir]
@@ -26,18 +27,40 @@ set period   [dict get $prepared period]
 set window   [dict get $prepared window]
 puts stderr "code $code, period [format %.2f [expr {$period * 1e12}]] ps ([elapsed] s)"
 
-# ------------------------------------------------------------------ ISF
-# Four runs of equal length, two rounds of the two jobs.
+# ------------------------------------------------------------------ model of the loop
+# Transistor frequencies of the DCO with its loads, and delays of the
+# divider, latch, DTC and detector, fit the model at this corner.
+set ring [coldstart::transistor_ring [file join $folder ring]]
+set delays [coldstart::delays [file join $folder blocks] [lindex $coldstart::ratios end]]
+set osdi [coldstart::ring_model $folder]
+set library [coldstart::logic $folder]
+set fit [coldstart::fit [file join $folder fit] $osdi $ring]
+set parameters [coldstart::parameters $ring $fit]
+set checks [lmap ratio $coldstart::ratios {dict get $ring codes $ratio}]
+set model_rates [coldstart::model_rates [file join $folder fit] $osdi $parameters $checks]
+puts stderr "model fitted: $parameters ([elapsed] s)"
+
+# ------------------------------------------------------------------ ISF, port steps and cold starts
+# The cold starts are the longest runs and go first; the four kick runs of
+# equal length and the port steps fill the other job.  Port steps are a
+# frequency measurement and take the coarser step.
 set kick_times [jitter::kick_times $period]
 set stop       [jitter::kick_stop $period]
 set sources    {refsource selsource selbsource divsource}
-set decks [list [jitter::run_deck $folder free $code $period $stop "" [concat $jitter::held $sources]]]
+set decks {}
+foreach ratio [lreverse $coldstart::ratios] {
+    lappend decks [list [file join $folder start] start_$ratio \
+        [coldstart::deck start_$ratio $ratio $osdi $library $parameters $delays]]
+}
+lappend decks [jitter::run_deck $folder free $code $period $stop "" [concat $jitter::held $sources]]
 foreach node $jitter::ring_nodes {
     lappend decks [jitter::run_deck $folder kick_$node $code $period $stop \
         [jitter::kick_source $node $kick_times] {CK}]
 }
-spice::batch $decks
-puts stderr "kicks done ([elapsed] s)"
+lappend decks [jitter::run_deck $folder steps $code $period [jitter::step_stop $period] \
+    [jitter::step_source $period] {CK IB VN VP} $jitter::frequency_steps]
+set start_logs [lrange [coldstart::batch $decks] 0 [expr {[llength $coldstart::ratios] - 1}]]
+puts stderr "cold starts, kicks and port steps done ([elapsed] s)"
 
 set free [measure::wave [file join $folder free.txt]]
 set isf [dict create]
@@ -84,21 +107,17 @@ foreach {node direction group} $jitter::edges {
     lappend edge_analyses [list edge_$node $node $levels $levels_sources 1]
 }
 
-# Port steps are a frequency measurement and take the coarser step.  They
-# start first and take one job while the noise decks share the other.
-set steps_deck [jitter::run_deck $folder steps $code $period [jitter::step_stop $period] \
-    [jitter::step_source $period] {CK IB VN VP} $jitter::frequency_steps]
 set half [expr {[llength $ring_analyses] / 2}]
-set logs [spice::batch [concat [list $steps_deck \
+set logs [spice::batch [concat [list \
     [jitter::noise_deck $folder noise_rest $code [concat [lrange $ring_analyses $half end] $edge_analyses]] \
     [jitter::noise_deck $folder noise_ring $code [lrange $ring_analyses 0 [expr {$half - 1}]]]] $port_decks]]
 # A failed analysis inside a control block leaves the run's exit status alone.
 foreach log $logs {
     if {[regexp {Error:[^\n]*} $log message]} { error "noise deck: $message" }
 }
-set values [spice::values [lindex $logs 1]]
+set values [spice::values [lindex $logs 0]]
 set ports [jitter::port_sensitivity [measure::wave [file join $folder steps.txt]] $period]
-puts stderr "noise and port steps done ([elapsed] s)"
+puts stderr "noise done ([elapsed] s)"
 
 # ------------------------------------------------------------------ budget input
 set parts {}
@@ -160,5 +179,59 @@ spice::figure fine [dict get $prepared fine] %d
 spice::figure ring_mhz [expr {1e-6 / $period}] %.2f
 foreach {node group} $jitter::ports {
     spice::figure sensitivity_[string tolower $node]_pct_per_mv [expr {[dict get $ports $node] * 0.1}] %.4f
+}
+
+# ------------------------------------------------------------------ model figures
+foreach ratio $coldstart::ratios rate $model_rates {
+    set measured [dict get $ring measured $ratio]
+    lassign [dict get $ring codes $ratio] ring_band ring_fine
+    spice::figure model_band_$ratio $ring_band %d
+    spice::figure model_fine_$ratio $ring_fine %d
+    spice::figure model_ring_mhz_$ratio [expr {$rate / 1e6}] %.2f
+    spice::figure transistor_ring_mhz_$ratio [expr {$measured / 1e6}] %.2f
+    spice::figure model_ring_error_pct_$ratio [expr {100 * ($rate / $measured - 1)}] %.2f
+}
+spice::figure model_fit $fit %.4f
+lassign [dict get $delays dtc] dtc_zero dtc_lsb
+spice::figure model_dtc_lsb_ps [expr {$dtc_lsb * 1e12}] %.2f
+foreach name {detector select close mark ckdiv} {
+    spice::figure model_${name}_delay_ps [expr {[dict get $delays $name] * 1e12}] %.1f
+}
+
+# Lock from the reset's release; relock from the reference's first rise
+# after the stop.  A run that gave no lock prints no figure for it.
+set locks {}
+set relocks {}
+set states {1 band 2 freq 3 acquire 4 trim 5 inject}
+foreach ratio $coldstart::ratios log $start_logs {
+    set values [spice::values $log]
+    spice::figure model_steps_$ratio [spice::value $values tran_steps] %.0f
+    spice::figure model_cpu_s_$ratio [spice::cpu [file join $folder start] start_$ratio] %.1f
+    if {![dict exists $values lock_at]} {
+        puts stderr "no lock within [expr {$coldstart::lock_limit * 1e6}] us at N = $ratio"
+        continue
+    }
+    set lock [expr {[dict get $values lock_at] - $coldstart::release}]
+    lappend locks $lock
+    spice::figure lock_us_$ratio [expr {$lock * 1e6}] %.2f
+    foreach {state label} $states {
+        if {[dict exists $values state${state}_at]} {
+            spice::figure state_${label}_us_$ratio [expr {([dict get $values state${state}_at] - $coldstart::release) * 1e6}] %.2f
+        }
+    }
+    if {![dict exists $values back_at] || ![dict exists $values relock_at]} {
+        puts stderr "no relock within [expr {$coldstart::relock_limit * 1e6}] us at N = $ratio"
+        continue
+    }
+    set back [expr {[dict get $values back_at] + $coldstart::reference_period / 2}]
+    set relock [expr {[dict get $values relock_at] - $back}]
+    lappend relocks $relock
+    spice::figure relock_us_$ratio [expr {$relock * 1e6}] %.2f
+}
+if {[llength $locks] == [llength $coldstart::ratios]} {
+    spice::figure lock_us [expr {[tcl::mathfunc::max {*}$locks] * 1e6}] %.2f
+}
+if {[llength $relocks] == [llength $coldstart::ratios]} {
+    spice::figure relock_us [expr {[tcl::mathfunc::max {*}$relocks] * 1e6}] %.2f
 }
 spice::figure run_minutes [expr {([clock milliseconds] - $started) / 60000.0}] %.2f

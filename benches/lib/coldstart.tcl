@@ -20,6 +20,10 @@ namespace eval coldstart {
     variable lock_limit       40e-6
     variable relock_limit     12e-6
 
+    # The latch closes the window once F has been low this long, as the
+    # behavioural latch of crisp_models.spice takes it.
+    variable timeout          150e-12
+
     # bands run at fine code 512 for the band law, besides 0, 31 and the
     # bands of the two ratios
     variable probe_bands      {8 16 24 4 12 20 28}
@@ -262,6 +266,7 @@ proc coldstart::dtc {input output code_nodes delays} {
 # stopped once, after the first lock, and the run ends at the relock or at
 # its limit.
 proc coldstart::deck {name ratio osdi library parameters delays} {
+    variable timeout
     variable reference_period
     variable pclk_period
     variable release
@@ -371,9 +376,9 @@ proc coldstart::deck {name ratio osdi library parameters delays} {
     append text "Areset \[f_bar closing\] sel_reset cs_gate_and\n"
     append text "Aselect sel_set sel_reset one NULL NULL sel_d selb_d cs_select\n"
     append text [format ".model cs_set_pulse d_buffer rise_delay=60p fall_delay=60p\n"]
-    append text [format ".model cs_timeout d_buffer rise_delay=%.4e fall_delay=%.4e\n" [dict get $delays timeout] [dict get $delays timeout]]
-    append text [format ".model cs_select d_srlatch sr_delay=%.4e enable_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p\n" \
-        [dict get $delays select]]
+    append text [format ".model cs_timeout d_buffer rise_delay=%.4e fall_delay=%.4e\n" $timeout $timeout]
+    append text [format ".model cs_select d_srlatch sr_delay=1p enable_delay=1p set_delay=1p reset_delay=1p rise_delay=%.4e fall_delay=%.4e\n" \
+        [expr {max(1e-12, [dict get $delays select] - 3e-12)}] [expr {max(1e-12, [dict get $delays close] - 4e-12)}]]
     append text "Aselect_out \[sel_d selb_d\] \[SEL SELB\] cs_select_dac\n"
     append text ".model cs_select_dac dac_bridge out_low=0 out_high=$vdd t_rise=30p t_fall=30p\n"
 
@@ -458,4 +463,86 @@ proc coldstart::finish {folder name} {
         }
     }
     return $log
+}
+
+# ------------------------------------------------------------------ block delays
+# Transistor runs of the blocks that the model takes as XSPICE parts.  The
+# divider counts CK at N f_ref; the DTC runs at codes 0, 64 and 127, the
+# detector on the code-64 copy with its data high at the second reference
+# edge, and the latch is set by MARK and reset by CK's rise with F low.
+proc coldstart::divider_deck {ratio} {
+    variable reference_period
+    set vdd [spice::vdd]
+    set rate [expr {$ratio / $reference_period}]
+    set half [expr {0.5 / $rate - 60e-12}]
+    set text "* model bench: divider delays at N = $ratio\n"
+    append text [spice::includes]
+    append text "Vrail vdd 0 $vdd\n"
+    append text [format "Vck ck 0 PULSE(0 %s 1n 60p 60p %.6e %.6e)\n" $vdd $half [expr {1.0 / $rate}]]
+    append text "Xdiv ck [join [mdll::bits N $ratio 5]] vdd 0 mark ckdiv vdd 0 crisp_div\n"
+    append text "* wire and latch input on MARK, EDGE tap, logic and wire on CKDIV\n"
+    append text "Cmark mark 0 9f\nCckdiv ckdiv 0 14f\n"
+    append text ".options method=trap\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    append text [format "tran 2p %.6e 0 10p\n" [expr {1e-9 + 2.2 * $ratio / $rate}]]
+    append text "wrdata divider.txt v(ck) v(mark) v(ckdiv)\n.endc\n.end\n"
+    return $text
+}
+
+proc coldstart::cells_deck {} {
+    set vdd [spice::vdd]
+    set half [expr {$vdd / 2}]
+    set text "* model bench: DTC, detector and latch delays\n"
+    append text [spice::includes]
+    append text "Vrail vdd 0 $vdd\n"
+    append text "Vreference refsource 0 PULSE(0 $vdd 1n 100p 100p 2.4n 5n)\n"
+    append text "Rsource refsource REF 50\n"
+    foreach code {0 64 127} {
+        append text "Xdtc$code REF [join [mdll::bits D $code 7]] refd$code vdd 0 crisp_dtc\n"
+        append text "Crefd$code refd$code 0 3f\n"
+    }
+    append text "Vedge edge 0 PWL(0 0 3.5n 0 3.6n $vdd)\n"
+    append text "Xbbpd refd64 edge bb vdd 0 crisp_bbpd\nCbb bb 0 4f\n"
+    append text "Vmark mark 0 PWL(0 0 1n 0 1.05n $vdd 2n $vdd 2.05n 0)\n"
+    append text "Vf f 0 PWL(0 $vdd 2.5n $vdd 2.55n 0)\n"
+    append text "Vck ck 0 PWL(0 0 3n 0 3.05n $vdd)\n"
+    append text "Vadmit admit 0 0\n"
+    append text "Xsel mark ck f admit sel selb vdd 0 crisp_sel\nCsel sel 0 6f\nCselb selb 0 6f\n"
+    append text ".options method=trap\n.tran 2p 8n 0 10p\n"
+    foreach code {0 64 127} {
+        append text "meas tran dtc$code trig v(REF) val=$half rise=1 targ v(refd$code) val=$half rise=1\n"
+    }
+    append text "meas tran detector trig v(refd64) val=$half rise=2 targ v(bb) val=$half rise=1\n"
+    append text "meas tran select trig v(mark) val=$half rise=1 targ v(sel) val=$half rise=1\n"
+    append text "meas tran close trig v(ck) val=$half rise=1 targ v(sel) val=$half fall=1\n"
+    append text ".end\n"
+    regsub -all {\nmeas } $text "\n.meas " text
+    return $text
+}
+
+proc coldstart::delays {folder ratio} {
+    set vdd [spice::vdd]
+    set logs [spice::batch [list [list $folder divider [coldstart::divider_deck $ratio]] \
+        [list $folder cells [coldstart::cells_deck]]]]
+    set values [spice::values [lindex $logs 1]]
+    set result [dict create]
+    foreach name {dtc0 dtc64 dtc127 detector select close} {
+        dict set result $name [spice::value $values $name]
+    }
+
+    set wave [measure::wave [file join $folder divider.txt]]
+    set times [dict get $wave time]
+    set falls [measure::crossings $times [dict get $wave v(ck)] [expr {$vdd / 2}] fall]
+    foreach {name node direction} {mark v(mark) rise ckdiv_rise v(ckdiv) rise ckdiv_fall v(ckdiv) fall} {
+        set delays {}
+        foreach edge [measure::crossings $times [dict get $wave $node] [expr {$vdd / 2}] $direction] {
+            set index [lsearch -sorted -real -bisect $falls $edge]
+            if {$index >= 0} { lappend delays [expr {$edge - [lindex $falls $index]}] }
+        }
+        if {[llength $delays] == 0} { error "the divider gave no $direction on $node" }
+        dict set result $name [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    }
+    dict set result ckdiv [expr {([dict get $result ckdiv_rise] + [dict get $result ckdiv_fall]) / 2}]
+    set lsb [expr {([dict get $result dtc127] - [dict get $result dtc0]) / 127.0}]
+    dict set result dtc [list [dict get $result dtc0] $lsb]
+    return $result
 }
