@@ -1,5 +1,5 @@
 # ==============================================================================
-# model.tcl -- random-jitter estimate from the blocks at one corner
+# model.tcl -- jitter budget, cold start and relock at one corner
 # ==============================================================================
 
 set here [file dirname [info script]]
@@ -41,8 +41,8 @@ set model_rates [coldstart::model_rates [file join $folder fit] $osdi $parameter
 puts stderr "model fitted: $parameters ([elapsed] s)"
 
 # ------------------------------------------------------------------ ISF, port steps and cold starts
-# The cold starts are the longest runs and go first; the four kick runs of
-# equal length and the port steps fill the other job.  Port steps are a
+# The cold starts are the longest runs and go first, and the four kick runs
+# of equal length and the port steps fill the other job.  Port steps are a
 # frequency measurement and take the coarser step.
 set kick_times [jitter::kick_times $period]
 set stop       [jitter::kick_stop $period]

@@ -413,7 +413,8 @@ proc coldstart::deck {name ratio osdi library parameters delays} {
 # ------------------------------------------------------------------ runs
 # Decks side by side as spice::batch runs them.  A run stopped at its
 # relock reports the pause, and a measurement that found no crossing
-# reports an error line; both are read from the log, not taken as failures.
+# reports an error line.  Neither is taken as a failure, because the
+# figures are read from the log and a missing one is reported there.
 proc coldstart::batch {decks} {
     set pending {}
     foreach deck $decks {
@@ -467,7 +468,7 @@ proc coldstart::finish {folder name} {
 
 # ------------------------------------------------------------------ block delays
 # Transistor runs of the blocks that the model takes as XSPICE parts.  The
-# divider counts CK at N f_ref; the DTC runs at codes 0, 64 and 127, the
+# divider counts CK at N f_ref.  The DTC runs at codes 0, 64 and 127, the
 # detector on the code-64 copy with its data high at the second reference
 # edge, and the latch is set by MARK and reset by CK's rise with F low.
 proc coldstart::divider_deck {ratio} {
@@ -502,9 +503,10 @@ proc coldstart::cells_deck {} {
     }
     append text "Vedge edge 0 PWL(0 0 3.5n 0 3.6n $vdd)\n"
     append text "Xbbpd refd64 edge bb vdd 0 crisp_bbpd\nCbb bb 0 4f\n"
+    # F low and CK high clear the latch first, whatever the operating point
     append text "Vmark mark 0 PWL(0 0 1n 0 1.05n $vdd 2n $vdd 2.05n 0)\n"
-    append text "Vf f 0 PWL(0 $vdd 2.5n $vdd 2.55n 0)\n"
-    append text "Vck ck 0 PWL(0 0 3n 0 3.05n $vdd)\n"
+    append text "Vf f 0 PWL(0 0 0.6n 0 0.65n $vdd 2.5n $vdd 2.55n 0)\n"
+    append text "Vck ck 0 PWL(0 $vdd 0.6n $vdd 0.65n 0 3n 0 3.05n $vdd)\n"
     append text "Vadmit admit 0 0\n"
     append text "Xsel mark ck f admit sel selb vdd 0 crisp_sel\nCsel sel 0 6f\nCselb selb 0 6f\n"
     append text ".options method=trap\n.tran 2p 8n 0 10p\n"
@@ -512,8 +514,8 @@ proc coldstart::cells_deck {} {
         append text "meas tran dtc$code trig v(REF) val=$half rise=1 targ v(refd$code) val=$half rise=1\n"
     }
     append text "meas tran detector trig v(refd64) val=$half rise=2 targ v(bb) val=$half rise=1\n"
-    append text "meas tran select trig v(mark) val=$half rise=1 targ v(sel) val=$half rise=1\n"
-    append text "meas tran close trig v(ck) val=$half rise=1 targ v(sel) val=$half fall=1\n"
+    append text "meas tran select trig v(mark) val=$half rise=1 targ v(sel) val=$half rise=1 td=0.9n\n"
+    append text "meas tran close trig v(ck) val=$half rise=1 targ v(sel) val=$half fall=1 td=2.9n\n"
     append text ".end\n"
     regsub -all {\nmeas } $text "\n.meas " text
     return $text
