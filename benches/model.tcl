@@ -21,22 +21,24 @@ proc elapsed {} {
 }
 
 # ------------------------------------------------------------------ code and window pass
-set prepared [jitter::prepare $folder]
+# The code search at N = 8 and 16 on the DCO with its loads also feeds the
+# model's band law.
+set ring     [coldstart::transistor_ring [file join $folder ring]]
+set prepared [jitter::prepare $folder [dict get $ring codes $jitter::ratio]]
 set code     [list [dict get $prepared band] [dict get $prepared fine]]
 set period   [dict get $prepared period]
 set window   [dict get $prepared window]
 puts stderr "code $code, period [format %.2f [expr {$period * 1e12}]] ps ([elapsed] s)"
 
 # ------------------------------------------------------------------ model of the loop
-# Transistor frequencies of the DCO with its loads, and delays of the
-# divider, latch, DTC and detector, fit the model at this corner.
-set ring [coldstart::transistor_ring [file join $folder ring]]
+# Transistor frequencies and the delays of the divider, latch, DTC and
+# detector fit the model at this corner.
 set delays [coldstart::delays [file join $folder blocks] [lindex $coldstart::ratios end]]
 set osdi [coldstart::ring_model $folder]
 set library [coldstart::logic $folder]
 set fit [coldstart::fit [file join $folder fit] $osdi $ring]
 set parameters [coldstart::parameters $ring $fit]
-set checks [lmap ratio $coldstart::ratios {dict get $ring codes $ratio}]
+set checks [lmap ratio $coldstart::ratios {concat [dict get $ring codes $ratio] $ratio}]
 set model_rates [coldstart::model_rates [file join $folder fit] $osdi $parameters $checks]
 puts stderr "model fitted: $parameters ([elapsed] s)"
 
@@ -59,7 +61,11 @@ foreach node $jitter::ring_nodes {
 }
 lappend decks [jitter::run_deck $folder steps $code $period [jitter::step_stop $period] \
     [jitter::step_source $period] {CK IB VN VP} $jitter::frequency_steps]
-set start_logs [lrange [coldstart::batch $decks] 0 [expr {[llength $coldstart::ratios] - 1}]]
+set logs [coldstart::batch $decks]
+set start_logs [dict create]
+foreach ratio [lreverse $coldstart::ratios] log [lrange $logs 0 [llength $coldstart::ratios]-1] {
+    dict set start_logs $ratio $log
+}
 puts stderr "cold starts, kicks and port steps done ([elapsed] s)"
 
 set free [measure::wave [file join $folder free.txt]]
@@ -198,13 +204,14 @@ foreach name {detector select close mark ckdiv} {
     spice::figure model_${name}_delay_ps [expr {[dict get $delays $name] * 1e12}] %.1f
 }
 
-# Lock from the reset's release; relock from the reference's first rise
-# after the stop.  A run that gave no lock prints no figure for it.
+# Lock from the reset's release, relock from the reference's first edge
+# after the stop, half a period after its release.  A run that gave no
+# lock prints no figure for it.
 set locks {}
 set relocks {}
 set states {1 band 2 freq 3 acquire 4 trim 5 inject}
-foreach ratio $coldstart::ratios log $start_logs {
-    set values [spice::values $log]
+foreach ratio $coldstart::ratios {
+    set values [spice::values [dict get $start_logs $ratio]]
     spice::figure model_steps_$ratio [spice::value $values tran_steps] %.0f
     spice::figure model_cpu_s_$ratio [spice::cpu [file join $folder start] start_$ratio] %.1f
     if {![dict exists $values lock_at]} {

@@ -7,16 +7,19 @@ namespace eval coldstart {
     variable ratios           {8 16}
     variable reference_period 20e-9
     variable pclk_period      5e-9
-    variable step             25e-12
+
+    # time steps a ring cycle at N f_ref
+    variable steps            50
 
     # reset, the ratio's bus write, then the status read held on the bus
     variable release          200e-9
     variable write_at         300e-9
 
-    # The reference stops a microsecond after the first lock, at one of its
-    # levels, for two microseconds.
+    # The reference stops a microsecond after the first lock for two
+    # microseconds, held high at N = 8 and low at N = 16.
     variable stop_after       1e-6
     variable stop_length      2e-6
+    variable stop_high        {8 1 16 0}
     variable lock_limit       40e-6
     variable relock_limit     12e-6
 
@@ -162,8 +165,7 @@ proc coldstart::parameters {ring fit} {
 }
 
 # A free-running model ring at one code, its frequency from 40 cycles.
-proc coldstart::model_deck {osdi parameters band fine} {
-    variable step
+proc coldstart::model_deck {osdi parameters band fine step} {
     set vdd [spice::vdd]
     set text "* ring model, band $band fine $fine\n"
     append text ".control\npre_osdi $osdi\n.endc\n"
@@ -184,11 +186,19 @@ proc coldstart::model_deck {osdi parameters band fine} {
     return $text
 }
 
-# Frequencies of the model at a list of {band fine} codes.
+# Time step of a ratio's runs.
+proc coldstart::step {ratio} {
+    variable reference_period
+    variable steps
+    return [expr {$reference_period / $ratio / $steps}]
+}
+
+# Frequencies of the model at a list of {band fine ratio} codes, each at
+# its ratio's time step.
 proc coldstart::model_rates {folder osdi parameters codes} {
     set decks [lmap code $codes {
-        lassign $code band fine
-        list $folder model_${band}_$fine [coldstart::model_deck $osdi $parameters $band $fine]
+        lassign $code band fine ratio
+        list $folder model_${band}_$fine [coldstart::model_deck $osdi $parameters $band $fine [coldstart::step $ratio]]
     }]
     return [lmap log [spice::batch $decks] {
         set values [spice::values $log]
@@ -201,9 +211,10 @@ proc coldstart::model_rates {folder osdi parameters codes} {
 # ring scales with it, so one step lands it.
 proc coldstart::fit {folder osdi ring} {
     variable ratios
-    set band [lindex [dict get $ring codes [lindex $ratios end]] 0]
+    set ratio [lindex $ratios end]
+    set band [lindex [dict get $ring codes $ratio] 0]
     set fit 0.62
-    set rate [lindex [coldstart::model_rates $folder $osdi [coldstart::parameters $ring $fit] [list [list $band 512]]] 0]
+    set rate [lindex [coldstart::model_rates $folder $osdi [coldstart::parameters $ring $fit] [list [list $band 512 $ratio]]] 0]
     return [expr {$fit * $rate / [dict get $ring centres $band]}]
 }
 
@@ -267,6 +278,7 @@ proc coldstart::dtc {input output code_nodes delays} {
 # its limit.
 proc coldstart::deck {name ratio osdi library parameters delays} {
     variable timeout
+    variable stop_high
     variable reference_period
     variable pclk_period
     variable release
@@ -274,7 +286,7 @@ proc coldstart::deck {name ratio osdi library parameters delays} {
     variable stop_length
     variable lock_limit
     variable relock_limit
-    variable step
+    set step [coldstart::step $ratio]
     set vdd [spice::vdd]
     set half [expr {$vdd / 2}]
     set edge 10e-12
@@ -307,8 +319,9 @@ proc coldstart::deck {name ratio osdi library parameters delays} {
     set digital [concat ref_free pclk_d reset_d [dict keys $bus]]
     append text "Ainputs \[[join $analog]\] \[[join $digital]\] cs_adc\n"
 
-    # A microsecond after the first lock the stop is taken on the
-    # reference's fall, and released on a fall two microseconds later.
+    # A microsecond after the first lock the stop is taken on the edge
+    # that leaves the reference at its held level, and released on the same
+    # edge two microseconds later.
     append text "Alocked_after_reset \[locked reset_d\] lock_seen cs_gate_and\n"
     append text "Aseen lock_seen zero one NULL NULL seen seen_bar cs_latch\n"
     append text ".model cs_latch d_srlatch sr_delay=1p enable_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p\n"
@@ -319,9 +332,14 @@ proc coldstart::deck {name ratio osdi library parameters delays} {
         [expr {$stop_after + $stop_length}] [expr {$stop_after + $stop_length}]]
     append text "Aseen_end_bar seen_end seen_end_bar cs_gate_inv\n"
     append text "Astop_window \[seen_start seen_end_bar\] stop_window cs_gate_and\n"
-    append text "Aref_fall ref_free ref_fall cs_gate_inv\n"
-    append text "Astop stop_window ref_fall NULL NULL stopped stopped_bar cs_flop\n"
-    append text "Aref \[ref_free stopped_bar\] REF_d cs_gate_and\n"
+    if {[dict get $stop_high $ratio]} {
+        append text "Astop stop_window ref_free NULL NULL stopped stopped_bar cs_flop\n"
+        append text "Aref \[ref_free stopped\] REF_d cs_gate_or\n"
+    } else {
+        append text "Aref_fall ref_free ref_fall cs_gate_inv\n"
+        append text "Astop stop_window ref_fall NULL NULL stopped stopped_bar cs_flop\n"
+        append text "Aref \[ref_free stopped_bar\] REF_d cs_gate_and\n"
+    }
     # The status word stands still with the reference, so the relock is
     # the lock flag's rise after it has fallen with the reference back.
     append text "Aunlocked locked unlocked cs_gate_inv\n"

@@ -329,8 +329,9 @@ proc jitter::step_stop {period} {
 # ------------------------------------------------------------------ code and edges
 # Band and fine code for N times the reference, then one free pass and one
 # pass whose reference lands 5% of T after the natural edge inside an open
-# window, in one session.  Returns the code, the period and the window run.
-proc jitter::prepare {folder} {
+# window, in one session.  A code already searched on the same deck skips
+# the search.  Returns the code, the period and the window run.
+proc jitter::prepare {folder {code {}}} {
     variable ratio
     variable reference_period
     variable held
@@ -341,7 +342,9 @@ proc jitter::prepare {folder} {
     append text ".end\n"
     set session [spice::open_session $folder prepare $text]
 
-    set code [lindex [paths::search [list $session] [list $ratio] [list $target]] 0]
+    if {$code eq {}} {
+        set code [lindex [paths::search [list $session] [list $ratio] [list $target]] 0]
+    }
     lassign $code band fine
     set period [expr {1.0 / $target}]
     set stop [expr {($paths::marked + 1) * $period + 1.5e-9}]
