@@ -421,7 +421,7 @@ proc coldstart::deck {name ratio osdi library parameters delays} {
     append text "meas tran stop_at when v(stopped_a)=$half rise=1 td=$after\n"
     append text "meas tran back_at when v(stopped_a)=$half fall=1 td=$after\n"
     append text "meas tran relock_at when v(relocked_a)=$half rise=1 td=$after\n"
-    foreach state {1 2 3 4 5} {
+    foreach state {1 2 3 4 5 7} {
         append text "meas tran state${state}_at when v(state)=[expr {$state - 0.5}] rise=1 td=$after\n"
     }
     append text ".endc\n.end\n"
