@@ -209,31 +209,23 @@ foreach name {detector select close mark ckdiv} {
 # lock prints no figure for it.
 set locks {}
 set relocks {}
-set states {1 band 2 freq 3 acquire 4 trim 5 inject}
+set states {1 band 2 freq 3 acquire 4 trim 5 inject 7 error}
 foreach ratio $coldstart::ratios {
     set values [spice::values [dict get $start_logs $ratio]]
     spice::figure model_steps_$ratio [spice::value $values tran_steps] %.0f
     spice::figure model_cpu_s_$ratio [spice::cpu [file join $folder start] start_$ratio] %.1f
-    if {[dict exists $values state7_at]} {
-        spice::figure state_error_us_$ratio [expr {([dict get $values state7_at] - $coldstart::release) * 1e6}] %.2f
-    }
-    if {![dict exists $values lock_at]} {
-        puts stderr "no lock within [expr {$coldstart::lock_limit * 1e6}] us at N = $ratio"
-        foreach {state label} $states {
-            if {[dict exists $values state${state}_at]} {
-                spice::figure state_${label}_us_$ratio [expr {([dict get $values state${state}_at] - $coldstart::release) * 1e6}] %.2f
-            }
-        }
-        continue
-    }
-    set lock [expr {[dict get $values lock_at] - $coldstart::release}]
-    lappend locks $lock
-    spice::figure lock_us_$ratio [expr {$lock * 1e6}] %.2f
     foreach {state label} $states {
         if {[dict exists $values state${state}_at]} {
             spice::figure state_${label}_us_$ratio [expr {([dict get $values state${state}_at] - $coldstart::release) * 1e6}] %.2f
         }
     }
+    if {![dict exists $values lock_at]} {
+        puts stderr "no lock within [expr {$coldstart::lock_limit * 1e6}] us at N = $ratio"
+        continue
+    }
+    set lock [expr {[dict get $values lock_at] - $coldstart::release}]
+    lappend locks $lock
+    spice::figure lock_us_$ratio [expr {$lock * 1e6}] %.2f
     if {![dict exists $values back_at] || ![dict exists $values relock_at]} {
         puts stderr "no relock within [expr {$coldstart::relock_limit * 1e6}] us at N = $ratio"
         continue
