@@ -38,7 +38,7 @@ set osdi [coldstart::ring_model $folder]
 set library [coldstart::logic $folder]
 set fit [coldstart::fit [file join $folder fit] $osdi $ring]
 set parameters [coldstart::parameters $ring $fit]
-set checks [lmap ratio $coldstart::ratios {concat [dict get $ring codes $ratio] $ratio}]
+set checks [lmap ratio $coldstart::ratios {dict get $ring codes $ratio}]
 set model_rates [coldstart::model_rates [file join $folder fit] $osdi $parameters $checks]
 puts stderr "model fitted: $parameters ([elapsed] s)"
 

@@ -86,9 +86,4 @@ test dtc-step {every code adds its LSBs} -body {
     list [chain_delay 1] [chain_delay 64] [chain_delay 127]
 } -result {132.0 321.0 510.0}
 
-# ------------------------------------------------------------------ steps
-test step-per-ratio {fifty steps a ring cycle at N f_ref} -body {
-    list [format %.1f [expr {[coldstart::step 8] * 1e12}]] [format %.1f [expr {[coldstart::step 16] * 1e12}]]
-} -result {50.0 25.0}
-
 tcltest::cleanupTests

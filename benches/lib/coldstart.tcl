@@ -8,8 +8,10 @@ namespace eval coldstart {
     variable reference_period 20e-9
     variable pclk_period      5e-9
 
-    # time steps a ring cycle at N f_ref
-    variable steps            50
+    # Fifty steps a cycle at 800 MHz.  The bridges place an edge at the end
+    # of the step that crosses, so the step is one for every ratio and sets
+    # the detector's resolution.
+    variable step             25e-12
 
     # reset, the ratio's bus write, then the status read held on the bus
     variable release          200e-9
@@ -186,19 +188,12 @@ proc coldstart::model_deck {osdi parameters band fine step} {
     return $text
 }
 
-# Time step of a ratio's runs.
-proc coldstart::step {ratio} {
-    variable reference_period
-    variable steps
-    return [expr {$reference_period / $ratio / $steps}]
-}
-
-# Frequencies of the model at a list of {band fine ratio} codes, each at
-# its ratio's time step.
+# Frequencies of the model at a list of {band fine} codes.
 proc coldstart::model_rates {folder osdi parameters codes} {
+    variable step
     set decks [lmap code $codes {
-        lassign $code band fine ratio
-        list $folder model_${band}_$fine [coldstart::model_deck $osdi $parameters $band $fine [coldstart::step $ratio]]
+        lassign $code band fine
+        list $folder model_${band}_$fine [coldstart::model_deck $osdi $parameters $band $fine $step]
     }]
     return [lmap log [spice::batch $decks] {
         set values [spice::values $log]
@@ -214,7 +209,7 @@ proc coldstart::fit {folder osdi ring} {
     set ratio [lindex $ratios end]
     set band [lindex [dict get $ring codes $ratio] 0]
     set fit 0.62
-    set rate [lindex [coldstart::model_rates $folder $osdi [coldstart::parameters $ring $fit] [list [list $band 512 $ratio]]] 0]
+    set rate [lindex [coldstart::model_rates $folder $osdi [coldstart::parameters $ring $fit] [list [list $band 512]]] 0]
     return [expr {$fit * $rate / [dict get $ring centres $band]}]
 }
 
@@ -274,8 +269,8 @@ proc coldstart::dtc {input output code_nodes delays} {
 
 # The model loop at one ratio: the Verilog-A ring, the divider, latch, DTCs
 # and detector as XSPICE parts, the logic through d_cosim.  The reference is
-# stopped once, after the first lock, and the run ends at the relock or at
-# its limit.
+# stopped once, after the first lock, and the run ends at the relock, at
+# the sequencer's ERROR state or at its limit.
 proc coldstart::deck {name ratio osdi library parameters delays} {
     variable timeout
     variable stop_high
@@ -286,7 +281,7 @@ proc coldstart::deck {name ratio osdi library parameters delays} {
     variable stop_length
     variable lock_limit
     variable relock_limit
-    set step [coldstart::step $ratio]
+    variable step
     set vdd [spice::vdd]
     set half [expr {$vdd / 2}]
     set edge 10e-12
@@ -414,6 +409,7 @@ proc coldstart::deck {name ratio osdi library parameters delays} {
     set stop [expr {$release + $lock_limit + $stop_after + $stop_length + $relock_limit}]
     append text ".control\nsave v(locked_a) v(relocked_a) v(stopped_a) v(state) v(fine) v(band)\n"
     append text "stop when v(relocked_a) > $half\n"
+    append text "stop when v(state) > 6.5\n"
     append text [format "tran %.3e %.6e 0 %.3e\n" $step $stop $step]
     append text "let tran_steps = length(time)\nprint tran_steps\n"
     set after [format %.4e [expr {$release + 10e-9}]]
