@@ -214,6 +214,9 @@ foreach ratio $coldstart::ratios {
     set values [spice::values [dict get $start_logs $ratio]]
     spice::figure model_steps_$ratio [spice::value $values tran_steps] %.0f
     spice::figure model_cpu_s_$ratio [spice::cpu [file join $folder start] start_$ratio] %.1f
+    foreach vector {trim fine band} {
+        spice::figure model_${vector}_end_$ratio [expr {round([spice::value $values ${vector}_end])}] %d
+    }
     foreach {state label} $states {
         if {[dict exists $values state${state}_at]} {
             spice::figure state_${label}_us_$ratio [expr {([dict get $values state${state}_at] - $coldstart::release) * 1e6}] %.2f

@@ -354,6 +354,8 @@ proc coldstart::deck {name ratio osdi library parameters delays} {
     append text "Aflags \[locked relocked stopped status0 status1 status2\] \[locked_a relocked_a stopped_a state0 state1 state2\] cs_dac\n"
     append text "Bstate state 0 V = (v(state0) + 2*v(state1) + 4*v(state2))/$vdd\n"
     append text "Bfine fine 0 V = ([join [lmap line [mdll::names FINE 10] weight {1 2 4 8 16 32 64 128 256 512} {format "%d*v(%s)" $weight $line}] +])/$vdd\n"
+    append text "Atrim \[[join [lmap bit {0 1 2 3 4 5 6} {string cat code $bit}]]\] \[[join [lmap bit {0 1 2 3 4 5 6} {string cat trim $bit}]]\] cs_dac\n"
+    append text "Btrim trim 0 V = ([join [lmap bit {0 1 2 3 4 5 6} {format "%d*v(trim%d)" [expr {1 << $bit}] $bit}] +])/$vdd\n"
     append text "Bband band 0 V = ([join [lmap line [mdll::names B 5] weight {1 2 4 8 16} {format "%d*v(%s)" $weight $line}] +])/$vdd\n"
 
     append text "\n* ring and mux\n"
@@ -407,11 +409,14 @@ proc coldstart::deck {name ratio osdi library parameters delays} {
 
     append text "\n.ic v(CK)=0\n.options method=trap\n"
     set stop [expr {$release + $lock_limit + $stop_after + $stop_length + $relock_limit}]
-    append text ".control\nsave v(locked_a) v(relocked_a) v(stopped_a) v(state) v(fine) v(band)\n"
+    append text ".control\nsave v(locked_a) v(relocked_a) v(stopped_a) v(state) v(fine) v(band) v(trim)\n"
     append text "stop when v(relocked_a) > $half\n"
     append text "stop when v(state) > 6.5\n"
     append text [format "tran %.3e %.6e 0 %.3e\n" $step $stop $step]
     append text "let tran_steps = length(time)\nprint tran_steps\n"
+    foreach vector {trim fine band} {
+        append text "let ${vector}_end = v($vector)\[length(time) - 1\]\nprint ${vector}_end\n"
+    }
     set after [format %.4e [expr {$release + 10e-9}]]
     append text "meas tran lock_at when v(locked_a)=$half rise=1 td=$after\n"
     append text "meas tran stop_at when v(stopped_a)=$half rise=1 td=$after\n"
