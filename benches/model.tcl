@@ -37,6 +37,7 @@ set delays [coldstart::delays [file join $folder blocks] [lindex $coldstart::rat
 set osdi [coldstart::ring_model $folder]
 set library [coldstart::logic $folder]
 set fit [coldstart::fit [file join $folder fit] $osdi $ring]
+set tap [coldstart::tap $window]
 set parameters [coldstart::parameters $ring $fit]
 set checks [lmap ratio $coldstart::ratios {dict get $ring codes $ratio}]
 set model_rates [coldstart::model_rates [file join $folder fit] $osdi $parameters $checks]
@@ -198,6 +199,7 @@ foreach ratio $coldstart::ratios rate $model_rates {
     spice::figure model_ring_error_pct_$ratio [expr {100 * ($rate / $measured - 1)}] %.2f
 }
 spice::figure model_fit $fit %.4f
+spice::figure transistor_tap_delay_ps [expr {$tap * 1e12}] %.1f
 lassign [dict get $delays dtc] dtc_zero dtc_lsb
 spice::figure model_dtc_lsb_ps [expr {$dtc_lsb * 1e12}] %.2f
 foreach name {detector select close mark ckdiv} {

@@ -245,7 +245,9 @@ proc coldstart::bus {ratio} {
 
 # Digital DTC: a binary chain whose stage b adds 2^b LSB when its code bit
 # is set.  Each stage's gates take 3 ps, which the base delay gives back.
-proc coldstart::dtc {input output code_nodes delays} {
+# The digital reference switches where the analog one starts its ramp, and
+# the transistor DTC's delay runs from mid-swing, so half the ramp is added.
+proc coldstart::dtc {input output code_nodes delays {ramp 0}} {
     lassign $delays zero lsb
     set text ""
     set node $input
@@ -261,7 +263,7 @@ proc coldstart::dtc {input output code_nodes delays} {
         append text "Adtc_join$bit \[dtc_taken$bit dtc_passed$bit\] dtc_stage$bit cs_gate_or\n"
         set node dtc_stage$bit
     }
-    set base [expr {max(1e-12, $zero - 7 * 3e-12)}]
+    set base [expr {max(1e-12, $zero + $ramp / 2 - 7 * 3e-12)}]
     append text "Adtc_base $node $output dtc_base\n"
     append text [format ".model dtc_base d_buffer rise_delay=%.4e fall_delay=%.4e\n" $base $base]
     return $text
@@ -398,7 +400,7 @@ proc coldstart::deck {name ratio osdi library parameters delays} {
     append text ".model cs_select_dac dac_bridge out_low=0 out_high=$vdd t_rise=30p t_fall=30p\n"
 
     append text "\n* DTC, its matched copy at the reset code, and the detector\n"
-    append text [coldstart::dtc REF_d refd [lmap bit {0 1 2 3 4 5 6} {string cat code $bit}] [dict get $delays dtc]]
+    append text [coldstart::dtc REF_d refd [lmap bit {0 1 2 3 4 5 6} {string cat code $bit}] [dict get $delays dtc] 100e-12]
     lassign [dict get $delays dtc] zero lsb
     set matched [expr {$zero + 64 * $lsb}]
     append text "Amatch edge_d edged cs_matched\n"
@@ -566,4 +568,15 @@ proc coldstart::delays {folder ratio} {
     set lsb [expr {([dict get $result dtc127] - [dict get $result dtc0]) / 127.0}]
     dict set result dtc [list [dict get $result dtc0] $lsb]
     return $result
+}
+
+# EDGE's delay from F's fall in the transistor window pass.  The model's
+# EDGE chain keeps its own delay, because its injection path is not fitted
+# either and the two set the untrimmed offset together.
+proc coldstart::tap {window} {
+    set edges [jitter::crossings $window EDGE rise]
+    if {[llength $edges] == 0} { error "EDGE never rose in the window pass" }
+    set edge [lindex $edges 0]
+    set fall [paths::last_before [jitter::crossings $window F fall] $edge]
+    return [expr {$edge - $fall}]
 }
