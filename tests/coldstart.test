@@ -86,4 +86,10 @@ test dtc-step {every code adds its LSBs} -body {
     list [chain_delay 1] [chain_delay 64] [chain_delay 127]
 } -result {132.0 321.0 510.0}
 
+# ------------------------------------------------------------------ summary
+
+set passed $tcltest::numTests(Passed)
+set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
