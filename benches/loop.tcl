@@ -11,9 +11,9 @@ source [file join $here lib paths.tcl]
 
 # No argument runs the settling and transistor runs side by side, as CI
 # does; "full" runs the whole transistor loop from preset codes to lock.
-# The other two modes are the side-by-side runs' own processes.
+# The other three modes are the side-by-side runs' own processes.
 set mode [expr {$argc > 0 ? [lindex $argv 0] : "both"}]
-if {$mode ni {both full settle transistor}} { error "unknown mode $mode" }
+if {$mode ni {both full settle model transistor}} { error "unknown mode $mode" }
 
 set corner  [spice::corner]
 set vdd     [spice::vdd]
@@ -39,10 +39,10 @@ set lock_last    93
 
 # transistor run
 set transistor_first  1
+set acquire_gears     {0 0 12 2 16 3}
+set settle_start      18
 set measured          8
-set settle_start      2
 set reference_step    100e-12
-set injection_gear    3
 set step_gear         1
 set band_cycles       6
 
@@ -224,7 +224,8 @@ proc slope {values} {
 # does, until the loop acts.  One run with the code held and injection off
 # gives the marked edges and the DTC delay, and the reference is then placed
 # so that cycle `first` sees the wanted phase error.  A second run at that
-# place removes the few picoseconds that the time steps move the ring by.
+# place removes the few picoseconds that the time steps move the ring by; a
+# run that injects from its first cycle has no use for it.
 proc placing_run {subfolder name band start preset first models} {
     global period
     set rises {}
@@ -236,7 +237,7 @@ proc placing_run {subfolder name band start preset first models} {
     return [list $wave $rises $stop]
 }
 
-proc place {subfolder band preset first wanted models} {
+proc place {subfolder band preset first wanted models {check 1}} {
     global period
     lassign [placing_run $subfolder place $band 2e-9 $preset $first $models] wave rises stop
 
@@ -257,6 +258,7 @@ proc place {subfolder band preset first wanted models} {
         }
     }
     if {$start eq {}} { error "the placing run holds no marked edge to place the reference on" }
+    if {!$check} { return [list $start $delay] }
 
     lassign [placing_run $subfolder check $band $start $preset $first $models] wave rises stop
     set error [phase_error $wave $rises $first]
@@ -501,8 +503,8 @@ proc settle_run {band fine ends lead lsb_hz edge} {
     set tries {}
     for {set run 0} {$run < 3} {incr run} {
         set models [dict create dco [format "%s fit=%.5f admit_lead=%.4f" $ring $fit $admit] div $div_model]
-        lassign [lindex [mdll::ring [file join $folder fit$run] [list [list $band 512]] 16 [expr {0.5 * $target}] \
-            [dict create models $models]] 0] model_centre model_lead
+        set model_lead [lindex [mdll::leads [file join $folder fit$run] [list [list $band 512]] \
+            [dict get $centres $band] [dict create models $models]] 0]
         lappend tries [list $admit $model_lead]
         if {abs($model_lead - $wanted) < 2e-12} break
         if {[llength $tries] == 1} {
@@ -523,13 +525,11 @@ proc settle_run {band fine ends lead lsb_hz edge} {
 
     # searched code of the model: one run at the transistor code, then secant steps
     set points {}
-    set leads [dict create]
     set code $fine
     for {set step 0} {$step < 4} {incr step} {
-        lassign [lindex [mdll::ring [file join $folder search] [list [list $band $code]] 32 [expr {0.9 * $target}] \
-            [dict create models $models]] 0] frequency model_lead
+        set frequency [lindex [mdll::frequencies [file join $folder search] [list [list $band $code]] 32 \
+            [expr {0.9 * $target}] [dict create models $models]] 0]
         lappend points [list $code $frequency]
-        dict set leads $code $model_lead
         if {abs($frequency - $target) / $target < 5e-5} break
         if {[llength $points] == 1} {
             set next [expr {round($code + ($target - $frequency) / ($target * $band_span / 1024))}]
@@ -547,33 +547,55 @@ proc settle_run {band fine ends lead lsb_hz edge} {
         list [lindex $point 0] [expr {abs([lindex $point 1] - $target)}] [lindex $point 1]}]] 0] code miss frequency
     spice::figure settle_preset_fine $code %d
     spice::figure settle_preset_mhz [expr {$frequency / 1e6}] %.3f
-    spice::figure settle_model_admit_lead_ps [expr {[dict get $leads $code] * 1e12}] %.1f
+    spice::figure settle_model_admit_lead_ps [expr {$model_lead / $code_scale * 1e12}] %.1f
     spice::figure settle_fit_minutes [minutes $started] %.1f
+
+    # The model's step run goes beside the settling run, in a process of its
+    # own.  Its response only feeds the comparison, so its failure is
+    # reported without failing the settling run.
+    global script
+    set channel [open [file join $folder models] w]
+    puts $channel $models
+    close $channel
+    file delete -force [file join $folder step_rc]
+    set command [list tclsh $script model [dict get $mdll::libraries logic] $band $code $lsb_hz]
+    exec sh -c "[join [lmap word $command {format '%s' $word}]] > '$folder/step_figures' 2> '$folder/step_errors'; echo \$? > '$folder/step_rc'" &
 
     lassign [lock_run settle_ [file join $folder closed] $band $code $models] wave start stop locked
     spice::figure settle_run_minutes [minutes $started] %.1f
 
-    # The model's response to the transistor run's phase step only feeds the
-    # comparison, so its failure is reported without failing the settling run.
-    if {[catch {step_run model_ [file join $folder step] $band $code $lsb_hz $models} message]} {
-        puts stderr "model step run failed: $message"
+    set rc [file join $folder step_rc]
+    while {![file exists $rc] || [file size $rc] == 0} { after 1000 }
+    set channel [open [file join $folder step_figures]]
+    puts -nonewline [read $channel]
+    close $channel
+    set channel [open $rc]
+    set status [string trim [read $channel]]
+    close $channel
+    if {$status ne "0"} {
+        set channel [open [file join $folder step_errors]]
+        puts stderr "model step run failed: [string trim [read $channel]]"
+        close $channel
     }
     return $locked
 }
 
 # ==================================================================== transistor run
 # Every block on transistors from the interpolated fine code, injection on
-# from the first cycle.  After the measured cycles injection goes off, the
-# reference steps and PLL mode must settle inside its limit-cycle band.  The
-# settling run's model takes the same schedule at its own code, and its
-# response is compared with this one.
+# from the first cycle.  The loop first acquires with the gears of the
+# sequencer's INJECT state, because an injected ring does not run at its
+# free-running code (ring memory moves it by up to 14 LSB at ff_cold), and
+# the code must hold only over the measured cycles.  After them injection
+# goes off, the reference steps and PLL mode must settle inside its
+# limit-cycle band.  The settling run's model takes the same schedule at its
+# own code, and its response is compared with this one.
 proc step_run {prefix subfolder band preset lsb_hz models} {
-    global period ratio target transistor_first measured settle_start reference_step injection_gear
+    global period ratio target transistor_first measured settle_start reference_step acquire_gears
     global kp band_cycles step_gear
     set started [clock milliseconds]
     file mkdir $subfolder
 
-    lassign [place $subfolder $band $preset $transistor_first 0.0 $models] start delay
+    lassign [place $subfolder $band $preset $transistor_first 0.0 $models 0] start delay
     spice::figure ${prefix}dtc_delay_ps [expr {$delay * 1e12}] %.1f
     spice::figure ${prefix}place_minutes [minutes $started] %.1f
 
@@ -598,7 +620,10 @@ proc step_run {prefix subfolder band preset lsb_hz models} {
     }
     set on  [quarter $start [expr {$transistor_first - 1}]]
     set off [quarter $start $measure_stop]
-    set controls [dict create gear [list $on $injection_gear $off $step_gear] inject [list $on 1 $off 0] \
+    set gears {}
+    foreach {k gear} $acquire_gears { lappend gears [quarter $start [expr {$transistor_first - 1 + $k}]] $gear }
+    lappend gears $off $step_gear
+    set controls [dict create gear $gears inject [list $on 1 $off 0] \
         load [list [quarter $start $transistor_first] 0]]
     set stop [expr {[lindex $rises end] + 2e-9}]
     set vectors {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(xtop.sel) v(CLKOUT) v(code) v(BB)
@@ -618,8 +643,12 @@ proc step_run {prefix subfolder band preset lsb_hz models} {
         if {$k < $measure_stop} { lappend codes [code_after $wave $rises $k] }
     }
     set measured_errors [lrange $errors $settle_start end]
+    set measured_codes [lrange $codes $settle_start end]
+    set acquired [lindex $measured_codes 0]
     set drift [slope $measured_errors]
-    set code_move [tcl::mathfunc::max {*}[lmap code $codes {expr {abs($code - $preset)}}]]
+    set code_move [tcl::mathfunc::max {*}[lmap code $measured_codes {expr {abs($code - $acquired)}}]]
+    spice::figure ${prefix}acquired_fine $acquired %d
+    spice::figure ${prefix}acquisition_code_shift [expr {$acquired - $preset}] %d
     set centre [expr {[tcl::mathop::+ {*}$measured_errors] / [llength $measured_errors]}]
     spice::figure ${prefix}phase_error_ps [expr {$centre * 1e12}] %.1f
     spice::figure ${prefix}drift_ps_per_cycle [expr {$drift * 1e12}] %.2f
@@ -689,6 +718,15 @@ if {$mode eq "settle"} {
     settle_run $band $fine $ends $lead $lsb_hz $edge
     exit 0
 }
+if {$mode eq "model"} {
+    lassign [lrange $argv 1 end] library band fine lsb_hz
+    set mdll::libraries [dict create logic $library]
+    set channel [open [file join [spice::dir] models]]
+    set models [string trim [read $channel]]
+    close $channel
+    step_run model_ [file join [spice::dir] step] $band $fine $lsb_hz $models
+    exit 0
+}
 if {$mode eq "transistor"} {
     lassign [lrange $argv 1 end] library band fine lsb_hz dtc_code
     set mdll::libraries [dict create logic $library]
@@ -728,25 +766,49 @@ if {$mode eq "full"} {
 }
 
 # ------------------------------------------------------------------ fine code of the transistor run
-# Two runs with the loop's loads bracket N f_ref, widening until they do,
-# and the code is interpolated between them.
+# The search's 32-cycle runs with the loop's loads bracket N f_ref where they
+# can.  A missing side comes from a run 4 codes beyond the nearest point,
+# widening until it brackets, and the code is interpolated.  The admission
+# run for the lead goes with the first of them, at the searched code.
+set below {}
+set above {}
+foreach point [lsort -real -index 1 [lrange [dict get $mdll::found points] 2 end]] {
+    lassign $point code frequency
+    if {$frequency <= $target} { set below $point }
+    if {$frequency >= $target && $above eq {}} { set above $point }
+}
+set bracket [file join $folder bracket]
+set lead {}
 set width 4
-for {set attempt 0} {$attempt < 4} {incr attempt} {
-    set low  [expr {max(0, $fine - $width)}]
-    set high [expr {min(1023, $fine + $width)}]
-    lassign [mdll::ring [file join $folder bracket] [list [list $band $low] [list $band $high]] 32 [expr {0.9 * $target}]] \
-        low_result high_result
-    lassign $low_result low_hz low_lead
-    lassign $high_result high_hz high_lead
-    if {$low_hz <= $target && $high_hz >= $target} break
-    if {$low == 0 && $high == 1023} break
-    set width [expr {$width * 4}]
+for {set attempt 0} {$attempt < 5 && ($below eq {} || $above eq {} || $lead eq {})} {incr attempt} {
+    set decks {}
+    set side {}
+    if {$below eq {} || $above eq {}} {
+        set side [expr {$below eq {} ? -1 : 1}]
+        set from [expr {$side < 0 ? [lindex $above 0] : [lindex $below 0]}]
+        if {$from eq {}} { set from $fine }
+        set code [expr {min(1023, max(0, $from + $side * $width))}]
+        lappend decks [list $bracket band${band}_fine$code [mdll::frequency_deck $band $code 32 [expr {0.9 * $target}]]]
+        set width [expr {$width * 4}]
+    }
+    if {$lead eq {}} {
+        lappend decks [list $bracket admit${band}_fine$fine [mdll::admission_deck $band $fine [expr {0.9 * $target}]]]
+    }
+    set logs [spice::batch $decks]
+    if {$side ne {}} {
+        set values [spice::values [lindex $logs 0]]
+        set frequency [expr {32 / ([spice::value $values final] - [spice::value $values first])}]
+        if {$frequency <= $target} { set below [list $code $frequency] }
+        if {$frequency >= $target && ($above eq {} || $frequency < [lindex $above 1])} { set above [list $code $frequency] }
+    }
+    if {$lead eq {}} { set lead [mdll::admission [file join $bracket admit${band}_fine$fine.txt] $target] }
 }
-if {$low_hz > $target || $high_hz < $target} {
-    error [format "band %d does not bracket %.1f MHz between codes %d and %d" $band [expr {$target / 1e6}] $low $high]
+if {$below eq {} || $above eq {}} {
+    error [format "band %d has no fine code on each side of %.1f MHz" $band [expr {$target / 1e6}]]
 }
-set interpolated [expr {round($low + ($target - $low_hz) * ($high - $low) / ($high_hz - $low_hz))}]
-set lead [expr {$low_lead + ($high_lead - $low_lead) * ($interpolated - $low) / double($high - $low)}]
+lassign $below low low_hz
+lassign $above high high_hz
+set interpolated [expr {$high == $low ? $low : round($low + ($target - $low_hz) * ($high - $low) / ($high_hz - $low_hz))}]
 spice::figure transistor_bracket_low_mhz [expr {$low_hz / 1e6}] %.3f
 spice::figure transistor_bracket_high_mhz [expr {$high_hz / 1e6}] %.3f
 spice::figure transistor_preset_fine $interpolated %d

@@ -8,6 +8,7 @@
 
 .func level(x, supply) {0.5*(1 + tanh(12*(x/supply - 0.5)))}
 .func either(a, b) {a + b - a*b}
+.func ramp(error, rate) {rate*tanh(error/(rate*60p))}
 
 * ------------------------------------------------------------------ ring DCO
 * f = fband(B) * (1 + span*(F - 512)/1024), fband from 1/(period_top + (31 - B)*period_step)
@@ -38,16 +39,22 @@ Bup     up     VSS    V = either((1 - level(v(SEL,VSS),v(VDD,VSS)))*(1 - level(v
 Bdown   down   VSS    V = either(level(v(F,VSS),v(VDD,VSS))*level(v(SELB,VSS),v(VDD,VSS)),
 +                         level(v(SEL,VSS),v(VDD,VSS))*either(level(v(REFB,VSS),v(VDD,VSS)),
 +                         level(v(ADMIT,VSS),v(VDD,VSS))*level(v(F,VSS),v(VDD,VSS))))
-Bmux    VSS    CK     I = 200f*(v(up,VSS)*(v(VDD,VSS) - v(CK,VSS)) - v(down,VSS)*v(CK,VSS))/(v(tau,VSS)*1n)
+* The stages slew at a fixed rate from rail to rail, so each edge takes
+* 0.693 tau to mid-swing and every swing ends well before the next edge.  An
+* RC stage that never reaches its rail remembers a held edge in the periods
+* after it, which the transistor ring does not.
+Brate   rate   VSS    V = v(VDD,VSS)/(1.386*v(tau,VSS)*1n)*1p
+Bmux    VSS    CK     I = 200f*(v(up,VSS)*ramp(v(VDD,VSS) - v(CK,VSS), v(rate,VSS)/1p)
++                         - v(down,VSS)*ramp(v(CK,VSS), v(rate,VSS)/1p))
 Cck     CK     VSS    200f
 
 * starved stages and the ADMIT replica
-Bstage2 VSS    CKN    I = 200f*(v(VDD,VSS)*(1 - level(v(CK,VSS),v(VDD,VSS))) - v(CKN,VSS))/(v(tau,VSS)*1n)
+Bstage2 VSS    CKN    I = 200f*ramp(v(VDD,VSS)*(1 - level(v(CK,VSS),v(VDD,VSS))) - v(CKN,VSS), v(rate,VSS)/1p)
 Cckn    CKN    VSS    200f
-Bstage3 VSS    F      I = 200f*(v(VDD,VSS)*(1 - level(v(CKN,VSS),v(VDD,VSS))) - v(F,VSS))/(v(tau,VSS)*1n)
+Bstage3 VSS    F      I = 200f*ramp(v(VDD,VSS)*(1 - level(v(CKN,VSS),v(VDD,VSS))) - v(F,VSS), v(rate,VSS)/1p)
 Cf      F      VSS    200f
-Badmit  VSS    ADMIT  I = 200f*(v(VDD,VSS)*either(1 - level(v(CKN,VSS),v(VDD,VSS)), level(v(late,VSS),v(VDD,VSS)))
-+                         - v(ADMIT,VSS))/(admit_lead*v(tau,VSS)*1n)
+Badmit  VSS    ADMIT  I = 200f*ramp(v(VDD,VSS)*either(1 - level(v(CKN,VSS),v(VDD,VSS)), level(v(late,VSS),v(VDD,VSS)))
++                         - v(ADMIT,VSS), v(rate,VSS)/(admit_lead*1p))
 Cadmit  ADMIT  VSS    200f
 
 * time-out: late charges slowly while CK is low and resets at once on its

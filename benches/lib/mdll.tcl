@@ -187,12 +187,11 @@ proc mdll::models {} {
 }
 
 # ------------------------------------------------------------------ frequency runs
-proc mdll::frequency_deck {band fine cycles slowest {extra {}}} {
+proc mdll::frequency_deck {band fine cycles slowest {extra {}} {settle 6}} {
     set vdd [spice::vdd]
     set options [dict merge [dict create band $band fine $fine dtc 64 inj_en 0 reference "Vreference refsource 0 0"] $extra]
     set text "* DCO code search, band $band fine $fine\n"
     append text [mdll::core $options]
-    set settle 6
     set last [expr {$settle + $cycles}]
     set stop [expr {($last + 1) / $slowest}]
     append text "\n.options method=trap\n"
@@ -228,6 +227,20 @@ proc mdll::ring {folder codes {cycles 16} {slowest 250e6} {extra {}}} {
     return $result
 }
 
+# Admission leads alone, for each {band fine} code near frequency.
+proc mdll::leads {folder codes frequency {extra {}}} {
+    set decks {}
+    foreach code $codes {
+        lassign $code band fine
+        lappend decks [list $folder admit${band}_fine$fine [mdll::admission_deck $band $fine [expr {0.9 * $frequency}] $extra]]
+    }
+    spice::batch $decks
+    return [lmap code $codes {
+        lassign $code band fine
+        mdll::admission [file join $folder admit${band}_fine$fine.txt] $frequency
+    }]
+}
+
 # With the reference held high, every window admits CK's rise as soon as
 # ADMIT opens, so that rise against the ring's preceding edges is the
 # earliest capture, which is what the model's ADMIT stage is fitted to.  The
@@ -240,7 +253,7 @@ proc mdll::admission_deck {band fine slowest {extra {}}} {
         reference "Vreference refsource 0 $vdd"] $extra]
     set text "* admission lead, band $band fine $fine\n"
     append text [mdll::core $options]
-    set stop [expr {(8 + 4 * $ratio) / $slowest}]
+    set stop [expr {(8 + 3 * $ratio) / $slowest}]
     append text "\n.options method=trap\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
     append text "save v(xtop.ck) v(xtop.sel)\n"
@@ -273,11 +286,11 @@ proc mdll::admission {path frequency} {
 }
 
 # Below 250 MHz no band is of use, which bounds the runs.
-proc mdll::frequencies {folder codes {cycles 16} {slowest 250e6}} {
+proc mdll::frequencies {folder codes {cycles 16} {slowest 250e6} {extra {}}} {
     set decks {}
     foreach code $codes {
         lassign $code band fine
-        lappend decks [list $folder band${band}_fine$fine [mdll::frequency_deck $band $fine $cycles $slowest]]
+        lappend decks [list $folder band${band}_fine$fine [mdll::frequency_deck $band $fine $cycles $slowest $extra]]
     }
     set result {}
     foreach log [spice::batch $decks] code $codes {
@@ -289,33 +302,57 @@ proc mdll::frequencies {folder codes {cycles 16} {slowest 250e6}} {
     return $result
 }
 
-# Five bands at mid code first, with the band found from the ring period,
-# which a capacitor bank makes nearly linear in the band code.  Then the ends
-# of the nearest bands, and secant steps on the fine code.  Returns band,
-# fine, the frequency found and the band's mean LSB in Hz.
-proc mdll::search {folder target} {
-    set probes {0 8 16 24 31}
-    set frequencies [mdll::frequencies $folder [lmap band $probes {list $band 512}]]
-    set periods [lmap frequency $frequencies {expr {1.0 / $frequency}}]
-    set guess 31
-    for {set i 0} {$i < 4} {incr i} {
-        set period_a [lindex $periods $i]
-        set period_b [lindex $periods [expr {$i + 1}]]
-        if {1.0 / $target <= $period_a && 1.0 / $target >= $period_b} {
-            set band_a [lindex $probes $i]
-            set band_b [lindex $probes [expr {$i + 1}]]
-            set guess [expr {round($band_a + (1.0 / $target - $period_a) * ($band_b - $band_a) / ($period_b - $period_a))}]
-            break
+# Frequencies of {band fine slowest} runs, each long enough for its own
+# slowest frequency.  A run that ends before its last counted edge is made
+# again at twice the length.
+proc mdll::frequencies_each {folder runs settle cycles} {
+    set result [lmap run $runs {list}]
+    set todo {}
+    for {set index 0} {$index < [llength $runs]} {incr index} { lappend todo $index }
+    for {set attempt 0} {$attempt < 2 && [llength $todo] > 0} {incr attempt} {
+        set decks {}
+        foreach index $todo {
+            lassign [lindex $runs $index] band fine slowest
+            set slowest [expr {$slowest / (1 << $attempt)}]
+            lappend decks [list $folder band${band}_fine$fine [mdll::frequency_deck $band $fine $cycles $slowest {} $settle]]
         }
+        set again {}
+        foreach log [spice::batch $decks] index $todo {
+            set values [spice::values $log]
+            if {![dict exists $values first] || ![dict exists $values final]} {
+                lappend again $index
+                continue
+            }
+            set span [expr {[spice::value $values final] - [spice::value $values first]}]
+            if {$span <= 0} { error "no oscillation at band/fine [lrange [lindex $runs $index] 0 1]" }
+            lset result $index [expr {$cycles / $span}]
+        }
+        set todo $again
     }
-    if {1.0 / $target > [lindex $periods 0]} { set guess 0 }
+    if {[llength $todo] > 0} { error "the ring gave too few cycles at [lmap index $todo {lrange [lindex $runs $index] 0 1}]" }
+    return $result
+}
 
-    # ends of the nearest bands; the one with the target nearest its middle wins
-    set bands [lsort -integer -unique [lmap band [list [expr {$guess - 1}] $guess [expr {$guess + 1}]] {
-        expr {min(31, max(0, $band))}}]]
+# Two bands at mid code first, with the band found from the ring period,
+# which a capacitor bank makes nearly linear in the band code.  Then the ends
+# of the two bands on either side of that estimate, and two 32-cycle runs
+# six codes either side of the line between the ends, which bracket the
+# target unless the fine curve bends more than that.  Returns band, fine, the
+# frequency found and the band's mean LSB in Hz.
+proc mdll::search {folder target} {
+    set probes {{12 512 280e6} {28 512 650e6}}
+    lassign [mdll::frequencies_each $folder $probes 4 8] low high
+    lassign [lmap probe $probes {lindex $probe 0}] band_a band_b
+    set period_a [expr {1.0 / $low}]
+    set period_b [expr {1.0 / $high}]
+    set estimate [expr {$band_a + (1.0 / $target - $period_a) * ($band_b - $band_a) / ($period_b - $period_a)}]
+    set lower [expr {min(30, max(0, int(floor($estimate))))}]
+    set bands [list $lower [expr {$lower + 1}]]
+
+    # the band with the target nearest its middle wins
     set codes {}
-    foreach band $bands { lappend codes [list $band 0] [list $band 1023] }
-    set ends [mdll::frequencies $folder $codes 16 [expr {0.5 * $target}]]
+    foreach band $bands { lappend codes [list $band 0 [expr {0.7 * $target}]] [list $band 1023 [expr {0.7 * $target}]] }
+    set ends [mdll::frequencies_each $folder $codes 4 12]
     set best {}
     foreach band $bands {bottom top} $ends {
         if {$target < $bottom || $target > $top} continue
@@ -328,20 +365,35 @@ proc mdll::search {folder target} {
     lassign $best margin band bottom top
 
     set points [list [list 0 $bottom] [list 1023 $top]]
-    for {set step 0} {$step < 3} {incr step} {
+    set fine [expr {round(1023 * ($target - $bottom) / ($top - $bottom))}]
+    set fine [expr {min(1023, max(0, $fine))}]
+    set codes [list [expr {max(0, $fine - 6)}] [expr {min(1023, $fine + 6)}]]
+    for {set round 0} {$round < 3} {incr round} {
+        set frequencies [mdll::frequencies $folder [lmap code $codes {list $band $code}] 32 [expr {0.9 * $target}]]
+        foreach code $codes frequency $frequencies { lappend points [list $code $frequency] }
+        set measured [lsort -real -index 1 [lrange $points 2 end]]
+        set below [lsearch -inline -real -index 1 -bisect $measured $target]
+        set above [lindex $measured [expr {[lsearch -real -index 1 -bisect $measured $target] + 1}]]
+        if {$below ne {} && $above ne {}} break
+        # both on one side: the next pair goes past the target by the local slope
         lassign [lindex $points end-1] code_a frequency_a
         lassign [lindex $points end] code_b frequency_b
-        set fine [expr {round($code_a + ($target - $frequency_a) * ($code_b - $code_a) / ($frequency_b - $frequency_a))}]
-        set fine [expr {min(1023, max(0, $fine))}]
-        if {$fine in [lmap point $points {lindex $point 0}]} { break }
-        set frequency [lindex [mdll::frequencies $folder [list [list $band $fine]] 32 [expr {0.9 * $target}]] 0]
-        lappend points [list $fine $frequency]
-        if {abs($frequency - $target) / $target < 5e-5} { break }
+        set slope [expr {$frequency_b == $frequency_a ? ($top - $bottom) / 1023.0 : ($frequency_b - $frequency_a) / double($code_b - $code_a)}]
+        set next [expr {round($code_b + ($target - $frequency_b) / $slope)}]
+        set step [expr {$next > $code_b ? 6 : -6}]
+        set codes [list [expr {min(1023, max(0, $next))}] [expr {min(1023, max(0, $next + $step))}]]
     }
-    set nearest [lindex [lsort -real -index 1 [lmap point $points {
-        list [lindex $point 0] [expr {abs([lindex $point 1] - $target)}] [lindex $point 1]}]] 0]
+    if {$below ne {} && $above ne {}} {
+        lassign $below code_a frequency_a
+        lassign $above code_b frequency_b
+        set fine [expr {$code_a == $code_b ? $code_a : round($code_a + ($target - $frequency_a) * ($code_b - $code_a) / ($frequency_b - $frequency_a))}]
+        set frequency [expr {$code_a == $code_b ? $frequency_a : $frequency_a + ($fine - $code_a) * ($frequency_b - $frequency_a) / ($code_b - $code_a)}]
+    } else {
+        lassign [lindex [lsort -real -index 1 [lmap point [lrange $points 2 end] {
+            list [lindex $point 0] [expr {abs([lindex $point 1] - $target)}] [lindex $point 1]}]] 0] fine miss frequency
+    }
     variable found
     set found [dict create band $band points $points ends [dict create]]
     foreach candidate $bands {low high} $ends { dict set found ends $candidate [list $low $high] }
-    return [list $band [lindex $nearest 0] [lindex $nearest 2] [expr {($top - $bottom) / 1023.0}]]
+    return [list $band $fine $frequency [expr {($top - $bottom) / 1023.0}]]
 }
