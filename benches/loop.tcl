@@ -39,12 +39,13 @@ set lock_last    93
 
 # transistor run
 set transistor_first  1
-set acquire_gears     {0 0 12 2 16 3}
-set settle_start      18
+set acquire_gears     {0 0 11 2 14 3}
+set settle_start      16
 set measured          8
 set reference_step    100e-12
 set step_gear         1
 set band_cycles       6
+set release_cycles    8
 
 # DTC code of the loop's decks: the reset code, or in the transistor run the
 # code that the paths measurement gives.  The settling and full runs start at
@@ -591,7 +592,7 @@ proc settle_run {band fine ends lead lsb_hz edge} {
 # own code, and its response is compared with this one.
 proc step_run {prefix subfolder band preset lsb_hz models} {
     global period ratio target transistor_first measured settle_start reference_step acquire_gears
-    global kp band_cycles step_gear
+    global kp band_cycles step_gear release_cycles
     set started [clock milliseconds]
     file mkdir $subfolder
 
@@ -601,13 +602,15 @@ proc step_run {prefix subfolder band preset lsb_hz models} {
 
     # PLL cycles the proportional path needs for the step, with four more for
     # the latency and the frequency left over from injection, then the band
-    # held.  The bang-bang limit cycle swings about twice the proportional
-    # step a cycle.
+    # held.  The free-running ring wants a code up to 10 LSB from the one that
+    # held injection, which the integral path slews at half an LSB a cycle,
+    # so release_cycles more.  The bang-bang limit cycle swings about twice
+    # the proportional step a cycle.
     set phase_lsb [expr {$lsb_hz / $target * $period}]
     set proportional [expr {($kp >> $step_gear) * $phase_lsb}]
     set correction [expr {int(ceil($reference_step / $proportional)) + 4}]
     set band_half [expr {2 * $proportional + 5e-12}]
-    set step_cycles [expr {$correction + $band_cycles + 1}]
+    set step_cycles [expr {$correction + $band_cycles + $release_cycles + 1}]
     set measure_start [expr {$transistor_first + $settle_start}]
     set measure_stop  [expr {$measure_start + $measured}]
     set last [expr {$measure_stop + $step_cycles}]
