@@ -33,9 +33,9 @@ set lock_first   2
 set pll_gears    {0 0 12 1}
 set single_at    20
 set inject_at    26
-set mdll_gears   {25 0 53 2 59 3}
+set mdll_gears   {25 0 36 2 39 3}
 set hold         32
-set lock_last    93
+set lock_last    73
 
 # transistor run
 set transistor_first  1
