@@ -89,15 +89,35 @@ the natural rise, as the transistor DCO's does, and its REFB is the NAND of REF 
 cell. A first try without the NAND let a reference held high raise CK in every cycle, and the
 settling run stopped on an admission lead outside half a period (loop bench, ff_cold).
 
-**The transistor run's code crept at ff_cold (open).** At ff_cold the ring held injection (drift
+**The transistor run's code crept at ff_cold.** At ff_cold the ring held injection (drift
 0.31 ps a cycle) but the integral path moved the code 2 LSB over the eight measured cycles, against
 1 LSB (CI sign-off run, loop bench, ff_cold). With injection on, the ring's edges after each
 injected one ran 22.5 ps a reference period ahead of the reference, so the code that two
-free-running runs put at 800 MHz is about 7 LSB off the one that holds injection. Two more runs
-with injection on and the integral path stopped, a few LSB either side, were tried for the code,
-but their injected offset moved only 0.74 ps a code at tt, so the interpolation sent tt's code
-12 LSB low and PLL mode could not settle after the step (loop bench, tt). The transistor run takes
-its code from the frequency runs again.
+free-running runs put at 800 MHz is off the one that holds injection. Two more runs with injection
+on and the integral path stopped, a few LSB either side, were tried for the code, but their
+injected offset moved only 0.74 ps a code at tt, so the interpolation sent tt's code 12 LSB low
+and PLL mode could not settle after the step (loop bench, tt). The transistor run now acquires as
+the sequencer's INJECT state does, with gear 0 for 11 cycles, gear 2 for 3 and gear 3 for 2, and
+the code must hold within 1 LSB over the eight measured cycles that follow. The acquired code lies
+-9, -2 and +8 LSB from the free-running one at ff_cold, tt and ss_hot, and at ff_cold the run
+locks with -7.1 ps of phase error and a -18.7 ps offset (loop bench, ff_cold).
+
+**PLL mode did not settle after injection at ss_hot.** With injection off, the free-running ring
+wanted a code 10 LSB below the one that held injection at ss_hot, and at half an LSB a cycle the
+integral path was still slewing when the run ended, so the step never settled inside its 53 ps
+band (loop bench, ss_hot). The run now has eight more PLL cycles after the step.
+
+**The behavioural ring remembered held edges.** In the settling run at ff_cold the phase error
+alternated between +77 and -48 ps from one reference cycle to the next while the fine code stood
+still, so the run missed lock (CI sign-off run, loop bench, ff_cold). The model's stages were RC
+sections that never reached their rails, so an edge held by the window started the next swing from
+further away, and the period after a time-out 166 ps late came out 84 ps long (model deck,
+ff_cold). With a late injection lengthening the next periods and an early one shortening them, the
+injected offset came back with the opposite sign each cycle. The stages now slew at a fixed rate
+from rail to rail, with a 60 ps tail. The period after a time-out 139 ps late is then 6 ps long,
+and the one after a capture 102 ps early 30 ps short (model deck, ff_cold), against 84 and 82 ps
+with the RC stages. The settling run then locks at ff_cold with 8.4 ps of largest phase error (loop bench,
+ff_cold). The model costs about 13% more CPU for the same run.
 
 **The untrimmed offset moves with the ratio (open).** The paths bench gives -121 to -171 ps at
 N = 8 against -12 to +18 ps at N = 16 at ff_cold over ten mismatch samples, while the DTC reaches
@@ -451,3 +471,11 @@ summed CPU of its own decks (`spice_cpu_s`).
 early sweep at N = 16 after 6 steps of 25 ps and lost the 42.90% pulse at ff_cold, which comes
 from a reference high before SEL's rise 200 ps early (capture bench, ff_cold). The sweep goes 8
 steps early.
+
+**The loop bench spent its first ten minutes on the code search.** Five probe bands ran for 92 ns
+each, sized for the slowest band, then six band ends and three secant steps in turn, and each
+candidate code of the bracket had its own admission run (CI sign-off run, loop bench, 9.4 to
+12.7 minutes). The search now probes two bands for runs sized to each, measures the ends of the
+two bands either side of the estimate, and brackets the target with two 32-cycle runs six codes
+either side of the line between the ends. One admission run follows at the code found. The search
+takes 2.3 to 2.9 minutes (loop bench, three corners).
