@@ -38,8 +38,8 @@ run that covers it and whether that test exists in the project yet.
      - high
      - The latch is set after CK's fall while F is high, and the reference is
        admitted only from ADMIT, a stage-3 replica one gate early.
-     - glitch bench, reference stepped across the window in 25 ps steps at
-       N = 8 and 16, every corner
+     - capture bench, reference stepped across the window at N = 8 and 16,
+       every corner; glitch bench, reference held high from each phase
      - yes, in CI
    * - R3
      - The bands missed 400 MHz at ff_cold once the MIM corner and layout
@@ -237,7 +237,7 @@ fix now in the plan.
      - high
      - Capture from 0.04 T early to 0.2 T late at least, slope 1 ± 0.1,
        ADMIT sharp and ahead, the reference path to CK about as fast as F's.
-     - glitch bench: capture_early_pct, capture_late_pct and the slope at
+     - capture bench: capture_early_pct, capture_late_pct and the slope at
        N = 8 and 16, every corner, held by project rows
      - yes, in CI
    * - F2
@@ -264,10 +264,11 @@ fix now in the plan.
      - The glitch row and the rows edge_count, divider_range and
        detector_sign were judged only by make targets that CI never ran.
      - medium
-     - The glitch and divider benches run in CI at three corners.
+     - The glitch, capture and divider benches run in CI at three
+       corners.
      - every row and project row in the CI's signoff run
-     - glitch and divider benches in CI; detector_sign still a make
-       target
+     - glitch, capture and divider benches in CI; detector_sign still a
+       make target
    * - F5
      - The top band reaches 1141 MHz at ss_hot on the schematic, short of
        the 880 MHz asked of the extracted DCO at the worst extraction ratio.
@@ -284,8 +285,8 @@ fix now in the plan.
      - ADMIT 0.07 to 0.08 T ahead with an edge of 0.02 T or less, from
        starved stages that scale with T; CK's natural low phase 0.49 T or
        more; a time-out of 0.25 T or more.
-     - dco bench ck_low_pct and admit_lead_pct at N = 8 and 16; glitch bench
-       capture ends and min_pulse_pct
+     - dco bench ck_low_pct and admit_lead_pct at N = 8 and 16; capture
+       bench capture ends; glitch and capture benches min_pulse_pct
      - yes, in CI
    * - F7
      - A transistor run started from the behavioural ring's codes carries
@@ -293,8 +294,11 @@ fix now in the plan.
      - high
      - The transistor run takes its fine code from two transistor DCO runs
        with the loop's loads, and fails if the phase drifts more than 4 ps a
-       cycle or the code moves more than 1 LSB before its step.
-     - loop bench transistor run, both checks printed
+       cycle or the code moves more than 1 LSB before its step. Because an
+       injected ring holds at a code up to 10 LSB from its free-running one,
+       the run first acquires with the INJECT state's gears.
+     - loop bench transistor run, both checks and the acquired code shift
+       printed
      - yes, in CI
    * - F8
      - Twelve transistor cycles could not hold both a settled phase step and
@@ -302,8 +306,9 @@ fix now in the plan.
      - high
      - The transistor run measures with injection on once the code holds,
        then steps the reference with injection off and runs until the phase
-       settles, failing if the run ends first.
-     - loop bench transistor run, cycles used printed
+       settles, failing if the run ends first. It has eight more PLL cycles
+       for the release to the free-running code.
+     - loop bench transistor run, cycles used printed (49 a corner)
      - yes, in CI
    * - F9
      - Blocks clocked on the reference's rise could read BB while it
