@@ -432,59 +432,11 @@ proc coldstart::deck {name ratio osdi library parameters delays} {
 }
 
 # ------------------------------------------------------------------ runs
-# Decks side by side as spice::batch runs them.  A run stopped at its
-# relock reports the pause, and a measurement that found no crossing
-# reports an error line.  Neither is taken as a failure, because the
-# figures are read from the log and a missing one is reported there.
+# A run stopped at its relock reports the pause, and a measurement that found
+# no crossing reports an error line.  Neither is taken as a failure, because
+# the figures are read from the log and a missing one is reported there.
 proc coldstart::batch {decks} {
-    set pending {}
-    foreach deck $decks {
-        lassign $deck folder name text
-        lappend pending [list [spice::write $folder $name $text] $folder $name]
-    }
-    set running {}
-    set logs [dict create]
-    set index 0
-    while {$index < [llength $pending] || [llength $running] > 0} {
-        while {$index < [llength $pending] && [llength $running] < [spice::jobs]} {
-            lassign [lindex $pending $index] path folder name
-            foreach suffix {rc log cpu} { file delete -force [file join $folder $name.$suffix] }
-            exec sh -c "cd '$folder' && ngspice -b '$name.sp' > '$name.log' 2>&1; echo \$? > '$name.rc'; times > '$name.cpu'" &
-            lappend running [list $index $folder $name]
-            incr index
-        }
-        after 200
-        set still {}
-        foreach entry $running {
-            lassign $entry slot folder name
-            set cpu [file join $folder $name.cpu]
-            if {[file exists $cpu] && [file size $cpu] > 0} {
-                dict set logs $slot [coldstart::finish $folder $name]
-            } else {
-                lappend still $entry
-            }
-        }
-        set running $still
-    }
-    return [lmap slot [lsort -integer [dict keys $logs]] {dict get $logs $slot}]
-}
-
-proc coldstart::finish {folder name} {
-    set channel [open [file join $folder $name.rc]]
-    set rc [string trim [read $channel]]
-    close $channel
-    set channel [open [file join $folder $name.log]]
-    set log [read $channel]
-    close $channel
-    if {$rc ne "0"} { error "ngspice failed on $folder/$name.sp (exit $rc)" }
-    foreach line [split $log \n] {
-        if {[regexp {^Error: measure} $line] || [regexp {doAnalyses: pause requested} $line]} continue
-        if {[regexp -nocase {^\s*(error|fatal)\y} $line] || [regexp {doAnalyses: } $line]
-            || [regexp -nocase {timestep too small} $line]} {
-            error "ngspice error in $folder/$name.sp: $line"
-        }
-    }
-    return $log
+    return [spice::batch $decks {{^Error: measure} {doAnalyses: pause requested}}]
 }
 
 # ------------------------------------------------------------------ block delays

@@ -69,8 +69,9 @@ proc spice::write {folder name text} {
 
 # Runs every deck of the list {folder name text} side by side, at most
 # [spice::jobs] at once, and returns the logs in the same order.  Any ngspice
-# error fails the whole batch.
-proc spice::batch {decks} {
+# error fails the whole batch, except lines that match one of the tolerated
+# patterns.
+proc spice::batch {decks {tolerated {}}} {
     set pending {}
     foreach deck $decks {
         lassign $deck folder name text
@@ -96,7 +97,7 @@ proc spice::batch {decks} {
             set rc [file join $folder $name.rc]
             set cpu [file join $folder $name.cpu]
             if {[file exists $rc] && [file size $rc] > 0 && [file exists $cpu] && [file size $cpu] > 0} {
-                dict set logs $slot [spice::finish $folder $name]
+                dict set logs $slot [spice::finish $folder $name $tolerated]
             } else {
                 lappend still $entry
             }
@@ -114,7 +115,14 @@ proc spice::run {folder name text} {
     return [lindex [spice::batch [list [list $folder $name $text]]] 0]
 }
 
-proc spice::finish {folder name} {
+proc spice::tolerated {line patterns} {
+    foreach pattern $patterns {
+        if {[regexp $pattern $line]} { return 1 }
+    }
+    return 0
+}
+
+proc spice::finish {folder name {tolerated {}}} {
     set channel [open [file join $folder $name.rc]]
     set rc [string trim [read $channel]]
     close $channel
@@ -125,6 +133,7 @@ proc spice::finish {folder name} {
         error "ngspice failed on $folder/$name.sp (exit $rc)"
     }
     foreach line [split $log \n] {
+        if {[spice::tolerated $line $tolerated]} continue
         if {[regexp -nocase {^\s*(error|fatal)\y} $line] || [regexp {doAnalyses: } $line]
             || [regexp -nocase {timestep too small} $line]} {
             error "ngspice error in $folder/$name.sp: $line"

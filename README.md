@@ -88,14 +88,14 @@ Python 3 with numpy for the jitter budget, and gnuplot for the plots. Two comman
 
 ```
 make lock    # the whole loop on transistors from preset codes at tt, printing its figures
-make test    # the loop filter testbench, the measurement tests and the jitter budget's tests
+make test    # the loop filter testbench, the measurement and cold-start tests and the jitter budget's tests
 ```
 
 `make plots` redraws `doc/plots/dco_tuning_tt.png` from the dco bench at tt,
-`doc/plots/capture_tt.png` from the glitch bench at tt and `doc/plots/lock_tt.png` from make lock.
+`doc/plots/capture_tt.png` from the capture bench at tt and `doc/plots/lock_tt.png` from make lock.
 `make signoff` runs the whole sign-off, `make logic` the logic bench, and `make dco-tt` (any of
-`dco div glitch loop model paths detector lock` and `tt ss_hot ff_cold`) runs one bench at one
-corner. The dco, div, glitch, paths, model, loop and logic benches run in CI; `make lock` and the
+`dco div glitch capture loop model paths detector lock` and `tt ss_hot ff_cold`) runs one bench at one
+corner. The dco, div, glitch, capture, paths, model, loop and logic benches run in CI; `make lock` and the
 detector bench take longer and run from `benches/long.toml`. CI runs `.ci/run`, which installs what
 is missing, runs the tests and `signoff run`, and prints the open items.
 

@@ -151,72 +151,82 @@ loads and no layout, at each corner.
 
 ### 6.1 Ring DCO
 
-The dco bench runs crisp_dco with crisp_bias on transistors. A code step is 64 or 512 LSB about code
-512 in the band holding 800 MHz, up and down at two ring phases, and its settling time is the slowest
-case, read where the cycle-by-cycle frequency enters 10% of the step for good. The window phases are
-taken at fine code 512 in the bands holding 400 and 800 MHz. The results are listed below.
+The dco bench runs crisp_dco with crisp_bias on transistors. Each job runs its transients in one
+ngspice session, switching the codes between runs, and the band ends are measured in chains of
+adjacent bands switched on the band lines, one counted cycle a code after a warm-up of at least four
+cycles and 5.5 ns, with one or two cycles skipped after each band switch. Its frequencies are good
+to about 0.05% (0.09% at ff_cold). A code step is 64 or 512 LSB about code 512 in the band holding
+800 MHz, up and down at two ring phases, and its settling time is the slowest case, read where the
+cycle-by-cycle frequency enters 10% of the step for good. The window phases are taken at fine code
+512 in the bands holding 400 and 800 MHz. The results are listed below.
 
 | figure                                   | tt | ss_hot | ff_cold |
 |------------------------------------------|----|--------|---------|
-| lowest band at fine code 0 (MHz)         | 233.1 | 229.0 | 268.3 |
-| highest band at fine code 1023 (MHz)     | 1135 | 1119 | 1181 |
-| least overlap of adjacent bands (%)      | 51.7 | 43.4 | 55.9 |
-| largest band step over the fine span     | 0.53 | 0.59 | 0.49 |
-| band holding 800 MHz                     | 28 | 27 | 27 |
-| fine LSB at 800 MHz (kHz)                | 145.5 | 123.2 | 141.2 |
-| ring power at 800 MHz (mW)               | 3.17 | 3.24 | 3.38 |
-| fine code step settling to 10% (ns)      | 1.50 | 2.34 | 1.44 |
-| smallest step across a carry (LSB)       | 1.01 | 0.97 | 0.99 |
-| CK natural low phase, N = 8 (%)          | 51.8 | 51.1 | 53.2 |
-| CK natural low phase, N = 16 (%)         | 50.2 | 51.5 | 51.2 |
-| ADMIT's fall ahead of F's, N = 8 (% of T)  | -3.14 | -4.90 | -2.16 |
-| ADMIT's fall ahead of F's, N = 16 (% of T) | -1.93 | -3.46 | 0.01 |
+| lowest band at fine code 0 (MHz)         | {dco.fmin_mhz} |
+| highest band at fine code 1023 (MHz)     | {dco.fmax_mhz} |
+| least overlap of adjacent bands (%)      | {dco.overlap_min_pct} |
+| largest band step over the fine span     | {dco.step_max_of_span} |
+| band holding 800 MHz                     | {dco.band_for_800} |
+| fine LSB at 800 MHz (kHz)                | {dco.kdco_khz_per_lsb} |
+| ring power at 800 MHz (mW)               | {dco.power_mw} |
+| fine code step settling to 10% (ns)      | {dco.fine_settle_ns} |
+| smallest step across a carry (LSB)       | {dco.carry_step_min_lsb} |
+| CK natural low phase, N = 8 (%)          | {dco.ck_low_pct_8} |
+| CK natural low phase, N = 16 (%)         | {dco.ck_low_pct_16} |
+| ADMIT's fall ahead of F's, N = 8 (% of T)  | {dco.admit_lead_pct_8} |
+| ADMIT's fall ahead of F's, N = 16 (% of T) | {dco.admit_lead_pct_16} |
 
 ADMIT reaches CK faster than F does, so its own fall against F's understates the admission. The
-glitch bench's held-reference cases give the admission at CK itself (section 5.3).
+glitch bench's held-reference cases give the admission at CK itself (section 6.3).
 
 ### 6.2 Divider
 
 The divider has 185 transistors: a thermometer prescaler that divides by 2, 3 or 4, a Johnson pair
 that counts four slow cycles, and the two output latches. The div bench runs it with crisp_dco and
 crisp_bias on transistors at the top fine code of every band, one divider at N = 8 and one at N = 16
-on the same ring, and counts the CK rises in each CKDIV and MARK period. Its cost figure is the CPU
-time per simulated ns of the DCO with one divider at band 27 (fine code 512); with the first cut of
-the divider (407 transistors) the same run took 0.596 s a simulated ns at tt. The results are listed
-below.
+on the same ring. The 32 bands run in two chains of 16, even and odd, in which a counter in the
+testbench steps the band code every two N = 16 periods. The first period lets the band settle and
+the second is counted, together with the N = 8 periods that start after it has settled. Its cost
+figure is the CPU time per simulated ns of the DCO with one divider at band 27 (fine code 512); with
+the first cut of the divider (407 transistors) the same run took 0.596 s a simulated ns at tt. The
+results are listed below.
 
 | figure                                     | tt | ss_hot | ff_cold |
 |--------------------------------------------|----|--------|---------|
-| bands miscounted at N = 8 and 16           | 0 | 0 | 0 |
-| transistors                                | 185 | 185 | 185 |
-| CPU time per simulated ns (s)              | 0.55 | 0.53 | 0.76 |
+| bands miscounted at N = 8 and 16           | {div.miscounted_bands} |
+| top band counted (MHz)                     | {div.fmax_counted_mhz} |
+| transistors                                | {div.device_count} |
+| CPU time per simulated ns (s)              | {div.cost_s_per_ns} |
 
 ### 6.3 Injection window
 
-The glitch bench runs crisp_dco, crisp_sel, crisp_div and crisp_bias on transistors at N = 8 and 16:
-steady injection, the reference stepped across the window in 25 ps steps, injection enabled and
-disabled at eight phases with the ring detuned 0.5%, and the reference held high or low from
-(k + 0.5)/8 of its period. The capture range is the widest run of reference steps about the locked
-point over which every pair of steps at least 0.04 T apart moves CK's rise with a slope of 1 ± 0.1,
-in parts of the ring period T. A late end read at the last step of the sweep is a lower bound. The
-results are listed below.
+The glitch and capture benches run crisp_dco, crisp_sel, crisp_div and crisp_bias on transistors at
+N = 8 and 16. The glitch bench makes steady injection, injection enabled and disabled at eight phases
+with the ring detuned 0.5%, and the reference held high or low from (k + 0.5)/8 of its period. The
+capture bench steps the reference across the window, 25 ps a step on the early side and 2% of T a
+step on the late side, in one deck a ratio. The capture range is the widest run of reference steps
+about the locked point over which every pair of steps at least 0.04 T apart moves CK's rise with a
+slope of 1 ± 0.1, in parts of the ring period T. A late end read at the last step of the sweep is a
+lower bound. The results are listed below.
 
 | figure                                           | tt | ss_hot | ff_cold |
 |--------------------------------------------------|----|--------|---------|
-| shortest CK pulse (% of period)                  | 44.8 | 47.4 | 42.9 |
-| periods without exactly N CK rises               | 0 | 0 | 0 |
-| capture early end, N = 8 (% of T)                | -4.31 | -0.60 | -6.30 |
-| capture late end, N = 8 (% of T)                 | 33.9 | 32.2 | 31.9 |
-| capture early end, N = 16 (% of T)               | -3.03 | 0.74 | -6.38 |
-| capture late end, N = 16 (% of T)                | 39.3 | 32.2 | 40.9 |
-| least slope, N = 8                               | 0.94 | 0.93 | 0.95 |
-| largest slope, N = 8                             | 1.04 | 1.04 | 1.03 |
-| least slope, N = 16                              | 0.95 | 0.95 | 0.91 |
-| largest slope, N = 16                            | 1.04 | 1.02 | 1.07 |
-| admission with the reference held high, N = 8 (% of T)  | -4.43 | -1.59 | -6.91 |
-| admission with the reference held high, N = 16 (% of T) | -4.95 | -2.34 | -7.37 |
-| time-out with the reference held low, N = 8 (% of T)    | 82.5 | 95.7 | 80.1 |
-| time-out with the reference held low, N = 16 (% of T)   | 118.6 | 137.2 | 107.7 |
+| shortest CK pulse, glitch bench (% of period)    | {glitch.min_pulse_pct} |
+| shortest CK pulse, capture bench (% of period)   | {capture.min_pulse_pct} |
+| periods without exactly N CK rises, glitch bench | {glitch.count_errors} |
+| periods without exactly N CK rises, capture bench | {capture.count_errors} |
+| capture early end, N = 8 (% of T)                | {capture.capture_early_pct_8} |
+| capture late end, N = 8 (% of T)                 | {capture.capture_late_pct_8} |
+| capture early end, N = 16 (% of T)               | {capture.capture_early_pct_16} |
+| capture late end, N = 16 (% of T)                | {capture.capture_late_pct_16} |
+| least slope, N = 8                               | {capture.capture_slope_min_8} |
+| largest slope, N = 8                             | {capture.capture_slope_max_8} |
+| least slope, N = 16                              | {capture.capture_slope_min_16} |
+| largest slope, N = 16                            | {capture.capture_slope_max_16} |
+| admission with the reference held high, N = 8 (% of T)  | {glitch.held_high_pct_8} |
+| admission with the reference held high, N = 16 (% of T) | {glitch.held_high_pct_16} |
+| time-out with the reference held low, N = 8 (% of T)    | {glitch.held_low_pct_8} |
+| time-out with the reference held low, N = 16 (% of T)   | {glitch.held_low_pct_16} |
 
 ### 6.4 Loop
 
@@ -227,38 +237,40 @@ run and the admission lead measured at CK with the reference held high, and ever
 transistors. It starts from the model's own searched code with a 200 ps phase error and settles in
 PLL mode. One injection at the DTC's reset code gives the untrimmed offset, a first run that stops
 there measures it, and on the next reference fall the DTC moves by that offset over its LSB, as the
-logic's trim would. Injection then turns on and 32 cycles are held. The transistor run has every
-block on transistors and starts in lock with injection, from the fine code interpolated between two
-transistor runs that bracket 800 MHz and the DTC code of the paths measurement. It measures eight
-injected cycles, then turns injection off, steps the reference by 100 ps and runs PLL mode until
-the phase error stays inside its limit-cycle band. The results are listed below (CI sign-off run).
+logic's trim would. Injection then turns on with the INJECT state's gears (gear 0 for 11 cycles,
+gear 2 for 3, then gear 3), and 32 cycles are held. The transistor run has every block on
+transistors and starts with injection from the fine code interpolated between two transistor runs
+that bracket 800 MHz and the DTC code of the paths measurement. It acquires with the same gears for
+16 cycles, because an injected ring holds at a code up to 10 LSB from its free-running one, then
+measures eight injected cycles, turns injection off, steps the reference by 100 ps and runs PLL
+mode until the phase error stays inside its limit-cycle band. The results are listed below.
 
 | figure                                             | tt | ss_hot | ff_cold |
 |----------------------------------------------------|----|--------|---------|
-| lock, both runs                                    | yes | yes | no |
-| searched band                                      | 28 | 27 | 27 |
-| DTC code from the paths measurement                | 78 | 86 | 63 |
-| untrimmed offset at N = 16, paths measurement (ps) | 38.1 | 83.1 | -1.20 |
-| settling run: untrimmed offset, model ring (ps)    | 125.9 | 137.4 | 101.1 |
-| settling run: DTC code after the trim              | 111 | 100 | 114 |
-| settling run: worst detector error, 32 cycles (ps) | -7.90 | -6.10 | -77.4 |
-| settling run: offset with injection held (ps)      | -11.8 | -3.00 | 0.70 |
-| transistor run: detector error with injection (ps) | -6.10 | 27.6 | -47.5 |
-| transistor run: phase drift (ps a cycle)           | -0.65 | -0.97 | 0.36 |
-| transistor run: code movement before the step (LSB) | 1 | 1 | 2 |
-| transistor run: injected edge offset (ps)          | 4.90 | -22.4 | 22.5 |
-| reference spur at CLKOUT (dBc)                     | -39.0 | -51.3 | -33.9 |
-| supply power (mW)                                  | 4.08 | 4.09 | 4.35 |
-| cycles to settle after the 100 ps step             | 4 | 4 | 4 |
-| model against transistors on the step (%)          | 75.0 | 79.0 | 75.0 |
-| transistor run, CPU s per simulated ns             | 0.55 | 0.44 | 0.62 |
+| lock, both runs (1 = yes)                          | {loop.locked} |
+| searched band                                      | {loop.preset_band} |
+| DTC code from the paths measurement                | {loop.trim_code} |
+| untrimmed offset at N = 16, paths measurement (ps) | {loop.paths_offset_untrimmed_ps} |
+| settling run: untrimmed offset, model ring (ps)    | {loop.offset_untrimmed_ps} |
+| settling run: DTC code after the trim              | {loop.settle_switched_dtc_code} |
+| settling run: worst detector error, 32 cycles (ps) | {loop.settle_phase_error_max_ps} |
+| settling run: offset with injection held (ps)      | {loop.settle_offset_held_ps} |
+| transistor run: code acquired from the preset (LSB) | {loop.transistor_acquisition_code_shift} |
+| transistor run: detector error with injection (ps) | {loop.transistor_phase_error_ps} |
+| transistor run: phase drift (ps a cycle)           | {loop.transistor_drift_ps_per_cycle} |
+| transistor run: code movement while measured (LSB) | {loop.transistor_code_move} |
+| transistor run: injected edge offset (ps)          | {loop.transistor_offset_injected_ps} |
+| reference spur at CLKOUT (dBc)                     | {loop.spur_dbc} |
+| supply power (mW)                                  | {loop.power_mw} |
+| cycles to settle after the 100 ps step             | {loop.transistor_step_settle_cycles} |
+| model against transistors on the step (%)          | {loop.model_error_pct} |
+| transistor run, CPU s per simulated ns             | {loop.transistor_cpu_s_per_ns} |
 
-At ff_cold the transistor run's code moved 2 LSB in its eight measured cycles, against 1, and the
-settling run's detector error reached -77.4 ps in the held cycles, so the lock row is open there.
 The settling run's untrimmed offset is the model ring's, whose mux lacks the delay that F's slow fall
-adds to CK's rise, so it reads some 85 ps above the transistor paths measurement. The trim takes it
-up either way, and the held offset after the trim is within 12 ps at every corner. The model's step
-response differs from the transistor run's by 75 to 79%, which leaves the model_match row open.
+adds to CK's rise, so it reads well above the transistor paths measurement. The trim takes it up
+either way. The model's step response differs from the transistor run's by more than the 20% that
+model_match allows, because its ring is the settling run's behavioural one, not the model bench's
+fitted Verilog-A ring.
 
 ### 6.5 Detector paths and trim
 
@@ -294,28 +306,53 @@ within 25 ps and met the row at every corner, but it was not kept (see `doc/fail
 
 The model bench estimates the random jitter from 100 kHz to 25 MHz at 800 MHz from simulated
 sensitivities and device noise, since ngspice has no periodic noise analysis. The ring's impulse
-sensitivity comes from thirty 1 fC kicks a node in one transient against an unkicked run, its
-device noise from .noise at sixteen phases of the cycle with the nodes held, and the bias lines
-from .noise with each line free and the ring's measured sensitivity to a current step on it. Every
-16th edge is replaced, so ring and bias errors add only within a reference period, and the DTC
-and detector reach the output only through the loop (gain 0.13 a reference cycle). The estimates
-by source are listed below (model bench, schematic transistors).
+sensitivity comes from twenty 1 fC kicks a node, two cycles apart, in one transient against an
+unkicked run, its device noise from .noise at sixteen phases of the cycle with the nodes held, and
+the bias lines from .noise with each line free and the ring's measured sensitivity to a current step
+on it. Every 16th edge is replaced, so ring and bias errors add only within a reference period, and
+the DTC and detector reach the output only through the loop (gain 0.13 a reference cycle). The
+estimates by source are listed below (model bench, schematic transistors).
 
 | source (ps rms)                        | tt | ss_hot | ff_cold |
 |----------------------------------------|----|--------|---------|
-| ring, own devices                      | 0.892 | 0.825 | 1.281 |
-| bias generator on IB                   | 2.806 | 2.603 | 2.995 |
-| fine DAC and mirror on VN and VP       | 6.040 | 5.311 | 6.668 |
-| injection path                         | 0.037 | 0.045 | 0.032 |
-| DTC, EDGE tap and detector             | 0.026 | 0.033 | 0.026 |
-| buffer into 50 fF                      | 0.053 | 0.080 | 0.037 |
-| total                                  | 6.719 | 5.973 | 7.421 |
+| ring, own devices                      | {model.rj_ring_ps} |
+| bias generator on IB                   | {model.rj_bias_ps} |
+| fine DAC and mirror on VN and VP       | {model.rj_dac_ps} |
+| injection path                         | {model.rj_injection_ps} |
+| DTC, EDGE tap and detector             | {model.rj_detector_ps} |
+| buffer into 50 fF                      | {model.rj_buffer_ps} |
+| total                                  | {model.rj_ps} |
 
 The ring's own share stays within the plan's 2 ps, but the fine DAC's mirror, whose reference is
 copied 28 times into the base current, and the bias line set the total. The estimate leaves out
 the mirror poles beyond each line, so the bias and DAC shares lean high.
 
-### 6.7 Whole loop on transistors
+### 6.7 Cold start on the model
+
+The model bench also runs the whole loop as a model at the corner: the ring and its mux in
+Verilog-A (`model/crisp_ring.va`, three continuous stages with the ADMIT stage, time-out and EDGE
+tap), its band law taken from transistor frequency runs of the DCO at fine code 512 and its stage
+delay scaled by one model run; the divider, select latch, DTC and detector as XSPICE parts with
+delays from transistor block runs in the same script; and the whole logic through d_cosim and
+Verilator (`rtl/crisp_digital_cosim.sv`). From reset, the ratio is written over the register bus
+and the lock flag is read from the status register. One microsecond after the first lock the
+reference stops for 2 µs, held high at N = 8 and low at N = 16, and the relock is timed from its
+return. The results are listed below (model bench).
+
+| figure                                   | tt | ss_hot | ff_cold |
+|------------------------------------------|----|--------|---------|
+| lock from reset, N = 8 (µs)              | {model.lock_us_8} |
+| lock from reset, N = 16 (µs)             | {model.lock_us_16} |
+| relock after 2 µs, N = 8, high (µs)      | {model.relock_us_8} |
+| relock after 2 µs, N = 16, low (µs)      | {model.relock_us_16} |
+| model ring against transistors, N = 16 (%) | {model.model_ring_error_pct_16} |
+
+The model's EDGE tap keeps its default delay of about 48 ps against a transistor tap of 106 to
+140 ps, and its reference path to CK is not fitted, so the trims end at codes 87 to 111 of 127 and
+the lock times carry that error. The logic bench's RTL cold start (behavioural ring with the tt
+bands) takes 18.3 µs at N = 8.
+
+### 6.8 Whole loop on transistors
 
 `make lock` runs the whole loop with every block on transistors at tt, from the searched codes (band
 28, fine code 458, 799.71 MHz) and a 200 ps phase error: PLL mode, one injection at the DTC's reset
@@ -338,11 +375,13 @@ because it takes 26.5 minutes, 20.4 of them in the closed runs (120,136 time ste
 | supply power (mW)                                  | 4.08  |
 
 The lock transient of this run (detector phase error and fine code) is drawn in
-`doc/plots/lock_tt.png`, and the capture sweep of the glitch bench at tt in
+`doc/plots/lock_tt.png`, and the capture sweep of the capture bench at tt in
 `doc/plots/capture_tt.png`. Before the trim was added to the run, the same loop held an offset of
-39.6 ps and a spur of -30.1 dBc.
+39.6 ps and a spur of -30.1 dBc. That run acquired injection for 28 cycles in gear 0 before its
+held cycles; the target now acquires with the settling run's shorter gears and has not been run
+again.
 
-### 6.8 Crossings and drift over temperature
+### 6.9 Crossings and drift over temperature
 
 Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI
 (`make crossings`, `benches/crossings.toml`): ss_cold (ss, 1.71 V, -40 °C), ff_hot (ff, 1.71 V,
