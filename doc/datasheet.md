@@ -162,19 +162,19 @@ cycle-by-cycle frequency enters 10% of the step for good. The window phases are 
 
 | figure                                   | tt | ss_hot | ff_cold |
 |------------------------------------------|----|--------|---------|
-| lowest band at fine code 0 (MHz)         | {dco.fmin_mhz} |
-| highest band at fine code 1023 (MHz)     | {dco.fmax_mhz} |
-| least overlap of adjacent bands (%)      | {dco.overlap_min_pct} |
-| largest band step over the fine span     | {dco.step_max_of_span} |
-| band holding 800 MHz                     | {dco.band_for_800} |
-| fine LSB at 800 MHz (kHz)                | {dco.kdco_khz_per_lsb} |
-| ring power at 800 MHz (mW)               | {dco.power_mw} |
-| fine code step settling to 10% (ns)      | {dco.fine_settle_ns} |
-| smallest step across a carry (LSB)       | {dco.carry_step_min_lsb} |
-| CK natural low phase, N = 8 (%)          | {dco.ck_low_pct_8} |
-| CK natural low phase, N = 16 (%)         | {dco.ck_low_pct_16} |
-| ADMIT's fall ahead of F's, N = 8 (% of T)  | {dco.admit_lead_pct_8} |
-| ADMIT's fall ahead of F's, N = 16 (% of T) | {dco.admit_lead_pct_16} |
+| lowest band at fine code 0 (MHz)         | 233.1 | 229.0 | 268.3 |
+| highest band at fine code 1023 (MHz)     | 1135 | 1119 | 1181 |
+| least overlap of adjacent bands (%)      | 51.7 | 43.7 | 56.1 |
+| largest band step over the fine span     | 0.54 | 0.59 | 0.49 |
+| band holding 800 MHz                     | 28 | 27 | 27 |
+| fine LSB at 800 MHz (kHz)                | 145.7 | 122.9 | 140.4 |
+| ring power at 800 MHz (mW)               | 3.17 | 3.24 | 3.38 |
+| fine code step settling to 10% (ns)      | 1.50 | 2.34 | 1.44 |
+| smallest step across a carry (LSB)       | 1.01 | 0.97 | 0.99 |
+| CK natural low phase, N = 8 (%)          | 51.7 | 51.1 | 53.2 |
+| CK natural low phase, N = 16 (%)         | 50.2 | 51.5 | 51.2 |
+| ADMIT's fall ahead of F's, N = 8 (% of T)  | -3.15 | -4.94 | -2.14 |
+| ADMIT's fall ahead of F's, N = 16 (% of T) | -1.97 | -3.49 | -0.01 |
 
 ADMIT reaches CK faster than F does, so its own fall against F's understates the admission. The
 glitch bench's held-reference cases give the admission at CK itself (section 6.3).
@@ -193,10 +193,10 @@ results are listed below.
 
 | figure                                     | tt | ss_hot | ff_cold |
 |--------------------------------------------|----|--------|---------|
-| bands miscounted at N = 8 and 16           | {div.miscounted_bands} |
-| top band counted (MHz)                     | {div.fmax_counted_mhz} |
-| transistors                                | {div.device_count} |
-| CPU time per simulated ns (s)              | {div.cost_s_per_ns} |
+| bands miscounted at N = 8 and 16           | 0 | 0 | 0 |
+| top band counted (MHz)                     | 1123 | 1107 | 1175 |
+| transistors                                | 185 | 185 | 185 |
+| CPU time per simulated ns (s)              | 0.91 | 0.79 | 1.12 |
 
 ### 6.3 Injection window
 
@@ -211,22 +211,22 @@ lower bound. The results are listed below.
 
 | figure                                           | tt | ss_hot | ff_cold |
 |--------------------------------------------------|----|--------|---------|
-| shortest CK pulse, glitch bench (% of period)    | {glitch.min_pulse_pct} |
-| shortest CK pulse, capture bench (% of period)   | {capture.min_pulse_pct} |
-| periods without exactly N CK rises, glitch bench | {glitch.count_errors} |
-| periods without exactly N CK rises, capture bench | {capture.count_errors} |
-| capture early end, N = 8 (% of T)                | {capture.capture_early_pct_8} |
-| capture late end, N = 8 (% of T)                 | {capture.capture_late_pct_8} |
-| capture early end, N = 16 (% of T)               | {capture.capture_early_pct_16} |
-| capture late end, N = 16 (% of T)                | {capture.capture_late_pct_16} |
-| least slope, N = 8                               | {capture.capture_slope_min_8} |
-| largest slope, N = 8                             | {capture.capture_slope_max_8} |
-| least slope, N = 16                              | {capture.capture_slope_min_16} |
-| largest slope, N = 16                            | {capture.capture_slope_max_16} |
-| admission with the reference held high, N = 8 (% of T)  | {glitch.held_high_pct_8} |
-| admission with the reference held high, N = 16 (% of T) | {glitch.held_high_pct_16} |
-| time-out with the reference held low, N = 8 (% of T)    | {glitch.held_low_pct_8} |
-| time-out with the reference held low, N = 16 (% of T)   | {glitch.held_low_pct_16} |
+| shortest CK pulse, glitch bench (% of period)    | 44.8 | 47.4 | 43.2 |
+| shortest CK pulse, capture bench (% of period)   | 44.9 | 47.8 | 42.9 |
+| periods without exactly N CK rises, glitch bench | 0 | 0 | 0 |
+| periods without exactly N CK rises, capture bench | 0 | 0 | 0 |
+| capture early end, N = 8 (% of T)                | -4.30 | -0.60 | -7.34 |
+| capture late end, N = 8 (% of T)                 | 34.9 | 33.1 | 32.7 |
+| capture early end, N = 16 (% of T)               | -3.05 | 0.77 | -6.40 |
+| capture late end, N = 16 (% of T)                | 39.3 | 32.2 | 40.9 |
+| least slope, N = 8                               | 0.94 | 0.93 | 0.92 |
+| largest slope, N = 8                             | 1.03 | 1.02 | 1.02 |
+| least slope, N = 16                              | 0.94 | 0.95 | 0.91 |
+| largest slope, N = 16                            | 1.04 | 1.02 | 1.07 |
+| admission with the reference held high, N = 8 (% of T)  | -4.43 | -1.59 | -6.91 |
+| admission with the reference held high, N = 16 (% of T) | -4.95 | -2.34 | -7.37 |
+| time-out with the reference held low, N = 8 (% of T)    | 82.7 | 95.7 | 80.0 |
+| time-out with the reference held low, N = 16 (% of T)   | 118.6 | 137.2 | 107.7 |
 
 ### 6.4 Loop
 
@@ -247,24 +247,24 @@ mode until the phase error stays inside its limit-cycle band. The results are li
 
 | figure                                             | tt | ss_hot | ff_cold |
 |----------------------------------------------------|----|--------|---------|
-| lock, both runs (1 = yes)                          | {loop.locked} |
-| searched band                                      | {loop.preset_band} |
-| DTC code from the paths measurement                | {loop.trim_code} |
-| untrimmed offset at N = 16, paths measurement (ps) | {loop.paths_offset_untrimmed_ps} |
-| settling run: untrimmed offset, model ring (ps)    | {loop.offset_untrimmed_ps} |
-| settling run: DTC code after the trim              | {loop.settle_switched_dtc_code} |
-| settling run: worst detector error, 32 cycles (ps) | {loop.settle_phase_error_max_ps} |
-| settling run: offset with injection held (ps)      | {loop.settle_offset_held_ps} |
-| transistor run: code acquired from the preset (LSB) | {loop.transistor_acquisition_code_shift} |
-| transistor run: detector error with injection (ps) | {loop.transistor_phase_error_ps} |
-| transistor run: phase drift (ps a cycle)           | {loop.transistor_drift_ps_per_cycle} |
-| transistor run: code movement while measured (LSB) | {loop.transistor_code_move} |
-| transistor run: injected edge offset (ps)          | {loop.transistor_offset_injected_ps} |
-| reference spur at CLKOUT (dBc)                     | {loop.spur_dbc} |
-| supply power (mW)                                  | {loop.power_mw} |
-| cycles to settle after the 100 ps step             | {loop.transistor_step_settle_cycles} |
-| model against transistors on the step (%)          | {loop.model_error_pct} |
-| transistor run, CPU s per simulated ns             | {loop.transistor_cpu_s_per_ns} |
+| lock, both runs (1 = yes)                          | 1 | 1 | 1 |
+| searched band                                      | 28 | 27 | 27 |
+| DTC code from the paths measurement                | 78 | 86 | 63 |
+| untrimmed offset at N = 16, paths measurement (ps) | 38.1 | 83.1 | -1.20 |
+| settling run: untrimmed offset, model ring (ps)    | 111.8 | 129.8 | 91.2 |
+| settling run: DTC code after the trim              | 106 | 98 | 109 |
+| settling run: worst detector error, 32 cycles (ps) | -7.80 | -7.70 | -8.40 |
+| settling run: offset with injection held (ps)      | 3.60 | 3.00 | 4.50 |
+| transistor run: code acquired from the preset (LSB) | -2 | 8 | -9 |
+| transistor run: detector error with injection (ps) | -7.60 | -3.30 | -7.10 |
+| transistor run: phase drift (ps a cycle)           | -0.82 | -0.51 | 0.16 |
+| transistor run: code movement while measured (LSB) | 1 | 1 | 1 |
+| transistor run: injected edge offset (ps)          | 5.40 | 2.10 | -18.7 |
+| reference spur at CLKOUT (dBc)                     | -38.7 | -32.1 | -35.4 |
+| supply power (mW)                                  | 4.08 | 4.10 | 4.37 |
+| cycles to settle after the 100 ps step             | 2 | 10 | 3 |
+| model against transistors on the step (%)          | 97.0 | 90.0 | 66.7 |
+| transistor run, CPU s per simulated ns             | 0.61 | 0.45 | 0.72 |
 
 The settling run's untrimmed offset is the model ring's, whose mux lacks the delay that F's slow fall
 adds to CK's rise, so it reads well above the transistor paths measurement. The trim takes it up
@@ -315,13 +315,13 @@ estimates by source are listed below (model bench, schematic transistors).
 
 | source (ps rms)                        | tt | ss_hot | ff_cold |
 |----------------------------------------|----|--------|---------|
-| ring, own devices                      | {model.rj_ring_ps} |
-| bias generator on IB                   | {model.rj_bias_ps} |
-| fine DAC and mirror on VN and VP       | {model.rj_dac_ps} |
-| injection path                         | {model.rj_injection_ps} |
-| DTC, EDGE tap and detector             | {model.rj_detector_ps} |
-| buffer into 50 fF                      | {model.rj_buffer_ps} |
-| total                                  | {model.rj_ps} |
+| ring, own devices                      | 0.89 | 0.82 | 1.27 |
+| bias generator on IB                   | 2.81 | 2.52 | 3.00 |
+| fine DAC and mirror on VN and VP       | 6.03 | 5.31 | 6.66 |
+| injection path                         | 0.04 | 0.04 | 0.03 |
+| DTC, EDGE tap and detector             | 0.03 | 0.03 | 0.03 |
+| buffer into 50 fF                      | 0.05 | 0.08 | 0.04 |
+| total                                  | 6.71 | 5.93 | 7.42 |
 
 The ring's own share stays within the plan's 2 ps, but the fine DAC's mirror, whose reference is
 copied 28 times into the base current, and the bias line set the total. The estimate leaves out
@@ -341,11 +341,11 @@ return. The results are listed below (model bench).
 
 | figure                                   | tt | ss_hot | ff_cold |
 |------------------------------------------|----|--------|---------|
-| lock from reset, N = 8 (µs)              | {model.lock_us_8} |
-| lock from reset, N = 16 (µs)             | {model.lock_us_16} |
-| relock after 2 µs, N = 8, high (µs)      | {model.relock_us_8} |
-| relock after 2 µs, N = 16, low (µs)      | {model.relock_us_16} |
-| model ring against transistors, N = 16 (%) | {model.model_ring_error_pct_16} |
+| lock from reset, N = 8 (µs)              | 18.4 | 20.2 | 20.7 |
+| lock from reset, N = 16 (µs)             | 22.1 | 23.6 | 21.7 |
+| relock after 2 µs, N = 8, high (µs)      | 4.39 | 5.11 | 5.35 |
+| relock after 2 µs, N = 16, low (µs)      | 3.06 | 4.26 | 5.34 |
+| model ring against transistors, N = 16 (%) | 0.76 | 1.40 | 0.85 |
 
 The model's EDGE tap keeps its default delay of about 48 ps against a transistor tap of 106 to
 140 ps, and its reference path to CK is not fitted, so the trims end at codes 87 to 111 of 127 and
@@ -411,6 +411,10 @@ only from about 3 to 55 °C after a calibration at 27 °C.
 Every row that is not met yet, and every part not built, is listed with its reason in
 `signoff/pending`. The benches that take longer than CI allows run by make from
 `benches/long.toml` (`make lock`, the detector bench and `make drift`) and `benches/crossings.toml`
-(`make crossings`). The sign-off run of this build took 79 minutes on eight cores, against the
-30 minutes that CI aims at, most of it in the loop, glitch and divider benches at ff_cold and in the
-circuit fault's three glitch runs.
+(`make crossings`). The whole CI run of this build (`.ci/run` on a clean clone) took 37.9 minutes on
+eight cores, against the 30 minutes that CI aims at: 28.8 minutes in the spec check and 9.0 minutes
+in the faults check. Signoff gives each bench run one core, so a bench's decks run one at a time in
+CI, and the loop bench's three runs (settling, model step and transistor) share that slot. The loop
+bench takes 17 to 23 minutes a corner, the divider bench at ff_cold 16 minutes, and the
+capture bench at ff_cold, the last run to start, 11 minutes. The faults check reruns the
+glitch bench at the three corners, of which ff_cold takes 9 minutes.

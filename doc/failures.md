@@ -479,3 +479,10 @@ candidate code of the bracket had its own admission run (CI sign-off run, loop b
 two bands either side of the estimate, and brackets the target with two 32-cycle runs six codes
 either side of the line between the ends. One admission run follows at the code found. The search
 takes 2.3 to 2.9 minutes (loop bench, three corners).
+
+**The benches ran one deck at a time in CI.** The bench library takes its number of parallel decks
+from `nproc`, which follows OMP_NUM_THREADS, and signoff sets that to the one core it gives each
+bench run. So every bench ran its decks in turn in CI, while the run times measured by hand with
+two jobs were about half of CI's (glitch bench at ff_cold: the two enable decks ran one after the
+other in the faults check, 145 and 123 s). The CI's time is now planned with one core a bench run
+(37.9 minutes for the whole run, CI sign-off run); the loop bench's three runs share its slot.
