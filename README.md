@@ -70,7 +70,7 @@ before its measured cycles. Open rows and their reasons are in `signoff/pending`
 | detector phase error, last 32 cycles (ps)    | -7.80 | -7.70 | -8.40 | loop bench, settling run |
 | DTC code of the transistor run               | 78 | 86 | 63 | loop bench, paths measurement |
 | code acquired with injection (LSB from preset) | -2 | 8 | -9 | loop bench, transistor run |
-| injected edge offset after trim (ps)         | 5.40 | 2.10 | 18.7 | loop bench, transistor run |
+| injected edge offset after trim, size (ps)   | 5.40 | 2.10 | 18.7 | loop bench, transistor run |
 | phase drift with injection (ps a cycle)      | -0.82 | -0.51 | 0.16 | loop bench, transistor run |
 | reference spur at CLKOUT (dBc)               | -38.7 | -32.1 | -35.4 | loop bench, transistor run |
 | supply power with injection (mW)             | 4.08 | 4.10 | 4.37 | loop bench, transistor run |
