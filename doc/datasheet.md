@@ -196,7 +196,7 @@ results are listed below.
 | bands miscounted at N = 8 and 16           | 0 | 0 | 0 |
 | top band counted (MHz)                     | 1123 | 1107 | 1175 |
 | transistors                                | 185 | 185 | 185 |
-| CPU time per simulated ns (s)              | 0.91 | 0.79 | 1.12 |
+| CPU time per simulated ns (s)              | 0.87 | 0.91 | 1.07 |
 
 ### 6.3 Injection window
 
@@ -264,7 +264,7 @@ mode until the phase error stays inside its limit-cycle band. The results are li
 | supply power (mW)                                  | 4.08 | 4.10 | 4.37 |
 | cycles to settle after the 100 ps step             | 2 | 10 | 3 |
 | model against transistors on the step (%)          | 97.0 | 90.0 | 66.7 |
-| transistor run, CPU s per simulated ns             | 0.61 | 0.45 | 0.72 |
+| transistor run, CPU s per simulated ns             | 0.57 | 0.45 | 0.66 |
 
 The settling run's untrimmed offset is the model ring's, whose mux lacks the delay that F's slow fall
 adds to CK's rise, so it reads well above the transistor paths measurement. The trim takes it up
@@ -411,9 +411,9 @@ only from about 3 to 55 °C after a calibration at 27 °C.
 Every row that is not met yet, and every part not built, is listed with its reason in
 `signoff/pending`. The benches that take longer than CI allows run by make from
 `benches/long.toml` (`make lock`, the detector bench and `make drift`) and `benches/crossings.toml`
-(`make crossings`). The whole CI run of this build (`.ci/run` on a clean clone) took 37.9 minutes on
-eight cores, against the 30 minutes that CI aims at: 28.8 minutes in the spec check and 9.0 minutes
-in the faults check. Signoff gives each bench run one core, so a bench's decks run one at a time in
+(`make crossings`). The whole CI run of this build (`.ci/run` on a clean clone) took 38.4 minutes on
+eight cores, against the 30 minutes that CI aims at: 29.2 minutes in the spec check and 9.1 minutes
+in the faults check (37.9 minutes in a run of the same benches just before). Signoff gives each bench run one core, so a bench's decks run one at a time in
 CI, and the loop bench's three runs (settling, model step and transistor) share that slot. The loop
 bench takes 17 to 23 minutes a corner, the divider bench at ff_cold 16 minutes, and the
 capture bench at ff_cold, the last run to start, 11 minutes. The faults check reruns the
