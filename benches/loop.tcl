@@ -585,7 +585,7 @@ proc settle_run {band fine ends lead lsb_hz edge} {
 # Every block on transistors from the interpolated fine code, injection on
 # from the first cycle.  The loop first acquires with the gears of the
 # sequencer's INJECT state, because an injected ring does not run at its
-# free-running code (ring memory moves it by up to 14 LSB at ff_cold), and
+# free-running code (9 LSB below it at ff_cold and 8 above at ss_hot), and
 # the code must hold only over the measured cycles.  After them injection
 # goes off, the reference steps and PLL mode must settle inside its
 # limit-cycle band.  The settling run's model takes the same schedule at its
