@@ -413,7 +413,8 @@ Every row that is not met yet, and every part not built, is listed with its reas
 `benches/long.toml` (`make lock`, the detector bench and `make drift`) and `benches/crossings.toml`
 (`make crossings`). The whole CI run of this build (`.ci/run` on a clean clone) took 38.4 minutes on
 eight cores, against the 30 minutes that CI aims at: 29.2 minutes in the spec check and 9.1 minutes
-in the faults check (37.9 minutes in a run of the same benches just before). Signoff gives each bench run one core, so a bench's decks run one at a time in
+in the faults check (37.9 minutes in a run of the same benches just before, and 46.9 minutes in a
+later one on a slower machine, where every bench took about 1.4 times as long). Signoff gives each bench run one core, so a bench's decks run one at a time in
 CI, and the loop bench's three runs (settling, model step and transistor) share that slot. The loop
 bench takes 17 to 23 minutes a corner, the divider bench at ff_cold 16 minutes, and the
 capture bench at ff_cold, the last run to start, 11 minutes. The faults check reruns the
