@@ -486,3 +486,41 @@ bench run. So every bench ran its decks in turn in CI, while the run times measu
 two jobs were about half of CI's (glitch bench at ff_cold: the two enable decks ran one after the
 other in the faults check, 145 and 123 s). The CI's time is now planned with one core a bench run
 (37.9 minutes for the whole run, CI sign-off run); the loop bench's three runs share its slot.
+
+## 12. Model
+
+**Port steps too coarse.** At 50 points a cycle the port-step run read the ring's sensitivity to IB
+6% low (0.5019 against 0.5333 %/mV, tt), which gave 2.64 ps of bias jitter instead of 2.81. The
+steps run at 100 points a cycle (model bench, tt).
+
+**Noise decks spent their iterations on a hopeless Newton solve.** The held circuit never converges
+directly, so 1000 iterations before gmin stepping were wasted. With `itl1=100` three analyses take
+1.35 s instead of 3.5 s and give the same spectra (model bench, tt).
+
+**Kicks two cycles apart lost a CK rise at the end of the run.** The kicked run held 50 rises
+against the free run's 49, which misaligned the comparison. Only the rises common to both runs are
+compared (model bench, tt).
+
+**A Verilog-A function argument shadowed a module variable.** With an analog function whose
+argument had a module variable's name, OpenVAF's ring sat at a DC point (CK at 0.89 V). The helpers
+are macros instead (model ring deck, tt).
+
+**A wide d_cosim output came back scrambled.** A 49-bit output vector returned wrong bits, so the
+status word read ERROR and locked at reset. Each vector stays at 32 bits or fewer, and the fine code
+goes out in binary (model cold start, tt).
+
+**The relock was timed from a frozen status word.** While the reference stops, the logic's status
+does not update, so the lock flag stayed high through the stop. The relock is counted from the
+flag's rise after it has fallen (model cold start, tt).
+
+**The latch powered up set at ss_hot.** The latch delay run gave no set delay, because the latch
+started set. The run clears it first (model bench, ss_hot).
+
+**A 50 ps step at N = 8 moved the lock time by 2 µs.** The bridges place edges at the end of a time
+step, and at ff_cold the N = 8 cold start ended in ERROR. Both ratios run at a 25 ps step (model
+bench, ff_cold).
+
+**The model's DTC was timed from the start of the reference's ramp.** That put it 50 ps early, so
+the trims ended at codes 126 and 127 at ff_cold, the trim hit its rail and the sequencer went to
+ERROR after 18.2 to 19.6 µs. Half the ramp is added, and both ratios lock at ff_cold (model bench,
+ff_cold).
