@@ -4,11 +4,11 @@
 
 CONFIG  := signoff/crisp-inject.toml
 LONG    := benches/long.toml
-CORNERS := tt ss_hot ff_cold
-BENCHES := dco div glitch capture loop model paths
-LONG_BENCHES := detector lock drift
+CORNERS := tt ss_hot ff_cold ss_hot_rclow ff_cold_rchigh
+BENCHES := dco div glitch capture loop model paths drift
+LONG_BENCHES := detector lock
 CROSSINGS_CONFIG := benches/crossings.toml
-CROSSINGS        := ss_cold ff_hot ss_hot_rclow ff_cold_rchigh
+CROSSINGS        := ss_cold ff_hot
 CROSSING_BENCHES := dco div paths glitch capture
 BUILD   := build
 
@@ -23,7 +23,7 @@ all: test
 lock:
 	signoff sim $(LONG) lock --corner tt
 
-# The DCO's drift over temperature at a held band, at the typical corner.
+# Codes and trim held over temperature, at the typical corner.
 drift: drift-tt
 
 # ------------------------------------------------------------------ logic

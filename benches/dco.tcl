@@ -565,9 +565,33 @@ foreach target $targets {
     spice::figure band_for_$target $best %d
 }
 
+# A frequency that no band holds is measured in the band whose span comes
+# nearest to it, so that the figures that follow are still given, and its
+# band_for figure reads -1.
+set nearest [dict create]
+proc usable_band {target} {
+    global held lows highs nearest
+    if {[dict get $held $target] >= 0} { return [dict get $held $target] }
+    if {![dict exists $nearest $target]} {
+        set best 0
+        set gap {}
+        for {set band 0} {$band < 32} {incr band} {
+            set low  [lindex $lows $band]
+            set high [lindex $highs $band]
+            set distance [expr {$target < $low ? $low - $target : ($target > $high ? $target - $high : 0.0)}]
+            if {$gap eq {} || $distance < $gap} {
+                set gap $distance
+                set best $band
+            }
+        }
+        dict set nearest $target $best
+        spice::figure band_nearest_$target $best %d
+    }
+    return [dict get $nearest $target]
+}
+
 # ------------------------------------------------------------------ gain at 800 MHz
-set band [dict get $held 800]
-if {$band < 0} { error "no band holds 800 MHz" }
+set band [usable_band 800]
 lassign [dict get $results [list $band 0]] low power_low lead_low
 lassign [dict get $results [list $band 1023]] high power_high lead_high
 set share [expr {($high_edge * 1e6 - $low) / ($high - $low)}]
@@ -580,8 +604,8 @@ spice::figure admit_lead_ps [expr {($lead_low + $share * ($lead_high - $lead_low
 # Window phases are taken in the middle of the fine range in the bands that
 # hold 400 and 800 MHz (N = 8 and N = 16).
 proc phase_run {name target} {
-    global held middle steps cycles
-    set band   [dict get $held $target]
+    global middle steps cycles
+    set band   [usable_band $target]
     set period [estimate $band $middle]
     return [run $name [list [list $band $middle 0]] [expr {1e-6 / $target / $steps}] \
         [duration $period {} $cycles]]
@@ -589,14 +613,13 @@ proc phase_run {name target} {
 
 set runs {}
 foreach target {400 800} {
-    if {[dict get $held $target] < 0} { error "no band holds $target MHz" }
     lappend runs [phase_run phase_$target $target]
 }
 
 # Steps up and down about the middle code in the band that holds 800 MHz,
 # with the logic's 100 ps edges on T and L. Each step is taken at two phases
 # of the ring, half a period apart, and the slowest case counts.
-set band   [dict get $held 800]
+set band   [usable_band 800]
 set period [expr {1e-6 / $high_edge}]
 set before 12
 set after  24
@@ -651,8 +674,12 @@ foreach target {400 800} ratio {8 16} {
 }
 
 # ------------------------------------------------------------------ code steps
-set band [dict get $held 800]
+# A step still moving at the end of its run has not settled in it.  Its
+# time is then taken as the run's length after the step, a bound that fails
+# the row, and the step is counted.
+set band [usable_band 800]
 set slowest [dict create]
+set unsettled 0
 foreach case $cases {
     lassign $case size from to at name
     set wave  [measure::wave [file join $folder runs $name.txt]]
@@ -660,7 +687,12 @@ foreach case $cases {
     measure::covers $times 0 [expr {$at + 0.999 * $after * $period}]
     set rises [measure::crossings $times [dict get $wave v(ck)] [expr {$vdd / 2}] rise]
     if {[catch {measure::settle $rises [expr {$at + $edge / 2}] $within $tail} time]} {
-        error "step $from to $to in band $band: $time"
+        if {![regexp {still settling|leaves its final band} $time]} {
+            error "step $from to $to in band $band: $time"
+        }
+        puts stderr "step $from to $to in band $band: $time"
+        incr unsettled
+        set time [expr {$after * $period - $edge / 2}]
     }
     if {![dict exists $slowest $size] || $time > [dict get $slowest $size]} {
         dict set slowest $size $time
@@ -672,6 +704,7 @@ foreach size $steps_lsb {
     set worst [expr {max($worst, [dict get $slowest $size])}]
 }
 spice::figure fine_settle_ns [expr {$worst * 1e9}] %.3f
+spice::figure fine_unsettled_steps $unsettled %d
 
 # ------------------------------------------------------------------ carries
 set values [spice::values [join $logs \n]]
@@ -686,4 +719,4 @@ spice::figure carry_step_min_lsb $carry_min %.3f
 set seconds 0.0
 foreach name $spent { set seconds [expr {$seconds + [spice::cpu [file join $folder runs] $name]}] }
 spice::figure spice_cpu_s $seconds %.1f
-spice::figure run_minutes [expr {([clock milliseconds] - $started) / 60000.0}] %.2f
+spice::cost

@@ -71,4 +71,4 @@ if {$decisions < 30} { error "only $decisions detector decisions were read" }
 spice::figure decisions $decisions %d
 spice::figure widest_error_ns [expr {$widest * 1e9}] %.2f
 spice::figure sign_errors $errors %d
-spice::figure run_minutes [expr {([clock milliseconds] - $started) / 60000.0}] %.2f
+spice::cost

@@ -6,7 +6,6 @@ set here [file dirname [info script]]
 source [file join $here lib spice.tcl]
 source [file join $here lib measure.tcl]
 
-set started [clock milliseconds]
 set vdd     [spice::vdd]
 set folder  [spice::dir]
 
@@ -18,21 +17,22 @@ set probe_bands      {0 31}
 set probe_time       30e-9
 set probe_step       40e-12
 set periods_counted  1
-set stride           2
+set stride           1
 set settle_cycles    4
 set startup_cycles   2
 set step_limit       80e-12
 set band_edge        100e-12
-set length_margin    1.03
+set length_margin    1.02
 
 # The reference run for the cost figure: the DCO at band 27, fine code 512
-# (near 800 MHz), one divider at N = 16 with INJ_EN high, 40 ns at a 10 ps
-# step.  It is the same deck for any divider, so its CPU time per simulated
-# ns compares divider cells.
+# (near 800 MHz), one divider at N = 16 with INJ_EN high, 32 ns at a 10 ps
+# step.  The figure is the transient's CPU time per simulated ns, without
+# the operating point, which does not grow with the run.  It is the same
+# deck for any divider, so it compares divider cells.
 set cost_band        27
 set cost_fine        512
 set cost_ratio       16
-set cost_time        40e-9
+set cost_time        32e-9
 set cost_step        10e-12
 
 # Loads of the blocks outside this bench, from their input devices.  Both
@@ -136,11 +136,11 @@ proc rises {wave vector} {
     return [measure::crossings [dict get $wave time] [dict get $wave $vector] [expr {$vdd / 2}] rise]
 }
 
-# CPU seconds of the analysis, as ngspice reports them.
-proc analysis_seconds {log} {
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]
+# CPU seconds of the transient, as ngspice reports them.
+proc transient_seconds {log} {
+    if {![regexp {Transient analysis time = ([0-9.eE+-]+)} $log -> seconds]
         || ![string is double -strict $seconds] || $seconds <= 0} {
-        error "the run reports no analysis time"
+        error "the run reports no transient time"
     }
     return $seconds
 }
@@ -151,7 +151,7 @@ proc plain_deck {title band code ratios dividers name step stop vectors} {
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
     append text "save [join $vectors]\n"
     append text [format "tran %.3e %.6e 0 %.3e\n" [expr {$step / 5}] $stop $step]
-    append text "rusage time\n"
+    append text "rusage trantime\n"
     append text "wrdata $name.txt [join $vectors]\n"
     append text ".endc\n.end\n"
     return $text
@@ -184,6 +184,13 @@ proc estimate {band} {
 # Its length comes from the probed periods, because a stop on a condition
 # ends the run with a convergence error in this ngspice.  A chain of one
 # band runs with its code held and no counter.
+#
+# The ring settles within two CK rises of a step (at tt, the first whole
+# period after the step from band 30 to 0 is 19% short and the next is
+# within 0.12%), yet the dwell cannot be shorter.  The dividers run free, so
+# a band's counted period can only open on the MARK16 rise after the one
+# that ended the band before.  All bands go in one deck, because every deck
+# pays its own parse, operating point, start-up and tail.
 proc chain_bits {stride} {
     set low 0
     while {(1 << $low) < $stride} { incr low }
@@ -409,8 +416,8 @@ foreach band $probe_bands {
 
 set wave [measure::wave [file join $folder cost cost.txt]]
 measure::covers [dict get $wave time] 0 $cost_time
-if {[llength [rises $wave v(ckdiv16)]] < 2} { error "the cost run's divider gave no count" }
-set cost [expr {[analysis_seconds [lindex $logs end]] / ($cost_time * 1e9)}]
+if {[llength [rises $wave v(ckdiv16)]] < 1} { error "the cost run's divider gave no count" }
+set cost [expr {[transient_seconds [lindex $logs end]] / ($cost_time * 1e9)}]
 
 # A band that a chain left short or never reached runs again alone, at twice
 # the length.
@@ -503,7 +510,7 @@ foreach ratio $ratios {
 }
 spice::figure device_count $devices %d
 spice::figure cost_s_per_ns $cost %.3f
-spice::figure run_minutes [expr {([clock milliseconds] - $started) / 60000.0}] %.2f
+spice::cost
 
 # Tcl reaps a background run only at its next exec.  The last batch is
 # reaped here, so that the CPU time of the caller counts its ngspice runs.

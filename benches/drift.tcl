@@ -1,122 +1,401 @@
 # ==============================================================================
-# drift.tcl -- DCO drift over temperature at a held band
+# drift.tcl -- held DCO codes and DTC trim over temperature
 # ==============================================================================
 
 set here [file dirname [info script]]
 source [file join $here lib spice.tcl]
 source [file join $here lib measure.tcl]
 source [file join $here lib mdll.tcl]
+source [file join $here lib paths.tcl]
 
-set folder  [spice::dir]
-set started [clock milliseconds]
+namespace eval drift {
+    variable folder       [spice::dir]
+    variable corner       [format %g [spice::env SIGNOFF_TEMP]]
+    variable temperatures {-40 27 125}
+    variable ratios       {8 9 10 11 12 13 14 15 16}
+    variable reference    20e-9
+    variable settle       2
+    variable count        4
+    variable steps        50
+    variable temperature  $corner
+    variable session      {}
+    variable measured     [dict create]
+    variable probes       {}
+    variable scale        [dict create $corner 1.0]
+}
 
-# ------------------------------------------------------------------ conditions
-set targets      {16 800e6 8 400e6}
-set temperatures {-40 27 125}
-set cycles       32
-set slowest      0.5
-
-proc label {temperature} {
+proc drift::label {temperature} {
     return [string map {- m} $temperature]
 }
 
-# The corner's header sets its own temperature.  A second .temp after it
-# takes over, and each log is checked for the temperature that ran, so a
-# deck that kept the corner's own cannot pass as another.
-proc deck {band fine target temperature} {
-    global cycles slowest
-    set text [mdll::frequency_deck $band $fine $cycles [expr {$slowest * $target}]]
-    set text [string map [list "\n.end\n" "\n.temp $temperature\n.end\n"] $text]
-    return [string map [list "* DCO code search" "* DCO drift at $temperature C"] $text]
+# ------------------------------------------------------------------ temperature
+# The corner's header sets its own .temp.  A second one after it takes over,
+# and every log is read back for the temperature that ran, so a run that
+# kept the corner's own cannot pass as another.
+rename paths::netlist paths::corner_netlist
+proc paths::netlist {title} {
+    set text [paths::corner_netlist $title]
+    set marked [string map [list "\n.end\n" "\n.temp $drift::temperature\n.end\n"] $text]
+    if {$marked eq $text} { error "the paths netlist has no .end line to set its temperature at" }
+    return $marked
 }
 
-proc frequency {log temperature} {
-    global cycles
-    if {![regexp {Doing analysis at TEMP = ([-0-9.]+)} $log -> ran]} {
-        error "the log does not state its temperature"
+proc drift::check_temperatures {lines temperature count where} {
+    set ran {}
+    foreach line $lines {
+        if {[regexp {Doing analysis at TEMP = ([-+0-9.eE]+)} $line -> value]} { lappend ran $value }
     }
-    if {abs($ran - $temperature) > 0.01} {
-        error "the deck for $temperature C ran at $ran C"
+    if {[llength $ran] != $count} {
+        error "$where states [llength $ran] analysis temperatures for $count runs"
     }
-    set values [spice::values $log]
-    set span [expr {[spice::value $values final] - [spice::value $values first]}]
-    if {$span <= 0} { error "no oscillation at $temperature C" }
-    return [expr {$cycles / $span}]
+    foreach value $ran want $temperature {
+        if {$want eq {}} { set want [lindex $temperature 0] }
+        if {abs($value - $want) > 0.01} { error "$where ran at $value C, not $want C" }
+    }
 }
 
-# ------------------------------------------------------------------ codes
-# Band and fine code are searched at the corner's own temperature with the
-# loop's loads, as the start-up calibration finds them.
-spice::figure search_temp_c [spice::env SIGNOFF_TEMP] %g
-set held {}
-foreach {ratio target} $targets {
-    lassign [mdll::search [file join $folder search$ratio] $target] band fine found lsb
-    dict set held $ratio [list $band $fine]
-    spice::figure band_$ratio $band %d
-    spice::figure fine_$ratio $fine %d
-    spice::figure found_mhz_$ratio [expr {$found / 1e6}] %.3f
+# ------------------------------------------------------------------ ring runs
+# The paths netlist without its DTCs and detector.  With CKDIV low the EDGE
+# tap stays still, so they load nothing that moves, and leaving them out
+# saves about a fifth of every run.  The session's temperature is set before each
+# run with "option temp", which gives the same ring as a deck with that .temp.
+proc drift::ring_netlist {} {
+    set lines {}
+    foreach line [split [paths::netlist "free ring"] \n] {
+        if {[regexp {^(Xdtc|Xmatch|Xbbpd|VD[0-9]|Crefd|Cedged|Cbb)\s} $line]} continue
+        lappend lines $line
+    }
+    return [join $lines \n]
 }
 
-# ------------------------------------------------------------------ temperature runs
-# The held code and both ends of its band at every temperature.
-set decks {}
-set cases {}
-foreach {ratio target} $targets {
-    lassign [dict get $held $ratio] band fine
-    foreach temperature $temperatures {
-        foreach code [list $fine 0 1023] {
-            set name n${ratio}_[label $temperature]_fine$code
-            lappend decks [list [file join $folder temperature] $name [deck $band $code $target $temperature]]
-            lappend cases [list $ratio $temperature $code]
+proc drift::commands {name temperature band fine period stop} {
+    variable steps
+    set vdd [spice::vdd]
+    set commands [list "option temp=$temperature" "set wr_singlescale" "set wr_vecnames"]
+    dict for {signal transitions} [paths::quiet] {
+        set source [dict get {ref vreference sel vsel selb vselb ckdiv vckdiv} $signal]
+        lappend commands "alter @$source\[pwl\] = \[ [paths::points $transitions] \]"
+    }
+    foreach node [concat [mdll::names B 5] [spice::fine_ports]] \
+            level [concat [mdll::bits B $band 5] [spice::fine_nodes $fine]] {
+        lappend commands "alter v$node dc = [expr {$level eq "vdd" ? $vdd : 0}]"
+    }
+    set step [expr {$period / $steps}]
+    lappend commands [format "tran %.3e %.6e 0 %.3e" [expr {$step / 5}] $stop $step]
+    lappend commands "wrdata $name.txt v(CK)" "destroy all"
+    return $commands
+}
+
+proc drift::name {temperature band fine} {
+    return f_[drift::label $temperature]_b${band}_f$fine
+}
+
+# Frequency expected at a code: between the band's ends where they are
+# known at this temperature or at the corner's, else from the probes'
+# period line.  The scale is each temperature's period over the corner's.
+proc drift::guess {temperature band fine} {
+    variable measured
+    variable probes
+    variable scale
+    variable corner
+    foreach source [list $temperature $corner] {
+        set bottom_key [list $source $band 0]
+        set top_key    [list $source $band 1023]
+        if {[dict exists $measured $bottom_key] && [dict exists $measured $top_key]} {
+            set bottom [dict get $measured $bottom_key]
+            set top    [dict get $measured $top_key]
+            set ratio  [expr {[dict get $scale $source] / [dict get $scale $temperature]}]
+            return [expr {$ratio * ($bottom + ($top - $bottom) * $fine / 1023.0)}]
         }
     }
-}
-set measured [dict create]
-foreach log [spice::batch $decks] case $cases {
-    lassign $case ratio temperature code
-    dict set measured $case [frequency $log $temperature]
+    lassign $probes low high
+    set period [expr {[dict get $scale $temperature] * ($low + ($high - $low) * $band / 31.0)}]
+    return [expr {(0.92 + 0.16 * $fine / 1023.0) / $period}]
 }
 
-# ------------------------------------------------------------------ figures
-# Drift is taken from the held code's own frequency at 27 C.  The margin is
-# how far the locked frequency sits inside the band's span at each
-# temperature, in that temperature's mean LSB, so a negative margin means
-# the loop rails before the band is stepped.
-set drift_max_pct 0.0
-set drift_max_lsb 0.0
-set margin_min    {}
-foreach {ratio target} $targets {
-    lassign [dict get $held $ratio] band fine
-    set reference [dict get $measured [list $ratio 27 $fine]]
-    foreach temperature $temperatures {
-        set tag       ${ratio}_[label $temperature]
-        set frequency [dict get $measured [list $ratio $temperature $fine]]
-        set bottom    [dict get $measured [list $ratio $temperature 0]]
-        set top       [dict get $measured [list $ratio $temperature 1023]]
-        if {$top <= $bottom} { error "band $band is not monotonic in the fine code at $temperature C" }
-        set lsb       [expr {($top - $bottom) / 1023.0}]
-        set drift     [expr {$frequency - $reference}]
-        set drift_pct [expr {$drift / $reference * 100}]
-        set drift_lsb [expr {$drift / $lsb}]
-        set span_pct  [expr {($top - $bottom) / $reference * 100}]
-        set margin    [expr {min($target - $bottom, $top - $target) / $lsb}]
+# Frequencies of {temperature band fine} codes, each run once.  The step is
+# a fiftieth of the expected period, so a run is made again when the ring
+# runs further from its guess than the tolerance, or ends before its last
+# counted rise.
+proc drift::frequencies {codes {guesses {}} {tolerance 0.08}} {
+    variable folder
+    variable session
+    variable measured
+    variable settle
+    variable count
+    set todo [dict create]
+    foreach code $codes guess $guesses {
+        if {[dict exists $measured $code] || [dict exists $todo $code]} continue
+        if {$guess eq {}} { set guess [drift::guess {*}$code] }
+        dict set todo $code [list $guess 1.0]
+    }
 
-        spice::figure freq_mhz_$tag     [expr {$frequency / 1e6}] %.3f
-        spice::figure band_low_mhz_$tag [expr {$bottom / 1e6}] %.3f
-        spice::figure band_high_mhz_$tag [expr {$top / 1e6}] %.3f
-        spice::figure lsb_khz_$tag      [expr {$lsb / 1e3}] %.2f
-        spice::figure span_pct_$tag     $span_pct %.2f
-        spice::figure drift_pct_$tag    $drift_pct %.3f
-        spice::figure drift_lsb_$tag    $drift_lsb %.1f
-        spice::figure drift_of_span_pct_$tag [expr {abs($drift_pct) / $span_pct * 100}] %.1f
-        spice::figure cover_margin_lsb_$tag $margin %.1f
+    for {set attempt 0} {[dict size $todo] > 0} {incr attempt} {
+        if {$attempt == 3} { error "no steady ring frequency at [dict keys $todo]" }
+        set commands {}
+        set temperatures {}
+        dict for {code plan} $todo {
+            lassign $code temperature band fine
+            lassign $plan guess length
+            set period [expr {1.0 / $guess}]
+            set stop [expr {$length * (1 + $tolerance) * ($settle + $count + 0.3) * $period}]
+            lappend commands {*}[drift::commands [drift::name {*}$code] $temperature $band $fine $period $stop]
+            lappend temperatures $temperature
+        }
+        spice::send $session $commands
+        drift::check_temperatures [spice::collect $session] $temperatures [dict size $todo] "the ring session"
 
-        set drift_max_pct [expr {max($drift_max_pct, abs($drift_pct))}]
-        set drift_max_lsb [expr {max($drift_max_lsb, abs($drift_lsb))}]
-        if {$margin_min eq {} || $margin < $margin_min} { set margin_min $margin }
+        set again [dict create]
+        dict for {code plan} $todo {
+            lassign $plan guess length
+            set wave [measure::wave [file join $folder ring [drift::name {*}$code].txt]]
+            set rises [paths::rises $wave v(ck)]
+            if {[llength $rises] <= $settle + $count} {
+                if {[llength $rises] >= 4} {
+                    set early [expr {([llength $rises] - 2) / ([lindex $rises end] - [lindex $rises 1])}]
+                    dict set again $code [list [expr {0.95 * $early}] 1.0]
+                } else {
+                    dict set again $code [list $guess [expr {2 * $length}]]
+                }
+                continue
+            }
+            set frequency [expr {$count / ([lindex $rises [expr {$settle + $count}]] - [lindex $rises $settle])}]
+            if {$tolerance > 0 && abs($frequency / $guess - 1) > $tolerance} {
+                dict set again $code [list $frequency 1.0]
+                continue
+            }
+            dict set measured $code $frequency
+        }
+        set todo $again
+    }
+    return [lmap code $codes {dict get $measured $code}]
+}
+
+proc drift::ends {temperature bands} {
+    set codes {}
+    foreach band $bands { lappend codes [list $temperature $band 0] [list $temperature $band 1023] }
+    set frequencies [drift::frequencies $codes]
+    set result {}
+    foreach band $bands {bottom top} $frequencies {
+        if {$top <= $bottom} { error "band $band does not rise with the fine code at $temperature C" }
+        lappend result [list $bottom $top]
+    }
+    return $result
+}
+
+proc drift::code {target ends} {
+    lassign $ends bottom top
+    return [expr {1023.0 * ($target - $bottom) / ($top - $bottom)}]
+}
+
+# ------------------------------------------------------------------ band choice
+# The fine code of a target falls as the band rises, so the band that puts
+# it nearest mid-range is one of the two neighbours between which it crosses
+# 512, and only those bands' ends are needed.  Returns band, fine code and
+# the band's ends.
+proc drift::choose {temperature target} {
+    variable probes
+    variable scale
+    lassign $probes low high
+    set period [expr {1.0 / $target / [dict get $scale $temperature]}]
+    set band [expr {min(30, max(0, int(floor(31.0 * ($period - $low) / ($high - $low)))))}]
+    for {set step 0} {$step < 32} {incr step} {
+        lassign [drift::ends $temperature [list $band [expr {$band + 1}]]] lower upper
+        set below [drift::code $target $lower]
+        set above [drift::code $target $upper]
+        if {$below < 512 && $band > 0} {
+            incr band -1
+        } elseif {$above >= 512 && $band < 30} {
+            incr band
+        } else {
+            break
+        }
+    }
+    if {abs($below - 512) <= abs($above - 512)} {
+        lassign [list $band $below $lower] band code ends
+    } else {
+        lassign [list [expr {$band + 1}] $above $upper] band code ends
+    }
+    return [list $band $code $ends]
+}
+
+# A band that holds the target, the nearest to the probes' estimate.  Where
+# none does, the code found lies outside 0..1023.
+proc drift::holder {temperature target} {
+    variable probes
+    variable scale
+    lassign $probes low high
+    set period [expr {1.0 / $target / [dict get $scale $temperature]}]
+    set band [expr {min(31, max(0, round(31.0 * ($period - $low) / ($high - $low))))}]
+    for {set step 0} {$step < 32} {incr step} {
+        set code [drift::code $target [lindex [drift::ends $temperature $band] 0]]
+        if {$code < 0 && $band > 0} {
+            incr band -1
+        } elseif {$code > 1023 && $band < 31} {
+            incr band
+        } else {
+            break
+        }
+    }
+    return [list $band $code]
+}
+
+# ------------------------------------------------------------------ ring session
+file mkdir [file join $drift::folder ring]
+set drift::session [spice::open_session [file join $drift::folder ring] ring [drift::ring_netlist]]
+
+# Bands 0 and 31 at mid code give the period line that places each search.
+set probes [list [list $drift::corner 0 512] [list $drift::corner 31 512]]
+lassign [drift::frequencies $probes {200e6 800e6} 0] slowest fastest
+set drift::probes [list [expr {1.0 / $slowest}] [expr {1.0 / $fastest}]]
+
+# ------------------------------------------------------------------ calibration
+# At the corner's own temperature, as the start-up sequencer calibrates.  A
+# target that no band holds is counted and keeps the nearest band with its
+# code at the rail, so its room comes out negative at the corner too.
+set calibration [dict create]
+set misses 0
+foreach ratio $drift::ratios {
+    set target [expr {$ratio / $drift::reference}]
+    lassign [drift::choose $drift::corner $target] band code
+    if {$code < 0 || $code > 1023} { incr misses }
+    dict set calibration $ratio [list $band [expr {min(1023.0, max(0.0, $code))}]]
+}
+spice::figure calibration_misses $misses %d
+
+set furthest {}
+foreach ratio $drift::ratios {
+    lassign [dict get $calibration $ratio] band code
+    spice::figure band_$ratio $band %d
+    spice::figure fine_$ratio [expr {round($code)}] %d
+    if {$furthest eq {} || abs($code - 512) > $distance} {
+        set furthest $ratio
+        set distance [expr {abs($code - 512)}]
     }
 }
-spice::figure drift_max_pct $drift_max_pct %.3f
-spice::figure drift_max_lsb $drift_max_lsb %.1f
-spice::figure cover_min_lsb $margin_min %.1f
-spice::figure run_minutes [expr {([clock milliseconds] - $started) / 60000.0}] %.2f
+spice::figure furthest_ratio $furthest %d
+
+# ------------------------------------------------------------------ held codes
+# Band and fine code held at -40, 27 and 125 C.  The room is the distance
+# from the target to the nearer end of the band, in that temperature's mean
+# LSB, so a negative room means the loop rails before any band step.
+set chosen [lsort -integer -unique [list 8 16 $furthest]]
+set held [dict create]
+foreach ratio $chosen {
+    lassign [dict get $calibration $ratio] band code
+    dict set held $ratio [list $band [expr {round($code)}]]
+}
+
+set room [dict create]
+drift::frequencies [lmap ratio $chosen {list $drift::corner {*}[dict get $held $ratio]}]
+foreach temperature $drift::temperatures {
+    # The held code of N = 16 first, to scale the guesses at this temperature.
+    if {![dict exists $drift::scale $temperature]} {
+        set code [dict get $held 16]
+        set before [lindex [drift::frequencies [list [list $drift::corner {*}$code]]] 0]
+        set after [lindex [drift::frequencies [list [list $temperature {*}$code]] [list $before]] 0]
+        dict set drift::scale $temperature [expr {$before / $after}]
+    }
+
+    set codes {}
+    foreach ratio $chosen {
+        lassign [dict get $held $ratio] band fine
+        lappend codes [list $temperature $band 0] [list $temperature $band 1023] [list $temperature $band $fine]
+    }
+    drift::frequencies $codes
+
+    foreach ratio $chosen {
+        lassign [dict get $held $ratio] band fine
+        set target [expr {$ratio / $drift::reference}]
+        lassign [drift::ends $temperature $band] ends
+        lassign $ends bottom top
+        set frequency [lindex [drift::frequencies [list [list $temperature $band $fine]]] 0]
+        set lsb [expr {($top - $bottom) / 1023.0}]
+        set margin [expr {min($target - $bottom, $top - $target) / $lsb}]
+        dict set room $ratio $temperature $margin
+
+        set tag ${ratio}_[drift::label $temperature]
+        spice::figure freq_mhz_$tag      [expr {$frequency / 1e6}] %.3f
+        spice::figure band_low_mhz_$tag  [expr {$bottom / 1e6}] %.3f
+        spice::figure band_high_mhz_$tag [expr {$top / 1e6}] %.3f
+        spice::figure lsb_khz_$tag       [expr {$lsb / 1e3}] %.2f
+        spice::figure cover_lsb_$tag     $margin %.1f
+    }
+}
+set cover_min {}
+dict for {ratio margins} $room {
+    dict for {temperature margin} $margins {
+        if {$cover_min eq {} || $margin < $cover_min} { set cover_min $margin }
+    }
+}
+spice::figure cover_min_lsb $cover_min %.1f
+
+# ------------------------------------------------------------------ held trim
+# The DTC is trimmed once at the corner's temperature and held.  At each
+# temperature the ring runs at the target, as the locked loop holds it, in
+# the held band where that band still reaches the target, else in a band
+# that holds it at that temperature.  Where no band reaches the target, the
+# ring runs at the nearest code and the case is counted.
+proc drift::offsets {temperature presets} {
+    variable folder
+    set run [file join $folder offsets_[drift::label $temperature]]
+    set drift::temperature $temperature
+    set results [paths::measure $run {8 16} $presets]
+    foreach ratio {8 16} {
+        set channel [open [file join $run paths_$ratio.log]]
+        set lines [split [read $channel] \n]
+        close $channel
+        set count [llength [lsearch -all -regexp $lines {Doing analysis at TEMP}]]
+        if {$count == 0} { error "the paths session at N = $ratio states no temperature" }
+        drift::check_temperatures $lines $temperature $count "the paths session at N = $ratio, $temperature C"
+    }
+    return $results
+}
+
+proc drift::offset_at {offsets code} {
+    set codes [lsort -integer [dict keys $offsets]]
+    foreach low [lrange $codes 0 end-1] high [lrange $codes 1 end] {
+        if {$code >= $low && $code <= $high} {
+            set a [dict get $offsets $low]
+            set b [dict get $offsets $high]
+            return [expr {$a + ($b - $a) * ($code - $low) / double($high - $low)}]
+        }
+    }
+    error "DTC code $code is outside the measured codes $codes"
+}
+
+set presets [lmap ratio {8 16} {dict get $held $ratio}]
+set trimmed [drift::offsets $drift::corner $presets]
+set trims [lmap result $trimmed {dict get $result trim}]
+foreach ratio {8 16} trim $trims { spice::figure trim_code_$ratio $trim %d }
+
+set offset_max 0.0
+set misses 0
+foreach temperature $drift::temperatures {
+    if {$temperature == $drift::corner} {
+        set results $trimmed
+    } else {
+        set presets {}
+        foreach ratio {8 16} {
+            lassign [dict get $held $ratio] band
+            set target [expr {$ratio / $drift::reference}]
+            lassign [drift::ends $temperature $band] ends
+            set code [drift::code $target $ends]
+            if {$code < 0 || $code > 1023} {
+                lassign [drift::holder $temperature $target] band code
+            }
+            if {$code < 0 || $code > 1023} { incr misses }
+            lappend presets [list $band [expr {min(1023, max(0, round($code)))}]]
+        }
+        set results [drift::offsets $temperature $presets]
+    }
+    foreach ratio {8 16} trim $trims result $results {
+        set offset [drift::offset_at [dict get $result offsets] $trim]
+        spice::figure held_trim_offset_ps_${ratio}_[drift::label $temperature] [expr {$offset * 1e12}] %.1f
+        set offset_max [expr {max($offset_max, abs($offset))}]
+    }
+}
+spice::close_session $drift::session
+spice::figure held_trim_offset_max_ps [expr {$offset_max * 1e12}] %.1f
+spice::figure held_trim_target_misses $misses %d
+spice::cost

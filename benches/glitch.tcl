@@ -89,4 +89,4 @@ foreach case {steady enable held} {
 }
 spice::figure min_pulse_pct [tcl::mathfunc::min {*}[dict values $shortest]] %.2f
 spice::figure count_errors $count_errors %d
-spice::figure run_minutes [expr {([clock milliseconds] - $started) / 60000.0}] %.1f
+spice::cost

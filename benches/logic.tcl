@@ -3,7 +3,7 @@
 # ==============================================================================
 
 set root    [file normalize [file join [file dirname [info script]] ..]]
-set started [clock milliseconds]
+source [file join $root benches lib spice.tcl]
 
 if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
     set folder $::env(SIGNOFF_DIR)
@@ -93,4 +93,4 @@ puts "failures = $failures"
 foreach name [lsort [dict keys $results]] {
     puts "$name = [dict get $results $name]"
 }
-puts [format "run_minutes = %.2f" [expr {([clock milliseconds] - $started) / 60000.0}]]
+spice::cost

@@ -9,9 +9,9 @@ source [file join $here lib measure.tcl]
 source [file join $here lib mdll.tcl]
 source [file join $here lib paths.tcl]
 
-# No argument runs the settling and transistor runs side by side, as CI
-# does; "full" runs the whole transistor loop from preset codes to lock.
-# The other three modes are the side-by-side runs' own processes.
+# No argument runs the transistor and settling runs, as CI does; "full"
+# runs the whole transistor loop from preset codes to lock.  The other
+# three modes are the processes of the two runs and the model's step.
 set mode [expr {$argc > 0 ? [lindex $argv 0] : "both"}]
 if {$mode ni {both full settle model transistor}} { error "unknown mode $mode" }
 
@@ -46,6 +46,15 @@ set reference_step    100e-12
 set step_gear         1
 set band_cycles       6
 set release_cycles    8
+set bracket_cycles    12
+set bracket_settle    4
+
+# XSPICE parts drop ngspice's truncation tolerance to 1, which rejected a
+# quarter of the time points of the transistor loop at tt.  At 7, the value
+# of the decks without them, the transistor run at tt cost 45% less CPU a
+# simulated ns and still locked, with the spur and power within 0.2 dB and
+# 0.02 mW and the injected offset within 6 ps, inside the bang-bang dither.
+set loop_options      "method=trap xtrtol=7"
 
 # DTC code of the loop's decks: the reset code, or in the transistor run the
 # code that the paths measurement gives.  The settling and full runs start at
@@ -116,12 +125,12 @@ proc logic_deck {preset controls} {
 }
 
 proc loop_deck {name band rises stop preset controls vectors models} {
-    global dtc_code dtc_switch
+    global dtc_code dtc_switch loop_options
     set text "* MDLL loop, $name\n"
     append text [mdll::core [dict create band $band dtc $dtc_code dtc_switch $dtc_switch \
         reference [mdll::reference $rises] models $models]]
     append text [logic_deck $preset $controls]
-    append text "\n.options method=trap\n"
+    append text "\n.options $loop_options\n"
     append text ".control\n"
     append text "set wr_singlescale\nset wr_vecnames\n"
     append text "save [join $vectors]\n"
@@ -226,11 +235,13 @@ proc slope {values} {
 # gives the marked edges and the DTC delay, and the reference is then placed
 # so that cycle `first` sees the wanted phase error.  A second run at that
 # place removes the few picoseconds that the time steps move the ring by; a
-# run that injects from its first cycle has no use for it.
+# run that injects from its first cycle has no use for it.  Marked edges come
+# every reference period, so a run to one period past cycle `first` always
+# holds one to place on.
 proc placing_run {subfolder name band start preset first models} {
     global period
     set rises {}
-    for {set k 0} {$k <= $first + 3} {incr k} { lappend rises [expr {$start + $k * $period}] }
+    for {set k 0} {$k <= $first + 1} {incr k} { lappend rises [expr {$start + $k * $period}] }
     set stop [expr {[lindex $rises end] + 2e-9}]
     set controls [dict create gear {} inject {} load {}]
     lassign [loop_run $subfolder $name $band $rises $stop $preset $controls \
@@ -325,7 +336,7 @@ proc lock_run {prefix subfolder band preset models} {
         {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(xtop.sel)} $models] single_wave
     lassign [single_offset $single_wave $single_rises $lock_first] untrimmed dither
     spice::figure ${prefix}single_phase_error_ps [expr {$dither * 1e12}] %.1f
-    spice::figure offset_untrimmed_ps [expr {$untrimmed * 1e12}] %.1f
+    spice::figure ${prefix}offset_untrimmed_ps [expr {$untrimmed * 1e12}] %.1f
     set trim [expr {min(127, max(0, $paths::reset_code + round($untrimmed / $dtc_lsb)))}]
     spice::figure ${prefix}switched_dtc_code $trim %d
 
@@ -449,15 +460,7 @@ proc divider_delays {subfolder} {
     return [list $mark [expr {($ckdiv_rise + $ckdiv_fall) / 2}]]
 }
 
-# Centre frequency (code 512) and span of a band from its end frequencies,
-# with f = centre (1 + span (code - 512) / 1024).
-proc band_fit {low high} {
-    set ratio [expr {$high / $low}]
-    set span [expr {($ratio - 1) / (511.0 / 1024 + $ratio / 2)}]
-    return [list [expr {$low / (1 - $span / 2)}] $span]
-}
-
-proc settle_run {band fine ends lead lsb_hz edge} {
+proc settle_run {band fine centre span lead lsb_hz edge} {
     global target
     set folder [spice::dir]
     set started [clock milliseconds]
@@ -468,19 +471,11 @@ proc settle_run {band fine ends lead lsb_hz edge} {
     spice::figure settle_model_ckdiv_delay_ps [expr {$ckdiv_delay * 1e12}] %.1f
     set div_model [format "delay_mark=%.4gp delay_ckdiv=%.4gp" [expr {$mark_delay * 1e12}] [expr {$ckdiv_delay * 1e12}]]
 
-    # ring: band centres and span from the transistor band ends
-    set centres [dict create]
-    foreach candidate [dict keys $ends] {
-        lassign [band_fit {*}[dict get $ends $candidate]] centre span
-        dict set centres $candidate $centre
-        if {$candidate == $band} { set band_span $span }
-    }
-    set neighbours [lsort -integer [dict keys $centres]]
-    if {[llength $neighbours] < 2} { error "the search gave the ends of band $band alone" }
-    set low [lindex $neighbours 0]
-    set high [lindex $neighbours end]
-    set period_step [expr {(1.0 / [dict get $centres $low] - 1.0 / [dict get $centres $high]) / ($high - $low)}]
-    set period_top [expr {1.0 / [dict get $centres $band] - (31 - $band) * $period_step}]
+    # The loop holds one band, so the ring's band law is pinned at that
+    # band's centre alone, with no step between bands.
+    set band_span $span
+    set period_step 0.0
+    set period_top [expr {1.0 / $centre}]
 
     # Model runs at the band's centre scale the stage delay (fit), which the
     # loads of the top also slow, and set ADMIT's stage (admit_lead).  ADMIT
@@ -500,12 +495,12 @@ proc settle_run {band fine ends lead lsb_hz edge} {
         [mdll::frequency_deck $band 512 16 [expr {0.5 * $target}] [dict create models $models]]]
     set values [spice::values $log]
     set model_centre [expr {16 / ([spice::value $values final] - [spice::value $values first])}]
-    set fit [expr {$fit * $model_centre / [dict get $centres $band]}]
+    set fit [expr {$fit * $model_centre / $centre}]
     set tries {}
     for {set run 0} {$run < 3} {incr run} {
         set models [dict create dco [format "%s fit=%.5f admit_lead=%.4f" $ring $fit $admit] div $div_model]
         set model_lead [lindex [mdll::leads [file join $folder fit$run] [list [list $band 512]] \
-            [dict get $centres $band] [dict create models $models]] 0]
+            $centre [dict create models $models]] 0]
         lappend tries [list $admit $model_lead]
         if {abs($model_lead - $wanted) < 2e-12} break
         if {[llength $tries] == 1} {
@@ -551,29 +546,22 @@ proc settle_run {band fine ends lead lsb_hz edge} {
     spice::figure settle_model_admit_lead_ps [expr {$model_lead / $code_scale * 1e12}] %.1f
     spice::figure settle_fit_minutes [minutes $started] %.1f
 
-    # The model's step run goes beside the settling run, in a process of its
-    # own.  Its response only feeds the comparison, so its failure is
-    # reported without failing the settling run.
+    lassign [lock_run settle_ [file join $folder closed] $band $code $models] wave start stop locked
+    spice::figure settle_run_minutes [minutes $started] %.1f
+
+    # The model's step run follows in a process of its own.  Its response
+    # only feeds the comparison, so its failure is reported without failing
+    # the settling run.
     global script
     set channel [open [file join $folder models] w]
     puts $channel $models
     close $channel
-    file delete -force [file join $folder step_rc]
     set command [list tclsh $script model [dict get $mdll::libraries logic] $band $code $lsb_hz]
-    exec sh -c "[join [lmap word $command {format '%s' $word}]] > '$folder/step_figures' 2> '$folder/step_errors'; echo \$? > '$folder/step_rc'" &
-
-    lassign [lock_run settle_ [file join $folder closed] $band $code $models] wave start stop locked
-    spice::figure settle_run_minutes [minutes $started] %.1f
-
-    set rc [file join $folder step_rc]
-    while {![file exists $rc] || [file size $rc] == 0} { after 1000 }
+    set status [catch {exec {*}$command > [file join $folder step_figures] 2> [file join $folder step_errors]}]
     set channel [open [file join $folder step_figures]]
     puts -nonewline [read $channel]
     close $channel
-    set channel [open $rc]
-    set status [string trim [read $channel]]
-    close $channel
-    if {$status ne "0"} {
+    if {$status} {
         set channel [open [file join $folder step_errors]]
         puts stderr "model step run failed: [string trim [read $channel]]"
         close $channel
@@ -716,9 +704,9 @@ proc step_run {prefix subfolder band preset lsb_hz models} {
 
 # ==================================================================== children
 if {$mode eq "settle"} {
-    lassign [lrange $argv 1 end] library band fine ends lead lsb_hz dtc_lsb edge
+    lassign [lrange $argv 1 end] library band fine centre span lead lsb_hz dtc_lsb edge
     set mdll::libraries [dict create logic $library]
-    settle_run $band $fine $ends $lead $lsb_hz $edge
+    settle_run $band $fine $centre $span $lead $lsb_hz $edge
     exit 0
 }
 if {$mode eq "model"} {
@@ -737,74 +725,73 @@ if {$mode eq "transistor"} {
     exit 0
 }
 
-# ==================================================================== search
-# Band and fine code of the transistor DCO with the loop's loads.
+# ==================================================================== codes
+# The paths measurement at N searches the band and fine code in one session
+# on the DCO with its loads, and gives the DTC code at which the injected
+# edge meets the ring's own edge with the detector balanced.
 set library [dict get [mdll::libraries [file join $folder build]] logic]
-lassign [mdll::search [file join $folder search] $target] band fine preset_hz lsb_hz
-spice::figure preset_band $band %d
-spice::figure preset_fine $fine %d
-spice::figure preset_mhz [expr {$preset_hz / 1e6}] %.3f
-spice::figure kdco_khz_per_lsb [expr {$lsb_hz / 1e3}] %.2f
-spice::figure search_minutes [minutes $started] %.1f
-
-# ------------------------------------------------------------------ DTC code
-# The paths measurement at N: the code at which the injected edge meets the
-# ring's own edge with the detector balanced.
 set paths_result [lindex [paths::measure [file join $folder paths] [list $ratio]] 0]
+set band [dict get $paths_result band]
 set trim [dict get $paths_result trim]
-spice::figure paths_offset_untrimmed_ps [expr {[dict get [dict get $paths_result offsets] $paths::reset_code] * 1e12}] %.1f
-spice::figure trim_code $trim %d
 set delays [dict get $paths_result delays]
 set dtc_lsb [expr {([dict get $delays 127] - [dict get $delays 0]) / 127.0}]
+set untrimmed [dict get [dict get $paths_result offsets] $paths::reset_code]
+spice::figure preset_band $band %d
+spice::figure paths_fine [dict get $paths_result fine] %d
+spice::figure offset_untrimmed_ps [expr {$untrimmed * 1e12}] %.1f
+spice::figure trim_code $trim %d
 spice::figure dtc_lsb_ps [expr {$dtc_lsb * 1e12}] %.2f
 # The tap alone: F to EDGED less the matched DTC at the reset code.
 set tap_delay [expr {[dict get $paths_result edge_delay] - [dict get $delays $paths::reset_code]}]
 spice::figure paths_minutes [minutes $started] %.1f
 
-if {$mode eq "full"} {
-    lassign [lock_run "" [file join $folder closed] $band $fine {}] wave start stop locked
-    injected_figures "" $wave $start $stop $hold
-    spice::figure run_minutes [minutes $started] %.1f
-    exit 0
+# ------------------------------------------------------------------ fine code of the loop
+# Short runs of the whole analog top, with the loop's own loads, from the
+# paths code: the second jumps by the frequency error over the paths band's
+# mean LSB, and further runs follow the secant until two runs bracket the
+# target, between which the code is interpolated.  The admission run for the
+# lead goes with the first of them.
+proc bracket_deck {band code} {
+    global bracket_cycles bracket_settle target
+    return [mdll::frequency_deck $band $code $bracket_cycles [expr {0.9 * $target}] {} $bracket_settle]
 }
-
-# ------------------------------------------------------------------ fine code of the transistor run
-# The search's 32-cycle runs with the loop's loads bracket N f_ref where they
-# can.  A missing side comes from a run 4 codes beyond the nearest point,
-# widening until it brackets, and the code is interpolated.  The admission
-# run for the lead goes with the first of them, at the searched code.
-set below {}
-set above {}
-foreach point [lsort -real -index 1 [lrange [dict get $mdll::found points] 2 end]] {
-    lassign $point code frequency
-    if {$frequency <= $target} { set below $point }
-    if {$frequency >= $target && $above eq {}} { set above $point }
+proc bracket_frequency {log} {
+    global bracket_cycles
+    set values [spice::values $log]
+    set span [expr {[spice::value $values final] - [spice::value $values first]}]
+    if {$span <= 0} { error "no oscillation in a bracket run" }
+    return [expr {$bracket_cycles / $span}]
 }
 set bracket [file join $folder bracket]
-set lead {}
-set width 4
-for {set attempt 0} {$attempt < 5 && ($below eq {} || $above eq {} || $lead eq {})} {incr attempt} {
-    set decks {}
-    set side {}
-    if {$below eq {} || $above eq {}} {
-        set side [expr {$below eq {} ? -1 : 1}]
-        set from [expr {$side < 0 ? [lindex $above 0] : [lindex $below 0]}]
-        if {$from eq {}} { set from $fine }
-        set code [expr {min(1023, max(0, $from + $side * $width))}]
-        lappend decks [list $bracket band${band}_fine$code [mdll::frequency_deck $band $code 32 [expr {0.9 * $target}]]]
-        set width [expr {$width * 4}]
+set first [dict get $paths_result fine]
+lassign [dict get $paths_result ends] paths_low paths_high
+set paths_lsb [expr {($paths_high - $paths_low) / 1023.0}]
+if {$paths_lsb <= 0} { error "the paths search's band does not rise with the fine code" }
+set logs [spice::batch [list \
+    [list $bracket band${band}_fine$first [bracket_deck $band $first]] \
+    [list $bracket admit${band}_fine$first [mdll::admission_deck $band $first [expr {0.9 * $target}]]]]]
+set lead [mdll::admission [file join $bracket admit${band}_fine$first.txt] $target]
+set points [list [list $first [bracket_frequency [lindex $logs 0]]]]
+set jump [expr {round(($target - [lindex $points 0 1]) / $paths_lsb)}]
+set next [expr {$first + ($jump != 0 ? $jump : ([lindex $points 0 1] < $target ? 1 : -1))}]
+set below {}
+set above {}
+for {set run 0} {$run < 4} {incr run} {
+    set next [expr {min(1023, max(0, $next))}]
+    if {$next in [lmap point $points {lindex $point 0}]} break
+    lappend points [list $next [bracket_frequency [spice::run $bracket band${band}_fine$next [bracket_deck $band $next]]]]
+    set below {}
+    set above {}
+    foreach point [lsort -real -index 1 $points] {
+        if {[lindex $point 1] <= $target} { set below $point }
+        if {[lindex $point 1] >= $target && $above eq {}} { set above $point }
     }
-    if {$lead eq {}} {
-        lappend decks [list $bracket admit${band}_fine$fine [mdll::admission_deck $band $fine [expr {0.9 * $target}]]]
-    }
-    set logs [spice::batch $decks]
-    if {$side ne {}} {
-        set values [spice::values [lindex $logs 0]]
-        set frequency [expr {32 / ([spice::value $values final] - [spice::value $values first])}]
-        if {$frequency <= $target} { set below [list $code $frequency] }
-        if {$frequency >= $target && ($above eq {} || $frequency < [lindex $above 1])} { set above [list $code $frequency] }
-    }
-    if {$lead eq {}} { set lead [mdll::admission [file join $bracket admit${band}_fine$fine.txt] $target] }
+    if {$below ne {} && $above ne {}} break
+    lassign [lindex $points end-1] code_a frequency_a
+    lassign [lindex $points end] code_b frequency_b
+    if {$frequency_b == $frequency_a} break
+    set next [expr {round($code_b + ($target - $frequency_b) * ($code_b - $code_a) / ($frequency_b - $frequency_a))}]
+    if {$next == $code_b} { incr next [expr {$frequency_b < $target ? 1 : -1}] }
 }
 if {$below eq {} || $above eq {}} {
     error [format "band %d has no fine code on each side of %.1f MHz" $band [expr {$target / 1e6}]]
@@ -812,37 +799,48 @@ if {$below eq {} || $above eq {}} {
 lassign $below low low_hz
 lassign $above high high_hz
 set interpolated [expr {$high == $low ? $low : round($low + ($target - $low_hz) * ($high - $low) / ($high_hz - $low_hz))}]
+spice::figure bracket_runs [llength $points] %d
+
+# Gain and band centre from the lowest and highest codes run, with
+# f = centre (1 + span (code - 512) / 1024) for the settling run's ring.
+set sorted [lsort -integer -index 0 $points]
+lassign [lindex $sorted 0] code_a frequency_a
+lassign [lindex $sorted end] code_b frequency_b
+set lsb_hz [expr {($frequency_b - $frequency_a) / double($code_b - $code_a)}]
+if {$lsb_hz <= 0} { error "the ring's frequency does not rise with the fine code in band $band" }
+set centre [expr {$target - $lsb_hz * ($interpolated - 512)}]
+set span [expr {1024 * $lsb_hz / $centre}]
+spice::figure preset_fine $interpolated %d
+spice::figure kdco_khz_per_lsb [expr {$lsb_hz / 1e3}] %.2f
 spice::figure transistor_bracket_low_mhz [expr {$low_hz / 1e6}] %.3f
 spice::figure transistor_bracket_high_mhz [expr {$high_hz / 1e6}] %.3f
-spice::figure transistor_preset_fine $interpolated %d
 spice::figure admit_lead_ps [expr {$lead * 1e12}] %.1f
+spice::figure search_minutes [minutes $started] %.1f
 
-# ------------------------------------------------------------------ both runs side by side
-set jobs [expr {max(1, [spice::jobs] / 2)}]
-set ends [dict get $mdll::found ends]
+if {$mode eq "full"} {
+    lassign [lock_run full_ [file join $folder closed] $band $interpolated {}] wave start stop locked
+    injected_figures "" $wave $start $stop $hold
+    spice::cost
+    exit 0
+}
+
+# ------------------------------------------------------------------ the two runs
+# One after the other, so that the bench keeps to the one core that signoff
+# gives it: runs beside each other on a loaded machine cost up to twice the
+# CPU time a simulated ns.
 set children [dict create \
-    settle     [list settle $library $band $fine $ends $lead $lsb_hz $dtc_lsb $tap_delay] \
-    transistor [list transistor $library $band $interpolated $lsb_hz $trim]]
+    transistor [list transistor $library $band $interpolated $lsb_hz $trim] \
+    settle     [list settle $library $band $interpolated $centre $span $lead $lsb_hz $dtc_lsb $tap_delay]]
 dict for {name arguments} $children {
     set subfolder [file join $folder $name]
     file mkdir $subfolder
-    file delete -force [file join $subfolder rc]
     set ::env(SIGNOFF_DIR) $subfolder
-    set ::env(CRISP_JOBS) $jobs
-    set command [list tclsh $script {*}$arguments]
-    exec sh -c "[join [lmap word $command {format '%s' $word}]] > '$subfolder/figures' 2> '$subfolder/errors'; echo \$? > '$subfolder/rc'" &
+    set status [catch {exec tclsh $script {*}$arguments > [file join $subfolder figures] 2> [file join $subfolder errors]}]
+    set channel [open [file join $subfolder rc] w]
+    puts $channel $status
+    close $channel
 }
 set ::env(SIGNOFF_DIR) $folder
-set waiting [dict keys $children]
-while {[llength $waiting] > 0} {
-    after 1000
-    set still {}
-    foreach name $waiting {
-        set rc [file join $folder $name rc]
-        if {![file exists $rc] || [file size $rc] == 0} { lappend still $name }
-    }
-    set waiting $still
-}
 
 set failed 0
 set results [dict create]
@@ -897,6 +895,6 @@ if {[dict exists $results transistor_offset_injected_ps]} {
     spice::figure offset_ps [expr {abs([dict get $results transistor_offset_injected_ps])}] %.1f
 }
 
-spice::figure run_minutes [minutes $started] %.1f
+spice::cost
 if {$failed || ![dict exists $results settle_locked] || ![dict exists $results transistor_locked]} { exit 1 }
 spice::figure locked [expr {[dict get $results settle_locked] && [dict get $results transistor_locked]}] %d

@@ -30,6 +30,15 @@ set period   [dict get $prepared period]
 set window   [dict get $prepared window]
 puts stderr "code $code, period [format %.2f [expr {$period * 1e12}]] ps ([elapsed] s)"
 
+# The row holds at N f_ref.  A ring that cannot reach it still gets its
+# budget by source, but no rj_ps.
+set target  [expr {$jitter::ratio / $jitter::reference_period}]
+set reached [expr {abs(1.0 / ($period * $target) - 1) <= $jitter::reach}]
+if {!$reached} {
+    puts stderr [format "the ring runs at %.2f MHz at code %s, not %.2f MHz: no rj_ps" \
+        [expr {1e-6 / $period}] $code [expr {$target * 1e-6}]]
+}
+
 # ------------------------------------------------------------------ model of the loop
 # Transistor frequencies and the delays of the divider, latch, DTC and
 # detector fit the model at this corner.
@@ -44,9 +53,9 @@ set model_rates [coldstart::model_rates [file join $folder fit] $osdi $parameter
 puts stderr "model fitted: $parameters ([elapsed] s)"
 
 # ------------------------------------------------------------------ ISF, port steps and cold starts
-# The cold starts are the longest runs and go first, and the four kick runs
-# of equal length and the port steps fill the other job.  Port steps are a
-# frequency measurement and take the coarser step.
+# The cold starts are the longest runs and go first.  Port steps are a
+# frequency measurement and take the coarser step.  The free run holds
+# every node for the noise analyses, the kick runs the ring alone.
 set kick_times [jitter::kick_times $period]
 set stop       [jitter::kick_stop $period]
 set sources    {refsource selsource selbsource divsource}
@@ -58,7 +67,7 @@ foreach ratio [lreverse $coldstart::ratios] {
 lappend decks [jitter::run_deck $folder free $code $period $stop "" [concat $jitter::held $sources]]
 foreach node $jitter::ring_nodes {
     lappend decks [jitter::run_deck $folder kick_$node $code $period $stop \
-        [jitter::kick_source $node $kick_times] {CK}]
+        [jitter::kick_source $node $kick_times] $jitter::ring_nodes]
 }
 lappend decks [jitter::run_deck $folder steps $code $period [jitter::step_stop $period] \
     [jitter::step_source $period] {CK IB VN VP} $jitter::frequency_steps]
@@ -76,10 +85,10 @@ foreach node $jitter::ring_nodes {
 }
 
 # ------------------------------------------------------------------ noise analyses
-# Ring phases are taken over one cycle after the settling cycles, from the
+# Ring phases are taken over one cycle after the lead cycles, from the
 # free run's CK rise.
 set rises [jitter::crossings $free CK rise]
-set origin [paths::first_after $rises [expr {$jitter::settle * $period}]]
+set origin [paths::first_after $rises [expr {$jitter::kick_lead * $period}]]
 set ring_analyses {}
 set phases {}
 for {set index 0} {$index < $jitter::noise_phases} {incr index} {
@@ -114,10 +123,8 @@ foreach {node direction group} $jitter::edges {
     lappend edge_analyses [list edge_$node $node $levels $levels_sources 1]
 }
 
-set half [expr {[llength $ring_analyses] / 2}]
 set logs [spice::batch [concat [list \
-    [jitter::noise_deck $folder noise_rest $code [concat [lrange $ring_analyses $half end] $edge_analyses]] \
-    [jitter::noise_deck $folder noise_ring $code [lrange $ring_analyses 0 [expr {$half - 1}]]]] $port_decks]]
+    [jitter::noise_deck $folder noise_ring $code [concat $edge_analyses $ring_analyses]]] $port_decks]]
 # A failed analysis inside a control block leaves the run's exit status alone.
 foreach log $logs {
     if {[regexp {Error:[^\n]*} $log message]} { error "noise deck: $message" }
@@ -177,7 +184,7 @@ if {[catch {exec python3 [file join $root model budget.py] $input} output]} {
 set figures [spice::values $output]
 if {![dict exists $figures rj_ps]} { error "the budget printed no rj_ps" }
 foreach line [split $output \n] {
-    if {[regexp {^\s*(rj\w*)\s*=\s*(\S+)} $line -> name value]} {
+    if {[regexp {^\s*(rj\w*)\s*=\s*(\S+)} $line -> name value] && ($reached || $name ne "rj_ps")} {
         spice::figure $name [spice::value $figures $name] %.3f
     }
 }
@@ -213,11 +220,11 @@ set locks {}
 set relocks {}
 set states {1 band 2 freq 3 acquire 4 trim 5 inject 7 error}
 foreach ratio $coldstart::ratios {
-    set values [spice::values [dict get $start_logs $ratio]]
+    set values [coldstart::results [dict get $start_logs $ratio]]
     spice::figure model_steps_$ratio [spice::value $values tran_steps] %.0f
     spice::figure model_cpu_s_$ratio [spice::cpu [file join $folder start] start_$ratio] %.1f
     foreach vector {trim fine band} {
-        spice::figure model_${vector}_end_$ratio [expr {round([spice::value $values ${vector}_end])}] %d
+        spice::figure model_${vector}_end_$ratio [spice::value $values ${vector}_end] %d
     }
     foreach {state label} $states {
         if {[dict exists $values state${state}_at]} {
@@ -246,4 +253,4 @@ if {[llength $locks] == [llength $coldstart::ratios]} {
 if {[llength $relocks] == [llength $coldstart::ratios]} {
     spice::figure relock_us [expr {[tcl::mathfunc::max {*}$relocks] * 1e6}] %.2f
 }
-spice::figure run_minutes [expr {([clock milliseconds] - $started) / 60000.0}] %.2f
+spice::cost

@@ -40,4 +40,4 @@ foreach result $results {
     }
 }
 spice::figure trim_margin_ps [expr {[tcl::mathfunc::min {*}$margins] * 1e12}] %.1f
-spice::figure run_minutes [expr {([clock milliseconds] - $started) / 60000.0}] %.2f
+spice::cost

@@ -320,3 +320,138 @@ fix now in the plan.
        delay range
      - yes, in CI; the loop filter's integral path still samples BB beside
        the capture flip-flop on the same fall
+
+4. Review of the third landing
+==============================
+
+The third landing was reviewed by reading the DCO, latch, bias and divider
+netlists and the loop bench, running CI on a clean clone (which failed on a
+time-out after 117 minutes) and reading the crossing and drift runs. Two
+corners joined the sign-off, ss_hot_rclow and ff_cold_rchigh, because the
+bias current goes as 1/R² and the ring's load with the MIM capacitors. The
+cases below are faults between the parts, each with the fix now in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 26 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - G1
+     - With band and fine code held from a 27 °C calibration, the ring moved
+       -25% at -40 °C and +31% at 125 °C at N = 16, about twice the fine
+       span, because the bias current rises from 15.8 to 28.0 µA over the
+       range. Lock held only from about 3 to 55 °C.
+     - high
+     - The bias current's temperature coefficient cancels the ring's, so the
+       held codes keep the frequency inside the band's fine range from -40
+       to 125 °C after a calibration at any corner.
+     - drift bench, locked row temp_track (cover_min_lsb), five corners
+     - test yes, in CI; the bias is not yet changed and the row is open
+   * - G2
+     - At ss, 1.71 V, 125 °C with low resistors the bias current reached
+       38.5 µA, the fine DAC left saturation, the fine span fell to 2 to 3%
+       and no band held 600 to 800 MHz.
+     - high
+     - The corner ss_hot_rclow is signed off, and the DAC stays saturated at
+       the largest bias current of the five corners.
+     - dco bench at ss_hot_rclow (range, overlap and fine-settling rows)
+     - test yes, in CI; the DAC is not yet changed
+   * - G3
+     - At ff_cold the trim margin at N = 8 was -48 ps nominal, because the
+       EDGE tap trips early on F in the slow bands; at ff_cold_rchigh it
+       was -44 ps, and ADMIT opened so early that a 37.9% pulse followed.
+     - high
+     - The EDGE tap follows the mux's CK rise over the bands, the trim
+       covers the offset nominal at all five corners, and ADMIT's lead stays
+       0.07 to 0.08 T at both crossings.
+     - paths bench, locked row trim_range_corners (nominal, five corners);
+       glitch row at ff_cold_rchigh
+     - test yes, in CI; the tap and ADMIT are not yet changed
+   * - G4
+     - The loop bench compared the transistor loop with its own behavioural
+       ring, not the model bench's Verilog-A ring, and missed model_match by
+       67 to 97%; the Verilog-A ring kept an unfitted EDGE delay and
+       REF-to-CK path.
+     - high
+     - One model, with EDGE and REF-to-CK delays fitted in the script's own
+       block runs, serves the model bench and the loop bench's settling run
+       and comparison at every ratio from 8 to 16.
+     - loop bench model_error_pct against that model, three corners; the
+       model's cold start at every ratio
+     - no, the loop bench still compares with its behavioural ring
+   * - G5
+     - The jitter budget's two largest lines, 6.0 ps on the fine DAC's
+       mirror and 2.8 ps on the bias line, were missing from the plan's
+       budget.
+     - medium
+     - Bias and DAC get 1.5 ps of a 3 ps budget, their static gates are
+       filtered, and no copy has gain.
+     - model bench budget by source, five corners
+     - test yes, in CI; the DAC and bias are not yet changed
+   * - G6
+     - A clean-clone CI failed after 117 minutes, its glitch bench timed out
+       at ff_cold under a load of 12 to 15, and the faults check then had no
+       glitch figure.
+     - high
+     - CI is budgeted in core-minutes with long runs split, and each bench
+       keeps to one core.
+     - .ci/run prints each bench's run and CPU minutes at each corner and
+       the whole run's time
+     - yes, in CI
+   * - G7
+     - A linear bias coefficient leaves about 1.4% of curvature (about 90
+       LSB), and a band search that kept the last bracketing band could
+       leave the code 0.8% from a rail.
+     - high
+     - The search keeps the band that puts the code nearest mid-range, and
+       band steps are at most 0.6 of the fine span.
+     - drift bench with that band choice at ratios 8 and 16 and the ratio
+       furthest from mid-range; dco bench step_max_of_span
+     - yes, in CI; the bank and the sequencer's search are not yet changed
+   * - G8
+     - Jitter and cold start were judged only where the bias current sits
+       near 21 µA, while the crossings take it to about 11.5 and 38.5 µA.
+     - high
+     - The model bench runs at all five corners.
+     - model bench jitter, lock_time and relock rows, five corners
+     - yes, in CI
+   * - G9
+     - Over an hour at three corners is about 500 core-minutes, and two
+       more corners, the drift bench and the extracted DCO add work.
+     - high
+     - CI is budgeted at 300 core-minutes and the repeated searches and the
+       transistor run's cost are cut before corners are added.
+     - .ci/run's cost table and total against 300 core-minutes
+     - yes, in CI
+   * - G10
+     - With a limit cycle 12 to 25 ps wide, a model locked at its own codes
+       meets the 100 ps step at an unrelated point of its cycle, 12 to 25%
+       of error before any model error.
+     - high
+     - The model starts from the transistor run's state at the step, the
+       settling time is interpolated and the peak is taken from the phase
+       error averaged over one limit cycle.
+     - loop bench model_error_pct
+     - no
+   * - G11
+     - A DTC code held from a calibration at -40 °C could be 15 to 20 ps
+       off at 125 °C, against a 12 ps spur budget.
+     - medium
+     - The drift bench trims once at the corner and prints the offset with
+       that code held at -40, 27 and 125 °C, within 30 ps, or the sequencer
+       retrims on relock.
+     - drift bench held-trim offset, five corners
+     - yes, in CI
+   * - G12
+     - At N = 8 and ff_cold the untrimmed offset of -172.1 ps railed the DTC
+       at code 0, 42 ps short, and the injected edge held 34.9 ps off.
+     - high
+     - The transistor run is made at N = 8 and 16 at each loop corner, and
+       the trim covers N = 8 at every corner.
+     - loop bench, both ratios, three corners
+     - no, the transistor run is at N = 16 alone

@@ -86,6 +86,57 @@ test dtc-step {every code adds its LSBs} -body {
     list [chain_delay 1] [chain_delay 64] [chain_delay 127]
 } -result {132.0 321.0 510.0}
 
+# ------------------------------------------------------------------ codes at the end
+# A log with two measurements and an eprint table of the codes.
+proc table {{rows {}}} {
+    set nodes [coldstart::event_nodes]
+    set text "tran_steps = 1.2345000000e+05\n\n**** Results Data ****\n\nTime or Step\n[join $nodes \n]\n\n\n"
+    if {$rows eq {}} {
+        set rows {
+            {0.0     {}}
+            {2.0e-6  {fine_d9 1 band_d4 1 band_d3 1 code6 1}}
+            {5.0e-6  {fine_d0 1 code1 1 code6 0}}
+            {5.0e-6  {code6 1}}
+            {7.25e-6 {band_d1 1 band_d3 0}}
+        }
+    }
+    set levels [dict create]
+    foreach node $nodes { dict set levels $node 0 }
+    foreach row $rows {
+        lassign $row time changes
+        dict for {node level} $changes { dict set levels $node $level }
+        append text [format "%.10e" $time]
+        foreach node $nodes { append text "    [dict get $levels $node]s" }
+        append text \n
+    }
+    return "$text\n\n**** Messages ****\n\nlock_at             =  2.500000e-06\n"
+}
+
+test codes-end {the codes at the end of the run are read from their bits} -body {
+    set values [coldstart::results [table]]
+    list [dict get $values trim_end] [dict get $values fine_end] [dict get $values band_end]
+} -result {66 513 18}
+
+test codes-measurements {the log's measurements come through} -body {
+    set values [coldstart::results [table]]
+    list [dict get $values tran_steps] [dict get $values lock_at]
+} -result {1.2345000000e+05 2.500000e-06}
+
+test codes-unknown {a code with an unknown bit at the end is left out} -body {
+    regsub {(\n7\.25[^\n]*\s)\S+\n} [table] "\\1Us\n" text
+    set values [coldstart::results $text]
+    list [dict exists $values band_end] [dict get $values trim_end]
+} -result {0 66}
+
+test codes-garbled {a short row fails the run} -body {
+    regsub {(\n7\.25[^\n]*)\s+\S+\n} [table] "\\1\n" text
+    coldstart::results $text
+} -returnCodes error -match glob -result {garbled event row*}
+
+test codes-absent {a log without the table fails} -body {
+    coldstart::results "tran_steps = 5\n"
+} -returnCodes error -result {the run printed no event table}
+
 # ------------------------------------------------------------------ summary
 
 set passed $tcltest::numTests(Passed)

@@ -71,7 +71,10 @@ proc coldstart::wave {folder name ratio} {
 
 # Band and fine code of N f_ref for each ratio, the ends of those bands, and
 # the ring at fine code 512 in enough bands for the band law, all on the
-# DCO with the loads of the analog top.  One session a ratio.
+# DCO with the loads of the analog top.  One session a ratio.  The DTCs stay
+# in, although they stand still: without them these coarse runs put the
+# band law 0.01% off, and the cold start at N = 8 then relocked 16% later
+# (tt).
 proc coldstart::transistor_ring {folder} {
     variable ratios
     variable reference_period
@@ -355,10 +358,10 @@ proc coldstart::deck {name ratio osdi library parameters delays} {
     append text "Acodes \[[join $codes]\] \[[join [concat [mdll::names B 5] [mdll::names FINE 10]]]\] cs_dac\n"
     append text "Aflags \[locked relocked stopped status0 status1 status2\] \[locked_a relocked_a stopped_a state0 state1 state2\] cs_dac\n"
     append text "Bstate state 0 V = (v(state0) + 2*v(state1) + 4*v(state2))/$vdd\n"
-    append text "Bfine fine 0 V = ([join [lmap line [mdll::names FINE 10] weight {1 2 4 8 16 32 64 128 256 512} {format "%d*v(%s)" $weight $line}] +])/$vdd\n"
+    # Nothing reads the trim code's bridge, but its ramps place time points.
+    # Without it and three of the flag bridges the steps change, and the
+    # lock at N = 16 moved by 1% (tt).
     append text "Atrim \[[join [lmap bit {0 1 2 3 4 5 6} {string cat code $bit}]]\] \[[join [lmap bit {0 1 2 3 4 5 6} {string cat trim $bit}]]\] cs_dac\n"
-    append text "Btrim trim 0 V = ([join [lmap bit {0 1 2 3 4 5 6} {format "%d*v(trim%d)" [expr {1 << $bit}] $bit}] +])/$vdd\n"
-    append text "Bband band 0 V = ([join [lmap line [mdll::names B 5] weight {1 2 4 8 16} {format "%d*v(%s)" $weight $line}] +])/$vdd\n"
 
     append text "\n* ring and mux\n"
     append text "Nring REF SEL SELB [join [mdll::names B 5]] [join [mdll::names FINE 10]] CKDIV CK CKN F EDGE ADMIT vdd 0 crisp_ring_fit\n"
@@ -411,14 +414,12 @@ proc coldstart::deck {name ratio osdi library parameters delays} {
 
     append text "\n.ic v(CK)=0\n.options method=trap\n"
     set stop [expr {$release + $lock_limit + $stop_after + $stop_length + $relock_limit}]
-    append text ".control\nsave v(locked_a) v(relocked_a) v(stopped_a) v(state) v(fine) v(band) v(trim)\n"
+    append text ".control\nsave v(locked_a) v(relocked_a) v(stopped_a) v(state)\n"
     append text "stop when v(relocked_a) > $half\n"
     append text "stop when v(state) > 6.5\n"
     append text [format "tran %.3e %.6e 0 %.3e\n" $step $stop $step]
     append text "let tran_steps = length(time)\nprint tran_steps\n"
-    foreach vector {trim fine band} {
-        append text "let ${vector}_end = v($vector)\[length(time) - 1\]\nprint ${vector}_end\n"
-    }
+    append text "eprint [join [coldstart::event_nodes]]\n"
     set after [format %.4e [expr {$release + 10e-9}]]
     append text "meas tran lock_at when v(locked_a)=$half rise=1 td=$after\n"
     append text "meas tran stop_at when v(stopped_a)=$half rise=1 td=$after\n"
@@ -437,6 +438,82 @@ proc coldstart::deck {name ratio osdi library parameters delays} {
 # the figures are read from the log and a missing one is reported there.
 proc coldstart::batch {decks} {
     return [spice::batch $decks {{^Error: measure} {doAnalyses: pause requested}}]
+}
+
+# ------------------------------------------------------------------ results
+# The codes at the end are read from the logic's outputs as digital events.
+# Behavioural sources that summed them cost a tenth of the run.
+proc coldstart::event_nodes {} {
+    return [concat [mdll::names code 7] [mdll::names fine_d 10] [mdll::names band_d 5]]
+}
+
+# The table that eprint writes: a dict of node histories, each a list of
+# {time level} with a level of 0, 1 or U.  Rows at one time keep the last.
+proc coldstart::events {log} {
+    set lines [split $log \n]
+    set start [lsearch -exact [lmap line $lines {string trim $line}] "Time or Step"]
+    if {$start < 0} { error "the run printed no event table" }
+    set nodes {}
+    set index [expr {$start + 1}]
+    while {$index < [llength $lines] && [string trim [lindex $lines $index]] ne ""} {
+        lappend nodes [string trim [lindex $lines $index]]
+        incr index
+    }
+    if {$nodes ne [coldstart::event_nodes]} { error "the event table holds \"$nodes\"" }
+    while {$index < [llength $lines] && [string trim [lindex $lines $index]] eq ""} { incr index }
+
+    set histories [dict create]
+    foreach node $nodes { dict set histories $node {} }
+    set rows 0
+    for {} {$index < [llength $lines]} {incr index} {
+        set fields [lindex $lines $index]
+        if {[llength $fields] == 0} break
+        if {[llength $fields] != [llength $nodes] + 1 || ![string is double -strict [lindex $fields 0]]} {
+            error "garbled event row \"[lindex $lines $index]\""
+        }
+        set time [lindex $fields 0]
+        foreach node $nodes field [lrange $fields 1 end] {
+            set level [string index $field 0]
+            if {$level ni {0 1}} { set level U }
+            set history [dict get $histories $node]
+            if {[llength $history] > 0 && [lindex $history end 0] == $time} {
+                set history [lreplace $history end end]
+            }
+            if {[llength $history] == 0 || [lindex $history end 1] ne $level} {
+                lappend history [list $time $level]
+            }
+            dict set histories $node $history
+        }
+        incr rows
+    }
+    if {$rows == 0} { error "the event table has no rows" }
+    return $histories
+}
+
+# Value of bit histories, least significant first, at their last event, or
+# {} while a bit is unknown.
+proc coldstart::final {histories nodes} {
+    set value 0
+    set bit 0
+    foreach node $nodes {
+        set level [lindex [dict get $histories $node] end 1]
+        if {$level ni {0 1}} { return {} }
+        incr value [expr {$level << $bit}]
+        incr bit
+    }
+    return $value
+}
+
+# The run's measurements with the codes at its end.  A code left unknown is
+# left out, as a failed measurement is.
+proc coldstart::results {log} {
+    set result [spice::values $log]
+    set histories [coldstart::events $log]
+    foreach {name nodes} [list trim [mdll::names code 7] fine [mdll::names fine_d 10] band [mdll::names band_d 5]] {
+        set value [coldstart::final $histories $nodes]
+        if {$value ne {}} { dict set result ${name}_end $value }
+    }
+    return $result
 }
 
 # ------------------------------------------------------------------ block delays

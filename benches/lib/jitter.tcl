@@ -6,18 +6,29 @@ namespace eval jitter {
     variable ratio            16
     variable reference_period 20e-9
     variable steps_per_cycle  200
-    variable frequency_steps  100
-    variable settle           8
     variable noise_phases     16
 
-    # A 1 fC kick moves CK's edges by 2 ps at most, far above the solver's
-    # own scatter between two runs and small enough to stay linear.  Twenty
-    # kicks is the least the budget takes.  A kick's shift is read from the
-    # CK rises a cycle after it, when its disturbance of the swing has died
-    # out, and before the next kick.
+    # Port steps at 50 points a cycle read the IB sensitivity 6% low (tt).
+    variable frequency_steps  100
+    variable settle           8
+
+    # largest miss of N f_ref that the budget takes
+    variable reach            0.01
+
+    # A 1 fC kick moves the ring's edges by 2 ps at most, far above the
+    # solver's own scatter between two runs and small enough to stay linear.
+    # Twenty kicks is the least the budget takes.  They come 21/20 of a
+    # cycle apart after the ring has run five cycles, so each lands a
+    # twentieth of the period after the one before, and the part of a
+    # kick's shift that is still settling when the next one comes is
+    # counted at the neighbouring phase.  Kicks at 11/20 of a cycle put that
+    # part half a period away and read the ring's jitter 6% low (tt).  A
+    # kick's shift is read from every edge of CK, CKN and F from a quarter
+    # cycle after it to the next kick.
+    variable kick_lead        5
     variable kicks            20
-    variable kick_spacing     2
-    variable kick_settle      1.0
+    variable kick_step        21
+    variable kick_settle      0.25
     variable kick_charge      1e-15
     variable kick_width       20e-12
 
@@ -49,6 +60,7 @@ namespace eval jitter {
     # Nodes held in the noise decks, and the timed edges among them as
     # {node direction group}.
     variable held {IB VN VP CK CKN F ADMIT REFB EX EDGE N1D REFD N1M EDGED EBAR EINT DBAR N1B CLKOUT}
+    variable idle {N1D REFD N1M EDGED EBAR EINT DBAR}
     variable ring_nodes {CK CKN F}
     variable ports {IB bias VN dac VP dac}
     variable edges {
@@ -131,7 +143,10 @@ proc jitter::probe_cells {folder} {
 # the analog top connects them.  Window lines and CKDIV come from sources
 # through 200 ohm, the latch and divider inputs are capacitors.  With a
 # hold dictionary every node in it is held by a source and a current-sensing
-# CCVS gives the noise current into it as a voltage.
+# CCVS gives the noise current into it as a voltage.  With ring set the deck
+# leaves out the DTCs and the detector, which stand still without a
+# reference, and holds their outputs instead.  That saves a third of each
+# step and moved CK's rises in a kick run by 0.002 ps at most (tt).
 proc jitter::netlist {title options} {
     variable held
     set vdd [spice::vdd]
@@ -159,9 +174,12 @@ proc jitter::netlist {title options} {
     append text "\n* blocks\n"
     append text "Xbias  vdd IB vdd 0 crisp_bias\n"
     append text "Xdco   REF SEL SELB [join [mdll::names B 5]] [join [spice::fine_ports]] IB CKDIV CK F EDGE ADMIT vdd 0 CKN VN VP REFB EX crisp_dco_probe\n"
-    append text "Xdtc   REF [join [mdll::names D 7]] REFD vdd 0 N1D crisp_dtc_probe\n"
-    append text "Xmatch EDGE [join [mdll::bits D 64 7]] EDGED vdd 0 N1M crisp_dtc_probe\n"
-    append text "Xbbpd  REFD EDGED BB vdd 0 EBAR EINT DBAR crisp_bbpd_probe\n"
+    set ring [expr {[dict exists $options ring] && [dict get $options ring]}]
+    if {!$ring} {
+        append text "Xdtc   REF [join [mdll::names D 7]] REFD vdd 0 N1D crisp_dtc_probe\n"
+        append text "Xmatch EDGE [join [mdll::bits D 64 7]] EDGED vdd 0 N1M crisp_dtc_probe\n"
+        append text "Xbbpd  REFD EDGED BB vdd 0 EBAR EINT DBAR crisp_bbpd_probe\n"
+    }
     append text "Xbuf   CK CLKOUT vdd 0 N1B crisp_buf_probe\n"
 
     append text "\n* divider and latch inputs, the serializer and the top's wires\n"
@@ -169,12 +187,18 @@ proc jitter::netlist {title options} {
     append text "Cf          F           0      9f\n"
     append text "Cadmit      ADMIT       0      4f\n"
     append text "Cref        REF         0      8f\n"
-    append text "Crefd       REFD        0      3f\n"
     append text "Cedge       EDGE        0      3f\n"
-    append text "Cedged      EDGED       0      3f\n"
     append text "Cckdiv      CKDIV       0      10f\n"
-    append text "Cbb         BB          0      4f\n"
     append text "Cserializer CLKOUT      0      50f\n"
+    if {$ring} {
+        append text "Vrefd       REFD        0      0\n"
+        append text "Vedged      EDGED       0      0\n"
+        append text "Vbb         BB          0      0\n"
+    } else {
+        append text "Crefd       REFD        0      3f\n"
+        append text "Cedged      EDGED       0      3f\n"
+        append text "Cbb         BB          0      4f\n"
+    }
 
     if {[dict exists $options extra]} {
         append text "\n* stimulus\n[dict get $options extra]"
@@ -259,10 +283,16 @@ proc jitter::tran {period stop {steps {}}} {
 }
 
 # A batch deck of the free ring with a stimulus, writing the listed nodes.
+# Nodes of the DTCs and the detector need the whole deck.
 proc jitter::run_deck {folder name code period stop extra nodes {steps {}}} {
     lassign $code band fine
+    variable idle
+    set whole 0
+    foreach node $nodes {
+        if {$node in $idle} { set whole 1 }
+    }
     set options [dict merge [jitter::quiet] [dict create band $band fine $fine dtc 64 \
-        probes [file join $folder probes.spice] extra $extra]]
+        probes [file join $folder probes.spice] extra $extra ring [expr {!$whole}]]]
     set text [jitter::netlist "$name, band $band fine $fine" $options]
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
     append text "save [jitter::vectors $nodes]\n"
@@ -272,15 +302,18 @@ proc jitter::run_deck {folder name code period stop extra nodes {steps {}}} {
     return [list $folder $name $text]
 }
 
-# Kick times: one every few cycles, each a little later in the cycle than
-# the one before, so that the kicks walk once through the period.
-proc jitter::kick_times {period} {
-    variable settle
+proc jitter::kick_spacing {} {
     variable kicks
-    variable kick_spacing
+    variable kick_step
+    return [expr {double($kick_step) / $kicks}]
+}
+
+proc jitter::kick_times {period} {
+    variable kick_lead
+    variable kicks
     set times {}
     for {set kick 0} {$kick < $kicks} {incr kick} {
-        lappend times [expr {($settle + $kick * $kick_spacing + double($kick) / $kicks) * $period}]
+        lappend times [expr {($kick_lead + $kick * [jitter::kick_spacing]) * $period}]
     }
     return $times
 }
@@ -297,10 +330,9 @@ proc jitter::kick_source {node times} {
 }
 
 proc jitter::kick_stop {period} {
-    variable settle
+    variable kick_lead
     variable kicks
-    variable kick_spacing
-    return [expr {($settle + $kicks * $kick_spacing + 1) * $period}]
+    return [expr {($kick_lead + $kicks * [jitter::kick_spacing] + 0.25) * $period}]
 }
 
 # Current steps into IB, VN and VP one after the other, each held to the
@@ -366,46 +398,54 @@ proc jitter::prepare {folder {code {}}} {
 }
 
 # ------------------------------------------------------------------ sensitivities
-# Lasting shift of CK's rises after each kick, against the unkicked run of
-# the same deck, and the kick's place in the cycle from the last CK rise
-# before it.  Returns {phase seconds-per-coulomb} pairs.
+# Lasting shift after each kick, from every edge of the ring nodes against
+# the same edge of the unkicked run, and the kick's place in the cycle from
+# the last CK rise before it.  Returns {phase seconds-per-coulomb} pairs.
 proc jitter::isf {reference kicked times period} {
     variable kick_charge
     variable kick_settle
-    set base [jitter::crossings $reference CK rise]
-    set moved [jitter::crossings $kicked CK rise]
+    variable ring_nodes
 
-    # The kicks' sum may carry a rise across the end of the run.
-    set count [expr {min([llength $base], [llength $moved])}]
-    if {abs([llength $moved] - [llength $base]) > 1} {
-        error "the kicked run has [llength $moved] CK rises against [llength $base]"
-    }
-    set base [lrange $base 0 $count-1]
-    set moved [lrange $moved 0 $count-1]
-    set shifts [lmap a $base b $moved {expr {$b - $a}}]
-
-    # mean shift over the rises between two kicks, after a cycle to settle
-    set bounds [concat $times [expr {[lindex $times end] + ([lindex $times 1] - [lindex $times 0])}]]
-    set levels {}
-    set first [lindex $times 0]
-    set before {}
-    foreach edge $base shift $shifts {
-        if {$edge > $first - 2 * $period && $edge < $first} { lappend before $shift }
-    }
-    if {[llength $before] == 0} { error "no CK rise ahead of the first kick" }
-    lappend levels [expr {[tcl::mathop::+ {*}$before] / [llength $before]}]
-    foreach start [lrange $bounds 0 end-1] end [lrange $bounds 1 end] {
-        set window {}
-        foreach edge $base shift $shifts {
-            if {$edge > $start + $kick_settle * $period && $edge < $end} { lappend window $shift }
+    # The kicks' sum may carry an edge across the end of the run.
+    set shifts {}
+    foreach node $ring_nodes {
+        foreach direction {rise fall} {
+            set base [jitter::crossings $reference $node $direction]
+            set moved [jitter::crossings $kicked $node $direction]
+            if {abs([llength $moved] - [llength $base]) > 1} {
+                error "the kicked run has [llength $moved] $node ${direction}s against [llength $base]"
+            }
+            foreach a $base b $moved {
+                if {$a ne {} && $b ne {}} { lappend shifts [list $a [expr {$b - $a}]] }
+            }
         }
-        if {[llength $window] == 0} { error [format "no CK rise settles after the kick at %.3f ns" [expr {$start * 1e9}]] }
-        lappend levels [expr {[tcl::mathop::+ {*}$window] / [llength $window]}]
     }
 
+    # mean shift over the edges between two kicks, after a quarter cycle
+    set spacing [expr {[lindex $times 1] - [lindex $times 0]}]
+    set first [lindex $times 0]
+    set windows [list [list [expr {$first - $period}] $first]]
+    foreach time $times {
+        lappend windows [list [expr {$time + $kick_settle * $period}] [expr {$time + $spacing}]]
+    }
+    set levels {}
+    foreach window $windows {
+        lassign $window start end
+        set inside {}
+        foreach pair $shifts {
+            lassign $pair edge shift
+            if {$edge > $start && $edge < $end} { lappend inside $shift }
+        }
+        if {[llength $inside] == 0} {
+            error [format "no ring edge between %.3f and %.3f ns" [expr {$start * 1e9}] [expr {$end * 1e9}]]
+        }
+        lappend levels [expr {[tcl::mathop::+ {*}$inside] / [llength $inside]}]
+    }
+
+    set rises [jitter::crossings $reference CK rise]
     set pairs {}
     foreach time $times previous [lrange $levels 0 end-1] next [lrange $levels 1 end] {
-        set last [paths::last_before $base $time]
+        set last [paths::last_before $rises $time]
         set phase [expr {($time - $last) / $period}]
         if {$phase < 0 || $phase >= 1.05} { error "kick at phase $phase lies outside its cycle" }
         lappend pairs [list [expr {min($phase, 0.999999)}] [expr {($next - $previous) / $kick_charge}]]

@@ -187,6 +187,8 @@ proc mdll::models {} {
 }
 
 # ------------------------------------------------------------------ frequency runs
+# These runs preset the loop's codes, so they take the loop decks' 25 ps
+# max step and see the ring with the loop's own numerics.
 proc mdll::frequency_deck {band fine cycles slowest {extra {}} {settle 6}} {
     set vdd [spice::vdd]
     set options [dict merge [dict create band $band fine $fine dtc 64 inj_en 0 reference "Vreference refsource 0 0"] $extra]
@@ -195,7 +197,7 @@ proc mdll::frequency_deck {band fine cycles slowest {extra {}} {settle 6}} {
     set last [expr {$settle + $cycles}]
     set stop [expr {($last + 1) / $slowest}]
     append text "\n.options method=trap\n"
-    append text ".tran 5p [format %.4e $stop] 0 10p\n"
+    append text ".tran 5p [format %.4e $stop] 0 25p\n"
     append text ".meas tran first when v(xtop.ck)=[expr {$vdd / 2}] rise=$settle\n"
     append text ".meas tran final when v(xtop.ck)=[expr {$vdd / 2}] rise=$last\n"
     append text ".end\n"
@@ -253,11 +255,11 @@ proc mdll::admission_deck {band fine slowest {extra {}}} {
         reference "Vreference refsource 0 $vdd"] $extra]
     set text "* admission lead, band $band fine $fine\n"
     append text [mdll::core $options]
-    set stop [expr {(8 + 3 * $ratio) / $slowest}]
+    set stop [expr {(12 + 2 * $ratio) / $slowest}]
     append text "\n.options method=trap\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
     append text "save v(xtop.ck) v(xtop.sel)\n"
-    append text "tran 5p [format %.4e $stop] 0 10p\n"
+    append text "tran 5p [format %.4e $stop] 0 25p\n"
     append text "wrdata admit${band}_fine$fine.txt v(xtop.ck) v(xtop.sel)\n"
     append text ".endc\n.end\n"
     return $text

@@ -9,7 +9,7 @@ namespace eval paths {
     variable window_open      0.1
     variable window_close     0.1
     variable bisections       3
-    variable bracket          12e-12
+    variable bracket_width    12e-12
     variable codes            {0 64 127}
     variable reset_code       64
 }
@@ -123,16 +123,15 @@ proc paths::commands {pass} {
     return $commands
 }
 
-# Runs a list of passes for each session side by side, and returns their
-# waveforms in the same shape.
+# Runs a list of passes for each session and returns their waveforms in the
+# same shape.  The sessions take their turns, so that a bench keeps to the
+# one core that signoff gives it.
 proc paths::round {sessions lists} {
+    set waves {}
     foreach session $sessions passes $lists {
         set commands {}
         foreach pass $passes { lappend commands {*}[paths::commands $pass] }
         spice::send $session $commands
-    }
-    set waves {}
-    foreach session $sessions passes $lists {
         spice::collect $session
         lappend waves [lmap pass $passes {
             measure::wave [file join [dict get $session folder] [lindex $pass 0].txt]}]
@@ -282,23 +281,39 @@ proc paths::pass {setting name dtc sources} {
 # reference place at which the detector balances with the DTC at 64.  The
 # offset at code c, injected edge minus natural edge with the loop balanced,
 # is that place plus the injected delay minus the ring delay, less the
-# DTC's delay change from 64.  Each ratio has its own session.
-proc paths::measure {folder ratios} {
+# DTC's delay change from 64.  Each ratio has its own session.  Preset
+# {band fine} codes, one pair a ratio, take the place of the code search.
+proc paths::measure {folder ratios {presets {}}} {
     variable reference_period
     variable marked
     variable bisections
     variable codes
     variable reset_code
-    variable bracket
+    variable bracket_width
+    if {$presets ne {} && [llength $presets] != [llength $ratios]} {
+        error "[llength $presets] preset codes for [llength $ratios] ratios"
+    }
     file mkdir $folder
 
     set sessions [lmap ratio $ratios {spice::open_session $folder paths_$ratio [paths::netlist "N = $ratio"]}]
     set targets [lmap ratio $ratios {expr {$ratio / $reference_period}}]
+    set searched [expr {$presets eq {}}]
+    if {$searched} {
+        set presets [paths::search $sessions $ratios $targets]
+    }
     set settings {}
-    foreach ratio $ratios code [paths::search $sessions $ratios $targets] {
+    set band_ends {}
+    foreach ratio $ratios code $presets {
         lassign $code band fine
         set period [expr {$reference_period / $ratio}]
         lappend settings [list $ratio $band $fine $period [expr {($marked + 1) * $period + 1.5e-9}]]
+        # the chosen band's ends, from the search's last round
+        if {$searched} {
+            lappend band_ends [lmap end {low high} {
+                paths::frequency [measure::wave [file join $folder band${band}_${end}_$ratio.txt]]}]
+        } else {
+            lappend band_ends {}
+        }
     }
 
     # free ring
@@ -315,7 +330,7 @@ proc paths::measure {folder ratios} {
             [paths::pass $setting code[lindex $codes end] [lindex $codes end] [paths::sources $ring 0 $period]]]
     }
     set results {}
-    foreach setting $settings ring $rings waves [paths::round $sessions $lists] {
+    foreach setting $settings ring $rings ends $band_ends waves [paths::round $sessions $lists] {
         lassign $setting ratio band fine period
         set readings [lmap wave $waves {paths::reading $wave}]
         lassign $readings late
@@ -325,7 +340,7 @@ proc paths::measure {folder ratios} {
         }
         set ring_delay [expr {[dict get $ring ck_rise] - [dict get $ring f_fall]}]
         set edge_delay [expr {[dict get $late edged] - [dict get $late f_fall]}]
-        lappend results [dict create ratio $ratio band $band fine $fine period $period ring_delay $ring_delay \
+        lappend results [dict create ratio $ratio band $band fine $fine ends $ends period $period ring_delay $ring_delay \
             late_delay [expr {[dict get $late ck_rise] - [dict get $late ref]}] delays $delays \
             edge_delay $edge_delay estimate [expr {$edge_delay - [dict get $delays $reset_code]}] late_reading $late]
     }
@@ -344,7 +359,7 @@ proc paths::measure {folder ratios} {
     # Detector balance by bisection on the reference's place, from a bracket
     # either side of the estimate, widened once if both ends decide alike.
     # Each pass's place is measured, not taken from its source.
-    set widths [lmap setting $settings {set bracket}]
+    set widths [lmap setting $settings {set bracket_width}]
     for {set attempt 0} {$attempt < 2} {incr attempt} {
         set lists [lmap setting $settings ring $rings result $results width $widths {
             set estimate [dict get $result estimate]

@@ -3,7 +3,8 @@
 # ==============================================================================
 
 namespace eval spice {
-    variable jobs 0
+    variable jobs    0
+    variable started [clock milliseconds]
 }
 
 # ------------------------------------------------------------------ environment
@@ -79,6 +80,7 @@ proc spice::batch {decks {tolerated {}}} {
     }
 
     set running {}
+    set started {}
     set logs [dict create]
     set index 0
     while {$index < [llength $pending] || [llength $running] > 0} {
@@ -88,6 +90,7 @@ proc spice::batch {decks {tolerated {}}} {
             file delete -force [file join $folder $name.cpu]
             set pid [exec sh -c "cd '$folder' && ngspice -b '$name.sp' > '$name.log' 2>&1; echo \$? > '$name.rc'; times > '$name.cpu'" &]
             lappend running [list $pid $index $folder $name]
+            lappend started $pid
             incr index
         }
         after 100
@@ -104,11 +107,26 @@ proc spice::batch {decks {tolerated {}}} {
         }
         set running $still
     }
+    spice::reap $started
     set result {}
     for {set slot 0} {$slot < [llength $pending]} {incr slot} {
         lappend result [dict get $logs $slot]
     }
     return $result
+}
+
+# A background run's CPU time counts as the script's only once it is reaped,
+# so each is waited for until it has exited and an exec then reaps them all.
+proc spice::reap {pids} {
+    foreach pid $pids {
+        while {![catch {open /proc/$pid/stat} channel]} {
+            set stat [read $channel]
+            close $channel
+            if {[lindex [string range $stat [expr {[string last ")" $stat] + 2}] end] 0] eq "Z"} break
+            after 20
+        }
+    }
+    exec true
 }
 
 proc spice::run {folder name text} {
@@ -267,4 +285,21 @@ proc spice::value {values name} {
 # Figures go to standard output as "name = number", which signoff judges.
 proc spice::figure {name value {format %.4g}} {
     puts [format "%s = $format" $name $value]
+}
+
+# ------------------------------------------------------------------ cost
+# Wall minutes since the script began, and CPU minutes of the script and of
+# every process it waited for.
+proc spice::cost {} {
+    variable started
+    exec true
+    set channel [open /proc/self/stat]
+    set stat [read $channel]
+    close $channel
+    set fields [split [string trim [string range $stat [expr {[string last ")" $stat] + 2}] end]]]
+    set ticks 0
+    foreach index {11 12 13 14} { incr ticks [lindex $fields $index] }
+    set cpu [expr {double($ticks) / [exec getconf CLK_TCK]}]
+    spice::figure run_minutes [expr {([clock milliseconds] - $started) / 60000.0}] %.2f
+    spice::figure cpu_minutes [expr {$cpu / 60.0}] %.2f
 }

@@ -1,5 +1,5 @@
 # ==============================================================================
-# window.tcl -- injection window decks, code search and case results
+# window.tcl -- injection window passes, code search and case results
 # ==============================================================================
 
 # ------------------------------------------------------------------ conditions
@@ -25,8 +25,9 @@ proc bits {value width} {
     return $nodes
 }
 
-# PWL of a logic signal from its transitions {time level}, each time being
-# the mid-point of a linear edge.
+# PWL points of a logic signal from its transitions {time level}, each time
+# being the mid-point of a linear edge.  A last point far past any run keeps
+# the final level, so that a signal without transitions still has two.
 proc pwl {start transitions} {
     global vdd edge_time
     set half [expr {$edge_time / 2}]
@@ -39,7 +40,8 @@ proc pwl {start transitions} {
         lappend points [format %.6e [expr {$time + $half}]] [expr {$next ? $vdd : 0}]
         set level $next
     }
-    return "PWL([join $points])"
+    lappend points 1 [expr {$level ? $vdd : 0}]
+    return $points
 }
 
 # A reference from its rising edges; with a hold time it keeps the level it
@@ -65,60 +67,123 @@ proc regular_rises {first stop} {
     return $rises
 }
 
-# The ring starts from the operating point with CK held low, so the bias is
-# settled and the ring starts at once.  RESTART is released after the first
-# cycles, so the divider's first count is a whole one.
-proc netlist {title ratio code reference inject} {
-    global vdd load_dtc load_buffer load_detector restart_time
+# ------------------------------------------------------------------ session
+# One ngspice session holds the blocks for the whole bench: the code search,
+# the alignment runs and the cases are passes on one parse.  Codes and the
+# ratio are sources, and the reference and INJ_EN are PWL sources that each
+# pass sets.  The ring starts from the operating point with CK held low, so
+# the bias is settled and the ring starts at once.  RESTART is released
+# after the first cycles, so the divider's first count is a whole one.
+proc code_lines {} {
+    set lines {}
+    foreach {prefix first count} {B 0 5 T 1 15 L 0 6 N 0 5} {
+        for {set index $first} {$index < $first + $count} {incr index} { lappend lines $prefix$index }
+    }
+    return $lines
+}
+
+proc code_levels {ratio code} {
     lassign $code band fine
-    set text "* [file rootname [file tail $::argv0]] bench: $title\n"
+    return [concat [bits $band 5] [spice::fine_nodes $fine] [bits $ratio 5]]
+}
+
+proc netlist {} {
+    global vdd load_dtc load_buffer load_detector restart_time
+    set lines [code_lines]
+    set band  [lrange $lines 0 4]
+    set fine  [lrange $lines 5 25]
+    set ratio [lrange $lines 26 30]
+    set text "* [file rootname [file tail $::argv0]] bench: ring, latch, divider and bias\n"
     append text [spice::includes]
     append text "\n* supply, reference from a 50 ohm source, injection enable\n"
     append text "Vrail       vdd         0      $vdd\n"
-    append text "Vreference  refsource   0      $reference\n"
+    append text "Vreference  refsource   0      PWL(0 0 1 0)\n"
     append text "Rsource     refsource   REF    50\n"
-    append text "Vinject     INJ_EN      0      $inject\n"
-    append text "Vrestart    RESTART     0      [pwl 1 [list [list $restart_time 0]]]\n"
+    append text "Vinject     INJ_EN      0      PWL(0 0 1 0)\n"
+    append text "Vrestart    RESTART     0      PWL([join [lrange [pwl 1 [list [list $restart_time 0]]] 0 end-2]])\n"
+    append text "\n* band, fine code and ratio\n"
+    foreach line $lines {
+        append text [format "%-11s %-11s 0      0\n" V$line $line]
+    }
     append text "\n* blocks\n"
     append text "Xbias vdd IB vdd 0 crisp_bias\n"
-    append text "Xdco REF SEL SELB [join [bits $band 5]] [join [spice::fine_nodes $fine]] IB CKDIV CK F EDGE ADMIT vdd 0 crisp_dco\n"
-    append text "Xdiv CK [join [bits $ratio 5]] INJ_EN RESTART MARK CKDIV vdd 0 crisp_div\n"
+    append text "Xdco REF SEL SELB [join $band] [join $fine] IB CKDIV CK F EDGE ADMIT vdd 0 crisp_dco\n"
+    append text "Xdiv CK [join $ratio] INJ_EN RESTART MARK CKDIV vdd 0 crisp_div\n"
     append text "Xsel MARK CK F ADMIT SEL SELB vdd 0 crisp_sel\n"
     append text "\n* inputs of the DTC, output buffer and detector\n"
     append text "Cdtc        REF         0      $load_dtc\n"
     append text "Cbuffer     CK          0      $load_buffer\n"
     append text "Cdetector   EDGE        0      $load_detector\n"
+    # KLU is named because these runs otherwise fall back to Sparse 1.3,
+    # which gave the same edges at a sixth more CPU time.
     append text "\n.ic v(CK)=0\n"
-    append text ".options method=trap\n"
+    append text ".options method=trap klu\n"
+    append text ".end\n"
     return $text
 }
 
-proc tran {ratio stop} {
-    global reference_period steps_per_cycle
-    set step [expr {$reference_period / $ratio / $steps_per_cycle}]
+set session {}
+
+proc session {} {
+    global session folder
+    if {$session eq {}} {
+        file mkdir [file join $folder runs]
+        set session [spice::open_session [file join $folder runs] window [netlist]]
+    }
+    return $session
+}
+
+proc close_session {} {
+    global session
+    if {$session ne {}} { spice::close_session $session }
+    set session {}
+}
+
+proc tran {period stop} {
+    global steps_per_cycle
+    set step [expr {$period / $steps_per_cycle}]
     return [format "%.3e %.6e 0 %.3e" [expr {$step / 5}] $stop $step]
 }
 
-# The analysis runs from the control block only, so it runs once.
-proc wave_deck {title ratio code reference inject stop name {vectors {v(CK) v(F) v(REF) v(CKDIV) v(SEL) v(SELB)}}} {
-    set text [netlist $title $ratio $code $reference $inject]
-    append text ".control\nset wr_singlescale\nset wr_vecnames\n"
-    append text "save [join $vectors]\n"
-    append text "tran [tran $ratio $stop]\n"
-    append text "wrdata $name.txt [join $vectors]\n"
-    append text ".endc\n.end\n"
-    return $text
+# A pass is {name ratio code reference inject period stop vectors}, with
+# the reference and INJ_EN as PWL points and period the ring period that
+# sets the time step.  Vectors are saved in lower case, because an
+# interactive save of v(CK) matches no vector and the analysis is refused.
+proc pass_commands {pass} {
+    global vdd
+    lassign $pass name ratio code reference inject period stop vectors
+    set commands {"set wr_singlescale" "set wr_vecnames" "delete all"}
+    lappend commands "alter @vreference\[pwl\] = \[ [join $reference] \]"
+    lappend commands "alter @vinject\[pwl\] = \[ [join $inject] \]"
+    foreach line [code_lines] level [code_levels $ratio $code] {
+        lappend commands "alter v$line dc = [expr {$level eq "vdd" ? $vdd : 0}]"
+    }
+    lappend commands "save [string tolower [join $vectors]]"
+    lappend commands "tran [tran $period $stop]"
+    lappend commands "wrdata $name.txt [join $vectors]"
+    lappend commands "destroy all"
+    return $commands
+}
+
+# Runs passes in order and returns their waveforms.
+proc run_passes {passes} {
+    global folder
+    set commands {}
+    foreach pass $passes { lappend commands {*}[pass_commands $pass] }
+    spice::send [session] $commands
+    spice::collect [session]
+    return [lmap pass $passes {measure::wave [file join $folder runs [lindex $pass 0].txt]}]
 }
 
 # ------------------------------------------------------------------ code search
 # The free ring with injection off and the reference low or running.  A
 # running reference changes the ring's period within the reference period,
 # so a measurement with it running averages over whole reference periods.
-proc search_deck {ratio code running stop name} {
-    set reference 0
+proc search_pass {ratio code running stop name} {
+    global reference_period
+    set reference [pwl 0 {}]
     if {$running} { set reference [reference_source [regular_rises 2e-9 $stop]] }
-    set title "code search, band [lindex $code 0] fine [lindex $code 1]"
-    return [wave_deck $title $ratio $code $reference 0 $stop $name {v(CK)}]
+    return [list $name $ratio $code $reference [pwl 0 {}] [expr {$reference_period / $ratio}] $stop {v(CK)}]
 }
 
 # A request is {ratio code running}.  With the reference low the frequency
@@ -130,30 +195,27 @@ proc rises_needed {ratio running} {
     return [expr {$running ? 6 + $ratio + $ratio / 4 : 10}]
 }
 
-# The run length follows each request's own expected frequency, one value
-# for all of them or one per request.
+# Each request's expected frequency, one value for all of them or one per
+# request, sets its run length, 10% past the last rise needed, and its ratio
+# sets the time step.  A run that falls short is made again twice as long.
 proc frequencies {requests expected} {
-    global folder frequency_memo
+    global frequency_memo
     if {[llength $expected] == 1} { set expected [lrepeat [llength $requests] $expected] }
     set todo [dict create]
     foreach request $requests guess $expected {
         if {![dict exists $frequency_memo $request]} { dict set todo $request $guess }
     }
-    for {set attempt 0} {$attempt < 2 && [dict size $todo] > 0} {incr attempt} {
-        set decks {}
-        set names [dict create]
+    for {set attempt 0} {$attempt < 3 && [dict size $todo] > 0} {incr attempt} {
+        set passes {}
         dict for {request guess} $todo {
             lassign $request ratio code running
-            set stop [expr {(1.2 * ([rises_needed $ratio $running] + 1) / $guess + 1e-9) * (1 + 2 * $attempt)}]
+            set stop [expr {(1.1 * ([rises_needed $ratio $running] + 1) / $guess + 0.5e-9) * (1 << $attempt)}]
             set name [format "n%d_b%d_f%d_%s" $ratio {*}$code [expr {$running ? "running" : "low"}]]
-            dict set names $request $name
-            lappend decks [list [file join $folder search] $name [search_deck $ratio $code $running $stop $name]]
+            lappend passes [search_pass $ratio $code $running $stop $name]
         }
-        spice::batch $decks
         set retry [dict create]
-        dict for {request guess} $todo {
+        foreach wave [run_passes $passes] {request guess} $todo {
             lassign $request ratio code running
-            set wave [measure::wave [file join $folder search [dict get $names $request].txt]]
             set rises [edges $wave v(ck) rise]
             if {[llength $rises] < [rises_needed $ratio $running]} {
                 dict set retry $request $guess
@@ -186,9 +248,11 @@ proc frequencies {requests expected} {
 proc search {ratios targets {bands {}}} {
     if {$bands eq {}} {
         set low {}
-        set requests [lmap band {10 22} {list 16 [list $band 512] 0}]
-        foreach band {10 22} frequency [frequencies $requests 300e6] {
+        set guess 220e6
+        foreach band {10 22} {
+            set frequency [frequencies [list [list 16 [list $band 512] 0]] $guess]
             lappend low [list $band [expr {1.0 / $frequency}]]
+            set guess [expr {1.5 * $frequency}]
         }
         lassign $low first second
         lassign $first band_a period_a
@@ -339,8 +403,10 @@ proc percent {width ratio} {
 # reference is low and injection enabled from the start, and neither acts
 # before the divider's first mark.  The first reference rise is put on F's
 # fall before the first marked edge.
-proc align_deck {ratio code stop name} {
-    return [wave_deck "alignment at N = $ratio" $ratio $code 0 $::vdd $stop $name]
+proc align_pass {ratio code stop name} {
+    global reference_period
+    return [list $name $ratio $code [pwl 0 {}] [pwl 1 {}] [expr {$reference_period / $ratio}] $stop \
+        {v(CK) v(F) v(CKDIV)}]
 }
 
 proc alignment {ratio wave} {
@@ -356,22 +422,20 @@ proc alignment {ratio wave} {
 # The divider's first count after RESTART can take longer than N cycles, so
 # a run that ends before it is made one reference period longer.
 proc alignments {requests} {
-    global folder reference_period restart_time
+    global reference_period restart_time
     set found [dict create]
     for {set extra 0} {$extra < 3 && [dict size $found] < [llength $requests]} {incr extra} {
-        set decks {}
-        set names {}
+        set passes {}
+        set missing {}
         foreach request $requests {
-            if {[dict exists $found $request]} continue
+            if {[dict exists $found $request] || $request in $missing} continue
             lassign $request ratio code
-            set stop [expr {$restart_time + (1.6 + $extra) * $reference_period}]
-            set name [format "align_n%d_b%d_f%d" $ratio {*}$code]
-            lappend decks [list [file join $folder cases] $name [align_deck $ratio $code $stop $name]]
-            lappend names $request $name
+            set stop [expr {$restart_time + (1.35 + $extra) * $reference_period}]
+            lappend passes [align_pass $ratio $code $stop [format "align_n%d_b%d_f%d" $ratio {*}$code]]
+            lappend missing $request
         }
-        spice::batch $decks
-        foreach {request name} $names {
-            set time [alignment [lindex $request 0] [measure::wave [file join $folder cases $name.txt]]]
+        foreach request $missing wave [run_passes $passes] {
+            set time [alignment [lindex $request 0] $wave]
             if {$time ne {}} { dict set found $request $time }
         }
     }
@@ -386,7 +450,7 @@ proc alignments {requests} {
 # hold {share count} stops the reference at that share of the last period,
 # and the run goes on for count windows of the ring, with 15% to spare for
 # a ring that the held level slows.
-proc case_deck {name group ratio code align windows inject hold} {
+proc case_pass {name group ratio code align windows inject hold} {
     global reference_period
     set rises {}
     set kinds {}
@@ -409,8 +473,9 @@ proc case_deck {name group ratio code align windows inject hold} {
         lassign $edge window delay level
         lappend edges [list [expr {[lindex $kinds $window 2] + $delay}] $level]
     }
-    set text [wave_deck "$group, N = $ratio" $ratio $code [reference_source $rises $hold_time] [pwl $start $edges] $stop $name]
-    return [list $text [dict create name $name group $group ratio $ratio align $align kinds $kinds \
+    set pass [list $name $ratio $code [reference_source $rises $hold_time] [pwl $start $edges] \
+        [expr {$reference_period / $ratio}] $stop {v(CK) v(F) v(REF) v(CKDIV) v(SEL) v(SELB)}]
+    return [list $pass [dict create name $name group $group ratio $ratio align $align kinds $kinds \
         held $held stop $stop]]
 }
 
@@ -573,25 +638,23 @@ proc aligned_codes {codes tunes} {
 }
 
 # ------------------------------------------------------------------ case runs
-set decks {}
+set case_passes {}
 set metas {}
 
-# The fourth field of a deck only orders the batch.  A window at N = 16 costs
-# about twice one at N = 8, so the order follows the stop time times N.
 proc add_deck {name group ratio tune windows inject hold} {
-    global decks metas codes aligns folder
-    lassign [case_deck $name $group $ratio [dict get $codes $ratio $tune] [dict get $aligns $ratio $tune] \
-        $windows $inject $hold] text meta
-    lappend decks [list [file join $folder cases] $name $text [expr {[dict get $meta stop] * $ratio}]]
+    global case_passes metas codes aligns
+    lassign [case_pass $name $group $ratio [dict get $codes $ratio $tune] [dict get $aligns $ratio $tune] \
+        $windows $inject $hold] pass meta
+    lappend case_passes $pass
     lappend metas $meta
 }
 
 proc run_cases {} {
-    global decks metas folder
-    spice::batch [lsort -decreasing -real -index 3 $decks]
+    global case_passes metas
+    set waves [run_passes $case_passes]
+    close_session
     set results {}
-    foreach meta $metas {
-        set wave [measure::wave [file join $folder cases [dict get $meta name].txt]]
+    foreach meta $metas wave $waves {
         lappend results [dict merge $meta [case_result $wave $meta]]
     }
     return $results
