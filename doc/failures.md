@@ -487,6 +487,51 @@ two jobs were about half of CI's (glitch bench at ff_cold: the two enable decks 
 other in the faults check, 145 and 123 s). The CI's time is now planned with one core a bench run
 (37.9 minutes for the whole run, CI sign-off run); the loop bench's three runs share its slot.
 
+**A clean-clone CI ran out of time at 117 minutes.** The loop bench ran its settling, model-step and
+transistor runs side by side in its one signoff slot, and the paths bench its two sessions, so eight
+slots kept 12 to 15 processes busy on eight cores. On this machine a deck's CPU time then grows about
+twofold: the same 30 ns loop deck of 10,208 Newton iterations took 53 s of CPU at a load of 6 and
+125 s at a load of 12 (scratch runs, tt). Every bench now keeps to one process at a time: the loop
+bench runs its children in turn and the paths sessions take turns.
+
+**XSPICE parts set the loop decks' truncation tolerance to 1.** A quarter of the time points of the
+transistor loop were rejected (711 of 2592 in a 30 ns run at tt). With `xtrtol=7` none were, the
+iterations fell by 45%, and the transistor run at tt cost 1.12 s of CPU a simulated ns against 2.03
+(loop bench, tt, both under the same load). It still locked, with the spur at -38.9 against -39.1 dBc,
+the power at 4.092 against 4.079 mW and the injected offset at -2.5 against 3.5 ps. A 40 or 50 ps
+max step saved only 15% more iterations and moved a free ring's marked edge by 60 ps over 25 ns, so
+the 25 ps step stays.
+
+**The loop bench's code search simulated the whole analog top.** Each of its ten to fourteen decks
+reloaded the models and ran every block for 30 to 90 ns, 12.9 minutes at tt (loop bench). The band
+and fine code now come from the paths measurement's session search on the DCO with its loads, and
+three short runs of the whole top (12 counted cycles, 25 ps max step as in the loop decks) bracket
+N f_ref: the first at the paths code, the second a jump by the frequency error over the paths band's
+LSB, the third on the secant (loop bench, ff_cold: codes 773, 717 and 714, preset 716).
+
+**The dco bench stopped at the new corners.** At ss_hot_rclow no band holds 800 MHz, and at both new
+corners some fine-code steps were still moving at the end of their runs, so the bench exited before
+printing its rows (dco bench, ss_hot_rclow and ff_cold_rchigh). A target that no band holds is now
+measured in the nearest band, and a step that has not settled prints the run's length after the step
+as its settling time, a bound that fails the row, with the count of such steps.
+
+**A second paths measurement in one script failed.** paths::measure used its namespace's bracket
+width as a loop variable, so a second call read a list as the width (drift bench). The width has a
+name of its own.
+
+**The drift bench passed its 60-minute time-out.** It searched the codes with the loop's code search
+on the whole analog top and ran 18 transients of the top one after another (drift bench, tt). It now
+runs one ngspice session on the DCO with its loads, sets the temperature with `option temp` before
+each run and checks every log's analysis temperature, and takes about 10 CPU minutes a corner.
+
+**Kicks half a cycle apart read the ring's jitter low.** With kicks 11/20 of a cycle apart the
+still-settling part of each phase shift was credited to the next kick, and the ring's share read
+0.835 against 0.885 ps (model bench, tt). The kicks stay 21/20 of a cycle apart, over a shorter free
+stretch before them.
+
+**Device bypass broke the divider's periods.** With `bypass=1` a band's period read 23% wrong for 8%
+fewer iterations (divider scratch runs, tt), so no bench uses it.
+
 ## 12. Model
 
 **Port steps too coarse.** At 50 points a cycle the port-step run read the ring's sensitivity to IB
