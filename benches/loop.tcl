@@ -48,6 +48,7 @@ set band_cycles       6
 set release_cycles    8
 set bracket_cycles    12
 set bracket_settle    4
+set bracket_spacing   24
 
 # XSPICE parts drop ngspice's truncation tolerance to 1, which rejected a
 # quarter of the time points of the transistor loop at tt.  At 7, the value
@@ -733,10 +734,10 @@ set library [dict get [mdll::libraries [file join $folder build]] logic]
 set paths_result [lindex [paths::measure [file join $folder paths] [list $ratio]] 0]
 set band [dict get $paths_result band]
 set trim [dict get $paths_result trim]
+spice::figure paths_band $band %d
 set delays [dict get $paths_result delays]
 set dtc_lsb [expr {([dict get $delays 127] - [dict get $delays 0]) / 127.0}]
 set untrimmed [dict get [dict get $paths_result offsets] $paths::reset_code]
-spice::figure preset_band $band %d
 spice::figure paths_fine [dict get $paths_result fine] %d
 spice::figure offset_untrimmed_ps [expr {$untrimmed * 1e12}] %.1f
 spice::figure trim_code $trim %d
@@ -762,54 +763,86 @@ proc bracket_frequency {log} {
     if {$span <= 0} { error "no oscillation in a bracket run" }
     return [expr {$bracket_cycles / $span}]
 }
+# Runs in one band from a first code until two bracket the target.  Returns
+# the points run, and the bracketing pair when there is one.
+proc bracket_band {folder band first lsb} {
+    global target
+    global bracket_spacing
+    set points [list [list $first [bracket_frequency [spice::run $folder band${band}_fine$first [bracket_deck $band $first]]]]]
+    set next [expr {$first + round(($target - [lindex $points 0 1]) / $lsb)}]
+    for {set run 0} {$run < 4} {incr run} {
+        # Two runs at nearby codes differ by up to 0.15% from the time steps
+        # alone, about ten LSB, so a step toward the target is never shorter
+        # than bracket_spacing codes.
+        lassign [lindex $points end] code_b frequency_b
+        set toward [expr {$frequency_b < $target ? 1 : -1}]
+        if {($next - $code_b) * $toward < $bracket_spacing} { set next [expr {$code_b + $toward * $bracket_spacing}] }
+        set next [expr {min(1023, max(0, $next))}]
+        if {$next in [lmap point $points {lindex $point 0}]} break
+        lappend points [list $next [bracket_frequency [spice::run $folder band${band}_fine$next [bracket_deck $band $next]]]]
+        set below {}
+        set above {}
+        foreach point [lsort -real -index 1 $points] {
+            if {[lindex $point 1] <= $target} { set below $point }
+            if {[lindex $point 1] >= $target && $above eq {}} { set above $point }
+        }
+        if {$below ne {} && $above ne {}} { return [list $points $below $above] }
+        lassign [lindex $points end-1] code_a frequency_a
+        lassign [lindex $points end] code_b frequency_b
+        if {$frequency_b == $frequency_a} continue
+        set next [expr {round($code_b + ($target - $frequency_b) * ($code_b - $code_a) / ($frequency_b - $frequency_a))}]
+    }
+    return [list $points {} {}]
+}
+
+# The loop's loads can move the ring by more than the paths code's distance
+# to a rail (1.5% faster than the paths netlist at ss_hot, where the paths
+# code was 68), so a band whose fine range misses the target gives way to
+# its neighbour, entered at mid code.
 set bracket [file join $folder bracket]
 set first [dict get $paths_result fine]
 lassign [dict get $paths_result ends] paths_low paths_high
 set paths_lsb [expr {($paths_high - $paths_low) / 1023.0}]
 if {$paths_lsb <= 0} { error "the paths search's band does not rise with the fine code" }
-set logs [spice::batch [list \
-    [list $bracket band${band}_fine$first [bracket_deck $band $first]] \
-    [list $bracket admit${band}_fine$first [mdll::admission_deck $band $first [expr {0.9 * $target}]]]]]
-set lead [mdll::admission [file join $bracket admit${band}_fine$first.txt] $target]
-set points [list [list $first [bracket_frequency [lindex $logs 0]]]]
-set jump [expr {round(($target - [lindex $points 0 1]) / $paths_lsb)}]
-set next [expr {$first + ($jump != 0 ? $jump : ([lindex $points 0 1] < $target ? 1 : -1))}]
-set below {}
-set above {}
-for {set run 0} {$run < 4} {incr run} {
-    set next [expr {min(1023, max(0, $next))}]
-    if {$next in [lmap point $points {lindex $point 0}]} break
-    lappend points [list $next [bracket_frequency [spice::run $bracket band${band}_fine$next [bracket_deck $band $next]]]]
-    set below {}
-    set above {}
-    foreach point [lsort -real -index 1 $points] {
-        if {[lindex $point 1] <= $target} { set below $point }
-        if {[lindex $point 1] >= $target && $above eq {}} { set above $point }
-    }
+set runs 0
+for {set move 0} {1} {incr move} {
+    lassign [bracket_band $bracket $band $first $paths_lsb] points below above
+    incr runs [llength $points]
     if {$below ne {} && $above ne {}} break
-    lassign [lindex $points end-1] code_a frequency_a
-    lassign [lindex $points end] code_b frequency_b
-    if {$frequency_b == $frequency_a} break
-    set next [expr {round($code_b + ($target - $frequency_b) * ($code_b - $code_a) / ($frequency_b - $frequency_a))}]
-    if {$next == $code_b} { incr next [expr {$frequency_b < $target ? 1 : -1}] }
-}
-if {$below eq {} || $above eq {}} {
-    error [format "band %d has no fine code on each side of %.1f MHz" $band [expr {$target / 1e6}]]
+    set fast [expr {[tcl::mathfunc::min {*}[lmap point $points {lindex $point 1}]] > $target}]
+    set slow [expr {[tcl::mathfunc::max {*}[lmap point $points {lindex $point 1}]] < $target}]
+    if {$move == 2 || !($fast || $slow) || ($fast && $band == 0) || ($slow && $band == 31)} {
+        error [format "band %d has no fine code on each side of %.1f MHz" $band [expr {$target / 1e6}]]
+    }
+    incr band [expr {$fast ? -1 : 1}]
+    set first 512
 }
 lassign $below low low_hz
 lassign $above high high_hz
 set interpolated [expr {$high == $low ? $low : round($low + ($target - $low_hz) * ($high - $low) / ($high_hz - $low_hz))}]
-spice::figure bracket_runs [llength $points] %d
+spice::figure preset_band $band %d
+spice::figure bracket_runs $runs %d
+spice::run $bracket admit${band}_fine$interpolated [mdll::admission_deck $band $interpolated [expr {0.9 * $target}]]
+set lead [mdll::admission [file join $bracket admit${band}_fine$interpolated.txt] $target]
 
-# Gain and band centre from the lowest and highest codes run, with
-# f = centre (1 + span (code - 512) / 1024) for the settling run's ring.
-set sorted [lsort -integer -index 0 $points]
-lassign [lindex $sorted 0] code_a frequency_a
-lassign [lindex $sorted end] code_b frequency_b
-set lsb_hz [expr {($frequency_b - $frequency_a) / double($code_b - $code_a)}]
+# Gain and band centre from the band's ends, with f = centre (1 + span
+# (code - 512) / 1024) for the settling run's ring.  Runs a few tens of codes
+# apart are too close for a gain, because of their time-step spread.
+set ends {}
+foreach code {0 1023} {
+    set found [lsearch -inline -integer -index 0 $points $code]
+    if {$found ne {}} {
+        lappend ends [lindex $found 1]
+    } else {
+        lappend ends [bracket_frequency [spice::run $bracket band${band}_fine$code [bracket_deck $band $code]]]
+    }
+}
+lassign $ends band_low band_high
+set lsb_hz [expr {($band_high - $band_low) / 1023.0}]
 if {$lsb_hz <= 0} { error "the ring's frequency does not rise with the fine code in band $band" }
-set centre [expr {$target - $lsb_hz * ($interpolated - 512)}]
-set span [expr {1024 * $lsb_hz / $centre}]
+set ratio_ends [expr {$band_high / $band_low}]
+set span [expr {($ratio_ends - 1) / (511.0 / 1024 + $ratio_ends / 2)}]
+set centre [expr {$band_low / (1 - $span / 2)}]
 spice::figure preset_fine $interpolated %d
 spice::figure kdco_khz_per_lsb [expr {$lsb_hz / 1e3}] %.2f
 spice::figure transistor_bracket_low_mhz [expr {$low_hz / 1e6}] %.3f

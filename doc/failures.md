@@ -509,6 +509,18 @@ three short runs of the whole top (12 counted cycles, 25 ps max step as in the l
 N f_ref: the first at the paths code, the second a jump by the frequency error over the paths band's
 LSB, the third on the secant (loop bench, ff_cold: codes 773, 717 and 714, preset 716).
 
+**The loop's loads moved the ring out of the paths band at ss_hot.** The paths netlist's lumped
+loads run the ring about 1.5% slower than the whole analog top, and at ss_hot its code for 800 MHz
+was 68 in band 28, where the whole top runs at 801.9 MHz at code 0, so the bracket runs found no
+code below the target and the loop bench stopped (CI sign-off run, loop bench, ss_hot). A band whose
+fine range misses the target now gives way to its neighbour, entered at mid code, and the admission
+run is made at the interpolated code of the band kept.
+
+**Bracket runs one code apart disagreed by ten LSB.** Twelve counted cycles at the loop decks' 25 ps
+step read 800.11 MHz at code 512 and 801.35 MHz at code 511 (loop bench, ss_hot, band 27), so the
+secant turned back and the search left a band that held the target. Bracket runs now stand at
+least 24 codes apart, and the gain and the settling run's ring come from the band's two ends.
+
 **The dco bench stopped at the new corners.** At ss_hot_rclow no band holds 800 MHz, and at both new
 corners some fine-code steps were still moving at the end of their runs, so the bench exited before
 printing its rows (dco bench, ss_hot_rclow and ff_cold_rchigh). A target that no band holds is now
