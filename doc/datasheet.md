@@ -11,20 +11,23 @@ code until the two coincide. With injection off the same loop runs as a bang-ban
 proportional path, which is how it acquires.
 
 This issue of the datasheet covers the transistor-level build with the two-sided injection window,
-the fast fine DAC and the 185-transistor divider, simulated on the blocks' schematics at three
-corners, and the logic in RTL. The Verilog-A model, the logic's flow and the
-layout are not built yet. Rows of the specification that are not met yet are listed in
-`signoff/pending` with their reasons.
+the fast fine DAC and the 185-transistor divider, simulated on the blocks' schematics at five
+corners, and the logic in RTL. The logic's flow and the layout are not built yet. Rows of the
+specification that are not met yet are listed in `signoff/pending` with their reasons.
 
 ## 2. Operating conditions
 
-The figures are given at the three corners below.
+The figures are given at the five corners below. The first three bound the ring's speed, and the
+last two set the passives against the transistors, because the bias current goes as 1/R² and the
+ring's load with the MIM capacitors.
 
-| corner  | process | supply | temperature | resistors, capacitors |
-|---------|---------|--------|-------------|-----------------------|
-| tt      | tt      | 1.80 V | 27 °C       | nominal               |
-| ss_hot  | ss      | 1.71 V | 125 °C      | high                  |
-| ff_cold | ff      | 1.89 V | -40 °C      | low                   |
+| corner         | process | supply | temperature | resistors, capacitors |
+|----------------|---------|--------|-------------|-----------------------|
+| tt             | tt      | 1.80 V | 27 °C       | nominal               |
+| ss_hot         | ss      | 1.71 V | 125 °C      | high                  |
+| ff_cold        | ff      | 1.89 V | -40 °C      | low                   |
+| ss_hot_rclow   | ss      | 1.71 V | 125 °C      | low                   |
+| ff_cold_rchigh | ff      | 1.89 V | -40 °C      | high                  |
 
 The reference is a 50 MHz square wave with 100 ps edges from a 50 Ω source. The serializer's clock
 input is 50 fF.
@@ -160,21 +163,22 @@ to about 0.05% (0.09% at ff_cold). A code step is 64 or 512 LSB about code 512 i
 cycle-by-cycle frequency enters 10% of the step for good. The window phases are taken at fine code
 512 in the bands holding 400 and 800 MHz. The results are listed below.
 
-| figure                                   | tt | ss_hot | ff_cold |
-|------------------------------------------|----|--------|---------|
-| lowest band at fine code 0 (MHz)         | 233.1 | 229.0 | 268.3 |
-| highest band at fine code 1023 (MHz)     | 1135 | 1119 | 1181 |
-| least overlap of adjacent bands (%)      | 51.7 | 43.7 | 56.1 |
-| largest band step over the fine span     | 0.54 | 0.59 | 0.49 |
-| band holding 800 MHz                     | 28 | 27 | 27 |
-| fine LSB at 800 MHz (kHz)                | 145.7 | 122.9 | 140.4 |
-| ring power at 800 MHz (mW)               | 3.17 | 3.24 | 3.38 |
-| fine code step settling to 10% (ns)      | 1.50 | 2.34 | 1.44 |
-| smallest step across a carry (LSB)       | 1.01 | 0.97 | 0.99 |
-| CK natural low phase, N = 8 (%)          | 51.7 | 51.1 | 53.2 |
-| CK natural low phase, N = 16 (%)         | 50.2 | 51.5 | 51.2 |
-| ADMIT's fall ahead of F's, N = 8 (% of T)  | -3.15 | -4.94 | -2.14 |
-| ADMIT's fall ahead of F's, N = 16 (% of T) | -1.97 | -3.49 | -0.01 |
+| figure                                     | tt | ss_hot | ff_cold | ss_hot_rclow | ff_cold_rchigh |
+|--------------------------------------------|----|--------|---------|--------------|----------------|
+| lowest band at fine code 0 (MHz)           | 233.1 | 229.0 | 268.3 | 373.7 | 148.9 |
+| highest band at fine code 1023 (MHz)       | 1135 | 1119 | 1181 | 1240 | 812 |
+| least overlap of adjacent bands (%)        | 51.7 | 43.7 | 56.1 | -147.5 | 32.7 |
+| largest band step over the fine span       | 0.54 | 0.59 | 0.49 | 2.50 | 0.73 |
+| band holding 800 MHz (-1: none)            | 28 | 27 | 27 | -1 | 31 |
+| fine LSB at 800 MHz (kHz)                  | 145.7 | 122.9 | 140.4 | 19.1 | 128.5 |
+| ring power at 800 MHz (mW)                 | 3.17 | 3.24 | 3.38 | 3.92 | 2.51 |
+| fine code step settling to 10% (ns)        | 1.50 | 2.34 | 1.44 | 29.95 | 29.95 |
+| steps not settled by the end of their run  | 0 | 0 | 0 | 3 | 2 |
+| smallest step across a carry (LSB)         | 1.01 | 0.97 | 0.99 | -8.67 | 1.00 |
+| CK natural low phase, N = 8 (%)            | 51.7 | 51.1 | 53.2 | 51.5 | 53.0 |
+| CK natural low phase, N = 16 (%)           | 50.2 | 51.5 | 51.2 | 53.0 | 49.9 |
+| ADMIT's fall ahead of F's, N = 8 (% of T)  | -3.15 | -4.94 | -2.14 | -8.95 | 7.35 |
+| ADMIT's fall ahead of F's, N = 16 (% of T) | -1.97 | -3.49 | -0.01 | -7.00 | 5.96 |
 
 ADMIT reaches CK faster than F does, so its own fall against F's understates the admission. The
 glitch bench's held-reference cases give the admission at CK itself (section 6.3).
@@ -191,12 +195,12 @@ figure is the CPU time per simulated ns of the DCO with one divider at band 27 (
 the first cut of the divider (407 transistors) the same run took 0.596 s a simulated ns at tt. The
 results are listed below.
 
-| figure                                     | tt | ss_hot | ff_cold |
-|--------------------------------------------|----|--------|---------|
-| bands miscounted at N = 8 and 16           | 0 | 0 | 0 |
-| top band counted (MHz)                     | 1123 | 1107 | 1175 |
-| transistors                                | 185 | 185 | 185 |
-| CPU time per simulated ns (s)              | 0.87 | 0.91 | 1.07 |
+| figure                           | tt | ss_hot_rclow |
+|----------------------------------|----|--------------|
+| bands miscounted at N = 8 and 16 | 0 | 0 |
+| top band counted (MHz)           | 1124 | 1228 |
+| transistors                      | 185 | 185 |
+| CPU time per simulated ns (s)    | 1.54 | 1.46 |
 
 ### 6.3 Injection window
 
@@ -209,62 +213,74 @@ about the locked point over which every pair of steps at least 0.04 T apart move
 slope of 1 ± 0.1, in parts of the ring period T. A late end read at the last step of the sweep is a
 lower bound. The results are listed below.
 
-| figure                                           | tt | ss_hot | ff_cold |
-|--------------------------------------------------|----|--------|---------|
-| shortest CK pulse, glitch bench (% of period)    | 44.8 | 47.4 | 43.2 |
-| shortest CK pulse, capture bench (% of period)   | 44.9 | 47.8 | 42.9 |
-| periods without exactly N CK rises, glitch bench | 0 | 0 | 0 |
-| periods without exactly N CK rises, capture bench | 0 | 0 | 0 |
-| capture early end, N = 8 (% of T)                | -4.30 | -0.60 | -7.34 |
-| capture late end, N = 8 (% of T)                 | 34.9 | 33.1 | 32.7 |
-| capture early end, N = 16 (% of T)               | -3.05 | 0.77 | -6.40 |
-| capture late end, N = 16 (% of T)                | 39.3 | 32.2 | 40.9 |
-| least slope, N = 8                               | 0.94 | 0.93 | 0.92 |
-| largest slope, N = 8                             | 1.03 | 1.02 | 1.02 |
-| least slope, N = 16                              | 0.94 | 0.95 | 0.91 |
-| largest slope, N = 16                            | 1.04 | 1.02 | 1.07 |
-| admission with the reference held high, N = 8 (% of T)  | -4.43 | -1.59 | -6.91 |
-| admission with the reference held high, N = 16 (% of T) | -4.95 | -2.34 | -7.37 |
-| time-out with the reference held low, N = 8 (% of T)    | 82.7 | 95.7 | 80.0 |
-| time-out with the reference held low, N = 16 (% of T)   | 118.6 | 137.2 | 107.7 |
+| figure                                                  | tt | ss_hot | ff_cold | ss_hot_rclow | ff_cold_rchigh |
+|---------------------------------------------------------|----|--------|---------|--------------|----------------|
+| shortest CK pulse (% of period)                         | 44.8 | 47.5 | 43.2 | stopped | 38.2 |
+| periods without exactly N CK rises                      | 0 | 0 | 0 | stopped | 0 |
+| admission with the reference held high, N = 8 (% of T)  | -4.22 | -1.61 | -6.95 | stopped | -14.76 |
+| admission with the reference held high, N = 16 (% of T) | -4.95 | -2.28 | -7.36 | stopped | -11.66 |
+| time-out with the reference held low, N = 8 (% of T)    | 82.5 | 95.5 | 80.3 | stopped | 80.8 |
+| time-out with the reference held low, N = 16 (% of T)   | 118.7 | 137.2 | 107.7 | stopped | 117.8 |
+| latch set margin (ps)                                   | 118 | 36 | 177 | stopped | 185 |
+| latch reset margin (ps)                                 | 165 | 23 | 242 | stopped | 280 |
+
+The capture bench runs at the three loop corners, where the capture range bears on lock.
+
+| figure                                        | tt | ss_hot | ff_cold |
+|-----------------------------------------------|----|--------|---------|
+| shortest CK pulse in the sweeps (% of period) | 44.9 | 47.8 | 42.9 |
+| periods without exactly N CK rises            | 0 | 0 | 0 |
+| capture early end, N = 8 (% of T)             | -4.33 | -0.28 | -6.26 |
+| capture late end, N = 8 (% of T)              | 34.9 | 33.0 | 32.4 |
+| capture early end, N = 16 (% of T)            | -4.93 | 0.76 | -6.40 |
+| capture late end, N = 16 (% of T)             | 39.3 | 32.1 | 40.9 |
+| least slope, N = 8                            | 0.94 | 0.95 | 0.93 |
+| largest slope, N = 8                          | 1.03 | 1.02 | 1.03 |
+| least slope, N = 16                           | 0.91 | 0.95 | 0.91 |
+| largest slope, N = 16                         | 1.04 | 1.02 | 1.07 |
 
 ### 6.4 Loop
 
-The loop bench searches the band and fine code of the transistor DCO with the loop's loads, makes
-the paths measurement at N = 16 for the DTC code, then makes two runs side by side. The settling
-run has the ring and divider behavioural, fitted from the search's band ends, a transistor divider
-run and the admission lead measured at CK with the reference held high, and every other block on
-transistors. It starts from the model's own searched code with a 200 ps phase error and settles in
-PLL mode. One injection at the DTC's reset code gives the untrimmed offset, a first run that stops
-there measures it, and on the next reference fall the DTC moves by that offset over its LSB, as the
-logic's trim would. Injection then turns on with the INJECT state's gears (gear 0 for 11 cycles,
-gear 2 for 3, then gear 3), and 32 cycles are held. The transistor run has every block on
+The loop bench makes the paths measurement at N = 16, whose session search gives the band and a
+first fine code on the DCO with its loads and whose detector balance gives the DTC code. Short runs
+of the whole analog top then bracket 800 MHz with the loop's own loads, moving to the next band
+where the paths band's fine range misses the target, and the fine code is interpolated between them.
+The two runs follow one after the other, so that the bench keeps to its one core. The settling run
+has the ring and divider behavioural, fitted from the band's ends run on the whole top, a transistor
+divider run and the admission lead measured at CK with the reference held high, and every other
+block on transistors. It starts from the model's own searched code with a 200 ps phase error and
+settles in PLL mode. One injection at the DTC's reset code gives the untrimmed offset, a first run
+that stops there measures it, and on the next reference fall the DTC moves by that offset over its
+LSB, as the logic's trim would. Injection then turns on with the INJECT state's gears (gear 0 for 11
+cycles, gear 2 for 3, then gear 3), and 32 cycles are held. The transistor run has every block on
 transistors and starts with injection from the fine code interpolated between two transistor runs
 that bracket 800 MHz and the DTC code of the paths measurement. It acquires with the same gears for
 16 cycles, because an injected ring holds at a code up to 10 LSB from its free-running one, then
-measures eight injected cycles, turns injection off, steps the reference by 100 ps and runs PLL
-mode until the phase error stays inside its limit-cycle band. The results are listed below.
+measures eight injected cycles, turns injection off, steps the reference by 100 ps and runs PLL mode
+until the phase error stays inside its limit-cycle band. The results are listed below.
 
-| figure                                             | tt | ss_hot | ff_cold |
-|----------------------------------------------------|----|--------|---------|
-| lock, both runs (1 = yes)                          | 1 | 1 | 1 |
-| searched band                                      | 28 | 27 | 27 |
-| DTC code from the paths measurement                | 78 | 86 | 63 |
-| untrimmed offset at N = 16, paths measurement (ps) | 38.1 | 83.1 | -1.20 |
-| settling run: untrimmed offset, model ring (ps)    | 111.8 | 129.8 | 91.2 |
-| settling run: DTC code after the trim              | 106 | 98 | 109 |
-| settling run: worst detector error, 32 cycles (ps) | -7.80 | -7.70 | -8.40 |
-| settling run: offset with injection held (ps)      | 3.60 | 3.00 | 4.50 |
-| transistor run: code acquired from the preset (LSB) | -2 | 8 | -9 |
-| transistor run: detector error with injection (ps) | -7.60 | -3.30 | -7.10 |
-| transistor run: phase drift (ps a cycle)           | -0.82 | -0.51 | 0.16 |
-| transistor run: code movement while measured (LSB) | 1 | 1 | 1 |
-| transistor run: injected edge offset (ps)          | 5.40 | 2.10 | -18.7 |
-| reference spur at CLKOUT (dBc)                     | -38.7 | -32.1 | -35.4 |
-| supply power (mW)                                  | 4.08 | 4.10 | 4.37 |
-| cycles to settle after the 100 ps step             | 2 | 10 | 3 |
-| model against transistors on the step (%)          | 97.0 | 90.0 | 66.7 |
-| transistor run, CPU s per simulated ns             | 0.57 | 0.45 | 0.66 |
+| figure                                              | tt | ss_hot | ff_cold |
+|-----------------------------------------------------|----|--------|---------|
+| lock, both runs (1 = yes)                           | 1 | — | 1 |
+| band                                                | 28 | — | 27 |
+| fine code from the bracket runs                     | 467 | — | 723 |
+| DTC code from the paths measurement                 | 78 | 86 | 63 |
+| untrimmed offset at N = 16, paths measurement (ps)  | 38.1 | 83.1 | -1.2 |
+| settling run: untrimmed offset, model ring (ps)     | 122.7 | — | 92.1 |
+| settling run: worst detector error, 32 cycles (ps)  | -16.7 | — | -6.9 |
+| transistor run: code acquired from the preset (LSB) | 0 | — | -9 |
+| transistor run: phase drift (ps a cycle)            | -0.31 | — | -1.19 |
+| transistor run: injected edge offset (ps)           | 5.8 | — | -22.0 |
+| reference spur at CLKOUT (dBc)                      | -38.2 | — | -34.3 |
+| supply power (mW)                                   | 4.10 | — | 4.34 |
+| cycles to settle after the 100 ps step              | 3 | — | 9 |
+| model against transistors on the step (%)           | 71.9 | — | 62.4 |
+| transistor run, CPU s per simulated ns              | 1.02 | — | 1.28 |
+
+The loop bench stopped at ss_hot in this run, in its bracket runs: with the loop's loads the ring
+ran above 800 MHz over the whole fine range of the band that the paths search chose, and the search
+did not move to the next band (`doc/failures.md`, section 11). The bench now moves the band and
+brackets 800 MHz in band 27 at code 511 there (loop bench, ss_hot, run after the fix).
 
 The settling run's untrimmed offset is the model ring's, whose mux lacks the delay that F's slow fall
 adds to CK's rise, so it reads well above the transistor paths measurement. The trim takes it up
@@ -282,16 +298,16 @@ loop would hold at each DTC code, the code that cancels it and the range left at
 Each run is one ngspice session, so every pass of a mismatch sample sees the same draw. The nominal
 results (schematic transistors, no mismatch) are listed below.
 
-| figure                                     | tt | ss_hot | ff_cold |
-|--------------------------------------------|----|--------|---------|
-| F to CK, natural, N = 8 / 16 (ps)          | 399.9 / 215.3 | 393.1 / 211.8 | 415.8 / 227.7 |
-| REF to CK, injected, N = 8 / 16 (ps)       | 204.8 / 145.2 | 237.8 / 172.4 | 158.5 / 116.2 |
-| F to EDGED, N = 8 / 16 (ps)                | 422.1 / 411.1 | 529.0 / 531.8 | 319.6 / 322.5 |
-| DTC delay at codes 0, 64, 127 (ps)         | 128.2, 299.9, 468.7 | 164.4, 406.6, 646.0 | 103.1, 231.9, 359.5 |
-| DTC LSB (ps)                               | 2.68 | 3.79 | 2.02 |
-| untrimmed offset, N = 8 / 16 (ps)          | -80.7 / 38.1 | -49.2 / 81.6 | -176.6 / -1.2 |
-| trim code, N = 8 / 16                      | 34 / 78 | 51 / 85 | 0 / 63 |
-| trim margin (ps)                           | 93.6 | 157.7 | -48.0 |
+| figure                               | tt | ss_hot | ff_cold | ss_hot_rclow | ff_cold_rchigh |
+|--------------------------------------|----|--------|---------|--------------|----------------|
+| least trim margin, N = 8 and 16 (ps) | 93.6 | 157.7 | -48.0 | 80.7 | -44.0 |
+| trim margin, N = 8 (ps)              | 93.6 | 193.0 | -48.0 | 80.7 | -44.0 |
+| trim margin, N = 16 (ps)             | 130.7 | 157.7 | 127.6 | 122.4 | 127.5 |
+| untrimmed offset, N = 8 (ps)         | -80.7 | -49.2 | -176.6 | 159.1 | -173.8 |
+| untrimmed offset, N = 16 (ps)        | 38.1 | 81.6 | -1.2 | 116.9 | -2.8 |
+| trim code, N = 8                     | 34 | 51 | 0 | 106 | 0 |
+| trim code, N = 16                    | 78 | 85 | 63 | 95 | 63 |
+| DTC LSB (ps)                         | 2.68 | 3.79 | 2.02 | 3.79 | 2.02 |
 
 The EDGE tap trips early on F's fall, so its delay hardly changes with the band, while CK's rise
 from F slows with F's slope in the slow bands. The untrimmed offset therefore moves by 120 to
@@ -313,15 +329,15 @@ on it. Every 16th edge is replaced, so ring and bias errors add only within a re
 the DTC and detector reach the output only through the loop (gain 0.13 a reference cycle). The
 estimates by source are listed below (model bench, schematic transistors).
 
-| source (ps rms)                        | tt | ss_hot | ff_cold |
-|----------------------------------------|----|--------|---------|
-| ring, own devices                      | 0.89 | 0.82 | 1.27 |
-| bias generator on IB                   | 2.81 | 2.52 | 3.00 |
-| fine DAC and mirror on VN and VP       | 6.03 | 5.31 | 6.66 |
-| injection path                         | 0.04 | 0.04 | 0.03 |
-| DTC, EDGE tap and detector             | 0.03 | 0.03 | 0.03 |
-| buffer into 50 fF                      | 0.05 | 0.08 | 0.04 |
-| total                                  | 6.71 | 5.93 | 7.42 |
+| figure                                    | tt | ss_hot | ff_cold | ss_hot_rclow | ff_cold_rchigh |
+|-------------------------------------------|----|--------|---------|--------------|----------------|
+| ring, own devices (ps rms)                | 0.89 | 0.82 | 1.27 | 0.59 | 2.32 |
+| bias generator on IB (ps rms)             | 2.81 | 2.52 | 3.00 | 0.28 | 2.69 |
+| fine DAC and mirror on VN and VP (ps rms) | 6.03 | 5.31 | 6.66 | 0.63 | 7.71 |
+| injection path (ps rms)                   | 0.04 | 0.04 | 0.03 | 0.05 | 0.03 |
+| DTC, EDGE tap and detector (ps rms)       | 0.03 | 0.03 | 0.03 | 0.03 | 0.03 |
+| buffer into 50 fF (ps rms)                | 0.05 | 0.08 | 0.04 | 0.08 | 0.03 |
+| total (ps rms)                            | 6.71 | 5.93 | 7.42 | 0.91 | no 800 MHz |
 
 The ring's own share stays within the plan's 2 ps, but the fine DAC's mirror, whose reference is
 copied 28 times into the base current, and the bias line set the total. The estimate leaves out
@@ -339,13 +355,13 @@ and the lock flag is read from the status register. One microsecond after the fi
 reference stops for 2 µs, held high at N = 8 and low at N = 16, and the relock is timed from its
 return. The results are listed below (model bench).
 
-| figure                                   | tt | ss_hot | ff_cold |
-|------------------------------------------|----|--------|---------|
-| lock from reset, N = 8 (µs)              | 18.4 | 20.2 | 20.7 |
-| lock from reset, N = 16 (µs)             | 22.1 | 23.6 | 21.7 |
-| relock after 2 µs, N = 8, high (µs)      | 4.39 | 5.11 | 5.35 |
-| relock after 2 µs, N = 16, low (µs)      | 3.06 | 4.26 | 5.34 |
-| model ring against transistors, N = 16 (%) | 0.76 | 1.40 | 0.85 |
+| figure                                     | tt | ss_hot | ff_cold | ss_hot_rclow | ff_cold_rchigh |
+|--------------------------------------------|----|--------|---------|--------------|----------------|
+| lock from reset, N = 8 (µs)                | 18.4 | 20.2 | 20.7 | no lock | 20.1 |
+| lock from reset, N = 16 (µs)               | 22.1 | 23.6 | 21.7 | no lock | no lock |
+| relock after 2 µs, N = 8, high (µs)        | 4.39 | 5.11 | 5.35 | no lock | 4.75 |
+| relock after 2 µs, N = 16, low (µs)        | 3.06 | 4.26 | 5.34 | no lock | no lock |
+| model ring against transistors, N = 16 (%) | 0.76 | 1.40 | 0.85 | 0.89 | 0.70 |
 
 The model's EDGE tap keeps its default delay of about 48 ps against a transistor tap of 106 to
 140 ps, and its reference path to CK is not fitted, so the trims end at codes 87 to 111 of 127 and
@@ -384,38 +400,63 @@ again.
 ### 6.9 Crossings and drift over temperature
 
 Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI
-(`make crossings`, `benches/crossings.toml`): ss_cold (ss, 1.71 V, -40 °C), ff_hot (ff, 1.71 V,
-125 °C) and passives against transistors, ss_hot_rclow (ss, 1.71 V, 125 °C, low resistors and
-capacitors) and ff_cold_rchigh (ff, 1.89 V, -40 °C, high). The figures judged by rows are listed
-below (schematic transistors; the paths bench without mismatch samples).
+(`make crossings`, `benches/crossings.toml`): ss_cold (ss, 1.71 V, -40 °C) and ff_hot (ff, 1.71 V,
+125 °C). The passive corners ss_hot_rclow and ff_cold_rchigh, run here before as crossings, are
+sign-off corners now. The figures judged by rows are listed below (schematic transistors, the
+build before the window and model benches moved to sessions; the paths bench without mismatch
+samples).
 
 | crossing | dco bench | div bench | paths bench | glitch bench |
 |---|---|---|---|---|
 | ss_cold | 165.4 to 841.5 MHz, overlap 43.8%, settling 1.78 ns | stopped: its 40 ns probe gave no count (a copy with longer runs: 0 miscounted, 836.5 MHz counted) | trim margin 52.1 ps | pulse 43.3%, capture early +1.26% (N = 8) and -2.50% (N = 16), missed |
 | ff_hot | 234.0 to 1126.6 MHz, overlap 51.4%, settling 1.58 ns | 0 miscounted, 1109.9 MHz counted | trim margin 24.7 ps | every row met, pulse 40.8% |
-| ss_hot_rclow | no band holds 600 to 800 MHz: fine span 2 to 3% | 0 miscounted, 1228 MHz counted | trim margin 80.7 ps, the reference does not set CK's rise at N = 8 | stopped: 800 MHz outside every band |
-| ff_cold_rchigh | 148.9 to 812.5 MHz, overlap 32.8%, a code step still 5% off after 24 periods | stopped at band 0 (a copy: 0 miscounted, 810.6 MHz) | trim margin -44.0 ps | pulse 37.9%, missed |
 
-At ss_hot_rclow the low resistors raise the bias current to 38.5 µA, VN sits within 0.15 V of the
-1.71 V supply and the fine DAC's sources and cascodes leave the saturation region, so the fine span
-collapses. At ff_cold_rchigh ADMIT opens so early that a reference 15.9% of T ahead still sets CK's
-rise at N = 8, which cuts CK's low phase. These misses are open in `signoff/pending`.
+At ss_hot_rclow the low resistors raise the bias current to about 38 µA, the fine DAC's sources and
+cascodes leave the saturation region and the fine span collapses to 2 to 3%, so no band holds
+800 MHz in its fine range and the glitch bench stops in its code search. At ff_cold_rchigh ADMIT
+opens so early that the held-reference case cuts CK's low phase below 40%. These misses are open in
+`signoff/pending`.
 
-With the band and fine code held from 27 °C, the ring moves -25% at -40 °C and +31% at 125 °C at
-N = 16 (-25.5% and +32.9% at N = 8), about twice the fine span (drift bench, tt, `make drift`). The
-bias current follows the same course (15.8, 21.5 and 28.0 µA), so the fine code alone holds lock
-only from about 3 to 55 °C after a calibration at 27 °C.
+The drift bench calibrates the DCO with its loads at the corner's own temperature for every ratio
+from 8 to 16, keeping of the bands that hold N·f_ref the one that puts the fine code nearest
+mid-range, and holds band and fine code while the temperature moves to -40, 27 and 125 °C at
+N = 8, 16 and the ratio whose code lies furthest from mid-range. The room is the distance from
+N·f_ref to the nearer end of the band's fine range, in that temperature's mean fine LSB, and a
+negative room means the loop would rail. The bench also trims the DTC once at the corner (paths
+measurement at N = 8 and 16) and gives the path offset with that code held at the three
+temperatures, the ring running at N·f_ref as the locked loop holds it. The results are listed
+below (drift bench, schematic transistors).
 
-## 7. Open items
+| figure                                                | tt | ss_hot | ff_cold | ss_hot_rclow | ff_cold_rchigh |
+|-------------------------------------------------------|----|--------|---------|--------------|----------------|
+| least room of the held codes over -40 to 125 °C (LSB) | -1714 | -4841 | -1376 | -3098 | -577 |
+| ratio whose code lies furthest from mid-range         | 15 | 10 | 16 | 12 | 16 |
+| ratios whose target no band holds                     | 0 | 0 | 0 | 3 | 1 |
+| held-trim offset, largest magnitude (ps)              | 17.9 | 45.2 | 40.0 | 129.9 | 44.4 |
+
+The bias current's temperature coefficient follows the ring's instead of cancelling it, so the held
+codes leave their band at every corner. The temp_track row and the project row trim_drift are open
+in `signoff/pending`.
+
+## 7. CI run time and budget
+
+CI (`.ci/run` on a clean clone) runs every bench of `signoff/crisp-inject.toml` at its corners,
+then the faults check, and prints the run and CPU minutes of every bench run and their totals. The
+budget is 300 core-minutes with all five corners, which ends within 45 minutes on eight cores. Every
+bench keeps to one process at a time, because on this machine a deck costs about twice the CPU time
+when more processes than cores run. The budget and the CPU minutes of the CI run of this build are
+listed below.
+
+BUDGET_TABLE
+
+WHOLE_RUN
+
+## 8. Open items
 
 Every row that is not met yet, and every part not built, is listed with its reason in
 `signoff/pending`. The benches that take longer than CI allows run by make from
-`benches/long.toml` (`make lock`, the detector bench and `make drift`) and `benches/crossings.toml`
-(`make crossings`). The whole CI run of this build (`.ci/run` on a clean clone) took 38.4 minutes on
-eight cores, against the 30 minutes that CI aims at: 29.2 minutes in the spec check and 9.1 minutes
-in the faults check (37.9 minutes in a run of the same benches just before, and 46.9 minutes in a
-later one on a slower machine, where every bench took about 1.4 times as long). Signoff gives each bench run one core, so a bench's decks run one at a time in
-CI, and the loop bench's three runs (settling, model step and transistor) share that slot. The loop
-bench takes 17 to 23 minutes a corner, the divider bench at ff_cold 16 minutes, and the
-capture bench at ff_cold, the last run to start, 11 minutes. The faults check reruns the
-glitch bench at the three corners, of which ff_cold takes 9 minutes.
+`benches/long.toml` and `benches/crossings.toml` (`make crossings`). `make lock` took 26.5 minutes
+at tt in its last run, made before the loop bench's code search was replaced by the paths
+measurement and the bracket runs (section 6.8). The detector bench took 67.5 minutes and 56.6 CPU
+minutes in its one run at tt with the present DCO and divider, and gave 4 decisions of the wrong
+sign out of 63, with the widest error at 9.63 ns (detector bench, tt).
