@@ -66,7 +66,7 @@ foreach row [lsort -index 0 [lsort -index 1 [lsort -index 2 $rows]]] {
         continue
     }
     puts [format "%-20s %-8s %-36s %9.2f %9.2f" $label $bench $point $wall $cpu]
-    dict incr totals "$label $bench" 0
+    if {![dict exists $totals "$label $bench"]} { dict set totals "$label $bench" 0.0 }
     dict set totals "$label $bench" [expr {[dict get $totals "$label $bench"] + $cpu}]
     set total [expr {$total + $cpu}]
 }
