@@ -280,7 +280,9 @@ until the phase error stays inside its limit-cycle band. The results are listed 
 The loop bench stopped at ss_hot in this run, in its bracket runs: with the loop's loads the ring
 ran above 800 MHz over the whole fine range of the band that the paths search chose, and the search
 did not move to the next band (`doc/failures.md`, section 11). The bench now moves the band and
-brackets 800 MHz in band 27 at code 511 there (loop bench, ss_hot, run after the fix).
+brackets 800 MHz in band 27 at code 511 there, and its transistor run at ss_hot then held lock
+with an injected offset of 4.4 ps, a spur of -31.4 dBc and 4.11 mW (loop bench, ss_hot, transistor
+run after the fix; the settling run of that bench run is not given here).
 
 The settling run's untrimmed offset is the model ring's, whose mux lacks the delay that F's slow fall
 adds to CK's rise, so it reads well above the transistor paths measurement. The trim takes it up
@@ -447,9 +449,31 @@ bench keeps to one process at a time, because on this machine a deck costs about
 when more processes than cores run. The budget and the CPU minutes of the CI run of this build are
 listed below.
 
-BUDGET_TABLE
+| bench | runs in CI | budget (core-minutes) | measured (CPU minutes) | longest run (minutes) |
+|---|---|---|---|---|
+| dco | 5 corners | 25 | 24.9 | 6.2 |
+| glitch | 5 corners | 30 | 83.6 | 27.8 |
+| glitch under the planted ADMIT fault | tt | 20 | FAULT_GLITCH | FAULT_GLITCH_WALL |
+| capture | 3 corners | 15 | 59.9 | 27.2 |
+| div | tt, ss_hot_rclow | 15 | 32.2 | 18.0 |
+| paths | 5 corners and 10 samples at tt | 25 | 46.1 | 4.1 |
+| drift | 5 corners | 35 | 55.0 | 12.0 |
+| model | 5 corners | 40 | 57.6 | 13.6 |
+| loop | 3 corners | 75 | 83.8, tt and ff_cold only | 48.0 |
+| logic, and under the planted logic fault | no corner | 4 | 2.0 | 1.1 |
+| tests (make test) and margin | | 6 | | |
+| total | | 300 | TOTAL_MEASURED | |
 
-WHOLE_RUN
+The glitch bench stopped at ss_hot_rclow and the loop bench at ss_hot, so those two runs printed
+no figures and are not counted; a whole loop corner costs 37 to 48 CPU minutes (tt and ff_cold).
+The whole CI run took WHOLE_MIN minutes and WHOLE_CPU CPU minutes: SPEC_MIN minutes in the spec
+check and FAULTS_MIN in the faults check. The budget is not met. The glitch bench (about 15 CPU
+minutes a corner at tt and ss_hot, 27 at ff_cold and ff_cold_rchigh, of which the case decks take
+most at 40 time steps a ring cycle over 1400 ns of windows), the capture bench (16 to 27 a corner),
+the loop bench (37 to 48 a corner, of which the transistor run takes about 20 at 1.0 to 1.3 s of
+CPU a simulated ns for 48 reference cycles) and the model and drift benches (10 to 14 a corner)
+are over their lines. The spec check ends with the capture and divider runs, which start last
+because their rows are the project's own and follow the locked file's.
 
 ## 8. Open items
 
