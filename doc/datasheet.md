@@ -10,16 +10,18 @@ with the reference, both through equal delay-trim cells, and a digital loop filt
 code until the two coincide. With injection off the same loop runs as a bang-bang PLL with a
 proportional path, which is how it acquires.
 
-This issue of the datasheet covers the transistor-level build with the two-sided injection window,
-the fast fine DAC and the 185-transistor divider, simulated on the blocks' schematics at five
-corners, and the logic in RTL. The logic's flow and the layout are not built yet. Rows of the
-specification that are not met yet are listed in `signoff/pending` with their reasons.
+This datasheet covers the transistor-level build with the two-sided injection window, the fast fine
+DAC and the 185-transistor divider, simulated on the blocks' schematics at the five corners of
+section 2, and the logic in RTL. The drift bench, which holds the calibrated codes and the DTC trim
+over temperature, is part of the sign-off from this build on. The logic's flow and the layout are
+not built yet, and the model's EDGE tap and reference path are not yet fitted (section 6.7). Rows of
+the specification that are not met yet are listed in `signoff/pending` with their reasons.
 
 ## 2. Operating conditions
 
-The figures are given at the five corners below. The first three bound the ring's speed, and the
-last two set the passives against the transistors, because the bias current goes as 1/R² and the
-ring's load with the MIM capacitors.
+The figures are given at the five corners below. The first three bound the ring's speed. The last
+two set the passives against the transistors, because the bias current goes as 1/R² and the ring's
+load with the MIM capacitors.
 
 | corner         | process | supply | temperature | resistors, capacitors |
 |----------------|---------|--------|-------------|-----------------------|
@@ -31,6 +33,23 @@ ring's load with the MIM capacitors.
 
 The reference is a 50 MHz square wave with 100 ps edges from a 50 Ω source. The serializer's clock
 input is 50 fF.
+
+The dco, glitch, paths, drift and model benches run at every corner. The loop bench takes 38 to
+48 minutes a corner in CI (section 7), so the loop and capture rows are judged at the first three.
+The divider's count is judged at tt and at ss_hot_rclow, where the slow devices meet the fastest top
+band. The corners of each bench in the sign-off are listed below.
+
+| bench   | corners                                       | circuit                                  |
+|---------|-----------------------------------------------|------------------------------------------|
+| dco     | all five                                      | transistors: DCO, bias                   |
+| glitch  | all five                                      | transistors: DCO, latch, divider, bias   |
+| paths   | all five, nominal; ten mismatch samples at tt | transistors: DCO, DTCs, detector, bias   |
+| drift   | all five                                      | transistors: DCO, DTCs, detector, bias   |
+| model   | all five                                      | Verilog-A ring, XSPICE blocks, RTL logic |
+| loop    | tt, ss_hot, ff_cold                           | every block on transistors, RTL logic    |
+| capture | tt, ss_hot, ff_cold                           | transistors: DCO, latch, divider, bias   |
+| div     | tt and ss_hot_rclow (count), tt (size)        | transistors: divider, DCO, bias          |
+| logic   | none                                          | RTL in Icarus, behavioural ring          |
 
 ## 3. Blocks
 
@@ -149,36 +168,39 @@ after reset in the Icarus reset test.
 ## 6. Results
 
 Unless a section names another run, the figures below come from the sign-off run of this build
-(`signoff run` in CI), which simulates the blocks' hand-written schematics, with estimated wire
-loads and no layout, at each corner.
+(`signoff run` in `.ci/run` on a clean clone), which simulates the blocks' hand-written schematics,
+with estimated wire loads and no layout, at each corner where the bench runs. Where a bench printed
+no figure at a corner, the cell says so and the text below the table gives the reason.
 
 ### 6.1 Ring DCO
 
 The dco bench runs crisp_dco with crisp_bias on transistors. Each job runs its transients in one
 ngspice session, switching the codes between runs, and the band ends are measured in chains of
 adjacent bands switched on the band lines, one counted cycle a code after a warm-up of at least four
-cycles and 5.5 ns, with one or two cycles skipped after each band switch. Its frequencies are good
-to about 0.05% (0.09% at ff_cold). A code step is 64 or 512 LSB about code 512 in the band holding
-800 MHz, up and down at two ring phases, and its settling time is the slowest case, read where the
-cycle-by-cycle frequency enters 10% of the step for good. The window phases are taken at fine code
-512 in the bands holding 400 and 800 MHz. The results are listed below.
+cycles and 5.5 ns, with one or two cycles skipped after each band switch. A code step is 64 or
+512 LSB about code 512 in the band holding 800 MHz, up and down at two ring phases, and its settling
+time is the slowest case, read where the cycle-by-cycle frequency enters 10% of the step for good. A
+step that has not settled by the end of its run is given the run's length after the step, which is a
+lower bound. Where no band holds 800 MHz, the 800 MHz figures are taken in the nearest band. The
+window phases are taken at fine code 512 in the bands holding 400 and 800 MHz. The results are
+listed below (dco bench).
 
-| figure                                     | tt | ss_hot | ff_cold | ss_hot_rclow | ff_cold_rchigh |
-|--------------------------------------------|----|--------|---------|--------------|----------------|
-| lowest band at fine code 0 (MHz)           | 233.1 | 229.0 | 268.3 | 373.7 | 148.9 |
-| highest band at fine code 1023 (MHz)       | 1135 | 1119 | 1181 | 1240 | 812 |
-| least overlap of adjacent bands (%)        | 51.7 | 43.7 | 56.1 | -147.5 | 32.7 |
-| largest band step over the fine span       | 0.54 | 0.59 | 0.49 | 2.50 | 0.73 |
-| band holding 800 MHz (-1: none)            | 28 | 27 | 27 | -1 | 31 |
-| fine LSB at 800 MHz (kHz)                  | 145.7 | 122.9 | 140.4 | 19.1 | 128.5 |
-| ring power at 800 MHz (mW)                 | 3.17 | 3.24 | 3.38 | 3.92 | 2.51 |
-| fine code step settling to 10% (ns)        | 1.50 | 2.34 | 1.44 | 29.95 | 29.95 |
-| steps not settled by the end of their run  | 0 | 0 | 0 | 3 | 2 |
-| smallest step across a carry (LSB)         | 1.01 | 0.97 | 0.99 | -8.67 | 1.00 |
-| CK natural low phase, N = 8 (%)            | 51.7 | 51.1 | 53.2 | 51.5 | 53.0 |
-| CK natural low phase, N = 16 (%)           | 50.2 | 51.5 | 51.2 | 53.0 | 49.9 |
-| ADMIT's fall ahead of F's, N = 8 (% of T)  | -3.15 | -4.94 | -2.14 | -8.95 | 7.35 |
-| ADMIT's fall ahead of F's, N = 16 (% of T) | -1.97 | -3.49 | -0.01 | -7.00 | 5.96 |
+| figure                                       | tt    | ss_hot | ff_cold | ss_hot_rclow      | ff_cold_rchigh |
+|----------------------------------------------|-------|--------|---------|-------------------|----------------|
+| lowest band at fine code 0 (MHz)             | 233.1 | 229.0  | 268.3   | 373.7             | 148.9          |
+| highest band at fine code 1023 (MHz)         | 1135  | 1119   | 1181    | 1240              | 812.5          |
+| least overlap of adjacent bands (%)          | 51.7  | 43.7   | 56.1    | -147.5            | 32.7           |
+| largest band step over the fine span         | 0.54  | 0.59   | 0.49    | 2.50              | 0.73           |
+| band holding 800 MHz                         | 28    | 27     | 27      | none (nearest 22) | 31             |
+| fine LSB at 800 MHz (kHz)                    | 145.7 | 122.9  | 140.4   | 19.1 (band 22)    | 128.5          |
+| ring power at 800 MHz (mW)                   | 3.17  | 3.24   | 3.38    | 3.92 (band 22)    | 2.51           |
+| fine code step settling to 10% (ns)          | 1.50  | 2.34   | 1.44    | ≥ 29.95           | ≥ 29.95        |
+| code steps not settled by the end of the run | 0     | 0      | 0       | 3                 | 2              |
+| smallest step across a carry (LSB)           | 1.01  | 0.97   | 0.99    | -8.67             | 1.00           |
+| CK natural low phase, N = 8 (%)              | 51.7  | 51.1   | 53.2    | 51.5              | 53.0           |
+| CK natural low phase, N = 16 (%)             | 50.2  | 51.5   | 51.2    | 53.0              | 49.9           |
+| ADMIT's fall ahead of F's, N = 8 (% of T)    | -3.15 | -4.94  | -2.14   | -8.95             | 7.35           |
+| ADMIT's fall ahead of F's, N = 16 (% of T)   | -1.97 | -3.49  | -0.01   | -7.00             | 5.96           |
 
 ADMIT reaches CK faster than F does, so its own fall against F's understates the admission. The
 glitch bench's held-reference cases give the admission at CK itself (section 6.3).
@@ -191,296 +213,370 @@ crisp_bias on transistors at the top fine code of every band, one divider at N =
 on the same ring. The 32 bands run in two chains of 16, even and odd, in which a counter in the
 testbench steps the band code every two N = 16 periods. The first period lets the band settle and
 the second is counted, together with the N = 8 periods that start after it has settled. Its cost
-figure is the CPU time per simulated ns of the DCO with one divider at band 27 (fine code 512); with
-the first cut of the divider (407 transistors) the same run took 0.596 s a simulated ns at tt. The
-results are listed below.
+figure is the CPU time per simulated ns of the DCO with one divider at band 27 (fine code 512). The
+results are listed below (div bench).
 
-| figure                           | tt | ss_hot_rclow |
-|----------------------------------|----|--------------|
-| bands miscounted at N = 8 and 16 | 0 | 0 |
-| top band counted (MHz)           | 1124 | 1228 |
-| transistors                      | 185 | 185 |
-| CPU time per simulated ns (s)    | 1.54 | 1.46 |
+| figure                           | tt     | ss_hot_rclow |
+|----------------------------------|--------|--------------|
+| bands miscounted at N = 8 and 16 | 0      | 0            |
+| top band counted (MHz)           | 1124.2 | 1227.5       |
+| transistors                      | 185    | 185          |
+| CPU time per simulated ns (s)    | 1.54   | 1.46         |
 
 ### 6.3 Injection window
 
 The glitch and capture benches run crisp_dco, crisp_sel, crisp_div and crisp_bias on transistors at
-N = 8 and 16. The glitch bench makes steady injection, injection enabled and disabled at eight phases
-with the ring detuned 0.5%, and the reference held high or low from (k + 0.5)/8 of its period. The
-capture bench steps the reference across the window, 25 ps a step on the early side and 2% of T a
-step on the late side, in one deck a ratio. The capture range is the widest run of reference steps
+N = 8 and 16. The glitch bench makes steady injection, injection enabled and disabled at eight
+phases with the ring detuned 0.5%, and the reference held high or low from (k + 0.5)/8 of its
+period. Its results are listed below (glitch bench).
+
+| figure                                          | tt    | ss_hot | ff_cold | ss_hot_rclow | ff_cold_rchigh |
+|-------------------------------------------------|-------|--------|---------|--------------|----------------|
+| shortest CK pulse (% of period)                 | 44.8  | 47.5   | 43.2    | stopped      | 38.2           |
+| shortest pulse, steady injection (%)            | 45.3  | 47.9   | 43.2    | stopped      | 41.8           |
+| shortest pulse, enable and disable (%)          | 45.2  | 47.5   | 43.2    | stopped      | 41.6           |
+| shortest pulse, reference held (%)              | 44.8  | 47.5   | 43.3    | stopped      | 38.2           |
+| periods without exactly N CK rises              | 0     | 0      | 0       | stopped      | 0              |
+| admission, reference held high, N = 8 (% of T)  | -4.22 | -1.61  | -6.95   | stopped      | -14.76         |
+| admission, reference held high, N = 16 (% of T) | -4.95 | -2.28  | -7.36   | stopped      | -11.66         |
+| time-out, reference held low, N = 8 (% of T)    | 82.5  | 95.5   | 80.3    | stopped      | 80.8           |
+| time-out, reference held low, N = 16 (% of T)   | 118.7 | 137.2  | 107.7   | stopped      | 117.8          |
+| latch set margin (ps)                           | 118   | 36     | 177     | stopped      | 185            |
+| latch reset margin (ps)                         | 165   | 23     | 242     | stopped      | 280            |
+
+At ss_hot_rclow the bench stopped in its code search, because 800 MHz lies outside the fine range of
+every band. At ff_cold_rchigh ADMIT opens so early that a reference held high sets CK's rise 14.8%
+of T ahead of the natural edge at N = 8, and the shortest pulse falls below the glitch row's 40%.
+
+The capture bench steps the reference across the window, 25 ps a step on the early side and 2% of T
+a step on the late side, in one deck a ratio. The capture range is the widest run of reference steps
 about the locked point over which every pair of steps at least 0.04 T apart moves CK's rise with a
 slope of 1 ± 0.1, in parts of the ring period T. A late end read at the last step of the sweep is a
-lower bound. The results are listed below.
+lower bound. The results are listed below (capture bench).
 
-| figure                                                  | tt | ss_hot | ff_cold | ss_hot_rclow | ff_cold_rchigh |
-|---------------------------------------------------------|----|--------|---------|--------------|----------------|
-| shortest CK pulse (% of period)                         | 44.8 | 47.5 | 43.2 | stopped | 38.2 |
-| periods without exactly N CK rises                      | 0 | 0 | 0 | stopped | 0 |
-| admission with the reference held high, N = 8 (% of T)  | -4.22 | -1.61 | -6.95 | stopped | -14.76 |
-| admission with the reference held high, N = 16 (% of T) | -4.95 | -2.28 | -7.36 | stopped | -11.66 |
-| time-out with the reference held low, N = 8 (% of T)    | 82.5 | 95.5 | 80.3 | stopped | 80.8 |
-| time-out with the reference held low, N = 16 (% of T)   | 118.7 | 137.2 | 107.7 | stopped | 117.8 |
-| latch set margin (ps)                                   | 118 | 36 | 177 | stopped | 185 |
-| latch reset margin (ps)                                 | 165 | 23 | 242 | stopped | 280 |
-
-The capture bench runs at the three loop corners, where the capture range bears on lock.
-
-| figure                                        | tt | ss_hot | ff_cold |
-|-----------------------------------------------|----|--------|---------|
-| shortest CK pulse in the sweeps (% of period) | 44.9 | 47.8 | 42.9 |
-| periods without exactly N CK rises            | 0 | 0 | 0 |
-| capture early end, N = 8 (% of T)             | -4.33 | -0.28 | -6.26 |
-| capture late end, N = 8 (% of T)              | 34.9 | 33.0 | 32.4 |
-| capture early end, N = 16 (% of T)            | -4.93 | 0.76 | -6.40 |
-| capture late end, N = 16 (% of T)             | 39.3 | 32.1 | 40.9 |
-| least slope, N = 8                            | 0.94 | 0.95 | 0.93 |
-| largest slope, N = 8                          | 1.03 | 1.02 | 1.03 |
-| least slope, N = 16                           | 0.91 | 0.95 | 0.91 |
-| largest slope, N = 16                         | 1.04 | 1.02 | 1.07 |
+| figure                                           | tt    | ss_hot | ff_cold |
+|--------------------------------------------------|-------|--------|---------|
+| shortest CK pulse in the sweeps (% of period)    | 44.9  | 47.8   | 42.9    |
+| periods without exactly N CK rises               | 0     | 0      | 0       |
+| capture early end, N = 8 (% of T)                | -4.33 | -0.28  | -6.26   |
+| capture late end, N = 8 (% of T)                 | 34.9  | 33.0   | 32.4    |
+| capture early end, N = 16 (% of T)               | -4.93 | 0.76   | -6.40   |
+| capture late end, N = 16 (% of T)                | 39.3  | 32.1   | 40.9    |
+| least slope, N = 8                               | 0.94  | 0.95   | 0.93    |
+| largest slope, N = 8                             | 1.03  | 1.02   | 1.03    |
+| least slope, N = 16                              | 0.91  | 0.95   | 0.91    |
+| largest slope, N = 16                            | 1.04  | 1.02   | 1.07    |
+| ring memory after an injected cycle, N = 8 (ps)  | 41.8  | 93.6   | 106.0   |
+| ring memory after an injected cycle, N = 16 (ps) | -39.0 | 73.8   | -45.6   |
 
 ### 6.4 Loop
 
-The loop bench makes the paths measurement at N = 16, whose session search gives the band and a
-first fine code on the DCO with its loads and whose detector balance gives the DTC code. Short runs
-of the whole analog top then bracket 800 MHz with the loop's own loads, moving to the next band
-where the paths band's fine range misses the target, and the fine code is interpolated between them.
-The two runs follow one after the other, so that the bench keeps to its one core. The settling run
-has the ring and divider behavioural, fitted from the band's ends run on the whole top, a transistor
-divider run and the admission lead measured at CK with the reference held high, and every other
-block on transistors. It starts from the model's own searched code with a 200 ps phase error and
-settles in PLL mode. One injection at the DTC's reset code gives the untrimmed offset, a first run
-that stops there measures it, and on the next reference fall the DTC moves by that offset over its
-LSB, as the logic's trim would. Injection then turns on with the INJECT state's gears (gear 0 for 11
-cycles, gear 2 for 3, then gear 3), and 32 cycles are held. The transistor run has every block on
-transistors and starts with injection from the fine code interpolated between two transistor runs
-that bracket 800 MHz and the DTC code of the paths measurement. It acquires with the same gears for
-16 cycles, because an injected ring holds at a code up to 10 LSB from its free-running one, then
-measures eight injected cycles, turns injection off, steps the reference by 100 ps and runs PLL mode
-until the phase error stays inside its limit-cycle band. The results are listed below.
+The loop bench takes the band and fine code of the transistor DCO with the loop's loads from its
+paths measurement at N = 16, which also gives the DTC code, and brackets N·f_ref with short runs of
+the whole analog top (2 at tt, 4 at ff_cold). It then makes its two runs one after the other. The
+settling run has the ring and divider behavioural, fitted from the bench's own band ends, a
+transistor divider run and the admission lead measured at CK with the reference held high, and every
+other block on transistors. It starts from the model's own searched code with a 200 ps phase error
+and settles in PLL mode. One injection at the DTC's reset code gives the untrimmed offset, a first
+run that stops there measures it, and on the next reference fall the DTC moves by that offset over
+its LSB, as the logic's trim would. Injection then turns on with the INJECT state's gears (gear 0
+for 11 cycles, gear 2 for 3, then gear 3), and 32 cycles are held. The transistor run has every
+block on transistors and starts with injection from the bracketed fine code and the DTC code of the
+paths measurement. It acquires with the same gears for 16 cycles, because an injected ring holds at
+a code up to 10 LSB from its free-running one, then measures eight injected cycles, turns injection
+off, steps the reference by 100 ps and runs PLL mode until the phase error stays inside its
+limit-cycle band. The results are listed below (loop bench, N = 16).
 
-| figure                                              | tt | ss_hot | ff_cold |
-|-----------------------------------------------------|----|--------|---------|
-| lock, both runs (1 = yes)                           | 1 | — | 1 |
-| band                                                | 28 | — | 27 |
-| fine code from the bracket runs                     | 467 | — | 723 |
-| DTC code from the paths measurement                 | 78 | 86 | 63 |
-| untrimmed offset at N = 16, paths measurement (ps)  | 38.1 | 83.1 | -1.2 |
-| settling run: untrimmed offset, model ring (ps)     | 122.7 | — | 92.1 |
-| settling run: worst detector error, 32 cycles (ps)  | -16.7 | — | -6.9 |
-| transistor run: code acquired from the preset (LSB) | 0 | — | -9 |
-| transistor run: phase drift (ps a cycle)            | -0.31 | — | -1.19 |
-| transistor run: injected edge offset (ps)           | 5.8 | — | -22.0 |
-| reference spur at CLKOUT (dBc)                      | -38.2 | — | -34.3 |
-| supply power (mW)                                   | 4.10 | — | 4.34 |
-| cycles to settle after the 100 ps step              | 3 | — | 9 |
-| model against transistors on the step (%)           | 71.9 | — | 62.4 |
-| transistor run, CPU s per simulated ns              | 1.02 | — | 1.28 |
+| figure                                              | tt    | ss_hot  | ff_cold |
+|-----------------------------------------------------|-------|---------|---------|
+| lock, both runs (1 = yes)                           | 1     | stopped | 1       |
+| searched band                                       | 28    | 28      | 27      |
+| DTC code from the paths measurement                 | 78    | 86      | 63      |
+| untrimmed offset, paths measurement (ps)            | 38.1  | 83.1    | -1.2    |
+| settling run: untrimmed offset, model ring (ps)     | 122.7 | stopped | 92.1    |
+| settling run: DTC code after the trim               | 110   | stopped | 110     |
+| settling run: worst detector error, 32 cycles (ps)  | -16.7 | stopped | -6.9    |
+| settling run: offset with injection held (ps)       | -3.8  | stopped | -1.2    |
+| transistor run: code acquired from the preset (LSB) | 0     | stopped | -9      |
+| transistor run: detector error with injection (ps)  | -6.5  | stopped | -2.4    |
+| transistor run: phase drift (ps a cycle)            | -0.31 | stopped | -1.19   |
+| transistor run: code movement while measured (LSB)  | 1     | stopped | 1       |
+| transistor run: injected edge offset (ps)           | 5.8   | stopped | -22.0   |
+| reference spur at CLKOUT (dBc)                      | -38.2 | stopped | -34.3   |
+| supply power (mW)                                   | 4.10  | stopped | 4.34    |
+| cycles to settle after the 100 ps step              | 3     | stopped | 9       |
+| model against transistors on the step (%)           | 71.9  | stopped | 62.4    |
+| transistor run, CPU s per simulated ns              | 1.02  | stopped | 1.28    |
 
-The loop bench stopped at ss_hot in this run, in its bracket runs: with the loop's loads the ring
-ran above 800 MHz over the whole fine range of the band that the paths search chose, and the search
-did not move to the next band (`doc/failures.md`, section 11). The bench now moves the band and
-brackets 800 MHz in band 27 at code 511 there, and its transistor run at ss_hot then held lock
-with an injected offset of 4.4 ps, a spur of -31.4 dBc and 4.11 mW (loop bench, ss_hot, transistor
-run after the fix; the settling run of that bench run is not given here).
+At ss_hot the bench stopped after its paths measurement, which left the code at 68 in band 28,
+because with the loop's loads its bracketing runs found no fine code of band 28 on each side of
+800 MHz. The bench has since been changed to move to the neighbouring band in that case, and a run
+of it at ss_hot outside CI bracketed 800 MHz in band 27 at code 511, and its transistor run held
+lock with an injected offset of 4.4 ps, a spur of -31.4 dBc and 4.11 mW (loop bench, ss_hot, after
+the change; the settling run of that bench run is not given here).
 
-The settling run's untrimmed offset is the model ring's, whose mux lacks the delay that F's slow fall
-adds to CK's rise, so it reads well above the transistor paths measurement. The trim takes it up
-either way. The model's step response differs from the transistor run's by more than the 20% that
-model_match allows, because its ring is the settling run's behavioural one, not the model bench's
-fitted Verilog-A ring.
+The settling run's untrimmed offset is the model ring's, whose mux lacks the delay that F's slow
+fall adds to CK's rise, so it reads well above the transistor paths measurement. The trim takes it
+up either way. The model's step response differs from the transistor run's by more than the 20% that
+model_match allows, because the comparison is made with the settling run's behavioural ring, not
+with the model bench's Verilog-A ring, and the model does not start from the transistor run's state
+at the step.
 
 ### 6.5 Detector paths and trim
 
-The paths bench measures, at N = 8 and 16, the ring's delay from F's fall to CK's natural rise,
-the reference's delay to an injected CK rise placed at the natural one, the EDGE path from F's
-fall through the tap and the matched DTC to the detector, the DTC's delay at codes 0, 64 and 127,
-and the reference's place at which the detector balances. From these it gives the offset that the
-loop would hold at each DTC code, the code that cancels it and the range left at the DTC's ends.
-Each run is one ngspice session, so every pass of a mismatch sample sees the same draw. The nominal
-results (schematic transistors, no mismatch) are listed below.
+The paths bench measures, at N = 8 and 16, the ring's delay from F's fall to CK's natural rise, the
+reference's delay to an injected CK rise placed at the natural one, the EDGE path from F's fall
+through the tap and the matched DTC to the detector, the DTC's delay at codes 0, 64 and 127, and the
+reference's place at which the detector balances. From these it gives the offset that the loop would
+hold at each DTC code, the code that cancels it and the range left at the DTC's ends. Each run is
+one ngspice session, so every pass of a mismatch sample sees the same draw. The nominal results
+(schematic transistors, no mismatch) are listed below (paths bench).
 
-| figure                               | tt | ss_hot | ff_cold | ss_hot_rclow | ff_cold_rchigh |
-|--------------------------------------|----|--------|---------|--------------|----------------|
-| least trim margin, N = 8 and 16 (ps) | 93.6 | 157.7 | -48.0 | 80.7 | -44.0 |
-| trim margin, N = 8 (ps)              | 93.6 | 193.0 | -48.0 | 80.7 | -44.0 |
-| trim margin, N = 16 (ps)             | 130.7 | 157.7 | 127.6 | 122.4 | 127.5 |
-| untrimmed offset, N = 8 (ps)         | -80.7 | -49.2 | -176.6 | 159.1 | -173.8 |
-| untrimmed offset, N = 16 (ps)        | 38.1 | 81.6 | -1.2 | 116.9 | -2.8 |
-| trim code, N = 8                     | 34 | 51 | 0 | 106 | 0 |
-| trim code, N = 16                    | 78 | 85 | 63 | 95 | 63 |
-| DTC LSB (ps)                         | 2.68 | 3.79 | 2.02 | 3.79 | 2.02 |
+| figure                                     | tt                  | ss_hot              | ff_cold             | ss_hot_rclow        | ff_cold_rchigh      |
+|--------------------------------------------|---------------------|---------------------|---------------------|---------------------|---------------------|
+| F to CK, natural, N = 8 / 16 (ps)          | 399.9 / 215.3       | 393.1 / 211.8       | 415.8 / 227.7       | 386.6 / 220.8       | 381.1 / 213.1       |
+| REF to CK, injected, N = 8 / 16 (ps)       | 204.8 / 145.2       | 237.8 / 172.4       | 158.5 / 116.2       | 433.1 / 219.1       | 132.4 / 106.2       |
+| F to EDGED, N = 8 / 16 (ps)                | 422.1 / 411.1       | 529.0 / 531.8       | 319.6 / 322.5       | 526.6 / 530.8       | 301.0 / 324.5       |
+| DTC delay at codes 0, 64, 127 (ps)         | 128.2, 299.9, 468.7 | 164.4, 406.6, 646.0 | 103.1, 231.9, 359.5 | 164.4, 406.6, 646.0 | 103.0, 233.3, 359.4 |
+| DTC LSB (ps)                               | 2.68                | 3.79                | 2.02                | 3.79                | 2.02                |
+| untrimmed offset, N = 8 / 16 (ps)          | -80.7 / 38.1        | -49.2 / 81.6        | -176.6 / -1.2       | 159.1 / 116.9       | -173.8 / -2.8       |
+| trim code, N = 8 / 16                      | 34 / 78             | 51 / 85             | 0 / 63              | 106 / 95            | 0 / 63              |
+| trim margin (ps)                           | 93.6                | 157.7               | -48.0               | 80.7                | -44.0               |
+| slope of CK's rise against REF, N = 8 / 16 | 0.97 / 0.96         | 0.88 / 0.93         | 0.94 / 0.97         | -0.01 / 0.42        | 1.01 / 1.00         |
 
 The EDGE tap trips early on F's fall, so its delay hardly changes with the band, while CK's rise
-from F slows with F's slope in the slow bands. The untrimmed offset therefore moves by 120 to
-180 ps between N = 8 and 16, and at ff_cold the offset at N = 8 lies beyond the DTC's reach below
-its reset code. The trim_range row is judged on ten mismatch samples at tt, where the margin is
-80.0 to 109.3 ps and the untrimmed offset spreads over -92.2 to -50.2 ps at N = 8 and 36.4 to
-58.6 ps at N = 16 (sign-off run). With ten samples at ff_cold the margin is -43.2 to 12.5 ps
-(paths bench, ff_cold). A tap that started from a copy of the mux's ring branch held the two ratios
-within 25 ps and met the row at every corner, but it was not kept (see `doc/failures.md`).
+from F slows with F's slope in the slow bands. The untrimmed offset therefore differs by 119 to
+175 ps between N = 8 and 16 at tt, ss_hot, ff_cold and ff_cold_rchigh, and at ff_cold and
+ff_cold_rchigh the offset at N = 8 lies beyond the DTC's reach below its reset code. At ss_hot_rclow
+the reference no longer sets CK's rise at N = 8 and sets it only in part at N = 16, so the offsets
+and the margin there describe no working window. The trim_range row is judged on ten mismatch
+samples at tt, where the margin is 80.0 to 109.3 ps, the untrimmed offset spreads over -92.2 to
+-50.2 ps at N = 8 and 36.4 to 58.6 ps at N = 16, and the DTC LSB is 2.63 to 2.70 ps (paths bench,
+tt, ten samples).
 
 ### 6.6 Random jitter
 
 The model bench estimates the random jitter from 100 kHz to 25 MHz at 800 MHz from simulated
 sensitivities and device noise, since ngspice has no periodic noise analysis. The ring's impulse
-sensitivity comes from twenty 1 fC kicks a node, two cycles apart, in one transient against an
-unkicked run, its device noise from .noise at sixteen phases of the cycle with the nodes held, and
-the bias lines from .noise with each line free and the ring's measured sensitivity to a current step
-on it. Every 16th edge is replaced, so ring and bias errors add only within a reference period, and
-the DTC and detector reach the output only through the loop (gain 0.13 a reference cycle). The
-estimates by source are listed below (model bench, schematic transistors).
+sensitivity comes from twenty 1 fC kicks a node, in one transient against an unkicked run, its
+device noise from .noise at sixteen phases of the cycle with the nodes held, and the bias lines from
+.noise with each line free and the ring's measured sensitivity to a current step on it. Every 16th
+edge is replaced, so ring and bias errors add only within a reference period, and the DTC and
+detector reach the output only through the loop (gain 0.13 a reference cycle). The estimates by
+source are listed below (model bench).
 
-| figure                                    | tt | ss_hot | ff_cold | ss_hot_rclow | ff_cold_rchigh |
-|-------------------------------------------|----|--------|---------|--------------|----------------|
-| ring, own devices (ps rms)                | 0.89 | 0.82 | 1.27 | 0.59 | 2.32 |
-| bias generator on IB (ps rms)             | 2.81 | 2.52 | 3.00 | 0.28 | 2.69 |
-| fine DAC and mirror on VN and VP (ps rms) | 6.03 | 5.31 | 6.66 | 0.63 | 7.71 |
-| injection path (ps rms)                   | 0.04 | 0.04 | 0.03 | 0.05 | 0.03 |
-| DTC, EDGE tap and detector (ps rms)       | 0.03 | 0.03 | 0.03 | 0.03 | 0.03 |
-| buffer into 50 fF (ps rms)                | 0.05 | 0.08 | 0.04 | 0.08 | 0.03 |
-| total (ps rms)                            | 6.71 | 5.93 | 7.42 | 0.91 | no 800 MHz |
+| source (ps rms)                      | tt    | ss_hot | ff_cold | ss_hot_rclow | ff_cold_rchigh           |
+|--------------------------------------|-------|--------|---------|--------------|--------------------------|
+| ring, own devices                    | 0.89  | 0.82   | 1.27    | 0.59         | 2.32                     |
+| bias generator on IB                 | 2.81  | 2.52   | 3.00    | 0.28         | 2.69                     |
+| fine DAC and mirror on VN and VP     | 6.03  | 5.31   | 6.66    | 0.63         | 7.71                     |
+| injection path                       | 0.04  | 0.04   | 0.03    | 0.05         | 0.03                     |
+| DTC, EDGE tap and detector           | 0.03  | 0.03   | 0.03    | 0.03         | 0.03                     |
+| buffer into 50 fF                    | 0.05  | 0.08   | 0.04    | 0.08         | 0.03                     |
+| total at 800 MHz                     | 6.71  | 5.93   | 7.42    | 0.91         | none, top band 788.7 MHz |
+| ring frequency of the estimate (MHz) | 802.0 | 803.5  | 799.4   | 802.7        | 788.7                    |
 
-The ring's own share stays within the plan's 2 ps, but the fine DAC's mirror, whose reference is
-copied 28 times into the base current, and the bias line set the total. The estimate leaves out
-the mirror poles beyond each line, so the bias and DAC shares lean high.
+At ff_cold_rchigh the top band reaches only 788.7 MHz, so the bench gives no total at 800 MHz. The
+parts listed there are taken at 788.7 MHz and add to 8.49 ps, 7.71 ps of them from the fine DAC. At
+ss_hot_rclow, where the fine span has collapsed (section 6.1), the bias and DAC shares fall to 0.28
+and 0.63 ps. Elsewhere the fine DAC's mirror, whose reference is copied 28 times into the base
+current, and the bias line set the total. The estimate leaves out the mirror poles beyond each line,
+so the bias and DAC shares lean high.
 
 ### 6.7 Cold start on the model
 
-The model bench also runs the whole loop as a model at the corner: the ring and its mux in
-Verilog-A (`model/crisp_ring.va`, three continuous stages with the ADMIT stage, time-out and EDGE
-tap), its band law taken from transistor frequency runs of the DCO at fine code 512 and its stage
-delay scaled by one model run; the divider, select latch, DTC and detector as XSPICE parts with
-delays from transistor block runs in the same script; and the whole logic through d_cosim and
-Verilator (`rtl/crisp_digital_cosim.sv`). From reset, the ratio is written over the register bus
-and the lock flag is read from the status register. One microsecond after the first lock the
-reference stops for 2 µs, held high at N = 8 and low at N = 16, and the relock is timed from its
-return. The results are listed below (model bench).
+The model bench also runs the whole loop as a model at the corner: the ring and its mux in Verilog-A
+(`model/crisp_ring.va`, three continuous stages with the ADMIT stage, time-out and EDGE tap), its
+band law taken from transistor frequency runs of the DCO at fine code 512 and its stage delay scaled
+by one model run; the divider, select latch, DTC and detector as XSPICE parts with delays from
+transistor block runs in the same script; and the whole logic through d_cosim and Verilator
+(`rtl/crisp_digital_cosim.sv`). From reset, the ratio is written over the register bus and the lock
+flag is read from the status register. One microsecond after the first lock the reference stops for
+2 µs, held high at N = 8 and low at N = 16, and the relock is timed from its return. The results are
+listed below (model bench).
 
-| figure                                     | tt | ss_hot | ff_cold | ss_hot_rclow | ff_cold_rchigh |
-|--------------------------------------------|----|--------|---------|--------------|----------------|
-| lock from reset, N = 8 (µs)                | 18.4 | 20.2 | 20.7 | no lock | 20.1 |
-| lock from reset, N = 16 (µs)               | 22.1 | 23.6 | 21.7 | no lock | no lock |
-| relock after 2 µs, N = 8, high (µs)        | 4.39 | 5.11 | 5.35 | no lock | 4.75 |
-| relock after 2 µs, N = 16, low (µs)        | 3.06 | 4.26 | 5.34 | no lock | no lock |
-| model ring against transistors, N = 16 (%) | 0.76 | 1.40 | 0.85 | 0.89 | 0.70 |
+| figure                                     | tt      | ss_hot  | ff_cold   | ss_hot_rclow                   | ff_cold_rchigh        |
+|--------------------------------------------|---------|---------|-----------|--------------------------------|-----------------------|
+| lock from reset, N = 8 (µs)                | 18.4    | 20.2    | 20.7      | none in 40 µs, held in ACQUIRE | 20.1                  |
+| lock from reset, N = 16 (µs)               | 22.1    | 23.6    | 21.7      | none in 40 µs, held in ACQUIRE | none, ERROR at 9.2 µs |
+| relock after 2 µs, N = 8, high (µs)        | 4.39    | 5.11    | 5.35      | no first lock                  | 4.75                  |
+| relock after 2 µs, N = 16, low (µs)        | 3.06    | 4.26    | 5.34      | no first lock                  | no first lock         |
+| model ring against transistors, N = 16 (%) | 0.76    | 1.40    | 0.85      | 0.89                           | 0.70                  |
+| DTC code at the end, N = 8 / 16            | 98 / 99 | 87 / 94 | 103 / 111 | 64 / 64                        | 107 / 64              |
+| transistor EDGE tap delay (ps)             | 127.1   | 140.1   | 105.5     | 139.3                          | 107.2                 |
 
-The model's EDGE tap keeps its default delay of about 48 ps against a transistor tap of 106 to
-140 ps, and its reference path to CK is not fitted, so the trims end at codes 87 to 111 of 127 and
-the lock times carry that error. The logic bench's RTL cold start (behavioural ring with the tt
-bands) takes 18.3 µs at N = 8.
+At ss_hot_rclow both ratios stay in ACQUIRE to the end of the 40 µs run, with the fine span
+collapsed. At ff_cold_rchigh the band search at N = 16 finds no band that reaches 800 MHz, and the
+sequencer enters ERROR at 9.2 µs. The model's EDGE tap keeps its default delay, well short of the
+transistor tap's, and its reference path to CK is not fitted, so the trims of the runs that lock end
+at codes 87 to 111 of 127 and the lock times carry that error. The logic bench's RTL cold start
+(behavioural ring with the tt bands, no corner) takes 18.3 µs at N = 8 in the same CI run.
 
 ### 6.8 Whole loop on transistors
 
-`make lock` runs the whole loop with every block on transistors at tt, from the searched codes (band
-28, fine code 458, 799.71 MHz) and a 200 ps phase error: PLL mode, one injection at the DTC's reset
-code, the DTC moved on the next reference fall by the offset that injection showed (from 64 to 77,
-against 78 from the paths measurement), then 32 cycles held with injection. It is outside CI
-because it takes 26.5 minutes, 20.4 of them in the closed runs (120,136 time steps in the main run,
-0.472 s of CPU per simulated ns). The results at tt are listed below.
+`make lock` runs the whole loop with every block on transistors at tt, from the searched codes and a
+200 ps phase error: PLL mode, one injection at the DTC's reset code, the DTC moved on the next
+reference fall by the offset that injection showed, then 32 cycles held with injection. It runs from
+`benches/long.toml`, outside CI. Its last run was made at tt before the loop bench's code search was
+replaced, from band 28, fine code 458 (799.71 MHz), and moved the DTC from 64 to 77 against 78 from
+the paths measurement. That run took 26.5 minutes, 20.4 of them in the closed runs (120,136 time
+steps in the main run, 0.472 s of CPU per simulated ns). Its results are listed below (`make lock`,
+tt, schematic transistors).
 
-| figure                                             | value |
-|----------------------------------------------------|-------|
-| initial phase error (ps)                           | 199.8 |
-| lock with injection, last 32 cycles                | yes   |
-| worst detector phase error, last 32 cycles (ps)    | -11.1 |
-| fine code, last 32 cycles                          | 458-459 |
-| untrimmed offset, one injection (ps)               | 36.0  |
-| DTC code after the trim                            | 77    |
-| offset with injection held, after the trim (ps)    | 6.5   |
-| periods without exactly 16 CK rises                | 0     |
-| reference spur at CLKOUT (dBc)                     | -38.7 |
-| supply power (mW)                                  | 4.08  |
+| figure                                          | value   |
+|-------------------------------------------------|---------|
+| initial phase error (ps)                        | 199.8   |
+| lock with injection, last 32 cycles             | yes     |
+| worst detector phase error, last 32 cycles (ps) | -11.1   |
+| fine code, last 32 cycles                       | 458-459 |
+| untrimmed offset, one injection (ps)            | 36.0    |
+| DTC code after the trim                         | 77      |
+| offset with injection held, after the trim (ps) | 6.5     |
+| periods without exactly 16 CK rises             | 0       |
+| reference spur at CLKOUT (dBc)                  | -38.7   |
+| supply power (mW)                               | 4.08    |
 
 The lock transient of this run (detector phase error and fine code) is drawn in
 `doc/plots/lock_tt.png`, and the capture sweep of the capture bench at tt in
-`doc/plots/capture_tt.png`. Before the trim was added to the run, the same loop held an offset of
-39.6 ps and a spur of -30.1 dBc. That run acquired injection for 28 cycles in gear 0 before its
-held cycles; the target now acquires with the settling run's shorter gears and has not been run
-again.
+`doc/plots/capture_tt.png`. The target has not been run since the code search was replaced.
 
-### 6.9 Crossings and drift over temperature
+### 6.9 Drift over temperature
 
-Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI
-(`make crossings`, `benches/crossings.toml`): ss_cold (ss, 1.71 V, -40 °C) and ff_hot (ff, 1.71 V,
-125 °C). The passive corners ss_hot_rclow and ff_cold_rchigh, run here before as crossings, are
-sign-off corners now. The figures judged by rows are listed below (schematic transistors, the
-build before the window and model benches moved to sessions; the paths bench without mismatch
-samples).
+The drift bench calibrates at the corner's own temperature as the sequencer should: for each ratio
+from 8 to 16 it keeps, of the bands that hold N·f_ref, the one that puts the fine code nearest
+mid-range. It then holds the band and fine code of N = 8, N = 16 and the ratio whose code lies
+furthest from mid-range, and runs the ring at -40, 27 and 125 °C. The room is the distance from
+N·f_ref to the nearer end of the held band's fine range, in that temperature's mean LSB, so a
+negative room means that the loop rails before any band step. The temperature track row asks for a
+room of 0 or more everywhere. The ring runs in one ngspice session on the DCO with the loop's loads,
+and every log is checked for the temperature that ran. The results are listed below (drift bench).
 
-| crossing | dco bench | div bench | paths bench | glitch bench |
-|---|---|---|---|---|
-| ss_cold | 165.4 to 841.5 MHz, overlap 43.8%, settling 1.78 ns | stopped: its 40 ns probe gave no count (a copy with longer runs: 0 miscounted, 836.5 MHz counted) | trim margin 52.1 ps | pulse 43.3%, capture early +1.26% (N = 8) and -2.50% (N = 16), missed |
-| ff_hot | 234.0 to 1126.6 MHz, overlap 51.4%, settling 1.58 ns | 0 miscounted, 1109.9 MHz counted | trim margin 24.7 ps | every row met, pulse 40.8% |
+| figure                                              | tt                 | ss_hot              | ff_cold            | ss_hot_rclow         | ff_cold_rchigh    |
+|-----------------------------------------------------|--------------------|---------------------|--------------------|----------------------|-------------------|
+| ratios that no band holds at calibration            | 0                  | 0                   | 0                  | 3                    | 1                 |
+| band, fine code at N = 8                            | 15, 653            | 15, 589             | 12, 530            | 3, 454               | 24, 675           |
+| band, fine code at N = 16                           | 28, 533            | 27, 641             | 28, 296            | 23, 618              | 31, 1023          |
+| ratio furthest from mid-range                       | 15                 | 10                  | 16                 | 12                   | 16                |
+| band, fine code at that ratio                       | 27, 679            | 20, 327             | as N = 16          | 16, 0                | as N = 16         |
+| room at N = 8, -40 / 27 / 125 °C (LSB)              | -1714 / 370 / -936 | -4841 / -2005 / 434 | 493 / -872 / -1251 | -3098 / -1369 / 454  | 348 / -577 / -416 |
+| room at N = 16, -40 / 27 / 125 °C (LSB)             | -1374 / 490 / -948 | -4661 / -1865 / 382 | 296 / -986 / -1376 | -2867 / -1272 / 405  | -95 / -160 / 152  |
+| room at the furthest ratio, -40 / 27 / 125 °C (LSB) | -1603 / 344 / -832 | -4550 / -1700 / 327 | as N = 16          | -2927 / -1174 / -144 | as N = 16         |
+| least room, cover_min_lsb (LSB)                     | -1714              | -4841               | -1376              | -3098                | -577              |
 
-At ss_hot_rclow the low resistors raise the bias current to about 38 µA, the fine DAC's sources and
-cascodes leave the saturation region and the fine span collapses to 2 to 3%, so no band holds
-800 MHz in its fine range and the glitch bench stops in its code search. At ff_cold_rchigh ADMIT
-opens so early that the held-reference case cuts CK's low phase below 40%. These misses are open in
-`signoff/pending`.
+Wherever calibration found a band, the room at the corner's own temperature is positive. Over the
+rest of the range the held codes leave the band's fine range at every corner, by up to 4841 LSB at
+ss_hot, because the bias current's temperature coefficient does not cancel the ring's, so the
+temperature track row is missed at all five corners. At ss_hot_rclow three ratios (N = 12, 14 and
+15) find no band at calibration, because the fine span has collapsed, and at ff_cold_rchigh N = 16
+finds none, because the top band stops short of 800 MHz.
 
-The drift bench calibrates the DCO with its loads at the corner's own temperature for every ratio
-from 8 to 16, keeping of the bands that hold N·f_ref the one that puts the fine code nearest
-mid-range, and holds band and fine code while the temperature moves to -40, 27 and 125 °C at
-N = 8, 16 and the ratio whose code lies furthest from mid-range. The room is the distance from
-N·f_ref to the nearer end of the band's fine range, in that temperature's mean fine LSB, and a
-negative room means the loop would rail. The bench also trims the DTC once at the corner (paths
-measurement at N = 8 and 16) and gives the path offset with that code held at the three
-temperatures, the ring running at N·f_ref as the locked loop holds it. The results are listed
-below (drift bench, schematic transistors).
+The same bench trims the DTC once at the corner's temperature, at N = 8 and 16 with the held codes,
+and holds that code at -40, 27 and 125 °C while the ring runs at N·f_ref. The offset with the code
+held must stay within the offset row's 30 ps. Where the held band no longer reaches N·f_ref, the
+ring runs in a band that does, and a case in which no band reaches it is counted. The results are
+listed below (drift bench).
 
-| figure                                                | tt | ss_hot | ff_cold | ss_hot_rclow | ff_cold_rchigh |
-|-------------------------------------------------------|----|--------|---------|--------------|----------------|
-| least room of the held codes over -40 to 125 °C (LSB) | -1714 | -4841 | -1376 | -3098 | -577 |
-| ratio whose code lies furthest from mid-range         | 15 | 10 | 16 | 12 | 16 |
-| ratios whose target no band holds                     | 0 | 0 | 0 | 3 | 1 |
-| held-trim offset, largest magnitude (ps)              | 17.9 | 45.2 | 40.0 | 129.9 | 44.4 |
+| figure                                      | tt                 | ss_hot             | ff_cold              | ss_hot_rclow         | ff_cold_rchigh        |
+|---------------------------------------------|--------------------|--------------------|----------------------|----------------------|-----------------------|
+| DTC code trimmed at the corner, N = 8 / 16  | 34 / 78            | 55 / 86            | 0 / 62               | 105 / 95             | 0 / 63                |
+| offset held, N = 8, -40 / 27 / 125 °C (ps)  | -17.9 / 0.8 / -7.8 | 45.2 / 19.8 / -0.9 | -40.0 / -2.2 / -24.8 | 109.5 / 129.9 / -0.4 | -42.4 / -44.4 / -37.3 |
+| offset held, N = 16, -40 / 27 / 125 °C (ps) | 12.0 / 1.0 / -16.3 | 38.2 / 33.4 / -0.3 | -0.6 / -2.7 / -9.4   | 27.5 / 21.0 / 0.7    | -0.8 / -17.9 / -9.9   |
+| largest offset held (ps)                    | 17.9               | 45.2               | 40.0                 | 129.9                | 44.4                  |
+| cases with no band at N·f_ref               | 0                  | 1                  | 0                    | 0                    | 0                     |
 
-The bias current's temperature coefficient follows the ring's instead of cancelling it, so the held
-codes leave their band at every corner. The temp_track row and the project row trim_drift are open
-in `signoff/pending`.
+The held offset stays within 30 ps only at tt. At ss_hot it reaches 45.2 ps at -40 °C, and one case
+found no band at N·f_ref and ran at the nearest code. At ff_cold and ff_cold_rchigh the trim at N =
+8 sits at code 0, so most of the offset there is the trim range miss of section 6.5, already present
+at the corner's own temperature. At ss_hot_rclow the offset at N = 8 reaches 129.9 ps at 27 °C,
+where the reference does not set CK's rise (section 6.5). The offset held over temperature is open
+in `signoff/pending` as trim_drift.
+
+### 6.10 Crossings
+
+Each block's shortest bench was run once at the two crossings of the specification's ranges that are
+not sign-off corners, outside CI (`make crossings`, `benches/crossings.toml`): ss_cold (ss, 1.71 V,
+-40 °C) and ff_hot (ff, 1.71 V, 125 °C). These runs were made with the present schematics before the
+benches were changed for the five corners, and the glitch bench then held the capture sweep too. The
+figures judged by rows are listed below (one run of each bench at each crossing, schematic
+transistors, the paths bench without mismatch samples).
+
+| crossing | dco bench                                            | div bench                                                                                         | paths bench         | glitch bench                                                          |
+|----------|------------------------------------------------------|---------------------------------------------------------------------------------------------------|---------------------|-----------------------------------------------------------------------|
+| ss_cold  | 165.4 to 841.5 MHz, overlap 43.8%, settling 1.78 ns  | stopped: its 40 ns probe gave no count (a copy with longer runs: 0 miscounted, 836.5 MHz counted) | trim margin 52.1 ps | pulse 43.3%, capture early +1.26% (N = 8) and -2.50% (N = 16), missed |
+| ff_hot   | 234.0 to 1126.6 MHz, overlap 51.4%, settling 1.58 ns | 0 miscounted, 1109.9 MHz counted                                                                  | trim margin 24.7 ps | every row met, pulse 40.8%                                            |
 
 ## 7. CI run time and budget
 
-CI (`.ci/run` on a clean clone) runs every bench of `signoff/crisp-inject.toml` at its corners,
-then the faults check, and prints the run and CPU minutes of every bench run and their totals. The
-budget is 300 core-minutes with all five corners, which ends within 45 minutes on eight cores. Every
-bench keeps to one process at a time, because on this machine a deck costs about twice the CPU time
-when more processes than cores run. The budget and the CPU minutes of the CI run of this build are
-listed below.
+The CI run of section 6 (`.ci/run` on a clean clone, eight cores) took 5111 s (85.2 minutes) in all,
+of which 16 s went to the tests, 4404 s to the spec check and 689 s to the faults check, which
+reruns the glitch bench at tt under the planted ADMIT fault and the logic bench under the reference
+monitor fault. Signoff gives each bench run one core, and every bench keeps to one process at a
+time. In this run the cost table step of `.ci/run` stopped on an error before printing, and the
+whole run's CPU figure that it printed (0.0 minutes) is not a measurement; both have been mended
+since, and the mended cost table gives the same 456.5 core-minutes from that run's folder. The CPU minutes below are
+therefore summed from the `run_minutes` and `cpu_minutes` that every bench run printed last, which
+are the figures that the cost table reads. Each bench's budget is listed below against its cost in
+that run.
 
-| bench | runs in CI | budget (core-minutes) | measured (CPU minutes) | longest run (minutes) |
-|---|---|---|---|---|
-| dco | 5 corners | 25 | 24.9 | 6.2 |
-| glitch | 5 corners | 30 | 83.6 | 27.8 |
-| glitch under the planted ADMIT fault | tt | 20 | FAULT_GLITCH | FAULT_GLITCH_WALL |
-| capture | 3 corners | 15 | 59.9 | 27.2 |
-| div | tt, ss_hot_rclow | 15 | 32.2 | 18.0 |
-| paths | 5 corners and 10 samples at tt | 25 | 46.1 | 4.1 |
-| drift | 5 corners | 35 | 55.0 | 12.0 |
-| model | 5 corners | 40 | 57.6 | 13.6 |
-| loop | 3 corners | 75 | 83.8, tt and ff_cold only | 48.0 |
-| logic, and under the planted logic fault | no corner | 4 | 2.0 | 1.1 |
-| tests (make test) and margin | | 6 | | |
-| total | | 300 | TOTAL_MEASURED | |
+| bench                          | runs in CI                                  | budget (core-min) | CPU (min)        | longest run (min) |
+|--------------------------------|---------------------------------------------|-------------------|------------------|-------------------|
+| dco                            | 5 corners                                   | 25                | 24.9             | 6.2               |
+| glitch                         | 5 corners (ss_hot_rclow stopped)            | 30                | 83.6             | 27.8              |
+| glitch under the planted fault | tt                                          | 30                | 11.5             | 11.5              |
+| capture                        | tt, ss_hot, ff_cold                         | 15                | 59.9             | 27.2              |
+| div                            | tt, ss_hot_rclow                            | 15                | 32.2             | 18.0              |
+| paths                          | 5 corners nominal, 10 samples at tt         | 25                | 46.1             | 4.1               |
+| drift                          | 5 corners                                   | 35                | 55.0             | 12.0              |
+| model                          | 5 corners                                   | 40                | 57.6             | 13.6              |
+| loop                           | tt, ss_hot, ff_cold (ss_hot stopped)        | 75                | 83.8             | 48.0              |
+| logic                          | no corner, and once under the planted fault | 2                 | 2.0              | 1.1               |
+| tests                          | `make test`                                 | 3                 | not in the table | 0.3 (16 s)        |
+| margin                         |                                             | 5                 |                  |                   |
+| total                          |                                             | 300               | 456.5            |                   |
 
-The glitch bench stopped at ss_hot_rclow and the loop bench at ss_hot, so those two runs printed
-no figures and are not counted; a whole loop corner costs 37 to 48 CPU minutes (tt and ff_cold).
-The whole CI run took WHOLE_MIN minutes and WHOLE_CPU CPU minutes: SPEC_MIN minutes in the spec
-check and FAULTS_MIN in the faults check. The budget is not met. The glitch bench (about 15 CPU
-minutes a corner at tt and ss_hot, 27 at ff_cold and ff_cold_rchigh, of which the case decks take
-most at 40 time steps a ring cycle over 1400 ns of windows), the capture bench (16 to 27 a corner),
-the loop bench (37 to 48 a corner, of which the transistor run takes about 20 at 1.0 to 1.3 s of
-CPU a simulated ns for 48 reference cycles) and the model and drift benches (10 to 14 a corner)
-are over their lines. The spec check ends with the capture and divider runs, which start last
-because their rows are the project's own and follow the locked file's.
+The bench runs cost 456.5 core-minutes against the budget of 300, so the budget was not met. The
+glitch, capture, div, paths, drift, model and loop benches are over their lines, and only the dco
+bench, the glitch bench under the fault and the logic bench are within them. The two runs that
+stopped early (glitch at ss_hot_rclow and loop at ss_hot) printed no cost and are not counted, so a
+run in which both complete will cost more. The largest excesses are the glitch and capture benches
+at the fast corners (26.1 to 27.2 CPU minutes a run) and the loop bench (36.9 and 46.9 CPU minutes
+at tt and ff_cold).
 
 ## 8. Open items
 
 Every row that is not met yet, and every part not built, is listed with its reason in
-`signoff/pending`. The benches that take longer than CI allows run by make from
-`benches/long.toml` and `benches/crossings.toml` (`make crossings`). `make lock` took 26.5 minutes
-at tt in its last run, made before the loop bench's code search was replaced by the paths
-measurement and the bracket runs (section 6.8). The detector bench took 67.5 minutes and 56.6 CPU
-minutes in its one run at tt with the present DCO and divider, and gave 4 decisions of the wrong
-sign out of 63, with the widest error at 9.63 ns (detector bench, tt).
+`signoff/pending`. The rows that the CI run of section 6 missed, or could not judge because a bench
+printed no figure at a corner, are listed below.
+
+| row                                       | corners                                       | figure in this run                                        |
+|-------------------------------------------|-----------------------------------------------|-----------------------------------------------------------|
+| band_overlap                              | ss_hot_rclow                                  | -147.5% against at least 10%                              |
+| fine_settle                               | ss_hot, ss_hot_rclow, ff_cold_rchigh          | 2.34 ns, ≥ 29.95 ns and ≥ 29.95 ns against at most 2 ns   |
+| glitch                                    | ff_cold_rchigh, ss_hot_rclow (no figure)      | 38.2% against at least 40%, bench stopped at ss_hot_rclow |
+| edge_count                                | ss_hot_rclow (no figure)                      | bench stopped                                             |
+| capture_early_8                           | ss_hot                                        | -0.28% of T against at most -4%                           |
+| capture_early_16                          | ss_hot                                        | +0.76% of T against at most -4%                           |
+| trim_range_corners                        | ff_cold, ff_cold_rchigh                       | -48.0 and -44.0 ps against at least 0                     |
+| temp_track                                | all five                                      | -577 to -4841 LSB against at least 0                      |
+| trim_drift                                | ss_hot, ff_cold, ss_hot_rclow, ff_cold_rchigh | 45.2, 40.0, 129.9 and 44.4 ps against at most 30 ps       |
+| jitter                                    | ff_cold_rchigh (no figure)                    | top band 788.7 MHz, no estimate at 800 MHz                |
+| lock_time, relock                         | ss_hot_rclow, ff_cold_rchigh (no figure)      | no lock within 40 µs, ERROR at 9.2 µs at N = 16           |
+| offset, spur, lock, model_match           | ss_hot (no figure)                            | loop bench stopped in its bracket runs                    |
+| model_match                               | tt, ff_cold                                   | 71.9% and 62.4% against at most 20%                       |
+| spur_stretch                              | ff_cold                                       | -34.3 dBc against at most -35 dBc                         |
+| setup_slack, hold_slack, route_violations | no corner                                     | the logic's flow is not built                             |
+
+The same file lists the misses of the project's own checks and the parts not built. The checks cover
+the admission lead, the ring's memory and mismatch, the latch margins at ss_hot, the top band before
+layout, the sequencer's FREQ preset and band choice, the loop filter's second BB flip-flop, the
+tracking bandwidth, the loop bench at N = 8, the glitch bench's fast code, the margin of
+capture_early_16 at tt, the model's IB sensitivity, period and lock-time sensitivity, the divider
+bench's top band, the crossings and the CI time. The parts not built are the model's EDGE and
+reference-path fit, the drawn DCO, the characterisation at the serializer input, and faults for the
+model and the layout.
+
+`make lock` and the detector bench take longer than CI allows and run from `benches/long.toml`, and
+`make crossings` runs section 6.10 from `benches/crossings.toml`. The last run of `make lock` took
+26.5 minutes at tt (section 6.8). The detector bench (row detector_sign) took 67.5 minutes and 56.6
+CPU minutes in its one run at tt with the present design, and gave 4 decisions of the wrong sign of
+63, with a widest error of 9.63 ns (detector bench, tt).
