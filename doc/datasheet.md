@@ -313,7 +313,7 @@ because with the loop's loads its bracketing runs found no fine code of band 28 
 800 MHz. The bench has since been changed to move to the neighbouring band in that case, and a run
 of it at ss_hot outside CI bracketed 800 MHz in band 27 at code 511, and its transistor run held
 lock with an injected offset of 4.4 ps, a spur of -31.4 dBc and 4.11 mW (loop bench, ss_hot, after
-the change; the settling run of that bench run is not given here).
+the change; its settling run held lock too).
 
 The settling run's untrimmed offset is the model ring's, whose mux lacks the delay that F's slow
 fall adds to CK's rise, so it reads well above the transistor paths measurement. The trim takes it
