@@ -7,11 +7,11 @@
 # and corner with the totals.  A run that printed neither (it failed or was
 # cut) is listed as such and left out of the sums.
 
-if {$argc < 1 || $argc > 2} {
-    puts stderr "usage: tclsh benches/costs.tcl OUTPUT_FOLDER \[BUDGET_CORE_MINUTES\]"
+if {$argc < 1 || $argc > 3} {
+    puts stderr "usage: tclsh benches/costs.tcl OUTPUT_FOLDER \[BUDGET_CORE_MINUTES \[PENDING\]\]"
     exit 2
 }
-lassign $argv top budget
+lassign $argv top budget pending
 if {![file isdirectory $top]} {
     puts stderr "no folder $top"
     exit 2
@@ -76,7 +76,26 @@ dict for {key cpu} $totals {
     puts [format "%-66s %9.1f" $key $cpu]
 }
 puts [format "%-66s %9.1f" "all bench runs (core-minutes)" $total]
-if {$budget ne {}} {
-    puts [format "budget %s core-minutes: %s" $budget [expr {$total <= $budget ? "within" : "OVER"}]]
-}
 if {$missing > 0} { puts "$missing runs printed no cost figures (failed or cut), not counted" }
+
+# ------------------------------------------------------------------ budget
+# A total over the budget passes only while the open items list it under
+# ci-time.
+if {$budget eq {}} { exit 0 }
+set listed 0
+if {$pending ne {}} {
+    set channel [open $pending]
+    set listed [regexp -line {^ci-time\s} [read $channel]]
+    close $channel
+}
+if {$total <= $budget} {
+    puts [format "budget %s core-minutes: within" $budget]
+    if {$listed} { puts "ci-time is still listed in $pending" }
+    exit 0
+}
+if {$listed} {
+    puts [format "budget %s core-minutes: OVER, listed under ci-time in %s" $budget $pending]
+    exit 0
+}
+puts [format "budget %s core-minutes: OVER, and not listed in the open items" $budget]
+exit 1
