@@ -8,6 +8,13 @@ source [file join $here lib measure.tcl]
 source [file join $here lib mdll.tcl]
 source [file join $here lib paths.tcl]
 
+# KLU and the skipped plain Newton start give the same edges at less CPU
+# time.  After the free rings every held-trim pass starts Newton from their
+# operating point, and the balance is searched in steps from its estimate.
+set paths::options        "method=trap klu noopiter"
+set paths::nodesets       1
+set paths::balance_search step
+
 namespace eval drift {
     variable folder       [spice::dir]
     variable corner       [format %g [spice::env SIGNOFF_TEMP]]
@@ -15,7 +22,7 @@ namespace eval drift {
     variable ratios       {8 9 10 11 12 13 14 15 16}
     variable reference    20e-9
     variable settle       2
-    variable count        4
+    variable count        3
     variable steps        50
     variable temperature  $corner
     variable session      {}
@@ -33,8 +40,8 @@ proc drift::label {temperature} {
 # and every log is read back for the temperature that ran, so a run that
 # kept the corner's own cannot pass as another.
 rename paths::netlist paths::corner_netlist
-proc paths::netlist {title} {
-    set text [paths::corner_netlist $title]
+proc paths::netlist {title {nodesets {}}} {
+    set text [paths::corner_netlist $title $nodesets]
     set marked [string map [list "\n.end\n" "\n.temp $drift::temperature\n.end\n"] $text]
     if {$marked eq $text} { error "the paths netlist has no .end line to set its temperature at" }
     return $marked
@@ -336,23 +343,27 @@ spice::figure cover_min_lsb $cover_min %.1f
 # the held band where that band still reaches the target, else in a band
 # that holds it at that temperature.  Where no band reaches the target, the
 # ring runs at the nearest code and the case is counted.
-proc drift::offsets {temperature presets} {
+proc drift::offsets {temperature presets {codes {0 64 127}}} {
     variable folder
     set run [file join $folder offsets_[drift::label $temperature]]
     set drift::temperature $temperature
+    set paths::codes $codes
     set results [paths::measure $run {8 16} $presets]
     foreach ratio {8 16} {
-        set channel [open [file join $run paths_$ratio.log]]
-        set lines [split [read $channel] \n]
-        close $channel
-        set count [llength [lsearch -all -regexp $lines {Doing analysis at TEMP}]]
-        if {$count == 0} { error "the paths session at N = $ratio states no temperature" }
-        drift::check_temperatures $lines $temperature $count "the paths session at N = $ratio, $temperature C"
+        foreach name [expr {$paths::nodesets ? [list paths measure_$ratio] : [list paths_$ratio]}] {
+            set channel [open [file join $run $name.log]]
+            set lines [split [read $channel] \n]
+            close $channel
+            set count [llength [lsearch -all -regexp $lines {Doing analysis at TEMP}]]
+            if {$count == 0} { error "the session $name states no temperature" }
+            drift::check_temperatures $lines $temperature $count "the session $name at $temperature C"
+        }
     }
     return $results
 }
 
 proc drift::offset_at {offsets code} {
+    if {[dict exists $offsets $code]} { return [dict get $offsets $code] }
     set codes [lsort -integer [dict keys $offsets]]
     foreach low [lrange $codes 0 end-1] high [lrange $codes 1 end] {
         if {$code >= $low && $code <= $high} {
@@ -368,6 +379,12 @@ set presets [lmap ratio {8 16} {dict get $held $ratio}]
 set trimmed [drift::offsets $drift::corner $presets]
 set trims [lmap result $trimmed {dict get $result trim}]
 foreach ratio {8 16} trim $trims { spice::figure trim_code_$ratio $trim %d }
+
+# Away from the corner only the DTC codes either side of the held trims are
+# measured, because the held offset is read between those two.
+set held_codes [list $paths::reset_code]
+if {[tcl::mathfunc::min {*}$trims] < $paths::reset_code} { set held_codes [linsert $held_codes 0 0] }
+if {[tcl::mathfunc::max {*}$trims] > $paths::reset_code} { lappend held_codes 127 }
 
 set offset_max 0.0
 set misses 0
@@ -387,7 +404,7 @@ foreach temperature $drift::temperatures {
             if {$code < 0 || $code > 1023} { incr misses }
             lappend presets [list $band [expr {min(1023, max(0, round($code)))}]]
         }
-        set results [drift::offsets $temperature $presets]
+        set results [drift::offsets $temperature $presets $held_codes]
     }
     foreach ratio {8 16} trim $trims result $results {
         set offset [drift::offset_at [dict get $result offsets] $trim]

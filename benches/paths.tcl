@@ -8,6 +8,17 @@ source [file join $here lib measure.tcl]
 source [file join $here lib mdll.tcl]
 source [file join $here lib paths.tcl]
 
+# Both ratios share one netlist and one seed, so one pair of probes serves
+# them.  KLU and the skipped plain Newton start give the same edges at less
+# CPU time, and after the free rings every pass starts Newton from their
+# operating point.  The balance is searched in steps from its estimate, and
+# a band end's frequency is counted over three cycles.
+set paths::options        "method=trap klu noopiter"
+set paths::shared_probes  1
+set paths::nodesets       1
+set paths::balance_search step
+set paths::counted_cycles 3
+
 set started [clock milliseconds]
 set results [paths::measure [spice::dir] {8 16}]
 

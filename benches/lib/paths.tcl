@@ -12,6 +12,14 @@ namespace eval paths {
     variable bracket_width    12e-12
     variable codes            {0 64 127}
     variable reset_code       64
+    variable options          "method=trap"
+    variable settle_cycles    2
+    variable counted_cycles   5
+    variable shared_probes    0
+    variable balance_search   bracket
+    variable balance_steps    6
+    variable nodesets         0
+    variable keep_nodes       0
 }
 
 # ------------------------------------------------------------------ deck
@@ -23,7 +31,7 @@ proc paths::line {name node} {
     return [format "%-11s %-11s 0      PWL(0 0 1 0)\n" $name $node]
 }
 
-proc paths::netlist {title} {
+proc paths::netlist {title {nodesets {}}} {
     set text "* paths bench: $title\n"
     append text [spice::includes]
     append text "\n* supply, reference from a 50 ohm source, window lines, CKDIV\n"
@@ -57,9 +65,38 @@ proc paths::netlist {title} {
     append text "Cckdiv      CKDIV       0      10f\n"
     append text "Cbb         BB          0      4f\n"
     append text "\n.ic v(CK)=0\n"
-    append text ".options method=trap\n"
+    if {$nodesets eq {}} {
+        append text ".options $paths::options\n"
+    } else {
+        # Newton from the nodesets, not gmin stepping, finds the operating point
+        append text ".options [lsearch -all -inline -not -exact $paths::options noopiter]\n"
+        for {set index 0} {$index < [llength $nodesets]} {incr index 6} {
+            append text ".nodeset [join [lrange $nodesets $index [expr {$index + 5}]]]\n"
+        }
+    }
     append text ".end\n"
     return $text
+}
+
+# Nodesets from the first row of a table of every vector, which holds a
+# transient's operating point.  Source-driven nodes and CK, which has its
+# own initial condition, are left out.
+proc paths::operating_point {path} {
+    set channel [open $path]
+    set names [gets $channel]
+    set values [gets $channel]
+    close $channel
+    if {[llength $names] != [llength $values] || [lindex $names 0] ne "time" || [lindex $values 0] != 0} {
+        error "$path does not start with an operating point"
+    }
+    set driven [string tolower [concat time vdd refsource selsource selbsource divsource ck \
+        [mdll::names B 5] [spice::fine_ports] [mdll::names D 7]]]
+    set nodesets {}
+    foreach name [lrange $names 1 end] value [lrange $values 1 end] {
+        if {[string match {*[#(@]*} $name] || [string tolower $name] in $driven} continue
+        lappend nodesets "v($name)=$value"
+    }
+    return $nodesets
 }
 
 # Signals as {time level} transitions with 100 ps edges centred on each
@@ -119,6 +156,7 @@ proc paths::commands {pass} {
     set step [expr {$period / $steps_per_cycle}]
     lappend commands [format "tran %.3e %.6e 0 %.3e" [expr {$step / 5}] $stop $step]
     lappend commands "wrdata $name.txt v(CK) v(F) v(REF) v(REFD) v(EDGED) v(BB) v(SEL)"
+    if {$paths::keep_nodes} { lappend commands "wrdata ${name}_nodes.txt all" }
     lappend commands "destroy all"
     return $commands
 }
@@ -144,19 +182,34 @@ proc paths::round {sessions lists} {
 # bands at mid code to the band whose ends hold its target, where the fine
 # code is interpolated.  Bands step the period about evenly.
 proc paths::frequency_pass {ratio name band fine expected} {
+    variable settle_cycles
+    variable counted_cycles
     set period [expr {1.0 / $expected}]
-    return [list ${name}_$ratio $band $fine 64 [paths::quiet] $period [expr {9 * 1.3 * $period}]]
+    set cycles [expr {$settle_cycles + $counted_cycles + 2}]
+    return [list ${name}_$ratio $band $fine 64 [paths::quiet] $period [expr {$cycles * 1.3 * $period}]]
 }
 
 proc paths::frequency {wave} {
+    variable settle_cycles
+    variable counted_cycles
+    set last [expr {$settle_cycles + $counted_cycles}]
     set rises [paths::rises $wave v(ck)]
-    if {[llength $rises] < 8} { error "the free ring gave only [llength $rises] rises" }
-    return [expr {5.0 / ([lindex $rises 7] - [lindex $rises 2])}]
+    if {[llength $rises] <= $last} { error "the free ring gave only [llength $rises] rises" }
+    return [expr {double($counted_cycles) / ([lindex $rises $last] - [lindex $rises $settle_cycles])}]
 }
 
-proc paths::search {sessions ratios targets} {
-    set waves [paths::round $sessions [lmap ratio $ratios {
-        list [paths::frequency_pass $ratio probe_bottom 0 512 250e6] [paths::frequency_pass $ratio probe_top 31 512 1.1e9]}]]
+# Sessions on one netlist and one seed hold the same ring, so with shared
+# probes the first session's probes serve every ratio.
+proc paths::search {sessions ratios targets {shared 0}} {
+    if {$shared} {
+        set probes [lindex [paths::round [lrange $sessions 0 0] [list [list \
+            [paths::frequency_pass [lindex $ratios 0] probe_bottom 0 512 250e6] \
+            [paths::frequency_pass [lindex $ratios 0] probe_top 31 512 1.1e9]]]] 0]
+        set waves [lmap ratio $ratios {set probes}]
+    } else {
+        set waves [paths::round $sessions [lmap ratio $ratios {
+            list [paths::frequency_pass $ratio probe_bottom 0 512 250e6] [paths::frequency_pass $ratio probe_top 31 512 1.1e9]}]]
+    }
     set bands {}
     foreach target $targets pair $waves {
         lassign [lmap wave $pair {expr {1.0 / [paths::frequency $wave]}}] bottom top
@@ -281,25 +334,32 @@ proc paths::pass {setting name dtc sources} {
 # reference place at which the detector balances with the DTC at 64.  The
 # offset at code c, injected edge minus natural edge with the loop balanced,
 # is that place plus the injected delay minus the ring delay, less the
-# DTC's delay change from 64.  Each ratio has its own session.  Preset
-# {band fine} codes, one pair a ratio, take the place of the code search.
+# DTC's delay change from 64.  Each ratio has its own session, which with
+# nodesets takes over after one shared session has run the search and the
+# free rings.  Preset {band fine} codes, one pair a ratio, take the place
+# of the code search.
 proc paths::measure {folder ratios {presets {}}} {
     variable reference_period
     variable marked
-    variable bisections
     variable codes
     variable reset_code
-    variable bracket_width
     if {$presets ne {} && [llength $presets] != [llength $ratios]} {
         error "[llength $presets] preset codes for [llength $ratios] ratios"
     }
     file mkdir $folder
 
-    set sessions [lmap ratio $ratios {spice::open_session $folder paths_$ratio [paths::netlist "N = $ratio"]}]
+    # With nodesets the search and the free rings share one session, since
+    # every ratio's netlist is the same until the nodesets are added.
+    if {$paths::nodesets} {
+        set shared [spice::open_session $folder paths [paths::netlist "search and free rings"]]
+        set sessions [lmap ratio $ratios {set shared}]
+    } else {
+        set sessions [lmap ratio $ratios {spice::open_session $folder paths_$ratio [paths::netlist "N = $ratio"]}]
+    }
     set targets [lmap ratio $ratios {expr {$ratio / $reference_period}}]
     set searched [expr {$presets eq {}}]
     if {$searched} {
-        set presets [paths::search $sessions $ratios $targets]
+        set presets [paths::search $sessions $ratios $targets $paths::shared_probes]
     }
     set settings {}
     set band_ends {}
@@ -317,17 +377,34 @@ proc paths::measure {folder ratios {presets {}}} {
     }
 
     # free ring
+    set paths::keep_nodes $paths::nodesets
     set rings [lmap waves [paths::round $sessions [lmap setting $settings {
         list [paths::pass $setting free $reset_code [paths::quiet]]}]] {paths::ring_edges [lindex $waves 0]}]
+    set paths::keep_nodes 0
 
-    # injected edge late, the DTC's ends, and the estimate of the
+    # Every later pass starts from the free ring's operating point, with the
+    # same codes but the DTC's.  With nodesets at that point each pass finds
+    # it in a few Newton steps, against hundreds in gmin stepping, so fresh
+    # sessions take over with those nodesets.
+    if {$paths::nodesets} {
+        spice::close_session $shared
+        set sessions [lmap ratio $ratios {
+            spice::open_session $folder measure_$ratio [paths::netlist "N = $ratio" \
+                [paths::operating_point [file join $folder free_${ratio}_nodes.txt]]]
+        }]
+    }
+
+    # injected edge late, the DTC's other codes, and the estimate of the
     # detector's balance from the edges at its inputs
+    set others [lsearch -all -inline -not -exact $codes $reset_code]
     set lists {}
     foreach setting $settings ring $rings {
         set period [lindex $setting 3]
-        lappend lists [list [paths::pass $setting late $reset_code [paths::sources $ring [expr {0.05 * $period}] $period 1]] \
-            [paths::pass $setting code[lindex $codes 0] [lindex $codes 0] [paths::sources $ring 0 $period]] \
-            [paths::pass $setting code[lindex $codes end] [lindex $codes end] [paths::sources $ring 0 $period]]]
+        set passes [list [paths::pass $setting late $reset_code [paths::sources $ring [expr {0.05 * $period}] $period 1]]]
+        foreach code $others {
+            lappend passes [paths::pass $setting code$code $code [paths::sources $ring 0 $period]]
+        }
+        lappend lists $passes
     }
     set results {}
     foreach setting $settings ring $rings ends $band_ends waves [paths::round $sessions $lists] {
@@ -335,7 +412,7 @@ proc paths::measure {folder ratios {presets {}}} {
         set readings [lmap wave $waves {paths::reading $wave}]
         lassign $readings late
         set delays [dict create]
-        foreach reading $readings code [list $reset_code [lindex $codes 0] [lindex $codes end]] {
+        foreach reading $readings code [concat $reset_code $others] {
             dict set delays $code [expr {[dict get $reading refd] - [dict get $reading ref]}]
         }
         set ring_delay [expr {[dict get $ring ck_rise] - [dict get $ring f_fall]}]
@@ -356,9 +433,49 @@ proc paths::measure {folder ratios {presets {}}} {
         dict set result inject_reading $reading
     }]
 
-    # Detector balance by bisection on the reference's place, from a bracket
-    # either side of the estimate, widened once if both ends decide alike.
-    # Each pass's place is measured, not taken from its source.
+    # detector balance
+    if {$paths::balance_search eq "step"} {
+        set brackets [paths::step_balance $sessions $settings $rings $results]
+    } else {
+        set brackets [paths::bracket_balance $sessions $settings $rings $results]
+    }
+    foreach session $sessions { spice::close_session $session }
+
+    set final {}
+    foreach result $results bracket $brackets {
+        lassign $bracket low high low_reading high_reading
+        set places [lmap reading [list $low_reading $high_reading] {
+            expr {[dict get $reading ref] - [dict get $reading f_fall]}}]
+        set balance [expr {([lindex $places 0] + [lindex $places 1]) / 2}]
+        set delays [dict get $result delays]
+        set offsets [dict create]
+        foreach code $codes {
+            dict set offsets $code [expr {$balance - ([dict get $delays $code] - [dict get $delays $reset_code])
+                + [dict get $result injected_delay] - [dict get $result ring_delay]}]
+        }
+        # CK's rise against the reference between the two injected passes,
+        # which is 1 where the reference sets the injected edge
+        set late [dict get $result late_reading]
+        set inject [dict get $result inject_reading]
+        set follow [expr {([dict get $late ck_rise] - [dict get $inject ck_rise]) / ([dict get $late ref] - [dict get $inject ref])}]
+        lappend final [dict merge $result [dict create balance $balance offsets $offsets follow $follow \
+            trim [paths::trim_code $offsets]]]
+    }
+    return $final
+}
+
+# ------------------------------------------------------------------ balance
+# Each returns, for each ratio, {low high low_reading high_reading}: the
+# reference places either side of the detector's balance with the DTC at
+# the reset code, and the readings of their passes.  Each pass's place is
+# measured, not taken from its source.
+
+# Bisection from a bracket either side of the estimate, widened once if
+# both ends decide alike.
+proc paths::bracket_balance {sessions settings rings results} {
+    variable bisections
+    variable reset_code
+    variable bracket_width
     set widths [lmap setting $settings {set bracket_width}]
     for {set attempt 0} {$attempt < 2} {incr attempt} {
         set lists [lmap setting $settings ring $rings result $results width $widths {
@@ -396,29 +513,66 @@ proc paths::measure {folder ratios {presets {}}} {
             }
         }]
     }
-    foreach session $sessions { spice::close_session $session }
+    return $brackets
+}
 
-    set final {}
-    foreach result $results bracket $brackets {
-        lassign $bracket low high low_reading high_reading
-        set places [lmap reading [list $low_reading $high_reading] {
-            expr {[dict get $reading ref] - [dict get $reading f_fall]}}]
-        set balance [expr {([lindex $places 0] + [lindex $places 1]) / 2}]
-        set delays [dict get $result delays]
-        set offsets [dict create]
-        foreach code $codes {
-            dict set offsets $code [expr {$balance - ([dict get $delays $code] - [dict get $delays $reset_code])
-                + [dict get $result injected_delay] - [dict get $result ring_delay]}]
+# Steps of one bracket width from the estimate until the decision turns,
+# then bisection to the same final width as the bracket search.  One pass
+# a round and ratio, so the usual case takes four passes against five.
+proc paths::step_balance {sessions settings rings results} {
+    variable bisections
+    variable reset_code
+    variable bracket_width
+    variable balance_steps
+    set final [expr {2 * $bracket_width / (1 << $bisections)}]
+    set states [lmap result $results {dict create next [dict get $result estimate] low {} high {} steps 0}]
+    for {set round 0} {1} {incr round} {
+        set active {}
+        set lists {}
+        foreach session $sessions setting $settings ring $rings state $states {
+            if {[dict get $state next] eq {}} continue
+            lappend active $session
+            lappend lists [list [paths::pass $setting balance$round $reset_code \
+                [paths::sources $ring [dict get $state next] [lindex $setting 3]]]]
         }
-        # CK's rise against the reference between the two injected passes,
-        # which is 1 where the reference sets the injected edge
-        set late [dict get $result late_reading]
-        set inject [dict get $result inject_reading]
-        set follow [expr {([dict get $late ck_rise] - [dict get $inject ck_rise]) / ([dict get $late ref] - [dict get $inject ref])}]
-        lappend final [dict merge $result [dict create balance $balance offsets $offsets follow $follow \
-            trim [paths::trim_code $offsets]]]
+        if {$active eq {}} break
+        set waves [paths::round $active $lists]
+
+        set index 0
+        set updated {}
+        foreach setting $settings state $states {
+            set x [dict get $state next]
+            if {$x eq {}} {
+                lappend updated $state
+                continue
+            }
+            set reading [paths::reading [lindex $waves $index 0]]
+            incr index
+            dict set state [expr {[dict get $reading bb] ? "high" : "low"}] [list $x $reading]
+            set low [dict get $state low]
+            set high [dict get $state high]
+            if {$low ne {} && $high ne {}} {
+                set width [expr {[lindex $high 0] - [lindex $low 0]}]
+                if {$width <= 0} {
+                    error [format "the detector decides late below an early decision at N = %d" [lindex $setting 0]]
+                }
+                dict set state next [expr {$width <= 1.001 * $final ? {} : ([lindex $low 0] + [lindex $high 0]) / 2}]
+            } else {
+                dict incr state steps
+                if {[dict get $state steps] > $balance_steps} {
+                    error [format "the detector decides alike over %d steps at N = %d" $balance_steps [lindex $setting 0]]
+                }
+                dict set state next [expr {$high ne {} ? $x - $bracket_width : $x + $bracket_width}]
+            }
+            lappend updated $state
+        }
+        set states $updated
     }
-    return $final
+    return [lmap state $states {
+        lassign [dict get $state low] low low_reading
+        lassign [dict get $state high] high high_reading
+        list $low $high $low_reading $high_reading
+    }]
 }
 
 # The code whose offset is zero, between the measured codes; the offset
