@@ -26,6 +26,7 @@ namespace eval drift {
     variable steps        50
     variable temperature  $corner
     variable session      {}
+    variable keep_nodes   0
     variable measured     [dict create]
     variable probes       {}
     variable scale        [dict create $corner 1.0]
@@ -66,9 +67,9 @@ proc drift::check_temperatures {lines temperature count where} {
 # tap stays still, so they load nothing that moves, and leaving them out
 # saves about a fifth of every run.  The session's temperature is set before each
 # run with "option temp", which gives the same ring as a deck with that .temp.
-proc drift::ring_netlist {} {
+proc drift::ring_netlist {{nodesets {}}} {
     set lines {}
-    foreach line [split [paths::netlist "free ring"] \n] {
+    foreach line [split [paths::netlist "free ring" $nodesets] \n] {
         if {[regexp {^(Xdtc|Xmatch|Xbbpd|VD[0-9]|Crefd|Cedged|Cbb)\s} $line]} continue
         lappend lines $line
     }
@@ -89,7 +90,9 @@ proc drift::commands {name temperature band fine period stop} {
     }
     set step [expr {$period / $steps}]
     lappend commands [format "tran %.3e %.6e 0 %.3e" [expr {$step / 5}] $stop $step]
-    lappend commands "wrdata $name.txt v(CK)" "destroy all"
+    lappend commands "wrdata $name.txt v(CK)"
+    if {$drift::keep_nodes} { lappend commands "wrdata ${name}_nodes.txt all" }
+    lappend commands "destroy all"
     return $commands
 }
 
@@ -253,7 +256,16 @@ set drift::session [spice::open_session [file join $drift::folder ring] ring [dr
 
 # Bands 0 and 31 at mid code give the period line that places each search.
 set probes [list [list $drift::corner 0 512] [list $drift::corner 31 512]]
+set drift::keep_nodes 1
 lassign [drift::frequencies $probes {200e6 800e6} 0] slowest fastest
+set drift::keep_nodes 0
+
+# Later ring runs start Newton from the slowest probe's operating point.
+# Near it Newton converges in a few steps, and the codes and temperatures
+# farther off fall back to gmin stepping.
+spice::close_session $drift::session
+set drift::session [spice::open_session [file join $drift::folder ring] ring_nodesets \
+    [drift::ring_netlist [paths::operating_point [file join $drift::folder ring [drift::name $drift::corner 0 512]_nodes.txt]]]]
 set drift::probes [list [expr {1.0 / $slowest}] [expr {1.0 / $fastest}]]
 
 # ------------------------------------------------------------------ calibration
