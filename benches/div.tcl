@@ -177,20 +177,24 @@ proc estimate {band} {
 
 # ------------------------------------------------------------------ band chains
 # A chain deck visits the bands first, first + stride, ... up to 31 in one
-# run.  A counter on the testbench side steps the band code at every second
-# rise of MARK16, so every band holds for exactly two N = 16 periods: the
-# first lets the ring settle and the second is counted.  The run starts at
-# the chain's last band, whose code the counter holds before its first step.
-# Its length comes from the probed periods, because a stop on a condition
-# ends the run with a convergence error in this ngspice.  A chain of one
-# band runs with its code held and no counter.
-#
+# run.  A counter on the testbench side steps the band code at every rise
+# of MARK16, and each band's counted periods are those that open from the
+# MARK16 rise that stepped to it up to the next one, so every band holds
+# for exactly one N = 16 period.  An output whose rise falls later in the
+# period closes its last counted period in the next band, which is faster.
 # The ring settles within two CK rises of a step (at tt, the first whole
 # period after the step from band 30 to 0 is 19% short and the next is
-# within 0.12%), yet the dwell cannot be shorter.  The dividers run free, so
-# a band's counted period can only open on the MARK16 rise after the one
-# that ended the band before.  All bands go in one deck, because every deck
-# pays its own parse, operating point, start-up and tail.
+# within 0.12%).  The bands rise along a chain, so those first rises run
+# between the band below and the band's own frequency, and every terminal
+# count and reload runs at or above the band's own frequency.  The code is
+# held at the last band for the periods that close after its step.
+# The run starts at the chain's last band, whose code the counter holds
+# before its first step, which ends the start-up count.  Its length comes
+# from the probed periods, because a stop on a condition ends the run with
+# a convergence error in this ngspice.  A chain of one band runs with its
+# code held and no counter, and counts after the ring has settled.  All
+# bands go in one deck, because every deck pays its own parse, operating
+# point, start-up and tail.
 proc chain_bits {stride} {
     set low 0
     while {(1 << $low) < $stride} { incr low }
@@ -222,42 +226,59 @@ proc chain_deck {name first stride scale} {
     set text [netlist "bands [join $sequence ,]" $nodes $fine $ratios 1]
     append text ".options klu\n"
 
-    # A chain takes the start-up count at its start band, then two periods
-    # a band.  A band alone takes the start-up count and two periods.
+    # A chain takes the start-up count at its start band, one period a
+    # band and the last band's closing periods.  A band alone takes the
+    # start-up count and two periods.
     set start [lindex $sequence end]
     set time [expr {($slowest + $startup_cycles) * [estimate $start]}]
     if {[llength $sequence] == 1} {
         set time [expr {$time + 2 * $slowest * [estimate $start]}]
     } else {
-        foreach band $sequence { set time [expr {$time + 2 * $slowest * [estimate $band]}] }
+        foreach band $sequence { set time [expr {$time + $slowest * [estimate $band]}] }
+        set time [expr {$time + (2 * $slowest + $startup_cycles) * [estimate $start]}]
     }
     set stop [format %.6e [expr {$scale * $length_margin * $time}]]
 
-    # Counter bits start high, so the first step wraps them to the first
-    # band.  Digital nodes never share a name with an analog node, which
-    # ngspice would leave unknown.
+    # The first MARK16 rise ends the start-up count and its fall arms the
+    # counter, so the start band runs one whole period more.  Counter bits
+    # start high, so the first step wraps them to the first band.  Once
+    # they have wrapped, the hold flop sets as the counter reaches the last
+    # band again, before the next step, so the band lines never glitch.
+    # Digital nodes never share a name with an analog node, which ngspice
+    # would leave unknown.
     if {[llength $counter] > 0} {
         append text "\n* band sequencer\n"
         append text "Ahigh       one      high\n"
         append text "Asense      \[MARK$slowest\] \[mark\] sense\n"
-        append text "Aphase      one mark NULL NULL phase phase_n flop_low\n"
-        set clock phase
+        append text "Amark_n     mark     mark_n   gate_not\n"
+        append text "Aarm        one mark_n NULL NULL armed armed_n flop_arm\n"
+        append text "Astep       \[mark armed\] step gate_and\n"
+        set clock step
         set driven {}
         set analog {}
+        set bits {}
         foreach bit $counter {
             append text "Abit$bit       one $clock NULL NULL q$bit q${bit}_n flop_high\n"
             set clock q${bit}_n
-            lappend driven q$bit
+            append text "Ahold$bit      \[q$bit hold\] line$bit hold_or\n"
+            lappend bits q$bit
+            lappend driven line$bit
             lappend analog B$bit
         }
+        append text "Awrapped    one $clock NULL NULL wrapped wrapped_n flop_arm\n"
+        append text "Alast       \[[join $bits] wrapped\] last gate_and\n"
+        append text "Ahold       one last NULL NULL hold hold_n flop_arm\n"
         append text "Adrive      \[[join $driven]\] \[[join $analog]\] drive\n"
         append text ".model high      d_pullup(load=0)\n"
         append text [format ".model sense     adc_bridge(in_low=%.3f in_high=%.3f rise_delay=1e-12 fall_delay=1e-12)\n" \
             [expr {0.45 * $vdd}] [expr {0.55 * $vdd}]]
-        foreach {model level} {flop_low 0 flop_high 1} {
-            append text ".model $model d_tff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12"
-            append text " rise_delay=1e-12 fall_delay=1e-12 ic=$level)\n"
-        }
+        append text ".model flop_high d_tff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12"
+        append text " rise_delay=1e-12 fall_delay=1e-12 ic=1)\n"
+        append text ".model flop_arm  d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12"
+        append text " rise_delay=1e-12 fall_delay=1e-12 ic=0)\n"
+        append text ".model gate_not  d_inverter(rise_delay=1e-12 fall_delay=1e-12)\n"
+        append text ".model gate_and  d_and(rise_delay=1e-12 fall_delay=1e-12)\n"
+        append text ".model hold_or   d_or(rise_delay=1e-12 fall_delay=1e-12)\n"
         append text [format ".model drive     dac_bridge(out_low=0 out_high=%s out_undef=0 t_rise=%.3e t_fall=%.3e)\n" \
             $vdd $band_edge $band_edge]
     }
@@ -329,8 +350,37 @@ proc output_counts {ck marks wanted from to} {
     return [measure::count_between [lrange $inside 0 $wanted] $ck]
 }
 
-# Mean ring period over the counted N = 16 period, or over the settled
-# stretch when that period is missing.
+# CK falls that open a band's counted periods in a chain: from the one
+# behind the MARK16 rise that stepped to the band, to the one behind the
+# next MARK16 rise.  Both dividers count on CK's fall, and every output
+# rise follows its fall within a CK period.
+proc stepped_window {falls marks from what} {
+    set step [lsearch -sorted -real -bisect $marks $from]
+    if {$step < 1 || $step + 1 >= [llength $marks]} { return {-1 -1} }
+    set first [lsearch -sorted -real -bisect $falls [lindex $marks $step]]
+    set last [lsearch -sorted -real -bisect $falls [lindex $marks $step+1]]
+    if {$first < 0 || $last <= $first} { error "$what has no CK fall inside its MARK16 period" }
+    return [list $first $last]
+}
+
+# Counts of CK rises over the periods of one output that open in a stepped
+# window, or {} when the run ends before they close.
+proc window_counts {ck falls rises wanted first last} {
+    if {$first < 0} { return {} }
+    set periods {}
+    foreach rise [lrange $rises 1 end] {
+        if {[llength $periods] == 0 && [lsearch -sorted -real -bisect $falls $rise] < $first} continue
+        lappend periods $rise
+        if {[llength $periods] > $wanted} break
+    }
+    if {[llength $periods] < $wanted + 1} { return {} }
+    if {[lsearch -sorted -real -bisect $falls [lindex $periods 0]] >= $last} { return {} }
+    return [measure::count_between $periods $ck]
+}
+
+# Mean ring period over a band's settled stretch in a chain, and for a band
+# alone over its counted N = 16 period, or its settled stretch when that
+# period is missing.
 proc mean_period {ck from to what} {
     set edges {}
     foreach edge $ck {
@@ -357,6 +407,7 @@ proc chain_results {name first stride sequence counter stop} {
     }
 
     set ck [rises $wave v(ck)]
+    set falls [measure::crossings [dict get $wave time] [dict get $wave v(ck)] [expr {$vdd / 2}] fall]
     set outputs [dict create]
     foreach ratio $ratios {
         foreach output {ckdiv mark} { dict set outputs $output$ratio [rises $wave v($output$ratio)] }
@@ -375,20 +426,30 @@ proc chain_results {name first stride sequence counter stop} {
 
         set counts [dict create]
         set short 0
+        if {[llength $counter] > 0} {
+            set opening [stepped_window $falls [dict get $outputs mark$slowest] $from "$name band $band"]
+        }
         foreach ratio $ratios {
             set wanted [expr {$periods_counted * $slowest / $ratio}]
             foreach output {ckdiv mark} {
-                set list [output_counts $ck [dict get $outputs $output$ratio] $wanted $settled $to]
+                set rises [dict get $outputs $output$ratio]
+                if {[llength $counter] > 0} {
+                    set list [window_counts $ck $falls $rises $wanted {*}$opening]
+                } else {
+                    set list [output_counts $ck $rises $wanted $settled $to]
+                }
                 if {$list eq {}} { set short 1 }
                 dict set counts $ratio $output $list
             }
         }
 
-        set marks {}
-        foreach mark [lrange [dict get $outputs ckdiv$slowest] 1 end] {
-            if {$mark >= $settled && $mark <= $to} { lappend marks $mark }
+        if {[llength $counter] == 0} {
+            set marks {}
+            foreach mark [lrange [dict get $outputs ckdiv$slowest] 1 end] {
+                if {$mark >= $settled && $mark <= $to} { lappend marks $mark }
+            }
+            if {[llength $marks] > 0} { set settled [lindex $marks 0] }
         }
-        if {[llength $marks] > 0} { set settled [lindex $marks 0] }
         set period [mean_period $ck $settled $to "band $band"]
         dict set results $band [list [expr {1.0 / $period}] $counts $short]
     }
