@@ -22,9 +22,11 @@ proc elapsed {} {
 
 # ------------------------------------------------------------------ code and window pass
 # The code search at N = 8 and 16 on the DCO with its loads also feeds the
-# model's band law.
-set ring     [coldstart::transistor_ring [file join $folder ring]]
-set prepared [jitter::prepare $folder [dict get $ring codes $jitter::ratio]]
+# model's band law.  The free pass of the jitter ratio's code gives that
+# ratio's transistor frequency.
+set ring     [coldstart::transistor_ring [file join $folder ring] $jitter::ratio]
+set prepared [jitter::prepare $folder [dict get $ring codes $jitter::ratio] [dict get $ring session]]
+dict set ring measured $jitter::ratio [coldstart::rate [dict get $prepared free]]
 set code     [list [dict get $prepared band] [dict get $prepared fine]]
 set period   [dict get $prepared period]
 set window   [dict get $prepared window]
@@ -54,8 +56,9 @@ puts stderr "model fitted: $parameters ([elapsed] s)"
 
 # ------------------------------------------------------------------ ISF, port steps and cold starts
 # The cold starts are the longest runs and go first.  Port steps are a
-# frequency measurement and take the coarser step.  The free run holds
-# every node for the noise analyses, the kick runs the ring alone.
+# frequency measurement and take the coarser step.  The free run and the
+# kick runs take the ring alone, and the DTC and detector nodes, which
+# stand still, take their levels from the free pass of the whole deck.
 set kick_times [jitter::kick_times $period]
 set stop       [jitter::kick_stop $period]
 set sources    {refsource selsource selbsource divsource}
@@ -64,7 +67,11 @@ foreach ratio [lreverse $coldstart::ratios] {
     lappend decks [list [file join $folder start] start_$ratio \
         [coldstart::deck start_$ratio $ratio $osdi $library $parameters $delays]]
 }
-lappend decks [jitter::run_deck $folder free $code $period $stop "" [concat $jitter::held $sources]]
+set moving {}
+foreach node $jitter::held {
+    if {$node ni $jitter::idle} { lappend moving $node }
+}
+lappend decks [jitter::run_deck $folder free $code $period $stop "" [concat $moving $sources]]
 foreach node $jitter::ring_nodes {
     lappend decks [jitter::run_deck $folder kick_$node $code $period $stop \
         [jitter::kick_source $node $kick_times] $jitter::ring_nodes]
@@ -79,6 +86,7 @@ foreach ratio [lreverse $coldstart::ratios] log [lrange $logs 0 [llength $coldst
 puts stderr "cold starts, kicks and port steps done ([elapsed] s)"
 
 set free [measure::wave [file join $folder free.txt]]
+set still [jitter::still [dict get $prepared free]]
 set isf [dict create]
 foreach node $jitter::ring_nodes {
     dict set isf $node [jitter::isf $free [measure::wave [file join $folder kick_$node.txt]] $kick_times $period]
@@ -94,12 +102,12 @@ set phases {}
 for {set index 0} {$index < $jitter::noise_phases} {incr index} {
     set phase [expr {double($index) / $jitter::noise_phases}]
     lappend phases $phase
-    lassign [jitter::levels $free [expr {$origin + $phase * $period}]] levels levels_sources
+    lassign [jitter::levels $free [expr {$origin + $phase * $period}] $still] levels levels_sources
     foreach node $jitter::ring_nodes {
         lappend ring_analyses [list ring_${node}_$index $node $levels $levels_sources 0]
     }
 }
-lassign [jitter::levels $free $origin] levels levels_sources
+lassign [jitter::levels $free $origin $still] levels levels_sources
 set port_decks {}
 foreach {node group} $jitter::ports {
     lappend port_decks [jitter::noise_deck $folder noise_$node $code \

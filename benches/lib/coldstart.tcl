@@ -74,8 +74,10 @@ proc coldstart::wave {folder name ratio} {
 # DCO with the loads of the analog top.  One session a ratio.  The DTCs stay
 # in, although they stand still: without them these coarse runs put the
 # band law 0.01% off, and the cold start at N = 8 then relocked 16% later
-# (tt).
-proc coldstart::transistor_ring {folder} {
+# (tt).  With kept set, that ratio's session stays open in the result and
+# its code is not run here, because its free pass runs the same code on
+# the same deck.
+proc coldstart::transistor_ring {folder {kept {}}} {
     variable ratios
     variable reference_period
     variable probe_bands
@@ -115,6 +117,7 @@ proc coldstart::transistor_ring {folder} {
         lappend passes [list centre$band $band 512 $guess]
     }
     foreach ratio $ratios code $codes target $targets {
+        if {$ratio == $kept} continue
         lassign $code band fine
         lappend passes [list code$ratio $band $fine $target]
     }
@@ -128,7 +131,13 @@ proc coldstart::transistor_ring {folder} {
         incr index
     }
     set waves [paths::round $sessions $lists]
-    foreach session $sessions { spice::close_session $session }
+    foreach session $sessions ratio $ratios {
+        if {$ratio == $kept} {
+            dict set result session $session
+        } else {
+            spice::close_session $session
+        }
+    }
     set index 0
     foreach pass $passes {
         set slot [expr {$index % [llength $ratios]}]
@@ -313,10 +322,11 @@ proc coldstart::deck {name ratio osdi library parameters delays} {
     append text [format "Vpclk pclk 0 PULSE(0 %s 0 %.1e %.1e %.6e %.6e)\n" $vdd $edge $edge \
         [expr {$pclk_period / 2 - $edge}] $pclk_period]
     append text [coldstart::pwl Vreset reset [list $release 1]]
+    append text [coldstart::pwl Vdeadline deadline [list [expr {$release + $lock_limit}] 1]]
     set bus [coldstart::bus $ratio]
     dict for {line changes} $bus { append text [coldstart::pwl V$line ${line}_a $changes] }
-    set analog [concat refclock pclk reset [lmap line [dict keys $bus] {string cat $line _a}]]
-    set digital [concat ref_free pclk_d reset_d [dict keys $bus]]
+    set analog [concat refclock pclk reset deadline [lmap line [dict keys $bus] {string cat $line _a}]]
+    set digital [concat ref_free pclk_d reset_d deadline_d [dict keys $bus]]
     append text "Ainputs \[[join $analog]\] \[[join $digital]\] cs_adc\n"
 
     # A microsecond after the first lock the stop is taken on the edge
@@ -346,6 +356,10 @@ proc coldstart::deck {name ratio osdi library parameters delays} {
     append text "Adropping \[seen_end unlocked\] dropping cs_gate_and\n"
     append text "Adropped dropping zero one NULL NULL dropped dropped_bar cs_latch\n"
     append text "Arelocked \[dropped locked\] relocked cs_gate_and\n"
+
+    # A run with no lock by the lock limit stops there, because the row
+    # fails without a lock figure whatever the rest of the run does.
+    append text "Agive_up \[deadline_d seen_bar\] give_up cs_gate_and\n"
     append text "Aref_out \[REF_d\] \[REF\] cs_reference\n"
 
     append text "\n* logic\n"
@@ -356,7 +370,7 @@ proc coldstart::deck {name ratio osdi library parameters delays} {
     append text "Alogic \[[join $inputs]\] \[[join $outputs]\] crisp_logic\n"
     set codes [concat [lmap bit {0 1 2 3 4} {string cat band_d $bit}] [lmap bit {0 1 2 3 4 5 6 7 8 9} {string cat fine_d $bit}]]
     append text "Acodes \[[join $codes]\] \[[join [concat [mdll::names B 5] [mdll::names FINE 10]]]\] cs_dac\n"
-    append text "Aflags \[locked relocked stopped status0 status1 status2\] \[locked_a relocked_a stopped_a state0 state1 state2\] cs_dac\n"
+    append text "Aflags \[locked relocked stopped give_up status0 status1 status2\] \[locked_a relocked_a stopped_a give_up_a state0 state1 state2\] cs_dac\n"
     append text "Bstate state 0 V = (v(state0) + 2*v(state1) + 4*v(state2))/$vdd\n"
     # Nothing reads the trim code's bridge, but its ramps place time points.
     # Without it and three of the flag bridges the steps change, and the
@@ -414,9 +428,10 @@ proc coldstart::deck {name ratio osdi library parameters delays} {
 
     append text "\n.ic v(CK)=0\n.options method=trap\n"
     set stop [expr {$release + $lock_limit + $stop_after + $stop_length + $relock_limit}]
-    append text ".control\nsave v(locked_a) v(relocked_a) v(stopped_a) v(state)\n"
+    append text ".control\nsave v(locked_a) v(relocked_a) v(stopped_a) v(give_up_a) v(state)\n"
     append text "stop when v(relocked_a) > $half\n"
     append text "stop when v(state) > 6.5\n"
+    append text "stop when v(give_up_a) > $half\n"
     append text [format "tran %.3e %.6e 0 %.3e\n" $step $stop $step]
     append text "let tran_steps = length(time)\nprint tran_steps\n"
     append text "eprint [join [coldstart::event_nodes]]\n"

@@ -6,7 +6,10 @@ namespace eval jitter {
     variable ratio            16
     variable reference_period 20e-9
     variable steps_per_cycle  200
-    variable noise_phases     16
+
+    # Eight bias points a cycle read rj_ps 0.3% below sixteen, from the same
+    # spectra (ss_hot_rclow), for half the noise analyses.
+    variable noise_phases     8
 
     # Port steps at 50 points a cycle read the IB sensitivity 6% low (tt).
     variable frequency_steps  100
@@ -259,13 +262,19 @@ proc jitter::vectors {nodes} {
     return [join [lmap node $nodes {string cat v( $node )}]]
 }
 
-# Every held node and source level at one time of a run.
-proc jitter::levels {wave time} {
+# Every held node and source level at one time of a run.  Nodes that the
+# run lacks are taken from still, a dict of levels that do not move.
+proc jitter::levels {wave time {still {}}} {
     variable held
     set times [dict get $wave time]
     set levels [dict create]
     foreach node $held {
-        dict set levels $node [format %.6f [jitter::sample $times [dict get $wave v([string tolower $node])] $time]]
+        set key v([string tolower $node])
+        if {![dict exists $wave $key] && [dict exists $still $node]} {
+            dict set levels $node [dict get $still $node]
+            continue
+        }
+        dict set levels $node [format %.6f [jitter::sample $times [dict get $wave $key] $time]]
     }
     set sources [dict create]
     foreach {name node} {ref refsource sel selsource selb selbsource ckdiv divsource} {
@@ -362,17 +371,20 @@ proc jitter::step_stop {period} {
 # Band and fine code for N times the reference, then one free pass and one
 # pass whose reference lands 5% of T after the natural edge inside an open
 # window, in one session.  A code already searched on the same deck skips
-# the search.  Returns the code, the period and the window run.
-proc jitter::prepare {folder {code {}}} {
+# the search, and a session left open on that deck is taken and closed.
+# Returns the code, the period, the free run and the window run.
+proc jitter::prepare {folder {code {}} {session {}}} {
     variable ratio
     variable reference_period
     variable held
     set target [expr {$ratio / $reference_period}]
-    set options [dict create ref "PWL(0 0 1 0)" sel "PWL(0 0 1 0)" selb "PWL(0 0 1 0)" \
-        ckdiv "PWL(0 0 1 0)" band 0 fine 0 dtc 64 probes [file join $folder probes.spice]]
-    set text [jitter::netlist "code search and window pass" $options]
-    append text ".end\n"
-    set session [spice::open_session $folder prepare $text]
+    if {$session eq {}} {
+        set options [dict create ref "PWL(0 0 1 0)" sel "PWL(0 0 1 0)" selb "PWL(0 0 1 0)" \
+            ckdiv "PWL(0 0 1 0)" band 0 fine 0 dtc 64 probes [file join $folder probes.spice]]
+        set text [jitter::netlist "code search and window pass" $options]
+        append text ".end\n"
+        set session [spice::open_session $folder prepare $text]
+    }
 
     if {$code eq {}} {
         set code [lindex [paths::search [list $session] [list $ratio] [list $target]] 0]
@@ -381,7 +393,13 @@ proc jitter::prepare {folder {code {}}} {
     set period [expr {1.0 / $target}]
     set stop [expr {($paths::marked + 1) * $period + 1.5e-9}]
     set setting [list $ratio $band $fine $period $stop]
-    set free [lindex [paths::round [list $session] [list [list [paths::pass $setting free 64 [paths::quiet]]]]] 0 0]
+    set pass [paths::pass $setting free 64 [paths::quiet]]
+    set commands [lrange [paths::commands $pass] 0 end-2]
+    lappend commands "wrdata free_$ratio.txt [jitter::vectors $held] v(refsource) v(selsource) v(selbsource) v(divsource) v(ref) v(sel)"
+    lappend commands "destroy all"
+    spice::send $session $commands
+    spice::collect $session
+    set free [measure::wave [file join [dict get $session folder] free_$ratio.txt]]
     set rises [paths::rises $free v(ck)]
     set measured [expr {([lindex $rises end] - [lindex $rises 2]) / ([llength $rises] - 3)}]
     set ring [paths::ring_edges $free]
@@ -393,11 +411,24 @@ proc jitter::prepare {folder {code {}}} {
     spice::send $session $commands
     spice::collect $session
     spice::close_session $session
-    set window [measure::wave [file join $folder window_$ratio.txt]]
-    return [dict create band $band fine $fine period $measured window $window]
+    set window [measure::wave [file join [dict get $session folder] window_$ratio.txt]]
+    return [dict create band $band fine $fine period $measured free $free window $window]
 }
 
 # ------------------------------------------------------------------ sensitivities
+# Levels of the DTC and detector nodes, which stand still without a
+# reference, from the middle of a run of the whole deck.
+proc jitter::still {wave} {
+    variable idle
+    set times [dict get $wave time]
+    set middle [expr {([lindex $times 0] + [lindex $times end]) / 2}]
+    set levels [dict create]
+    foreach node $idle {
+        dict set levels $node [format %.6f [jitter::sample $times [dict get $wave v([string tolower $node])] $middle]]
+    }
+    return $levels
+}
+
 # Lasting shift after each kick, from every edge of the ring nodes against
 # the same edge of the unkicked run, and the kick's place in the cycle from
 # the last CK rise before it.  Returns {phase seconds-per-coulomb} pairs.
