@@ -65,6 +65,10 @@ set dtc_code          $paths::reset_code
 set dtc_lsb           {}
 set dtc_switch        {}
 
+# Every loop deck of one process is the same circuit at its operating
+# point, so the first run's initial solution is the nodeset of the others.
+set nodeset           {}
+
 proc minutes {since} { return [expr {([clock milliseconds] - $since) / 60000.0}] }
 
 # Controls change a quarter period after a reference rise, clear of the fall
@@ -126,10 +130,10 @@ proc logic_deck {preset controls} {
 }
 
 proc loop_deck {name band rises stop preset controls vectors models} {
-    global dtc_code dtc_switch loop_options
+    global dtc_code dtc_switch loop_options nodeset
     set text "* MDLL loop, $name\n"
     append text [mdll::core [dict create band $band dtc $dtc_code dtc_switch $dtc_switch \
-        reference [mdll::reference $rises] models $models]]
+        reference [mdll::reference $rises] models $models nodeset $nodeset]]
     append text [logic_deck $preset $controls]
     append text "\n.options $loop_options\n"
     append text ".control\n"
@@ -145,9 +149,11 @@ proc loop_deck {name band rises stop preset controls vectors models} {
 # Runs a loop deck and returns its waveform, transient steps and CPU seconds
 # per simulated nanosecond.
 proc loop_run {subfolder name band rises stop preset controls vectors models} {
-    global edge_cache
+    global edge_cache nodeset
     unset -nocomplain edge_cache
     set log [spice::run $subfolder $name [loop_deck $name $band $rises $stop $preset $controls $vectors $models]]
+    set point [mdll::operating $log]
+    if {[llength $point] > 0} { set nodeset $point }
     set steps [spice::value [spice::values $log] tran_steps]
     set cpu [spice::cpu $subfolder $name]
     set wave [measure::wave [file join $subfolder $name.txt]]
@@ -330,8 +336,8 @@ proc lock_run {prefix subfolder band preset models} {
     set vectors {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(xtop.sel) v(CLKOUT) v(code) v(BB)
                  i(Vsupply_bias) i(Vsupply_dco) i(Vsupply_div) i(Vsupply_sel)
                  i(Vsupply_dtc) i(Vsupply_bbpd) i(Vsupply_buf)}
-    # the single injection alone
-    set single_rises [lrange $rises 0 [expr {$lock_first + $single_at + 3}]]
+    # the single injection alone, to the cycle after it
+    set single_rises [lrange $rises 0 [expr {$lock_first + $single_at + 1}]]
     set single_stop [expr {[lindex $single_rises end] + 2e-9}]
     lassign [loop_run $subfolder single $band $single_rises $single_stop $preset $controls \
         {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(xtop.sel)} $models] single_wave
@@ -617,7 +623,8 @@ proc step_run {prefix subfolder band preset lsb_hz models} {
     lappend gears $off $step_gear
     set controls [dict create gear $gears inject [list $on 1 $off 0] \
         load [list [quarter $start $transistor_first] 0]]
-    set stop [expr {[lindex $rises end] + 2e-9}]
+    # the last code is read three quarters of a period after its rise
+    set stop [expr {[lindex $rises $last] + 0.75 * $period + 1e-9}]
     set vectors {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(xtop.sel) v(CLKOUT) v(code) v(BB)
                  i(Vsupply_bias) i(Vsupply_dco) i(Vsupply_div) i(Vsupply_sel)
                  i(Vsupply_dtc) i(Vsupply_bbpd) i(Vsupply_buf)}
@@ -722,6 +729,12 @@ if {$mode eq "model"} {
 if {$mode eq "transistor"} {
     lassign [lrange $argv 1 end] library band fine lsb_hz dtc_code
     set mdll::libraries [dict create logic $library]
+    set path [file join [spice::dir] nodeset]
+    if {[file exists $path]} {
+        set channel [open $path]
+        set nodeset [string trim [read $channel]]
+        close $channel
+    }
     step_run transistor_ [file join [spice::dir] closed] $band $fine $lsb_hz {}
     exit 0
 }
@@ -752,9 +765,27 @@ spice::figure paths_minutes [minutes $started] %.1f
 # mean LSB, and further runs follow the secant until two runs bracket the
 # target, between which the code is interpolated.  The admission run for the
 # lead goes with the first of them.
+# Each run after the first takes its nodeset from the band's nearest code
+# run so far.
+set operating_points [dict create]
+proc nearest_point {band code} {
+    global operating_points
+    set best {}
+    set distance {}
+    dict for {key point} $operating_points {
+        lassign $key other_band other_code
+        if {$other_band != $band} continue
+        if {$best eq {} || abs($other_code - $code) < $distance} {
+            set best $point
+            set distance [expr {abs($other_code - $code)}]
+        }
+    }
+    return $best
+}
 proc bracket_deck {band code} {
     global bracket_cycles bracket_settle target
-    return [mdll::frequency_deck $band $code $bracket_cycles [expr {0.9 * $target}] {} $bracket_settle]
+    return [mdll::frequency_deck $band $code $bracket_cycles [expr {0.9 * $target}] \
+        [dict create nodeset [nearest_point $band $code]] $bracket_settle]
 }
 proc bracket_frequency {log} {
     global bracket_cycles
@@ -763,12 +794,19 @@ proc bracket_frequency {log} {
     if {$span <= 0} { error "no oscillation in a bracket run" }
     return [expr {$bracket_cycles / $span}]
 }
+proc bracket_run {folder band code} {
+    global operating_points
+    set log [spice::run $folder band${band}_fine$code [bracket_deck $band $code]]
+    set point [mdll::operating $log]
+    if {[llength $point] > 0} { dict set operating_points [list $band $code] $point }
+    return [bracket_frequency $log]
+}
 # Runs in one band from a first code until two bracket the target.  Returns
 # the points run, and the bracketing pair when there is one.
 proc bracket_band {folder band first lsb} {
     global target
     global bracket_spacing
-    set points [list [list $first [bracket_frequency [spice::run $folder band${band}_fine$first [bracket_deck $band $first]]]]]
+    set points [list [list $first [bracket_run $folder $band $first]]]
     set next [expr {$first + round(($target - [lindex $points 0 1]) / $lsb)}]
     for {set run 0} {$run < 4} {incr run} {
         # Two runs at nearby codes differ by up to 0.15% from the time steps
@@ -779,7 +817,7 @@ proc bracket_band {folder band first lsb} {
         if {($next - $code_b) * $toward < $bracket_spacing} { set next [expr {$code_b + $toward * $bracket_spacing}] }
         set next [expr {min(1023, max(0, $next))}]
         if {$next in [lmap point $points {lindex $point 0}]} break
-        lappend points [list $next [bracket_frequency [spice::run $folder band${band}_fine$next [bracket_deck $band $next]]]]
+        lappend points [list $next [bracket_run $folder $band $next]]
         set below {}
         set above {}
         foreach point [lsort -real -index 1 $points] {
@@ -822,7 +860,8 @@ lassign $above high high_hz
 set interpolated [expr {$high == $low ? $low : round($low + ($target - $low_hz) * ($high - $low) / ($high_hz - $low_hz))}]
 spice::figure preset_band $band %d
 spice::figure bracket_runs $runs %d
-spice::run $bracket admit${band}_fine$interpolated [mdll::admission_deck $band $interpolated [expr {0.9 * $target}]]
+spice::run $bracket admit${band}_fine$interpolated [mdll::admission_deck $band $interpolated [expr {0.9 * $target}] \
+    [dict create nodeset [nearest_point $band $interpolated]]]
 set lead [mdll::admission [file join $bracket admit${band}_fine$interpolated.txt] $target]
 
 # Gain and band centre from the band's ends, with f = centre (1 + span
@@ -834,7 +873,7 @@ foreach code {0 1023} {
     if {$found ne {}} {
         lappend ends [lindex $found 1]
     } else {
-        lappend ends [bracket_frequency [spice::run $bracket band${band}_fine$code [bracket_deck $band $code]]]
+        lappend ends [bracket_run $bracket $band $code]
     }
 }
 lassign $ends band_low band_high
@@ -867,6 +906,13 @@ set children [dict create \
 dict for {name arguments} $children {
     set subfolder [file join $folder $name]
     file mkdir $subfolder
+    # The loop decks start with the fine lines low, as the code-0 end run had
+    # them.
+    if {$name eq "transistor"} {
+        set channel [open [file join $subfolder nodeset] w]
+        puts $channel [nearest_point $band 0]
+        close $channel
+    }
     set ::env(SIGNOFF_DIR) $subfolder
     set status [catch {exec tclsh $script {*}$arguments > [file join $subfolder figures] 2> [file join $subfolder errors]}]
     set channel [open [file join $subfolder rc] w]

@@ -143,7 +143,38 @@ proc mdll::core {options} {
     append text "Cserializer CLKOUT 0 50f\n"
     append text "\n* ring held low through the operating point, so it starts at once\n"
     append text ".ic v(xtop.ck)=0\n"
+    if {[dict exists $options nodeset] && [llength [dict get $options nodeset]] > 0} {
+        append text "\n* nodeset from an earlier operating point of this top\n"
+        foreach {node value} [dict get $options nodeset] {
+            append text ".nodeset v($node)=$value\n"
+        }
+    }
     return $text
+}
+
+# ------------------------------------------------------------------ operating points
+# The whole top's operating point takes a gmin ramp of about 4000 Newton
+# iterations, half a minute at ff_cold.  The initial transient solution that
+# an earlier run of the same top printed in its log, given as a nodeset,
+# brings it in about 50 iterations to the same point within a microvolt.
+# An empty list means no nodeset.
+proc mdll::operating {log} {
+    set point {}
+    set start [string first "Initial Transient Solution" $log]
+    if {$start < 0} { return {} }
+    set lines [split [string range $log $start end] \n]
+    set first [lsearch -regexp $lines {^-+\s+-+$}]
+    if {$first < 0} { return {} }
+    foreach line [lrange $lines [expr {$first + 1}] end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2} break
+        lassign $fields node value
+        if {[regexp {^[a-z][a-z0-9_.]*$} $node] && [string is double -strict $value]} {
+            lappend point $node $value
+        }
+    }
+    if {[llength $point] < 80} { return {} }
+    return $point
 }
 
 proc mdll::pulse {delay} {
