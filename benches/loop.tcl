@@ -129,13 +129,18 @@ proc logic_deck {preset controls} {
     return $text
 }
 
-proc loop_deck {name band rises stop preset controls vectors models} {
+proc loop_netlist {name band rises preset controls models} {
     global dtc_code dtc_switch loop_options nodeset
     set text "* MDLL loop, $name\n"
     append text [mdll::core [dict create band $band dtc $dtc_code dtc_switch $dtc_switch \
         reference [mdll::reference $rises] models $models nodeset $nodeset]]
     append text [logic_deck $preset $controls]
     append text "\n.options $loop_options\n"
+    return $text
+}
+
+proc loop_deck {name band rises stop preset controls vectors models} {
+    set text [loop_netlist $name $band $rises $preset $controls $models]
     append text ".control\n"
     append text "set wr_singlescale\nset wr_vecnames\n"
     append text "save [join $vectors]\n"
@@ -158,6 +163,41 @@ proc loop_run {subfolder name band rises stop preset controls vectors models} {
     set cpu [spice::cpu $subfolder $name]
     set wave [measure::wave [file join $subfolder $name.txt]]
     return [list $wave $steps [expr {$cpu / ($stop * 1e9)}] $cpu]
+}
+
+# Reads a session's batch as spice::collect does, except that the line with
+# which ngspice reports the requested stop is not taken for an error.
+proc session_collect {session} {
+    set channel [dict get $session channel]
+    set log [dict get $session log]
+    set lines {}
+    while {1} {
+        if {[gets $channel line] < 0} {
+            if {[eof $channel]} {
+                error "ngspice ended in session [dict get $session name] before its batch was done"
+            }
+            continue
+        }
+        puts $log $line
+        if {[string trim $line] eq "@@end"} break
+        lappend lines $line
+        if {[regexp {doAnalyses: pause requested} $line]} continue
+        if {[regexp -nocase {^\s*(error|fatal)\y} $line] || [regexp {doAnalyses: } $line]
+            || [regexp -nocase {timestep too small} $line]} {
+            error "ngspice error in session [dict get $session name]: $line"
+        }
+    }
+    flush $log
+    return $lines
+}
+
+# CPU seconds of a session's ngspice so far
+proc session_cpu {session} {
+    set channel [open /proc/[lindex [pid [dict get $session channel]] end]/stat]
+    set stat [read $channel]
+    close $channel
+    set fields [split [string trim [string range $stat [expr {[string last ")" $stat] + 2}] end]]]
+    return [expr {([lindex $fields 11] + [lindex $fields 12]) / double([exec getconf CLK_TCK])}]
 }
 
 # ------------------------------------------------------------------ waveform reading
@@ -312,7 +352,7 @@ proc single_offset {wave rises cycle0} {
 # From the preset code and a 200 ps phase error: PLL mode, one injection at
 # the DTC's reset code for the untrimmed offset, the DTC moved on the next
 # fall by that offset over its LSB, then injection on and 32 held cycles.
-# A first run stops after the single injection to measure it, which is what
+# The run pauses after the single injection to measure it, which is what
 # the logic's trim would do over a few probes.
 proc lock_run {prefix subfolder band preset models} {
     global period ratio lock_first pll_gears single_at inject_at mdll_gears hold lock_last
@@ -336,22 +376,47 @@ proc lock_run {prefix subfolder band preset models} {
     set vectors {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(xtop.sel) v(CLKOUT) v(code) v(BB)
                  i(Vsupply_bias) i(Vsupply_dco) i(Vsupply_div) i(Vsupply_sel)
                  i(Vsupply_dtc) i(Vsupply_bbpd) i(Vsupply_buf)}
-    # the single injection alone, to the cycle after it
-    set single_rises [lrange $rises 0 [expr {$lock_first + $single_at + 1}]]
-    set single_stop [expr {[lindex $single_rises end] + 2e-9}]
-    lassign [loop_run $subfolder single $band $single_rises $single_stop $preset $controls \
-        {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(xtop.sel)} $models] single_wave
-    lassign [single_offset $single_wave $single_rises $lock_first] untrimmed dither
-    spice::figure ${prefix}single_phase_error_ps [expr {$dither * 1e12}] %.1f
-    spice::figure ${prefix}offset_untrimmed_ps [expr {$untrimmed * 1e12}] %.1f
-    set trim [expr {min(127, max(0, $paths::reset_code + round($untrimmed / $dtc_lsb)))}]
-    spice::figure ${prefix}switched_dtc_code $trim %d
-
-    set dtc_switch [list [expr {[lindex $rises [expr {$lock_first + $single_at + 1}]] + $period / 2}] $trim]
-    set failed [catch {loop_run $subfolder loop $band $rises $stop $preset $controls $vectors $models} result]
+    # The single injection and the trimmed run are one transient in a
+    # session.  It stops at the DTC switch, a reference fall and so already a
+    # breakpoint, and the DTC lines' PWL sources then take the trim and keep
+    # their corners, so the time steps are those of a run with the trim in
+    # place from the start.
+    set switch [format %.6e [expr {[lindex $rises [expr {$lock_first + $single_at + 1}]] + $period / 2}]]
+    set dtc_switch [list $switch $paths::reset_code]
+    set netlist [loop_netlist loop $band $rises $preset $controls $models]
     set dtc_switch {}
+    set session [spice::open_session $subfolder loop $netlist]
+    set failed [catch {
+        spice::send $session [list "set wr_singlescale" "set wr_vecnames" "save [join $vectors]" \
+            "stop when time = $switch" "tran 2p [format %.6e $stop] 0 25p" "wrdata single.txt [join $vectors]"]
+        if {![regexp {condition met: stop} [join [session_collect $session] \n]]} {
+            error "the locking run did not stop at the DTC switch"
+        }
+        unset -nocomplain ::edge_cache
+        set single_wave [measure::wave [file join $subfolder single.txt]]
+        lassign [single_offset $single_wave $rises $lock_first] untrimmed dither
+        spice::figure ${prefix}single_phase_error_ps [expr {$dither * 1e12}] %.1f
+        spice::figure ${prefix}offset_untrimmed_ps [expr {$untrimmed * 1e12}] %.1f
+        set trim [expr {min(127, max(0, $paths::reset_code + round($untrimmed / $dtc_lsb)))}]
+        spice::figure ${prefix}switched_dtc_code $trim %d
+
+        set commands {}
+        foreach node [mdll::names D 7] from [mdll::bits D $paths::reset_code 7] to [mdll::bits D $trim 7] {
+            set low  [expr {$from eq "vdd" ? $vdd : 0}]
+            set high [expr {$to eq "vdd" ? $vdd : 0}]
+            lappend commands [format "alter @v%s\[pwl\] = \[ 0 %s %s %s %.6e %s \]" [string tolower $node] \
+                $low $switch $low [expr {$switch + 50e-12}] $high]
+        }
+        lappend commands resume "let tran_steps = length(time)" "print tran_steps" "wrdata loop.txt [join $vectors]"
+        spice::send $session $commands
+        set steps [spice::value [spice::values [join [session_collect $session] \n]] tran_steps]
+        set cpu [session_cpu $session]
+    } result]
+    spice::close_session $session
     if {$failed} { error $result }
-    lassign $result wave steps cost cpu
+    unset -nocomplain ::edge_cache
+    set wave [measure::wave [file join $subfolder loop.txt]]
+    set cost [expr {$cpu / ($stop * 1e9)}]
     spice::figure ${prefix}steps $steps %.0f
     spice::figure ${prefix}cpu_s_per_ns $cost %.3f
     spice::figure ${prefix}minutes [minutes $started] %.1f
