@@ -385,10 +385,13 @@ proc lock_run {prefix subfolder band preset models} {
     set dtc_switch [list $switch $paths::reset_code]
     set netlist [loop_netlist loop $band $rises $preset $controls $models]
     set dtc_switch {}
+    # The interactive parser takes no i() on a command line, so the supply
+    # currents go by their branch names and take their usual names back.
+    set names [lmap vector $vectors {regsub {^i\((\w+)\)$} [string tolower $vector] {\1#branch}}]
     set session [spice::open_session $subfolder loop $netlist]
     set failed [catch {
-        spice::send $session [list "set wr_singlescale" "set wr_vecnames" "save [join $vectors]" \
-            "stop when time = $switch" "tran 2p [format %.6e $stop] 0 25p" "wrdata single.txt [join $vectors]"]
+        spice::send $session [list "set wr_singlescale" "set wr_vecnames" "save [join $names]" \
+            "stop when time = $switch" "tran 2p [format %.6e $stop] 0 25p" "wrdata single.txt [join $names]"]
         if {![regexp {condition met: stop} [join [session_collect $session] \n]]} {
             error "the locking run did not stop at the DTC switch"
         }
@@ -407,7 +410,7 @@ proc lock_run {prefix subfolder band preset models} {
             lappend commands [format "alter @v%s\[pwl\] = \[ 0 %s %s %s %.6e %s \]" [string tolower $node] \
                 $low $switch $low [expr {$switch + 50e-12}] $high]
         }
-        lappend commands resume "let tran_steps = length(time)" "print tran_steps" "wrdata loop.txt [join $vectors]"
+        lappend commands resume "let tran_steps = length(time)" "print tran_steps" "wrdata loop.txt [join $names]"
         spice::send $session $commands
         set steps [spice::value [spice::values [join [session_collect $session] \n]] tran_steps]
         set cpu [session_cpu $session]
@@ -415,7 +418,10 @@ proc lock_run {prefix subfolder band preset models} {
     spice::close_session $session
     if {$failed} { error $result }
     unset -nocomplain ::edge_cache
-    set wave [measure::wave [file join $subfolder loop.txt]]
+    set wave {}
+    dict for {name values} [measure::wave [file join $subfolder loop.txt]] {
+        dict set wave [regsub {^(\w+)#branch$} $name {i(\1)}] $values
+    }
     set cost [expr {$cpu / ($stop * 1e9)}]
     spice::figure ${prefix}steps $steps %.0f
     spice::figure ${prefix}cpu_s_per_ns $cost %.3f
