@@ -87,7 +87,7 @@ proc code_levels {ratio code} {
     return [concat [bits $band 5] [spice::fine_nodes $fine] [bits $ratio 5]]
 }
 
-proc netlist {} {
+proc netlist {{point {}}} {
     global vdd load_dtc load_buffer load_detector restart_time
     set lines [code_lines]
     set band  [lrange $lines 0 4]
@@ -118,17 +118,70 @@ proc netlist {} {
     # which gave the same edges at a sixth more CPU time.
     append text "\n.ic v(CK)=0\n"
     append text ".options method=trap klu\n"
+    if {[llength $point] > 0} {
+        append text "\n* nodeset from an earlier operating point at this ratio\n"
+        foreach {node value} $point {
+            append text ".nodeset v($node)=$value\n"
+        }
+    }
     append text ".end\n"
     return $text
 }
 
-set session {}
+# ------------------------------------------------------------------ operating points
+# The operating point takes a gmin ramp of about 4000 Newton iterations at
+# ff_cold, 13 s a pass.  The initial transient solution of an earlier pass at
+# the same ratio, given as a nodeset, brings it in about 70 iterations to the
+# same point.  A nodeset is parsed with the deck, so the session is opened
+# again when a pass needs another ratio's nodeset.  A nodeset from the other
+# ratio can miss the divider's state, and the ramp then runs as before.
+set operating_points [dict create]
+set session          {}
+set session_ratio    {}
+set session_count    0
+
+# Initial transient solutions in a session's output, one {node value ...}
+# list for each, without the nodes that sources drive and without CK, which
+# the .ic holds.
+proc initial_solutions {lines} {
+    set driven [concat {vdd refsource inj_en restart ck} [string tolower [code_lines]]]
+    set solutions {}
+    set point {}
+    set state idle
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "Initial Transient Solution"} {
+            set state header
+            set point {}
+            continue
+        }
+        if {$state eq "header"} {
+            if {[regexp {^-+\s+-+$} $line]} { set state table }
+            continue
+        }
+        if {$state ne "table"} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2} {
+            lappend solutions $point
+            set state idle
+            continue
+        }
+        lassign $fields node value
+        if {$node in $driven || ![regexp {^[a-z][a-z0-9_.]*$} $node] || ![string is double -strict $value]} continue
+        lappend point $node $value
+    }
+    if {$state eq "table"} { lappend solutions $point }
+    return $solutions
+}
 
 proc session {} {
-    global session folder
+    global session session_ratio session_count operating_points folder
     if {$session eq {}} {
         file mkdir [file join $folder runs]
-        set session [spice::open_session [file join $folder runs] window [netlist]]
+        set point {}
+        if {$session_ratio ne {}} { set point [dict get $operating_points $session_ratio] }
+        incr session_count
+        set session [spice::open_session [file join $folder runs] window_$session_count [netlist $point]]
     }
     return $session
 }
@@ -137,6 +190,20 @@ proc close_session {} {
     global session
     if {$session ne {}} { spice::close_session $session }
     set session {}
+}
+
+# Every pass must reach the bias point of the first ramp: a nodeset that
+# left the bias in its zero-current state would show in IB.
+proc check_operating_point {name point} {
+    global operating_points
+    if {![dict exists $point ib]} { error "$name: no initial transient solution in the session output" }
+    dict for {ratio reference} $operating_points {
+        if {abs([dict get $point ib] - [dict get $reference ib]) > 1e-3} {
+            error [format "%s: IB is %.4f V at the operating point, %.4f V in the first pass at N = %d" \
+                $name [dict get $point ib] [dict get $reference ib] $ratio]
+        }
+        break
+    }
 }
 
 proc tran {period stop} {
@@ -165,13 +232,37 @@ proc pass_commands {pass} {
     return $commands
 }
 
-# Runs passes in order and returns their waveforms.
+# Runs passes and returns their waveforms in the order given.  Passes at the
+# ratio of the session's nodeset go first, so that a batch opens the session
+# again at most once.  The first pass at a ratio leaves its operating point
+# as that ratio's nodeset.
 proc run_passes {passes} {
-    global folder
-    set commands {}
-    foreach pass $passes { lappend commands {*}[pass_commands $pass] }
-    spice::send [session] $commands
-    spice::collect [session]
+    global folder session session_ratio operating_points
+    set order {}
+    set index 0
+    foreach pass $passes {
+        lappend order [list [expr {[lindex $pass 1] != $session_ratio}] $index]
+        incr index
+    }
+    foreach entry [lsort -integer -index 0 $order] {
+        set pass [lindex $passes [lindex $entry 1]]
+        set ratio [lindex $pass 1]
+        if {$ratio != $session_ratio && [dict exists $operating_points $ratio]} {
+            close_session
+            set session_ratio $ratio
+        }
+        spice::send [session] [pass_commands $pass]
+        set solutions [initial_solutions [spice::collect [session]]]
+        if {[llength $solutions] != 1} {
+            error "[lindex $pass 0]: [llength $solutions] initial transient solutions in the session output"
+        }
+        set point [lindex $solutions 0]
+        if {![dict exists $operating_points $ratio]} {
+            if {![dict exists $point ib]} { error "[lindex $pass 0]: no IB in the initial transient solution" }
+            dict set operating_points $ratio $point
+        }
+        check_operating_point [lindex $pass 0] $point
+    }
     return [lmap pass $passes {measure::wave [file join $folder runs [lindex $pass 0].txt]}]
 }
 
@@ -243,8 +334,10 @@ proc frequencies {requests expected} {
 # From then on every run has the reference running: a band whose mid code
 # misses the target by more than 6% is replaced by its neighbour, and the
 # fine code follows by steps from the measured codes that bracket the
-# target, or from the nearest two.  Returns {band fine step} for each ratio,
-# the step being the local frequency change for one code.
+# target, or from the nearest two.  A prediction within one code of the
+# nearest code so far ends the search at that code without a run to confirm
+# it.  Returns {band fine step} for each ratio, the step being the local
+# frequency change for one code.
 proc search {ratios targets {bands {}}} {
     if {$bands eq {}} {
         set low {}
@@ -291,7 +384,7 @@ proc search {ratios targets {bands {}}} {
                 } else {
                     dict set known $guess $frequency
                     set guess [expr {abs($frequency / $target - 1) <= 1e-4 ? {} : [next_code $known $target]}]
-                    if {$guess ne {} && [dict exists $known $guess]} { set guess {} }
+                    if {$guess ne {} && abs($guess - [nearest $known $target]) <= 1} { set guess {} }
                 }
             }
             lappend next_bands $band
