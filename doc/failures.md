@@ -544,6 +544,59 @@ stretch before them.
 **Device bypass broke the divider's periods.** With `bypass=1` a band's period read 23% wrong for 8%
 fewer iterations (divider scratch runs, tt), so no bench uses it.
 
+**Every whole-top deck paid for its operating point again.** At ff_cold the analog top's operating
+point took about 4,000 Newton iterations (both gmin methods, about 27 s) in every loop deck, and the
+window and paths passes spent about 13 s and 40% of a pass on theirs (loop, glitch and paths benches,
+ff_cold). The loop, paths and drift decks now take the initial transient solution that an earlier run
+of the same top printed as nodesets, which bring the operating point in 7 to 50 iterations to the same
+point within 1 µV; 100 ns of the transistor loop came out bit-identical (loop bench, ff_cold). The
+loop bench's admission deck at ff_cold does not converge from its nodeset and falls back to the full
+ramp. Source stepping was tried on the paths decks and left, because a second run landed on another
+solution 21 ps off in ring phase (paths bench, tt sample 1).
+
+**The paths balance search widened its bracket to 12 ps.** Where the first bracket missed, the search
+widened it and stopped there, so the balance at ff_cold stood within ±6 ps (paths bench, ff_cold:
+80.8 and 110.3 ps at N = 8 and 16). It now steps 12 ps from the estimate and bisects to a 3 ps
+bracket every time (85.1 and 105.8 ps), in four or five passes. The two ratios share one pair of
+probes, because their sessions have the same netlist and seed.
+
+**The paths bench's marked cycle may not be settled at ff_cold.** Marking cycle 4 instead of 6 moved
+the N = 8 figures at ff_cold by up to 11 ps of trim margin (the DTC delay at code 127 by 4.1 ps, the
+follow slope from 0.943 to 0.995), so cycle 6 stays, and whether it has settled is open (paths bench,
+ff_cold, scratch runs).
+
+**The drift bench's held trim ran every DTC code.** Away from 27 °C it now measures only the codes
+either side of the held trim, and its ring runs start from the slowest probe's operating point
+(drift bench, ff_cold: 6.7 against 9.7 CPU minutes under the same load, cover within 0.9 LSB).
+
+**The divider chain ran two periods a band.** The band counter now steps at every MARK16 rise after
+the first, and each band's counted periods open between the rise that stepped to it and the next one,
+so the chain runs one N = 16 period a band and its time steps fell to 0.56 of the old count (div
+bench, tt, 9.0 against 15.6 CPU minutes under the same load). Digital band lines named `b0` to `b4`
+stuck the code at 0, because ngspice names are case-insensitive and `B0` to `B4` are the analog band
+nodes; they are named `line0` to `line4`.
+
+**The model bench ran its free ring on the whole deck and its cold starts to 55 µs.** The free run
+now uses the ring-only deck of the kick runs, the noise analyses take 8 bias points a cycle instead of
+16 (rj_ps within 0.3%), and a cold start with no lock 40 µs after release stops there (model bench,
+ss_hot_rclow: 11.2 against 15.5 CPU minutes under the same load).
+
+**The loop bench ran its single injection apart from the settling run.** Both now run as one transient
+in an ngspice session that pauses at the DTC switch, changes the DTC lines and resumes. On the
+settling run at ff_cold the figures moved by up to 0.7 ps against two separate runs (single phase
+error 34.4 against 33.8 ps, held offset 1.7 against 2.4 ps, trim code 109 both ways), so the
+settling figures carry ±1 ps (loop bench, ff_cold). An interactive session refuses `i(...)` names,
+so the supply current is read by its branch name.
+
+**The transistor loop run costs about 1 s of CPU a simulated ns, and no option lowered it.** At
+ff_cold, 69% of its time goes to loading the device models, 18% to factoring and 7% to solving, at 42
+time points a ns and 5.4 Newton iterations a point (loop bench, ff_cold, first 150 ns). A 50 ps step
+cost 42% more iterations a ns, 20 ps cost 6% more, reltol 2e-3 saved 6% and `bypass=1` ran the ring
+at half its frequency. Its 48 cycles are its placing, 8 measured cycles and the step's settling, so
+none were cut. The glitch and capture benches have the same floor: ff_cold needs 1.9 times tt's
+Newton iterations a time point, and coarser steps, trtol, itl4, gear and chgtol saved nothing
+(glitch bench, tt and ff_cold, single passes).
+
 ## 12. Model
 
 **Port steps too coarse.** At 50 points a cycle the port-step run read the ring's sensitivity to IB
