@@ -211,17 +211,20 @@ The divider has 185 transistors: a thermometer prescaler that divides by 2, 3 or
 that counts four slow cycles, and the two output latches. The div bench runs it with crisp_dco and
 crisp_bias on transistors at the top fine code of every band, one divider at N = 8 and one at N = 16
 on the same ring. The 32 bands run in two chains of 16, even and odd, in which a counter in the
-testbench steps the band code every two N = 16 periods. The first period lets the band settle and
-the second is counted, together with the N = 8 periods that start after it has settled. Its cost
+testbench steps the band code at every rise of the N = 16 divider's MARK after the first. A band's
+counted periods are those that open between the rise that stepped to it and the next one, so the
+first one or two CK cycles after a step, which run between the two bands' frequencies, fall in a
+period of the band below. The chains rise through the bands, and the top band is held for the
+periods that close after the last step. Its cost
 figure is the CPU time per simulated ns of the DCO with one divider at band 27 (fine code 512). The
 results are listed below (div bench).
 
 | figure                           | tt     | ss_hot_rclow |
 |----------------------------------|--------|--------------|
 | bands miscounted at N = 8 and 16 | 0      | 0            |
-| top band counted (MHz)           | 1124.2 | 1227.5       |
+| top band counted (MHz)           | 1123.2 | 1225.9       |
 | transistors                      | 185    | 185          |
-| CPU time per simulated ns (s)    | 1.54   | 1.46         |
+| CPU time per simulated ns (s)    | 1.50   | 1.44         |
 
 ### 6.3 Injection window
 
@@ -237,16 +240,18 @@ period. Its results are listed below (glitch bench).
 | shortest pulse, enable and disable (%)          | 45.2  | 47.5   | 43.2    | stopped      | 41.6           |
 | shortest pulse, reference held (%)              | 44.8  | 47.5   | 43.3    | stopped      | 38.2           |
 | periods without exactly N CK rises              | 0     | 0      | 0       | stopped      | 0              |
-| admission, reference held high, N = 8 (% of T)  | -4.22 | -1.61  | -6.95   | stopped      | -14.76         |
+| admission, reference held high, N = 8 (% of T)  | -4.28 | -1.61  | -6.90   | stopped      | 85.24          |
 | admission, reference held high, N = 16 (% of T) | -4.95 | -2.28  | -7.36   | stopped      | -11.66         |
-| time-out, reference held low, N = 8 (% of T)    | 82.5  | 95.5   | 80.3    | stopped      | 80.8           |
-| time-out, reference held low, N = 16 (% of T)   | 118.7 | 137.2  | 107.7   | stopped      | 117.8          |
-| latch set margin (ps)                           | 118   | 36     | 177     | stopped      | 185            |
-| latch reset margin (ps)                         | 165   | 23     | 242     | stopped      | 280            |
+| time-out, reference held low, N = 8 (% of T)    | 82.5  | 95.5   | 80.4    | stopped      | 80.8           |
+| time-out, reference held low, N = 16 (% of T)   | 118.7 | 137.2  | 107.7   | stopped      | 117.5          |
+| latch set margin (ps)                           | 118   | 36     | 177     | stopped      | 182            |
+| latch reset margin (ps)                         | 165   | 23     | 242     | stopped      | 277            |
 
 At ss_hot_rclow the bench stopped in its code search, because 800 MHz lies outside the fine range of
 every band. At ff_cold_rchigh ADMIT opens so early that a reference held high sets CK's rise 14.8%
 of T ahead of the natural edge at N = 8, and the shortest pulse falls below the glitch row's 40%.
+That rise lies 4 ps from F's fall, and in this run the bench paired it with the next cycle's fall, so
+the table reads 85.24% for the same edge (-14.76% in the previous build).
 
 The capture bench steps the reference across the window, 25 ps a step on the early side and 2% of T
 a step on the late side, in one deck a ratio. The capture range is the widest run of reference steps
@@ -258,15 +263,15 @@ lower bound. The results are listed below (capture bench).
 |--------------------------------------------------|-------|--------|---------|
 | shortest CK pulse in the sweeps (% of period)    | 44.9  | 47.8   | 42.9    |
 | periods without exactly N CK rises               | 0     | 0      | 0       |
-| capture early end, N = 8 (% of T)                | -4.33 | -0.28  | -6.26   |
-| capture late end, N = 8 (% of T)                 | 34.9  | 33.0   | 32.4    |
+| capture early end, N = 8 (% of T)                | -4.19 | -0.28  | -6.26   |
+| capture late end, N = 8 (% of T)                 | 35.1  | 33.0   | 32.4    |
 | capture early end, N = 16 (% of T)               | -4.93 | 0.76   | -6.40   |
 | capture late end, N = 16 (% of T)                | 39.3  | 32.1   | 40.9    |
-| least slope, N = 8                               | 0.94  | 0.95   | 0.93    |
-| largest slope, N = 8                             | 1.03  | 1.02   | 1.03    |
+| least slope, N = 8                               | 0.96  | 0.95   | 0.95    |
+| largest slope, N = 8                             | 1.03  | 1.02   | 1.02    |
 | least slope, N = 16                              | 0.91  | 0.95   | 0.91    |
 | largest slope, N = 16                            | 1.04  | 1.02   | 1.07    |
-| ring memory after an injected cycle, N = 8 (ps)  | 41.8  | 93.6   | 106.0   |
+| ring memory after an injected cycle, N = 8 (ps)  | 42.2  | 93.6   | 103.4   |
 | ring memory after an injected cycle, N = 16 (ps) | -39.0 | 73.8   | -45.6   |
 
 ### 6.4 Loop
@@ -279,7 +284,8 @@ transistor divider run and the admission lead measured at CK with the reference 
 other block on transistors. It starts from the model's own searched code with a 200 ps phase error
 and settles in PLL mode. One injection at the DTC's reset code gives the untrimmed offset, a first
 run that stops there measures it, and on the next reference fall the DTC moves by that offset over
-its LSB, as the logic's trim would. Injection then turns on with the INJECT state's gears (gear 0
+its LSB, as the logic's trim would. The first run and the rest are one transient in an ngspice
+session, paused at the DTC switch while its lines are changed. Injection then turns on with the INJECT state's gears (gear 0
 for 11 cycles, gear 2 for 3, then gear 3), and 32 cycles are held. The transistor run has every
 block on transistors and starts with injection from the bracketed fine code and the DTC code of the
 paths measurement. It acquires with the same gears for 16 cycles, because an injected ring holds at
@@ -287,33 +293,32 @@ a code up to 10 LSB from its free-running one, then measures eight injected cycl
 off, steps the reference by 100 ps and runs PLL mode until the phase error stays inside its
 limit-cycle band. The results are listed below (loop bench, N = 16).
 
-| figure                                              | tt    | ss_hot  | ff_cold |
-|-----------------------------------------------------|-------|---------|---------|
-| lock, both runs (1 = yes)                           | 1     | stopped | 1       |
-| searched band                                       | 28    | 28      | 27      |
-| DTC code from the paths measurement                 | 78    | 86      | 63      |
-| untrimmed offset, paths measurement (ps)            | 38.1  | 83.1    | -1.2    |
-| settling run: untrimmed offset, model ring (ps)     | 122.7 | stopped | 92.1    |
-| settling run: DTC code after the trim               | 110   | stopped | 110     |
-| settling run: worst detector error, 32 cycles (ps)  | -16.7 | stopped | -6.9    |
-| settling run: offset with injection held (ps)       | -3.8  | stopped | -1.2    |
-| transistor run: code acquired from the preset (LSB) | 0     | stopped | -9      |
-| transistor run: detector error with injection (ps)  | -6.5  | stopped | -2.4    |
-| transistor run: phase drift (ps a cycle)            | -0.31 | stopped | -1.19   |
-| transistor run: code movement while measured (LSB)  | 1     | stopped | 1       |
-| transistor run: injected edge offset (ps)           | 5.8   | stopped | -22.0   |
-| reference spur at CLKOUT (dBc)                      | -38.2 | stopped | -34.3   |
-| supply power (mW)                                   | 4.10  | stopped | 4.34    |
-| cycles to settle after the 100 ps step              | 3     | stopped | 9       |
-| model against transistors on the step (%)           | 71.9  | stopped | 62.4    |
-| transistor run, CPU s per simulated ns              | 1.02  | stopped | 1.28    |
+| figure                                              | tt    | ss_hot | ff_cold |
+|-----------------------------------------------------|-------|--------|---------|
+| lock, both runs (1 = yes)                           | 1     | 1      | 1       |
+| searched band                                       | 28    | 27     | 27      |
+| DTC code from the paths measurement                 | 78    | 86     | 63      |
+| untrimmed offset, paths measurement (ps)            | 38.1  | 83.1   | -1.2    |
+| settling run: untrimmed offset, model ring (ps)     | 118.9 | 139.9  | 90.6    |
+| settling run: DTC code after the trim               | 108   | 101    | 109     |
+| settling run: worst detector error, 32 cycles (ps)  | -13.7 | -7.2   | -8.4    |
+| settling run: offset with injection held (ps)       | 4.5   | -5.9   | 2.4     |
+| transistor run: code acquired from the preset (LSB) | 0     | -4     | -8      |
+| transistor run: detector error with injection (ps)  | -6.5  | -4.6   | -5.6    |
+| transistor run: phase drift (ps a cycle)            | -0.31 | 0.22   | -0.35   |
+| transistor run: code movement while measured (LSB)  | 1     | 1      | 1       |
+| transistor run: injected edge offset (ps)           | 5.8   | 4.4    | -19.0   |
+| reference spur at CLKOUT (dBc)                      | -38.2 | -31.4  | -35.1   |
+| supply power (mW)                                   | 4.10  | 4.11   | 4.34    |
+| cycles to settle after the 100 ps step              | 3     | 6      | 9       |
+| model against transistors on the step (%)           | 70.2  | 124.5  | 66.7    |
+| transistor run, CPU s per simulated ns              | 1.04  | 0.95   | 1.29    |
 
-At ss_hot the bench stopped after its paths measurement, which left the code at 68 in band 28,
-because with the loop's loads its bracketing runs found no fine code of band 28 on each side of
-800 MHz. The bench has since been changed to move to the neighbouring band in that case, and a run
-of it at ss_hot outside CI bracketed 800 MHz in band 27 at code 511, and its transistor run held
-lock with an injected offset of 4.4 ps, a spur of -31.4 dBc and 4.11 mW (loop bench, ss_hot, after
-the change; its settling run held lock too).
+At ss_hot the paths band (28) holds no fine code on each side of 800 MHz with the loop's loads, so
+the bench brackets the target in band 27. The spur there, -31.4 dBc, meets the spur row with 1.4 dB
+to spare and misses the -35 dBc stretch row. At ff_cold the spur of -35.1 dBc meets the stretch row
+by 0.1 dB, and a preset one code away read -34.3 dBc in the previous build, so that verdict is
+marginal.
 
 The settling run's untrimmed offset is the model ring's, whose mux lacks the delay that F's slow
 fall adds to CK's rise, so it reads well above the transistor paths measurement. The trim takes it
@@ -327,22 +332,23 @@ at the step.
 The paths bench measures, at N = 8 and 16, the ring's delay from F's fall to CK's natural rise, the
 reference's delay to an injected CK rise placed at the natural one, the EDGE path from F's fall
 through the tap and the matched DTC to the detector, the DTC's delay at codes 0, 64 and 127, and the
-reference's place at which the detector balances. From these it gives the offset that the loop would
+reference's place at which the detector balances, found by 12 ps steps from an estimate and
+bisection to a 3 ps bracket. From these it gives the offset that the loop would
 hold at each DTC code, the code that cancels it and the range left at the DTC's ends. Each run is
 one ngspice session, so every pass of a mismatch sample sees the same draw. The nominal results
 (schematic transistors, no mismatch) are listed below (paths bench).
 
 | figure                                     | tt                  | ss_hot              | ff_cold             | ss_hot_rclow        | ff_cold_rchigh      |
 |--------------------------------------------|---------------------|---------------------|---------------------|---------------------|---------------------|
-| F to CK, natural, N = 8 / 16 (ps)          | 399.9 / 215.3       | 393.1 / 211.8       | 415.8 / 227.7       | 386.6 / 220.8       | 381.1 / 213.1       |
-| REF to CK, injected, N = 8 / 16 (ps)       | 204.8 / 145.2       | 237.8 / 172.4       | 158.5 / 116.2       | 433.1 / 219.1       | 132.4 / 106.2       |
-| F to EDGED, N = 8 / 16 (ps)                | 422.1 / 411.1       | 529.0 / 531.8       | 319.6 / 322.5       | 526.6 / 530.8       | 301.0 / 324.5       |
+| F to CK, natural, N = 8 / 16 (ps)          | 399.9 / 214.7       | 393.1 / 211.6       | 415.8 / 227.6       | 386.6 / 220.8       | 381.0 / 213.1       |
+| REF to CK, injected, N = 8 / 16 (ps)       | 204.8 / 145.2       | 237.8 / 172.4       | 158.5 / 116.2       | 432.9 / 219.1       | 135.0 / 106.2       |
+| F to EDGED, N = 8 / 16 (ps)                | 422.1 / 411.0       | 529.0 / 531.8       | 319.6 / 322.5       | 526.5 / 530.8       | 301.6 / 324.5       |
 | DTC delay at codes 0, 64, 127 (ps)         | 128.2, 299.9, 468.7 | 164.4, 406.6, 646.0 | 103.1, 231.9, 359.5 | 164.4, 406.6, 646.0 | 103.0, 233.3, 359.4 |
 | DTC LSB (ps)                               | 2.68                | 3.79                | 2.02                | 3.79                | 2.02                |
-| untrimmed offset, N = 8 / 16 (ps)          | -80.7 / 38.1        | -49.2 / 81.6        | -176.6 / -1.2       | 159.1 / 116.9       | -173.8 / -2.8       |
-| trim code, N = 8 / 16                      | 34 / 78             | 51 / 85             | 0 / 63              | 106 / 95            | 0 / 63              |
-| trim margin (ps)                           | 93.6                | 157.7               | -48.0               | 80.7                | -44.0               |
-| slope of CK's rise against REF, N = 8 / 16 | 0.97 / 0.96         | 0.88 / 0.93         | 0.94 / 0.97         | -0.01 / 0.42        | 1.01 / 1.00         |
+| untrimmed offset, N = 8 / 16 (ps)          | -80.7 / 38.7        | -44.7 / 86.3        | -172.2 / -5.5       | 158.8 / 117.0       | -170.4 / -2.8       |
+| trim code, N = 8 / 16                      | 34 / 78             | 52 / 87             | 0 / 61              | 106 / 95            | 0 / 63              |
+| trim margin (ps)                           | 93.6                | 153.0               | -43.6               | 80.9                | -40.9               |
+| slope of CK's rise against REF, N = 8 / 16 | 0.97 / 0.96         | 0.88 / 0.93         | 0.94 / 0.97         | -0.02 / 0.42        | 1.01 / 1.00         |
 
 The EDGE tap trips early on F's fall, so its delay hardly changes with the band, while CK's rise
 from F slows with F's slope in the slow bands. The untrimmed offset therefore differs by 119 to
@@ -350,8 +356,8 @@ from F slows with F's slope in the slow bands. The untrimmed offset therefore di
 ff_cold_rchigh the offset at N = 8 lies beyond the DTC's reach below its reset code. At ss_hot_rclow
 the reference no longer sets CK's rise at N = 8 and sets it only in part at N = 16, so the offsets
 and the margin there describe no working window. The trim_range row is judged on ten mismatch
-samples at tt, where the margin is 80.0 to 109.3 ps, the untrimmed offset spreads over -92.2 to
--50.2 ps at N = 8 and 36.4 to 58.6 ps at N = 16, and the DTC LSB is 2.63 to 2.70 ps (paths bench,
+samples at tt, where the margin is 80.0 to 109.9 ps, the untrimmed offset spreads over -92.2 to
+-50.2 ps at N = 8 and 35.1 to 57.9 ps at N = 16, and the DTC LSB is 2.63 to 2.70 ps (paths bench,
 tt, ten samples).
 
 ### 6.6 Random jitter
@@ -359,7 +365,7 @@ tt, ten samples).
 The model bench estimates the random jitter from 100 kHz to 25 MHz at 800 MHz from simulated
 sensitivities and device noise, since ngspice has no periodic noise analysis. The ring's impulse
 sensitivity comes from twenty 1 fC kicks a node, in one transient against an unkicked run, its
-device noise from .noise at sixteen phases of the cycle with the nodes held, and the bias lines from
+device noise from .noise at eight phases of the cycle with the nodes held, and the bias lines from
 .noise with each line free and the ring's measured sensitivity to a current step on it. Every 16th
 edge is replaced, so ring and bias errors add only within a reference period, and the DTC and
 detector reach the output only through the loop (gain 0.13 a reference cycle). The estimates by
@@ -367,13 +373,13 @@ source are listed below (model bench).
 
 | source (ps rms)                      | tt    | ss_hot | ff_cold | ss_hot_rclow | ff_cold_rchigh           |
 |--------------------------------------|-------|--------|---------|--------------|--------------------------|
-| ring, own devices                    | 0.89  | 0.82   | 1.27    | 0.59         | 2.32                     |
+| ring, own devices                    | 0.85  | 0.82   | 1.23    | 0.58         | 2.24                     |
 | bias generator on IB                 | 2.81  | 2.52   | 3.00    | 0.28         | 2.69                     |
 | fine DAC and mirror on VN and VP     | 6.03  | 5.31   | 6.66    | 0.63         | 7.71                     |
 | injection path                       | 0.04  | 0.04   | 0.03    | 0.05         | 0.03                     |
 | DTC, EDGE tap and detector           | 0.03  | 0.03   | 0.03    | 0.03         | 0.03                     |
 | buffer into 50 fF                    | 0.05  | 0.08   | 0.04    | 0.08         | 0.03                     |
-| total at 800 MHz                     | 6.71  | 5.93   | 7.42    | 0.91         | none, top band 788.7 MHz |
+| total at 800 MHz                     | 6.71  | 5.93   | 7.41    | 0.91         | none, top band 788.7 MHz |
 | ring frequency of the estimate (MHz) | 802.0 | 803.5  | 799.4   | 802.7        | 788.7                    |
 
 At ff_cold_rchigh the top band reaches only 788.7 MHz, so the bench gives no total at 800 MHz. The
@@ -454,14 +460,14 @@ and every log is checked for the temperature that ran. The results are listed be
 | figure                                              | tt                 | ss_hot              | ff_cold            | ss_hot_rclow         | ff_cold_rchigh    |
 |-----------------------------------------------------|--------------------|---------------------|--------------------|----------------------|-------------------|
 | ratios that no band holds at calibration            | 0                  | 0                   | 0                  | 3                    | 1                 |
-| band, fine code at N = 8                            | 15, 653            | 15, 589             | 12, 530            | 3, 454               | 24, 675           |
-| band, fine code at N = 16                           | 28, 533            | 27, 641             | 28, 296            | 23, 618              | 31, 1023          |
+| band, fine code at N = 8                            | 15, 653            | 15, 589             | 12, 530            | 3, 453               | 24, 676           |
+| band, fine code at N = 16                           | 28, 534            | 27, 645             | 28, 297            | 23, 622              | 31, 1023          |
 | ratio furthest from mid-range                       | 15                 | 10                  | 16                 | 12                   | 16                |
-| band, fine code at that ratio                       | 27, 679            | 20, 327             | as N = 16          | 16, 0                | as N = 16         |
-| room at N = 8, -40 / 27 / 125 °C (LSB)              | -1714 / 370 / -936 | -4841 / -2005 / 434 | 493 / -872 / -1251 | -3098 / -1369 / 454  | 348 / -577 / -416 |
-| room at N = 16, -40 / 27 / 125 °C (LSB)             | -1374 / 490 / -948 | -4661 / -1865 / 382 | 296 / -986 / -1376 | -2867 / -1272 / 405  | -95 / -160 / 152  |
-| room at the furthest ratio, -40 / 27 / 125 °C (LSB) | -1603 / 344 / -832 | -4550 / -1700 / 327 | as N = 16          | -2927 / -1174 / -144 | as N = 16         |
-| least room, cover_min_lsb (LSB)                     | -1714              | -4841               | -1376              | -3098                | -577              |
+| band, fine code at that ratio                       | 27, 680            | 20, 327             | as N = 16          | 16, 0                | as N = 16         |
+| room at N = 8, -40 / 27 / 125 °C (LSB)              | -1716 / 370 / -936 | -4824 / -2009 / 434 | 493 / -871 / -1251 | -3099 / -1369 / 453  | 347 / -576 / -417 |
+| room at N = 16, -40 / 27 / 125 °C (LSB)             | -1371 / 489 / -949 | -4665 / -1864 / 378 | 297 / -986 / -1377 | -2872 / -1274 / 401  | -98 / -159 / 154  |
+| room at the furthest ratio, -40 / 27 / 125 °C (LSB) | -1604 / 343 / -833 | -4546 / -1699 / 327 | as N = 16          | -2920 / -1174 / -143 | as N = 16         |
+| least room, cover_min_lsb (LSB)                     | -1716              | -4824               | -1377              | -3099                | -576              |
 
 Wherever calibration found a band, the room at the corner's own temperature is positive. Over the
 rest of the range the held codes leave the band's fine range at every corner, by up to 4841 LSB at
@@ -476,18 +482,21 @@ held must stay within the offset row's 30 ps. Where the held band no longer reac
 ring runs in a band that does, and a case in which no band reaches it is counted. The results are
 listed below (drift bench).
 
-| figure                                      | tt                 | ss_hot             | ff_cold              | ss_hot_rclow         | ff_cold_rchigh        |
-|---------------------------------------------|--------------------|--------------------|----------------------|----------------------|-----------------------|
-| DTC code trimmed at the corner, N = 8 / 16  | 34 / 78            | 55 / 86            | 0 / 62               | 105 / 95             | 0 / 63                |
-| offset held, N = 8, -40 / 27 / 125 °C (ps)  | -17.9 / 0.8 / -7.8 | 45.2 / 19.8 / -0.9 | -40.0 / -2.2 / -24.8 | 109.5 / 129.9 / -0.4 | -42.4 / -44.4 / -37.3 |
-| offset held, N = 16, -40 / 27 / 125 °C (ps) | 12.0 / 1.0 / -16.3 | 38.2 / 33.4 / -0.3 | -0.6 / -2.7 / -9.4   | 27.5 / 21.0 / 0.7    | -0.8 / -17.9 / -9.9   |
-| largest offset held (ps)                    | 17.9               | 45.2               | 40.0                 | 129.9                | 44.4                  |
-| cases with no band at N·f_ref               | 0                  | 1                  | 0                    | 0                    | 0                     |
+| figure                                      | tt                 | ss_hot             | ff_cold             | ss_hot_rclow        | ff_cold_rchigh        |
+|---------------------------------------------|--------------------|--------------------|---------------------|---------------------|-----------------------|
+| DTC code trimmed at the corner, N = 8 / 16  | 34 / 78            | 55 / 86            | 0 / 60              | 106 / 95            | 0 / 63                |
+| offset held, N = 8, -40 / 27 / 125 °C (ps)  | -17.9 / 0.8 / -9.3 | 49.7 / 20.3 / 0.6  | -45.4 / 1.5 / -23.3 | 106.5 / 126.9 / 0.2 | -40.6 / -42.6 / -60.9 |
+| offset held, N = 16, -40 / 27 / 125 °C (ps) | 11.5 / 0.9 / -15.1 | 42.7 / 37.6 / -1.2 | 0.3 / 2.1 / -2.2    | 32.7 / 21.0 / -0.8  | -0.8 / -13.5 / -13.6  |
+| largest offset held (ps)                    | 17.9               | 49.7               | 45.4                | 126.9               | 60.9                  |
+| cases with no band at N·f_ref               | 0                  | 1                  | 0                   | 0                   | 0                     |
 
-The held offset stays within 30 ps only at tt. At ss_hot it reaches 45.2 ps at -40 °C, and one case
+The held offset stays within 30 ps only at tt. At ss_hot it reaches 49.7 ps at -40 °C, and one case
 found no band at N·f_ref and ran at the nearest code. At ff_cold and ff_cold_rchigh the trim at N =
 8 sits at code 0, so most of the offset there is the trim range miss of section 6.5, already present
-at the corner's own temperature. At ss_hot_rclow the offset at N = 8 reaches 129.9 ps at 27 °C,
+at the corner's own temperature. Away from the corner's temperature the bench measures only the DTC
+codes either side of the held one, and at ff_cold_rchigh, where that code is the rail, the offset at
+N = 8 and 125 °C read -60.9 ps against -37.3 ps in the previous build, which measured every code.
+At ss_hot_rclow the offset at N = 8 reaches 126.9 ps at 27 °C,
 where the reference does not set CK's rise (section 6.5). The offset held over temperature is open
 in `signoff/pending` as trim_drift.
 
@@ -507,40 +516,40 @@ transistors, the paths bench without mismatch samples).
 
 ## 7. CI run time and budget
 
-The CI run of section 6 (`.ci/run` on a clean clone, eight cores) took 5111 s (85.2 minutes) in all,
-of which 16 s went to the tests, 4404 s to the spec check and 689 s to the faults check, which
+The CI run of section 6 (`.ci/run` on a clean clone, eight cores) took 4674 s (77.9 minutes) in all,
+of which 13 s went to the tests, 3866 s to the spec check and 793 s to the faults check, which
 reruns the glitch bench at tt under the planted ADMIT fault and the logic bench under the reference
 monitor fault. Signoff gives each bench run one core, and every bench keeps to one process at a
-time. In this run the cost table step of `.ci/run` stopped on an error before printing, and the
-whole run's CPU figure that it printed (0.0 minutes) is not a measurement; both have been mended
-since, and the mended cost table gives the same 456.5 core-minutes from that run's folder. The CPU minutes below are
-therefore summed from the `run_minutes` and `cpu_minutes` that every bench run printed last, which
-are the figures that the cost table reads. Each bench's budget is listed below against its cost in
-that run.
+time. The CPU minutes below are the `cpu_minutes` that every bench run printed last, as `.ci/run`'s
+cost table sums them. Each bench's budget is listed below against its cost in that run.
 
 | bench                          | runs in CI                                  | budget (core-min) | CPU (min)        | longest run (min) |
 |--------------------------------|---------------------------------------------|-------------------|------------------|-------------------|
-| dco                            | 5 corners                                   | 25                | 24.9             | 6.2               |
-| glitch                         | 5 corners (ss_hot_rclow stopped)            | 30                | 83.6             | 27.8              |
-| glitch under the planted fault | tt                                          | 30                | 11.5             | 11.5              |
-| capture                        | tt, ss_hot, ff_cold                         | 15                | 59.9             | 27.2              |
-| div                            | tt, ss_hot_rclow                            | 15                | 32.2             | 18.0              |
-| paths                          | 5 corners nominal, 10 samples at tt         | 25                | 46.1             | 4.1               |
-| drift                          | 5 corners                                   | 35                | 55.0             | 12.0              |
-| model                          | 5 corners                                   | 40                | 57.6             | 13.6              |
-| loop                           | tt, ss_hot, ff_cold (ss_hot stopped)        | 75                | 83.8             | 48.0              |
-| logic                          | no corner, and once under the planted fault | 2                 | 2.0              | 1.1               |
-| tests                          | `make test`                                 | 3                 | not in the table | 0.3 (16 s)        |
+| dco                            | 5 corners                                   | 25                | 22.2             | 6.1               |
+| glitch                         | 5 corners (ss_hot_rclow stopped)            | 30                | 79.4             | 24.7              |
+| glitch under the planted fault | tt                                          | 30                | 13.2             | 13.2              |
+| capture                        | tt, ss_hot, ff_cold                         | 15                | 48.9             | 20.7              |
+| div                            | tt, ss_hot_rclow                            | 15                | 17.5             | 9.6               |
+| paths                          | 5 corners nominal, 10 samples at tt         | 25                | 27.4             | 2.3               |
+| drift                          | 5 corners                                   | 35                | 36.8             | 8.3               |
+| model                          | 5 corners                                   | 40                | 48.8             | 11.7              |
+| loop                           | tt, ss_hot, ff_cold                         | 75                | 114.5            | 45.7              |
+| logic                          | no corner, and once under the planted fault | 2                 | 2.1              | 1.1               |
+| tests                          | `make test`                                 | 3                 | not in the table | 0.2 (13 s)        |
 | margin                         |                                             | 5                 |                  |                   |
-| total                          |                                             | 300               | 456.5            |                   |
+| total                          |                                             | 300               | 410.8            |                   |
 
-The bench runs cost 456.5 core-minutes against the budget of 300, so the budget was not met. The
-glitch, capture, div, paths, drift, model and loop benches are over their lines, and only the dco
-bench, the glitch bench under the fault and the logic bench are within them. The two runs that
-stopped early (glitch at ss_hot_rclow and loop at ss_hot) printed no cost and are not counted, so a
-run in which both complete will cost more. The largest excesses are the glitch and capture benches
-at the fast corners (26.1 to 27.2 CPU minutes a run) and the loop bench (36.9 and 46.9 CPU minutes
-at tt and ff_cold).
+The bench runs cost 410.8 core-minutes against the budget of 300, so the budget is not met. The
+previous build's CI run counted 456.5 core-minutes without the loop bench at ss_hot, which stopped
+there, so the cut is about a sixth with that run counted. It came from operating points started from
+nodesets of earlier runs, fewer search and balance passes in the paths and drift benches, one
+counted period a band in the divider chain, a cheaper free run, noise and cold start in the model
+bench, and one session for the loop bench's single injection and settling run (`doc/failures.md`,
+section 11). The dco bench is under its line, the div, paths and drift benches are 1.8 to 2.5
+core-minutes over theirs and the model bench 8.8 over. The glitch and capture benches (128.3 CPU minutes over the corners) and the loop
+bench (114.5) are far over theirs. Their time goes into transient decks of the whole window or the
+whole loop on transistors, at about 0.5 to 1 s of CPU a simulated ns, which no simulator option
+tried lowered, so the next cut must come from what those decks simulate.
 
 ## 8. Open items
 
@@ -556,14 +565,13 @@ printed no figure at a corner, are listed below.
 | edge_count                                | ss_hot_rclow (no figure)                      | bench stopped                                             |
 | capture_early_8                           | ss_hot                                        | -0.28% of T against at most -4%                           |
 | capture_early_16                          | ss_hot                                        | +0.76% of T against at most -4%                           |
-| trim_range_corners                        | ff_cold, ff_cold_rchigh                       | -48.0 and -44.0 ps against at least 0                     |
-| temp_track                                | all five                                      | -577 to -4841 LSB against at least 0                      |
-| trim_drift                                | ss_hot, ff_cold, ss_hot_rclow, ff_cold_rchigh | 45.2, 40.0, 129.9 and 44.4 ps against at most 30 ps       |
+| trim_range_corners                        | ff_cold, ff_cold_rchigh                       | -43.6 and -40.9 ps against at least 0                     |
+| temp_track                                | all five                                      | -576 to -4824 LSB against at least 0                      |
+| trim_drift                                | ss_hot, ff_cold, ss_hot_rclow, ff_cold_rchigh | 49.7, 45.4, 126.9 and 60.9 ps against at most 30 ps       |
 | jitter                                    | ff_cold_rchigh (no figure)                    | top band 788.7 MHz, no estimate at 800 MHz                |
 | lock_time, relock                         | ss_hot_rclow, ff_cold_rchigh (no figure)      | no lock within 40 µs, ERROR at 9.2 µs at N = 16           |
-| offset, spur, lock, model_match           | ss_hot (no figure)                            | loop bench stopped in its bracket runs                    |
-| model_match                               | tt, ff_cold                                   | 71.9% and 62.4% against at most 20%                       |
-| spur_stretch                              | ff_cold                                       | -34.3 dBc against at most -35 dBc                         |
+| model_match                               | tt, ss_hot, ff_cold                           | 70.2%, 124.5% and 66.7% against at most 20%               |
+| spur_stretch (stretch row)                | ss_hot                                        | -31.4 dBc against at most -35 dBc                         |
 | setup_slack, hold_slack, route_violations | no corner                                     | the logic's flow is not built                             |
 
 The same file lists the misses of the project's own checks and the parts not built. The checks cover
@@ -571,7 +579,8 @@ the admission lead, the ring's memory and mismatch, the latch margins at ss_hot,
 layout, the sequencer's FREQ preset and band choice, the loop filter's second BB flip-flop, the
 tracking bandwidth, the loop bench at N = 8, the glitch bench's fast code, the margin of
 capture_early_16 at tt, the model's IB sensitivity, period and lock-time sensitivity, the divider
-bench's top band, the crossings and the CI time. The parts not built are the model's EDGE and
+bench's top band, the paths bench's marked cycle, the glitch bench's held edge at ff_cold_rchigh, the
+drift bench's held trim on the DTC's rail, the crossings and the CI time. The parts not built are the model's EDGE and
 reference-path fit, the drawn DCO, the characterisation at the serializer input, and faults for the
 model and the layout.
 

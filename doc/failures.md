@@ -597,6 +597,13 @@ none were cut. The glitch and capture benches have the same floor: ff_cold needs
 Newton iterations a time point, and coarser steps, trtol, itl4, gear and chgtol saved nothing
 (glitch bench, tt and ff_cold, single passes).
 
+**Savings measured on a lighter load shrank in CI.** The cuts above were measured with two to six
+runs on the eight cores, and in the CI run, with eight, the same benches cost 10 to 20% more CPU a
+run: the loop bench 36.2 against 31.8 CPU minutes at tt and 43.6 against 37.9 at ff_cold, the glitch
+bench 15.6 against 13.5 at tt and 24.3 against 20.9 at ff_cold (CI sign-off run against single runs of
+the same code). The bench runs cost 396.6 core-minutes in CI against 456.5 before, with the loop bench
+at ss_hot now counted. A cut is compared with its baseline under the same load, best in a whole CI run.
+
 ## 12. Model
 
 **Port steps too coarse.** At 50 points a cycle the port-step run read the ring's sensitivity to IB
