@@ -604,6 +604,13 @@ bench 15.6 against 13.5 at tt and 24.3 against 20.9 at ff_cold (CI sign-off run 
 the same code). The bench runs cost 396.6 core-minutes in CI against 456.5 before, with the loop bench
 at ss_hot now counted. A cut is compared with its baseline under the same load, best in a whole CI run.
 
+**Short code-step runs moved the settling time.** Running the dco bench's code steps for 14 periods
+after the step, and again at full length only where one had not settled, saved about 5% of the
+bench's time points over the five corners, but a step accepted from a short run takes its final
+frequency from cycles 10 to 14 instead of 20 to 24, and fine_settle_ns moved by up to 0.11 ns
+(1.502 against 1.569 ns at tt, dco bench). It was not kept. The band chains, about 20,000 time
+points a corner, are the bench's floor under the warm-up rule above.
+
 ## 12. Model
 
 **Port steps too coarse.** At 50 points a cycle the port-step run read the ring's sensitivity to IB
