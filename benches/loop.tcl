@@ -165,41 +165,6 @@ proc loop_run {subfolder name band rises stop preset controls vectors models} {
     return [list $wave $steps [expr {$cpu / ($stop * 1e9)}] $cpu]
 }
 
-# Reads a session's batch as spice::collect does, except that the line with
-# which ngspice reports the requested stop is not taken for an error.
-proc session_collect {session} {
-    set channel [dict get $session channel]
-    set log [dict get $session log]
-    set lines {}
-    while {1} {
-        if {[gets $channel line] < 0} {
-            if {[eof $channel]} {
-                error "ngspice ended in session [dict get $session name] before its batch was done"
-            }
-            continue
-        }
-        puts $log $line
-        if {[string trim $line] eq "@@end"} break
-        lappend lines $line
-        if {[regexp {doAnalyses: pause requested} $line]} continue
-        if {[regexp -nocase {^\s*(error|fatal)\y} $line] || [regexp {doAnalyses: } $line]
-            || [regexp -nocase {timestep too small} $line]} {
-            error "ngspice error in session [dict get $session name]: $line"
-        }
-    }
-    flush $log
-    return $lines
-}
-
-# CPU seconds of a session's ngspice so far
-proc session_cpu {session} {
-    set channel [open /proc/[lindex [pid [dict get $session channel]] end]/stat]
-    set stat [read $channel]
-    close $channel
-    set fields [split [string trim [string range $stat [expr {[string last ")" $stat] + 2}] end]]]
-    return [expr {([lindex $fields 11] + [lindex $fields 12]) / double([exec getconf CLK_TCK])}]
-}
-
 # ------------------------------------------------------------------ waveform reading
 proc rises {wave node} {
     global vdd
@@ -392,7 +357,7 @@ proc lock_run {prefix subfolder band preset models} {
     set failed [catch {
         spice::send $session [list "set wr_singlescale" "set wr_vecnames" "save [join $names]" \
             "stop when time = $switch" "tran 2p [format %.6e $stop] 0 25p" "wrdata single.txt [join $names]"]
-        if {![regexp {condition met: stop} [join [session_collect $session] \n]]} {
+        if {![regexp {condition met: stop} [join [spice::collect $session] \n]]} {
             error "the locking run did not stop at the DTC switch"
         }
         unset -nocomplain ::edge_cache
@@ -412,8 +377,8 @@ proc lock_run {prefix subfolder band preset models} {
         }
         lappend commands resume "let tran_steps = length(time)" "print tran_steps" "wrdata loop.txt [join $names]"
         spice::send $session $commands
-        set steps [spice::value [spice::values [join [session_collect $session] \n]] tran_steps]
-        set cpu [session_cpu $session]
+        set steps [spice::value [spice::values [join [spice::collect $session] \n]] tran_steps]
+        set cpu [spice::session_cpu $session]
     } result]
     spice::close_session $session
     if {$failed} { error $result }

@@ -159,20 +159,7 @@ proc mdll::core {options} {
 # brings it in about 50 iterations to the same point within a microvolt.
 # An empty list means no nodeset.
 proc mdll::operating {log} {
-    set point {}
-    set start [string first "Initial Transient Solution" $log]
-    if {$start < 0} { return {} }
-    set lines [split [string range $log $start end] \n]
-    set first [lsearch -regexp $lines {^-+\s+-+$}]
-    if {$first < 0} { return {} }
-    foreach line [lrange $lines [expr {$first + 1}] end] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2} break
-        lassign $fields node value
-        if {[regexp {^[a-z][a-z0-9_.]*$} $node] && [string is double -strict $value]} {
-            lappend point $node $value
-        }
-    }
+    set point [lindex [spice::initial_solutions [split $log \n]] 0]
     if {[llength $point] < 80} { return {} }
     return $point
 }

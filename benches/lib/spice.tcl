@@ -194,6 +194,8 @@ proc spice::collect {session} {
         puts $log $line
         if {[string trim $line] eq "@@end"} break
         lappend lines $line
+        # A stop that the batch asked for is reported like an error.
+        if {[regexp {doAnalyses: pause requested} $line]} continue
         if {[regexp -nocase {^\s*(error|fatal)\y} $line] || [regexp {doAnalyses: } $line]
             || [regexp -nocase {timestep too small} $line]} {
             error "ngspice error in session [dict get $session name]: $line"
@@ -201,6 +203,48 @@ proc spice::collect {session} {
     }
     flush $log
     return $lines
+}
+
+# CPU seconds of a session's ngspice so far
+proc spice::session_cpu {session} {
+    set channel [open /proc/[lindex [pid [dict get $session channel]] end]/stat]
+    set stat [read $channel]
+    close $channel
+    set fields [split [string trim [string range $stat [expr {[string last ")" $stat] + 2}] end]]]
+    return [expr {([lindex $fields 11] + [lindex $fields 12]) / double([exec getconf CLK_TCK])}]
+}
+
+# Every "Initial Transient Solution" table in a run's output lines, as one
+# {node value ...} list each, node voltages only.
+proc spice::initial_solutions {lines} {
+    set solutions {}
+    set point {}
+    set state idle
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "Initial Transient Solution"} {
+            set state header
+            set point {}
+            continue
+        }
+        if {$state eq "header"} {
+            if {[regexp {^-+\s+-+$} $line]} { set state table }
+            continue
+        }
+        if {$state ne "table"} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2} {
+            lappend solutions $point
+            set state idle
+            continue
+        }
+        lassign $fields node value
+        if {[regexp {^[a-z][a-z0-9_.]*$} $node] && [string is double -strict $value]} {
+            lappend point $node $value
+        }
+    }
+    if {$state eq "table"} { lappend solutions $point }
+    return $solutions
 }
 
 proc spice::close_session {session} {

@@ -145,33 +145,9 @@ set session_count    0
 # the .ic holds.
 proc initial_solutions {lines} {
     set driven [concat {vdd refsource inj_en restart ck} [string tolower [code_lines]]]
-    set solutions {}
-    set point {}
-    set state idle
-    foreach line $lines {
-        set line [string trim $line]
-        if {$line eq "Initial Transient Solution"} {
-            set state header
-            set point {}
-            continue
-        }
-        if {$state eq "header"} {
-            if {[regexp {^-+\s+-+$} $line]} { set state table }
-            continue
-        }
-        if {$state ne "table"} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2} {
-            lappend solutions $point
-            set state idle
-            continue
-        }
-        lassign $fields node value
-        if {$node in $driven || ![regexp {^[a-z][a-z0-9_.]*$} $node] || ![string is double -strict $value]} continue
-        lappend point $node $value
-    }
-    if {$state eq "table"} { lappend solutions $point }
-    return $solutions
+    return [lmap point [spice::initial_solutions $lines] {
+        dict filter $point script {node value} { expr {$node ni $driven} }
+    }]
 }
 
 proc session {} {
