@@ -251,7 +251,8 @@ At ss_hot_rclow the bench stopped in its code search, because 800 MHz lies outsi
 every band. At ff_cold_rchigh ADMIT opens so early that a reference held high sets CK's rise 14.8%
 of T ahead of the natural edge at N = 8, and the shortest pulse falls below the glitch row's 40%.
 That rise lies 4 ps from F's fall, and in this run the bench paired it with the next cycle's fall, so
-the table reads 85.24% for the same edge (-14.76% in the previous build).
+the table reads 85.24% for the same edge (-14.76% in the previous build's CI run, glitch bench,
+ff_cold_rchigh).
 
 The capture bench steps the reference across the window, 25 ps a step on the early side and 2% of T
 a step on the late side, in one deck a ratio. The capture range is the widest run of reference steps
@@ -317,8 +318,8 @@ limit-cycle band. The results are listed below (loop bench, N = 16).
 At ss_hot the paths band (28) holds no fine code on each side of 800 MHz with the loop's loads, so
 the bench brackets the target in band 27. The spur there, -31.4 dBc, meets the spur row with 1.4 dB
 to spare and misses the -35 dBc stretch row. At ff_cold the spur of -35.1 dBc meets the stretch row
-by 0.1 dB, and a preset one code away read -34.3 dBc in the previous build, so that verdict is
-marginal.
+by 0.1 dB, and a preset one code away read -34.3 dBc in the previous build's CI run (loop bench,
+transistor run, ff_cold), so that verdict is marginal.
 
 The settling run's untrimmed offset is the model ring's, whose mux lacks the delay that F's slow
 fall adds to CK's rise, so it reads well above the transistor paths measurement. The trim takes it
@@ -495,7 +496,8 @@ found no band at N·f_ref and ran at the nearest code. At ff_cold and ff_cold_rc
 8 sits at code 0, so most of the offset there is the trim range miss of section 6.5, already present
 at the corner's own temperature. Away from the corner's temperature the bench measures only the DTC
 codes either side of the held one, and at ff_cold_rchigh, where that code is the rail, the offset at
-N = 8 and 125 °C read -60.9 ps against -37.3 ps in the previous build, which measured every code.
+N = 8 and 125 °C read -60.9 ps against -37.3 ps in the previous build's CI run, which measured every
+code (drift bench, ff_cold_rchigh).
 At ss_hot_rclow the offset at N = 8 reaches 126.9 ps at 27 °C,
 where the reference does not set CK's rise (section 6.5). The offset held over temperature is open
 in `signoff/pending` as trim_drift.
