@@ -12,7 +12,7 @@ CROSSINGS        := ss_cold ff_hot
 CROSSING_BENCHES := dco div paths glitch capture
 BUILD   := build
 
-.PHONY: all lock logic crossings drift test test-rtl test-measure test-coldstart test-budget signoff plots cosim clean \
+.PHONY: all lock logic crossings drift test test-rtl test-measure test-spice test-coldstart test-budget signoff plots cosim clean \
         $(foreach b,$(BENCHES) $(LONG_BENCHES),$(foreach c,$(CORNERS),$(b)-$(c))) \
         $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),$(b)-$(c)))
 
@@ -32,7 +32,7 @@ logic:
 	signoff sim $(CONFIG) logic
 
 # ------------------------------------------------------------------ tests
-test: test-rtl test-measure test-coldstart test-budget
+test: test-rtl test-measure test-spice test-coldstart test-budget
 
 test-rtl: $(BUILD)/rtl/crisp_dlf_tb
 	vvp -n $<
@@ -43,6 +43,9 @@ $(BUILD)/rtl/crisp_dlf_tb: rtl/crisp_dlf.sv tests/rtl/crisp_dlf_tb.sv
 
 test-measure:
 	tclsh tests/measure.test
+
+test-spice:
+	tclsh tests/spice.test
 
 test-coldstart:
 	tclsh tests/coldstart.test

@@ -47,13 +47,28 @@ proc spice::jobs {} {
 
 # ------------------------------------------------------------------ decks
 
+# An ngspice started in the folder reads .spiceinit as it comes up, so the
+# file is never rewritten in place: a session opened beside a starting one
+# would otherwise read it half written and run without the kit's settings.
 proc spice::spiceinit {folder} {
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1"
-    puts $channel "set ng_nomodcheck"
-    puts $channel "set ngbehavior=hsa"
-    puts $channel "set numdgt=10"
+    set text "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
+    set path [file join $folder .spiceinit]
+    if {[file exists $path]} {
+        set channel [open $path]
+        set old [read $channel]
+        close $channel
+        if {$old eq $text} return
+    }
+    set temporary [file join $folder .spiceinit.[pid]]
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
     close $channel
+    file rename -force $temporary $path
+}
+
+# ngspice's note when it started without the settings above
+proc spice::unset_line {line} {
+    return [regexp {No compatibility mode selected} $line]
 }
 
 proc spice::write {folder name text} {
@@ -151,6 +166,9 @@ proc spice::finish {folder name {tolerated {}}} {
         error "ngspice failed on $folder/$name.sp (exit $rc)"
     }
     foreach line [split $log \n] {
+        if {[spice::unset_line $line]} {
+            error "ngspice ran $folder/$name.sp without the folder's .spiceinit"
+        }
         if {[spice::tolerated $line $tolerated]} continue
         if {[regexp -nocase {^\s*(error|fatal)\y} $line] || [regexp {doAnalyses: } $line]
             || [regexp -nocase {timestep too small} $line]} {
@@ -196,6 +214,9 @@ proc spice::collect {session} {
         lappend lines $line
         # A stop that the batch asked for is reported like an error.
         if {[regexp {doAnalyses: pause requested} $line]} continue
+        if {[spice::unset_line $line]} {
+            error "ngspice session [dict get $session name] started without the folder's .spiceinit"
+        }
         if {[regexp -nocase {^\s*(error|fatal)\y} $line] || [regexp {doAnalyses: } $line]
             || [regexp -nocase {timestep too small} $line]} {
             error "ngspice error in session [dict get $session name]: $line"
