@@ -611,6 +611,14 @@ frequency from cycles 10 to 14 instead of 20 to 24, and fine_settle_ns moved by 
 (1.502 against 1.569 ns at tt, dco bench). It was not kept. The band chains, about 20,000 time
 points a corner, are the bench's floor under the warm-up rule above.
 
+**A session read a half-written .spiceinit.** Every deck rewrote its folder's .spiceinit, so when
+the paths measurement opened its N = 16 session just after the N = 8 one, the N = 8 ngspice came up
+reading the file while it was empty. It ran without the kit's compatibility mode and model-check
+setting, and stopped on a BSIM4 parameter check (Pclm of an nshort bin negative at -40 °C) in the
+drift bench at ss_hot, in a clean-clone CI run whose other figures matched the run before to the last
+digit. The file is now replaced whole by a rename and left alone when it is already right, and a run
+whose output says that no compatibility mode was selected fails (tests/spice.test).
+
 ## 12. Model
 
 **Port steps too coarse.** At 50 points a cycle the port-step run read the ring's sensitivity to IB
