@@ -11,13 +11,15 @@ source [file join $here lib paths.tcl]
 # Both ratios share one netlist and one seed, so one pair of probes serves
 # them.  KLU and the skipped plain Newton start give the same edges at less
 # CPU time, and after the free rings every pass starts Newton from their
-# operating point.  The balance is searched in steps from its estimate, and
-# a band end's frequency is counted over three cycles.
+# operating point.  Every run stops soon after the last edge read from it,
+# the balance is searched on the grid of its final bracket from its
+# estimate, and a band end's frequency is counted over three cycles.
 set paths::options        "method=trap klu noopiter"
 set paths::shared_probes  1
 set paths::nodesets       1
-set paths::balance_search step
+set paths::balance_search grid
 set paths::counted_cycles 3
+set paths::run_to_edges   1
 
 set started [clock milliseconds]
 set results [paths::measure [spice::dir] {8 16}]
@@ -51,4 +53,5 @@ foreach result $results {
     }
 }
 spice::figure trim_margin_ps [expr {[tcl::mathfunc::min {*}$margins] * 1e12}] %.1f
+spice::figure runs_redone $paths::reruns %d
 spice::cost

@@ -20,6 +20,11 @@ namespace eval paths {
     variable balance_steps    6
     variable nodesets         0
     variable keep_nodes       0
+    variable run_to_edges     0
+    variable length_margin    1.15
+    variable edge_tail        1.0e-9
+    variable decision_tail    0.8e-9
+    variable reruns           0
 }
 
 # ------------------------------------------------------------------ deck
@@ -181,12 +186,57 @@ proc paths::round {sessions lists} {
 # Each session's ring free, with everything quiet, from the bottom and top
 # bands at mid code to the band whose ends hold its target, where the fine
 # code is interpolated.  Bands step the period about evenly.
-proc paths::frequency_pass {ratio name band fine expected} {
+proc paths::frequency_pass {ratio name band fine expected {guess {}}} {
     variable settle_cycles
     variable counted_cycles
+    variable run_to_edges
+    variable length_margin
     set period [expr {1.0 / $expected}]
-    set cycles [expr {$settle_cycles + $counted_cycles + 2}]
-    return [list ${name}_$ratio $band $fine 64 [paths::quiet] $period [expr {$cycles * 1.3 * $period}]]
+    if {$run_to_edges} {
+        if {$guess eq {}} { set guess $expected }
+        set stop [expr {($settle_cycles + $counted_cycles + 0.5) * $length_margin / $guess}]
+    } else {
+        set cycles [expr {$settle_cycles + $counted_cycles + 2}]
+        set stop [expr {$cycles * 1.3 * $period}]
+    }
+    return [list ${name}_$ratio $band $fine 64 [paths::quiet] $period $stop]
+}
+
+# With runs cut at their last edge, a ring slower than its guess can end
+# before its last counted rise.  That pass is made again, longer by the
+# rises it gave; its time steps do not depend on the stop, so the count is
+# the one of a long run.
+proc paths::frequency_round {sessions lists} {
+    variable settle_cycles
+    variable counted_cycles
+    variable length_margin
+    set waves [paths::round $sessions $lists]
+    if {!$paths::run_to_edges} { return $waves }
+    set last [expr {$settle_cycles + $counted_cycles}]
+    set result {}
+    foreach session $sessions passes $lists pair $waves {
+        set checked {}
+        foreach pass $passes wave $pair {
+            for {set attempt 0} {1} {incr attempt} {
+                set rises [paths::rises $wave v(ck)]
+                if {[llength $rises] > $last && [paths::before_stop $wave [lindex $rises $last]]} break
+                if {$attempt == 3} { error "the free ring gave only [llength $rises] rises in [lindex $pass 0]" }
+                set stop [lindex $pass 6]
+                if {[llength $rises] >= 3} {
+                    set period [expr {([lindex $rises end] - [lindex $rises 1]) / ([llength $rises] - 2)}]
+                    set stop [expr {max(1.2 * $stop, [lindex $rises 1] + ($last - 0.5) * $period * $length_margin)}]
+                } else {
+                    set stop [expr {2 * $stop}]
+                }
+                lset pass 6 $stop
+                incr paths::reruns
+                set wave [lindex [paths::round [list $session] [list [list $pass]]] 0 0]
+            }
+            lappend checked $wave
+        }
+        lappend result $checked
+    }
+    return $result
 }
 
 proc paths::frequency {wave} {
@@ -198,30 +248,42 @@ proc paths::frequency {wave} {
     return [expr {double($counted_cycles) / ([lindex $rises $last] - [lindex $rises $settle_cycles])}]
 }
 
+# The run's last step ends on its stop, which a longer run does not have,
+# so an edge read from a cut run must lie before that step.
+proc paths::before_stop {wave time} {
+    return [expr {$time < [lindex [dict get $wave time] end-1]}]
+}
+
 # Sessions on one netlist and one seed hold the same ring, so with shared
 # probes the first session's probes serve every ratio.
 proc paths::search {sessions ratios targets {shared 0}} {
     if {$shared} {
-        set probes [lindex [paths::round [lrange $sessions 0 0] [list [list \
+        set probes [lindex [paths::frequency_round [lrange $sessions 0 0] [list [list \
             [paths::frequency_pass [lindex $ratios 0] probe_bottom 0 512 250e6] \
             [paths::frequency_pass [lindex $ratios 0] probe_top 31 512 1.1e9]]]] 0]
         set waves [lmap ratio $ratios {set probes}]
     } else {
-        set waves [paths::round $sessions [lmap ratio $ratios {
+        set waves [paths::frequency_round $sessions [lmap ratio $ratios {
             list [paths::frequency_pass $ratio probe_bottom 0 512 250e6] [paths::frequency_pass $ratio probe_top 31 512 1.1e9]}]]
     }
     set bands {}
+    set lines {}
     foreach target $targets pair $waves {
         lassign [lmap wave $pair {expr {1.0 / [paths::frequency $wave]}}] bottom top
         set share [expr {(1.0 / $target - $bottom) / ($top - $bottom)}]
         lappend bands [expr {min(31, max(0, round(31 * $share)))}]
+        lappend lines [list $bottom $top]
     }
 
     # A target outside the band's ends moves the band by one.
     set done [lmap target $targets {list}]
     for {set attempt 0} {$attempt < 4} {incr attempt} {
-        set waves [paths::round $sessions [lmap ratio $ratios target $targets band $bands {
-            list [paths::frequency_pass $ratio band${band}_low $band 0 $target] [paths::frequency_pass $ratio band${band}_high $band 1023 $target]}]]
+        # a band's ends lie about 9% either side of its mid-code frequency
+        set waves [paths::frequency_round $sessions [lmap ratio $ratios target $targets band $bands line $lines {
+            lassign $line bottom top
+            set middle [expr {1.0 / ($bottom + ($top - $bottom) * $band / 31.0)}]
+            list [paths::frequency_pass $ratio band${band}_low $band 0 $target [expr {0.9 * $middle}]] \
+                [paths::frequency_pass $ratio band${band}_high $band 1023 $target [expr {1.08 * $middle}]]}]]
         set moved 0
         set next {}
         set done {}
@@ -321,10 +383,94 @@ proc paths::sources {ring x period {window 0}} {
     return $sources
 }
 
-# A pass of one ratio's setting {ratio band fine period stop}.
-proc paths::pass {setting name dtc sources} {
-    lassign $setting ratio band fine period stop
+# A pass of one ratio's setting {ratio band fine period stop}.  With cut
+# runs a stop of its own takes the place of the setting's.
+proc paths::pass {setting name dtc sources {stop {}}} {
+    lassign $setting ratio band fine period setting_stop
+    if {$stop eq {} || !$paths::run_to_edges} { set stop $setting_stop }
     return [list ${name}_$ratio $band $fine $dtc $sources $period $stop]
+}
+
+# ------------------------------------------------------------------ cut runs
+# With runs cut at their last edge, the free ring stops half a cycle after
+# its marked rise.  Later passes stop a fixed tail after the marked rise or
+# the reference, whichever is later, and once the DTC's delay at the reset
+# code and the tap's delay are known, a tail after the later detector input.
+proc paths::free_stop {period} {
+    variable marked
+    return [expr {($marked + 0.5) * $period + 0.5e-9}]
+}
+
+proc paths::edge_stop {ring x} {
+    variable edge_tail
+    return [expr {max([dict get $ring ck_rise], [dict get $ring f_fall] + $x) + $edge_tail}]
+}
+
+proc paths::decision_stop {ring result x} {
+    variable decision_tail
+    set fall [dict get $ring f_fall]
+    set later [expr {max([dict get $ring ck_rise], $fall + [dict get $result edge_delay],
+        $fall + $x + [dict get [dict get $result delays] $paths::reset_code])}]
+    return [expr {$later + $decision_tail}]
+}
+
+# Checks of a cut run: each gives the figures of a long run or fails.
+proc paths::ring_check {wave} {
+    set ring [paths::ring_edges $wave]
+    if {![paths::before_stop $wave [dict get $ring ck_rise]]} { error "the marked rise is in the run's last step" }
+    return $ring
+}
+
+proc paths::reading_check {wave} {
+    set reading [paths::reading $wave]
+    foreach edge {ck_rise refd edged} {
+        if {![paths::before_stop $wave [dict get $reading $edge]]} { error "$edge is in the run's last step" }
+    }
+    return $reading
+}
+
+# The decision is BB's level at the end, so BB must have settled at a rail
+# well before it.
+proc paths::decision_check {wave} {
+    variable decision_tail
+    set reading [paths::reading_check $wave]
+    set vdd [spice::vdd]
+    set times [dict get $wave time]
+    set levels [dict get $wave v(bb)]
+    set end [lindex $times end]
+    if {$end < max([dict get $reading refd], [dict get $reading edged]) + 0.75 * $decision_tail} {
+        error "the run ends [format %.0f [expr {($end - [dict get $reading edged]) * 1e12}]] ps after EDGED"
+    }
+    set level [lindex $levels end]
+    if {$level > 0.1 * $vdd && $level < 0.9 * $vdd} { error "BB ends at [format %.2f $level] V" }
+    foreach direction {rise fall} {
+        foreach time [measure::crossings $times $levels [expr {$vdd / 2}] $direction] {
+            if {$time > $end - 0.5 * $decision_tail} { error "BB moves [format %.0f [expr {($end - $time) * 1e12}]] ps before the end" }
+        }
+    }
+    return $reading
+}
+
+# Runs a round of passes, and with cut runs makes a pass again, longer, when
+# its check fails.
+proc paths::checked_round {sessions lists check} {
+    set waves [paths::round $sessions $lists]
+    if {!$paths::run_to_edges} { return $waves }
+    set result {}
+    foreach session $sessions passes $lists pair $waves {
+        set checked {}
+        foreach pass $passes wave $pair {
+            for {set attempt 0} {[catch {$check $wave} message]} {incr attempt} {
+                if {$attempt == 2} { error "[lindex $pass 0]: $message" }
+                lset pass 6 [expr {[lindex $pass 6] + 2 * [lindex $pass 5] + 1e-9}]
+                incr paths::reruns
+                set wave [lindex [paths::round [list $session] [list [list $pass]]] 0 0]
+            }
+            lappend checked $wave
+        }
+        lappend result $checked
+    }
+    return $result
 }
 
 # ------------------------------------------------------------------ measurement
@@ -366,7 +512,9 @@ proc paths::measure {folder ratios {presets {}}} {
     foreach ratio $ratios code $presets {
         lassign $code band fine
         set period [expr {$reference_period / $ratio}]
-        lappend settings [list $ratio $band $fine $period [expr {($marked + 1) * $period + 1.5e-9}]]
+        set stop [expr {($marked + 1) * $period + 1.5e-9}]
+        if {$paths::run_to_edges} { set stop [paths::free_stop $period] }
+        lappend settings [list $ratio $band $fine $period $stop]
         # the chosen band's ends, from the search's last round
         if {$searched} {
             lappend band_ends [lmap end {low high} {
@@ -378,8 +526,8 @@ proc paths::measure {folder ratios {presets {}}} {
 
     # free ring
     set paths::keep_nodes $paths::nodesets
-    set rings [lmap waves [paths::round $sessions [lmap setting $settings {
-        list [paths::pass $setting free $reset_code [paths::quiet]]}]] {paths::ring_edges [lindex $waves 0]}]
+    set rings [lmap waves [paths::checked_round $sessions [lmap setting $settings {
+        list [paths::pass $setting free $reset_code [paths::quiet]]}] paths::ring_check] {paths::ring_edges [lindex $waves 0]}]
     set paths::keep_nodes 0
 
     # Every later pass starts from the free ring's operating point, with the
@@ -400,14 +548,15 @@ proc paths::measure {folder ratios {presets {}}} {
     set lists {}
     foreach setting $settings ring $rings {
         set period [lindex $setting 3]
-        set passes [list [paths::pass $setting late $reset_code [paths::sources $ring [expr {0.05 * $period}] $period 1]]]
+        set x [expr {0.05 * $period}]
+        set passes [list [paths::pass $setting late $reset_code [paths::sources $ring $x $period 1] [paths::edge_stop $ring $x]]]
         foreach code $others {
-            lappend passes [paths::pass $setting code$code $code [paths::sources $ring 0 $period]]
+            lappend passes [paths::pass $setting code$code $code [paths::sources $ring 0 $period] [paths::edge_stop $ring 0]]
         }
         lappend lists $passes
     }
     set results {}
-    foreach setting $settings ring $rings ends $band_ends waves [paths::round $sessions $lists] {
+    foreach setting $settings ring $rings ends $band_ends waves [paths::checked_round $sessions $lists paths::reading_check] {
         lassign $setting ratio band fine period
         set readings [lmap wave $waves {paths::reading $wave}]
         lassign $readings late
@@ -425,16 +574,17 @@ proc paths::measure {folder ratios {presets {}}} {
     # injected edge at the natural one
     set lists [lmap setting $settings ring $rings result $results {
         set x [expr {[dict get $result ring_delay] - [dict get $result late_delay]}]
-        list [paths::pass $setting inject $reset_code [paths::sources $ring $x [lindex $setting 3] 1]]
+        list [paths::pass $setting inject $reset_code [paths::sources $ring $x [lindex $setting 3] 1] \
+            [paths::decision_stop $ring $result $x]]
     }]
-    set results [lmap result $results waves [paths::round $sessions $lists] {
+    set results [lmap result $results waves [paths::checked_round $sessions $lists paths::reading_check] {
         set reading [paths::reading [lindex $waves 0]]
         dict set result injected_delay [expr {[dict get $reading ck_rise] - [dict get $reading ref]}]
         dict set result inject_reading $reading
     }]
 
     # detector balance
-    if {$paths::balance_search eq "step"} {
+    if {$paths::balance_search in {step grid}} {
         set brackets [paths::step_balance $sessions $settings $rings $results]
     } else {
         set brackets [paths::bracket_balance $sessions $settings $rings $results]
@@ -519,24 +669,31 @@ proc paths::bracket_balance {sessions settings rings results} {
 # Steps of one bracket width from the estimate until the decision turns,
 # then bisection to the same final width as the bracket search.  One pass
 # a round and ratio, so the usual case takes four passes against five.
+# The grid search steps by the final width instead, twice, and then by
+# twice the last step.  Its places lie on the grid of final widths from the
+# estimate, as every place of the step search does, so both end on the same
+# bracket, and a balance within two widths of the estimate takes two or
+# three passes.
 proc paths::step_balance {sessions settings rings results} {
     variable bisections
     variable reset_code
     variable bracket_width
     variable balance_steps
     set final [expr {2 * $bracket_width / (1 << $bisections)}]
-    set states [lmap result $results {dict create next [dict get $result estimate] low {} high {} steps 0}]
+    set first [expr {$paths::balance_search eq "grid" ? $final : $bracket_width}]
+    set states [lmap result $results {dict create next [dict get $result estimate] low {} high {} steps 0 step $first}]
     for {set round 0} {1} {incr round} {
         set active {}
         set lists {}
-        foreach session $sessions setting $settings ring $rings state $states {
-            if {[dict get $state next] eq {}} continue
+        foreach session $sessions setting $settings ring $rings result $results state $states {
+            set x [dict get $state next]
+            if {$x eq {}} continue
             lappend active $session
             lappend lists [list [paths::pass $setting balance$round $reset_code \
-                [paths::sources $ring [dict get $state next] [lindex $setting 3]]]]
+                [paths::sources $ring $x [lindex $setting 3]] [paths::decision_stop $ring $result $x]]]
         }
         if {$active eq {}} break
-        set waves [paths::round $active $lists]
+        set waves [paths::checked_round $active $lists paths::decision_check]
 
         set index 0
         set updated {}
@@ -562,7 +719,11 @@ proc paths::step_balance {sessions settings rings results} {
                 if {[dict get $state steps] > $balance_steps} {
                     error [format "the detector decides alike over %d steps at N = %d" $balance_steps [lindex $setting 0]]
                 }
-                dict set state next [expr {$high ne {} ? $x - $bracket_width : $x + $bracket_width}]
+                set step [dict get $state step]
+                dict set state next [expr {$high ne {} ? $x - $step : $x + $step}]
+                if {$paths::balance_search eq "grid" && [dict get $state steps] >= 2} {
+                    dict set state step [expr {2 * $step}]
+                }
             }
             lappend updated $state
         }
