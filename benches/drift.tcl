@@ -10,10 +10,13 @@ source [file join $here lib paths.tcl]
 
 # KLU and the skipped plain Newton start give the same edges at less CPU
 # time.  After the free rings every held-trim pass starts Newton from their
-# operating point, and the balance is searched in steps from its estimate.
+# operating point, every pass stops soon after the last edge read from it,
+# and the balance is searched on the grid of its final bracket from its
+# estimate.
 set paths::options        "method=trap klu noopiter"
 set paths::nodesets       1
-set paths::balance_search step
+set paths::balance_search grid
+set paths::run_to_edges   1
 
 namespace eval drift {
     variable folder       [spice::dir]
@@ -427,4 +430,5 @@ foreach temperature $drift::temperatures {
 spice::close_session $drift::session
 spice::figure held_trim_offset_max_ps [expr {$offset_max * 1e12}] %.1f
 spice::figure held_trim_target_misses $misses %d
+spice::figure runs_redone $paths::reruns %d
 spice::cost
