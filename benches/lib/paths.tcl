@@ -18,6 +18,7 @@ namespace eval paths {
     variable shared_probes    0
     variable balance_search   bracket
     variable balance_steps    6
+    variable grid_steps       {2 2 2 4 8 16}
     variable nodesets         0
     variable keep_nodes       0
     variable run_to_edges     0
@@ -669,19 +670,18 @@ proc paths::bracket_balance {sessions settings rings results} {
 # Steps of one bracket width from the estimate until the decision turns,
 # then bisection to the same final width as the bracket search.  One pass
 # a round and ratio, so the usual case takes four passes against five.
-# The grid search steps by the final width instead, twice, and then by
-# twice the last step.  Its places lie on the grid of final widths from the
-# estimate, as every place of the step search does, so both end on the same
-# bracket, and a balance within two widths of the estimate takes two or
-# three passes.
+# The grid search takes its steps from grid_steps, in final widths, so its
+# places lie on the grid of final widths from the estimate, as every place
+# of the step search does, and both end on the same bracket.  A balance
+# within two final widths of the estimate then takes three passes.
 proc paths::step_balance {sessions settings rings results} {
     variable bisections
     variable reset_code
     variable bracket_width
     variable balance_steps
+    variable grid_steps
     set final [expr {2 * $bracket_width / (1 << $bisections)}]
-    set first [expr {$paths::balance_search eq "grid" ? $final : $bracket_width}]
-    set states [lmap result $results {dict create next [dict get $result estimate] low {} high {} steps 0 step $first}]
+    set states [lmap result $results {dict create next [dict get $result estimate] low {} high {} steps 0}]
     for {set round 0} {1} {incr round} {
         set active {}
         set lists {}
@@ -716,14 +716,13 @@ proc paths::step_balance {sessions settings rings results} {
                 dict set state next [expr {$width <= 1.001 * $final ? {} : ([lindex $low 0] + [lindex $high 0]) / 2}]
             } else {
                 dict incr state steps
-                if {[dict get $state steps] > $balance_steps} {
-                    error [format "the detector decides alike over %d steps at N = %d" $balance_steps [lindex $setting 0]]
+                set steps [dict get $state steps]
+                if {$steps > $balance_steps || ($paths::balance_search eq "grid" && $steps > [llength $grid_steps])} {
+                    error [format "the detector decides alike over %d steps at N = %d" [expr {$steps - 1}] [lindex $setting 0]]
                 }
-                set step [dict get $state step]
+                set step $bracket_width
+                if {$paths::balance_search eq "grid"} { set step [expr {[lindex $grid_steps $steps-1] * $final}] }
                 dict set state next [expr {$high ne {} ? $x - $step : $x + $step}]
-                if {$paths::balance_search eq "grid" && [dict get $state steps] >= 2} {
-                    dict set state step [expr {2 * $step}]
-                }
             }
             lappend updated $state
         }
