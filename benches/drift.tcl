@@ -11,11 +11,10 @@ source [file join $here lib paths.tcl]
 # KLU and the skipped plain Newton start give the same edges at less CPU
 # time.  After the free rings every held-trim pass starts Newton from their
 # operating point, every pass stops soon after the last edge read from it,
-# and the balance is searched on the grid of its final bracket from its
-# estimate.
+# and the balance is searched in steps from its estimate.
 set paths::options        "method=trap klu noopiter"
 set paths::nodesets       1
-set paths::balance_search grid
+set paths::balance_search step
 set paths::run_to_edges   1
 
 namespace eval drift {

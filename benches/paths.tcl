@@ -12,12 +12,12 @@ source [file join $here lib paths.tcl]
 # them.  KLU and the skipped plain Newton start give the same edges at less
 # CPU time, and after the free rings every pass starts Newton from their
 # operating point.  Every run stops soon after the last edge read from it,
-# the balance is searched on the grid of its final bracket from its
-# estimate, and a band end's frequency is counted over three cycles.
+# the balance is searched in steps from its estimate, and a band end's
+# frequency is counted over three cycles.
 set paths::options        "method=trap klu noopiter"
 set paths::shared_probes  1
 set paths::nodesets       1
-set paths::balance_search grid
+set paths::balance_search step
 set paths::counted_cycles 3
 set paths::run_to_edges   1
 

@@ -18,7 +18,6 @@ namespace eval paths {
     variable shared_probes    0
     variable balance_search   bracket
     variable balance_steps    6
-    variable grid_steps       {2 2 2 4 8 16}
     variable nodesets         0
     variable keep_nodes       0
     variable run_to_edges     0
@@ -585,7 +584,7 @@ proc paths::measure {folder ratios {presets {}}} {
     }]
 
     # detector balance
-    if {$paths::balance_search in {step grid}} {
+    if {$paths::balance_search eq "step"} {
         set brackets [paths::step_balance $sessions $settings $rings $results]
     } else {
         set brackets [paths::bracket_balance $sessions $settings $rings $results]
@@ -670,16 +669,11 @@ proc paths::bracket_balance {sessions settings rings results} {
 # Steps of one bracket width from the estimate until the decision turns,
 # then bisection to the same final width as the bracket search.  One pass
 # a round and ratio, so the usual case takes four passes against five.
-# The grid search takes its steps from grid_steps, in final widths, so its
-# places lie on the grid of final widths from the estimate, as every place
-# of the step search does, and both end on the same bracket.  A balance
-# within two final widths of the estimate then takes three passes.
 proc paths::step_balance {sessions settings rings results} {
     variable bisections
     variable reset_code
     variable bracket_width
     variable balance_steps
-    variable grid_steps
     set final [expr {2 * $bracket_width / (1 << $bisections)}]
     set states [lmap result $results {dict create next [dict get $result estimate] low {} high {} steps 0}]
     for {set round 0} {1} {incr round} {
@@ -716,13 +710,10 @@ proc paths::step_balance {sessions settings rings results} {
                 dict set state next [expr {$width <= 1.001 * $final ? {} : ([lindex $low 0] + [lindex $high 0]) / 2}]
             } else {
                 dict incr state steps
-                set steps [dict get $state steps]
-                if {$steps > $balance_steps || ($paths::balance_search eq "grid" && $steps > [llength $grid_steps])} {
-                    error [format "the detector decides alike over %d steps at N = %d" [expr {$steps - 1}] [lindex $setting 0]]
+                if {[dict get $state steps] > $balance_steps} {
+                    error [format "the detector decides alike over %d steps at N = %d" $balance_steps [lindex $setting 0]]
                 }
-                set step $bracket_width
-                if {$paths::balance_search eq "grid"} { set step [expr {[lindex $grid_steps $steps-1] * $final}] }
-                dict set state next [expr {$high ne {} ? $x - $step : $x + $step}]
+                dict set state next [expr {$high ne {} ? $x - $bracket_width : $x + $bracket_width}]
             }
             lappend updated $state
         }
