@@ -23,7 +23,8 @@ namespace eval paths {
     variable run_to_edges     0
     variable length_margin    1.15
     variable edge_tail        1.0e-9
-    variable decision_tail    0.8e-9
+    variable decision_tail    1.2e-9
+    variable decision_quiet   0.8e-9
     variable reruns           0
 }
 
@@ -430,9 +431,11 @@ proc paths::reading_check {wave} {
 }
 
 # The decision is BB's level at the end, so BB must have settled at a rail
-# well before it.
+# well before it.  Near the balance BB can fall and rise again half a
+# nanosecond later (tt sample 6, N = 16), so the last 0.8 ns must be quiet.
 proc paths::decision_check {wave} {
     variable decision_tail
+    variable decision_quiet
     set reading [paths::reading_check $wave]
     set vdd [spice::vdd]
     set times [dict get $wave time]
@@ -445,7 +448,7 @@ proc paths::decision_check {wave} {
     if {$level > 0.1 * $vdd && $level < 0.9 * $vdd} { error "BB ends at [format %.2f $level] V" }
     foreach direction {rise fall} {
         foreach time [measure::crossings $times $levels [expr {$vdd / 2}] $direction] {
-            if {$time > $end - 0.5 * $decision_tail} { error "BB moves [format %.0f [expr {($end - $time) * 1e12}]] ps before the end" }
+            if {$time > $end - $decision_quiet} { error "BB moves [format %.0f [expr {($end - $time) * 1e12}]] ps before the end" }
         }
     }
     return $reading
