@@ -250,23 +250,27 @@ proc search_pass {ratio code running stop name} {
     global reference_period
     set reference [pwl 0 {}]
     if {$running} { set reference [reference_source [regular_rises 2e-9 $stop]] }
-    return [list $name $ratio $code $reference [pwl 0 {}] [expr {$reference_period / $ratio}] $stop {v(CK)}]
+    return [list $name $ratio $code $reference [pwl 0 {}] [expr {$reference_period / $ratio}] $stop \
+        {v(CK) v(F) v(CKDIV)}]
 }
 
 # A request is {ratio code running}.  With the reference low the frequency
-# comes from 6 cycles after 3; with it running, from N / 4 spans of N cycles
-# after 4, so each span is one reference period near the target.
+# comes from 3 cycles after 3, which is enough to choose a band; with it
+# running, from N / 4 spans of N cycles after 4, so each span is one
+# reference period near the target.
 set frequency_memo [dict create]
+set alignment_memo [dict create]
 
 proc rises_needed {ratio running} {
-    return [expr {$running ? 6 + $ratio + $ratio / 4 : 10}]
+    return [expr {$running ? 5 + $ratio + $ratio / 4 : 7}]
 }
 
-# Each request's expected frequency, one value for all of them or one per
-# request, sets its run length, 10% past the last rise needed, and its ratio
-# sets the time step.  A run that falls short is made again twice as long.
+# Each request's slowest expected frequency, one value for all of them or
+# one per request, sets its run length, 2% past the rises needed, and its
+# ratio sets the time step.  A run that falls short is made again twice as
+# long.
 proc frequencies {requests expected} {
-    global frequency_memo
+    global frequency_memo alignment_memo
     if {[llength $expected] == 1} { set expected [lrepeat [llength $requests] $expected] }
     set todo [dict create]
     foreach request $requests guess $expected {
@@ -276,7 +280,7 @@ proc frequencies {requests expected} {
         set passes {}
         dict for {request guess} $todo {
             lassign $request ratio code running
-            set stop [expr {(1.1 * ([rises_needed $ratio $running] + 1) / $guess + 0.5e-9) * (1 << $attempt)}]
+            set stop [expr {(1.02 * [rises_needed $ratio $running] / $guess + 0.5e-9) * (1 << $attempt)}]
             set name [format "n%d_b%d_f%d_%s" $ratio {*}$code [expr {$running ? "running" : "low"}]]
             lappend passes [search_pass $ratio $code $running $stop $name]
         }
@@ -295,9 +299,13 @@ proc frequencies {requests expected} {
                 }
                 set period [expr {[tcl::mathop::+ {*}$spans] / [llength $spans] / $ratio}]
             } else {
-                set period [expr {([lindex $rises 9] - [lindex $rises 3]) / 6.0}]
+                set period [expr {([lindex $rises 6] - [lindex $rises 3]) / 3.0}]
             }
             dict set frequency_memo $request [expr {1.0 / $period}]
+            if {$running} {
+                set time [alignment $ratio $wave]
+                if {$time ne {}} { dict set alignment_memo [list $ratio $code] $time }
+            }
         }
         set todo $retry
     }
@@ -313,15 +321,18 @@ proc frequencies {requests expected} {
 # target, or from the nearest two.  A prediction within one code of the
 # nearest code so far ends the search at that code without a run to confirm
 # it.  Returns {band fine step} for each ratio, the step being the local
-# frequency change for one code.
+# frequency change for one code.  Band 10 runs at 210 to 500 MHz over the
+# corners and band 22 at 1.56 to 1.76 times that, and a run at a band's
+# first code is sized for a ring 10% slow, at a predicted code for one 2%
+# slow.
 proc search {ratios targets {bands {}}} {
     if {$bands eq {}} {
         set low {}
-        set guess 220e6
+        set guess 200e6
         foreach band {10 22} {
             set frequency [frequencies [list [list 16 [list $band 512] 0]] $guess]
             lappend low [list $band [expr {1.0 / $frequency}]]
-            set guess [expr {1.5 * $frequency}]
+            set guess [expr {1.4 * $frequency}]
         }
         lassign $low first second
         lassign $first band_a period_a
@@ -337,10 +348,10 @@ proc search {ratios targets {bands {}}} {
     for {set step 0} {$step < 8} {incr step} {
         set batch {}
         set expected {}
-        foreach ratio $ratios band $bands guess $guesses target $targets {
+        foreach ratio $ratios band $bands guess $guesses target $targets known $points {
             if {$guess ne {}} {
                 lappend batch [list $ratio [list $band $guess] 1]
-                lappend expected $target
+                lappend expected [expr {([dict size $known] == 0 ? 0.9 : 0.98) * $target}]
             }
         }
         if {[llength $batch] == 0} break
@@ -471,7 +482,11 @@ proc percent {width ratio} {
 # Every case deck repeats its alignment run up to the first window: the
 # reference is low and injection enabled from the start, and neither acts
 # before the divider's first mark.  The first reference rise is put on F's
-# fall before the first marked edge.
+# fall before the first marked edge.  A code that the search ran with the
+# reference running takes that F fall from its search run instead, where
+# the reference's edges before the mark move it by a few picoseconds (4 ps
+# at tt).  At tt, ss_hot and ff_cold that first reference lies past the
+# early side of the capture range, where CK's rise no longer follows it.
 proc align_pass {ratio code stop name} {
     global reference_period
     return [list $name $ratio $code [pwl 0 {}] [pwl 1 {}] [expr {$reference_period / $ratio}] $stop \
@@ -491,8 +506,11 @@ proc alignment {ratio wave} {
 # The divider's first count after RESTART can take longer than N cycles, so
 # a run that ends before it is made one reference period longer.
 proc alignments {requests} {
-    global reference_period restart_time
+    global reference_period restart_time alignment_memo
     set found [dict create]
+    foreach request $requests {
+        if {[dict exists $alignment_memo $request]} { dict set found $request [dict get $alignment_memo $request] }
+    }
     for {set extra 0} {$extra < 3 && [dict size $found] < [llength $requests]} {incr extra} {
         set passes {}
         set missing {}
