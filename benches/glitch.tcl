@@ -33,21 +33,18 @@ foreach ratio $ratios {
     add_deck steady_$ratio steady $ratio tuned $windows $inject [list [lindex $phases 0] $held_windows]
 
     # Injection disabled at each phase and enabled at the same phase one
-    # period later, the ring running 0.5% fast.  Two injected windows come
-    # before every group of four phases, and the deck ends with the reference
-    # held low from a phase in its low half.
-    set windows {{capture 0} {steady 0}}
+    # period later, the ring running 0.5% fast.  The capture window comes
+    # before the first phase and one injected window after the last, and the
+    # deck ends with the reference held low from a phase in its low half.
+    set windows {{capture 0}}
     set inject 1
-    foreach part {0 1} {
-        if {$part > 0} { lappend windows {relock 0} {steady 0} }
-        foreach phase [lrange $phases [expr {4 * $part}] [expr {4 * $part + 3}]] {
-            set on [llength $windows]
-            lappend windows {on 0} {off 0}
-            lappend inject [list $on [expr {$phase * $reference_period}] 0]
-            lappend inject [list [expr {$on + 1}] [expr {$phase * $reference_period}] 1]
-        }
+    foreach phase $phases {
+        set on [llength $windows]
+        lappend windows {on 0} {off 0}
+        lappend inject [list $on [expr {$phase * $reference_period}] 0]
+        lappend inject [list [expr {$on + 1}] [expr {$phase * $reference_period}] 1]
     }
-    lappend windows {relock 0} {steady 0}
+    lappend windows {relock 0}
     add_deck enable_$ratio enable $ratio fast $windows $inject [list [lindex $phases end] $held_windows]
 }
 set results [run_cases]
