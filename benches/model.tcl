@@ -58,7 +58,8 @@ puts stderr "model fitted: $parameters ([elapsed] s)"
 # The cold starts are the longest runs and go first.  Port steps are a
 # frequency measurement and take the coarser step.  The free run and the
 # kick runs take the ring alone, and the DTC and detector nodes, which
-# stand still, take their levels from the free pass of the whole deck.
+# stand still, take their levels from the free pass of the whole deck,
+# whose initial solution gives every run its nodesets.
 set kick_times [jitter::kick_times $period]
 set stop       [jitter::kick_stop $period]
 set sources    {refsource selsource selbsource divsource}
@@ -71,13 +72,14 @@ set moving {}
 foreach node $jitter::held {
     if {$node ni $jitter::idle} { lappend moving $node }
 }
-lappend decks [jitter::run_deck $folder free $code $period $stop "" [concat $moving $sources]]
+set point [dict get $prepared point]
+lappend decks [jitter::run_deck $folder free $code $period $stop "" [concat $moving $sources] {} $point]
 foreach node $jitter::ring_nodes {
     lappend decks [jitter::run_deck $folder kick_$node $code $period $stop \
-        [jitter::kick_source $node $kick_times] $jitter::ring_nodes]
+        [jitter::kick_source $node $kick_times] $jitter::ring_nodes {} $point]
 }
 lappend decks [jitter::run_deck $folder steps $code $period [jitter::step_stop $period] \
-    [jitter::step_source $period] {CK IB VN VP} $jitter::frequency_steps]
+    [jitter::step_source $period] {CK IB VN VP} $jitter::frequency_steps $point]
 set logs [coldstart::batch $decks]
 set start_logs [dict create]
 foreach ratio [lreverse $coldstart::ratios] log [lrange $logs 0 [llength $coldstart::ratios]-1] {

@@ -71,12 +71,15 @@ proc coldstart::wave {folder name ratio} {
 
 # Band and fine code of N f_ref for each ratio, the ends of those bands, and
 # the ring at fine code 512 in enough bands for the band law, all on the
-# DCO with the loads of the analog top.  One session a ratio.  The DTCs stay
-# in, although they stand still: without them these coarse runs put the
-# band law 0.01% off, and the cold start at N = 8 then relocked 16% later
-# (tt).  With kept set, that ratio's session stays open in the result and
-# its code is not run here, because its free pass runs the same code on
-# the same deck.
+# DCO with the loads of the analog top.  The DTCs stay in, although they
+# stand still: without them these coarse runs put the band law 0.01% off,
+# and the cold start at N = 8 then relocked 16% later (tt).  The bottom and
+# top probes serve every ratio and run in a session of their own, whose
+# first initial solution gives the nodesets of the session for the rest.
+# From those, Newton finds each operating point in tens of iterations
+# against hundreds in gmin stepping.  With kept set, that session stays
+# open in the result and the kept ratio's code is not run here, because its
+# free pass runs the same code on the same deck.
 proc coldstart::transistor_ring {folder {kept {}}} {
     variable ratios
     variable reference_period
@@ -86,26 +89,31 @@ proc coldstart::transistor_ring {folder {kept {}}} {
     set options [dict create ref "PWL(0 0 1 0)" sel "PWL(0 0 1 0)" selb "PWL(0 0 1 0)" \
         ckdiv "PWL(0 0 1 0)" band 0 fine 0 dtc 64 probes [file join $folder probes.spice]]
     jitter::probe_cells $folder
-    set sessions [lmap ratio $ratios {
-        spice::open_session $folder ring_$ratio [jitter::netlist "ring at N = $ratio" $options]\n.end\n]
-    }]
     set targets [lmap ratio $ratios {expr {$ratio / $reference_period}}]
-    set codes [paths::search $sessions $ratios $targets]
-
-    # band ends from the search's last round, mid-code ends of the range
     set first [lindex $ratios 0]
-    set bottom [coldstart::rate [coldstart::wave $folder probe_bottom $first]]
-    set top [coldstart::rate [coldstart::wave $folder probe_top $first]]
+
+    # bottom and top probes
+    set session [spice::open_session $folder probe [jitter::netlist "ring probes" $options]\n.end\n]
+    lassign [jitter::round $session [list [paths::frequency_pass $first probe_bottom 0 512 250e6] \
+        [paths::frequency_pass $first probe_top 31 512 1.1e9]]] waves solutions
+    spice::close_session $session
+    lassign [lmap wave $waves {coldstart::rate $wave}] bottom top
+    if {[llength $solutions] == 0} { error "the probe session printed no initial solution" }
+    dict set options nodesets [jitter::nodesets [lindex $solutions 0]]
+    set session [spice::open_session $folder ring [jitter::netlist "ring" $options]\n.end\n]
+
+    # codes and band ends
     set result [dict create codes [dict create] ends [dict create] centres [dict create 0 $bottom 31 $top]]
-    foreach ratio $ratios code $codes {
-        lassign $code band fine
-        dict set result codes $ratio $code
-        dict set result ends $band [list [coldstart::rate [coldstart::wave $folder band${band}_low $ratio]] \
-            [coldstart::rate [coldstart::wave $folder band${band}_high $ratio]]]
+    set codes {}
+    foreach ratio $ratios found [jitter::search $session $ratios $targets $bottom $top] {
+        lassign $found band fine low high
+        lappend codes [list $band $fine]
+        dict set result codes $ratio [list $band $fine]
+        dict set result ends $band [list $low $high]
     }
 
-    # Fine code 512 in the ratios' bands and in probe bands up to the table's
-    # size, and each ratio's own code, split over the sessions.
+    # Fine code 512 in the ratios' bands and in probe bands up to the
+    # table's size, and each ratio's own code.
     set wanted [lsort -integer -unique [lmap code $codes {lindex $code 0}]]
     foreach band $probe_bands {
         if {[llength [lsort -unique [concat 0 31 $wanted]]] >= $table_size} break
@@ -114,41 +122,25 @@ proc coldstart::transistor_ring {folder {kept {}}} {
     set passes {}
     foreach band $wanted {
         set guess [expr {1.0 / (1.0 / $bottom + $band / 31.0 * (1.0 / $top - 1.0 / $bottom))}]
-        lappend passes [list centre$band $band 512 $guess]
+        lappend passes [jitter::frequency_pass $first centre$band $band 512 $guess]
     }
     foreach ratio $ratios code $codes target $targets {
         if {$ratio == $kept} continue
         lassign $code band fine
-        lappend passes [list code$ratio $band $fine $target]
+        lappend passes [jitter::frequency_pass $ratio code $band $fine $target]
     }
-    set lists [lmap ratio $ratios {list}]
-    set index 0
-    foreach pass $passes {
-        lassign $pass name band fine guess
-        set slot [expr {$index % [llength $ratios]}]
-        set ratio [lindex $ratios $slot]
-        lset lists $slot [concat [lindex $lists $slot] [list [paths::frequency_pass $ratio $name $band $fine $guess]]]
-        incr index
-    }
-    set waves [paths::round $sessions $lists]
-    foreach session $sessions ratio $ratios {
-        if {$ratio == $kept} {
-            dict set result session $session
-        } else {
-            spice::close_session $session
-        }
-    }
-    set index 0
-    foreach pass $passes {
-        set slot [expr {$index % [llength $ratios]}]
-        set wave [lindex $waves $slot [expr {$index / [llength $ratios]}]]
-        lassign $pass name band fine
+    foreach pass $passes wave [lindex [jitter::round $session $passes] 0] {
+        lassign $pass name band
         if {[string match centre* $name]} {
             dict set result centres $band [coldstart::rate $wave]
         } else {
-            dict set result measured [string range $name 4 end] [coldstart::rate $wave]
+            dict set result measured [lindex [split $name _] end] [coldstart::rate $wave]
         }
-        incr index
+    }
+    if {$kept ne {}} {
+        dict set result session $session
+    } else {
+        spice::close_session $session
     }
     return $result
 }

@@ -18,6 +18,12 @@ namespace eval jitter {
     # largest miss of N f_ref that the budget takes
     variable reach            0.01
 
+    # A search pass runs nine of its expected cycles, which holds the rises
+    # it measures for a ring up to 25% slower.  A transient does not depend
+    # on its stop time, so a pass that falls short runs again twice as long
+    # and gives the same rises.
+    variable search_cycles    9.0
+
     # A 1 fC kick moves the ring's edges by 2 ps at most, far above the
     # solver's own scatter between two runs and small enough to stay linear.
     # Twenty kicks is the least the budget takes.  They come 21/20 of a
@@ -216,10 +222,17 @@ proc jitter::netlist {title options} {
             append text [format "%-11s %-11s 0      Vhold_%s 1\n" Hsense_$node sense_$node $node]
         }
         # A held circuit fails the direct Newton solve, and every iteration
-        # allowed there is spent before gmin stepping finds the point.
-        append text ".options sparse itl1=100 gminsteps=20\n"
+        # allowed there is spent before gmin stepping finds the point, so
+        # the solve is skipped.  The spectra are the same to the last digit.
+        append text ".options sparse itl1=100 gminsteps=20 noopiter\n"
     } else {
         append text "\n.ic v(CK)=0\n"
+    }
+    if {[dict exists $options nodesets]} {
+        set nodesets [dict get $options nodesets]
+        for {set index 0} {$index < [llength $nodesets]} {incr index 6} {
+            append text ".nodeset [join [lrange $nodesets $index [expr {$index + 5}]]]\n"
+        }
     }
     append text ".options method=trap\n"
     return $text
@@ -291,9 +304,29 @@ proc jitter::tran {period stop {steps {}}} {
     return [format "tran %.4e %.6e 0 %.4e" [expr {$step / 5}] $stop $step]
 }
 
+# Nodesets from an initial transient solution of the whole deck, for a deck
+# of the same cells or, with ring set, of the ring alone.  Nodes driven by
+# sources and CK, which has its own initial condition, are left out.
+proc jitter::nodesets {point {ring 0}} {
+    variable idle
+    set driven [string tolower [concat vdd refsource selsource selbsource divsource ck \
+        [mdll::names B 5] [spice::fine_ports] [mdll::names D 7]]]
+    if {$ring} {
+        lappend driven refd edged bb {*}[string tolower $idle]
+    }
+    set nodesets {}
+    foreach {node value} $point {
+        if {$node in $driven} continue
+        if {$ring && [regexp {^x(dtc|match|bbpd)\.} $node]} continue
+        lappend nodesets "v($node)=$value"
+    }
+    return $nodesets
+}
+
 # A batch deck of the free ring with a stimulus, writing the listed nodes.
-# Nodes of the DTCs and the detector need the whole deck.
-proc jitter::run_deck {folder name code period stop extra nodes {steps {}}} {
+# Nodes of the DTCs and the detector need the whole deck.  An initial
+# solution of the whole deck at the same code gives the nodesets.
+proc jitter::run_deck {folder name code period stop extra nodes {steps {}} {point {}}} {
     lassign $code band fine
     variable idle
     set whole 0
@@ -302,6 +335,9 @@ proc jitter::run_deck {folder name code period stop extra nodes {steps {}}} {
     }
     set options [dict merge [jitter::quiet] [dict create band $band fine $fine dtc 64 \
         probes [file join $folder probes.spice] extra $extra ring [expr {!$whole}]]]
+    if {$point ne {}} {
+        dict set options nodesets [jitter::nodesets $point [expr {!$whole}]]
+    }
     set text [jitter::netlist "$name, band $band fine $fine" $options]
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
     append text "save [jitter::vectors $nodes]\n"
@@ -367,12 +403,95 @@ proc jitter::step_stop {period} {
     return [expr {($settle + ([llength $port_steps] / 2 + 1) * $step_cycles + 1) * $period}]
 }
 
+# ------------------------------------------------------------------ code search
+# A frequency pass of the paths bench's search, cut after its rises.
+proc jitter::frequency_pass {ratio name band fine expected} {
+    variable search_cycles
+    set pass [paths::frequency_pass $ratio $name $band $fine $expected]
+    lset pass 6 [expr {$search_cycles / $expected}]
+    return $pass
+}
+
+# Runs passes in one session.  Returns their waveforms and the initial
+# transient solution of each pass.
+proc jitter::round {session passes} {
+    set last [expr {$paths::settle_cycles + $paths::counted_cycles}]
+    set commands {}
+    foreach pass $passes { lappend commands {*}[paths::commands $pass] }
+    spice::send $session $commands
+    set solutions [spice::initial_solutions [spice::collect $session]]
+    set waves {}
+    foreach pass $passes {
+        set path [file join [dict get $session folder] [lindex $pass 0].txt]
+        set wave [measure::wave $path]
+        if {[llength [paths::rises $wave v(ck)]] <= $last} {
+            lset pass 6 [expr {2 * [lindex $pass 6]}]
+            spice::send $session [paths::commands $pass]
+            spice::collect $session
+            set wave [measure::wave $path]
+        }
+        lappend waves $wave
+    }
+    return [list $waves $solutions]
+}
+
+# Band and fine code of each target, by the paths bench's rule: the band
+# from the bottom and top rates, moved by one while the target lies outside
+# its ends, and the fine code interpolated between them.  Returns
+# {band fine low high} for each target, the ends being the band's rates at
+# fine codes 0 and 1023.  A band already run for a ratio is not run again.
+proc jitter::search {session ratios targets bottom top} {
+    set bands {}
+    foreach target $targets {
+        set share [expr {(1.0 / $target - 1.0 / $bottom) / (1.0 / $top - 1.0 / $bottom)}]
+        lappend bands [expr {min(31, max(0, round(31 * $share)))}]
+    }
+
+    set ends [dict create]
+    for {set attempt 0} {$attempt < 4} {incr attempt} {
+        set passes {}
+        foreach ratio $ratios target $targets band $bands {
+            if {[dict exists $ends $ratio,$band]} continue
+            lappend passes [jitter::frequency_pass $ratio band${band}_low $band 0 $target] \
+                [jitter::frequency_pass $ratio band${band}_high $band 1023 $target]
+        }
+        set waves [lindex [jitter::round $session $passes] 0]
+        foreach {low high} $waves {pass other} $passes {
+            set ratio [lindex [split [lindex $pass 0] _] end]
+            set band [lindex $pass 1]
+            dict set ends $ratio,$band [list [paths::frequency $low] [paths::frequency $high]]
+        }
+        set moved 0
+        set next {}
+        set done {}
+        foreach ratio $ratios target $targets band $bands {
+            lassign [dict get $ends $ratio,$band] low high
+            lappend done [list $low $high]
+            if {$target < $low && $band > 0} {
+                incr band -1
+                incr moved
+            } elseif {$target > $high && $band < 31} {
+                incr band
+                incr moved
+            }
+            lappend next $band
+        }
+        if {!$moved} break
+        set bands $next
+    }
+    return [lmap target $targets band $bands ends $done {
+        lassign $ends low high
+        list $band [expr {min(1023, max(0, round(1023 * ($target - $low) / ($high - $low))))}] $low $high
+    }]
+}
+
 # ------------------------------------------------------------------ code and edges
 # Band and fine code for N times the reference, then one free pass and one
 # pass whose reference lands 5% of T after the natural edge inside an open
 # window, in one session.  A code already searched on the same deck skips
 # the search, and a session left open on that deck is taken and closed.
-# Returns the code, the period, the free run and the window run.
+# Returns the code, the period, the free run, the window run and the free
+# run's initial solution.
 proc jitter::prepare {folder {code {}} {session {}}} {
     variable ratio
     variable reference_period
@@ -398,7 +517,7 @@ proc jitter::prepare {folder {code {}} {session {}}} {
     lappend commands "wrdata free_$ratio.txt [jitter::vectors $held] v(refsource) v(selsource) v(selbsource) v(divsource) v(ref) v(sel)"
     lappend commands "destroy all"
     spice::send $session $commands
-    spice::collect $session
+    set point [lindex [spice::initial_solutions [spice::collect $session]] 0]
     set free [measure::wave [file join [dict get $session folder] free_$ratio.txt]]
     set rises [paths::rises $free v(ck)]
     set measured [expr {([lindex $rises end] - [lindex $rises 2]) / ([llength $rises] - 3)}]
@@ -412,7 +531,7 @@ proc jitter::prepare {folder {code {}} {session {}}} {
     spice::collect $session
     spice::close_session $session
     set window [measure::wave [file join [dict get $session folder] window_$ratio.txt]]
-    return [dict create band $band fine $fine period $measured free $free window $window]
+    return [dict create band $band fine $fine period $measured free $free window $window point $point]
 }
 
 # ------------------------------------------------------------------ sensitivities
