@@ -32,15 +32,6 @@ set period   [dict get $prepared period]
 set window   [dict get $prepared window]
 puts stderr "code $code, period [format %.2f [expr {$period * 1e12}]] ps ([elapsed] s)"
 
-# The row holds at N f_ref.  A ring that cannot reach it still gets its
-# budget by source, but no rj_ps.
-set target  [expr {$jitter::ratio / $jitter::reference_period}]
-set reached [expr {abs(1.0 / ($period * $target) - 1) <= $jitter::reach}]
-if {!$reached} {
-    puts stderr [format "the ring runs at %.2f MHz at code %s, not %.2f MHz: no rj_ps" \
-        [expr {1e-6 / $period}] $code [expr {$target * 1e-6}]]
-}
-
 # ------------------------------------------------------------------ model of the loop
 # Transistor frequencies and the delays of the divider, latch, DTC and
 # detector fit the model at this corner.
@@ -56,13 +47,15 @@ puts stderr "model fitted: $parameters ([elapsed] s)"
 
 # ------------------------------------------------------------------ ISF, port steps and cold starts
 # The cold starts are the longest runs and go first.  Port steps are a
-# frequency measurement and take the coarser step.  The free run and the
-# kick runs take the ring alone, and the DTC and detector nodes, which
-# stand still, take their levels from the free pass of the whole deck,
-# whose initial solution gives every run its nodesets.
-set kick_times [jitter::kick_times $period]
-set stop       [jitter::kick_stop $period]
-set sources    {refsource selsource selbsource divsource}
+# frequency measurement, take the coarser step and keep the search's
+# period.  The free run and the kick runs take the ring alone, and the DTC
+# and detector nodes, which stand still, take their levels from the free
+# pass of the whole deck, whose initial solution gives every run its
+# nodesets.  The kicks follow the free run, which measures the period that
+# places them at the jitter step, because the search's 40 steps a cycle
+# read it 0.26% long (tt).
+set sources {refsource selsource selbsource divsource}
+set point   [dict get $prepared point]
 set decks {}
 foreach ratio [lreverse $coldstart::ratios] {
     lappend decks [list [file join $folder start] start_$ratio \
@@ -72,12 +65,8 @@ set moving {}
 foreach node $jitter::held {
     if {$node ni $jitter::idle} { lappend moving $node }
 }
-set point [dict get $prepared point]
-lappend decks [jitter::run_deck $folder free $code $period $stop "" [concat $moving $sources] {} $point]
-foreach node $jitter::ring_nodes {
-    lappend decks [jitter::run_deck $folder kick_$node $code $period $stop \
-        [jitter::kick_source $node $kick_times] $jitter::ring_nodes {} $point]
-}
+lappend decks [jitter::run_deck $folder free $code $period [expr {[jitter::kick_stop $period] + $period}] "" \
+    [concat $moving $sources] {} $point]
 lappend decks [jitter::run_deck $folder steps $code $period [jitter::step_stop $period] \
     [jitter::step_source $period] {CK IB VN VP} $jitter::frequency_steps $point]
 set logs [coldstart::batch $decks]
@@ -85,26 +74,38 @@ set start_logs [dict create]
 foreach ratio [lreverse $coldstart::ratios] log [lrange $logs 0 [llength $coldstart::ratios]-1] {
     dict set start_logs $ratio $log
 }
-puts stderr "cold starts, kicks and port steps done ([elapsed] s)"
+set free        [measure::wave [file join $folder free.txt]]
+set ring_period [jitter::period $free]
+puts stderr "cold starts and port steps done, ring period [format %.2f [expr {$ring_period * 1e12}]] ps ([elapsed] s)"
 
-set free [measure::wave [file join $folder free.txt]]
-set still [jitter::still [dict get $prepared free]]
-set isf [dict create]
+# The row holds at N f_ref.  A ring that cannot reach it still gets its
+# budget by source, but no rj_ps.
+set target  [expr {$jitter::ratio / $jitter::reference_period}]
+set reached [expr {abs(1.0 / ($ring_period * $target) - 1) <= $jitter::reach}]
+if {!$reached} {
+    puts stderr [format "the ring runs at %.2f MHz at code %s, not %.2f MHz: no rj_ps" \
+        [expr {1e-6 / $ring_period}] $code [expr {$target * 1e-6}]]
+}
+
+set kick_times [jitter::kick_times $ring_period]
+set kick_decks {}
 foreach node $jitter::ring_nodes {
-    dict set isf $node [jitter::isf $free [measure::wave [file join $folder kick_$node.txt]] $kick_times $period]
+    lappend kick_decks [jitter::run_deck $folder kick_$node $code $ring_period [jitter::kick_stop $ring_period] \
+        [jitter::kick_source $node $kick_times] $jitter::ring_nodes {} $point]
 }
 
 # ------------------------------------------------------------------ noise analyses
 # Ring phases are taken over one cycle after the lead cycles, from the
 # free run's CK rise.
+set still [jitter::still [dict get $prepared free]]
 set rises [jitter::crossings $free CK rise]
-set origin [paths::first_after $rises [expr {$jitter::kick_lead * $period}]]
+set origin [paths::first_after $rises [expr {$jitter::kick_lead * $ring_period}]]
 set ring_analyses {}
 set phases {}
 for {set index 0} {$index < $jitter::noise_phases} {incr index} {
     set phase [expr {double($index) / $jitter::noise_phases}]
     lappend phases $phase
-    lassign [jitter::levels $free [expr {$origin + $phase * $period}] $still] levels levels_sources
+    lassign [jitter::levels $free [expr {$origin + $phase * $ring_period}] $still] levels levels_sources
     foreach node $jitter::ring_nodes {
         lappend ring_analyses [list ring_${node}_$index $node $levels $levels_sources 0]
     }
@@ -113,7 +114,7 @@ lassign [jitter::levels $free $origin $still] levels levels_sources
 set port_decks {}
 foreach {node group} $jitter::ports {
     lappend port_decks [jitter::noise_deck $folder noise_$node $code \
-        [list [list port_$node $node $levels $levels_sources 0]] $node]
+        [list [list port_$node $node $levels $levels_sources 0]] $node $point]
 }
 
 # Timed edges of the window pass, from the reference's rise on.
@@ -133,13 +134,19 @@ foreach {node direction group} $jitter::edges {
     lappend edge_analyses [list edge_$node $node $levels $levels_sources 1]
 }
 
-set logs [spice::batch [concat [list \
-    [jitter::noise_deck $folder noise_ring $code [concat $edge_analyses $ring_analyses]]] $port_decks]]
+# kicks and noise
+set logs [spice::batch [concat $kick_decks [list \
+    [jitter::noise_deck $folder noise_ring $code [concat $edge_analyses $ring_analyses] {} $point]] $port_decks]]
+set logs [lrange $logs [llength $kick_decks] end]
 # A failed analysis inside a control block leaves the run's exit status alone.
 foreach log $logs {
     if {[regexp {Error:[^\n]*} $log message]} { error "noise deck: $message" }
 }
 set values [spice::values [lindex $logs 0]]
+set isf [dict create]
+foreach node $jitter::ring_nodes {
+    dict set isf $node [jitter::isf $free [measure::wave [file join $folder kick_$node.txt]] $kick_times $ring_period]
+}
 set ports [jitter::port_sensitivity [measure::wave [file join $folder steps.txt]] $period]
 puts stderr "noise done ([elapsed] s)"
 
@@ -147,7 +154,7 @@ puts stderr "noise done ([elapsed] s)"
 set parts {}
 lappend parts "\"corner\": \"[spice::corner]\""
 lappend parts "\"ratio\": $jitter::ratio"
-lappend parts "\"ring_period\": [format %.6e $period]"
+lappend parts "\"ring_period\": [format %.6e $ring_period]"
 lappend parts "\"reference_period\": [format %.6e $jitter::reference_period]"
 lappend parts "\"band\": [jitter::json_list $jitter::band]"
 lappend parts "\"loop_gain\": $jitter::loop_gain"
@@ -200,7 +207,7 @@ foreach line [split $output \n] {
 }
 spice::figure band [dict get $prepared band] %d
 spice::figure fine [dict get $prepared fine] %d
-spice::figure ring_mhz [expr {1e-6 / $period}] %.2f
+spice::figure ring_mhz [expr {1e-6 / $ring_period}] %.2f
 foreach {node group} $jitter::ports {
     spice::figure sensitivity_[string tolower $node]_pct_per_mv [expr {[dict get $ports $node] * 0.1}] %.4f
 }

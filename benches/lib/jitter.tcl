@@ -221,10 +221,12 @@ proc jitter::netlist {title options} {
             append text [format "%-11s %-11s 0      DC %s\n" Vhold_$node $node [dict get $options hold $node]]
             append text [format "%-11s %-11s 0      Vhold_%s 1\n" Hsense_$node sense_$node $node]
         }
-        # A held circuit fails the direct Newton solve, and every iteration
-        # allowed there is spent before gmin stepping finds the point, so
-        # the solve is skipped.  The spectra are the same to the last digit.
-        append text ".options sparse itl1=100 gminsteps=20 noopiter\n"
+        # From zero a held circuit fails the direct Newton solve, and every
+        # iteration allowed there is spent before gmin stepping finds the
+        # point, so without nodesets the solve is skipped.  Either way the
+        # spectra agree to 1e-10.
+        set skip [expr {[dict exists $options nodesets] ? "" : " noopiter"}]
+        append text ".options sparse itl1=100 gminsteps=20$skip\n"
     } else {
         append text "\n.ic v(CK)=0\n"
     }
@@ -306,11 +308,12 @@ proc jitter::tran {period stop {steps {}}} {
 
 # Nodesets from an initial transient solution of the whole deck, for a deck
 # of the same cells or, with ring set, of the ring alone.  Nodes driven by
-# sources and CK, which has its own initial condition, are left out.
-proc jitter::nodesets {point {ring 0}} {
+# sources, the held ones and CK, which has its own initial condition, are
+# left out.
+proc jitter::nodesets {point {ring 0} {held {}}} {
     variable idle
     set driven [string tolower [concat vdd refsource selsource selbsource divsource ck \
-        [mdll::names B 5] [spice::fine_ports] [mdll::names D 7]]]
+        [mdll::names B 5] [spice::fine_ports] [mdll::names D 7] $held]]
     if {$ring} {
         lappend driven refd edged bb {*}[string tolower $idle]
     }
@@ -534,6 +537,14 @@ proc jitter::prepare {folder {code {}} {session {}}} {
     return [dict create band $band fine $fine period $measured free $free window $window point $point]
 }
 
+# Mean period of a free run over CK's rises after the kicks' lead.
+proc jitter::period {wave} {
+    variable kick_lead
+    set rises [lrange [jitter::crossings $wave CK rise] $kick_lead end]
+    if {[llength $rises] < 8} { error "the free run gave [llength $rises] CK rises after its lead" }
+    return [expr {([lindex $rises end] - [lindex $rises 0]) / ([llength $rises] - 1)}]
+}
+
 # ------------------------------------------------------------------ sensitivities
 # Levels of the DTC and detector nodes, which stand still without a
 # reference, from the middle of a run of the whole deck.
@@ -556,11 +567,16 @@ proc jitter::isf {reference kicked times period} {
     variable kick_settle
     variable ring_nodes
 
-    # The kicks' sum may carry an edge across the end of the run.
+    # The kicks' sum may carry an edge across the end of the run, and the
+    # free run may last longer.
+    set end [lindex [dict get $kicked time] end]
     set shifts {}
     foreach node $ring_nodes {
         foreach direction {rise fall} {
-            set base [jitter::crossings $reference $node $direction]
+            set base {}
+            foreach edge [jitter::crossings $reference $node $direction] {
+                if {$edge < $end} { lappend base $edge }
+            }
             set moved [jitter::crossings $kicked $node $direction]
             if {abs([llength $moved] - [llength $base]) > 1} {
                 error "the kicked run has [llength $moved] $node ${direction}s against [llength $base]"
@@ -668,8 +684,9 @@ proc jitter::mean {times values start end} {
 # An analysis is {name node levels sources current}.  Each holds every node
 # at its level, runs .noise on the current into one of them, and with
 # current set also prints that holder's DC current.  A free node is left
-# unheld, and .noise then reads its voltage.
-proc jitter::noise_deck {folder name code analyses {free {}}} {
+# unheld, and .noise then reads its voltage.  Nodesets come from an initial
+# solution of the whole deck at the same code.
+proc jitter::noise_deck {folder name code analyses {free {}} {point {}}} {
     variable noise_sweep
     variable port_sweep
     variable held
@@ -677,6 +694,9 @@ proc jitter::noise_deck {folder name code analyses {free {}}} {
     lassign [lindex $analyses 0] first node levels sources
     set options [dict merge $sources [dict create band $band fine $fine dtc 64 \
         probes [file join $folder probes.spice] hold $levels free $free]]
+    if {$point ne {}} {
+        dict set options nodesets [jitter::nodesets $point 0 [lsearch -all -inline -not -exact $held $free]]
+    }
     foreach source {ref sel selb ckdiv} {
         dict set options $source "DC [dict get $sources $source]"
     }
