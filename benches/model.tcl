@@ -65,10 +65,9 @@ set moving {}
 foreach node $jitter::held {
     if {$node ni $jitter::idle} { lappend moving $node }
 }
-lappend decks [jitter::run_deck $folder free $code $period [expr {[jitter::kick_stop $period] + $period}] "" \
-    [concat $moving $sources] {} $point]
-lappend decks [jitter::run_deck $folder steps $code $period [jitter::step_stop $period] \
-    [jitter::step_source $period] {CK IB VN VP} $jitter::frequency_steps $point]
+set runs [list [list free $period [expr {[jitter::kick_stop $period] + $period}] {} {} [concat $moving $sources]] \
+    [list steps $period [jitter::step_stop $period] $jitter::frequency_steps [jitter::step_stimulus $period] {CK IB VN VP}]]
+lappend decks [jitter::ring_deck $folder free_steps $code $runs $point]
 set logs [coldstart::batch $decks]
 set start_logs [dict create]
 foreach ratio [lreverse $coldstart::ratios] log [lrange $logs 0 [llength $coldstart::ratios]-1] {
@@ -88,11 +87,10 @@ if {!$reached} {
 }
 
 set kick_times [jitter::kick_times $ring_period]
-set kick_decks {}
-foreach node $jitter::ring_nodes {
-    lappend kick_decks [jitter::run_deck $folder kick_$node $code $ring_period [jitter::kick_stop $ring_period] \
-        [jitter::kick_source $node $kick_times] $jitter::ring_nodes {} $point]
-}
+set runs [lmap node $jitter::ring_nodes {
+    list kick_$node $ring_period [jitter::kick_stop $ring_period] {} [jitter::kick_stimulus $node $kick_times] $jitter::ring_nodes
+}]
+set kick_decks [list [jitter::ring_deck $folder kicks $code $runs $point]]
 
 # ------------------------------------------------------------------ noise analyses
 # Ring phases are taken over one cycle after the lead cycles, from the

@@ -240,12 +240,6 @@ proc jitter::netlist {title options} {
     return $text
 }
 
-proc jitter::pwl {points} {
-    set text "PWL("
-    foreach {time value} $points { append text [format "\n+ %.6e %s" $time $value] }
-    return "$text)"
-}
-
 # Sources of a run without a window or reference edge.
 proc jitter::quiet {} {
     set vdd [spice::vdd]
@@ -326,28 +320,52 @@ proc jitter::nodesets {point {ring 0} {held {}}} {
     return $nodesets
 }
 
-# A batch deck of the free ring with a stimulus, writing the listed nodes.
-# Nodes of the DTCs and the detector need the whole deck.  An initial
-# solution of the whole deck at the same code gives the nodesets.
-proc jitter::run_deck {folder name code period stop extra nodes {steps {}} {point {}}} {
+# Runs of the ring alone in one batch deck, which reads the models once.
+# A run is {name period stop steps stimulus nodes}, its stimulus a list of
+# {source node points} current sources.  Each source is a zero PWL in the
+# netlist and takes its points for its own run alone.  An initial solution
+# of the whole deck at the same code gives the nodesets.
+proc jitter::ring_deck {folder name code runs point} {
     lassign $code band fine
-    variable idle
-    set whole 0
-    foreach node $nodes {
-        if {$node in $idle} { set whole 1 }
+    set extra ""
+    set saved {}
+    foreach run $runs {
+        lassign $run label period stop steps stimulus nodes
+        foreach item $stimulus {
+            lassign $item source node
+            append extra [format "%-11s 0           %-6s PWL(0 0 1 0)\n" $source $node]
+        }
+        foreach node $nodes {
+            if {$node ni $saved} { lappend saved $node }
+        }
     }
     set options [dict merge [jitter::quiet] [dict create band $band fine $fine dtc 64 \
-        probes [file join $folder probes.spice] extra $extra ring [expr {!$whole}]]]
+        probes [file join $folder probes.spice] extra $extra ring 1]]
     if {$point ne {}} {
-        dict set options nodesets [jitter::nodesets $point [expr {!$whole}]]
+        dict set options nodesets [jitter::nodesets $point 1]
     }
     set text [jitter::netlist "$name, band $band fine $fine" $options]
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
-    append text "save [jitter::vectors $nodes]\n"
-    append text "[jitter::tran $period $stop $steps]\n"
-    append text "wrdata $name.txt [jitter::vectors $nodes]\n"
+    append text "save [jitter::vectors $saved]\n"
+    foreach run $runs {
+        lassign $run label period stop steps stimulus nodes
+        foreach item $stimulus {
+            lassign $item source node points
+            append text "alter @[string tolower $source]\[pwl\] = \[ [jitter::points $points] \]\n"
+        }
+        append text "[jitter::tran $period $stop $steps]\n"
+        append text "wrdata $label.txt [jitter::vectors $nodes]\n"
+        append text "destroy all\n"
+        foreach item $stimulus {
+            append text "alter @[string tolower [lindex $item 0]]\[pwl\] = \[ 0 0 1 0 \]\n"
+        }
+    }
     append text ".endc\n.end\n"
     return [list $folder $name $text]
+}
+
+proc jitter::points {points} {
+    return [join [lmap {time value} $points {format "%.6e %s" $time $value}]]
 }
 
 proc jitter::kick_spacing {} {
@@ -366,7 +384,7 @@ proc jitter::kick_times {period} {
     return $times
 }
 
-proc jitter::kick_source {node times} {
+proc jitter::kick_stimulus {node times} {
     variable kick_charge
     variable kick_width
     set peak [expr {2 * $kick_charge / $kick_width}]
@@ -374,7 +392,7 @@ proc jitter::kick_source {node times} {
     foreach time $times {
         lappend points [expr {$time - $kick_width / 2}] 0 $time $peak [expr {$time + $kick_width / 2}] 0
     }
-    return "Ikick_$node 0 $node [jitter::pwl $points]\n"
+    return [list [list Ikick_$node $node $points]]
 }
 
 proc jitter::kick_stop {period} {
@@ -385,18 +403,18 @@ proc jitter::kick_stop {period} {
 
 # Current steps into IB, VN and VP one after the other, each held to the
 # end, so every plateau differs from the one before by one step.
-proc jitter::step_source {period} {
+proc jitter::step_stimulus {period} {
     variable settle
     variable step_cycles
     variable port_steps
-    set text ""
+    set stimulus {}
     set index 1
     foreach {node size} $port_steps {
         set at [expr {($settle + $index * $step_cycles) * $period}]
-        append text "Istep_$node 0 $node [jitter::pwl [list 0 0 $at 0 [expr {$at + 50e-12}] $size]]\n"
+        lappend stimulus [list Istep_$node $node [list 0 0 $at 0 [expr {$at + 50e-12}] $size]]
         incr index
     }
-    return $text
+    return $stimulus
 }
 
 proc jitter::step_stop {period} {
