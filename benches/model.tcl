@@ -65,8 +65,11 @@ set moving {}
 foreach node $jitter::held {
     if {$node ni $jitter::idle} { lappend moving $node }
 }
-set runs [list [list free $period [expr {[jitter::kick_stop $period] + $period}] {} {} [concat $moving $sources]] \
-    [list steps $period [jitter::step_stop $period] $jitter::frequency_steps [jitter::step_stimulus $period] {CK IB VN VP}]]
+set runs [list [list free $period [expr {[jitter::kick_stop $period] + $period}] {} {} [concat $moving $sources]]]
+foreach {name plateaus} $jitter::step_runs {
+    lappend runs [list $name $period [jitter::step_stop $plateaus $period] $jitter::frequency_steps \
+        [jitter::step_stimulus $plateaus $period] [concat CK [dict keys $jitter::ports]]]
+}
 lappend decks [jitter::ring_deck $folder free_steps $code $runs $point]
 set logs [coldstart::batch $decks]
 set start_logs [dict create]
@@ -145,7 +148,13 @@ set isf [dict create]
 foreach node $jitter::ring_nodes {
     dict set isf $node [jitter::isf $free [measure::wave [file join $folder kick_$node.txt]] $kick_times $ring_period]
 }
-set ports [jitter::port_sensitivity [measure::wave [file join $folder steps.txt]] $period]
+set ports [dict create]
+foreach {name plateaus} $jitter::step_runs {
+    set ports [dict merge $ports [jitter::port_sensitivity [measure::wave [file join $folder $name.txt]] $plateaus $period]]
+}
+foreach {node group} $jitter::ports {
+    if {![dict exists $ports $node]} { error "no port step into $node" }
+}
 puts stderr "noise done ([elapsed] s)"
 
 # ------------------------------------------------------------------ budget input

@@ -41,10 +41,25 @@ namespace eval jitter {
     variable kick_charge      1e-15
     variable kick_width       20e-12
 
-    # port steps, about 1% of each line's current
-    variable step_cycles      24
-    variable step_skip        6
-    variable port_steps       {IB 0.2e-6 VN 2e-6 VP 2e-6}
+    # Port steps of about 1% of each line's current, in two runs of
+    # plateaus {cycles skipped steps}, each step read against the plateau
+    # before it.  IB acts through the 2 pF on PC over tens of cycles and its
+    # reading depends on its plateau, so it has a run of its own with
+    # plateaus of 24 cycles, 6 skipped.  With VN and VP stepped after it in
+    # the same run, its tail read VP at -0.0755 against -0.0861 %/mV (tt).
+    # VN and VP settle within a few cycles, and plateaus of 12 read them
+    # within 0.1% of plateaus of 24.
+    variable step_runs {
+        steps_bias {
+            {24 6 {}}
+            {24 6 {IB 0.2e-6}}
+        }
+        steps_dac {
+            {12 4 {}}
+            {12 4 {VN 2e-6}}
+            {12 4 {VP 2e-6}}
+        }
+    }
 
     # Noise sweeps and the specification's band.  The budget reads the ring
     # and edge spectra from 100 kHz to half the ring frequency alone, and
@@ -401,27 +416,44 @@ proc jitter::kick_stop {period} {
     return [expr {($kick_lead + $kicks * [jitter::kick_spacing] + 0.25) * $period}]
 }
 
-# Current steps into IB, VN and VP one after the other, each held to the
-# end, so every plateau differs from the one before by one step.
-proc jitter::step_stimulus {period} {
+# Start of each plateau of a port-step run, and the end of the last.
+proc jitter::plateau_starts {plateaus period} {
     variable settle
-    variable step_cycles
-    variable port_steps
+    set cycles $settle
+    set starts {}
+    foreach plateau $plateaus {
+        lappend starts [expr {$cycles * $period}]
+        set cycles [expr {$cycles + [lindex $plateau 0]}]
+    }
+    return [concat $starts [expr {$cycles * $period}]]
+}
+
+# One current source on each port that a run steps, each step at the start
+# of its plateau and held to the end.
+proc jitter::step_stimulus {plateaus period} {
+    set nodes {}
+    foreach plateau $plateaus {
+        foreach node [dict keys [lindex $plateau 2]] {
+            if {$node ni $nodes} { lappend nodes $node }
+        }
+    }
     set stimulus {}
-    set index 1
-    foreach {node size} $port_steps {
-        set at [expr {($settle + $index * $step_cycles) * $period}]
-        lappend stimulus [list Istep_$node $node [list 0 0 $at 0 [expr {$at + 50e-12}] $size]]
-        incr index
+    foreach node $nodes {
+        set level 0
+        set points {0 0}
+        foreach plateau $plateaus start [lrange [jitter::plateau_starts $plateaus $period] 0 end-1] {
+            set steps [lindex $plateau 2]
+            if {![dict exists $steps $node]} continue
+            lappend points $start $level [expr {$start + 50e-12}] [dict get $steps $node]
+            set level [dict get $steps $node]
+        }
+        lappend stimulus [list Istep_$node $node $points]
     }
     return $stimulus
 }
 
-proc jitter::step_stop {period} {
-    variable settle
-    variable step_cycles
-    variable port_steps
-    return [expr {($settle + ([llength $port_steps] / 2 + 1) * $step_cycles + 1) * $period}]
+proc jitter::step_stop {plateaus period} {
+    return [expr {[lindex [jitter::plateau_starts $plateaus $period] end] + $period}]
 }
 
 # ------------------------------------------------------------------ code search
@@ -637,43 +669,41 @@ proc jitter::isf {reference kicked times period} {
     return [lsort -real -index 0 $pairs]
 }
 
-# Fractional frequency change per volt on each port, each step against the
-# plateau before it.  A port's own noise reaches the ring as a voltage, so
-# its node's bandwidth shapes it in .noise and not here.
-proc jitter::port_sensitivity {wave period} {
-    variable settle
-    variable step_cycles
-    variable step_skip
-    variable port_steps
+# Fractional frequency change per volt on each port that a run steps,
+# from the plateaus either side of its step.  A port's own noise reaches
+# the ring as a voltage, so its node's bandwidth shapes it in .noise and
+# not here.
+proc jitter::port_sensitivity {wave plateaus period} {
+    variable ports
     set rises [jitter::crossings $wave CK rise]
     set times [dict get $wave time]
-    set plateaus {}
-    for {set plateau 0} {$plateau <= [llength $port_steps] / 2} {incr plateau} {
-        set start [expr {($settle + $plateau * $step_cycles + $step_skip) * $period}]
-        set end [expr {($settle + ($plateau + 1) * $step_cycles) * $period}]
+    set starts [jitter::plateau_starts $plateaus $period]
+    set levels {}
+    foreach plateau $plateaus from [lrange $starts 0 end-1] end [lrange $starts 1 end] {
+        set start [expr {$from + [lindex $plateau 1] * $period}]
         set inside {}
         foreach rise $rises {
             if {$rise >= $start && $rise <= $end} { lappend inside $rise }
         }
-        if {[llength $inside] < 8} { error "only [llength $inside] CK rises on plateau $plateau" }
+        if {[llength $inside] < 6} { error "only [llength $inside] CK rises on plateau [llength $levels]" }
         set first [lindex $inside 0]
         set last [lindex $inside end]
-        set levels [dict create frequency [expr {([llength $inside] - 1) / ($last - $first)}]]
-        foreach {node size} $port_steps {
-            dict set levels $node [jitter::mean $times [dict get $wave v([string tolower $node])] $first $last]
+        set level [dict create frequency [expr {([llength $inside] - 1) / ($last - $first)}]]
+        foreach {node group} $ports {
+            dict set level $node [jitter::mean $times [dict get $wave v([string tolower $node])] $first $last]
         }
-        lappend plateaus $levels
+        lappend levels $level
     }
     set result [dict create]
-    set index 0
-    foreach {node size} $port_steps {
-        set before [lindex $plateaus $index]
-        set after [lindex $plateaus [expr {$index + 1}]]
-        set change [expr {[dict get $after $node] - [dict get $before $node]}]
-        if {abs($change) < 1e-6} { error "the step into $node moved it by [format %.3g $change] V only" }
-        set ratio [expr {([dict get $after frequency] - [dict get $before frequency]) / [dict get $before frequency]}]
-        dict set result $node [expr {$ratio / $change}]
-        incr index
+    for {set index 1} {$index < [llength $plateaus]} {incr index} {
+        set before [lindex $levels [expr {$index - 1}]]
+        set after [lindex $levels $index]
+        foreach node [dict keys [lindex $plateaus $index 2]] {
+            set change [expr {[dict get $after $node] - [dict get $before $node]}]
+            if {abs($change) < 1e-6} { error "the step into $node moved it by [format %.3g $change] V only" }
+            set ratio [expr {([dict get $after frequency] - [dict get $before frequency]) / [dict get $before frequency]}]
+            dict set result $node [expr {$ratio / $change}]
+        }
     }
     return $result
 }
