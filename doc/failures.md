@@ -611,6 +611,41 @@ frequency from cycles 10 to 14 instead of 20 to 24, and fine_settle_ns moved by 
 (1.502 against 1.569 ns at tt, dco bench). It was not kept. The band chains, about 20,000 time
 points a corner, are the bench's floor under the warm-up rule above.
 
+**Window search runs measured over one span of N cycles.** Counting one span instead of the mean of
+N/4 + 1 spans would have shortened the running decks, but the spans of one run differ by up to 1.1 ps
+a cycle at ff_cold, N = 8, about three fine codes, and a replay of the stored runs took another code
+path. The mean was kept, and the runs now stop 2% past the last rise they read (glitch and capture
+benches, tt and ff_cold).
+
+**The fast code's alignment scaled from the tuned code's.** At N = 16, tt, the fast code's F fall came
+69 ps earlier against the 124 ps that a 0.5% detune predicts, a miss of 4% of T, so an alignment is
+still measured for every code that no search run holds (glitch bench, tt).
+
+**A grid balance search ended on another crossing.** Searching the paths balance in steps of its
+final 3 ps width took 3.2 passes a ratio against 4.1, but at tt sample 6, N = 8, the decision is not
+monotonic (0, 1, 0, 1 at 106.2, 109.1, 115.3 and 118.2 ps, because REFD less EDGED moved only 1.3 ps
+for a 6.1 ps step of the reference). The search ended at 116.7 against 107.6 ps and the trim margin
+read 94.2 against 85.1 ps, so the 12 ps steps stay (paths bench, tt sample 6).
+
+**Band rounds from the probe's nodesets moved the N = 8 code.** Starting the paths search's band
+rounds from the bottom probe's operating point cut their operating points from 2 to 0.5 s at ff_cold,
+but fine_8 moved from 536 to 537 and the N = 8 trim margin from -43.6 to -39.0 ps. One fine LSB moves
+the N = 8 figures there by about 5 ps. Not kept (paths bench, ff_cold).
+
+**BB can move back late.** Near the balance, BB fell 0.27 ns after the later detector input and rose
+again 0.53 ns later (tt sample 6, N = 16). The paths runs that now stop after their last read edge
+keep a 1.2 ns tail past the later detector input, require BB to be quiet over the last 0.8 ns, and
+run again longer when it is not (runs_redone).
+
+**Cycle 6 of the paths runs has settled.** Marking cycle 8 instead of 6 moved the N = 8 trim margin
+at ff_cold from -43.6 to -43.0 ps (follow slope 0.943 against 0.962) and the N = 16 figures by 0.2 ps
+at most (paths bench, ff_cold, scratch run).
+
+**The held trim on its rail read alike either way.** Measuring every DTC code at -40 and 125 °C gave
+the same held offsets as the drift bench's codes either side of the held trim (-60.9 ps at 125 °C,
+N = 8, ff_cold_rchigh, scratch runs). The -37.3 ps recorded before for the whole sweep was not
+reproduced.
+
 **A session read a half-written .spiceinit.** Every deck rewrote its folder's .spiceinit, so when
 the paths measurement opened its N = 16 session just after the N = 8 one, the N = 8 ngspice came up
 reading the file while it was empty. It ran without the kit's compatibility mode and model-check
@@ -620,6 +655,23 @@ digit. The file is now replaced whole by a rename and left alone when it is alre
 whose output says that no compatibility mode was selected fails (tests/spice.test).
 
 ## 12. Model
+
+**Port steps in one run read IB high.** Stepping VN, VP and then IB in one run with 12-cycle plateaus
+(69 cycles against 105) read IB's sensitivity as 0.5413 against 0.5333 %/mV, and VN and VP up, both
+down, then IB read 0.5445, because IB was stepped from a point that VN and VP had moved. IB now has a
+run of its own, VN and VP a shorter one. In the old single run IB's slow tail reached the VP reading
+(-0.0755 against -0.0859 %/mV now, tt).
+
+**Nodesets in the model's code search moved its band law.** Node xdco.mpa, between the two PMOS of
+the injection pull-up that are off, floats and settles 1.5 mV apart within the solver's tolerance.
+That moved the band law's periods by 4.6e-6 at tt and up to 2.9e-4 at ff_cold, and the cold start's
+relock from 4.39 to 5.11 µs at tt and lock from 21.67 to 22.75 µs at ff_cold (model bench). The
+nodesets were kept, and the rj figures moved by less than 1%.
+
+**The jitter budget's ring period came from 40 steps a cycle.** That read 1246.81 ps against 1243.57
+ps at 200 steps (tt), so the kicks drifted across the cycle. The kicks, the ISF and noise phases and
+the budget's period now take the free run's period at 200 steps a cycle. The port steps keep 40,
+because the IB reading depends on its plateau windows (model bench, tt).
 
 **Port steps too coarse.** At 50 points a cycle the port-step run read the ring's sensitivity to IB
 6% low (0.5019 against 0.5333 %/mV, tt), which gave 2.64 ps of bias jitter instead of 2.81. The
