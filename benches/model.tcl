@@ -40,7 +40,10 @@ set osdi [coldstart::ring_model $folder]
 set library [coldstart::logic $folder]
 set fit [coldstart::fit [file join $folder fit] $osdi $ring]
 set tap [coldstart::tap $window]
-set parameters [coldstart::parameters $ring $fit]
+set injected [coldstart::injected $window]
+set paths [coldstart::fit_paths [file join $folder fit] $osdi [coldstart::parameters $ring $fit] {*}$code \
+    $period $tap $injected]
+set parameters [dict get $paths parameters]
 set checks [lmap ratio $coldstart::ratios {dict get $ring codes $ratio}]
 set model_rates [coldstart::model_rates [file join $folder fit] $osdi $parameters $checks]
 puts stderr "model fitted: $parameters ([elapsed] s)"
@@ -231,6 +234,9 @@ foreach ratio $coldstart::ratios rate $model_rates {
 }
 spice::figure model_fit $fit %.4f
 spice::figure transistor_tap_delay_ps [expr {$tap * 1e12}] %.1f
+spice::figure model_tap_delay_ps [expr {[dict get $paths tap] * 1e12}] %.1f
+spice::figure transistor_ref_delay_ps [expr {$injected * 1e12}] %.1f
+spice::figure model_ref_delay_ps [expr {[dict get $paths ref_delay] * 1e12}] %.1f
 lassign [dict get $delays dtc] dtc_zero dtc_lsb
 spice::figure model_dtc_lsb_ps [expr {$dtc_lsb * 1e12}] %.2f
 foreach name {detector select close mark ckdiv} {

@@ -45,15 +45,19 @@ module crisp_ring (REF, SEL, SELB, B0, B1, B2, B3, B4,
     parameter real span_low       = 0.16;
     parameter real span_high      = 0.16;
 
-    // stage delay scale, ADMIT lead, time-out and EDGE delay
+    // stage delay scale, ADMIT lead, time-out, EDGE delay and the delay
+    // from REF to CK through an open window, each from mid-swing
     parameter real fit        = 0.62;
     parameter real admit_lead = 0.8;
     parameter real timeout    = 7;
     parameter real edge_delay = 20e-12;
+    parameter real ref_delay  = 100e-12;
 
-    localparam real cap = 1e-15;
+    // Stage capacitance.  Inside a transistor top a larger value keeps the
+    // pin and wire loads from slowing the stages.
+    parameter real cap = 1e-15;
 
-    real supply, band, fine, period, span, scale, tau;
+    real supply, band, fine, period, span, scale, tau, tau_ref;
     real ref_level, sel_level, selb_level, f_level, ckn_level, ck_level;
     real admit_level, refb_level, late_level, held_level, slow_level, ckdiv_level;
     real up, down;
@@ -81,6 +85,9 @@ module crisp_ring (REF, SEL, SELB, B0, B1, B2, B3, B4,
         scale = 1 + span * (fine - 512) / 1024;
         tau = fit * period / (6 * `M_LN2 * scale);
 
+        // REFB's own stage takes about 14 ps of ref_delay
+        tau_ref = max(ref_delay - 14e-12, 1e-12) / `M_LN2;
+
         // ------------------------------------------------------------ levels
         ref_level   = `level(V(REF, VSS));
         sel_level   = `level(V(SEL, VSS));
@@ -100,10 +107,11 @@ module crisp_ring (REF, SEL, SELB, B0, B1, B2, B3, B4,
         // back until ADMIT falls
         I(refb, VSS) <+ cap * ddt(V(refb, VSS))
                       - cap * (supply * (1 - ref_level * sel_level) - V(refb, VSS)) / 20e-12;
-        up   = `either((1 - sel_level) * (1 - f_level), (1 - admit_level) * (1 - refb_level));
+        up   = (1 - sel_level) * (1 - f_level);
         down = `either(f_level * selb_level, sel_level * `either(refb_level, admit_level * f_level));
         I(CK, VSS) <+ cap * ddt(V(CK, VSS))
-                    - cap * (up * (supply - V(CK, VSS)) - down * V(CK, VSS)) / tau;
+                    - cap * ((up / tau + (1 - up) * (1 - admit_level) * (1 - refb_level) / tau_ref)
+                             * (supply - V(CK, VSS)) - down * V(CK, VSS) / tau);
 
         // ------------------------------------------------------------ starved stages
         I(CKN, VSS) <+ cap * ddt(V(CKN, VSS)) - cap * (supply * (1 - ck_level) - V(CKN, VSS)) / tau;

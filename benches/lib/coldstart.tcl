@@ -217,6 +217,110 @@ proc coldstart::fit {folder osdi ring} {
     return [expr {$fit * $rate / [dict get $ring centres $band]}]
 }
 
+# ------------------------------------------------------------------ EDGE and REF paths
+# A parameter list with one name set to a value.
+proc coldstart::set_parameter {parameters name value} {
+    regsub -all "(^| )$name=\\S+" $parameters "" parameters
+    return [string trim "$parameters [format %s=%.6e $name $value]"]
+}
+
+# The model ring alone at one code, with the reference, window and CKDIV
+# lines as PWL sources, written out at a 1 ps step.
+proc coldstart::paths_deck {name osdi parameters band fine lines stop} {
+    set vdd [spice::vdd]
+    set text "* ring model, EDGE and REF paths, band $band fine $fine\n"
+    append text ".control\npre_osdi $osdi\n.endc\n"
+    append text ".model crisp_ring_fit crisp_ring $parameters\n"
+    append text "Vrail vdd 0 $vdd\n"
+    foreach node [concat [mdll::names B 5] [mdll::names FINE 10]] \
+            level [concat [mdll::bits B $band 5] [mdll::bits FINE $fine 10]] {
+        append text [format "V%-6s %-6s 0 %s\n" $node $node [expr {$level eq "vdd" ? $vdd : 0}]]
+    }
+    foreach node {REF SEL SELB CKDIV} {
+        set points {0 0}
+        if {$node eq "SELB"} { set points [list 0 $vdd] }
+        foreach {time level} [dict get $lines $node] {
+            lappend points [format %.6e $time] [lindex $points end] [format %.6e [expr {$time + 30e-12}]] \
+                [expr {$level ? $vdd : 0}]
+        }
+        append text "V$node $node 0 PWL([join $points])\n"
+    }
+    append text "Nring REF SEL SELB [join [mdll::names B 5]] [join [mdll::names FINE 10]] CKDIV CK CKN F EDGE ADMIT vdd 0 crisp_ring_fit\n"
+    append text ".ic v(CK)=0\n.options method=trap\n"
+    append text ".control\nset wr_singlescale\nset wr_vecnames\n"
+    append text [format "tran 1p %.6e 0 1p\n" $stop]
+    append text "wrdata $name.txt v(ref) v(ck) v(f) v(edge)\n.endc\n.end\n"
+    return $text
+}
+
+# The model's EDGE tap (F's fall to EDGE's rise) and REF-to-CK delay of an
+# admitted edge, at the ninth CK rise of a free run.  The window opens
+# between CK's fall and F's, CKDIV rises in F's high phase, and the
+# reference rises ref_delay ahead of the natural edge.
+proc coldstart::model_paths {folder osdi parameters band fine period} {
+    set vdd [spice::vdd]
+    set stop [expr {12 * $period}]
+    set quiet [dict create REF {} SEL {} SELB {} CKDIV {}]
+    spice::run $folder paths_free [coldstart::paths_deck paths_free $osdi $parameters $band $fine $quiet $stop]
+    set wave [measure::wave [file join $folder paths_free.txt]]
+    set rises [jitter::crossings $wave CK rise]
+    if {[llength $rises] < 10} { error "the model ring gave [llength $rises] CK rises in 12 periods" }
+    set natural [lindex $rises 8]
+    set fall    [paths::last_before [jitter::crossings $wave F fall] $natural]
+    set rise    [paths::last_before [jitter::crossings $wave F rise] $fall]
+    set ck_fall [paths::last_before [jitter::crossings $wave CK fall] $fall]
+    if {![regexp {(?:^| )ref_delay=(\S+)} $parameters -> ref_delay]} { set ref_delay 100e-12 }
+
+    set lines [dict create REF [list [expr {$natural - $ref_delay - 15e-12}] 1] \
+        SEL [list [expr {($ck_fall + $fall) / 2}] 1] SELB [list [expr {($ck_fall + $fall) / 2}] 0] \
+        CKDIV [list [expr {($rise + $fall) / 2}] 1]]
+    spice::run $folder paths_window [coldstart::paths_deck paths_window $osdi $parameters $band $fine $lines $stop]
+    set wave [measure::wave [file join $folder paths_window.txt]]
+    set reference [lindex [jitter::crossings $wave REF rise] 0]
+    set ck [paths::first_after [jitter::crossings $wave CK rise] $reference]
+    set fall [paths::last_before [jitter::crossings $wave F fall] [expr {$reference + 0.1 * $period}]]
+    set edge [paths::first_after [jitter::crossings $wave EDGE rise] $fall]
+    return [dict create tap [expr {$edge - $fall}] ref_delay [expr {$ck - $reference}]]
+}
+
+# EDGE and REF delays set to the transistor tap and REF-to-CK delay.  The
+# tap is nearly edge_delay plus a fixed 28 ps, so it lands in one step; the
+# REF path contends with REFB's fall, so it follows the secant.  Returns the
+# parameters and the model's delays with them.
+proc coldstart::fit_paths {folder osdi parameters band fine period tap ref_delay} {
+    set edge [expr {max(1e-12, $tap - 28e-12)}]
+    set ref $ref_delay
+    set tries {}
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set parameters [coldstart::set_parameter $parameters edge_delay $edge]
+        set parameters [coldstart::set_parameter $parameters ref_delay $ref]
+        set model [coldstart::model_paths $folder $osdi $parameters $band $fine $period]
+        set tap_miss [expr {$tap - [dict get $model tap]}]
+        set ref_miss [expr {$ref_delay - [dict get $model ref_delay]}]
+        if {abs($tap_miss) < 0.5e-12 && abs($ref_miss) < 0.5e-12} break
+        set edge [expr {max(1e-12, $edge + $tap_miss)}]
+        lappend tries [list $ref [dict get $model ref_delay]]
+        if {[llength $tries] == 1} {
+            set ref [expr {$ref + $ref_miss}]
+        } else {
+            lassign [lindex $tries end-1] ref_a model_a
+            lassign [lindex $tries end] ref_b model_b
+            set ref [expr {$model_b == $model_a ? $ref_b + $ref_miss
+                : $ref_b + ($ref_delay - $model_b) * ($ref_b - $ref_a) / ($model_b - $model_a)}]
+        }
+        set ref [expr {max(15e-12, $ref)}]
+    }
+    return [dict merge [dict create parameters $parameters] $model]
+}
+
+# REF to CK's rise in the transistor window pass, where the window admits
+# the reference's edge.
+proc coldstart::injected {window} {
+    set reference [lindex [jitter::crossings $window REF rise] 0]
+    if {$reference eq {}} { error "the reference never rose in the window pass" }
+    return [expr {[paths::first_after [jitter::crossings $window CK rise] $reference] - $reference}]
+}
+
 # ------------------------------------------------------------------ cold start deck
 proc coldstart::pwl {name node changes} {
     set vdd [spice::vdd]
@@ -606,9 +710,7 @@ proc coldstart::delays {folder ratio} {
     return $result
 }
 
-# EDGE's delay from F's fall in the transistor window pass.  The model's
-# EDGE chain keeps its own delay, because its injection path is not fitted
-# either and the two set the untrimmed offset together.
+# EDGE's delay from F's fall in the transistor window pass.
 proc coldstart::tap {window} {
     set edges [jitter::crossings $window EDGE rise]
     if {[llength $edges] == 0} { error "EDGE never rose in the window pass" }
