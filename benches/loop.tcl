@@ -8,6 +8,8 @@ source [file join $here lib spice.tcl]
 source [file join $here lib measure.tcl]
 source [file join $here lib mdll.tcl]
 source [file join $here lib paths.tcl]
+source [file join $here lib jitter.tcl]
+source [file join $here lib coldstart.tcl]
 
 # No argument runs the transistor and settling runs, as CI does; "full"
 # runs the whole transistor loop from preset codes to lock.  The other
@@ -37,15 +39,18 @@ set mdll_gears   {25 0 36 2 39 3}
 set hold         32
 set lock_last    73
 
-# transistor run
+# transistor run and the model's step run: the step response in PLL mode
+# from the preset codes, then on transistors the injected cycles
 set transistor_first  1
-set acquire_gears     {0 0 11 2 14 3}
-set settle_start      16
-set measured          8
 set reference_step    100e-12
 set step_gear         1
 set band_cycles       6
-set release_cycles    8
+set limit_cycle       4
+set acquire_gears     {0 0 11 2 14 3}
+set settle_start      16
+set measured          8
+
+# code search
 set bracket_cycles    12
 set bracket_settle    4
 set bracket_spacing   24
@@ -261,9 +266,23 @@ proc placing_run {subfolder name band start preset first models} {
     return [list $wave $rises $stop]
 }
 
+# The free ring's frequency from the marked edges of a placing run, which
+# come every N cycles.  The ring's start is left out.
+proc marked_frequency {wave} {
+    global ratio
+    set edges {}
+    foreach edge [rises $wave v(xtop.edged)] {
+        if {$edge > 5e-9} { lappend edges $edge }
+    }
+    if {[llength $edges] < 2} { error "the placing run holds [llength $edges] marked edges, not two" }
+    return [expr {$ratio * ([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+}
+
+# Returns the reference's start, the DTC delay and the free ring's frequency.
 proc place {subfolder band preset first wanted models {check 1}} {
     global period
     lassign [placing_run $subfolder place $band 2e-9 $preset $first $models] wave rises stop
+    set frequency [marked_frequency $wave]
 
     set delays {}
     set clocks [rises $wave v(xtop.refd)]
@@ -282,12 +301,12 @@ proc place {subfolder band preset first wanted models {check 1}} {
         }
     }
     if {$start eq {}} { error "the placing run holds no marked edge to place the reference on" }
-    if {!$check} { return [list $start $delay] }
+    if {!$check} { return [list $start $delay $frequency] }
 
     lassign [placing_run $subfolder check $band $start $preset $first $models] wave rises stop
     set error [phase_error $wave $rises $first]
     set start [expr {$start + $error - $wanted}]
-    return [list $start $delay]
+    return [list $start $delay $frequency]
 }
 
 # ------------------------------------------------------------------ PLL to lock
@@ -467,8 +486,8 @@ proc injected_figures {prefix wave start stop cycles} {
 }
 
 # ==================================================================== settling run
-# Ring and divider behavioural, fitted here from the transistor search and a
-# transistor divider run; bias, latch, DTCs, detector and buffer on
+# The Verilog-A ring and the XSPICE divider, fitted here from the transistor
+# search, paths and divider runs; bias, latch, DTCs, detector and buffer on
 # transistors.
 proc divider_delays {subfolder} {
     global vdd target ratio
@@ -503,8 +522,24 @@ proc divider_delays {subfolder} {
     return [list $mark [expr {($ckdiv_rise + $ckdiv_fall) / 2}]]
 }
 
-proc settle_run {band fine centre span lead lsb_hz edge} {
-    global target
+# Ring parameters of the model at the loop's one band: the band law pinned
+# at that band's centre, the fine span from its ends, and the delays that
+# are fitted below.
+proc ring_parameters {band centre span fit admit edge ref_delay} {
+    set text ""
+    foreach letter {a b c d e f g} {
+        append text [format " band_%s=%d period_%s=%.6e" $letter $band $letter [expr {1.0 / $centre}]]
+    }
+    append text [format " span_band_low=%d span_band_high=%d span_low=%.6f span_high=%.6f" $band $band $span $span]
+    append text [format " fit=%.6f admit_lead=%.5f edge_delay=%.6e ref_delay=%.6e" $fit $admit $edge $ref_delay]
+    # The stages drive a picofarad each, so the top's loads move them by
+    # under 2%.
+    append text " cap=1e-12"
+    return [string trim $text]
+}
+
+proc settle_run {osdi band fine centre span lead tap ref_delay} {
+    global target ratio vdd
     set folder [spice::dir]
     set started [clock milliseconds]
 
@@ -512,153 +547,134 @@ proc settle_run {band fine centre span lead lsb_hz edge} {
     lassign [divider_delays [file join $folder divider]] mark_delay ckdiv_delay
     spice::figure settle_model_mark_delay_ps [expr {$mark_delay * 1e12}] %.1f
     spice::figure settle_model_ckdiv_delay_ps [expr {$ckdiv_delay * 1e12}] %.1f
-    set div_model [format "delay_mark=%.4gp delay_ckdiv=%.4gp" [expr {$mark_delay * 1e12}] [expr {$ckdiv_delay * 1e12}]]
+    set div_model [format "ratio=%d delay_mark=%.4gp delay_ckdiv=%.4gp supply=%s" $ratio \
+        [expr {$mark_delay * 1e12}] [expr {$ckdiv_delay * 1e12}] $vdd]
 
-    # The loop holds one band, so the ring's band law is pinned at that
-    # band's centre alone, with no step between bands.
-    set band_span $span
-    set period_step 0.0
-    set period_top [expr {1.0 / $centre}]
-
-    # Model runs at the band's centre scale the stage delay (fit), which the
-    # loads of the top also slow, and set ADMIT's stage (admit_lead).  ADMIT
-    # does not load the free-running ring, so the second run changes only it.
-    # The stage delay is fitted first, on a free-running run alone, because
-    # the admission run needs the window's timing at the right period.
-    set fit 0.62
+    # Stage scale: the model runs at the preset code, which the transistor
+    # search put at N f_ref, and every time constant of the free ring scales
+    # with it.  The model bench's scale is about 1.3 at every corner.
+    set fit 1.3
     set admit 0.8
-    # The model's EDGE chain adds about 28 ps to its edge_delay, and its tap is
-    # set to the transistor tap's delay from the paths measurement.
-    set ring [format "period_top=%.6gn period_step=%.6gn span=%.5f edge_delay=%.4gp" [expr {$period_top * 1e9}] \
-        [expr {$period_step * 1e9}] $band_span [expr {max(1.0, ($edge - 28e-12) * 1e12)}]]
-    set code_scale [expr {1 + $band_span * ($fine - 512) / 1024.0}]
-    set wanted [expr {$lead * $code_scale}]
-    set models [dict create dco [format "%s fit=%.5f admit_lead=%.4f" $ring $fit $admit] div $div_model]
-    set log [spice::run [file join $folder scale] band${band}_fine512 \
-        [mdll::frequency_deck $band 512 16 [expr {0.5 * $target}] [dict create models $models]]]
-    set values [spice::values $log]
-    set model_centre [expr {16 / ([spice::value $values final] - [spice::value $values first])}]
-    set fit [expr {$fit * $model_centre / $centre}]
-    set tries {}
+    set edge [expr {max(1e-12, $tap - 28e-12)}]
     for {set run 0} {$run < 3} {incr run} {
-        set models [dict create dco [format "%s fit=%.5f admit_lead=%.4f" $ring $fit $admit] div $div_model]
-        set model_lead [lindex [mdll::leads [file join $folder fit$run] [list [list $band 512]] \
-            $centre [dict create models $models]] 0]
+        set models [dict create osdi $osdi ring [ring_parameters $band $centre $span $fit $admit $edge $ref_delay] \
+            dco "supply=$vdd" div $div_model]
+        set frequency [lindex [mdll::frequencies [file join $folder scale$run] [list [list $band $fine]] 32 \
+            [expr {0.9 * $target}] [dict create models $models]] 0]
+        set fit [expr {$fit * $frequency / $target}]
+        if {abs($frequency / $target - 1) < 5e-5} break
+    }
+    spice::figure settle_model_mhz [expr {$frequency / 1e6}] %.3f
+
+    # EDGE tap and REF-to-CK delay on the ring alone
+    set paths [coldstart::fit_paths [file join $folder paths] $osdi \
+        [ring_parameters $band $centre $span $fit $admit $edge $ref_delay] $band $fine [expr {1.0 / $target}] $tap $ref_delay]
+    regexp {edge_delay=(\S+)} [dict get $paths parameters] -> edge
+    regexp {ref_delay=(\S+)} [dict get $paths parameters] -> model_ref_delay
+    spice::figure settle_model_tap_ps [expr {[dict get $paths tap] * 1e12}] %.1f
+    spice::figure settle_model_ref_delay_ps [expr {[dict get $paths ref_delay] * 1e12}] %.1f
+
+    # ADMIT's stage, from the lead of the whole deck at the preset code: a
+    # first probe half a stage slower, then the secant.  ADMIT does not load
+    # the free-running ring, so the frequency stays.
+    set tries {}
+    for {set run 0} {$run < 4} {incr run} {
+        set models [dict create osdi $osdi ring [ring_parameters $band $centre $span $fit $admit $edge $model_ref_delay] \
+            dco "supply=$vdd" div $div_model]
+        set model_lead [lindex [mdll::leads [file join $folder fit$run] [list [list $band $fine]] \
+            $target [dict create models $models]] 0]
         lappend tries [list $admit $model_lead]
-        if {abs($model_lead - $wanted) < 2e-12} break
+        if {abs($model_lead - $lead) < 2e-12} break
         if {[llength $tries] == 1} {
-            set admit [expr {1 - (1 - $admit) * $wanted / $model_lead}]
+            set admit [expr {$admit + ($model_lead > $lead ? 0.5 : -0.5)}]
         } else {
             lassign [lindex $tries end-1] admit_a lead_a
             lassign [lindex $tries end] admit_b lead_b
-            set admit [expr {$admit_b + ($wanted - $lead_b) * ($admit_b - $admit_a) / ($lead_b - $lead_a)}]
+            if {$lead_b == $lead_a} { error "ADMIT's stage does not move the model's lead" }
+            set admit [expr {$admit_b + ($lead - $lead_b) * ($admit_b - $admit_a) / ($lead_b - $lead_a)}]
         }
-        if {$admit < 0.05 || $admit > 0.95} {
+        if {$admit < 0.05 || $admit > 4} {
             error [format "ADMIT's lead of %.1f ps is out of the model's reach" [expr {$lead * 1e12}]]
         }
     }
-    set models [dict create dco [format "%s fit=%.5f admit_lead=%.4f" $ring $fit $admit] div $div_model]
-    spice::figure settle_model_span_pct [expr {$band_span * 100}] %.2f
+    set models [dict create osdi $osdi ring [ring_parameters $band $centre $span $fit $admit $edge $model_ref_delay] \
+        dco "supply=$vdd" div $div_model]
+    spice::figure settle_model_span_pct [expr {$span * 100}] %.2f
     spice::figure settle_model_fit $fit %.4f
     spice::figure settle_model_admit_lead $admit %.3f
-
-    # searched code of the model: one run at the transistor code, then secant steps
-    set points {}
-    set code $fine
-    for {set step 0} {$step < 4} {incr step} {
-        set frequency [lindex [mdll::frequencies [file join $folder search] [list [list $band $code]] 32 \
-            [expr {0.9 * $target}] [dict create models $models]] 0]
-        lappend points [list $code $frequency]
-        if {abs($frequency - $target) / $target < 5e-5} break
-        if {[llength $points] == 1} {
-            set next [expr {round($code + ($target - $frequency) / ($target * $band_span / 1024))}]
-        } else {
-            lassign [lindex $points end-1] code_a frequency_a
-            lassign [lindex $points end] code_b frequency_b
-            if {$frequency_b == $frequency_a} break
-            set next [expr {round($code_b + ($target - $frequency_b) * ($code_b - $code_a) / ($frequency_b - $frequency_a))}]
-        }
-        set next [expr {min(1023, max(0, $next))}]
-        if {$next in [lmap point $points {lindex $point 0}]} break
-        set code $next
-    }
-    lassign [lindex [lsort -real -index 1 [lmap point $points {
-        list [lindex $point 0] [expr {abs([lindex $point 1] - $target)}] [lindex $point 1]}]] 0] code miss frequency
-    spice::figure settle_preset_fine $code %d
-    spice::figure settle_preset_mhz [expr {$frequency / 1e6}] %.3f
-    spice::figure settle_model_admit_lead_ps [expr {$model_lead / $code_scale * 1e12}] %.1f
+    spice::figure settle_model_admit_lead_ps [expr {$model_lead * 1e12}] %.1f
     spice::figure settle_fit_minutes [minutes $started] %.1f
 
-    lassign [lock_run settle_ [file join $folder closed] $band $code $models] wave start stop locked
-    spice::figure settle_run_minutes [minutes $started] %.1f
-
-    # The model's step run follows in a process of its own.  Its response
-    # only feeds the comparison, so its failure is reported without failing
-    # the settling run.
-    global script
     set channel [open [file join $folder models] w]
     puts $channel $models
     close $channel
-    set command [list tclsh $script model [dict get $mdll::libraries logic] $band $code $lsb_hz]
-    set status [catch {exec {*}$command > [file join $folder step_figures] 2> [file join $folder step_errors]}]
-    set channel [open [file join $folder step_figures]]
-    puts -nonewline [read $channel]
-    close $channel
-    if {$status} {
-        set channel [open [file join $folder step_errors]]
-        puts stderr "model step run failed: [string trim [read $channel]]"
-        close $channel
-    }
+
+    lassign [lock_run settle_ [file join $folder closed] $band $fine $models] wave start stop locked
+    spice::figure settle_run_minutes [minutes $started] %.1f
     return $locked
 }
 
-# ==================================================================== transistor run
-# Every block on transistors from the interpolated fine code, injection on
-# from the first cycle.  The loop first acquires with the gears of the
-# sequencer's INJECT state, because an injected ring does not run at its
-# free-running code (9 LSB below it at ff_cold and 8 above at ss_hot), and
-# the code must hold only over the measured cycles.  After them injection
-# goes off, the reference steps and PLL mode must settle inside its
-# limit-cycle band.  The settling run's model takes the same schedule at its
-# own code, and its response is compared with this one.
-proc step_run {prefix subfolder band preset lsb_hz models} {
+# ==================================================================== step and transistor runs
+# The loop starts from the preset codes with the reference placed a
+# reference_step late on its first acting cycle, in PLL mode at the step
+# gear, and must settle inside its limit-cycle band.  On transistors
+# injection then goes on with the gears of the sequencer's INJECT state,
+# because an injected ring does not run at its free-running code (8 LSB off
+# at ss_hot), and the code must hold only over the measured cycles.  The
+# model's step run starts from the same codes, gears and phase error that
+# the transistor run met, so the two responses are compared from one state.
+proc step_run {prefix subfolder band preset lsb_hz models wanted {preset_hz {}}} {
     global period ratio target transistor_first measured settle_start reference_step acquire_gears
-    global kp band_cycles step_gear release_cycles
+    global kp band_cycles step_gear limit_cycle
     set started [clock milliseconds]
     file mkdir $subfolder
+    set transistors [expr {[dict size $models] == 0}]
 
-    lassign [place $subfolder $band $preset $transistor_first 0.0 $models 0] start delay
+    # The model's free ring at the preset code is scaled to the frequency
+    # that the transistor ring showed there in its own placing run, with the
+    # loop deck's time steps, which put it up to 0.06% off the frequency
+    # runs (tt).  Its cheap placing run is checked, so its phase error is
+    # the transistor run's within a few picoseconds.
+    if {$preset_hz ne {}} {
+        for {set run 0} {$run < 3} {incr run} {
+            lassign [placing_run $subfolder free$run $band 2e-9 $preset $transistor_first $models] wave
+            set frequency [marked_frequency $wave]
+            if {abs($frequency / $preset_hz - 1) < 2e-5} break
+            regexp {(?:^| )fit=(\S+)} [dict get $models ring] -> fit
+            dict set models ring [coldstart::set_parameter [dict get $models ring] fit [expr {$fit * $frequency / $preset_hz}]]
+        }
+        spice::figure ${prefix}free_mhz [expr {$frequency / 1e6}] %.4f
+    }
+    lassign [place $subfolder $band $preset $transistor_first $wanted $models [expr {!$transistors}]] start delay frequency
     spice::figure ${prefix}dtc_delay_ps [expr {$delay * 1e12}] %.1f
+    spice::figure ${prefix}preset_mhz [expr {$frequency / 1e6}] %.4f
     spice::figure ${prefix}place_minutes [minutes $started] %.1f
 
-    # PLL cycles the proportional path needs for the step, with four more for
-    # the latency and the frequency left over from injection, then the band
-    # held.  The free-running ring wants a code up to 10 LSB from the one that
-    # held injection, which the integral path slews at half an LSB a cycle,
-    # so release_cycles more.  The bang-bang limit cycle swings about twice
-    # the proportional step a cycle.
+    # PLL cycles the proportional path needs for the step, with four more
+    # for the latency and the preset's frequency error, then the band held.
+    # The bang-bang limit cycle swings about twice the proportional step a
+    # cycle.
     set phase_lsb [expr {$lsb_hz / $target * $period}]
     set proportional [expr {($kp >> $step_gear) * $phase_lsb}]
     set correction [expr {int(ceil($reference_step / $proportional)) + 4}]
     set band_half [expr {2 * $proportional + 5e-12}]
-    set step_cycles [expr {$correction + $band_cycles + $release_cycles + 1}]
-    set measure_start [expr {$transistor_first + $settle_start}]
+    set step_last [expr {$transistor_first + $correction + $band_cycles}]
+    set inject_first [expr {$step_last + 1}]
+    set measure_start [expr {$inject_first + $settle_start}]
     set measure_stop  [expr {$measure_start + $measured}]
-    set last [expr {$measure_stop + $step_cycles}]
+    set last [expr {$transistors ? $measure_stop : $step_last}]
     spice::figure ${prefix}band_half_ps [expr {$band_half * 1e12}] %.1f
     spice::figure ${prefix}cycles $last %d
 
     set rises {}
-    for {set k 0} {$k <= $last + 1} {incr k} {
-        lappend rises [expr {$start + $k * $period + ($k > $measure_stop ? $reference_step : 0)}]
+    for {set k 0} {$k <= $last + 1} {incr k} { lappend rises [expr {$start + $k * $period}] }
+    set gears [list [quarter $start [expr {$transistor_first - 1}]] $step_gear]
+    set inject {}
+    if {$transistors} {
+        foreach {k gear} $acquire_gears { lappend gears [quarter $start [expr {$inject_first - 1 + $k}]] $gear }
+        set inject [list [quarter $start [expr {$inject_first - 1}]] 1]
     }
-    set on  [quarter $start [expr {$transistor_first - 1}]]
-    set off [quarter $start $measure_stop]
-    set gears {}
-    foreach {k gear} $acquire_gears { lappend gears [quarter $start [expr {$transistor_first - 1 + $k}]] $gear }
-    lappend gears $off $step_gear
-    set controls [dict create gear $gears inject [list $on 1 $off 0] \
-        load [list [quarter $start $transistor_first] 0]]
+    set controls [dict create gear $gears inject $inject load [list [quarter $start $transistor_first] 0]]
     # the last code is read three quarters of a period after its rise
     set stop [expr {[lindex $rises $last] + 0.75 * $period + 1e-9}]
     set vectors {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(xtop.sel) v(CLKOUT) v(code) v(BB)
@@ -669,40 +685,75 @@ proc step_run {prefix subfolder band preset lsb_hz models} {
     spice::figure ${prefix}cpu_s_per_ns $cost %.3f
     spice::figure ${prefix}minutes [minutes $started] %.1f
 
-    # held before the step; the fall of the last injected cycle already
-    # runs in PLL mode, so its code is left out
+    # step response: phase error and code against the preset
+    set response {}
+    set code_response {}
+    for {set k $transistor_first} {$k <= $step_last} {incr k} {
+        lappend response [phase_error $wave $rises $k]
+        lappend code_response [expr {[code_after $wave $rises $k] - $preset}]
+    }
+    spice::figure ${prefix}initial_phase_error_ps [expr {[lindex $response 0] * 1e12}] %.2f
+    set channel [open [file join [spice::dir] response] w]
+    foreach error $response code $code_response { puts $channel "$error $code" }
+    close $channel
+
+    # Settled once the phase error stays inside the band to the end, at the
+    # crossing into it, interpolated within its cycle.
+    set inside 0
+    foreach error [lreverse $response] {
+        if {abs($error) > $band_half} break
+        incr inside
+    }
+    set settled [expr {$inside >= $band_cycles}]
+    spice::figure ${prefix}step_settled $settled %d
+    if {$settled && $inside < [llength $response]} {
+        set outside [expr {[llength $response] - $inside - 1}]
+        set before [expr {abs([lindex $response $outside])}]
+        set after [expr {abs([lindex $response [expr {$outside + 1}]])}]
+        spice::figure ${prefix}step_settle_cycles [expr {$outside + ($before - $band_half) / ($before - $after)}] %.3f
+    }
+
+    # Peaks: the phase error averaged over one limit cycle, which takes out
+    # the bang-bang dither, and the code.
+    set averages {}
+    for {set index 0} {$index + $limit_cycle <= [llength $response]} {incr index} {
+        set window [lrange $response $index [expr {$index + $limit_cycle - 1}]]
+        lappend averages [expr {[tcl::mathop::+ {*}$window] / $limit_cycle}]
+    }
+    spice::figure ${prefix}step_peak_ps [expr {[tcl::mathfunc::max {*}[lmap value $averages {expr {abs($value)}}]] * 1e12}] %.2f
+    spice::figure ${prefix}step_code_peak [tcl::mathfunc::max {*}[lmap value $code_response {expr {abs($value)}}]] %d
+    if {!$transistors} {
+        spice::figure ${prefix}run_minutes [minutes $started] %.1f
+        return $settled
+    }
+
+    # held over the measured cycles; the code of the last one is read after
+    # the run's end, so it is left out
     set errors {}
     set codes {}
-    for {set k $transistor_first} {$k <= $measure_stop} {incr k} {
+    for {set k $measure_start} {$k <= $measure_stop} {incr k} {
         lappend errors [phase_error $wave $rises $k]
         if {$k < $measure_stop} { lappend codes [code_after $wave $rises $k] }
     }
-    set measured_errors [lrange $errors $settle_start end]
-    set measured_codes [lrange $codes $settle_start end]
-    set acquired [lindex $measured_codes 0]
-    set drift [slope $measured_errors]
-    set code_move [tcl::mathfunc::max {*}[lmap code $measured_codes {expr {abs($code - $acquired)}}]]
+    set acquired [lindex $codes 0]
+    set drift [slope $errors]
+    set code_move [tcl::mathfunc::max {*}[lmap code $codes {expr {abs($code - $acquired)}}]]
     spice::figure ${prefix}acquired_fine $acquired %d
     spice::figure ${prefix}acquisition_code_shift [expr {$acquired - $preset}] %d
-    set centre [expr {[tcl::mathop::+ {*}$measured_errors] / [llength $measured_errors]}]
-    spice::figure ${prefix}phase_error_ps [expr {$centre * 1e12}] %.1f
+    spice::figure ${prefix}phase_error_ps [expr {[tcl::mathop::+ {*}$errors] / [llength $errors] * 1e12}] %.1f
     spice::figure ${prefix}drift_ps_per_cycle [expr {$drift * 1e12}] %.2f
     spice::figure ${prefix}code_move $code_move %d
     set held [expr {abs($drift) <= 4e-12 && $code_move <= 1}]
 
     # windows exactly in the injected cycles
     set window_errors 0
-    for {set k [expr {$transistor_first - 1}]} {$k <= $measure_stop + 2} {incr k} {
-        set wanted [expr {$k >= $transistor_first && $k <= $measure_stop}]
-        if {[window_at $wave $rises $k] != $wanted} { incr window_errors }
+    for {set k [expr {$transistor_first - 1}]} {$k <= $measure_stop} {incr k} {
+        if {[window_at $wave $rises $k] != ($k >= $inject_first)} { incr window_errors }
     }
     spice::figure ${prefix}window_errors $window_errors %d
 
-    # injected cycles; spur and power only on transistors
-    set count_errors 0
-    if {[dict size $models] == 0} {
-        set count_errors [injected_figures $prefix $wave [lindex $rises $measure_start] [lindex $rises $measure_stop] $measured]
-    }
+    # injected cycles
+    set count_errors [injected_figures $prefix $wave [lindex $rises $measure_start] [lindex $rises $measure_stop] $measured]
     set ck_edges [rises $wave v(xtop.ck)]
     set injected {}
     foreach reference [rises $wave v(ref)] {
@@ -711,55 +762,26 @@ proc step_run {prefix subfolder band preset lsb_hz models} {
     }
     spice::figure ${prefix}offset_injected_ps [expr {[measure::offset $ck_edges $injected [expr {$ratio / 2}]] * 1e12}] %.1f
 
-    # step response in PLL mode, relative to the phase and code before the step
-    set response {}
-    set code_response {}
-    set absolute {}
-    set code_before [lindex $codes end]
-    for {set k [expr {$measure_stop + 1}]} {$k <= $last} {incr k} {
-        set error [phase_error $wave $rises $k]
-        lappend absolute $error
-        lappend response [expr {$error - $centre}]
-        lappend code_response [expr {[code_after $wave $rises $k] - $code_before}]
-    }
-    set channel [open [file join [spice::dir] response] w]
-    foreach error $response code $code_response { puts $channel "$error $code" }
-    close $channel
-    set peak [tcl::mathfunc::max {*}[lmap error $response {expr {abs($error)}}]]
-    spice::figure ${prefix}step_peak_ps [expr {$peak * 1e12}] %.1f
-    # The trim is not built, so the injected lock point sits off the
-    # detector's zero by the untrimmed offset, and PLL mode settles about zero.
-    set inside 0
-    foreach error [lreverse $absolute] {
-        if {abs($error) > $band_half} break
-        incr inside
-    }
-    set settled [expr {$inside >= $band_cycles}]
-    if {$settled} {
-        spice::figure ${prefix}step_settle_cycles [expr {[llength $response] - $inside + 1}] %d
-    }
-    spice::figure ${prefix}step_settled $settled %d
     spice::figure ${prefix}run_minutes [minutes $started] %.1f
     set locked [expr {$held && $window_errors == 0 && $count_errors == 0 && $settled}]
-    if {!$settled} { file delete [file join [spice::dir] response] }
     spice::figure ${prefix}locked $locked %d
     return $locked
 }
 
 # ==================================================================== children
 if {$mode eq "settle"} {
-    lassign [lrange $argv 1 end] library band fine centre span lead lsb_hz dtc_lsb edge
+    lassign [lrange $argv 1 end] library osdi band fine centre span lead dtc_lsb tap ref_delay
     set mdll::libraries [dict create logic $library]
-    settle_run $band $fine $centre $span $lead $lsb_hz $edge
+    settle_run $osdi $band $fine $centre $span $lead $tap $ref_delay
     exit 0
 }
 if {$mode eq "model"} {
-    lassign [lrange $argv 1 end] library band fine lsb_hz
+    lassign [lrange $argv 1 end] library models_path band fine lsb_hz wanted preset_hz
     set mdll::libraries [dict create logic $library]
-    set channel [open [file join [spice::dir] models]]
+    set channel [open $models_path]
     set models [string trim [read $channel]]
     close $channel
-    step_run model_ [file join [spice::dir] step] $band $fine $lsb_hz $models
+    step_run model_ [file join [spice::dir] step] $band $fine $lsb_hz $models $wanted $preset_hz
     exit 0
 }
 if {$mode eq "transistor"} {
@@ -771,7 +793,7 @@ if {$mode eq "transistor"} {
         set nodeset [string trim [read $channel]]
         close $channel
     }
-    step_run transistor_ [file join [spice::dir] closed] $band $fine $lsb_hz {}
+    step_run transistor_ [file join [spice::dir] closed] $band $fine $lsb_hz {} $reference_step
     exit 0
 }
 
@@ -932,74 +954,82 @@ if {$mode eq "full"} {
     exit 0
 }
 
-# ------------------------------------------------------------------ the two runs
+# ------------------------------------------------------------------ the runs
 # One after the other, so that the bench keeps to the one core that signoff
 # gives it: runs beside each other on a loaded machine cost up to twice the
-# CPU time a simulated ns.
-set children [dict create \
-    transistor [list transistor $library $band $interpolated $lsb_hz $trim] \
-    settle     [list settle $library $band $interpolated $centre $span $lead $lsb_hz $dtc_lsb $tap_delay]]
-dict for {name arguments} $children {
+# CPU time a simulated ns.  The model's step run takes the phase error that
+# the transistor run met.
+set osdi [coldstart::ring_model [file join $folder build]]
+set injected_delay [dict get $paths_result injected_delay]
+spice::figure transistor_tap_delay_ps [expr {$tap_delay * 1e12}] %.1f
+spice::figure transistor_ref_delay_ps [expr {$injected_delay * 1e12}] %.1f
+proc child {name arguments} {
+    global folder script
     set subfolder [file join $folder $name]
     file mkdir $subfolder
-    # The loop decks start with the fine lines low, as the code-0 end run had
-    # them.
-    if {$name eq "transistor"} {
-        set channel [open [file join $subfolder nodeset] w]
-        puts $channel [nearest_point $band 0]
-        close $channel
-    }
     set ::env(SIGNOFF_DIR) $subfolder
     set status [catch {exec tclsh $script {*}$arguments > [file join $subfolder figures] 2> [file join $subfolder errors]}]
-    set channel [open [file join $subfolder rc] w]
-    puts $channel $status
-    close $channel
-}
-set ::env(SIGNOFF_DIR) $folder
-
-set failed 0
-set results [dict create]
-foreach name [dict keys $children] {
-    set channel [open [file join $folder $name figures]]
+    set ::env(SIGNOFF_DIR) $folder
+    set channel [open [file join $subfolder figures]]
     set figures [read $channel]
     close $channel
     puts -nonewline $figures
+    set results [dict create]
     foreach line [split $figures \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} { dict set results $figure $value }
     }
-    set channel [open [file join $folder $name rc]]
-    set rc [string trim [read $channel]]
-    close $channel
-    if {$rc ne "0"} {
-        set channel [open [file join $folder $name errors]]
+    if {$status} {
+        set channel [open [file join $subfolder errors]]
         puts stderr "$name run failed: [string trim [read $channel]]"
         close $channel
-        set failed 1
+        dict set results failed 1
+    }
+    return $results
+}
+
+# The loop decks start with the fine lines low, as the code-0 end run had
+# them.
+file mkdir [file join $folder transistor]
+set channel [open [file join $folder transistor nodeset] w]
+puts $channel [nearest_point $band 0]
+close $channel
+set results [child settle [list settle $library $osdi $band $interpolated $centre $span $lead \
+    $dtc_lsb $tap_delay $injected_delay]]
+set results [dict merge $results [child transistor [list transistor $library $band $interpolated $lsb_hz $trim]]]
+set failed [dict exists $results failed]
+if {[dict exists $results transistor_initial_phase_error_ps] && [dict exists $results transistor_preset_mhz]
+    && [file exists [file join $folder settle models]]} {
+    set wanted [expr {[dict get $results transistor_initial_phase_error_ps] * 1e-12}]
+    set preset_hz [expr {[dict get $results transistor_preset_mhz] * 1e6}]
+    set model [child model [list model $library [file join $folder settle models] $band $interpolated $lsb_hz \
+        $wanted $preset_hz]]
+    dict unset model failed
+    set results [dict merge $results $model]
+} else {
+    puts stderr "model step run not made: the transistor run gave no initial state or the fit no model"
+}
+
+# ------------------------------------------------------------------ model against transistors
+# Both step responses start from one state, and are compared on the
+# interpolated settling time and on the peaks of the averaged phase error
+# and of the code.
+set names {step_settle_cycles step_peak_ps step_code_peak}
+set compared 1
+foreach name $names {
+    foreach run {model transistor} {
+        if {![dict exists $results ${run}_$name]} { set compared 0 }
     }
 }
-# ------------------------------------------------------------------ model against transistors
-# Both step responses, relative to their values before the step, compared on
-# settling time and on the peak excursions of phase error and fine code.
-proc response {path} {
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    return [list [lmap line $lines {lindex $line 0}] [lmap line $lines {lindex $line 1}]]
-}
-proc peak {values} { return [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]] }
-
-set model_file [file join $folder settle response]
-set transistor_file [file join $folder transistor response]
-if {[file exists $model_file] && [file exists $transistor_file]
-    && [dict exists $results model_step_settle_cycles] && [dict exists $results transistor_step_settle_cycles]} {
-    lassign [response $model_file] model_phase model_code
-    lassign [response $transistor_file] transistor_phase transistor_code
-    set settle_model [dict get $results model_step_settle_cycles]
-    set settle_transistor [dict get $results transistor_step_settle_cycles]
-    set errors [list \
-        [expr {abs($settle_model - $settle_transistor) / double($settle_transistor)}] \
-        [expr {abs([peak $model_phase] - [peak $transistor_phase]) / [peak $transistor_phase]}] \
-        [expr {abs([peak $model_code] - [peak $transistor_code]) / max(1.0, [peak $transistor_code])}]]
+if {$compared} {
+    set errors {}
+    foreach name $names floor {0.1 1 1} {
+        set model [dict get $results model_$name]
+        set transistor [dict get $results transistor_$name]
+        lappend errors [expr {abs($model - $transistor) / max($floor, abs($transistor))}]
+    }
+    spice::figure model_settle_error_pct [expr {100 * [lindex $errors 0]}] %.1f
+    spice::figure model_peak_error_pct [expr {100 * [lindex $errors 1]}] %.1f
+    spice::figure model_code_error_pct [expr {100 * [lindex $errors 2]}] %.1f
     spice::figure model_error_pct [expr {100 * [tcl::mathfunc::max {*}$errors]}] %.1f
 } else {
     puts stderr "model_error_pct not measured: the model's and the transistor run's steps did not both settle"

@@ -11,25 +11,6 @@ namespace eval mdll {
     variable found {}
 }
 
-# ------------------------------------------------------------------ block choice
-# CRISP_MODEL_BLOCKS names blocks that run as behavioural stand-ins, for
-# closing the loop one block at a time.  Sign-off runs leave it unset.
-proc mdll::behavioural {} {
-    variable blocks
-    if {![info exists ::env(CRISP_MODEL_BLOCKS)]} { return {} }
-    set chosen {}
-    foreach block $::env(CRISP_MODEL_BLOCKS) {
-        if {$block ni $blocks} { error "unknown block $block in CRISP_MODEL_BLOCKS" }
-        lappend chosen $block
-    }
-    return $chosen
-}
-
-proc mdll::cell {block} {
-    if {$block in [mdll::behavioural]} { return crisp_${block}_model }
-    return crisp_$block
-}
-
 # ------------------------------------------------------------------ logic libraries
 # vlnggen names the library after its first .v file, so the sources are
 # copied under that extension.
@@ -75,8 +56,12 @@ proc mdll::names {prefix width} {
 
 # The loop's analog part: the analog top with a supply source for each
 # block, so the power splits by block.  Static codes are tied to the rails.
-# Behavioural blocks replace cells by name in a copy of the top.
+# Models {osdi ring dco div} put the Verilog-A ring, compiled as osdi and
+# fitted by the ring parameters, and the XSPICE divider in place of the
+# cells, which take the dco and div instance parameters, in a copy of the
+# top.
 proc mdll::core {options} {
+    variable blocks
     variable ratio
     variable root
     set vdd [spice::vdd]
@@ -89,15 +74,15 @@ proc mdll::core {options} {
     append text [spice::includes]
     set top [file join $root cells top crisp_mdll.spice]
     set models [expr {[dict exists $options models] ? [dict get $options models] : {}}]
-    foreach block [mdll::behavioural] {
-        if {![dict exists $models $block]} { dict set models $block "" }
-    }
     if {[dict size $models] > 0} {
+        append text ".control\npre_osdi [dict get $models osdi]\n.endc\n"
+        append text ".model crisp_ring_fit crisp_ring [dict get $models ring]\n"
         append text ".include \"[file join $root model crisp_models.spice]\"\n"
         set channel [open $top]
         set netlist [read $channel]
         close $channel
         dict for {block parameters} $models {
+            if {$block ni $blocks} continue
             regsub -all -line "(\\s)crisp_$block\\s*$" $netlist "\\1crisp_${block}_model $parameters" netlist
         }
         # Decks of one folder may run side by side with different fits.
