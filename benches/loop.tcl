@@ -643,7 +643,6 @@ proc step_run {prefix subfolder band preset lsb_hz models wanted {preset_hz {}}}
             regexp {(?:^| )fit=(\S+)} [dict get $models ring] -> fit
             dict set models ring [coldstart::set_parameter [dict get $models ring] fit [expr {$fit * $frequency / $preset_hz}]]
         }
-        spice::figure ${prefix}free_mhz [expr {$frequency / 1e6}] %.4f
     }
     lassign [place $subfolder $band $preset $transistor_first $wanted $models [expr {!$transistors}]] start delay frequency
     spice::figure ${prefix}dtc_delay_ps [expr {$delay * 1e12}] %.1f

@@ -25,8 +25,7 @@ namespace eval coldstart {
     variable lock_limit       40e-6
     variable relock_limit     12e-6
 
-    # The latch closes the window once F has been low this long, as the
-    # behavioural latch of crisp_models.spice takes it.
+    # The latch closes the window once F has been low this long.
     variable timeout          150e-12
 
     # bands run at fine code 512 for the band law, besides 0, 31 and the
