@@ -284,9 +284,11 @@ proc place {subfolder band preset first wanted models {check 1}} {
     lassign [placing_run $subfolder place $band 2e-9 $preset $first $models] wave rises stop
     set frequency [marked_frequency $wave]
 
+    # The DTC's first edge, 2 ns after the operating point, comes about
+    # 90 ps early on transistors (tt), so it is left out.
     set delays {}
     set clocks [rises $wave v(xtop.refd)]
-    foreach rise $rises {
+    foreach rise [lrange $rises 1 end] {
         set reference [first_after [rises $wave v(ref)] $rise 1e-9]
         lappend delays [expr {[first_after $clocks $reference] - $reference}]
     }
@@ -630,32 +632,45 @@ proc step_run {prefix subfolder band preset lsb_hz models wanted {preset_hz {}}}
     file mkdir $subfolder
     set transistors [expr {[dict size $models] == 0}]
 
-    # The model's free ring at the preset code is scaled to the frequency
-    # that the transistor ring showed there in its own placing run, with the
-    # loop deck's time steps, which put it up to 0.06% off the frequency
-    # runs (tt).  Its cheap placing run is checked, so its phase error is
-    # the transistor run's within a few picoseconds.
-    if {$preset_hz ne {}} {
+    # The loop deck's time steps run the ring up to 0.06% off the frequency
+    # runs that set the preset code (0.05% fast on transistors at tt, about
+    # 3 LSB, which kept the step from settling in its cycles).  So the
+    # transistor's preset moves by the whole LSBs that its placing run
+    # shows, and is placed again.  The model's ring is then scaled to the
+    # transistor ring's frequency at that code, from placing runs whose
+    # single marked period reads to about 1e-4.  Its cheap placing run is
+    # checked, so its phase error is the transistor run's within a few
+    # picoseconds.
+    if {$transistors} {
+        lassign [place $subfolder $band $preset $transistor_first $wanted $models 0] start delay frequency
+        set shift [expr {round(($target - $frequency) / $lsb_hz)}]
+        spice::figure ${prefix}preset_shift $shift %d
+        if {$shift != 0} {
+            set preset [expr {min(1023, max(0, $preset + $shift))}]
+            lassign [place $subfolder $band $preset $transistor_first $wanted $models 0] start delay frequency
+        }
+    } else {
         for {set run 0} {$run < 3} {incr run} {
             lassign [placing_run $subfolder free$run $band 2e-9 $preset $transistor_first $models] wave
             set frequency [marked_frequency $wave]
-            if {abs($frequency / $preset_hz - 1) < 2e-5} break
+            if {abs($frequency / $preset_hz - 1) < 6e-5} break
             regexp {(?:^| )fit=(\S+)} [dict get $models ring] -> fit
             dict set models ring [coldstart::set_parameter [dict get $models ring] fit [expr {$fit * $frequency / $preset_hz}]]
         }
+        lassign [place $subfolder $band $preset $transistor_first $wanted $models] start delay frequency
     }
-    lassign [place $subfolder $band $preset $transistor_first $wanted $models [expr {!$transistors}]] start delay frequency
+    spice::figure ${prefix}preset_fine $preset %d
     spice::figure ${prefix}dtc_delay_ps [expr {$delay * 1e12}] %.1f
     spice::figure ${prefix}preset_mhz [expr {$frequency / 1e6}] %.4f
     spice::figure ${prefix}place_minutes [minutes $started] %.1f
 
-    # PLL cycles the proportional path needs for the step, with four more
-    # for the latency and the preset's frequency error, then the band held.
-    # The bang-bang limit cycle swings about twice the proportional step a
-    # cycle.
+    # PLL cycles the proportional path needs for the step, with six more for
+    # the latency and the preset's frequency error left under an LSB, then
+    # the band held.  The bang-bang limit cycle swings about twice the
+    # proportional step a cycle.
     set phase_lsb [expr {$lsb_hz / $target * $period}]
     set proportional [expr {($kp >> $step_gear) * $phase_lsb}]
-    set correction [expr {int(ceil($reference_step / $proportional)) + 4}]
+    set correction [expr {int(ceil($reference_step / $proportional)) + 6}]
     set band_half [expr {2 * $proportional + 5e-12}]
     set step_last [expr {$transistor_first + $correction + $band_cycles}]
     set inject_first [expr {$step_last + 1}]
@@ -996,12 +1011,12 @@ set results [child settle [list settle $library $osdi $band $interpolated $centr
     $dtc_lsb $tap_delay $injected_delay]]
 set results [dict merge $results [child transistor [list transistor $library $band $interpolated $lsb_hz $trim]]]
 set failed [dict exists $results failed]
-if {[dict exists $results transistor_initial_phase_error_ps] && [dict exists $results transistor_preset_mhz]
-    && [file exists [file join $folder settle models]]} {
+set state {transistor_initial_phase_error_ps transistor_preset_mhz transistor_preset_fine}
+if {[dict size [dict filter $results key {*}$state]] == [llength $state] && [file exists [file join $folder settle models]]} {
     set wanted [expr {[dict get $results transistor_initial_phase_error_ps] * 1e-12}]
     set preset_hz [expr {[dict get $results transistor_preset_mhz] * 1e6}]
-    set model [child model [list model $library [file join $folder settle models] $band $interpolated $lsb_hz \
-        $wanted $preset_hz]]
+    set model [child model [list model $library [file join $folder settle models] $band \
+        [dict get $results transistor_preset_fine] $lsb_hz $wanted $preset_hz]]
     dict unset model failed
     set results [dict merge $results $model]
 } else {
