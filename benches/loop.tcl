@@ -637,10 +637,12 @@ proc step_run {prefix subfolder band preset lsb_hz models wanted {preset_hz {}}}
     # 3 LSB, which kept the step from settling in its cycles).  So the
     # transistor's preset moves by the whole LSBs that its placing run
     # shows, and is placed again.  The model's ring is then scaled to the
-    # transistor ring's frequency at that code, from placing runs whose
-    # single marked period reads to about 1e-4.  Its cheap placing run is
-    # checked, so its phase error is the transistor run's within a few
-    # picoseconds.
+    # transistor ring's frequency at that code.  Both read one marked
+    # period, which on transistors carries up to 0.1% of time-step spread
+    # (799.02 MHz at code 464 against 800.41 MHz at 467, tt), so the model
+    # can start with a frequency error that the transistor ring lacks.  Its
+    # cheap placing run is checked, so its phase error is the transistor
+    # run's within a few picoseconds.
     if {$transistors} {
         lassign [place $subfolder $band $preset $transistor_first $wanted $models 0] start delay frequency
         set shift [expr {round(($target - $frequency) / $lsb_hz)}]
@@ -1039,7 +1041,7 @@ if {$compared} {
     foreach name $names floor {0.1 1 1} {
         set model [dict get $results model_$name]
         set transistor [dict get $results transistor_$name]
-        lappend errors [expr {abs($model - $transistor) / max($floor, abs($transistor))}]
+        lappend errors [expr {abs($model - $transistor) / max(double($floor), abs($transistor))}]
     }
     spice::figure model_settle_error_pct [expr {100 * [lindex $errors 0]}] %.1f
     spice::figure model_peak_error_pct [expr {100 * [lindex $errors 1]}] %.1f
