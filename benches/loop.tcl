@@ -636,13 +636,12 @@ proc step_run {prefix subfolder band preset lsb_hz models wanted {preset_hz {}}}
     # runs that set the preset code (0.05% fast on transistors at tt, about
     # 3 LSB, which kept the step from settling in its cycles).  So the
     # transistor's preset moves by the whole LSBs that its placing run
-    # shows, and is placed again.  The model's ring is then scaled to the
-    # transistor ring's frequency at that code.  Both read one marked
-    # period, which on transistors carries up to 0.1% of time-step spread
-    # (799.02 MHz at code 464 against 800.41 MHz at 467, tt), so the model
-    # can start with a frequency error that the transistor ring lacks.  Its
-    # cheap placing run is checked, so its phase error is the transistor
-    # run's within a few picoseconds.
+    # shows, and is placed again.  One marked period carries up to 0.1% of
+    # time-step spread on transistors (799.02 MHz at code 464 against
+    # 800.41 MHz at 467, tt), so the model's ring is scaled, in its own
+    # placing runs, to the frequency that the transistor's settled code
+    # gives (preset_hz).  Its cheap placing run is checked, so its phase
+    # error is the transistor run's within a few picoseconds.
     if {$transistors} {
         lassign [place $subfolder $band $preset $transistor_first $wanted $models 0] start delay frequency
         set shift [expr {round(($target - $frequency) / $lsb_hz)}]
@@ -1013,16 +1012,26 @@ set results [child settle [list settle $library $osdi $band $interpolated $centr
     $dtc_lsb $tap_delay $injected_delay]]
 set results [dict merge $results [child transistor [list transistor $library $band $interpolated $lsb_hz $trim]]]
 set failed [dict exists $results failed]
-set state {transistor_initial_phase_error_ps transistor_preset_mhz transistor_preset_fine}
-if {[dict size [dict filter $results key {*}$state]] == [llength $state] && [file exists [file join $folder settle models]]} {
+# The transistor ring's frequency at the preset is read from its step: the
+# code over the band cycles, which the last cycle's injection leaves out,
+# is what brings it to N f_ref.
+set state {transistor_initial_phase_error_ps transistor_preset_fine transistor_step_settled}
+set response [file join $folder transistor response]
+if {[dict size [dict filter $results key {*}$state]] == [llength $state] && [dict get $results transistor_step_settled]
+    && [file exists $response] && [file exists [file join $folder settle models]]} {
     set wanted [expr {[dict get $results transistor_initial_phase_error_ps] * 1e-12}]
-    set preset_hz [expr {[dict get $results transistor_preset_mhz] * 1e6}]
+    set channel [open $response]
+    set codes [lmap line [lrange [split [string trim [read $channel]] \n] end-$band_cycles end-1] {lindex $line 1}]
+    close $channel
+    set settled_code [expr {[tcl::mathop::+ {*}$codes] / double([llength $codes])}]
+    set preset_hz [expr {$target - $settled_code * $lsb_hz}]
+    spice::figure transistor_settled_code_shift $settled_code %.2f
     set model [child model [list model $library [file join $folder settle models] $band \
         [dict get $results transistor_preset_fine] $lsb_hz $wanted $preset_hz]]
     dict unset model failed
     set results [dict merge $results $model]
 } else {
-    puts stderr "model step run not made: the transistor run gave no initial state or the fit no model"
+    puts stderr "model step run not made: the transistor step did not settle or the fit gave no model"
 }
 
 # ------------------------------------------------------------------ model against transistors
