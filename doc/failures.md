@@ -153,6 +153,28 @@ behavioural (0.11 s of CPU per simulated ns at tt) and a 26-cycle transistor run
 (0.63 s per ns at tt, injection on for most of it). The whole loop from preset codes stays a make
 target (`make lock`).
 
+**The transistor run left its step unsettled at tt.** The first form of the shorter transistor run,
+with the 100 ps step taken from the preset codes, did not lock at tt: the preset code ran 0.05% fast
+in the loop deck (800.41 MHz), and the placing run's DTC delay had averaged in the first edge (240.6
+against 334.5 ps), so the first phase error was 73.6 ps instead of 100 and the error reached -73.1 ps
+against the 61.7 ps band in cycle 13. The placing run now leaves out the first edge, the preset moves
+by the whole LSBs that the placing run shows, and the step keeps six cycles of margin (loop bench,
+tt).
+
+**The model step was scaled to one marked period.** Scaling the model's free ring to the placing
+run's single period (799.02 MHz at code 464) made the model settle in 7.9 cycles against the
+transistor run's 2.9, a model error of 176.4%. The model's frequency is now taken from the code at
+which the transistor step settled, which gives 7.2% at tt (loop bench, tt).
+
+**The model's ADMIT scale could not reach the transistor lead.** With the REF-to-CK path fitted, the
+old first step of the fit, 1 - (1 - a) lead/model, left the model's lead at 126 ps or more up to an
+ADMIT scale of 2.3, because SEL's opening sets it there. The fit now probes half a stage slower first
+and then takes the secant, over 0.05 to 4, and lands at 1.30 at tt and 1.256 at ff_cold (loop bench).
+
+**The model ran slow in the loop deck.** Scaled to 800.000 MHz in its frequency runs, the Verilog-A
+ring ran at 799.52 MHz in the loop deck, so the model step scales its ring in its own placing runs
+(loop bench, tt).
+
 ## 2. Ring DCO
 
 **Band caps on one node did not tune.** With every band capacitor on CKN, that node swung only 0.7
