@@ -383,7 +383,9 @@ cases below are faults between the parts, each with the fix now in the plan.
        and comparison at every ratio from 8 to 16.
      - loop bench model_error_pct against that model, three corners; the
        model's cold start at every ratio
-     - no, the loop bench still compares with its behavioural ring
+     - yes, in CI, for the loop bench, whose settling run and model step
+       use the Verilog-A ring; the model bench fits EDGE and REF-to-CK at
+       N = 16 alone and runs its cold start at N = 8 and 16 only
    * - G5
      - The jitter budget's two largest lines, 6.0 ps on the fine DAC's
        mirror and 2.8 ps on the bias line, were missing from the plan's
@@ -437,7 +439,9 @@ cases below are faults between the parts, each with the fix now in the plan.
        settling time is interpolated and the peak is taken from the phase
        error averaged over one limit cycle.
      - loop bench model_error_pct
-     - no
+     - yes, in CI; the model starts from the transistor run's preset codes,
+       phase error and gears, and its ring from the code at which the
+       transistor step settled
    * - G11
      - A DTC code held from a calibration at -40 °C could be 15 to 20 ps
        off at 125 °C, against a 12 ps spur budget.
