@@ -169,10 +169,11 @@ proc coldstart::parameters {ring fit} {
     return [string trim $text]
 }
 
-# A free-running model ring at one code, its frequency from 40 cycles.
-proc coldstart::model_deck {osdi parameters band fine step} {
+# The model ring's deck head: the compiled model, the supply and the code
+# lines held at one band and fine code.
+proc coldstart::ring_head {title osdi parameters band fine} {
     set vdd [spice::vdd]
-    set text "* ring model, band $band fine $fine\n"
+    set text "* $title, band $band fine $fine\n"
     append text ".control\npre_osdi $osdi\n.endc\n"
     append text ".model crisp_ring_fit crisp_ring $parameters\n"
     append text "Vrail vdd 0 $vdd\n"
@@ -180,6 +181,13 @@ proc coldstart::model_deck {osdi parameters band fine step} {
             level [concat [mdll::bits B $band 5] [mdll::bits FINE $fine 10]] {
         append text [format "V%-6s %-6s 0 %s\n" $node $node [expr {$level eq "vdd" ? $vdd : 0}]]
     }
+    return $text
+}
+
+# A free-running model ring at one code, its frequency from 40 cycles.
+proc coldstart::model_deck {osdi parameters band fine step} {
+    set vdd [spice::vdd]
+    set text [coldstart::ring_head "ring model" $osdi $parameters $band $fine]
     append text "Vref REF 0 0\nVsel SEL 0 0\nVselb SELB 0 $vdd\nVckdiv CKDIV 0 0\n"
     append text "Nring REF SEL SELB [join [mdll::names B 5]] [join [mdll::names FINE 10]] CKDIV CK CKN F EDGE ADMIT vdd 0 crisp_ring_fit\n"
     append text ".ic v(CK)=0\n.options method=trap\n"
@@ -227,14 +235,7 @@ proc coldstart::set_parameter {parameters name value} {
 # lines as PWL sources, written out at a 1 ps step.
 proc coldstart::paths_deck {name osdi parameters band fine lines stop} {
     set vdd [spice::vdd]
-    set text "* ring model, EDGE and REF paths, band $band fine $fine\n"
-    append text ".control\npre_osdi $osdi\n.endc\n"
-    append text ".model crisp_ring_fit crisp_ring $parameters\n"
-    append text "Vrail vdd 0 $vdd\n"
-    foreach node [concat [mdll::names B 5] [mdll::names FINE 10]] \
-            level [concat [mdll::bits B $band 5] [mdll::bits FINE $fine 10]] {
-        append text [format "V%-6s %-6s 0 %s\n" $node $node [expr {$level eq "vdd" ? $vdd : 0}]]
-    }
+    set text [coldstart::ring_head "ring model, EDGE and REF paths" $osdi $parameters $band $fine]
     foreach node {REF SEL SELB CKDIV} {
         set points {0 0}
         if {$node eq "SELB"} { set points [list 0 $vdd] }

@@ -39,11 +39,13 @@ steers the ring's fine DAC until the replaced edge and the reference coincide.
 Unless the run column names another, the figures below come from the CI's sign-off run of this build
 (`.ci/run` on a clean clone), which simulates the blocks' hand-written schematics (no layout yet) at
 each corner where the bench runs. A dash marks a corner where the bench does not run in CI. The loop
-bench makes two runs a corner: a settling run with the ring and divider behavioural (fitted at that
-corner to the transistor DCO and divider) and every other block on transistors, and a transistor run
-with every block on transistors. The settling run trims the DTC from its own single injection, and
-the transistor run takes the DTC code of the bench's paths measurement and acquires injection before
-its measured cycles. Open rows and their reasons are in `signoff/pending`.
+bench makes three runs a corner. The settling run and the model's step run put the Verilog-A ring
+and the XSPICE divider of the model, fitted at that corner to the bench's own transistor runs, in
+place of the DCO and divider, with every other block on transistors. The transistor run has every
+block on transistors. The settling run trims the DTC from its own single injection. The transistor
+run takes the DTC code of the bench's paths measurement, answers a 100 ps phase step from the preset
+codes in PLL mode, and then measures its injected cycles, and the model's step run answers the same
+step from the same codes and phase error. Open rows and their reasons are in `signoff/pending`.
 
 | figure                                            | tt                | ss_hot | ff_cold | ss_hot_rclow     | ff_cold_rchigh           | run                                                                      |
 |---------------------------------------------------|-------------------|--------|---------|------------------|--------------------------|--------------------------------------------------------------------------|

@@ -279,20 +279,29 @@ lower bound. The results are listed below (capture bench).
 
 The loop bench takes the band and fine code of the transistor DCO with the loop's loads from its
 paths measurement at N = 16, which also gives the DTC code, and brackets N·f_ref with short runs of
-the whole analog top (2 at tt, 4 at ff_cold). It then makes its two runs one after the other. The
-settling run has the ring and divider behavioural, fitted from the bench's own band ends, a
-transistor divider run and the admission lead measured at CK with the reference held high, and every
-other block on transistors. It starts from the model's own searched code with a 200 ps phase error
-and settles in PLL mode. One injection at the DTC's reset code gives the untrimmed offset, a first
-run that stops there measures it, and on the next reference fall the DTC moves by that offset over
-its LSB, as the logic's trim would. The first run and the rest are one transient in an ngspice
-session, paused at the DTC switch while its lines are changed. Injection then turns on with the INJECT state's gears (gear 0
-for 11 cycles, gear 2 for 3, then gear 3), and 32 cycles are held. The transistor run has every
-block on transistors and starts with injection from the bracketed fine code and the DTC code of the
-paths measurement. It acquires with the same gears for 16 cycles, because an injected ring holds at
-a code up to 10 LSB from its free-running one, then measures eight injected cycles, turns injection
-off, steps the reference by 100 ps and runs PLL mode until the phase error stays inside its
-limit-cycle band. The results are listed below (loop bench, N = 16).
+the whole analog top. It then makes three runs one after the other. In the settling run and the
+model's step run the DCO and divider are the model's Verilog-A ring (`model/crisp_ring.va`) and
+XSPICE divider, fitted at the corner to the transistor frequency at the preset code, the band's fine
+span from the bracket ends, the EDGE tap and REF-to-CK delays of the paths measurement, the admission
+lead measured at CK with the reference held high, and the divider's MARK and CKDIV delays. Every
+other block is on transistors.
+
+The settling run starts from the model's own searched code with a 200 ps phase error and settles in
+PLL mode. One injection at the DTC's reset code gives the untrimmed offset, and on the next reference
+fall the DTC moves by that offset over its LSB, as the logic's trim would. The first part and the
+rest are one transient in an ngspice session, paused at the DTC switch while its lines are changed.
+Injection then turns on with the INJECT state's gears (gear 0 for 11 cycles, gear 2 for 3, then gear
+3), and 32 cycles are held.
+
+The transistor run has every block on transistors. It starts from the bracketed fine code, moved by
+the whole LSBs that its placing run shows, with a 100 ps phase error in PLL mode at gear 1. It runs for the cycles
+that the proportional path needs for the step with six to spare, and its last six cycles must lie
+inside the limit-cycle band. Injection then turns on with the
+INJECT gears for 16 cycles, because an injected ring holds at a code up to 10 LSB from its
+free-running one, and eight injected cycles are measured. The model's step run starts from the same
+code, phase error and gears, with its ring set to the frequency of the code at which the transistor
+step settled. Settling time is interpolated within the cycle, and the peak is taken from the phase
+error averaged over four cycles. The results are listed below (loop bench, N = 16).
 
 | figure                                              | tt    | ss_hot | ff_cold |
 |-----------------------------------------------------|-------|--------|---------|
