@@ -47,35 +47,35 @@ run takes the DTC code of the bench's paths measurement, answers a 100 ps phase 
 codes in PLL mode, and then measures its injected cycles, and the model's step run answers the same
 step from the same codes and phase error. Open rows and their reasons are in `signoff/pending`.
 
-| figure                                            | tt                | ss_hot | ff_cold | ss_hot_rclow     | ff_cold_rchigh           | run                                                                      |
-|---------------------------------------------------|-------------------|--------|---------|------------------|--------------------------|--------------------------------------------------------------------------|
-| lowest band, fine 0 (MHz)                         | 233.1             | 229.0  | 268.3   | 373.7            | 148.9                    | dco bench, transistors (DCO, bias)                                       |
-| highest band, fine 1023 (MHz)                     | 1135              | 1119   | 1181    | 1240             | 812.5                    | dco bench, same runs                                                     |
-| least band overlap over 400-800 (%)               | 51.7              | 43.7   | 56.1    | -147.5           | 32.7                     | dco bench, same runs                                                     |
-| fine-code step settling to 10% (ns)               | 1.50              | 2.34   | 1.44    | ≥ 29.95          | ≥ 29.95                  | dco bench, same runs                                                     |
-| ring power at 800 MHz (mW)                        | 3.17              | 3.24   | 3.38    | 3.92 (band 22)   | 2.51                     | dco bench, same runs                                                     |
-| bands miscounted at N = 8 and 16                  | 0                 | -      | -       | 0                | -                        | div bench, transistors (divider, DCO, bias)                              |
-| divider transistors                               | 185               | -      | -       | -                | -                        | div bench, netlist                                                       |
-| shortest CK pulse (% of period)                   | 44.8              | 47.5   | 43.2    | stopped          | 38.2                     | glitch bench, transistors (DCO, latch, divider, bias)                    |
-| periods without exactly N CK rises                | 0                 | 0      | 0       | stopped          | 0                        | glitch bench, same runs                                                  |
-| capture, N = 8, early end (% of T)                | -4.19             | -0.28  | -6.26   | -                | -                        | capture bench, transistors (DCO, latch, divider, bias)                   |
-| capture, N = 16, early end (% of T)               | -4.93             | 0.76   | -6.40   | -                | -                        | capture bench, same runs                                                 |
-| capture, late end, least of N = 8 and 16 (% of T) | 35.1              | 32.1   | 32.4    | -                | -                        | capture bench, same runs                                                 |
-| DTC LSB (ps)                                      | 2.68              | 3.79   | 2.02    | 3.79             | 2.02                     | paths bench, transistors (DCO, DTCs, detector, bias), nominal            |
-| least trim margin, N = 8 and 16 (ps)              | 93.6              | 153.0  | -43.6   | 80.9             | -40.9                    | paths bench, same runs                                                   |
-| least room over -40 to 125 °C (fine LSB)          | -1716             | -4824  | -1377   | -3099            | -576                     | drift bench, transistors (DCO, DTCs, detector, bias)                     |
-| offset with the DTC trim held, largest (ps)       | 17.9              | 49.7   | 45.4    | 126.9            | 60.9                     | drift bench, same runs                                                   |
-| random jitter, 100 kHz-25 MHz (ps rms)            | 6.71              | 5.93   | 7.41    | 0.91             | none, top band 788.7 MHz | model bench, estimate from .noise and the ring's ISF                     |
-| lock from reset, worst of N = 8 and 16 (µs)       | 22.1              | 23.6   | 21.7    | no lock in 40 µs | no lock at N = 16        | model bench, Verilog-A ring, XSPICE blocks, logic through d_cosim        |
-| relock after a 2 µs stop (µs)                     | 4.39              | 5.11   | 5.35    | no first lock    | no first lock at N = 16  | model bench, same runs                                                   |
-| lock, both loop runs (1 = yes)                    | 1                 | 1      | 1       | -                | -                        | loop bench                                                               |
-| untrimmed offset at N = 16 (ps)                   | 38.1              | 83.1   | -1.2    | -                | -                        | loop bench, paths measurement                                            |
-| injected edge offset after trim, size (ps)        | 5.8               | 4.4    | 19.0    | -                | -                        | loop bench, transistor run                                               |
-| reference spur at CLKOUT (dBc)                    | -38.2             | -31.4  | -35.1   | -                | -                        | loop bench, transistor run                                               |
-| supply power with injection (mW)                  | 4.10              | 4.11   | 4.34    | -                | -                        | loop bench, transistor run                                               |
-| model against transistors on the step (%)         | 70.2              | 124.5  | 66.7    | -                | -                        | loop bench, both runs                                                    |
-| lock, whole loop on transistors, 32 cycles        | yes               | -      | -       | -                | -                        | `make lock`, last run (before the loop bench's code search was replaced) |
-| offset held and spur, whole loop                  | 6.5 ps, -38.7 dBc | -      | -       | -                | -                        | `make lock`, same run                                                    |
+| figure                                            | tt                | ss_hot | ff_cold                | ss_hot_rclow     | ff_cold_rchigh           | run                                                                      |
+|---------------------------------------------------|-------------------|--------|------------------------|------------------|--------------------------|--------------------------------------------------------------------------|
+| lowest band, fine 0 (MHz)                         | 233.1             | 229.0  | 268.3                  | 373.7            | 148.9                    | dco bench, transistors (DCO, bias)                                       |
+| highest band, fine 1023 (MHz)                     | 1135              | 1119   | 1181                   | 1240             | 812.5                    | dco bench, same runs                                                     |
+| least band overlap over 400-800 (%)               | 51.7              | 43.7   | 56.1                   | -147.5           | 32.7                     | dco bench, same runs                                                     |
+| fine-code step settling to 10% (ns)               | 1.50              | 2.34   | 1.44                   | ≥ 29.95          | ≥ 29.95                  | dco bench, same runs                                                     |
+| ring power at 800 MHz (mW)                        | 3.17              | 3.24   | 3.38                   | 3.92 (band 22)   | 2.51                     | dco bench, same runs                                                     |
+| bands miscounted at N = 8 and 16                  | 0                 | -      | -                      | 0                | -                        | div bench, transistors (divider, DCO, bias)                              |
+| divider transistors                               | 185               | -      | -                      | -                | -                        | div bench, netlist                                                       |
+| shortest CK pulse (% of period)                   | 44.8              | 47.5   | 43.0                   | stopped          | 38.2                     | glitch bench, transistors (DCO, latch, divider, bias)                    |
+| periods without exactly N CK rises                | 0                 | 0      | 0                      | stopped          | 0                        | glitch bench, same runs                                                  |
+| capture, N = 8, early end (% of T)                | -4.27             | -0.66  | -6.59                  | -                | -                        | capture bench, transistors (DCO, latch, divider, bias)                   |
+| capture, N = 16, early end (% of T)               | -4.93             | 0.76   | -6.39                  | -                | -                        | capture bench, same runs                                                 |
+| capture, late end, least of N = 8 and 16 (% of T) | 35.0              | 32.1   | 32.5                   | -                | -                        | capture bench, same runs                                                 |
+| DTC LSB (ps)                                      | 2.68              | 3.79   | 2.02                   | 3.79             | 2.02                     | paths bench, transistors (DCO, DTCs, detector, bias), nominal            |
+| least trim margin, N = 8 and 16 (ps)              | 93.6              | 153.0  | -43.6                  | 80.9             | -40.9                    | paths bench, same runs                                                   |
+| least room over -40 to 125 °C (fine LSB)          | -1716             | -4824  | -1377                  | -3099            | -576                     | drift bench, transistors (DCO, DTCs, detector, bias)                     |
+| offset with the DTC trim held, largest (ps)       | 17.9              | 49.7   | 45.4                   | 126.9            | 60.9                     | drift bench, same runs                                                   |
+| random jitter, 100 kHz-25 MHz (ps rms)            | 6.72              | 5.94   | 7.44                   | 0.91             | none, top band 790.4 MHz | model bench, estimate from .noise and the ring's ISF                     |
+| lock from reset, worst of N = 8 and 16 (µs)       | 22.5              | 20.7   | no lock at N = 8       | no lock in 40 µs | no lock in 40 µs         | model bench, Verilog-A ring, XSPICE blocks, logic through d_cosim        |
+| relock after a 2 µs stop (µs)                     | 4.02              | 6.42   | no first lock at N = 8 | no first lock    | no first lock            | model bench, same runs                                                   |
+| lock, both loop runs (1 = yes)                    | 1                 | 1      | 1                      | -                | -                        | loop bench                                                               |
+| untrimmed offset at N = 16 (ps)                   | 38.1              | 83.1   | -1.2                   | -                | -                        | loop bench, paths measurement                                            |
+| injected edge offset after trim, size (ps)        | 1.5               | 4.4    | 22.1                   | -                | -                        | loop bench, transistor run                                               |
+| reference spur at CLKOUT (dBc)                    | -38.9             | -31.4  | -34.2                  | -                | -                        | loop bench, transistor run                                               |
+| supply power with injection (mW)                  | 4.09              | 4.11   | 4.34                   | -                | -                        | loop bench, transistor run                                               |
+| model against transistors on the step (%)         | 7.2               | 33.6   | 2.7                    | -                | -                        | loop bench, both runs                                                    |
+| lock, whole loop on transistors, 32 cycles        | yes               | -      | -                      | -                | -                        | `make lock`, last run (before the loop bench's code search was replaced) |
+| offset held and spur, whole loop                  | 6.5 ps, -38.7 dBc | -      | -                      | -                | -                        | `make lock`, same run                                                    |
 
 At ss_hot_rclow the glitch bench stopped in its code search, because the collapsed fine span puts
 800 MHz in no band's fine range. The logic bench (RTL in Icarus
@@ -94,7 +94,7 @@ Python 3 with numpy for the jitter budget, and gnuplot for the plots. Two comman
 
 ```
 make lock    # the whole loop on transistors from preset codes at tt, printing its figures
-make test    # the loop filter testbench, the measurement and cold-start tests and the jitter budget's tests
+make test    # the loop filter testbench, the measurement, bench-library and cold-start tests and the jitter budget's tests
 ```
 
 `make plots` redraws `doc/plots/dco_tuning_tt.png` from the dco bench at tt,

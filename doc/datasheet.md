@@ -224,7 +224,7 @@ results are listed below (div bench).
 | bands miscounted at N = 8 and 16 | 0      | 0            |
 | top band counted (MHz)           | 1123.2 | 1225.9       |
 | transistors                      | 185    | 185          |
-| CPU time per simulated ns (s)    | 1.50   | 1.44         |
+| CPU time per simulated ns (s)    | 1.37   | 1.24         |
 
 ### 6.3 Injection window
 
@@ -235,24 +235,23 @@ period. Its results are listed below (glitch bench).
 
 | figure                                          | tt    | ss_hot | ff_cold | ss_hot_rclow | ff_cold_rchigh |
 |-------------------------------------------------|-------|--------|---------|--------------|----------------|
-| shortest CK pulse (% of period)                 | 44.8  | 47.5   | 43.2    | stopped      | 38.2           |
-| shortest pulse, steady injection (%)            | 45.3  | 47.9   | 43.2    | stopped      | 41.8           |
-| shortest pulse, enable and disable (%)          | 45.2  | 47.5   | 43.2    | stopped      | 41.6           |
+| shortest CK pulse (% of period)                 | 44.8  | 47.5   | 43.0    | stopped      | 38.2           |
+| shortest pulse, steady injection (%)            | 45.2  | 47.9   | 43.3    | stopped      | 41.6           |
+| shortest pulse, enable and disable (%)          | 45.2  | 47.5   | 43.0    | stopped      | 41.6           |
 | shortest pulse, reference held (%)              | 44.8  | 47.5   | 43.3    | stopped      | 38.2           |
 | periods without exactly N CK rises              | 0     | 0      | 0       | stopped      | 0              |
-| admission, reference held high, N = 8 (% of T)  | -4.28 | -1.61  | -6.90   | stopped      | 85.24          |
-| admission, reference held high, N = 16 (% of T) | -4.95 | -2.28  | -7.36   | stopped      | -11.66         |
-| time-out, reference held low, N = 8 (% of T)    | 82.5  | 95.5   | 80.4    | stopped      | 80.8           |
-| time-out, reference held low, N = 16 (% of T)   | 118.7 | 137.2  | 107.7   | stopped      | 117.5          |
-| latch set margin (ps)                           | 118   | 36     | 177     | stopped      | 182            |
-| latch reset margin (ps)                         | 165   | 23     | 242     | stopped      | 277            |
+| admission, reference held high, N = 8 (% of T)  | -4.26 | -1.61  | -6.95   | stopped      | -14.63         |
+| admission, reference held high, N = 16 (% of T) | -4.95 | -2.34  | -7.36   | stopped      | -11.66         |
+| time-out, reference held low, N = 8 (% of T)    | 82.7  | 95.5   | 79.9    | stopped      | 80.9           |
+| time-out, reference held low, N = 16 (% of T)   | 118.5 | 137.2  | 107.4   | stopped      | 117.5          |
+| latch set margin (ps)                           | 118   | 37     | 176     | stopped      | 182            |
+| latch reset margin (ps)                         | 165   | 23     | 246     | stopped      | 277            |
 
 At ss_hot_rclow the bench stopped in its code search, because 800 MHz lies outside the fine range of
-every band. At ff_cold_rchigh ADMIT opens so early that a reference held high sets CK's rise 14.8%
+every band. At ff_cold_rchigh ADMIT opens so early that a reference held high sets CK's rise 14.6%
 of T ahead of the natural edge at N = 8, and the shortest pulse falls below the glitch row's 40%.
-That rise lies 4 ps from F's fall, and in this run the bench paired it with the next cycle's fall, so
-the table reads 85.24% for the same edge (-14.76% in the previous build's CI run, glitch bench,
-ff_cold_rchigh).
+That rise lies 7 ps from F's fall, and in the previous build's CI run the bench paired it with the
+next cycle's fall and read 85.24% for the same edge (glitch bench, ff_cold_rchigh).
 
 The capture bench steps the reference across the window, 25 ps a step on the early side and 2% of T
 a step on the late side, in one deck a ratio. The capture range is the widest run of reference steps
@@ -264,16 +263,16 @@ lower bound. The results are listed below (capture bench).
 |--------------------------------------------------|-------|--------|---------|
 | shortest CK pulse in the sweeps (% of period)    | 44.9  | 47.8   | 42.9    |
 | periods without exactly N CK rises               | 0     | 0      | 0       |
-| capture early end, N = 8 (% of T)                | -4.19 | -0.28  | -6.26   |
-| capture late end, N = 8 (% of T)                 | 35.1  | 33.0   | 32.4    |
-| capture early end, N = 16 (% of T)               | -4.93 | 0.76   | -6.40   |
+| capture early end, N = 8 (% of T)                | -4.27 | -0.66  | -6.59   |
+| capture late end, N = 8 (% of T)                 | 35.0  | 33.0   | 32.5    |
+| capture early end, N = 16 (% of T)               | -4.93 | 0.76   | -6.39   |
 | capture late end, N = 16 (% of T)                | 39.3  | 32.1   | 40.9    |
-| least slope, N = 8                               | 0.96  | 0.95   | 0.95    |
-| largest slope, N = 8                             | 1.03  | 1.02   | 1.02    |
-| least slope, N = 16                              | 0.91  | 0.95   | 0.91    |
+| least slope, N = 8                               | 0.94  | 0.94   | 0.95    |
+| largest slope, N = 8                             | 1.03  | 1.02   | 1.03    |
+| least slope, N = 16                              | 0.91  | 0.95   | 0.92    |
 | largest slope, N = 16                            | 1.04  | 1.02   | 1.07    |
-| ring memory after an injected cycle, N = 8 (ps)  | 42.2  | 93.6   | 103.4   |
-| ring memory after an injected cycle, N = 16 (ps) | -39.0 | 73.8   | -45.6   |
+| ring memory after an injected cycle, N = 8 (ps)  | 43.2  | 93.5   | 105.9   |
+| ring memory after an injected cycle, N = 16 (ps) | -39.1 | 73.8   | -45.6   |
 
 ### 6.4 Loop
 
@@ -303,39 +302,43 @@ code, phase error and gears, with its ring set to the frequency of the code at w
 step settled. Settling time is interpolated within the cycle, and the peak is taken from the phase
 error averaged over four cycles. The results are listed below (loop bench, N = 16).
 
-| figure                                              | tt    | ss_hot | ff_cold |
-|-----------------------------------------------------|-------|--------|---------|
-| lock, both runs (1 = yes)                           | 1     | 1      | 1       |
-| searched band                                       | 28    | 27     | 27      |
-| DTC code from the paths measurement                 | 78    | 86     | 63      |
-| untrimmed offset, paths measurement (ps)            | 38.1  | 83.1   | -1.2    |
-| settling run: untrimmed offset, model ring (ps)     | 118.9 | 139.9  | 90.6    |
-| settling run: DTC code after the trim               | 108   | 101    | 109     |
-| settling run: worst detector error, 32 cycles (ps)  | -13.7 | -7.2   | -8.4    |
-| settling run: offset with injection held (ps)       | 4.5   | -5.9   | 2.4     |
-| transistor run: code acquired from the preset (LSB) | 0     | -4     | -8      |
-| transistor run: detector error with injection (ps)  | -6.5  | -4.6   | -5.6    |
-| transistor run: phase drift (ps a cycle)            | -0.31 | 0.22   | -0.35   |
-| transistor run: code movement while measured (LSB)  | 1     | 1      | 1       |
-| transistor run: injected edge offset (ps)           | 5.8   | 4.4    | -19.0   |
-| reference spur at CLKOUT (dBc)                      | -38.2 | -31.4  | -35.1   |
-| supply power (mW)                                   | 4.10  | 4.11   | 4.34    |
-| cycles to settle after the 100 ps step              | 3     | 6      | 9       |
-| model against transistors on the step (%)           | 70.2  | 124.5  | 66.7    |
-| transistor run, CPU s per simulated ns              | 1.04  | 0.95   | 1.29    |
+| figure                                                | tt    | ss_hot | ff_cold |
+|-------------------------------------------------------|-------|--------|---------|
+| lock, both runs (1 = yes)                             | 1     | 1      | 1       |
+| searched band                                         | 28    | 27     | 27      |
+| DTC code from the paths measurement                   | 78    | 86     | 63      |
+| untrimmed offset, paths measurement (ps)              | 38.1  | 83.1   | -1.2    |
+| model's EDGE tap, fitted to the paths bench's (ps)    | 111.2 | 125.1  | 90.7    |
+| model's REF-to-CK delay, fitted (ps)                  | 145.3 | 172.4  | 116.3   |
+| settling run: untrimmed offset, model (ps)            | 38.3  | 90.8   | -5.3    |
+| settling run: DTC code after the trim                 | 78    | 88     | 61      |
+| settling run: worst detector error, 32 cycles (ps)    | -14.1 | -6.7   | -11.7   |
+| settling run: offset with injection held (ps)         | 14.6  | 6.7    | 3.3     |
+| transistor run: preset moved by its placing run (LSB) | -3    | -20    | -1      |
+| transistor run: cycles to settle after the step       | 2.87  | 7.14   | 1.84    |
+| model step run: cycles to settle after the step       | 2.78  | 9.54   | 1.80    |
+| transistor run: step's peak phase error (ps)          | 89.2  | 99.1   | 66.9    |
+| model step run: step's peak phase error (ps)          | 82.8  | 108.0  | 65.1    |
+| model against transistors on the step (%)             | 7.2   | 33.6   | 2.7     |
+| transistor run: code acquired with injection (LSB)    | 2     | 16     | -7      |
+| transistor run: detector error with injection (ps)    | 0.2   | -4.0   | -2.3    |
+| transistor run: phase drift (ps a cycle)              | -1.48 | -0.24  | -1.19   |
+| transistor run: code movement while measured (LSB)    | 1     | 1      | 1       |
+| transistor run: injected edge offset (ps)             | -1.5  | 4.4    | -22.1   |
+| reference spur at CLKOUT (dBc)                        | -38.9 | -31.4  | -34.2   |
+| supply power (mW)                                     | 4.09  | 4.11   | 4.34    |
+| transistor run, CPU s per simulated ns                | 1.09  | 1.02   | 1.30    |
 
 At ss_hot the paths band (28) holds no fine code on each side of 800 MHz with the loop's loads, so
 the bench brackets the target in band 27. The spur there, -31.4 dBc, meets the spur row with 1.4 dB
-to spare and misses the -35 dBc stretch row. At ff_cold the spur of -35.1 dBc meets the stretch row
-by 0.1 dB, and a preset one code away read -34.3 dBc in the previous build's CI run (loop bench,
-transistor run, ff_cold), so that verdict is marginal.
+to spare and misses the -35 dBc stretch row, and at ff_cold -34.2 dBc misses the stretch row by
+0.8 dB.
 
-The settling run's untrimmed offset is the model ring's, whose mux lacks the delay that F's slow
-fall adds to CK's rise, so it reads well above the transistor paths measurement. The trim takes it
-up either way. The model's step response differs from the transistor run's by more than the 20% that
-model_match allows, because the comparison is made with the settling run's behavioural ring, not
-with the model bench's Verilog-A ring, and the model does not start from the transistor run's state
-at the step.
+With the EDGE and REF-to-CK delays fitted, the model's untrimmed offset and trim code follow the
+transistor paths measurement within 8 ps and 2 codes. The model answers the step within the 20% of
+model_match at tt and ff_cold. At ss_hot its ring at the preset code runs 0.09% slower than the
+transistor ring (799.02 against 799.75 MHz) and settles in 9.54 cycles against 7.14, a 33.6% error,
+so the row stays open (loop bench, ss_hot).
 
 ### 6.5 Detector paths and trim
 
@@ -384,18 +387,18 @@ source are listed below (model bench).
 | source (ps rms)                      | tt    | ss_hot | ff_cold | ss_hot_rclow | ff_cold_rchigh           |
 |--------------------------------------|-------|--------|---------|--------------|--------------------------|
 | ring, own devices                    | 0.85  | 0.82   | 1.23    | 0.58         | 2.24                     |
-| bias generator on IB                 | 2.81  | 2.52   | 3.00    | 0.28         | 2.69                     |
-| fine DAC and mirror on VN and VP     | 6.03  | 5.31   | 6.66    | 0.63         | 7.71                     |
+| bias generator on IB                 | 2.80  | 2.51   | 3.00    | 0.27         | 2.69                     |
+| fine DAC and mirror on VN and VP     | 6.05  | 5.33   | 6.69    | 0.64         | 7.88                     |
 | injection path                       | 0.04  | 0.04   | 0.03    | 0.05         | 0.03                     |
 | DTC, EDGE tap and detector           | 0.03  | 0.03   | 0.03    | 0.03         | 0.03                     |
 | buffer into 50 fF                    | 0.05  | 0.08   | 0.04    | 0.08         | 0.03                     |
-| total at 800 MHz                     | 6.71  | 5.93   | 7.41    | 0.91         | none, top band 788.7 MHz |
-| ring frequency of the estimate (MHz) | 802.0 | 803.5  | 799.4   | 802.7        | 788.7                    |
+| total at 800 MHz                     | 6.72  | 5.94   | 7.44    | 0.91         | none, top band 790.4 MHz |
+| ring frequency of the estimate (MHz) | 804.1 | 807.0  | 800.9   | 805.0        | 790.4                    |
 
-At ff_cold_rchigh the top band reaches only 788.7 MHz, so the bench gives no total at 800 MHz. The
-parts listed there are taken at 788.7 MHz and add to 8.49 ps, 7.71 ps of them from the fine DAC. At
-ss_hot_rclow, where the fine span has collapsed (section 6.1), the bias and DAC shares fall to 0.28
-and 0.63 ps. Elsewhere the fine DAC's mirror, whose reference is copied 28 times into the base
+At ff_cold_rchigh the top band reaches only 790.4 MHz, so the bench gives no total at 800 MHz. The
+parts listed there are taken at 790.4 MHz and add to 8.62 ps, 7.88 ps of them from the fine DAC. At
+ss_hot_rclow, where the fine span has collapsed (section 6.1), the bias and DAC shares fall to 0.27
+and 0.64 ps. Elsewhere the fine DAC's mirror, whose reference is copied 28 times into the base
 current, and the bias line set the total. The estimate leaves out the mirror poles beyond each line,
 so the bias and DAC shares lean high.
 
@@ -403,30 +406,34 @@ so the bias and DAC shares lean high.
 
 The model bench also runs the whole loop as a model at the corner: the ring and its mux in Verilog-A
 (`model/crisp_ring.va`, three continuous stages with the ADMIT stage, time-out and EDGE tap), its
-band law taken from transistor frequency runs of the DCO at fine code 512 and its stage delay scaled
-by one model run; the divider, select latch, DTC and detector as XSPICE parts with delays from
+band law taken from transistor frequency runs of the DCO at fine code 512, its stage delay scaled
+by one model run, and its EDGE tap and REF-to-CK delays fitted to the transistor window pass at
+N = 16 in short runs of the ring alone; the divider, select latch, DTC and detector as XSPICE parts with delays from
 transistor block runs in the same script; and the whole logic through d_cosim and Verilator
 (`rtl/crisp_digital_cosim.sv`). From reset, the ratio is written over the register bus and the lock
 flag is read from the status register. One microsecond after the first lock the reference stops for
 2 µs, held high at N = 8 and low at N = 16, and the relock is timed from its return. The results are
 listed below (model bench).
 
-| figure                                     | tt      | ss_hot  | ff_cold   | ss_hot_rclow                   | ff_cold_rchigh        |
-|--------------------------------------------|---------|---------|-----------|--------------------------------|-----------------------|
-| lock from reset, N = 8 (µs)                | 18.4    | 20.2    | 20.7      | none in 40 µs, held in ACQUIRE | 20.1                  |
-| lock from reset, N = 16 (µs)               | 22.1    | 23.6    | 21.7      | none in 40 µs, held in ACQUIRE | none, ERROR at 9.2 µs |
-| relock after 2 µs, N = 8, high (µs)        | 4.39    | 5.11    | 5.35      | no first lock                  | 4.75                  |
-| relock after 2 µs, N = 16, low (µs)        | 3.06    | 4.26    | 5.34      | no first lock                  | no first lock         |
-| model ring against transistors, N = 16 (%) | 0.76    | 1.40    | 0.85      | 0.89                           | 0.70                  |
-| DTC code at the end, N = 8 / 16            | 98 / 99 | 87 / 94 | 103 / 111 | 64 / 64                        | 107 / 64              |
-| transistor EDGE tap delay (ps)             | 127.1   | 140.1   | 105.5     | 139.3                          | 107.2                 |
+| figure                                     | tt       | ss_hot   | ff_cold                | ss_hot_rclow                   | ff_cold_rchigh         |
+|--------------------------------------------|----------|----------|------------------------|--------------------------------|------------------------|
+| lock from reset, N = 8 (µs)                | 18.9     | 20.7     | none, ERROR at 19.3 µs | none in 40 µs, held in ACQUIRE | none, ERROR at 18.6 µs |
+| lock from reset, N = 16 (µs)               | 22.5     | 20.2     | 20.6                   | none in 40 µs, held in ACQUIRE | none, ERROR at 9.2 µs  |
+| relock after 2 µs, N = 8, high (µs)        | 3.67     | 3.55     | no first lock          | no first lock                  | no first lock          |
+| relock after 2 µs, N = 16, low (µs)        | 4.02     | 6.42     | 3.54                   | no first lock                  | no first lock          |
+| model ring against transistors, N = 16 (%) | 0.76     | 1.40     | 0.85                   | 0.89                           | 0.70                   |
+| DTC code at the end, N = 8 / 16            | 29 / 107 | 42 / 108 | 0 / 97                 | 64 / 64                        | 0 / 64                 |
+| transistor EDGE tap delay (ps)             | 127.1    | 140.1    | 105.5                  | 139.3                          | 107.2                  |
 
 At ss_hot_rclow both ratios stay in ACQUIRE to the end of the 40 µs run, with the fine span
 collapsed. At ff_cold_rchigh the band search at N = 16 finds no band that reaches 800 MHz, and the
-sequencer enters ERROR at 9.2 µs. The model's EDGE tap keeps its default delay, well short of the
-transistor tap's, and its reference path to CK is not fitted, so the trims of the runs that lock end
-at codes 87 to 111 of 127 and the lock times carry that error. The logic bench's RTL cold start
-(behavioural ring with the tt bands, no corner) takes 18.3 µs at N = 8 in the same CI run.
+sequencer enters ERROR. With the EDGE tap and REF-to-CK delays fitted, the model's trim at N = 8 runs
+to code 0 at ff_cold and ff_cold_rchigh and the sequencer enters ERROR there, as the paths bench's
+N = 8 trim margins of -43.6 and -40.9 ps foretell (section 6.5). Before the fit the model's tap kept
+a default delay well short of the transistor tap's, and those trims ended at codes 103 and 107. The
+ADMIT lead of the model bench's ring is not fitted, and its EDGE and REF-to-CK delays are fitted at
+N = 16 alone. The logic bench's RTL cold start (behavioural ring with the tt bands, no corner) takes
+18.3 µs at N = 8 in the same CI run.
 
 ### 6.8 Whole loop on transistors
 
@@ -527,8 +534,8 @@ transistors, the paths bench without mismatch samples).
 
 ## 7. CI run time and budget
 
-The CI run of section 6 (`.ci/run` on a clean clone, eight cores) took 4674 s (77.9 minutes) in all,
-of which 13 s went to the tests, 3866 s to the spec check and 793 s to the faults check, which
+The CI run of section 6 (`.ci/run` on a clean clone, eight cores) took 3770 s (62.8 minutes) in all,
+of which 16 s went to the tests, 3248 s to the spec check and 504 s to the faults check, which
 reruns the glitch bench at tt under the planted ADMIT fault and the logic bench under the reference
 monitor fault. Signoff gives each bench run one core, and every bench keeps to one process at a
 time. The CPU minutes below are the `cpu_minutes` that every bench run printed last, as `.ci/run`'s
@@ -536,31 +543,33 @@ cost table sums them. Each bench's budget is listed below against its cost in th
 
 | bench                          | runs in CI                                  | budget (core-min) | CPU (min)        | longest run (min) |
 |--------------------------------|---------------------------------------------|-------------------|------------------|-------------------|
-| dco                            | 5 corners                                   | 25                | 22.2             | 6.1               |
-| glitch                         | 5 corners (ss_hot_rclow stopped)            | 30                | 79.4             | 24.7              |
-| glitch under the planted fault | tt                                          | 30                | 13.2             | 13.2              |
-| capture                        | tt, ss_hot, ff_cold                         | 15                | 48.9             | 20.7              |
-| div                            | tt, ss_hot_rclow                            | 15                | 17.5             | 9.6               |
-| paths                          | 5 corners nominal, 10 samples at tt         | 25                | 27.4             | 2.3               |
-| drift                          | 5 corners                                   | 35                | 36.8             | 8.3               |
-| model                          | 5 corners                                   | 40                | 48.8             | 11.7              |
-| loop                           | tt, ss_hot, ff_cold                         | 75                | 114.5            | 45.7              |
-| logic                          | no corner, and once under the planted fault | 2                 | 2.1              | 1.1               |
-| tests                          | `make test`                                 | 3                 | not in the table | 0.2 (13 s)        |
+| dco                            | 5 corners                                   | 25                | 21.3             | 4.9               |
+| glitch                         | 5 corners (ss_hot_rclow stopped)            | 30                | 66.1             | 20.3              |
+| glitch under the planted fault | tt                                          | 30                | 8.3              | 8.4               |
+| capture                        | tt, ss_hot, ff_cold                         | 15                | 45.6             | 18.9              |
+| div                            | tt, ss_hot_rclow                            | 15                | 17.3             | 9.8               |
+| paths                          | 5 corners nominal, 10 samples at tt         | 25                | 24.0             | 1.9               |
+| drift                          | 5 corners                                   | 35                | 30.7             | 7.1               |
+| model                          | 5 corners                                   | 40                | 42.8             | 9.9               |
+| loop                           | tt, ss_hot, ff_cold                         | 75                | 88.6             | 33.8              |
+| logic                          | no corner, and once under the planted fault | 2                 | 1.8              | 0.9               |
+| tests                          | `make test`                                 | 3                 | not in the table | 0.3 (16 s)        |
 | margin                         |                                             | 5                 |                  |                   |
-| total                          |                                             | 300               | 410.8            |                   |
+| total                          |                                             | 300               | 346.5            |                   |
 
-The bench runs cost 410.8 core-minutes against the budget of 300, so the budget is not met. The
-previous build's CI run counted 456.5 core-minutes without the loop bench at ss_hot, which stopped
-there, so the cut is about a sixth with that run counted. It came from operating points started from
-nodesets of earlier runs, fewer search and balance passes in the paths and drift benches, one
-counted period a band in the divider chain, a cheaper free run, noise and cold start in the model
-bench, and one session for the loop bench's single injection and settling run (`doc/failures.md`,
-section 11). The dco bench is under its line, the div, paths and drift benches are 1.8 to 2.5
-core-minutes over theirs and the model bench 8.8 over. The glitch and capture benches (128.3 CPU minutes over the corners) and the loop
-bench (114.5) are far over theirs. Their time goes into transient decks of the whole window or the
-whole loop on transistors, at about 0.5 to 1 s of CPU a simulated ns, which no simulator option
-tried lowered, so the next cut must come from what those decks simulate.
+The bench runs cost 346.5 core-minutes against the budget of 300, so the budget is not met. The
+previous build's CI run counted 410.8. The cut came from the loop bench's settling and model runs on
+the Verilog-A ring and its shorter transistor run (42 or 43 cycles against 48, with no separate
+acquisition from a stepped reference), from band decks of three cycles, search runs cut past their
+last read rise and enable decks without their settling windows in the glitch and capture benches,
+from paths and drift runs that stop after their last read edge, and from a shared probe session,
+nodesets and fewer decks in the model bench (`doc/failures.md`, sections 1 and 11). The dco, paths
+and drift benches are under their lines, the div bench is 2.3 core-minutes over its line and the
+model bench 2.8 over. The glitch and capture benches (111.7 CPU minutes over the corners) and the
+loop bench (88.6) are far over theirs. Their time goes into transient decks of the whole window or
+the whole loop on transistors, at about 0.5 to 1.3 s of CPU a simulated ns, which no simulator
+option tried lowered. The capture sweeps are 80 to 85% of the capture bench, and the loop bench's
+transistor run is 17 to 21 minutes a corner.
 
 ## 8. Open items
 
@@ -568,32 +577,32 @@ Every row that is not met yet, and every part not built, is listed with its reas
 `signoff/pending`. The rows that the CI run of section 6 missed, or could not judge because a bench
 printed no figure at a corner, are listed below.
 
-| row                                       | corners                                       | figure in this run                                        |
-|-------------------------------------------|-----------------------------------------------|-----------------------------------------------------------|
-| band_overlap                              | ss_hot_rclow                                  | -147.5% against at least 10%                              |
-| fine_settle                               | ss_hot, ss_hot_rclow, ff_cold_rchigh          | 2.34 ns, ≥ 29.95 ns and ≥ 29.95 ns against at most 2 ns   |
-| glitch                                    | ff_cold_rchigh, ss_hot_rclow (no figure)      | 38.2% against at least 40%, bench stopped at ss_hot_rclow |
-| edge_count                                | ss_hot_rclow (no figure)                      | bench stopped                                             |
-| capture_early_8                           | ss_hot                                        | -0.28% of T against at most -4%                           |
-| capture_early_16                          | ss_hot                                        | +0.76% of T against at most -4%                           |
-| trim_range_corners                        | ff_cold, ff_cold_rchigh                       | -43.6 and -40.9 ps against at least 0                     |
-| temp_track                                | all five                                      | -576 to -4824 LSB against at least 0                      |
-| trim_drift                                | ss_hot, ff_cold, ss_hot_rclow, ff_cold_rchigh | 49.7, 45.4, 126.9 and 60.9 ps against at most 30 ps       |
-| jitter                                    | ff_cold_rchigh (no figure)                    | top band 788.7 MHz, no estimate at 800 MHz                |
-| lock_time, relock                         | ss_hot_rclow, ff_cold_rchigh (no figure)      | no lock within 40 µs, ERROR at 9.2 µs at N = 16           |
-| model_match                               | tt, ss_hot, ff_cold                           | 70.2%, 124.5% and 66.7% against at most 20%               |
-| spur_stretch (stretch row)                | ss_hot                                        | -31.4 dBc against at most -35 dBc                         |
-| setup_slack, hold_slack, route_violations | no corner                                     | the logic's flow is not built                             |
+| row                                       | corners                                           | figure in this run                                                                         |
+|-------------------------------------------|---------------------------------------------------|--------------------------------------------------------------------------------------------|
+| band_overlap                              | ss_hot_rclow                                      | -147.5% against at least 10%                                                               |
+| fine_settle                               | ss_hot, ss_hot_rclow, ff_cold_rchigh              | 2.34 ns, ≥ 29.95 ns and ≥ 29.95 ns against at most 2 ns                                    |
+| glitch                                    | ff_cold_rchigh, ss_hot_rclow (no figure)          | 38.2% against at least 40%, bench stopped at ss_hot_rclow                                  |
+| edge_count                                | ss_hot_rclow (no figure)                          | bench stopped                                                                              |
+| capture_early_8                           | ss_hot                                            | -0.66% of T against at most -4%                                                            |
+| capture_early_16                          | ss_hot                                            | +0.76% of T against at most -4%                                                            |
+| trim_range_corners                        | ff_cold, ff_cold_rchigh                           | -43.6 and -40.9 ps against at least 0                                                      |
+| temp_track                                | all five                                          | -576 to -4824 LSB against at least 0                                                       |
+| trim_drift                                | ss_hot, ff_cold, ss_hot_rclow, ff_cold_rchigh     | 49.7, 45.4, 126.9 and 60.9 ps against at most 30 ps                                        |
+| jitter                                    | ff_cold_rchigh (no figure)                        | top band 790.4 MHz, no estimate at 800 MHz                                                 |
+| lock_time, relock                         | ff_cold, ss_hot_rclow, ff_cold_rchigh (no figure) | N = 8 trim on its rail at ff_cold and ff_cold_rchigh, no lock within 40 µs at ss_hot_rclow |
+| model_match                               | ss_hot                                            | 33.6% against at most 20% (7.2% at tt, 2.7% at ff_cold)                                    |
+| spur_stretch (stretch row)                | ss_hot, ff_cold                                   | -31.4 and -34.2 dBc against at most -35 dBc                                                |
+| setup_slack, hold_slack, route_violations | no corner                                         | the logic's flow is not built                                                              |
 
 The same file lists the misses of the project's own checks and the parts not built. The checks cover
 the admission lead, the ring's memory and mismatch, the latch margins at ss_hot, the top band before
 layout, the sequencer's FREQ preset and band choice, the loop filter's second BB flip-flop, the
 tracking bandwidth, the loop bench at N = 8, the glitch bench's fast code, the margin of
-capture_early_16 at tt, the model's IB sensitivity, period and lock-time sensitivity, the divider
-bench's top band, the paths bench's marked cycle, the glitch bench's held edge at ff_cold_rchigh, the
-drift bench's held trim on the DTC's rail, the crossings and the CI time. The parts not built are the model's EDGE and
-reference-path fit, the drawn DCO, the characterisation at the serializer input, and faults for the
-model and the layout.
+capture_early_16 at tt, the model's IB sensitivity and lock-time sensitivity, the divider bench's
+top band, the glitch bench's held edge at ff_cold_rchigh, the crossings and the CI time. The parts
+not built are the rest of the model (its ADMIT fit, its fit at every ratio, RESTART and the latch
+time-out from a block run), the drawn DCO, the characterisation at the serializer input, and faults
+for the model and the layout.
 
 `make lock` and the detector bench take longer than CI allows and run from `benches/long.toml`, and
 `make crossings` runs section 6.10 from `benches/crossings.toml`. The last run of `make lock` took
