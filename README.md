@@ -112,12 +112,12 @@ now (section 7 of the datasheet).
 
 ## 4. Layout of the repository
 
-| folder     | contents                                                                 |
-|------------|--------------------------------------------------------------------------|
-| `cells/`   | one block a file, hand-written SPICE; `top/` holds the analog top        |
-| `rtl/`     | the logic, synthesisable SystemVerilog                                   |
-| `model/`   | behavioural stand-ins for each block and the jitter budget               |
-| `benches/` | Tcl bench scripts and their measurement library                          |
-| `tests/`   | tests of the measurements and the loop filter, with their cases          |
-| `signoff/` | the sign-off configuration, the locked limits and the open items         |
-| `doc/`     | datasheet, review findings, design failures and plots                    |
+| folder     | contents                                                                    |
+|------------|-----------------------------------------------------------------------------|
+| `cells/`   | one block a file, hand-written SPICE; `top/` holds the analog top           |
+| `rtl/`     | the logic, synthesisable SystemVerilog                                      |
+| `model/`   | the Verilog-A ring, the XSPICE ring and divider wrappers, the jitter budget |
+| `benches/` | Tcl bench scripts and their measurement library                             |
+| `tests/`   | tests of the measurements and the loop filter, with their cases             |
+| `signoff/` | the sign-off configuration, the locked limits and the open items            |
+| `doc/`     | datasheet, review findings, design failures and plots                       |

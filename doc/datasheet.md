@@ -39,17 +39,17 @@ The dco, glitch, paths, drift and model benches run at every corner. The loop be
 The divider's count is judged at tt and at ss_hot_rclow, where the slow devices meet the fastest top
 band. The corners of each bench in the sign-off are listed below.
 
-| bench   | corners                                       | circuit                                  |
-|---------|-----------------------------------------------|------------------------------------------|
-| dco     | all five                                      | transistors: DCO, bias                   |
-| glitch  | all five                                      | transistors: DCO, latch, divider, bias   |
-| paths   | all five, nominal; ten mismatch samples at tt | transistors: DCO, DTCs, detector, bias   |
-| drift   | all five                                      | transistors: DCO, DTCs, detector, bias   |
-| model   | all five                                      | Verilog-A ring, XSPICE blocks, RTL logic |
-| loop    | tt, ss_hot, ff_cold                           | every block on transistors, RTL logic    |
-| capture | tt, ss_hot, ff_cold                           | transistors: DCO, latch, divider, bias   |
-| div     | tt and ss_hot_rclow (count), tt (size)        | transistors: divider, DCO, bias          |
-| logic   | none                                          | RTL in Icarus, behavioural ring          |
+| bench   | corners                                       | circuit                                                               |
+|---------|-----------------------------------------------|-----------------------------------------------------------------------|
+| dco     | all five                                      | transistors: DCO, bias                                                |
+| glitch  | all five                                      | transistors: DCO, latch, divider, bias                                |
+| paths   | all five, nominal; ten mismatch samples at tt | transistors: DCO, DTCs, detector, bias                                |
+| drift   | all five                                      | transistors: DCO, DTCs, detector, bias                                |
+| model   | all five                                      | Verilog-A ring, XSPICE blocks, RTL logic                              |
+| loop    | tt, ss_hot, ff_cold                           | transistors, Verilog-A ring and XSPICE divider in two runs, RTL logic |
+| capture | tt, ss_hot, ff_cold                           | transistors: DCO, latch, divider, bias                                |
+| div     | tt and ss_hot_rclow (count), tt (size)        | transistors: divider, DCO, bias                                       |
+| logic   | none                                          | RTL in Icarus, behavioural ring                                       |
 
 ## 3. Blocks
 
