@@ -14,7 +14,7 @@ set bands            32
 set fine             1023
 set ratios           {8 16}
 set probe_bands      {0 31}
-set probe_time       30e-9
+set probe_times      {30e-9 15e-9}
 set probe_step       40e-12
 set periods_counted  1
 set stride           1
@@ -22,17 +22,18 @@ set settle_cycles    4
 set startup_cycles   2
 set step_limit       80e-12
 set band_edge        100e-12
-set length_margin    1.02
+set length_margin    1.01
 
 # The reference run for the cost figure: the DCO at band 27, fine code 512
-# (near 800 MHz), one divider at N = 16 with INJ_EN high, 32 ns at a 10 ps
+# (near 800 MHz), one divider at N = 16 with INJ_EN high, 20 ns at a 10 ps
 # step.  The figure is the transient's CPU time per simulated ns, without
 # the operating point, which does not grow with the run.  It is the same
-# deck for any divider, so it compares divider cells.
+# deck for any divider, so it compares divider cells.  The divider's first
+# output rise comes about 12 CK cycles after the start (15.7 ns at tt).
 set cost_band        27
 set cost_fine        512
 set cost_ratio       16
-set cost_time        32e-9
+set cost_time        20e-9
 set cost_step        10e-12
 
 # Loads of the blocks outside this bench, from their input devices.  Both
@@ -457,22 +458,23 @@ proc chain_results {name first stride sequence counter stop} {
 }
 
 # ------------------------------------------------------------------ runs
-# The slowest and fastest bands set the length of the chains.  The cost run
-# goes in the same batch.
+# The slowest and fastest bands set the length of the chains.  The top
+# band's probe is half as long, and its second half still holds about eight
+# periods.  The cost run goes in the same batch.
 set decks {}
-foreach band $probe_bands {
+foreach band $probe_bands time $probe_times {
     lappend decks [list [file join $folder probe] probe$band \
-        [plain_deck "band $band" $band $fine $ratios 0 probe$band $probe_step $probe_time {v(CK)}]]
+        [plain_deck "band $band" $band $fine $ratios 0 probe$band $probe_step $time {v(CK)}]]
 }
 lappend decks [list [file join $folder cost] cost \
     [plain_deck "band $cost_band" $cost_band $cost_fine $cost_ratio 1 cost $cost_step $cost_time {v(CK) v(CKDIV16)}]]
 set logs [spice::batch $decks]
 
 set probed [dict create]
-foreach band $probe_bands {
+foreach band $probe_bands time $probe_times {
     set wave [measure::wave [file join $folder probe probe$band.txt]]
-    measure::covers [dict get $wave time] 0 $probe_time
-    dict set probed $band [late_period $wave $probe_time "band $band"]
+    measure::covers [dict get $wave time] 0 $time
+    dict set probed $band [late_period $wave $time "band $band"]
 }
 
 set wave [measure::wave [file join $folder cost cost.txt]]
