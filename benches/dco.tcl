@@ -339,6 +339,8 @@ proc measure_chains {title chains} {
 # end of its band for the estimates that size later runs.  Operating points
 # in band 0 give the nodesets of later decks: with CK held low at fine codes
 # 0, 512 and 1023 for the transients, and free at code 0 for the carries.
+# A second attempt, for twice the guessed periods, keeps the first one's
+# operating points.
 set probes "op\nset width=400\nprint all > free.txt\nset filetype=ascii\n"
 foreach code {0 512 1023} {
     dict for {source line} [stimulus [list [list 0 $code 0]]] {
@@ -358,7 +360,8 @@ foreach attempt {1 2} {
         lappend extremes [list $band $fine $other $at]
     }
     set name extremes_$attempt
-    spice::run [file join $folder runs] $name [deck extremes $runs {} $probes]
+    set before [expr {$attempt == 1 ? $probes : {}}]
+    spice::run [file join $folder runs] $name [deck extremes $runs {} $before]
     lappend spent $name
     set complete 1
     foreach extreme $extremes {
