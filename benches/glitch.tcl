@@ -16,7 +16,7 @@ set started [clock milliseconds]
 set held_windows      2
 
 # ------------------------------------------------------------------ codes and alignment
-set codes  [tuned_codes]
+set codes  [tuned_codes {tuned fast}]
 set aligns [aligned_codes $codes {tuned fast}]
 
 # ------------------------------------------------------------------ case decks

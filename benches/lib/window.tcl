@@ -523,7 +523,10 @@ proc alignments {requests} {
         }
         foreach request $missing wave [run_passes $passes] {
             set time [alignment [lindex $request 0] $wave]
-            if {$time ne {}} { dict set found $request $time }
+            if {$time ne {}} {
+                dict set found $request $time
+                dict set alignment_memo $request $time
+            }
         }
     }
     if {[dict size $found] < [llength $requests]} { error "the divider gave no count in the alignment runs" }
@@ -677,27 +680,29 @@ proc case_result {wave meta} {
 # Codes of the ratios at N times the reference, {ratio {tuned {band fine}
 # fast {band fine}}}.  A tuned code too near the top of its band leaves no
 # room for the fast code, so that ratio is searched again in the next band up.
-proc tuned_codes {} {
+# The ratios are searched in turn, N = 16 first as the band runs leave its
+# session open, and the alignment runs of the tunes named in aligned follow
+# each search, so a session is opened again only for the other nodeset.
+proc tuned_codes {{aligned {}}} {
     global ratios reference_period detune
-    set targets [lmap ratio $ratios {expr {$ratio / $reference_period}}]
-    set found [search $ratios $targets]
-    set again {}
-    foreach ratio $ratios target $targets result $found {
-        lassign $result band fine slope
-        if {$fine + round($detune * $target / $slope) > 1023 && $band < 31} { lappend again $ratio $target [expr {$band + 1}] }
-    }
-    if {[llength $again] > 0} {
-        set redone [search [lmap {ratio target band} $again {set ratio}] [lmap {ratio target band} $again {set target}] [lmap {ratio target band} $again {set band}]]
-        set found [lmap ratio $ratios result $found {
-            set index [lsearch -exact [lmap {r t b} $again {set r}] $ratio]
-            expr {$index < 0 ? $result : [lindex $redone $index]}
-        }]
-    }
-    set codes [dict create]
-    foreach ratio $ratios target $targets result $found {
-        lassign $result band fine slope
+    set found [dict create]
+    foreach ratio [lsort -integer -decreasing $ratios] {
+        set target [expr {$ratio / $reference_period}]
+        lassign [lindex [search [list $ratio] [list $target]] 0] band fine slope
+        if {$fine + round($detune * $target / $slope) > 1023 && $band < 31} {
+            lassign [lindex [search [list $ratio] [list $target] [list [expr {$band + 1}]]] 0] band fine slope
+        }
         set fast [expr {$fine + round($detune * $target / $slope)}]
         if {$fast > 1023} { error "no fine code 0.5% above the tuned one at N = $ratio" }
+        dict set found $ratio [list $band $fine $fast]
+        if {[llength $aligned] > 0} {
+            alignments [lmap tune $aligned {list $ratio [list $band [expr {$tune eq "fast" ? $fast : $fine}]]}]
+        }
+    }
+
+    set codes [dict create]
+    foreach ratio $ratios {
+        lassign [dict get $found $ratio] band fine fast
         dict set codes $ratio tuned [list $band $fine]
         dict set codes $ratio fast  [list $band $fast]
         spice::figure band_$ratio $band %d
