@@ -645,7 +645,9 @@ proc coldstart::divider_deck {ratio} {
     append text "* wire and latch input on MARK, EDGE tap, logic and wire on CKDIV\n"
     append text "Cmark mark 0 9f\nCckdiv ckdiv 0 14f\n"
     append text ".options method=trap\n.control\nset wr_singlescale\nset wr_vecnames\n"
-    append text [format "tran 2p %.6e 0 10p\n" [expr {1e-9 + 2.2 * $ratio / $rate}]]
+    # Two MARK and CKDIV rises and one CKDIV fall are read, the last 1.73
+    # reference periods in, and the run stops before the next CKDIV fall.
+    append text [format "tran 2p %.6e 0 10p\n" [expr {1e-9 + 1.8 * $ratio / $rate}]]
     append text "wrdata divider.txt v(ck) v(mark) v(ckdiv)\n.endc\n.end\n"
     return $text
 }
