@@ -27,14 +27,15 @@ namespace eval jitter {
     # A 1 fC kick moves the ring's edges by 2 ps at most, far above the
     # solver's own scatter between two runs and small enough to stay linear.
     # Twenty kicks is the least the budget takes.  They come 21/20 of a
-    # cycle apart after the ring has run five cycles, so each lands a
+    # cycle apart after the ring has run four cycles, so each lands a
     # twentieth of the period after the one before, and the part of a
     # kick's shift that is still settling when the next one comes is
     # counted at the neighbouring phase.  Kicks at 11/20 of a cycle put that
     # part half a period away and read the ring's jitter 6% low (tt).  A
     # kick's shift is read from every edge of CK, CKN and F from a quarter
-    # cycle after it to the next kick.
-    variable kick_lead        5
+    # cycle after it to the next kick.  A lead of five cycles read the CK
+    # ISF's RMS 0.07% lower (tt).
+    variable kick_lead        4
     variable kicks            20
     variable kick_step        21
     variable kick_settle      0.25
