@@ -46,8 +46,9 @@ set reference_step    100e-12
 set step_gear         1
 set band_cycles       6
 set limit_cycle       4
+# Measuring starts with the first whole cycle at the last gear.
 set acquire_gears     {0 0 11 2 14 3}
-set settle_start      16
+set settle_start      14
 set measured          8
 
 # code search
@@ -279,9 +280,10 @@ proc marked_frequency {wave} {
 }
 
 # Returns the reference's start, the DTC delay and the free ring's frequency.
-proc place {subfolder band preset first wanted models {check 1}} {
+proc place {subfolder band preset first wanted models {check 1} {run {}}} {
     global period
-    lassign [placing_run $subfolder place $band 2e-9 $preset $first $models] wave rises stop
+    if {$run eq {}} { set run [placing_run $subfolder place $band 2e-9 $preset $first $models] }
+    lassign $run wave rises stop
     set frequency [marked_frequency $wave]
 
     # The DTC's first edge, 2 ns after the operating point, comes about
@@ -358,7 +360,8 @@ proc lock_run {prefix subfolder band preset models} {
         lappend inject [quarter $start [expr {$lock_first + $k}]] $level
     }
     set controls [dict create gear $gears inject $inject load [list [quarter $start $lock_first] 0]]
-    set stop [expr {[lindex $rises end] + 2e-9}]
+    # nothing is read past the last held cycle's code and injected edge
+    set stop [expr {[lindex $rises [expr {$lock_first + $lock_last}]] + 3e-9}]
     set vectors {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(xtop.sel) v(CLKOUT) v(code) v(BB)
                  i(Vsupply_bias) i(Vsupply_dco) i(Vsupply_div) i(Vsupply_sel)
                  i(Vsupply_dtc) i(Vsupply_bbpd) i(Vsupply_buf)}
@@ -651,14 +654,17 @@ proc step_run {prefix subfolder band preset lsb_hz models wanted {preset_hz {}}}
             lassign [place $subfolder $band $preset $transistor_first $wanted $models 0] start delay frequency
         }
     } else {
+        # A free run that meets the frequency is the placing run itself.
+        set free {}
         for {set run 0} {$run < 3} {incr run} {
-            lassign [placing_run $subfolder free$run $band 2e-9 $preset $transistor_first $models] wave
-            set frequency [marked_frequency $wave]
+            set free [placing_run $subfolder free$run $band 2e-9 $preset $transistor_first $models]
+            set frequency [marked_frequency [lindex $free 0]]
             if {abs($frequency / $preset_hz - 1) < 6e-5} break
+            set free {}
             regexp {(?:^| )fit=(\S+)} [dict get $models ring] -> fit
             dict set models ring [coldstart::set_parameter [dict get $models ring] fit [expr {$fit * $frequency / $preset_hz}]]
         }
-        lassign [place $subfolder $band $preset $transistor_first $wanted $models] start delay frequency
+        lassign [place $subfolder $band $preset $transistor_first $wanted $models 1 $free] start delay frequency
     }
     spice::figure ${prefix}preset_fine $preset %d
     spice::figure ${prefix}dtc_delay_ps [expr {$delay * 1e12}] %.1f
@@ -690,8 +696,11 @@ proc step_run {prefix subfolder band preset lsb_hz models wanted {preset_hz {}}}
         set inject [list [quarter $start [expr {$inject_first - 1}]] 1]
     }
     set controls [dict create gear $gears inject $inject load [list [quarter $start $transistor_first] 0]]
-    # the last code is read three quarters of a period after its rise
-    set stop [expr {[lindex $rises $last] + 0.75 * $period + 1e-9}]
+    # The model's last code is read three quarters of a period after its
+    # rise.  The transistor run reads no code in its last cycle, only the
+    # detector's edges and the CLKOUT edge one ring period after the rise.
+    set tail [expr {$transistors ? 3e-9 : 0.75 * $period + 1e-9}]
+    set stop [expr {[lindex $rises $last] + $tail}]
     set vectors {v(REF) v(xtop.refd) v(xtop.edged) v(xtop.ck) v(xtop.sel) v(CLKOUT) v(code) v(BB)
                  i(Vsupply_bias) i(Vsupply_dco) i(Vsupply_div) i(Vsupply_sel)
                  i(Vsupply_dtc) i(Vsupply_bbpd) i(Vsupply_buf)}
