@@ -1059,7 +1059,7 @@ if {$compared} {
     foreach name $names floor {0.1 1 1} {
         set model [dict get $results model_$name]
         set transistor [dict get $results transistor_$name]
-        lappend errors [expr {abs($model - $transistor) / max(double($floor), abs($transistor))}]
+        lappend errors [expr {abs($model - $transistor) / max(double($floor), abs(double($transistor)))}]
     }
     spice::figure model_settle_error_pct [expr {100 * [lindex $errors 0]}] %.1f
     spice::figure model_peak_error_pct [expr {100 * [lindex $errors 1]}] %.1f
