@@ -13,14 +13,17 @@ set folder  [spice::dir]
 set started [clock milliseconds]
 
 # ------------------------------------------------------------------ conditions
-# Early steps of 25 ps for each ratio in turn reach 300 and 200 ps, past the
-# capture edge and past SEL's rise at every corner, so the sweep also holds
-# references that are already high when the window opens.  Late steps of 2%
-# of T reach about 35%.
-set early_step        25e-12
-set late_share        0.02
-set steps_early       {12 8}
-set steps_late        {18 18}
+# Early steps for each ratio in turn reach 300 and 200 ps, past the capture
+# edge and past SEL's rise at every corner, so the sweep also holds
+# references that are already high when the window opens.  They are 25 ps
+# apart up to 200 ps and 50 ps beyond.  Late steps, in % of T, reach 36%,
+# 2% apart up to 12% and 4% beyond.
+#
+# The locked point comes from the median delay over all steps, so the late
+# steps must stay well ahead of the early steps outside the range, which at
+# ss_hot are nearly all of them.
+set early_steps       {8 {25 50 75 100 125 150 175 200 250 300} 16 {25 50 75 100 125 150 175 200}}
+set late_steps        {2 4 6 8 10 12 16 20 24 28 32 36}
 
 # ------------------------------------------------------------------ codes and alignment
 set codes  [tuned_codes]
@@ -39,15 +42,14 @@ set aligns [aligned_codes $codes {tuned}]
 # share, and every step is measured against the ring's own F fall.
 set half [expr {$reference_period / 2}]
 
-foreach ratio $ratios early $steps_early late $steps_late {
-    set late_step [expr {$late_share * $reference_period / $ratio}]
+foreach ratio $ratios {
     set windows {{capture 0} {steady 0} {copy 0} {steady 0}}
-    for {set index 1} {$index <= $early} {incr index} {
-        set offset [expr {$index * $early_step}]
+    foreach step [dict get $early_steps $ratio] {
+        set offset [expr {$step * 1e-12}]
         lappend windows [list test -$offset] [list return $offset]
     }
-    for {set index 1} {$index <= $late} {incr index} {
-        lappend windows [list test [expr {$index * $late_step}]]
+    foreach share $late_steps {
+        lappend windows [list test [expr {$share / 100.0 * $reference_period / $ratio}]]
     }
     add_deck sweep_$ratio sweep $ratio tuned $windows [list 1 [list 1 $half 0] [list 2 $half 1]] {}
 }
