@@ -357,11 +357,11 @@ spice::figure cover_min_lsb $cover_min %.1f
 # the held band where that band still reaches the target, else in a band
 # that holds it at that temperature.  Where no band reaches the target, the
 # ring runs at the nearest code and the case is counted.
-proc drift::offsets {temperature presets {codes {0 64 127}}} {
+proc drift::offsets {temperature presets {codes {}}} {
     variable folder
     set run [file join $folder offsets_[drift::label $temperature]]
     set drift::temperature $temperature
-    set paths::codes $codes
+    set paths::ratio_codes $codes
     set results [paths::measure $run {8 16} $presets]
     foreach ratio {8 16} {
         foreach name [expr {$paths::nodesets ? [list paths measure_$ratio] : [list paths_$ratio]}] {
@@ -394,11 +394,15 @@ set trimmed [drift::offsets $drift::corner $presets]
 set trims [lmap result $trimmed {dict get $result trim}]
 foreach ratio {8 16} trim $trims { spice::figure trim_code_$ratio $trim %d }
 
-# Away from the corner only the DTC codes either side of the held trims are
-# measured, because the held offset is read between those two.
-set held_codes [list $paths::reset_code]
-if {[tcl::mathfunc::min {*}$trims] < $paths::reset_code} { set held_codes [linsert $held_codes 0 0] }
-if {[tcl::mathfunc::max {*}$trims] > $paths::reset_code} { lappend held_codes 127 }
+# Away from the corner each ratio measures only the DTC codes either side of
+# its own held trim, because the held offset is read between those two.
+set held_codes [dict create]
+foreach ratio {8 16} trim $trims {
+    set codes [list $paths::reset_code]
+    if {$trim < $paths::reset_code} { set codes [linsert $codes 0 0] }
+    if {$trim > $paths::reset_code} { lappend codes 127 }
+    dict set held_codes $ratio $codes
+}
 
 set offset_max 0.0
 set misses 0

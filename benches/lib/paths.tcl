@@ -11,6 +11,7 @@ namespace eval paths {
     variable bisections       3
     variable bracket_width    12e-12
     variable codes            {0 64 127}
+    variable ratio_codes      {}
     variable reset_code       64
     variable options          "method=trap"
     variable settle_cycles    2
@@ -490,7 +491,6 @@ proc paths::checked_round {sessions lists check} {
 proc paths::measure {folder ratios {presets {}}} {
     variable reference_period
     variable marked
-    variable codes
     variable reset_code
     if {$presets ne {} && [llength $presets] != [llength $ratios]} {
         error "[llength $presets] preset codes for [llength $ratios] ratios"
@@ -547,10 +547,12 @@ proc paths::measure {folder ratios {presets {}}} {
 
     # injected edge late, the DTC's other codes, and the estimate of the
     # detector's balance from the edges at its inputs
-    set others [lsearch -all -inline -not -exact $codes $reset_code]
     set lists {}
+    set others_lists {}
     foreach setting $settings ring $rings {
         set period [lindex $setting 3]
+        set others [lsearch -all -inline -not -exact [paths::codes_for [lindex $setting 0]] $reset_code]
+        lappend others_lists $others
         set x [expr {0.05 * $period}]
         set passes [list [paths::pass $setting late $reset_code [paths::sources $ring $x $period 1] [paths::edge_stop $ring $x]]]
         foreach code $others {
@@ -559,7 +561,8 @@ proc paths::measure {folder ratios {presets {}}} {
         lappend lists $passes
     }
     set results {}
-    foreach setting $settings ring $rings ends $band_ends waves [paths::checked_round $sessions $lists paths::reading_check] {
+    foreach setting $settings ring $rings ends $band_ends waves [paths::checked_round $sessions $lists paths::reading_check] \
+            others $others_lists {
         lassign $setting ratio band fine period
         set readings [lmap wave $waves {paths::reading $wave}]
         lassign $readings late
@@ -602,7 +605,7 @@ proc paths::measure {folder ratios {presets {}}} {
         set balance [expr {([lindex $places 0] + [lindex $places 1]) / 2}]
         set delays [dict get $result delays]
         set offsets [dict create]
-        foreach code $codes {
+        foreach code [paths::codes_for [dict get $result ratio]] {
             dict set offsets $code [expr {$balance - ([dict get $delays $code] - [dict get $delays $reset_code])
                 + [dict get $result injected_delay] - [dict get $result ring_delay]}]
         }
@@ -615,6 +618,14 @@ proc paths::measure {folder ratios {presets {}}} {
             trim [paths::trim_code $offsets]]]
     }
     return $final
+}
+
+# The DTC codes measured at a ratio, its own where it has them.
+proc paths::codes_for {ratio} {
+    variable codes
+    variable ratio_codes
+    if {[dict exists $ratio_codes $ratio]} { return [dict get $ratio_codes $ratio] }
+    return $codes
 }
 
 # ------------------------------------------------------------------ balance
