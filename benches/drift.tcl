@@ -28,6 +28,7 @@ namespace eval drift {
     variable steps        50
     variable temperature  $corner
     variable session      {}
+    variable sessions     [dict create]
     variable keep_nodes   0
     variable measured     [dict create]
     variable probes       {}
@@ -131,7 +132,6 @@ proc drift::guess {temperature band fine} {
 # counted rise.
 proc drift::frequencies {codes {guesses {}} {tolerance 0.08}} {
     variable folder
-    variable session
     variable measured
     variable settle
     variable count
@@ -144,18 +144,11 @@ proc drift::frequencies {codes {guesses {}} {tolerance 0.08}} {
 
     for {set attempt 0} {[dict size $todo] > 0} {incr attempt} {
         if {$attempt == 3} { error "no steady ring frequency at [dict keys $todo]" }
-        set commands {}
-        set temperatures {}
-        dict for {code plan} $todo {
-            lassign $code temperature band fine
-            lassign $plan guess length
-            set period [expr {1.0 / $guess}]
-            set stop [expr {$length * (1 + $tolerance) * ($settle + $count + 0.3) * $period}]
-            lappend commands {*}[drift::commands [drift::name {*}$code] $temperature $band $fine $period $stop]
-            lappend temperatures $temperature
+        set groups [dict create]
+        dict for {code plan} $todo { dict lappend groups [lindex $code 0] $code }
+        dict for {temperature group} $groups {
+            drift::batch $temperature $group $todo $tolerance
         }
-        spice::send $session $commands
-        drift::check_temperatures [spice::collect $session] $temperatures [dict size $todo] "the ring session"
 
         set again [dict create]
         dict for {code plan} $todo {
@@ -181,6 +174,42 @@ proc drift::frequencies {codes {guesses {}} {tolerance 0.08}} {
         set todo $again
     }
     return [lmap code $codes {dict get $measured $code}]
+}
+
+# One temperature's runs.  Away from the corner the corner's nodesets miss,
+# and each run falls back to gmin stepping.  So the first run at another
+# temperature keeps its operating point, and a session of that temperature
+# starts Newton from it for every later run there.
+proc drift::batch {temperature codes todo tolerance} {
+    variable folder
+    variable session
+    variable sessions
+    variable corner
+    variable settle
+    variable count
+    set own [dict exists $sessions $temperature]
+    set seed [expr {!$own && $temperature != $corner}]
+    set target $session
+    if {$own} { set target [dict get $sessions $temperature] }
+    set keep $drift::keep_nodes
+    set commands {}
+    foreach code $codes {
+        lassign $code temperature band fine
+        lassign [dict get $todo $code] guess length
+        set period [expr {1.0 / $guess}]
+        set stop [expr {$length * (1 + $tolerance) * ($settle + $count + 0.3) * $period}]
+        set drift::keep_nodes [expr {$keep || ($seed && $code eq [lindex $codes 0])}]
+        lappend commands {*}[drift::commands [drift::name {*}$code] $temperature $band $fine $period $stop]
+    }
+    set drift::keep_nodes $keep
+    spice::send $target $commands
+    drift::check_temperatures [spice::collect $target] [lmap code $codes {lindex $code 0}] [llength $codes] \
+        "the ring session [dict get $target name]"
+    if {$seed} {
+        set nodes [file join $folder ring [drift::name {*}[lindex $codes 0]]_nodes.txt]
+        dict set sessions $temperature [spice::open_session [file join $folder ring] ring_[drift::label $temperature] \
+            [drift::ring_netlist [paths::operating_point $nodes]]]
+    }
 }
 
 proc drift::ends {temperature bands} {
@@ -431,6 +460,7 @@ foreach temperature $drift::temperatures {
     }
 }
 spice::close_session $drift::session
+dict for {temperature session} $drift::sessions { spice::close_session $session }
 spice::figure held_trim_offset_max_ps [expr {$offset_max * 1e12}] %.1f
 spice::figure held_trim_target_misses $misses %d
 spice::figure runs_redone $paths::reruns %d
