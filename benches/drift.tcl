@@ -16,6 +16,7 @@ set paths::options        "method=trap klu noopiter"
 set paths::nodesets       1
 set paths::balance_search step
 set paths::run_to_edges   1
+set paths::restart        1
 
 namespace eval drift {
     variable folder       [spice::dir]
@@ -44,8 +45,8 @@ proc drift::label {temperature} {
 # and every log is read back for the temperature that ran, so a run that
 # kept the corner's own cannot pass as another.
 rename paths::netlist paths::corner_netlist
-proc paths::netlist {title {nodesets {}}} {
-    set text [paths::corner_netlist $title $nodesets]
+proc paths::netlist {title {nodesets {}} {state {}}} {
+    set text [paths::corner_netlist $title $nodesets $state]
     set marked [string map [list "\n.end\n" "\n.temp $drift::temperature\n.end\n"] $text]
     if {$marked eq $text} { error "the paths netlist has no .end line to set its temperature at" }
     return $marked

@@ -20,6 +20,7 @@ set paths::nodesets       1
 set paths::balance_search step
 set paths::counted_cycles 3
 set paths::run_to_edges   1
+set paths::restart        1
 
 set started [clock milliseconds]
 set results [paths::measure [spice::dir] {8 16}]

@@ -27,6 +27,9 @@ namespace eval paths {
     variable decision_tail    1.2e-9
     variable decision_quiet   0.8e-9
     variable reruns           0
+    variable restart          0
+    variable restart_lead     0.25
+    variable restarts         {}
 }
 
 # ------------------------------------------------------------------ deck
@@ -38,7 +41,7 @@ proc paths::line {name node} {
     return [format "%-11s %-11s 0      PWL(0 0 1 0)\n" $name $node]
 }
 
-proc paths::netlist {title {nodesets {}}} {
+proc paths::netlist {title {nodesets {}} {state {}}} {
     set text "* paths bench: $title\n"
     append text [spice::includes]
     append text "\n* supply, reference from a 50 ohm source, window lines, CKDIV\n"
@@ -71,8 +74,15 @@ proc paths::netlist {title {nodesets {}}} {
     append text "Cedged      EDGED       0      3f\n"
     append text "Cckdiv      CKDIV       0      10f\n"
     append text "Cbb         BB          0      4f\n"
-    append text "\n.ic v(CK)=0\n"
-    if {$nodesets eq {}} {
+    if {$state eq {}} {
+        append text "\n.ic v(CK)=0\n"
+    } else {
+        append text "\n"
+        for {set index 0} {$index < [llength $state]} {incr index 6} {
+            append text ".ic [join [lrange $state $index [expr {$index + 5}]]]\n"
+        }
+    }
+    if {$nodesets eq {} && $state eq {}} {
         append text ".options $paths::options\n"
     } else {
         # Newton from the nodesets, not gmin stepping, finds the operating point
@@ -104,6 +114,37 @@ proc paths::operating_point {path} {
         lappend nodesets "v($name)=$value"
     }
     return $nodesets
+}
+
+# The ring's state at a row of a table of every vector, split into initial
+# conditions and nodesets.  The DTC on the reference and its output are left
+# to the operating point, because they hold the DC state of each pass's own
+# code.  Returns {time conditions nodesets}.
+proc paths::state_at {path time} {
+    set channel [open $path]
+    set names [gets $channel]
+    set row {}
+    while {[gets $channel line] >= 0} {
+        if {[lindex $line 0] > $time} break
+        set row $line
+    }
+    close $channel
+    if {[llength $row] != [llength $names] || [lindex $names 0] ne "time"} {
+        error "$path has no row at or before [format %.4g $time]"
+    }
+    set driven [string tolower [concat time vdd refsource selsource selbsource divsource \
+        [mdll::names B 5] [spice::fine_ports] [mdll::names D 7]]]
+    set conditions {}
+    set nodesets {}
+    foreach name [lrange $names 1 end] value [lrange $row 1 end] {
+        if {[string match {*[#(@]*} $name] || [string tolower $name] in $driven} continue
+        if {[string match -nocase xdtc.* $name] || [string equal -nocase refd $name]} {
+            lappend nodesets "v($name)=$value"
+        } else {
+            lappend conditions "v($name)=$value"
+        }
+    }
+    return [list [lindex $row 0] $conditions $nodesets]
 }
 
 # Signals as {time level} transitions with 100 ps edges centred on each
@@ -146,10 +187,20 @@ proc paths::quiet {} {
 proc paths::commands {pass} {
     variable steps_per_cycle
     set vdd [spice::vdd]
-    lassign $pass name band fine dtc sources period stop
+    lassign $pass name band fine dtc sources period stop start
+    if {$start eq {}} { set start 0 }
     set commands {"set wr_singlescale" "set wr_vecnames"}
     foreach {source signal} {vreference ref vsel sel vselb selb vckdiv ckdiv} {
-        lappend commands "alter @$source\[pwl\] = \[ [paths::points [dict get $sources $signal]] \]"
+        set transitions [lmap transition [dict get $sources $signal] {
+            lassign $transition time level
+            if {$time == 0} { list 0 $level } else { list [expr {$time - $start}] $level }
+        }]
+        foreach transition $transitions {
+            if {[lindex $transition 0] != 0 && [lindex $transition 0] < 100e-12} {
+                error "$name: a $signal edge lies before its run's start"
+            }
+        }
+        lappend commands "alter @$source\[pwl\] = \[ [paths::points $transitions] \]"
     }
     foreach node [mdll::names B 5] level [mdll::bits B $band 5] {
         lappend commands "alter v$node dc = [expr {$level eq "vdd" ? $vdd : 0}]"
@@ -161,7 +212,7 @@ proc paths::commands {pass} {
         lappend commands "alter v$node dc = [expr {$level eq "vdd" ? $vdd : 0}]"
     }
     set step [expr {$period / $steps_per_cycle}]
-    lappend commands [format "tran %.3e %.6e 0 %.3e" [expr {$step / 5}] $stop $step]
+    lappend commands [format "tran %.3e %.6e 0 %.3e" [expr {$step / 5}] [expr {$stop - $start}] $step]
     lappend commands "wrdata $name.txt v(CK) v(F) v(REF) v(REFD) v(EDGED) v(BB) v(SEL)"
     if {$paths::keep_nodes} { lappend commands "wrdata ${name}_nodes.txt all" }
     lappend commands "destroy all"
@@ -179,9 +230,32 @@ proc paths::round {sessions lists} {
         spice::send $session $commands
         spice::collect $session
         lappend waves [lmap pass $passes {
-            measure::wave [file join [dict get $session folder] [lindex $pass 0].txt]}]
+            set wave [measure::wave [file join [dict get $session folder] [lindex $pass 0].txt]]
+            if {[llength $pass] > 8} { set wave [paths::joined [lindex $pass 8] [lindex $pass 7] $wave] }
+            set wave
+        }]
     }
     return $waves
+}
+
+# A run restarted at start from the free ring's state, behind the free
+# ring's rows before it, so that the marked cycle keeps its count.
+proc paths::joined {prefix start wave} {
+    set times [dict get $prefix time]
+    set cut [lsearch -exact -real $times $start]
+    if {$cut < 0} { error "the free ring has no row at the restart [format %.6e $start]" }
+    set result [dict create]
+    foreach name [dict keys $wave] {
+        if {![dict exists $prefix $name]} { error "the free ring has no $name" }
+        set head [lrange [dict get $prefix $name] 0 [expr {$cut - 1}]]
+        if {$name eq "time"} {
+            set tail [lmap time [dict get $wave time] {expr {$time + $start}}]
+        } else {
+            set tail [dict get $wave $name]
+        }
+        dict set result $name [concat $head $tail]
+    }
+    return $result
 }
 
 # ------------------------------------------------------------------ code search
@@ -390,7 +464,16 @@ proc paths::sources {ring x period {window 0}} {
 proc paths::pass {setting name dtc sources {stop {}}} {
     lassign $setting ratio band fine period setting_stop
     if {$stop eq {} || !$paths::run_to_edges} { set stop $setting_stop }
-    return [list ${name}_$ratio $band $fine $dtc $sources $period $stop]
+    set pass [list ${name}_$ratio $band $fine $dtc $sources $period $stop]
+    if {[dict exists $paths::restarts $ratio]} { lappend pass {*}[dict get $paths::restarts $ratio] }
+    return $pass
+}
+
+# The restart lies a fraction of a period before the marked cycle's CK fall
+# or F rise, whichever is first, so that every source is still quiet there.
+proc paths::restart_time {ring period} {
+    variable restart_lead
+    return [expr {min([dict get $ring ck_fall], [dict get $ring f_rise]) - $restart_lead * $period}]
 }
 
 # ------------------------------------------------------------------ cut runs
@@ -528,6 +611,7 @@ proc paths::measure {folder ratios {presets {}}} {
     }
 
     # free ring
+    set paths::restarts {}
     set paths::keep_nodes $paths::nodesets
     set rings [lmap waves [paths::checked_round $sessions [lmap setting $settings {
         list [paths::pass $setting free $reset_code [paths::quiet]]}] paths::ring_check] {paths::ring_edges [lindex $waves 0]}]
@@ -537,12 +621,23 @@ proc paths::measure {folder ratios {presets {}}} {
     # same codes but the DTC's.  With nodesets at that point each pass finds
     # it in a few Newton steps, against hundreds in gmin stepping, so fresh
     # sessions take over with those nodesets.
+    # With restarts, each later pass starts instead from the free ring's
+    # state shortly before the marked cycle, held through the operating
+    # point, and its waveform follows the free ring's rows before that.
     if {$paths::nodesets} {
         spice::close_session $shared
-        set sessions [lmap ratio $ratios {
-            spice::open_session $folder measure_$ratio [paths::netlist "N = $ratio" \
-                [paths::operating_point [file join $folder free_${ratio}_nodes.txt]]]
-        }]
+        set sessions {}
+        foreach ratio $ratios setting $settings ring $rings {
+            set nodes [file join $folder free_${ratio}_nodes.txt]
+            if {$paths::restart} {
+                lassign [paths::state_at $nodes [paths::restart_time $ring [lindex $setting 3]]] start conditions nodesets
+                dict set paths::restarts $ratio [list $start [measure::wave [file join $folder free_$ratio.txt]]]
+                set text [paths::netlist "N = $ratio from [format %.4e $start] s" $nodesets $conditions]
+            } else {
+                set text [paths::netlist "N = $ratio" [paths::operating_point $nodes]]
+            }
+            lappend sessions [spice::open_session $folder measure_$ratio $text]
+        }
     }
 
     # injected edge late, the DTC's other codes, and the estimate of the
@@ -596,6 +691,7 @@ proc paths::measure {folder ratios {presets {}}} {
         set brackets [paths::bracket_balance $sessions $settings $rings $results]
     }
     foreach session $sessions { spice::close_session $session }
+    set paths::restarts {}
 
     set final {}
     foreach result $results bracket $brackets {
