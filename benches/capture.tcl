@@ -14,10 +14,11 @@ set started [clock milliseconds]
 
 # ------------------------------------------------------------------ conditions
 # Early steps for each ratio in turn reach 300 and 200 ps, past the capture
-# edge and past SEL's rise at every corner, so the sweep also holds
-# references that are already high when the window opens.  They are 25 ps
-# apart up to 200 ps and 50 ps beyond.  Late steps, in % of T, reach 36%,
-# 2% apart up to 12% and 4% beyond.
+# edge at every corner.  At N = 16 the last steps come within about 130 ps
+# of SEL's rise, and before it at ss_hot, so the sweep also holds references
+# already high when the window opens; at N = 8 every step comes after it.
+# They are 25 ps apart up to 200 ps and 50 ps beyond.  Late steps, in % of T,
+# reach 36%, 2% apart up to 12% and 4% beyond.
 #
 # The locked point comes from the median delay over all steps, so the late
 # steps must stay well ahead of the early steps outside the range, which at

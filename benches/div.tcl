@@ -128,7 +128,7 @@ proc netlist {title band code ratios dividers} {
     append text "Cadmit      ADMIT    0  $load_admit\n"
     append text "Cdetector   EDGE     0  $load_detector\n"
     append text "\n.ic v(CK)=0\n"
-    append text ".options method=trap\n"
+    append text ".options method=trap klu\n"
     return $text
 }
 

@@ -244,7 +244,7 @@ proc jitter::netlist {title options} {
         set skip [expr {[dict exists $options nodesets] ? "" : " noopiter"}]
         append text ".options sparse itl1=100 gminsteps=20$skip\n"
     } else {
-        append text "\n.ic v(CK)=0\n"
+        append text "\n.ic v(CK)=0\n.options klu\n"
     }
     if {[dict exists $options nodesets]} {
         set nodesets [dict get $options nodesets]

@@ -199,7 +199,7 @@ proc mdll::frequency_deck {band fine cycles slowest {extra {}} {settle 6}} {
     append text [mdll::core $options]
     set last [expr {$settle + $cycles}]
     set stop [expr {($last + 1) / $slowest}]
-    append text "\n.options method=trap\n"
+    append text "\n.options method=trap klu\n"
     append text ".tran 5p [format %.4e $stop] 0 25p\n"
     append text ".meas tran first when v(xtop.ck)=[expr {$vdd / 2}] rise=$settle\n"
     append text ".meas tran final when v(xtop.ck)=[expr {$vdd / 2}] rise=$last\n"
@@ -259,7 +259,7 @@ proc mdll::admission_deck {band fine slowest {extra {}}} {
     set text "* admission lead, band $band fine $fine\n"
     append text [mdll::core $options]
     set stop [expr {(12 + 2 * $ratio) / $slowest}]
-    append text "\n.options method=trap\n"
+    append text "\n.options method=trap klu\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
     append text "save v(xtop.ck) v(xtop.sel)\n"
     append text "tran 5p [format %.4e $stop] 0 25p\n"
