@@ -253,8 +253,9 @@ of T ahead of the natural edge at N = 8, and the shortest pulse falls below the 
 That rise lies 7 ps from F's fall, and in the previous build's CI run the bench paired it with the
 next cycle's fall and read 85.24% for the same edge (glitch bench, ff_cold_rchigh).
 
-The capture bench steps the reference across the window, 25 ps a step on the early side and 2% of T
-a step on the late side, in one deck a ratio. The capture range is the widest run of reference steps
+The capture bench steps the reference across the window in one deck a ratio. Early steps are 25 ps
+apart to 200 ps, then 250 and 300 ps at N = 8. Late steps are 2% of T apart to 12% and 4% apart from
+16% to 36%. The capture range is the widest run of reference steps
 about the locked point over which every pair of steps at least 0.04 T apart moves CK's rise with a
 slope of 1 ± 0.1, in parts of the ring period T. A late end read at the last step of the sweep is a
 lower bound. The results are listed below (capture bench).
