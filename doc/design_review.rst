@@ -429,7 +429,8 @@ cases below are faults between the parts, each with the fix now in the plan.
      - CI is budgeted at 300 core-minutes and the repeated searches and the
        transistor run's cost are cut before corners are added.
      - .ci/run's cost table and total against 300 core-minutes
-     - yes, in CI; the budget is not met (ci-time in signoff/pending)
+     - yes, in CI; 291.7 core-minutes in the last clean-clone run, with
+       little room (ci-margin in signoff/pending)
    * - G10
      - With a limit cycle 12 to 25 ps wide, a model locked at its own codes
        meets the 100 ps step at an unrelated point of its cycle, 12 to 25%

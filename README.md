@@ -58,22 +58,22 @@ step from the same codes and phase error. Open rows and their reasons are in `si
 | divider transistors                               | 185               | -      | -                      | -                | -                        | div bench, netlist                                                       |
 | shortest CK pulse (% of period)                   | 44.8              | 47.5   | 43.0                   | stopped          | 38.2                     | glitch bench, transistors (DCO, latch, divider, bias)                    |
 | periods without exactly N CK rises                | 0                 | 0      | 0                      | stopped          | 0                        | glitch bench, same runs                                                  |
-| capture, N = 8, early end (% of T)                | -4.27             | -0.66  | -6.59                  | -                | -                        | capture bench, transistors (DCO, latch, divider, bias)                   |
-| capture, N = 16, early end (% of T)               | -4.93             | 0.76   | -6.39                  | -                | -                        | capture bench, same runs                                                 |
-| capture, late end, least of N = 8 and 16 (% of T) | 35.0              | 32.1   | 32.5                   | -                | -                        | capture bench, same runs                                                 |
+| capture, N = 8, early end (% of T)                | -4.24             | -0.64  | -6.60                  | -                | -                        | capture bench, transistors (DCO, latch, divider, bias)                   |
+| capture, N = 16, early end (% of T)               | -4.93             | 0.78   | -6.41                  | -                | -                        | capture bench, same runs                                                 |
+| capture, late end, least of N = 8 and 16 (% of T) | 34.9              | 32.3   | 32.6                   | -                | -                        | capture bench, same runs                                                 |
 | DTC LSB (ps)                                      | 2.68              | 3.79   | 2.02                   | 3.79             | 2.02                     | paths bench, transistors (DCO, DTCs, detector, bias), nominal            |
-| least trim margin, N = 8 and 16 (ps)              | 93.6              | 153.0  | -43.6                  | 80.9             | -40.9                    | paths bench, same runs                                                   |
+| least trim margin, N = 8 and 16 (ps)              | 93.2              | 152.9  | -41.8                  | 80.7             | -45.3                    | paths bench, same runs                                                   |
 | least room over -40 to 125 °C (fine LSB)          | -1716             | -4824  | -1377                  | -3099            | -576                     | drift bench, transistors (DCO, DTCs, detector, bias)                     |
-| offset with the DTC trim held, largest (ps)       | 17.9              | 49.7   | 45.4                   | 126.9            | 60.9                     | drift bench, same runs                                                   |
+| offset with the DTC trim held, largest (ps)       | 19.3              | 50.3   | 45.5                   | 126.9            | 61.0                     | drift bench, same runs                                                   |
 | random jitter, 100 kHz-25 MHz (ps rms)            | 6.72              | 5.94   | 7.44                   | 0.91             | none, top band 790.4 MHz | model bench, estimate from .noise and the ring's ISF                     |
-| lock from reset, worst of N = 8 and 16 (µs)       | 22.5              | 20.7   | no lock at N = 8       | no lock in 40 µs | no lock in 40 µs         | model bench, Verilog-A ring, XSPICE blocks, logic through d_cosim        |
-| relock after a 2 µs stop (µs)                     | 4.02              | 6.42   | no first lock at N = 8 | no first lock    | no first lock            | model bench, same runs                                                   |
+| lock from reset, worst of N = 8 and 16 (µs)       | 23.5              | 20.7   | no lock at N = 8       | no lock in 40 µs | no lock in 40 µs         | model bench, Verilog-A ring, XSPICE blocks, logic through d_cosim        |
+| relock after a 2 µs stop (µs)                     | 4.39              | 6.42   | no first lock at N = 8 | no first lock    | no first lock            | model bench, same runs                                                   |
 | lock, both loop runs (1 = yes)                    | 1                 | 1      | 1                      | -                | -                        | loop bench                                                               |
 | untrimmed offset at N = 16 (ps)                   | 38.1              | 83.1   | -1.2                   | -                | -                        | loop bench, paths measurement                                            |
-| injected edge offset after trim, size (ps)        | 1.5               | 4.4    | 22.1                   | -                | -                        | loop bench, transistor run                                               |
-| reference spur at CLKOUT (dBc)                    | -38.9             | -31.4  | -34.2                  | -                | -                        | loop bench, transistor run                                               |
+| injected edge offset after trim, size (ps)        | 2.8               | 4.2    | 23.2                   | -                | -                        | loop bench, transistor run                                               |
+| reference spur at CLKOUT (dBc)                    | -38.3             | -31.3  | -33.7                  | -                | -                        | loop bench, transistor run                                               |
 | supply power with injection (mW)                  | 4.09              | 4.11   | 4.34                   | -                | -                        | loop bench, transistor run                                               |
-| model against transistors on the step (%)         | 7.2               | 33.6   | 2.7                    | -                | -                        | loop bench, both runs                                                    |
+| model against transistors on the step (%)         | 11.9              | 33.6   | 4.7                    | -                | -                        | loop bench, both runs                                                    |
 | lock, whole loop on transistors, 32 cycles        | yes               | -      | -                      | -                | -                        | `make lock`, last run (before the loop bench's code search was replaced) |
 | offset held and spur, whole loop                  | 6.5 ps, -38.7 dBc | -      | -                      | -                | -                        | `make lock`, same run                                                    |
 
@@ -107,8 +107,8 @@ drift bench at tt, and `make crossings` runs the shortest benches at ss_cold and
 benches run in CI. `make lock` and the detector bench take longer and run from `benches/long.toml`.
 CI runs `.ci/run`, which installs what is missing, runs the tests and `signoff run`, prints every
 bench run's run and CPU minutes against a budget of 300 core-minutes, and prints the open items. A
-total over the budget fails that step unless `signoff/pending` lists it under ci-time, as it does
-now (section 7 of the datasheet).
+total over the budget fails that step unless `signoff/pending` lists it under ci-time. The last
+clean-clone CI run counted 291.7 core-minutes (section 7 of the datasheet).
 
 ## 4. Layout of the repository
 

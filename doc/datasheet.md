@@ -222,9 +222,9 @@ results are listed below (div bench).
 | figure                           | tt     | ss_hot_rclow |
 |----------------------------------|--------|--------------|
 | bands miscounted at N = 8 and 16 | 0      | 0            |
-| top band counted (MHz)           | 1123.2 | 1225.9       |
+| top band counted (MHz)           | 1123.1 | 1225.9       |
 | transistors                      | 185    | 185          |
-| CPU time per simulated ns (s)    | 1.37   | 1.24         |
+| CPU time per simulated ns (s)    | 0.65   | 0.73         |
 
 ### 6.3 Injection window
 
@@ -264,16 +264,16 @@ lower bound. The results are listed below (capture bench).
 |--------------------------------------------------|-------|--------|---------|
 | shortest CK pulse in the sweeps (% of period)    | 44.9  | 47.8   | 42.9    |
 | periods without exactly N CK rises               | 0     | 0      | 0       |
-| capture early end, N = 8 (% of T)                | -4.27 | -0.66  | -6.59   |
-| capture late end, N = 8 (% of T)                 | 35.0  | 33.0   | 32.5    |
-| capture early end, N = 16 (% of T)               | -4.93 | 0.76   | -6.39   |
-| capture late end, N = 16 (% of T)                | 39.3  | 32.1   | 40.9    |
+| capture early end, N = 8 (% of T)                | -4.24 | -0.64  | -6.60   |
+| capture late end, N = 8 (% of T)                 | 34.9  | 33.2   | 32.6    |
+| capture early end, N = 16 (% of T)               | -4.93 | 0.78   | -6.41   |
+| capture late end, N = 16 (% of T)                | 39.2  | 32.3   | 40.7    |
 | least slope, N = 8                               | 0.94  | 0.94   | 0.95    |
-| largest slope, N = 8                             | 1.03  | 1.02   | 1.03    |
+| largest slope, N = 8                             | 1.02  | 1.02   | 1.01    |
 | least slope, N = 16                              | 0.91  | 0.95   | 0.92    |
-| largest slope, N = 16                            | 1.04  | 1.02   | 1.07    |
-| ring memory after an injected cycle, N = 8 (ps)  | 43.2  | 93.5   | 105.9   |
-| ring memory after an injected cycle, N = 16 (ps) | -39.1 | 73.8   | -45.6   |
+| largest slope, N = 16                            | 1.02  | 1.01   | 1.03    |
+| ring memory after an injected cycle, N = 8 (ps)  | 42.1  | 93.9   | 100.8   |
+| ring memory after an injected cycle, N = 16 (ps) | -39.0 | 73.2   | -45.2   |
 
 ### 6.4 Loop
 
@@ -311,24 +311,24 @@ error averaged over four cycles. The results are listed below (loop bench, N = 1
 | untrimmed offset, paths measurement (ps)              | 38.1  | 83.1   | -1.2    |
 | model's EDGE tap, fitted to the paths bench's (ps)    | 111.2 | 125.1  | 90.7    |
 | model's REF-to-CK delay, fitted (ps)                  | 145.3 | 172.4  | 116.3   |
-| settling run: untrimmed offset, model (ps)            | 38.3  | 90.8   | -5.3    |
-| settling run: DTC code after the trim                 | 78    | 88     | 61      |
-| settling run: worst detector error, 32 cycles (ps)    | -14.1 | -6.7   | -11.7   |
-| settling run: offset with injection held (ps)         | 14.6  | 6.7    | 3.3     |
+| settling run: untrimmed offset, model (ps)            | 38.1  | 90.8   | -2.9    |
+| settling run: DTC code after the trim                 | 78    | 88     | 63      |
+| settling run: worst detector error, 32 cycles (ps)    | -14.7 | -6.7   | -10.7   |
+| settling run: offset with injection held (ps)         | 14.4  | 6.7    | -1.2    |
 | transistor run: preset moved by its placing run (LSB) | -3    | -20    | -1      |
 | transistor run: cycles to settle after the step       | 2.87  | 7.14   | 1.84    |
-| model step run: cycles to settle after the step       | 2.78  | 9.54   | 1.80    |
+| model step run: cycles to settle after the step       | 2.53  | 9.54   | 1.93    |
 | transistor run: step's peak phase error (ps)          | 89.2  | 99.1   | 66.9    |
-| model step run: step's peak phase error (ps)          | 82.8  | 108.0  | 65.1    |
-| model against transistors on the step (%)             | 7.2   | 33.6   | 2.7     |
+| model step run: step's peak phase error (ps)          | 79.5  | 108.0  | 69.2    |
+| model against transistors on the step (%)             | 11.9  | 33.6   | 4.7     |
 | transistor run: code acquired with injection (LSB)    | 2     | 16     | -7      |
-| transistor run: detector error with injection (ps)    | 0.2   | -4.0   | -2.3    |
-| transistor run: phase drift (ps a cycle)              | -1.48 | -0.24  | -1.19   |
-| transistor run: code movement while measured (LSB)    | 1     | 1      | 1       |
-| transistor run: injected edge offset (ps)             | -1.5  | 4.4    | -22.1   |
-| reference spur at CLKOUT (dBc)                        | -38.9 | -31.4  | -34.2   |
+| transistor run: detector error with injection (ps)    | 3.2   | -4.4   | 0.2     |
+| transistor run: phase drift (ps a cycle)              | -0.29 | 0.13   | -0.15   |
+| transistor run: code movement while measured (LSB)    | 0     | 1      | 0       |
+| transistor run: injected edge offset (ps)             | -2.8  | 4.2    | -23.2   |
+| reference spur at CLKOUT (dBc)                        | -38.3 | -31.3  | -33.7   |
 | supply power (mW)                                     | 4.09  | 4.11   | 4.34    |
-| transistor run, CPU s per simulated ns                | 1.09  | 1.02   | 1.30    |
+| transistor run, CPU s per simulated ns                | 0.74  | 0.70   | 0.88    |
 
 At ss_hot the paths band (28) holds no fine code on each side of 800 MHz with the loop's loads, so
 the bench brackets the target in band 27. The spur there, -31.4 dBc, meets the spur row with 1.4 dB
@@ -355,14 +355,14 @@ one ngspice session, so every pass of a mismatch sample sees the same draw. The 
 | figure                                     | tt                  | ss_hot              | ff_cold             | ss_hot_rclow        | ff_cold_rchigh      |
 |--------------------------------------------|---------------------|---------------------|---------------------|---------------------|---------------------|
 | F to CK, natural, N = 8 / 16 (ps)          | 399.9 / 214.7       | 393.1 / 211.6       | 415.8 / 227.6       | 386.6 / 220.8       | 381.0 / 213.1       |
-| REF to CK, injected, N = 8 / 16 (ps)       | 204.8 / 145.2       | 237.8 / 172.4       | 158.5 / 116.2       | 432.9 / 219.1       | 135.0 / 106.2       |
-| F to EDGED, N = 8 / 16 (ps)                | 422.1 / 411.0       | 529.0 / 531.8       | 319.6 / 322.5       | 526.5 / 530.8       | 301.6 / 324.5       |
-| DTC delay at codes 0, 64, 127 (ps)         | 128.2, 299.9, 468.7 | 164.4, 406.6, 646.0 | 103.1, 231.9, 359.5 | 164.4, 406.6, 646.0 | 103.0, 233.3, 359.4 |
+| REF to CK, injected, N = 8 / 16 (ps)       | 204.8 / 145.2       | 237.9 / 172.4       | 158.4 / 116.2       | 433.2 / 218.6       | 131.7 / 106.2       |
+| F to EDGED, N = 8 / 16 (ps)                | 422.1 / 411.0       | 529.0 / 531.7       | 319.5 / 322.4       | 526.6 / 530.9       | 306.0 / 324.5       |
+| DTC delay at codes 0, 64, 127 (ps)         | 128.2, 299.9, 468.7 | 164.3, 406.6, 646.0 | 103.1, 231.9, 359.5 | 164.3, 406.6, 646.0 | 103.0, 233.3, 359.4 |
 | DTC LSB (ps)                               | 2.68                | 3.79                | 2.02                | 3.79                | 2.02                |
-| untrimmed offset, N = 8 / 16 (ps)          | -80.7 / 38.7        | -44.7 / 86.3        | -172.2 / -5.5       | 158.8 / 117.0       | -170.4 / -2.8       |
+| untrimmed offset, N = 8 / 16 (ps)          | -81.1 / 38.7        | -44.9 / 86.4        | -170.4 / -5.9       | 159.0 / 116.9       | -174.3 / -2.7       |
 | trim code, N = 8 / 16                      | 34 / 78             | 52 / 87             | 0 / 61              | 106 / 95            | 0 / 63              |
-| trim margin (ps)                           | 93.6                | 153.0               | -43.6               | 80.9                | -40.9               |
-| slope of CK's rise against REF, N = 8 / 16 | 0.97 / 0.96         | 0.88 / 0.93         | 0.94 / 0.97         | -0.02 / 0.42        | 1.01 / 1.00         |
+| trim margin (ps)                           | 93.2                | 152.9               | -41.8               | 80.7                | -45.3               |
+| slope of CK's rise against REF, N = 8 / 16 | 0.97 / 0.96         | 0.88 / 0.93         | 0.94 / 0.97         | -0.02 / 0.42        | 1.00 / 1.00         |
 
 The EDGE tap trips early on F's fall, so its delay hardly changes with the band, while CK's rise
 from F slows with F's slope in the slow bands. The untrimmed offset therefore differs by 119 to
@@ -387,7 +387,7 @@ source are listed below (model bench).
 
 | source (ps rms)                      | tt    | ss_hot | ff_cold | ss_hot_rclow | ff_cold_rchigh           |
 |--------------------------------------|-------|--------|---------|--------------|--------------------------|
-| ring, own devices                    | 0.85  | 0.82   | 1.23    | 0.58         | 2.24                     |
+| ring, own devices                    | 0.85  | 0.82   | 1.24    | 0.58         | 2.24                     |
 | bias generator on IB                 | 2.80  | 2.51   | 3.00    | 0.27         | 2.69                     |
 | fine DAC and mirror on VN and VP     | 6.05  | 5.33   | 6.69    | 0.64         | 7.88                     |
 | injection path                       | 0.04  | 0.04   | 0.03    | 0.05         | 0.03                     |
@@ -418,12 +418,12 @@ listed below (model bench).
 
 | figure                                     | tt       | ss_hot   | ff_cold                | ss_hot_rclow                   | ff_cold_rchigh         |
 |--------------------------------------------|----------|----------|------------------------|--------------------------------|------------------------|
-| lock from reset, N = 8 (µs)                | 18.9     | 20.7     | none, ERROR at 19.3 µs | none in 40 µs, held in ACQUIRE | none, ERROR at 18.6 µs |
-| lock from reset, N = 16 (µs)               | 22.5     | 20.2     | 20.6                   | none in 40 µs, held in ACQUIRE | none, ERROR at 9.2 µs  |
-| relock after 2 µs, N = 8, high (µs)        | 3.67     | 3.55     | no first lock          | no first lock                  | no first lock          |
-| relock after 2 µs, N = 16, low (µs)        | 4.02     | 6.42     | 3.54                   | no first lock                  | no first lock          |
+| lock from reset, N = 8 (µs)                | 19.4     | 20.7     | none, ERROR at 18.7 µs | none in 40 µs, held in ACQUIRE | none, ERROR at 18.6 µs |
+| lock from reset, N = 16 (µs)               | 23.5     | 20.2     | 20.5                   | none in 40 µs, held in ACQUIRE | none, ERROR at 9.2 µs  |
+| relock after 2 µs, N = 8, high (µs)        | 4.39     | 3.55     | no first lock          | no first lock                  | no first lock          |
+| relock after 2 µs, N = 16, low (µs)        | 3.78     | 6.42     | 3.42                   | no first lock                  | no first lock          |
 | model ring against transistors, N = 16 (%) | 0.76     | 1.40     | 0.85                   | 0.89                           | 0.70                   |
-| DTC code at the end, N = 8 / 16            | 29 / 107 | 42 / 108 | 0 / 97                 | 64 / 64                        | 0 / 64                 |
+| DTC code at the end, N = 8 / 16            | 27 / 105 | 42 / 108 | 0 / 97                 | 64 / 64                        | 0 / 64                 |
 | transistor EDGE tap delay (ps)             | 127.1    | 140.1    | 105.5                  | 139.3                          | 107.2                  |
 
 At ss_hot_rclow both ratios stay in ACQUIRE to the end of the 40 µs run, with the fine span
@@ -483,7 +483,7 @@ and every log is checked for the temperature that ran. The results are listed be
 | ratio furthest from mid-range                       | 15                 | 10                  | 16                 | 12                   | 16                |
 | band, fine code at that ratio                       | 27, 680            | 20, 327             | as N = 16          | 16, 0                | as N = 16         |
 | room at N = 8, -40 / 27 / 125 °C (LSB)              | -1716 / 370 / -936 | -4824 / -2009 / 434 | 493 / -871 / -1251 | -3099 / -1369 / 453  | 347 / -576 / -417 |
-| room at N = 16, -40 / 27 / 125 °C (LSB)             | -1371 / 489 / -949 | -4665 / -1864 / 378 | 297 / -986 / -1377 | -2872 / -1274 / 401  | -98 / -159 / 154  |
+| room at N = 16, -40 / 27 / 125 °C (LSB)             | -1371 / 489 / -949 | -4664 / -1864 / 378 | 297 / -986 / -1377 | -2872 / -1274 / 401  | -98 / -159 / 154  |
 | room at the furthest ratio, -40 / 27 / 125 °C (LSB) | -1604 / 343 / -833 | -4546 / -1699 / 327 | as N = 16          | -2920 / -1174 / -143 | as N = 16         |
 | least room, cover_min_lsb (LSB)                     | -1716              | -4824               | -1377              | -3099                | -576              |
 
@@ -500,13 +500,13 @@ held must stay within the offset row's 30 ps. Where the held band no longer reac
 ring runs in a band that does, and a case in which no band reaches it is counted. The results are
 listed below (drift bench).
 
-| figure                                      | tt                 | ss_hot             | ff_cold             | ss_hot_rclow        | ff_cold_rchigh        |
-|---------------------------------------------|--------------------|--------------------|---------------------|---------------------|-----------------------|
-| DTC code trimmed at the corner, N = 8 / 16  | 34 / 78            | 55 / 86            | 0 / 60              | 106 / 95            | 0 / 63                |
-| offset held, N = 8, -40 / 27 / 125 °C (ps)  | -17.9 / 0.8 / -9.3 | 49.7 / 20.3 / 0.6  | -45.4 / 1.5 / -23.3 | 106.5 / 126.9 / 0.2 | -40.6 / -42.6 / -60.9 |
-| offset held, N = 16, -40 / 27 / 125 °C (ps) | 11.5 / 0.9 / -15.1 | 42.7 / 37.6 / -1.2 | 0.3 / 2.1 / -2.2    | 32.7 / 21.0 / -0.8  | -0.8 / -13.5 / -13.6  |
-| largest offset held (ps)                    | 17.9               | 49.7               | 45.4                | 126.9               | 60.9                  |
-| cases with no band at N·f_ref               | 0                  | 1                  | 0                   | 0                   | 0                     |
+| figure                                      | tt                 | ss_hot             | ff_cold             | ss_hot_rclow         | ff_cold_rchigh        |
+|---------------------------------------------|--------------------|--------------------|---------------------|----------------------|-----------------------|
+| DTC code trimmed at the corner, N = 8 / 16  | 34 / 78            | 55 / 86            | 0 / 60              | 106 / 95             | 0 / 63                |
+| offset held, N = 8, -40 / 27 / 125 °C (ps)  | -19.3 / 0.3 / -9.4 | 50.3 / 20.0 / 0.5  | -45.5 / 3.7 / -23.3 | 107.1 / 126.9 / -0.1 | -40.1 / -37.1 / -61.0 |
+| offset held, N = 16, -40 / 27 / 125 °C (ps) | 11.6 / 0.9 / -15.0 | 45.2 / 34.7 / -1.0 | -0.2 / 2.1 / -2.0   | 32.8 / 20.9 / -0.9   | -0.7 / -13.6 / -13.5  |
+| largest offset held (ps)                    | 19.3               | 50.3               | 45.5                | 126.9                | 61.0                  |
+| cases with no band at N·f_ref               | 0                  | 1                  | 0                   | 0                    | 0                     |
 
 The held offset stays within 30 ps only at tt. At ss_hot it reaches 49.7 ps at -40 °C, and one case
 found no band at N·f_ref and ran at the nearest code. At ff_cold and ff_cold_rchigh the trim at N =
@@ -535,8 +535,8 @@ transistors, the paths bench without mismatch samples).
 
 ## 7. CI run time and budget
 
-The CI run of section 6 (`.ci/run` on a clean clone, eight cores) took 3770 s (62.8 minutes) in all,
-of which 16 s went to the tests, 3248 s to the spec check and 504 s to the faults check, which
+The CI run of section 6 (`.ci/run` on a clean clone, eight cores) took 3518 s (58.6 minutes) in all,
+of which 13 s went to the tests, 2880 s to the spec check and 624 s to the faults check, which
 reruns the glitch bench at tt under the planted ADMIT fault and the logic bench under the reference
 monitor fault. Signoff gives each bench run one core, and every bench keeps to one process at a
 time. The CPU minutes below are the `cpu_minutes` that every bench run printed last, as `.ci/run`'s
@@ -544,33 +544,29 @@ cost table sums them. Each bench's budget is listed below against its cost in th
 
 | bench                          | runs in CI                                  | budget (core-min) | CPU (min)        | longest run (min) |
 |--------------------------------|---------------------------------------------|-------------------|------------------|-------------------|
-| dco                            | 5 corners                                   | 25                | 21.3             | 4.9               |
-| glitch                         | 5 corners (ss_hot_rclow stopped)            | 30                | 66.1             | 20.3              |
-| glitch under the planted fault | tt                                          | 30                | 8.3              | 8.4               |
-| capture                        | tt, ss_hot, ff_cold                         | 15                | 45.6             | 18.9              |
-| div                            | tt, ss_hot_rclow                            | 15                | 17.3             | 9.8               |
-| paths                          | 5 corners nominal, 10 samples at tt         | 25                | 24.0             | 1.9               |
-| drift                          | 5 corners                                   | 35                | 30.7             | 7.1               |
-| model                          | 5 corners                                   | 40                | 42.8             | 9.9               |
-| loop                           | tt, ss_hot, ff_cold                         | 75                | 88.6             | 33.8              |
-| logic                          | no corner, and once under the planted fault | 2                 | 1.8              | 0.9               |
-| tests                          | `make test`                                 | 3                 | not in the table | 0.3 (16 s)        |
-| margin                         |                                             | 5                 |                  |                   |
-| total                          |                                             | 300               | 346.5            |                   |
+| dco                            | 5 corners                                   | 20                | 18.6             | 4.2               |
+| glitch                         | 5 corners (ss_hot_rclow stopped)            | 60                | 58.0             | 19.0              |
+| glitch under the planted fault | tt                                          | 12                | 10.3             | 10.4              |
+| capture                        | tt, ss_hot, ff_cold                         | 45                | 44.6             | 21.0              |
+| div                            | tt, ss_hot_rclow                            | 19                | 18.5             | 11.6              |
+| paths                          | 5 corners nominal, 10 samples at tt         | 15                | 13.2             | 1.1               |
+| drift                          | 5 corners                                   | 20                | 19.2             | 4.6               |
+| model                          | 5 corners                                   | 42                | 41.0             | 9.6               |
+| loop                           | tt, ss_hot, ff_cold                         | 60                | 66.5             | 25.5              |
+| logic                          | no corner, and once under the planted fault | 2                 | 1.7              | 1.0               |
+| tests                          | `make test`                                 | 1                 | not in the table | 0.2 (13 s)        |
+| margin                         |                                             | 4                 |                  |                   |
+| total                          |                                             | 300               | 291.7            |                   |
 
-The bench runs cost 346.5 core-minutes against the budget of 300, so the budget is not met. The
-previous build's CI run counted 410.8. The cut came from the loop bench's settling and model runs on
-the Verilog-A ring and its shorter transistor run (42 or 43 cycles against 48, with no separate
-acquisition from a stepped reference), from band decks of three cycles, search runs cut past their
-last read rise and enable decks without their settling windows in the glitch and capture benches,
-from paths and drift runs that stop after their last read edge, and from a shared probe session,
-nodesets and fewer decks in the model bench (`doc/failures.md`, sections 1 and 11). The dco, paths
-and drift benches are under their lines, the div bench is 2.3 core-minutes over its line and the
-model bench 2.8 over. The glitch and capture benches (111.7 CPU minutes over the corners) and the
-loop bench (88.6) are far over theirs. Their time goes into transient decks of the whole window or
-the whole loop on transistors, at about 0.5 to 1.3 s of CPU a simulated ns, which no simulator
-option tried lowered. The capture sweeps are 80 to 85% of the capture bench, and the loop bench's
-transistor run is 17 to 21 minutes a corner.
+The bench runs cost 291.7 core-minutes against the budget of 300, so the budget is met, with 8.3
+core-minutes to spare. The previous build's CI run counted 346.5. The cut came from KLU in the
+transistor loop, its code search and the ring's kick and step runs, which had fallen back to Sparse
+1.3 (13% less CPU over the same time points), from paths and drift passes that restart from the free
+ring's state before the marked cycle, from capture sweeps with fewer late steps past 12% of T, and
+from a transistor run that measures from the INJECT state's last gear and stops after its last read
+edge (`doc/failures.md`, section 11). The loop bench is over its line and the others under theirs.
+The same bench costs 10 to 50% more CPU under CI's load than alone on the machine, so the margin is
+small (ci-margin in `signoff/pending`).
 
 ## 8. Open items
 
@@ -584,15 +580,15 @@ printed no figure at a corner, are listed below.
 | fine_settle                               | ss_hot, ss_hot_rclow, ff_cold_rchigh              | 2.34 ns, ≥ 29.95 ns and ≥ 29.95 ns against at most 2 ns                                    |
 | glitch                                    | ff_cold_rchigh, ss_hot_rclow (no figure)          | 38.2% against at least 40%, bench stopped at ss_hot_rclow                                  |
 | edge_count                                | ss_hot_rclow (no figure)                          | bench stopped                                                                              |
-| capture_early_8                           | ss_hot                                            | -0.66% of T against at most -4%                                                            |
-| capture_early_16                          | ss_hot                                            | +0.76% of T against at most -4%                                                            |
-| trim_range_corners                        | ff_cold, ff_cold_rchigh                           | -43.6 and -40.9 ps against at least 0                                                      |
+| capture_early_8                           | ss_hot                                            | -0.64% of T against at most -4%                                                            |
+| capture_early_16                          | ss_hot                                            | +0.78% of T against at most -4%                                                            |
+| trim_range_corners                        | ff_cold, ff_cold_rchigh                           | -41.8 and -45.3 ps against at least 0                                                      |
 | temp_track                                | all five                                          | -576 to -4824 LSB against at least 0                                                       |
-| trim_drift                                | ss_hot, ff_cold, ss_hot_rclow, ff_cold_rchigh     | 49.7, 45.4, 126.9 and 60.9 ps against at most 30 ps                                        |
+| trim_drift                                | ss_hot, ff_cold, ss_hot_rclow, ff_cold_rchigh     | 50.3, 45.5, 126.9 and 61.0 ps against at most 30 ps                                        |
 | jitter                                    | ff_cold_rchigh (no figure)                        | top band 790.4 MHz, no estimate at 800 MHz                                                 |
 | lock_time, relock                         | ff_cold, ss_hot_rclow, ff_cold_rchigh (no figure) | N = 8 trim on its rail at ff_cold and ff_cold_rchigh, no lock within 40 µs at ss_hot_rclow |
-| model_match                               | ss_hot                                            | 33.6% against at most 20% (7.2% at tt, 2.7% at ff_cold)                                    |
-| spur_stretch (stretch row)                | ss_hot, ff_cold                                   | -31.4 and -34.2 dBc against at most -35 dBc                                                |
+| model_match                               | ss_hot                                            | 33.6% against at most 20% (11.9% at tt, 4.7% at ff_cold)                                    |
+| spur_stretch (stretch row)                | ss_hot, ff_cold                                   | -31.3 and -33.7 dBc against at most -35 dBc                                                |
 | setup_slack, hold_slack, route_violations | no corner                                         | the logic's flow is not built                                                              |
 
 The same file lists the misses of the project's own checks and the parts not built. The checks cover
@@ -600,7 +596,7 @@ the admission lead, the ring's memory and mismatch, the latch margins at ss_hot,
 layout, the sequencer's FREQ preset and band choice, the loop filter's second BB flip-flop, the
 tracking bandwidth, the loop bench at N = 8, the glitch bench's fast code, the margin of
 capture_early_16 at tt, the model's IB sensitivity and lock-time sensitivity, the divider bench's
-top band, the glitch bench's held edge at ff_cold_rchigh, the crossings and the CI time. The parts
+top band, the glitch bench's held edge and N = 8 operating point at ff_cold_rchigh, the crossings and the CI time's margin. The parts
 not built are the rest of the model (its ADMIT fit, its fit at every ratio, RESTART and the latch
 time-out from a block run), the drawn DCO, the characterisation at the serializer input, and faults
 for the model and the layout.

@@ -676,6 +676,91 @@ drift bench at ss_hot, in a clean-clone CI run whose other figures matched the r
 digit. The file is now replaced whole by a rename and left alone when it is already right, and a run
 whose output says that no compatibility mode was selected fails (tests/spice.test).
 
+**Most model and loop decks ran on Sparse 1.3.** Only the window, DCO, divider-chain and paths decks
+named KLU, so the transistor loop, the code search's bracket and admission runs, the model's ring
+fits, cold starts, kicks and port steps, and the divider's probe runs fell back to Sparse 1.3. Over
+the first 60 ns of the transistor loop at tt, KLU took 38.95 s against 44.68 s for the same 2473 time
+points and 11,316 against 11,318 Newton iterations, with CK's rises within 1e-5 ps (scratch runs of
+the loop bench's deck), and a placing run on the Verilog-A ring took 5.32 against 6.10 s. These decks
+now name KLU. KLU cannot add the diagonal entry that a nodeset needs at a node loaded only by sources
+and bridge inputs, and the transient stopped at once ("the needed element doesn't exist in the
+matrix"): the logic's control lines and the code sum in the transistor loop, and in the model's loop
+decks also the ring's code lines, INJ_EN and two supply nodes. The transistor loop drops the
+nodesets of those lines; the loop bench's model decks keep Sparse 1.3 and their nodesets. On the
+model's cold-start decks, with the Verilog-A ring and the XSPICE parts, KLU took 15% longer (23.3
+against 20.3 s over 8 us at tt), so the model library's decks keep Sparse 1.3 too. The last digits
+of the model fits moved (the settling run's ring at 800.000 against 800.007 MHz, tt), and with them
+the figures that hang on a chaotic start: model_error_pct 7.2 to 11.9% at tt and 2.7 to 4.7% at
+ff_cold (loop bench), lock_us 22.51 to 23.47 us and relock_us 4.02 to 4.39 us at tt (model bench).
+Every row kept its verdict.
+
+**Paths passes restart from the free ring's state.** Every pass after the free ring repeated the
+ring's run up to the marked cycle. The paths and drift benches now start each later pass from the
+free ring's node voltages a quarter period before the marked cycle, held through the operating
+point, with the free ring's rows in front. On a machine lighter loaded than in CI, a paths run fell
+from 1.40 to 0.84 CPU minutes at ff_cold, the tt samples took 0.67 to 0.91 (1.34 to 1.87 in the CI
+run before), and the drift bench at tt took 3.33 against 5.41 together with the two cuts below. The restart moves REFD by up to 1.1 ps and F's fall by
+0.4 ps, which turns balance decisions near the detector's metastable point: balance_ps_8 moved by
+about one 3 ps bracket in samples 1, 3, 8 and 10 and at ff_cold, and by 8.8 and 9.4 ps in samples 6
+and 7, whose decisions are not monotonic (trim margin 85.1 to 93.8 and 93.6 to 84.2 ps; paths bench,
+tt samples). The balance therefore carries one bracket, and up to 9 ps where the decision is not
+monotonic; every trim margin keeps 80 ps of room or misses by about 40 ps, so no verdict moves. The
+drift bench's held trim at tt moved from 17.9 to 19.3 ps. Restarting only the DTC code and injection
+passes saved almost nothing, because each restart costs its own parse.
+
+**The drift bench's ring runs away from the corner's temperature ramped gmin.** They started Newton
+from the corner temperature's operating point and fell back to gmin stepping 35 times at
+ss_hot_rclow. The first run at each temperature now leaves its nodes as the nodesets of that
+temperature's session (4 fallbacks; 28,090 time points either way, 164.6 against 184.8 s of CPU in a
+replay). Away from the corner's temperature each ratio measures only the DTC codes either side of
+its own held trim, not those of the other ratio.
+
+**The loop bench ran cycles that no figure read.** The measured injected cycles now start with the
+first whole cycle at gear 3, 14 cycles after injection starts instead of 16, and the transistor and
+settling runs stop 3 ns after their last read rise, so the transistor run lost 6% of its time points
+(40 against 42 cycles at tt). offset_ps moved from 1.5 to 2.8, 4.4 to 4.2 and 22.1 to 23.2 ps, and the
+spur by up to 0.6 dB, inside the spread of sliding 8-cycle windows over the same run (tt -4.1 to -1.5
+ps, ss_hot 4.2 to 5.7, ff_cold -24.4 to -22.1; loop bench). The model's placing now reuses a free run
+that already met its frequency instead of repeating it.
+
+**model_code_error_pct read zero at ss_hot.** The error was divided by the larger of a floor and an
+integer code peak, so Tcl divided integers and 1/14 came out 0 (loop bench, ss_hot; 7.1% now).
+model_error_pct did not move, because the settling error is the largest at every corner.
+
+**A smaller step margin left the model unsettled at ss_hot.** With 4 cycles of margin past the
+proportional path's correction instead of 6, the settled-code window moved the model's preset by 2.3
+LSB and its step did not settle in the run (peak 120.9 ps); with 5 it settled 9.48 cycles in, one
+cycle inside the window (loop bench, ss_hot, model step alone). The margin stays 6.
+
+**The capture sweep's late steps past 12% of T move 4% at a time.** The late end reaches the end of
+the sweep at every corner, so steps 2% apart past 12% only refined a lower bound. The late steps are
+now 2 to 12% of T in steps of 2% and 16 to 36% in steps of 4%, and at N = 8 the early steps are 50 ps
+apart past 200 ps, which cut the sweeps' time points by 17.8%. Early ends moved by up to 0.03% of T
+and slopes by up to 0.04 (capture bench, three corners). Eight late steps, to 30%, moved
+capture_early_pct_8 at tt from -4.27 to -4.17%, because the locked point is the median delay over
+every step and at ss_hot nearly every early step lies outside the range. Not kept.
+
+**Smaller cuts.** The window benches search one ratio after the other and align its codes at once,
+so a run opens four sessions instead of six. The model's divider run stops after the last edge its
+delays read (37 against 45 ns), and its kicks and free run start after four lead cycles instead of
+five (CK's ISF RMS 0.07% higher). The divider bench's cost run takes 20 ns instead of 32, its top-band
+probe 15 ns instead of 30 and its chain 1% of margin instead of 2% (fmax_counted_mhz 1123.2 to 1123.1
+at tt). The DCO bench's second try at the extremes keeps the first one's operating points.
+
+**Cuts that moved figures and were dropped.** Device bypass moved a search run's 25th CK rise by 4.1
+ps, about one fine code (window library, tt). Saving a step run's state before the step crashed
+ngspice 45 (snsave and snload). Refreshing the window session's stored operating point after a gmin
+ramp left the N = 8 operating point in another state at ff_cold_rchigh, so tune_error_ps_8 read
+-36.6 against -55.8 ps and r1_step_ps_8 66.7 against 79.7 ps: those N = 8 figures depend on the path
+to the operating point by about 20 ps. One port-step run for VN, VP and IB read the IB sensitivity
+0.546 against 0.533, because the DAC's steps leave a lasting change in IB (model bench, tt). Building
+the logic at -O0 saved 6 s of compile and cost 3 to 4 s in each cold start.
+
+**CI's load adds half again to a bench's CPU time.** The glitch bench at tt took 8.8 CPU minutes
+alone on the machine against 13.7 in the clean-clone CI run, where eight bench runs shared the eight
+cores, for the same decks and figures. Cuts are compared in time points and Newton iterations, and
+their CPU saving is taken as that share of CI's figure.
+
 ## 12. Model
 
 **Port steps in one run read IB high.** Stepping VN, VP and then IB in one run with 12-cycle plateaus
