@@ -44,6 +44,9 @@ set injected [coldstart::injected $window]
 set paths [coldstart::fit_paths [file join $folder fit] $osdi [coldstart::parameters $ring $fit] {*}$code \
     $period $tap $injected]
 set parameters [dict get $paths parameters]
+set transistor_timeout [coldstart::timeout_delay [dict get $prepared timeout] [dict get $prepared f_fall]]
+set timeout [coldstart::fit_timeout [file join $folder fit] $osdi $parameters {*}$code $period $transistor_timeout]
+set parameters [dict get $timeout parameters]
 set checks [lmap ratio $coldstart::ratios {dict get $ring codes $ratio}]
 set model_rates [coldstart::model_rates [file join $folder fit] $osdi $parameters $checks]
 puts stderr "model fitted: $parameters ([elapsed] s)"
@@ -237,6 +240,8 @@ spice::figure transistor_tap_delay_ps [expr {$tap * 1e12}] %.1f
 spice::figure model_tap_delay_ps [expr {[dict get $paths tap] * 1e12}] %.1f
 spice::figure transistor_ref_delay_ps [expr {$injected * 1e12}] %.1f
 spice::figure model_ref_delay_ps [expr {[dict get $paths ref_delay] * 1e12}] %.1f
+spice::figure transistor_timeout_ps [expr {$transistor_timeout * 1e12}] %.1f
+spice::figure model_timeout_ps [expr {[dict get $timeout timeout] * 1e12}] %.1f
 lassign [dict get $delays dtc] dtc_zero dtc_lsb
 spice::figure model_dtc_lsb_ps [expr {$dtc_lsb * 1e12}] %.2f
 foreach name {detector select close mark ckdiv} {

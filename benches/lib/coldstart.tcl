@@ -25,9 +25,6 @@ namespace eval coldstart {
     variable lock_limit       40e-6
     variable relock_limit     12e-6
 
-    # The latch closes the window once F has been low this long.
-    variable timeout          150e-12
-
     # bands run at fine code 512 for the band law, besides 0, 31 and the
     # bands of the two ratios
     variable probe_bands      {8 16 24 4 12 20 28}
@@ -249,7 +246,7 @@ proc coldstart::paths_deck {name osdi parameters band fine lines stop} {
     append text ".ic v(CK)=0\n.options method=trap\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
     append text [format "tran 1p %.6e 0 1p\n" $stop]
-    append text "wrdata $name.txt v(ref) v(ck) v(f) v(edge)\n.endc\n.end\n"
+    append text "wrdata $name.txt v(ref) v(ck) v(f) v(edge) v(admit)\n.endc\n.end\n"
     return $text
 }
 
@@ -321,6 +318,61 @@ proc coldstart::injected {window} {
     return [expr {[paths::first_after [jitter::crossings $window CK rise] $reference] - $reference}]
 }
 
+# F's fall to ADMIT's rise in a window held open with no reference: the
+# time-out after which the latch closes.  The fall is the one at the free
+# ring's marked F fall, which the window leaves in place.
+proc coldstart::timeout_delay {wave f_fall} {
+    set fall [paths::first_after [jitter::crossings $wave F fall] [expr {$f_fall - 50e-12}]]
+    set admit [paths::first_after [jitter::crossings $wave ADMIT rise] $fall]
+    return [expr {$admit - $fall}]
+}
+
+# The model's time-out at one code: the window opens between CK's fall and
+# F's at the ninth CK rise of a free run, and the reference stays low.
+proc coldstart::model_timeout {folder osdi parameters band fine period} {
+    set stop [expr {12 * $period}]
+    set quiet [dict create REF {} SEL {} SELB {} CKDIV {}]
+    spice::run $folder timeout_free [coldstart::paths_deck timeout_free $osdi $parameters $band $fine $quiet $stop]
+    set wave [measure::wave [file join $folder timeout_free.txt]]
+    set rises [jitter::crossings $wave CK rise]
+    if {[llength $rises] < 10} { error "the model ring gave [llength $rises] CK rises in 12 periods" }
+    set natural [lindex $rises 8]
+    set fall    [paths::last_before [jitter::crossings $wave F fall] $natural]
+    set rise    [paths::last_before [jitter::crossings $wave F rise] $fall]
+    set ck_fall [paths::last_before [jitter::crossings $wave CK fall] $fall]
+    set open    [expr {($ck_fall + $fall) / 2}]
+    set lines [dict create REF {} SEL [list $open 1] SELB [list $open 0] CKDIV [list [expr {($rise + $fall) / 2}] 1]]
+    spice::run $folder timeout_window [coldstart::paths_deck timeout_window $osdi $parameters $band $fine $lines $stop]
+    return [coldstart::timeout_delay [measure::wave [file join $folder timeout_window.txt]] $fall]
+}
+
+# The model's timeout parameter set so that its time-out meets the
+# transistor ring's.  The time-out is nearly linear in the parameter, so
+# the secant lands it in two or three runs.  Returns the parameters and
+# the model's time-out with them.
+proc coldstart::fit_timeout {folder osdi parameters band fine period wanted} {
+    set value 7.0
+    set tries {}
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set parameters [coldstart::set_parameter $parameters timeout $value]
+        set model [coldstart::model_timeout $folder $osdi $parameters $band $fine $period]
+        lappend tries [list $value $model]
+        if {abs($model - $wanted) < 1e-12} break
+        if {[llength $tries] == 1} {
+            set value [expr {$value * $wanted / $model}]
+        } else {
+            lassign [lindex $tries end-1] value_a model_a
+            lassign [lindex $tries end] value_b model_b
+            if {$model_b == $model_a} { error "the timeout parameter does not move the model's time-out" }
+            set value [expr {$value_b + ($wanted - $model_b) * ($value_b - $value_a) / ($model_b - $model_a)}]
+        }
+        if {$value < 0.5 || $value > 50} {
+            error [format "a time-out of %.1f ps is out of the model's reach" [expr {$wanted * 1e12}]]
+        }
+    }
+    return [dict create parameters $parameters timeout $model]
+}
+
 # ------------------------------------------------------------------ cold start deck
 proc coldstart::pwl {name node changes} {
     set vdd [spice::vdd]
@@ -382,7 +434,6 @@ proc coldstart::dtc {input output code_nodes delays {ramp 0}} {
 # stopped once, after the first lock, and the run ends at the relock, at
 # the sequencer's ERROR state or at its limit.
 proc coldstart::deck {name ratio osdi library parameters delays} {
-    variable timeout
     variable stop_high
     variable reference_period
     variable pclk_period
@@ -475,7 +526,7 @@ proc coldstart::deck {name ratio osdi library parameters delays} {
 
     append text "\n* ring and mux\n"
     append text "Nring REF SEL SELB [join [mdll::names B 5]] [join [mdll::names FINE 10]] CKDIV CK CKN F EDGE ADMIT vdd 0 crisp_ring_fit\n"
-    append text "Aring \[CK F EDGE\] \[ck_d f_d edge_d\] cs_adc\n"
+    append text "Aring \[CK F EDGE ADMIT\] \[ck_d f_d edge_d admit_d\] cs_adc\n"
 
     # Counter: clocked on CK's fall, INJ_EN taken at every fall and MARK
     # let through while it is set.  RESTART is not modelled.
@@ -493,20 +544,18 @@ proc coldstart::deck {name ratio osdi library parameters delays} {
     append text [format ".model cs_mark_gate d_and rise_delay=%.4e fall_delay=%.4e\n" $mark_delay $mark_delay]
     append text "Ackdiv \[ckdiv_d\] \[CKDIV\] cs_dac\n"
 
-    # Latch: set on MARK's rise, reset once F is low and CK has risen or F
-    # has stayed low past the time-out.
+    # Latch: set on MARK's rise, reset once F is low and CK has risen or
+    # ADMIT is high again, which the ring raises at its time-out, as
+    # crisp_sel does.
     append text "\n* select latch\n"
     append text "Amark_late mark mark_late cs_set_pulse\n"
     append text "Amark_late_bar mark_late mark_late_bar cs_gate_inv\n"
     append text "Aset \[mark mark_late_bar\] sel_set cs_gate_and\n"
-    append text "Af_late f_d f_late cs_timeout\n"
-    append text "Af_late_bar f_late f_late_bar cs_gate_inv\n"
     append text "Af_bar f_d f_bar cs_gate_inv\n"
-    append text "Ack_or \[ck_d f_late_bar\] closing cs_gate_or\n"
+    append text "Ack_or \[ck_d admit_d\] closing cs_gate_or\n"
     append text "Areset \[f_bar closing\] sel_reset cs_gate_and\n"
     append text "Aselect sel_set sel_reset one NULL NULL sel_d selb_d cs_select\n"
     append text [format ".model cs_set_pulse d_buffer rise_delay=60p fall_delay=60p\n"]
-    append text [format ".model cs_timeout d_buffer rise_delay=%.4e fall_delay=%.4e\n" $timeout $timeout]
     append text [format ".model cs_select d_srlatch sr_delay=1p enable_delay=1p set_delay=1p reset_delay=1p rise_delay=%.4e fall_delay=%.4e\n" \
         [expr {max(1e-12, [dict get $delays select] - 3e-12)}] [expr {max(1e-12, [dict get $delays close] - 4e-12)}]]
     append text "Aselect_out \[sel_d selb_d\] \[SEL SELB\] cs_select_dac\n"

@@ -583,9 +583,21 @@ proc jitter::prepare {folder {code {}} {session {}}} {
     lappend commands "destroy all"
     spice::send $session $commands
     spice::collect $session
+
+    # The window held open with the reference held low past the run's end:
+    # ADMIT rises again at the time-out, which closes the latch when no
+    # reference comes.
+    set pass [paths::pass $setting timeout 64 [paths::sources $ring [expr {2 * $stop}] $period 1]]
+    set commands [lrange [paths::commands $pass] 0 end-2]
+    lappend commands "wrdata timeout_$ratio.txt v(ck) v(f) v(admit)"
+    lappend commands "destroy all"
+    spice::send $session $commands
+    spice::collect $session
     spice::close_session $session
     set window [measure::wave [file join [dict get $session folder] window_$ratio.txt]]
-    return [dict create band $band fine $fine period $measured free $free window $window point $point]
+    set timeout [measure::wave [file join [dict get $session folder] timeout_$ratio.txt]]
+    return [dict create band $band fine $fine period $measured free $free window $window point $point \
+        timeout $timeout f_fall [dict get $ring f_fall]]
 }
 
 # Mean period of a free run over CK's rises after the kicks' lead.
