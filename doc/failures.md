@@ -815,3 +815,25 @@ bench, ff_cold).
 the trims ended at codes 126 and 127 at ff_cold, the trim hit its rail and the sequencer went to
 ERROR after 18.2 to 19.6 µs. Half the ramp is added, and both ratios lock at ff_cold (model bench,
 ff_cold).
+
+**The model's latch closed the window 150 ps after F's fall.** The XSPICE select latch of the model
+bench reset once F had been low for a fixed 150 ps, while crisp_sel waits for CK's rise or for
+ADMIT to rise again at the ring's time-out, which comes 1195 ps after F's fall at N = 16 (tt, F's
+fall to ADMIT's rise with the window held open and no reference). With the model's natural CK rise
+206 ps after F's fall, its window closed before the ring's own edge, so no reference later than
+that could be admitted, and at ff_cold the N = 8 trim ran to code 0 and the sequencer ended in
+ERROR. The latch now closes on the model ring's own ADMIT, and the model bench fits the ring's
+time-out to the transistor ring's in the same window pass: 1195.4 against 1194.7 ps at tt. In that
+run both ratios lock at ff_cold (20.83 µs), and the trims end at codes 38 and 110 at tt, against 29
+and 103 before and the transistor paths' 34 and 78 (model bench, five corners).
+
+**ADMIT's lead fitted at N = 16 moved the N = 8 trims away.** A fit of the model's admit_lead to the
+transistor ring's earliest capture (CK's rise in a window that opens under a reference already
+high, against the natural rise: 57.6 ps at tt, 31.1 ps at ss_hot, 98.6 ps at ff_cold, 154.0 ps at
+ff_cold_rchigh) took turns with the EDGE and REF-to-CK fit, because each moves the other, and did
+not settle: the model's lead ended at 72.4 ps against 57.6 at tt and 53.4 against 31.1 at ss_hot.
+The N = 8 trims moved further from the transistor paths' (tt 67 against 34, ff_cold 89), and at
+ss_hot_rclow CK's rise under a held reference comes 32.8 ps after the natural rise, which the
+model's ADMIT stage cannot give, so the bench stopped there. The fit was not kept: ADMIT's lead
+differs between the bands (the glitch bench gives 4.26% of T at N = 8 and 4.95% at N = 16 at tt),
+so the model needs it per band, fitted together with the REF stage (model bench, five corners).
