@@ -77,7 +77,22 @@ foreach {name plateaus} $jitter::step_runs {
         [jitter::step_stimulus $plateaus $period] [concat CK [dict keys $jitter::ports]]]
 }
 lappend decks [jitter::ring_deck $folder free_steps $code $runs $point]
+
+# At tt the cold start also runs at every ratio between the two ends, up to
+# its first lock, because the model's band law, paths and trim must hold
+# there too.  At the other corners these seven runs would add about two
+# thirds to the bench.
+set between {}
+if {[spice::corner] eq "tt"} { set between $coldstart::between_ratios }
+foreach ratio $between {
+    lappend decks [list [file join $folder start] start_$ratio \
+        [coldstart::deck start_$ratio $ratio $osdi $library $parameters $delays 0]]
+}
 set logs [coldstart::batch $decks]
+set between_logs [dict create]
+foreach ratio $between log [lrange $logs end-[expr {[llength $between] - 1}] end] {
+    dict set between_logs $ratio $log
+}
 set start_logs [dict create]
 foreach ratio [lreverse $coldstart::ratios] log [lrange $logs 0 [llength $coldstart::ratios]-1] {
     dict set start_logs $ratio $log
@@ -287,5 +302,28 @@ if {[llength $locks] == [llength $coldstart::ratios]} {
 }
 if {[llength $relocks] == [llength $coldstart::ratios]} {
     spice::figure relock_us [expr {[tcl::mathfunc::max {*}$relocks] * 1e6}] %.2f
+}
+
+# The ratios between the ends, with the ends' own locks.
+set ratio_locks $locks
+dict for {ratio log} $between_logs {
+    set values [coldstart::results $log]
+    spice::figure model_trim_end_$ratio [spice::value $values trim_end] %d
+    if {[dict exists $values state7_at]} {
+        spice::figure state_error_us_$ratio [expr {([dict get $values state7_at] - $coldstart::release) * 1e6}] %.2f
+    }
+    if {![dict exists $values lock_at]} {
+        puts stderr "no lock within [expr {$coldstart::lock_limit * 1e6}] us at N = $ratio"
+        continue
+    }
+    set lock [expr {[dict get $values lock_at] - $coldstart::release}]
+    lappend ratio_locks $lock
+    spice::figure lock_us_$ratio [expr {$lock * 1e6}] %.2f
+}
+if {[dict size $between_logs] > 0} {
+    spice::figure locked_ratios [llength $ratio_locks] %d
+    if {[llength $ratio_locks] == [llength $coldstart::ratios] + [dict size $between_logs]} {
+        spice::figure lock_us_every_ratio [expr {[tcl::mathfunc::max {*}$ratio_locks] * 1e6}] %.2f
+    }
 }
 spice::cost

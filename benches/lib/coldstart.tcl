@@ -22,6 +22,9 @@ namespace eval coldstart {
     variable stop_after       1e-6
     variable stop_length      2e-6
     variable stop_high        {8 1 16 0}
+
+    # Ratios between the two ends, whose cold starts end at the first lock
+    variable between_ratios   {9 10 11 12 13 14 15}
     variable lock_limit       40e-6
     variable relock_limit     12e-6
 
@@ -433,7 +436,7 @@ proc coldstart::dtc {input output code_nodes delays {ramp 0}} {
 # and detector as XSPICE parts, the logic through d_cosim.  The reference is
 # stopped once, after the first lock, and the run ends at the relock, at
 # the sequencer's ERROR state or at its limit.
-proc coldstart::deck {name ratio osdi library parameters delays} {
+proc coldstart::deck {name ratio osdi library parameters delays {relock 1}} {
     variable stop_high
     variable reference_period
     variable pclk_period
@@ -489,7 +492,7 @@ proc coldstart::deck {name ratio osdi library parameters delays} {
         [expr {$stop_after + $stop_length}] [expr {$stop_after + $stop_length}]]
     append text "Aseen_end_bar seen_end seen_end_bar cs_gate_inv\n"
     append text "Astop_window \[seen_start seen_end_bar\] stop_window cs_gate_and\n"
-    if {[dict get $stop_high $ratio]} {
+    if {[dict exists $stop_high $ratio] && [dict get $stop_high $ratio]} {
         append text "Astop stop_window ref_free NULL NULL stopped stopped_bar cs_flop\n"
         append text "Aref \[ref_free stopped\] REF_d cs_gate_or\n"
     } else {
@@ -575,6 +578,7 @@ proc coldstart::deck {name ratio osdi library parameters delays} {
     set stop [expr {$release + $lock_limit + $stop_after + $stop_length + $relock_limit}]
     append text ".control\nsave v(locked_a) v(relocked_a) v(stopped_a) v(give_up_a) v(state)\n"
     append text "stop when v(relocked_a) > $half\n"
+    if {!$relock} { append text "stop when v(locked_a) > $half\n" }
     append text "stop when v(state) > 6.5\n"
     append text "stop when v(give_up_a) > $half\n"
     append text [format "tran %.3e %.6e 0 %.3e\n" $step $stop $step]
