@@ -384,8 +384,10 @@ cases below are faults between the parts, each with the fix now in the plan.
      - loop bench model_error_pct against that model, three corners; the
        model's cold start at every ratio
      - yes, in CI, for the loop bench, whose settling run and model step
-       use the Verilog-A ring; the model bench fits EDGE and REF-to-CK at
-       N = 16 alone and runs its cold start at N = 8 and 16 only
+       use the Verilog-A ring; the model bench fits EDGE, REF-to-CK and the
+       time-out at N = 16 alone, leaves ADMIT's lead at its default, and
+       runs its cold start at every ratio from 8 to 16 at tt (project row
+       lock_every_ratio) and at N = 8 and 16 at the other corners
    * - G5
      - The jitter budget's two largest lines, 6.0 ps on the fine DAC's
        mirror and 2.8 ps on the bias line, were missing from the plan's
@@ -429,8 +431,10 @@ cases below are faults between the parts, each with the fix now in the plan.
      - CI is budgeted at 300 core-minutes and the repeated searches and the
        transistor run's cost are cut before corners are added.
      - .ci/run's cost table and total against 300 core-minutes
-     - yes, in CI; 291.7 core-minutes in the last clean-clone run, with
-       little room (ci-margin in signoff/pending)
+     - yes, in CI; 124.6 core-minutes in the last clean-clone run on an
+       eight-core EPYC, 291.7 for the build before on an eight-core Xeon,
+       so the budget is not shown met on a machine like the Xeon (ci-time
+       in signoff/pending)
    * - G10
      - With a limit cycle 12 to 25 ps wide, a model locked at its own codes
        meets the 100 ps step at an unrelated point of its cycle, 12 to 25%

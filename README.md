@@ -37,7 +37,7 @@ steers the ring's fine DAC until the replaced edge and the reference coincide.
 ## 2. Results
 
 Unless the run column names another, the figures below come from the CI's sign-off run of this build
-(`.ci/run` on a clean clone), which simulates the blocks' hand-written schematics (no layout yet) at
+(`.ci/run` on a clean clone, eight-core AMD EPYC), which simulates the blocks' hand-written schematics (no layout yet) at
 each corner where the bench runs. A dash marks a corner where the bench does not run in CI. The loop
 bench makes three runs a corner. The settling run and the model's step run put the Verilog-A ring
 and the XSPICE divider of the model, fitted at that corner to the bench's own transistor runs, in
@@ -66,18 +66,22 @@ step from the same codes and phase error. Open rows and their reasons are in `si
 | least room over -40 to 125 °C (fine LSB)          | -1716             | -4824  | -1377                  | -3099            | -576                     | drift bench, transistors (DCO, DTCs, detector, bias)                     |
 | offset with the DTC trim held, largest (ps)       | 19.3              | 50.3   | 45.5                   | 126.9            | 61.0                     | drift bench, same runs                                                   |
 | random jitter, 100 kHz-25 MHz (ps rms)            | 6.72              | 5.94   | 7.44                   | 0.91             | none, top band 790.4 MHz | model bench, estimate from .noise and the ring's ISF                     |
-| lock from reset, worst of N = 8 and 16 (µs)       | 23.5              | 20.7   | no lock at N = 8       | no lock in 40 µs | no lock in 40 µs         | model bench, Verilog-A ring, XSPICE blocks, logic through d_cosim        |
-| relock after a 2 µs stop (µs)                     | 4.39              | 6.42   | no first lock at N = 8 | no first lock    | no first lock            | model bench, same runs                                                   |
+| lock from reset, worst of N = 8 and 16 (µs)       | 21.3              | 23.8   | 20.8                   | no lock in 40 µs | ERROR at N = 16          | model bench, Verilog-A ring, XSPICE blocks, logic through d_cosim        |
+| lock from reset, worst of N = 8 to 16 (µs)        | 21.3              | -      | -                      | -                | -                        | model bench, same runs and seven more ratios                             |
+| relock after a 2 µs stop (µs)                     | 4.51              | 6.06   | 3.67                   | no first lock    | 5.11 at N = 8            | model bench, same runs                                                   |
 | lock, both loop runs (1 = yes)                    | 1                 | 1      | 1                      | -                | -                        | loop bench                                                               |
 | untrimmed offset at N = 16 (ps)                   | 38.1              | 83.1   | -1.2                   | -                | -                        | loop bench, paths measurement                                            |
 | injected edge offset after trim, size (ps)        | 2.8               | 4.2    | 23.2                   | -                | -                        | loop bench, transistor run                                               |
 | reference spur at CLKOUT (dBc)                    | -38.3             | -31.3  | -33.7                  | -                | -                        | loop bench, transistor run                                               |
 | supply power with injection (mW)                  | 4.09              | 4.11   | 4.34                   | -                | -                        | loop bench, transistor run                                               |
-| model against transistors on the step (%)         | 11.9              | 33.6   | 4.7                    | -                | -                        | loop bench, both runs                                                    |
+| model against transistors on the step (%)         | 10.2              | 33.6   | 2.6                    | -                | -                        | loop bench, both runs                                                    |
 | lock, whole loop on transistors, 32 cycles        | yes               | -      | -                      | -                | -                        | `make lock`, last run (before the loop bench's code search was replaced) |
 | offset held and spur, whole loop                  | 6.5 ps, -38.7 dBc | -      | -                      | -                | -                        | `make lock`, same run                                                    |
 
-At ss_hot_rclow the glitch bench stopped in its code search, because the collapsed fine span puts
+Every transistor figure of this run equals, to the printed digit, that of the previous build's run
+on an eight-core Xeon; the model's step comparison does not (10.2 against 11.9% at tt and 2.6
+against 4.7% at ff_cold), because its runs move with the last digits of their fits. At ss_hot_rclow
+the glitch bench stopped in its code search, because the collapsed fine span puts
 800 MHz in no band's fine range. The logic bench (RTL in Icarus
 around a behavioural ring with the tt bands, no corner) reports failures = 0, range_error_held = 1
 and reset_unknowns = 0, with a cold start of 18.3 µs at N = 8. Every figure that misses a row is
@@ -106,9 +110,12 @@ drift bench at tt, and `make crossings` runs the shortest benches at ss_cold and
 `benches/crossings.toml`. The dco, div, glitch, capture, paths, drift, model, loop and logic
 benches run in CI. `make lock` and the detector bench take longer and run from `benches/long.toml`.
 CI runs `.ci/run`, which installs what is missing, runs the tests and `signoff run`, prints every
-bench run's run and CPU minutes against a budget of 300 core-minutes, and prints the open items. A
-total over the budget fails that step unless `signoff/pending` lists it under ci-time. The last
-clean-clone CI run counted 291.7 core-minutes (section 7 of the datasheet).
+bench run's run and CPU minutes against a budget of 300 core-minutes, and prints the open items,
+then each step's outcome, the sign-off's verdict and the budget's total once more at the end. A
+total over the budget fails that step unless `signoff/pending` lists it under ci-time, where it is
+listed now: the last clean-clone CI run counted 124.6 core-minutes on an eight-core AMD EPYC, while
+the same benches counted 291.7 on the eight-core Xeon of the run before, and the last landing's CI
+failed one of its steps without printing which (section 7 of the datasheet).
 
 ## 4. Layout of the repository
 

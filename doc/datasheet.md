@@ -14,7 +14,7 @@ This datasheet covers the transistor-level build with the two-sided injection wi
 DAC and the 185-transistor divider, simulated on the blocks' schematics at the five corners of
 section 2, and the logic in RTL. The drift bench, which holds the calibrated codes and the DTC trim
 over temperature, is part of the sign-off from this build on. The logic's flow and the layout are
-not built yet, and the model's EDGE tap and reference path are not yet fitted (section 6.7). Rows of
+not built yet, and the model's ADMIT lead is not yet fitted (section 6.7). Rows of
 the specification that are not met yet are listed in `signoff/pending` with their reasons.
 
 ## 2. Operating conditions
@@ -408,33 +408,48 @@ so the bias and DAC shares lean high.
 The model bench also runs the whole loop as a model at the corner: the ring and its mux in Verilog-A
 (`model/crisp_ring.va`, three continuous stages with the ADMIT stage, time-out and EDGE tap), its
 band law taken from transistor frequency runs of the DCO at fine code 512, its stage delay scaled
-by one model run, and its EDGE tap and REF-to-CK delays fitted to the transistor window pass at
-N = 16 in short runs of the ring alone; the divider, select latch, DTC and detector as XSPICE parts with delays from
-transistor block runs in the same script; and the whole logic through d_cosim and Verilator
-(`rtl/crisp_digital_cosim.sv`). From reset, the ratio is written over the register bus and the lock
+by one model run, and its EDGE tap, REF-to-CK delay and time-out fitted to the transistor window
+passes at N = 16 in short runs of the ring alone (the time-out is F's fall to ADMIT's rise in a
+window held open with no reference); the divider, DTC and detector as XSPICE parts with delays from
+transistor block runs in the same script, and the select latch as an XSPICE latch that closes, as
+crisp_sel does, when F is low and CK has risen or the ring's ADMIT has risen again; and the whole
+logic through d_cosim and Verilator (`rtl/crisp_digital_cosim.sv`). From reset, the ratio is written over the register bus and the lock
 flag is read from the status register. One microsecond after the first lock the reference stops for
 2 µs, held high at N = 8 and low at N = 16, and the relock is timed from its return. The results are
 listed below (model bench).
 
-| figure                                     | tt       | ss_hot   | ff_cold                | ss_hot_rclow                   | ff_cold_rchigh         |
-|--------------------------------------------|----------|----------|------------------------|--------------------------------|------------------------|
-| lock from reset, N = 8 (µs)                | 19.4     | 20.7     | none, ERROR at 18.7 µs | none in 40 µs, held in ACQUIRE | none, ERROR at 18.6 µs |
-| lock from reset, N = 16 (µs)               | 23.5     | 20.2     | 20.5                   | none in 40 µs, held in ACQUIRE | none, ERROR at 9.2 µs  |
-| relock after 2 µs, N = 8, high (µs)        | 4.39     | 3.55     | no first lock          | no first lock                  | no first lock          |
-| relock after 2 µs, N = 16, low (µs)        | 3.78     | 6.42     | 3.42                   | no first lock                  | no first lock          |
-| model ring against transistors, N = 16 (%) | 0.76     | 1.40     | 0.85                   | 0.89                           | 0.70                   |
-| DTC code at the end, N = 8 / 16            | 27 / 105 | 42 / 108 | 0 / 97                 | 64 / 64                        | 0 / 64                 |
-| transistor EDGE tap delay (ps)             | 127.1    | 140.1    | 105.5                  | 139.3                          | 107.2                  |
+| figure                                              | tt       | ss_hot   | ff_cold  | ss_hot_rclow                   | ff_cold_rchigh        |
+|-----------------------------------------------------|----------|----------|----------|--------------------------------|-----------------------|
+| lock from reset, N = 8 (µs)                         | 18.67    | 21.43    | 20.83    | none in 40 µs, held in ACQUIRE | 19.87                 |
+| lock from reset, N = 16 (µs)                        | 21.31    | 23.83    | 18.67    | none in 40 µs, held in ACQUIRE | none, ERROR at 9.2 µs |
+| relock after 2 µs, N = 8, high (µs)                 | 4.51     | 5.23     | 3.67     | no first lock                  | 5.11                  |
+| relock after 2 µs, N = 16, low (µs)                 | 3.42     | 6.06     | 3.06     | no first lock                  | no first lock         |
+| model ring against transistors, N = 16 (%)          | 0.71     | 1.32     | 0.78     | 0.82                           | 0.63                  |
+| DTC code at the end, N = 8 / 16                     | 38 / 110 | 50 / 107 | 11 / 96  | 64 / 64                        | 4 / 64                |
+| transistor EDGE tap delay (ps)                      | 127.1    | 140.1    | 105.5    | 139.3                          | 107.2                 |
+| transistor time-out, F's fall to ADMIT's rise (ps)  | 1195.4   | 1313.9   | 1185.3   | 1305.0                         | 1293.3                |
+| model time-out after its fit (ps)                   | 1194.7   | 1313.4   | 1184.5   | 1304.5                         | 1292.7                |
+
+At tt the cold start also runs at every ratio from 9 to 15, each up to its first lock (model bench,
+tt; project row lock_every_ratio):
+
+| N                    | 8     | 9     | 10    | 11    | 12    | 13    | 14    | 15    | 16    |
+|----------------------|-------|-------|-------|-------|-------|-------|-------|-------|-------|
+| lock from reset (µs) | 18.67 | 19.87 | 20.83 | 19.27 | 19.39 | 20.59 | 21.31 | 19.99 | 21.31 |
+| DTC code at the end  | 38    | 52    | 65    | 74    | 84    | 91    | 101   | 102   | 110   |
 
 At ss_hot_rclow both ratios stay in ACQUIRE to the end of the 40 µs run, with the fine span
 collapsed. At ff_cold_rchigh the band search at N = 16 finds no band that reaches 800 MHz, and the
-sequencer enters ERROR. With the EDGE tap and REF-to-CK delays fitted, the model's trim at N = 8 runs
-to code 0 at ff_cold and ff_cold_rchigh and the sequencer enters ERROR there, as the paths bench's
-N = 8 trim margins of -43.6 and -40.9 ps foretell (section 6.5). Before the fit the model's tap kept
-a default delay well short of the transistor tap's, and those trims ended at codes 103 and 107. The
-ADMIT lead of the model bench's ring is not fitted, and its EDGE and REF-to-CK delays are fitted at
-N = 16 alone. The logic bench's RTL cold start (behavioural ring with the tt bands, no corner) takes
-18.3 µs at N = 8 in the same CI run.
+sequencer enters ERROR. The model's select latch used to close the window once F had been low for a
+fixed 150 ps, before the ring's own edge 206 ps after F's fall; with it the N = 8 trim ran to code 0
+at ff_cold and ff_cold_rchigh and the sequencer entered ERROR there. The latch now closes on the
+model ring's ADMIT at the transistor ring's time-out, and both ratios lock at ff_cold, and N = 8 at
+ff_cold_rchigh, where its trim ends at code 4, near the rail that the paths bench's N = 8 trim
+margins of -41.8 and -45.3 ps foretell (section 6.5). The model's trims still differ from the
+transistor paths' (at tt 38 and 110 against 34 and 78): its ADMIT lead is not fitted, and its EDGE,
+REF-to-CK and time-out fits are made at N = 16 alone. A fit of the ADMIT lead at N = 16 was tried and
+not kept (`doc/failures.md`, section 12). The logic bench's RTL cold start (behavioural ring with
+the tt bands, no corner) takes 18.3 µs at N = 8 in the same CI run.
 
 ### 6.8 Whole loop on transistors
 
@@ -535,38 +550,44 @@ transistors, the paths bench without mismatch samples).
 
 ## 7. CI run time and budget
 
-The CI run of section 6 (`.ci/run` on a clean clone, eight cores) took 3518 s (58.6 minutes) in all,
-of which 13 s went to the tests, 2880 s to the spec check and 624 s to the faults check, which
-reruns the glitch bench at tt under the planted ADMIT fault and the logic bench under the reference
-monitor fault. Signoff gives each bench run one core, and every bench keeps to one process at a
-time. The CPU minutes below are the `cpu_minutes` that every bench run printed last, as `.ci/run`'s
-cost table sums them. Each bench's budget is listed below against its cost in that run.
+The CI run of section 6 (`.ci/run` on a clean clone of this build, on an eight-core AMD EPYC with one
+thread a core) took 1408 s (23.5 minutes) in all, of which 9 s went to the tests, 1162 s to the spec
+check and 236 s to the faults check, which reruns the glitch bench at tt under the planted ADMIT
+fault and the logic bench under the reference monitor fault. Signoff gives each bench run one core,
+and every bench keeps to one process at a time. The CPU minutes below are the `cpu_minutes` that
+every bench run printed last, as `.ci/run`'s cost table sums them. The budget of each bench was set
+against the clean-clone run of the build before on an eight-core Xeon, whose figures stand beside.
 
-| bench                          | runs in CI                                  | budget (core-min) | CPU (min)        | longest run (min) |
-|--------------------------------|---------------------------------------------|-------------------|------------------|-------------------|
-| dco                            | 5 corners                                   | 20                | 18.6             | 4.2               |
-| glitch                         | 5 corners (ss_hot_rclow stopped)            | 60                | 58.0             | 19.0              |
-| glitch under the planted fault | tt                                          | 12                | 10.3             | 10.4              |
-| capture                        | tt, ss_hot, ff_cold                         | 45                | 44.6             | 21.0              |
-| div                            | tt, ss_hot_rclow                            | 19                | 18.5             | 11.6              |
-| paths                          | 5 corners nominal, 10 samples at tt         | 15                | 13.2             | 1.1               |
-| drift                          | 5 corners                                   | 20                | 19.2             | 4.6               |
-| model                          | 5 corners                                   | 42                | 41.0             | 9.6               |
-| loop                           | tt, ss_hot, ff_cold                         | 60                | 66.5             | 25.5              |
-| logic                          | no corner, and once under the planted fault | 2                 | 1.7              | 1.0               |
-| tests                          | `make test`                                 | 1                 | not in the table | 0.2 (13 s)        |
-| margin                         |                                             | 4                 |                  |                   |
-| total                          |                                             | 300               | 291.7            |                   |
+| bench                          | runs in CI                                  | budget (core-min) | CPU, this run (min) | longest run, this run (min) | CPU, Xeon run of the build before (min) |
+|--------------------------------|---------------------------------------------|-------------------|---------------------|-----------------------------|-----------------------------------------|
+| dco                            | 5 corners                                   | 20                | 10.2                | 2.4                         | 18.6                                    |
+| glitch                         | 5 corners (ss_hot_rclow stopped)            | 60                | 21.1                | 6.5                         | 58.0                                    |
+| glitch under the planted fault | tt                                          | 12                | 3.9                 | 3.9                         | 10.3                                    |
+| capture                        | tt, ss_hot, ff_cold                         | 45                | 17.2                | 7.1                         | 44.6                                    |
+| div                            | tt, ss_hot_rclow                            | 19                | 6.4                 | 3.6                         | 18.5                                    |
+| paths                          | 5 corners nominal, 10 samples at tt         | 15                | 5.8                 | 0.5                         | 13.2                                    |
+| drift                          | 5 corners                                   | 20                | 9.0                 | 2.1                         | 19.2                                    |
+| model                          | 5 corners, and seven more ratios at tt      | 42                | 23.4                | 7.8                         | 41.0 (without the seven ratios)         |
+| loop                           | tt, ss_hot, ff_cold                         | 60                | 26.8                | 10.0                        | 66.5                                    |
+| logic                          | no corner, and once under the planted fault | 2                 | 0.8                 | 0.4                         | 1.7                                     |
+| tests                          | `make test`                                 | 1                 | not in the table    | 0.2 (9 s)                   | not in the table                        |
+| margin                         |                                             | 4                 |                     |                             |                                         |
+| total                          |                                             | 300               | 124.6               |                             | 291.7                                   |
 
-The bench runs cost 291.7 core-minutes against the budget of 300, so the budget is met, with 8.3
-core-minutes to spare. The previous build's CI run counted 346.5. The cut came from KLU in the
-transistor loop, its code search and the ring's kick and step runs, which had fallen back to Sparse
-1.3 (13% less CPU over the same time points), from paths and drift passes that restart from the free
-ring's state before the marked cycle, from capture sweeps with fewer late steps past 12% of T, and
-from a transistor run that measures from the INJECT state's last gear and stops after its last read
-edge (`doc/failures.md`, section 11). The loop bench is over its line and the others under theirs.
-The same bench costs 10 to 50% more CPU under CI's load than alone on the machine, so the margin is
-small (ci-margin in `signoff/pending`).
+The same benches cost 2.3 to 2.9 times as much CPU on the Xeon as on the EPYC, and on one machine
+one CI run can cost a fifth more than another: a clean-clone run of the build before this one on
+the same EPYC counted 102.6 core-minutes, its spec benches 10 to 24% cheaper than in the run above
+(the model bench's seven extra cold starts, about 4.5 CPU minutes at tt, aside) and its fault runs,
+which run alone after the spec check, the same. On the Xeon the same bench cost 10 to 50% more CPU
+under CI's load than alone; on the EPYC the glitch bench at tt cost 4.08 CPU minutes alone against
+3.65 and 4.35 in the two CI runs. The landing CI of the build before this one took 3354 s and failed
+one of its three steps; its log showed the open items and the count of passed and failed steps,
+not the step. On a machine like the Xeon the bench runs of this build come to an estimated 300
+core-minutes or more (291.7 and about 12 for the seven cold starts at the Xeon's cost ratio), so
+the budget stays listed as ci-time in
+`signoff/pending`, which lets the cost step pass over it, until a CI run on the machine that lands
+the build prints a total within it. `.ci/run` now repeats each step's outcome, the sign-off verdict
+and the budget's total at the end of its log, where a short tail shows them.
 
 ## 8. Open items
 
@@ -586,8 +607,8 @@ printed no figure at a corner, are listed below.
 | temp_track                                | all five                                          | -576 to -4824 LSB against at least 0                                                       |
 | trim_drift                                | ss_hot, ff_cold, ss_hot_rclow, ff_cold_rchigh     | 50.3, 45.5, 126.9 and 61.0 ps against at most 30 ps                                        |
 | jitter                                    | ff_cold_rchigh (no figure)                        | top band 790.4 MHz, no estimate at 800 MHz                                                 |
-| lock_time, relock                         | ff_cold, ss_hot_rclow, ff_cold_rchigh (no figure) | N = 8 trim on its rail at ff_cold and ff_cold_rchigh, no lock within 40 µs at ss_hot_rclow |
-| model_match                               | ss_hot                                            | 33.6% against at most 20% (11.9% at tt, 4.7% at ff_cold)                                    |
+| lock_time, relock                         | ss_hot_rclow, ff_cold_rchigh (no figure)          | no lock within 40 µs at ss_hot_rclow, ERROR at N = 16 at ff_cold_rchigh (no band at 800 MHz) |
+| model_match                               | ss_hot                                            | 33.6% against at most 20% (10.2% at tt, 2.6% at ff_cold)                                    |
 | spur_stretch (stretch row)                | ss_hot, ff_cold                                   | -31.3 and -33.7 dBc against at most -35 dBc                                                |
 | setup_slack, hold_slack, route_violations | no corner                                         | the logic's flow is not built                                                              |
 
@@ -596,10 +617,11 @@ the admission lead, the ring's memory and mismatch, the latch margins at ss_hot,
 layout, the sequencer's FREQ preset and band choice, the loop filter's second BB flip-flop, the
 tracking bandwidth, the loop bench at N = 8, the glitch bench's fast code, the margin of
 capture_early_16 at tt, the model's IB sensitivity and lock-time sensitivity, the divider bench's
-top band, the glitch bench's held edge and N = 8 operating point at ff_cold_rchigh, the crossings and the CI time's margin. The parts
-not built are the rest of the model (its ADMIT fit, its fit at every ratio, RESTART and the latch
-time-out from a block run), the drawn DCO, the characterisation at the serializer input, and faults
-for the model and the layout.
+top band, the glitch bench's held edge and N = 8 operating point at ff_cold_rchigh, the crossings and
+the CI budget (ci-time). The parts not built are the rest of the model (its ADMIT fit, its fits at
+every ratio, RESTART, the cold start at every ratio beyond tt, and the time-out in the loop bench's
+settling run), the drawn DCO, the characterisation at the serializer input, and faults for the model
+and the layout.
 
 `make lock` and the detector bench take longer than CI allows and run from `benches/long.toml`, and
 `make crossings` runs section 6.10 from `benches/crossings.toml`. The last run of `make lock` took

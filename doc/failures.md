@@ -761,6 +761,16 @@ alone on the machine against 13.7 in the clean-clone CI run, where eight bench r
 cores, for the same decks and figures. Cuts are compared in time points and Newton iterations, and
 their CPU saving is taken as that share of CI's figure.
 
+**A landing CI failed on a step that its log did not name.** The clean-clone run of the build before
+this one on an eight-core Xeon counted 291.7 core-minutes, within the 300 of the budget by 8.3, and
+the same build was handed in with the ci-time item dropped from `signoff/pending`. Its landing CI
+took 3354 s and ended "2 passed, 1 failed", with only the open items above that line, so which step
+failed is not known; a cost a few percent over the budget on that machine would give exactly that.
+`.ci/run` now prints each step's outcome, the sign-off's verdict and the budget's total again after
+the open items, and ci-time stays listed until a CI run on the landing machine prints a total within
+the budget. The same build's CI costs 2.3 to 2.9 times as much CPU on the Xeon as on an eight-core
+EPYC (102.6 core-minutes there), so a budget met on one machine says little about another.
+
 ## 12. Model
 
 **Port steps in one run read IB high.** Stepping VN, VP and then IB in one run with 12-cycle plateaus
