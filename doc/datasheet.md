@@ -311,16 +311,16 @@ error averaged over four cycles. The results are listed below (loop bench, N = 1
 | untrimmed offset, paths measurement (ps)              | 38.1  | 83.1   | -1.2    |
 | model's EDGE tap, fitted to the paths bench's (ps)    | 111.2 | 125.1  | 90.7    |
 | model's REF-to-CK delay, fitted (ps)                  | 145.3 | 172.4  | 116.3   |
-| settling run: untrimmed offset, model (ps)            | 38.1  | 90.8   | -2.9    |
-| settling run: DTC code after the trim                 | 78    | 88     | 63      |
-| settling run: worst detector error, 32 cycles (ps)    | -14.7 | -6.7   | -10.7   |
-| settling run: offset with injection held (ps)         | 14.4  | 6.7    | -1.2    |
+| settling run: untrimmed offset, model (ps)            | 49.8  | 90.8   | -8.5    |
+| settling run: DTC code after the trim                 | 83    | 88     | 60      |
+| settling run: worst detector error, 32 cycles (ps)    | -8.3  | -8.7   | -13.3   |
+| settling run: offset with injection held (ps)         | 4.7   | 8.1    | 5.6     |
 | transistor run: preset moved by its placing run (LSB) | -3    | -20    | -1      |
 | transistor run: cycles to settle after the step       | 2.87  | 7.14   | 1.84    |
-| model step run: cycles to settle after the step       | 2.53  | 9.54   | 1.93    |
+| model step run: cycles to settle after the step       | 2.59  | 9.54   | 1.80    |
 | transistor run: step's peak phase error (ps)          | 89.2  | 99.1   | 66.9    |
-| model step run: step's peak phase error (ps)          | 79.5  | 108.0  | 69.2    |
-| model against transistors on the step (%)             | 11.9  | 33.6   | 4.7     |
+| model step run: step's peak phase error (ps)          | 80.1  | 108.0  | 65.2    |
+| model against transistors on the step (%)             | 10.2  | 33.6   | 2.6     |
 | transistor run: code acquired with injection (LSB)    | 2     | 16     | -7      |
 | transistor run: detector error with injection (ps)    | 3.2   | -4.4   | 0.2     |
 | transistor run: phase drift (ps a cycle)              | -0.29 | 0.13   | -0.15   |
@@ -328,15 +328,15 @@ error averaged over four cycles. The results are listed below (loop bench, N = 1
 | transistor run: injected edge offset (ps)             | -2.8  | 4.2    | -23.2   |
 | reference spur at CLKOUT (dBc)                        | -38.3 | -31.3  | -33.7   |
 | supply power (mW)                                     | 4.09  | 4.11   | 4.34    |
-| transistor run, CPU s per simulated ns                | 0.74  | 0.70   | 0.88    |
+| transistor run, CPU s per simulated ns                | 0.236 | 0.231  | 0.309   |
 
 At ss_hot the paths band (28) holds no fine code on each side of 800 MHz with the loop's loads, so
-the bench brackets the target in band 27. The spur there, -31.4 dBc, meets the spur row with 1.4 dB
-to spare and misses the -35 dBc stretch row, and at ff_cold -34.2 dBc misses the stretch row by
-0.8 dB.
+the bench brackets the target in band 27. The spur there, -31.3 dBc, meets the spur row with 1.3 dB
+to spare and misses the -35 dBc stretch row, and at ff_cold -33.7 dBc misses the stretch row by
+1.3 dB.
 
 With the EDGE and REF-to-CK delays fitted, the model's untrimmed offset and trim code follow the
-transistor paths measurement within 8 ps and 2 codes. The model answers the step within the 20% of
+transistor paths measurement within 11.7 ps and 5 codes. The model answers the step within the 20% of
 model_match at tt and ff_cold. At ss_hot its ring at the preset code runs 0.09% slower than the
 transistor ring (799.02 against 799.75 MHz) and settles in 9.54 cycles against 7.14, a 33.6% error,
 so the row stays open (loop bench, ss_hot).
