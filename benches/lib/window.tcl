@@ -320,8 +320,9 @@ proc frequencies {requests expected} {
 # fine code follows by steps from the measured codes that bracket the
 # target, or from the nearest two.  A prediction within one code of the
 # nearest code so far ends the search at that code without a run to confirm
-# it.  Returns {band fine step} for each ratio, the step being the local
-# frequency change for one code.  Band 10 runs at 210 to 500 MHz over the
+# it.  Returns {band fine step} for each ratio, the step being the
+# frequency change for one code from the chosen code to the measured code
+# furthest from it.  Band 10 runs at 210 to 500 MHz over the
 # corners and band 22 at 1.56 to 1.76 times that, and a run at a band's
 # first code is sized for a ring 10% slow, at a predicted code for one 2%
 # slow.
@@ -419,12 +420,15 @@ proc next_code {known target} {
     return $code
 }
 
+# The band's slope at the chosen code, from the measured code furthest from
+# it: a neighbour two or three codes away gives a slope that swings with a
+# fraction of a ps of period noise, and the fast code 0.5% above with it.
 proc local_slope {known code target} {
     set slope {}
     dict for {other frequency} $known {
         if {$other == $code} continue
         set value [expr {($frequency - [dict get $known $code]) / double($other - $code)}]
-        if {$value > 0 && ($slope eq {} || abs($other - $code) < abs([lindex $slope 1] - $code))} {
+        if {$value > 0 && ($slope eq {} || abs($other - $code) > abs([lindex $slope 1] - $code))} {
             set slope [list $value $other]
         }
     }
@@ -635,10 +639,17 @@ proc case_result {wave meta} {
     foreach mark [edges $wave v(ckdiv) rise] {
         if {$mark > $held_start && $mark < [lindex $ck_rises end]} { lappend marked [first_after $ck_rises $mark] }
     }
+    # A marked rise that ADMIT sets under a reference held high can come a
+    # few ps before F's own fall, so it is paired with the first F fall
+    # after CK's preceding fall, which is its own cycle's, and may come out
+    # negative.
     foreach rise $ck_rises {
         if {$rise <= $held_start + $period} continue
-        set delay [expr {$rise - [last_before $f_falls $rise]}]
-        if {$rise in $marked} { lappend held_edges $delay } else { lappend natural $delay }
+        if {$rise in $marked} {
+            lappend held_edges [expr {$rise - [first_after $f_falls [last_before $ck_falls $rise]]}]
+        } else {
+            lappend natural [expr {$rise - [last_before $f_falls $rise]}]
+        }
     }
 
     set window_rises {}

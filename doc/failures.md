@@ -298,6 +298,21 @@ catch (glitch bench, tt). A stopped ring's held windows now take the ring's peri
 so the missing edges count as errors: the fault gives pulses of 10.5% and 26.5% and 5 and 10 count
 errors at tt and ss_hot.
 
+**The fast code's slope came from a neighbour two or three codes away.** The glitch bench runs its
+enable decks with the ring 0.5% fast, at the tuned code plus 0.5% of the target over the band's
+slope, and the slope came from the measured code nearest the tuned one, so 0.1 to 0.3 ps of period
+noise swung the gap between 27 and 32 codes at N = 8 (tt). The slope now comes from the measured
+code furthest from the tuned one, over some 100 codes: the gaps are 30 to 35 codes at every corner,
+and the shortest pulse moved from 44.80 to 44.62% at tt and from 43.02 to 43.12% at ff_cold (glitch
+bench, five corners).
+
+**A held-high edge could pair with the wrong F fall.** Under a reference held high ADMIT sets CK's
+rise near F's own fall (7 ps after it at N = 8 at ff_cold_rchigh), and the bench paired the rise
+with the last F fall before it, so a rise a few ps ahead of the fall would have read a whole period
+late (held_high_pct_8 read 85.24% in one build for an admission of -14.76% of T). The rise is now
+paired with the first F fall after CK's preceding fall, its own cycle's, and may read negative
+(glitch bench, ff_cold_rchigh).
+
 ## 3. Detector
 
 **Threshold followed the previous decision.** A plain TSPC flip-flop with a hold latch on its
