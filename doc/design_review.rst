@@ -431,7 +431,7 @@ cases below are faults between the parts, each with the fix now in the plan.
      - CI is budgeted at 300 core-minutes and the repeated searches and the
        transistor run's cost are cut before corners are added.
      - .ci/run's cost table and total against 300 core-minutes
-     - yes, in CI; 124.6 core-minutes in the last clean-clone run on an
+     - yes, in CI; 125.4 core-minutes in the last clean-clone run on an
        eight-core EPYC, 291.7 for the build before on an eight-core Xeon,
        so the budget is not shown met on a machine like the Xeon (ci-time
        in signoff/pending)

@@ -37,15 +37,16 @@ steers the ring's fine DAC until the replaced edge and the reference coincide.
 ## 2. Results
 
 Unless the run column names another, the figures below come from the CI's sign-off run of this build
-(`.ci/run` on a clean clone, eight-core AMD EPYC), which simulates the blocks' hand-written schematics (no layout yet) at
-each corner where the bench runs. A dash marks a corner where the bench does not run in CI. The loop
-bench makes three runs a corner. The settling run and the model's step run put the Verilog-A ring
-and the XSPICE divider of the model, fitted at that corner to the bench's own transistor runs, in
-place of the DCO and divider, with every other block on transistors. The transistor run has every
-block on transistors. The settling run trims the DTC from its own single injection. The transistor
-run takes the DTC code of the bench's paths measurement, answers a 100 ps phase step from the preset
-codes in PLL mode, and then measures its injected cycles, and the model's step run answers the same
-step from the same codes and phase error. Open rows and their reasons are in `signoff/pending`.
+(`.ci/run` on a clean clone, eight-core AMD EPYC), which simulates the blocks' hand-written
+schematics (no layout yet) at each corner where the bench runs. A dash marks a corner where the
+bench does not run in CI. The loop bench makes three runs a corner. The settling run and the model's
+step run put the Verilog-A ring and the XSPICE divider of the model, fitted at that corner to the
+bench's own transistor runs, in place of the DCO and divider, with every other block on transistors.
+The transistor run has every block on transistors. The settling run trims the DTC from its own
+single injection. The transistor run takes the DTC code of the bench's paths measurement, answers a
+100 ps phase step from the preset codes in PLL mode, and then measures its injected cycles, and the
+model's step run answers the same step from the same codes and phase error. Open rows and their
+reasons are in `signoff/pending`.
 
 | figure                                            | tt                | ss_hot | ff_cold                | ss_hot_rclow     | ff_cold_rchigh           | run                                                                      |
 |---------------------------------------------------|-------------------|--------|------------------------|------------------|--------------------------|--------------------------------------------------------------------------|
@@ -56,7 +57,7 @@ step from the same codes and phase error. Open rows and their reasons are in `si
 | ring power at 800 MHz (mW)                        | 3.17              | 3.24   | 3.38                   | 3.92 (band 22)   | 2.51                     | dco bench, same runs                                                     |
 | bands miscounted at N = 8 and 16                  | 0                 | -      | -                      | 0                | -                        | div bench, transistors (divider, DCO, bias)                              |
 | divider transistors                               | 185               | -      | -                      | -                | -                        | div bench, netlist                                                       |
-| shortest CK pulse (% of period)                   | 44.8              | 47.5   | 43.0                   | stopped          | 38.2                     | glitch bench, transistors (DCO, latch, divider, bias)                    |
+| shortest CK pulse (% of period)                   | 44.6              | 47.6   | 43.1                   | stopped          | 38.2                     | glitch bench, transistors (DCO, latch, divider, bias)                    |
 | periods without exactly N CK rises                | 0                 | 0      | 0                      | stopped          | 0                        | glitch bench, same runs                                                  |
 | capture, N = 8, early end (% of T)                | -4.24             | -0.64  | -6.60                  | -                | -                        | capture bench, transistors (DCO, latch, divider, bias)                   |
 | capture, N = 16, early end (% of T)               | -4.93             | 0.78   | -6.41                  | -                | -                        | capture bench, same runs                                                 |
@@ -113,7 +114,7 @@ CI runs `.ci/run`, which installs what is missing, runs the tests and `signoff r
 bench run's run and CPU minutes against a budget of 300 core-minutes, and prints the open items,
 then each step's outcome, the sign-off's verdict and the budget's total once more at the end. A
 total over the budget fails that step unless `signoff/pending` lists it under ci-time, where it is
-listed now: the last clean-clone CI run counted 124.6 core-minutes on an eight-core AMD EPYC, while
+listed now: the last clean-clone CI run counted 125.4 core-minutes on an eight-core AMD EPYC, while
 the same benches counted 291.7 on the eight-core Xeon of the run before, and the last landing's CI
 failed one of its steps without printing which (section 7 of the datasheet).
 

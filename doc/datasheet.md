@@ -235,23 +235,24 @@ period. Its results are listed below (glitch bench).
 
 | figure                                          | tt    | ss_hot | ff_cold | ss_hot_rclow | ff_cold_rchigh |
 |-------------------------------------------------|-------|--------|---------|--------------|----------------|
-| shortest CK pulse (% of period)                 | 44.8  | 47.5   | 43.0    | stopped      | 38.2           |
+| shortest CK pulse (% of period)                 | 44.6  | 47.6   | 43.1    | stopped      | 38.2           |
 | shortest pulse, steady injection (%)            | 45.2  | 47.9   | 43.3    | stopped      | 41.6           |
-| shortest pulse, enable and disable (%)          | 45.2  | 47.5   | 43.0    | stopped      | 41.6           |
-| shortest pulse, reference held (%)              | 44.8  | 47.5   | 43.3    | stopped      | 38.2           |
+| shortest pulse, enable and disable (%)          | 45.2  | 47.6   | 43.1    | stopped      | 41.7           |
+| shortest pulse, reference held (%)              | 44.6  | 47.6   | 43.3    | stopped      | 38.2           |
 | periods without exactly N CK rises              | 0     | 0      | 0       | stopped      | 0              |
 | admission, reference held high, N = 8 (% of T)  | -4.26 | -1.61  | -6.95   | stopped      | -14.63         |
 | admission, reference held high, N = 16 (% of T) | -4.95 | -2.34  | -7.36   | stopped      | -11.66         |
-| time-out, reference held low, N = 8 (% of T)    | 82.7  | 95.5   | 79.9    | stopped      | 80.9           |
-| time-out, reference held low, N = 16 (% of T)   | 118.5 | 137.2  | 107.4   | stopped      | 117.5          |
-| latch set margin (ps)                           | 118   | 37     | 176     | stopped      | 182            |
-| latch reset margin (ps)                         | 165   | 23     | 246     | stopped      | 277            |
+| time-out, reference held low, N = 8 (% of T)    | 82.7  | 95.5   | 80.1    | stopped      | 80.9           |
+| time-out, reference held low, N = 16 (% of T)   | 118.5 | 137.4  | 107.3   | stopped      | 117.4          |
+| latch set margin (ps)                           | 117   | 38     | 175     | stopped      | 183            |
+| latch reset margin (ps)                         | 162   | 23     | 242     | stopped      | 279            |
 
 At ss_hot_rclow the bench stopped in its code search, because 800 MHz lies outside the fine range of
 every band. At ff_cold_rchigh ADMIT opens so early that a reference held high sets CK's rise 14.6%
 of T ahead of the natural edge at N = 8, and the shortest pulse falls below the glitch row's 40%.
-That rise lies 7 ps from F's fall, and in the previous build's CI run the bench paired it with the
-next cycle's fall and read 85.24% for the same edge (glitch bench, ff_cold_rchigh).
+That rise lies 7 ps after F's fall; the bench pairs each held-high rise with its own cycle's F fall,
+the first after CK's preceding fall, so a rise a few ps ahead of the fall reads negative rather
+than a period late, as it once did (85.24%, `doc/failures.md`, section 2).
 
 The capture bench steps the reference across the window in one deck a ratio. Early steps are 25 ps
 apart to 200 ps, then 250 and 300 ps at N = 8. Late steps are 2% of T apart to 12% and 4% apart from
@@ -550,37 +551,38 @@ transistors, the paths bench without mismatch samples).
 
 ## 7. CI run time and budget
 
-The CI run of section 6 (`.ci/run` on a clean clone of this build, on an eight-core AMD EPYC with one
-thread a core) took 1408 s (23.5 minutes) in all, of which 9 s went to the tests, 1162 s to the spec
-check and 236 s to the faults check, which reruns the glitch bench at tt under the planted ADMIT
-fault and the logic bench under the reference monitor fault. Signoff gives each bench run one core,
-and every bench keeps to one process at a time. The CPU minutes below are the `cpu_minutes` that
-every bench run printed last, as `.ci/run`'s cost table sums them. The budget of each bench was set
-against the clean-clone run of the build before on an eight-core Xeon, whose figures stand beside.
+The CI run of section 6 (`.ci/run` on a clean clone of this build's code, on an eight-core AMD EPYC
+with one thread a core) took 1467 s (24.5 minutes) in all, of which 8 s went to the tests, 1184 s to
+the spec check and 276 s to the faults check, which reruns the glitch bench at tt under the planted
+ADMIT fault and the logic bench under the reference monitor fault. Signoff gives each bench run one
+core, and every bench keeps to one process at a time. The CPU minutes below are the `cpu_minutes`
+that every bench run printed last, as `.ci/run`'s cost table sums them. The budget of each bench was
+set against the clean-clone run of the build before on an eight-core Xeon, whose figures stand
+beside.
 
 | bench                          | runs in CI                                  | budget (core-min) | CPU, this run (min) | longest run, this run (min) | CPU, Xeon run of the build before (min) |
 |--------------------------------|---------------------------------------------|-------------------|---------------------|-----------------------------|-----------------------------------------|
-| dco                            | 5 corners                                   | 20                | 10.2                | 2.4                         | 18.6                                    |
-| glitch                         | 5 corners (ss_hot_rclow stopped)            | 60                | 21.1                | 6.5                         | 58.0                                    |
-| glitch under the planted fault | tt                                          | 12                | 3.9                 | 3.9                         | 10.3                                    |
-| capture                        | tt, ss_hot, ff_cold                         | 45                | 17.2                | 7.1                         | 44.6                                    |
-| div                            | tt, ss_hot_rclow                            | 19                | 6.4                 | 3.6                         | 18.5                                    |
-| paths                          | 5 corners nominal, 10 samples at tt         | 15                | 5.8                 | 0.5                         | 13.2                                    |
-| drift                          | 5 corners                                   | 20                | 9.0                 | 2.1                         | 19.2                                    |
-| model                          | 5 corners, and seven more ratios at tt      | 42                | 23.4                | 7.8                         | 41.0 (without the seven ratios)         |
-| loop                           | tt, ss_hot, ff_cold                         | 60                | 26.8                | 10.0                        | 66.5                                    |
+| dco                            | 5 corners                                   | 20                | 8.4                 | 2.0                         | 18.6                                    |
+| glitch                         | 5 corners (ss_hot_rclow stopped)            | 60                | 22.5                | 6.7                         | 58.0                                    |
+| glitch under the planted fault | tt                                          | 12                | 4.6                 | 4.6                         | 10.3                                    |
+| capture                        | tt, ss_hot, ff_cold                         | 45                | 16.9                | 7.4                         | 44.6                                    |
+| div                            | tt, ss_hot_rclow                            | 19                | 6.0                 | 3.5                         | 18.5                                    |
+| paths                          | 5 corners nominal, 10 samples at tt         | 15                | 5.0                 | 0.4                         | 13.2                                    |
+| drift                          | 5 corners                                   | 20                | 8.2                 | 1.9                         | 19.2                                    |
+| model                          | 5 corners, and seven more ratios at tt      | 42                | 24.3                | 8.0                         | 41.0 (without the seven ratios)         |
+| loop                           | tt, ss_hot, ff_cold                         | 60                | 28.5                | 10.6                        | 66.5                                    |
 | logic                          | no corner, and once under the planted fault | 2                 | 0.8                 | 0.4                         | 1.7                                     |
-| tests                          | `make test`                                 | 1                 | not in the table    | 0.2 (9 s)                   | not in the table                        |
+| tests                          | `make test`                                 | 1                 | not in the table    | 0.1 (8 s)                   | not in the table                        |
 | margin                         |                                             | 4                 |                     |                             |                                         |
-| total                          |                                             | 300               | 124.6               |                             | 291.7                                   |
+| total                          |                                             | 300               | 125.4               |                             | 291.7                                   |
 
-The same benches cost 2.3 to 2.9 times as much CPU on the Xeon as on the EPYC, and on one machine
+The same benches cost 2.1 to 3.1 times as much CPU on the Xeon as on the EPYC, and on one machine
 one CI run can cost a fifth more than another: a clean-clone run of the build before this one on
-the same EPYC counted 102.6 core-minutes, its spec benches 10 to 24% cheaper than in the run above
-(the model bench's seven extra cold starts, about 4.5 CPU minutes at tt, aside) and its fault runs,
-which run alone after the spec check, the same. On the Xeon the same bench cost 10 to 50% more CPU
+the same EPYC counted 102.6 core-minutes, its spec benches 1 to 20% cheaper than in the run above
+(the model bench's seven extra cold starts, about 4.5 CPU minutes at tt, aside), and an earlier
+run of this build's model changes counted 124.6. On the Xeon the same bench cost 10 to 50% more CPU
 under CI's load than alone; on the EPYC the glitch bench at tt cost 4.08 CPU minutes alone against
-3.65 and 4.35 in the two CI runs. The landing CI of the build before this one took 3354 s and failed
+3.65 to 4.99 in the three CI runs. The landing CI of the build before this one took 3354 s and failed
 one of its three steps; its log showed the open items and the count of passed and failed steps,
 not the step. On a machine like the Xeon the bench runs of this build come to an estimated 300
 core-minutes or more (291.7 and about 12 for the seven cold starts at the Xeon's cost ratio), so
@@ -615,10 +617,9 @@ printed no figure at a corner, are listed below.
 The same file lists the misses of the project's own checks and the parts not built. The checks cover
 the admission lead, the ring's memory and mismatch, the latch margins at ss_hot, the top band before
 layout, the sequencer's FREQ preset and band choice, the loop filter's second BB flip-flop, the
-tracking bandwidth, the loop bench at N = 8, the glitch bench's fast code, the margin of
-capture_early_16 at tt, the model's IB sensitivity and lock-time sensitivity, the divider bench's
-top band, the glitch bench's held edge and N = 8 operating point at ff_cold_rchigh, the crossings and
-the CI budget (ci-time). The parts not built are the rest of the model (its ADMIT fit, its fits at
+tracking bandwidth, the loop bench at N = 8, the margin of capture_early_16 at tt, the model's IB
+sensitivity and lock-time sensitivity, the divider bench's top band, the glitch bench's N = 8
+operating point at ff_cold_rchigh, the crossings and the CI budget (ci-time). The parts not built are the rest of the model (its ADMIT fit, its fits at
 every ratio, RESTART, the cold start at every ratio beyond tt, and the time-out in the loop bench's
 settling run), the drawn DCO, the characterisation at the serializer input, and faults for the model
 and the layout.

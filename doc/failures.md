@@ -302,7 +302,7 @@ errors at tt and ss_hot.
 enable decks with the ring 0.5% fast, at the tuned code plus 0.5% of the target over the band's
 slope, and the slope came from the measured code nearest the tuned one, so 0.1 to 0.3 ps of period
 noise swung the gap between 27 and 32 codes at N = 8 (tt). The slope now comes from the measured
-code furthest from the tuned one, over some 100 codes: the gaps are 30 to 35 codes at every corner,
+code furthest from the tuned one, over some 100 codes: the gaps are 28 to 35 codes at every corner,
 and the shortest pulse moved from 44.80 to 44.62% at tt and from 43.02 to 43.12% at ff_cold (glitch
 bench, five corners).
 
@@ -783,7 +783,7 @@ took 3354 s and ended "2 passed, 1 failed", with only the open items above that 
 failed is not known; a cost a few percent over the budget on that machine would give exactly that.
 `.ci/run` now prints each step's outcome, the sign-off's verdict and the budget's total again after
 the open items, and ci-time stays listed until a CI run on the landing machine prints a total within
-the budget. The same build's CI costs 2.3 to 2.9 times as much CPU on the Xeon as on an eight-core
+the budget. The same build's CI costs 2.1 to 3.1 times as much CPU on the Xeon as on an eight-core
 EPYC (102.6 core-minutes there), so a budget met on one machine says little about another.
 
 ## 12. Model
