@@ -266,6 +266,15 @@ foreach name {detector select close mark ckdiv} {
 # Lock from the reset's release, relock from the reference's first edge
 # after the stop, half a period after its release.  A run that gave no
 # lock prints no figure for it.
+proc lock_figure {ratio values} {
+    if {![dict exists $values lock_at]} {
+        puts stderr "no lock within [expr {$coldstart::lock_limit * 1e6}] us at N = $ratio"
+        return {}
+    }
+    set lock [expr {[dict get $values lock_at] - $coldstart::release}]
+    spice::figure lock_us_$ratio [expr {$lock * 1e6}] %.2f
+    return $lock
+}
 set locks {}
 set relocks {}
 set states {1 band 2 freq 3 acquire 4 trim 5 inject 7 error}
@@ -281,13 +290,9 @@ foreach ratio $coldstart::ratios {
             spice::figure state_${label}_us_$ratio [expr {([dict get $values state${state}_at] - $coldstart::release) * 1e6}] %.2f
         }
     }
-    if {![dict exists $values lock_at]} {
-        puts stderr "no lock within [expr {$coldstart::lock_limit * 1e6}] us at N = $ratio"
-        continue
-    }
-    set lock [expr {[dict get $values lock_at] - $coldstart::release}]
+    set lock [lock_figure $ratio $values]
+    if {$lock eq {}} continue
     lappend locks $lock
-    spice::figure lock_us_$ratio [expr {$lock * 1e6}] %.2f
     if {![dict exists $values back_at] || ![dict exists $values relock_at]} {
         puts stderr "no relock within [expr {$coldstart::relock_limit * 1e6}] us at N = $ratio"
         continue
@@ -312,13 +317,8 @@ dict for {ratio log} $between_logs {
     if {[dict exists $values state7_at]} {
         spice::figure state_error_us_$ratio [expr {([dict get $values state7_at] - $coldstart::release) * 1e6}] %.2f
     }
-    if {![dict exists $values lock_at]} {
-        puts stderr "no lock within [expr {$coldstart::lock_limit * 1e6}] us at N = $ratio"
-        continue
-    }
-    set lock [expr {[dict get $values lock_at] - $coldstart::release}]
-    lappend ratio_locks $lock
-    spice::figure lock_us_$ratio [expr {$lock * 1e6}] %.2f
+    set lock [lock_figure $ratio $values]
+    if {$lock ne {}} { lappend ratio_locks $lock }
 }
 if {[dict size $between_logs] > 0} {
     spice::figure locked_ratios [llength $ratio_locks] %d

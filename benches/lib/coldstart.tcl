@@ -253,22 +253,29 @@ proc coldstart::paths_deck {name osdi parameters band fine lines stop} {
     return $text
 }
 
-# The model's EDGE tap (F's fall to EDGE's rise) and REF-to-CK delay of an
-# admitted edge, at the ninth CK rise of a free run.  The window opens
-# between CK's fall and F's, CKDIV rises in F's high phase, and the
-# reference rises ref_delay ahead of the natural edge.
-proc coldstart::model_paths {folder osdi parameters band fine period} {
-    set vdd [spice::vdd]
-    set stop [expr {12 * $period}]
+# The model ring alone and free, with every line quiet: its ninth CK rise,
+# and before it F's fall, F's rise and CK's fall, as {natural fall rise
+# ck_fall}.
+proc coldstart::model_free {folder name osdi parameters band fine stop} {
     set quiet [dict create REF {} SEL {} SELB {} CKDIV {}]
-    spice::run $folder paths_free [coldstart::paths_deck paths_free $osdi $parameters $band $fine $quiet $stop]
-    set wave [measure::wave [file join $folder paths_free.txt]]
+    spice::run $folder $name [coldstart::paths_deck $name $osdi $parameters $band $fine $quiet $stop]
+    set wave [measure::wave [file join $folder $name.txt]]
     set rises [jitter::crossings $wave CK rise]
     if {[llength $rises] < 10} { error "the model ring gave [llength $rises] CK rises in 12 periods" }
     set natural [lindex $rises 8]
     set fall    [paths::last_before [jitter::crossings $wave F fall] $natural]
     set rise    [paths::last_before [jitter::crossings $wave F rise] $fall]
     set ck_fall [paths::last_before [jitter::crossings $wave CK fall] $fall]
+    return [list $natural $fall $rise $ck_fall]
+}
+
+# The model's EDGE tap (F's fall to EDGE's rise) and REF-to-CK delay of an
+# admitted edge, at the ninth CK rise of a free run.  The window opens
+# between CK's fall and F's, CKDIV rises in F's high phase, and the
+# reference rises ref_delay ahead of the natural edge.
+proc coldstart::model_paths {folder osdi parameters band fine period} {
+    set stop [expr {12 * $period}]
+    lassign [coldstart::model_free $folder paths_free $osdi $parameters $band $fine $stop] natural fall rise ck_fall
     if {![regexp {(?:^| )ref_delay=(\S+)} $parameters -> ref_delay]} { set ref_delay 100e-12 }
 
     set lines [dict create REF [list [expr {$natural - $ref_delay - 15e-12}] 1] \
@@ -334,15 +341,7 @@ proc coldstart::timeout_delay {wave f_fall} {
 # F's at the ninth CK rise of a free run, and the reference stays low.
 proc coldstart::model_timeout {folder osdi parameters band fine period} {
     set stop [expr {12 * $period}]
-    set quiet [dict create REF {} SEL {} SELB {} CKDIV {}]
-    spice::run $folder timeout_free [coldstart::paths_deck timeout_free $osdi $parameters $band $fine $quiet $stop]
-    set wave [measure::wave [file join $folder timeout_free.txt]]
-    set rises [jitter::crossings $wave CK rise]
-    if {[llength $rises] < 10} { error "the model ring gave [llength $rises] CK rises in 12 periods" }
-    set natural [lindex $rises 8]
-    set fall    [paths::last_before [jitter::crossings $wave F fall] $natural]
-    set rise    [paths::last_before [jitter::crossings $wave F rise] $fall]
-    set ck_fall [paths::last_before [jitter::crossings $wave CK fall] $fall]
+    lassign [coldstart::model_free $folder timeout_free $osdi $parameters $band $fine $stop] natural fall rise ck_fall
     set open    [expr {($ck_fall + $fall) / 2}]
     set lines [dict create REF {} SEL [list $open 1] SELB [list $open 0] CKDIV [list [expr {($rise + $fall) / 2}] 1]]
     spice::run $folder timeout_window [coldstart::paths_deck timeout_window $osdi $parameters $band $fine $lines $stop]

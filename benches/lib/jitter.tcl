@@ -546,6 +546,17 @@ proc jitter::search {session ratios targets bottom top} {
 # the search, and a session left open on that deck is taken and closed.
 # Returns the code, the period, the free run, the window run and the free
 # run's initial solution.
+# One pass of the prepare session at the DTC's reset code, its vectors
+# written to NAME_RATIO.txt.  Returns the session's output.
+proc jitter::window_pass {session setting name sources vectors} {
+    set pass [paths::pass $setting $name 64 $sources]
+    set commands [lrange [paths::commands $pass] 0 end-2]
+    lappend commands "wrdata ${name}_[lindex $setting 0].txt $vectors"
+    lappend commands "destroy all"
+    spice::send $session $commands
+    return [spice::collect $session]
+}
+
 proc jitter::prepare {folder {code {}} {session {}}} {
     variable ratio
     variable reference_period
@@ -566,33 +577,20 @@ proc jitter::prepare {folder {code {}} {session {}}} {
     set period [expr {1.0 / $target}]
     set stop [expr {($paths::marked + 1) * $period + 1.5e-9}]
     set setting [list $ratio $band $fine $period $stop]
-    set pass [paths::pass $setting free 64 [paths::quiet]]
-    set commands [lrange [paths::commands $pass] 0 end-2]
-    lappend commands "wrdata free_$ratio.txt [jitter::vectors $held] v(refsource) v(selsource) v(selbsource) v(divsource) v(ref) v(sel)"
-    lappend commands "destroy all"
-    spice::send $session $commands
-    set point [lindex [spice::initial_solutions [spice::collect $session]] 0]
+    set vectors "[jitter::vectors $held] v(refsource) v(selsource) v(selbsource) v(divsource) v(ref) v(sel)"
+    set output [jitter::window_pass $session $setting free [paths::quiet] $vectors]
+    set point [lindex [spice::initial_solutions $output] 0]
     set free [measure::wave [file join [dict get $session folder] free_$ratio.txt]]
     set rises [paths::rises $free v(ck)]
     set measured [expr {([lindex $rises end] - [lindex $rises 2]) / ([llength $rises] - 3)}]
     set ring [paths::ring_edges $free]
 
-    set pass [paths::pass $setting window 64 [paths::sources $ring [expr {0.05 * $period}] $period 1]]
-    set commands [lrange [paths::commands $pass] 0 end-2]
-    lappend commands "wrdata window_$ratio.txt [jitter::vectors $held] v(refsource) v(selsource) v(selbsource) v(divsource) v(ref) v(sel)"
-    lappend commands "destroy all"
-    spice::send $session $commands
-    spice::collect $session
+    jitter::window_pass $session $setting window [paths::sources $ring [expr {0.05 * $period}] $period 1] $vectors
 
     # The window held open with the reference held low past the run's end:
     # ADMIT rises again at the time-out, which closes the latch when no
     # reference comes.
-    set pass [paths::pass $setting timeout 64 [paths::sources $ring [expr {2 * $stop}] $period 1]]
-    set commands [lrange [paths::commands $pass] 0 end-2]
-    lappend commands "wrdata timeout_$ratio.txt v(ck) v(f) v(admit)"
-    lappend commands "destroy all"
-    spice::send $session $commands
-    spice::collect $session
+    jitter::window_pass $session $setting timeout [paths::sources $ring [expr {2 * $stop}] $period 1] "v(ck) v(f) v(admit)"
     spice::close_session $session
     set window [measure::wave [file join [dict get $session folder] window_$ratio.txt]]
     set timeout [measure::wave [file join [dict get $session folder] timeout_$ratio.txt]]

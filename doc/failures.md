@@ -862,3 +862,10 @@ ss_hot_rclow CK's rise under a held reference comes 32.8 ps after the natural ri
 model's ADMIT stage cannot give, so the bench stopped there. The fit was not kept: ADMIT's lead
 differs between the bands (the glitch bench gives 4.26% of T at N = 8 and 4.95% at N = 16 at tt),
 so the model needs it per band, fitted together with the REF stage (model bench, five corners).
+
+**A local name overwrote the jitter library's list of held nodes.** A first version of the window
+pass with the reference held high kept its waveform in a variable named `held` inside
+jitter::prepare, where `held` is the namespace's list of nodes that the noise decks hold, so the
+free run's wrdata line was written with waveform data for vector names and free.txt never appeared
+(model bench, tt). That pass was dropped with the ADMIT fit; the passes of the prepare session now
+go through one procedure, jitter::window_pass, that takes its vectors as an argument.
