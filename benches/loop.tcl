@@ -1081,7 +1081,7 @@ if {$compared} {
     puts stderr "model_error_pct not measured: the model's and the transistor run's steps did not both settle"
 }
 
-# offset after trim, from the transistor run's injected cycles
+# injected edge offset at the paths DTC code
 if {[dict exists $results transistor_offset_injected_ps]} {
     spice::figure offset_ps [expr {abs([dict get $results transistor_offset_injected_ps])}] %.1f
 }

@@ -81,8 +81,8 @@ run that covers it and whether that test exists in the project yet.
      - A sign-only ACQUIRE from a 2.75% band error took 20 to 61 µs, so the
        cold start came to about 74 µs.
      - high
-     - RESTART aligns the divider, and FREQ presets the fine code from
-       ring-cycle counts to ±0.5%.
+     - RESTART restarts the divider from the reference's fall, and FREQ
+       presets the fine code from ring-cycle counts to ±0.5%.
      - model lock_us and relock_us; the same cases in the logic bench
      - partly: the logic bench (cold start 18.3 µs); the model's lock_us is
        not built

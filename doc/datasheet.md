@@ -143,7 +143,10 @@ The registers are listed below with their reset values.
 | 0x14 | CODES | [4:0] band, [14:5] fine, [21:15] trim | RO |
 
 The sequencer runs the states below. The times are those of the logic bench's cold start at N = 16
-(RTL in Icarus, closed around a behavioural ring with the tt band ends of the DCO bench).
+(RTL in Icarus, closed around a behavioural ring with the tt band ends of the DCO bench). That ring
+restarts its count at the reference's rise. The divider restarts from RESTART's fall, on the
+reference's fall, about half a reference period from the edge that the detector compares, so
+ACQUIRE takes longer on the circuit than listed.
 
 | code | state | action | time |
 |---|---|---|---|
@@ -157,7 +160,10 @@ The sequencer runs the states below. The times are those of the logic bench's co
 | 7 | ERROR | range or calibration error: flag set, codes held, injection off | - |
 
 In the logic bench the cold start took 18.31, 17.74 and 18.08 µs at N = 8, 12 and 16, and the loop
-relocked within 3.65 µs after a 2 µs stop in INJECT. A stop before the first lock relocks in 5.5 to
+relocked within 3.65 µs after a 2 µs stop in INJECT. These are times of the behavioural ring, which
+restarts its count at the reference's rise. The divider restarts from RESTART's fall, on the
+reference's fall, about half a reference period from the compared edge, so ACQUIRE, the cold start
+and the relock take longer on the circuit than listed. A stop before the first lock relocks in 5.5 to
 10.6 µs from FREQ, ACQUIRE or TRIM, and a stop in BIAS or BAND repeats the band search (16 to
 18.5 µs). The range error was raised with the codes held at N·f_ref = 380, 396, 804, 840 and
 1600 MHz within 2.0 to 4.0 µs, and the loop locked at 400 and 800 MHz with pclk and the reference
@@ -302,34 +308,36 @@ INJECT gears for 16 cycles, because an injected ring holds at a code up to 10 LS
 free-running one, and eight injected cycles are measured. The model's step run starts from the same
 code, phase error and gears, with its ring set to the frequency of the code at which the transistor
 step settled. Settling time is interpolated within the cycle, and the peak is taken from the phase
-error averaged over four cycles. The results are listed below (loop bench, N = 16).
+error averaged over four cycles. The logic's trim (crisp_trim) is not run on transistors, and the
+transistor run holds the DTC at the paths measurement's code. The results are listed below (loop
+bench, N = 16).
 
-| figure                                                | tt    | ss_hot | ff_cold |
-|-------------------------------------------------------|-------|--------|---------|
-| lock, both runs (1 = yes)                             | 1     | 1      | 1       |
-| searched band                                         | 28    | 27     | 27      |
-| DTC code from the paths measurement                   | 78    | 86     | 63      |
-| untrimmed offset, paths measurement (ps)              | 38.1  | 83.1   | -1.2    |
-| model's EDGE tap, fitted to the paths bench's (ps)    | 111.2 | 125.1  | 90.7    |
-| model's REF-to-CK delay, fitted (ps)                  | 145.3 | 172.4  | 116.3   |
-| settling run: untrimmed offset, model (ps)            | 49.8  | 90.8   | -8.5    |
-| settling run: DTC code after the trim                 | 83    | 88     | 60      |
-| settling run: worst detector error, 32 cycles (ps)    | -8.3  | -8.7   | -13.3   |
-| settling run: offset with injection held (ps)         | 4.7   | 8.1    | 5.6     |
-| transistor run: preset moved by its placing run (LSB) | -3    | -20    | -1      |
-| transistor run: cycles to settle after the step       | 2.87  | 7.14   | 1.84    |
-| model step run: cycles to settle after the step       | 2.59  | 9.54   | 1.80    |
-| transistor run: step's peak phase error (ps)          | 89.2  | 99.1   | 66.9    |
-| model step run: step's peak phase error (ps)          | 80.1  | 108.0  | 65.2    |
-| model against transistors on the step (%)             | 10.2  | 33.6   | 2.6     |
-| transistor run: code acquired with injection (LSB)    | 2     | 16     | -7      |
-| transistor run: detector error with injection (ps)    | 3.2   | -4.4   | 0.2     |
-| transistor run: phase drift (ps a cycle)              | -0.29 | 0.13   | -0.15   |
-| transistor run: code movement while measured (LSB)    | 0     | 1      | 0       |
-| transistor run: injected edge offset (ps)             | -2.8  | 4.2    | -23.2   |
-| reference spur at CLKOUT (dBc)                        | -38.3 | -31.3  | -33.7   |
-| supply power (mW)                                     | 4.09  | 4.11   | 4.34    |
-| transistor run, CPU s per simulated ns                | 0.236 | 0.231  | 0.309   |
+| figure                                                                        | tt    | ss_hot | ff_cold |
+|-------------------------------------------------------------------------------|-------|--------|---------|
+| lock, both runs (1 = yes)                                                     | 1     | 1      | 1       |
+| searched band                                                                 | 28    | 27     | 27      |
+| DTC code from the paths measurement                                           | 78    | 86     | 63      |
+| untrimmed offset, paths measurement (ps)                                      | 38.1  | 83.1   | -1.2    |
+| model's EDGE tap, fitted to the paths bench's (ps)                            | 111.2 | 125.1  | 90.7    |
+| model's REF-to-CK delay, fitted (ps)                                          | 145.3 | 172.4  | 116.3   |
+| settling run: untrimmed offset, model (ps)                                    | 49.8  | 90.8   | -8.5    |
+| settling run: DTC code after the trim                                         | 83    | 88     | 60      |
+| settling run: worst detector error, 32 cycles (ps)                            | -8.3  | -8.7   | -13.3   |
+| settling run: offset with injection held (ps)                                 | 4.7   | 8.1    | 5.6     |
+| transistor run: preset moved by its placing run (LSB)                         | -3    | -20    | -1      |
+| transistor run: cycles to settle after the step                               | 2.87  | 7.14   | 1.84    |
+| model step run: cycles to settle after the step                               | 2.59  | 9.54   | 1.80    |
+| transistor run: step's peak phase error (ps)                                  | 89.2  | 99.1   | 66.9    |
+| model step run: step's peak phase error (ps)                                  | 80.1  | 108.0  | 65.2    |
+| model against transistors on the step (%)                                     | 10.2  | 33.6   | 2.6     |
+| transistor run: code acquired with injection (LSB)                            | 2     | 16     | -7      |
+| transistor run: detector error with injection (ps)                            | 3.2   | -4.4   | 0.2     |
+| transistor run: phase drift (ps a cycle)                                      | -0.29 | 0.13   | -0.15   |
+| transistor run: code movement while measured (LSB)                            | 0     | 1      | 0       |
+| transistor run: injected edge offset at the paths measurement's DTC code (ps) | -2.8  | 4.2    | -23.2   |
+| reference spur at CLKOUT (dBc)                                                | -38.3 | -31.3  | -33.7   |
+| supply power (mW)                                                             | 4.09  | 4.11   | 4.34    |
+| transistor run, CPU s per simulated ns                                        | 0.236 | 0.231  | 0.309   |
 
 At ss_hot the paths band (28) holds no fine code on each side of 800 MHz with the loop's loads, so
 the bench brackets the target in band 27. The spur there, -31.3 dBc, meets the spur row with 1.3 dB
