@@ -8,6 +8,7 @@ source [file join $here lib measure.tcl]
 
 set vdd    [spice::vdd]
 set folder [spice::dir]
+set top    [file normalize [file join $here .. cells top crisp_mdll.spice]]
 
 # ------------------------------------------------------------------ settings
 # One cycle is counted for most codes.  The time-step beat moves a single
@@ -79,34 +80,33 @@ proc stimulus {segments} {
 # A deck runs its transients one after the other in one ngspice process, so
 # the models are read once.  A nodeset taken from an earlier operating point
 # brings each run's initial point in tens of Newton iterations instead of a
-# gmin ramp.  The capacitors stand in for the next stages until their cells
-# load the ring: divider, latch and buffer inputs on CK, the latch on F and
-# ADMIT, the detector on EDGE.
+# gmin ramp.  The ring runs inside the analog top, so its next stages and the
+# top's wires load it: divider, latch and output buffer on CK, the latch on
+# F and ADMIT, the matched DTC and the detector behind EDGE.  Injection is
+# off and the reference held low, with the divider at N = 16 and the DTCs at
+# their reset code.
 proc deck {title runs {nodeset {}} {before {}} {after {}}} {
-    global vdd
-    set text "* ring DCO, $title\n"
+    global vdd top
+    set text "* ring DCO in the analog top, $title\n"
     append text [spice::includes]
+    append text ".include \"$top\"\n"
     append text "Vdco     vdco      0 $vdd\n"
-    append text "Vbias    vbias     0 $vdd\n"
+    append text "Vblocks  vblocks   0 $vdd\n"
     append text "Rref     REF       refsource 50\n"
     append text "Vref     refsource 0 0\n"
-    append text "Vsel     SEL       0 0\n"
-    append text "Vselb    SELB      0 $vdd\n"
-    append text "Vckdiv   CKDIV     0 0\n"
     set start {{0 0 0}}
     if {[llength $runs] > 0} { set start [lrange [dict get [lindex $runs 0] segments] 0 0] }
     dict for {source line} [stimulus $start] {
         lassign $line node points
         append text [format "%-8s %-9s 0 pwl(%s)\n" $source $node $points]
     }
-    append text "Cck      CK        0 9f\n"
-    append text "Cf       F         0 2f\n"
-    append text "Cedge    EDGE      0 2f\n"
-    append text "Cadmit   ADMIT     0 2f\n"
-    append text "Xbias    vbias IB vbias 0 crisp_bias\n"
-    append text "Xdco     REF SEL SELB B0 B1 B2 B3 B4 [spice::fine_ports] IB CKDIV"
-    append text " CK F EDGE ADMIT vdco 0 crisp_dco\n"
-    append text ".ic v(CK)=0\n"
+    append text "Xtop     REF vblocks B0 B1 B2 B3 B4 [spice::fine_ports]"
+    append text " 0 0 0 0 0 0 vblocks 0 0 0 0 vblocks 0 0 BB CKDIV CLKOUT"
+    append text " vblocks vdco vblocks vblocks vblocks vblocks vblocks 0 crisp_mdll\n"
+    append text "Cbb      BB        0 4f\n"
+    append text "Cckdiv   CKDIV     0 4f\n"
+    append text "Cserial  CLKOUT    0 50f\n"
+    append text ".ic v(xtop.ck)=0\n"
     append text ".options method=trap klu\n"
     foreach {node value} $nodeset {
         append text ".nodeset v($node)=$value\n"
@@ -114,17 +114,45 @@ proc deck {title runs {nodeset {}} {before {}} {after {}}} {
     append text ".control\n"
     append text "set wr_singlescale\nset wr_vecnames\n"
     append text $before
-    append text "save v(CK) v(F) v(ADMIT) i(Vdco) v(xdco.vn)\n"
+    append text "save v(xtop.ck) v(xtop.f) v(xtop.admit) i(Vdco) v(xtop.xdco.vn)\n"
     foreach run $runs {
         dict for {source line} [stimulus [dict get $run segments]] {
             append text "alter @$source\[pwl\] = \[ [lindex $line 1] \]\n"
         }
         append text [format "tran %.4e %.4e 0 %.4e\n" [dict get $run step] [dict get $run stop] [dict get $run step]]
-        append text "wrdata [dict get $run name].txt v(CK) v(F) v(ADMIT) i(Vdco)\n"
+        append text "wrdata [dict get $run name].txt v(xtop.ck) v(xtop.f) v(xtop.admit) i(Vdco)\n"
         append text "destroy all\n"
     }
     append text $after
     append text ".endc\n.end\n"
+    return $text
+}
+
+# The fine DAC's DC points need no ring loads, because no DC current of the
+# ring or its next stages reaches VN, so they run on the DCO and bias alone.
+# The whole top's free operating point, with the divider's latches in it,
+# finds no solution by gmin or source stepping at ff_cold_rchigh.
+proc dac_deck {title nodeset control} {
+    global vdd
+    set text "* fine DAC of the ring DCO, $title\n"
+    append text [spice::includes]
+    append text "Vdco     vdco      0 $vdd\n"
+    append text "Vbias    vbias     0 $vdd\n"
+    append text "Rref     REF       0 50\n"
+    append text "Vsel     SEL       0 0\n"
+    append text "Vselb    SELB      0 $vdd\n"
+    append text "Vckdiv   CKDIV     0 0\n"
+    dict for {source line} [stimulus {{0 0 0}}] {
+        lassign $line node points
+        append text [format "%-8s %-9s 0 pwl(%s)\n" $source $node $points]
+    }
+    append text "Xbias    vbias IB vbias 0 crisp_bias\n"
+    append text "Xdco     REF SEL SELB B0 B1 B2 B3 B4 [spice::fine_ports] IB CKDIV"
+    append text " CK F EDGE ADMIT vdco 0 crisp_dco\n"
+    foreach {node value} $nodeset {
+        append text ".nodeset v($node)=$value\n"
+    }
+    append text ".control\n$control.endc\n.end\n"
     return $text
 }
 
@@ -192,7 +220,7 @@ proc result {name from until count {begin {}}} {
     set times [dict get $wave time]
     if {$until eq {}} { set until [lindex $times end] }
     set rises {}
-    foreach rise [measure::crossings $times [dict get $wave v(ck)] [expr {$vdd / 2}] rise] {
+    foreach rise [measure::crossings $times [dict get $wave v(xtop.ck)] [expr {$vdd / 2}] rise] {
         if {$rise > $from && $rise < $until} { lappend rises $rise }
     }
     if {$begin eq {}} {
@@ -207,7 +235,7 @@ proc result {name from until count {begin {}}} {
 
     set low  $vdd
     set high 0.0
-    foreach time $times value [dict get $wave v(ck)] {
+    foreach time $times value [dict get $wave v(xtop.ck)] {
         if {$time < $first || $time > $last} continue
         set low  [expr {min($low, $value)}]
         set high [expr {max($high, $value)}]
@@ -216,8 +244,8 @@ proc result {name from until count {begin {}}} {
         error [format "%s after %.3g s: CK swings %.2f to %.2f V only" $name $from $low $high]
     }
 
-    set falls  [measure::crossings $times [dict get $wave v(f)] [expr {$vdd / 2}] fall]
-    set admits [measure::crossings $times [dict get $wave v(admit)] [expr {$vdd / 2}] fall]
+    set falls  [measure::crossings $times [dict get $wave v(xtop.f)] [expr {$vdd / 2}] fall]
+    set admits [measure::crossings $times [dict get $wave v(xtop.admit)] [expr {$vdd / 2}] fall]
     set leads {}
     foreach fall $falls {
         if {$fall < $first || $fall > $last} continue
@@ -238,7 +266,7 @@ proc result {name from until count {begin {}}} {
 
     # CK low phase
     set counted [lrange $rises $begin [expr {$begin + $count}]]
-    set ck_falls [measure::crossings $times [dict get $wave v(ck)] [expr {$vdd / 2}] fall]
+    set ck_falls [measure::crossings $times [dict get $wave v(xtop.ck)] [expr {$vdd / 2}] fall]
     set lows {}
     foreach rise [lrange $counted 1 end] {
         set before {}
@@ -337,11 +365,10 @@ proc measure_chains {title chains} {
 # The slowest and fastest codes set the time step of the others, with
 # periods spread evenly over the band code.  Each run then steps to the other
 # end of its band for the estimates that size later runs.  Operating points
-# in band 0 give the nodesets of later decks: with CK held low at fine codes
-# 0, 512 and 1023 for the transients, and free at code 0 for the carries.
-# A second attempt, for twice the guessed periods, keeps the first one's
-# operating points.
-set probes "op\nset width=400\nprint all > free.txt\nset filetype=ascii\n"
+# in band 0, with CK held low at fine codes 0, 512 and 1023, give the
+# nodesets of later decks.  A second attempt, for twice the guessed periods,
+# keeps the first one's operating points.
+set probes "set filetype=ascii\n"
 foreach code {0 512 1023} {
     dict for {source line} [stimulus [list [list 0 $code 0]]] {
         append probes "alter @$source\[pwl\] = \[ [lindex $line 1] \]\n"
@@ -360,9 +387,14 @@ foreach attempt {1 2} {
         lappend extremes [list $band $fine $other $at]
     }
     set name extremes_$attempt
-    set before [expr {$attempt == 1 ? $probes : {}}]
-    spice::run [file join $folder runs] $name [deck extremes $runs {} $before]
+    set decks [list [list [file join $folder runs] $name [deck extremes $runs {} [expr {$attempt == 1 ? $probes : {}}]]]]
     lappend spent $name
+    if {$attempt == 1} {
+        lappend decks [list [file join $folder runs] dac_free \
+            [dac_deck "free operating point" {} "op\nset width=400\nprint all > free.txt\n"]]
+        lappend spent dac_free
+    }
+    spice::batch $decks
     set complete 1
     foreach extreme $extremes {
         lassign $extreme band fine other at
@@ -370,15 +402,6 @@ foreach attempt {1 2} {
     }
     if {$complete} break
 }
-
-set free_point {}
-set channel [open [file join $folder runs free.txt]]
-foreach line [split [read $channel] \n] {
-    if {[regexp {^\s*([a-z0-9_.]+)\s*=\s*(\S+)\s*$} $line -> node value] && [string is double -strict $value]} {
-        lappend free_point $node $value
-    }
-}
-close $channel
 
 # first point of an ASCII raw file
 proc operating {path} {
@@ -410,12 +433,21 @@ proc operating {path} {
     return $point
 }
 
+set free_point {}
+set channel [open [file join $folder runs free.txt]]
+foreach line [split [read $channel] \n] {
+    if {[regexp {^\s*([a-z0-9_.]+)\s*=\s*(\S+)\s*$} $line -> node value] && [string is double -strict $value]} {
+        lappend free_point $node $value
+    }
+}
+close $channel
+if {[llength $free_point] < 40} { error "the free operating point gives too few nodes for a nodeset" }
+
 set points [dict create]
 foreach code {0 512 1023} {
     dict set points $code [operating [file join $folder runs held_$code.raw]]
 }
 
-if {[llength $free_point] < 40} { error "the free operating point gives too few nodes for a nodeset" }
 
 set results [dict create]
 set estimates [dict create]
@@ -427,7 +459,7 @@ foreach extreme $extremes {
     dict set results [list $band $fine] $values
     dict set estimates [list $band $fine] [expr {1.0 / [lindex $values 0]}]
     set wave  [measure::wave [file join $folder runs $name.txt]]
-    set rises [measure::crossings [dict get $wave time] [dict get $wave v(ck)] [expr {$vdd / 2}] rise]
+    set rises [measure::crossings [dict get $wave time] [dict get $wave v(xtop.ck)] [expr {$vdd / 2}] rise]
     set later [lmap rise $rises {expr {$rise > $at ? $rise : [continue]}}]
     if {[llength $later] < 4} { error "too few ring cycles after the step to fine $other in band $band" }
     dict set estimates [list $band $other] [expr {([lindex $later end] - [lindex $later end-2]) / 2}]
@@ -658,7 +690,7 @@ foreach code $codes {
     }
     append carries "op\nlet vn_$code = v(xdco.vn)\nprint vn_$code\n"
 }
-set carries [list [file join $folder runs] carries [deck carries {} $free_point {} $carries]]
+set carries [list [file join $folder runs] carries [dac_deck carries $free_point $carries]]
 set logs [batch last $runs [list $carries]]
 
 # ------------------------------------------------------------------ window phases
@@ -688,7 +720,7 @@ foreach case $cases {
     set wave  [measure::wave [file join $folder runs $name.txt]]
     set times [dict get $wave time]
     measure::covers $times 0 [expr {$at + 0.999 * $after * $period}]
-    set rises [measure::crossings $times [dict get $wave v(ck)] [expr {$vdd / 2}] rise]
+    set rises [measure::crossings $times [dict get $wave v(xtop.ck)] [expr {$vdd / 2}] rise]
     if {[catch {measure::settle $rises [expr {$at + $edge / 2}] $within $tail} time]} {
         if {![regexp {still settling|leaves its final band} $time]} {
             error "step $from to $to in band $band: $time"
