@@ -20,6 +20,7 @@ set cycles    1
 set exact     3
 set skip      1
 set steps     50
+set fine_grid 100
 set spread    1.12
 set spare     1.04
 set segment   64
@@ -84,7 +85,10 @@ proc stimulus {segments} {
 # top's wires load it: divider, latch and output buffer on CK, the latch on
 # F and ADMIT, the matched DTC and the detector behind EDGE.  Injection is
 # off and the reference held low, with the divider at N = 16 and the DTCs at
-# their reset code.
+# their reset code.  RESTART holds the divider's count with CKDIV low, the
+# heavier of the EDGE tap's two loads on F.  A counting divider moves the
+# ring's period by 1.4 ps every eight cycles (tt), more than a tenth of a
+# 64 LSB step, so no code step would read as settled.
 proc deck {title runs {nodeset {}} {before {}} {after {}}} {
     global vdd top
     set text "* ring DCO in the analog top, $title\n"
@@ -101,7 +105,7 @@ proc deck {title runs {nodeset {}} {before {}} {after {}}} {
         append text [format "%-8s %-9s 0 pwl(%s)\n" $source $node $points]
     }
     append text "Xtop     REF vblocks B0 B1 B2 B3 B4 [spice::fine_ports]"
-    append text " 0 0 0 0 0 0 vblocks 0 0 0 0 vblocks 0 0 BB CKDIV CLKOUT"
+    append text " 0 0 0 0 0 0 vblocks 0 0 0 0 vblocks 0 vblocks BB CKDIV CLKOUT"
     append text " vblocks vdco vblocks vblocks vblocks vblocks vblocks 0 crisp_mdll\n"
     append text "Cbb      BB        0 4f\n"
     append text "Cckdiv   CKDIV     0 4f\n"
@@ -653,7 +657,10 @@ foreach target {400 800} {
 
 # Steps up and down about the middle code in the band that holds 800 MHz,
 # with the logic's 100 ps edges on T and L. Each step is taken at two phases
-# of the ring, half a period apart, and the slowest case counts.
+# of the ring, half a period apart, and the slowest case counts.  They take
+# 100 time steps a cycle: at 50 the time-step beat swings the period by
+# 0.6 ps over some ten cycles (tt, with the ring's loads), a twentieth of a
+# 64 LSB step, which reads as a step still settling.
 set band   [usable_band 800]
 set period [expr {1e-6 / $high_edge}]
 set before 12
@@ -672,7 +679,7 @@ foreach size $steps_lsb {
 foreach case $cases {
     lassign $case size from to at name
     lappend runs [run $name [list [list $band $from 0] [list $band $to $at]] \
-        [expr {$period / $steps}] [expr {$at + $after * $period}]]
+        [expr {$period / $fine_grid}] [expr {$at + $after * $period}]]
 }
 
 # VN carries the whole DAC current, so its operating point at both sides of

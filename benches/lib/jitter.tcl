@@ -491,9 +491,13 @@ proc jitter::round {session passes} {
 
 # Band and fine code of each target, by the paths bench's rule: the band
 # from the bottom and top rates, moved by one while the target lies outside
-# its ends, and the fine code interpolated between them.  Returns
-# {band fine low high} for each target, the ends being the band's rates at
-# fine codes 0 and 1023.  A band already run for a ratio is not run again.
+# its ends, and the fine code interpolated between them.  A target that
+# falls between two bands' ends takes the nearer end.  One pass at the
+# interpolated code then corrects it against the end across the target,
+# because the fine curve bows by up to a tenth of the span (810 MHz for
+# 800 at ss_hot).  Returns {band fine low high} for each target, the ends
+# being the band's rates at fine codes 0 and 1023.  A band already run for
+# a ratio is not run again.
 proc jitter::search {session ratios targets bottom top} {
     set bands {}
     foreach target $targets {
@@ -509,6 +513,7 @@ proc jitter::search {session ratios targets bottom top} {
             lappend passes [jitter::frequency_pass $ratio band${band}_low $band 0 $target] \
                 [jitter::frequency_pass $ratio band${band}_high $band 1023 $target]
         }
+        if {[llength $passes] == 0} break
         set waves [lindex [jitter::round $session $passes] 0]
         foreach {low high} $waves {pass other} $passes {
             set ratio [lindex [split [lindex $pass 0] _] end]
@@ -517,10 +522,8 @@ proc jitter::search {session ratios targets bottom top} {
         }
         set moved 0
         set next {}
-        set done {}
         foreach ratio $ratios target $targets band $bands {
             lassign [dict get $ends $ratio,$band] low high
-            lappend done [list $low $high]
             if {$target < $low && $band > 0} {
                 incr band -1
                 incr moved
@@ -530,12 +533,43 @@ proc jitter::search {session ratios targets bottom top} {
             }
             lappend next $band
         }
-        if {!$moved} break
         set bands $next
+        if {!$moved} break
     }
-    return [lmap target $targets band $bands ends $done {
-        lassign $ends low high
-        list $band [expr {min(1023, max(0, round(1023 * ($target - $low) / ($high - $low))))}] $low $high
+
+    # codes from the bands run
+    set codes {}
+    foreach ratio $ratios target $targets {
+        set best {}
+        dict for {key rates} $ends {
+            lassign [split $key ,] owner band
+            if {$owner != $ratio} continue
+            lassign $rates low high
+            set miss [expr {$target < $low ? $low - $target : ($target > $high ? $target - $high : 0.0)}]
+            if {$best eq {} || $miss < [lindex $best 0]} { set best [list $miss $band $low $high] }
+        }
+        lassign $best miss band low high
+        lappend codes [list $band [expr {min(1023, max(0, round(1023 * ($target - $low) / ($high - $low))))}] $low $high]
+    }
+
+    # one correcting pass a code inside its band
+    set passes {}
+    foreach ratio $ratios target $targets code $codes {
+        lassign $code band fine
+        if {$fine > 0 && $fine < 1023} { lappend passes [jitter::frequency_pass $ratio fine$fine $band $fine $target] }
+    }
+    if {[llength $passes] == 0} { return $codes }
+    set rates [dict create]
+    foreach pass $passes wave [lindex [jitter::round $session $passes] 0] {
+        dict set rates [lindex [split [lindex $pass 0] _] end] [paths::frequency $wave]
+    }
+    return [lmap ratio $ratios target $targets code $codes {
+        lassign $code band fine low high
+        if {![dict exists $rates $ratio]} { set code } else {
+            set rate [dict get $rates $ratio]
+            lassign [expr {$target < $rate ? [list 0 $low] : [list 1023 $high]}] end_code end_rate
+            list $band [expr {min(1023, max(0, round($fine + ($target - $rate) * ($end_code - $fine) / ($end_rate - $rate))))}] $low $high
+        }
     }]
 }
 
