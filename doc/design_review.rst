@@ -464,3 +464,24 @@ cases below are faults between the parts, each with the fix now in the plan.
        the trim covers N = 8 at every corner.
      - loop bench, both ratios, three corners
      - no, the transistor run is at N = 16 alone
+
+5. Later findings
+=================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 26 20 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - H1
+     - The dco bench loaded the ring with capacitors; with its real next
+       stages, band 31 read 797.3 MHz at ff_cold_rchigh.
+     - high
+     - PMOS stage switches from 30 to 20 µm; the bench runs the analog top.
+     - dco bench range_high, range_high_margin
+     - yes, in CI

@@ -48,47 +48,45 @@ single injection. The transistor run takes the DTC code of the bench's paths mea
 model's step run answers the same step from the same codes and phase error. Open rows and their
 reasons are in `signoff/pending`.
 
-| figure                                                              | tt                | ss_hot | ff_cold | ss_hot_rclow     | ff_cold_rchigh           | run                                                                      |
-|---------------------------------------------------------------------|-------------------|--------|---------|------------------|--------------------------|--------------------------------------------------------------------------|
-| lowest band, fine 0 (MHz)                                           | 233.1             | 229.0  | 268.3   | 373.7            | 148.9                    | dco bench, transistors (DCO, bias)                                       |
-| highest band, fine 1023 (MHz)                                       | 1135              | 1119   | 1181    | 1240             | 812.5                    | dco bench, same runs                                                     |
-| least band overlap over 400-800 (%)                                 | 51.7              | 43.7   | 56.1    | -147.5           | 32.7                     | dco bench, same runs                                                     |
-| fine-code step settling to 10% (ns)                                 | 1.50              | 2.34   | 1.44    | ≥ 29.95          | ≥ 29.95                  | dco bench, same runs                                                     |
-| ring power at 800 MHz (mW)                                          | 3.17              | 3.24   | 3.38    | 3.92 (band 22)   | 2.51                     | dco bench, same runs                                                     |
-| bands miscounted at N = 8 and 16                                    | 0                 | -      | -       | 0                | -                        | div bench, transistors (divider, DCO, bias)                              |
-| divider transistors                                                 | 185               | -      | -       | -                | -                        | div bench, netlist                                                       |
-| shortest CK pulse (% of period)                                     | 44.6              | 47.6   | 43.1    | stopped          | 38.2                     | glitch bench, transistors (DCO, latch, divider, bias)                    |
-| periods without exactly N CK rises                                  | 0                 | 0      | 0       | stopped          | 0                        | glitch bench, same runs                                                  |
-| capture, N = 8, early end (% of T)                                  | -4.24             | -0.64  | -6.60   | -                | -                        | capture bench, transistors (DCO, latch, divider, bias)                   |
-| capture, N = 16, early end (% of T)                                 | -4.93             | 0.78   | -6.41   | -                | -                        | capture bench, same runs                                                 |
-| capture, late end, least of N = 8 and 16 (% of T)                   | 34.9              | 32.3   | 32.6    | -                | -                        | capture bench, same runs                                                 |
-| DTC LSB (ps)                                                        | 2.68              | 3.79   | 2.02    | 3.79             | 2.02                     | paths bench, transistors (DCO, DTCs, detector, bias), nominal            |
-| least trim margin, N = 8 and 16 (ps)                                | 93.2              | 152.9  | -41.8   | 80.7             | -45.3                    | paths bench, same runs                                                   |
-| least room over -40 to 125 °C (fine LSB)                            | -1716             | -4824  | -1377   | -3099            | -576                     | drift bench, transistors (DCO, DTCs, detector, bias)                     |
-| offset with the DTC trim held, largest (ps)                         | 19.3              | 50.3   | 45.5    | 126.9            | 61.0                     | drift bench, same runs                                                   |
-| random jitter, 100 kHz-25 MHz (ps rms)                              | 6.72              | 5.94   | 7.44    | 0.91             | none, top band 790.4 MHz | model bench, estimate from .noise and the ring's ISF                     |
-| lock from reset, worst of N = 8 and 16 (µs)                         | 21.3              | 23.8   | 20.8    | no lock in 40 µs | ERROR at N = 16          | model bench, Verilog-A ring, XSPICE blocks, logic through d_cosim        |
-| lock from reset, worst of N = 8 to 16 (µs)                          | 21.3              | -      | -       | -                | -                        | model bench, same runs and seven more ratios                             |
-| relock after a 2 µs stop (µs)                                       | 4.51              | 6.06   | 3.67    | no first lock    | 5.11 at N = 8            | model bench, same runs                                                   |
-| lock, both loop runs (1 = yes)                                      | 1                 | 1      | 1       | -                | -                        | loop bench                                                               |
-| untrimmed offset at N = 16 (ps)                                     | 38.1              | 83.1   | -1.2    | -                | -                        | loop bench, paths measurement                                            |
-| injected edge offset at the paths measurement's DTC code, size (ps) | 2.8               | 4.2    | 23.2    | -                | -                        | loop bench, transistor run                                               |
-| reference spur at CLKOUT (dBc)                                      | -38.3             | -31.3  | -33.7   | -                | -                        | loop bench, transistor run                                               |
-| supply power with injection (mW)                                    | 4.09              | 4.11   | 4.34    | -                | -                        | loop bench, transistor run                                               |
-| model against transistors on the step (%)                           | 10.2              | 33.6   | 2.6     | -                | -                        | loop bench, both runs                                                    |
-| lock, whole loop on transistors, 32 cycles                          | yes               | -      | -       | -                | -                        | `make lock`, last run (before the loop bench's code search was replaced) |
-| offset held and spur, whole loop                                    | 6.5 ps, -38.7 dBc | -      | -       | -                | -                        | `make lock`, same run                                                    |
+| figure                                                              | tt                | ss_hot | ff_cold | ss_hot_rclow     | ff_cold_rchigh  | run                                                                           |
+|---------------------------------------------------------------------|-------------------|--------|---------|------------------|-----------------|-------------------------------------------------------------------------------|
+| lowest band, fine 0 (MHz)                                           | 228.2             | 223.0  | 261.3   | 360.3            | 144.2           | dco bench, transistors (DCO in the analog top)                                |
+| highest band, fine 1023 (MHz)                                       | 1166              | 1126   | 1215    | 1232             | 843.2           | dco bench, same runs                                                          |
+| least band overlap over 400-800 (%)                                 | 49.0              | 34.0   | 52.6    | -267.8           | 27.7            | dco bench, same runs                                                          |
+| fine-code step settling to 10% (ns)                                 | 1.64              | 2.32   | 1.48    | ≥ 29.95          | 1.85            | dco bench, same runs                                                          |
+| ring power at 800 MHz (mW)                                          | 3.18              | 3.24   | 3.38    | 3.87             | 2.46            | dco bench, same runs                                                          |
+| bands miscounted at N = 8 and 16                                    | 0                 | -      | -       | 0                | -               | div bench, transistors (divider, DCO, bias)                                   |
+| divider transistors                                                 | 185               | -      | -       | -                | -               | div bench, netlist                                                            |
+| shortest CK pulse (% of period)                                     | 42.7              | 44.8   | 41.0    | stopped          | 35.5            | glitch bench, transistors (DCO, latch, divider, bias)                         |
+| periods without exactly N CK rises                                  | 0                 | 0      | 0       | stopped          | 0               | glitch bench, same runs                                                       |
+| capture, N = 8, early end (% of T)                                  | -7.75             | -5.22  | -10.18  | -                | -               | capture bench, transistors (DCO, latch, divider, bias)                        |
+| capture, N = 16, early end (% of T)                                 | -5.86             | -2.76  | -6.95   | -                | -               | capture bench, same runs                                                      |
+| capture, late end, least of N = 8 and 16 (% of T)                   | 35.8              | 32.1   | 33.6    | -                | -               | capture bench, same runs                                                      |
+| DTC LSB (ps)                                                        | 2.68              | 3.79   | 2.02    | 3.80             | 2.02            | paths bench, transistors (DCO, DTCs, detector, bias), nominal                 |
+| least trim margin, N = 8 and 16 (ps)                                | 95.8              | 161.1  | -20.5   | 139.7            | -17.7           | paths bench, same runs                                                        |
+| least room over -40 to 125 °C (fine LSB)                            | -1263             | -4925  | -1343   | -3130            | -616            | drift bench, transistors (DCO, DTCs, detector, bias)                          |
+| offset with the DTC trim held, largest (ps)                         | 21.3              | 65.4   | 22.0    | 61.6             | 37.9            | drift bench, same runs                                                        |
+| random jitter, 100 kHz-25 MHz (ps rms)                              | 6.83              | 5.17   | 7.45    | 0.76             | 8.47            | model bench, estimate from .noise and the ring's ISF                          |
+| lock from reset, worst of N = 8 and 16 (µs)                         | 22.9              | 21.7   | 19.6    | no lock in 40 µs | ERROR at N = 16 | model bench, Verilog-A ring, XSPICE blocks, logic through d_cosim             |
+| lock from reset, worst of N = 8 to 16 (µs)                          | 22.9              | -      | -       | -                | -               | model bench, same runs and seven more ratios                                  |
+| relock after a 2 µs stop (µs)                                       | 4.03              | 3.79   | 5.82    | no first lock    | 4.99 at N = 8   | model bench, same runs                                                        |
+| lock, both loop runs (1 = yes)                                      | 1                 | 1      | 1       | -                | -               | loop bench                                                                    |
+| untrimmed offset at N = 16 (ps)                                     | 36.1              | 77.5   | 1.3     | -                | -               | loop bench, paths measurement                                                 |
+| injected edge offset at the paths measurement's DTC code, size (ps) | 7.0               | 7.4    | 18.1    | -                | -               | loop bench, transistor run                                                    |
+| reference spur at CLKOUT (dBc)                                      | -40.2             | -36.6  | -35.5   | -                | -               | loop bench, transistor run                                                    |
+| supply power with injection (mW)                                    | 4.05              | 4.05   | 4.29    | -                | -               | loop bench, transistor run                                                    |
+| model against transistors on the step (%)                           | 68.6              | 25.8   | 13.2    | -                | -               | loop bench, both runs                                                         |
+| lock, whole loop on transistors, 32 cycles                          | yes               | -      | -       | -                | -               | `make lock`, last run (before the code search and the DCO's switches changed) |
+| offset held and spur, whole loop                                    | 6.5 ps, -38.7 dBc | -      | -       | -                | -               | `make lock`, same run                                                         |
 
-Every transistor figure of this run equals, to the printed digit, that of the previous build's run
-on an eight-core Xeon; the model's step comparison does not (10.2 against 11.9% at tt and 2.6
-against 4.7% at ff_cold), because its runs move with the last digits of their fits. At ss_hot_rclow
-the glitch bench stopped in its code search, because the collapsed fine span puts
-800 MHz in no band's fine range. The logic bench (RTL in Icarus
-around a behavioural ring with the tt bands, no corner) reports failures = 0, range_error_held = 1
-and reset_unknowns = 0, with a cold start of 18.3 µs at N = 8. Every figure that misses a row is
-listed with its cause in `signoff/pending`, together with the parts not built yet (the logic's flow,
-the layout and the characterisation). The CI run's time and cost against its budget are given in
-section 7 of `doc/datasheet.md`.
+The dco bench runs the ring inside the analog top, loaded by its next stages through the top's
+wires, with the divider's count held. At ss_hot_rclow the glitch bench stopped in its code search,
+because with the fine span collapsed the band that it chose does not reach 800 MHz (code 1705 of
+1023). The logic bench (RTL in Icarus around a behavioural ring with the tt bands, no corner)
+reports failures = 0, range_error_held = 1 and reset_unknowns = 0, with a cold start of 18.3 µs at
+N = 8. Every figure that misses a row is listed with its cause in `signoff/pending`, together with
+the parts not built yet (the logic's flow, the layout and the characterisation). The CI run's time
+and cost against its budget are given in section 7 of `doc/datasheet.md`.
 
 ## 3. Setting up
 

@@ -180,33 +180,38 @@ no figure at a corner, the cell says so and the text below the table gives the r
 
 ### 6.1 Ring DCO
 
-The dco bench runs crisp_dco with crisp_bias on transistors. Each job runs its transients in one
-ngspice session, switching the codes between runs, and the band ends are measured in chains of
+The dco bench runs the ring inside the analog top crisp_mdll on transistors, so the divider, the
+select latch, the output buffer into 50 fF, the matched DTC and the detector load it through the
+top's wires. Injection is off, the reference is held low, the DTCs sit at their reset code and
+RESTART holds the divider's count with CKDIV low, the heavier of the EDGE tap's two loads on F (a
+counting divider alternates the period by 1.4 ps every eight cycles at tt). Each job runs its
+transients in one ngspice session, switching the codes between runs, and the band ends are measured
+in chains of
 adjacent bands switched on the band lines, one counted cycle a code after a warm-up of at least four
 cycles and 5.5 ns, with one or two cycles skipped after each band switch. A code step is 64 or
-512 LSB about code 512 in the band holding 800 MHz, up and down at two ring phases, and its settling
-time is the slowest case, read where the cycle-by-cycle frequency enters 10% of the step for good. A
+512 LSB about code 512 in the band holding 800 MHz, up and down at two ring phases, run at 100 time
+steps a cycle, and its settling time is the slowest case, read where the cycle-by-cycle frequency enters 10% of the step for good. A
 step that has not settled by the end of its run is given the run's length after the step, which is a
 lower bound. Where no band holds 800 MHz, the 800 MHz figures are taken in the nearest band. The
 window phases are taken at fine code 512 in the bands holding 400 and 800 MHz. The results are
 listed below (dco bench).
 
-| figure                                       | tt    | ss_hot | ff_cold | ss_hot_rclow      | ff_cold_rchigh |
-|----------------------------------------------|-------|--------|---------|-------------------|----------------|
-| lowest band at fine code 0 (MHz)             | 233.1 | 229.0  | 268.3   | 373.7             | 148.9          |
-| highest band at fine code 1023 (MHz)         | 1135  | 1119   | 1181    | 1240              | 812.5          |
-| least overlap of adjacent bands (%)          | 51.7  | 43.7   | 56.1    | -147.5            | 32.7           |
-| largest band step over the fine span         | 0.54  | 0.59   | 0.49    | 2.50              | 0.73           |
-| band holding 800 MHz                         | 28    | 27     | 27      | none (nearest 22) | 31             |
-| fine LSB at 800 MHz (kHz)                    | 145.7 | 122.9  | 140.4   | 19.1 (band 22)    | 128.5          |
-| ring power at 800 MHz (mW)                   | 3.17  | 3.24   | 3.38    | 3.92 (band 22)    | 2.51           |
-| fine code step settling to 10% (ns)          | 1.50  | 2.34   | 1.44    | ≥ 29.95           | ≥ 29.95        |
-| code steps not settled by the end of the run | 0     | 0      | 0       | 3                 | 2              |
-| smallest step across a carry (LSB)           | 1.01  | 0.97   | 0.99    | -8.67             | 1.00           |
-| CK natural low phase, N = 8 (%)              | 51.7  | 51.1   | 53.2    | 51.5              | 53.0           |
-| CK natural low phase, N = 16 (%)             | 50.2  | 51.5   | 51.2    | 53.0              | 49.9           |
-| ADMIT's fall ahead of F's, N = 8 (% of T)    | -3.15 | -4.94  | -2.14   | -8.95             | 7.35           |
-| ADMIT's fall ahead of F's, N = 16 (% of T)   | -1.97 | -3.49  | -0.01   | -7.00             | 5.96           |
+| figure                                       | tt    | ss_hot | ff_cold | ss_hot_rclow | ff_cold_rchigh |
+|----------------------------------------------|-------|--------|---------|--------------|----------------|
+| lowest band at fine code 0 (MHz)             | 228.2 | 223.0  | 261.3   | 360.3        | 144.2          |
+| highest band at fine code 1023 (MHz)         | 1166  | 1126   | 1215    | 1232         | 843.2          |
+| least overlap of adjacent bands (%)          | 49.0  | 34.0   | 52.6    | -267.8       | 27.7           |
+| largest band step over the fine span         | 0.57  | 0.66   | 0.53    | 3.72         | 0.80           |
+| band holding 800 MHz                         | 28    | 27     | 27      | 23           | 31             |
+| fine LSB at 800 MHz (kHz)                    | 148.3 | 113.7  | 141.1   | 16.9         | 130.0          |
+| ring power at 800 MHz (mW)                   | 3.18  | 3.24   | 3.38    | 3.87         | 2.46           |
+| fine code step settling to 10% (ns)          | 1.64  | 2.32   | 1.48    | ≥ 29.95      | 1.85           |
+| code steps not settled by the end of the run | 0     | 0      | 0       | 5            | 0              |
+| smallest step across a carry (LSB)           | 1.01  | 0.97   | 0.99    | -8.67        | 1.00           |
+| CK natural low phase, N = 8 (%)              | 51.5  | 51.2   | 52.7    | 51.4         | 52.4           |
+| CK natural low phase, N = 16 (%)             | 50.4  | 51.6   | 51.0    | 52.8         | 49.3           |
+| ADMIT's fall ahead of F's, N = 8 (% of T)    | 0.93  | -0.50  | 2.09    | -4.39        | 10.10          |
+| ADMIT's fall ahead of F's, N = 16 (% of T)   | 0.18  | -0.66  | 1.92    | -3.45        | 5.42           |
 
 ADMIT reaches CK faster than F does, so its own fall against F's understates the admission. The
 glitch bench's held-reference cases give the admission at CK itself (section 6.3).
@@ -228,9 +233,9 @@ results are listed below (div bench).
 | figure                           | tt     | ss_hot_rclow |
 |----------------------------------|--------|--------------|
 | bands miscounted at N = 8 and 16 | 0      | 0            |
-| top band counted (MHz)           | 1123.1 | 1225.9       |
+| top band counted (MHz)           | 1176.4 | 1241.9       |
 | transistors                      | 185    | 185          |
-| CPU time per simulated ns (s)    | 0.65   | 0.73         |
+| CPU time per simulated ns (s)    | 1.01   | 1.05         |
 
 ### 6.3 Injection window
 
@@ -241,24 +246,26 @@ period. Its results are listed below (glitch bench).
 
 | figure                                          | tt    | ss_hot | ff_cold | ss_hot_rclow | ff_cold_rchigh |
 |-------------------------------------------------|-------|--------|---------|--------------|----------------|
-| shortest CK pulse (% of period)                 | 44.6  | 47.6   | 43.1    | stopped      | 38.2           |
-| shortest pulse, steady injection (%)            | 45.2  | 47.9   | 43.3    | stopped      | 41.6           |
-| shortest pulse, enable and disable (%)          | 45.2  | 47.6   | 43.1    | stopped      | 41.7           |
-| shortest pulse, reference held (%)              | 44.6  | 47.6   | 43.3    | stopped      | 38.2           |
+| shortest CK pulse (% of period)                 | 42.7  | 44.8   | 41.0    | stopped      | 35.5           |
+| shortest pulse, steady injection (%)            | 43.8  | 45.2   | 41.8    | stopped      | 41.0           |
+| shortest pulse, enable and disable (%)          | 43.6  | 44.9   | 41.7    | stopped      | 40.4           |
+| shortest pulse, reference held (%)              | 42.7  | 44.8   | 41.0    | stopped      | 35.5           |
 | periods without exactly N CK rises              | 0     | 0      | 0       | stopped      | 0              |
-| admission, reference held high, N = 8 (% of T)  | -4.26 | -1.61  | -6.95   | stopped      | -14.63         |
-| admission, reference held high, N = 16 (% of T) | -4.95 | -2.34  | -7.36   | stopped      | -11.66         |
-| time-out, reference held low, N = 8 (% of T)    | 82.7  | 95.5   | 80.1    | stopped      | 80.9           |
-| time-out, reference held low, N = 16 (% of T)   | 118.5 | 137.4  | 107.3   | stopped      | 117.4          |
-| latch set margin (ps)                           | 117   | 38     | 175     | stopped      | 183            |
-| latch reset margin (ps)                         | 162   | 23     | 242     | stopped      | 279            |
+| admission, reference held high, N = 8 (% of T)  | -8.19 | -5.71  | -10.06  | stopped      | -17.75         |
+| admission, reference held high, N = 16 (% of T) | -7.23 | -5.05  | -9.08   | stopped      | -11.80         |
+| time-out, reference held low, N = 8 (% of T)    | 74.9  | 87.0   | 73.2    | stopped      | 76.3           |
+| time-out, reference held low, N = 16 (% of T)   | 113.8 | 130.4  | 104.3   | stopped      | 120.1          |
+| latch set margin (ps)                           | 121   | 45     | 180     | stopped      | 174            |
+| latch reset margin (ps)                         | 165   | -4     | 237     | stopped      | 277            |
 
-At ss_hot_rclow the bench stopped in its code search, because 800 MHz lies outside the fine range of
-every band. At ff_cold_rchigh ADMIT opens so early that a reference held high sets CK's rise 14.6%
-of T ahead of the natural edge at N = 8, and the shortest pulse falls below the glitch row's 40%.
-That rise lies 7 ps after F's fall; the bench pairs each held-high rise with its own cycle's F fall,
-the first after CK's preceding fall, so a rise a few ps ahead of the fall reads negative rather
-than a period late, as it once did (85.24%, `doc/failures.md`, section 2).
+At ss_hot_rclow the bench stopped in its code search, because with the fine span collapsed the band
+that it chose does not reach 800 MHz (code 1705 of 1023). At ff_cold_rchigh ADMIT opens so early
+that a reference held high sets CK's rise 17.8% of T ahead of the natural edge at N = 8, and the shortest pulse falls below the glitch row's 40%. That rise
+comes 98 ps ahead of F's fall. The bench pairs each held-high rise with its own cycle's F fall, the
+first after CK's preceding fall, so such a rise reads negative rather than a period late, as it once
+did (85.24%, `doc/failures.md`, section 2). At ss_hot SELB rises 4 ps after F's rise in the injected
+cycle (latch reset margin -4 ps, 23 ps with 30 µm PMOS stage switches), so F's path to CK opens a
+little late there, and the pulse and edge-count rows still hold (44.8%, 0).
 
 The capture bench steps the reference across the window in one deck a ratio. Early steps are 25 ps
 apart to 200 ps, then 250 and 300 ps at N = 8. Late steps are 2% of T apart to 12% and 4% apart from
@@ -269,18 +276,18 @@ lower bound. The results are listed below (capture bench).
 
 | figure                                           | tt    | ss_hot | ff_cold |
 |--------------------------------------------------|-------|--------|---------|
-| shortest CK pulse in the sweeps (% of period)    | 44.9  | 47.8   | 42.9    |
+| shortest CK pulse in the sweeps (% of period)    | 42.6  | 44.5   | 40.6    |
 | periods without exactly N CK rises               | 0     | 0      | 0       |
-| capture early end, N = 8 (% of T)                | -4.24 | -0.64  | -6.60   |
-| capture late end, N = 8 (% of T)                 | 34.9  | 33.2   | 32.6    |
-| capture early end, N = 16 (% of T)               | -4.93 | 0.78   | -6.41   |
-| capture late end, N = 16 (% of T)                | 39.2  | 32.3   | 40.7    |
-| least slope, N = 8                               | 0.94  | 0.94   | 0.95    |
-| largest slope, N = 8                             | 1.02  | 1.02   | 1.01    |
-| least slope, N = 16                              | 0.91  | 0.95   | 0.92    |
-| largest slope, N = 16                            | 1.02  | 1.01   | 1.03    |
-| ring memory after an injected cycle, N = 8 (ps)  | 42.1  | 93.9   | 100.8   |
-| ring memory after an injected cycle, N = 16 (ps) | -39.0 | 73.2   | -45.2   |
+| capture early end, N = 8 (% of T)                | -7.75 | -5.22  | -10.18  |
+| capture late end, N = 8 (% of T)                 | 35.8  | 32.2   | 33.6    |
+| capture early end, N = 16 (% of T)               | -5.86 | -2.76  | -6.95   |
+| capture late end, N = 16 (% of T)                | 38.6  | 32.1   | 40.4    |
+| least slope, N = 8                               | 0.95  | 0.93   | 0.94    |
+| largest slope, N = 8                             | 1.02  | 1.01   | 1.03    |
+| least slope, N = 16                              | 0.91  | 0.94   | 0.91    |
+| largest slope, N = 16                            | 1.03  | 1.02   | 1.08    |
+| ring memory after an injected cycle, N = 8 (ps)  | -93.3 | 108.8  | -161.6  |
+| ring memory after an injected cycle, N = 16 (ps) | -37.9 | 76.8   | -49.0   |
 
 ### 6.4 Loop
 
@@ -316,39 +323,39 @@ bench, N = 16).
 |-------------------------------------------------------------------------------|-------|--------|---------|
 | lock, both runs (1 = yes)                                                     | 1     | 1      | 1       |
 | searched band                                                                 | 28    | 27     | 27      |
-| DTC code from the paths measurement                                           | 78    | 86     | 63      |
-| untrimmed offset, paths measurement (ps)                                      | 38.1  | 83.1   | -1.2    |
-| model's EDGE tap, fitted to the paths bench's (ps)                            | 111.2 | 125.1  | 90.7    |
-| model's REF-to-CK delay, fitted (ps)                                          | 145.3 | 172.4  | 116.3   |
-| settling run: untrimmed offset, model (ps)                                    | 49.8  | 90.8   | -8.5    |
-| settling run: DTC code after the trim                                         | 83    | 88     | 60      |
-| settling run: worst detector error, 32 cycles (ps)                            | -8.3  | -8.7   | -13.3   |
-| settling run: offset with injection held (ps)                                 | 4.7   | 8.1    | 5.6     |
-| transistor run: preset moved by its placing run (LSB)                         | -3    | -20    | -1      |
-| transistor run: cycles to settle after the step                               | 2.87  | 7.14   | 1.84    |
-| model step run: cycles to settle after the step                               | 2.59  | 9.54   | 1.80    |
-| transistor run: step's peak phase error (ps)                                  | 89.2  | 99.1   | 66.9    |
-| model step run: step's peak phase error (ps)                                  | 80.1  | 108.0  | 65.2    |
-| model against transistors on the step (%)                                     | 10.2  | 33.6   | 2.6     |
-| transistor run: code acquired with injection (LSB)                            | 2     | 16     | -7      |
-| transistor run: detector error with injection (ps)                            | 3.2   | -4.4   | 0.2     |
-| transistor run: phase drift (ps a cycle)                                      | -0.29 | 0.13   | -0.15   |
-| transistor run: code movement while measured (LSB)                            | 0     | 1      | 0       |
-| transistor run: injected edge offset at the paths measurement's DTC code (ps) | -2.8  | 4.2    | -23.2   |
-| reference spur at CLKOUT (dBc)                                                | -38.3 | -31.3  | -33.7   |
-| supply power (mW)                                                             | 4.09  | 4.11   | 4.34    |
-| transistor run, CPU s per simulated ns                                        | 0.236 | 0.231  | 0.309   |
+| DTC code from the paths measurement                                           | 77    | 84     | 65      |
+| untrimmed offset, paths measurement (ps)                                      | 36.1  | 77.5   | 1.3     |
+| model's EDGE tap, fitted to the paths bench's (ps)                            | 113.3 | 125.0  | 90.9    |
+| model's REF-to-CK delay, fitted (ps)                                          | 137.3 | 167.9  | 110.1   |
+| settling run: untrimmed offset, model (ps)                                    | 37.2  | 82.8   | -21.5   |
+| settling run: DTC code after the trim                                         | 78    | 86     | 53      |
+| settling run: worst detector error, 32 cycles (ps)                            | 10.3  | 8.3    | 16.3    |
+| settling run: offset with injection held (ps)                                 | -3.3  | -4.3   | -7.4    |
+| transistor run: preset moved by its placing run (LSB)                         | -5    | -17    | -10     |
+| transistor run: cycles to settle after the step                               | 5.54  | 6.99   | 3.08    |
+| model step run: cycles to settle after the step                               | 1.74  | 5.19   | 2.67    |
+| transistor run: step's peak phase error (ps)                                  | 63.5  | 100.3  | 87.8    |
+| model step run: step's peak phase error (ps)                                  | 64.4  | 92.9   | 83.4    |
+| model against transistors on the step (%)                                     | 68.6  | 25.8   | 13.2    |
+| transistor run: code acquired with injection (LSB)                            | 1     | 14     | 0       |
+| transistor run: detector error with injection (ps)                            | -6.2  | 9.7    | -9.0    |
+| transistor run: phase drift (ps a cycle)                                      | 0.83  | 0.77   | -0.66   |
+| transistor run: code movement while measured (LSB)                            | 1     | 0      | 1       |
+| transistor run: injected edge offset at the paths measurement's DTC code (ps) | 7.0   | -7.4   | -18.1   |
+| reference spur at CLKOUT (dBc)                                                | -40.2 | -36.6  | -35.5   |
+| supply power (mW)                                                             | 4.05  | 4.05   | 4.29    |
+| transistor run, CPU s per simulated ns                                        | 0.679 | 0.620  | 0.724   |
 
-At ss_hot the paths band (28) holds no fine code on each side of 800 MHz with the loop's loads, so
-the bench brackets the target in band 27. The spur there, -31.3 dBc, meets the spur row with 1.3 dB
-to spare and misses the -35 dBc stretch row, and at ff_cold -33.7 dBc misses the stretch row by
-1.3 dB.
+The spur meets the -35 dBc stretch row at all three corners, with 0.5 dB to spare at ff_cold.
 
 With the EDGE and REF-to-CK delays fitted, the model's untrimmed offset and trim code follow the
-transistor paths measurement within 11.7 ps and 5 codes. The model answers the step within the 20% of
-model_match at tt and ff_cold. At ss_hot its ring at the preset code runs 0.09% slower than the
-transistor ring (799.02 against 799.75 MHz) and settles in 9.54 cycles against 7.14, a 33.6% error,
-so the row stays open (loop bench, ss_hot).
+transistor paths measurement within 5.3 ps and 2 codes at tt and ss_hot, and within 22.8 ps and 12
+codes at ff_cold. The model answers the step within the 20% of model_match at ff_cold (13.2%). At
+tt the transistor step undershoots to -69.8 ps, past its limit-cycle band of 64 ps, and settles in
+5.55 cycles against the model's 1.74, a 68.6% error, and at ss_hot it settles in 6.99 cycles against
+5.19, a 25.8% error, so the row stays open (loop bench). A code reached by switching runs the
+transistor ring some 6 LSB faster than the same code held from the operating point, while the
+model's ring is placed on the static law (`doc/failures.md`, section 12).
 
 ### 6.5 Detector paths and trim
 
@@ -363,25 +370,24 @@ one ngspice session, so every pass of a mismatch sample sees the same draw. The 
 
 | figure                                     | tt                  | ss_hot              | ff_cold             | ss_hot_rclow        | ff_cold_rchigh      |
 |--------------------------------------------|---------------------|---------------------|---------------------|---------------------|---------------------|
-| F to CK, natural, N = 8 / 16 (ps)          | 399.9 / 214.7       | 393.1 / 211.6       | 415.8 / 227.6       | 386.6 / 220.8       | 381.0 / 213.1       |
-| REF to CK, injected, N = 8 / 16 (ps)       | 204.8 / 145.2       | 237.9 / 172.4       | 158.4 / 116.2       | 433.2 / 218.6       | 131.7 / 106.2       |
-| F to EDGED, N = 8 / 16 (ps)                | 422.1 / 411.0       | 529.0 / 531.7       | 319.5 / 322.4       | 526.6 / 530.9       | 306.0 / 324.5       |
-| DTC delay at codes 0, 64, 127 (ps)         | 128.2, 299.9, 468.7 | 164.3, 406.6, 646.0 | 103.1, 231.9, 359.5 | 164.3, 406.6, 646.0 | 103.0, 233.3, 359.4 |
-| DTC LSB (ps)                               | 2.68                | 3.79                | 2.02                | 3.79                | 2.02                |
-| untrimmed offset, N = 8 / 16 (ps)          | -81.1 / 38.7        | -44.9 / 86.4        | -170.4 / -5.9       | 159.0 / 116.9       | -174.3 / -2.7       |
-| trim code, N = 8 / 16                      | 34 / 78             | 52 / 87             | 0 / 61              | 106 / 95            | 0 / 63              |
-| trim margin (ps)                           | 93.2                | 152.9               | -41.8               | 80.7                | -45.3               |
-| slope of CK's rise against REF, N = 8 / 16 | 0.97 / 0.96         | 0.88 / 0.93         | 0.94 / 0.97         | -0.02 / 0.42        | 1.00 / 1.00         |
+| F to CK, natural, N = 8 / 16 (ps)          | 389.5 / 211.8       | 387.4 / 212.8       | 390.6 / 219.0       | 367.1 / 198.0       | 351.9 / 209.8       |
+| REF to CK, injected, N = 8 / 16 (ps)       | 196.1 / 136.4       | 225.1 / 167.9       | 157.1 / 110.9       | 265.6 / 178.3       | 128.6 / 100.0       |
+| F to EDGED, N = 8 / 16 (ps)                | 423.3 / 412.9       | 528.7 / 531.9       | 313.3 / 324.0       | 531.1 / 529.0       | 301.8 / 324.8       |
+| DTC delay at codes 0, 64, 127 (ps)         | 128.3, 299.9, 468.6 | 164.4, 406.8, 646.0 | 103.4, 233.1, 359.8 | 164.4, 406.1, 646.7 | 103.2, 233.2, 359.6 |
+| DTC LSB (ps)                               | 2.68                | 3.79                | 2.02                | 3.80                | 2.02                |
+| untrimmed offset, N = 8 / 16 (ps)          | -76.2 / 40.7        | -52.4 / 78.0        | -149.8 / -2.7       | 10.9 / 100.9        | -145.5 / -5.5       |
+| trim code, N = 8 / 16                      | 36 / 79             | 50 / 85             | 0 / 63              | 67 / 90             | 0 / 61              |
+| trim margin (ps)                           | 95.8                | 161.1               | -20.5               | 139.7               | -17.7               |
+| slope of CK's rise against REF, N = 8 / 16 | 0.99 / 0.99         | 0.99 / 0.99         | 1.00 / 1.01         | 0.71 / 0.85         | 1.04 / 0.99         |
 
 The EDGE tap trips early on F's fall, so its delay hardly changes with the band, while CK's rise
-from F slows with F's slope in the slow bands. The untrimmed offset therefore differs by 119 to
-175 ps between N = 8 and 16 at tt, ss_hot, ff_cold and ff_cold_rchigh, and at ff_cold and
+from F slows with F's slope in the slow bands. The untrimmed offset therefore differs by 117 to
+147 ps between N = 8 and 16 at tt, ss_hot, ff_cold and ff_cold_rchigh, and at ff_cold and
 ff_cold_rchigh the offset at N = 8 lies beyond the DTC's reach below its reset code. At ss_hot_rclow
-the reference no longer sets CK's rise at N = 8 and sets it only in part at N = 16, so the offsets
-and the margin there describe no working window. The trim_range row is judged on ten mismatch
-samples at tt, where the margin is 80.0 to 109.9 ps, the untrimmed offset spreads over -92.2 to
--50.2 ps at N = 8 and 35.1 to 57.9 ps at N = 16, and the DTC LSB is 2.63 to 2.70 ps (paths bench,
-tt, ten samples).
+the reference sets CK's rise only in part (slopes 0.71 and 0.85), so the offsets and the margin
+there describe no working window. The trim_range row is judged on ten mismatch samples at tt, where
+the margin is 76.1 to 110.9 ps, the untrimmed offset spreads over -94.8 to -57.5 ps at N = 8 and 31.3
+to 54.9 ps at N = 16, and the DTC LSB is 2.63 to 2.70 ps (paths bench, tt, ten samples).
 
 ### 6.6 Random jitter
 
@@ -394,21 +400,20 @@ edge is replaced, so ring and bias errors add only within a reference period, an
 detector reach the output only through the loop (gain 0.13 a reference cycle). The estimates by
 source are listed below (model bench).
 
-| source (ps rms)                      | tt    | ss_hot | ff_cold | ss_hot_rclow | ff_cold_rchigh           |
-|--------------------------------------|-------|--------|---------|--------------|--------------------------|
-| ring, own devices                    | 0.85  | 0.82   | 1.24    | 0.58         | 2.24                     |
-| bias generator on IB                 | 2.80  | 2.51   | 3.00    | 0.27         | 2.69                     |
-| fine DAC and mirror on VN and VP     | 6.05  | 5.33   | 6.69    | 0.64         | 7.88                     |
-| injection path                       | 0.04  | 0.04   | 0.03    | 0.05         | 0.03                     |
-| DTC, EDGE tap and detector           | 0.03  | 0.03   | 0.03    | 0.03         | 0.03                     |
-| buffer into 50 fF                    | 0.05  | 0.08   | 0.04    | 0.08         | 0.03                     |
-| total at 800 MHz                     | 6.72  | 5.94   | 7.44    | 0.91         | none, top band 790.4 MHz |
-| ring frequency of the estimate (MHz) | 804.1 | 807.0  | 800.9   | 805.0        | 790.4                    |
+| source (ps rms)                      | tt    | ss_hot | ff_cold | ss_hot_rclow | ff_cold_rchigh |
+|--------------------------------------|-------|--------|---------|--------------|----------------|
+| ring, own devices                    | 0.92  | 0.82   | 1.33    | 0.60         | 2.53           |
+| bias generator on IB                 | 2.83  | 2.26   | 3.00    | 0.17         | 2.53           |
+| fine DAC and mirror on VN and VP     | 6.15  | 4.58   | 6.69    | 0.43         | 7.68           |
+| injection path                       | 0.04  | 0.04   | 0.03    | 0.05         | 0.03           |
+| DTC, EDGE tap and detector           | 0.03  | 0.03   | 0.03    | 0.03         | 0.03           |
+| buffer into 50 fF                    | 0.05  | 0.08   | 0.04    | 0.08         | 0.03           |
+| total at 800 MHz                     | 6.83  | 5.17   | 7.45    | 0.76         | 8.47           |
+| ring frequency of the estimate (MHz) | 802.9 | 804.1  | 801.9   | 802.4        | 802.5          |
 
-At ff_cold_rchigh the top band reaches only 790.4 MHz, so the bench gives no total at 800 MHz. The
-parts listed there are taken at 790.4 MHz and add to 8.62 ps, 7.88 ps of them from the fine DAC. At
-ss_hot_rclow, where the fine span has collapsed (section 6.1), the bias and DAC shares fall to 0.27
-and 0.64 ps. Elsewhere the fine DAC's mirror, whose reference is copied 28 times into the base
+At ss_hot_rclow, where the fine span has collapsed (section 6.1), the bias and DAC shares fall to
+0.17 and 0.43 ps, and the bench's search passes put 800 MHz between bands 23 and 24, so the estimate
+is taken at band 23's top code, 802.4 MHz, within the row's 1%. Elsewhere the fine DAC's mirror, whose reference is copied 28 times into the base
 current, and the bias line set the total. The estimate leaves out the mirror poles beyond each line,
 so the bias and DAC shares lean high.
 
@@ -427,35 +432,36 @@ flag is read from the status register. One microsecond after the first lock the 
 2 µs, held high at N = 8 and low at N = 16, and the relock is timed from its return. The results are
 listed below (model bench).
 
-| figure                                              | tt       | ss_hot   | ff_cold  | ss_hot_rclow                   | ff_cold_rchigh        |
-|-----------------------------------------------------|----------|----------|----------|--------------------------------|-----------------------|
-| lock from reset, N = 8 (µs)                         | 18.67    | 21.43    | 20.83    | none in 40 µs, held in ACQUIRE | 19.87                 |
-| lock from reset, N = 16 (µs)                        | 21.31    | 23.83    | 18.67    | none in 40 µs, held in ACQUIRE | none, ERROR at 9.2 µs |
-| relock after 2 µs, N = 8, high (µs)                 | 4.51     | 5.23     | 3.67     | no first lock                  | 5.11                  |
-| relock after 2 µs, N = 16, low (µs)                 | 3.42     | 6.06     | 3.06     | no first lock                  | no first lock         |
-| model ring against transistors, N = 16 (%)          | 0.71     | 1.32     | 0.78     | 0.82                           | 0.63                  |
-| DTC code at the end, N = 8 / 16                     | 38 / 110 | 50 / 107 | 11 / 96  | 64 / 64                        | 4 / 64                |
-| transistor EDGE tap delay (ps)                      | 127.1    | 140.1    | 105.5    | 139.3                          | 107.2                 |
-| transistor time-out, F's fall to ADMIT's rise (ps)  | 1195.4   | 1313.9   | 1185.3   | 1305.0                         | 1293.3                |
-| model time-out after its fit (ps)                   | 1194.7   | 1313.4   | 1184.5   | 1304.5                         | 1292.7                |
+| figure                                             | tt       | ss_hot   | ff_cold | ss_hot_rclow                   | ff_cold_rchigh        |
+|----------------------------------------------------|----------|----------|---------|--------------------------------|-----------------------|
+| lock from reset, N = 8 (µs)                        | 19.75    | 19.63    | 19.63   | none in 40 µs, held in ACQUIRE | 19.63                 |
+| lock from reset, N = 16 (µs)                       | 22.87    | 21.67    | 18.67   | none in 40 µs, held in ACQUIRE | none, ERROR at 9.2 µs |
+| relock after 2 µs, N = 8, high (µs)                | 4.03     | 3.79     | 4.15    | no first lock                  | 4.99                  |
+| relock after 2 µs, N = 16, low (µs)                | 3.18     | 3.42     | 5.82    | no first lock                  | no first lock         |
+| model ring against transistors, N = 16 (%)         | 0.64     | 0.73     | 0.61    | 1.14                           | 0.67                  |
+| DTC code at the end, N = 8 / 16                    | 38 / 104 | 53 / 107 | 3 / 100 | 64 / 64                        | 10 / 64               |
+| transistor EDGE tap delay (ps)                     | 128.7    | 140.2    | 106.8   | 139.1                          | 108.2                 |
+| transistor time-out, F's fall to ADMIT's rise (ps) | 1144.6   | 1225.0   | 1141.7  | 1223.8                         | 1309.6                |
+| model time-out after its fit (ps)                  | 1143.7   | 1224.3   | 1140.9  | 1223.1                         | 1309.1                |
 
 At tt the cold start also runs at every ratio from 9 to 15, each up to its first lock (model bench,
 tt; project row lock_every_ratio):
 
 | N                    | 8     | 9     | 10    | 11    | 12    | 13    | 14    | 15    | 16    |
 |----------------------|-------|-------|-------|-------|-------|-------|-------|-------|-------|
-| lock from reset (µs) | 18.67 | 19.87 | 20.83 | 19.27 | 19.39 | 20.59 | 21.31 | 19.99 | 21.31 |
-| DTC code at the end  | 38    | 52    | 65    | 74    | 84    | 91    | 101   | 102   | 110   |
+| lock from reset (µs) | 19.75 | 19.75 | 19.99 | 18.31 | 21.19 | 19.51 | 19.15 | 18.55 | 22.87 |
+| DTC code at the end  | 38    | 49    | 63    | 75    | 83    | 87    | 95    | 100   | 104   |
 
 At ss_hot_rclow both ratios stay in ACQUIRE to the end of the 40 µs run, with the fine span
-collapsed. At ff_cold_rchigh the band search at N = 16 finds no band that reaches 800 MHz, and the
-sequencer enters ERROR. The model's select latch used to close the window once F had been low for a
+collapsed. At ff_cold_rchigh 800 MHz lies in band 31 above its middle (fine code 759 in the bench's
+search), and the sequencer's band search, which counts each band at mid code, ends at band 31 with
+the count low and enters ERROR at N = 16. The model's select latch used to close the window once F had been low for a
 fixed 150 ps, before the ring's own edge 206 ps after F's fall; with it the N = 8 trim ran to code 0
 at ff_cold and ff_cold_rchigh and the sequencer entered ERROR there. The latch now closes on the
 model ring's ADMIT at the transistor ring's time-out, and both ratios lock at ff_cold, and N = 8 at
-ff_cold_rchigh, where its trim ends at code 4, near the rail that the paths bench's N = 8 trim
-margins of -41.8 and -45.3 ps foretell (section 6.5). The model's trims still differ from the
-transistor paths' (at tt 38 and 110 against 34 and 78): its ADMIT lead is not fitted, and its EDGE,
+ff_cold_rchigh, where its trim ends at code 10, near the rail that the paths bench's N = 8 trim
+margins of -20.5 and -17.7 ps foretell (section 6.5). The model's trims still differ from the
+transistor paths' (at tt 38 and 104 against 36 and 79): its ADMIT lead is not fitted, and its EDGE,
 REF-to-CK and time-out fits are made at N = 16 alone. A fit of the ADMIT lead at N = 16 was tried and
 not kept (`doc/failures.md`, section 12). The logic bench's RTL cold start (behavioural ring with
 the tt bands, no corner) takes 18.3 µs at N = 8 in the same CI run.
@@ -466,7 +472,7 @@ the tt bands, no corner) takes 18.3 µs at N = 8 in the same CI run.
 200 ps phase error: PLL mode, one injection at the DTC's reset code, the DTC moved on the next
 reference fall by the offset that injection showed, then 32 cycles held with injection. It runs from
 `benches/long.toml`, outside CI. Its last run was made at tt before the loop bench's code search was
-replaced, from band 28, fine code 458 (799.71 MHz), and moved the DTC from 64 to 77 against 78 from
+replaced and before the DCO's PMOS stage switches went from 30 to 20 µm, from band 28, fine code 458 (799.71 MHz), and moved the DTC from 64 to 77 against 78 from
 the paths measurement. That run took 26.5 minutes, 20.4 of them in the closed runs (120,136 time
 steps in the main run, 0.472 s of CPU per simulated ns). Its results are listed below (`make lock`,
 tt, schematic transistors).
@@ -486,7 +492,8 @@ tt, schematic transistors).
 
 The lock transient of this run (detector phase error and fine code) is drawn in
 `doc/plots/lock_tt.png`, and the capture sweep of the capture bench at tt in
-`doc/plots/capture_tt.png`. The target has not been run since the code search was replaced.
+`doc/plots/capture_tt.png`. The target has not been run since the code search was replaced or the
+switches changed.
 
 ### 6.9 Drift over temperature
 
@@ -499,24 +506,24 @@ negative room means that the loop rails before any band step. The temperature tr
 room of 0 or more everywhere. The ring runs in one ngspice session on the DCO with the loop's loads,
 and every log is checked for the temperature that ran. The results are listed below (drift bench).
 
-| figure                                              | tt                 | ss_hot              | ff_cold            | ss_hot_rclow         | ff_cold_rchigh    |
-|-----------------------------------------------------|--------------------|---------------------|--------------------|----------------------|-------------------|
-| ratios that no band holds at calibration            | 0                  | 0                   | 0                  | 3                    | 1                 |
-| band, fine code at N = 8                            | 15, 653            | 15, 589             | 12, 530            | 3, 453               | 24, 676           |
-| band, fine code at N = 16                           | 28, 534            | 27, 645             | 28, 297            | 23, 622              | 31, 1023          |
-| ratio furthest from mid-range                       | 15                 | 10                  | 16                 | 12                   | 16                |
-| band, fine code at that ratio                       | 27, 680            | 20, 327             | as N = 16          | 16, 0                | as N = 16         |
-| room at N = 8, -40 / 27 / 125 °C (LSB)              | -1716 / 370 / -936 | -4824 / -2009 / 434 | 493 / -871 / -1251 | -3099 / -1369 / 453  | 347 / -576 / -417 |
-| room at N = 16, -40 / 27 / 125 °C (LSB)             | -1371 / 489 / -949 | -4664 / -1864 / 378 | 297 / -986 / -1377 | -2872 / -1274 / 401  | -98 / -159 / 154  |
-| room at the furthest ratio, -40 / 27 / 125 °C (LSB) | -1604 / 343 / -833 | -4546 / -1699 / 327 | as N = 16          | -2920 / -1174 / -143 | as N = 16         |
-| least room, cover_min_lsb (LSB)                     | -1716              | -4824               | -1377              | -3099                | -576              |
+| figure                                              | tt                  | ss_hot              | ff_cold            | ss_hot_rclow         | ff_cold_rchigh    |
+|-----------------------------------------------------|---------------------|---------------------|--------------------|----------------------|-------------------|
+| ratios that no band holds at calibration            | 0                   | 0                   | 0                  | 3                    | 0                 |
+| band, fine code at N = 8                            | 16, 323             | 15, 714             | 13, 441            | 4, 330               | 24, 642           |
+| band, fine code at N = 16                           | 28, 363             | 27, 531             | 27, 632            | 23, 1023             | 31, 767           |
+| ratio furthest from mid-range                       | 8                   | 8                   | 16                 | 15                   | 16                |
+| band, fine code at that ratio                       | as N = 8            | as N = 8            | as N = 16          | 22, 0                | as N = 16         |
+| room at N = 8, -40 / 27 / 125 °C (LSB)              | -1263 / 323 / -1229 | -4925 / -2089 / 309 | 442 / -938 / -1343 | -3130 / -1409 / 330  | 381 / -616 / -506 |
+| room at N = 16, -40 / 27 / 125 °C (LSB)             | -1137 / 363 / -1164 | -4329 / -1660 / 492 | 391 / -720 / -1143 | -3050 / -1495 / -1   | 256 / -431 / -153 |
+| room at the furthest ratio, -40 / 27 / 125 °C (LSB) | as N = 8            | as N = 8            | as N = 16          | -2793 / -1158 / -289 | as N = 16         |
+| least room, cover_min_lsb (LSB)                     | -1263               | -4925               | -1343              | -3130                | -616              |
 
 Wherever calibration found a band, the room at the corner's own temperature is positive. Over the
-rest of the range the held codes leave the band's fine range at every corner, by up to 4841 LSB at
+rest of the range the held codes leave the band's fine range at every corner, by up to 4925 LSB at
 ss_hot, because the bias current's temperature coefficient does not cancel the ring's, so the
-temperature track row is missed at all five corners. At ss_hot_rclow three ratios (N = 12, 14 and
-15) find no band at calibration, because the fine span has collapsed, and at ff_cold_rchigh N = 16
-finds none, because the top band stops short of 800 MHz.
+temperature track row is missed at all five corners. At ss_hot_rclow three ratios (N = 10, 15 and
+16) find no band at calibration, because the fine span has collapsed and leaves gaps between the
+bands.
 
 The same bench trims the DTC once at the corner's temperature, at N = 8 and 16 with the held codes,
 and holds that code at -40, 27 and 125 °C while the ring runs at N·f_ref. The offset with the code
@@ -524,31 +531,29 @@ held must stay within the offset row's 30 ps. Where the held band no longer reac
 ring runs in a band that does, and a case in which no band reaches it is counted. The results are
 listed below (drift bench).
 
-| figure                                      | tt                 | ss_hot             | ff_cold             | ss_hot_rclow         | ff_cold_rchigh        |
-|---------------------------------------------|--------------------|--------------------|---------------------|----------------------|-----------------------|
-| DTC code trimmed at the corner, N = 8 / 16  | 34 / 78            | 55 / 86            | 0 / 60              | 106 / 95             | 0 / 63                |
-| offset held, N = 8, -40 / 27 / 125 °C (ps)  | -19.3 / 0.3 / -9.4 | 50.3 / 20.0 / 0.5  | -45.5 / 3.7 / -23.3 | 107.1 / 126.9 / -0.1 | -40.1 / -37.1 / -61.0 |
-| offset held, N = 16, -40 / 27 / 125 °C (ps) | 11.6 / 0.9 / -15.0 | 45.2 / 34.7 / -1.0 | -0.2 / 2.1 / -2.0   | 32.8 / 20.9 / -0.9   | -0.7 / -13.6 / -13.5  |
-| largest offset held (ps)                    | 19.3               | 50.3               | 45.5                | 126.9                | 61.0                  |
-| cases with no band at N·f_ref               | 0                  | 1                  | 0                   | 0                    | 0                     |
+| figure                                      | tt                 | ss_hot             | ff_cold              | ss_hot_rclow       | ff_cold_rchigh        |
+|---------------------------------------------|--------------------|--------------------|----------------------|--------------------|-----------------------|
+| DTC code trimmed at the corner, N = 8 / 16  | 32 / 77            | 53 / 84            | 0 / 61               | 67 / 89            | 0 / 62                |
+| offset held, N = 8, -40 / 27 / 125 °C (ps)  | -3.3 / 0.1 / -5.8  | 65.4 / 18.6 / -0.7 | -15.5 / -1.6 / -22.0 | 53.0 / 61.6 / -1.4 | -16.4 / -18.5 / -37.9 |
+| offset held, N = 16, -40 / 27 / 125 °C (ps) | 21.3 / 1.3 / -16.6 | 40.0 / 40.0 / 1.8  | 0.9 / -0.6 / -6.7    | 34.3 / 18.5 / -0.9 | 0.0 / -14.9 / -19.9   |
+| largest offset held (ps)                    | 21.3               | 65.4               | 22.0                 | 61.6               | 37.9                  |
+| cases with no band at N·f_ref               | 0                  | 1                  | 0                    | 0                  | 0                     |
 
-The held offset stays within 30 ps only at tt. At ss_hot it reaches 49.7 ps at -40 °C, and one case
-found no band at N·f_ref and ran at the nearest code. At ff_cold and ff_cold_rchigh the trim at N =
-8 sits at code 0, so most of the offset there is the trim range miss of section 6.5, already present
-at the corner's own temperature. Away from the corner's temperature the bench measures only the DTC
-codes either side of the held one, and at ff_cold_rchigh, where that code is the rail, the offset at
-N = 8 and 125 °C read -60.9 ps against -37.3 ps in the previous build's CI run, which measured every
-code (drift bench, ff_cold_rchigh).
-At ss_hot_rclow the offset at N = 8 reaches 126.9 ps at 27 °C,
-where the reference does not set CK's rise (section 6.5). The offset held over temperature is open
-in `signoff/pending` as trim_drift.
+The held offset stays within 30 ps at tt and ff_cold. At ss_hot it reaches 65.4 ps at -40 °C, and
+one case found no band at N·f_ref and ran at the nearest code. At ff_cold and ff_cold_rchigh the trim
+at N = 8 sits at code 0, so part of the offset there is the trim range miss of section 6.5, already
+present at the corner's own temperature. Away from the corner's temperature the bench measures only
+the DTC codes either side of the held one. At ss_hot_rclow the offset at N = 8 reaches 61.6 ps at
+27 °C, where the reference sets CK's rise only in part (section 6.5). The offset held over
+temperature is open in `signoff/pending` as trim_drift.
 
 ### 6.10 Crossings
 
 Each block's shortest bench was run once at the two crossings of the specification's ranges that are
 not sign-off corners, outside CI (`make crossings`, `benches/crossings.toml`): ss_cold (ss, 1.71 V,
--40 °C) and ff_hot (ff, 1.71 V, 125 °C). These runs were made with the present schematics before the
-benches were changed for the five corners, and the glitch bench then held the capture sweep too. The
+-40 °C) and ff_hot (ff, 1.71 V, 125 °C). These runs were made before the benches were changed for
+the five corners, when the glitch bench held the capture sweep too, the dco bench loaded the ring
+with capacitors in place of its next stages and the DCO's PMOS stage switches were 30 µm wide. The
 figures judged by rows are listed below (one run of each bench at each crossing, schematic
 transistors, the paths bench without mismatch samples).
 
@@ -605,22 +610,19 @@ Every row that is not met yet, and every part not built, is listed with its reas
 `signoff/pending`. The rows that the CI run of section 6 missed, or could not judge because a bench
 printed no figure at a corner, are listed below.
 
-| row                                       | corners                                           | figure in this run                                                                         |
-|-------------------------------------------|---------------------------------------------------|--------------------------------------------------------------------------------------------|
-| band_overlap                              | ss_hot_rclow                                      | -147.5% against at least 10%                                                               |
-| fine_settle                               | ss_hot, ss_hot_rclow, ff_cold_rchigh              | 2.34 ns, ≥ 29.95 ns and ≥ 29.95 ns against at most 2 ns                                    |
-| glitch                                    | ff_cold_rchigh, ss_hot_rclow (no figure)          | 38.2% against at least 40%, bench stopped at ss_hot_rclow                                  |
-| edge_count                                | ss_hot_rclow (no figure)                          | bench stopped                                                                              |
-| capture_early_8                           | ss_hot                                            | -0.64% of T against at most -4%                                                            |
-| capture_early_16                          | ss_hot                                            | +0.78% of T against at most -4%                                                            |
-| trim_range_corners                        | ff_cold, ff_cold_rchigh                           | -41.8 and -45.3 ps against at least 0                                                      |
-| temp_track                                | all five                                          | -576 to -4824 LSB against at least 0                                                       |
-| trim_drift                                | ss_hot, ff_cold, ss_hot_rclow, ff_cold_rchigh     | 50.3, 45.5, 126.9 and 61.0 ps against at most 30 ps                                        |
-| jitter                                    | ff_cold_rchigh (no figure)                        | top band 790.4 MHz, no estimate at 800 MHz                                                 |
-| lock_time, relock                         | ss_hot_rclow, ff_cold_rchigh (no figure)          | no lock within 40 µs at ss_hot_rclow, ERROR at N = 16 at ff_cold_rchigh (no band at 800 MHz) |
-| model_match                               | ss_hot                                            | 33.6% against at most 20% (10.2% at tt, 2.6% at ff_cold)                                    |
-| spur_stretch (stretch row)                | ss_hot, ff_cold                                   | -31.3 and -33.7 dBc against at most -35 dBc                                                |
-| setup_slack, hold_slack, route_violations | no corner                                         | the logic's flow is not built                                                              |
+| row                                       | corners                                  | figure in this run                                                                                         |
+|-------------------------------------------|------------------------------------------|------------------------------------------------------------------------------------------------------------|
+| band_overlap                              | ss_hot_rclow                             | -267.8% against at least 10%                                                                               |
+| fine_settle                               | ss_hot, ss_hot_rclow                     | 2.32 ns and ≥ 29.95 ns against at most 2 ns                                                                |
+| glitch                                    | ff_cold_rchigh, ss_hot_rclow (no figure) | 35.5% against at least 40%, bench stopped at ss_hot_rclow                                               |
+| edge_count                                | ss_hot_rclow (no figure)                 | bench stopped                                                                                              |
+| capture_early_16                          | ss_hot                                   | -2.76% of T against at most -4%                                                                           |
+| trim_range_corners                        | ff_cold, ff_cold_rchigh                  | -20.5 and -17.7 ps against at least 0                                                                      |
+| temp_track                                | all five                                 | -616 to -4925 LSB against at least 0                                                                       |
+| trim_drift                                | ss_hot, ss_hot_rclow, ff_cold_rchigh     | 65.4, 61.6 and 37.9 ps against at most 30 ps                                                               |
+| lock_time, relock                         | ss_hot_rclow, ff_cold_rchigh (no figure) | no lock within 40 µs at ss_hot_rclow, ERROR at N = 16 at ff_cold_rchigh (800 MHz above band 31's mid code) |
+| model_match                               | tt, ss_hot                               | 68.6 and 25.8% against at most 20% (13.2% at ff_cold)                                                      |
+| setup_slack, hold_slack, route_violations | no corner                                | the logic's flow is not built                                                                              |
 
 The same file lists the misses of the project's own checks and the parts not built. The checks cover
 the admission lead, the ring's memory and mismatch, the latch margins at ss_hot, the top band before
@@ -635,5 +637,5 @@ and the layout.
 `make lock` and the detector bench take longer than CI allows and run from `benches/long.toml`, and
 `make crossings` runs section 6.10 from `benches/crossings.toml`. The last run of `make lock` took
 26.5 minutes at tt (section 6.8). The detector bench (row detector_sign) took 67.5 minutes and 56.6
-CPU minutes in its one run at tt with the present design, and gave 4 decisions of the wrong sign of
+CPU minutes in its one run at tt, made with 30 µm PMOS stage switches in the DCO, and gave 4 decisions of the wrong sign of
 63, with a widest error of 9.63 ns (detector bench, tt).

@@ -313,6 +313,31 @@ late (held_high_pct_8 read 85.24% in one build for an admission of -14.76% of T)
 paired with the first F fall after CK's preceding fall, its own cycle's, and may read negative
 (glitch bench, ff_cold_rchigh).
 
+**The top band missed 800 MHz at ff_cold_rchigh once the ring carried its next stages.** The dco
+bench loaded the ring with capacitors in place of its next stages (9 fF on CK, 2 fF on F, EDGE and
+ADMIT) and read 812.5 MHz for band 31 at fine code 1023. Run inside crisp_mdll, with the divider,
+latch, output buffer into 50 fF, matched DTC and the top's wires on the ring, the same DCO read
+797.3 MHz (dco bench, ff_cold_rchigh), so no band held 800 MHz there and the model's sequencer
+ended in ERROR at N = 16. The bias current is lowest at that corner, about 11 µA, and 3 fF more on
+F, CKN and CK took 0.94, 1.4 and 0.33% off the top band (scratch runs, DCO and bias alone,
+ff_cold_rchigh). The PMOS switches of stages 2 and 3, whose gates are the largest fixed load on CK
+and CKN, went from 30 to 20 µm, 4x the starve current, with the VP diode's switch replica scaled to
+match. The top band then read 843.2 MHz at ff_cold_rchigh and the lowest band 360.3 MHz at
+ss_hot_rclow (dco bench). A 15 µm switch gave 856.0 MHz at ff_cold_rchigh with the top's loads, but
+moved ADMIT's fall 5.0% of T further ahead of F's at tt (band 28), against 2.1% for 20 µm, which
+shortens the pulse before a held reference, so it was not taken (scratch runs).
+
+**A counting divider moved the ring's period.** With the ring in the analog top, CKDIV's square
+wave switches the EDGE tap's load on F, and the period alternated between 1195.5 and 1197.3 ps
+every eight cycles (tt, band 28), more than a tenth of a 64 LSB step, so no such step read as
+settled. The dco bench holds the divider's count with RESTART, which leaves CKDIV low, the heavier
+of the two loads (dco bench, tt).
+
+**The time-step beat read as a step still settling.** At 50 points a cycle the ring's period swung
+by 0.6 ps over some ten cycles after a 64 LSB step (13.5 ps) with the ring's next stages on it, and
+the step read as unsettled. At 100 points the swing is 0.04 ps; the code steps run at 100 (dco
+bench deck, tt, 50, 100 and 200 points a cycle).
+
 ## 3. Detector
 
 **Threshold followed the previous decision.** A plain TSPC flip-flop with a hold latch on its
@@ -869,3 +894,23 @@ jitter::prepare, where `held` is the namespace's list of nodes that the noise de
 free run's wrdata line was written with waveform data for vector names and free.txt never appeared
 (model bench, tt). That pass was dropped with the ADMIT fit; the passes of the prepare session now
 go through one procedure, jitter::window_pass, that takes its vectors as an argument.
+
+**The band search returned one band with another's ends.** When the model bench's search ran out of
+attempts it returned the band it had just moved to, with the ends measured in the band before, so
+at ss_hot_rclow, where 800 MHz lies 1.2% above band 23's bottom and the bands leave gaps, it chose
+band 24 at fine code 1023 (865.8 MHz) and gave no jitter estimate. A target that falls between two
+bands' ends now takes the nearer end: band 23 at code 1023, 799.8 MHz (model bench, ss_hot_rclow).
+
+**A fine code interpolated between the band's ends missed by 1.3%.** At ss_hot the fine curve of
+band 27 bows, and the code interpolated between its ends gave 810.3 MHz for 800, outside the
+jitter row's 1%. One pass at that code now corrects it against the end across the target, which
+gave code 470 and 800.8 MHz (model bench, ss_hot).
+
+**The step comparison at tt moved with the preset code.** After the switch change the transistor
+step at tt undershot to -69.8 ps, past the limit-cycle band of 64 ps, and settled in 5.5 cycles
+against the model's 1.7, a 68.6% error (loop bench, tt, preset band 28, fine code 292). In a scratch
+run of the DCO alone (tt, band 28) codes reached by switching within one segment (302, then 285)
+ran about 1.5 ps, some 6 LSB, faster for at least ten cycles than code 292 held from the operating
+point, so the transistor ring in the loop sits several LSB from the static law that places the
+model. Correcting the model's preset by the phase that the transistor ring still gained over its
+band cycles gave 74.0% and was not kept (loop bench, tt).
