@@ -431,10 +431,9 @@ cases below are faults between the parts, each with the fix now in the plan.
      - CI is budgeted at 300 core-minutes and the repeated searches and the
        transistor run's cost are cut before corners are added.
      - .ci/run's cost table and total against 300 core-minutes
-     - yes, in CI; 125.4 core-minutes in the last clean-clone run on an
-       eight-core EPYC, 291.7 for the build before on an eight-core Xeon,
-       so the budget is not shown met on a machine like the Xeon (ci-time
-       in signoff/pending)
+     - yes, in CI; 357.1 core-minutes in the last clean-clone run on an
+       eight-core EPYC, over the budget since the dco bench runs the ring
+       in the analog top (ci-time in signoff/pending)
    * - G10
      - With a limit cycle 12 to 25 ps wide, a model locked at its own codes
        meets the 100 ps step at an unrelated point of its cycle, 12 to 25%

@@ -112,9 +112,9 @@ CI runs `.ci/run`, which installs what is missing, runs the tests and `signoff r
 bench run's run and CPU minutes against a budget of 300 core-minutes, and prints the open items,
 then each step's outcome, the sign-off's verdict and the budget's total once more at the end. A
 total over the budget fails that step unless `signoff/pending` lists it under ci-time, where it is
-listed now: the last clean-clone CI run counted 125.4 core-minutes on an eight-core AMD EPYC, while
-the same benches counted 291.7 on the eight-core Xeon of the run before, and the last landing's CI
-failed one of its steps without printing which (section 7 of the datasheet).
+listed now: the last clean-clone CI run counted 357.1 core-minutes on an eight-core AMD EPYC, with
+other simulations sharing the machine, and took 64 minutes, the dco bench 87.6 core-minutes of them
+now that it runs the ring inside the analog top (section 7 of the datasheet).
 
 ## 4. Layout of the repository
 

@@ -354,8 +354,8 @@ codes at ff_cold. The model answers the step within the 20% of model_match at ff
 tt the transistor step undershoots to -69.8 ps, past its limit-cycle band of 64 ps, and settles in
 5.55 cycles against the model's 1.74, a 68.6% error, and at ss_hot it settles in 6.99 cycles against
 5.19, a 25.8% error, so the row stays open (loop bench). A code reached by switching runs the
-transistor ring some 6 LSB faster than the same code held from the operating point, while the
-model's ring is placed on the static law (`doc/failures.md`, section 12).
+transistor ring some 6 LSB faster than the same code held from the operating point (scratch run,
+DCO alone, tt), while the model's ring is placed on the static law (`doc/failures.md`, section 12).
 
 ### 6.5 Detector paths and trim
 
@@ -565,44 +565,37 @@ transistors, the paths bench without mismatch samples).
 ## 7. CI run time and budget
 
 The CI run of section 6 (`.ci/run` on a clean clone of this build's code, on an eight-core AMD EPYC
-with one thread a core) took 1467 s (24.5 minutes) in all, of which 8 s went to the tests, 1184 s to
-the spec check and 276 s to the faults check, which reruns the glitch bench at tt under the planted
-ADMIT fault and the logic bench under the reference monitor fault. Signoff gives each bench run one
-core, and every bench keeps to one process at a time. The CPU minutes below are the `cpu_minutes`
-that every bench run printed last, as `.ci/run`'s cost table sums them. The budget of each bench was
-set against the clean-clone run of the build before on an eight-core Xeon, whose figures stand
-beside.
+with one thread a core) took 3839 s (64.0 minutes) in all, 3825 s of it in the sign-off run, whose
+faults check reruns the glitch bench at tt under the planted ADMIT fault and the logic bench under
+the reference monitor fault. Signoff gives each bench run one core, and every bench keeps to one
+process at a time. The CPU minutes below are the `cpu_minutes` that every bench run printed last, as
+`.ci/run`'s cost table sums them, beside those of the clean-clone run of the build before on the
+same kind of machine. The run was made while other simulations shared the machine, up to ten
+processes on its eight cores, and a bench's CPU time rises under such load: the glitch bench at tt
+counted 11.26 CPU minutes here against 4.08 alone in the build before.
 
-| bench                          | runs in CI                                  | budget (core-min) | CPU, this run (min) | longest run, this run (min) | CPU, Xeon run of the build before (min) |
-|--------------------------------|---------------------------------------------|-------------------|---------------------|-----------------------------|-----------------------------------------|
-| dco                            | 5 corners                                   | 20                | 8.4                 | 2.0                         | 18.6                                    |
-| glitch                         | 5 corners (ss_hot_rclow stopped)            | 60                | 22.5                | 6.7                         | 58.0                                    |
-| glitch under the planted fault | tt                                          | 12                | 4.6                 | 4.6                         | 10.3                                    |
-| capture                        | tt, ss_hot, ff_cold                         | 45                | 16.9                | 7.4                         | 44.6                                    |
-| div                            | tt, ss_hot_rclow                            | 19                | 6.0                 | 3.5                         | 18.5                                    |
-| paths                          | 5 corners nominal, 10 samples at tt         | 15                | 5.0                 | 0.4                         | 13.2                                    |
-| drift                          | 5 corners                                   | 20                | 8.2                 | 1.9                         | 19.2                                    |
-| model                          | 5 corners, and seven more ratios at tt      | 42                | 24.3                | 8.0                         | 41.0 (without the seven ratios)         |
-| loop                           | tt, ss_hot, ff_cold                         | 60                | 28.5                | 10.6                        | 66.5                                    |
-| logic                          | no corner, and once under the planted fault | 2                 | 0.8                 | 0.4                         | 1.7                                     |
-| tests                          | `make test`                                 | 1                 | not in the table    | 0.1 (8 s)                   | not in the table                        |
-| margin                         |                                             | 4                 |                     |                             |                                         |
-| total                          |                                             | 300               | 125.4               |                             | 291.7                                   |
+| bench                          | runs in CI                                  | budget (core-min) | CPU, this run (min) | longest run, this run (min) | CPU, build before (min) |
+|--------------------------------|---------------------------------------------|-------------------|---------------------|-----------------------------|-------------------------|
+| dco                            | 5 corners                                   | 20                | 87.6                | 28.0                        | 8.4                     |
+| glitch                         | 5 corners (ss_hot_rclow stopped)            | 60                | 58.5                | 19.2                        | 22.5                    |
+| glitch under the planted fault | tt                                          | 12                | 9.0                 | 9.0                         | 4.6                     |
+| capture                        | tt, ss_hot, ff_cold                         | 45                | 39.0                | 16.0                        | 16.9                    |
+| div                            | tt, ss_hot_rclow                            | 19                | 15.5                | 8.8                         | 6.0                     |
+| paths                          | 5 corners nominal, 10 samples at tt         | 15                | 15.2                | 1.5                         | 5.0                     |
+| drift                          | 5 corners                                   | 20                | 22.1                | 5.5                         | 8.2                     |
+| model                          | 5 corners, and seven more ratios at tt      | 42                | 45.3                | 13.1                        | 24.3                    |
+| loop                           | tt, ss_hot, ff_cold                         | 60                | 63.1                | 26.0                        | 28.5                    |
+| logic                          | no corner, and once under the planted fault | 2                 | 1.6                 | 1.0                         | 0.8                     |
+| tests                          | `make test`                                 | 1                 | not in the table    | -                           | not in the table        |
+| margin                         |                                             | 4                 |                     |                             |                         |
+| total                          |                                             | 300               | 357.1               |                             | 125.4                   |
 
-The same benches cost 2.1 to 3.1 times as much CPU on the Xeon as on the EPYC, and on one machine
-one CI run can cost a fifth more than another: a clean-clone run of the build before this one on
-the same EPYC counted 102.6 core-minutes, its spec benches 1 to 20% cheaper than in the run above
-(the model bench's seven extra cold starts, about 4.5 CPU minutes at tt, aside), and an earlier
-run of this build's model changes counted 124.6. On the Xeon the same bench cost 10 to 50% more CPU
-under CI's load than alone; on the EPYC the glitch bench at tt cost 4.08 CPU minutes alone against
-3.65 to 4.99 in the three CI runs. The landing CI of the build before this one took 3354 s and failed
-one of its three steps; its log showed the open items and the count of passed and failed steps,
-not the step. On a machine like the Xeon the bench runs of this build come to an estimated 300
-core-minutes or more (291.7 and about 12 for the seven cold starts at the Xeon's cost ratio), so
-the budget stays listed as ci-time in
-`signoff/pending`, which lets the cost step pass over it, until a CI run on the machine that lands
-the build prints a total within it. `.ci/run` now repeats each step's outcome, the sign-off verdict
-and the budget's total at the end of its log, where a short tail shows them.
+The dco bench now runs the ring inside the analog top, whose decks carry 585 transistors against
+the 290 of the DCO and bias alone, and its code steps run at 100 points a cycle, so it costs about
+ten times what it did and sets the longest chain of the run. The total is over the budget of 300
+core-minutes, so the budget stays listed as ci-time in `signoff/pending`, which lets the cost step
+pass over it. `.ci/run` repeats each step's outcome, the sign-off verdict and the budget's total at
+the end of its log, where a short tail shows them.
 
 ## 8. Open items
 
@@ -637,5 +630,5 @@ and the layout.
 `make lock` and the detector bench take longer than CI allows and run from `benches/long.toml`, and
 `make crossings` runs section 6.10 from `benches/crossings.toml`. The last run of `make lock` took
 26.5 minutes at tt (section 6.8). The detector bench (row detector_sign) took 67.5 minutes and 56.6
-CPU minutes in its one run at tt, made with 30 µm PMOS stage switches in the DCO, and gave 4 decisions of the wrong sign of
-63, with a widest error of 9.63 ns (detector bench, tt).
+CPU minutes in its one run at tt, made with 30 µm PMOS stage switches in the DCO, and gave 4
+decisions of the wrong sign of 63, with a widest error of 9.63 ns (detector bench, tt).

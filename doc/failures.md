@@ -899,12 +899,13 @@ go through one procedure, jitter::window_pass, that takes its vectors as an argu
 attempts it returned the band it had just moved to, with the ends measured in the band before, so
 at ss_hot_rclow, where 800 MHz lies 1.2% above band 23's bottom and the bands leave gaps, it chose
 band 24 at fine code 1023 (865.8 MHz) and gave no jitter estimate. A target that falls between two
-bands' ends now takes the nearer end: band 23 at code 1023, 799.8 MHz (model bench, ss_hot_rclow).
+bands' ends now takes the nearer end: band 23 at code 1023, where the estimate's free run gives
+802.4 MHz (model bench, ss_hot_rclow).
 
 **A fine code interpolated between the band's ends missed by 1.3%.** At ss_hot the fine curve of
 band 27 bows, and the code interpolated between its ends gave 810.3 MHz for 800, outside the
 jitter row's 1%. One pass at that code now corrects it against the end across the target, which
-gave code 470 and 800.8 MHz (model bench, ss_hot).
+gave code 470, where the estimate's free run gives 804.1 MHz (model bench, ss_hot).
 
 **The step comparison at tt moved with the preset code.** After the switch change the transistor
 step at tt undershot to -69.8 ps, past the limit-cycle band of 64 ps, and settled in 5.5 cycles
