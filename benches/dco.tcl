@@ -104,6 +104,7 @@ proc deck {title runs {nodeset {}} {before {}} {after {}}} {
         lassign $line node points
         append text [format "%-8s %-9s 0 pwl(%s)\n" $source $node $points]
     }
+    # D 64, N 16, INJ_EN low, RESTART high
     append text "Xtop     REF vblocks B0 B1 B2 B3 B4 [spice::fine_ports]"
     append text " 0 0 0 0 0 0 vblocks 0 0 0 0 vblocks 0 vblocks BB CKDIV CLKOUT"
     append text " vblocks vdco vblocks vblocks vblocks vblocks vblocks 0 crisp_mdll\n"
