@@ -570,9 +570,9 @@ faults check reruns the glitch bench at tt under the planted ADMIT fault and the
 the reference monitor fault. Signoff gives each bench run one core, and every bench keeps to one
 process at a time. The CPU minutes below are the `cpu_minutes` that every bench run printed last, as
 `.ci/run`'s cost table sums them, beside those of the clean-clone run of the build before on the
-same kind of machine. The run was made while other simulations shared the machine, up to ten
-processes on its eight cores, and a bench's CPU time rises under such load: the glitch bench at tt
-counted 11.26 CPU minutes here against 4.08 alone in the build before.
+same kind of machine. The run was made while other simulations shared the machine with it. A second
+clean-clone run of the same code, alone on the machine, counted 16.07 CPU minutes for the dco bench
+at tt against 14.90 here, so those simulations did not raise that bench's cost.
 
 | bench                          | runs in CI                                  | budget (core-min) | CPU, this run (min) | longest run, this run (min) | CPU, build before (min) |
 |--------------------------------|---------------------------------------------|-------------------|---------------------|-----------------------------|-------------------------|
