@@ -651,9 +651,10 @@ proc step_run {prefix subfolder band preset lsb_hz models wanted {preset_hz {}}}
     # runs that set the preset code (0.05% fast on transistors at tt, about
     # 3 LSB, which kept the step from settling in its cycles).  So the
     # transistor's preset moves by the whole LSBs that its placing run
-    # shows, and is placed again.  One marked period carries up to 0.1% of
-    # time-step spread on transistors (799.02 MHz at code 464 against
-    # 800.41 MHz at 467, tt), so the model's ring is scaled, in its own
+    # shows, and is placed again.  Codes a few LSB apart differ by up to
+    # 0.2% on transistors, because every DAC cell switched on speeds the
+    # running ring by about four LSB (799.02 MHz at code 464 against 800.41
+    # MHz at 467, two cells more, tt), so the model's ring is scaled, in its own
     # placing runs, to the frequency that the transistor's settled code
     # gives (preset_hz).  Its cheap placing run is checked, so its phase
     # error is the transistor run's within a few picoseconds.
@@ -903,9 +904,10 @@ proc bracket_band {folder band first lsb} {
     set points [list [list $first [bracket_run $folder $band $first]]]
     set next [expr {$first + round(($target - [lindex $points 0 1]) / $lsb)}]
     for {set run 0} {$run < 4} {incr run} {
-        # Two runs at nearby codes differ by up to 0.15% from the time steps
-        # alone, about ten LSB, so a step toward the target is never shorter
-        # than bracket_spacing codes.
+        # Two runs at nearby codes differ by up to 0.15%, about ten LSB,
+        # because every DAC cell switched on speeds the running ring by about
+        # four LSB, so a step toward the target is never shorter than
+        # bracket_spacing codes.
         lassign [lindex $points end] code_b frequency_b
         set toward [expr {$frequency_b < $target ? 1 : -1}]
         if {($next - $code_b) * $toward < $bracket_spacing} { set next [expr {$code_b + $toward * $bracket_spacing}] }
@@ -960,7 +962,7 @@ set lead [mdll::admission [file join $bracket admit${band}_fine$interpolated.txt
 
 # Gain and band centre from the band's ends, with f = centre (1 + span
 # (code - 512) / 1024) for the settling run's ring.  Runs a few tens of codes
-# apart are too close for a gain, because of their time-step spread.
+# apart are too close for a gain, because of the cells' steps.
 set ends {}
 foreach code {0 1023} {
     set found [lsearch -inline -integer -index 0 $points $code]

@@ -484,3 +484,10 @@ cases below are faults between the parts, each with the fix now in the plan.
      - PMOS stage switches from 30 to 20 µm; the bench runs the analog top.
      - dco bench range_high, range_high_margin
      - yes, in CI
+   * - H2
+     - Each switched-on DAC cell damps VN's ripple, speeding the running
+       ring about 4.4 LSB; the code steps back 17 LSB at 287 to 288.
+     - high
+     - Open; replica loads halved it.
+     - scratch runs; loop bench model_match
+     - no

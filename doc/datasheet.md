@@ -353,9 +353,12 @@ transistor paths measurement within 5.3 ps and 2 codes at tt and ss_hot, and wit
 codes at ff_cold. The model answers the step within the 20% of model_match at ff_cold (13.2%). At
 tt the transistor step undershoots to -69.8 ps, past its limit-cycle band of 64 ps, and settles in
 5.55 cycles against the model's 1.74, a 68.6% error, and at ss_hot it settles in 6.99 cycles against
-5.19, a 25.8% error, so the row stays open (loop bench). A code reached by switching runs the
-transistor ring some 6 LSB faster than the same code held from the operating point (scratch run,
-DCO alone, tt), while the model's ring is placed on the static law (`doc/failures.md`, section 12).
+5.19, a 25.8% error, so the row stays open (loop bench). The step at tt crosses the binary carry
+from code 287 to 288, where the running transistor ring steps back by about 17 LSB: every DAC cell
+switched on loads VN, damps its ripple from the stages and speeds the ring by about 4.4 LSB beside
+its own weight (scratch runs, DCO in the analog top, tt, 5 ps step), so the fine DAC is monotonic
+on VN's DC point but not in operation, while the model's ring follows a straight law between the
+band's ends (`doc/failures.md`, sections 2 and 12).
 
 ### 6.5 Detector paths and trim
 

@@ -338,6 +338,19 @@ by 0.6 ps over some ten cycles after a 64 LSB step (13.5 ps) with the ring's nex
 the step read as unsettled. At 100 points the swing is 0.04 ps; the code steps run at 100 (dco
 bench deck, tt, 50, 100 and 200 points a cycle).
 
+**Every DAC cell switched on speeds the running ring by about five LSB.** In the oscillating ring VN
+swings about 0.2 V peak to peak from the starved stages' kicks, and a cell whose switch is on hangs
+its switch channel and its cascode node on VN, which damps that ripple and speeds the ring by some
+1 ps a period at tt, about 4.4 LSB beside its own weight (about 6 for a thermometer cell). The
+code's law in operation therefore steps back at every binary carry: codes 286, 287, 288 and 289 of
+band 28 ran at 1200.54, 1199.44, 1202.80 and 1201.65 ps, a step of -17 LSB from 287 to 288, and 319
+to 320 stepped back by about 20 LSB (scratch runs, DCO in the analog top, tt, 5 ps step, 100 ns a
+code). On VN's DC point the same codes are monotonic (0.07 mV an LSB, 0.094 mV from 287 to 288),
+which is all that the dco bench's carry check reads. A replica switch per cell, on while the cell
+is off, with copies of the cascode drain and the dump source behind it, halved the step (+1.54 ps
+from 287 to 288, about -8 LSB; a double replica +0.95 ps) and ran the ring about 8 ps a period
+faster; it was not kept (section 12). The DAC stays non-monotonic in operation.
+
 ## 3. Detector
 
 **Threshold followed the previous decision.** A plain TSPC flip-flop with a hold latch on its
@@ -909,9 +922,30 @@ gave code 470, where the estimate's free run gives 804.1 MHz (model bench, ss_ho
 
 **The step comparison at tt moved with the preset code.** After the switch change the transistor
 step at tt undershot to -69.8 ps, past the limit-cycle band of 64 ps, and settled in 5.5 cycles
-against the model's 1.7, a 68.6% error (loop bench, tt, preset band 28, fine code 292). In a scratch
-run of the DCO alone (tt, band 28) codes reached by switching within one segment (302, then 285)
-ran about 1.5 ps, some 6 LSB, faster for at least ten cycles than code 292 held from the operating
-point, so the transistor ring in the loop sits several LSB from the static law that places the
-model. Correcting the model's preset by the phase that the transistor ring still gained over its
-band cycles gave 74.0% and was not kept (loop bench, tt).
+against the model's 1.7, a 68.6% error (loop bench, tt, preset band 28, fine code 292, moved by its
+placing run from 297). The codes of that step cross the binary carry at 287 to 288, where the
+transistor ring steps back by about 17 LSB (section 2): codes 285 and 284 below the preset run
+hardly slower than 292, so the step down brings almost no frequency, while the model's ring follows
+the straight law between the band's ends. A scratch run that switched 292 to 302 and then to 285 ran
+at 1202.63 ps against 1202.64 ps for 285 held (25 ps step), so the ring keeps no memory of the
+switching; the first reading of these runs as a memory was wrong. Correcting the model's preset by
+the phase that the transistor ring still gained over its band cycles gave 74.0% and was not kept
+(loop bench, tt).
+
+**The model's law with the cells switched on missed in the other direction.** The Verilog-A ring was
+given a line_step, the LSBs that each switched-on cell adds, with its law scaled so that codes 0 and
+1023 keep their frequencies, and the loop bench fitted it from two runs of the whole analog top at
+the preset segment's carry (31 and 32): 4.10 LSB at tt, 3.36 at ss_hot and 3.53 at ff_cold. Placed
+on the mean code of the transistor step's last six cycles, the model answered within 1.7% at ss_hot
+but 60.2% at tt and 37.8% at ff_cold; placed on a fit of the whole transistor step (phase change
+against the codes, each code acting from half a cycle late), 1.9%, 66.4% and 28.6%. Both times the
+settling run lost its lock at tt and ff_cold (worst detector error -21.1 and 47.4 ps against 20
+ps), because the model's injected loop now sat at carries that step back. Neither was kept (loop
+bench, three corners).
+
+**Replica loads on VN met the step at tt but lost the settling run's lock at ff_cold.** With the
+replica switch per cell of section 2 and the model unchanged, the preset moved to 251 at tt and the
+step compared within 19.7% (2.46 against 1.98 cycles), but at ff_cold the settling run's worst
+detector error was 22.2 ps against 20, so the lock row failed there. With the replicas and the
+fitted line_step (2.16 LSB at tt) the step compared within 40.8%. Not kept; after these three
+attempts model_match at tt stays open at 68.6% (loop bench).
