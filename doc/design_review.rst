@@ -491,3 +491,10 @@ cases below are faults between the parts, each with the fix now in the plan.
      - Open; replica loads halved it.
      - scratch runs; loop bench model_match
      - no
+   * - H3
+     - The trim probed every 12 cycles, in step with the PLL's four-cycle
+       limit cycle; at ss_hot it ended 32.3 ps off.
+     - medium
+     - Probes 13 cycles apart, each on the integral path.
+     - trim bench, make trim-ss_hot
+     - yes, outside CI

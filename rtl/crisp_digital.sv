@@ -275,14 +275,26 @@ module crisp_digital (
         .cal_error      (cal_error)
     );
 
-    // Injection runs on the integral path alone with its own gain.
+    // Injection runs on the integral path alone with its own gain.  So do a
+    // probe's injected cycle and the cycle after it, whose successor edge the
+    // trim's decision reads: the ring then runs at the integral's code and
+    // not at a step of the PLL's limit cycle, which repeats every few cycles.
+    // The probes come 13 cycles apart, prime to that cycle, so they do not
+    // all meet the fine DAC at the same code either.
+    logic probe_next;
+
+    always_ff @(posedge clk_ref or negedge ref_rst_n) begin
+        if (!ref_rst_n) probe_next <= 1'b0;
+        else            probe_next <= probe;
+    end
+
     crisp_dlf filter (
         .clk       (clk_ref),
         .rst_n     (ref_rst_n),
         .bb        (bb),
         .inject    (inject),
         .gear      (inject ? 2'd0 : gear),
-        .kp        (kp),
+        .kp        (probe || probe_next ? 5'd0 : kp),
         .ki        (inject ? ki_inject : ki_pll),
         .load      (load),
         .preset    (preset),

@@ -79,7 +79,7 @@ module crisp_seq (
     localparam int SLEW_RUN       = 8;
     localparam int ACQUIRE_LIMIT  = 640;
     localparam int HOLD_CYCLES    = 8;
-    localparam int PROBE_CYCLES   = 12;
+    localparam int PROBE_CYCLES   = 13;
     localparam int BAND_STEPS     = 3;
 
     // ------------------------------------------------------------ measurement phases

@@ -109,9 +109,12 @@ proc mdll::core {options} {
     append text "Rsource refsource REF 50\n"
 
     append text "\n* analog top, its logic load and the serializer\n"
-    # A DTC switch {time code} moves the code once, on a reference fall.
+    # A DTC switch {time code} moves the code once, on a reference fall, and
+    # dtc_lines leaves the code to lines D0 to D6 that the deck drives.
     set dtc_nodes [mdll::bits D $dtc_code 7]
-    if {[dict exists $options dtc_switch] && [dict get $options dtc_switch] ne {}} {
+    if {[dict exists $options dtc_lines] && [dict get $options dtc_lines]} {
+        set dtc_nodes [mdll::names D 7]
+    } elseif {[dict exists $options dtc_switch] && [dict get $options dtc_switch] ne {}} {
         lassign [dict get $options dtc_switch] time code
         append text "\n* DTC code $dtc_code, then $code\n"
         foreach node [mdll::names D 7] from $dtc_nodes to [mdll::bits D $code 7] {

@@ -67,9 +67,9 @@ reasons are in `signoff/pending`.
 | least room over -40 to 125 °C (fine LSB)                            | -1263             | -4925  | -1343   | -3130            | -616            | drift bench, transistors (DCO, DTCs, detector, bias)                          |
 | offset with the DTC trim held, largest (ps)                         | 21.3              | 65.4   | 22.0    | 61.6             | 37.9            | drift bench, same runs                                                        |
 | random jitter, 100 kHz-25 MHz (ps rms)                              | 6.83              | 5.17   | 7.45    | 0.76             | 8.47            | model bench, estimate from .noise and the ring's ISF                          |
-| lock from reset, worst of N = 8 and 16 (µs)                         | 22.9              | 21.7   | 19.6    | no lock in 40 µs | ERROR at N = 16 | model bench, Verilog-A ring, XSPICE blocks, logic through d_cosim             |
-| lock from reset, worst of N = 8 to 16 (µs)                          | 22.9              | -      | -       | -                | -               | model bench, same runs and seven more ratios                                  |
-| relock after a 2 µs stop (µs)                                       | 4.03              | 3.79   | 5.82    | no first lock    | 4.99 at N = 8   | model bench, same runs                                                        |
+| lock from reset, worst of N = 8 and 16 (µs)                         | 24.4              | 24.1   | 20.4    | no lock in 40 µs | ERROR at N = 16 | model bench, Verilog-A ring, XSPICE blocks, logic through d_cosim             |
+| lock from reset, worst of N = 8 to 16 (µs)                          | 24.4              | -      | -       | -                | -               | model bench, same runs and seven more ratios                                  |
+| relock after a 2 µs stop (µs)                                       | 4.26              | 3.90   | 4.50    | no first lock    | 4.99 at N = 8   | model bench, same runs                                                        |
 | lock, both loop runs (1 = yes)                                      | 1                 | 1      | 1       | -                | -               | loop bench                                                                    |
 | untrimmed offset at N = 16 (ps)                                     | 36.1              | 77.5   | 1.3     | -                | -               | loop bench, paths measurement                                                 |
 | injected edge offset at the paths measurement's DTC code, size (ps) | 7.0               | 7.4    | 18.1    | -                | -               | loop bench, transistor run                                                    |
@@ -78,12 +78,13 @@ reasons are in `signoff/pending`.
 | model against transistors on the step (%)                           | 68.6              | 25.8   | 13.2    | -                | -               | loop bench, both runs                                                         |
 | lock, whole loop on transistors, 32 cycles                          | yes               | -      | -       | -                | -               | `make lock`, last run (before the code search and the DCO's switches changed) |
 | offset held and spur, whole loop                                    | 6.5 ps, -38.7 dBc | -      | -       | -                | -               | `make lock`, same run                                                         |
+| injected edge offset after the shipped trim, N = 16 (ps)            | -11.3 (code 84)   | -27.0 (code 93) | - | -              | -               | `make trim-tt`, `make trim-ss_hot`: trim bench, transistors, logic as RTL    |
 
 The dco bench runs the ring inside the analog top, loaded by its next stages through the top's
 wires, with the divider's count held. At ss_hot_rclow the glitch bench stopped in its code search,
 because with the fine span collapsed the band that it chose does not reach 800 MHz (code 1705 of
 1023). The logic bench (RTL in Icarus around a behavioural ring with the tt bands, no corner)
-reports failures = 0, range_error_held = 1 and reset_unknowns = 0, with a cold start of 18.3 µs at
+reports failures = 0, range_error_held = 1 and reset_unknowns = 0, with a cold start of 18.7 µs at
 N = 8. Every figure that misses a row is listed with its cause in `signoff/pending`, together with
 the parts not built yet (the logic's flow, the layout and the characterisation). The CI run's time
 and cost against its budget are given in section 7 of `doc/datasheet.md`.
@@ -103,11 +104,12 @@ make test    # the loop filter testbench, the measurement, bench-library and col
 `make plots` redraws `doc/plots/dco_tuning_tt.png` from the dco bench at tt,
 `doc/plots/capture_tt.png` from the capture bench at tt and `doc/plots/lock_tt.png` from make lock.
 `make signoff` runs the whole sign-off, `make logic` the logic bench, and `make dco-tt` (any of
-`dco div glitch capture loop model paths drift detector lock` and
+`dco div glitch capture loop model paths drift detector lock trim` and
 `tt ss_hot ff_cold ss_hot_rclow ff_cold_rchigh`) runs one bench at one corner. `make drift` is the
 drift bench at tt, and `make crossings` runs the shortest benches at ss_cold and ff_hot from
 `benches/crossings.toml`. The dco, div, glitch, capture, paths, drift, model, loop and logic
-benches run in CI. `make lock` and the detector bench take longer and run from `benches/long.toml`.
+benches run in CI. `make lock`, the detector bench and the trim bench (`make trim-tt`, `make trim-ss_hot`) take
+longer and run from `benches/long.toml`.
 CI runs `.ci/run`, which installs what is missing, runs the tests and `signoff run`, prints every
 bench run's run and CPU minutes against a budget of 300 core-minutes, and prints the open items,
 then each step's outcome, the sign-off's verdict and the budget's total once more at the end. A

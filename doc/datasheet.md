@@ -154,17 +154,17 @@ ACQUIRE takes longer on the circuit than listed.
 | 1 | BAND | reference monitor (N·f_ref from 128 reference cycles in pclk, limits 398 and 802 MHz) and a 5-step band search (32, 32, 32, 128 and 128 cycles) | 7.96 µs |
 | 2 | FREQ | fine code from 32- and 128-cycle counts, then RESTART | 3.60 µs |
 | 3 | ACQUIRE | PLL mode, gears after 24 cycles with no run of 8, lock on a balanced 32-cycle window with an exact count | 1.78 µs |
-| 4 | TRIM | one probe every 12 cycles, step 16 halved on each sign change | 2.82 µs |
-| 5 | INJECT | integral path alone, lock detector | 0.90 µs to lock |
+| 4 | TRIM | one probe every 13 cycles, its injected cycle and the next on the integral path alone; step 16 halved on each sign change | 2.28 µs |
+| 5 | INJECT | integral path alone, lock detector | 0.98 µs to lock |
 | 6 | HOLD | reference lost: codes frozen, injection off, acknowledge | 0.2 µs after the return |
 | 7 | ERROR | range or calibration error: flag set, codes held, injection off | - |
 
-In the logic bench the cold start took 18.31, 17.74 and 18.08 µs at N = 8, 12 and 16, and the loop
-relocked within 3.65 µs after a 2 µs stop in INJECT. These are times of the behavioural ring, which
+In the logic bench the cold start took 18.66, 17.85 and 17.62 µs at N = 8, 12 and 16, and the loop
+relocked within 3.94 µs after a 2 µs stop in INJECT. These are times of the behavioural ring, which
 restarts its count at the reference's rise. The divider restarts from RESTART's fall, on the
 reference's fall, about half a reference period from the compared edge, so ACQUIRE, the cold start
-and the relock take longer on the circuit than listed. A stop before the first lock relocks in 5.5 to
-10.6 µs from FREQ, ACQUIRE or TRIM, and a stop in BIAS or BAND repeats the band search (16 to
+and the relock take longer on the circuit than listed. A stop before the first lock relocks in up to
+11.4 µs from FREQ, ACQUIRE or TRIM, and a stop in BIAS or BAND repeats the band search (16 to
 18.5 µs). The range error was raised with the codes held at N·f_ref = 380, 396, 804, 840 and
 1600 MHz within 2.0 to 4.0 µs, and the loop locked at 400 and 800 MHz with pclk and the reference
 at opposite ±100 ppm. The FREQ preset lands within 0.36 to 0.87% of N·f_ref, against the plan's
@@ -315,8 +315,9 @@ INJECT gears for 16 cycles, because an injected ring holds at a code up to 10 LS
 free-running one, and eight injected cycles are measured. The model's step run starts from the same
 code, phase error and gears, with its ring set to the frequency of the code at which the transistor
 step settled. Settling time is interpolated within the cycle, and the peak is taken from the phase
-error averaged over four cycles. The logic's trim (crisp_trim) is not run on transistors, and the
-transistor run holds the DTC at the paths measurement's code. The results are listed below (loop
+error averaged over four cycles. The loop bench does not run the logic's trim: its transistor run
+holds the DTC at the paths measurement's code, and the trim bench (section 6.8) runs the shipped
+trim on transistors. The results are listed below (loop
 bench, N = 16).
 
 | figure                                                                        | tt    | ss_hot | ff_cold |
@@ -437,12 +438,12 @@ listed below (model bench).
 
 | figure                                             | tt       | ss_hot   | ff_cold | ss_hot_rclow                   | ff_cold_rchigh        |
 |----------------------------------------------------|----------|----------|---------|--------------------------------|-----------------------|
-| lock from reset, N = 8 (µs)                        | 19.75    | 19.63    | 19.63   | none in 40 µs, held in ACQUIRE | 19.63                 |
-| lock from reset, N = 16 (µs)                       | 22.87    | 21.67    | 18.67   | none in 40 µs, held in ACQUIRE | none, ERROR at 9.2 µs |
-| relock after 2 µs, N = 8, high (µs)                | 4.03     | 3.79     | 4.15    | no first lock                  | 4.99                  |
-| relock after 2 µs, N = 16, low (µs)                | 3.18     | 3.42     | 5.82    | no first lock                  | no first lock         |
+| lock from reset, N = 8 (µs)                        | 19.03    | 19.99    | 20.35   | none in 40 µs, held in ACQUIRE | 19.63                 |
+| lock from reset, N = 16 (µs)                       | 24.43    | 24.07    | 19.75   | none in 40 µs, held in ACQUIRE | none, ERROR at 9.2 µs |
+| relock after 2 µs, N = 8, high (µs)                | 4.15     | 3.79     | 4.03    | no first lock                  | 4.99                  |
+| relock after 2 µs, N = 16, low (µs)                | 4.26     | 3.90     | 4.50    | no first lock                  | no first lock         |
 | model ring against transistors, N = 16 (%)         | 0.64     | 0.73     | 0.61    | 1.14                           | 0.67                  |
-| DTC code at the end, N = 8 / 16                    | 38 / 104 | 53 / 107 | 3 / 100 | 64 / 64                        | 10 / 64               |
+| DTC code at the end, N = 8 / 16                    | 38 / 105 | 52 / 106 | 7 / 97  | 64 / 64                        | 4 / 64                |
 | transistor EDGE tap delay (ps)                     | 128.7    | 140.2    | 106.8   | 139.1                          | 108.2                 |
 | transistor time-out, F's fall to ADMIT's rise (ps) | 1144.6   | 1225.0   | 1141.7  | 1223.8                         | 1309.6                |
 | model time-out after its fit (ps)                  | 1143.7   | 1224.3   | 1140.9  | 1223.1                         | 1309.1                |
@@ -452,8 +453,8 @@ tt; project row lock_every_ratio):
 
 | N                    | 8     | 9     | 10    | 11    | 12    | 13    | 14    | 15    | 16    |
 |----------------------|-------|-------|-------|-------|-------|-------|-------|-------|-------|
-| lock from reset (µs) | 19.75 | 19.75 | 19.99 | 18.31 | 21.19 | 19.51 | 19.15 | 18.55 | 22.87 |
-| DTC code at the end  | 38    | 49    | 63    | 75    | 83    | 87    | 95    | 100   | 104   |
+| lock from reset (µs) | 19.03 | 20.47 | 20.47 | 17.71 | 24.19 | 19.99 | 19.63 | 18.55 | 24.43 |
+| DTC code at the end  | 38    | 47    | 65    | 75    | 82    | 85    | 93    | 102   | 105   |
 
 At ss_hot_rclow both ratios stay in ACQUIRE to the end of the 40 µs run, with the fine span
 collapsed. At ff_cold_rchigh 800 MHz lies in band 31 above its middle (fine code 759 in the bench's
@@ -462,12 +463,12 @@ the count low and enters ERROR at N = 16. The model's select latch used to close
 fixed 150 ps, before the ring's own edge 206 ps after F's fall; with it the N = 8 trim ran to code 0
 at ff_cold and ff_cold_rchigh and the sequencer entered ERROR there. The latch now closes on the
 model ring's ADMIT at the transistor ring's time-out, and both ratios lock at ff_cold, and N = 8 at
-ff_cold_rchigh, where its trim ends at code 10, near the rail that the paths bench's N = 8 trim
+ff_cold_rchigh, where its trim ends at code 4, near the rail that the paths bench's N = 8 trim
 margins of -20.5 and -17.7 ps foretell (section 6.5). The model's trims still differ from the
-transistor paths' (at tt 38 and 104 against 36 and 79): its ADMIT lead is not fitted, and its EDGE,
+transistor paths' (at tt 38 and 105 against 36 and 79): its ADMIT lead is not fitted, and its EDGE,
 REF-to-CK and time-out fits are made at N = 16 alone. A fit of the ADMIT lead at N = 16 was tried and
 not kept (`doc/failures.md`, section 12). The logic bench's RTL cold start (behavioural ring with
-the tt bands, no corner) takes 18.3 µs at N = 8 in the same CI run.
+the tt bands, no corner) takes 18.7 µs at N = 8 in the same CI run.
 
 ### 6.8 Whole loop on transistors
 
@@ -497,6 +498,33 @@ The lock transient of this run (detector phase error and fine code) is drawn in
 `doc/plots/lock_tt.png`, and the capture sweep of the capture bench at tt in
 `doc/plots/capture_tt.png`. The target has not been run since the code search was replaced or the
 switches changed.
+
+`make trim-tt` and `make trim-ss_hot` run the shipped trim on transistors (trim bench, from
+`benches/long.toml`, outside CI): the analog top with the whole logic (`crisp_digital` as RTL
+through d_cosim) on its code lines at N = 16, REF at 50 MHz through 50 Ω, CLKOUT into 50 fF. The band
+is the one that the sequencer's band search ends on (the highest whose mid code runs below N·f_ref)
+and the fine code the band's code for 800 MHz. After reset a bench wrapper
+(`benches/lib/crisp_trim_entry.sv`) puts the logic where ACQUIRE leaves it on a lock: TRIM, PLL
+mode, the DTC at 64, with the reference placed by short runs where the detector balances. TRIM and
+INJECT then run under the logic alone, and the offset is the injected CK edge against the line
+through the 8 CK rises before it, over the cycles after the lock flag (project row trim_offset, at
+most 30 ps). The results are listed below (trim bench, schematic transistors).
+
+| figure                                                    | tt                      | ss_hot              |
+|-----------------------------------------------------------|-------------------------|---------------------|
+| band, fine code                                           | 27, 859 (800.07 MHz)    | 26, 825 (800.45 MHz)|
+| DTC codes in TRIM                                         | 64, 80, 96, 88, 80, 84, 88, 86, 84, 82, 83, 84 | 64, 80, 96, 88, 92, 96, 94, 92, 93 |
+| DTC code after the trim (paths measurement's code)        | 84 (77)                 | 93 (84)             |
+| TRIM's length, lock flag after the entry (µs)             | 3.06, 3.86              | 2.28, 3.08          |
+| injected edge offset after the trim, locked cycles (ps)   | -11.3                   | -27.0               |
+| injected period less the mean of the other 15 (ps)        | -10.2                   | -27.7               |
+| fine code in INJECT                                       | 856-857                 | 816-817             |
+| run, CPU minutes                                          | 29.5                    | 26.2                |
+
+The trim probes every 13 cycles, and each probe's injected cycle and the next run on the integral
+path alone, so the probes do not meet the PLL's limit cycle, which repeats every four cycles, at
+one phase (`doc/failures.md`, section 8). At ss_hot the trim still ends 9 codes above the paths
+measurement's, with 3 ps to spare.
 
 ### 6.9 Drift over temperature
 
@@ -621,17 +649,19 @@ printed no figure at a corner, are listed below.
 | setup_slack, hold_slack, route_violations | no corner                                | the logic's flow is not built                                                                              |
 
 The same file lists the misses of the project's own checks and the parts not built. The checks cover
-the admission lead, the ring's memory and mismatch, the latch margins at ss_hot, the top band before
+the admission lead, the ring's memory and mismatch, the fine DAC's steps at binary carries in
+operation, the latch margins at ss_hot, the top band before
 layout, the sequencer's FREQ preset and band choice, the loop filter's second BB flip-flop, the
 tracking bandwidth, the loop bench at N = 8, the margin of capture_early_16 at tt, the model's IB
-sensitivity and lock-time sensitivity, the divider bench's top band, the glitch bench's N = 8
+sensitivity and lock-time sensitivity, the divider bench's top band, the trim bench outside CI, the glitch bench's N = 8
 operating point at ff_cold_rchigh, the crossings and the CI budget (ci-time). The parts not built are the rest of the model (its ADMIT fit, its fits at
 every ratio, RESTART, the cold start at every ratio beyond tt, and the time-out in the loop bench's
 settling run), the drawn DCO, the characterisation at the serializer input, and faults for the model
 and the layout.
 
-`make lock` and the detector bench take longer than CI allows and run from `benches/long.toml`, and
-`make crossings` runs section 6.10 from `benches/crossings.toml`. The last run of `make lock` took
-26.5 minutes at tt (section 6.8). The detector bench (row detector_sign) took 67.5 minutes and 56.6
+`make lock`, the detector bench and the trim bench take longer than CI allows and run from
+`benches/long.toml`, and `make crossings` runs section 6.10 from `benches/crossings.toml`. The last run
+of `make lock` took 26.5 minutes at tt, and the trim bench 29.5 CPU minutes at tt and 26.2 at
+ss_hot (section 6.8). The detector bench (row detector_sign) took 67.5 minutes and 56.6
 CPU minutes in its one run at tt, made with 30 µm PMOS stage switches in the DCO, and gave 4
 decisions of the wrong sign of 63, with a widest error of 9.63 ns (detector bench, tt).

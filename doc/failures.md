@@ -465,6 +465,32 @@ code now fails the case and the simulation runs under a time-out. A reset that s
 edge and left the CKDIV handshake unknown, and the model divider stalled when the ratio fell
 mid-count.
 
+**The trim's probes met the PLL's limit cycle at one phase.** The shipped trim run on transistors
+(trim bench, N = 16, logic as RTL through d_cosim, from the entry of TRIM in PLL lock with the DTC at
+64) ended at code 94 at ss_hot (band 26, fine code 825) with the injected edge 32.3 ps early after
+trim, against 30 ps: DTC codes 64, 80, 96, 88, 92, 96, 94, 92, 93 and 94, and at codes 92 to 94
+every probe decided up although its injected edge came 22 to 29 ps early. At tt (band 27, fine
+code 859) the trim walked up one code a probe from 83 to 90 and took 15 probes, 3.54 µs. In TRIM
+the bang-bang PLL's limit cycle repeated every four reference cycles (fine codes 821, 821, 813 and
+812 at ss_hot, 854, 863, 862 and 854 at tt), and a probe every 12 cycles met it at the same phase
+each time, so the ring ran at the cycle's slow codes over every probe's injected cycle and the next,
+and every successor edge came late beside the injected edge's offset. Three changes were tried:
+- SELB as NAND(SEL, rn), raised two gates before SEL falls: the window's reset margin at ss_hot
+  went from -4 to 47 ps and the trim ended at 92 with -22.2 ps, but SEL and SELB were then both
+  high as F rose in the injected cycle, and the spur at ss_hot went from -36.6 to -32.6 dBc against
+  the -35 dBc stretch row (glitch, capture and loop benches, ss_hot). Not kept.
+- the proportional path dropped over the probe's injected cycle and the next, so the ring runs at
+  the integral's code: -11.1 ps at tt (code 83), but -39.4 ps at ss_hot (code 96), because the
+  integral's code 816 lies just above the binary carry from 815, where the running ring steps back
+  (section 2). Not kept alone.
+- probes 13 cycles apart, prime to the limit cycle: -28.3 ps at tt (code 90), -32.2 ps at ss_hot
+  (code 94). Not kept alone; with the reset path of crisp_sel widened as well, -26.7 ps at ss_hot,
+  but capture_early_pct_16 went from -2.76 to +0.77% and the spur to -32.7 dBc. Not kept.
+The two logic changes together are kept: probes 13 cycles apart, each probe's injected cycle and
+the next on the integral path alone. The trim ends at 84 with -11.3 ps at tt and at 93 with -27.0 ps
+at ss_hot (trim bench), the logic bench's cold start takes 18.66 µs at N = 8, and the model bench's
+cold start 24.43 µs at tt and 24.07 µs at ss_hot (22.87 and 21.67 before).
+
 ## 9. Crossings
 
 **The fine DAC runs out of headroom with low resistors at ss_hot (open).** At ss_hot_rclow the
