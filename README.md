@@ -113,10 +113,10 @@ longer and run from `benches/long.toml`.
 CI runs `.ci/run`, which installs what is missing, runs the tests and `signoff run`, prints every
 bench run's run and CPU minutes against a budget of 300 core-minutes, and prints the open items,
 then each step's outcome, the sign-off's verdict and the budget's total once more at the end. A
-total over the budget fails that step unless `signoff/pending` lists it under ci-time, where it is
-listed now: the last clean-clone CI run counted 357.1 core-minutes on an eight-core AMD EPYC, with
-other simulations sharing the machine, and took 64 minutes, the dco bench 87.6 core-minutes of them
-now that it runs the ring inside the analog top (section 7 of the datasheet).
+total over the budget fails that step unless `signoff/pending` lists it under ci-time, where it
+stays until a run on the landing machine is within it. The last clean-clone CI run, alone on an
+eight-core AMD EPYC, counted 153.7 core-minutes and took 27 minutes, the dco bench 35.4 core-minutes
+of them (section 7 of the datasheet).
 
 ## 4. Layout of the repository
 

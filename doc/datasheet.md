@@ -596,37 +596,36 @@ transistors, the paths bench without mismatch samples).
 ## 7. CI run time and budget
 
 The CI run of section 6 (`.ci/run` on a clean clone of this build's code, on an eight-core AMD EPYC
-with one thread a core) took 3839 s (64.0 minutes) in all, 3825 s of it in the sign-off run, whose
-faults check reruns the glitch bench at tt under the planted ADMIT fault and the logic bench under
-the reference monitor fault. Signoff gives each bench run one core, and every bench keeps to one
-process at a time. The CPU minutes below are the `cpu_minutes` that every bench run printed last, as
-`.ci/run`'s cost table sums them, beside those of the clean-clone run of the build before on the
-same kind of machine. The run was made while other simulations shared the machine with it. A second
-clean-clone run of the same code, alone on the machine, counted 16.07 CPU minutes for the dco bench
-at tt against 14.90 here, so those simulations did not raise that bench's cost.
+with one thread a core, alone on the machine) took 1633 s (27.2 minutes) in all, 1623 s of it in the
+sign-off run, whose faults check reruns the glitch bench at tt under the planted ADMIT fault and the
+logic bench under the reference monitor fault. Signoff gives each bench run one core, and every bench
+keeps to one process at a time. The CPU minutes below are the `cpu_minutes` that every bench run
+printed last, as `.ci/run`'s cost table sums them, beside those of the clean-clone run of the build
+before on the same kind of machine, which other simulations shared.
 
 | bench                          | runs in CI                                  | budget (core-min) | CPU, this run (min) | longest run, this run (min) | CPU, build before (min) |
 |--------------------------------|---------------------------------------------|-------------------|---------------------|-----------------------------|-------------------------|
-| dco                            | 5 corners                                   | 20                | 87.6                | 28.0                        | 8.4                     |
-| glitch                         | 5 corners (ss_hot_rclow stopped)            | 60                | 58.5                | 19.2                        | 22.5                    |
-| glitch under the planted fault | tt                                          | 12                | 9.0                 | 9.0                         | 4.6                     |
-| capture                        | tt, ss_hot, ff_cold                         | 45                | 39.0                | 16.0                        | 16.9                    |
-| div                            | tt, ss_hot_rclow                            | 19                | 15.5                | 8.8                         | 6.0                     |
-| paths                          | 5 corners nominal, 10 samples at tt         | 15                | 15.2                | 1.5                         | 5.0                     |
-| drift                          | 5 corners                                   | 20                | 22.1                | 5.5                         | 8.2                     |
-| model                          | 5 corners, and seven more ratios at tt      | 42                | 45.3                | 13.1                        | 24.3                    |
-| loop                           | tt, ss_hot, ff_cold                         | 60                | 63.1                | 26.0                        | 28.5                    |
-| logic                          | no corner, and once under the planted fault | 2                 | 1.6                 | 1.0                         | 0.8                     |
+| dco                            | 5 corners                                   | 20                | 35.4                | 10.1                        | 87.6                    |
+| glitch                         | 5 corners (ss_hot_rclow stopped)            | 60                | 22.6                | 6.9                         | 58.5                    |
+| glitch under the planted fault | tt                                          | 12                | 4.5                 | 4.5                         | 9.0                     |
+| capture                        | tt, ss_hot, ff_cold                         | 45                | 15.8                | 6.7                         | 39.0                    |
+| div                            | tt, ss_hot_rclow                            | 19                | 6.0                 | 3.2                         | 15.5                    |
+| paths                          | 5 corners nominal, 10 samples at tt         | 15                | 5.7                 | 0.6                         | 15.2                    |
+| drift                          | 5 corners                                   | 20                | 8.7                 | 2.1                         | 22.1                    |
+| model                          | 5 corners, and seven more ratios at tt      | 42                | 25.8                | 8.6                         | 45.3                    |
+| loop                           | tt, ss_hot, ff_cold                         | 60                | 28.6                | 10.3                        | 63.1                    |
+| logic                          | no corner, and once under the planted fault | 2                 | 0.8                 | 0.4                         | 1.6                     |
 | tests                          | `make test`                                 | 1                 | not in the table    | -                           | not in the table        |
 | margin                         |                                             | 4                 |                     |                             |                         |
-| total                          |                                             | 300               | 357.1               |                             | 125.4                   |
+| total                          |                                             | 300               | 153.7               |                             | 357.1                   |
 
-The dco bench now runs the ring inside the analog top, whose decks carry 585 transistors against
-the 290 of the DCO and bias alone, and its code steps run at 100 points a cycle, so it costs about
-ten times what it did and sets the longest chain of the run. The total is over the budget of 300
-core-minutes, so the budget stays listed as ci-time in `signoff/pending`, which lets the cost step
-pass over it. `.ci/run` repeats each step's outcome, the sign-off verdict and the budget's total at
-the end of its log, where a short tail shows them.
+The total is within the budget of 300 core-minutes here; the dco bench, which runs the ring inside
+the analog top with its code steps at 100 points a cycle, is over its own share and sets, with the
+loop bench, the longest run. The build before ran the same benches at 2.3 times the cost while other
+simulations shared the machine, and earlier builds cost 2.1 to 3.1 times as much on the Xeon of a
+landing, so the budget stays listed as ci-time in `signoff/pending` until a CI run on the landing
+machine prints a total within it. `.ci/run` repeats each step's outcome, the
+sign-off verdict and the budget's total at the end of its log, where a short tail shows them.
 
 ## 8. Open items
 
@@ -654,7 +653,7 @@ operation, the latch margins at ss_hot, the top band before
 layout, the sequencer's FREQ preset and band choice, the loop filter's second BB flip-flop, the
 tracking bandwidth, the loop bench at N = 8, the margin of capture_early_16 at tt, the model's IB
 sensitivity and lock-time sensitivity, the divider bench's top band, the trim bench outside CI, the glitch bench's N = 8
-operating point at ff_cold_rchigh, the crossings and the CI budget (ci-time). The parts not built are the rest of the model (its ADMIT fit, its fits at
+operating point at ff_cold_rchigh, the crossings and the CI budget on the landing machine (ci-time). The parts not built are the rest of the model (its ADMIT fit, its fits at
 every ratio, RESTART, the cold start at every ratio beyond tt, and the time-out in the loop bench's
 settling run), the drawn DCO, the characterisation at the serializer input, and faults for the model
 and the layout.
