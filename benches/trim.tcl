@@ -8,7 +8,8 @@
 # logic is put where ACQUIRE leaves it on a lock (benches/lib/
 # crisp_trim_entry.sv): TRIM, PLL mode, the DTC at its reset code.  TRIM, its
 # probes and INJECT then run under the logic alone, and the offset of the
-# injected edge is read over the locked cycles.
+# injected edge is read over the locked cycles.  An integer argument starts
+# the loop that many codes from the searched fine code.
 
 set here [file dirname [info script]]
 source [file join $here lib spice.tcl]
@@ -76,6 +77,12 @@ lassign [lindex [lsort -real -index 1 [lmap point $points {
 spice::figure band $band %d
 spice::figure fine $fine %d
 spice::figure fine_mhz [expr {$frequency / 1e6}] %.2f
+# A case may start the loop that many codes from the searched code (the
+# script's argument), as the static code of a band sweep does at ss_hot.
+set shift [expr {$argc > 0 ? [lindex $argv 0] : 0}]
+if {![string is integer -strict $shift]} { error "the starting code's shift must be an integer, got \"$shift\"" }
+set fine [expr {min(1023, max(0, $fine + $shift))}]
+spice::figure fine_start $fine %d
 spice::figure search_minutes [minutes $started] %.1f
 
 # ------------------------------------------------------------------ logic
@@ -166,7 +173,7 @@ for {set pass 0} {$pass < 4} {incr pass} {
 }
 spice::figure placed_error_ps [expr {$error * 1e12}] %.1f
 
-set vectors {v(REF) v(xtop.ck) v(CLKOUT) v(code) v(dtc) v(INJ_EN) v(trim) v(inject) v(locked)}
+set vectors {v(REF) v(xtop.ck) v(CLKOUT) v(code) v(dtc) v(INJ_EN) v(trim) v(inject) v(locked) v(xtop.refd) v(xtop.edged)}
 set text [deck trim $first_rise $length $vectors]
 set stop [expr {$enter + $length}]
 set log [spice::run $folder trim $text]
@@ -217,7 +224,8 @@ foreach reference $references {
     set code [expr {round([sample v(dtc) [expr {$reference + 0.75 * $period}]])}]
     if {[llength $codes] == 0 || [lindex $codes end] != $code} { lappend codes $code }
 }
-set injecting [rises v(inj_en)]
+set refd_edges [rises v(xtop.refd)]
+set edged_edges [rises v(xtop.edged)]
 foreach reference $references {
     if {$reference > $trim_end} break
     # a probe: INJ_EN high at the reference's rise
@@ -227,6 +235,23 @@ foreach reference $references {
     set after [expr {round([sample v(dtc) [expr {$reference + 3.75 * $period}]])}]
     puts [format "probe at %.3f us, DTC code %d: injected edge %+.1f ps against the line through the 8 CK rises before it; code %d three cycles on" \
         [expr {($reference - $enter) * 1e6}] $code [expr {[measure::offset $ck_edges [list $index] $fit] * 1e12}] $after]
+    # What the probe's decision reads: the marked edge against REFD one
+    # reference on, and the 16 CK periods after the injected edge against
+    # the reference period, beside the 16 before the probe's cycle, with the
+    # first of them against the mean of the other 15.
+    set next [lindex $references [expr {[lsearch -exact $references $reference] + 1}]]
+    set refd [lindex [lmap edge $refd_edges {if {$edge > $next} {set edge} else continue}] 0]
+    set marked [lindex $edged_edges 0]
+    foreach edge $edged_edges { if {abs($edge - $refd) < abs($marked - $refd)} { set marked $edge } }
+    set span [expr {[lindex $ck_edges [expr {$index + $ratio}]] - [lindex $ck_edges $index] - $period}]
+    set before [expr {[lindex $ck_edges [expr {$index - $ratio}]] - [lindex $ck_edges [expr {$index - 2 * $ratio}]] - $period}]
+    set first [expr {[lindex $ck_edges [expr {$index + 1}]] - [lindex $ck_edges $index]
+        - ([lindex $ck_edges [expr {$index + $ratio}]] - [lindex $ck_edges [expr {$index + 1}]]) / ($ratio - 1)}]
+    puts [format "  marked edge %+.1f ps from REFD; 16 periods after it %+.1f ps from T_ref (%+.1f ps the 16 before the probe's cycle); first period %+.1f ps from the other 15; fine code %d, %d, %d at -T/4, T/4 and 3T/4 from the reference" \
+        [expr {($marked - $refd) * 1e12}] [expr {$span * 1e12}] [expr {$before * 1e12}] [expr {$first * 1e12}] \
+        [expr {round([sample v(code) [expr {$reference - 0.25 * $period}]])}] \
+        [expr {round([sample v(code) [expr {$reference + 0.25 * $period}]])}] \
+        [expr {round([sample v(code) [expr {$reference + 0.75 * $period}]])}]]
 }
 set trimmed [lindex $codes end]
 puts "DTC codes in TRIM: [join $codes {, }]"

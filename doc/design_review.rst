@@ -498,3 +498,10 @@ cases below are faults between the parts, each with the fix now in the plan.
      - Probes 13 cycles apart, each on the integral path.
      - trim bench, make trim-ss_hot
      - yes, outside CI
+   * - H4
+     - From 18 codes lower the trim at ss_hot ended at 95, 35.9 ps early:
+       the ring's edges after an injected edge run late, read as offset.
+     - medium
+     - Open; steered probe steps did not help.
+     - trim_low bench
+     - yes, outside CI

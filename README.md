@@ -78,7 +78,7 @@ reasons are in `signoff/pending`.
 | model against transistors on the step (%)                           | 68.6              | 25.8   | 13.2    | -                | -               | loop bench, both runs                                                         |
 | lock, whole loop on transistors, 32 cycles                          | yes               | -      | -       | -                | -               | `make lock`, last run (before the code search and the DCO's switches changed) |
 | offset held and spur, whole loop                                    | 6.5 ps, -38.7 dBc | -      | -       | -                | -               | `make lock`, same run                                                         |
-| injected edge offset after the shipped trim, N = 16 (ps)            | -11.3 (code 84)   | -27.0 (code 93) | - | -              | -               | `make trim-tt`, `make trim-ss_hot`: trim bench, transistors, logic as RTL    |
+| injected edge offset after the shipped trim, N = 16 (ps)            | -11.3 (code 84); -9.7 (code 82) from 18 codes lower | -27.0 (code 93); -35.9 (code 95) from 18 codes lower | - | - | - | `make trim-tt`, `make trim-ss_hot`, `make trim_low-tt`, `make trim_low-ss_hot`: trim and trim_low benches, transistors, logic as RTL |
 
 The dco bench runs the ring inside the analog top, loaded by its next stages through the top's
 wires, with the divider's count held. At ss_hot_rclow the glitch bench stopped in its code search,
@@ -104,11 +104,11 @@ make test    # the loop filter testbench, the measurement, bench-library and col
 `make plots` redraws `doc/plots/dco_tuning_tt.png` from the dco bench at tt,
 `doc/plots/capture_tt.png` from the capture bench at tt and `doc/plots/lock_tt.png` from make lock.
 `make signoff` runs the whole sign-off, `make logic` the logic bench, and `make dco-tt` (any of
-`dco div glitch capture loop model paths drift detector lock trim` and
+`dco div glitch capture loop model paths drift detector lock trim trim_low` and
 `tt ss_hot ff_cold ss_hot_rclow ff_cold_rchigh`) runs one bench at one corner. `make drift` is the
 drift bench at tt, and `make crossings` runs the shortest benches at ss_cold and ff_hot from
 `benches/crossings.toml`. The dco, div, glitch, capture, paths, drift, model, loop and logic
-benches run in CI. `make lock`, the detector bench and the trim bench (`make trim-tt`, `make trim-ss_hot`) take
+benches run in CI. `make lock`, the detector bench and the trim and trim_low benches (`make trim-tt`, `make trim_low-ss_hot` and the other corners) take
 longer and run from `benches/long.toml`.
 CI runs `.ci/run`, which installs what is missing, runs the tests and `signoff run`, prints every
 bench run's run and CPU minutes against a budget of 300 core-minutes, and prints the open items,

@@ -508,23 +508,33 @@ and the fine code the band's code for 800 MHz. After reset a bench wrapper
 mode, the DTC at 64, with the reference placed by short runs where the detector balances. TRIM and
 INJECT then run under the logic alone, and the offset is the injected CK edge against the line
 through the 8 CK rises before it, over the cycles after the lock flag (project row trim_offset, at
-most 30 ps). The results are listed below (trim bench, schematic transistors).
+most 30 ps). `make trim_low-tt` and `make trim_low-ss_hot` (trim_low bench) run the same from a
+fine code 18 codes below the searched one, where a static band sweep puts 800 MHz at ss_hot (project
+row trim_offset_low, at most 30 ps). The results are listed below (trim and trim_low benches,
+schematic transistors; the four runs made two to five at a time on the machine).
 
-| figure                                                    | tt                      | ss_hot              |
-|-----------------------------------------------------------|-------------------------|---------------------|
-| band, fine code                                           | 27, 859 (800.07 MHz)    | 26, 825 (800.45 MHz)|
-| DTC codes in TRIM                                         | 64, 80, 96, 88, 80, 84, 88, 86, 84, 82, 83, 84 | 64, 80, 96, 88, 92, 96, 94, 92, 93 |
-| DTC code after the trim (paths measurement's code)        | 84 (77)                 | 93 (84)             |
-| TRIM's length, lock flag after the entry (µs)             | 3.06, 3.86              | 2.28, 3.08          |
-| injected edge offset after the trim, locked cycles (ps)   | -11.3                   | -27.0               |
-| injected period less the mean of the other 15 (ps)        | -10.2                   | -27.7               |
-| fine code in INJECT                                       | 856-857                 | 816-817             |
-| run, CPU minutes                                          | 29.5                    | 26.2                |
+| figure                                                  | tt, trim                | tt, trim_low | ss_hot, trim        | ss_hot, trim_low   |
+|---------------------------------------------------------|-------------------------|--------------|---------------------|--------------------|
+| band, searched fine code                                | 27, 859 (800.07 MHz)    | 27, 859      | 26, 825 (800.45 MHz)| 26, 825            |
+| fine code at the entry of TRIM                          | 859                     | 841          | 825                 | 807                |
+| DTC codes in TRIM                                       | 64, 80, 96, 88, 80, 84, 88, 86, 84, 82, 83, 84 | 64, 80, 96, 112, 127, 119, 111, 103, 95, 87, 79, 83, 81, 82 | 64, 80, 96, 88, 92, 96, 94, 92, 93 | 64, 80, 96, 88, 92, 96, 94, 95 |
+| DTC code after the trim (paths measurement's code)      | 84 (77)                 | 82 (77) | 93 (84)            | 95 (84)            |
+| TRIM's length, lock flag after the entry (µs)           | 3.06, 3.86              | 3.58, 4.38    | 2.28, 3.08          | 2.02, 3.62         |
+| injected edge offset after the trim, locked cycles (ps) | -11.3                   | -9.7   | -27.0               | -35.9              |
+| injected period less the mean of the other 15 (ps)      | -10.2                   | -8.4   | -27.7               | -35.3              |
+| fine code in INJECT                                     | 856-857                 | 856-857     | 816-817             | 811-812            |
+| run, CPU minutes                                        | 38.3                    | 37.1      | 37.7                | 36.6               |
 
 The trim probes every 13 cycles, and each probe's injected cycle and the next run on the integral
 path alone, so the probes do not meet the PLL's limit cycle, which repeats every four cycles, at
-one phase (`doc/failures.md`, section 8). At ss_hot the trim still ends 9 codes above the paths
-measurement's, with 3 ps to spare.
+one phase (`doc/failures.md`, section 8). At ss_hot the trim ends at 93 to 95 codes, 9 to 11
+above the paths measurement's 84, and the injected edge comes 27.0 to 35.9 ps early, so the row
+misses 30 ps from the lower start (`signoff/pending`, trim-offset). The probe's decision reads the
+ring's own edge one reference period after the injected edge: at DTC codes 92 to 96 the 16 CK
+periods after the injected edge run 16 to 34 ps longer than the reference period, 9 to 26 ps of
+that in the first of them, and the trim balances that lateness with an early injected edge. At tt
+the loop from 841 was still pulling in towards 858 over the first five probes, whose decisions read
+its phase error of up to 547 ps, so the trim ran up to 127 and back before it ended at 82.
 
 ### 6.9 Drift over temperature
 
@@ -652,15 +662,15 @@ the admission lead, the ring's memory and mismatch, the fine DAC's steps at bina
 operation, the latch margins at ss_hot, the top band before
 layout, the sequencer's FREQ preset and band choice, the loop filter's second BB flip-flop, the
 tracking bandwidth, the loop bench at N = 8, the margin of capture_early_16 at tt, the model's IB
-sensitivity and lock-time sensitivity, the divider bench's top band, the trim bench outside CI, the glitch bench's N = 8
+sensitivity and lock-time sensitivity, the divider bench's top band, the trim benches outside CI, the offset after the shipped trim at ss_hot (trim-offset), the glitch bench's N = 8
 operating point at ff_cold_rchigh, the crossings and the CI budget on the landing machine (ci-time). The parts not built are the rest of the model (its ADMIT fit, its fits at
 every ratio, RESTART, the cold start at every ratio beyond tt, and the time-out in the loop bench's
 settling run), the drawn DCO, the characterisation at the serializer input, and faults for the model
 and the layout.
 
-`make lock`, the detector bench and the trim bench take longer than CI allows and run from
+`make lock`, the detector bench and the trim and trim_low benches take longer than CI allows and run from
 `benches/long.toml`, and `make crossings` runs section 6.10 from `benches/crossings.toml`. The last run
-of `make lock` took 26.5 minutes at tt, and the trim bench 29.5 CPU minutes at tt and 26.2 at
-ss_hot (section 6.8). The detector bench (row detector_sign) took 67.5 minutes and 56.6
+of `make lock` took 26.5 minutes at tt, and the trim and trim_low benches 36.6 to 38.3 CPU minutes
+a corner at tt and ss_hot, two to five runs at a time (section 6.8). The detector bench (row detector_sign) took 67.5 minutes and 56.6
 CPU minutes in its one run at tt, made with 30 µm PMOS stage switches in the DCO, and gave 4
 decisions of the wrong sign of 63, with a widest error of 9.63 ns (detector bench, tt).

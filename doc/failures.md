@@ -491,6 +491,32 @@ the next on the integral path alone. The trim ends at 84 with -11.3 ps at tt and
 at ss_hot (trim bench), the logic bench's cold start takes 18.66 µs at N = 8, and the model bench's
 cold start 24.43 µs at tt and 24.07 µs at ss_hot (22.87 and 21.67 before).
 
+**The trim leans up at ss_hot by the ring's answer to the injected edge (open).** From a loop
+started at fine code 807, 18 codes below the searched 825 (the static code of a band sweep for 800
+MHz), the shipped trim at ss_hot ended at code 95 with the injected edge 35.9 ps early (35.3 ps by
+the period measure), against 30 ps, while from 825 it ends at 93 with -27.0 ps (trim_low and trim
+benches, ss_hot, band 26). In TRIM both loops sat at fine codes 816 to 817, and in INJECT at 811 to
+812 and 816 to 817. The probes' decisions balance between codes 92 and 94. At codes 92 to 96 the 16
+CK periods after the injected edge run 16 to 34 ps longer than the reference period, 9 to 26 ps of
+that in the first of them, and probes whose injected edge came 125 to 149 ps late lengthened the
+first period by 63 to 67 ps. So the ring's edges after an injected edge come late beside the
+injected edge's own offset, and the trim balances that lateness with an early injected edge. Where
+the run ends within 93 to 95 rests on its last one or two decisions, at about 4 ps a code. One
+attempt:
+- the proportional steps set on the falls in the probe's cycle and in the injected cycle steered up
+  and then down, so the 16 periods that the decision reads run half at the integral's code plus kp
+  and half minus it, as in the PLL's lock, and not at the integral's code (816, just above the
+  binary carry from 815, where the running ring steps back, section 2). At codes 92 to 94 the other
+  15 periods then ran -0.1 to 0.5 ps longer than a sixteenth of the reference period, against 0.3 to
+  0.7 ps, but the first period grew by about as much (13 to 29 ps), the decisions still balanced at
+  codes 92 to 94, and both ss_hot cases ended at 94, with -32.2 ps from 825 and -31.6 ps from 807.
+  At tt the trim ended at 79 with +3.0 ps and, from 841, at 81 with -4.5 ps. Not kept, because the
+  case from 825 at ss_hot then misses 30 ps as well.
+The offset after the shipped trim at ss_hot stays open (`signoff/pending`, trim-offset). The probe
+reads the ring's own edge after the injected one, so one detector cannot tell the ring's lateness
+after an injected edge from the injected edge's offset; a candidate for that lateness is the
+window's reset at ss_hot, where SELB rises after F's rise in the injected cycle (sel-load).
+
 ## 9. Crossings
 
 **The fine DAC runs out of headroom with low resistors at ss_hot (open).** At ss_hot_rclow the
