@@ -116,8 +116,8 @@ then each step's outcome, the sign-off's verdict and the budget's total once mor
 total over the budget fails that step unless `signoff/pending` lists it under ci-time, where it
 stays until a run on the landing machine is within it. A clean-clone CI run alone on an
 eight-core AMD EPYC counted 153.7 core-minutes and took 27 minutes, the dco bench 35.4 core-minutes
-of them (section 7 of the datasheet), and the last, of the same benches on the same machine, 184.9
-core-minutes in 34 minutes.
+of them (section 7 of the datasheet), and one of this build, of the same benches on the same
+machine, 184.9 core-minutes in 34 minutes.
 
 ## 4. Layout of the repository
 

@@ -634,8 +634,8 @@ the analog top with its code steps at 100 points a cycle, is over its own share 
 loop bench, the longest run. The build before ran the same benches at 2.3 times the cost while other
 simulations shared the machine, and earlier builds cost 2.1 to 3.1 times as much on the Xeon of a
 landing, so the budget stays listed as ci-time in `signoff/pending` until a CI run on the landing
-machine prints a total within it. The last clean-clone run, of the same benches with the same
-figures, alone on the same machine, took 2010 s and 184.9 core-minutes (dco 45.1, loop 35.9). `.ci/run` repeats each step's outcome, the
+machine prints a total within it. A clean-clone run of this build, of the same benches with the
+same figures, alone on the same machine, took 2010 s and 184.9 core-minutes (dco 45.1, loop 35.9). `.ci/run` repeats each step's outcome, the
 sign-off verdict and the budget's total at the end of its log, where a short tail shows them.
 
 ## 8. Open items
