@@ -528,8 +528,8 @@ schematic transistors; the four runs made two to five at a time on the machine).
 The trim probes every 13 cycles, and each probe's injected cycle and the next run on the integral
 path alone, so the probes do not meet the PLL's limit cycle, which repeats every four cycles, at
 one phase (`doc/failures.md`, section 8). At ss_hot the trim ends at 93 to 95 codes, 9 to 11
-above the paths measurement's 84, and the injected edge comes 27.0 to 35.9 ps early, so the row
-misses 30 ps from the lower start (`signoff/pending`, trim-offset). The probe's decision reads the
+above the paths measurement's 84, and the injected edge comes 27.0 to 35.9 ps early, so
+trim_offset_low misses 30 ps (`signoff/pending`, trim-offset). The probe's decision reads the
 ring's own edge one reference period after the injected edge: at DTC codes 92 to 96 the 16 CK
 periods after the injected edge run 16 to 34 ps longer than the reference period, 9 to 26 ps of
 that in the first of them, and the trim balances that lateness with an early injected edge. At tt
